@@ -1,0 +1,449 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# lane.py  whole-lane PRBS bench on transistors
+# ==============================================================================
+import argparse
+import os
+import resource
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from biaxo import measure, prbs  # noqa: E402
+
+UI = 500e-12
+PERIOD = 2 * UI
+WORD = 8
+RAMP_NS = 0.5
+RESET_NS = 2.25
+COMPARE_FROM_NS = 14.0
+BITS_WANTED = 136
+CML_SWING = 0.6
+CML_EDGE = 60e-12
+CODES = ROOT / "benches" / "lane_codes.toml"
+LADDER = ROOT / "channel" / "ladder.sp"
+STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
+LAUNCH_NS = 10.0
+# slow bias and reference nodes start the lane where the launch run left them
+SETTLED = {"v(vbn)": ["vbn", "navbn", "nbvbn"], "v(vbc)": ["vbc", "navbc", "nbvbc"],
+           "v(vref)": ["vref"]}
+TAPS = (("post", "post"), ("ca0_", "a0"), ("ca1_", "a1"), ("cb0_", "b0"), ("cb1_", "b1"))
+
+
+class LaneError(RuntimeError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Bench sources
+# ------------------------------------------------------------------------------
+def code_pins(prefix, code, width):
+    """Static code pins tied to the bench rails through 1 ohm."""
+    if not 0 <= code < 2 ** width:
+        raise LaneError(f"code {code} does not fit {width} bits")
+    nodes = [f"{prefix}{k}" for k in range(width)]
+    lines = [f"r{node} {node} {'vdd_b' if (code >> k) & 1 else '0'} 1"
+             for k, node in enumerate(nodes)]
+    return nodes, lines
+
+
+def transitions(times, bits, high, low, edge):
+    """PWL points of an NRZ stream whose edges are centred on the given times."""
+    level = bits[0]
+    points = [(0.0, high if level else low)]
+    for time, bit in zip(times[1:], bits[1:]):
+        if bit != level:
+            start = time - edge / 2
+            points += [(start, high if level else low), (start + edge, high if bit else low)]
+            level = bit
+    return " ".join(f"{t:.6g} {v:.4f}" for t, v in points)
+
+
+def cml_source(name, times, bits, vdd, resistance):
+    """CML pair through resistors equal to the mux's load."""
+    inverted = [1 - bit for bit in bits]
+    return [
+        f"v{name}p {name}_sp 0 pwl({transitions(times, bits, vdd, vdd - CML_SWING, CML_EDGE)})",
+        f"v{name}n {name}_sn 0 pwl({transitions(times, inverted, vdd, vdd - CML_SWING, CML_EDGE)})",
+        f"r{name}p {name}_sp {name}_p {resistance}",
+        f"r{name}n {name}_sn {name}_n {resistance}",
+    ]
+
+
+def supplies(vdd, ramp):
+    rail = f"pwl(0 0 {RAMP_NS}n {vdd})" if ramp else f"{vdd}"
+    return [
+        "* supplies, the slice's own apart from the bench's",
+        f"vslice vdd 0 {rail}",
+        f"vbench vdd_b 0 {rail}",
+        "* bench 1 GHz clock and resets through kit buffers",
+        f"vckraw ckraw 0 pulse(0 {vdd} {RAMP_NS + 0.5}n 40p 40p {UI - 40e-12:.6g} {PERIOD:.6g})",
+        "xckb1 ckb1 ckraw vdd_b 0 sg13g2_buf_2",
+        "xckb2 ck1g_in ckb1 vdd_b 0 sg13g2_buf_4",
+        f"vrst rst_src 0 pwl(0 0 {RAMP_NS}n {vdd} {RESET_NS}n {vdd} {RESET_NS + 0.04}n 0)",
+        "xrstt rst_tx rst_src vdd_b 0 sg13g2_buf_1",
+        "xrstr rst_rx rst_src vdd_b 0 sg13g2_buf_1",
+        "* reference current with finite output resistance",
+        "iiref vdd_b iref 100u",
+        "riref vdd_b iref 1meg",
+    ]
+
+
+def data_sources(word_times, words, vdd):
+    """Parallel words through kit buffers, changing mid-way between ck250 edges."""
+    lines = ["* parallel data through kit buffers"]
+    for k in range(WORD):
+        bits = [int(word[k]) for word in words]
+        lines.append(f"vdsrc{k} dsrc{k} 0 pwl({transitions(word_times, bits, vdd, 0.0, 40e-12)})")
+        lines.append(f"xdbuf{k} dat{k} dsrc{k} vdd_b 0 sg13g2_buf_1")
+    return lines
+
+
+# ------------------------------------------------------------------------------
+# Slice and neighbours
+# ------------------------------------------------------------------------------
+def transmitter(codes):
+    dat = " ".join(f"dat{k}" for k in range(WORD))
+    trim, lines = code_pins("ttrim", codes["tail_trim"], 6)
+    pins = []
+    for prefix, key in TAPS:
+        nodes, tied = code_pins(f"v{prefix}", codes[key], 6)
+        pins += nodes
+        lines += tied
+    return ["* victim transmitter",
+            "xtxclk ck1g_in rst_tx vbc ck1g_p ck1g_n ck1g ck1gb ck500 ck500b ck250 ck250b vdd 0 tx_clkgen",
+            f"xtxser {dat} ck250 ck250b ck500 ck500b ck1g ck1gb e_p e_n o_p o_n ep_p ep_n op_p op_n "
+            "vdd 0 tx_ser",
+            "xmuxd e_p e_n o_p o_n ck1g_p ck1g_n vbc d_p d_n vdd 0 tx_mux_cml",
+            "xmuxdd op_p op_n ep_p ep_n ck1g_p ck1g_n vbc dd_p dd_n vdd 0 tx_mux_cml",
+            f"xtxbias iref {' '.join(trim)} vbn vbc vdd 0 tx_bias",
+            "xtxdrv d_p d_n dd_p dd_n a_p a_n ad_p ad_n b_p b_n bd_p bd_n "
+            f"{' '.join(pins)} vbn pad_v_tx rep vdd 0 tx_driver"] + lines
+
+
+def neighbour(name, codes, vdd):
+    """A neighbour's driver on the bench supply; its own canceller taps are idle."""
+    trim, lines = code_pins(f"{name}trim", codes["tail_trim"], 6)
+    pins = []
+    for prefix, key in TAPS:
+        nodes, tied = code_pins(f"{name}{prefix}", codes["post"] if key == "post" else 32, 6)
+        pins += nodes
+        lines += tied
+    idle = f"{name}idle_p {name}idle_n " * 4
+    return [f"* neighbour {name}",
+            f"x{name}bias {name}iref {' '.join(trim)} {name}vbn {name}vbc vdd_b 0 tx_bias",
+            f"i{name}iref vdd_b {name}iref 100u",
+            f"r{name}iref vdd_b {name}iref 1meg",
+            f"v{name}idlep {name}idle_p 0 {vdd}",
+            f"v{name}idlen {name}idle_n 0 {vdd - CML_SWING}",
+            f"x{name}drv {name}d_p {name}d_n {name}dd_p {name}dd_n {idle}"
+            f"{' '.join(pins)} {name}vbn pad_{name}_tx {name}rep vdd_b 0 tx_driver"] + lines
+
+
+def receiver(codes):
+    vcode, lines = code_pins("vc", codes["vref"], 5)
+    duty, tied = code_pins("du", codes["duty"], 6)
+    lines += tied
+    body = ["* victim receiver",
+            f"xrxfront pad_v_rx vref {' '.join(vcode)} cal vdd 0 rx_front",
+            "rcal cal 0 1",
+            f"xrxclk ck_fwd rst_rx {' '.join(duty)} cks cksb ck500r ck250r vdd 0 rx_clk"]
+    for name, clock, threshold in (("even", "cks", 64), ("odd", "cksb", 64),
+                                   ("err", "cks", codes["threshold"])):
+        trim, tied = code_pins(f"{name}tr", codes[f"trim_{name}"], 6)
+        lines += tied
+        thr, tied = code_pins(f"{name}th", threshold, 7)
+        lines += tied
+        body.append(f"xsl{name} pad_v_rx vref {clock} {' '.join(trim)} {' '.join(thr)} "
+                    f"q{name} q{name}b vdd 0 rx_slicer")
+    rd = " ".join(f"rd{k}" for k in range(8))
+    re = " ".join(f"re{k}" for k in range(4))
+    body.append(f"xrxdes qeven qodd qerr cks cksb ck500r ck250r rst_rx {rd} {re} vdd 0 rx_des")
+    return body + lines
+
+
+def channel(far_loads):
+    lines = ["* channel",
+             "xch pad_na_tx pad_v_tx pad_nb_tx pad_na_rx pad_v_rx pad_nb_rx biaxo_channel",
+             "rterma pad_na_rx vdd_b 50",
+             "rtermb pad_nb_rx vdd_b 50"]
+    return lines + far_loads
+
+
+def forwarded_clock(vdd, delay):
+    return ["* forwarded clock from the clock lane through 100 ohm",
+            f"vfwd fwd_src 0 pulse(0 {vdd} {delay:.6g} 50p 50p {UI - 50e-12:.6g} {PERIOD:.6g})",
+            "rfwd fwd_src ck_fwd 100"]
+
+
+# ------------------------------------------------------------------------------
+# ngspice
+# ------------------------------------------------------------------------------
+def spiceinit(folder):
+    pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set wr_singlescale", "set wr_vecnames"]
+    lines += [f"osdi {pdk / 'ihp-sg13g2/libs.tech/ngspice/osdi' / model}" for model in OSDI]
+    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def deck(title, header, netlist, body, stop, vectors, output, start="uic"):
+    pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+    saves = " ".join(vectors)
+    return "\n".join([
+        title,
+        f".include {header}",
+        f".include {netlist}",
+        f".include {pdk / STDCELLS}",
+        f".include {LADDER}",
+        *body,
+        ".option reltol=1e-3",
+        ".control",
+        "set num_threads=1",
+        f"save {saves}",
+        f"tran 20p {stop * 1e9:.4f}n 0 40p {start}",
+        "rusage totiter traniter tranpoints",
+        f"wrdata {output} {saves}",
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def run_ngspice(folder, name, text):
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder,
+                            capture_output=True, text=True)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    log = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(log)
+    failed = [line for line in log.splitlines()
+              if line.lower().startswith("error") or "simulation(s) aborted" in line.lower()
+              or "timestep too small" in line.lower()]
+    if result.returncode != 0 or failed:
+        raise LaneError(f"ngspice failed on {name} (exit {result.returncode}): "
+                        + "; ".join(failed[:5]))
+    return (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+
+
+def circular_phase(times, period):
+    """Mean phase of event times modulo the period."""
+    if len(times) == 0:
+        raise LaneError("no events to take a phase from")
+    angles = 2 * np.pi * (np.asarray(times) % period) / period
+    mean = np.angle(np.mean(np.exp(1j * angles)))
+    return (mean % (2 * np.pi)) * period / (2 * np.pi)
+
+
+def midlevel_crossings(t, v, window):
+    part = v[window]
+    return measure.crossings(t[window], part, 0.5 * (part.max() + part.min()), "both")
+
+
+# ------------------------------------------------------------------------------
+# Launch phases
+# ------------------------------------------------------------------------------
+def launch(folder, header, netlist, codes, vdd):
+    """Victim transmitter alone sending 0101 from its operating point.
+
+    Gives the phases of ck250, d and both pads, and the settled bias and
+    reference voltages, which start the lane so that it need not wait for
+    their filters.
+    """
+    load = codes["cml_load_ohm"]
+    quiet = [0, 0]
+    body = supplies(vdd, ramp=False) + transmitter(codes)
+    for k in range(WORD):
+        body.append(f"rdat{k} dat{k} {'vdd_b' if k % 2 else '0'} 1")
+    for name in ("a", "ad", "b", "bd"):
+        body += cml_source(name, [0.0, 1.0], quiet, vdd, load)
+    vcode, tied = code_pins("vc", codes["vref"], 5)
+    body += tied + [f"xrxfront pad_v_rx vref {' '.join(vcode)} cal vdd 0 rx_front", "rcal cal 0 1"]
+    body += channel(["rneara pad_na_tx vdd_b 50", "rnearb pad_nb_tx vdd_b 50"])
+    vectors = ["v(ck250)", "v(d_p)", "v(d_n)", "v(pad_v_tx)", "v(pad_v_rx)"] + list(SETTLED)
+    cpu = run_ngspice(folder, "launch",
+                      deck("* biaxo launch phases", header, netlist, body, LAUNCH_NS * 1e-9, vectors,
+                           "launch.txt", start=""))
+    wave = measure.read_wrdata(folder / "launch.txt", ["time"] + vectors)
+
+    t = wave["time"]
+    late = t > (LAUNCH_NS - 5) * 1e-9
+    ck250 = measure.crossings(t, wave["v(ck250)"], vdd / 2, "rise")
+    ck250 = ck250[ck250 > RESET_NS * 1e-9]
+    d_cross = measure.crossings(t[late], (wave["v(d_p)"] - wave["v(d_n)"])[late], 0.0, "both")
+    if len(ck250) < 2 or len(d_cross) < 6:
+        raise LaneError("launch run: the transmitter did not toggle")
+    return {
+        "ck250": ck250[0],
+        "d": circular_phase(d_cross, UI),
+        "near": circular_phase(midlevel_crossings(t, wave["v(pad_v_tx)"], late), UI),
+        "far": circular_phase(midlevel_crossings(t, wave["v(pad_v_rx)"], late), UI),
+        "settled": {vector: float(np.mean(wave[vector][late])) for vector in SETTLED},
+        "cpu": cpu,
+    }
+
+
+# ------------------------------------------------------------------------------
+# Lane
+# ------------------------------------------------------------------------------
+def lane(folder, header, netlist, codes, vdd, corner, stop_ns):
+    phases = launch(folder, header, netlist, codes, vdd)
+    stop = stop_ns * 1e-9
+    load = codes["cml_load_ohm"]
+
+    # victim: one contiguous PRBS7, each word held around its ck250 edge
+    edges = phases["ck250"] + np.arange(int((stop - phases["ck250"]) / (4 * PERIOD)) + 2) * 4 * PERIOD
+    sent = prbs.prbs(7, len(edges) * WORD)
+    words = [sent[WORD * w: WORD * (w + 1)] for w in range(len(edges))]
+    word_times = [0.0] + list(edges[:-1] + 2 * PERIOD)
+
+    # neighbours: taps switch with d, their own drivers half a UI later
+    times = phases["d"] + np.arange(int(stop / UI) + 2) * UI
+    neighbour_a = prbs.prbs(9, len(times) + 1)
+    neighbour_b = prbs.prbs(11, len(times) + 1)
+    body = supplies(vdd, ramp=True) + data_sources(word_times, words, vdd) + transmitter(codes)
+    body += neighbour("na", codes, vdd) + neighbour("nb", codes, vdd)
+    body += channel([]) + receiver(codes)
+    body += forwarded_clock(vdd, phases["far"] + codes["clock_skew_ps"] * 1e-12)
+    body.append(".ic " + " ".join(f"v({node})={phases['settled'][vector]:.4f}"
+                                  for vector, nodes in SETTLED.items() for node in nodes))
+    for name, stream in (("a", neighbour_a), ("b", neighbour_b)):
+        body += cml_source(name, times, stream[1:], vdd, load)
+        body += cml_source(f"{name}d", times, stream[:-1], vdd, load)
+        body += cml_source(f"n{name}d", times + UI / 2, stream[1:], vdd, load)
+        body += cml_source(f"n{name}dd", times + UI / 2, stream[:-1], vdd, load)
+
+    vectors = (["v(pad_v_rx)", "v(vref)", "v(cks)", "v(cksb)", "v(qeven)", "v(qodd)",
+                "v(ck250r)", "i(vslice)", "v(pad_v_tx)", "v(pad_na_tx)", "v(pad_nb_tx)",
+                "v(a_p)", "v(a_n)", "v(nad_p)", "v(nad_n)", "v(b_p)", "v(b_n)",
+                "v(nbd_p)", "v(nbd_n)"] + [f"v(rd{k})" for k in range(8)])
+    cpu = run_ngspice(folder, "lane",
+                      deck(f"* biaxo lane at {corner}", header, netlist, body, stop, vectors, "lane.txt"))
+    wave = measure.read_wrdata(folder / "lane.txt", ["time"] + vectors)
+    return evaluate(folder, wave, sent, codes, vdd, corner, cpu + phases["cpu"])
+
+
+def evaluate(folder, wave, sent, codes, vdd, corner, cpu):
+    t = wave["time"]
+    slicer_input = wave["v(pad_v_rx)"] - wave["v(vref)"]
+    start = COMPARE_FROM_NS * 1e-9
+    late = t > start
+    periodic = np.tile(sent[:127], len(sent) // 127 + 2)
+
+    # sampling instants at the slicer pins, one UI clear of either end
+    even = measure.sampling_times(t, wave["v(cks)"], vdd, "rise")
+    odd = measure.sampling_times(t, wave["v(cksb)"], vdd, "rise")
+    instants = np.sort(np.concatenate([even, odd]))
+    instants = instants[(instants > start) & (instants < t[-1] - 2 * UI)]
+    nodes = np.where(np.isin(instants, even), "v(qeven)", "v(qodd)")
+    held = [measure.sample(t, wave[node], [instant + 0.9 * UI])[0]
+            for instant, node in zip(instants, nodes)]
+    slicer = measure.compare(periodic, measure.digitise(np.array(held), vdd))
+    if not slicer.found:
+        raise LaneError(f"slicer decisions do not align with the PRBS7 sent "
+                        f"({slicer.errors} of {slicer.bits})")
+    aligned = periodic[slicer.offset: slicer.offset + len(instants)]
+
+    # words from the deserialiser
+    word_edges = measure.sampling_times(t, wave["v(ck250r)"], vdd, codes["des_edge"])
+    word_edges = word_edges[(word_edges > start) & (word_edges < t[-1] - 2 * PERIOD)]
+    stream = []
+    for edge in word_edges:
+        at = [edge + codes["des_sample_ps"] * 1e-12]
+        stream += [measure.sample(t, wave[f"v(rd{k})"], at)[0] for k in range(WORD)]
+    words = measure.compare(periodic, measure.digitise(np.array(stream), vdd))
+
+    # eye at the slicer input
+    samples = measure.sample(t, slicer_input, instants)
+    height = measure.eye_height(samples, aligned)
+    width = measure.eye_width(t, slicer_input, 0.0, instants, aligned, UI)
+    centre = 0.5 * (samples[aligned == 1].min() + samples[aligned == 0].max())
+    crossing = circular_phase(measure.crossings(t[late], slicer_input[late], 0.0, "both"), UI)
+    sample_after = ((circular_phase(instants, UI) - crossing) % UI) * 1e12
+
+    # energy over the compared window
+    energy = measure.energy_pj_per_bit(t, -wave["i(vslice)"], vdd, 1 / UI, instants[0], instants[-1])
+
+    # neighbours at the transmit pads, and the taps' lead at the driver pins
+    victim = circular_phase(midlevel_crossings(t, wave["v(pad_v_tx)"], late), UI)
+    figures = {"errors": words.errors, "bits": words.bits,
+               "slicer_errors": slicer.errors, "slicer_bits": slicer.bits,
+               "eye_height_mv": height * 1e3, "eye_width_ui": width,
+               "energy_pj_per_bit": energy}
+    for name in ("a", "b"):
+        own = circular_phase(midlevel_crossings(t, wave[f"v(pad_n{name}_tx)"], late), UI)
+        figures[f"skew_{name}_ps"] = ((own - victim) % UI) * 1e12
+        tap = measure.crossings(t[late], (wave[f"v({name}_p)"] - wave[f"v({name}_n)"])[late], 0.0, "both")
+        launch = measure.crossings(t[late], (wave[f"v(n{name}d_p)"] - wave[f"v(n{name}d_n)"])[late],
+                                   0.0, "both")
+        figures[f"tap_lead_{name}_ps"] = ((circular_phase(launch, UI) - circular_phase(tap, UI)) % UI) * 1e12
+    figures["vref_minus_centre_mv"] = -centre * 1e3
+    figures["sample_after_crossing_ps"] = sample_after
+    figures["cpu_s_per_bit"] = cpu / words.bits
+
+    plot_eye(folder, t, slicer_input, instants, corner)
+    return figures
+
+
+def plot_eye(folder, t, signal, instants, corner):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
+    for instant in instants:
+        window = (t > instant - UI) & (t < instant + UI)
+        axes.plot((t[window] - instant) * 1e12, signal[window] * 1e3, color="tab:blue",
+                  linewidth=0.5, alpha=0.4)
+    axes.axvline(0, color="black", linewidth=0.6)
+    axes.axhline(0, color="black", linewidth=0.6)
+    axes.set_xlabel("time from the sampling edge (ps)")
+    axes.set_ylabel("pad minus vref (mV)")
+    axes.set_title(f"Slicer input, transistor lane, {corner}, schematic")
+    figure.tight_layout()
+    figure.savefig(folder / "eye.png")
+    plt.close(figure)
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--stop-ns", type=float, default=None,
+                        help="shorter run while debugging; never used by sign-off")
+    args = parser.parse_args()
+
+    try:
+        header = Path(os.environ["SIGNOFF_HEADER"])
+        netlist = Path(os.environ["SIGNOFF_NETLIST"])
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        corner = os.environ["SIGNOFF_CORNER"]
+    except KeyError as missing:
+        sys.exit(f"lane: environment variable {missing} is not set")
+    for path in (header, netlist, LADDER, CODES):
+        if not path.is_file():
+            sys.exit(f"lane: missing file {path}")
+
+    with open(CODES, "rb") as source:
+        table = tomllib.load(source)
+    codes = table["codes"] | table.get("corner", {}).get(corner, {})
+    stop_ns = args.stop_ns or COMPARE_FROM_NS + BITS_WANTED * UI * 1e9 + 10
+    spiceinit(folder)
+    try:
+        figures = lane(folder, header, netlist, codes, vdd, corner, stop_ns)
+    except (LaneError, ValueError, FileNotFoundError) as failure:
+        sys.exit(f"lane: {failure}")
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()

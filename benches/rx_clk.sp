@@ -1,0 +1,234 @@
+Biaxo RX clock path: rx_clk duty range, insertion delay and current
+
+* ==============================================================================
+* rx_clk.sp  duty corrector against input duty and code
+* ==============================================================================
+
+* ------------------------------------------------------------------------------
+* Supplies
+* ------------------------------------------------------------------------------
+* rx_clk has its own source so that its current can be read. The code and
+* reset sources are bench-side and draw no current from vdd.
+vdd     vdd     0 {vdd}
+
+* ------------------------------------------------------------------------------
+* Forwarded clock, 1 GHz, 40 ps edges through 100 ohm
+* ------------------------------------------------------------------------------
+* The pulse width is set for each run in the control section.
+vck     ck_src  0 pulse(0 {vdd} 0 40p 40p 460p 1n)
+rck     ck_src  ck_in 100
+
+* reset released at 1.5 ns
+vrst    rst_src 0 pwl(0 {vdd} 1.5n {vdd} 1.54n 0)
+rrst    rst_src rst 1k
+
+* duty code, 32 to start
+vdu0    du0     0 0
+vdu1    du1     0 0
+vdu2    du2     0 0
+vdu3    du3     0 0
+vdu4    du4     0 0
+vdu5    du5     0 {vdd}
+
+* ------------------------------------------------------------------------------
+* Device and loads
+* ------------------------------------------------------------------------------
+xdut ck_in rst du0 du1 du2 du3 du4 du5 cks cksb ck500 ck250 vdd 0 rx_clk
+
+* cks: even and error slicers 2 x 15 fF, duty detector 5 fF, rx_des 2 fF, wire 10 fF
+ccks    cks     0 47f
+* cksb: odd slicer 15 fF, duty detector 5 fF, rx_des 2 fF, wire 10 fF
+ccksb   cksb    0 32f
+* ck500: wire to rx_des 5 fF; ck250: rx_des clock buffer 2 fF and wire 5 fF
+cck500  ck500   0 5f
+cck250  ck250   0 7f
+
+.control
+set num_threads=1
+
+* ------------------------------------------------------------------------------
+* Run plan
+* ------------------------------------------------------------------------------
+* Runs 0 to 5 are fixed: code 32, 0, 63 and 31 at 50 % input, then code 32
+* at 42 and 58 %. Runs 6 to 14 try three codes around the one that the
+* measured law predicts for each input duty, and the best is kept.
+let nrun    = 15
+compose rduty values 50 50 50 50 42 58 42 42 42 50 50 50 58 58 58
+compose rcode values 32 0 63 31 32 32 0 0 0 0 0 0 0 0 0
+let result  = vector(15)
+let failed  = 0
+let vsup    = 0
+let ins     = 0
+let cur     = 0
+let bit     = 0
+let pw      = 0
+let run     = 0
+let code    = 0
+let rest    = 0
+let half    = 0
+let t0      = 0
+let t1      = 0
+let lsb     = 0
+let guess   = 0
+let pick    = 0
+let j       = 0
+let best    = vector(3)
+let bestcode = vector(3)
+let tstop   = 0
+
+while run < nrun
+
+  * predicted codes, once the fixed runs are in
+  if run = 6
+    let lsb = (result[2] - result[1])/63
+    if lsb <= 0
+      let failed = failed + 1
+      let lsb = 1
+    end
+    let j = 0
+    while j < 3
+      if j = 0
+        let guess = 32 + (50 - result[4])/lsb
+      end
+      if j = 1
+        let guess = 32 + (50 - result[0])/lsb
+      end
+      if j = 2
+        let guess = 32 + (50 - result[5])/lsb
+      end
+      let pick = floor(guess + 0.5)
+      if pick < 1
+        let pick = 1
+      end
+      if pick > 62
+        let pick = 62
+      end
+      let rcode[6 + 3*j] = pick - 1
+      let rcode[7 + 3*j] = pick
+      let rcode[8 + 3*j] = pick + 1
+      let j = j + 1
+    end
+  end
+
+  * input duty and code
+  let code = rcode[run]
+  if run > 0
+    let pw = rduty[run]*1e-11 - 40e-12
+    alter @vck[pulse] = [ 0 $&vsup 0 40e-12 40e-12 $&pw 1e-9 ]
+    let rest = code
+    let bit = rest - 2*floor(rest/2)
+    let bit = bit*vsup
+    alter vdu0 dc = $&bit
+    let rest = floor(rest/2)
+    let bit = rest - 2*floor(rest/2)
+    let bit = bit*vsup
+    alter vdu1 dc = $&bit
+    let rest = floor(rest/2)
+    let bit = rest - 2*floor(rest/2)
+    let bit = bit*vsup
+    alter vdu2 dc = $&bit
+    let rest = floor(rest/2)
+    let bit = rest - 2*floor(rest/2)
+    let bit = bit*vsup
+    alter vdu3 dc = $&bit
+    let rest = floor(rest/2)
+    let bit = rest - 2*floor(rest/2)
+    let bit = bit*vsup
+    alter vdu4 dc = $&bit
+    let rest = floor(rest/2)
+    let bit = rest - 2*floor(rest/2)
+    let bit = bit*vsup
+    alter vdu5 dc = $&bit
+  end
+
+  * the first run is longer, to hold one whole ck250 period for the current
+  if run = 0
+    tran 2p 8.2n
+  else
+    tran 2p 5.2n
+  end
+  if run = 0
+    let vsup = mean(v(vdd))
+  end
+  let half = vsup/2
+
+  * sampling edges after three settled periods
+  let m_ck = -1
+  meas tran m_ck when v(ck_in)=$&half rise=4 > /dev/null
+  let t0 = m_ck
+  let m_s = -1
+  meas tran m_s when v(cks)=$&half rise=1 from=$&t0 > /dev/null
+  let t1 = m_s
+  let m_b = -1
+  meas tran m_b when v(cksb)=$&half rise=1 from=$&t1 > /dev/null
+  let m_s2 = -1
+  meas tran m_s2 when v(cks)=$&half rise=2 from=$&t0 > /dev/null
+  if m_ck < 0 | m_s < 0 | m_b < 0 | m_s2 < 0
+    let failed = failed + 1
+    let result[run] = -1
+  else
+    let result[run] = 100*(m_b - m_s)/(m_s2 - m_s)
+  end
+
+  * insertion delay and current at code 32, 50 % input
+  if run = 0
+    let ins = m_s - m_ck
+    let tstop = t1 + 4e-9
+    let m_i = 1
+    meas tran m_i avg i(vdd) from=$&t1 to=$&tstop > /dev/null
+    if m_i > 0
+      let failed = failed + 1
+    end
+    let cur = -m_i
+  end
+
+  destroy all
+  let run = run + 1
+end
+
+* ------------------------------------------------------------------------------
+* Best code for each input duty
+* ------------------------------------------------------------------------------
+let j = 0
+while j < 3
+  let best[j] = result[6 + 3*j]
+  let bestcode[j] = rcode[6 + 3*j]
+  let run = 7 + 3*j
+  while run < 9 + 3*j
+    if abs(result[run] - 50) < abs(best[j] - 50)
+      let best[j] = result[run]
+      let bestcode[j] = rcode[run]
+    end
+    let run = run + 1
+  end
+  let j = j + 1
+end
+
+if failed > 0
+  echo rx_clk bench: $&failed measurements failed, no figures printed
+  quit 1
+end
+
+* ------------------------------------------------------------------------------
+* Figures
+* ------------------------------------------------------------------------------
+let insertion_ps      = ins*1e12
+let duty_min_pct      = result[1]
+let duty_max_pct      = result[2]
+let duty_lsb_pct      = (result[2] - result[1])/63
+let duty_mid_step_pct = result[0] - result[3]
+let current_ua        = cur*1e6
+let code42 = bestcode[0]
+let code50 = bestcode[1]
+let code58 = bestcode[2]
+echo rx_clk codes for input duty 42 50 58 percent: $&code42 $&code50 $&code58
+let duty_pct = best[0]
+print duty_pct
+let duty_pct = best[1]
+print duty_pct
+let duty_pct = best[2]
+print duty_pct
+print insertion_ps duty_min_pct duty_max_pct duty_lsb_pct duty_mid_step_pct current_ua
+.endc
+
+.end

@@ -1,0 +1,126 @@
+Biaxo tx_mux_cml: swing, edges and delay into the main pair load
+
+* ==============================================================================
+* tx_mux_cml.sp  2:1 CML mux into the driver main pair
+* ==============================================================================
+
+* ------------------------------------------------------------------------------
+* Supplies
+* ------------------------------------------------------------------------------
+vdut    vdd    0 {vdd}
+vbench  vbench 0 {vdd}
+
+* ------------------------------------------------------------------------------
+* Bench circuits
+* ------------------------------------------------------------------------------
+.subckt bench_inv a y vb wn=1u wp=2u
+xn y a 0  0  sg13_lv_nmos w={wn} l=0.13u
+xp y a vb vb sg13_lv_pmos w={wp} l=0.13u
+.ends bench_inv
+
+* CML clock, crossings at 1.0 ns + k x 0.5 ns, 40 ps edges through the
+* 642 ohm load resistance of the clock buffer
+vckp  ckp_src 0 pulse({vdd-0.6} {vdd} 0.98n 40p 40p 460p 1n)
+vckn  ckn_src 0 pulse({vdd} {vdd-0.6} 0.98n 40p 40p 460p 1n)
+rckp  ckp_src ck_p 642
+rckn  ckn_src ck_n 642
+
+* CMOS data from inverters sized as the serialiser outputs. in0 changes
+* 250 ps after ck_p falls and in1 250 ps after it rises. The line carries
+* 1111 0000 1010 1100 1001 from 1.0 ns.
+vin0  in0_src 0 pwl(0 0 0.75n 0 0.79n {vdd} 2.75n {vdd} 2.79n 0 4.75n 0 4.79n {vdd} 7.75n {vdd} 7.79n 0 8.75n 0 8.79n {vdd} 9.75n {vdd} 9.79n 0)
+vin1  in1_src 0 pwl(0 0 1.25n 0 1.29n {vdd} 3.25n {vdd} 3.29n 0 7.25n 0 7.29n {vdd} 8.25n {vdd} 8.29n 0 10.25n 0 10.29n {vdd})
+xi0n  in0_src in0_n vbench bench_inv
+xi0p  in0_n   in0_p vbench bench_inv
+xi1n  in1_src in1_n vbench bench_inv
+xi1p  in1_n   in1_p vbench bench_inv
+
+* CML bias: 100 uA into one unit device
+ibc   vbench vbc 100u
+xmbc  vbc vbc 0 0 sg13_lv_nmos w=4u l=0.5u
+
+* ------------------------------------------------------------------------------
+* Device under test
+* ------------------------------------------------------------------------------
+xdut in0_p in0_n in1_p in1_n ck_p ck_n vbc out_p out_n vdd 0 tx_mux_cml
+
+* driver main pair gates, 60 fF a side
+cop out_p 0 60f
+con out_n 0 60f
+
+.control
+set num_threads=1
+tran 2p 11.5n
+
+let ck   = v(ck_p) - v(ck_n)
+let dout = v(out_p) - v(out_n)
+let failed = 0
+
+* ------------------------------------------------------------------------------
+* Settled levels at the ends of the 1111 and 0000 runs
+* ------------------------------------------------------------------------------
+meas tran vph find v(out_p) at=2.98n > /dev/null
+meas tran vpl find v(out_p) at=4.98n > /dev/null
+meas tran vnh find v(out_n) at=4.98n > /dev/null
+meas tran vnl find v(out_n) at=2.98n > /dev/null
+meas tran vdh find dout at=2.98n > /dev/null
+meas tran vdl find dout at=4.98n > /dev/null
+let swing = vph - vpl
+if (vnh - vnl) < swing
+  let swing = vnh - vnl
+end
+
+* ------------------------------------------------------------------------------
+* 20-80 % edges: fall at 3.0 ns after 1111, rise at 5.0 ns after 0000
+* ------------------------------------------------------------------------------
+let d20 = vdl + 0.2*(vdh - vdl)
+let d80 = vdl + 0.8*(vdh - vdl)
+let p20 = vpl + 0.2*(vph - vpl)
+let p80 = vpl + 0.8*(vph - vpl)
+let trise = -1
+meas tran trise trig dout val=$&d20 rise=1 td=4.9n targ dout val=$&d80 rise=1 td=4.9n > /dev/null
+let tfall = -1
+meas tran tfall trig dout val=$&d80 fall=1 td=2.9n targ dout val=$&d20 fall=1 td=2.9n > /dev/null
+let tprise = -1
+meas tran tprise trig v(out_p) val=$&p20 rise=1 td=4.9n targ v(out_p) val=$&p80 rise=1 td=4.9n > /dev/null
+let tpfall = -1
+meas tran tpfall trig v(out_p) val=$&p80 fall=1 td=2.9n targ v(out_p) val=$&p20 fall=1 td=2.9n > /dev/null
+
+* ------------------------------------------------------------------------------
+* Delay from the clock crossing to the output crossing
+* ------------------------------------------------------------------------------
+let tdr = -1
+meas tran tdr trig ck val=0 rise=1 td=4.8n targ dout val=0 rise=1 td=4.8n > /dev/null
+let tdf = -1
+meas tran tdf trig ck val=0 rise=1 td=2.8n targ dout val=0 fall=1 td=2.8n > /dev/null
+if trise < 0 | tfall < 0 | tprise < 0 | tpfall < 0 | tdr < 0 | tdf < 0
+  let failed = failed + 1
+end
+
+meas tran idut avg i(vdut) from=1n to=11n > /dev/null
+
+if failed > 0
+  echo tx_mux_cml bench: an edge or delay measurement failed, no figures printed
+  quit 1
+end
+
+let swing_v   = swing
+let swing_diff_v = vdh - vdl
+let edge_ps   = trise*1e12
+if tfall > trise
+  let edge_ps = tfall*1e12
+end
+let edge_se_ps = tprise*1e12
+if tpfall > tprise
+  let edge_se_ps = tpfall*1e12
+end
+let delay_ps   = tdr*1e12
+if tdf > tdr
+  let delay_ps = tdf*1e12
+end
+let current_ma = -idut*1e3
+let rload_ohm  = swing/(-idut)
+print swing_v swing_diff_v edge_ps edge_se_ps delay_ps current_ma rload_ohm
+.endc
+
+.end

@@ -1,0 +1,74 @@
+==========================
+TX clock generator
+==========================
+
+1. Design
+=========
+
+``tx_clkgen`` buffers the 1 GHz CMOS clock from the testbench into
+complementary CMOS clocks for the serialiser, divides it by 2 and 4 with two
+resettable toggle flip-flops, and converts it to the CML clock of the two
+muxes. The complement of each CMOS clock is made through an always-on
+transmission gate, so that ck1g and ck1gb cross within 5 ps. The /2 toggles
+on the falling edge of ck1g and the /4 on the rising edge of ck500.
+
+The CML buffer is one nmos pair driven by the full-swing CMOS clock, with
+642 ohm rppd loads and a tail of ten 100 uA units from vbc. Its pair is
+driven one gate ahead of the CMOS clock outputs, so that the CMOS clock, and
+with it the retimed data, lags the CML clock.
+
+2. Ports
+========
+
+The ports are listed in the following table.
+
+=============  =========  ==================================================
+Port           Type       Function
+=============  =========  ==================================================
+ck1g_in        CMOS in    1 GHz clock from the testbench
+rst            CMOS in    high holds ck500 and ck250 low
+vbc            bias in    CML bias, 100 uA per unit device
+ck1g_p/ck1g_n  CML out    1 GHz clock of both muxes, ck1g_p in phase with ck1g_in
+ck1g/ck1gb     CMOS out   1 GHz clock of the serialiser, ck1g in phase with ck1g_in
+ck500/ck500b   CMOS out   500 MHz clock of the 4:2 stage
+ck250/ck250b   CMOS out   250 MHz clock of the 8:4 stage and the data flops
+vdd, vss       supply     1.2 V and ground
+=============  =========  ==================================================
+
+3. Reset and phase
+==================
+
+rst must fall while ck1g_in is high. ck500 and ck250 then rise together
+after the first falling edge of ck1g_in that follows, and keep that phase.
+Because a data word is launched by the rising edge of ck250, every word
+starts on a falling edge of ck1g_in.
+
+4. Results
+==========
+
+The testbench drives the clock through two inverters, releases rst in the
+middle of a high phase, and loads the outputs with the serialiser, both
+muxes with their driver loads, and a 10 fF flop buffer on ck250. The
+following table gives the figures of ``signoff sim signoff/biaxo.toml
+tx_clkgen --corner tt`` (and ``slow``, ``fast``) on the schematic. Edges are
+20-80 %, of the differential clock unless marked single-ended, and delays are
+from ck1g_in.
+
+=======================  ======  ======  ======  ===========
+Figure                   tt      slow    fast    Budget
+=======================  ======  ======  ======  ===========
+CML swing (V)            0.643   0.597   0.595   >= 0.55
+CML edge (ps)            97      142     69
+CML edge, single (ps)    102     97      94
+CML duty (%)             48.6    48.2    48.7
+CML delay (ps)           184     249     138
+ck1g delay (ps)          178     251     128
+ck1g to ck1gb skew (ps)  -1.5    -4.8    -0.6
+ck500 after edge (ps)    396     555     288
+ck250 after edge (ps)    651     908     472
+Supply current (mA)      1.18    0.99    1.29
+=======================  ======  ======  ======  ===========
+
+The swing budget is met at every corner. The CML edge is slow because each
+side carries the 20 um clock switches of both muxes, and it is the main
+cause of the slow mux edge at the slow corner (see the mux datasheet).

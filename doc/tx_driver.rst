@@ -1,0 +1,98 @@
+tx_driver
+=========
+
+1. Design
+---------
+
+The driver is a single-ended current-mode output stage. The main NMOS pair (w 100 um, l 0.13 um each) steers an 8 mA tail between the pad and a 25 ohm rppd replica load to vdd. With d at 1 the tail flows into the replica and the pad is high. The pad is terminated by 50 ohm of rppd to vdd, so with the 50 ohm far termination the line sees about 25 ohm and swings about 200 mV. Termination and replica are 8 and 16 parallel copies of one 400 ohm rppd unit (w 4 um, l 5.9 um), so a reference resistor for the tail trim can be built from the same unit.
+
+Five taps add current at the pad: the post-cursor tap fed by dd, and four canceller taps fed by a, ad, b and bd. Each tap is a balanced offset-binary current DAC of six binary segments (1u to 32u, u = 13 uA) that are always on. A segment holds two pairs with crossed inputs, and its code bit enables the tail of one of them. The enabled pair sends the segment's current to the pad when the tap's data equals the code bit and to vdd otherwise. No tap current ever reaches the replica, so the replica carries the main tail alone and the tail trim sees only the main current.
+
+Every tail is built from one unit (w 1.5 um, l 0.5 um, 13 uA). The main tail is 615 units drawn as fingers and the segments are 1 to 32 units, all on vbn from tx_bias, so the trim scales the main tail and the taps together. The idle tail of each segment has its gate switched from vbn to vss, which costs no headroom. At slow the main tail's drain sits at 0.32 V with d at 1, 86 mV above its saturation voltage at 8 mA.
+
+2. Ports
+--------
+
+The cell's ports are listed in the following table. Codes are offset binary, LSB first, and mid code 32 is the nearest to zero.
+
+=================================  =========  =========================================================
+Port                               Direction  Function
+=================================  =========  =========================================================
+d_p, d_n                           in         data, CML from the data mux
+dd_p, dd_n                         in         data one UI later, CML from the second mux, feeds post tap
+a_p, a_n, ad_p, ad_n               in         neighbour A data and its one-UI-delayed copy, CML
+b_p, b_n, bd_p, bd_n               in         neighbour B data and its one-UI-delayed copy, CML
+post0 ... post5                    in         post tap code, CMOS
+ca0_0 ... ca0_5                    in         canceller code of the tap fed by a, CMOS
+ca1_0 ... ca1_5                    in         canceller code of the tap fed by ad, CMOS
+cb0_0 ... cb0_5                    in         canceller code of the tap fed by b, CMOS
+cb1_0 ... cb1_5                    in         canceller code of the tap fed by bd, CMOS
+vbn                                in         trimmed tail bias from tx_bias
+pad                                out        line pad, 50 ohm rppd to vdd inside
+rep                                out        replica node, 25 ohm rppd to vdd inside, for tx_calcmp
+vdd, vss                           supply     1.2 V and ground
+=================================  =========  =========================================================
+
+3. Tap law
+----------
+
+For a tap with code P and data x, the pad current and the tap's signed weight are given in the following table. The weight is the pad current with x at 1 less that with x at 0, so a positive weight pulls the pad lower while the tap's data is 1. The unit is u = I_main / 615, which is 13.0 uA when the main tail is 8 mA.
+
+==========================  =====================
+Quantity                    Value
+==========================  =====================
+Pad current, x = 1          P x u
+Pad current, x = 0          (63 - P) x u
+Signed weight               (2P - 63) x u
+Step of the weight          2u = 26 uA (0.33 %)
+Range of the weight         -63u to +63u (819 uA)
+Pad mean current            (I_main + 5 x 63u) / 2
+==========================  =====================
+
+4. Results
+----------
+
+The testbench biases the driver from tx_bias with iref of 100 uA through 1 Mohm. It first finds the replica resistance and the pad's load resistance from 1 mA steps into rep and pad, then searches the trim code for the main tail nearest 8 mA, as the calibration does. The tap weights and the pad mean at end codes (post at 0, cancellers at 63) come from operating points. A 25 ns transient follows with every tap at mid code. The CML inputs come through 200 ohm with 40 ps edges, the neighbours launch 250 ps after the victim, and the pad drives 200 fF in parallel with 50 ohm to a separate bench supply, which stands for the line and its far termination. For 8 ns, d stays at 1 while dd and the neighbours switch, and the replica current is taken there. Every stream then repeats a balanced 16-bit pattern, and one whole period gives the mean currents, levels, edges and the input charge of d and dd.
+
+The figures in the following table come from ``signoff sim signoff/biaxo.toml tx_driver --corner tt`` (and ``slow``, ``fast``) on the schematic.
+
+==========================  ========  ========  ========  =====================
+Figure                      tt        slow      fast      Budget
+==========================  ========  ========  ========  =====================
+trim_code                   32        42        23
+main_code32_ma              7.98      7.40      8.71
+main_ma                     7.98      8.03      8.03      8
+replica_ma                  7.97      8.03      8.02      equal to main_ma
+replica_ripple_ua           37        17        60
+pad_high_v (V)              1.148     1.086     1.210
+pad_low_v (V)               0.951     0.877     1.022
+swing_mv                    197       209       188
+rise_ps (20-80 %)           33        34        33
+fall_ps (20-80 %)           22        24        21
+edge_ps                     33        34        33        120 or below at slow
+delay_rise_ps               1.3       3.0       0.3
+delay_fall_ps               16.3      16.9      16.4
+pad_mean_ma (transient)     5.99      6.00      6.05
+pad_mean_end_ma             6.04      6.05      6.10
+tap_lsb_ua                  26.2      26.1      26.7
+tap_max_ua                  825       823       840
+tap_min_ua                  -825      -822      -840
+tap_mid_step_ua             26.3      26.4      26.9
+supply_ma                   9.43      9.29      9.68
+power_mw                    11.3      10.6      12.2
+line_ma                     2.99      3.16      2.86
+tail_node_v (V)             0.408     0.321     0.492
+cin_d_ff                    120       118       124
+cin_dd_ff                   27        26        28
+r_rep_ohm                   24.9      27.7      22.4
+r_load_ohm                  25.0      26.3      23.6
+==========================  ========  ========  ========  =====================
+
+The replica current with the neighbours and dd switching differs from the main tail by less than 0.1 %. The input capacitances are the charge drawn per side over one edge, divided by the 0.6 V swing, so they include the pair's Miller charge. The supply current is what the driver and tx_bias draw from their own vdd. The far termination supplies line_ma on top of it, so the tails and bias together draw 12.4 mA at typical, or 14.4 mW for the tails alone.
+
+5. Limits
+---------
+
+The pad falls 14 to 16 ps later after its input crossing than it rises, at every corner. The input common mode dips by 0.3 V at each crossing and the main tail's node follows it, so the pair's total current sags during the crossing and overshoots after it. The overshoot lands on the pad for a falling pad and on the replica for a rising one. This is a duty-cycle distortion of about 0.03 UI, and it also makes the transient pad mean 0.9 % lower than the value from operating points. Drawing the main tail as 615 fingers with shared drains rather than separate devices took 2 ps off. A cascode on the tail would isolate the rest of its drain capacitance, but there is no headroom for it at slow.
+
+The taps' edges and the canceller taps' weights in the transient were run at mid code only. Mismatch, the driver with the real muxes and the coupled channel were not run in this testbench.
