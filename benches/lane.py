@@ -20,10 +20,11 @@ from biaxo import measure, prbs  # noqa: E402
 UI = 500e-12
 PERIOD = 2 * UI
 WORD = 8
-RAMP_NS = 0.5
+START_NS = 0.5
 RESET_NS = 2.25
 COMPARE_FROM_NS = 14.0
 BITS_WANTED = 136
+WORD_LAUNCH = 300e-12
 CML_SWING = 0.6
 CML_EDGE = 60e-12
 CODES = ROOT / "benches" / "lane_codes.toml"
@@ -31,7 +32,7 @@ LADDER = ROOT / "channel" / "ladder.sp"
 STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 LAUNCH_NS = 10.0
-# slow bias and reference nodes start the lane where the launch run left them
+# bias and reference voltages of the launch run help the lane's operating point
 SETTLED = {"v(vbn)": ["vbn", "navbn", "nbvbn"], "v(vbc)": ["vbc", "navbc", "nbvbc"],
            "v(vref)": ["vref"]}
 TAPS = (("post", "post"), ("ca0_", "a0"), ("ca1_", "a1"), ("cb0_", "b0"), ("cb1_", "b1"))
@@ -77,17 +78,16 @@ def cml_source(name, times, bits, vdd, resistance):
     ]
 
 
-def supplies(vdd, ramp):
-    rail = f"pwl(0 0 {RAMP_NS}n {vdd})" if ramp else f"{vdd}"
+def supplies(vdd):
     return [
         "* supplies, the slice's own apart from the bench's",
-        f"vslice vdd 0 {rail}",
-        f"vbench vdd_b 0 {rail}",
+        f"vslice vdd 0 {vdd}",
+        f"vbench vdd_b 0 {vdd}",
         "* bench 1 GHz clock and resets through kit buffers",
-        f"vckraw ckraw 0 pulse(0 {vdd} {RAMP_NS + 0.5}n 40p 40p {UI - 40e-12:.6g} {PERIOD:.6g})",
+        f"vckraw ckraw 0 pulse(0 {vdd} {START_NS + 0.5}n 40p 40p {UI - 40e-12:.6g} {PERIOD:.6g})",
         "xckb1 ckb1 ckraw vdd_b 0 sg13g2_buf_2",
         "xckb2 ck1g_in ckb1 vdd_b 0 sg13g2_buf_4",
-        f"vrst rst_src 0 pwl(0 0 {RAMP_NS}n {vdd} {RESET_NS}n {vdd} {RESET_NS + 0.04}n 0)",
+        f"vrst rst_src 0 pwl(0 0 {START_NS}n {vdd} {RESET_NS}n {vdd} {RESET_NS + 0.04}n 0)",
         "xrstt rst_tx rst_src vdd_b 0 sg13g2_buf_1",
         "xrstr rst_rx rst_src vdd_b 0 sg13g2_buf_1",
         "* reference current with finite output resistance",
@@ -193,7 +193,7 @@ def spiceinit(folder):
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
-def deck(title, header, netlist, body, stop, vectors, output, start="uic"):
+def deck(title, header, netlist, body, stop, vectors, output):
     pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
     saves = " ".join(vectors)
     return "\n".join([
@@ -207,7 +207,7 @@ def deck(title, header, netlist, body, stop, vectors, output, start="uic"):
         ".control",
         "set num_threads=1",
         f"save {saves}",
-        f"tran 20p {stop * 1e9:.4f}n 0 40p {start}",
+        f"tran 20p {stop * 1e9:.4f}n 0 40p",
         "rusage totiter traniter tranpoints",
         f"wrdata {output} {saves}",
         ".endc",
@@ -243,6 +243,11 @@ def circular_phase(times, period):
     return (mean % (2 * np.pi)) * period / (2 * np.pi)
 
 
+def signed_phase(difference):
+    """A phase difference folded into half a UI either side, in ps."""
+    return ((difference + UI / 2) % UI - UI / 2) * 1e12
+
+
 def midlevel_crossings(t, v, window):
     part = v[window]
     return measure.crossings(t[window], part, 0.5 * (part.max() + part.min()), "both")
@@ -254,13 +259,12 @@ def midlevel_crossings(t, v, window):
 def launch(folder, header, netlist, codes, vdd):
     """Victim transmitter alone sending 0101 from its operating point.
 
-    Gives the phases of ck250, d and both pads, and the settled bias and
-    reference voltages, which start the lane so that it need not wait for
-    their filters.
+    Gives the phases of ck250, d and both pads, and the bias and reference
+    voltages, which the lane takes as nodesets.
     """
     load = codes["cml_load_ohm"]
     quiet = [0, 0]
-    body = supplies(vdd, ramp=False) + transmitter(codes)
+    body = supplies(vdd) + transmitter(codes)
     for k in range(WORD):
         body.append(f"rdat{k} dat{k} {'vdd_b' if k % 2 else '0'} 1")
     for name in ("a", "ad", "b", "bd"):
@@ -271,7 +275,7 @@ def launch(folder, header, netlist, codes, vdd):
     vectors = ["v(ck250)", "v(d_p)", "v(d_n)", "v(pad_v_tx)", "v(pad_v_rx)"] + list(SETTLED)
     cpu = run_ngspice(folder, "launch",
                       deck("* biaxo launch phases", header, netlist, body, LAUNCH_NS * 1e-9, vectors,
-                           "launch.txt", start=""))
+                           "launch.txt"))
     wave = measure.read_wrdata(folder / "launch.txt", ["time"] + vectors)
 
     t = wave["time"]
@@ -299,31 +303,32 @@ def lane(folder, header, netlist, codes, vdd, corner, stop_ns):
     stop = stop_ns * 1e-9
     load = codes["cml_load_ohm"]
 
-    # victim: one contiguous PRBS7, each word held around its ck250 edge
+    # victim: one contiguous PRBS7, each word launched just after a rising edge of ck250
     edges = phases["ck250"] + np.arange(int((stop - phases["ck250"]) / (4 * PERIOD)) + 2) * 4 * PERIOD
     sent = prbs.prbs(7, len(edges) * WORD)
     words = [sent[WORD * w: WORD * (w + 1)] for w in range(len(edges))]
-    word_times = [0.0] + list(edges[:-1] + 2 * PERIOD)
+    word_times = [0.0] + list(edges[:-1] + WORD_LAUNCH)
 
     # neighbours: taps switch with d, their own drivers half a UI later
-    times = phases["d"] + np.arange(int(stop / UI) + 2) * UI
+    times = phases["d"] + codes["tap_shift_ps"] * 1e-12 + np.arange(int(stop / UI) + 2) * UI
+    launches = times + UI / 2 + codes["neighbour_shift_ps"] * 1e-12
     neighbour_a = prbs.prbs(9, len(times) + 1)
     neighbour_b = prbs.prbs(11, len(times) + 1)
-    body = supplies(vdd, ramp=True) + data_sources(word_times, words, vdd) + transmitter(codes)
+    body = supplies(vdd) + data_sources(word_times, words, vdd) + transmitter(codes)
     body += neighbour("na", codes, vdd) + neighbour("nb", codes, vdd)
     body += channel([]) + receiver(codes)
     body += forwarded_clock(vdd, phases["far"] + codes["clock_skew_ps"] * 1e-12)
-    body.append(".ic " + " ".join(f"v({node})={phases['settled'][vector]:.4f}"
+    body.append(".nodeset " + " ".join(f"v({node})={phases['settled'][vector]:.4f}"
                                   for vector, nodes in SETTLED.items() for node in nodes))
     for name, stream in (("a", neighbour_a), ("b", neighbour_b)):
         body += cml_source(name, times, stream[1:], vdd, load)
         body += cml_source(f"{name}d", times, stream[:-1], vdd, load)
-        body += cml_source(f"n{name}d", times + UI / 2, stream[1:], vdd, load)
-        body += cml_source(f"n{name}dd", times + UI / 2, stream[:-1], vdd, load)
+        body += cml_source(f"n{name}d", launches, stream[1:], vdd, load)
+        body += cml_source(f"n{name}dd", launches, stream[:-1], vdd, load)
 
     vectors = (["v(pad_v_rx)", "v(vref)", "v(cks)", "v(cksb)", "v(qeven)", "v(qodd)",
                 "v(ck250r)", "i(vslice)", "v(pad_v_tx)", "v(pad_na_tx)", "v(pad_nb_tx)",
-                "v(a_p)", "v(a_n)", "v(nad_p)", "v(nad_n)", "v(b_p)", "v(b_n)",
+                "v(d_p)", "v(d_n)", "v(a_p)", "v(a_n)", "v(nad_p)", "v(nad_n)", "v(b_p)", "v(b_n)",
                 "v(nbd_p)", "v(nbd_n)"] + [f"v(rd{k})" for k in range(8)])
     cpu = run_ngspice(folder, "lane",
                       deck(f"* biaxo lane at {corner}", header, netlist, body, stop, vectors, "lane.txt"))
@@ -374,6 +379,8 @@ def evaluate(folder, wave, sent, codes, vdd, corner, cpu):
 
     # neighbours at the transmit pads, and the taps' lead at the driver pins
     victim = circular_phase(midlevel_crossings(t, wave["v(pad_v_tx)"], late), UI)
+    data_phase = circular_phase(measure.crossings(t[late], (wave["v(d_p)"] - wave["v(d_n)"])[late], 0.0,
+                                                  "both"), UI)
     figures = {"errors": words.errors, "bits": words.bits,
                "slicer_errors": slicer.errors, "slicer_bits": slicer.bits,
                "eye_height_mv": height * 1e3, "eye_width_ui": width,
@@ -385,6 +392,7 @@ def evaluate(folder, wave, sent, codes, vdd, corner, cpu):
         launch = measure.crossings(t[late], (wave[f"v(n{name}d_p)"] - wave[f"v(n{name}d_n)"])[late],
                                    0.0, "both")
         figures[f"tap_lead_{name}_ps"] = ((circular_phase(launch, UI) - circular_phase(tap, UI)) % UI) * 1e12
+        figures[f"tap_after_d_{name}_ps"] = signed_phase(circular_phase(tap, UI) - data_phase)
     figures["vref_minus_centre_mv"] = -centre * 1e3
     figures["sample_after_crossing_ps"] = sample_after
     figures["cpu_s_per_bit"] = cpu / words.bits

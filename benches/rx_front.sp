@@ -68,6 +68,7 @@ let vref_high_mv = 0
 let best = 1e9
 let bestcode = -1
 let vref_centred_mv = 0
+let levels = vector(32)
 
 * divider current and termination, code 0
 op
@@ -107,6 +108,7 @@ while code < 32
   op
   let const.offset = (v(vref) - v(pad))*1e3
   setplot const
+  let levels[code] = offset
   if code = 0
     let vref_low_mv = offset
   end
@@ -142,10 +144,12 @@ let vref_high_mv      = const.vref_high_mv
 let vref_step_mv      = (const.vref_high_mv - const.vref_low_mv)/31
 let vref_centred_mv   = const.vref_centred_mv
 let vref_centred_code = const.bestcode
+let line = const.levels[0] + (const.levels[31] - const.levels[0])*vector(32)/31
+let vref_bow_mv       = vecmax(abs(const.levels - line))
 let divider_ua        = const.divider_ua
 let rterm_ohm         = const.rterm_ohm
 let vref_ripple_mv    = (vecmax(window) - vecmin(window))*1e3
 print vref_minus_pad_mv vref_low_mv vref_high_mv vref_step_mv
-print vref_centred_mv vref_centred_code divider_ua rterm_ohm vref_ripple_mv
+print vref_centred_mv vref_centred_code vref_bow_mv divider_ua rterm_ohm vref_ripple_mv
 .endc
 .end

@@ -33,11 +33,11 @@ e1 ap cm da 0 0.5
 e2 an cm da 0 -0.5
 
 * threshold ramps, linear over 64 clock cycles
-vdt0   dt0   0 pulse(-90m  -15m  0.22n 64n 1n 1n 200n)
-vdt63  dt63  0 pulse(15m   90m   0.22n 64n 1n 1n 200n)
+vdt0   dt0   0 pulse(-80m  0m    0.22n 64n 1n 1n 200n)
+vdt63  dt63  0 pulse(0m    80m   0.22n 64n 1n 1n 200n)
 vdt32  dt32  0 pulse(-8m   8m    0.22n 64n 1n 1n 200n)
-vdh0   dh0   0 pulse(-280m -100m 0.22n 64n 1n 1n 200n)
-vdh127 dh127 0 pulse(100m  280m  0.22n 64n 1n 1n 200n)
+vdh0   dh0   0 pulse(-400m -40m  0.22n 64n 1n 1n 200n)
+vdh127 dh127 0 pulse(40m   400m  0.22n 64n 1n 1n 200n)
 e3  t0p   cm dt0   0 0.5
 e4  t0n   cm dt0   0 -0.5
 e5  t63p  cm dt63  0 0.5
@@ -216,11 +216,11 @@ if vecmin(zeros)*(63 - vecmax(zeros)) = 0
 end
 
 * level at the edge before the first high decision and at that edge, averaged
-let t_low   = -90 + 75*(zeros[0] + 0.5)/64
-let t_high  = 15 + 75*(zeros[1] + 0.5)/64
+let t_low   = -80 + 80*(zeros[0] + 0.5)/64
+let t_high  = 80*(zeros[1] + 0.5)/64
 let t_mid   = -8 + 16*(zeros[2] + 0.5)/64
-let th_low  = -280 + 180*(zeros[3] + 0.5)/64
-let th_high = 100 + 180*(zeros[4] + 0.5)/64
+let th_low  = -400 + 360*(zeros[3] + 0.5)/64
+let th_high = 40 + 360*(zeros[4] + 0.5)/64
 
 * ------------------------------------------------------------------------------
 * Figures

@@ -369,7 +369,8 @@ alter v_bd_p dc = $cml_low
 alter v_bd_n dc = $vdd_v
 
 * transient, mid codes
-save v(pad) v(rep) i(v_drv) v(src_d_p) v(d_p) v(d_n) v(src_dd_p) v(dd_p)
+save v(pad) v(rep) i(v_drv) v(src_d_p) v(src_d_n) v(d_p) v(d_n)
++ v(src_dd_p) v(src_dd_n) v(dd_p) v(dd_n)
 tran 2p 25n 0 4p
 
 * replica with d = 1 while dd and the neighbours switch, 2 to 10 ns
@@ -391,13 +392,19 @@ let d_diff = v(d_p) - v(d_n)
 meas tran delay_fall_s trig d_diff val=0 fall=1 td=18.9n targ v(pad) val=$&th50 fall=1 td=18.9n > /dev/null
 meas tran delay_rise_s trig d_diff val=0 rise=1 td=20.9n targ v(pad) val=$&th50 rise=1 td=20.9n > /dev/null
 
-* input charge per side over one edge each way
-let i_d  = (v(src_d_p) - v(d_p))/200
-let i_dd = (v(src_dd_p) - v(dd_p))/200
-meas tran q_d_rise  integ i_d  from=20.9n to=21.45n > /dev/null
-meas tran q_d_fall  integ i_d  from=18.9n to=19.45n > /dev/null
-meas tran q_dd_rise integ i_dd from=21.4n to=21.95n > /dev/null
-meas tran q_dd_fall integ i_dd from=19.4n to=19.95n > /dev/null
+* input charge per side over one edge each way, d_p and dd_p rise late
+let i_d_p  = (v(src_d_p) - v(d_p))/200
+let i_d_n  = (v(src_d_n) - v(d_n))/200
+let i_dd_p = (v(src_dd_p) - v(dd_p))/200
+let i_dd_n = (v(src_dd_n) - v(dd_n))/200
+meas tran q_d_p_late   integ i_d_p  from=20.9n to=21.45n > /dev/null
+meas tran q_d_p_early  integ i_d_p  from=18.9n to=19.45n > /dev/null
+meas tran q_d_n_late   integ i_d_n  from=20.9n to=21.45n > /dev/null
+meas tran q_d_n_early  integ i_d_n  from=18.9n to=19.45n > /dev/null
+meas tran q_dd_p_late  integ i_dd_p from=21.4n to=21.95n > /dev/null
+meas tran q_dd_p_early integ i_dd_p from=19.4n to=19.95n > /dev/null
+meas tran q_dd_n_late  integ i_dd_n from=21.4n to=21.95n > /dev/null
+meas tran q_dd_n_early integ i_dd_n from=19.4n to=19.95n > /dev/null
 
 * ------------------------------------------------------------------------------
 * Figures
@@ -428,8 +435,10 @@ let supply_ma         = -1e3*drv_avg
 let power_mw          = -1e3*drv_avg*$vdd_v
 let line_ma           = 1e3*($vdd_v - pad_avg)/50
 let tail_node_v       = $tail_v
-let cin_d_ff          = 1e15*(q_d_rise - q_d_fall)/1.2
-let cin_dd_ff         = 1e15*(q_dd_rise - q_dd_fall)/1.2
+let cin_d_p_ff        = 1e15*(q_d_p_late - q_d_p_early)/1.2
+let cin_d_n_ff        = 1e15*(q_d_n_early - q_d_n_late)/1.2
+let cin_dd_p_ff       = 1e15*(q_dd_p_late - q_dd_p_early)/1.2
+let cin_dd_n_ff       = 1e15*(q_dd_n_early - q_dd_n_late)/1.2
 let r_rep_ohm         = $r_rep
 let r_load_ohm        = $r_load
 echo "main_ma = $&main_ma"
@@ -455,8 +464,10 @@ echo "supply_ma = $&supply_ma"
 echo "power_mw = $&power_mw"
 echo "line_ma = $&line_ma"
 echo "tail_node_v = $&tail_node_v"
-echo "cin_d_ff = $&cin_d_ff"
-echo "cin_dd_ff = $&cin_dd_ff"
+echo "cin_d_p_ff = $&cin_d_p_ff"
+echo "cin_d_n_ff = $&cin_d_n_ff"
+echo "cin_dd_p_ff = $&cin_dd_p_ff"
+echo "cin_dd_n_ff = $&cin_dd_n_ff"
 echo "r_rep_ohm = $&r_rep_ohm"
 echo "r_load_ohm = $&r_load_ohm"
 .endc

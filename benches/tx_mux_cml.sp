@@ -19,21 +19,22 @@ xp y a vb vb sg13_lv_pmos w={wp} l=0.13u
 .ends bench_inv
 
 * CML clock, crossings at 1.0 ns + k x 0.5 ns, 40 ps edges through the
-* 642 ohm load resistance of the clock buffer
+* 293 ohm load resistance of the clock buffer
 vckp  ckp_src 0 pulse({vdd-0.6} {vdd} 0.98n 40p 40p 460p 1n)
 vckn  ckn_src 0 pulse({vdd} {vdd-0.6} 0.98n 40p 40p 460p 1n)
-rckp  ckp_src ck_p 642
-rckn  ckn_src ck_n 642
+rckp  ckp_src ck_p 293
+rckn  ckn_src ck_n 293
 
-* CMOS data from inverters sized as the serialiser outputs. in0 changes
-* 250 ps after ck_p falls and in1 250 ps after it rises. The line carries
+* CMOS data from inverters sized as the serialiser outputs. The sources
+* change 100 ps after ck_p falls (in0) or rises (in1), so that the inverters
+* settle in the middle of the deselected half period at every corner. The line carries
 * 1111 0000 1010 1100 1001 from 1.0 ns.
-vin0  in0_src 0 pwl(0 0 0.75n 0 0.79n {vdd} 2.75n {vdd} 2.79n 0 4.75n 0 4.79n {vdd} 7.75n {vdd} 7.79n 0 8.75n 0 8.79n {vdd} 9.75n {vdd} 9.79n 0)
-vin1  in1_src 0 pwl(0 0 1.25n 0 1.29n {vdd} 3.25n {vdd} 3.29n 0 7.25n 0 7.29n {vdd} 8.25n {vdd} 8.29n 0 10.25n 0 10.29n {vdd})
-xi0n  in0_src in0_n vbench bench_inv
-xi0p  in0_n   in0_p vbench bench_inv
-xi1n  in1_src in1_n vbench bench_inv
-xi1p  in1_n   in1_p vbench bench_inv
+vin0  in0_src 0 pwl(0 0 0.60n 0 0.64n {vdd} 2.60n {vdd} 2.64n 0 4.60n 0 4.64n {vdd} 7.60n {vdd} 7.64n 0 8.60n 0 8.64n {vdd} 9.60n {vdd} 9.64n 0)
+vin1  in1_src 0 pwl(0 0 1.10n 0 1.14n {vdd} 3.10n {vdd} 3.14n 0 7.10n 0 7.14n {vdd} 8.10n {vdd} 8.14n 0 10.10n 0 10.14n {vdd})
+xi0n  in0_src in0_n vbench bench_inv wn=1u wp=2u
+xi0p  in0_n   in0_p vbench bench_inv wn=3u wp=6u
+xi1n  in1_src in1_n vbench bench_inv wn=1u wp=2u
+xi1p  in1_n   in1_p vbench bench_inv wn=3u wp=6u
 
 * CML bias: 100 uA into one unit device
 ibc   vbench vbc 100u
@@ -44,9 +45,10 @@ xmbc  vbc vbc 0 0 sg13_lv_nmos w=4u l=0.5u
 * ------------------------------------------------------------------------------
 xdut in0_p in0_n in1_p in1_n ck_p ck_n vbc out_p out_n vdd 0 tx_mux_cml
 
-* driver main pair gates, 60 fF a side
-cop out_p 0 60f
-con out_n 0 60f
+* tx_driver main pair gates with Miller, 118 to 124 fF a side as measured on
+* its own testbench
+cop out_p 0 121f
+con out_n 0 121f
 
 .control
 set num_threads=1

@@ -87,11 +87,12 @@ xser dat0 dat1 dat2 dat3 dat4 dat5 dat6 dat7 ck250 ck250b ck500 ck500b
 xmd  e_p e_n o_p o_n ck1g_p ck1g_n vbc d_p d_n vdd_mux 0 tx_mux_cml
 xmdd op_p op_n ep_p ep_n ck1g_p ck1g_n vbc dd_p dd_n vdd_mux 0 tx_mux_cml
 
-* driver loads: main pair gates 60 fF a side, post tap gates 25 fF a side
-cdp  d_p  0 60f
-cdn  d_n  0 60f
-cddp dd_p 0 25f
-cddn dd_n 0 25f
+* tx_driver input capacitance as measured on its own testbench (main pair
+* gates with Miller, 118 to 124 fF a side, and post tap gates, 26 to 28 fF)
+cdp  d_p  0 121f
+cdn  d_n  0 121f
+cddp dd_p 0 27f
+cddn dd_n 0 27f
 
 .control
 set num_threads=1
@@ -117,7 +118,7 @@ let failed = 0
 * ------------------------------------------------------------------------------
 * Launch edges and the first bit at the mux
 * ------------------------------------------------------------------------------
-* dat4 rises with word 1. Word 0 starts at the mux about 7 ns after its
+* dat4 rises with word 1. Word 0 starts at the mux about 4 ns after its
 * launch edge.
 let tl0 = -1
 meas tran tl0 when v(ck250)=half rise=1 > /dev/null
@@ -128,7 +129,7 @@ meas tran tlaunch when v(dat4)=half rise=1 from=$&tl1 > /dev/null
 if tl0 < 0 | tl1 < 0 | tlaunch < 0
   let failed = failed + 1
 end
-let tfrom = tl0 + 6.5e-9
+let tfrom = tl0 + 3.5e-9
 let tui0 = -1
 meas tran tui0 when ck=0 rise=1 from=$&tfrom > /dev/null
 if tui0 < 0

@@ -55,7 +55,7 @@ xsfp qb ck xs vdd sg13_lv_pmos w=0.3u l=0.13u         ; weak feedback gate
 * Input buffer and reset
 * ------------------------------------------------------------------------------
 xi1 ck1g_in a   vdd vss tx_clkgen_inv wn=1u wp=2u     ; one gate load on the bench clock
-xi2 a       b   vdd vss tx_clkgen_inv wn=2u wp=4u     ; FO4 into xc1 and xc3
+xi2 a       b   vdd vss tx_clkgen_inv wn=2u wp=4.5u   ; FO4 into xc1 and xc3, pmos trimmed for 50 % CML duty
 xr1 rst     rstb vdd vss tx_clkgen_inv wn=0.5u wp=1u  ; slow signal, minimum gate
 xr2 rstb    rsti vdd vss tx_clkgen_inv wn=0.5u wp=1u  ; minimum gate
 
@@ -84,12 +84,12 @@ xb42 q4b ck250  vdd vss tx_clkgen_inv wn=4u wp=8u     ; adds 10 fF of bench flop
 * ------------------------------------------------------------------------------
 * CML clock
 * ------------------------------------------------------------------------------
-* 260 ohm/sq x 2.2 sq + 70 ohm heads = 642 ohm, 0.64 V at 1 mA into about
-* 60 fF of mux clock gates a side
-xrp vdd ck1g_p vss rppd w=1u l=2.2u
-xrn vdd ck1g_n vss rppd w=1u l=2.2u
-xmp ck1g_n g2 tail vss sg13_lv_nmos w=8u l=0.13u ng=4  ; switch, full-swing gate, 0.1 V at 1 mA
-xmn ck1g_p g1 tail vss sg13_lv_nmos w=8u l=0.13u ng=4  ; matches xmp
-xmt tail vbc vss vss sg13_lv_nmos w=4u l=0.5u m=10     ; 10 units of 100 uA from vbc
+* 260 ohm/sq x 1 sq + 35 ohm of heads = 293 ohm at tt, 0.64 V at 2.2 mA, into
+* the 32 um clock switches of both muxes (about 90 fF a side)
+xrp vdd ck1g_p vss rppd w=2u l=2u
+xrn vdd ck1g_n vss rppd w=2u l=2u
+xmp ck1g_n g2 tail vss sg13_lv_nmos w=16u l=0.13u ng=8  ; switch, full-swing gate, 0.1 V at 2 mA
+xmn ck1g_p g1 tail vss sg13_lv_nmos w=16u l=0.13u ng=8  ; matches xmp
+xmt tail vbc vss vss sg13_lv_nmos w=4u l=0.5u m=22      ; 22 units of 100 uA from vbc
 
 .ends tx_clkgen

@@ -4,48 +4,50 @@
 * Junction areas are left unset, so the PDK computes its pre-layout values.
 
 * ------------------------------------------------------------------------------
-* Tap segment
+* Tap segment, n tail units
 * ------------------------------------------------------------------------------
-* Two crossed pairs share the inputs, and the code bit enables one tail. Bit 1
-* enables pair A, which sends the current to the pad while the data is 1. Bit 0
-* enables pair B, which does so while the data is 0. The other side of either
-* pair returns to vdd and never to the replica. The idle tail has its gate
-* pulled to vss instead of a series switch, which keeps the tail's headroom.
-.subckt tx_driver_segment x_p x_n bit vbn pad vdd vss n=1
+* Bit 1 puts vbn on the tail feeding the tap's pair A and bit 0 on the tail
+* feeding pair B. The idle tail has its gate pulled to vss rather than a switch
+* in series, which keeps the tail's headroom.
+.subckt tx_driver_segment bit vbn tail_a tail_b vdd vss n=1
 
 * code complement
 xm_inv_p  bit_n  bit    vdd    vdd sg13_lv_pmos w=0.3u  l=0.13u          ; static, minimum
 xm_inv_n  bit_n  bit    vss    vss sg13_lv_nmos w=0.3u  l=0.13u          ; static, minimum
 
 * tail gate select
-xm_sa_n   gate_a bit    vbn    vss sg13_lv_nmos w=0.3u  l=0.13u          ; no dc current, minimum
-xm_sa_p   gate_a bit_n  vbn    vdd sg13_lv_pmos w=0.3u  l=0.13u          ; no dc current, minimum
-xm_oa     gate_a bit_n  vss    vss sg13_lv_nmos w=0.3u  l=0.13u          ; no dc current, minimum
-xm_sb_n   gate_b bit_n  vbn    vss sg13_lv_nmos w=0.3u  l=0.13u          ; no dc current, minimum
-xm_sb_p   gate_b bit    vbn    vdd sg13_lv_pmos w=0.3u  l=0.13u          ; no dc current, minimum
-xm_ob     gate_b bit    vss    vss sg13_lv_nmos w=0.3u  l=0.13u          ; no dc current, minimum
+xm_pass_a gate_a bit    vbn    vss sg13_lv_nmos w=0.3u  l=0.13u          ; vbn is low, an NMOS passes it
+xm_off_a  gate_a bit_n  vss    vss sg13_lv_nmos w=0.3u  l=0.13u          ; no dc current, minimum
+xm_pass_b gate_b bit_n  vbn    vss sg13_lv_nmos w=0.3u  l=0.13u          ; as xm_pass_a
+xm_off_b  gate_b bit    vss    vss sg13_lv_nmos w=0.3u  l=0.13u          ; as xm_off_a
 
-* pair A, live for bit 1
-xm_a_pad  pad    x_p    tail_a vss sg13_lv_nmos w=0.15u l=0.13u m={n}    ; 87 uA/um, near the main pair's density
-xm_a_vdd  vdd    x_n    tail_a vss sg13_lv_nmos w=0.15u l=0.13u m={n}    ; matches xm_a_pad
+* tails
 xm_ta     tail_a gate_a vss    vss sg13_lv_nmos w=1.5u  l=0.5u  m={n}    ; main tail unit, 13 uA each
-
-* pair B, live for bit 0
-xm_b_pad  pad    x_n    tail_b vss sg13_lv_nmos w=0.15u l=0.13u m={n}    ; as pair A
-xm_b_vdd  vdd    x_p    tail_b vss sg13_lv_nmos w=0.15u l=0.13u m={n}    ; as pair A
 xm_tb     tail_b gate_b vss    vss sg13_lv_nmos w=1.5u  l=0.5u  m={n}    ; main tail unit, 13 uA each
 .ends tx_driver_segment
 
 * ------------------------------------------------------------------------------
 * Tap, six binary segments of u = 13 uA
 * ------------------------------------------------------------------------------
+* Pair A sends its tail to the pad while the data is 1, pair B while it is 0.
+* The other side of either pair returns to vdd and never to the replica. The
+* pairs are shared by the six segments, so their current density follows the
+* code and is highest at the end codes.
 .subckt tx_driver_tap x_p x_n c0 c1 c2 c3 c4 c5 vbn pad vdd vss
-xs0  x_p x_n c0 vbn pad vdd vss tx_driver_segment n=1
-xs1  x_p x_n c1 vbn pad vdd vss tx_driver_segment n=2
-xs2  x_p x_n c2 vbn pad vdd vss tx_driver_segment n=4
-xs3  x_p x_n c3 vbn pad vdd vss tx_driver_segment n=8
-xs4  x_p x_n c4 vbn pad vdd vss tx_driver_segment n=16
-xs5  x_p x_n c5 vbn pad vdd vss tx_driver_segment n=32
+
+* pairs
+xm_a_pad  pad    x_p    tail_a vss sg13_lv_nmos w=0.15u l=0.13u m=63    ; 87 uA/um at full code, narrow fingers keep the tail at 0.33 V at slow
+xm_a_vdd  vdd    x_n    tail_a vss sg13_lv_nmos w=0.15u l=0.13u m=63    ; matches xm_a_pad
+xm_b_pad  pad    x_n    tail_b vss sg13_lv_nmos w=0.15u l=0.13u m=63    ; as pair A
+xm_b_vdd  vdd    x_p    tail_b vss sg13_lv_nmos w=0.15u l=0.13u m=63    ; as pair A
+
+* segments
+xs0  c0 vbn tail_a tail_b vdd vss tx_driver_segment n=1
+xs1  c1 vbn tail_a tail_b vdd vss tx_driver_segment n=2
+xs2  c2 vbn tail_a tail_b vdd vss tx_driver_segment n=4
+xs3  c3 vbn tail_a tail_b vdd vss tx_driver_segment n=8
+xs4  c4 vbn tail_a tail_b vdd vss tx_driver_segment n=16
+xs5  c5 vbn tail_a tail_b vdd vss tx_driver_segment n=32
 .ends tx_driver_tap
 
 * ------------------------------------------------------------------------------

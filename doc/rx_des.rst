@@ -61,8 +61,10 @@ schematic, run as ``signoff sim signoff/biaxo.toml rx_des --corner tt``
 (also ``slow`` and ``fast``). The clocks come from an rx_clk at code 32
 driven through 100 ohm with 40 ps edges. Each slicer output comes from a
 bench flop on the slicer's own clock with an output delay, so that it changes
-after the clock edge as a slicer would. Four words of PRBS7 data and
-its error pattern are compared after the best even alignment. Setup is read
+after the clock edge as a slicer would. That bench delay, measured from
+cks rising with the same circuit, is 308 ps at tt, 432 ps at slow and
+226 ps at fast. Five words of PRBS7 data (40 bits) and their 20 error
+bits are compared after the best even alignment. Setup is read
 at the master's internal node, so the flop's own input delay is inside it,
 and hold from the inner clock edge that closes the master. Margins are taken
 at the three flops that take slicer bits and at the odd retiming flop.
@@ -73,8 +75,26 @@ architecture, Section 3.
 =========================  =======  =======  =======  ==========
 Figure                     tt       slow     fast     Budget
 =========================  =======  =======  =======  ==========
-Bit errors (of 60 sent)    TT_ERR   SL_ERR   FA_ERR   0
-Setup margin (ps)          TT_SU    SL_SU    FA_SU    >= 100
-Hold margin (ps)           TT_HO    SL_HO    FA_HO    >= 100
-Supply current (uA)        TT_CUR   SL_CUR   FA_CUR
+Bit errors (of 60 read)    0        0        0        0
+Setup margin (ps)          203.2    56.1     289.1    >= 100
+Hold margin (ps)           479.9    465.9    492.9    >= 100
+Supply current (uA)        480.4    436.9    524.8 
 =========================  =======  =======  =======  ==========
+
+At slow the worst setup margin is at the flop that takes the odd bits on
+cks. Each corner's run takes about 8 minutes of one CPU.
+
+5. Limits not met
+=================
+
+The setup margin at slow is 56 ps against the 100 ps budget. It is set by
+the odd capture flop, which has the time from cksb rising to the next cks
+rising less the slicer delay. Two conditions of the testbench make that
+window shorter than it will be in the lane. The bench slicer changes 432 ps
+after its clock at slow, where the slicer is specified at about 250 ps, and
+rx_clk runs at code 32, which gives a spacing of 53.4 % at slow instead of
+the 50 % that the trained code gives. With the specified slicer delay the
+margin would be about 240 ps (an estimate from the measured 182 ps of excess
+delay, not run). The bench slicer delay has to be brought to the specified
+values, and rx_clk set to each corner's trained code, before the slow
+figure stands.

@@ -13,7 +13,8 @@ transmission gate, so that ck1g and ck1gb cross within 5 ps. The /2 toggles
 on the falling edge of ck1g and the /4 on the rising edge of ck500.
 
 The CML buffer is one nmos pair driven by the full-swing CMOS clock, with
-642 ohm rppd loads and a tail of ten 100 uA units from vbc. Its pair is
+293 ohm rppd loads (2 um by 2 um) and a tail of twenty-two 100 uA units from
+vbc. It drives the 32 um clock switches of both muxes. Its pair is
 driven one gate ahead of the CMOS clock outputs, so that the CMOS clock, and
 with it the retimed data, lags the CML clock.
 
@@ -48,27 +49,33 @@ starts on a falling edge of ck1g_in.
 
 The testbench drives the clock through two inverters, releases rst in the
 middle of a high phase, and loads the outputs with the serialiser, both
-muxes with their driver loads, and a 10 fF flop buffer on ck250. The
-following table gives the figures of ``signoff sim signoff/biaxo.toml
-tx_clkgen --corner tt`` (and ``slow``, ``fast``) on the schematic. Edges are
-20-80 %, of the differential clock unless marked single-ended, and delays are
-from ck1g_in.
+muxes with the measured input capacitance of the driver (121 fF a side at d,
+27 fF at dd), and a 10 fF flop buffer on ck250. The following table gives
+the figures of ``signoff sim signoff/biaxo.toml tx_clkgen --corner tt`` (and
+``slow``, ``fast``) on the schematic. Edges are 20-80 %, of the differential
+clock unless marked single-ended, and delays are from ck1g_in.
 
 =======================  ======  ======  ======  ===========
 Figure                   tt      slow    fast    Budget
 =======================  ======  ======  ======  ===========
-CML swing (V)            0.643   0.597   0.595   >= 0.55
-CML edge (ps)            97      142     69
-CML edge, single (ps)    102     97      94
-CML duty (%)             48.6    48.2    48.7
-CML delay (ps)           184     249     138
-ck1g delay (ps)          178     251     128
-ck1g to ck1gb skew (ps)  -1.5    -4.8    -0.6
-ck500 after edge (ps)    396     555     288
-ck250 after edge (ps)    651     908     472
-Supply current (mA)      1.18    0.99    1.29
+CML swing (V)            0.619   0.583   0.599   >= 0.55
+CML edge (ps)            102     155     68
+CML edge, single (ps)    75      78      78
+CML duty (%)             49.8    49.8    49.6
+CML delay (ps)           183     248     137
+ck1g delay (ps)          186     264     135
+ck1g to ck1gb skew (ps)  -2.3    -8.9    -1.4
+ck500 after edge (ps)    408     573     297
+ck250 after edge (ps)    655     916     476
+Supply current (mA)      2.12    1.71    2.37
 =======================  ======  ======  ======  ===========
 
-The swing budget is met at every corner. The CML edge is slow because each
-side carries the 20 um clock switches of both muxes, and it is the main
-cause of the slow mux edge at the slow corner (see the mux datasheet).
+The swing budget is met at every corner. The pmos of the input buffer xi2 is
+4.5 um rather than 4 um, which brings the CML duty cycle from 48.8 % to
+49.8 % at tt. The duty error moves the dd crossings against the d crossings
+by 10 ps for each percent (see the serialiser datasheet).
+
+The single-ended edges are below 80 ps, but the differential edge at the
+slow corner is 155 ps. The two sides of the pair are switched by an
+inverter (g1) and a transmission gate (g2), which separate by about 70 ps at
+slow, so the differential crossing spreads over both single-ended edges.

@@ -6,9 +6,13 @@ tx_driver
 
 The driver is a single-ended current-mode output stage. The main NMOS pair (w 100 um, l 0.13 um each) steers an 8 mA tail between the pad and a 25 ohm rppd replica load to vdd. With d at 1 the tail flows into the replica and the pad is high. The pad is terminated by 50 ohm of rppd to vdd, so with the 50 ohm far termination the line sees about 25 ohm and swings about 200 mV. Termination and replica are 8 and 16 parallel copies of one 400 ohm rppd unit (w 4 um, l 5.9 um), so a reference resistor for the tail trim can be built from the same unit.
 
-Five taps add current at the pad: the post-cursor tap fed by dd, and four canceller taps fed by a, ad, b and bd. Each tap is a balanced offset-binary current DAC of six binary segments (1u to 32u, u = 13 uA) that are always on. A segment holds two pairs with crossed inputs, and its code bit enables the tail of one of them. The enabled pair sends the segment's current to the pad when the tap's data equals the code bit and to vdd otherwise. No tap current ever reaches the replica, so the replica carries the main tail alone and the tail trim sees only the main current.
+Five taps add current at the pad: the post-cursor tap fed by dd, and four canceller taps fed by a, ad, b and bd. Each tap is a balanced offset-binary current DAC of six binary segments (1u to 32u, u = 13 uA) that are always on. A tap holds two pairs with crossed inputs, pair A and pair B, and every segment has one tail on the common source of each pair. The segment's code bit enables the tail under pair A when it is 1 and the tail under pair B when it is 0. Pair A sends its current to the pad while the tap's data is 1 and pair B while it is 0, and either pair returns the rest to vdd. No tap current ever reaches the replica, so the replica carries the main tail alone and the tail trim sees only the main current.
 
-Every tail is built from one unit (w 1.5 um, l 0.5 um, 13 uA). The main tail is 615 units drawn as fingers and the segments are 1 to 32 units, all on vbn from tx_bias, so the trim scales the main tail and the taps together. The idle tail of each segment has its gate switched from vbn to vss, which costs no headroom. At slow the main tail's drain sits at 0.32 V with d at 1, 86 mV above its saturation voltage at 8 mA.
+Every tail is built from one unit (w 1.5 um, l 0.5 um, 13 uA). The main tail is 615 units drawn as fingers and the segments are 1 to 32 units, all on vbn from tx_bias, so the trim scales the main tail and the taps together. The idle tail of each segment has its gate switched from vbn to vss, which costs no headroom. The switching takes an inverter per code bit and four minimum NMOS devices, since each tail gate has an NMOS pass from vbn and an NMOS pull-down. At slow the main tail's drain sits at 0.32 V with d at 1, 86 mV above its saturation voltage at 8 mA.
+
+The tap pairs are 63 fingers of 0.15 um each, so a pair carrying a full-code tap runs near the main pair's current density and its tail node sits at 0.33 V at slow. At mid code each pair carries half of that, and its tail node is higher.
+
+The cell has 263 transistor instances: 3 in the main stage, 20 in the tap pairs and 8 in each of the 30 segments.
 
 2. Ports
 --------
@@ -52,7 +56,7 @@ Pad mean current            (I_main + 5 x 63u) / 2
 4. Results
 ----------
 
-The testbench biases the driver from tx_bias with iref of 100 uA through 1 Mohm. It first finds the replica resistance and the pad's load resistance from 1 mA steps into rep and pad, then searches the trim code for the main tail nearest 8 mA, as the calibration does. The tap weights and the pad mean at end codes (post at 0, cancellers at 63) come from operating points. A 25 ns transient follows with every tap at mid code. The CML inputs come through 200 ohm with 40 ps edges, the neighbours launch 250 ps after the victim, and the pad drives 200 fF in parallel with 50 ohm to a separate bench supply, which stands for the line and its far termination. For 8 ns, d stays at 1 while dd and the neighbours switch, and the replica current is taken there. Every stream then repeats a balanced 16-bit pattern, and one whole period gives the mean currents, levels, edges and the input charge of d and dd.
+The testbench biases the driver from tx_bias with iref of 100 uA through 1 Mohm. It first finds the replica resistance and the pad's load resistance from 1 mA steps into rep and pad, then searches the trim code for the main tail nearest 8 mA, as the calibration does. The tap weights and the pad mean at end codes (post at 0, cancellers at 63) come from operating points. A 25 ns transient follows with every tap at mid code. The CML inputs come through 200 ohm with 40 ps edges, the neighbours launch 250 ps after the victim, and the pad drives 200 fF in parallel with 50 ohm to a separate bench supply, which stands for the line and its far termination. For 8 ns, d stays at 1 while dd and the neighbours switch, and the replica current is taken there. Every stream then repeats a balanced 16-bit pattern, and one whole period gives the mean currents, levels, edges and the input charge of each side of d and dd.
 
 The figures in the following table come from ``signoff sim signoff/biaxo.toml tx_driver --corner tt`` (and ``slow``, ``fast``) on the schematic.
 
@@ -62,37 +66,39 @@ Figure                      tt        slow      fast      Budget
 trim_code                   32        42        23
 main_code32_ma              7.98      7.40      8.71
 main_ma                     7.98      8.03      8.03      8
-replica_ma                  7.97      8.03      8.02      equal to main_ma
-replica_ripple_ua           37        17        60
-pad_high_v (V)              1.148     1.086     1.210
-pad_low_v (V)               0.951     0.877     1.022
+replica_ma                  7.97      8.03      8.03      equal to main_ma
+replica_ripple_ua           38        20        59
+pad_high_v (V)              1.147     1.084     1.208
+pad_low_v (V)               0.950     0.875     1.021
 swing_mv                    197       209       188
 rise_ps (20-80 %)           33        34        33
-fall_ps (20-80 %)           22        24        21
+fall_ps (20-80 %)           22        25        22
 edge_ps                     33        34        33        120 or below at slow
-delay_rise_ps               1.3       3.0       0.3
-delay_fall_ps               16.3      16.9      16.4
-pad_mean_ma (transient)     5.99      6.00      6.05
+delay_rise_ps               1.6       3.2       0.5
+delay_fall_ps               16.5      17.1      16.5
+pad_mean_ma (transient)     6.05      6.08      6.11
 pad_mean_end_ma             6.04      6.05      6.10
-tap_lsb_ua                  26.2      26.1      26.7
-tap_max_ua                  825       823       840
-tap_min_ua                  -825      -822      -840
-tap_mid_step_ua             26.3      26.4      26.9
-supply_ma                   9.43      9.29      9.68
-power_mw                    11.3      10.6      12.2
-line_ma                     2.99      3.16      2.86
+tap_lsb_ua                  26.2      26.1      26.7      about 26
+tap_max_ua                  825       823       840       820 or above
+tap_min_ua                  -825      -823      -840      -820 or below
+tap_mid_step_ua             26.2      25.9      26.4      about 26
+supply_ma                   9.53      9.41      9.78
+power_mw                    11.4      10.7      12.3
+line_ma                     3.02      3.20      2.89
 tail_node_v (V)             0.408     0.321     0.492
-cin_d_ff                    120       118       124
-cin_dd_ff                   27        26        28
+cin_d_p_ff                  120       118       124
+cin_d_n_ff                  121       118       126
+cin_dd_p_ff                 27        27        28
+cin_dd_n_ff                 25        25        26
 r_rep_ohm                   24.9      27.7      22.4
 r_load_ohm                  25.0      26.3      23.6
 ==========================  ========  ========  ========  =====================
 
-The replica current with the neighbours and dd switching differs from the main tail by less than 0.1 %. The input capacitances are the charge drawn per side over one edge, divided by the 0.6 V swing, so they include the pair's Miller charge. The supply current is what the driver and tx_bias draw from their own vdd. The far termination supplies line_ma on top of it, so the tails and bias together draw 12.4 mA at typical, or 14.4 mW for the tails alone.
+The replica current with the neighbours and dd switching differs from the main tail by less than 0.1 %. The input capacitances are the charge drawn by one side over one edge each way, divided by twice the 0.6 V swing, so they include the pair's Miller charge. On d, the p side drives the replica device and the n side the pad device. The supply current is what the driver and tx_bias draw from their own vdd. The far termination supplies line_ma on top of it, so the tails and bias together draw 12.5 mA at typical, of which 12.1 mA is the tails'.
 
 5. Limits
 ---------
 
-The pad falls 14 to 16 ps later after its input crossing than it rises, at every corner. The input common mode dips by 0.3 V at each crossing and the main tail's node follows it, so the pair's total current sags during the crossing and overshoots after it. The overshoot lands on the pad for a falling pad and on the replica for a rising one. This is a duty-cycle distortion of about 0.03 UI, and it also makes the transient pad mean 0.9 % lower than the value from operating points. Drawing the main tail as 615 fingers with shared drains rather than separate devices took 2 ps off. A cascode on the tail would isolate the rest of its drain capacitance, but there is no headroom for it at slow.
+The pad falls 14 to 16 ps later after its input crossing than it rises, at every corner. The input common mode dips by 0.3 V at each crossing, and the pair can only conduct there by pulling the main tail's node down with it. The pair's total current therefore sags during the crossing, to about half of the tail at typical, and overshoots after it. The overshoot lands on the pad for a falling pad and on the replica for a rising one. This is a duty-cycle distortion of about 0.03 UI. Drawing the main tail as 615 fingers with shared drains rather than separate devices took 2 ps off. Decoupling the tail node makes the sag deeper, because the capacitance there must be discharged before the pair can conduct. A cascode on the tail would isolate the rest of its drain capacitance, but there is no headroom for it at slow.
 
 The taps' edges and the canceller taps' weights in the transient were run at mid code only. Mismatch, the driver with the real muxes and the coupled channel were not run in this testbench.

@@ -2,9 +2,10 @@
 rx_slicer: slow clock-to-q
 ============================
 
-The slicer misses its clock-to-q target of 200 ps at the slow corner with a
-10 mV input (the schematic gives 263 ps at tt, 369 ps at slow and 196 ps at
-fast). Two causes were found in the waveforms.
+The slicer misses its clock-to-q target of 200 ps with a 10 mV input (the
+schematic gives 282 ps at tt, 374 ps at slow and 219 ps at fast with the
+series-switched trim units, against 263, 369 and 196 ps before). Two causes
+were found in the waveforms.
 
 After the input pair has pulled its drains to vss, the two StrongARM outputs
 fall together to about 0.6 V and stall there. At 1.14 V and 125 C both halves
@@ -13,6 +14,11 @@ regeneration time constant grows from about 35 ps (tt) to about 70 ps (slow).
 
 The NAND SR latch needs two gate delays for a falling q (qb rises first), about
 90 ps at slow with the 15 fF load.
+
+A tail of 12 um instead of 8 um saves about 10 ps at slow. An output stage that
+drives q through one pmos (rising) and one inverter and nmos (falling) was
+simulated only while the code-line offset was present, so it has not been
+judged and is not in the cell.
 
 Sizing sweeps at slow over the tail (4 to 16 um), the input pair (2 to 8 um),
 the cross-coupled devices (1.5 to 9 um) and the latch changed clock-to-q by

@@ -2,19 +2,18 @@
 rx_slicer: trim step spread
 ===============================
 
-The trim and threshold units are nmos devices of near-minimum width with their
-gates switched to vdd. Their current follows vdd, the threshold voltage and the
-temperature, while the input pair's gm, which turns a unit's current into an
-input-referred step, does not move with them. The trim step measured 0.5 mV at
-fast, 0.8 mV at tt and 1.8 mV at slow, and the threshold step 1.7, 2.7 and
-3.9 mV. Slow misses the 1.5 mV trim step and fast misses the +-160 mV
-threshold range. The widths were also fitted once and overshot, because the
-current per width of these narrow devices changes steeply between 0.15 and
-0.3 um.
+The first trim and threshold units were near-minimum nmos devices whose gates
+were driven from AND and NOR gates of the code. Their step varied by more than
+three times over the corners (trim 0.5, 0.8 and 1.8 mV at fast, tt and slow),
+and the units on p moved the threshold about twice as far as those on r.
 
-The units on the inp side move the threshold about twice as far as those on the
-inn side, which was not explained in the time available.
+Both came from the code lines. A unit that conducts couples its gate to the
+common source, which falls by about 0.5 V at every rising clock edge, so a gate
+driven by a small logic gate dips during the decision and the unit's current
+drops by an amount that depends on the driver and on the corner.
 
-Units whose current is a fraction of the tail current, mirrored from a bias
-that tracks the input pair, would hold the step across corners. This has not
-been built.
+Each unit now has its gate at vdd and a short code switch in series on the
+drain side. The code line only turns the switch fully on or off, and the unit's
+current follows the same common source as the input pair. The trim step is now
+0.81, 0.87 and 1.21 mV at fast, tt and slow, and the two sides of the middle
+code agree within 10 %.
