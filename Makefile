@@ -17,8 +17,8 @@ tables:
 	$(PYTHON) tools/sweep_tables.py --out build/tables
 
 channel:
-	$(PYTHON) -m biaxo.channel --ladder build/channel/ladder.sp
-	cmp build/channel/ladder.sp channel/ladder.sp
+	$(PYTHON) -m biaxo.channel --ladder channel/ladder.sp
+	git diff --exit-code channel/ladder.sp
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

@@ -22,8 +22,10 @@ PERIOD = 2 * UI
 WORD = 8
 START_NS = 0.5
 RESET_NS = 2.25
-COMPARE_FROM_NS = 14.0
-BITS_WANTED = 136
+COMPARE_FROM_NS = 9.0
+WORDS_WANTED = 17
+# a deserialiser word holds bits sampled up to 5 ns before its edge
+WORD_LAG_NS = 4.0
 WORD_LAUNCH = 300e-12
 CML_SWING = 0.6
 CML_EDGE = 60e-12
@@ -359,7 +361,7 @@ def evaluate(folder, wave, sent, codes, vdd, corner, cpu):
 
     # words from the deserialiser
     word_edges = measure.sampling_times(t, wave["v(ck250r)"], vdd, codes["des_edge"])
-    word_edges = word_edges[(word_edges > start) & (word_edges < t[-1] - 2 * PERIOD)]
+    word_edges = word_edges[(word_edges > start + WORD_LAG_NS * 1e-9) & (word_edges < t[-1] - 2 * PERIOD)]
     stream = []
     for edge in word_edges:
         at = [edge + codes["des_sample_ps"] * 1e-12]
@@ -442,7 +444,7 @@ def main():
     with open(CODES, "rb") as source:
         table = tomllib.load(source)
     codes = table["codes"] | table.get("corner", {}).get(corner, {})
-    stop_ns = args.stop_ns or COMPARE_FROM_NS + BITS_WANTED * UI * 1e9 + 10
+    stop_ns = args.stop_ns or COMPARE_FROM_NS + WORD_LAG_NS + WORDS_WANTED * 4 * PERIOD * 1e9 + 2.5
     spiceinit(folder)
     try:
         figures = lane(folder, header, netlist, codes, vdd, corner, stop_ns)

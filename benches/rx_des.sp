@@ -7,86 +7,101 @@ Biaxo RX deserialiser: rx_des behind rx_clk with slicer-timed data
 * ------------------------------------------------------------------------------
 * Supplies
 * ------------------------------------------------------------------------------
-* rx_des has its own source so that its current can be read. rx_clk and the
-* bench circuits run from vclk and vbench.
+* rx_des has its own source so that its current can be read.
 vdd     vdd     0 {vdd}
 vclk    vdd_clk 0 {vdd}
 vbench  vbench  0 {vdd}
 
 * ------------------------------------------------------------------------------
-* Bench circuits
+* Clocks from rx_clk at the 50 % duty code
 * ------------------------------------------------------------------------------
-.subckt bench_inv a y vb wn=0.5u wp=1u
-xn y a 0  0  sg13_lv_nmos w={wn} l=0.13u
-xp y a vb vb sg13_lv_pmos w={wp} l=0.13u
-.ends bench_inv
-
-* positive-edge flop and output delay in place of a slicer and its SR latch
-.subckt bench_slicer d ck q vb
-xc1  ck  ckb vb bench_inv
-xc2  ckb cki vb bench_inv
-xmn  d   ckb xm 0  sg13_lv_nmos w=0.5u l=0.13u
-xmp  d   cki xm vb sg13_lv_pmos w=0.5u l=0.13u
-xm1  xm  ym vb bench_inv
-xm2  ym  zm vb bench_inv wn=0.3u wp=0.6u
-xmfn zm  cki xm 0  sg13_lv_nmos w=0.3u l=0.13u
-xmfp zm  ckb xm vb sg13_lv_pmos w=0.3u l=0.13u
-xsn  ym  cki xs 0  sg13_lv_nmos w=0.5u l=0.13u
-xsp  ym  ckb xs vb sg13_lv_pmos w=0.5u l=0.13u
-xs1  xs  ys vb bench_inv
-xs2  ys  zs vb bench_inv wn=0.3u wp=0.6u
-xsfn zs  ckb xs 0  sg13_lv_nmos w=0.3u l=0.13u
-xsfp zs  cki xs vb sg13_lv_pmos w=0.3u l=0.13u
-rdl  ys  yd 2k
-cdl  yd  0 15f
-xo1  yd  qb vb bench_inv
-xo2  qb  q  vb bench_inv wn=1u wp=2u
-.ends bench_slicer
-
-* ------------------------------------------------------------------------------
-* Clocks from rx_clk at the neutral code
-* ------------------------------------------------------------------------------
+* The code is picked from the supply: 24 at 1.14 V (slow), 28 at 1.20 V (tt)
+* and 30 at 1.26 V (fast), the codes that the rx_clk testbench found.
 vck     ck_src  0 pulse(0 {vdd} 0 40p 40p 460p 1n)
 rck     ck_src  ck_in 100
 vrst    rst_src 0 pwl(0 {vdd} 1.5n {vdd} 1.54n 0)
 rrst    rst_src rst 1k
 vdu0    du0     0 0
-vdu1    du1     0 0
-vdu2    du2     0 0
-vdu3    du3     0 0
-vdu4    du4     0 0
-vdu5    du5     0 {vdd}
+vdu1    du1     0 {vdd > 1.23 ? vdd : 0}
+vdu2    du2     0 {vdd > 1.17 ? vdd : 0}
+vdu3    du3     0 {vdd}
+vdu4    du4     0 {vdd}
+vdu5    du5     0 0
 xclk ck_in rst du0 du1 du2 du3 du4 du5 cks cksb ck500 ck250 vdd_clk 0 rx_clk
 
-* cks: slicer 15 fF beside the bench slicers, duty detector 5 fF, wire 10 fF
-ccks    cks     0 30f
-* cksb: duty detector 5 fF, wire 10 fF
-ccksb   cksb    0 15f
+* slicer clock inputs of 36 fF (two on cks, one on cksb), duty detector 5 fF
+* and wire 10 fF
+ccks    cks     0 87f
+ccksb   cksb    0 51f
+cck250  ck250   0 5f
 
 * ------------------------------------------------------------------------------
-* Slicer outputs
+* Slicer stand-ins
 * ------------------------------------------------------------------------------
-* Pattern bits are PRBS7 in send order, even bits on even_src, odd bits on
-* odd_src, and a second PRBS7 phase on err_src. Each source changes half a
-* period away from the edge that takes it.
-veven  even_src 0 pwl(0.00n 0 0.68n 0 0.72n {vdd} 3.68n {vdd} 3.72n 0 4.68n 0 4.72n {vdd}
-+ 5.68n {vdd} 5.72n 0 6.68n 0 6.72n {vdd} 7.68n {vdd} 7.72n 0 9.68n 0
-+ 9.72n {vdd} 14.68n {vdd} 14.72n 0 15.68n 0 15.72n {vdd}
-+ 16.68n {vdd} 16.72n 0 20.68n 0 20.72n {vdd} 23.68n {vdd} 23.72n 0
-+ 26.68n 0 26.72n {vdd} 27.68n {vdd} 27.72n 0
+* Each rx_slicer is replaced by a positive-edge flop whose q changes as late
+* after its clock as the slicer's q does on its slower edge (263 ps at tt,
+* 369 ps at slow and 200 ps at fast). rdel trims that delay and is picked
+* from the supply as the duty code is. rx_slicer itself cannot serve here,
+* because at slow it does not reset in the short low phase of cks.
+.subckt bench_inv a y vb wn=0.5u wp=1u
+xn y a 0  0  sg13_lv_nmos w={wn} l=0.13u
+xp y a vb vb sg13_lv_pmos w={wp} l=0.13u
+.ends bench_inv
+
+.subckt bench_slicer d ck q vb
+xc1  ck  ckb vb bench_inv
+xmn  d   ckb xm 0  sg13_lv_nmos w=0.5u l=0.13u
+xmp  d   ck  xm vb sg13_lv_pmos w=0.5u l=0.13u
+xm1  xm  ym vb bench_inv
+xm2  ym  zm vb bench_inv wn=0.3u wp=0.6u
+xmfn zm  ck  xm 0  sg13_lv_nmos w=0.3u l=0.13u
+xmfp zm  ckb xm vb sg13_lv_pmos w=0.3u l=0.13u
+xsn  ym  ck  xs 0  sg13_lv_nmos w=1u l=0.13u
+xsp  ym  ckb xs vb sg13_lv_pmos w=1u l=0.13u
+xs1  xs  ys vb bench_inv wn=1u wp=2u
+xs2  ys  zs vb bench_inv wn=0.3u wp=0.6u
+xsfn zs  ckb xs 0  sg13_lv_nmos w=0.3u l=0.13u
+xsfp zs  ck  xs vb sg13_lv_pmos w=0.3u l=0.13u
+rdl  ys  yd {rdel}
+cdl  yd  0 15f
+xo1  yd  qb vb bench_inv wn=0.3u wp=1.2u
+xo2  qb  q  vb bench_inv wn=1u wp=2u
+.ends bench_slicer
+
+.param rdel = {vdd > 1.23 ? 1700 : 1300}
+
+* Stream bits are PRBS7 from the all-ones seed, even bits on even_src and odd
+* bits on odd_src. The error input carries the same PRBS7 from bit 70 on.
+* Each input changes half a period away from the edge that samples it.
+veven even_src 0 pwl(
++ 0.00n {vdd} 3.73n {vdd} 3.77n 0 9.73n 0
++ 9.77n {vdd} 10.73n {vdd} 10.77n 0 15.73n 0
++ 15.77n {vdd} 17.73n {vdd} 17.77n 0 21.73n 0
++ 21.77n {vdd} 22.73n {vdd} 22.77n 0 23.73n 0
++ 23.77n {vdd} 24.73n {vdd} 24.77n 0 27.73n 0
++ 27.77n {vdd}
 + )
-vodd  odd_src 0 pwl(0.00n {vdd} 1.23n {vdd} 1.27n 0 2.23n 0 2.27n {vdd} 5.23n {vdd}
-+ 5.27n 0 7.23n 0 7.27n {vdd} 9.23n {vdd} 9.27n 0 11.23n 0
-+ 11.27n {vdd} 12.23n {vdd} 12.27n 0 13.23n 0 13.27n {vdd}
-+ 14.23n {vdd} 14.27n 0 15.23n 0 15.27n {vdd} 16.23n {vdd} 16.27n 0
-+ 17.23n 0 17.27n {vdd} 24.23n {vdd} 24.27n 0
+vodd odd_src 0 pwl(
++ 0.00n {vdd} 3.23n {vdd} 3.27n 0 6.23n 0
++ 6.27n {vdd} 7.23n {vdd} 7.27n 0 9.23n 0
++ 9.27n {vdd} 10.23n {vdd} 10.27n 0 12.23n 0
++ 12.27n {vdd} 14.23n {vdd} 14.27n 0 15.23n 0
++ 15.27n {vdd} 17.23n {vdd} 17.27n 0 18.23n 0
++ 18.27n {vdd} 19.23n {vdd} 19.27n 0 20.23n 0
++ 20.27n {vdd} 22.23n {vdd} 22.27n 0 23.23n 0
++ 23.27n {vdd} 27.23n {vdd} 27.27n 0 28.23n 0
++ 28.27n {vdd} 30.23n {vdd} 30.27n 0
 + )
-verr  err_src 0 pwl(0.00n {vdd} 0.68n {vdd} 0.72n 0 1.68n 0 1.72n {vdd} 3.68n {vdd}
-+ 3.72n 0 4.68n 0 4.72n {vdd} 5.68n {vdd} 5.72n 0 6.68n 0 6.72n {vdd}
-+ 8.68n {vdd} 8.72n 0 9.68n 0 9.72n {vdd} 13.68n {vdd} 13.72n 0
-+ 14.68n 0 14.72n {vdd} 16.68n {vdd} 16.72n 0 19.68n 0 19.72n {vdd}
-+ 21.68n {vdd} 21.72n 0 22.68n 0 22.72n {vdd} 23.68n {vdd} 23.72n 0
-+ 25.68n 0 25.72n {vdd} 26.68n {vdd} 26.72n 0 27.68n 0 27.72n {vdd}
+verr err_src 0 pwl(
++ 0.00n 0 2.73n 0 2.77n {vdd} 3.73n {vdd}
++ 3.77n 0 5.73n 0 5.77n {vdd} 6.73n {vdd}
++ 6.77n 0 8.73n 0 8.77n {vdd} 10.73n {vdd}
++ 10.77n 0 11.73n 0 11.77n {vdd} 13.73n {vdd}
++ 13.77n 0 14.73n 0 14.77n {vdd} 15.73n {vdd}
++ 15.77n 0 16.73n 0 16.77n {vdd} 18.73n {vdd}
++ 18.77n 0 19.73n 0 19.77n {vdd} 23.73n {vdd}
++ 23.77n 0 24.73n 0 24.77n {vdd} 26.73n {vdd}
++ 26.77n 0 29.73n 0 29.77n {vdd}
 + )
 rev     even_src even_in 1k
 rod     odd_src  odd_in  1k
@@ -94,6 +109,11 @@ rer     err_src  err_in  1k
 xsle even_in cks  de vbench bench_slicer
 xslo odd_in  cksb do vbench bench_slicer
 xslr err_in  cks  e  vbench bench_slicer
+
+* wire from the slicers
+cde     de      0 10f
+cdo     do      0 10f
+ce      e       0 10f
 
 * ------------------------------------------------------------------------------
 * Device and loads
@@ -117,15 +137,19 @@ cre3 re3 0 5f
 
 .control
 set num_threads=1
-compose pat values 0 1 1 0 1 1 1 1 0 1 1 0 0 0 1 1 0 1 0 0 1 0 1 1 1 0 1 1 1 0 0 1 1 0 0 1 0 1 0 1 0 1 1 1 1 1 1 1 0 0 0 0 0 0 1 0 0 0 0 0
-compose epat values 1 0 1 1 0 1 0 1 1 0 1 1 1 1 0 1 1 0 0 0 1 1 0 1 0 0 1 0 1 1
+compose pat values 1 1 1 1 1 1 1 0 0 0 0 0 0 1 0 0 0 0 0 1 1 0 0 0 0 1 0 1 0 0 0 1 1 1 1 0 0 1 0 0 0 1 0 1 1 0 0 1 1 1 0 1 0 1 0 0 1 1 1 1 1 0 1 0
+compose epat values 0 0 0 1 0 0 1 0 0 1 1 0 1 1 0 1 0 1 1 0 1 1 1 1 0 1 1 0 0 0 1 1
 let nword   = 5
 let rdbits  = vector(40)
 let rebits  = vector(20)
 let failed  = 0
 let setup   = 1
 let hold    = 1
-let nmargin = 0
+let wsetup  = 1
+let whold   = 1
+let nmargin = vector(6)
+let ntcq    = 0
+let tcq     = 0
 let errors  = 0
 let best    = 1000
 let bestoff = -1
@@ -141,9 +165,16 @@ let off     = 0
 let miss    = 0
 let value   = 0
 let slice   = 0
+let lastchange = 0
+let firstchange = 1
 let setup_margin_ps = 0
 let hold_margin_ps  = 0
+let word_setup_margin_ps = 0
+let word_hold_margin_ps  = 0
+let rd_valid_before_ps   = 0
+let rd_valid_after_ps    = 0
 let current_ua      = 0
+let slicer_clk_to_q_ps = 0
 let bits            = 60
 let cur     = 0
 let b0 = 0
@@ -155,40 +186,47 @@ let b5 = 0
 let b6 = 0
 let b7 = 0
 
-tran 5p 30n
+tran 5p 33n
 let half = mean(v(vbench))/2
 
 * ------------------------------------------------------------------------------
-* Margins at the flops that take slicer bits, and at the odd retiming flop
+* Capture margins
 * ------------------------------------------------------------------------------
-* Setup is read at the master's output node (b), so the flop's own input
-* delay is inside it. Hold is read from the falling inner clock (clkb) that
-* closes the master.
+* Setup is read at the flop's input stage (x), so its own input delay is
+* inside it. Hold runs from the flop's clock pin to the next crossing of d.
+* Groups 0 to 2 take the slicer outputs, groups 3 to 5 load the word
+* register from the shift chains.
 let k = 0
-while k < 4
+while k < 6
   if k = 0
     let dnode = v(de)
-    let bnode = v(xdut.xe0.b)
-    let cnode = v(xdut.ckodd)
-    let knode = v(xdut.xe0.clkb)
+    let xnode = v(xdut.xe1.x)
+    let cnode = v(xdut.ckbit)
   end
   if k = 1
     let dnode = v(e)
-    let bnode = v(xdut.xr0.b)
-    let cnode = v(xdut.ckodd)
-    let knode = v(xdut.xr0.clkb)
+    let xnode = v(xdut.xr1.x)
+    let cnode = v(xdut.ckbit)
   end
   if k = 2
     let dnode = v(do)
-    let bnode = v(xdut.xo.b)
-    let cnode = v(xdut.ckeven)
-    let knode = v(xdut.xo.clkb)
+    let xnode = v(xdut.xo1.x)
+    let cnode = v(xdut.ckbit)
   end
   if k = 3
-    let dnode = v(xdut.odd)
-    let bnode = v(xdut.xo0.b)
-    let cnode = v(xdut.ckodd)
-    let knode = v(xdut.xo0.clkb)
+    let dnode = v(xdut.ev1)
+    let xnode = v(xdut.xw6.x)
+    let cnode = v(xdut.ckword)
+  end
+  if k = 4
+    let dnode = v(xdut.od1)
+    let xnode = v(xdut.xw7.x)
+    let cnode = v(xdut.ckword)
+  end
+  if k = 5
+    let dnode = v(xdut.er1)
+    let xnode = v(xdut.xx3.x)
+    let cnode = v(xdut.ckword)
   end
   let n = 0
   while n < 20
@@ -200,27 +238,28 @@ while k < 4
     else
       let tclk = m_c
       let tfrom = tclk - 0.95e-9
-      let m_b0 = -1
-      meas tran m_b0 find bnode at=$&tfrom > /dev/null
-      let m_b1 = -1
-      meas tran m_b1 find bnode at=$&tclk > /dev/null
-      if (m_b0 > half) ne (m_b1 > half)
-        let m_b = -1
-        meas tran m_b when bnode=$&half cross=last from=$&tfrom to=$&tclk > /dev/null
-        if m_b < 0
+      let m_x0 = -1
+      meas tran m_x0 find xnode at=$&tfrom > /dev/null
+      let m_x1 = -1
+      meas tran m_x1 find xnode at=$&tclk > /dev/null
+      if (m_x0 > half) ne (m_x1 > half)
+        let m_x = -1
+        meas tran m_x when xnode=$&half cross=last from=$&tfrom to=$&tclk > /dev/null
+        if m_x < 0
           let failed = failed + 1
         end
-        let nmargin = nmargin + 1
-        if tclk - m_b < setup
-          let setup = tclk - m_b
+        let nmargin[k] = nmargin[k] + 1
+        if k < 3
+          if tclk - m_x < setup
+            let setup = tclk - m_x
+          end
+        else
+          if tclk - m_x < wsetup
+            let wsetup = tclk - m_x
+          end
         end
       end
       let tto = tclk + 0.95e-9
-      let m_k = -1
-      meas tran m_k when knode=$&half fall=1 from=$&tclk > /dev/null
-      if m_k < 0
-        let failed = failed + 1
-      end
       let m_d0 = -1
       meas tran m_d0 find dnode at=$&tclk > /dev/null
       let m_d1 = -1
@@ -231,9 +270,15 @@ while k < 4
         if m_d < 0
           let failed = failed + 1
         end
-        let nmargin = nmargin + 1
-        if m_d - m_k < hold
-          let hold = m_d - m_k
+        let nmargin[k] = nmargin[k] + 1
+        if k < 3
+          if m_d - tclk < hold
+            let hold = m_d - tclk
+          end
+        else
+          if m_d - tclk < whold
+            let whold = m_d - tclk
+          end
         end
       end
     end
@@ -241,7 +286,53 @@ while k < 4
   end
   let k = k + 1
 end
-if nmargin < 20
+if vecmin(nmargin) < 4
+  let failed = failed + 1
+end
+
+* ------------------------------------------------------------------------------
+* Stand-in clock-to-q, even from cks and odd from cksb
+* ------------------------------------------------------------------------------
+let k = 0
+while k < 2
+  if k = 0
+    let dnode = v(de)
+    let cnode = v(cks)
+  else
+    let dnode = v(do)
+    let cnode = v(cksb)
+  end
+  let n = 0
+  while n < 20
+    let tfrom = 6e-9 + n*1e-9
+    let m_c = -1
+    meas tran m_c when cnode=$&half rise=1 from=$&tfrom > /dev/null
+    if m_c < 0
+      let failed = failed + 1
+    else
+      let tclk = m_c
+      let tto = tclk + 0.95e-9
+      let m_d0 = -1
+      meas tran m_d0 find dnode at=$&tclk > /dev/null
+      let m_d1 = -1
+      meas tran m_d1 find dnode at=$&tto > /dev/null
+      if (m_d0 > half) ne (m_d1 > half)
+        let m_d = -1
+        meas tran m_d when dnode=$&half cross=1 from=$&tclk to=$&tto > /dev/null
+        if m_d < 0
+          let failed = failed + 1
+        end
+        let ntcq = ntcq + 1
+        if m_d - tclk > tcq
+          let tcq = m_d - tclk
+        end
+      end
+    end
+    let n = n + 1
+  end
+  let k = k + 1
+end
+if ntcq < 8
   let failed = failed + 1
 end
 
@@ -257,6 +348,13 @@ while w < nword
     let failed = failed + 1
   end
   let tlat = m_w
+  let m_r = -1
+  meas tran m_r when v(ck250)=$&half rise=1 from=$&tlat > /dev/null
+  if m_r < 0
+    let failed = failed + 1
+  end
+  let tto = m_r + 1e-9
+  let tfrom = m_w - 2.5e-9
   let k = 0
   while k < 12
     if k = 0
@@ -309,14 +407,50 @@ while w < nword
     else
       let rebits[4*w + k - 8] = value
     end
+
+    * last crossing before the read and first after it, glitches included
+    let m_lo = 0
+    meas tran m_lo min slice from=$&tfrom to=$&tlat > /dev/null
+    let m_hi = 0
+    meas tran m_hi max slice from=$&tfrom to=$&tlat > /dev/null
+    if (m_lo < half) and (m_hi > half)
+      let m_a = -1
+      meas tran m_a when slice=$&half cross=last from=$&tfrom to=$&tlat > /dev/null
+      if m_a < 0
+        let failed = failed + 1
+      end
+      if m_a - tlat + 4e-9 > lastchange
+        let lastchange = m_a - tlat + 4e-9
+      end
+    end
+    let m_lo = 0
+    meas tran m_lo min slice from=$&tlat to=$&tto > /dev/null
+    let m_hi = 0
+    meas tran m_hi max slice from=$&tlat to=$&tto > /dev/null
+    if (m_lo < half) and (m_hi > half)
+      let m_b = -1
+      meas tran m_b when slice=$&half cross=1 from=$&tlat to=$&tto > /dev/null
+      if m_b < 0
+        let failed = failed + 1
+      end
+      if m_b - tlat < firstchange
+        let firstchange = m_b - tlat
+      end
+    end
     let k = k + 1
   end
   let w = w + 1
 end
+if lastchange = 0
+  let failed = failed + 1
+end
+if firstchange = 1
+  let failed = failed + 1
+end
 
-* alignment search over even offsets, rd0 must hold an even bit
+* alignment search over even offsets, rd0 holds an even bit
 let off = 0
-while off <= 20
+while off <= 24
   let miss = 0
   let k = 0
   while k < 40
@@ -365,11 +499,17 @@ if failed > 0
   quit 1
 end
 
-let setup_margin_ps = setup*1e12
-let hold_margin_ps  = hold*1e12
-let current_ua      = -cur*1e6
+let setup_margin_ps      = setup*1e12
+let hold_margin_ps       = hold*1e12
+let word_setup_margin_ps = wsetup*1e12
+let word_hold_margin_ps  = whold*1e12
+let rd_valid_before_ps   = (4e-9 - lastchange)*1e12
+let rd_valid_after_ps    = firstchange*1e12
+let current_ua           = -cur*1e6
+let slicer_clk_to_q_ps   = tcq*1e12
 echo rx_des words start at pattern bit $&bestoff
-print errors bits setup_margin_ps hold_margin_ps current_ua
+print errors bits setup_margin_ps hold_margin_ps word_setup_margin_ps word_hold_margin_ps
+print slicer_clk_to_q_ps rd_valid_before_ps rd_valid_after_ps current_ua
 .endc
 
 .end

@@ -13,16 +13,18 @@ vbench vbench 0  {vdd}
 * ------------------------------------------------------------------------------
 * Block with the TX end at its pad
 * ------------------------------------------------------------------------------
-* The TX end is the driver's 50 ohm rppd termination and its mean current.
-* Data toggles 3 mA about the mean at 2 Gb/s (75 mV at the pad).
+* The TX end is the driver's 50 ohm rppd termination and its mean current,
+* behind the line's 35.8 ohm of DC resistance (1433 ohm/m over 25 mm).
+* Data toggles 3 mA about the mean at 2 Gb/s.
 vc0 c0 0 0
 vc1 c1 0 0
 vc2 c2 0 0
 vc3 c3 0 0
 vc4 c4 0 0
 vcal cal 0 0
-xtx    pad vbench 0 rppd w=6u l=2.04u m=2
-isink  pad 0 dc 6.05m pulse(4.55m 7.55m 0.1n 40p 40p 460p 1n)
+xtx    txpad vbench 0 rppd w=6u l=2.04u m=2
+isink  txpad 0 dc 6.05m pulse(4.55m 7.55m 0.1n 40p 40p 460p 1n)
+rline  txpad pad 35.8
 xdut   pad vref c0 c1 c2 c3 c4 cal vdd 0 rx_front
 
 * ------------------------------------------------------------------------------

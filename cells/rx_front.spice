@@ -18,12 +18,14 @@ xrterm pad vdd vss rppd w=6u l=2.04u m=2       ; 50 ohm at tt with heads, 0.5 mA
 * ------------------------------------------------------------------------------
 * Divider
 * ------------------------------------------------------------------------------
-* Three rppd of one width in about the ratio 59.5 : 32 : 508.5, so taps hi and lo
-* sit 59.5 and 91.5 steps of vdd/600 below vdd. The bodies are long next to the
-* heads, which do not follow the sheet corner, to hold the ratio within 0.1 %.
-xrtop vdd hi vss rppd w=4u l=8.45u             ; 59.5 steps, 210 uA string
+* Three rppd of one width in about the ratio 39.5 : 32 : 528.5, so taps hi and lo
+* sit 39.5 and 71.5 steps of vdd/600 below vdd. Code 16 is then 111 mV below
+* vdd, the far pad's mean with the line's 36 ohm of DC resistance between the
+* two 50 ohm terminations. The bodies are long next to the heads, which do not
+* follow the sheet corner, to hold the ratio within 0.1 %.
+xrtop vdd hi vss rppd w=4u l=5.54u             ; 39.5 steps, 210 uA string
 xrwin hi lo vss rppd w=4u l=4.45u             ; 32 steps, the code window
-xrbot lo vss vss rppd w=4u l=74.5u             ; 508.5 steps
+xrbot lo vss vss rppd w=4u l=77.41u            ; 528.5 steps
 
 * ------------------------------------------------------------------------------
 * Interpolator

@@ -79,7 +79,10 @@ checked with the shortest run that shows it, where the part exists.
 | S2  | Canceller taps that switch with the        | blocker  | The taps' data (a, ad, b, bd) switches     | The lane drives the taps with the victim's  | run     |
 |     | neighbour are half settled at the victim's |          | with the victim's d, 250 ps before the     | timing and prints the measured lead of the  |         |
 |     | sample, and two taps then cancel only      |          | neighbour launches the same bit.           | taps over the neighbours (tap_lead_a_ps).   |         |
-|     | about 1.8 dB.                              |          |                                            |                                             |         |
+|     | about 1.8 dB. On the project's channel     |          |                                            | tools/lane_codes.py prints both timings on  | run     |
+|     | (tools/lane_codes.py, 60 ps edges) they    |          |                                            | the channel network.                        |         |
+|     | leave 2.0 dB, against 35.7 dB for taps     |          |                                            |                                             |         |
+|     | switched with d.                           |          |                                            |                                             |         |
 +-----+--------------------------------------------+----------+--------------------------------------------+---------------------------------------------+---------+
 | S3  | The duty detector's comparator has no trim | major    | rx_dutydet calibrates once with cks and    | dcc bench with fixed mismatch seeds.        | pending |
 |     | and a 30 mV offset leaves 52.5 % duty.     |          | cksb swapped and averages the two codes.   |                                             |         |

@@ -7,20 +7,24 @@ rx_des  RX deserialiser
 
 rx_des takes the three slicer outputs and presents an 8-bit data word and a
 4-bit error word at 250 MHz. Each slicer output changes after its own
-sampling edge and then holds for one period, so every bit is taken half a
-period after that edge, in the middle of its window. Even and error bits are
-taken on cksb, and odd bits on cks. The odd bits are then retimed on cksb,
-so every shift chain runs on one clock, the odd chain one place behind the
-even chain. Five flops of each chain hold four complete pairs of bits.
+sampling edge and then holds for one period. Every slicer bit is taken once,
+on the rising edge of cks that follows its own sampling edge, into one of
+three shift chains of four flops (even, odd and error). The even and error
+bits are taken one full period after their edge, and the odd bits half a
+period after theirs. The word register loads all twelve chain stages on the
+rising edge of ck250.
 
-The word register loads on the rising edge of ck250. ck250 rises shortly
-after cks, half a period away from the shift chains' own edge, so the
-register never loads while the chains change. The flops are static
-master-slave flops with a reset, built from transistors, and rst clears
-every flop. Each clock enters through a buffer of six inverters with about
-2 fF of input. Its delay (about 180 ps at slow) places the capture edges
-near the middle of the slicer bits, and it follows the corner as the
-slicers' own delay does. ck500 is not used inside rx_des.
+The flops are true single-phase flops of nine transistors, with no reset.
+The word boundary is set by the phase of ck250 after reset, and the chains
+fill within four periods, so no flop needs a defined state. Each flop
+inverts, so the words taken from the second and fourth chain stages pass
+through an inverter. One buffer of two inverters drives the clocks of the
+twelve chain flops from cks, and another drives the word register from
+ck250. cksb, ck500 and rst are not used inside rx_des.
+
+The block contains 236 transistor instances, where the first version held
+630 (static flops with reset, a five-deep even chain and one six-inverter
+buffer for every clock).
 
 2. Ports
 ========
@@ -30,13 +34,14 @@ The ports are listed in the following table.
 ============  =========  ====================================================
 Port          Direction  Function
 ============  =========  ====================================================
-de            in         even slicer output, sampled on cks
-do            in         odd slicer output, sampled on cksb
-e             in         error sampler output, sampled on cks
-cks, cksb     in         sampler clocks from rx_clk
+de            in         even slicer output, taken on the next cks edge
+do            in         odd slicer output, taken on the next cks edge
+e             in         error sampler output, taken on the next cks edge
+cks           in         sampler clock, clocks the shift chains
+cksb          in         not used
 ck500         in         not used
-ck250         in         word clock from rx_clk
-rst           in         clears every flop while high
+ck250         in         word clock, loads the word register when rising
+rst           in         not used
 rd0 to rd7    out        data word, rd0 the earliest bit (even)
 re0 to re3    out        error word, re0 taken with rd0, re1 with rd2,
                          re2 with rd4, re3 with rd6
@@ -46,55 +51,73 @@ vdd, vss      supply     1.2 V and ground
 3. Word timing
 ==============
 
-rd and re change one clock buffer and one flop delay after ck250 rises
-(estimated at 0.4 ns at slow, not printed by the testbench) and then hold
-for the 4 ns period. The logic must sample them on the
-falling edge of ck250, which lies in the middle of that window. The word
-boundary is fixed by the phase of ck250 after reset, so the even bit that
-lands in rd0 is arbitrary and the lane's compare searches it.
+rd and re change one buffer and one flop delay after ck250 rises and then
+hold until the next rising edge. The logic must sample them on the falling
+edge of ck250. The testbench reads how long the outputs are stable on each
+side of that edge, with any glitch counted as a change, and the figures are
+given in Section 4. The even bit that lands in rd0 is fixed by the phase of
+ck250 after reset, so the lane's compare searches the alignment.
+
+ck250 rises about 700 ps after cks at slow and 360 ps after it at fast. The
+chains change about 300 ps (slow) and 150 ps (fast) after cks, so the word
+register loads in the middle of the chains' stable window at every corner.
+The chains must not be clocked from cksb, because the word register then
+loads within 60 ps of the chains' change at slow.
 
 4. Performance
 ==============
 
 The figures below were printed by the testbench benches/rx_des.sp on the
 schematic, run as ``signoff sim signoff/biaxo.toml rx_des --corner tt``
-(also ``slow`` and ``fast``). The clocks come from an rx_clk at code 32
-driven through 100 ohm with 40 ps edges. Each slicer output comes from a
-bench flop on the slicer's own clock with an output delay, so that it changes
-after the clock edge as a slicer would. That bench delay, measured from
-cks rising with the same circuit, is 308 ps at tt, 432 ps at slow and
-226 ps at fast. Five words of PRBS7 data (40 bits) and their 20 error
-bits are compared after the best even alignment. Setup is read
-at the master's internal node, so the flop's own input delay is inside it,
-and hold from the inner clock edge that closes the master. Margins are taken
-at the three flops that take slicer bits and at the odd retiming flop.
+(also ``slow`` and ``fast``). The clocks come from rx_clk at the code that
+gives 50 % at each corner (28 at tt, 24 at slow, 30 at fast), driven through
+100 ohm with 40 ps edges. cks is loaded with two slicer clock inputs of
+36 fF each and cksb with one, plus 15 fF of detector and wire on each.
+
+Each slicer is replaced by a bench flop whose q changes after its clock as
+late as the rx_slicer output does on its slower edge. The testbench prints
+that delay (slicer clock-to-q), and it agrees with the slicer's own figures
+of 263, 369 and 200 ps. Each slicer output carries 10 fF of wire, and each
+word output 5 fF. Five words of PRBS7 data (40 bits) and their 20 error bits
+are compared after the best even alignment.
+
+Setup is read at the output of the flop's input stage, so the flop's own
+input delay is inside it. Hold runs from the flop's clock pin to the next
+crossing of its data. The capture margins are the worst over the three flops
+that take slicer bits. The word register margins are the worst over the
+flops that take the first stage of each chain.
 
 The following table gives the results against the budget of the
 architecture, Section 3.
 
-=========================  =======  =======  =======  ==========
-Figure                     tt       slow     fast     Budget
-=========================  =======  =======  =======  ==========
-Bit errors (of 60 read)    0        0        0        0
-Setup margin (ps)          203.2    56.1     289.1    >= 100
-Hold margin (ps)           479.9    465.9    492.9    >= 100
-Supply current (uA)        480.4    436.9    524.8 
-=========================  =======  =======  =======  ==========
+=============================  =======  =======  =======  ==========
+Figure                         tt       slow     fast     Budget
+=============================  =======  =======  =======  ==========
+Bit errors (of 60 read)        0        0        0        0
+Capture setup margin (ps)      262.1    139.1    327.4    >= 100
+Capture hold margin (ps)       132.1    208.9    105.4    >= 100
+Word register setup (ps)       348.9    515.0    249.6
+Word register hold (ps)        567.0    369.1    690.5
+Slicer clock-to-q (ps)         265.1    368.1    201.1
+rd stable before ck250 (ps)    1759.8   1660.2   1824.2
+rd stable after ck250 (ps)     2173.2   2244.2   2127.6
+Supply current (uA)            235.1    210.9    255.6
+=============================  =======  =======  =======  ==========
 
-At slow the worst setup margin is at the flop that takes the odd bits on
-cks. Each corner's run takes about 8 minutes of one CPU.
+The worst setup margin is at the odd capture flop and the worst hold margin
+at the even and error capture flops. Each corner's run takes about 2 minutes
+of one CPU.
 
 5. Limits not met
 =================
 
-The setup margin at slow is 56 ps against the 100 ps budget. It is set by
-the odd capture flop, which has the time from cksb rising to the next cks
-rising less the slicer delay. Two conditions of the testbench make that
-window shorter than it will be in the lane. The bench slicer changes 432 ps
-after its clock at slow, where the slicer is specified at about 250 ps, and
-rx_clk runs at code 32, which gives a spacing of 53.4 % at slow instead of
-the 50 % that the trained code gives. With the specified slicer delay the
-margin would be about 240 ps (an estimate from the measured 182 ps of excess
-delay, not run). The bench slicer delay has to be brought to the specified
-values, and rx_clk set to each corner's trained code, before the slow
-figure stands.
+The hold margin at the even and error capture flops follows the slicer's
+fastest output edge. The bench flop's rising and falling edges are both
+close to the slicer's slower edge, while the slicer's rising q is 16 ps
+faster at tt and 15 ps faster at fast. With that edge the hold margin at
+fast would be about 90 ps (an estimate, not run), and a larger slicer input
+than 10 mV makes the slicer faster still. The budget applies at slow, where
+the margin is 209 ps.
+
+rx_slicer itself was not used as the data source, because with the clocks
+above it does not reset at slow (see the design note on slicer reset).

@@ -15,3 +15,9 @@ A later run with the longer capture clock buffer failed 24 word reads. A low
 word bit can settle a fraction of a millivolt below vss, and the read's
 sentinel of -1 was tested with "below zero", so good reads counted as
 failed. The sentinel is now -10 V and is tested against -5 V.
+
+The second testbench reads how long the words are stable around the falling
+edge of ck250, with glitches counted. Crossings were measured on every
+output, and an output that did not change in the window voided the run. The
+minimum and maximum of each output over the window are now read first, and
+the crossing is measured only when they lie on both sides of the threshold.
