@@ -1,4 +1,4 @@
-Biaxo RX clock path: rx_clk duty range, insertion delay and current
+Biaxo RX clock path: rx_clk duty range, insertion delay, clock edges and current
 
 * ==============================================================================
 * rx_clk.sp  duty corrector against input duty and code
@@ -35,10 +35,12 @@ vdu5    du5     0 {vdd}
 * ------------------------------------------------------------------------------
 xdut ck_in rst du0 du1 du2 du3 du4 du5 cks cksb ck500 ck250 vdd 0 rx_clk
 
-* cks: even and error slicers 2 x 15 fF, duty detector 5 fF, rx_des 2 fF, wire 10 fF
-ccks    cks     0 47f
-* cksb: odd slicer 15 fF, duty detector 5 fF, rx_des 2 fF, wire 10 fF
-ccksb   cksb    0 32f
+* Each slicer clock input is a capacitor of 36 fF, the charge that one
+* rx_slicer ck pin takes on a clock edge at tt.
+* cks: even and error slicers 2 x 36 fF, duty detector 5 fF, rx_des 3 fF, wire 10 fF
+ccks    cks     0 90f
+* cksb: odd slicer 36 fF, duty detector 5 fF, wire 10 fF
+ccksb   cksb    0 51f
 * ck500: wire to rx_des 5 fF; ck250: rx_des clock buffer 2 fF and wire 5 fF
 cck500  ck500   0 5f
 cck250  ck250   0 7f
@@ -56,6 +58,8 @@ let nrun    = 15
 compose rduty values 50 50 50 50 42 58 42 42 42 50 50 50 58 58 58
 compose rcode values 32 0 63 31 32 32 0 0 0 0 0 0 0 0 0
 let result  = vector(15)
+let lows    = vector(15)
+let lowb    = vector(15)
 let failed  = 0
 let vsup    = 0
 let ins     = 0
@@ -74,6 +78,8 @@ let pick    = 0
 let j       = 0
 let best    = vector(3)
 let bestcode = vector(3)
+let bestrun = vector(3)
+let edge    = vector(4)
 let tstop   = 0
 
 while run < nrun
@@ -170,9 +176,51 @@ while run < nrun
     let result[run] = 100*(m_b - m_s)/(m_s2 - m_s)
   end
 
-  * insertion delay and current at code 32, 50 % input
+  * low phases at the slicer pins
+  let m_sf = -1
+  meas tran m_sf when v(cks)=$&half fall=1 from=$&t1 > /dev/null
+  let m_bf = -1
+  meas tran m_bf when v(cksb)=$&half fall=1 from=$&m_b > /dev/null
+  let m_b2 = -1
+  meas tran m_b2 when v(cksb)=$&half rise=1 from=$&m_bf > /dev/null
+  if m_sf < 0 | m_bf < 0 | m_b2 < 0
+    let failed = failed + 1
+  else
+    let lows[run] = m_s2 - m_sf
+    let lowb[run] = m_b2 - m_bf
+  end
+
+  * insertion delay, edges and current at code 32, 50 % input
   if run = 0
     let ins = m_s - m_ck
+    let lo = 0.2*vsup
+    let hi = 0.8*vsup
+    let m_r1 = -1
+    let m_r2 = -1
+    meas tran m_r1 when v(cks)=$&lo rise=1 from=$&t0 > /dev/null
+    meas tran m_r2 when v(cks)=$&hi rise=1 from=$&t0 > /dev/null
+    let edge[0] = m_r2 - m_r1
+    let m_f1 = -1
+    let m_f2 = -1
+    meas tran m_f1 when v(cks)=$&hi fall=1 from=$&t1 > /dev/null
+    meas tran m_f2 when v(cks)=$&lo fall=1 from=$&t1 > /dev/null
+    let edge[1] = m_f2 - m_f1
+    if m_r1 < 0 | m_r2 < 0 | m_f1 < 0 | m_f2 < 0
+      let failed = failed + 1
+    end
+    let m_r1 = -1
+    let m_r2 = -1
+    meas tran m_r1 when v(cksb)=$&lo rise=1 from=$&t1 > /dev/null
+    meas tran m_r2 when v(cksb)=$&hi rise=1 from=$&t1 > /dev/null
+    let edge[2] = m_r2 - m_r1
+    let m_f1 = -1
+    let m_f2 = -1
+    meas tran m_f1 when v(cksb)=$&hi fall=1 from=$&m_b > /dev/null
+    meas tran m_f2 when v(cksb)=$&lo fall=1 from=$&m_b > /dev/null
+    let edge[3] = m_f2 - m_f1
+    if m_r1 < 0 | m_r2 < 0 | m_f1 < 0 | m_f2 < 0
+      let failed = failed + 1
+    end
     let tstop = t1 + 4e-9
     let m_i = 1
     meas tran m_i avg i(vdd) from=$&t1 to=$&tstop > /dev/null
@@ -193,11 +241,13 @@ let j = 0
 while j < 3
   let best[j] = result[6 + 3*j]
   let bestcode[j] = rcode[6 + 3*j]
+  let bestrun[j] = 6 + 3*j
   let run = 7 + 3*j
   while run < 9 + 3*j
     if abs(result[run] - 50) < abs(best[j] - 50)
       let best[j] = result[run]
       let bestcode[j] = rcode[run]
+      let bestrun[j] = run
     end
     let run = run + 1
   end
@@ -221,7 +271,26 @@ let current_ua        = cur*1e6
 let code42 = bestcode[0]
 let code50 = bestcode[1]
 let code58 = bestcode[2]
-echo rx_clk codes for input duty 42 50 58 percent: $&code42 $&code50 $&code58
+let cks_rise_ps  = edge[0]*1e12
+let cks_fall_ps  = edge[1]*1e12
+let cksb_rise_ps = edge[2]*1e12
+let cksb_fall_ps = edge[3]*1e12
+
+* shortest low phase over the three corrected input duties
+let cks_low_ps  = 1e6
+let cksb_low_ps = 1e6
+let j = 0
+while j < 3
+  let run = bestrun[j]
+  if lows[run]*1e12 < cks_low_ps
+    let cks_low_ps = lows[run]*1e12
+  end
+  if lowb[run]*1e12 < cksb_low_ps
+    let cksb_low_ps = lowb[run]*1e12
+  end
+  let j = j + 1
+end
+
 let duty_pct = best[0]
 print duty_pct
 let duty_pct = best[1]
@@ -229,6 +298,8 @@ print duty_pct
 let duty_pct = best[2]
 print duty_pct
 print insertion_ps duty_min_pct duty_max_pct duty_lsb_pct duty_mid_step_pct current_ua
+print code42 code50 code58
+print cks_rise_ps cks_fall_ps cksb_rise_ps cksb_fall_ps cks_low_ps cksb_low_ps
 .endc
 
 .end

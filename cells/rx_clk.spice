@@ -5,6 +5,7 @@
 * Gate delays are sized from the FO4 table (65 ps at tt, 95 ps at slow for
 * wn 1u). Each ramp is an rppd resistor into MOS gate capacitance, because that
 * RC delay moves a few percent from fast to slow where a gate delay moves 2x.
+* cks carries two slicer clock inputs of 36 fF each, and cksb one.
 
 * ------------------------------------------------------------------------------
 * Static flop with reset, q = d after clk rises, q = 0 while rst is high
@@ -47,7 +48,7 @@ xskp qb clk c vdd sg13_lv_pmos w=0.3u l=0.13u        ; keeper gate, minimum
 .subckt rx_clk_ramp in ramp vdd vss
 xpre ramp in vdd vdd sg13_lv_pmos w=8u l=0.13u       ; 130 fF back to vdd before the other ramp trips
 xdis tail in vss vss sg13_lv_nmos w=6u l=0.13u       ; 70 ohm, small next to the rppd
-xres ramp tail vss rppd w=1u l=4.75u                 ; 1.3 kohm, 2 ps a unit
+xres ramp tail vss rppd w=1u l=5u                    ; 1.37 kohm, 2 ps a unit
 .ends rx_clk_ramp
 
 * ------------------------------------------------------------------------------
@@ -68,6 +69,16 @@ xcap vss cap vss vss sg13_lv_nmos w=0.4u l=0.2u      ; 1.2 fF, inverted over the
 xn y a vss vss sg13_lv_nmos w={wn} l=0.13u           ; width from the instance
 xp y a vdd vdd sg13_lv_pmos w={wp} l=0.13u           ; pmos 2x
 .ends rx_clk_inv
+
+* ------------------------------------------------------------------------------
+* Nand gate, input a on the output side of the stack
+* ------------------------------------------------------------------------------
+.subckt rx_clk_nand a b y vdd vss wn=1u wp=1u
+xna y a m vss sg13_lv_nmos w={wn} l=0.13u            ; width from the instance
+xnb m b vss vss sg13_lv_nmos w={wn} l=0.13u          ; settles before a, series resistance only
+xpa y a vdd vdd sg13_lv_pmos w={wp} l=0.13u          ; width from the instance
+xpb y b vdd vdd sg13_lv_pmos w={wp} l=0.13u          ; width from the instance
+.ends rx_clk_nand
 
 * ==============================================================================
 * Duty corrector and buffers
@@ -92,7 +103,7 @@ xus2 ramps dub2 du2 vdd vss rx_clk_unit m=4           ; bit 2
 xus3 ramps dub3 du3 vdd vss rx_clk_unit m=8           ; bit 3
 xus4 ramps dub4 du4 vdd vss rx_clk_unit m=16          ; bit 4
 xus5 ramps dub5 du5 vdd vss rx_clk_unit m=32          ; bit 5
-xusf ramps vdd vss vdd vss rx_clk_unit m=11           ; the input inverter's delay
+xusf ramps vdd vss vdd vss rx_clk_unit m=13           ; the input inverter's delay, centres fast
 
 * reset ramp, started by ck_in falling, one unit a code step up
 xrrs ckn rampr vdd vss rx_clk_ramp
@@ -103,25 +114,29 @@ xur3 rampr du3 dub3 vdd vss rx_clk_unit m=8           ; bit 3
 xur4 rampr du4 dub4 vdd vss rx_clk_unit m=16          ; bit 4
 xur5 rampr du5 dub5 vdd vss rx_clk_unit m=32          ; bit 5
 
-* set-reset latch of two nand gates, tripped directly by the ramps
-* The ramp-side pmos is wide so that the latch trips early on the ramp. Both
-* ramps may be low together at the extreme codes. Both latch nodes are then
-* high until the earlier ramp is precharged, which delays only the falling
-* edges of cks and cksb.
-xln1 set ramps ls vss sg13_lv_nmos w=0.7u l=0.13u    ; weak, so the trip sits near 0.6 vdd
-xln2 ls setb vss vss sg13_lv_nmos w=0.7u l=0.13u     ; stack of two
-xlp1 set ramps vdd vdd sg13_lv_pmos w=4u l=0.13u     ; rising output is the sampling edge
-xlp2 set setb vdd vdd sg13_lv_pmos w=0.5u l=0.13u    ; holds the state only
-xln3 setb rampr lr vss sg13_lv_nmos w=0.7u l=0.13u   ; mirror of the set side
-xln4 lr set vss vss sg13_lv_nmos w=0.7u l=0.13u      ; mirror of the set side
-xlp3 setb rampr vdd vdd sg13_lv_pmos w=4u l=0.13u    ; mirror of the set side
-xlp4 setb set vdd vdd sg13_lv_pmos w=0.5u l=0.13u    ; mirror of the set side
+* trip nodes
+* Each node rises when its own ramp trips and is reset in the other half of
+* the input period, once that ramp is precharged again. set floats low from
+* ck_in rising until its ramp trips (setb likewise from ck_in falling).
+xlp1 set ramps vdd vdd sg13_lv_pmos w=6u l=0.13u     ; trips early on the ramp, no nmos to fight
+xln1 set ramps ls vss sg13_lv_nmos w=1u l=0.13u      ; off until the ramp is precharged
+xln2 ls ckn vss vss sg13_lv_nmos w=1u l=0.13u        ; reset has half a period, minimum drain load
+xlp3 setb rampr vdd vdd sg13_lv_pmos w=6u l=0.13u    ; mirror of xlp1
+xln3 setb rampr lr vss sg13_lv_nmos w=1u l=0.13u     ; mirror of xln1
+xln4 lr ck_in vss vss sg13_lv_nmos w=1u l=0.13u      ; mirror of xln2
 
-* sampler clock buffers, equal on both sides
-xbs1 set cks_d vdd vss rx_clk_inv wn=2u wp=2u         ; skewed for the rising cks edge
-xbs2 cks_d cks vdd vss rx_clk_inv wn=4u wp=14u        ; 60 fF of slicers, detector and wire
-xbr1 setb cksb_d vdd vss rx_clk_inv wn=2u wp=2u       ; matches xbs1
-xbr2 cksb_d cksb vdd vss rx_clk_inv wn=4u wp=14u      ; matches xbs2
+* sampler clock buffers
+* The first stage gates each trip node with its half of ck_in. The rising
+* edges of cks and cksb, which the slicers sample on, come from the ramps,
+* and the falling edges follow ck_in. That keeps the low phase near 500 ps
+* whatever the code, so the slicers reset under load.
+* A ramp that has not tripped by the next input edge loses its clock edge.
+* Even code 0 at 42 % input and code 63 at 58 % input trip in time at slow.
+* The cksb buffer is 0.6 of the cks one, as its load is.
+xbs1 set ck_in cks_d vdd vss rx_clk_nand wn=6u wp=3u  ; stack of two, nmos-strong for rising cks
+xbs2 cks_d cks vdd vss rx_clk_inv wn=5u wp=16u        ; 90 fF of slicers, detector, rx_des and wire
+xbr1 setb ckn cksb_d vdd vss rx_clk_nand wn=3.6u wp=1.8u ; 0.6 of xbs1
+xbr2 cksb_d cksb vdd vss rx_clk_inv wn=3u wp=9.6u     ; 51 fF, 0.6 of xbs2
 
 * dividers, clocked from cks
 xdck cks ckd vdd vss rx_clk_inv wn=0.5u wp=1u         ; small tap, 2 fF on cks

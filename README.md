@@ -35,10 +35,18 @@ subcircuit in cells/, one block a file.
 
 ## 2. Results
 
-The figures below come from the schematic (no block is drawn yet). Each names
-the run that made it.
+The lane carries PRBS7 at 2 Gb/s through the channel on transistors with both
+neighbours switching. Every figure below comes from the schematic, with no
+block drawn yet, and from the lane bench run by `signoff run
+signoff/biaxo.toml` (bench `lane`), unless the row names another run. A short
+run proves no low error rate: the bit counts are those simulated.
 
 RESULTS_TABLE
+
+The specification rows that are not met or not built yet stand in
+signoff/pending with their reasons, and `make test` prints that list. The eye
+at tt is in doc/img/eye_tt.png and the channel's loss and FEXT in
+doc/img/channel.png.
 
 ## 3. Tools
 
