@@ -422,6 +422,10 @@ def plot_eye(folder, t, signal, instants, corner):
     figure.savefig(folder / "eye.png")
     plt.close(figure)
 
+    # a 64-colour palette keeps the committed plot small
+    from PIL import Image
+    Image.open(folder / "eye.png").convert("RGB").quantize(64).save(folder / "eye.png", optimize=True)
+
 
 def main():
     parser = argparse.ArgumentParser()

@@ -17,23 +17,19 @@ from cells/, and no ideal source, switch or delay stands between the blocks.
 
 The deck contains the following parts.
 
-+------------------------+------------------------------------------------------------------+
-| Part                   | Contents                                                         |
-+========================+==================================================================+
-| Victim transmitter     | tx_clkgen, tx_ser, two tx_mux_cml (d and dd), tx_bias, tx_driver |
-+------------------------+------------------------------------------------------------------+
-| Victim receiver        | rx_front, rx_clk, three rx_slicer (even, odd, error), rx_des      |
-+------------------------+------------------------------------------------------------------+
-| Neighbours             | one tx_bias and one tx_driver each, on the bench supply           |
-+------------------------+------------------------------------------------------------------+
-| Channel                | the generated three-line ladder, 50 ohm far terminations of the   |
-|                        | neighbours' lines                                                |
-+------------------------+------------------------------------------------------------------+
-| Bench sources          | 1 GHz clock and resets through kit buffers, parallel data through |
-|                        | kit buffers, neighbours' CML data through resistors equal to the |
-|                        | mux load, 100 uA reference with 1 Mohm, forwarded clock through   |
-|                        | 100 ohm                                                          |
-+------------------------+------------------------------------------------------------------+
+======================  ==============================================================
+Part                    Contents
+======================  ==============================================================
+Victim transmitter      tx_clkgen, tx_ser, two tx_mux_cml (d and dd), tx_bias, tx_driver
+Victim receiver         rx_front, rx_clk, three rx_slicer (even, odd, error), rx_des
+Neighbours              one tx_bias and one tx_driver each, on the bench supply
+Channel                 the generated three-line ladder, 50 ohm far terminations of
+                        the neighbours' lines
+Bench sources           1 GHz clock and resets through kit buffers, parallel data
+                        through kit buffers, neighbours' CML data through resistors
+                        equal to the mux load, 100 uA reference with 1 Mohm,
+                        forwarded clock through 100 ohm
+======================  ==============================================================
 
 The slice has its own supply (vslice), and every bench part runs from a
 second one, so that the energy figure holds the slice alone.
@@ -78,31 +74,22 @@ vref code and error threshold sit at their middle or nominal codes.
 The lane prints the following figures. Their definitions are those of the
 measurement section of this datasheet.
 
-+--------------------------+-------------------------------------------------------------+
-| Figure                   | Meaning                                                     |
-+==========================+=============================================================+
-| errors, bits             | deserialiser words against PRBS7, after the start-up        |
-+--------------------------+-------------------------------------------------------------+
-| slicer_errors,           | slicer decisions against PRBS7 at every sampling edge       |
-| slicer_bits              |                                                             |
-+--------------------------+-------------------------------------------------------------+
-| eye_height_mv            | opening of pad minus vref at the sampling edges             |
-+--------------------------+-------------------------------------------------------------+
-| eye_width_ui             | opening at the slicer reference                             |
-+--------------------------+-------------------------------------------------------------+
-| energy_pj_per_bit        | mean vslice current times VDD over 2 Gb/s                   |
-+--------------------------+-------------------------------------------------------------+
-| skew_a_ps, skew_b_ps     | neighbours' crossings after the victim's, at the TX pads    |
-+--------------------------+-------------------------------------------------------------+
-| tap_lead_a_ps,           | taps' data crossings ahead of the neighbours' own launch,   |
-| tap_lead_b_ps            | at the driver pins                                          |
-+--------------------------+-------------------------------------------------------------+
-| vref_minus_centre_mv     | vref against the centre of the eye at the sampling edges    |
-+--------------------------+-------------------------------------------------------------+
-| sample_after_crossing_ps | sampling edges after the mean crossing at the reference     |
-+--------------------------+-------------------------------------------------------------+
-| cpu_s_per_bit            | ngspice CPU seconds over the bits compared (gates nothing)  |
-+--------------------------+-------------------------------------------------------------+
+==========================  ===============================================================
+Figure                      Meaning
+==========================  ===============================================================
+errors, bits                deserialiser words against PRBS7, after the start-up
+slicer_errors, slicer_bits  slicer decisions against PRBS7 at every sampling edge
+eye_height_mv               opening of pad minus vref at the sampling edges
+eye_width_ui                opening at the slicer reference
+energy_pj_per_bit           mean vslice current times VDD over 2 Gb/s
+skew_a_ps, skew_b_ps        neighbours' crossings after the victim's, at the TX pads
+tap_lead_a_ps, _b_ps        taps' data crossings ahead of the neighbours' own launch, at
+                            the driver pins
+tap_after_d_a_ps, _b_ps     taps' data crossings after d, at the driver pins
+vref_minus_centre_mv        vref against the centre of the eye at the sampling edges
+sample_after_crossing_ps    sampling edges after the mean crossing at the reference
+cpu_s_per_bit               ngspice CPU seconds over the bits compared (gates nothing)
+==========================  ===============================================================
 
 The script exits non-zero when ngspice fails, a waveform is missing or the
 slicer decisions do not align with the PRBS sent.
@@ -110,4 +97,10 @@ slicer decisions do not align with the PRBS sent.
 1.5 Results
 -----------
 
-LANE_RESULTS
+The lane carries PRBS7 with no error at tt, slow and fast on the schematic.
+Its figures at each corner are in the results table at the front of the
+datasheet (Section 2), each with the run that made it. The eye at tt is shown
+in doc/img/eye_tt.png, written by the tt run through `make lane`.
+
+At tt the lane takes about 12 CPU minutes, over its 10-minute target. The
+attempts to bring it down are in the design note on the lane's CPU time.

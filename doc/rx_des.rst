@@ -10,21 +10,25 @@ rx_des takes the three slicer outputs and presents an 8-bit data word and a
 sampling edge and then holds for one period. Every slicer bit is taken once,
 on the rising edge of cks that follows its own sampling edge, into one of
 three shift chains of four flops (even, odd and error). The even and error
-bits are taken one full period after their edge, and the odd bits half a
-period after theirs. The word register loads all twelve chain stages on the
-rising edge of ck250.
+bits are first taken by one flop each on cksb, half a period after their own
+edge, and enter their chains on the next cks edge. The odd bits are taken on
+cks, half a period after theirs. The word register loads all twelve chain
+stages on the rising edge of ck250.
 
 The flops are true single-phase flops of nine transistors, with no reset.
 The word boundary is set by the phase of ck250 after reset, and the chains
 fill within four periods, so no flop needs a defined state. Each flop
 inverts, so the words taken from the second and fourth chain stages pass
 through an inverter. One buffer of two inverters drives the clocks of the
-twelve chain flops from cks, and another drives the word register from
-ck250. cksb, ck500 and rst are not used inside rx_des.
+twelve chain flops from cks, a smaller one the two cksb flops, and another
+the word register from ck250. ck500 and rst are not used inside rx_des.
 
-The block contains 236 transistor instances, where the first version held
+The block contains 258 transistor instances, where the first version held
 630 (static flops with reset, a five-deep even chain and one six-inverter
-buffer for every clock).
+buffer for every clock). The two cksb flops were added after the first
+transistor lane, where a slicer with a large input answered inside the hold
+time of a flop on its own cks edge. The figures of Section 4 were taken
+before that change.
 
 2. Ports
 ========
@@ -34,11 +38,11 @@ The ports are listed in the following table.
 ============  =========  ====================================================
 Port          Direction  Function
 ============  =========  ====================================================
-de            in         even slicer output, taken on the next cks edge
+de            in         even slicer output, taken on the next cksb edge
 do            in         odd slicer output, taken on the next cks edge
-e             in         error sampler output, taken on the next cks edge
+e             in         error sampler output, taken on the next cksb edge
 cks           in         sampler clock, clocks the shift chains
-cksb          in         not used
+cksb          in         first capture of the even and error bits
 ck500         in         not used
 ck250         in         word clock, loads the word register when rising
 rst           in         not used

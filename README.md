@@ -41,7 +41,41 @@ block drawn yet, and from the lane bench run by `signoff run
 signoff/biaxo.toml` (bench `lane`), unless the row names another run. A short
 run proves no low error rate: the bit counts are those simulated.
 
-RESULTS_TABLE
+The following table gives the lane's figures at the three corners, each from
+`signoff sim signoff/biaxo.toml lane --corner CORNER` on the schematic, with
+the hand-set codes of benches/lane_codes.toml. The eye rows of the
+specification ask for the extracted driver, which is not drawn yet, so those
+rows are met only on the schematic.
+
+| Figure | Specification | tt | slow | fast |
+|---|---|---|---|---|
+| PRBS7 bit errors, deserialiser words | 0 | 0 | 0 | 0 |
+| Bits compared after start-up | >= 127 | 136 | 144 | 136 |
+| Slicer decisions compared, errors | | 147, 0 | 147, 0 | 147, 0 |
+| Eye height at the sampling edge (mV) | >= 70 at slow, extracted | 121.5 | 98.8 | 70.2 |
+| Eye width at the slicer reference (UI) | >= 0.55 at slow, extracted | 0.84 | 0.84 | 0.74 |
+| Energy, slice's own supply (pJ/bit) | <= 34 at tt | 13.5 | 11.9 | 15.1 |
+| Neighbours' launch after the victim at the TX pads (ps) | 250 | 242 | 238 | 237 |
+| Taps' data ahead of the neighbours' launch (ps) | 250 | 244 | 244 | 245 |
+| Sampling edge after the mean crossing (ps) | | 233 | 288 | 178 |
+| vref minus the eye centre (mV) | | -2.3 | 17.3 | -16.1 |
+| ngspice CPU time per bit compared (s) | | 5.2 | 4.6 | 5.9 |
+
+The sampling-edge and vref figures are those of the run before the last
+hand setting of the clock skew (-78 to -61 ps) and of the vref codes at slow
+and fast (7 and 24), which centre them. The block figures are in the block
+sections of doc/, each with its run.
+
+The following table gives the channel and the main block figures at tt.
+
+| Figure | Value | Run |
+|---|---|---|
+| Channel loss at 1 GHz, with pads | 4.00 dB | `python3 -m biaxo.channel --report`, model |
+| FEXT peak of each neighbour, 60 ps and 80 ps edges | -8.7 %, -6.9 % | tests/test_channel.py, ladder in ngspice |
+| Driver main tail, pad swing, 20-80 % edge | 7.98 mA, 197 mV, 33 ps | tx_driver bench, schematic |
+| Tap step and range | 26.2 uA, +-0.825 mA | tx_driver bench, schematic |
+| Slicer clock-to-q at 10 mV | 282 ps | rx_slicer bench, schematic |
+| Receiver clock insertion delay, tt/slow/fast | 272/336/221 ps | rx_clk bench, schematic |
 
 The specification rows that are not met or not built yet stand in
 signoff/pending with their reasons, and `make test` prints that list. The eye
@@ -51,8 +85,8 @@ doc/img/channel.png.
 ## 3. Tools
 
 The project needs these tools on the machine: ngspice 45 with the IHP SG13G2
-kit under `$PDK_ROOT`, Python 3.11 with numpy, scipy, scikit-rf, matplotlib and
-pytest, GNU make, and `signoff`, the sign-off command. `signoff run` judges
+kit under `$PDK_ROOT`, Python 3.11 with numpy, scipy, scikit-rf, matplotlib,
+pillow and pytest, GNU make, and `signoff`, the sign-off command. `signoff run` judges
 every specification row over the corners. Only a last line of SIGNOFF PASS is
 signed off; SIGNOFF OPEN means that every failure stands in signoff/pending.
 
