@@ -100,7 +100,9 @@ slicer decisions do not align with the PRBS sent.
 The lane carries PRBS7 with no error at tt, slow and fast on the schematic.
 Its figures at each corner are in the results table at the front of the
 datasheet (Section 2), each with the run that made it. The eye at tt is shown
-in doc/img/eye_tt.png, written by the tt run through `make lane`.
+in doc/img/eye_tt.png, from the same run (`make lane` writes it again).
 
-At tt the lane takes about 12 CPU minutes, over its 10-minute target. The
-attempts to bring it down are in the design note on the lane's CPU time.
+At tt the lane took 9.8 CPU minutes in the sign-off run (4.31 s a bit over
+136 bits, launch run included), just inside its 10-minute target. A run of the
+same deck on a loaded machine took 11.9 minutes, so the margin is thin. The
+attempts that brought it down are in the design note on the lane's CPU time.

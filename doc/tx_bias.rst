@@ -57,7 +57,7 @@ trim_lsb_pct                 0.87      0.86      0.87      1 or below
 trim_step_max_pct            0.90      0.90      0.89      1 or below
 trim_step_min_pct            0.85      0.81      0.84
 vbc_unit_ua (drain 0.3 V)    95.0      89.1      100.1     100
-vbc_unit_hi_ua (drain 0.6 V) 105.5     100.1     111.5     100
+vbc_unit_hi_ua (0.6 V)       105.5     100.1     111.5     100
 bias_supply_ua               402       388       418
 ===========================  ========  ========  ========  ===================
 

@@ -32,5 +32,8 @@ Three attempts were made.
    deserialiser's words 4 ns later, and the run stops as soon as 17 words
    are out.
 
-The resulting figure is given in the lane's section of this datasheet with
-the run that made it.
+With all three, the sign-off run in a clean clone took 9.8 CPU minutes at tt
+(cpu_s_per_bit 4.31 over 136 bits), and a `signoff sim` of the same deck
+while other simulations loaded the machine took 11.9 minutes (5.24 s a bit).
+The target is met in the first and missed in the second, so the margin is
+thin.

@@ -41,30 +41,30 @@ block drawn yet, and from the lane bench run by `signoff run
 signoff/biaxo.toml` (bench `lane`), unless the row names another run. A short
 run proves no low error rate: the bit counts are those simulated.
 
-The following table gives the lane's figures at the three corners, each from
-`signoff sim signoff/biaxo.toml lane --corner CORNER` on the schematic, with
-the hand-set codes of benches/lane_codes.toml. The eye rows of the
-specification ask for the extracted driver, which is not drawn yet, so those
-rows are met only on the schematic.
+The following table gives the lane's figures at the three corners, all from
+one `signoff run signoff/biaxo.toml` (bench `lane`) in a clean clone, on the
+schematic, with the hand-set codes of benches/lane_codes.toml. The eye rows
+of the specification ask for the extracted driver, which is not drawn yet, so
+those rows are met only on the schematic.
 
 | Figure | Specification | tt | slow | fast |
 |---|---|---|---|---|
 | PRBS7 bit errors, deserialiser words | 0 | 0 | 0 | 0 |
-| Bits compared after start-up | >= 127 | 136 | 144 | 136 |
+| Bits compared after start-up | >= 127 | 136 | 144 | 144 |
 | Slicer decisions compared, errors | | 147, 0 | 147, 0 | 147, 0 |
-| Eye height at the sampling edge (mV) | >= 70 at slow, extracted | 121.5 | 98.8 | 70.2 |
-| Eye width at the slicer reference (UI) | >= 0.55 at slow, extracted | 0.84 | 0.84 | 0.74 |
+| Eye height at the sampling edge (mV) | >= 70 at slow, extracted | 118.3 | 77.9 | 86.0 |
+| Eye width at the slicer reference (UI) | >= 0.55 at slow, extracted | 0.84 | 0.77 | 0.85 |
 | Energy, slice's own supply (pJ/bit) | <= 34 at tt | 13.5 | 11.9 | 15.1 |
-| Neighbours' launch after the victim at the TX pads (ps) | 250 | 242 | 238 | 237 |
+| Neighbours' launch after the victim at the TX pads (ps) | 250 | 242 | 237 | 237 |
 | Taps' data ahead of the neighbours' launch (ps) | 250 | 244 | 244 | 245 |
-| Sampling edge after the mean crossing (ps) | | 233 | 288 | 178 |
-| vref minus the eye centre (mV) | | -2.3 | 17.3 | -16.1 |
-| ngspice CPU time per bit compared (s) | | 5.2 | 4.6 | 5.9 |
+| Sampling edge after the mean crossing (ps) | | 252 | 309 | 194 |
+| vref minus the eye centre (mV) | | -5.3 | 4.2 | 3.7 |
+| ngspice CPU time per bit compared (s) | | 4.31 | 3.98 | 4.79 |
 
-The sampling-edge and vref figures are those of the run before the last
-hand setting of the clock skew (-78 to -61 ps) and of the vref codes at slow
-and fast (7 and 24), which centre them. The block figures are in the block
-sections of doc/, each with its run.
+The clock skew is fixed at tt, so the sampling edge moves by the receiver
+clock's insertion-delay spread at the other corners (59 ps late at slow, 56 ps
+early at fast), which costs eye height at slow. The block figures are in the
+block sections of doc/, each with its run.
 
 The following table gives the channel and the main block figures at tt.
 
