@@ -250,6 +250,12 @@ def signed_phase(difference):
     return ((difference + UI / 2) % UI - UI / 2) * 1e12
 
 
+def pair_crossings(t, wave, name, window):
+    """Zero crossings of a CML pair inside the window."""
+    difference = wave[f"v({name}_p)"] - wave[f"v({name}_n)"]
+    return measure.crossings(t[window], difference[window], 0.0, "both")
+
+
 def midlevel_crossings(t, v, window):
     part = v[window]
     return measure.crossings(t[window], part, 0.5 * (part.max() + part.min()), "both")
@@ -284,7 +290,7 @@ def launch(folder, header, netlist, codes, vdd):
     late = t > (LAUNCH_NS - 5) * 1e-9
     ck250 = measure.crossings(t, wave["v(ck250)"], vdd / 2, "rise")
     ck250 = ck250[ck250 > RESET_NS * 1e-9]
-    d_cross = measure.crossings(t[late], (wave["v(d_p)"] - wave["v(d_n)"])[late], 0.0, "both")
+    d_cross = pair_crossings(t, wave, "d", late)
     if len(ck250) < 2 or len(d_cross) < 6:
         raise LaneError("launch run: the transmitter did not toggle")
     return {
@@ -338,6 +344,9 @@ def lane(folder, header, netlist, codes, vdd, corner, stop_ns):
     return evaluate(folder, wave, sent, codes, vdd, corner, cpu + phases["cpu"])
 
 
+# ------------------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------------------
 def evaluate(folder, wave, sent, codes, vdd, corner, cpu):
     t = wave["time"]
     slicer_input = wave["v(pad_v_rx)"] - wave["v(vref)"]
@@ -381,8 +390,7 @@ def evaluate(folder, wave, sent, codes, vdd, corner, cpu):
 
     # neighbours at the transmit pads, and the taps' lead at the driver pins
     victim = circular_phase(midlevel_crossings(t, wave["v(pad_v_tx)"], late), UI)
-    data_phase = circular_phase(measure.crossings(t[late], (wave["v(d_p)"] - wave["v(d_n)"])[late], 0.0,
-                                                  "both"), UI)
+    data_phase = circular_phase(pair_crossings(t, wave, "d", late), UI)
     figures = {"errors": words.errors, "bits": words.bits,
                "slicer_errors": slicer.errors, "slicer_bits": slicer.bits,
                "eye_height_mv": height * 1e3, "eye_width_ui": width,
@@ -390,11 +398,10 @@ def evaluate(folder, wave, sent, codes, vdd, corner, cpu):
     for name in ("a", "b"):
         own = circular_phase(midlevel_crossings(t, wave[f"v(pad_n{name}_tx)"], late), UI)
         figures[f"skew_{name}_ps"] = ((own - victim) % UI) * 1e12
-        tap = measure.crossings(t[late], (wave[f"v({name}_p)"] - wave[f"v({name}_n)"])[late], 0.0, "both")
-        launch = measure.crossings(t[late], (wave[f"v(n{name}d_p)"] - wave[f"v(n{name}d_n)"])[late],
-                                   0.0, "both")
-        figures[f"tap_lead_{name}_ps"] = ((circular_phase(launch, UI) - circular_phase(tap, UI)) % UI) * 1e12
-        figures[f"tap_after_d_{name}_ps"] = signed_phase(circular_phase(tap, UI) - data_phase)
+        tap = circular_phase(pair_crossings(t, wave, name, late), UI)
+        own_launch = circular_phase(pair_crossings(t, wave, f"n{name}d", late), UI)
+        figures[f"tap_lead_{name}_ps"] = ((own_launch - tap) % UI) * 1e12
+        figures[f"tap_after_d_{name}_ps"] = signed_phase(tap - data_phase)
     figures["vref_minus_centre_mv"] = -centre * 1e3
     figures["sample_after_crossing_ps"] = sample_after
     figures["cpu_s_per_bit"] = cpu / words.bits
