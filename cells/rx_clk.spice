@@ -147,4 +147,9 @@ xh2 half_d ck500 vdd vss rx_clk_inv wn=1u wp=2u       ; drives ck500 and the nex
 xd4 ck500 quarter_b rst quarter quarter_b vdd vss rx_clk_dff
 xq1 quarter quarter_d vdd vss rx_clk_inv wn=0.5u wp=1u ; isolates the flop
 xq2 quarter_d ck250 vdd vss rx_clk_inv wn=1u wp=2u     ; deserialiser word clock
+
+* wire loads, dropped once the block is drawn
+cw_cks   cks   vss 20f    ; wire load, estimate: to the even and error slicers and the deserialiser
+cw_cksb  cksb  vss 15f    ; wire load, estimate: to the odd slicer and the deserialiser
+cw_ck250 ck250 vss 10f    ; wire load, estimate: to the deserialiser and the logic
 .ends rx_clk

@@ -96,4 +96,8 @@ xi4 rd4b rd4 vdd vss rx_des_inv                       ; 5 fF of logic
 xi5 rd5b rd5 vdd vss rx_des_inv                       ; 5 fF of logic
 xj0 re0b re0 vdd vss rx_des_inv                       ; 5 fF of logic
 xj2 re2b re2 vdd vss rx_des_inv                       ; 5 fF of logic
+
+* wire loads, dropped once the block is drawn
+cw_ckbit  ckbit  vss 15f    ; wire load, estimate: clock of the chain flops
+cw_ckword ckword vss 15f    ; wire load, estimate: clock of the word register
 .ends rx_des

@@ -70,4 +70,8 @@ xcd vref vdd cap_cmim w=50u l=50u m=4          ; 15 pF to vdd, slicer kickback
 xcalinv cal calb vdd vss rx_front_inv
 xcal pad calb vref vdd sg13_lv_pmos w=8u l=0.13u    ; 100 ohm against 6 kohm of the interpolator
 
+
+* wire loads, dropped once the block is drawn
+cw_vref vref vss 20f    ; wire load, estimate: to the three slicers
+cw_pad  pad  vss 10f    ; wire load, estimate: pad to termination and slicers
 .ends

@@ -84,4 +84,7 @@ xhu5 xh5 vdd s vss sg13_lv_nmos w=0.22u l=0.6u m=32    ; threshold unit x32
 xhs6 p thn xh6 vss sg13_lv_nmos w=0.22u l=0.13u m=64   ; switch, scaled with its unit
 xhu6 xh6 vdd s vss sg13_lv_nmos w=0.22u l=0.6u m=64    ; threshold unit x64, codes below 64
 
+
+* wire loads, dropped once the block is drawn
+cw_q q vss 5f    ; wire load, estimate: to the deserialiser
 .ends

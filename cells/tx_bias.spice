@@ -40,4 +40,8 @@ xb3       trim3  vbp    vbn    vdd vss tx_bias_bit n=8
 xb4       trim4  vbp    vbn    vdd vss tx_bias_bit n=16
 xb5       trim5  vbp    vbn    vdd vss tx_bias_bit n=32
 xm_ndiode vbn    vbn    vss    vss sg13_lv_nmos w=22.5u l=0.5u  ng=15        ; 15 tail fingers, main tail is 41 of these
+
+* wire loads, dropped once the block is drawn
+cw_vbn vbn vss 20f    ; wire load, estimate: to the driver's tails
+cw_vbc vbc vss 15f    ; wire load, estimate: to the muxes and clock buffer
 .ends tx_bias

@@ -92,4 +92,12 @@ xmp ck1g_n g2 tail vss sg13_lv_nmos w=16u l=0.13u ng=8  ; switch, full-swing gat
 xmn ck1g_p g1 tail vss sg13_lv_nmos w=16u l=0.13u ng=8  ; matches xmp
 xmt tail vbc vss vss sg13_lv_nmos w=4u l=0.5u m=22      ; 22 units of 100 uA from vbc
 
+
+* wire loads, dropped once the block is drawn
+cw_ck1g_p ck1g_p vss 15f    ; wire load, estimate: CML clock to both muxes
+cw_ck1g_n ck1g_n vss 15f    ; wire load, estimate: CML clock to both muxes
+cw_ck1g   ck1g   vss 5f    ; wire load, estimate: serialiser
+cw_ck1gb  ck1gb  vss 5f    ; wire load, estimate: serialiser
+cw_ck500  ck500  vss 5f    ; wire load, estimate: serialiser
+cw_ck250  ck250  vss 10f    ; wire load, estimate: serialiser and the logic's flops
 .ends tx_clkgen

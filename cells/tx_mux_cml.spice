@@ -34,4 +34,8 @@ xmc0 tail0 ck_p tail vss sg13_lv_nmos w=32u l=0.13u ng=16    ; switch, off at vd
 xmc1 tail1 ck_n tail vss sg13_lv_nmos w=32u l=0.13u ng=16    ; matches xmc0
 xmt  tail  vbc  vss  vss sg13_lv_nmos w=4u l=0.5u m=30      ; 30 units of 100 uA from vbc
 
+
+* wire loads, dropped once the block is drawn
+cw_out_p out_p vss 10f    ; wire load, estimate: to the driver
+cw_out_n out_n vss 10f    ; wire load, estimate: to the driver
 .ends tx_mux_cml

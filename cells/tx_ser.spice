@@ -103,4 +103,14 @@ xbo  o_p  o_n  o  o_b  vdd vss tx_ser_out
 xbep ep_p ep_n ep ep_b vdd vss tx_ser_out
 xbop op_p op_n op op_b vdd vss tx_ser_out
 
+
+* wire loads, dropped once the block is drawn
+cw_e_p  e_p  vss 5f    ; wire load, estimate: to the mux
+cw_e_n  e_n  vss 5f    ; wire load, estimate: to the mux
+cw_o_p  o_p  vss 5f    ; wire load, estimate: to the mux
+cw_o_n  o_n  vss 5f    ; wire load, estimate: to the mux
+cw_ep_p ep_p vss 5f    ; wire load, estimate: to the mux
+cw_ep_n ep_n vss 5f    ; wire load, estimate: to the mux
+cw_op_p op_p vss 5f    ; wire load, estimate: to the mux
+cw_op_n op_n vss 5f    ; wire load, estimate: to the mux
 .ends tx_ser

@@ -34,6 +34,11 @@ Bench sources           1 GHz clock and resets through kit buffers, parallel dat
 The slice has its own supply (vslice), and every bench part runs from a
 second one, so that the energy figure holds the slice alone.
 
+Every cell carries estimated wire loads on its long nets (capacitors named
+cw_NET, 5 to 20 fF), which will be dropped once the block is drawn. They were
+added after the block testbenches were run, so the block sections of this
+datasheet give figures without them, while the lane's figures include them.
+
 1.2 Timing
 ----------
 
@@ -102,7 +107,9 @@ Its figures at each corner are in the results table at the front of the
 datasheet (Section 2), each with the run that made it. The eye at tt is shown
 in doc/img/eye_tt.png, from the same run (`make lane` writes it again).
 
-At tt the lane took 9.8 CPU minutes in the sign-off run (4.31 s a bit over
-136 bits, launch run included), just inside its 10-minute target. A run of the
-same deck on a loaded machine took 11.9 minutes, so the margin is thin. The
+At tt the lane took 9.8 CPU minutes in a sign-off run with the three corners
+sharing the machine (4.31 s a bit over 136 bits, launch run included, before
+the wire loads were added), and 14.3 minutes (6.31 s a bit, with the wire
+loads) while a second sign-off run loaded the machine. The CPU time follows
+the load, and the 10-minute target is met only on a quiet machine. The
 attempts that brought it down are in the design note on the lane's CPU time.

@@ -32,8 +32,9 @@ Three attempts were made.
    deserialiser's words 4 ns later, and the run stops as soon as 17 words
    are out.
 
-With all three, the sign-off run in a clean clone took 9.8 CPU minutes at tt
-(cpu_s_per_bit 4.31 over 136 bits), and a `signoff sim` of the same deck
-while other simulations loaded the machine took 11.9 minutes (5.24 s a bit).
-The target is met in the first and missed in the second, so the margin is
-thin.
+With all three, a sign-off run in a clean clone took 9.8 CPU minutes at tt
+(cpu_s_per_bit 4.31 over 136 bits) with only the three corners on the
+machine. The same deck took 11.9 minutes in a `signoff sim` while other
+simulations ran, and 14.3 minutes with the wire loads added while a second
+sign-off run shared the machine. The target is met only on a quiet machine,
+so it stays on the open list.

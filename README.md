@@ -42,8 +42,8 @@ signoff/biaxo.toml` (bench `lane`), unless the row names another run. A short
 run proves no low error rate: the bit counts are those simulated.
 
 The following table gives the lane's figures at the three corners, all from
-one `signoff run signoff/biaxo.toml` (bench `lane`) in a clean clone, on the
-schematic, with the hand-set codes of benches/lane_codes.toml. The eye rows
+one `signoff run signoff/biaxo.toml` (bench `lane`, as `make test` runs it) on
+the schematic with wire loads, with the hand-set codes of benches/lane_codes.toml. The eye rows
 of the specification ask for the extracted driver, which is not drawn yet, so
 those rows are met only on the schematic.
 
@@ -52,18 +52,20 @@ those rows are met only on the schematic.
 | PRBS7 bit errors, deserialiser words | 0 | 0 | 0 | 0 |
 | Bits compared after start-up | >= 127 | 136 | 144 | 144 |
 | Slicer decisions compared, errors | | 147, 0 | 147, 0 | 147, 0 |
-| Eye height at the sampling edge (mV) | >= 70 at slow, extracted | 118.3 | 77.9 | 86.0 |
-| Eye width at the slicer reference (UI) | >= 0.55 at slow, extracted | 0.84 | 0.77 | 0.85 |
-| Energy, slice's own supply (pJ/bit) | <= 34 at tt | 13.5 | 11.9 | 15.1 |
-| Neighbours' launch after the victim at the TX pads (ps) | 250 | 242 | 237 | 237 |
-| Taps' data ahead of the neighbours' launch (ps) | 250 | 244 | 244 | 245 |
-| Sampling edge after the mean crossing (ps) | | 252 | 309 | 194 |
-| vref minus the eye centre (mV) | | -5.3 | 4.2 | 3.7 |
-| ngspice CPU time per bit compared (s) | | 4.31 | 3.98 | 4.79 |
+| Eye height at the sampling edge (mV) | >= 70 at slow, extracted | 119.8 | 74.6 | 88.2 |
+| Eye width at the slicer reference (UI) | >= 0.55 at slow, extracted | 0.83 | 0.80 | 0.84 |
+| Energy, slice's own supply (pJ/bit) | <= 34 at tt | 13.6 | 12.0 | 15.1 |
+| Neighbours' launch after the victim at the TX pads (ps) | 250 | 243 | 232 | 239 |
+| Taps' data ahead of the neighbours' launch (ps) | 250 | 246 | 245 | 246 |
+| Sampling edge after the mean crossing (ps) | | 258 | 319 | 198 |
+| vref minus the eye centre (mV) | | -5.5 | 3.1 | 4.0 |
+| ngspice CPU time per bit compared (s) | | 6.3 | 5.7 | 6.8 |
 
 The clock skew is fixed at tt, so the sampling edge moves by the receiver
-clock's insertion-delay spread at the other corners (59 ps late at slow, 56 ps
-early at fast), which costs eye height at slow. The block figures are in the
+clock's insertion-delay spread at the other corners (61 ps later than at tt
+at slow, 60 ps earlier at fast), which costs eye height at slow. The CPU
+figures come from a run that shared the machine with a second sign-off run
+and vary with the load (see the lane's section). The block figures are in the
 block sections of doc/, each with its run.
 
 The following table gives the channel and the main block figures at tt.
