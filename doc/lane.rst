@@ -107,9 +107,9 @@ Its figures at each corner are in the results table at the front of the
 datasheet (Section 2), each with the run that made it. The eye at tt is shown
 in doc/img/eye_tt.png, from the same run (`make lane` writes it again).
 
-At tt the lane took 9.8 CPU minutes in a sign-off run with the three corners
-sharing the machine (4.31 s a bit over 136 bits, launch run included, before
-the wire loads were added), and 14.3 minutes (6.31 s a bit, with the wire
-loads) while a second sign-off run loaded the machine. The CPU time follows
-the load, and the 10-minute target is met only on a quiet machine. The
+At tt the lane took 9.9 CPU minutes in a sign-off run with only the three
+corners on the machine (4.37 s a bit over 136 bits, launch run included), and
+14.3 minutes (6.31 s a bit) while a second sign-off run loaded the machine.
+The CPU time follows the load, and the 10-minute target is met only on a
+quiet machine. The
 attempts that brought it down are in the design note on the lane's CPU time.

@@ -34,7 +34,7 @@ Three attempts were made.
 
 With all three, a sign-off run in a clean clone took 9.8 CPU minutes at tt
 (cpu_s_per_bit 4.31 over 136 bits) with only the three corners on the
-machine. The same deck took 11.9 minutes in a `signoff sim` while other
-simulations ran, and 14.3 minutes with the wire loads added while a second
-sign-off run shared the machine. The target is met only on a quiet machine,
-so it stays on the open list.
+machine, and 9.9 minutes (4.37) once the wire loads were added. The same deck
+took 11.9 minutes in a `signoff sim` while other simulations ran, and 14.3
+minutes with the wire loads while a second sign-off run shared the machine.
+The target is met only on a quiet machine, so it stays on the open list.

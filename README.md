@@ -59,13 +59,13 @@ those rows are met only on the schematic.
 | Taps' data ahead of the neighbours' launch (ps) | 250 | 246 | 245 | 246 |
 | Sampling edge after the mean crossing (ps) | | 258 | 319 | 198 |
 | vref minus the eye centre (mV) | | -5.5 | 3.1 | 4.0 |
-| ngspice CPU time per bit compared (s) | | 6.3 | 5.7 | 6.8 |
+| ngspice CPU time per bit compared (s) | | 4.37 | 3.84 | 5.08 |
 
 The clock skew is fixed at tt, so the sampling edge moves by the receiver
 clock's insertion-delay spread at the other corners (61 ps later than at tt
 at slow, 60 ps earlier at fast), which costs eye height at slow. The CPU
-figures come from a run that shared the machine with a second sign-off run
-and vary with the load (see the lane's section). The block figures are in the
+figures vary with the machine's load (see the lane's section); those above
+come from a run with only the three corners on the machine. The block figures are in the
 block sections of doc/, each with its run.
 
 The following table gives the channel and the main block figures at tt.
