@@ -267,7 +267,7 @@ def midlevel_crossings(t, v, window):
 def launch(folder, header, netlist, codes, vdd):
     """Victim transmitter alone sending 0101 from its operating point.
 
-    Gives the phases of ck250, d and both pads, and the bias and reference
+    Gives the phases of ck250, d and the far pad, and the bias and reference
     voltages, which the lane takes as nodesets.
     """
     load = codes["cml_load_ohm"]
@@ -280,7 +280,7 @@ def launch(folder, header, netlist, codes, vdd):
     vcode, tied = code_pins("vc", codes["vref"], 5)
     body += tied + [f"xrxfront pad_v_rx vref {' '.join(vcode)} cal vdd 0 rx_front", "rcal cal 0 1"]
     body += channel(["rneara pad_na_tx vdd_b 50", "rnearb pad_nb_tx vdd_b 50"])
-    vectors = ["v(ck250)", "v(d_p)", "v(d_n)", "v(pad_v_tx)", "v(pad_v_rx)"] + list(SETTLED)
+    vectors = ["v(ck250)", "v(d_p)", "v(d_n)", "v(pad_v_rx)"] + list(SETTLED)
     cpu = run_ngspice(folder, "launch",
                       deck("* biaxo launch phases", header, netlist, body, LAUNCH_NS * 1e-9, vectors,
                            "launch.txt"))
@@ -296,7 +296,6 @@ def launch(folder, header, netlist, codes, vdd):
     return {
         "ck250": ck250[0],
         "d": circular_phase(d_cross, UI),
-        "near": circular_phase(midlevel_crossings(t, wave["v(pad_v_tx)"], late), UI),
         "far": circular_phase(midlevel_crossings(t, wave["v(pad_v_rx)"], late), UI),
         "settled": {vector: float(np.mean(wave[vector][late])) for vector in SETTLED},
         "cpu": cpu,
