@@ -4,19 +4,29 @@
 PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
+PACKAGES := build/python-packages.stamp
+
 .PHONY: all build tables channel test pytest signoff pending lane clean
 
 all: build
+
+# ------------------------------------------------------------------------------
+# Python packages that the project imports, as pyproject.toml lists them
+# ------------------------------------------------------------------------------
+$(PACKAGES): pyproject.toml
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check \
+	    $$($(PYTHON) -c 'import tomllib; print(" ".join(tomllib.load(open("pyproject.toml", "rb"))["project"]["dependencies"]))')
+	mkdir -p $(@D) && touch $@
 
 # ------------------------------------------------------------------------------
 # Build from source
 # ------------------------------------------------------------------------------
 build: tables channel
 
-tables:
+tables: $(PACKAGES)
 	$(PYTHON) tools/sweep_tables.py --out build/tables
 
-channel:
+channel: $(PACKAGES)
 	$(PYTHON) -m biaxo.channel --ladder channel/ladder.sp
 	git diff --exit-code channel/ladder.sp
 
@@ -25,7 +35,7 @@ channel:
 # ------------------------------------------------------------------------------
 test: build pytest signoff pending
 
-pytest:
+pytest: $(PACKAGES)
 	$(PYTHON) -m pytest -q
 
 signoff:
@@ -40,7 +50,7 @@ pending:
 # ------------------------------------------------------------------------------
 # Lane at the typical corner
 # ------------------------------------------------------------------------------
-lane:
+lane: $(PACKAGES)
 	signoff sim signoff/biaxo.toml lane --corner tt
 	cp build/signoff/biaxo.sim.lane/spec/lane/tt/eye.png doc/img/eye_tt.png
 
