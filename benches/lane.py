@@ -4,6 +4,7 @@
 # ==============================================================================
 import argparse
 import os
+import re
 import resource
 import subprocess
 import sys
@@ -23,7 +24,7 @@ WORD = 8
 START_NS = 0.5
 RESET_NS = 2.25
 COMPARE_FROM_NS = 9.0
-WORDS_WANTED = 17
+WORDS_WANTED = 16
 # a deserialiser word holds bits sampled up to 5 ns before its edge
 WORD_LAG_NS = 4.0
 WORD_LAUNCH = 300e-12
@@ -114,6 +115,9 @@ def data_sources(word_times, words, vdd):
 def transmitter(codes):
     dat = " ".join(f"dat{k}" for k in range(WORD))
     trim, lines = code_pins("ttrim", codes["tail_trim"], 6)
+    edge_pins, tied = code_pins("edg", codes["edge"], 2)
+    edge = " ".join(edge_pins)
+    lines += tied
     pins = []
     for prefix, key in TAPS:
         nodes, tied = code_pins(f"v{prefix}", codes[key], 6)
@@ -123,8 +127,8 @@ def transmitter(codes):
             "xtxclk ck1g_in rst_tx vbc ck1g_p ck1g_n ck1g ck1gb ck500 ck500b ck250 ck250b vdd 0 tx_clkgen",
             f"xtxser {dat} ck250 ck250b ck500 ck500b ck1g ck1gb e_p e_n o_p o_n ep_p ep_n op_p op_n "
             "vdd 0 tx_ser",
-            "xmuxd e_p e_n o_p o_n ck1g_p ck1g_n vbc d_p d_n vdd 0 tx_mux_cml",
-            "xmuxdd op_p op_n ep_p ep_n ck1g_p ck1g_n vbc dd_p dd_n vdd 0 tx_mux_cml",
+            f"xmuxd e_p e_n o_p o_n ck1g_p ck1g_n vbc {edge} d_p d_n vdd 0 tx_mux_cml",
+            f"xmuxdd op_p op_n ep_p ep_n ck1g_p ck1g_n vbc {edge} dd_p dd_n vdd 0 tx_mux_cml",
             f"xtxbias iref {' '.join(trim)} vbn vbc vdd 0 tx_bias",
             "xtxdrv d_p d_n dd_p dd_n a_p a_n ad_p ad_n b_p b_n bd_p bd_n "
             f"{' '.join(pins)} vbn pad_v_tx rep vdd 0 tx_driver"] + lines
@@ -233,7 +237,13 @@ def run_ngspice(folder, name, text):
     if result.returncode != 0 or failed:
         raise LaneError(f"ngspice failed on {name} (exit {result.returncode}): "
                         + "; ".join(failed[:5]))
-    return (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    cost = {"cpu": (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)}
+    for key, label in (("iterations", "Total iterations"), ("points", "Transient timepoints")):
+        found = re.findall(rf"^{label} = (\d+)", log, re.MULTILINE)
+        if len(found) != 1:
+            raise LaneError(f"{name}: ngspice printed {len(found)} lines of '{label}'")
+        cost[key] = int(found[0])
+    return cost
 
 
 def circular_phase(times, period):
@@ -281,7 +291,7 @@ def launch(folder, header, netlist, codes, vdd):
     body += tied + [f"xrxfront pad_v_rx vref {' '.join(vcode)} cal vdd 0 rx_front", "rcal cal 0 1"]
     body += channel(["rneara pad_na_tx vdd_b 50", "rnearb pad_nb_tx vdd_b 50"])
     vectors = ["v(ck250)", "v(d_p)", "v(d_n)", "v(pad_v_rx)"] + list(SETTLED)
-    cpu = run_ngspice(folder, "launch",
+    cost = run_ngspice(folder, "launch",
                       deck("* biaxo launch phases", header, netlist, body, LAUNCH_NS * 1e-9, vectors,
                            "launch.txt"))
     wave = measure.read_wrdata(folder / "launch.txt", ["time"] + vectors)
@@ -298,7 +308,7 @@ def launch(folder, header, netlist, codes, vdd):
         "d": circular_phase(d_cross, UI),
         "far": circular_phase(midlevel_crossings(t, wave["v(pad_v_rx)"], late), UI),
         "settled": {vector: float(np.mean(wave[vector][late])) for vector in SETTLED},
-        "cpu": cpu,
+        "cost": cost,
     }
 
 
@@ -337,16 +347,17 @@ def lane(folder, header, netlist, codes, vdd, corner, stop_ns):
                 "v(ck250r)", "i(vslice)", "v(pad_v_tx)", "v(pad_na_tx)", "v(pad_nb_tx)",
                 "v(d_p)", "v(d_n)", "v(a_p)", "v(a_n)", "v(nad_p)", "v(nad_n)", "v(b_p)", "v(b_n)",
                 "v(nbd_p)", "v(nbd_n)"] + [f"v(rd{k})" for k in range(8)])
-    cpu = run_ngspice(folder, "lane",
-                      deck(f"* biaxo lane at {corner}", header, netlist, body, stop, vectors, "lane.txt"))
+    cost = run_ngspice(folder, "lane",
+                       deck(f"* biaxo lane at {corner}", header, netlist, body, stop, vectors, "lane.txt"))
     wave = measure.read_wrdata(folder / "lane.txt", ["time"] + vectors)
-    return evaluate(folder, wave, sent, codes, vdd, corner, cpu + phases["cpu"])
+    total = {key: cost[key] + phases["cost"][key] for key in cost}
+    return evaluate(folder, wave, sent, codes, vdd, corner, total)
 
 
 # ------------------------------------------------------------------------------
 # Figures
 # ------------------------------------------------------------------------------
-def evaluate(folder, wave, sent, codes, vdd, corner, cpu):
+def evaluate(folder, wave, sent, codes, vdd, corner, cost):
     t = wave["time"]
     slicer_input = wave["v(pad_v_rx)"] - wave["v(vref)"]
     start = COMPARE_FROM_NS * 1e-9
@@ -401,9 +412,16 @@ def evaluate(folder, wave, sent, codes, vdd, corner, cpu):
         own_launch = circular_phase(pair_crossings(t, wave, f"n{name}d", late), UI)
         figures[f"tap_lead_{name}_ps"] = ((own_launch - tap) % UI) * 1e12
         figures[f"tap_after_d_{name}_ps"] = signed_phase(tap - data_phase)
+    for name in ("v", "na", "nb"):
+        figures[f"pad_edge_{name}_ps"] = measure.edge_time(t[late], wave[f"v(pad_{name}_tx)"][late]) * 1e12
     figures["vref_minus_centre_mv"] = -centre * 1e3
     figures["sample_after_crossing_ps"] = sample_after
-    figures["cpu_s_per_bit"] = cpu / words.bits
+    figures["sample_offset_ps"] = sample_after - codes["sample_after_crossing_tt_ps"]
+
+    # cost: ngspice's counts compare between machines, the CPU time is a benchmark only
+    figures["newton_iterations_per_bit"] = cost["iterations"] / words.bits
+    figures["timepoints_per_bit"] = cost["points"] / words.bits
+    figures["cpu_s_per_bit"] = cost["cpu"] / words.bits
 
     plot_eye(folder, t, slicer_input, instants, corner)
     return figures

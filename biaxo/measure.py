@@ -337,3 +337,44 @@ def energy_pj_per_bit(t, current, vdd, bit_rate, t_start, t_stop):
         raise ValueError(f"mean supply current {mean:.3e} A is negative, check the sign")
 
     return float(mean * vdd / bit_rate * 1e12)
+
+
+# ------------------------------------------------------------------------------
+# Edge time
+# ------------------------------------------------------------------------------
+def edge_time(t, v, low=0.2, high=0.8):
+    """Median 20-80 % transition time of an NRZ waveform, rises and falls together.
+
+    The 0 % and 100 % levels are the medians of the samples below and above
+    the mid-range. A rise is timed from its crossing of the low level to the
+    next crossing of the high level, and counts only if the waveform does not
+    fall back through the low level in between; falls likewise.
+    """
+    t, v = _waveform(t, v)
+    if not 0 < low < high < 1:
+        raise ValueError(f"edge fractions must satisfy 0 < low < high < 1, got {low}, {high}")
+    middle = 0.5 * (v.max() + v.min())
+    if not (np.any(v > middle) and np.any(v < middle)):
+        raise ValueError("the waveform does not switch")
+    bottom = np.median(v[v < middle])
+    top = np.median(v[v > middle])
+    level_low = bottom + low * (top - bottom)
+    level_high = bottom + high * (top - bottom)
+
+    durations = []
+    for direction, first, second in (("rise", level_low, level_high),
+                                     ("fall", level_high, level_low)):
+        back = "fall" if direction == "rise" else "rise"
+        starts = crossings(t, v, first, direction)
+        ends = crossings(t, v, second, direction)
+        returns = crossings(t, v, first, back)
+        for start in starts:
+            later = ends[ends > start]
+            if not later.size:
+                continue
+            if np.any((returns > start) & (returns < later[0])):
+                continue
+            durations.append(later[0] - start)
+    if not durations:
+        raise ValueError("no complete transition between the 20 and 80 % levels")
+    return float(np.median(durations))

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from biaxo.measure import (UNDECIDED, compare, crossings, digitise, energy_pj_per_bit,
+from biaxo.measure import (UNDECIDED, compare, crossings, digitise, edge_time, energy_pj_per_bit,
                            eye_height, eye_width, read_wrdata, sample, sampling_times)
 from biaxo.prbs import prbs
 
@@ -423,3 +423,33 @@ def test_energy_negative_mean_fails():
     t = np.linspace(0.0, 10e-9, 101)
     with pytest.raises(ValueError, match="negative"):
         energy_pj_per_bit(t, np.full(101, -5e-3), 1.2, 2e9, 1e-9, 9e-9)
+
+
+# ------------------------------------------------------------------------------
+# Edge time
+# ------------------------------------------------------------------------------
+def test_edge_time_of_linear_edges():
+    # a linear rail-to-rail edge of 100 ps spends 60 ps between 20 and 80 %
+    t, v = nrz([0, 1, 1, 0, 1, 0, 0, 1], edge=100e-12)
+    assert edge_time(t, v) == pytest.approx(60e-12, rel=1e-6)
+
+
+def test_edge_time_takes_the_median_of_rises_and_falls():
+    # three slow rises against two fast falls: the median is a rise
+    bits = [0, 1, 0, 1, 0, 1]
+    edges = {1: 200e-12, 3: 200e-12, 5: 200e-12, 2: 50e-12, 4: 50e-12}
+    t, v = nrz(bits, edges=edges)
+    assert edge_time(t, v) == pytest.approx(120e-12, rel=1e-6)
+    swapped = {k: (50e-12 if e == 200e-12 else 200e-12) for k, e in edges.items()}
+    t, v = nrz(bits, edges=swapped)
+    assert edge_time(t, v) == pytest.approx(30e-12, rel=1e-6)
+
+
+def test_edge_time_fails_on_a_flat_or_garbled_waveform():
+    t = np.linspace(0, 1e-9, 11)
+    with pytest.raises(ValueError):
+        edge_time(t, np.full_like(t, MID))
+    with pytest.raises(ValueError):
+        edge_time(t, np.r_[np.full(10, LOW), np.nan])
+    with pytest.raises(ValueError):
+        edge_time(t, np.linspace(LOW, HIGH, 11), low=0.8, high=0.2)
