@@ -451,8 +451,22 @@ def plot_eye(folder, t, signal, instants, corner):
     Image.open(folder / "eye.png").convert("RGB").quantize(64).save(folder / "eye.png", optimize=True)
 
 
+def model_stage(folder, header, netlist, vdd, corner):
+    """Block runs at the corner, the model built from them, and the logic trained on it."""
+    from biaxo import blockruns, harness, model
+
+    blocks = folder / "blocks"
+    blocks.mkdir(exist_ok=True)
+    params = blockruns.measure(blocks, header, netlist, vdd, corner)
+    result = harness.run(blocks / "model_params.json", folder / "logic", case="bringup")
+    figures = model.report(params, result, folder, corner)
+    return params, result, figures
+
+
 def main():
     parser = argparse.ArgumentParser()
+    parser.add_argument("--model", action="store_true",
+                        help="stop before the transistor deck, as the bench model")
     parser.add_argument("--stop-ns", type=float, default=None,
                         help="shorter run while debugging; never used by sign-off")
     args = parser.parse_args()
@@ -475,7 +489,10 @@ def main():
     stop_ns = args.stop_ns or COMPARE_FROM_NS + WORD_LAG_NS + WORDS_WANTED * 4 * PERIOD * 1e9 + 2.5
     spiceinit(folder)
     try:
-        figures = lane(folder, header, netlist, codes, vdd, corner, stop_ns)
+        if args.model:
+            _, _, figures = model_stage(folder, header, netlist, vdd, corner)
+        else:
+            figures = lane(folder, header, netlist, codes, vdd, corner, stop_ns)
     except (LaneError, ValueError, FileNotFoundError) as failure:
         sys.exit(f"lane: {failure}")
 
