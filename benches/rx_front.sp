@@ -144,6 +144,8 @@ let vref_minus_pad_mv = const.vref_minus_pad_mv
 let vref_low_mv       = const.vref_low_mv
 let vref_high_mv      = const.vref_high_mv
 let vref_step_mv      = (const.vref_high_mv - const.vref_low_mv)/31
+* range as for an offset-binary DAC, half the full scale of 32 codes
+let vref_range_mv     = 16*vref_step_mv
 let vref_centred_mv   = const.vref_centred_mv
 let vref_centred_code = const.bestcode
 let line = const.levels[0] + (const.levels[31] - const.levels[0])*vector(32)/31
@@ -151,7 +153,7 @@ let vref_bow_mv       = vecmax(abs(const.levels - line))
 let divider_ua        = const.divider_ua
 let rterm_ohm         = const.rterm_ohm
 let vref_ripple_mv    = (vecmax(window) - vecmin(window))*1e3
-print vref_minus_pad_mv vref_low_mv vref_high_mv vref_step_mv
+print vref_minus_pad_mv vref_low_mv vref_high_mv vref_step_mv vref_range_mv
 print vref_centred_mv vref_centred_code vref_bow_mv divider_ua rterm_ohm vref_ripple_mv
 .endc
 .end
