@@ -1,0 +1,403 @@
+// ==============================================================================
+// rx_sequencer.sv  calibration and training sequence
+// ==============================================================================
+module rx_sequencer
+  import biaxo_regs_pkg::*;
+(
+  input  logic        clk,
+  input  logic        rst_n,
+  input  logic        start,
+  input  logic        stop,
+  input  logic [8:0]  steps,
+  input  logic [15:0] train_words,
+  input  logic [15:0] lock_timeout,
+  input  logic [15:0] tx_wait,
+  input  logic [2:0]  idle_pattern,
+
+  // relay
+  input  logic        relay_synced,
+  input  logic        replied,
+  input  logic [3:0]  replied_address,
+  input  logic [7:0]  tx_status,
+  output logic        tx_command,
+  output logic [10:0] tx_command_data,
+  output logic [2:0]  pattern,
+
+  // sampler and duty engines: even, odd, error, duty
+  output logic [3:0]  engine_start,
+  output logic        engine_abort,
+  input  logic [3:0]  engine_busy,
+  input  logic [3:0]  engine_range,
+  input  logic [3:0]  engine_timeout,
+  output logic        cal,
+  output logic        threshold_reset,
+
+  // checker
+  output logic [1:0]  checker_order,
+  output logic        checker_restart,
+  output logic        count,
+  input  logic        locked,
+
+  // taps
+  output logic        lms_clear,
+  output logic        lms_adapt,
+  output logic        lms_track,
+  output logic        lms_freeze,
+  input  logic        lms_busy,
+  input  logic [29:0] codes,
+
+  // vref
+  output logic        vref_start,
+  output logic        vref_abort,
+  input  logic        vref_busy,
+  input  logic        vref_range,
+  input  logic        vref_timeout,
+
+  // edge code
+  input  logic        edge_load,
+  input  logic [1:0]  edge_load_code,
+  output logic [1:0]  edge_code,
+
+  // status
+  output logic [3:0]  step,
+  output logic        busy,
+  output logic        done,
+  output logic [2:0]  passes,
+  output logic [8:0]  passed,
+  output logic [15:0] status,
+  output logic [4:0]  status2
+);
+
+  typedef enum logic [3:0] {
+    S_IDLE         = 4'd0,
+    S_TX_SEND      = 4'd1,
+    S_TX_WAIT      = 4'd2,
+    S_EVEN         = 4'd3,
+    S_ODD          = 4'd4,
+    S_ERR          = 4'd5,
+    S_DUTY         = 4'd6,
+    S_TRAIN_START  = 4'd7,
+    S_TRAIN_LOCK   = 4'd8,
+    S_TRAIN_RUN    = 4'd9,
+    S_TRAIN_FREEZE = 4'd10,
+    S_TRAIN_EDGE   = 4'd11,
+    S_VREF         = 4'd12,
+    S_DATA_START   = 4'd13,
+    S_DATA_LOCK    = 4'd14,
+    S_DATA         = 4'd15
+  } state_t;
+
+  localparam logic [1:0] PRBS7  = 2'd0;
+  localparam logic [1:0] PRBS15 = 2'd3;
+  localparam int         END_MARGIN = 4;
+
+  state_t      state;
+  logic        fresh;
+  logic [15:0] timer;
+  logic [2:0]  sequence_pattern;
+  logic [8:0]  fine;            // step passed or not enabled
+  logic        near_end;
+  logic [1:0]  engine;
+
+  assign step  = state;
+  assign busy  = state != S_IDLE;
+  assign fine  = ~steps | passed;
+  assign count = state == S_DATA;
+  assign cal   = state == S_EVEN || state == S_ODD || state == S_ERR;
+
+  assign pattern = busy ? sequence_pattern : idle_pattern;
+
+  // a canceller code within END_MARGIN of an end code
+  always_comb begin
+    near_end = 1'b0;
+    for (int t = 1; t < 5; t++)
+      if (codes[t*6 +: 6] < 6'(END_MARGIN) || codes[t*6 +: 6] > 6'(63 - END_MARGIN)) near_end = 1'b1;
+  end
+
+  // even, odd, error, duty engines by state
+  always_comb begin
+    case (state)
+      S_ODD:   engine = 2'd1;
+      S_ERR:   engine = 2'd2;
+      S_DUTY:  engine = 2'd3;
+      default: engine = 2'd0;
+    endcase
+  end
+
+  // ------------------------------------------------------------------------------
+  // Strobes on entry to a state
+  // ------------------------------------------------------------------------------
+  always_comb begin
+    tx_command      = 1'b0;
+    tx_command_data = '0;
+    engine_start    = '0;
+    threshold_reset = 1'b0;
+    lms_clear       = 1'b0;
+    lms_freeze      = 1'b0;
+    vref_start      = 1'b0;
+    if (fresh) begin
+      case (state)
+        S_TX_SEND: begin
+          tx_command                            = steps[RX_STEPS_CMP] || steps[RX_STEPS_TAIL];
+          tx_command_data[TX_COMMAND_CMP]       = steps[RX_STEPS_CMP];
+          tx_command_data[TX_COMMAND_TAIL]      = steps[RX_STEPS_TAIL];
+        end
+        S_EVEN:         engine_start[0] = steps[RX_STEPS_EVEN];
+        S_ODD:          engine_start[1] = steps[RX_STEPS_ODD];
+        S_ERR: begin
+          engine_start[2] = steps[RX_STEPS_ERR];
+          threshold_reset = steps[RX_STEPS_ERR];
+        end
+        S_DUTY:         engine_start[3] = steps[RX_STEPS_DUTY];
+        S_TRAIN_RUN:    lms_clear = 1'b1;
+        S_TRAIN_FREEZE: lms_freeze = 1'b1;
+        S_VREF:         vref_start = steps[RX_STEPS_VREF] && fine[RX_STEPS_EVEN] && fine[RX_STEPS_ERR];
+        default: ;
+      endcase
+    end
+  end
+
+  assign lms_adapt    = state == S_TRAIN_RUN && !fresh;
+  assign lms_track    = state == S_TRAIN_RUN && !fresh;
+  assign engine_abort = stop;
+  assign vref_abort   = stop;
+
+  // ------------------------------------------------------------------------------
+  // Steps
+  // ------------------------------------------------------------------------------
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      state            <= S_IDLE;
+      fresh            <= 1'b0;
+      timer            <= '0;
+      sequence_pattern <= '0;
+      checker_order    <= PRBS7;
+      checker_restart  <= 1'b0;
+      edge_code        <= '0;
+      passes           <= '0;
+      passed           <= '0;
+      status           <= '0;
+      status2          <= '0;
+      done             <= 1'b0;
+    end else begin
+      fresh           <= 1'b0;
+      checker_restart <= 1'b0;
+      if (timer != '1) timer <= timer + 16'd1;
+      if (edge_load) edge_code <= edge_load_code;
+
+      if (stop) begin
+        state <= S_IDLE;
+      end else if (start) begin
+        state            <= S_TX_SEND;
+        fresh            <= 1'b1;
+        timer            <= '0;
+        sequence_pattern <= idle_pattern;
+        passes           <= '0;
+        passed           <= '0;
+        status           <= '0;
+        status2          <= '0;
+        done             <= 1'b0;
+      end else begin
+        case (state)
+          S_IDLE: ;
+
+          // TX calibration, run by the TX engines
+          S_TX_SEND: begin
+            if (!(steps[RX_STEPS_CMP] || steps[RX_STEPS_TAIL])) begin
+              state <= S_EVEN;
+              fresh <= 1'b1;
+            end else if (!fresh && replied && replied_address == TX_COMMAND_ADDR) begin
+              state <= S_TX_WAIT;
+            end else if (timer >= tx_wait) begin
+              status[RX_STATUS_CMP_TIMEOUT]  <= steps[RX_STEPS_CMP];
+              status[RX_STATUS_TAIL_TIMEOUT] <= steps[RX_STEPS_TAIL];
+              state <= S_EVEN;
+              fresh <= 1'b1;
+            end
+          end
+
+          S_TX_WAIT: begin
+            if (replied && replied_address == TX_STATUS_ADDR && !tx_status[TX_STATUS_BUSY]) begin
+              if (steps[RX_STEPS_CMP]) begin
+                status[RX_STATUS_CMP_RANGE]   <= tx_status[TX_STATUS_CMP_RANGE];
+                status[RX_STATUS_CMP_TIMEOUT] <= tx_status[TX_STATUS_CMP_TIMEOUT];
+                passed[RX_STEPS_CMP]          <= tx_status[TX_STATUS_CMP_DONE]
+                                              && !tx_status[TX_STATUS_CMP_RANGE]
+                                              && !tx_status[TX_STATUS_CMP_TIMEOUT];
+              end
+              if (steps[RX_STEPS_TAIL]) begin
+                status[RX_STATUS_TAIL_RANGE]   <= tx_status[TX_STATUS_TAIL_RANGE];
+                status[RX_STATUS_TAIL_TIMEOUT] <= tx_status[TX_STATUS_TAIL_TIMEOUT];
+                status[RX_STATUS_TAIL_SKIPPED] <= tx_status[TX_STATUS_TAIL_SKIPPED];
+                passed[RX_STEPS_TAIL]          <= tx_status[TX_STATUS_TAIL_DONE]
+                                               && !tx_status[TX_STATUS_TAIL_RANGE]
+                                               && !tx_status[TX_STATUS_TAIL_TIMEOUT]
+                                               && !tx_status[TX_STATUS_TAIL_SKIPPED];
+              end
+              state <= S_EVEN;
+              fresh <= 1'b1;
+            end else if (timer >= tx_wait) begin
+              status[RX_STATUS_CMP_TIMEOUT]  <= steps[RX_STEPS_CMP];
+              status[RX_STATUS_TAIL_TIMEOUT] <= steps[RX_STEPS_TAIL];
+              state <= S_EVEN;
+              fresh <= 1'b1;
+            end
+          end
+
+          // sampler offsets and duty, one engine each
+          S_EVEN, S_ODD, S_ERR, S_DUTY: begin
+            if (fresh) begin
+              timer            <= '0;
+              sequence_pattern <= {1'b1, sequence_pattern[1:0]};
+            end else if (!engine_busy[engine]) begin
+              if (steps[RX_STEPS_EVEN + engine]) begin
+                passed[RX_STEPS_EVEN + engine] <= !engine_range[engine] && !engine_timeout[engine];
+                status[RX_STATUS_EVEN_RANGE + 2 * engine]   <= engine_range[engine];
+                status[RX_STATUS_EVEN_TIMEOUT + 2 * engine] <= engine_timeout[engine];
+              end
+              case (state)
+                S_EVEN:  state <= S_ODD;
+                S_ODD:   state <= S_ERR;
+                S_ERR:   state <= S_DUTY;
+                default: state <= S_TRAIN_START;
+              endcase
+              fresh <= 1'b1;
+            end
+          end
+
+          // training from edge code 0
+          S_TRAIN_START: begin
+            if (fresh) begin
+              timer <= '0;
+              if (!steps[RX_STEPS_TRAIN]) begin
+                state <= S_VREF;
+                fresh <= 1'b1;
+              end else if (!(fine[RX_STEPS_EVEN] && fine[RX_STEPS_ODD] && fine[RX_STEPS_ERR])) begin
+                status[RX_STATUS_TRAIN_SKIPPED] <= 1'b1;
+                state <= S_VREF;
+                fresh <= 1'b1;
+              end else begin
+                sequence_pattern <= {1'b0, PRBS15};
+                checker_order    <= PRBS15;
+                edge_code        <= '0;
+              end
+            end else if (timer >= 16'd4 && relay_synced) begin
+              checker_restart <= 1'b1;
+              state <= S_TRAIN_LOCK;
+              fresh <= 1'b1;
+              timer <= '0;
+            end
+          end
+
+          S_TRAIN_LOCK: begin
+            if (fresh) begin
+              timer <= '0;
+            end else if (locked) begin
+              state <= S_TRAIN_RUN;
+              fresh <= 1'b1;
+            end else if (timer >= lock_timeout) begin
+              status[RX_STATUS_TRAIN_TIMEOUT] <= 1'b1;
+              state <= S_VREF;
+              fresh <= 1'b1;
+            end
+          end
+
+          S_TRAIN_RUN: begin
+            if (fresh) begin
+              timer  <= '0;
+              passes <= passes + 3'd1;
+            end else if (timer >= train_words) begin
+              state <= S_TRAIN_FREEZE;
+              fresh <= 1'b1;
+            end
+          end
+
+          // slower edge while a canceller code ends near an end code
+          S_TRAIN_FREEZE: begin
+            if (!fresh && !lms_busy) begin
+              fresh <= 1'b1;
+              if (!near_end) begin
+                passed[RX_STEPS_TRAIN] <= 1'b1;
+                state <= S_VREF;
+              end else if (edge_code != 2'd3) begin
+                edge_code <= edge_code + 2'd1;
+                state     <= S_TRAIN_EDGE;
+              end else begin
+                status[RX_STATUS_EDGE] <= 1'b1;
+                state <= S_VREF;
+              end
+            end
+          end
+
+          S_TRAIN_EDGE: begin
+            if (fresh) begin
+              timer <= '0;
+            end else if (timer >= 16'd4 && relay_synced) begin
+              if (locked) state <= S_TRAIN_RUN;
+              else        state <= S_TRAIN_LOCK;
+              fresh <= 1'b1;
+            end
+          end
+
+          // vref from the mean levels
+          S_VREF: begin
+            if (fresh) begin
+              sequence_pattern <= {1'b0, PRBS15};
+              if (!steps[RX_STEPS_VREF]) begin
+                state <= S_DATA_START;
+                fresh <= 1'b1;
+              end else if (!(fine[RX_STEPS_EVEN] && fine[RX_STEPS_ERR])) begin
+                status2[RX_STATUS2_VREF_SKIPPED] <= 1'b1;
+                state <= S_DATA_START;
+                fresh <= 1'b1;
+              end
+            end else if (!vref_busy) begin
+              passed[RX_STEPS_VREF]            <= !vref_range && !vref_timeout;
+              status2[RX_STATUS2_VREF_RANGE]   <= vref_range;
+              status2[RX_STATUS2_VREF_TIMEOUT] <= vref_timeout;
+              state <= S_DATA_START;
+              fresh <= 1'b1;
+            end
+          end
+
+          // data mode
+          S_DATA_START: begin
+            if (fresh) begin
+              timer <= '0;
+              if (!steps[RX_STEPS_DATA]) begin
+                state <= S_IDLE;
+                done  <= 1'b1;
+              end else begin
+                sequence_pattern <= {1'b0, PRBS7};
+                checker_order    <= PRBS7;
+              end
+            end else if (timer >= 16'd4 && relay_synced) begin
+              checker_restart <= 1'b1;
+              state <= S_DATA_LOCK;
+              fresh <= 1'b1;
+            end
+          end
+
+          S_DATA_LOCK: begin
+            if (fresh) begin
+              timer <= '0;
+            end else if (locked) begin
+              passed[RX_STEPS_DATA] <= 1'b1;
+              state <= S_DATA;
+              done  <= 1'b1;
+            end else if (timer >= lock_timeout) begin
+              status2[RX_STATUS2_DATA_TIMEOUT] <= 1'b1;
+              state <= S_DATA;
+              done  <= 1'b1;
+            end
+          end
+
+          S_DATA: ;
+
+          default: state <= S_IDLE;
+        endcase
+      end
+    end
+  end
+
+endmodule
