@@ -1,0 +1,302 @@
+# ==============================================================================
+# test_model.py  model measurements on cases with known answers
+# ==============================================================================
+import copy
+import json
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from biaxo import model
+
+CASES = Path(__file__).parent / "cases"
+TYPICAL = CASES / "model_tt.json"
+UI = model.UI
+
+CODES = dict(edge=2, tail_trim=32, cmp_trim=32, post=48, a0=32, a1=32, b0=32, b1=32, vref=16,
+             duty=29, trim_even=32, trim_odd=32, trim_err=32, threshold=64, cal=0)
+
+
+# ------------------------------------------------------------------------------
+# Ideal steps in place of the channel
+# ------------------------------------------------------------------------------
+def ideal_step(height, ramp=0.0):
+    """Step of the given height at t = 0, linear over `ramp` seconds."""
+    time = np.arange(model.WINDOW) * model.STEP - model.ORIGIN
+    if ramp == 0:
+        return height * (time >= 0).astype(float)
+    return height * np.clip(time / ramp, 0.0, 1.0)
+
+
+class IdealSlice:
+    """Slice whose sources are given step responses, unit scale."""
+
+    def __init__(self, **heights):
+        self.entries = {}
+        offsets = {"main": 0.0, "post": UI, "a0": 0.0, "a1": UI, "b0": 0.0, "b1": UI,
+                   "a_main": model.NEIGHBOUR_SKEW, "a_post": model.NEIGHBOUR_SKEW + UI,
+                   "b_main": model.NEIGHBOUR_SKEW, "b_post": model.NEIGHBOUR_SKEW + UI}
+        for name, offset in offsets.items():
+            value = heights.get(name, 0.0)
+            step = value if isinstance(value, np.ndarray) else ideal_step(value)
+            self.entries[name] = (step, step, offset)
+
+    def steps(self, edge):
+        return self.entries
+
+    def scale(self, trim):
+        return 1.0
+
+
+@pytest.fixture(scope="module")
+def params():
+    return model.load_params(TYPICAL)
+
+
+# ------------------------------------------------------------------------------
+# Parameter file
+# ------------------------------------------------------------------------------
+def test_typical_file_says_it_is_generated(params):
+    assert "generated" in params["generated"]
+    assert "blockruns" in params["generated"]
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        model.load_params(tmp_path / "absent.json")
+
+
+def test_garbled_file_fails(tmp_path):
+    path = tmp_path / "garbled.json"
+    path.write_text(TYPICAL.read_text()[:5000])
+    with pytest.raises(model.ParameterError):
+        model.load_params(path)
+
+
+@pytest.mark.parametrize("damage", [
+    lambda p: p.pop("receiver"),
+    lambda p: p["driver"].pop("main_ma"),
+    lambda p: p["driver"].__setitem__("main_ma", "8 mA"),
+    lambda p: p["driver"].__setitem__("main_ma", float("nan")),
+    lambda p: p["driver"]["edges"].pop(),
+    lambda p: p["driver"]["edges"][1]["taps"].pop("a1"),
+    lambda p: p["driver"]["edges"][0].__setitem__("main_rise", [0.0, 0.5]),
+    lambda p: p["tail"]["tail_ma"].pop(),
+    lambda p: p["receiver"]["duty_pct"].pop("42"),
+    lambda p: p["receiver"].__setitem__("delay_ps", [[32, 270.0], [0, 280.0]]),
+    lambda p: p.__setitem__("format", 99),
+])
+def test_damaged_field_fails(tmp_path, damage):
+    broken = json.loads(TYPICAL.read_text())
+    damage(broken)
+    path = tmp_path / "broken.json"
+    path.write_text(json.dumps(broken))
+    with pytest.raises(model.ParameterError):
+        model.load_params(path)
+
+
+# ------------------------------------------------------------------------------
+# Pattern samples and cursors
+# ------------------------------------------------------------------------------
+def test_samples_follow_known_cursors():
+    # A step that ramps over one UI makes a triangular pulse: at half a UI
+    # after the bit starts its cursors are 0.5 (own bit) and 0.5 (previous).
+    slice_ = IdealSlice(main=ideal_step(0.1, UI))
+    codes = dict(CODES, post=32, a0=32, a1=32, b0=32, b1=32)
+    streams = {"victim": np.array([0, 0, 1, 1, 0, 1, 0, 0, 1, 1, 1, 0] * 4, dtype=float),
+               "a": np.zeros(48), "b": np.zeros(48)}
+    samples = model.slicer_samples(slice_, codes, streams, UI / 2, first=30, only=("main",))
+    bits = streams["victim"]
+    expected = 0.1 * (0.5 * (bits[30:] - 0.5) + 0.5 * (bits[29:-1] - 0.5))
+    assert samples == pytest.approx(expected, abs=1e-9)
+
+    cursors = model.source_cursors(slice_, 0, "main", UI / 2)
+    assert cursors[model.PRE] == pytest.approx(0.05, abs=1e-6)
+    assert cursors[model.PRE + 1] == pytest.approx(0.05, abs=1e-6)
+    assert np.sum(np.abs(np.delete(cursors, [model.PRE, model.PRE + 1]))) < 1e-9
+
+
+def test_tap_sign_lowers_the_input_where_its_data_is_one():
+    slice_ = IdealSlice(a0=ideal_step(-1e-4))
+    streams = {"victim": np.zeros(40), "a": np.tile([1.0, 0.0], 20), "b": np.zeros(40)}
+    high = model.slicer_samples(slice_, dict(CODES, a0=63), streams, UI / 2, first=30)
+    ones = streams["a"][30:] == 1
+    assert np.all(high[ones] < 0) and np.all(high[~ones] > 0)
+    assert high[ones][0] == pytest.approx(-1e-4 * 63 / 2)
+
+
+def test_real_slice_main_cursor(params):
+    slice_ = model.slice_of(params)
+    phase = slice_.sampling_phase_s(CODES)
+    cursors = model.cursors(slice_, CODES, phase)
+    # 8 mA into about 25 ohm is 200 mV of DC swing, about 4 dB lower at the main cursor
+    assert 0.10 < cursors["victim"][model.PRE] < 0.17
+    assert np.argmax(np.abs(cursors["victim"])) == model.PRE
+
+
+# ------------------------------------------------------------------------------
+# FEXT
+# ------------------------------------------------------------------------------
+def test_fext_suppression_of_a_known_case():
+    # FEXT cursor F on bit k from A, tap cursor t per unit weight. Mid code
+    # 32 is weight +1 and code P weight 2P - 63, so the power ratio is
+    # ((F + t) / (F + (2P - 63) t))^2.
+    fext, unit = 8e-3, -0.25e-3
+    slice_ = IdealSlice(a_main=ideal_step(fext), a0=ideal_step(unit))
+    codes = dict(CODES, a0=45)
+    phases = [400e-12]
+    expected = 20 * math.log10((fext + unit) / (fext + 27 * unit))
+    assert model.suppression_db(slice_, codes, phases) == pytest.approx(expected, abs=0.05)
+    # a tap of the wrong sign makes it worse, not better
+    assert model.suppression_db(slice_, dict(codes, a0=18), phases) < 0
+
+
+def test_end_margin_takes_the_nearer_end_of_every_code():
+    assert model.end_margin(dict(a0=5, a1=40, b0=30, b1=33)) == 5
+    assert model.end_margin(dict(a0=30, a1=40, b0=30, b1=60)) == 3
+    assert model.end_margin(dict(a0=60, a1=40, b0=30, b1=5)) == 3
+
+
+def test_correlations_of_training_sequences_are_low():
+    victim, taps = model.correlations()
+    assert victim < 0.1 and taps < 0.1
+
+
+def test_correlations_see_a_neighbour_that_copies_the_victim():
+    streams = model.training_streams(20000)
+    streams["a"] = np.roll(streams["victim"], 3)
+    victim, _ = model.correlations(streams)
+    assert victim > 0.9
+    streams = model.training_streams(20000)
+    streams["b"] = streams["a"].copy()
+    _, taps = model.correlations(streams)
+    assert taps > 0.9
+
+
+# ------------------------------------------------------------------------------
+# Statistical eye
+# ------------------------------------------------------------------------------
+def test_bathtub_of_a_known_gaussian():
+    height, sigma = 20e-3, 1e-3
+    slice_ = IdealSlice(main=ideal_step(height))
+    phases = np.array([0.2, 0.25, 0.3]) * UI
+    volts, rate = model.statistical_eye(slice_, CODES, phases, sigma, 0.0)
+    for threshold in (0.0, 1.5e-3, -2e-3):
+        column = int(np.argmin(np.abs(volts - threshold)))
+        expected = (0.5 * model.gaussian_tail(height / 2 - volts[column], sigma)
+                    + 0.5 * model.gaussian_tail(height / 2 + volts[column], sigma))
+        # the density is integrated by trapezoids on 0.1 mV bins
+        assert rate[1, column] == pytest.approx(expected, rel=0.05)
+    # opening at 1e-12: half of the errors on one side, Q(x) = 2e-12 at 6.937
+    depth = 6.937 * sigma
+    assert model.opening(volts, rate[1], 0.0) == pytest.approx(height - 2 * depth, abs=0.2e-3)
+
+
+def test_jitter_closes_the_bathtub():
+    # The crossing ramps 0.1 mV/ps, so 0.5 mV of noise is 5 ps of timing
+    # noise. At 1e-12 each side lies 7.03 sigma from the crossing, and 10 ps
+    # of jitter moves it by 7.03 (sqrt(10^2 + 5^2) - 5) ps.
+    slice_ = IdealSlice(main=ideal_step(10e-3, 100e-12))
+    phases = np.arange(0, 1.2 * UI, 2e-12)
+    volts, quiet = model.statistical_eye(slice_, CODES, phases, 0.5e-3, 0.0)
+    _, jittery = model.statistical_eye(slice_, CODES, phases, 0.5e-3, 10e-12)
+    column = int(np.argmin(np.abs(volts)))
+    closed = (model.opening(phases, quiet[:, column], 0.6 * UI)
+              - model.opening(phases, jittery[:, column], 0.6 * UI))
+    expected = 2 * 7.03 * (math.hypot(10, 5) - 5) * 1e-12
+    assert closed == pytest.approx(expected, abs=6e-12)
+
+
+def test_opening_needs_the_centre_open():
+    axis = np.arange(10.0)
+    rate = np.array([1, 1, 1e-15, 1e-15, 1e-15, 1, 1e-15, 1e-15, 1, 1])
+    assert model.opening(axis, rate, 3) == 2
+    assert model.opening(axis, rate, 6.2) == 1
+    assert model.opening(axis, rate, 0) == 0
+
+
+# ------------------------------------------------------------------------------
+# Lane
+# ------------------------------------------------------------------------------
+def test_comparator_follows_the_replica_drop(params):
+    lane = model.Lane(params, comparator_offset_mv=0.0)
+    lane.comparator_noise = 0.0
+    drops = [lane.slice.tail_ma(code) * params["tail"]["replica_ohm"] for code in range(64)]
+    crossing = int(np.argmax(np.array(drops) > params["tail"]["reference_drop_mv"]))
+    assert 0 < crossing < 63
+    assert lane.comparator(crossing - 1, 32, 0) == 0
+    assert lane.comparator(crossing + 1, 32, 0) == 1
+
+
+def test_comparator_calibration_sign(params):
+    lane = model.Lane(params, comparator_offset_mv=5.0)
+    lane.comparator_noise = 0.0
+    assert lane.comparator(32, 32, 1) == 1
+    assert lane.comparator(32, 0, 1) == 0
+
+
+def test_duty_detector_and_its_code_at_each_input(params):
+    for duty_in, found in ((42.0, 51), (50.0, 29), (58.0, 8)):
+        lane = model.Lane(params, duty_in_pct=duty_in)
+        decisions = [lane.duty_detector(code) for code in range(64)]
+        assert decisions == sorted(decisions)
+        assert decisions.index(1) in (found, found + 1)
+
+
+def test_word_decides_the_victim_data(params):
+    lane = model.Lane(params, seed=7)
+    streams = model.data_streams(400)
+    wrong = 0
+    for word in range(50):
+        part = slice(8 * word, 8 * word + 8)
+        data, _ = lane.word(streams["victim"][part], streams["a"][part], streams["b"][part],
+                            dict(CODES, post=48, a0=6, a1=52, b0=6, b1=52))
+        if word > 4:
+            wrong += int(np.sum(np.array(data) != streams["victim"][part]))
+    assert wrong == 0
+
+
+def test_word_is_repeatable_for_a_seed(params):
+    runs = []
+    for seed in (3, 3, 4):
+        lane = model.Lane(params, seed=seed)
+        bits = [0, 1] * 4
+        runs.append([lane.word(bits, bits, bits, dict(CODES, cal=1, trim_even=34))
+                     for _ in range(20)])
+    assert runs[0] == runs[1]
+    assert runs[0] != runs[2]
+
+
+def test_calibration_decides_on_offset_and_trim(params):
+    lane = model.Lane(params, sampler_offset_mv={"even": 6.0, "odd": -6.0, "err": 0.0})
+    lane.noise = 0.0
+    bits = [1] * 8
+    data, _ = lane.word(bits, bits, bits, dict(CODES, cal=1))
+    # a positive offset is a higher threshold, so zero input decides 0
+    assert data[0::2] == [0] * 4 and data[1::2] == [1] * 4
+    data, _ = lane.word(bits, bits, bits, dict(CODES, cal=1, trim_even=20, trim_odd=44))
+    assert data[0::2] == [1] * 4 and data[1::2] == [0] * 4
+
+
+def test_error_sampler_threshold_direction(params):
+    lane = model.Lane(params)
+    lane.noise = 0.0
+    lane.jitter = 0.0
+    bits = [1] * 8
+    for _ in range(6):
+        _, low = lane.word(bits, bits, bits, dict(CODES, threshold=70))
+    _, high = lane.word(bits, bits, bits, dict(CODES, threshold=127))
+    assert low == [1] * 4 and high == [0] * 4
+
+
+def test_bad_codes_fail(params):
+    lane = model.Lane(params)
+    bits = [0] * 8
+    with pytest.raises(ValueError):
+        lane.word(bits, bits, bits, dict(CODES, a0=64))
+    with pytest.raises(KeyError):
+        lane.word(bits, bits, bits, {key: value for key, value in CODES.items() if key != "vref"})
+    with pytest.raises(ValueError):
+        lane.word(bits[:7], bits, bits, CODES)
