@@ -56,3 +56,13 @@ lane: $(PACKAGES)
 
 clean:
 	rm -rf build
+
+# ------------------------------------------------------------------------------
+# Logic synthesis on the standard cells
+# ------------------------------------------------------------------------------
+.PHONY: synth
+synth:
+	$(PYTHON) tools/registers.py --check
+	mkdir -p build/synth
+	TMPDIR=/tmp yosys -q -l build/synth/yosys.log -c rtl/synth.tcl
+	@grep -E "cells$$|Chip area|sequential" build/synth/stat.txt
