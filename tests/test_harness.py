@@ -1,0 +1,262 @@
+# ==============================================================================
+# test_harness.py  neighbour bits, port list, unknowns and training trace
+# ==============================================================================
+
+import shutil
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from biaxo import harness, prbs
+from biaxo.harness import HarnessError
+
+LENGTH = 32767
+
+
+def words(bits):
+    return [bits[k:k + 8] for k in range(0, len(bits) - 7, 8)]
+
+
+# ==============================================================================
+# Neighbours' bits
+# ==============================================================================
+
+@pytest.mark.parametrize("start", [0, 5000, 32760])
+def test_training_neighbours_lead_by_a_third_and_two_thirds(start):
+    sequence = prbs.prbs(15, 2 * LENGTH)
+    source = harness.Neighbours()
+    victim = sequence[start:start + 80]
+    locked = 0
+    for w, word in enumerate(words(victim)):
+        mode, a, b = source.word(word)
+        if mode != "prbs15":
+            continue
+        locked += 1
+        uis = start + 8 * w + np.arange(8)
+        assert np.array_equal(a, sequence[(uis + 10922) % LENGTH])
+        assert np.array_equal(b, sequence[(uis + 21845) % LENGTH])
+        # swapped neighbours must not pass
+        assert not np.array_equal(a, sequence[(uis + 21845) % LENGTH])
+    assert locked >= 6
+
+
+def test_training_lock_needs_a_full_window():
+    source = harness.Neighbours()
+    modes = [source.word(word)[0] for word in words(prbs.prbs(15, 40))]
+    assert modes[:2] == ["other", "other"]
+    assert modes[-1] == "prbs15"
+
+
+def test_data_mode_neighbours_are_prbs9_and_prbs11():
+    source = harness.Neighbours()
+    modes, a_bits, b_bits = [], [], []
+    for word in words(prbs.prbs(7, 8 * 300)):
+        mode, a, b = source.word(word)
+        modes.append(mode)
+        a_bits.extend(a)
+        b_bits.extend(b)
+    assert modes[3:] == ["prbs7"] * (len(modes) - 3)
+    assert np.array_equal(a_bits[:511], prbs.prbs(9, 511))
+    assert np.array_equal(b_bits[:2047], prbs.prbs(11, 2047))
+
+
+def test_constant_and_reversed_sequences_are_not_training():
+    source = harness.Neighbours()
+    assert {source.word(np.zeros(8))[0] for _ in range(6)} == {"other"}
+    assert {source.word(np.ones(8))[0] for _ in range(6)} == {"other"}
+
+    # PRBS15 sent last bit first obeys another polynomial
+    reversed_bits = prbs.prbs(15, 200)[::-1].copy()
+    source = harness.Neighbours()
+    assert {source.word(word)[0] for word in words(reversed_bits)} == {"other"}
+
+
+def test_one_flipped_bit_drops_the_lock():
+    bits = prbs.prbs(15, 160)
+    bits[100] ^= 1
+    source = harness.Neighbours()
+    modes = [source.word(word)[0] for word in words(bits)]
+    assert modes[12] == "other"
+    assert modes[8] == "prbs15"
+
+
+@pytest.mark.parametrize("word", [np.zeros(7), np.zeros(9), np.full(8, 2)])
+def test_garbled_word_fails(word):
+    with pytest.raises(HarnessError):
+        harness.Neighbours().word(word)
+
+
+# ==============================================================================
+# Port list and unknown outputs
+# ==============================================================================
+
+HEADER = """
+module other (input logic a, output logic b);
+endmodule
+// module biaxo_logic (input logic fake);
+module biaxo_logic #(parameter int DEPTH = 4) (
+    input  logic        tx_ck125,   // word clock
+    input  logic        tx_rst_n,
+    output logic [7:0]  ser_d,
+    output logic [5:0]  post, a0,
+    input  logic [15:0] bus_wdata,
+    /* output logic ghost, */
+    output logic        cmp_cal
+);
+endmodule
+"""
+
+
+def test_ports_of_the_top_level():
+    assert harness.top_ports(HEADER) == [
+        ("input", 1, "tx_ck125"), ("input", 1, "tx_rst_n"), ("output", 8, "ser_d"),
+        ("output", 6, "post"), ("output", 6, "a0"), ("input", 16, "bus_wdata"),
+        ("output", 1, "cmp_cal")]
+
+
+@pytest.mark.parametrize("text", [
+    "module other (input logic a);\nendmodule\n",
+    "module biaxo_logic (a, b);\ninput a;\noutput b;\nendmodule\n",
+    "module biaxo_logic (input logic [W-1:0] a);\nendmodule\n",
+    "module biaxo_logic ();\nendmodule\n",
+])
+def test_unreadable_header_fails(text):
+    with pytest.raises(HarnessError):
+        harness.top_ports(text)
+
+
+def test_unknown_outputs_on_a_known_vector():
+    samples = [
+        {"ser_d": "00000000", "post": "100000", "cmp_cal": "0", "a0": "1x0000"},
+        {"ser_d": "0000000z", "post": "100000", "cmp_cal": "0", "a0": "100000"},
+    ]
+    assert harness.unknown_outputs(samples) == ["a0", "ser_d"]
+    assert harness.unknown_outputs(samples[:1]) == ["a0"]
+    assert harness.unknown_outputs([{"post": "100000", "cmp_cal": "1"}]) == []
+
+
+@pytest.mark.parametrize("value", ["", None, "12", "0b101"])
+def test_garbled_output_value_fails(value):
+    with pytest.raises(HarnessError):
+        harness.unknown_outputs([{"post": value}])
+
+
+# ==============================================================================
+# Training trace
+# ==============================================================================
+
+def trace_of(rows):
+    names = ("ui",) + harness.TRACED
+    return {name: [row[k] for row in rows] for k, name in enumerate(names)}
+
+
+# ui, post, a0, a1, b0, b1, edge
+ROWS = [
+    (0,    32, 32, 32, 32, 32, 0),
+    (400,  40, 30, 34, 30, 34, 0),
+    (900,  46, 26, 38, 27, 37, 0),
+    (1300, 47, 26, 39, 27, 37, 0),   # a0 two codes outside its settled band
+    (1700, 47, 24, 40, 28, 37, 0),
+    (2100, 48, 23, 39, 28, 36, 0),
+    (2500, 47, 24, 40, 28, 37, 0),
+    (3000, 48, 24, 41, 28, 37, 0),
+]
+
+
+def test_settled_band_is_the_second_half():
+    band = harness.settled_band(trace_of(ROWS), 0, 4000)
+    assert band == {"post": (47, 48), "a0": (23, 24), "a1": (39, 41), "b0": (28, 28),
+                    "b1": (36, 37)}
+    assert harness.settled_band(trace_of(ROWS), 0, 2400)["a0"] == (23, 26)
+    assert harness.settled_band(trace_of(ROWS), 0, 1000)["post"] == (40, 46)
+
+
+def test_converged_ui_from_a_known_trace():
+    trace = trace_of(ROWS)
+    assert harness.converged_ui(trace, 0, 4000) == 1700
+    assert harness.converged_ui(trace, 0, 4000, steps=0) == 1700
+    assert harness.converged_ui(trace, 0, 4000, steps=2) == 900
+    assert harness.converged_ui(trace, 1800, 4000) == 1800
+
+
+def test_late_wander_widens_the_band():
+    rows = ROWS[:-1] + [(2600, 47, 27, 40, 28, 37, 0), (2700, 47, 24, 40, 28, 37, 0)]
+    assert harness.settled_band(trace_of(rows), 0, 4000)["a0"] == (23, 27)
+    assert harness.converged_ui(trace_of(rows), 0, 4000) == 900
+
+
+def test_stop_points_are_spread_after_convergence():
+    trace = trace_of(ROWS)
+    stops = harness.stop_points(trace, 1700, 3300)
+    assert len(stops) == 16
+    assert [stop["ui"] for stop in stops[:3]] == [1750, 1850, 1950]
+    assert stops[0]["post"] == 47 and stops[0]["a0"] == 24
+    assert stops[4]["post"] == 48
+    assert stops[-1]["ui"] == 3250 and stops[-1]["a0"] == 24
+
+
+def test_stop_points_need_room():
+    with pytest.raises(HarnessError):
+        harness.stop_points(trace_of(ROWS), 1700, 1710)
+
+
+@pytest.mark.parametrize("damage", ["column", "short", "order", "empty"])
+def test_garbled_trace_fails(damage):
+    trace = trace_of(ROWS)
+    if damage == "column":
+        del trace["b1"]
+    elif damage == "short":
+        trace["a1"] = trace["a1"][:-1]
+    elif damage == "order":
+        trace["ui"][2], trace["ui"][3] = trace["ui"][3], trace["ui"][2]
+    else:
+        trace = trace_of([])
+    with pytest.raises(HarnessError):
+        harness.converged_ui(trace, 0, 3000)
+
+
+# ==============================================================================
+# Runs that must fail
+# ==============================================================================
+
+TT = Path(__file__).resolve().parent / "cases" / "model_tt.json"
+simulator = pytest.mark.skipif(shutil.which("iverilog") is None, reason="needs Icarus Verilog")
+
+
+@pytest.mark.parametrize("case, options", [
+    ("training", {}),
+    ("bringup", {"phase": 100}),
+    ("bringup", {"phase_ps": 8000}),
+    ("bringup", {"max_cycles": 0}),
+])
+def test_bad_case_fails(tmp_path, case, options):
+    with pytest.raises(HarnessError):
+        harness.run(TT, tmp_path, case, **options)
+
+
+def test_missing_parameter_file_fails(tmp_path):
+    with pytest.raises(HarnessError):
+        harness.run(tmp_path / "absent.json", tmp_path / "run")
+
+
+@simulator
+def test_garbled_parameter_file_fails(tmp_path):
+    garbled = tmp_path / "params.json"
+    garbled.write_text(TT.read_text()[:4000])
+    with pytest.raises(HarnessError):
+        harness.run(garbled, tmp_path / "run", "reset")
+
+
+@simulator
+def test_cycle_limit_fails(tmp_path):
+    with pytest.raises(HarnessError, match="ended early"):
+        harness.run(TT, tmp_path, "bringup", max_cycles=200)
+
+
+@simulator
+def test_reset_leaves_no_unknown_output(tmp_path):
+    result = harness.run(TT, tmp_path, "reset")
+    assert result["unknown_outputs"] == []
+    assert len(result["outputs"]) == 2
+    assert {"ser_d", "post", "bus_rdata", "lock"} <= set(result["outputs"][0])
