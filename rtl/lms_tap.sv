@@ -28,6 +28,9 @@ module lms_tap #(
   logic [4:0]         equal_count;
   logic [4:0]         best_count;
   logic [5:0]         best_code;
+  logic [4:0]         filled;
+  logic [3:0]         entry_low;
+  logic [5:0]         candidate;
 
   assign bound = (limit == 10'd0) ? 12'sd1 : $signed({2'b00, limit});
   assign sum   = accumulator + 12'(step);
@@ -48,25 +51,28 @@ module lms_tap #(
   // Adaptation
   // ------------------------------------------------------------------------------
   // Every accumulator crossing enters the history, also one that saturates,
-  // so a code held at an end code wins the freeze.
+  // so a code held at an end code wins the freeze. A pass starts with an
+  // empty history, so codes from before it take no part.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       code        <= RESET;
       accumulator <= '0;
+      filled      <= '0;
       for (int i = 0; i < DEPTH; i++) history[i] <= RESET;
     end else if (load) begin
       code <= load_code;
     end else if (clear) begin
       accumulator <= '0;
-      for (int i = 0; i < DEPTH; i++) history[i] <= code;
+      filled      <= '0;
     end else if (busy) begin
-      if (entry == 5'(DEPTH)) code <= best_code;
+      if (entry == 5'(DEPTH) && filled != '0) code <= best_code;
     end else if (enable) begin
       if (update) begin
         accumulator <= '0;
         code        <= next_code;
         history[0]  <= next_code;
         for (int i = 1; i < DEPTH; i++) history[i] <= history[i - 1];
+        if (filled != 5'(DEPTH)) filled <= filled + 5'd1;
       end else begin
         accumulator <= sum;
       end
@@ -78,10 +84,13 @@ module lms_tap #(
   // ------------------------------------------------------------------------------
   // One history entry is counted each cycle, newest first, and a tie keeps
   // the newer value.
+  assign entry_low = entry[3:0];
+  assign candidate = history[entry_low];
+
   always_comb begin
     equal_count = '0;
     for (int i = 0; i < DEPTH; i++)
-      if (history[i] == history[entry[3:0]]) equal_count = equal_count + 5'd1;
+      if (5'(i) < filled && history[i] == candidate) equal_count = equal_count + 5'd1;
   end
 
   always_ff @(posedge clk or negedge rst_n) begin
@@ -99,9 +108,9 @@ module lms_tap #(
         busy <= 1'b0;
       end else begin
         entry <= entry + 5'd1;
-        if (equal_count > best_count) begin
+        if (entry < filled && equal_count > best_count) begin
           best_count <= equal_count;
-          best_code  <= history[entry[3:0]];
+          best_code  <= candidate;
         end
       end
     end

@@ -29,16 +29,19 @@ module prbs_checker
   logic [3:0]  bad;
   logic [31:0] error_count;
   logic [31:0] bit_count;
+  logic [14:0] word_low;
 
   // ------------------------------------------------------------------------------
   // Prediction from the state and from the word itself
   // ------------------------------------------------------------------------------
+  assign word_low = word[14:0];
+
   always_comb begin
     case (order)
-      2'd0:    begin run_state = prbs_run(state, 7, 6);   run_word = prbs_run(word[14:0], 7, 6);   end
-      2'd1:    begin run_state = prbs_run(state, 9, 5);   run_word = prbs_run(word[14:0], 9, 5);   end
-      2'd2:    begin run_state = prbs_run(state, 11, 9);  run_word = prbs_run(word[14:0], 11, 9);  end
-      default: begin run_state = prbs_run(state, 15, 14); run_word = prbs_run(word[14:0], 15, 14); end
+      2'd0:    begin run_state = prbs_run(state, 7, 6);   run_word = prbs_run(word_low, 7, 6);   end
+      2'd1:    begin run_state = prbs_run(state, 9, 5);   run_word = prbs_run(word_low, 9, 5);   end
+      2'd2:    begin run_state = prbs_run(state, 11, 9);  run_word = prbs_run(word_low, 11, 9);  end
+      default: begin run_state = prbs_run(state, 15, 14); run_word = prbs_run(word_low, 15, 14); end
     endcase
   end
 

@@ -37,8 +37,14 @@ module rx_logic
   output logic        lock
 );
 
-  localparam logic [15:0] SYNC_MASK = 16'hff3c;   // pattern, seed, edge, taps, engine settings
-  localparam logic [15:0] POLL_MASK = 16'h00c2;   // status and both trims
+  // TX registers kept equal to the RX's copy, and those read back in turn
+  localparam logic [15:0] SYNC_MASK = (16'd1 << TX_PATTERN_ADDR) | (16'd1 << TX_SEED_LOW_ADDR)
+                                    | (16'd1 << TX_SEED_HIGH_ADDR) | (16'd1 << TX_EDGE_ADDR)
+                                    | (16'd1 << TX_POST_ADDR) | (16'd1 << TX_A0_ADDR) | (16'd1 << TX_A1_ADDR)
+                                    | (16'd1 << TX_B0_ADDR) | (16'd1 << TX_B1_ADDR) | (16'd1 << TX_SETTLE_ADDR)
+                                    | (16'd1 << TX_VOTES_ADDR) | (16'd1 << TX_TIMEOUT_ADDR);
+  localparam logic [15:0] POLL_MASK = (16'd1 << TX_STATUS_ADDR) | (16'd1 << TX_TAIL_TRIM_ADDR)
+                                    | (16'd1 << TX_CMP_TRIM_ADDR);
 
   logic                   rst125_n;
   logic                   rst250_n;
@@ -156,61 +162,79 @@ module rx_logic
     else if (bus_re) bus_rdata <= read_data;
   end
 
-  always_comb begin
-    hw_value = '0;
-    hw_value[RX_STATE*16 +: 16]       = {3'd0, passes, edge_code, 1'b0, lock, seq_done, seq_busy, seq_step};
-    hw_value[RX_PASSED*16 +: 16]      = {7'd0, passed};
-    hw_value[RX_STATUS*16 +: 16]      = status;
-    hw_value[RX_STATUS2*16 +: 16]     = {10'd0, relay_timeout, status2[3:0]};
-    hw_value[RX_TRIM_EVEN*16 +: 16]   = {10'd0, trim_even};
-    hw_value[RX_TRIM_ODD*16 +: 16]    = {10'd0, trim_odd};
-    hw_value[RX_TRIM_ERR*16 +: 16]    = {10'd0, trim_err};
-    hw_value[RX_DUTY*16 +: 16]        = {10'd0, duty};
-    hw_value[RX_VREF*16 +: 16]        = {11'd0, vref};
-    hw_value[RX_THRESHOLD*16 +: 16]   = {9'd0, threshold};
-    hw_value[RX_EDGE*16 +: 16]        = {14'd0, edge_code};
-    hw_value[RX_POST*16 +: 16]        = {10'd0, codes[0 +: 6]};
-    hw_value[RX_A0*16 +: 16]          = {10'd0, codes[6 +: 6]};
-    hw_value[RX_A1*16 +: 16]          = {10'd0, codes[12 +: 6]};
-    hw_value[RX_B0*16 +: 16]          = {10'd0, codes[18 +: 6]};
-    hw_value[RX_B1*16 +: 16]          = {10'd0, codes[24 +: 6]};
-    hw_value[RX_TAIL_TRIM*16 +: 16]   = mirror[TX_TAIL_TRIM*16 +: 16];
-    hw_value[RX_CMP_TRIM*16 +: 16]    = mirror[TX_CMP_TRIM*16 +: 16];
-    hw_value[RX_TX_STATUS*16 +: 16]   = mirror[TX_STATUS*16 +: 16];
-    hw_value[RX_ERRORS_LOW*16 +: 16]  = errors[15:0];
-    hw_value[RX_ERRORS_HIGH*16 +: 16] = errors[31:16];
-    hw_value[RX_BITS_LOW*16 +: 16]    = bits[15:0];
-    hw_value[RX_BITS_HIGH*16 +: 16]   = bits[31:16];
-    hw_value[RX_LEVELS*16 +: 16]      = {1'b0, levels[13:7], 1'b0, levels[6:0]};
+  // Registers that the logic drives, one word each, others read as zero
+  logic [15:0] hw [RX_COUNT];
+
+  for (genvar i = 0; i < RX_COUNT; i++) begin : g_hw
+    if (!RX_IS_RO[i] && !RX_IS_HW[i]) begin : g_zero
+      assign hw[i] = '0;
+    end
+    assign hw_value[i*16 +: 16] = hw[i];
   end
+
+  assign hw[RX_STATE]       = {3'd0, passes, edge_code, 1'b0, lock, seq_done, seq_busy, seq_step};
+  assign hw[RX_PASSED]      = {7'd0, passed};
+  assign hw[RX_STATUS]      = status;
+  assign hw[RX_STATUS2]     = {10'd0, relay_timeout, status2[3:0]};
+  assign hw[RX_TRIM_EVEN]   = {10'd0, trim_even};
+  assign hw[RX_TRIM_ODD]    = {10'd0, trim_odd};
+  assign hw[RX_TRIM_ERR]    = {10'd0, trim_err};
+  assign hw[RX_DUTY]        = {10'd0, duty};
+  assign hw[RX_VREF]        = {11'd0, vref};
+  assign hw[RX_THRESHOLD]   = {9'd0, threshold};
+  assign hw[RX_EDGE]        = {14'd0, edge_code};
+  assign hw[RX_POST]        = {10'd0, codes[0 +: 6]};
+  assign hw[RX_A0]          = {10'd0, codes[6 +: 6]};
+  assign hw[RX_A1]          = {10'd0, codes[12 +: 6]};
+  assign hw[RX_B0]          = {10'd0, codes[18 +: 6]};
+  assign hw[RX_B1]          = {10'd0, codes[24 +: 6]};
+  assign hw[RX_TAIL_TRIM]   = mirror[TX_TAIL_TRIM_ADDR*16 +: 16];
+  assign hw[RX_CMP_TRIM]    = mirror[TX_CMP_TRIM_ADDR*16 +: 16];
+  assign hw[RX_TX_STATUS]   = mirror[TX_STATUS_ADDR*16 +: 16];
+  assign hw[RX_ERRORS_LOW]  = errors[15:0];
+  assign hw[RX_ERRORS_HIGH] = errors[31:16];
+  assign hw[RX_BITS_LOW]    = bits[15:0];
+  assign hw[RX_BITS_HIGH]   = bits[31:16];
+  assign hw[RX_LEVELS]      = {1'b0, levels[13:7], 1'b0, levels[6:0]};
 
   // ------------------------------------------------------------------------------
   // Relay to the TX
   // ------------------------------------------------------------------------------
-  always_comb begin
-    shadow = '0;
-    shadow[TX_PATTERN*11 +: 11]   = {8'd0, pattern};
-    shadow[TX_SEED_LOW*11 +: 11]  = value[RX_TX_SEED_LOW*16 +: 11];
-    shadow[TX_SEED_HIGH*11 +: 11] = value[RX_TX_SEED_HIGH*16 +: 11];
-    shadow[TX_EDGE*11 +: 11]      = {9'd0, edge_code};
-    shadow[TX_POST*11 +: 11]      = {5'd0, codes[0 +: 6]};
-    shadow[TX_A0*11 +: 11]        = {5'd0, codes[6 +: 6]};
-    shadow[TX_A1*11 +: 11]        = {5'd0, codes[12 +: 6]};
-    shadow[TX_B0*11 +: 11]        = {5'd0, codes[18 +: 6]};
-    shadow[TX_B1*11 +: 11]        = {5'd0, codes[24 +: 6]};
-    shadow[TX_SETTLE*11 +: 11]    = value[RX_TX_SETTLE*16 +: 11];
-    shadow[TX_VOTES*11 +: 11]     = value[RX_TX_VOTES*16 +: 11];
-    shadow[TX_TIMEOUT*11 +: 11]   = value[RX_TX_TIMEOUT*16 +: 11];
+  // Shadows of the TX registers that the RX keeps in step, and one-off writes
+  logic [10:0] shadow_word [16];
+  logic [10:0] request_word [16];
 
-    request                       = '0;
-    request[TX_COMMAND]           = tx_command;
-    request[TX_TAIL_TRIM]         = strobe[RX_TAIL_TRIM];
-    request[TX_CMP_TRIM]          = strobe[RX_CMP_TRIM];
-    request_data                  = '0;
-    request_data[TX_COMMAND*11 +: 11]   = tx_command_data;
-    request_data[TX_TAIL_TRIM*11 +: 11] = {5'd0, bus_wdata[5:0]};
-    request_data[TX_CMP_TRIM*11 +: 11]  = {5'd0, bus_wdata[5:0]};
+  for (genvar a = 0; a < 16; a++) begin : g_relay
+    if (!SYNC_MASK[a]) begin : g_no_shadow
+      assign shadow_word[a] = '0;
+    end
+    if (a != TX_COMMAND_ADDR && a != TX_TAIL_TRIM_ADDR && a != TX_CMP_TRIM_ADDR) begin : g_no_request
+      assign request[a]      = 1'b0;
+      assign request_word[a] = '0;
+    end
+    assign shadow[a*11 +: 11]       = shadow_word[a];
+    assign request_data[a*11 +: 11] = request_word[a];
   end
+
+  assign shadow_word[TX_PATTERN_ADDR]   = {8'd0, pattern};
+  assign shadow_word[TX_SEED_LOW_ADDR]  = value[RX_TX_SEED_LOW*16 +: 11];
+  assign shadow_word[TX_SEED_HIGH_ADDR] = value[RX_TX_SEED_HIGH*16 +: 11];
+  assign shadow_word[TX_EDGE_ADDR]      = {9'd0, edge_code};
+  assign shadow_word[TX_POST_ADDR]      = {5'd0, codes[0 +: 6]};
+  assign shadow_word[TX_A0_ADDR]        = {5'd0, codes[6 +: 6]};
+  assign shadow_word[TX_A1_ADDR]        = {5'd0, codes[12 +: 6]};
+  assign shadow_word[TX_B0_ADDR]        = {5'd0, codes[18 +: 6]};
+  assign shadow_word[TX_B1_ADDR]        = {5'd0, codes[24 +: 6]};
+  assign shadow_word[TX_SETTLE_ADDR]    = value[RX_TX_SETTLE*16 +: 11];
+  assign shadow_word[TX_VOTES_ADDR]     = value[RX_TX_VOTES*16 +: 11];
+  assign shadow_word[TX_TIMEOUT_ADDR]   = value[RX_TX_TIMEOUT*16 +: 11];
+
+  assign request[TX_COMMAND_ADDR]        = tx_command;
+  assign request[TX_TAIL_TRIM_ADDR]      = strobe[RX_TAIL_TRIM];
+  assign request[TX_CMP_TRIM_ADDR]       = strobe[RX_CMP_TRIM];
+  assign request_word[TX_COMMAND_ADDR]   = tx_command_data;
+  assign request_word[TX_TAIL_TRIM_ADDR] = {5'd0, bus_wdata[5:0]};
+  assign request_word[TX_CMP_TRIM_ADDR]  = {5'd0, bus_wdata[5:0]};
 
   relay_master #(
     .SYNC_MASK    (SYNC_MASK),
@@ -249,7 +273,7 @@ module rx_logic
     .relay_synced    (relay_synced),
     .replied         (replied),
     .replied_address (replied_address),
-    .tx_status       (mirror[TX_STATUS*16 +: 8]),
+    .tx_status       (mirror[TX_STATUS_ADDR*16 +: 8]),
     .tx_command      (tx_command),
     .tx_command_data (tx_command_data),
     .pattern         (pattern),

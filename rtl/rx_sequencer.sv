@@ -99,6 +99,22 @@ module rx_sequencer
   logic        near_end;
   logic [1:0]  engine;
 
+  logic        run_cmp;
+  logic        run_tail;
+  logic        run_even;
+  logic        run_odd;
+  logic        run_err;
+  logic        run_duty;
+  logic        vref_ready;
+
+  assign run_cmp    = steps[RX_STEPS_CMP];
+  assign run_tail   = steps[RX_STEPS_TAIL];
+  assign run_even   = steps[RX_STEPS_EVEN];
+  assign run_odd    = steps[RX_STEPS_ODD];
+  assign run_err    = steps[RX_STEPS_ERR];
+  assign run_duty   = steps[RX_STEPS_DUTY];
+  assign vref_ready = steps[RX_STEPS_VREF] && fine[RX_STEPS_EVEN] && fine[RX_STEPS_ERR];
+
   assign step  = state;
   assign busy  = state != S_IDLE;
   assign fine  = ~steps | passed;
@@ -108,11 +124,12 @@ module rx_sequencer
   assign pattern = busy ? sequence_pattern : idle_pattern;
 
   // a canceller code within END_MARGIN of an end code
-  always_comb begin
-    near_end = 1'b0;
-    for (int t = 1; t < 5; t++)
-      if (codes[t*6 +: 6] < 6'(END_MARGIN) || codes[t*6 +: 6] > 6'(63 - END_MARGIN)) near_end = 1'b1;
-  end
+  function automatic logic outside(input logic [5:0] code);
+    return code < 6'(END_MARGIN) || code > 6'(63 - END_MARGIN);
+  endfunction
+
+  assign near_end = outside(codes[6 +: 6]) || outside(codes[12 +: 6])
+                 || outside(codes[18 +: 6]) || outside(codes[24 +: 6]);
 
   // even, odd, error, duty engines by state
   always_comb begin
@@ -138,20 +155,19 @@ module rx_sequencer
     if (fresh) begin
       case (state)
         S_TX_SEND: begin
-          tx_command                            = steps[RX_STEPS_CMP] || steps[RX_STEPS_TAIL];
-          tx_command_data[TX_COMMAND_CMP]       = steps[RX_STEPS_CMP];
-          tx_command_data[TX_COMMAND_TAIL]      = steps[RX_STEPS_TAIL];
+          tx_command      = run_cmp || run_tail;
+          tx_command_data = (11'(run_cmp) << TX_COMMAND_CMP) | (11'(run_tail) << TX_COMMAND_TAIL);
         end
-        S_EVEN:         engine_start[0] = steps[RX_STEPS_EVEN];
-        S_ODD:          engine_start[1] = steps[RX_STEPS_ODD];
+        S_EVEN:         engine_start    = {3'd0, run_even};
+        S_ODD:          engine_start    = {2'd0, run_odd, 1'b0};
         S_ERR: begin
-          engine_start[2] = steps[RX_STEPS_ERR];
-          threshold_reset = steps[RX_STEPS_ERR];
+          engine_start    = {1'b0, run_err, 2'd0};
+          threshold_reset = run_err;
         end
-        S_DUTY:         engine_start[3] = steps[RX_STEPS_DUTY];
-        S_TRAIN_RUN:    lms_clear = 1'b1;
-        S_TRAIN_FREEZE: lms_freeze = 1'b1;
-        S_VREF:         vref_start = steps[RX_STEPS_VREF] && fine[RX_STEPS_EVEN] && fine[RX_STEPS_ERR];
+        S_DUTY:         engine_start    = {run_duty, 3'd0};
+        S_TRAIN_RUN:    lms_clear       = 1'b1;
+        S_TRAIN_FREEZE: lms_freeze      = 1'b1;
+        S_VREF:         vref_start      = vref_ready;
         default: ;
       endcase
     end

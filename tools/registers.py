@@ -83,6 +83,11 @@ def load(path=TABLE):
             register["mask"] = used
             register["reset"] = reset
         blocks[block] = registers
+
+    # the relay master keeps its copies by address, so the TX table is dense
+    for index, register in enumerate(blocks["tx"]):
+        if register["address"] != index:
+            raise ValueError(f"{path}: tx.{register['name']} must have address {index}, its place in the table")
     return blocks
 
 
