@@ -1,4 +1,4 @@
-Biaxo RX deserialiser: rx_des behind rx_clk with slicer-timed data
+Biaxo RX deserialiser: rx_des behind rx_clk and three rx_slicer cells
 
 * ==============================================================================
 * rx_des.sp  deserialiser words and capture margins
@@ -10,105 +10,113 @@ Biaxo RX deserialiser: rx_des behind rx_clk with slicer-timed data
 * rx_des has its own source so that its current can be read.
 vdd     vdd     0 {vdd}
 vclk    vdd_clk 0 {vdd}
+vsl     vdd_sl  0 {vdd}
 vbench  vbench  0 {vdd}
 
 * ------------------------------------------------------------------------------
-* Clocks from rx_clk at the 50 % duty code
+* Clocks from rx_clk at the lane's duty code
 * ------------------------------------------------------------------------------
-* The code is picked from the supply: 24 at 1.14 V (slow), 28 at 1.20 V (tt)
-* and 30 at 1.26 V (fast), the codes that the rx_clk testbench found.
+* The code is picked from the supply as the lane sets it: 27 at 1.14 V (slow),
+* 29 at 1.20 V (tt) and 31 at 1.26 V (fast).
 vck     ck_src  0 pulse(0 {vdd} 0 40p 40p 460p 1n)
 rck     ck_src  ck_in 100
 vrst    rst_src 0 pwl(0 {vdd} 1.5n {vdd} 1.54n 0)
 rrst    rst_src rst 1k
-vdu0    du0     0 0
-vdu1    du1     0 {vdd > 1.23 ? vdd : 0}
+vdu0    du0     0 {vdd}
+vdu1    du1     0 {vdd > 1.17 && vdd < 1.23 ? 0 : vdd}
 vdu2    du2     0 {vdd > 1.17 ? vdd : 0}
 vdu3    du3     0 {vdd}
 vdu4    du4     0 {vdd}
 vdu5    du5     0 0
 xclk ck_in rst du0 du1 du2 du3 du4 du5 cks cksb ck500 ck250 vdd_clk 0 rx_clk
 
-* slicer clock inputs of 36 fF (two on cks, one on cksb), duty detector 5 fF
-* and wire 10 fF
-ccks    cks     0 87f
-ccksb   cksb    0 51f
+* duty detector 5 fF and wire 10 fF on each sampler clock
+ccks    cks     0 15f
+ccksb   cksb    0 15f
 cck250  ck250   0 5f
 
 * ------------------------------------------------------------------------------
-* Slicer stand-ins
+* Slicers on a pad-like input
 * ------------------------------------------------------------------------------
-* Each rx_slicer is replaced by a positive-edge flop whose q changes as late
-* after its clock as the slicer's q does on its slower edge (263 ps at tt,
-* 369 ps at slow and 200 ps at fast). rdel trims that delay and is picked
-* from the supply as the duty code is. rx_slicer itself cannot serve here,
-* because at slow it does not reset in the short low phase of cks.
-.subckt bench_inv a y vb wn=0.5u wp=1u
-xn y a 0  0  sg13_lv_nmos w={wn} l=0.13u
-xp y a vb vb sg13_lv_pmos w={wp} l=0.13u
-.ends bench_inv
-
-.subckt bench_slicer d ck q vb
-xc1  ck  ckb vb bench_inv
-xmn  d   ckb xm 0  sg13_lv_nmos w=0.5u l=0.13u
-xmp  d   ck  xm vb sg13_lv_pmos w=0.5u l=0.13u
-xm1  xm  ym vb bench_inv
-xm2  ym  zm vb bench_inv wn=0.3u wp=0.6u
-xmfn zm  ck  xm 0  sg13_lv_nmos w=0.3u l=0.13u
-xmfp zm  ckb xm vb sg13_lv_pmos w=0.3u l=0.13u
-xsn  ym  ck  xs 0  sg13_lv_nmos w=1u l=0.13u
-xsp  ym  ckb xs vb sg13_lv_pmos w=1u l=0.13u
-xs1  xs  ys vb bench_inv wn=1u wp=2u
-xs2  ys  zs vb bench_inv wn=0.3u wp=0.6u
-xsfn zs  ckb xs 0  sg13_lv_nmos w=0.3u l=0.13u
-xsfp zs  ck  xs vb sg13_lv_pmos w=0.3u l=0.13u
-rdl  ys  yd {rdel}
-cdl  yd  0 15f
-xo1  yd  qb vb bench_inv wn=0.3u wp=1.2u
-xo2  qb  q  vb bench_inv wn=1u wp=2u
-.ends bench_slicer
-
-.param rdel = {vdd > 1.23 ? 1700 : 1300}
-
-* Stream bits are PRBS7 from the all-ones seed, even bits on even_src and odd
-* bits on odd_src. The error input carries the same PRBS7 from bit 70 on.
-* Each input changes half a period away from the edge that samples it.
-veven even_src 0 pwl(
-+ 0.00n {vdd} 3.73n {vdd} 3.77n 0 9.73n 0
-+ 9.77n {vdd} 10.73n {vdd} 10.77n 0 15.73n 0
-+ 15.77n {vdd} 17.73n {vdd} 17.77n 0 21.73n 0
-+ 21.77n {vdd} 22.73n {vdd} 22.77n 0 23.73n 0
-+ 23.77n {vdd} 24.73n {vdd} 24.77n 0 27.73n 0
-+ 27.77n {vdd}
-+ )
-vodd odd_src 0 pwl(
-+ 0.00n {vdd} 3.23n {vdd} 3.27n 0 6.23n 0
-+ 6.27n {vdd} 7.23n {vdd} 7.27n 0 9.23n 0
-+ 9.27n {vdd} 10.23n {vdd} 10.27n 0 12.23n 0
-+ 12.27n {vdd} 14.23n {vdd} 14.27n 0 15.23n 0
-+ 15.27n {vdd} 17.23n {vdd} 17.27n 0 18.23n 0
-+ 18.27n {vdd} 19.23n {vdd} 19.27n 0 20.23n 0
-+ 20.27n {vdd} 22.23n {vdd} 22.27n 0 23.23n 0
-+ 23.27n {vdd} 27.23n {vdd} 27.27n 0 28.23n 0
-+ 28.27n {vdd} 30.23n {vdd} 30.27n 0
+* The pad stream is PRBS7 from the all-ones seed at 2 Gb/s, bit j centred
+* 280 ps after j x 500 ps, close to its sampling edge at every corner. Even
+* bits go to the even slicer on cks and odd bits to the odd slicer on cksb.
+* The error slicer has its own stream, PRBS7 from bit 70 on its even bits and
+* their complements between. Every other sample of each slicer is 35 mV from
+* the reference (half the specified eye) and the others 100 mV (half the
+* driver's swing), so that both the slowest and the fastest slicer answer
+* are in the margins. Inputs come through the pad's 25 ohm.
+.param cm = {vdd - 0.15}
+.param as = 0.035
+.param al = 0.100
+vpad pad_src 0 pwl(
++ 0.00n {cm+as} 0.50n {cm+as} 0.56n {cm+as} 1.00n {cm+as} 1.06n {cm+al}
++ 1.50n {cm+al} 1.56n {cm+al} 2.00n {cm+al} 2.06n {cm+as} 2.50n {cm+as}
++ 2.56n {cm+as} 3.00n {cm+as} 3.06n {cm+al} 3.50n {cm+al} 3.56n {cm-al}
++ 4.00n {cm-al} 4.06n {cm-as} 4.50n {cm-as} 4.56n {cm-as} 5.00n {cm-as}
++ 5.06n {cm-al} 5.50n {cm-al} 5.56n {cm-al} 6.00n {cm-al} 6.06n {cm-as}
++ 6.50n {cm-as} 6.56n {cm+as} 7.00n {cm+as} 7.06n {cm-al} 7.50n {cm-al}
++ 7.56n {cm-al} 8.00n {cm-al} 8.06n {cm-as} 8.50n {cm-as} 8.56n {cm-as}
++ 9.00n {cm-as} 9.06n {cm-al} 9.50n {cm-al} 9.56n {cm+al} 10.00n {cm+al}
++ 10.06n {cm+as} 10.50n {cm+as} 10.56n {cm-as} 11.00n {cm-as} 11.06n {cm-al}
++ 11.50n {cm-al} 11.56n {cm-al} 12.00n {cm-al} 12.06n {cm-as} 12.50n {cm-as}
++ 12.56n {cm+as} 13.00n {cm+as} 13.06n {cm-al} 13.50n {cm-al} 13.56n {cm+al}
++ 14.00n {cm+al} 14.06n {cm-as} 14.50n {cm-as} 14.56n {cm-as} 15.00n {cm-as}
++ 15.06n {cm-al} 15.50n {cm-al} 15.56n {cm+al} 16.00n {cm+al} 16.06n {cm+as}
++ 16.50n {cm+as} 16.56n {cm+as} 17.00n {cm+as} 17.06n {cm+al} 17.50n {cm+al}
++ 17.56n {cm-al} 18.00n {cm-al} 18.06n {cm-as} 18.50n {cm-as} 18.56n {cm+as}
++ 19.00n {cm+as} 19.06n {cm-al} 19.50n {cm-al} 19.56n {cm-al} 20.00n {cm-al}
++ 20.06n {cm-as} 20.50n {cm-as} 20.56n {cm+as} 21.00n {cm+as} 21.06n {cm-al}
++ 21.50n {cm-al} 21.56n {cm+al} 22.00n {cm+al} 22.06n {cm+as} 22.50n {cm+as}
++ 22.56n {cm-as} 23.00n {cm-as} 23.06n {cm-al} 23.50n {cm-al} 23.56n {cm+al}
++ 24.00n {cm+al} 24.06n {cm+as} 24.50n {cm+as} 24.56n {cm+as} 25.00n {cm+as}
++ 25.06n {cm-al} 25.50n {cm-al} 25.56n {cm+al} 26.00n {cm+al} 26.06n {cm-as}
++ 26.50n {cm-as} 26.56n {cm+as} 27.00n {cm+as} 27.06n {cm-al} 27.50n {cm-al}
++ 27.56n {cm-al} 28.00n {cm-al} 28.06n {cm+as} 28.50n {cm+as} 28.56n {cm+as}
++ 29.00n {cm+as} 29.06n {cm+al} 29.50n {cm+al} 29.56n {cm+al} 30.00n {cm+al}
++ 30.06n {cm+as} 30.50n {cm+as} 30.56n {cm-as} 31.00n {cm-as} 31.06n {cm+al}
++ 31.50n {cm+al} 31.56n {cm-al} 32.00n {cm-al} 32.06n {cm-as} 32.50n {cm-as}
++ 32.56n {cm-as} 33.00n {cm-as} 33.06n {cm-al} 33.50n {cm-al} 33.56n {cm+al}
 + )
 verr err_src 0 pwl(
-+ 0.00n 0 2.73n 0 2.77n {vdd} 3.73n {vdd}
-+ 3.77n 0 5.73n 0 5.77n {vdd} 6.73n {vdd}
-+ 6.77n 0 8.73n 0 8.77n {vdd} 10.73n {vdd}
-+ 10.77n 0 11.73n 0 11.77n {vdd} 13.73n {vdd}
-+ 13.77n 0 14.73n 0 14.77n {vdd} 15.73n {vdd}
-+ 15.77n 0 16.73n 0 16.77n {vdd} 18.73n {vdd}
-+ 18.77n 0 19.73n 0 19.77n {vdd} 23.73n {vdd}
-+ 23.77n 0 24.73n 0 24.77n {vdd} 26.73n {vdd}
-+ 26.77n 0 29.73n 0 29.77n {vdd}
++ 0.00n {cm-as} 0.50n {cm-as} 0.56n {cm+as} 1.00n {cm+as} 1.06n {cm-al}
++ 1.50n {cm-al} 1.56n {cm+al} 2.00n {cm+al} 2.06n {cm-as} 2.50n {cm-as}
++ 2.56n {cm+as} 3.00n {cm+as} 3.06n {cm+al} 3.50n {cm+al} 3.56n {cm-al}
++ 4.00n {cm-al} 4.06n {cm-as} 4.50n {cm-as} 4.56n {cm+as} 5.00n {cm+as}
++ 5.06n {cm-al} 5.50n {cm-al} 5.56n {cm+al} 6.00n {cm+al} 6.06n {cm+as}
++ 6.50n {cm+as} 6.56n {cm-as} 7.00n {cm-as} 7.06n {cm-al} 7.50n {cm-al}
++ 7.56n {cm+al} 8.00n {cm+al} 8.06n {cm-as} 8.50n {cm-as} 8.56n {cm+as}
++ 9.00n {cm+as} 9.06n {cm+al} 9.50n {cm+al} 9.56n {cm-al} 10.00n {cm-al}
++ 10.06n {cm+as} 10.50n {cm+as} 10.56n {cm-as} 11.00n {cm-as} 11.06n {cm-al}
++ 11.50n {cm-al} 11.56n {cm+al} 12.00n {cm+al} 12.06n {cm+as} 12.50n {cm+as}
++ 12.56n {cm-as} 13.00n {cm-as} 13.06n {cm+al} 13.50n {cm+al} 13.56n {cm-al}
++ 14.00n {cm-al} 14.06n {cm-as} 14.50n {cm-as} 14.56n {cm+as} 15.00n {cm+as}
++ 15.06n {cm+al} 15.50n {cm+al} 15.56n {cm-al} 16.00n {cm-al} 16.06n {cm-as}
++ 16.50n {cm-as} 16.56n {cm+as} 17.00n {cm+as} 17.06n {cm+al} 17.50n {cm+al}
++ 17.56n {cm-al} 18.00n {cm-al} 18.06n {cm+as} 18.50n {cm+as} 18.56n {cm-as}
++ 19.00n {cm-as} 19.06n {cm-al} 19.50n {cm-al} 19.56n {cm+al} 20.00n {cm+al}
++ 20.06n {cm+as} 20.50n {cm+as} 20.56n {cm-as} 21.00n {cm-as} 21.06n {cm+al}
++ 21.50n {cm+al} 21.56n {cm-al} 22.00n {cm-al} 22.06n {cm+as} 22.50n {cm+as}
++ 22.56n {cm-as} 23.00n {cm-as} 23.06n {cm+al} 23.50n {cm+al} 23.56n {cm-al}
++ 24.00n {cm-al} 24.06n {cm-as} 24.50n {cm-as} 24.56n {cm+as} 25.00n {cm+as}
++ 25.06n {cm+al} 25.50n {cm+al} 25.56n {cm-al} 26.00n {cm-al} 26.06n {cm+as}
++ 26.50n {cm+as} 26.56n {cm-as} 27.00n {cm-as} 27.06n {cm-al} 27.50n {cm-al}
++ 27.56n {cm+al} 28.00n {cm+al} 28.06n {cm-as} 28.50n {cm-as} 28.56n {cm+as}
++ 29.00n {cm+as} 29.06n {cm-al} 29.50n {cm-al} 29.56n {cm+al} 30.00n {cm+al}
++ 30.06n {cm+as} 30.50n {cm+as} 30.56n {cm-as} 31.00n {cm-as} 31.06n {cm+al}
++ 31.50n {cm+al} 31.56n {cm-al} 32.00n {cm-al} 32.06n {cm-as} 32.50n {cm-as}
++ 32.56n {cm+as} 33.00n {cm+as} 33.06n {cm+al} 33.50n {cm+al} 33.56n {cm-al}
 + )
-rev     even_src even_in 1k
-rod     odd_src  odd_in  1k
-rer     err_src  err_in  1k
-xsle even_in cks  de vbench bench_slicer
-xslo odd_in  cksb do vbench bench_slicer
-xslr err_in  cks  e  vbench bench_slicer
+vref    vref_src 0 {cm}
+rpad    pad_src pad  25
+rerr    err_src erri 25
+rref    vref_src vref 25
+vhi     hi 0 {vdd}
+
+* trims at 32 and thresholds at 64, no trim units on
+xsle pad  vref cks  0 0 0 0 0 hi 0 0 0 0 0 0 hi de qeb vdd_sl 0 rx_slicer
+xslo pad  vref cksb 0 0 0 0 0 hi 0 0 0 0 0 0 hi do qob vdd_sl 0 rx_slicer
+xslr erri vref cks  0 0 0 0 0 hi 0 0 0 0 0 0 hi e  qrb vdd_sl 0 rx_slicer
 
 * wire from the slicers
 cde     de      0 10f
@@ -145,11 +153,14 @@ let rebits  = vector(20)
 let failed  = 0
 let setup   = 1
 let hold    = 1
+let csetup  = 1
+let chold   = 1
 let wsetup  = 1
 let whold   = 1
-let nmargin = vector(6)
+let nmargin = vector(8)
 let ntcq    = 0
 let tcq     = 0
+let tcqmin  = 1
 let errors  = 0
 let best    = 1000
 let bestoff = -1
@@ -169,12 +180,15 @@ let lastchange = 0
 let firstchange = 1
 let setup_margin_ps = 0
 let hold_margin_ps  = 0
+let chain_setup_margin_ps = 0
+let chain_hold_margin_ps  = 0
 let word_setup_margin_ps = 0
 let word_hold_margin_ps  = 0
 let rd_valid_before_ps   = 0
 let rd_valid_after_ps    = 0
 let current_ua      = 0
 let slicer_clk_to_q_ps = 0
+let slicer_clk_to_q_min_ps = 0
 let bits            = 60
 let cur     = 0
 let b0 = 0
@@ -194,19 +208,20 @@ let half = mean(v(vbench))/2
 * ------------------------------------------------------------------------------
 * Setup is read at the flop's input stage (x), so its own input delay is
 * inside it. Hold runs from the flop's clock pin to the next crossing of d.
-* Groups 0 to 2 take the slicer outputs, groups 3 to 5 load the word
-* register from the shift chains.
+* Groups 0 to 2 take the slicer outputs, groups 3 and 4 pass the even and
+* error bits from their cksb flops into the chains, and groups 5 to 7 load
+* the word register from the first chain stages.
 let k = 0
-while k < 6
+while k < 8
   if k = 0
     let dnode = v(de)
-    let xnode = v(xdut.xe1.x)
-    let cnode = v(xdut.ckbit)
+    let xnode = v(xdut.xe0.x)
+    let cnode = v(xdut.ckhalf)
   end
   if k = 1
     let dnode = v(e)
-    let xnode = v(xdut.xr1.x)
-    let cnode = v(xdut.ckbit)
+    let xnode = v(xdut.xr0.x)
+    let cnode = v(xdut.ckhalf)
   end
   if k = 2
     let dnode = v(do)
@@ -214,16 +229,26 @@ while k < 6
     let cnode = v(xdut.ckbit)
   end
   if k = 3
+    let dnode = v(xdut.ev0)
+    let xnode = v(xdut.xe1.x)
+    let cnode = v(xdut.ckbit)
+  end
+  if k = 4
+    let dnode = v(xdut.er0)
+    let xnode = v(xdut.xr1.x)
+    let cnode = v(xdut.ckbit)
+  end
+  if k = 5
     let dnode = v(xdut.ev1)
     let xnode = v(xdut.xw6.x)
     let cnode = v(xdut.ckword)
   end
-  if k = 4
+  if k = 6
     let dnode = v(xdut.od1)
     let xnode = v(xdut.xw7.x)
     let cnode = v(xdut.ckword)
   end
-  if k = 5
+  if k = 7
     let dnode = v(xdut.er1)
     let xnode = v(xdut.xx3.x)
     let cnode = v(xdut.ckword)
@@ -253,7 +278,13 @@ while k < 6
           if tclk - m_x < setup
             let setup = tclk - m_x
           end
-        else
+        end
+        if k = 3 | k = 4
+          if tclk - m_x < csetup
+            let csetup = tclk - m_x
+          end
+        end
+        if k > 4
           if tclk - m_x < wsetup
             let wsetup = tclk - m_x
           end
@@ -275,7 +306,13 @@ while k < 6
           if m_d - tclk < hold
             let hold = m_d - tclk
           end
-        else
+        end
+        if k = 3 | k = 4
+          if m_d - tclk < chold
+            let chold = m_d - tclk
+          end
+        end
+        if k > 4
           if m_d - tclk < whold
             let whold = m_d - tclk
           end
@@ -291,7 +328,7 @@ if vecmin(nmargin) < 4
 end
 
 * ------------------------------------------------------------------------------
-* Stand-in clock-to-q, even from cks and odd from cksb
+* Slicer clock-to-q, even from cks and odd from cksb
 * ------------------------------------------------------------------------------
 let k = 0
 while k < 2
@@ -325,6 +362,9 @@ while k < 2
         let ntcq = ntcq + 1
         if m_d - tclk > tcq
           let tcq = m_d - tclk
+        end
+        if m_d - tclk < tcqmin
+          let tcqmin = m_d - tclk
         end
       end
     end
@@ -501,15 +541,19 @@ end
 
 let setup_margin_ps      = setup*1e12
 let hold_margin_ps       = hold*1e12
+let chain_setup_margin_ps = csetup*1e12
+let chain_hold_margin_ps  = chold*1e12
 let word_setup_margin_ps = wsetup*1e12
 let word_hold_margin_ps  = whold*1e12
 let rd_valid_before_ps   = (4e-9 - lastchange)*1e12
 let rd_valid_after_ps    = firstchange*1e12
 let current_ua           = -cur*1e6
 let slicer_clk_to_q_ps   = tcq*1e12
+let slicer_clk_to_q_min_ps = tcqmin*1e12
 echo rx_des words start at pattern bit $&bestoff
-print errors bits setup_margin_ps hold_margin_ps word_setup_margin_ps word_hold_margin_ps
-print slicer_clk_to_q_ps rd_valid_before_ps rd_valid_after_ps current_ua
+print errors bits setup_margin_ps hold_margin_ps chain_setup_margin_ps chain_hold_margin_ps
+print word_setup_margin_ps word_hold_margin_ps
+print slicer_clk_to_q_ps slicer_clk_to_q_min_ps rd_valid_before_ps rd_valid_after_ps current_ua
 .endc
 
 .end

@@ -27,8 +27,7 @@ The block contains 258 transistor instances, where the first version held
 630 (static flops with reset, a five-deep even chain and one six-inverter
 buffer for every clock). The two cksb flops were added after the first
 transistor lane, where a slicer with a large input answered inside the hold
-time of a flop on its own cks edge. The figures of Section 4 were taken
-before that change.
+time of a flop on its own cks edge.
 
 2. Ports
 ========
@@ -73,55 +72,66 @@ loads within 60 ps of the chains' change at slow.
 
 The figures below were printed by the testbench benches/rx_des.sp on the
 schematic, run as ``signoff sim signoff/biaxo.toml rx_des --corner tt``
-(also ``slow`` and ``fast``). The clocks come from rx_clk at the code that
-gives 50 % at each corner (28 at tt, 24 at slow, 30 at fast), driven through
-100 ohm with 40 ps edges. cks is loaded with two slicer clock inputs of
-36 fF each and cksb with one, plus 15 fF of detector and wire on each.
+(also ``slow`` and ``fast``). The clocks come from rx_clk at the lane's duty
+codes (29 at tt, 27 at slow, 31 at fast), with ck_in driven through 100 ohm
+with 40 ps edges. Three rx_slicer cells make the data, the even and error
+slicers on cks and the odd slicer on cksb, with their trims and thresholds
+at the middle codes. cks and cksb also carry 15 fF of duty detector and
+wire, each slicer output 10 fF of wire and each word output 5 fF.
 
-Each slicer is replaced by a bench flop whose q changes after its clock as
-late as the rx_slicer output does on its slower edge. The testbench prints
-that delay (slicer clock-to-q), and it agrees with the slicer's own figures
-of 263, 369 and 200 ps. Each slicer output carries 10 fF of wire, and each
-word output 5 fF. Five words of PRBS7 data (40 bits) and their 20 error bits
-are compared after the best even alignment.
+The even and odd slicers share a pad-like input, PRBS7 at 2 Gb/s through
+25 ohm with 60 ps edges, against a reference through 25 ohm at vdd - 0.15 V.
+The error slicer has its own stream. Every other sample of each slicer is
+35 mV from the reference (half the specified eye height) and the others are
+100 mV (half the driver's swing), so the slowest and the fastest slicer
+answers both reach the capture flops. Five words of data (40 bits) and their
+20 error bits are compared after the best even alignment.
 
 Setup is read at the output of the flop's input stage, so the flop's own
 input delay is inside it. Hold runs from the flop's clock pin to the next
 crossing of its data. The capture margins are the worst over the three flops
-that take slicer bits. The word register margins are the worst over the
-flops that take the first stage of each chain.
+that take slicer bits (even and error on cksb, odd on cks). The chain
+margins are those of the even and error bits passing from their cksb flops
+into the chains on cks. The word register margins are the worst over the
+flops that take the first stage of each chain. The slicer clock-to-q runs
+from cks or cksb to the slicer output, both at mid-supply.
 
 The following table gives the results against the budget of the
-architecture, Section 3.
+architecture, Section 3, held at every corner by the rows rx_des_setup and
+rx_des_hold of the sign-off configuration.
 
 =============================  =======  =======  =======  ==========
 Figure                         tt       slow     fast     Budget
 =============================  =======  =======  =======  ==========
 Bit errors (of 60 read)        0        0        0        0
-Capture setup margin (ps)      262.1    139.1    327.4    >= 100
-Capture hold margin (ps)       132.1    208.9    105.4    >= 100
-Word register setup (ps)       348.9    515.0    249.6
-Word register hold (ps)        567.0    369.1    690.5
-Slicer clock-to-q (ps)         265.1    368.1    201.1
-rd stable before ck250 (ps)    1759.8   1660.2   1824.2
-rd stable after ck250 (ps)     2173.2   2244.2   2127.6
-Supply current (uA)            235.1    210.9    255.6
+Capture setup margin (ps)      271.1    198.3    322.9    >= 100
+Capture hold margin (ps)       563.2    567.9    553.9    >= 100
+Chain setup margin (ps)        417.2    380.6    440.4
+Chain hold margin (ps)         505.4    511.3    503.3
+Word register setup (ps)       373.2    523.2    266.8
+Word register hold (ps)        543.6    357.2    673.4
+Slicer clock-to-q, max (ps)    259.3    347.6    200.3
+Slicer clock-to-q, min (ps)    198.8    255.7    153.0
+rd stable before ck250 (ps)    1734.5   1625.4   1807.7
+rd stable after ck250 (ps)     2198.8   2280.1   2144.4
+Supply current (uA)            300.5    279.4    325.6
+CPU time of the run (s)        128.7    126.6    122.0
 =============================  =======  =======  =======  ==========
 
-The worst setup margin is at the odd capture flop and the worst hold margin
-at the even and error capture flops. Each corner's run takes about 2 minutes
-of one CPU.
+Every slicer bit is taken on the clock edge opposite to its own, half a
+period later. The capture setup margin is therefore about half a period less
+the slicer's slowest answer, and the hold margin is large. The earlier
+testbench, with bench flops in place of the slicers and the earlier duty
+codes, gave 139 ps of setup at slow and 105 ps of hold at fast. The hold
+margin grew because the even and error bits are now taken on cksb. The setup
+margin changed with the duty codes, the clock path and the slicers together,
+and these were not separated. The CPU times are user and system seconds of ``signoff sim`` under
+/usr/bin/time, with other simulations sharing the machine.
 
-5. Limits not met
-=================
+5. Limits
+=========
 
-The hold margin at the even and error capture flops follows the slicer's
-fastest output edge. The bench flop's rising and falling edges are both
-close to the slicer's slower edge, while the slicer's rising q is 16 ps
-faster at tt and 15 ps faster at fast. With that edge the hold margin at
-fast would be about 90 ps (an estimate, not run), and a larger slicer input
-than 10 mV makes the slicer faster still. The budget applies at slow, where
-the margin is 209 ps.
-
-rx_slicer itself was not used as the data source, because with the clocks
-above it does not reset at slow (see the design note on slicer reset).
+Only inputs of 35 and 100 mV were run. A smaller input makes the slicer
+slower and takes setup margin from the capture flops. The reference is a
+stiff source here, where in the lane it is rx_front's vref, so the slicers'
+kickback on it is not included. No mismatch run was made.

@@ -18,3 +18,9 @@ each slicer, and loads cks and cksb with capacitors for the real slicer
 inputs. The fix belongs to the clock path and the slicer. Either the cks
 falling edge must be as fast as its rising edge under the full load, or
 the slicer must reset in the low phase that remains.
+
+rx_clk now ends each sampler clock's high phase through a nand gate with its
+half of ck_in, so the low phases stay between about 500 and 580 ps under the
+full slicer load. The testbench drives rx_des from three rx_slicer cells again,
+at the lane's duty codes, and at slow every word is read without error
+(``signoff sim signoff/biaxo.toml rx_des --corner slow``, schematic).
