@@ -67,14 +67,16 @@ kickback is the largest excursion at the inp pin behind its 25 ohm source.
 
 The following table gives the schematic figures of
 ``signoff sim signoff/biaxo.toml rx_slicer --corner tt`` (and ``slow``,
-``fast``).
+``fast``), with the estimated wire loads of the cells. The rows
+rx_slicer_trim_lsb and rx_slicer_threshold_range of the sign-off
+configuration hold the trim step and the threshold range at every corner.
 
 =================== ====== ======== ======== ========
 Figure              Unit   tt       slow     fast
 =================== ====== ======== ======== ========
-clk_to_q_ps         ps     282.0    374.4    219.1
-clk_to_q_rise_ps    ps     236.9    311.0    182.1
-clk_to_q_fall_ps    ps     282.0    374.4    219.1
+clk_to_q_ps         ps     289.6    385.3    224.8
+clk_to_q_rise_ps    ps     248.4    327.1    190.0
+clk_to_q_fall_ps    ps     289.6    385.3    224.8
 resolution_mv       mV     1.5      1.5      1.5
 offset_mid_mv       mV     -1.88    -1.88    -2.63
 trim_lsb_mv         mV     0.87     1.21     0.81
@@ -85,22 +87,27 @@ thr_step_mv         mV     3.07     3.42     3.20
 thr_low_mv          mV     -187.2   -226.6   -192.1
 thr_high_mv         mV     202.2    207.8    214.2
 thr_range_mv        mV     187.2    207.8    192.1
-current_ua          uA     349.3    289.7    412.7
+current_ua          uA     350.9    291.2    414.3
 kick_mv             mV     1.61     1.14     2.19
+CPU time of the run s      37.2     45.7     57.0
 =================== ====== ======== ======== ========
 
 The trim step meets the budget of 1.5 mV at every corner and varies by 1.5 to 1
-from slow to fast. The threshold range meets +-160 mV at every corner.
+from slow to fast. The threshold range meets +-160 mV at every corner. The CPU
+times are user and system seconds of ``signoff sim`` under /usr/bin/time, with
+other simulations sharing the machine.
 
 4. Limits not met
 =================
 
-Clock-to-q misses the target of 200 ps at tt (282 ps) and slow (374 ps), and
-is above the 150 ps at tt and 250 ps at slow that the deserialiser assumes. The
-falling edge of q is the slower by 45 to 65 ps, because it passes through both
-NAND gates of the latch.
+Clock-to-q misses the target of 200 ps at tt (290 ps) and slow (385 ps), and
+is above the 150 ps at tt and 250 ps at slow for which the deserialiser was
+first sized. The deserialiser's testbench now runs on three of these slicers
+and keeps its capture margins (see its datasheet). The falling edge of q is
+the slower by 35 to 58 ps, because it passes through both NAND gates of the
+latch.
 
-The current has doubled (349 uA at tt against 157 uA before). The wider tail
+The current has doubled (351 uA at tt against 157 uA before). The wider tail
 (12 um) and the unit nodes, which now swing with the common source every
 cycle, are the likely causes and have not been separated.
 

@@ -41,7 +41,7 @@ Code 32 at typical                 7.98 mA
 4. Results
 ----------
 
-The testbench drives iref from a 100 uA source with 1 Mohm in parallel and loads vbn with the driver itself, held with d at 1 and every tap at mid code. The main tail current is the replica current, whose resistance the bench finds from a 1 mA step into rep. Every code from 0 to 63 is run as an operating point. Two shared CML units with their drains at 0.3 and 0.6 V probe vbc. The figures in the following table come from ``signoff sim signoff/biaxo.toml tx_bias --corner tt`` (and ``slow``, ``fast``) on the schematic.
+The testbench drives iref from a 100 uA source with 1 Mohm in parallel and loads vbn with the driver itself, held with d at 1 and every tap at mid code. The main tail current is the replica current, whose resistance the bench finds from a 1 mA step into rep. Every code from 0 to 63 is run as an operating point. Two shared CML units with their drains at 0.3 and 0.6 V probe vbc. The figures in the following table come from ``signoff sim signoff/biaxo.toml tx_bias --corner tt`` (and ``slow``, ``fast``) on the schematic, with the estimated wire loads of the cells. The rows tx_bias_trim_low, tx_bias_trim_high and tx_bias_trim_step of the sign-off configuration hold the range and the largest step at every corner.
 
 ===========================  ========  ========  ========  ===================
 Figure                       tt        slow      fast      Budget
@@ -59,9 +59,10 @@ trim_step_min_pct            0.85      0.81      0.84
 vbc_unit_ua (drain 0.3 V)    95.0      89.1      100.1     100
 vbc_unit_hi_ua (0.6 V)       105.5     100.1     111.5     100
 bias_supply_ua               402       388       418
+CPU time of the run (s)      16.5      7.0       26.3
 ===========================  ========  ========  ========  ===================
 
-The trim range and step are stated against the code-32 current at the same corner. Every step is positive, so the trim is monotonic at all three corners.
+The trim range and step are stated against the code-32 current at the same corner. Every step is positive, so the trim is monotonic at all three corners. The CPU times are user and system seconds of ``signoff sim`` under /usr/bin/time, with other simulations sharing the machine, which accounts for most of their spread.
 
 5. Limits
 ---------

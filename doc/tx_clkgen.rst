@@ -52,30 +52,36 @@ middle of a high phase, and loads the outputs with the serialiser, both
 muxes with the measured input capacitance of the driver (121 fF a side at d,
 27 fF at dd), and a 10 fF flop buffer on ck250. The following table gives
 the figures of ``signoff sim signoff/biaxo.toml tx_clkgen --corner tt`` (and
-``slow``, ``fast``) on the schematic. Edges are 20-80 %, of the differential
-clock unless marked single-ended, and delays are from ck1g_in.
+``slow``, ``fast``) on the schematic, with the estimated wire loads of the
+cells. Edges are 20-80 %, of the differential clock unless marked
+single-ended, and delays are from ck1g_in. The swing budget is held at every
+corner by the row tx_clkgen_swing of the sign-off configuration.
 
 =======================  ======  ======  ======  ===========
 Figure                   tt      slow    fast    Budget
 =======================  ======  ======  ======  ===========
-CML swing (V)            0.619   0.583   0.599   >= 0.55
-CML edge (ps)            102     155     68
-CML edge, single (ps)    75      78      78
-CML duty (%)             49.8    49.8    49.6
-CML delay (ps)           183     248     137
-ck1g delay (ps)          186     264     135
-ck1g to ck1gb skew (ps)  -2.3    -8.9    -1.4
-ck500 after edge (ps)    408     573     297
-ck250 after edge (ps)    655     916     476
-Supply current (mA)      2.12    1.71    2.37
+CML swing (V)            0.617   0.581   0.597   >= 0.55
+CML edge (ps)            102     155     69
+CML edge, single (ps)    80      84      81
+CML duty (%)             49.7    49.7    49.6
+CML delay (ps)           186     252     139
+ck1g delay (ps)          189     268     137
+ck1g to ck1gb skew (ps)  -0.3    -6.1    0.0
+ck500 after edge (ps)    419     588     305
+ck250 after edge (ps)    673     940     488
+Supply current (mA)      2.15    1.73    2.39
+CPU time of the run (s)  44.7    35.9    41.1
 =======================  ======  ======  ======  ===========
 
-The swing budget is met at every corner. The pmos of the input buffer xi2 is
-4.5 um rather than 4 um, which brings the CML duty cycle from 48.8 % to
-49.8 % at tt. The duty error moves the dd crossings against the d crossings
-by 10 ps for each percent (see the serialiser datasheet).
+The swing budget is met at every corner, with 31 mV in hand at slow. The
+pmos of the input buffer xi2 is 4.5 um rather than 4 um, which brought the
+CML duty cycle from 48.8 % to 49.8 % at tt. The duty error moves the dd
+crossings against the d crossings by 10 ps for each percent (see the
+serialiser datasheet). The CPU times are user and system seconds of
+``signoff sim`` under /usr/bin/time, with other simulations sharing the
+machine.
 
-The single-ended edges are below 80 ps, but the differential edge at the
+The single-ended edges are about 80 ps, but the differential edge at the
 slow corner is 155 ps. The two sides of the pair are switched by an
 inverter (g1) and a transmission gate (g2), which separate by about 70 ps at
 slow, so the differential crossing spreads over both single-ended edges.

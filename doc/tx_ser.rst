@@ -72,25 +72,31 @@ from 500 ps. Errors count the bits of d and of dd (one UI later) that differ
 from the words sent, 64 bits in all.
 
 The following table gives the figures of ``signoff sim signoff/biaxo.toml
-tx_ser --corner tt`` (and ``slow``, ``fast``) on the schematic.
+tx_ser --corner tt`` (and ``slow``, ``fast``) on the schematic, with the
+estimated wire loads of the cells. The settling budget, stated at slow, is
+held at every corner by the row tx_ser_settle of the sign-off configuration.
 
 =========================  ======  ======  ======  =================
 Figure                     tt      slow    fast    Budget
 =========================  ======  ======  ======  =================
-Settling margin (ps)       222     105     302     >= 150 at slow
-Hold margin (ps)           137     201     95
-Latency (ps)               4081    3893    4207
-Data flop launch (ps)      221     312     161     150 to 350
-dd after d (ps)            473     468     476     500
+Settling margin (ps)       216     96      297     >= 150
+Hold margin (ps)           141     208     98
+Latency (ps)               4068    3873    4199
+Data flop launch (ps)      223     315     162     150 to 350
+dd after d (ps)            473     467     476     500
 Errors (bits of 64)        0       0       0       0
-tx_clkgen current (mA)     2.12    1.71    2.37
-tx_ser current (mA)        0.20    0.19    0.22
+tx_clkgen current (mA)     2.15    1.73    2.39
+tx_ser current (mA)        0.22    0.20    0.23
 Both muxes current (mA)    5.32    4.65    5.62
-Path power (mW)            9.18    7.47    10.35
+Path power (mW)            9.22    7.50    10.39
+CPU time of the run (s)    57.6    60.5    59.9
 =========================  ======  ======  ======  =================
 
-Two figures are not met. The settling margin at the slow corner is 105 ps
-against 150 ps. The output pair of the final latch crosses one inverter
+Two figures are not met. The settling margin at the slow corner is 96 ps
+against 150 ps, so the row tx_ser_settle fails there (see the note on
+settling at slow). The output pair of the final latch crosses one inverter
 apart, and the margin is set by the phase of the CMOS ck1g against the CML
-clock, which is unchanged. dd crosses 24 to 32 ps less than one UI after d
-on every other edge (see the note on the dd delay).
+clock. dd crosses 24 to 33 ps less than one UI after d on every other edge
+(see the note on the dd delay). The CPU times are user and system seconds
+of ``signoff sim`` under /usr/bin/time, with other simulations sharing the
+machine.
