@@ -16,6 +16,7 @@ CK125_PS = 8000
 RESET_CYCLES = 20
 AFTER_RESET_CYCLES = 16
 POLL_WORDS = 32
+SETTINGS_CYCLES = 256
 
 # packed as in biaxo_bench.sv, most significant first
 TX_CODES = (("edge", 2), ("tail_trim", 6), ("cmp_trim", 6), ("post", 6), ("a0", 6), ("a1", 6),
@@ -237,6 +238,7 @@ class Bench:
             "outputs":       unknown_samples,
             "codes":         {name: self.codes[name] for name in model.CODE_NAMES},
             "flags":         self.flags,
+            "tx_status":     self.dut.tx_status.value.to_unsigned(),
             "registers":     registers or {},
             "status":        status or {},
             "errors":        errors,
@@ -278,6 +280,9 @@ async def logic_case(dut):
         await bench.write(name, value)
     if settings["steps"] is not None:
         await bench.write("STEPS", settings["steps"])
+
+    # the relay copies the TX settings in turn, so they reach the TX before the start
+    await Timer(SETTINGS_CYCLES * CK125_PS, unit="ps")
     await bench.pulse("START")
     await bench.ended.wait()
 

@@ -1,0 +1,372 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# logic.py  self-checking logic bench on the typical model
+# ==============================================================================
+import argparse
+import os
+import resource
+import sys
+import tomllib
+import traceback
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+import numpy as np  # noqa: E402
+
+from biaxo import harness, model  # noqa: E402
+
+PARAMS = ROOT / "tests" / "cases" / "model_tt.json"
+WORKERS = 2
+VOTES = 31
+DUTY_TOLERANCE_PCT = 2.0
+END_MARGIN = 4
+MID = 32
+# beyond the trims' reach by half their range again
+BEYOND_RANGE = 1.5
+PHASES_PS = (0, 1300, 4000, 6700, 7990)
+TX_STEPS = ["CMP", "TAIL"]
+SAMPLERS = ("even", "odd", "err")
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Cases
+# ------------------------------------------------------------------------------
+def cases(params):
+    """Name, harness case, options and check of every case."""
+    receiver, tail = params["receiver"], params["tail"]
+    sampler_offset = -BEYOND_RANGE * 32 * receiver["trim_step_mv"]
+    comparator_offset = -BEYOND_RANGE * 32 * tail["comparator_trim_step_mv"]
+    table = [
+        ("reset", "reset", {}, check_reset),
+        ("bringup", "bringup", {}, check_bringup),
+        ("sampler_range", "calibration", {"sampler_offset_mv": {"even": sampler_offset}},
+         check_sampler_range),
+        ("comparator_range", "calibration",
+         {"comparator_offset_mv": comparator_offset, "steps": TX_STEPS}, check_comparator_range),
+        ("comparator_timeout", "calibration",
+         {"steps": TX_STEPS, "registers": {"TX_TIMEOUT": 1}}, check_comparator_timeout),
+        ("zero_coupling", "calibration", {"coupling": 0.0}, check_zero_coupling),
+        ("duty_42", "calibration", {"duty_in_pct": 42.0, "steps": ["DUTY"]}, check_duty),
+        ("duty_58", "calibration", {"duty_in_pct": 58.0, "steps": ["DUTY"]}, check_duty),
+    ]
+    for phase in PHASES_PS:
+        table.append((f"tx_phase_{phase}", "calibration", {"phase_ps": phase, "steps": TX_STEPS},
+                      check_tx_steps))
+    return table
+
+
+# ------------------------------------------------------------------------------
+# Expected results from the model
+# ------------------------------------------------------------------------------
+def boundary(ones):
+    """First code whose decisions are mostly 1, for decisions that rise with the code."""
+    above = np.nonzero(np.asarray(ones) > 0.5)[0]
+    if len(above) == 0 or len(above) == 64 or not np.all(np.diff(above) == 1) or above[-1] != 63:
+        raise BenchError("model decisions do not toggle once over the trim range")
+    return int(above[0])
+
+
+def near_boundary(code, edge):
+    """An engine that steps until its decision toggles ends on either side of the edge."""
+    return edge - 2 <= code <= edge + 1
+
+
+def lane_of(params, options):
+    names = ("coupling", "duty_in_pct", "comparator_offset_mv", "sampler_offset_mv")
+    return model.Lane(params, seed=7, **{name: options[name] for name in names if name in options})
+
+
+def comparator_edges(params, options, cmp_trim):
+    """Comparator trim and tail trim at which the model's comparator toggles."""
+    lane = lane_of(params, options)
+    offset = [np.mean([lane.comparator(32, code, 1) for _ in range(VOTES)]) for code in range(64)]
+    tail = [np.mean([lane.comparator(code, cmp_trim, 0) for _ in range(VOTES)]) for code in range(64)]
+    return boundary(offset), boundary(tail)
+
+
+def sampler_edges(params, options, codes):
+    """Trim of each sampler at which its decision on the shorted input turns to 0."""
+    lane = lane_of(params, options)
+    zeros = np.zeros(8, dtype=int)
+    edges = {}
+    for sampler in SAMPLERS:
+        ones = []
+        for code in range(64):
+            trial = dict(codes, cal=1, threshold=64, **{f"trim_{sampler}": code})
+            decisions = []
+            for _ in range(4):
+                data, error = lane.word(zeros, zeros, zeros, trial)
+                decisions += {"even": data[0::2], "odd": data[1::2], "err": error}[sampler]
+            ones.append(1.0 - np.mean(decisions))
+        edges[sampler] = boundary(ones)
+    return edges
+
+
+# ------------------------------------------------------------------------------
+# Checks, each returning the list of misses
+# ------------------------------------------------------------------------------
+def flags_set(status, names):
+    return [name for name in names if status.get(name) != 1]
+
+
+def flags_clear(status, prefixes=("STATUS.", "STATUS2.")):
+    return [name for name, value in status.items() if name.startswith(prefixes) and value]
+
+
+def passed(status, registers, names):
+    fields = {field["name"]: int(field["bits"]) for field in registers["STEPS"]}
+    return [name for name in names if not (status["PASSED.STEPS"] >> fields[name]) & 1]
+
+
+def no_wrap(result, name):
+    """A trim moves one code at a time, so a larger jump is a wrap past an end code."""
+    codes = result["trims"][name]
+    jumps = [(a, b) for a, b in zip(codes, codes[1:]) if abs(a - b) > 1]
+    if jumps:
+        return [f"{name} jumped {len(jumps)} times, first from {jumps[0][0]} to {jumps[0][1]}"]
+    return []
+
+
+def tx_relayed(result):
+    registers, codes = result["registers"], result["codes"]
+    misses = []
+    for register, name in (("CMP_TRIM", "cmp_trim"), ("TAIL_TRIM", "tail_trim")):
+        if registers[register] != codes[name]:
+            misses.append(f"RX reads {name} {registers[register]}, TX drives {codes[name]}")
+    if registers["TX_STATUS"] != result["tx_status"]:
+        misses.append(f"RX reads TX status {registers['TX_STATUS']:#x}, TX holds {result['tx_status']:#x}")
+    return misses
+
+
+def check_reset(context, result):
+    return [f"output {name} unknown after reset" for name in result["unknown_outputs"]]
+
+
+def check_tx_trims(context, result):
+    codes = result["codes"]
+    cmp_edge, tail_edge = comparator_edges(context["params"], result["options"], codes["cmp_trim"])
+    misses = []
+    if not near_boundary(codes["cmp_trim"], cmp_edge):
+        misses.append(f"cmp_trim {codes['cmp_trim']}, model toggles at {cmp_edge}")
+    if not near_boundary(codes["tail_trim"], tail_edge):
+        misses.append(f"tail_trim {codes['tail_trim']}, model toggles at {tail_edge}")
+    return misses
+
+
+def check_tx_steps(context, result):
+    status = result["status"]
+    misses = passed(status, context["registers"], TX_STEPS)
+    misses += flags_clear(status)
+    misses += flags_set(status, ["TX_STATUS.CMP_DONE", "TX_STATUS.TAIL_DONE"])
+    misses += tx_relayed(result)
+    return misses + check_tx_trims(context, result)
+
+
+def check_bringup(context, result):
+    status, codes = result["status"], result["codes"]
+    every_step = [field["name"] for field in context["registers"]["STEPS"]]
+    misses = passed(status, context["registers"], every_step)
+    misses += flags_clear(status)
+    misses += flags_set(status, ["STATE.DONE", "STATE.LOCK"])
+    misses += tx_relayed(result) + check_tx_trims(context, result)
+
+    edges = sampler_edges(context["params"], result["options"], codes)
+    for sampler in SAMPLERS:
+        if not near_boundary(codes[f"trim_{sampler}"], edges[sampler]):
+            misses.append(f"trim_{sampler} {codes[f'trim_{sampler}']}, model toggles at {edges[sampler]}")
+    misses += duty_misses(context, result)
+
+    for name in model.CANCELLERS:
+        if not END_MARGIN <= codes[name] <= 63 - END_MARGIN:
+            misses.append(f"{name} {codes[name]} within {END_MARGIN} of an end code")
+    if not 0 < codes["vref"] < 31:
+        misses.append(f"vref at end code {codes['vref']}")
+    if not result.get("training"):
+        misses.append("no training in the trace")
+    elif len(result["stops"]) != harness.STOPS:
+        misses.append("no stop points after convergence")
+
+    for mode in ("prbs15", "prbs7"):
+        if not result["mode_words"].get(mode):
+            misses.append(f"TX never sent {mode}")
+    if result["errors"] != 0 or result["line_errors"] != 0:
+        misses.append(f"checker counted {result['errors']} errors, the line carried "
+                      f"{result['line_errors']}")
+    if result["bits"] is None or result["bits"] < result["options"]["data_bits"]:
+        misses.append(f"checker compared {result['bits']} bits, "
+                      f"{result['options']['data_bits']} wanted")
+    return misses
+
+
+def check_sampler_range(context, result):
+    status, codes = result["status"], result["codes"]
+    misses = flags_set(status, ["STATUS.EVEN_RANGE", "STATUS.TRAIN_SKIPPED", "STATUS2.VREF_SKIPPED"])
+    if codes["trim_even"] != 63:
+        misses.append(f"trim_even ended at {codes['trim_even']}, not 63")
+    misses += no_wrap(result, "trim_even")
+    misses += [f"{step} step passed" for step in ("EVEN", "TRAIN", "VREF")
+               if step not in passed(status, context["registers"], [step])]
+    misses += passed(status, context["registers"], ["ODD", "ERR"])
+    return misses
+
+
+def check_comparator_range(context, result):
+    status, codes = result["status"], result["codes"]
+    misses = flags_set(status, ["STATUS.CMP_RANGE", "STATUS.TAIL_SKIPPED",
+                                "TX_STATUS.CMP_RANGE", "TX_STATUS.TAIL_SKIPPED"])
+    if codes["cmp_trim"] != 63:
+        misses.append(f"cmp_trim ended at {codes['cmp_trim']}, not 63")
+    if codes["tail_trim"] != MID:
+        misses.append(f"tail trimmed to {codes['tail_trim']} against the comparator offset")
+    return misses + no_wrap(result, "cmp_trim") + no_wrap(result, "tail_trim")
+
+
+def check_comparator_timeout(context, result):
+    status, codes = result["status"], result["codes"]
+    misses = flags_set(status, ["STATUS.CMP_TIMEOUT", "STATUS.TAIL_SKIPPED"])
+    if codes["tail_trim"] != MID:
+        misses.append(f"tail trimmed to {codes['tail_trim']} after the comparator timed out")
+    return misses
+
+
+def check_zero_coupling(context, result):
+    codes = result["codes"]
+    misses = [f"{name} {codes[name]} more than one step from mid" for name in model.CANCELLERS
+              if abs(codes[name] - MID) > 1]
+    return misses + passed(result["status"], context["registers"], ["TRAIN"])
+
+
+def duty_misses(context, result):
+    duty_in = result["options"]["duty_in_pct"]
+    duty = model.slice_of(context["params"]).duty_pct(result["codes"]["duty"], duty_in)
+    if abs(duty - 50.0) > DUTY_TOLERANCE_PCT:
+        return [f"duty {duty:.2f} % at code {result['codes']['duty']} with {duty_in:g} % in"]
+    return []
+
+
+def check_duty(context, result):
+    status = result["status"]
+    misses = passed(status, context["registers"], ["DUTY"])
+    misses += flags_clear(status)
+    return misses + duty_misses(context, result)
+
+
+# ------------------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------------------
+def run_case(params_path, folder, name, case, options):
+    try:
+        return name, harness.run(params_path, folder / name, case, **options), None
+    except harness.HarnessError as error:
+        return name, None, str(error)
+
+
+def run_all(params_path, folder):
+    params = model.load_params(params_path)
+    register_table = tomllib.loads((harness.RTL / "registers.toml").read_text())
+    registers = {register["name"]: register["fields"] for register in register_table["rx"]}
+    context = {"params": params, "registers": registers}
+
+    table = cases(params)
+    results = {}
+    with ProcessPoolExecutor(max_workers=WORKERS) as pool:
+        jobs = [pool.submit(run_case, params_path, folder, name, case, options)
+                for name, case, options, _ in table]
+        for job in jobs:
+            name, result, error = job.result()
+            results[name] = (result, error)
+
+    misses = {}
+    for name, _, _, check in table:
+        result, error = results[name]
+        if result is None:
+            misses[name] = [error]
+            continue
+        found = check(context, result)
+        if found:
+            misses[name] = found
+    return table, results, misses
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--params", default=str(PARAMS))
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", str(ROOT / "build" / "logic")))
+    parser.add_argument("--plot", help="write the training trace of the bring-up to this PNG")
+    args = parser.parse_args()
+    folder = Path(args.folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+
+    table, results, misses = run_all(Path(args.params).resolve(), folder)
+    reset, error = results["reset"]
+    if reset is None:
+        raise BenchError(f"the reset run failed, so no output was checked: {error}")
+
+    for name, _, _, _ in table:
+        for miss in misses.get(name, []):
+            print(f"miss: {name}: {miss}")
+    print(f"failed: {' '.join(misses) if misses else 'none'}")
+    print(f"failures = {len(misses)}")
+    print(f"cases = {len(table)}")
+    print(f"unknown_outputs = {len(reset['unknown_outputs'])}")
+    bringup = results["bringup"][0]
+    if bringup is not None and bringup.get("training"):
+        print(f"training_ui = {bringup['training_ui']}")
+    usage = resource.getrusage(resource.RUSAGE_SELF).ru_utime + \
+        resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    print(f"cpu_s = {usage:.1f}")
+
+    if args.plot:
+        if bringup is None or not bringup.get("training"):
+            raise BenchError("no bring-up trace to plot")
+        plot_training(bringup, Path(args.plot))
+
+
+def plot_training(result, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    from PIL import Image
+
+    trace, training = result["trace"], result["training"]
+    ui = np.asarray(trace["ui"] + [training["end_ui"] + 4096])
+    figure, (codes_axes, edge_axes) = plt.subplots(2, 1, figsize=(6, 4), dpi=100, sharex=True,
+                                                   gridspec_kw={"height_ratios": [4, 1]})
+    for name in harness.TAPS:
+        values = trace[name] + [trace[name][-1]]
+        codes_axes.step(ui / 1e3, values, where="post", linewidth=0.9, label=name)
+    codes_axes.axvline(training["converged_ui"] / 1e3, color="black", linewidth=0.6, linestyle=":")
+    codes_axes.set_ylim(0, 63)
+    codes_axes.set_ylabel("code")
+    codes_axes.legend(ncol=5, fontsize=7, loc="upper center")
+    edge_axes.step(ui / 1e3, trace["edge"] + [trace["edge"][-1]], where="post", color="black",
+                   linewidth=0.9)
+    edge_axes.set_ylim(-0.5, 3.5)
+    edge_axes.set_ylabel("edge")
+    edge_axes.set_xlabel("UI (thousands)")
+    edge_axes.set_xlim(training["start_ui"] / 1e3, ui[-1] / 1e3)
+    codes_axes.set_title("Training at tt, logic in Icarus on the model (logic bench bring-up)",
+                         fontsize=9)
+    figure.tight_layout()
+    path.parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(path)
+    plt.close(figure)
+
+    # a 64-colour palette keeps the committed plot small
+    Image.open(path).convert("RGB").quantize(64).save(path, optimize=True)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, harness.HarnessError, model.ParameterError, OSError) as error:
+        traceback.print_exc()
+        print(f"logic bench could not run: {error}", file=sys.stderr)
+        sys.exit(1)
