@@ -68,28 +68,39 @@ distance of any code from the straight line through codes 0 and 31. A second
 copy with its own supply gives the divider current and the termination's
 resistance. The ripple is the peak-to-peak vref with three rx_slicer cells
 clocked at 1 GHz (even and error on cks, odd on cksb), the line toggling by
-3 mA at 2 Gb/s, at code 16. The following table gives the schematic figures of
-``signoff sim signoff/biaxo.toml rx_front --corner tt`` (and ``slow``, ``fast``).
+3 mA at 2 Gb/s, at code 16. The range is that of an offset-binary code,
+half the full scale of the 32 codes (16 mean steps). The following table gives
+the schematic figures of ``signoff sim signoff/biaxo.toml rx_front --corner
+tt`` (and ``slow``, ``fast``), with the estimated wire loads of the cells. The
+rows rx_front_vref_range (at least 32 mV) and rx_front_vref_step (at most
+2 mV) of the sign-off configuration hold the budget at every corner.
 
 =================== ====== ======= ======= =======
 Figure              Unit   tt      slow    fast
 =================== ====== ======= ======= =======
-vref_minus_pad_mv   mV     0.64    23.65   -21.07
-vref_low_mv         mV     -31.78  -6.86   -55.42
-vref_high_mv        mV     30.43   51.68   10.50
+vref_minus_pad_mv   mV     0.39    20.53   -18.41
+vref_low_mv         mV     -32.05  -10.00  -52.79
+vref_high_mv        mV     30.16   48.54   13.13
 vref_step_mv        mV     2.007   1.889   2.126
-vref_centred_mv     mV     0.64    0.94    -0.08
-vref_centred_code          16      4       26
-vref_bow_mv         mV     0.39    0.37    0.41
+vref_range_mv       mV     32.11   30.22   34.02
+vref_centred_mv     mV     0.39    -0.27   0.46
+vref_centred_code          16      5       25
+vref_bow_mv         mV     0.41    0.38    0.43
 divider_ua          uA     210.0   178.0   246.8
 rterm_ohm           ohm    49.94   54.81   45.52
-vref_ripple_mv      mV     0.47    0.33    0.61
+vref_ripple_mv      mV     0.50    0.35    0.64
+CPU time of the run s      29.7    20.8    25.2
 =================== ====== ======= ======= =======
 
-At the typical corner the code range is -31.8 to +30.4 mV in 2.01 mV steps,
-which meets the range of +-32 mV in 2 mV steps of the block's budget. The step
-follows vdd. Before centring, vref is 24 mV off the pad's mean at slow and
-21 mV off at fast, as expected from the termination's sheet resistance and the
-supply. Centring brings both within 1 mV and leaves 4 codes (slow) and 5 codes
-(fast) of range in hand. The bow of 0.4 mV is a fifth of a step and keeps the
-law monotonic.
+The step follows vdd (vdd/600), so the budget of +-32 mV in 2 mV steps is met
+in full at no corner. At tt the range is 32.1 mV, but the mean step is
+2.007 mV, 0.3 % above 2 mV. At slow the step is 1.889 mV and the range only
+30.2 mV. At fast the range is 34.0 mV and the step 2.126 mV. The rows
+rx_front_vref_range (slow) and rx_front_vref_step (tt and fast) therefore
+fail (see the design note on the vref range). Before centring, vref is 21 mV
+off the pad's mean at slow and 18 mV off at fast, as expected from the
+termination's sheet resistance and the supply. Centring brings both within
+0.5 mV and leaves 5 codes (slow) and 6 codes (fast) of range in hand. The bow
+of 0.4 mV is a fifth of a step and keeps the law monotonic. The CPU times are
+user and system seconds of ``signoff sim`` under /usr/bin/time, with other
+simulations sharing the machine.
