@@ -260,3 +260,75 @@ def test_reset_leaves_no_unknown_output(tmp_path):
     assert result["unknown_outputs"] == []
     assert len(result["outputs"]) == 2
     assert {"ser_d", "post", "bus_rdata", "lock"} <= set(result["outputs"][0])
+
+
+# ==============================================================================
+# Checks of the logic bench
+# ==============================================================================
+
+def bench_script():
+    import importlib.util
+
+    path = Path(__file__).resolve().parent.parent / "benches" / "logic.py"
+    spec = importlib.util.spec_from_file_location("logic_bench_script", path)
+    script = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(script)
+    return script
+
+
+@pytest.fixture(scope="module")
+def script():
+    return bench_script()
+
+
+def test_boundary_of_rising_decisions(script):
+    ones = [0.0] * 40 + [0.4, 0.6] + [1.0] * 22
+    assert script.boundary(ones) == 41
+    assert script.boundary([0.0] * 5 + [1.0] * 59) == 5
+
+
+@pytest.mark.parametrize("ones", [
+    [1.0] * 30 + [0.0] * 34,              # falling
+    [0.0] * 64,                           # never toggles
+    [1.0] * 64,
+    [0.0] * 20 + [1.0] * 10 + [0.0] * 4 + [1.0] * 30,
+])
+def test_boundary_needs_one_rising_toggle(script, ones):
+    with pytest.raises(script.BenchError):
+        script.boundary(ones)
+
+
+def test_engine_ends_next_to_the_boundary(script):
+    assert [script.near_boundary(code, 41) for code in (38, 39, 40, 41, 42, 43)] == \
+        [False, True, True, True, True, False]
+
+
+def test_wrap_of_a_trim_is_found(script):
+    clean = {"trims": {"trim_even": list(range(32, 64)) + [62, 63]}}
+    wrapped = {"trims": {"trim_even": [61, 62, 63, 0, 1, 63, 0]}}
+    down = {"trims": {"trim_even": [2, 1, 0, 63]}}
+    assert script.no_wrap(clean, "trim_even") == []
+    assert script.no_wrap(wrapped, "trim_even") == ["trim_even jumped 3 times, first from 63 to 0"]
+    assert len(script.no_wrap(down, "trim_even")) == 1
+
+
+def range_result(trims, code, flags):
+    status = {"STATUS.EVEN_RANGE": 0, "STATUS.TRAIN_SKIPPED": 0, "STATUS2.VREF_SKIPPED": 0,
+              "PASSED.STEPS": 0b000011011}
+    status.update(flags)
+    return {"status": status, "codes": {"trim_even": code}, "trims": {"trim_even": trims}}
+
+
+def test_sampler_range_case_on_known_results(script):
+    context = {"registers": {"STEPS": [{"name": name, "bits": str(k)} for k, name in
+                                       enumerate(["CMP", "TAIL", "EVEN", "ODD", "ERR", "DUTY",
+                                                  "TRAIN", "VREF", "DATA"])]}}
+    flags = {"STATUS.EVEN_RANGE": 1, "STATUS.TRAIN_SKIPPED": 1, "STATUS2.VREF_SKIPPED": 1}
+    good = range_result(list(range(32, 64)), 63, flags)
+    assert script.check_sampler_range(context, good) == []
+
+    wrapped = range_result(list(range(32, 64)) + [0, 1], 1, {"STATUS.TRAIN_SKIPPED": 1})
+    misses = script.check_sampler_range(context, wrapped)
+    assert "STATUS.EVEN_RANGE" in misses
+    assert "trim_even ended at 1, not 63" in misses
+    assert any("jumped" in miss for miss in misses)
