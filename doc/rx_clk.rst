@@ -91,35 +91,46 @@ input duty. The low phase is the shortest of the three corrected runs, taken
 at mid-supply. The LSB is the mean step from code 0 to code 63, and the
 middle step is the one from code 31 to code 32.
 
-The following table gives the results against the budgets of the
-architecture, Section 3.
+The figures were taken with the estimated wire loads of the cells. The
+following table gives the results against the budgets of the architecture,
+Section 3. The rows rx_clk_duty_low, rx_clk_duty_high, rx_clk_duty_lsb and
+rx_clk_insertion of the sign-off configuration hold them at every corner.
+The insertion-delay budget of 0.15 UI either side of typical is held as a
+window of +-75 ps about 276.4 ps, the typical value from the tt run of this
+table, that is 201.4 to 351.4 ps at every corner.
 
 =============================  =========  =========  =========  =============
 Figure                         tt         slow       fast       Budget
 =============================  =========  =========  =========  =============
-Insertion delay (ps)           271.8      335.9      220.5      spread <= 120
-Duty, 42 % input (%)           49.93      50.03      49.97      48 to 52
-Duty, 50 % input (%)           49.86      50.20      49.89      48 to 52
-Duty, 58 % input (%)           50.01      49.87      49.95      48 to 52
+Insertion delay (ps)           276.4      342.6      223.7      201.4 to 351.4
+Duty, 42 % input (%)           50.03      50.16      50.04      48 to 52
+Duty, 50 % input (%)           49.95      49.92      49.96      48 to 52
+Duty, 58 % input (%)           50.10      50.00      50.02      48 to 52
 Code for 42 % input            51         47         56
-Code for 50 % input            29         27         31
+Code for 50 % input            29         26         31
 Code for 58 % input            8          6          7
-Duty at code 0 (%)             38.95      39.23      39.58      <= 40
-Duty at code 63 (%)            62.49      64.76      60.31      >= 60
+Duty at code 0 (%)             39.04      39.36      39.64      <= 40
+Duty at code 63 (%)            62.59      64.89      60.38      >= 60
 Mean LSB (%)                   0.374      0.405      0.329      <= 0.5
-Step from code 31 to 32 (%)    0.267      0.271      0.235
-cks rise, 20-80 % (ps)         40.1       56.8       28.9
-cks fall, 80-20 % (ps)         63.9       91.1       46.7
-cksb rise, 20-80 % (ps)        36.5       51.6       26.3
-cksb fall, 80-20 % (ps)        58.2       83.6       43.1
-cks low phase (ps)             570.0      577.2      559.9
-cksb low phase (ps)            513.0      497.6      515.1
-Supply current (uA)            773.7      721.6      831.3
+Step from code 31 to 32 (%)    0.267      0.271      0.234
+cks rise, 20-80 % (ps)         45.9       65.1       32.8
+cks fall, 80-20 % (ps)         70.9       101.5      52.0
+cksb rise, 20-80 % (ps)        43.3       61.4       31.0
+cksb fall, 80-20 % (ps)        65.9       95.2       49.0
+cks low phase (ps)             567.4      573.4      558.0
+cksb low phase (ps)            509.4      492.3      512.2
+Supply current (uA)            819.9      765.4      879.8
+CPU time of the run (s)        90.4       134.2      118.0
 =============================  =========  =========  =========  =============
 
-The insertion delay spreads by 115 ps from slow to fast. The shortest low
-phase is that of cksb with 42 % input, where the reset ramp carries most of
-the units. Each corner's run takes about 3 minutes of one CPU.
+The insertion delay spreads by 118.8 ps from slow to fast, 66.2 ps above
+typical at slow and 52.6 ps below it at fast. Every budget is met at every
+corner, with the least room in the insertion delay at slow (8.8 ps) and the
+duty at code 63 at fast (0.38 %). At 50 % input the best code at slow is 26,
+one below the lane's code of 27. The shortest low phase is that of cksb with
+42 % input, where the reset ramp carries most of the units. The CPU times are
+user and system seconds of ``signoff sim`` under /usr/bin/time, with other
+simulations sharing the machine.
 
 With three rx_slicer instances in place of the capacitors (even and error
 on cks, odd on cksb), the duty at slow moved by about 0.1 % and both
