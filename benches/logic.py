@@ -186,8 +186,7 @@ def check_bringup(context, result):
     for name in model.CANCELLERS:
         if not END_MARGIN <= codes[name] <= 63 - END_MARGIN:
             misses.append(f"{name} {codes[name]} within {END_MARGIN} of an end code")
-    if not 0 < codes["vref"] < 31:
-        misses.append(f"vref at end code {codes['vref']}")
+    misses += vref_misses(context, codes)
     if not result.get("training"):
         misses.append("no training in the trace")
     elif len(result["stops"]) != harness.STOPS:
@@ -203,6 +202,19 @@ def check_bringup(context, result):
         misses.append(f"checker compared {result['bits']} bits, "
                       f"{result['options']['data_bits']} wanted")
     return misses
+
+
+def vref_misses(context, codes):
+    """Vref centred on the pad's mean, which is the eye centre of the linear model."""
+    receiver = context["params"]["receiver"]
+    step = np.mean(np.abs(np.diff(receiver["vref_below_vdd_mv"])))
+    tolerance = step + receiver["threshold_step_mv"] / 2
+    offset = model.slice_of(context["params"]).vref_offset_v(codes["vref"], codes["tail_trim"]) * 1e3
+    if not 0 < codes["vref"] < 31:
+        return [f"vref at end code {codes['vref']}"]
+    if abs(offset) > tolerance:
+        return [f"vref {offset:.1f} mV from the pad's mean at code {codes['vref']}"]
+    return []
 
 
 def check_sampler_range(context, result):

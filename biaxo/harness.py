@@ -392,15 +392,15 @@ def run(params_path, folder, case="bringup", **options):
         raise HarnessError(f"the bench gave no complete result, see {folder / 'sim.log'}")
 
     result["unknown_outputs"] = unknown_outputs(result["outputs"])
-    result["training"] = training(result, states) if case == "bringup" else None
-    if result["training"]:
-        result["training_ui"] = result["training"]["training_ui"]
-        result["stops"] = result["training"]["stops"]
+    found = training(result, states) if case != "reset" else None
+    result["training"] = found
+    result["training_ui"] = found["training_ui"] if found else None
+    result["stops"] = found["stops"] if found else []
     return result
 
 
 def training(result, states):
-    """Training window, convergence and stop points from the traces of a bring-up."""
+    """Training window, convergence and stop points, or None where no training pass ran."""
     inside = {states[name] for name in TRAINING_STATES}
     steps = result["steps"]
     entries = [k for k, (_, step) in enumerate(steps) if step in inside]
@@ -408,8 +408,10 @@ def training(result, states):
         return None
     start = steps[entries[0]][0]
     runs = [k for k in entries if steps[k][1] == states["S_TRAIN_RUN"]]
-    if not runs or runs[-1] + 1 >= len(steps):
-        raise HarnessError("training never finished a run")
+    if not runs:
+        return None
+    if runs[-1] + 1 >= len(steps):
+        raise HarnessError("the run ended inside a training pass")
     last_start, end = steps[runs[-1]][0], steps[runs[-1] + 1][0]
 
     trace = result["trace"]

@@ -201,6 +201,39 @@ def test_stop_points_need_room():
         harness.stop_points(trace_of(ROWS), 1700, 1710)
 
 
+ENUM = """
+  typedef enum logic [3:0] {
+    S_IDLE = 4'd0, S_TX_SEND = 4'd1, S_TRAIN_START = 4'd7, S_TRAIN_LOCK = 4'd8,
+    S_TRAIN_RUN = 4'd9, S_TRAIN_FREEZE = 4'd10, S_TRAIN_EDGE = 4'd11, S_VREF = 4'd12
+  } state_t;
+"""
+
+
+def test_training_window_from_the_sequencer_steps():
+    states = harness.sequencer_states(ENUM)
+    result = {"trace": trace_of(ROWS), "codes": {"vref": 15, "post": 47},
+              "steps": [(0, 0), (1000, 7), (1100, 8), (1200, 9), (3200, 10), (3300, 12)]}
+    found = harness.training(result, states)
+    assert (found["start_ui"], found["last_run_ui"], found["end_ui"]) == (1000, 1200, 3200)
+    assert found["converged_ui"] == 1700
+    assert found["training_ui"] == 700
+    assert len(found["stops"]) == 16
+    assert found["stops"][0]["vref"] == 15 and found["stops"][0]["ui"] == 1746
+
+    # a checker that never locked runs no pass
+    result["steps"] = [(0, 0), (1000, 7), (1100, 8), (3300, 12)]
+    assert harness.training(result, states) is None
+
+    result["steps"] = [(0, 0), (1000, 7), (1100, 8), (1200, 9)]
+    with pytest.raises(HarnessError):
+        harness.training(result, states)
+
+
+def test_sequencer_without_training_states_fails():
+    with pytest.raises(HarnessError):
+        harness.sequencer_states(ENUM.replace("S_TRAIN_RUN", "S_ADAPT"))
+
+
 @pytest.mark.parametrize("damage", ["column", "short", "order", "empty"])
 def test_garbled_trace_fails(damage):
     trace = trace_of(ROWS)
