@@ -1,5 +1,296 @@
-logic
-=====
+=========================================
+logic  TX and RX calibration and training
+=========================================
+
+1. Design
+=========
+
+The logic of the slice is two synthesisable tops, one on each die. tx_logic
+runs on the TX word clock. It generates the PRBS words, steps them down to
+8-bit words for tx_ser, holds the pad edge code, the post and canceller tap
+codes, and trims the comparator offset and the tail current from the
+comparator's own decision. rx_logic runs on the RX word clock. It steps the
+deserialiser words up to 16 bits, checks the PRBS, calibrates the three
+sampler offsets, the duty code and vref, trains the post and canceller taps
+by sign-sign LMS, and holds the register block of the 16-bit bus. The two
+word clocks are mesochronous, so the codes go to the TX and the status comes
+back over a two-way relay that takes every signal of the other clock through
+two flops. biaxo_logic joins both tops through the relay wires and is the
+testbench and synthesis top.
+
+Each side's ck250 rises with every rising edge of its ck125. The gearboxes
+find the phase of ck125 by sampling a toggle of ck125 on the falling edge of
+ck250, and they move words between the clocks only on the ck250 edge that
+falls half-way through the ck125 cycle. No flop therefore samples a signal of
+the other clock on an edge that the two clocks share. Parallel words are bit
+0 first in time on both sides, and the error bit j of an RX word belongs to
+data bit 2j.
+
+The PRBS generators and the checker use x^7+x^6+1, x^9+x^5+1, x^11+x^9+1 and
+x^15+x^14+1 as Fibonacci registers whose output is the bit shifted out. A
+seed is written as the first bits sent, most significant bit first, so a
+neighbour lane can start at any offset. Every reset is asserted
+asynchronously and released synchronously in each clock domain, and every
+output is defined while reset is asserted.
+
+2. Ports
+========
+
+The ports of tx_logic are listed in the following table. Codes are offset
+binary as in the blocks they drive.
+
+===============  =========  =====  =====  ====================================================
+Port             Direction  Width  Clock  Function
+===============  =========  =====  =====  ====================================================
+ck125            in         1             TX word clock
+ck250            in         1             serialiser clock, rising with every rising ck125
+rst_n            in         1             reset, asserted low
+ser_d            out        8      ck250  word to tx_ser, bit 0 sent first
+edge_code        out        2      ck125  tx_mux_cml pad edge, 0 fastest
+tail_trim        out        6      ck125  tx_bias trim, reset 32
+cmp_trim         out        6      ck125  tx_calcmp offset trim, reset 32
+post             out        6      ck125  post tap, reset 32
+a0, a1, b0, b1   out        6      ck125  canceller taps, reset 32
+cmp_cal          out        1      ck125  tx_calcmp input short
+cmp_dec          in         1      ck125  tx_calcmp decision, through two flops
+rly_rx2tx_req    in         1      RX     relay request toggle
+rly_rx2tx_data   in         16     RX     relay command
+rly_tx2rx_ack    out        1      ck125  relay reply toggle
+rly_tx2rx_data   out        16     ck125  relay reply
+tx_status        out        8      ck125  TX STATUS register
+===============  =========  =====  =====  ====================================================
+
+The ports of rx_logic are listed in the following table.
+
+===================================  =========  =====  =====  =======================================================
+Port                                 Direction  Width  Clock  Function
+===================================  =========  =====  =====  =======================================================
+ck125                                in         1             RX word clock, any phase to the TX word clock
+ck250                                in         1             deserialiser clock, rising with every rising ck125
+rst_n                                in         1             reset, asserted low
+des_d                                in         8      ck250  rx_des data decisions, bit 0 oldest
+des_e                                in         4      ck250  rx_des error decisions of data bits 0, 2, 4, 6
+duty_q                               in         1      ck125  duty detector decision, through two flops
+vref                                 out        5      ck125  rx_front vref code, reset 16
+duty                                 out        6      ck125  rx_clk duty code, reset 32
+trim_even, trim_odd, trim_err        out        6      ck125  rx_slicer offset trims, reset 32
+threshold                            out        7      ck125  error sampler threshold, reset 64
+cal                                  out        1      ck125  rx_front calibration switch
+bus_addr                             in         8      ck125  register address
+bus_wdata                            in         16     ck125  write data, taken where bus_we is 1
+bus_we, bus_re                       in         1      ck125  write and read strobes
+bus_rdata                            out        16     ck125  read data, loaded on the edge where bus_re is 1
+rly_rx2tx_req, rly_rx2tx_data        out        1, 16  ck125  relay request toggle and command
+rly_tx2rx_ack, rly_tx2rx_data        in         1, 16  TX     relay reply toggle and reply
+seq_step                             out        4      ck125  sequencer state, as in Section 4
+seq_busy                             out        1      ck125  sequence running
+seq_done                             out        1      ck125  data mode reached, or sequence ended
+lock                                 out        1      ck125  PRBS checker locked
+===================================  =========  =====  =====  =======================================================
+
+biaxo_logic has the clocks tx_ck125, tx_ck250, rx_ck125 and rx_ck250, one
+rst_n for both tops, and every other port of the two tops under the same name,
+apart from the relay.
+
+3. Relay
+========
+
+The relay carries one transfer at a time. The RX drives a command of a write
+bit, a 4-bit TX register address and 11 bits of data, and then toggles its
+request. The TX takes the toggle through two flops, writes the register if
+the write bit is set, and replies with the addressed register after the
+write, then toggles its acknowledge. The RX takes that toggle through two
+flops in turn. Each side holds its data from before its toggle until the next
+transfer, so the transfer works at any phase between the word clocks. A
+transfer takes 6 to 8 word clock cycles, and the next one starts on the
+cycle after the reply.
+
+The RX keeps a copy of every TX register that it owns (pattern, seed, edge
+code, taps and engine settings) and writes a register again whenever its copy
+changes. Commands and bus writes of the two TX trims go first. When nothing
+is due it reads STATUS, TAIL_TRIM and CMP_TRIM in turn, and those replies are
+read back through the RX registers TX_STATUS, TAIL_TRIM and CMP_TRIM. A
+reply that is missing after 1023 cycles sets RELAY_TIMEOUT. The TX registers
+are listed in the following table. A write of PATTERN restarts the pattern
+from the seed.
+
+.. tx register table begin, generated by tools/registers.py from rtl/registers.toml, do not edit
+
+=======  =========  ======  ====  ============  =====  ============================================================
+Address  Register   Access  Bits  Field         Reset  Function
+=======  =========  ======  ====  ============  =====  ============================================================
+0x0      COMMAND    pulse   0     CMP           0      Run the comparator offset step
+0x0                         1     TAIL          0      Run the tail step, after the comparator step if both are set
+0x0                         2     RESTART       0      Restart the pattern from the seed
+0x1      STATUS     ro      0     BUSY          0      An engine is running
+0x1                         1     CMP_DONE      0      Comparator step ended
+0x1                         2     CMP_RANGE     0      Comparator trim reached an end code
+0x1                         3     CMP_TIMEOUT   0      Comparator step timed out
+0x1                         4     TAIL_DONE     0      Tail step ended
+0x1                         5     TAIL_RANGE    0      Tail trim reached an end code
+0x1                         6     TAIL_TIMEOUT  0      Tail step timed out
+0x1                         7     TAIL_SKIPPED  0      Tail step skipped, comparator step failed
+0x2      PATTERN    rw      1:0   ORDER         0      0 PRBS7, 1 PRBS9, 2 PRBS11, 3 PRBS15
+0x2                         2     QUIET         0      Send all ones
+0x3      SEED_LOW   rw      10:0  SEED          2047   Seed, MSB first
+0x4      SEED_HIGH  rw      3:0   SEED          15     Seed bits 14 to 11
+0x5      EDGE       rw      1:0   CODE          0      edge
+0x6      TAIL_TRIM  hw      5:0   CODE          32     tail_trim
+0x7      CMP_TRIM   hw      5:0   CODE          32     cmp_trim
+0x8      POST       rw      5:0   CODE          32     post
+0x9      A0         rw      5:0   CODE          32     a0
+0xA      A1         rw      5:0   CODE          32     a1
+0xB      B0         rw      5:0   CODE          32     b0
+0xC      B1         rw      5:0   CODE          32     b1
+0xD      SETTLE     rw      7:0   CYCLES        16     Word clock cycles
+0xE      VOTES      rw      3:0   COUNT         7      Decisions, 1 to 15
+0xF      TIMEOUT    rw      10:0  CYCLES16      512    Units of 16 word clock cycles
+=======  =========  ======  ====  ============  =====  ============================================================
+
+.. tx register table end
+
+4. Sequencer
+============
+
+A write of CONTROL.START runs the steps in the order of the following table.
+A step whose bit in STEPS is 0 is passed over without a flag. A step whose
+prerequisite failed is skipped and flagged, and a failed step leaves its code
+where it stopped.
+
+====  ===================  ===========================================================  ===============================  ===================================
+STEP  State                Action                                                        Time-out                         Flags
+====  ===================  ===========================================================  ===============================  ===================================
+0     S_IDLE               waits for START
+1     S_TX_SEND            sends the comparator and tail command to the TX               TX_WAIT cycles from START        CMP_TIMEOUT, TAIL_TIMEOUT
+2     S_TX_WAIT            waits for a STATUS reply with BUSY at 0                       TX_WAIT cycles from START        CMP_RANGE, TAIL_RANGE, TAIL_SKIPPED
+3     S_EVEN               even sampler offset, cal at 1, TX quiet                      CAL_TIMEOUT cycles               EVEN_RANGE, EVEN_TIMEOUT
+4     S_ODD                odd sampler offset                                            CAL_TIMEOUT cycles               ODD_RANGE, ODD_TIMEOUT
+5     S_ERR                error sampler offset, threshold at 64                         CAL_TIMEOUT cycles               ERR_RANGE, ERR_TIMEOUT
+6     S_DUTY               duty code, cal at 0                                            CAL_TIMEOUT cycles               DUTY_RANGE, DUTY_TIMEOUT
+7     S_TRAIN_START        PRBS15 on the TX, edge code 0, skipped unless all three       none                             TRAIN_SKIPPED
+                           sampler offsets passed
+8     S_TRAIN_LOCK         waits for the checker to lock on PRBS15                       LOCK_TIMEOUT words               TRAIN_TIMEOUT
+9     S_TRAIN_RUN          one training pass of TRAIN_WORDS words                       TRAIN_WORDS words
+10    S_TRAIN_FREEZE       freezes the taps, checks the canceller codes                 none                             EDGE
+11    S_TRAIN_EDGE         sends the next slower edge code, then trains again            none
+12    S_VREF               vref centring, skipped unless the even and error offsets     VREF_STEPS iterations            VREF_RANGE, VREF_TIMEOUT,
+                           passed                                                                                         VREF_SKIPPED
+13    S_DATA_START         PRBS7 on the TX
+14    S_DATA_LOCK          waits for the checker to lock on PRBS7                        LOCK_TIMEOUT words               DATA_TIMEOUT
+15    S_DATA               counts checker errors until STOP or START
+====  ===================  ===========================================================  ===============================  ===================================
+
+The TX runs its two steps itself, so the comparator's decision never leaves
+the TX die. The tail step runs only after a comparator step that ended
+without a flag. Otherwise the TX sets TAIL_SKIPPED and keeps the tail trim.
+While the TX runs, the RX waits for a STATUS reply that follows the command's
+own reply and shows BUSY at 0.
+
+Training starts at edge code 0. After each pass a canceller code below 4 or
+above 59 sends the next slower edge code to the TX and trains again from the
+codes reached. If edge code 3 still leaves a canceller code there, EDGE is
+set and the codes are kept. PASSED.TRAIN is set only for a pass that leaves
+every canceller code 4 or more codes from both end codes.
+
+A pass at edge code 0, 1 or 2 ends early when that edge code is bound to
+fail: when a canceller tap has stepped against an end code 8 times in a row,
+or when a canceller code has stayed within 4 codes of an end code for a
+quarter of TRAIN_WORDS. The freeze and the check then follow as after a whole
+pass. The pass at edge code 3 always runs in full.
+
+5. Calibration engines
+======================
+
+The comparator offset, the tail, the three sampler offsets and the duty code
+are each found by one search engine. It starts at code 32, waits CAL_SETTLE
+(TX_SETTLE on the TX) cycles after every code change, and then takes the
+majority of the decisions of CAL_VOTES words (TX_VOTES decisions on the TX),
+so that noise cannot end the search early. The first vote sets the direction
+of the search, and the engine steps one code at a time until a vote differs
+from the first. It then keeps the code at which the decision toggled. A trim
+that reaches 0 or 63 without a toggle stays there and sets its range flag.
+It never wraps. The direction of each search is given in the following table.
+
+==========  ==========  ===========================  ===========================
+Trim        Decision    A larger code moves it to    First decision 1 steps
+==========  ==========  ===========================  ===========================
+cmp_trim    cmp_dec     1                            down
+tail_trim   cmp_dec     1 (tail too large)           down
+trim_even   des_d even  0                            up
+trim_odd    des_d odd   0                            up
+trim_err    des_e       0                            up
+duty        duty_q      1 (duty above 50 %)          down
+==========  ==========  ===========================  ===========================
+
+The comparator step holds cmp_cal at 1. The tail step holds every bit of
+ser_d at 1, so the main current flows into the replica. The sampler steps
+hold cal at 1 and the TX sends all ones. Each word gives eight decisions of
+each sampler.
+
+6. Training
+===========
+
+During training the three lanes send PRBS15, and neighbour A's bit k equals
+the victim's bit k + 10922 and neighbour B's the victim's bit k + 21845. Once
+the checker has locked, the state of the victim's register in each word is
+known, and the states of the neighbours are two fixed GF(2) maps of it, so
+the RX has the bits of all three lanes for every UI.
+
+The error sample e is 1 when the error sampler input is above its threshold.
+Only the even UIs whose data decision is 1 are used. For each tap with data
+x (post: victim bit k-1, a0: a[k], a1: a[k-1], b0: b[k], b1: b[k-1]), the
+accumulator adds +1 where e equals x and -1 otherwise. At +LMS_LIMIT the code
+steps up one code, at -LMS_LIMIT it steps down, and the accumulator clears.
+Codes saturate at 0 and 63. The threshold follows the mean '1' level through
+its own accumulator of +1 for e = 1 and -1 for e = 0, which moves it one code
+at LEVEL_LIMIT.
+
+Each tap keeps its last 16 updates in the pass, an update being every time
+its accumulator reaches the limit, also at an end code. At the end of the
+pass each code is frozen at the value that occurs most often there. A tie
+goes to the newer value, and a tap that made no update keeps its code.
+
+.. figure:: img/training_tt.png
+
+   Post and canceller codes and the edge code against UI during the training
+   of a bring-up on the typical model parameters, from the logic testbench.
+
+The reset values of TRAIN_WORDS (4096 words, 65,536 UI) and LMS_LIMIT (32)
+are set so that a code can move the 32 codes from mid code to an end code
+within one pass when its accumulator gains on every other sample.
+
+7. Vref centring
+================
+
+Vref is centred from the threshold codes of the mean '1' and '0' levels,
+which the threshold finds by following the error samples of the even UIs
+with data 1 and with data 0 in turn. Each level is averaged over 64 words
+after VREF_WORDS words of settling, or a quarter of that for the level that
+the threshold already sits at. If the mean of the two levels is more than
+half a threshold code from 64, the vref code steps one code towards it and
+both levels are measured again. The step ends when the mean is within half a
+code, when its sign reverses, or at an end code with VREF_RANGE. Only the
+sign of the difference is used, so the scale of the threshold DAC does not
+enter the vref code. LEVELS holds the two levels of the last iteration.
+
+8. Checker
+==========
+
+The checker predicts every word from the previous one with the polynomial of
+the current step. Without lock it reseeds from each word, and four words in a
+row that the previous word predicts in full, none of them all zeros, give
+lock. Four words in a row with 4 or more errors each lose it. In data mode
+the errors and the bits of every locked word are counted in 32-bit
+saturating counters, and CONTROL.SNAPSHOT copies both to ERRORS and BITS for
+reading.
+
+9. Registers
+============
+
+The registers of the bus are listed in the following table. rw registers are
+held in the register block, ro registers are driven by the logic, and hw
+registers are held by the logic and loaded by a bus write. A pulse bit gives
+a one-cycle strobe and reads 0. Unused addresses read 0.
 
 .. rx register table begin, generated by tools/registers.py from rtl/registers.toml, do not edit
 
@@ -90,37 +381,23 @@ Address  Register      Access  Bits   Field          Reset  Function
 
 .. rx register table end
 
-.. tx register table begin, generated by tools/registers.py from rtl/registers.toml, do not edit
+10. Synthesis
+=============
 
-=======  =========  ======  ====  ============  =====  ============================================================
-Address  Register   Access  Bits  Field         Reset  Function
-=======  =========  ======  ====  ============  =====  ============================================================
-0x0      COMMAND    pulse   0     CMP           0      Run the comparator offset step
-0x0                         1     TAIL          0      Run the tail step, after the comparator step if both are set
-0x0                         2     RESTART       0      Restart the pattern from the seed
-0x1      STATUS     ro      0     BUSY          0      An engine is running
-0x1                         1     CMP_DONE      0      Comparator step ended
-0x1                         2     CMP_RANGE     0      Comparator trim reached an end code
-0x1                         3     CMP_TIMEOUT   0      Comparator step timed out
-0x1                         4     TAIL_DONE     0      Tail step ended
-0x1                         5     TAIL_RANGE    0      Tail trim reached an end code
-0x1                         6     TAIL_TIMEOUT  0      Tail step timed out
-0x1                         7     TAIL_SKIPPED  0      Tail step skipped, comparator step failed
-0x2      PATTERN    rw      1:0   ORDER         0      0 PRBS7, 1 PRBS9, 2 PRBS11, 3 PRBS15
-0x2                         2     QUIET         0      Send all ones
-0x3      SEED_LOW   rw      10:0  SEED          2047   Seed, MSB first
-0x4      SEED_HIGH  rw      3:0   SEED          15     Seed bits 14 to 11
-0x5      EDGE       rw      1:0   CODE          0      edge
-0x6      TAIL_TRIM  hw      5:0   CODE          32     tail_trim
-0x7      CMP_TRIM   hw      5:0   CODE          32     cmp_trim
-0x8      POST       rw      5:0   CODE          32     post
-0x9      A0         rw      5:0   CODE          32     a0
-0xA      A1         rw      5:0   CODE          32     a1
-0xB      B0         rw      5:0   CODE          32     b0
-0xC      B1         rw      5:0   CODE          32     b1
-0xD      SETTLE     rw      7:0   CYCLES        16     Word clock cycles
-0xE      VOTES      rw      3:0   COUNT         7      Decisions, 1 to 15
-0xF      TIMEOUT    rw      10:0  CYCLES16      512    Units of 16 word clock cycles
-=======  =========  ======  ====  ============  =====  ============================================================
+``make synth`` synthesises biaxo_logic with Yosys onto the typical library of
+the SG13G2 standard cells. It stops with an error on a latch, on a net with
+more than one driver, on a used net without a driver and on a variable that
+nothing assigns, both right after elaboration and after mapping. The result
+is given in the following table.
 
-.. tx register table end
+=====================================  ==========
+Figure                                 Value
+=====================================  ==========
+cells                                  12580
+flip-flops (sg13g2_dfrbpq_1)           2000
+area (um2)                             209195
+sequential area                        47 %
+latches, multiple drivers, undriven    0
+=====================================  ==========
+
+Timing, placement and routing belong to the flow and are not covered here.

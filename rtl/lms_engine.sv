@@ -23,7 +23,8 @@ module lms_engine
   input  logic [6:0]  load_threshold_code,
   output logic [29:0] codes,         // {b1, b0, a1, a0, post}
   output logic [6:0]  threshold,
-  output logic        busy
+  output logic        busy,
+  output logic [4:0]  pinned         // {b1, b0, a1, a0, post}
 );
 
   logic [15:0]        victim;
@@ -118,7 +119,8 @@ module lms_engine
       .load      (load[t]),
       .load_code (load_code),
       .code      (codes[t*6 +: 6]),
-      .busy      (tap_busy[t])
+      .busy      (tap_busy[t]),
+      .pinned    (pinned[t])
     );
   end
 

@@ -3,6 +3,7 @@
 // ==============================================================================
 module lms_tap #(
   parameter int         DEPTH = 16,
+  parameter int         PIN   = 8,       // updates in a row against an end code
   parameter logic [5:0] RESET = 6'd32
 ) (
   input  logic              clk,
@@ -15,7 +16,8 @@ module lms_tap #(
   input  logic              load,
   input  logic [5:0]        load_code,
   output logic [5:0]        code,
-  output logic              busy
+  output logic              busy,
+  output logic              pinned     // held at an end code by its own updates
 );
 
   logic signed [11:0] accumulator;
@@ -31,21 +33,28 @@ module lms_tap #(
   logic [4:0]         filled;
   logic [3:0]         entry_low;
   logic [5:0]         candidate;
+  logic               against_end;
+  logic [3:0]         against_count;
 
   assign bound = (limit == 10'd0) ? 12'sd1 : $signed({2'b00, limit});
   assign sum   = accumulator + 12'(step);
 
   always_comb begin
-    update    = 1'b0;
-    next_code = code;
+    update      = 1'b0;
+    against_end = 1'b0;
+    next_code   = code;
     if (sum >= bound) begin
       update = 1'b1;
-      if (code != 6'd63) next_code = code + 6'd1;
+      if (code != 6'd63) next_code   = code + 6'd1;
+      else               against_end = 1'b1;
     end else if (sum <= -bound) begin
       update = 1'b1;
-      if (code != 6'd0) next_code = code - 6'd1;
+      if (code != 6'd0) next_code   = code - 6'd1;
+      else              against_end = 1'b1;
     end
   end
+
+  assign pinned = against_count == 4'(PIN);
 
   // ------------------------------------------------------------------------------
   // Adaptation
@@ -55,15 +64,17 @@ module lms_tap #(
   // empty history, so codes from before it take no part.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      code        <= RESET;
-      accumulator <= '0;
-      filled      <= '0;
+      code          <= RESET;
+      accumulator   <= '0;
+      filled        <= '0;
+      against_count <= '0;
       for (int i = 0; i < DEPTH; i++) history[i] <= RESET;
     end else if (load) begin
       code <= load_code;
     end else if (clear) begin
-      accumulator <= '0;
-      filled      <= '0;
+      accumulator   <= '0;
+      filled        <= '0;
+      against_count <= '0;
     end else if (busy) begin
       if (entry == 5'(DEPTH) && filled != '0) code <= best_code;
     end else if (enable) begin
@@ -73,6 +84,8 @@ module lms_tap #(
         history[0]  <= next_code;
         for (int i = 1; i < DEPTH; i++) history[i] <= history[i - 1];
         if (filled != 5'(DEPTH)) filled <= filled + 5'd1;
+        if (!against_end)         against_count <= '0;
+        else if (!pinned)         against_count <= against_count + 4'd1;
       end else begin
         accumulator <= sum;
       end

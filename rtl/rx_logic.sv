@@ -92,6 +92,7 @@ module rx_logic
   logic                   lms_track;
   logic                   lms_freeze;
   logic                   lms_busy;
+  logic [4:0]             pinned;
   logic [29:0]            codes;
 
   logic                   vref_start;
@@ -293,6 +294,7 @@ module rx_logic
     .lms_track       (lms_track),
     .lms_freeze      (lms_freeze),
     .lms_busy        (lms_busy),
+    .pinned          (pinned),
     .codes           (codes),
     .vref_start      (vref_start),
     .vref_abort      (vref_abort),
@@ -403,7 +405,8 @@ module rx_logic
     .load_threshold_code (threshold_reset ? 7'd64 : bus_wdata[6:0]),
     .codes               (codes),
     .threshold           (threshold),
-    .busy                (lms_busy)
+    .busy                (lms_busy),
+    .pinned              (pinned)
   );
 
   vref_engine u_vref (

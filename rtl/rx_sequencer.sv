@@ -44,6 +44,7 @@ module rx_sequencer
   output logic        lms_track,
   output logic        lms_freeze,
   input  logic        lms_busy,
+  input  logic [4:0]  pinned,
   input  logic [29:0] codes,
 
   // vref
@@ -97,6 +98,8 @@ module rx_sequencer
   logic [2:0]  sequence_pattern;
   logic [8:0]  fine;            // step passed or not enabled
   logic        near_end;
+  logic [15:0] near_words;
+  logic        cut_short;
   logic [1:0]  engine;
 
   logic        run_cmp;
@@ -130,6 +133,18 @@ module rx_sequencer
 
   assign near_end = outside(codes[6 +: 6]) || outside(codes[12 +: 6])
                  || outside(codes[18 +: 6]) || outside(codes[24 +: 6]);
+
+  // A pass at an edge code below 3 ends early once a canceller tap is held
+  // against an end code, or once a canceller code has stayed within
+  // END_MARGIN of an end code for a quarter of a pass, because that edge code
+  // will then fail. The freeze and the check follow as after a whole pass.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)                                near_words <= '0;
+    else if (state != S_TRAIN_RUN || !near_end) near_words <= '0;
+    else if (near_words != '1)                  near_words <= near_words + 16'd1;
+  end
+
+  assign cut_short = edge_code != 2'd3 && (|pinned[4:1] || near_words >= {2'b00, train_words[15:2]});
 
   // even, odd, error, duty engines by state
   always_comb begin
@@ -322,7 +337,7 @@ module rx_sequencer
             if (fresh) begin
               timer  <= '0;
               passes <= passes + 3'd1;
-            end else if (timer >= train_words) begin
+            end else if (timer >= train_words || cut_short) begin
               state <= S_TRAIN_FREEZE;
               fresh <= 1'b1;
             end
