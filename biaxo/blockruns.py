@@ -2,18 +2,625 @@
 # blockruns.py  block simulations that give the model its parameters
 # ==============================================================================
 import argparse
+import concurrent.futures
 import json
 import math
+import os
 import re
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
 
-from biaxo import model
+from biaxo import model, spice
+from biaxo.measure import UNDECIDED, crossings, digitise, read_wrdata, sample
 
 ROOT = Path(__file__).resolve().parent.parent
 LANE_CODES = ROOT / "benches" / "lane_codes.toml"
+
+
+# ==============================================================================
+# Decks
+# ==============================================================================
+UI = model.UI
+CML_SWING = 0.6
+MUX_LOAD_CLOCK_OHM = 293
+MUXES = ("d", "dd")
+# driver step events: mux, slot of the rise, slot of the fall (slot k starts at 1 ns + k UI)
+EVENTS = (("d", 2, 5), ("dd", 8, 11))
+DRIVER_SLOTS = 14
+SHAPE_STEP_PS = 4.0
+SHAPE_START_PS = -500.0
+SHAPE_STOP_PS = 600.0
+TAP_OF_MUX = {"dd": "post", "a": "a0", "ad": "a1", "b": "b0", "bd": "b1"}
+PAD_BELOW_VDD = 0.15
+TRIM_CODES = (0, 8, 16, 24, 31, 32, 40, 48, 56, 63)
+
+
+def deck(title, header, netlist, body, control):
+    return "\n".join([title, f".include {header}", f".include {netlist}", *body,
+                      ".control", "set num_threads=1", *control,
+                      "rusage totiter traniter tranpoints", ".endc", ".end", ""])
+
+
+def supplies(vdd):
+    return ["* supplies", f"vdrv vdd 0 {vdd}", f"vbench vdd_b 0 {vdd}"]
+
+
+def bench_inverter():
+    return [".subckt bench_inv a y vb wn=1u wp=2u",
+            "xn y a 0 0 sg13_lv_nmos w={wn} l=0.13u",
+            "xp y a vb vb sg13_lv_pmos w={wp} l=0.13u",
+            ".ends bench_inv"]
+
+
+def slot_start(slot):
+    return 1e-9 + slot * UI
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{t:.6g} {v:.4g}" for t, v in points) + ")"
+
+
+def mux_inputs(name, bits, vdd):
+    """CMOS inputs of a mux that sends bits[k] in slot k, in0 in even slots.
+
+    Each input changes 100 ps into the slot before its own, while the mux
+    has it deselected, through inverters sized as the serialiser outputs.
+    """
+    lines = []
+    for side, parity in (("in0", 0), ("in1", 1)):
+        level = bits[parity]
+        points = [(0.0, vdd * level)]
+        for slot in range(parity, len(bits), 2):
+            if bits[slot] != level:
+                start = slot_start(slot - 1) + 100e-12
+                points += [(start, vdd * level), (start + 40e-12, vdd * bits[slot])]
+                level = bits[slot]
+        lines += [f"v{name}{side} {name}{side}_src 0 {pwl(points)}",
+                  f"x{name}{side}n {name}{side}_src {name}{side}_n vdd_b bench_inv wn=1u wp=2u",
+                  f"x{name}{side}p {name}{side}_n {name}{side}_p vdd_b bench_inv wn=3u wp=6u"]
+    return lines
+
+
+def cml_clock(name, vdd):
+    """CML clock crossing at 1 ns + k UI, ck_p high in even slots, through the clock buffer's load."""
+    low, high = vdd - CML_SWING, vdd
+    return [f"v{name}ckp {name}ckp_src 0 pulse({low} {high} 0.98n 40p 40p 460p 1n)",
+            f"v{name}ckn {name}ckn_src 0 pulse({high} {low} 0.98n 40p 40p 460p 1n)",
+            f"r{name}ckp {name}ckp_src {name}ck_p {MUX_LOAD_CLOCK_OHM}",
+            f"r{name}ckn {name}ckn_src {name}ck_n {MUX_LOAD_CLOCK_OHM}"]
+
+
+def bias(trim, vdd):
+    nodes, lines = spice.code_pins("ttrim", trim, 6)
+    return ["* bias from the bench reference", "iiref vdd_b iref 100u", "riref vdd_b iref 1meg",
+            *lines, f"xbias iref {' '.join(nodes)} vbn vbc vdd 0 tx_bias"]
+
+
+def driver_deck(edge, trim, vdd):
+    """Each mux steps once up and once down in turn, the pad held at its mean."""
+    body = supplies(vdd) + bench_inverter() + bias(trim, vdd)
+    edges, tied = spice.code_pins("edge", edge, 2)
+    body += tied
+    for name in MUXES:
+        bits = [0] * (DRIVER_SLOTS + 1)
+        for mux, up, down in EVENTS:
+            if mux == name:
+                bits[up:down] = [1] * (down - up)
+        body += [f"* {name} mux"] + cml_clock(name, vdd) + mux_inputs(name, bits, vdd)
+        body.append(f"x{name}mux {name}in0_p {name}in0_n {name}in1_p {name}in1_n "
+                    f"{name}ck_p {name}ck_n vbc {' '.join(edges)} {name}_p {name}_n vdd 0 tx_mux_cml")
+    # The canceller taps are identical cells to the post tap and rest at x = 0.
+    pins = []
+    for prefix in ("post", "ca0_", "ca1_", "cb0_", "cb1_"):
+        nodes, tied = spice.code_pins(prefix, 63, 6)
+        pins += nodes
+        body += tied
+    body += [f"vxhigh xhigh 0 {vdd}", f"vxlow xlow 0 {vdd - CML_SWING:.4f}"]
+    quiet = "xlow xhigh " * 4
+    body += ["* driver, every tap at code 63, pad held at its mean",
+             f"xdrv d_p d_n dd_p dd_n {quiet}{' '.join(pins)} vbn pad rep vdd 0 tx_driver",
+             f"vpad pad 0 dc {vdd - PAD_BELOW_VDD:.4f} ac 1"]
+    stop = slot_start(DRIVER_SLOTS)
+    vectors = ["i(vpad)"] + [f"v({name}_{side})" for name in MUXES for side in ("p", "n")]
+    control = ["ac lin 3 1g 3g",
+               "let y1 = i(vpad)[0]", "let y3 = i(vpad)[2]",
+               "let g1 = real(y1)", "let b1 = imag(y1)", "let g3 = real(y3)", "let b3 = imag(y3)",
+               'echo "admittance $&g1 $&b1 $&g3 $&b3"',
+               f"tran 1p {stop * 1e9:.4f}n 0 5p",
+               f"wrdata driver{edge}.txt {' '.join(vectors)}"]
+    return body, control, vectors
+
+
+def tail_deck(vdd):
+    """Operating points: replica drop at every trim code, replica resistance, tap units.
+
+    d is held at 1, so the main tail flows into the replica. The taps sit
+    at code 63 with their data at 0, which puts none of their current on
+    the pad, and each tap's data is then raised alone.
+    """
+    high, low = vdd, vdd - CML_SWING
+    body = supplies(vdd)
+    body += ["* bias from the bench reference", "iiref vdd_b iref 100u", "riref vdd_b iref 1meg"]
+    trim = [f"ttrim{k}" for k in range(6)]
+    body += [f"v{node} {node} 0 dc {vdd if (32 >> k) & 1 else 0}" for k, node in enumerate(trim)]
+    body.append(f"xbias iref {' '.join(trim)} vbn vbc vdd 0 tx_bias")
+    pins = []
+    for prefix in ("post", "ca0_", "ca1_", "cb0_", "cb1_"):
+        nodes, tied = spice.code_pins(prefix, 63, 6)
+        pins += nodes
+        body += tied
+    inputs = []
+    for name in ("d",) + tuple(TAP_OF_MUX):
+        level = 1 if name == "d" else 0
+        body += [f"v{name}p {name}_p 0 dc {high if level else low:.4f}",
+                 f"v{name}n {name}_n 0 dc {low if level else high:.4f}"]
+        inputs.append(f"{name}_p {name}_n")
+    body += [f"xdrv {' '.join(inputs)} {' '.join(pins)} vbn pad rep vdd 0 tx_driver",
+             f"vpad pad 0 dc {vdd - PAD_BELOW_VDD:.4f}",
+             "irep vdd_b rep dc 0"]
+
+    control = []
+    for code in TRIM_CODES:
+        control += [f"alter v{node} dc = {vdd if (code >> k) & 1 else 0}" for k, node in enumerate(trim)]
+        control += ["op", "let drop = v(vdd) - v(rep)", f'echo "tail {code} $&drop"']
+    control += [f"alter v{node} dc = {vdd if (32 >> k) & 1 else 0}" for k, node in enumerate(trim)]
+    control += ["op", "let drop = v(vdd) - v(rep)", "let pad = i(vpad)", 'echo "replica 0 $&drop"',
+                'echo "tap 0 $&pad"', "alter irep dc = 1m", "op", "let drop = v(vdd) - v(rep)",
+                'echo "replica 1 $&drop"', "alter irep dc = 0"]
+    for number, name in enumerate(TAP_OF_MUX, 1):
+        control += [f"alter v{name}p dc = {high:.4f}", f"alter v{name}n dc = {low:.4f}", "op",
+                    "let pad = i(vpad)", f'echo "tap {number} $&pad"',
+                    f"alter v{name}p dc = {low:.4f}", f"alter v{name}n dc = {high:.4f}"]
+    return body, control
+
+
+def tail_figures(run):
+    drops = spice.echoed(run.log, "tail")
+    if [int(row[0]) for row in drops] != list(TRIM_CODES):
+        raise spice.SpiceError("tail deck did not give every trim code it ran")
+    replica = {int(row[0]): row[1] for row in spice.echoed(run.log, "replica")}
+    ohm = (replica[0] - replica[1]) / 1e-3
+    taps = {int(row[0]): row[1] for row in spice.echoed(run.log, "tap")}
+    # i(vpad) falls as the driver sinks more from the pad
+    units = {tap: (taps[0] - taps[number]) / 63 * 1e6
+             for number, tap in enumerate(TAP_OF_MUX.values(), 1)}
+    if not 15 < ohm < 40 or min(units.values()) <= 0:
+        raise spice.SpiceError(f"tail deck: replica {ohm:.2f} ohm, tap units {units}")
+    # the trim is binary weighted and nearly linear, so the codes between are interpolated
+    drop = np.interp(np.arange(64), TRIM_CODES, [row[1] * 1e3 for row in drops])
+    return {"drop_mv": drop, "replica_ohm": ohm, "tap_unit_ua": units}
+
+
+def front_deck(vdd):
+    """Operating points of rx_front at every vref code, the pad at the far pad's mean."""
+    codes = [f"vc{k}" for k in range(5)]
+    body = supplies(vdd)
+    body += [f"v{node} {node} 0 dc 0" for node in codes]
+    body += [f"xfront pad vref {' '.join(codes)} cal vdd 0 rx_front", "rcal cal 0 1",
+             f"vpad pad 0 dc {vdd - 0.111:.4f}"]
+    control = []
+    for code in range(32):
+        control += [f"alter v{node} dc = {vdd if (code >> k) & 1 else 0}" for k, node in enumerate(codes)]
+        control += ["op", "let below = v(vdd) - v(vref)", "let term = (v(vdd) - v(pad)) / i(vpad)",
+                    f'echo "vref {code} $&below $&term"']
+    return body, control
+
+
+def front_figures(run):
+    rows = spice.echoed(run.log, "vref")
+    if [int(row[0]) for row in rows] != list(range(32)):
+        raise spice.SpiceError("rx_front deck did not give every vref code")
+    below = [row[1] * 1e3 for row in rows]
+    if np.any(np.diff(below) >= 0):
+        raise spice.SpiceError("vref does not rise with its code")
+    return {"vref_below_vdd_mv": below, "termination_ohm": float(np.mean([row[2] for row in rows]))}
+
+
+# ------------------------------------------------------------------------------
+# Samplers
+# ------------------------------------------------------------------------------
+SLICER_CYCLES = 24
+SLICER_START = 1e-9
+# name: trim code, threshold code, input ramp from, to (V)
+RAMPS = {"mid": (32, 64, -8e-3, 8e-3), "trim0": (0, 64, -60e-3, -10e-3),
+         "trim63": (63, 64, 10e-3, 60e-3), "thr127": (32, 127, 120e-3, 260e-3)}
+# Input steps sweep past the clock edge. A step from -3a to +a is seen only
+# when a quarter or less of the slicer's weighting lies before it, and one
+# from -a to +3a when three quarters or less do.
+APERTURES = {"quarter": (-15e-3, 5e-3), "three_quarters": (-5e-3, 15e-3)}
+STEP_SWEEP_PS = (-30.0, 5.0)
+
+
+def slicer_edge(cycle):
+    return SLICER_START + cycle * model.PERIOD
+
+
+def slicer_pins(name, trim, threshold):
+    trims = " ".join("vdd_b" if (trim >> k) & 1 else "0" for k in range(6))
+    thresholds = " ".join("vdd_b" if (threshold >> k) & 1 else "0" for k in range(7))
+    return (f"x{name} {name}_ip {name}_in {name}_ck {trims} {thresholds} q{name} qb{name} "
+            f"vdd 0 rx_slicer")
+
+
+def slicer_input(name, points, common):
+    """Differential input about the pad's common mode, 25 ohm a leg."""
+    plus = [(t, common + v / 2) for t, v in points]
+    minus = [(t, common - v / 2) for t, v in points]
+    return [f"v{name}p {name}_sp 0 {pwl(plus)}", f"v{name}n {name}_sn 0 {pwl(minus)}",
+            f"r{name}p {name}_sp {name}_ip 25", f"r{name}n {name}_sn {name}_in 25"]
+
+
+def slicer_deck(vdd):
+    """Threshold ramps at end codes, and input steps swept past the clock edge."""
+    common = vdd - PAD_BELOW_VDD
+    stop = slicer_edge(SLICER_CYCLES)
+    body = supplies(vdd)
+    body.append(f"vck ck_src 0 pulse(0 {vdd} {SLICER_START - 20e-12:.6g} 40p 40p 460p 1n)")
+    for name, (trim, threshold, low, high) in RAMPS.items():
+        body += slicer_input(name, [(0.0, low), (SLICER_START, low), (stop, high)], common)
+        body += [f"r{name}ck ck_src {name}_ck 100", slicer_pins(name, trim, threshold),
+                 f"cq{name} q{name} 0 15f"]
+    for name, (before, after) in APERTURES.items():
+        points = [(0.0, before)]
+        for cycle in range(SLICER_CYCLES):
+            edge = slicer_edge(cycle)
+            step = edge + (STEP_SWEEP_PS[0] + cycle * STEP_SWEEP_PS[1]) * 1e-12
+            points += [(step - 5e-12, before), (step + 5e-12, after),
+                       (edge + 600e-12, after), (edge + 620e-12, before)]
+        body += slicer_input(name, points, common)
+        body += [f"r{name}ck ck_src {name}_ck 100", slicer_pins(name, 32, 64),
+                 f"cq{name} q{name} 0 15f"]
+    vectors = ["v(mid_ck)"] + [f"v(q{name})" for name in list(RAMPS) + list(APERTURES)]
+    control = [f"tran 2p {stop * 1e9:.4f}n 0 10p", f"wrdata slicer.txt {' '.join(vectors)}"]
+    return body, control, vectors
+
+
+def slicer_figures(folder, vdd):
+    vectors = ["v(mid_ck)"] + [f"v(q{name})" for name in list(RAMPS) + list(APERTURES)]
+    wave = read_wrdata(folder / "slicer.txt", ["time"] + vectors)
+    t = wave["time"]
+    clock = crossings(t, wave["v(mid_ck)"], vdd / 2, "rise")
+    clock = clock[clock > SLICER_START - UI][:SLICER_CYCLES]
+    if len(clock) != SLICER_CYCLES:
+        raise spice.SpiceError(f"slicer deck: {len(clock)} clock edges, {SLICER_CYCLES} expected")
+
+    def decisions(name):
+        held = sample(t, wave[f"v(q{name})"], clock + 900e-12)
+        bits = digitise(held, vdd)
+        if np.any(bits == UNDECIDED):
+            raise spice.SpiceError(f"slicer {name} left a decision undecided")
+        return bits
+
+    def flip(bits, values, name):
+        """Value midway between the last 0 and the first 1 of a run of 0s then 1s.
+
+        The first cycle is left out, because the latch starts at random.
+        A slicer near its threshold may toggle for a cycle or two, as its
+        last decision pulls the next.
+        """
+        bits, values = bits[1:], values[1:]
+        ones, zeros = np.flatnonzero(bits == 1), np.flatnonzero(bits == 0)
+        if len(ones) == 0 or len(zeros) == 0 or ones[0] == 0 or zeros[-1] == len(bits) - 1:
+            raise spice.SpiceError(f"slicer {name} decisions do not go from 0 to 1 in the sweep")
+        if zeros[-1] - ones[0] > 3:
+            raise spice.SpiceError(f"slicer {name} toggles over {zeros[-1] - ones[0] + 1} cycles")
+        return float((values[ones[0]] + values[zeros[-1]]) / 2
+                     if zeros[-1] > ones[0] else (values[ones[0]] + values[zeros[-1]]) / 2)
+
+    thresholds = {}
+    for name, (trim, threshold, low, high) in RAMPS.items():
+        inputs = low + (high - low) * (clock - SLICER_START) / (slicer_edge(SLICER_CYCLES) - SLICER_START)
+        thresholds[name] = flip(decisions(name), inputs, name)
+
+    # a step later than the sampling instant is not seen, so decisions go from 1 to 0
+    steps = (STEP_SWEEP_PS[0] + np.arange(SLICER_CYCLES) * STEP_SWEEP_PS[1]) * 1e-12
+    instants = {name: flip(1 - decisions(name), steps, name) for name in APERTURES}
+    return {"slicer_offset_mv": thresholds["mid"] * 1e3,
+            "trim_step_mv": (thresholds["trim63"] - thresholds["trim0"]) / 63 * 1e3,
+            "trim_low_mv": thresholds["trim0"] * 1e3, "trim_high_mv": thresholds["trim63"] * 1e3,
+            "threshold_step_mv": (thresholds["thr127"] - thresholds["mid"]) / 63 * 1e3,
+            "aperture_delay_ps": (instants["quarter"] + instants["three_quarters"]) / 2 * 1e12,
+            "aperture_width_ps": (instants["three_quarters"] - instants["quarter"]) * 1e12}
+
+
+NOISE_CLOCK_V = (0.40, 0.45, 0.50, 0.55, 0.60, 0.65, 0.70)
+
+
+def noise_deck(vdd):
+    """Slicer held as a preamplifier by a DC clock, input noise from .noise runs.
+
+    A DC clock level holds the input pair in saturation with p and r part
+    way down, as early in a decision. Each level gets its own operating
+    point and noise run. The kit's default solver is kept, because KLU
+    breaks .noise.
+    """
+    common = vdd - PAD_BELOW_VDD
+    body = supplies(vdd) + [
+        f"vck n_ck 0 dc {NOISE_CLOCK_V[0]}",
+        f"vip n_sp 0 dc {common:.4f} ac 1", f"vin n_sn 0 dc {common:.4f}",
+        "rip n_sp n_ip 25", "rin n_sn n_in 25",
+        slicer_pins("n", 32, 64), "cqn qn 0 15f",
+        # a symmetric first guess keeps Newton off a latched state
+        f".nodeset v(xn.op)={vdd:.3f} v(xn.on)={vdd:.3f}"]
+    control = []
+    for number, level in enumerate(NOISE_CLOCK_V):
+        control += [f"alter vck dc = {level}", "op",
+                    "let balance = v(xn.op) - v(xn.on)", "let drain = v(xn.p)",
+                    f'echo "balance {number} $&balance $&drain"',
+                    "noise v(xn.op, xn.on) vip dec 20 1meg 100g",
+                    # each noise run adds a spectrum plot and a total plot
+                    f"setplot noise{2 * number + 1}",
+                    "let density = inoise_spectrum", f"wrdata noise{number}.txt density",
+                    "setplot const"]
+    return body, control
+
+
+def noise_figures(folder, run, aperture_ps, vdd):
+    """White input noise at the clock level that puts p nearest half of vdd.
+
+    The density at 1 GHz, above the flicker corner, is taken over a noise
+    bandwidth of 1 / (2 aperture). Slower noise moves the decisions as an
+    offset would and is left to the offset trims.
+    """
+    rows = spice.echoed(run.log, "balance")
+    usable = [row for row in rows if abs(row[1]) < 1e-3 and 0.2 * vdd < row[2] < 0.8 * vdd]
+    if not usable:
+        raise spice.SpiceError("noise deck: no clock level holds the slicer balanced and saturated")
+    number = int(min(usable, key=lambda row: abs(row[2] - vdd / 2))[0])
+    data = np.loadtxt(folder / f"noise{number}.txt", skiprows=1, ndmin=2)
+    if data.shape[1] < 2 or not np.all(np.isfinite(data)) or data[-1, 0] < 1e9:
+        raise spice.SpiceError(f"noise deck: garbled noise{number}.txt")
+    density = float(np.interp(1e9, data[:, 0], data[:, 1]))
+    bandwidth = 1 / (2 * aperture_ps * 1e-12)
+    return {"noise_mv_rms": density * np.sqrt(bandwidth) * 1e3,
+            "noise_density_nv": density * 1e9, "noise_bandwidth_ghz": bandwidth / 1e9,
+            "noise_clock_v": NOISE_CLOCK_V[number]}
+
+
+# ------------------------------------------------------------------------------
+# RX clock path
+# ------------------------------------------------------------------------------
+# input duty (%), duty code; three cycles each, the third one measured
+CLOCK_SEGMENTS = ([(50, code) for code in (0, 16, 28, 32, 48, 63)]
+                  + [(42, code) for code in (40, 52, 63)] + [(58, code) for code in (0, 8, 20)])
+CLOCK_START = 1e-9
+CLOCK_EDGE = 50e-12
+
+
+def clock_deck(vdd):
+    """rx_clk with its dividers held in reset, the forwarded clock through 100 ohm."""
+    body = supplies(vdd)
+    points = [(0.0, 0.0)]
+    codes = [[(0.0, 0.0)] for _ in range(6)]
+    for number, (duty, code) in enumerate(CLOCK_SEGMENTS):
+        for cycle in range(3):
+            start = CLOCK_START + (3 * number + cycle) * model.PERIOD
+            high = start + duty / 100 * model.PERIOD
+            points += [(start, 0.0), (start + CLOCK_EDGE, vdd),
+                       (high, vdd), (high + CLOCK_EDGE, 0.0)]
+        change = CLOCK_START + 3 * number * model.PERIOD - 250e-12
+        for bit in range(6):
+            level = vdd * ((code >> bit) & 1)
+            codes[bit] += [(change, codes[bit][-1][1]), (change + 40e-12, level)]
+    stop = CLOCK_START + 3 * len(CLOCK_SEGMENTS) * model.PERIOD
+    body += [f"vfwd fwd_src 0 {pwl(points)}", "rfwd fwd_src ck_fwd 100",
+             f"vrst rst 0 dc {vdd}"]
+    body += [f"vdu{bit} du{bit} 0 {pwl(codes[bit][1:] if len(codes[bit]) > 1 else codes[bit])}"
+             for bit in range(6)]
+    body += [f"xclk ck_fwd rst {' '.join(f'du{bit}' for bit in range(6))} cks cksb ck500 ck250 "
+             "vdd 0 rx_clk",
+             "* slicers, duty detector, deserialiser and wire on each clock",
+             "ccks cks 0 90f", "ccksb cksb 0 51f"]
+    control = [f"tran 2p {stop * 1e9:.4f}n 0 10p", "wrdata clock.txt v(cks) v(cksb)"]
+    return body, control
+
+
+def clock_figures(folder, vdd):
+    wave = read_wrdata(folder / "clock.txt", ["time", "v(cks)", "v(cksb)"])
+    t = wave["time"]
+    duty = {"42": [], "50": [], "58": []}
+    delay = []
+    for number, (percent, code) in enumerate(CLOCK_SEGMENTS):
+        start = CLOCK_START + (3 * number + 2) * model.PERIOD
+        window = (t > start) & (t < start + model.PERIOD + 200e-12)
+        cks = crossings(t[window], wave["v(cks)"][window], vdd / 2, "rise")
+        later = (t > start + 200e-12) & (t < start + model.PERIOD + 400e-12)
+        cksb = crossings(t[later], wave["v(cksb)"][later], vdd / 2, "rise")
+        if len(cks) < 1 or len(cksb) < 1:
+            raise spice.SpiceError(f"clock deck: no sampling edge at {percent} % and code {code}")
+        cksb = cksb[cksb > cks[0]]
+        if len(cksb) < 1:
+            raise spice.SpiceError(f"clock deck: cksb lost at {percent} % and code {code}")
+        duty[str(percent)].append([code, float((cksb[0] - cks[0]) / model.PERIOD * 100)])
+        if percent == 50:
+            # from the source's mid-swing point, as the lane places the clock lane
+            delay.append([code, float((cks[0] - start - CLOCK_EDGE / 2) * 1e12)])
+    return {"duty_pct": duty, "delay_ps": delay}
+
+
+def pair_crossing(t, wave, name, near):
+    """Crossing of a CML pair nearest to the given time."""
+    difference = wave[f"v({name}_p)"] - wave[f"v({name}_n)"]
+    window = (t > near - UI / 2) & (t < near + UI / 2)
+    times = crossings(t[window], difference[window], 0.0, "both")
+    if len(times) != 1:
+        raise spice.SpiceError(f"{name} crosses {len(times)} times near {near * 1e9:.2f} ns")
+    return float(times[0])
+
+
+def step_shape(t, current, crossing):
+    """Current step from 0 to 1 around an input crossing, and its height.
+
+    The window opens before the mux's deselected input changes, whose kick
+    on the output then belongs to the step. At the slow edge codes the
+    current starts to move more than 100 ps ahead of the input crossing.
+    """
+    grid = crossing + np.arange(SHAPE_START_PS, SHAPE_STOP_PS + SHAPE_STEP_PS / 2,
+                                SHAPE_STEP_PS) * 1e-12
+    before = np.mean(np.interp(crossing + np.arange(-520, -479, 2) * 1e-12, t, current))
+    after = np.mean(np.interp(crossing + np.arange(500, 601, 2) * 1e-12, t, current))
+    return (np.interp(grid, t, current) - before) / (after - before), after - before
+
+
+def driver_steps(folder, edge):
+    vectors = ["i(vpad)"] + [f"v({name}_{side})" for name in MUXES for side in ("p", "n")]
+    wave = read_wrdata(folder / f"driver{edge}.txt", ["time"] + vectors)
+    t = wave["time"]
+    # sink current of the driver into the pad, less a constant
+    sink = -wave["i(vpad)"]
+    found = {}
+    for name, up, down in EVENTS:
+        for slot, direction in ((up, "rise"), (down, "fall")):
+            crossing = pair_crossing(t, wave, name, slot_start(slot) + 50e-12)
+            shape, height = step_shape(t, sink, crossing)
+            found[(name, direction)] = (shape, height, crossing - slot_start(slot))
+
+    # data 1 steers the main tail off the pad, a tap's data 1 puts its code on it
+    main = -(found[("d", "rise")][1] - found[("d", "fall")][1]) / 2
+    unit = (found[("dd", "rise")][1] - found[("dd", "fall")][1]) / 2 / 63
+    if not (main > 0 and unit > 0):
+        raise spice.SpiceError(f"driver steps of the wrong sign at edge code {edge}: "
+                               f"main {main * 1e3:.3f} mA, tap unit {unit * 1e6:.2f} uA")
+    post = (found[("dd", "rise")][0] + found[("dd", "fall")][0]) / 2
+    delay = {name: np.mean([found[(name, d)][2] for d in ("rise", "fall")]) for name in MUXES}
+    return {"main_rise": found[("d", "rise")][0], "main_fall": found[("d", "fall")][0],
+            "post": post, "main_ma": main * 1e3, "post_unit_ua": unit * 1e6,
+            "dd_lag_ps": (delay["dd"] - delay["d"]) * 1e12, "mux_delay_ps": delay["d"] * 1e12}
+
+
+# ==============================================================================
+# Parameter set
+# ==============================================================================
+def measure(folder, header, netlist, vdd, corner, workers=1):
+    """Block runs at the corner and the model's parameter set from them.
+
+    The set is written to folder/model_params.json and returned. Every
+    run is one ngspice thread in folder; `workers` runs go at once.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    header, netlist = Path(header).resolve(), Path(netlist).resolve()
+    for path in (header, netlist):
+        if not path.is_file():
+            raise FileNotFoundError(f"{path}: not found")
+    spice.spiceinit(folder)
+
+    decks = {f"driver{edge}": driver_deck(edge, 32, vdd)[:2] for edge in range(4)}
+    decks["tail"] = tail_deck(vdd)
+    decks["front"] = front_deck(vdd)
+    decks["slicer"] = slicer_deck(vdd)[:2]
+    decks["noise"] = noise_deck(vdd)
+    decks["clock"] = clock_deck(vdd)
+    texts = {name: deck(f"* biaxo model block run {name} at {corner}", header, netlist, *parts)
+             for name, parts in decks.items()}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = {name: pool.submit(spice.run, folder, name, text) for name, text in texts.items()}
+        runs = {name: future.result() for name, future in futures.items()}
+
+    # driver
+    steps = [driver_steps(folder, edge) for edge in range(4)]
+    admittance = spice.echoed(runs["driver0"].log, "admittance")[0]
+    conductance = -(admittance[0] + admittance[2]) / 2
+    capacitance = -(admittance[1] / (2 * np.pi * 1e9) + admittance[3] / (2 * np.pi * 3e9)) / 2
+    tail = tail_figures(runs["tail"])
+    front = front_figures(runs["front"])
+    slicer = slicer_figures(folder, vdd)
+    noise = noise_figures(folder, runs["noise"], slicer["aperture_width_ps"], vdd)
+    clock = clock_figures(folder, vdd)
+
+    params = {
+        "format": model.FORMAT,
+        "generated": (f"generated by python3 -m biaxo.blockruns (biaxo.blockruns.measure) from "
+                      f"block simulations at {corner}, schematic; do not edit"),
+        "corner": corner,
+        "vdd_v": vdd,
+        "clock_skew_ps": clock_skew_ps(),
+        "driver": {
+            "trim_code": 32,
+            "main_ma": float(np.mean([step["main_ma"] for step in steps])),
+            "output_ohm": 1 / conductance,
+            "output_ff": capacitance * 1e15,
+            "shape_start_ps": SHAPE_START_PS,
+            "shape_step_ps": SHAPE_STEP_PS,
+            "tap_unit_ua": tail["tap_unit_ua"],
+            # the canceller taps are cells identical to the post tap, and their
+            # bench sources reproduce the data mux's edge
+            "edges": [{"main_rise": _rounded(step["main_rise"]),
+                       "main_fall": _rounded(step["main_fall"]),
+                       "taps": {tap: _rounded(step["post"]) for tap in model.TAPS},
+                       "dd_lag_ps": step["dd_lag_ps"], "mux_delay_ps": step["mux_delay_ps"],
+                       "post_unit_ua": step["post_unit_ua"]} for step in steps],
+        },
+        "tail": {
+            "tail_ma": _rounded(np.asarray(tail["drop_mv"]) / tail["replica_ohm"]),
+            "replica_drop_mv": _rounded(tail["drop_mv"], 3),
+            "replica_ohm": tail["replica_ohm"],
+            # tx_calcmp is not built: its reference is iref in 80 replica units
+            "reference_drop_mv": 8.0 * tail["replica_ohm"],
+            "comparator_offset_mv": 0.0,
+            "comparator_trim_step_mv": 1.0,
+            "comparator_noise_mv_rms": noise["noise_mv_rms"],
+        },
+        "receiver": {
+            "termination_ohm": front["termination_ohm"],
+            "vref_below_vdd_mv": _rounded(front["vref_below_vdd_mv"], 3),
+            **{name: slicer[name] for name in ("slicer_offset_mv", "trim_step_mv",
+                                               "threshold_step_mv", "aperture_delay_ps",
+                                               "aperture_width_ps", "trim_low_mv", "trim_high_mv")},
+            **noise,
+            "duty_pct": clock["duty_pct"],
+            "delay_ps": clock["delay_ps"],
+        },
+        "runs": {name: {"cpu_s": round(run.cpu_s, 2), "iterations": run.iterations,
+                        "points": run.points} for name, run in runs.items()},
+    }
+    params = json.loads(json.dumps(params, default=float))
+    model.validate(params)
+    slice_ = model.Slice(params)
+    params["receiver"]["vref_minus_pad_mv"] = _rounded(
+        [slice_.vref_offset_v(code, 32) * 1e3 for code in range(32)], 3)
+    (folder / "model_params.json").write_text(dump(params))
+    return params
+
+
+def clock_skew_ps():
+    """The clock lane's fixed skew, a bench setting chosen at tt."""
+    with open(LANE_CODES, "rb") as source:
+        table = tomllib.load(source)
+    for section in ("bench", "codes"):
+        if "clock_skew_ps" in table.get(section, {}):
+            return float(table[section]["clock_skew_ps"])
+    raise KeyError(f"{LANE_CODES} holds no clock_skew_ps")
+
+
+def kit_header(folder, corner):
+    """A header as the sign-off command writes it, from the locked corner table."""
+    with open(ROOT / "signoff" / "biaxo.limits.toml", "rb") as source:
+        corners = {entry["name"]: entry for entry in tomllib.load(source)["corner"]}
+    if corner not in corners:
+        raise KeyError(f"corner {corner} is not in the limits file")
+    entry = corners[corner]
+    process = entry["process"]
+    models = spice.pdk_root() / "ihp-sg13g2/libs.tech/ngspice/models"
+    lines = [f"* run at {process}, {entry['vdd']} V, {entry['temp']} C",
+             f".lib {models}/cornerMOSlv.lib mos_{process}",
+             f".lib {models}/cornerMOShv.lib mos_{process}",
+             f".lib {models}/cornerRES.lib res_{entry.get('res', 'typ')}",
+             f".lib {models}/cornerCAP.lib cap_{entry.get('cap', 'typ')}",
+             f".lib {models}/cornerHBT.lib hbt_{entry.get('hbt', 'typ')}",
+             f".lib {models}/cornerDIO.lib dio_{process}",
+             f".include {models}/sg13g2_bondpad.lib",
+             ".option seed=1",
+             f".temp {entry['temp']}",
+             f".param vdd={entry['vdd']}"]
+    header = Path(folder) / "header.sp"
+    header.write_text("\n".join(lines) + "\n")
+    netlist = Path(folder) / "cells.spice"
+    netlist.write_text("\n".join(path.read_text() for path in sorted((ROOT / "cells").glob("*.spice"))))
+    return header, netlist, float(entry["vdd"])
 
 
 # ==============================================================================
@@ -134,15 +741,35 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m biaxo.blockruns")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--out", type=Path, required=True)
+    parser.add_argument("--folder", type=Path, help="run folder, build/model/CORNER by default")
+    parser.add_argument("--workers", type=int, default=1, help="ngspice runs at once")
     parser.add_argument("--nominal", action="store_true",
                         help="datasheet figures in place of block runs")
     args = parser.parse_args(argv)
 
-    if not args.nominal:
-        sys.exit("blockruns: block runs need $SIGNOFF_HEADER and $SIGNOFF_NETLIST")
-    params = nominal(args.corner)
-    model.validate(params)
+    if args.nominal:
+        params = nominal(args.corner)
+        model.validate(params)
+        args.out.write_text(dump(params))
+        return 0
+
+    folder = args.folder or ROOT / "build" / "model" / args.corner
+    folder.mkdir(parents=True, exist_ok=True)
+    if "SIGNOFF_HEADER" in os.environ and "SIGNOFF_NETLIST" in os.environ:
+        header, netlist = Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    else:
+        header, netlist, vdd = kit_header(folder, args.corner)
+    try:
+        params = measure(folder, header, netlist, vdd, args.corner, args.workers)
+    except (spice.SpiceError, model.ParameterError, ValueError, OSError) as failure:
+        sys.exit(f"blockruns: {failure}")
     args.out.write_text(dump(params))
+    total = sum(run["cpu_s"] for run in params["runs"].values())
+    points = sum(run["points"] for run in params["runs"].values())
+    iterations = sum(run["iterations"] for run in params["runs"].values())
+    print(f"blockruns at {args.corner}: {total:.1f} CPU s, {iterations} Newton iterations, "
+          f"{points} time points")
     return 0
 
 

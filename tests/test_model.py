@@ -300,3 +300,99 @@ def test_bad_codes_fail(params):
         lane.word(bits, bits, bits, {key: value for key, value in CODES.items() if key != "vref"})
     with pytest.raises(ValueError):
         lane.word(bits[:7], bits, bits, CODES)
+
+
+# ------------------------------------------------------------------------------
+# Training and report
+# ------------------------------------------------------------------------------
+def sign_sign_training(params, codes, words, step=32, seed=1, coupling=1.0):
+    """A small sign-sign LMS on the error sampler, standing in for the logic."""
+    lane = model.Lane(params, seed=seed, coupling=coupling)
+    streams = model.training_streams(8 * words)
+    codes = dict(codes)
+    totals = {name: 0 for name in model.TAPS}
+    level = 0
+    stops = []
+    previous = {"victim": 0, "a": 0, "b": 0}
+    for word in range(words):
+        part = slice(8 * word, 8 * word + 8)
+        bits = {name: streams[name][part].astype(int) for name in ("victim", "a", "b")}
+        data, errors = lane.word(bits["victim"], bits["a"], bits["b"], codes)
+        for number, error in enumerate(errors):
+            k = 2 * number
+            if data[k] != 1:
+                continue
+            sign = 1 if error else -1
+            level += sign
+            if abs(level) >= 16:
+                codes["threshold"] = int(np.clip(codes["threshold"] + np.sign(level), 0, 127))
+                level = 0
+            earlier = {name: bits[name][k - 1] if k else previous[name] for name in bits}
+            inputs = {"post": earlier["victim"], "a0": bits["a"][k], "a1": earlier["a"],
+                      "b0": bits["b"][k], "b1": earlier["b"]}
+            for name, x in inputs.items():
+                totals[name] += sign * (1 if x else -1)
+                if abs(totals[name]) >= step:
+                    codes[name] = int(np.clip(codes[name] + np.sign(totals[name]), 0, 63))
+                    totals[name] = 0
+        previous = {name: bits[name][7] for name in bits}
+        if word >= words - 16 * 20 and word % 20 == 0:
+            stops.append({name: codes[name] for name in model.CANCELLERS})
+    return {"codes": codes, "stops": stops, "training_ui": 8 * words, "trace": {}}
+
+
+@pytest.fixture(scope="module")
+def trained(params):
+    slice_ = model.slice_of(params)
+    start = dict(CODES, threshold=88)
+    best = model.optimum_codes(slice_, start, slice_.sampling_phase_s(start))
+    # start a few codes off the optimum, each tap on its own side
+    start.update(post=best["post"] - 3, a0=best["a0"] + 3, a1=best["a1"] - 3,
+                 b0=best["b0"] + 3, b1=best["b1"] - 3)
+    return sign_sign_training(params, start, 3000), best
+
+
+def test_training_reaches_the_least_squares_codes(trained):
+    result, best = trained
+    for name in model.TAPS:
+        assert abs(result["codes"][name] - best[name]) <= 2, name
+
+
+def test_report_figures(params, trained, tmp_path):
+    result, _ = trained
+    figures = model.report(params, result, tmp_path, "tt")
+    assert figures["fext_suppression_db"] > 10
+    assert figures["fext_suppression_worst_stop_db"] <= figures["fext_suppression_db"] + 3
+    assert figures["canceller_margin_codes"] == model.end_margin(result["codes"])
+    assert figures["corr_victim_max"] < 0.1 and figures["corr_taps_max"] < 0.1
+    assert figures["noise_mv_rms"] == params["receiver"]["noise_mv_rms"]
+    assert 0 < figures["stat_eye_height_mv"] < figures["budget_main_cursor_mv"]
+    assert (tmp_path / "eye_model.png").is_file()
+    lines = ("main_cursor_mv", "isi_mv", "fext_mv", "wiring_allowance_mv", "drift_10ps_mv")
+    assert figures["budget_eye_height_mv"] == pytest.approx(
+        sum(figures[f"budget_{line}"] for line in lines))
+
+
+def test_report_refuses_a_result_without_stops(params, trained, tmp_path):
+    result, _ = trained
+    broken = dict(result)
+    broken.pop("stops")
+    with pytest.raises(KeyError):
+        model.report(params, broken, tmp_path, "tt")
+    with pytest.raises(ValueError):
+        model.report(params, dict(result, stops=result["stops"][:3]), tmp_path, "tt")
+
+
+def test_worst_stop_is_the_lowest_in_either_order(params, trained, tmp_path):
+    result, best = trained
+    off = dict(best, a0=0, a1=63, b0=0, b1=63)
+    stops = [dict(best)] * 15 + [off]
+    first = model.report(params, dict(result, stops=stops), tmp_path, "fast")
+    second = model.report(params, dict(result, stops=stops[::-1]), tmp_path, "fast")
+    assert first["fext_suppression_worst_stop_db"] == second["fext_suppression_worst_stop_db"]
+    slice_ = model.slice_of(params)
+    codes = {name: int(result["codes"][name]) for name in model.CODE_NAMES}
+    even = slice_.sampling_phase_s(codes)
+    phases = (even, even + slice_.odd_shift_s(codes, 50.0))
+    assert first["fext_suppression_worst_stop_db"] == pytest.approx(
+        model.suppression_db(slice_, dict(codes, **{n: off[n] for n in model.CANCELLERS}), phases))
