@@ -1,11 +1,6 @@
 // ==============================================================================
 // relay_slave.sv  TX end of the relay
 // ==============================================================================
-// A transfer is a 16-bit command {write, address[3:0], data[10:0]} held with a
-// toggle of req, and the reply is the addressed register after the write,
-// held with a toggle of ack. Each side holds its data before it toggles, and
-// the other side takes it two flops after the toggle, so no path depends on
-// the phase between the two word clocks.
 module relay_slave (
   input  logic        clk,
   input  logic        rst_n,
@@ -25,6 +20,9 @@ module relay_slave (
   logic arrived;
   logic answer;
 
+  // The command {write, address, data} is held before req toggles and is
+  // read only after the toggle has passed two flops, so no path depends on
+  // the phase between the two word clocks. The reply works the same way.
   sync_2ff u_req_sync (
     .clk   (clk),
     .rst_n (rst_n),
