@@ -44,10 +44,11 @@ xdut ck1g_in rst vbc ck1g_p ck1g_n ck1g ck1gb ck500 ck500b ck250 ck250b
 xser 0 0 0 0 0 0 0 0 ck250 ck250b ck500 ck500b ck1g ck1gb
 +    e_p e_n o_p o_n ep_p ep_n op_p op_n vload 0 tx_ser
 
-* both muxes on the CML clock, with the input capacitance of tx_driver as
-* measured on its own testbench (118 to 124 fF a side at d, 26 to 28 fF at dd)
-xmd  e_p e_n o_p o_n ck1g_p ck1g_n vbc d_p d_n vload 0 tx_mux_cml
-xmdd op_p op_n ep_p ep_n ck1g_p ck1g_n vbc dd_p dd_n vload 0 tx_mux_cml
+* both muxes at edge code 0 on the CML clock, with the input capacitance of
+* tx_driver as measured on its own testbench (118 to 124 fF a side at d, 26 to
+* 28 fF at dd)
+xmd  e_p e_n o_p o_n ck1g_p ck1g_n vbc 0 0 d_p d_n vload 0 tx_mux_cml
+xmdd op_p op_n ep_p ep_n ck1g_p ck1g_n vbc 0 0 dd_p dd_n vload 0 tx_mux_cml
 cdp  d_p  0 121f
 cdn  d_n  0 121f
 cddp dd_p 0 27f

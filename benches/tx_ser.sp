@@ -84,8 +84,9 @@ xclk ck1g_in rst vbc ck1g_p ck1g_n ck1g ck1gb ck500 ck500b ck250 ck250b
 +    vdd_clk 0 tx_clkgen
 xser dat0 dat1 dat2 dat3 dat4 dat5 dat6 dat7 ck250 ck250b ck500 ck500b
 +    ck1g ck1gb e_p e_n o_p o_n ep_p ep_n op_p op_n vdd_ser 0 tx_ser
-xmd  e_p e_n o_p o_n ck1g_p ck1g_n vbc d_p d_n vdd_mux 0 tx_mux_cml
-xmdd op_p op_n ep_p ep_n ck1g_p ck1g_n vbc dd_p dd_n vdd_mux 0 tx_mux_cml
+* both muxes at edge code 0, the lane's code before training
+xmd  e_p e_n o_p o_n ck1g_p ck1g_n vbc 0 0 d_p d_n vdd_mux 0 tx_mux_cml
+xmdd op_p op_n ep_p ep_n ck1g_p ck1g_n vbc 0 0 dd_p dd_n vdd_mux 0 tx_mux_cml
 
 * tx_driver input capacitance as measured on its own testbench (main pair
 * gates with Miller, 118 to 124 fF a side, and post tap gates, 26 to 28 fF)

@@ -53,16 +53,16 @@ muxes with the measured input capacitance of the driver (121 fF a side at d,
 27 fF at dd), and a 10 fF flop buffer on ck250. The following table gives
 the figures of ``signoff sim signoff/biaxo.toml tx_clkgen --corner tt`` (and
 ``slow``, ``fast``) on the schematic, with the estimated wire loads of the
-cells. Edges are 20-80 %, of the differential clock unless marked
+cells and both muxes at edge code 0. Edges are 20-80 %, of the differential clock unless marked
 single-ended, and delays are from ck1g_in. The swing budget is held at every
 corner by the row tx_clkgen_swing of the sign-off configuration.
 
 =======================  ======  ======  ======  ===========
 Figure                   tt      slow    fast    Budget
 =======================  ======  ======  ======  ===========
-CML swing (V)            0.617   0.581   0.597   >= 0.55
+CML swing (V)            0.617   0.581   0.596   >= 0.55
 CML edge (ps)            102     155     69
-CML edge, single (ps)    80      84      81
+CML edge, single (ps)    81      84      81
 CML duty (%)             49.7    49.7    49.6
 CML delay (ps)           186     252     139
 ck1g delay (ps)          189     268     137
@@ -70,7 +70,7 @@ ck1g to ck1gb skew (ps)  -0.3    -6.1    0.0
 ck500 after edge (ps)    419     588     305
 ck250 after edge (ps)    673     940     488
 Supply current (mA)      2.15    1.73    2.39
-CPU time of the run (s)  44.7    35.9    41.1
+CPU time of the run (s)  34.6    39.1    41.4
 =======================  ======  ======  ======  ===========
 
 The swing budget is met at every corner, with 31 mV in hand at slow. The

@@ -73,23 +73,23 @@ from the words sent, 64 bits in all.
 
 The following table gives the figures of ``signoff sim signoff/biaxo.toml
 tx_ser --corner tt`` (and ``slow``, ``fast``) on the schematic, with the
-estimated wire loads of the cells. The settling budget, stated at slow, is
+estimated wire loads of the cells and both muxes at edge code 0. The settling budget, stated at slow, is
 held at every corner by the row tx_ser_settle of the sign-off configuration.
 
 =========================  ======  ======  ======  =================
 Figure                     tt      slow    fast    Budget
 =========================  ======  ======  ======  =================
 Settling margin (ps)       216     96      297     >= 150
-Hold margin (ps)           141     208     98
-Latency (ps)               4068    3873    4199
+Hold margin (ps)           141     209     98
+Latency (ps)               4073    3879    4203
 Data flop launch (ps)      223     315     162     150 to 350
 dd after d (ps)            473     467     476     500
 Errors (bits of 64)        0       0       0       0
 tx_clkgen current (mA)     2.15    1.73    2.39
 tx_ser current (mA)        0.22    0.20    0.23
-Both muxes current (mA)    5.32    4.65    5.62
-Path power (mW)            9.22    7.50    10.39
-CPU time of the run (s)    57.6    60.5    59.9
+Both muxes current (mA)    5.30    4.63    5.61
+Path power (mW)            9.20    7.48    10.37
+CPU time of the run (s)    70.4    84.4    94.8
 =========================  ======  ======  ======  =================
 
 Two figures are not met. The settling margin at the slow corner is 96 ps
