@@ -101,9 +101,9 @@ request. The TX takes the toggle through two flops, writes the register if
 the write bit is set, and replies with the addressed register after the
 write, then toggles its acknowledge. The RX takes that toggle through two
 flops in turn. Each side holds its data from before its toggle until the next
-transfer, so the transfer works at any phase between the word clocks. A
-transfer takes 6 to 8 word clock cycles, and the next one starts on the
-cycle after the reply.
+transfer, so the transfer works at any phase between the word clocks. One transfer, from a
+request toggle to the next, takes 7 or 8 RX word clock cycles, depending on
+the phase between the clocks.
 
 The RX keeps a copy of every TX register that it owns (pattern, seed, edge
 code, taps and engine settings) and writes a register again whenever its copy
@@ -393,9 +393,9 @@ is given in the following table.
 =====================================  ==========
 Figure                                 Value
 =====================================  ==========
-cells                                  12580
+cells                                  12672
 flip-flops (sg13g2_dfrbpq_1)           2000
-area (um2)                             209195
+area (um2)                             209834
 sequential area                        47 %
 latches, multiple drivers, undriven    0
 =====================================  ==========

@@ -59,13 +59,27 @@ package biaxo_pkg;
   // ------------------------------------------------------------------------------
   // Row j (bits [15 j +: 15]) holds the coefficients of bit k + steps + j over
   // the state at bit k, so the state `steps` bits ahead is a fixed GF(2) map.
-  function automatic logic [224:0] prbs15_jump(input int steps);
+  // The map is raised to its power by squaring, to keep the loops short.
+  function automatic logic [224:0] gf2_multiply(input logic [224:0] a, input logic [224:0] b);
     logic [224:0] rows;
-    logic [14:0]  next;
-    for (int i = 0; i < 15; i++) rows[i * 15 +: 15] = 15'(1) << i;
-    for (int s = 0; s < steps; s++) begin
-      next = rows[0 +: 15] ^ rows[15 +: 15];
-      rows = {next, rows[224:15]};
+    for (int j = 0; j < 15; j++) begin
+      rows[j * 15 +: 15] = '0;
+      for (int i = 0; i < 15; i++)
+        if (b[j * 15 + i]) rows[j * 15 +: 15] = rows[j * 15 +: 15] ^ a[i * 15 +: 15];
+    end
+    return rows;
+  endfunction
+
+  function automatic logic [224:0] prbs15_jump(input int steps);
+    logic [224:0] power;
+    logic [224:0] rows;
+    for (int i = 0; i < 15; i++) begin
+      rows[i * 15 +: 15]  = 15'(1) << i;
+      power[i * 15 +: 15] = (i < 14) ? 15'(1) << (i + 1) : 15'b11;
+    end
+    for (int position = 0; position < 16; position++) begin
+      if (((steps >> position) & 1) != 0) rows = gf2_multiply(power, rows);
+      power = gf2_multiply(power, power);
     end
     return rows;
   endfunction

@@ -71,7 +71,6 @@ module rx_logic
   logic [3:0]             engine_start;
   logic                   engine_abort;
   logic [3:0]             engine_busy;
-  logic [3:0]             engine_done;
   logic [3:0]             engine_range;
   logic [3:0]             engine_timeout;
   logic [3:0]             ones_even;
@@ -101,7 +100,6 @@ module rx_logic
   logic                   vref_track_zero;
   logic [13:0]            levels;
   logic                   vref_busy;
-  logic                   vref_done;
   logic                   vref_range;
   logic                   vref_timeout;
 
@@ -109,7 +107,7 @@ module rx_logic
   logic [2:0]             passes;
   logic [8:0]             passed;
   logic [15:0]            status;
-  logic [4:0]             status2;
+  logic [3:0]             status2;
 
   // ------------------------------------------------------------------------------
   // Resets, inputs and words
@@ -176,7 +174,7 @@ module rx_logic
   assign hw[RX_STATE]       = {3'd0, passes, edge_code, 1'b0, lock, seq_done, seq_busy, seq_step};
   assign hw[RX_PASSED]      = {7'd0, passed};
   assign hw[RX_STATUS]      = status;
-  assign hw[RX_STATUS2]     = {10'd0, relay_timeout, status2[3:0]};
+  assign hw[RX_STATUS2]     = {11'd0, relay_timeout, status2};
   assign hw[RX_TRIM_EVEN]   = {10'd0, trim_even};
   assign hw[RX_TRIM_ODD]    = {10'd0, trim_odd};
   assign hw[RX_TRIM_ERR]    = {10'd0, trim_err};
@@ -335,7 +333,7 @@ module rx_logic
     .settle (value[RX_CAL_SETTLE*16 +: 8]), .votes (value[RX_CAL_VOTES*16 +: 4]),
     .timeout (value[RX_CAL_TIMEOUT*16 +: 16]), .ones (ones_even), .total (4'd8),
     .load (strobe[RX_TRIM_EVEN]), .load_code (bus_wdata[5:0]), .code (trim_even),
-    .busy (engine_busy[0]), .done (engine_done[0]), .range_error (engine_range[0]),
+    .busy (engine_busy[0]), .done (), .range_error (engine_range[0]),
     .timeout_error (engine_timeout[0])
   );
 
@@ -344,7 +342,7 @@ module rx_logic
     .settle (value[RX_CAL_SETTLE*16 +: 8]), .votes (value[RX_CAL_VOTES*16 +: 4]),
     .timeout (value[RX_CAL_TIMEOUT*16 +: 16]), .ones (ones_odd), .total (4'd8),
     .load (strobe[RX_TRIM_ODD]), .load_code (bus_wdata[5:0]), .code (trim_odd),
-    .busy (engine_busy[1]), .done (engine_done[1]), .range_error (engine_range[1]),
+    .busy (engine_busy[1]), .done (), .range_error (engine_range[1]),
     .timeout_error (engine_timeout[1])
   );
 
@@ -353,7 +351,7 @@ module rx_logic
     .settle (value[RX_CAL_SETTLE*16 +: 8]), .votes (value[RX_CAL_VOTES*16 +: 4]),
     .timeout (value[RX_CAL_TIMEOUT*16 +: 16]), .ones (ones_err), .total (4'd8),
     .load (strobe[RX_TRIM_ERR]), .load_code (bus_wdata[5:0]), .code (trim_err),
-    .busy (engine_busy[2]), .done (engine_done[2]), .range_error (engine_range[2]),
+    .busy (engine_busy[2]), .done (), .range_error (engine_range[2]),
     .timeout_error (engine_timeout[2])
   );
 
@@ -363,7 +361,7 @@ module rx_logic
     .settle (value[RX_CAL_SETTLE*16 +: 8]), .votes (value[RX_CAL_VOTES*16 +: 4]),
     .timeout (value[RX_CAL_TIMEOUT*16 +: 16]), .ones ({3'd0, duty_q_sync}), .total (4'd1),
     .load (strobe[RX_DUTY]), .load_code (bus_wdata[5:0]), .code (duty),
-    .busy (engine_busy[3]), .done (engine_done[3]), .range_error (engine_range[3]),
+    .busy (engine_busy[3]), .done (), .range_error (engine_range[3]),
     .timeout_error (engine_timeout[3])
   );
 
@@ -424,7 +422,7 @@ module rx_logic
     .track_zero    (vref_track_zero),
     .levels        (levels),
     .busy          (vref_busy),
-    .done          (vref_done),
+    .done          (),
     .range_error   (vref_range),
     .timeout_error (vref_timeout)
   );

@@ -66,7 +66,7 @@ module rx_sequencer
   output logic [2:0]  passes,
   output logic [8:0]  passed,
   output logic [15:0] status,
-  output logic [4:0]  status2
+  output logic [3:0]  status2
 );
 
   typedef enum logic [3:0] {
@@ -281,10 +281,10 @@ module rx_sequencer
               timer            <= '0;
               sequence_pattern <= {1'b1, sequence_pattern[1:0]};
             end else if (!engine_busy[engine]) begin
-              if (steps[RX_STEPS_EVEN + engine]) begin
-                passed[RX_STEPS_EVEN + engine] <= !engine_range[engine] && !engine_timeout[engine];
-                status[RX_STATUS_EVEN_RANGE + 2 * engine]   <= engine_range[engine];
-                status[RX_STATUS_EVEN_TIMEOUT + 2 * engine] <= engine_timeout[engine];
+              if (steps[RX_STEPS_EVEN + int'(engine)]) begin
+                passed[RX_STEPS_EVEN + int'(engine)] <= !engine_range[engine] && !engine_timeout[engine];
+                status[RX_STATUS_EVEN_RANGE + 2 * int'(engine)]   <= engine_range[engine];
+                status[RX_STATUS_EVEN_TIMEOUT + 2 * int'(engine)] <= engine_timeout[engine];
               end
               case (state)
                 S_EVEN:  state <= S_ODD;

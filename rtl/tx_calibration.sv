@@ -38,7 +38,7 @@ module tx_calibration (
   logic        tail_skipped;
   logic        cmp_failed;
 
-  assign timeout    = {timeout16, 4'd0};
+  assign timeout    = {1'b0, timeout16, 4'd0};
   assign cmp_failed = cmp_range || cmp_timeout;
 
   // ------------------------------------------------------------------------------
