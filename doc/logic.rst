@@ -255,9 +255,11 @@ goes to the newer value, and a tap that made no update keeps its code.
    Post and canceller codes and the edge code against UI during the training
    of a bring-up on the typical model parameters, from the logic testbench.
 
-The reset values of TRAIN_WORDS (4096 words, 65,536 UI) and LMS_LIMIT (32)
-are set so that a code can move the 32 codes from mid code to an end code
-within one pass when its accumulator gains on every other sample.
+A word holds about four gated samples, so a tap whose samples agree with its
+data by a margin of one in 16 (correlation 1/16) steps once every 128 words
+at the reset LMS_LIMIT of 32. The 32 codes from mid code to an end code then
+take exactly the reset TRAIN_WORDS of 4096 words (65,536 UI), and a tap with
+a stronger correlation takes less.
 
 7. Vref centring
 ================
