@@ -258,7 +258,7 @@ goes to the newer value, and a tap that made no update keeps its code.
 A word holds about four gated samples, so a tap whose samples agree with its
 data by a margin of one in 16 (correlation 1/16) steps once every 128 words
 at the reset LMS_LIMIT of 32. The 32 codes from mid code to an end code then
-take exactly the reset TRAIN_WORDS of 4096 words (65,536 UI), and a tap with
+take the reset TRAIN_WORDS of 4096 words (65,536 UI), and a tap with
 a stronger correlation takes less.
 
 7. Vref centring

@@ -1,3 +1,6 @@
+// ==============================================================================
+// files.f  logic sources in compile order
+// ==============================================================================
 biaxo_pkg.sv
 biaxo_regs_pkg.sv
 reset_sync.sv
