@@ -12,6 +12,7 @@ os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 os.environ.setdefault("OMP_NUM_THREADS", "1")
 
 import numpy as np
+import scipy.ndimage
 from scipy.special import erfc
 
 from biaxo import channel, prbs
@@ -800,12 +801,10 @@ def statistical_eye(slice_, codes, phases, noise, jitter):
     characteristic = np.ones((len(phases), len(omega)))
     zero = PRE
     for row, phase in enumerate(phases):
-        for stream, values in cursors(slice_, codes, phase).items():
-            if stream == "victim":
-                main[row] = values[zero]
-                values = np.delete(values, zero)
-            for value in values:
-                characteristic[row] *= np.cos(omega * value / 2)
+        values = cursors(slice_, codes, phase)
+        main[row] = values["victim"][zero]
+        others = np.concatenate([np.delete(values["victim"], zero), values["a"], values["b"]])
+        characteristic[row] = np.prod(np.cos(np.outer(others, omega) / 2), axis=0)
     characteristic *= np.exp(-0.5 * (omega * noise) ** 2)
     density = np.fft.fftshift(np.fft.irfft(characteristic, count, axis=1), axes=1)
     below = np.clip(np.cumsum(density, axis=1) - density / 2, 0.0, 1.0)
@@ -821,9 +820,7 @@ def statistical_eye(slice_, codes, phases, noise, jitter):
         half = int(8 * jitter / spacing) + 1
         kernel = np.exp(-0.5 * (np.arange(-half, half + 1) * spacing / jitter) ** 2)
         kernel /= kernel.sum()
-        padded = np.pad(rate, ((half, half), (0, 0)), mode="edge")
-        rate = np.stack([np.convolve(padded[:, column], kernel, mode="valid")
-                         for column in range(count)], axis=1)
+        rate = scipy.ndimage.convolve1d(rate, kernel, axis=0, mode="nearest")
     # the transform leaves a floor near 1e-16, so lower rates are not resolved
     return volts, np.clip(rate, RATE_FLOOR, 0.5)
 
