@@ -4,7 +4,6 @@
 import argparse
 import concurrent.futures
 import json
-import math
 import os
 import re
 import sys
@@ -365,6 +364,8 @@ def noise_figures(folder, run, aperture_ps, vdd):
     bandwidth of 1 / (2 aperture). Slower noise moves the decisions as an
     offset would and is left to the offset trims.
     """
+    if "Using KLU" in run.log:
+        raise spice.SpiceError("noise deck ran with KLU, which breaks .noise")
     rows = spice.echoed(run.log, "balance")
     usable = [row for row in rows if abs(row[1]) < 1e-3 and 0.2 * vdd < row[2] < 0.8 * vdd]
     if not usable:

@@ -30,7 +30,6 @@ CANCELLERS = ("a0", "a1", "b0", "b1")
 CODE_NAMES = ("edge", "tail_trim", "cmp_trim", "post", "a0", "a1", "b0", "b1", "vref", "duty",
               "trim_even", "trim_odd", "trim_err", "threshold")
 CODE_LIMITS = {"edge": 3, "vref": 31, "threshold": 127}
-END_MARGIN = 4
 NEIGHBOUR_FAR_OHM = 50.0
 TRAINING_OFFSETS = {"a": 10922, "b": 21845}
 
@@ -43,7 +42,6 @@ JITTER_HALF = 8
 JITTER_GRID = np.arange(-JITTER_HALF, JITTER_HALF + 1) * STEP
 RATE_FLOOR = 1e-15
 VOLT_STEP = 0.1e-3
-VOLT_SPAN = 0.6
 
 
 class ParameterError(ValueError):
@@ -212,7 +210,6 @@ class Slice:
         self.driver = params["driver"]
         self.receiver = params["receiver"]
         self.tail = params["tail"]
-        self.vdd = params["vdd_v"]
         self.time = (np.arange(WINDOW) * STEP) - ORIGIN
         self.impedance = _transimpedance(self.driver["output_ohm"], self.driver["output_ff"],
                                          self.receiver["termination_ohm"])
@@ -237,7 +234,7 @@ class Slice:
         return np.interp(self.time, times, shape, left=0.0, right=1.0)
 
     def _far(self, current, row, column):
-        """Voltage at pad `row` for a sink current step into pad `column`, filtered by nothing."""
+        """Voltage at pad `row` for a sink current into pad `column`."""
         spectrum = np.fft.rfft(np.diff(current, prepend=0.0))
         return -np.cumsum(np.fft.irfft(self.impedance[:, row, column] * spectrum, WINDOW))
 
@@ -462,7 +459,6 @@ def slicer_samples(slice_, codes, streams, phases, first=0, only=None):
 
 
 FEXT_SOURCES = ("a0", "a1", "b0", "b1", "a_main", "a_post", "b_main", "b_post")
-VICTIM_SOURCES = ("main", "post")
 
 
 # ==============================================================================

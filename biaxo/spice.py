@@ -8,7 +8,6 @@ from pathlib import Path
 from typing import NamedTuple
 
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
-STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 
 class SpiceError(RuntimeError):
