@@ -15,12 +15,20 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 import numpy as np  # noqa: E402
+from scipy.stats import binom  # noqa: E402
 
 from biaxo import harness, model  # noqa: E402
 
 PARAMS = ROOT / "tests" / "cases" / "model_tt.json"
 WORKERS = 2
-VOTES = 31
+# decisions per code in the model scans, and the share taken as uncertain
+COARSE = 15
+FINE = 200
+REACH = 8
+UNCERTAIN = 0.02
+FALL = 0.3
+# each 16-bit word holds eight decisions of every sampler
+DECISIONS_PER_WORD = 8
 DUTY_TOLERANCE_PCT = 2.0
 END_MARGIN = 4
 MID = 32
@@ -66,16 +74,35 @@ def cases(params):
 # Expected results from the model
 # ------------------------------------------------------------------------------
 def boundary(ones):
-    """First code whose decisions are mostly 1, for decisions that rise with the code."""
-    above = np.nonzero(np.asarray(ones) > 0.5)[0]
-    if len(above) == 0 or len(above) == 64 or not np.all(np.diff(above) == 1) or above[-1] != 63:
-        raise BenchError("model decisions do not toggle once over the trim range")
-    return int(above[0])
+    """Code at which decisions that rise with the code turn mostly to 1."""
+    ones = np.asarray(ones, dtype=float)
+    if len(ones) != 64 or not ones[0] < 0.5 < ones[-1]:
+        raise BenchError("model decisions do not toggle within the trim range")
+    if np.any(np.diff(ones) < -FALL):
+        raise BenchError("model decisions do not rise with the code")
+    return int(np.count_nonzero(ones <= 0.5))
 
 
-def near_boundary(code, edge):
-    """An engine that steps until its decision toggles ends on either side of the edge."""
-    return edge - 2 <= code <= edge + 1
+def accepted(ones, votes=1):
+    """Codes where a search that steps until its majority vote toggles may end.
+
+    It ends one step past the first vote that differs, so a step either side
+    of the boundary, and anywhere the model's noise leaves a vote of `votes`
+    decisions uncertain, with one step beyond.
+    """
+    vote = binom.sf(votes // 2, votes, np.clip(np.asarray(ones, dtype=float), 0.0, 1.0))
+    edge = boundary(vote)
+    uncertain = [code for code, one in enumerate(vote) if UNCERTAIN <= one <= 1 - UNCERTAIN]
+    return min(uncertain + [edge - 1]) - 1, max(uncertain + [edge]) + 1
+
+
+def decision_curve(decide, coarse=COARSE, fine=FINE):
+    """Share of 1 decisions at every code, finer where they toggle."""
+    ones = [np.mean([decide(code) for _ in range(coarse)]) for code in range(64)]
+    edge = boundary(ones)
+    for code in range(max(0, edge - REACH), min(64, edge + REACH + 1)):
+        ones[code] = np.mean([decide(code) for _ in range(fine)])
+    return ones
 
 
 def lane_of(params, options):
@@ -83,30 +110,27 @@ def lane_of(params, options):
     return model.Lane(params, seed=7, **{name: options[name] for name in names if name in options})
 
 
-def comparator_edges(params, options, cmp_trim):
-    """Comparator trim and tail trim at which the model's comparator toggles."""
+def comparator_ranges(params, options, cmp_trim, votes):
+    """Accepted comparator trims and tail trims on the model's comparator."""
     lane = lane_of(params, options)
-    offset = [np.mean([lane.comparator(32, code, 1) for _ in range(VOTES)]) for code in range(64)]
-    tail = [np.mean([lane.comparator(code, cmp_trim, 0) for _ in range(VOTES)]) for code in range(64)]
-    return boundary(offset), boundary(tail)
+    offset = decision_curve(lambda code: lane.comparator(32, code, 1))
+    tail = decision_curve(lambda code: lane.comparator(code, cmp_trim, 0))
+    return accepted(offset, votes), accepted(tail, votes)
 
 
-def sampler_edges(params, options, codes):
-    """Trim of each sampler at which its decision on the shorted input turns to 0."""
+def sampler_ranges(params, options, codes, votes):
+    """Accepted trims of each sampler, whose decision on the shorted input falls with its trim."""
     lane = lane_of(params, options)
     zeros = np.zeros(8, dtype=int)
-    edges = {}
+    pick = {"even": lambda data, error: data[0::2], "odd": lambda data, error: data[1::2],
+            "err": lambda data, error: error}
+    ranges = {}
     for sampler in SAMPLERS:
-        ones = []
-        for code in range(64):
+        def decide(code):
             trial = dict(codes, cal=1, threshold=64, **{f"trim_{sampler}": code})
-            decisions = []
-            for _ in range(4):
-                data, error = lane.word(zeros, zeros, zeros, trial)
-                decisions += {"even": data[0::2], "odd": data[1::2], "err": error}[sampler]
-            ones.append(1.0 - np.mean(decisions))
-        edges[sampler] = boundary(ones)
-    return edges
+            return 1 - np.mean(pick[sampler](*lane.word(zeros, zeros, zeros, trial)))
+        ranges[sampler] = accepted(decision_curve(decide, COARSE // 4 + 1, FINE // 4), votes)
+    return ranges
 
 
 # ------------------------------------------------------------------------------
@@ -151,12 +175,12 @@ def check_reset(context, result):
 
 def check_tx_trims(context, result):
     codes = result["codes"]
-    cmp_edge, tail_edge = comparator_edges(context["params"], result["options"], codes["cmp_trim"])
+    ranges = comparator_ranges(context["params"], result["options"], codes["cmp_trim"],
+                               result["registers"]["TX_VOTES"])
     misses = []
-    if not near_boundary(codes["cmp_trim"], cmp_edge):
-        misses.append(f"cmp_trim {codes['cmp_trim']}, model toggles at {cmp_edge}")
-    if not near_boundary(codes["tail_trim"], tail_edge):
-        misses.append(f"tail_trim {codes['tail_trim']}, model toggles at {tail_edge}")
+    for name, (low, high) in zip(("cmp_trim", "tail_trim"), ranges):
+        if not low <= codes[name] <= high:
+            misses.append(f"{name} {codes[name]}, model toggles within {low} to {high}")
     return misses
 
 
@@ -177,10 +201,12 @@ def check_bringup(context, result):
     misses += flags_set(status, ["STATE.DONE", "STATE.LOCK"])
     misses += tx_relayed(result) + check_tx_trims(context, result)
 
-    edges = sampler_edges(context["params"], result["options"], codes)
-    for sampler in SAMPLERS:
-        if not near_boundary(codes[f"trim_{sampler}"], edges[sampler]):
-            misses.append(f"trim_{sampler} {codes[f'trim_{sampler}']}, model toggles at {edges[sampler]}")
+    ranges = sampler_ranges(context["params"], result["options"], codes,
+                            result["registers"]["CAL_VOTES"] * DECISIONS_PER_WORD)
+    for sampler, (low, high) in ranges.items():
+        code = codes[f"trim_{sampler}"]
+        if not low <= code <= high:
+            misses.append(f"trim_{sampler} {code}, model toggles within {low} to {high}")
     misses += duty_misses(context, result)
 
     for name in model.CANCELLERS:

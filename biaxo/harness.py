@@ -301,18 +301,20 @@ def simulator_environment(folder, case_file):
         raise HarnessError("no libpython for cocotb")
     env = dict(os.environ)
     env.update({
-        "GPI_USERS":               f"{library};{cocotb_tools.config.pygpi_entry_point()}",
-        "PYGPI_PYTHON_BIN":        sys.executable,
-        "PYTHONPATH":              os.pathsep.join([str(BENCH), str(ROOT)]),
-        "PYTHONDONTWRITEBYTECODE": "1",
-        "COCOTB_TOPLEVEL":         "biaxo_bench",
-        "COCOTB_TEST_MODULES":     BENCH_MODULE,
-        "TOPLEVEL_LANG":           "verilog",
-        "COCOTB_RESULTS_FILE":     str(folder / "results.xml"),
-        "COCOTB_RANDOM_SEED":      "1",
-        "BIAXO_CASE":              str(case_file),
-        "OPENBLAS_NUM_THREADS":    "1",
-        "OMP_NUM_THREADS":         "1",
+        "GPI_USERS":                       f"{library};{cocotb_tools.config.pygpi_entry_point()}",
+        "PYGPI_PYTHON_BIN":                sys.executable,
+        "PYTHONPATH":                      os.pathsep.join([str(BENCH), str(ROOT)]),
+        "PYTHONDONTWRITEBYTECODE":         "1",
+        "COCOTB_TOPLEVEL":                 "biaxo_bench",
+        "COCOTB_TEST_MODULES":             BENCH_MODULE,
+        "TOPLEVEL_LANG":                   "verilog",
+        "COCOTB_RESULTS_FILE":             str(folder / "results.xml"),
+        "COCOTB_RANDOM_SEED":              "1",
+        # no assertion rewriting, which recompiles every module the bench imports
+        "COCOTB_REWRITE_ASSERTION_FILES":  "",
+        "BIAXO_CASE":                      str(case_file),
+        "OPENBLAS_NUM_THREADS":            "1",
+        "OMP_NUM_THREADS":                 "1",
     })
     return env, cocotb_tools.config.lib_entry("vpi", "icarus")
 

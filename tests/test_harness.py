@@ -318,6 +318,8 @@ def test_boundary_of_rising_decisions(script):
     ones = [0.0] * 40 + [0.4, 0.6] + [1.0] * 22
     assert script.boundary(ones) == 41
     assert script.boundary([0.0] * 5 + [1.0] * 59) == 5
+    # noise around one half does not move it by more than a code
+    assert script.boundary([0.0] * 40 + [0.52, 0.48, 0.7] + [1.0] * 21) == 41
 
 
 @pytest.mark.parametrize("ones", [
@@ -325,15 +327,21 @@ def test_boundary_of_rising_decisions(script):
     [0.0] * 64,                           # never toggles
     [1.0] * 64,
     [0.0] * 20 + [1.0] * 10 + [0.0] * 4 + [1.0] * 30,
+    [0.0] * 40 + [1.0] * 23,              # one code short
 ])
 def test_boundary_needs_one_rising_toggle(script, ones):
     with pytest.raises(script.BenchError):
         script.boundary(ones)
 
 
-def test_engine_ends_next_to_the_boundary(script):
-    assert [script.near_boundary(code, 41) for code in (38, 39, 40, 41, 42, 43)] == \
-        [False, True, True, True, True, False]
+def test_accepted_codes_around_the_toggle(script):
+    # a sharp toggle: the search ends a step either side, one more allowed
+    assert script.accepted([0.0] * 41 + [1.0] * 23) == (39, 42)
+
+    # noisy codes 31 to 35 widen it, a share below 2 % does not
+    ones = [0.0] * 30 + [0.11, 0.29, 0.52, 0.79, 0.88, 0.985] + [1.0] * 28
+    assert ones[30:36] == [0.11, 0.29, 0.52, 0.79, 0.88, 0.985]
+    assert script.accepted(ones) == (29, 35)
 
 
 def test_wrap_of_a_trim_is_found(script):
