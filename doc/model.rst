@@ -75,7 +75,7 @@ The even and error samplers take bit k at
 
    t_k = k UI + t_cross + ((skew + t_clk(duty) + t_ap) mod UI)
 
-after the victim's d crossing of bit k, where t_cross is the far pad's mean
+from the victim's d crossing of bit 0, where t_cross is the far pad's mean
 crossing for a 0101 pattern, skew the clock lane's fixed skew (set at tt in the
 lane bench), t_clk the RX clock path's delay at the duty code and t_ap the
 aperture delay. The odd sampler takes the next bit D x 2 UI later, D being
@@ -222,7 +222,9 @@ parameters came from ``python3 -m biaxo.blockruns --corner CORNER`` (header
 from the kit's corner libraries, cells/ on the schematic), the codes from the
 logic's bring-up in ``biaxo.harness.run`` on those parameters, and the figures
 from ``biaxo.model.report`` with the fixed-RC case at edge code 0, where tt
-chose it. The sign-off bench ``model`` had not run them yet.
+chose it. ``signoff sim signoff/biaxo.toml model --corner tt`` gave the same
+figures at tt (the same Newton iterations and time points in its block runs).
+Slow and fast were not run through the sign-off bench.
 
 ================================  ========  ========  ========
 Figure                            tt        slow      fast
