@@ -380,10 +380,11 @@ def plot_training(result, path):
     for name in harness.TAPS:
         values = trace[name] + [trace[name][-1]]
         codes_axes.step(ui / 1e3, values, where="post", linewidth=0.9, label=name)
-    codes_axes.axvline(training["converged_ui"] / 1e3, color="black", linewidth=0.6, linestyle=":")
+    codes_axes.axvline(training["converged_ui"] / 1e3, color="black", linewidth=0.6, linestyle=":",
+                       label="settled")
     codes_axes.set_ylim(0, 63)
     codes_axes.set_ylabel("code")
-    codes_axes.legend(ncol=5, fontsize=7, loc="upper center")
+    codes_axes.legend(ncol=6, fontsize=7, loc="upper center")
     edge_axes.step(ui / 1e3, trace["edge"] + [trace["edge"][-1]], where="post", color="black",
                    linewidth=0.9)
     edge_axes.set_ylim(-0.5, 3.5)
