@@ -49,6 +49,8 @@ class BenchError(RuntimeError):
 def cases(params):
     """Name, harness case, options and check of every case."""
     receiver, tail = params["receiver"], params["tail"]
+
+    # negative offsets, which the trims must answer by stepping up to code 63
     sampler_offset = -BEYOND_RANGE * 32 * receiver["trim_step_mv"]
     comparator_offset = -BEYOND_RANGE * 32 * tail["comparator_trim_step_mv"]
     table = [
