@@ -2,7 +2,6 @@
 # test_harness.py  neighbour bits, port list, unknowns and training trace
 # ==============================================================================
 
-import shutil
 from pathlib import Path
 
 import numpy as np
@@ -254,7 +253,6 @@ def test_garbled_trace_fails(damage):
 # ==============================================================================
 
 TT = Path(__file__).resolve().parent / "cases" / "model_tt.json"
-simulator = pytest.mark.skipif(shutil.which("iverilog") is None, reason="needs Icarus Verilog")
 
 
 @pytest.mark.parametrize("case, options", [
@@ -273,7 +271,6 @@ def test_missing_parameter_file_fails(tmp_path):
         harness.run(tmp_path / "absent.json", tmp_path / "run")
 
 
-@simulator
 def test_garbled_parameter_file_fails(tmp_path):
     garbled = tmp_path / "params.json"
     garbled.write_text(TT.read_text()[:4000])
@@ -281,13 +278,11 @@ def test_garbled_parameter_file_fails(tmp_path):
         harness.run(garbled, tmp_path / "run", "reset")
 
 
-@simulator
 def test_cycle_limit_fails(tmp_path):
     with pytest.raises(HarnessError, match="ended early"):
         harness.run(TT, tmp_path, "bringup", max_cycles=200)
 
 
-@simulator
 def test_reset_leaves_no_unknown_output(tmp_path):
     result = harness.run(TT, tmp_path, "reset")
     assert result["unknown_outputs"] == []
