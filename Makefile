@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 PACKAGES := build/python-packages.stamp
 
-.PHONY: all build tables channel test pytest signoff pending lane clean
+.PHONY: all build tables channel registers test pytest signoff pending lane clean
 
 all: build
 
@@ -21,10 +21,13 @@ $(PACKAGES): pyproject.toml
 # ------------------------------------------------------------------------------
 # Build from source
 # ------------------------------------------------------------------------------
-build: tables channel
+build: tables channel registers
 
 tables: $(PACKAGES)
 	$(PYTHON) tools/sweep_tables.py --out build/tables
+
+registers: $(PACKAGES)
+	$(PYTHON) tools/registers.py --check
 
 channel: $(PACKAGES)
 	$(PYTHON) -m biaxo.channel --ladder channel/ladder.sp

@@ -143,7 +143,7 @@ Address  Register   Access  Bits  Field         Reset  Function
 0xB      B0         rw      5:0   CODE          32     b0
 0xC      B1         rw      5:0   CODE          32     b1
 0xD      SETTLE     rw      7:0   CYCLES        16     Word clock cycles
-0xE      VOTES      rw      3:0   COUNT         7      Decisions, 1 to 15
+0xE      VOTES      rw      3:0   COUNT         15     Decisions, 1 to 15
 0xF      TIMEOUT    rw      10:0  CYCLES16      512    Units of 16 word clock cycles
 =======  =========  ======  ====  ============  =====  ============================================================
 
@@ -371,7 +371,7 @@ Address  Register      Access  Bits   Field          Reset  Function
 0x2B     TX_SEED_LOW   rw      10:0   SEED           2047   Seed as the first bits sent, MSB first
 0x2C     TX_SEED_HIGH  rw      3:0    SEED           15     Seed bits 14 to 11
 0x2D     TX_SETTLE     rw      7:0    CYCLES         16     TX word clock cycles
-0x2E     TX_VOTES      rw      3:0    COUNT          7      Decisions, 1 to 15
+0x2E     TX_VOTES      rw      3:0    COUNT          15     Decisions, 1 to 15
 0x2F     TX_TIMEOUT    rw      10:0   CYCLES16       512    Units of 16 TX word clock cycles
 0x30     ERRORS_LOW    ro      15:0   COUNT          0      Errors
 0x31     ERRORS_HIGH   ro      15:0   COUNT          0      Errors
