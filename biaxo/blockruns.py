@@ -186,7 +186,8 @@ def tail_figures(run):
     # i(vpad) falls as the driver sinks more from the pad
     units = {tap: (taps[0] - taps[number]) / 63 * 1e6
              for number, tap in enumerate(TAP_OF_MUX.values(), 1)}
-    if not 15 < ohm < 40 or min(units.values()) <= 0:
+    # a tap with its sign reversed is kept, so that its rows show it
+    if not 15 < ohm < 40 or min(abs(unit) for unit in units.values()) < 1:
         raise spice.SpiceError(f"tail deck: replica {ohm:.2f} ohm, tap units {units}")
     # the trim is binary weighted and nearly linear, so the codes between are interpolated
     drop = np.interp(np.arange(64), TRIM_CODES, [row[1] * 1e3 for row in drops])

@@ -136,7 +136,9 @@ def validate(params):
     for tap in TAPS:
         if tap not in driver["tap_unit_ua"]:
             raise ParameterError(f"driver.tap_unit_ua.{tap} is missing")
-        _numbers([driver["tap_unit_ua"][tap]], f"driver.tap_unit_ua.{tap}", positive=True)
+        # a unit below zero is a tap wired with its sign reversed, which the rows must show
+        if _numbers([driver["tap_unit_ua"][tap]], f"driver.tap_unit_ua.{tap}")[0] == 0:
+            raise ParameterError(f"driver.tap_unit_ua.{tap} is zero")
     _numbers(tail["tail_ma"], "tail.tail_ma", 64, positive=True)
     _numbers(receiver["vref_below_vdd_mv"], "receiver.vref_below_vdd_mv", 32)
     for duty in ("42", "50", "58"):
@@ -290,7 +292,7 @@ class Slice:
     def pad_mean_v(self, trim):
         """Far pad's mean against vdd, every line's driver at its mean current."""
         scale = self.scale(trim)
-        unit = np.mean([self.driver["tap_unit_ua"][tap] for tap in TAPS]) * 1e-6
+        unit = np.mean([abs(self.driver["tap_unit_ua"][tap]) for tap in TAPS]) * 1e-6
         mean = scale * (self.driver["main_ma"] * 1e-3 + 5 * 63 * unit) / 2
         return float(-mean * np.real(self.impedance[0, 4, :3]).sum())
 

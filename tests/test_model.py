@@ -453,9 +453,12 @@ def test_tail_figures_of_a_known_replica():
     assert figures["drop_mv"][20] == pytest.approx(25 * 8e-3 * 1e3)
     with pytest.raises(spice.SpiceError):
         blockruns.tail_figures(fake_run(lines[1:]))
+    # a tap wired with its sign reversed keeps its sign, a dead tap fails
     flipped = lines[:-5] + [f"tap {number} {-2e-3 + 63 * 13e-6:.9f}" for number in range(1, 6)]
+    assert blockruns.tail_figures(fake_run(flipped))["tap_unit_ua"]["a0"] == pytest.approx(-13.0)
+    dead = lines[:-5] + [f"tap {number} -2e-3" for number in range(1, 6)]
     with pytest.raises(spice.SpiceError):
-        blockruns.tail_figures(fake_run(flipped))
+        blockruns.tail_figures(fake_run(dead))
 
 
 def test_front_figures_need_a_rising_vref():
