@@ -1,4 +1,4 @@
-tx_driver testbench, driver from tx_bias into a resistive channel stand-in
+tx_driver testbench, driver from tx_bias and the data mux into a channel stand-in
 * ==============================================================================
 * tx_driver.sp  driver levels, edges, taps and replica current
 * ==============================================================================
@@ -23,8 +23,6 @@ v_trim3   trim3  0  dc 0
 v_trim4   trim4  0  dc 0
 v_trim5   trim5  0  dc {vdd}
 xbias iref trim0 trim1 trim2 trim3 trim4 trim5 vbn vbc vdd 0 tx_bias
-* vbc is loaded by one CML tail unit
-xm_vbc_load vbench vbc 0 0 sg13_lv_nmos w=4u l=0.5u
 
 * ------------------------------------------------------------------------------
 * Tap codes, all at mid code 32
@@ -58,12 +56,64 @@ i_rep_inj vbench rep  dc 0
 i_pad_inj vbench pad  dc 0
 
 * ------------------------------------------------------------------------------
-* CML data through 200 ohm, 40 ps edges
+* d from the data mux
 * ------------------------------------------------------------------------------
-* d holds 1 until 11 ns while dd and the neighbours switch, then every stream
+* d holds 1 until 11 ns, repeats a balanced 16-bit pattern from 11 to 25 ns,
+* then sends 1100 repeated with the edge code at 0, 1, 2 and 3 from 0, 29.5,
+* 33.5 and 37.5 ns. The mux has its own supply, so the supply figures are the
+* driver's. Its outputs reach d through 10 ohm of wire, whose drop gives the
+* input charge.
+v_mux     vmux   0  {vdd}
+
+.subckt bench_inv a y vb wn=1u wp=2u
+xn y a 0  0  sg13_lv_nmos w={wn} l=0.13u
+xp y a vb vb sg13_lv_pmos w={wp} l=0.13u
+.ends bench_inv
+
+* CML clock through the clock buffer's 293 ohm, crossings at 1.0 ns + k x 0.5 ns
+v_ck_p    src_ck_p 0 pulse({vdd-0.6} {vdd} 0.98n 40p 40p 460p 1n)
+v_ck_n    src_ck_n 0 pulse({vdd} {vdd-0.6} 0.98n 40p 40p 460p 1n)
+r_ck_p    src_ck_p ck_p 293
+r_ck_n    src_ck_n ck_n 293
+
+* CMOS data from inverters sized as the serialiser outputs, each input
+* changing 100 ps after the clock edge that deselects it
+v_in0 src_in0 0 dc {vdd} pwl(
++ 0n {vdd} 10.58n {vdd} 10.62n 0 12.58n 0 12.62n {vdd} 14.58n {vdd} 14.62n 0
++ 15.58n 0 15.62n {vdd} 18.58n {vdd} 18.62n 0 20.58n 0 20.62n {vdd}
++ 22.58n {vdd} 22.62n 0 23.58n 0 23.62n {vdd} 25.58n {vdd} 25.62n 0 26.58n 0
++ 26.62n {vdd} 27.58n {vdd} 27.62n 0 28.58n 0 28.62n {vdd} 29.58n {vdd}
++ 29.62n 0 30.58n 0 30.62n {vdd} 31.58n {vdd} 31.62n 0 32.58n 0 32.62n {vdd}
++ 33.58n {vdd} 33.62n 0 34.58n 0 34.62n {vdd} 35.58n {vdd} 35.62n 0 36.58n 0
++ 36.62n {vdd} 37.58n {vdd} 37.62n 0 38.58n 0 38.62n {vdd} 39.58n {vdd}
++ 39.62n 0 40.58n 0 40.62n {vdd} )
+v_in1 src_in1 0 dc {vdd} pwl(
++ 0n {vdd} 11.08n {vdd} 11.12n 0 15.08n 0 15.12n {vdd} 16.08n {vdd} 16.12n 0
++ 17.08n 0 17.12n {vdd} 19.08n {vdd} 19.12n 0 23.08n 0 23.12n {vdd}
++ 24.08n {vdd} 24.12n 0 25.08n 0 25.12n {vdd} 26.08n {vdd} 26.12n 0 27.08n 0
++ 27.12n {vdd} 28.08n {vdd} 28.12n 0 29.08n 0 29.12n {vdd} 30.08n {vdd}
++ 30.12n 0 31.08n 0 31.12n {vdd} 32.08n {vdd} 32.12n 0 33.08n 0 33.12n {vdd}
++ 34.08n {vdd} 34.12n 0 35.08n 0 35.12n {vdd} 36.08n {vdd} 36.12n 0 37.08n 0
++ 37.12n {vdd} 38.08n {vdd} 38.12n 0 39.08n 0 39.12n {vdd} 40.08n {vdd}
++ 40.12n 0 41.08n 0 41.12n {vdd} )
+xi_in0_n  src_in0 in0_n vbench bench_inv wn=1u wp=2u
+xi_in0_p  in0_n   in0_p vbench bench_inv wn=3u wp=6u
+xi_in1_n  src_in1 in1_n vbench bench_inv wn=1u wp=2u
+xi_in1_p  in1_n   in1_p vbench bench_inv wn=3u wp=6u
+
+* edge code, CMOS levels
+v_edge0   edge0 0 pwl(0 0 29.5n 0 29.54n {vdd} 33.5n {vdd} 33.54n 0 37.5n 0 37.54n {vdd})
+v_edge1   edge1 0 pwl(0 0 33.5n 0 33.54n {vdd})
+
+xmux in0_p in0_n in1_p in1_n ck_p ck_n vbc edge0 edge1 mux_p mux_n vmux 0 tx_mux_cml
+r_d_p     mux_p d_p 10
+r_d_n     mux_n d_n 10
+
+* ------------------------------------------------------------------------------
+* CML data for dd and the neighbours through 200 ohm, 40 ps edges
+* ------------------------------------------------------------------------------
+* dd and the neighbours switch from the start, then from 11 ns every stream
 * repeats a balanced 16-bit pattern. The neighbours launch 250 ps late.
-r_d_p     src_d_p   d_p   200
-r_d_n     src_d_n   d_n   200
 r_dd_p    src_dd_p  dd_p  200
 r_dd_n    src_dd_n  dd_n  200
 r_a_p     src_a_p   a_p   200
@@ -75,22 +125,6 @@ r_b_n     src_b_n   b_n   200
 r_bd_p    src_bd_p  bd_p  200
 r_bd_n    src_bd_n  bd_n  200
 
-v_d_p src_d_p 0 dc {vdd} pwl(
-+ 0n {vdd} 10.98n {vdd} 11.02n {vdd-0.6} 12.98n {vdd-0.6} 13.02n {vdd}
-+ 13.48n {vdd} 13.52n {vdd-0.6} 13.98n {vdd-0.6} 14.02n {vdd} 14.48n {vdd}
-+ 14.52n {vdd-0.6} 15.48n {vdd-0.6} 15.52n {vdd} 16.48n {vdd} 16.52n {vdd-0.6}
-+ 16.98n {vdd-0.6} 17.02n {vdd} 18.98n {vdd} 19.02n {vdd-0.6} 20.98n {vdd-0.6}
-+ 21.02n {vdd} 21.48n {vdd} 21.52n {vdd-0.6} 21.98n {vdd-0.6} 22.02n {vdd}
-+ 22.48n {vdd} 22.52n {vdd-0.6} 23.48n {vdd-0.6} 23.52n {vdd} 24.48n {vdd}
-+ 24.52n {vdd-0.6} 24.98n {vdd-0.6} 25.02n {vdd} )
-v_d_n src_d_n 0 dc {vdd-0.6} pwl(
-+ 0n {vdd-0.6} 10.98n {vdd-0.6} 11.02n {vdd} 12.98n {vdd} 13.02n {vdd-0.6}
-+ 13.48n {vdd-0.6} 13.52n {vdd} 13.98n {vdd} 14.02n {vdd-0.6} 14.48n {vdd-0.6}
-+ 14.52n {vdd} 15.48n {vdd} 15.52n {vdd-0.6} 16.48n {vdd-0.6} 16.52n {vdd}
-+ 16.98n {vdd} 17.02n {vdd-0.6} 18.98n {vdd-0.6} 19.02n {vdd} 20.98n {vdd}
-+ 21.02n {vdd-0.6} 21.48n {vdd-0.6} 21.52n {vdd} 21.98n {vdd} 22.02n {vdd-0.6}
-+ 22.48n {vdd-0.6} 22.52n {vdd} 23.48n {vdd} 23.52n {vdd-0.6} 24.48n {vdd-0.6}
-+ 24.52n {vdd} 24.98n {vdd} 25.02n {vdd-0.6} )
 v_dd_p src_dd_p 0 dc {vdd} pwl(
 + 0n {vdd} 3.48n {vdd} 3.52n {vdd-0.6} 5.48n {vdd-0.6} 5.52n {vdd} 5.98n {vdd}
 + 6.02n {vdd-0.6} 6.48n {vdd-0.6} 6.52n {vdd} 6.98n {vdd} 7.02n {vdd-0.6}
@@ -318,8 +352,8 @@ alter v_code_lo dc = $vdd_v
 foreach k 0 1 2 3 4 5
   alter v_post$k dc = 0
 end
-alter v_d_p dc = $vdd_v
-alter v_d_n dc = $cml_low
+alter v_in0 dc = $vdd_v
+alter v_in1 dc = $vdd_v
 alter v_dd_p dc = $vdd_v
 alter v_dd_n dc = $cml_low
 alter v_a_p dc = $vdd_v
@@ -333,8 +367,8 @@ alter v_bd_n dc = $cml_low
 op
 let x = v(pad)
 set pad_all_one = $&x
-alter v_d_p dc = $cml_low
-alter v_d_n dc = $vdd_v
+alter v_in0 dc = 0
+alter v_in1 dc = 0
 alter v_dd_p dc = $cml_low
 alter v_dd_n dc = $vdd_v
 alter v_a_p dc = $cml_low
@@ -355,8 +389,8 @@ foreach k 0 1 2 3 4 5
   let level = $vdd_v*(floor(32/2^$k) - 2*floor(32/2^($k+1)))
   alter v_post$k dc = $&level
 end
-alter v_d_p dc = $vdd_v
-alter v_d_n dc = $cml_low
+alter v_in0 dc = $vdd_v
+alter v_in1 dc = $vdd_v
 alter v_dd_p dc = $vdd_v
 alter v_dd_n dc = $cml_low
 alter v_a_p dc = $cml_low
@@ -369,9 +403,9 @@ alter v_bd_p dc = $cml_low
 alter v_bd_n dc = $vdd_v
 
 * transient, mid codes
-save v(pad) v(rep) i(v_drv) v(src_d_p) v(src_d_n) v(d_p) v(d_n)
+save v(pad) v(rep) i(v_drv) i(v_mux) v(mux_p) v(mux_n) v(d_p) v(d_n)
 + v(src_dd_p) v(src_dd_n) v(dd_p) v(dd_n)
-tran 2p 25n 0 4p
+tran 2p 41.5n 0 10p
 
 * replica with d = 1 while dd and the neighbours switch, 2 to 10 ns
 meas tran rep_avg avg v(rep) from=2n to=10n > /dev/null
@@ -393,8 +427,12 @@ meas tran delay_fall_s trig d_diff val=0 fall=1 td=18.9n targ v(pad) val=$&th50 
 meas tran delay_rise_s trig d_diff val=0 rise=1 td=20.9n targ v(pad) val=$&th50 rise=1 td=20.9n > /dev/null
 
 * input charge per side over one edge each way, d_p and dd_p rise late
-let i_d_p  = (v(src_d_p) - v(d_p))/200
-let i_d_n  = (v(src_d_n) - v(d_n))/200
+meas tran d_p_hi avg v(d_p) from=17.6n to=18.95n > /dev/null
+meas tran d_p_lo avg v(d_p) from=19.6n to=20.95n > /dev/null
+meas tran d_n_hi avg v(d_n) from=19.6n to=20.95n > /dev/null
+meas tran d_n_lo avg v(d_n) from=17.6n to=18.95n > /dev/null
+let i_d_p  = (v(mux_p) - v(d_p))/10
+let i_d_n  = (v(mux_n) - v(d_n))/10
 let i_dd_p = (v(src_dd_p) - v(dd_p))/200
 let i_dd_n = (v(src_dd_n) - v(dd_n))/200
 meas tran q_d_p_late   integ i_d_p  from=20.9n to=21.45n > /dev/null
@@ -405,6 +443,93 @@ meas tran q_dd_p_late  integ i_dd_p from=21.4n to=21.95n > /dev/null
 meas tran q_dd_p_early integ i_dd_p from=19.4n to=19.95n > /dev/null
 meas tran q_dd_n_late  integ i_dd_n from=21.4n to=21.95n > /dev/null
 meas tran q_dd_n_early integ i_dd_n from=19.4n to=19.95n > /dev/null
+
+* ------------------------------------------------------------------------------
+* Edge codes
+* ------------------------------------------------------------------------------
+* Code k falls at 28 + 4k ns and rises at 29 + 4k ns, levels from the 250 ps
+* before each edge.
+meas tran mux_avg avg i(v_mux) from=17n to=25n > /dev/null
+let mux_r = (d_p_hi - d_p_lo)/(-mux_avg)
+let cin_d = ((q_d_p_late - q_d_p_early)/(d_p_hi - d_p_lo) + (q_d_n_early - q_d_n_late)/(d_n_hi - d_n_lo))/4
+set edge_failed = 0
+foreach k 0 1 2 3
+  let t_hi = $k*4e-9 + 27.7e-9
+  let t_lo = $k*4e-9 + 28.7e-9
+  let t_fall = $k*4e-9 + 27.95e-9
+  let t_rise = $k*4e-9 + 28.95e-9
+  meas tran e_hi avg v(pad) from=$&t_hi to=$&t_fall > /dev/null
+  meas tran e_lo avg v(pad) from=$&t_lo to=$&t_rise > /dev/null
+  meas tran m_hi avg v(d_p) from=$&t_hi to=$&t_fall > /dev/null
+  meas tran m_lo avg v(d_p) from=$&t_lo to=$&t_rise > /dev/null
+  meas tran n_hi avg v(d_n) from=$&t_lo to=$&t_rise > /dev/null
+  meas tran n_lo avg v(d_n) from=$&t_hi to=$&t_fall > /dev/null
+  let e20 = e_lo + 0.2*(e_hi - e_lo)
+  let e80 = e_lo + 0.8*(e_hi - e_lo)
+  let m20 = m_lo + 0.2*(m_hi - m_lo)
+  let m80 = m_lo + 0.8*(m_hi - m_lo)
+  let n20 = n_lo + 0.2*(n_hi - n_lo)
+  let n80 = n_lo + 0.8*(n_hi - n_lo)
+  let e_fall = -1
+  let e_rise = -1
+  let m_fall = -1
+  let m_rise = -1
+  let n_fall = -1
+  let n_rise = -1
+  meas tran e_fall trig v(pad) val=$&e80 fall=1 td=$&t_fall targ v(pad) val=$&e20 fall=1 td=$&t_fall > /dev/null
+  meas tran e_rise trig v(pad) val=$&e20 rise=1 td=$&t_rise targ v(pad) val=$&e80 rise=1 td=$&t_rise > /dev/null
+  meas tran m_fall trig v(d_p) val=$&m80 fall=1 td=$&t_fall targ v(d_p) val=$&m20 fall=1 td=$&t_fall > /dev/null
+  meas tran m_rise trig v(d_p) val=$&m20 rise=1 td=$&t_rise targ v(d_p) val=$&m80 rise=1 td=$&t_rise > /dev/null
+  meas tran n_rise trig v(d_n) val=$&n20 rise=1 td=$&t_fall targ v(d_n) val=$&n80 rise=1 td=$&t_fall > /dev/null
+  meas tran n_fall trig v(d_n) val=$&n80 fall=1 td=$&t_rise targ v(d_n) val=$&n20 fall=1 td=$&t_rise > /dev/null
+  if e_fall <= 0 | e_rise <= 0 | m_fall <= 0 | m_rise <= 0 | n_fall <= 0 | n_rise <= 0
+    set edge_failed = 1
+  end
+
+  * pad edge, the slower of rise and fall
+  let x = 1e12*e_rise
+  set pad_rise$k = $&x
+  let x = 1e12*e_fall
+  set pad_fall$k = $&x
+  let x = 1e12*e_rise
+  if e_fall > e_rise
+    let x = 1e12*e_fall
+  end
+  set pad_edge$k = $&x
+  let x = 1e3*(e_hi - e_lo)
+  set pad_swing$k = $&x
+
+  * mux edge into the gates, the slowest of its four, and swing, the smaller side
+  let x = m_rise
+  if m_fall > x
+    let x = m_fall
+  end
+  if n_rise > x
+    let x = n_rise
+  end
+  if n_fall > x
+    let x = n_fall
+  end
+  let m_edge = x
+  let x = 1e12*m_edge
+  set mux_edge$k = $&x
+  let x = m_hi - m_lo
+  if n_hi - n_lo < x
+    let x = n_hi - n_lo
+  end
+  set mux_swing$k = $&x
+
+  * equivalent source: a 60 ps linear step through mux_r into a capacitance
+  * beside the gates, the step's own 36 ps taken off in quadrature
+  let x = 1e15*(sqrt(m_edge^2 - (36e-12)^2)/1.3863/mux_r - cin_d)
+  set mux_c$k = $&x
+end
+if $edge_failed > 0
+  echo tx_driver bench: a pad or mux edge at an edge code was not found
+  quit 1
+end
+let x = mux_r
+set mux_r_ohm = $&x
 
 * ------------------------------------------------------------------------------
 * Figures
@@ -435,8 +560,8 @@ let supply_ma         = -1e3*drv_avg
 let power_mw          = -1e3*drv_avg*$vdd_v
 let line_ma           = 1e3*($vdd_v - pad_avg)/50
 let tail_node_v       = $tail_v
-let cin_d_p_ff        = 1e15*(q_d_p_late - q_d_p_early)/1.2
-let cin_d_n_ff        = 1e15*(q_d_n_early - q_d_n_late)/1.2
+let cin_d_p_ff        = 1e15*(q_d_p_late - q_d_p_early)/(2*(d_p_hi - d_p_lo))
+let cin_d_n_ff        = 1e15*(q_d_n_early - q_d_n_late)/(2*(d_n_hi - d_n_lo))
 let cin_dd_p_ff       = 1e15*(q_dd_p_late - q_dd_p_early)/1.2
 let cin_dd_n_ff       = 1e15*(q_dd_n_early - q_dd_n_late)/1.2
 let r_rep_ohm         = $r_rep
@@ -470,6 +595,35 @@ echo "cin_dd_p_ff = $&cin_dd_p_ff"
 echo "cin_dd_n_ff = $&cin_dd_n_ff"
 echo "r_rep_ohm = $&r_rep_ohm"
 echo "r_load_ohm = $&r_load_ohm"
+echo "mux_r_ohm = $mux_r_ohm"
+echo "pad_edge0_ps = $pad_edge0"
+echo "pad_edge1_ps = $pad_edge1"
+echo "pad_edge2_ps = $pad_edge2"
+echo "pad_edge3_ps = $pad_edge3"
+echo "pad_rise0_ps = $pad_rise0"
+echo "pad_rise1_ps = $pad_rise1"
+echo "pad_rise2_ps = $pad_rise2"
+echo "pad_rise3_ps = $pad_rise3"
+echo "pad_fall0_ps = $pad_fall0"
+echo "pad_fall1_ps = $pad_fall1"
+echo "pad_fall2_ps = $pad_fall2"
+echo "pad_fall3_ps = $pad_fall3"
+echo "pad_swing0_mv = $pad_swing0"
+echo "pad_swing1_mv = $pad_swing1"
+echo "pad_swing2_mv = $pad_swing2"
+echo "pad_swing3_mv = $pad_swing3"
+echo "mux_edge0_ps = $mux_edge0"
+echo "mux_edge1_ps = $mux_edge1"
+echo "mux_edge2_ps = $mux_edge2"
+echo "mux_edge3_ps = $mux_edge3"
+echo "mux_swing0_v = $mux_swing0"
+echo "mux_swing1_v = $mux_swing1"
+echo "mux_swing2_v = $mux_swing2"
+echo "mux_swing3_v = $mux_swing3"
+echo "mux_c0_ff = $mux_c0"
+echo "mux_c1_ff = $mux_c1"
+echo "mux_c2_ff = $mux_c2"
+echo "mux_c3_ff = $mux_c3"
 .endc
 
 .end
