@@ -1,6 +1,8 @@
 # ==============================================================================
 # test_channel.py  channel network, ladder and their agreement
 # ==============================================================================
+import functools
+import importlib.util
 import os
 import subprocess
 from pathlib import Path
@@ -15,6 +17,10 @@ from biaxo import channel
 ROOT = Path(__file__).resolve().parents[1]
 LADDER = ROOT / "channel" / "ladder.sp"
 VDD = 1.2
+
+_spec = importlib.util.spec_from_file_location("lane_codes", ROOT / "tools" / "lane_codes.py")
+lane_codes = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(lane_codes)
 
 
 # ------------------------------------------------------------------------------
@@ -152,6 +158,89 @@ def test_delay_is_plausible():
     fastest = channel.TABLE["length_m"] * np.sqrt(
         channel.TABLE["inductance_h_per_m"][1][1] * channel.TABLE["capacitance_f_per_m"][1][1])
     assert 0.8 * fastest < delay < 1.4 * fastest
+
+
+# ------------------------------------------------------------------------------
+# Pad edge code
+# ------------------------------------------------------------------------------
+# Pad 20-80 % rise and fall (ps) at edge codes 0 to 3, figures pad_rise0_ps to
+# pad_fall3_ps of signoff sim signoff/biaxo.toml tx_driver --corner tt, slow
+# and fast, schematic, deck of commit 64b7a7a.
+PAD_EDGES_PS = {
+    "fast": [(43.7, 39.2), (62.6, 56.7), (81.8, 77.7), (101.5, 107.6)],
+    "tt":   [(48.9, 45.0), (71.7, 67.8), (95.6, 93.4), (119.3, 122.9)],
+    "slow": [(60.1, 64.1), (89.8, 99.2), (119.7, 134.7), (148.3, 173.1)],
+}
+CHOSEN_CODE = {"fast": 2, "tt": 1, "slow": 1}
+END_MARGIN = 4
+
+
+@functools.lru_cache(maxsize=None)
+def canceller_codes(edge_20_80_ps):
+    """Least-squares canceller codes of both neighbours for a linear pad edge."""
+    if not edge_20_80_ps > 0:
+        raise ValueError(f"pad edge must be positive, not {edge_20_80_ps}")
+    time, responses = lane_codes.transimpedance(edge_20_80_ps * 1e-12 / 0.6)
+    victim = responses["v"]
+    above = np.flatnonzero(victim > 0.5 * victim.max())
+    instant = 0.5 * (time[above[0]] + time[above[-1]])
+    main = lane_codes.cursors(time, victim, instant)
+    delayed = np.roll(main, 1)
+    delayed[0] = np.interp(instant + (lane_codes.CURSORS[0] - 1) * lane_codes.UI, time, victim)
+    codes = []
+    for name in ("a", "b"):
+        fext = lane_codes.cursors(time, responses[name], instant - lane_codes.SKEW)
+        weights, _ = lane_codes.fit(fext, main, delayed)
+        codes += [lane_codes.code_of(weight) for weight in weights]
+    return tuple(codes)
+
+
+def end_distance(codes):
+    return min(min(code, 63 - code) for code in codes)
+
+
+def first_code_with_headroom(edges):
+    """The sequencer's choice: the fastest edge code that keeps every code off the ends."""
+    for code, (rise, fall) in enumerate(edges):
+        if end_distance(canceller_codes(min(rise, fall))) >= END_MARGIN:
+            return code
+    return None
+
+
+def test_end_distance_picks_the_nearer_end():
+    assert end_distance((10, 47)) == 10
+    assert end_distance((47, 10)) == 10
+    assert end_distance((0, 32)) == 0
+    assert end_distance((32, 63)) == 0
+    with pytest.raises(ValueError):
+        canceller_codes(0.0)
+
+
+def test_canceller_codes_follow_the_edge():
+    # tools/lane_codes.py on the channel network: linear 0-100 % edges of 40
+    # and 140 ps give (0, 63) and (10, 47)
+    assert canceller_codes(24.0) == (0, 63, 0, 63)
+    assert canceller_codes(84.0) == (10, 47, 10, 47)
+
+
+@pytest.mark.parametrize("corner", ["fast", "tt", "slow"])
+def test_edge_code_lands_in_the_window(corner):
+    # The faster of rise and fall sets the codes, the slower the FEXT floor.
+    edges = PAD_EDGES_PS[corner]
+    chosen = first_code_with_headroom(edges)
+    assert chosen == CHOSEN_CODE[corner]
+    slower = max(edges[chosen])
+    for aggressor in ("a", "b"):
+        assert channel.fext_peak_ratio(slower * 1e-12, aggressor) <= -0.05
+
+
+def test_fastest_edge_needs_the_code():
+    # With no edge capacitors the pad is so fast that both taps of each
+    # neighbour end on their end codes, at every corner.
+    for corner, edges in PAD_EDGES_PS.items():
+        assert end_distance(canceller_codes(min(edges[0]))) < END_MARGIN
+    assert canceller_codes(min(PAD_EDGES_PS["fast"][0])) == (0, 63, 0, 63)
+    assert canceller_codes(min(PAD_EDGES_PS["tt"][0])) == (0, 63, 0, 63)
 
 
 # ------------------------------------------------------------------------------
