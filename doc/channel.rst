@@ -47,8 +47,8 @@ The cross-section is set by three requirements. The lines must be close to
 the 50 ohm terminations at both ends, so the victim's self impedance
 sqrt(L/C) is 52.4 ohm and the outer lines' is 55.9 ohm. The victim's loss
 at 1 GHz must be 4 dB +-0.5 dB, which fixes the copper area. Each
-neighbour's FEXT must peak at 5 % or more of its far-pad swing for an 80 ps
-edge. The narrow spacing and the air above the lines keep the lines
+neighbour's FEXT must peak at 5 % or more of its far-pad swing for the pad
+edge that the edge code gives at each corner. The narrow spacing and the air above the lines keep the lines
 strongly and unequally coupled, so the FEXT is large and inductive.
 
 L and C are taken from a two-dimensional finite-difference solution of
@@ -263,6 +263,15 @@ the aggressor's edge at the far pad and is over within about 150 ps. It is
 followed by a slow tail of about -3 % at 400 ps that decays to -2 % at
 800 ps, where the coupled inductance still carries current through the
 line resistance.
+
+The FEXT peak stays at 5 % or more for linear edges up to 130 ps (20-80 %).
+Below about 63 ps the FEXT at the victim's samples asks more than a
+canceller tap's 10 % of the main tail, so the least-squares canceller codes
+of ``tools/lane_codes.py`` come within 4 codes of an end code. The pad edge
+must therefore lie between 63 and 130 ps, and the data mux's edge code puts
+it there at every corner (the tx_driver datasheet, Section 5). The channel
+test holds the pad edges that the tx_driver testbench measures at the chosen
+code of each corner to both limits.
 
 The victim's pulse response to one 500 ps, 8 mA pulse with 30 ps (20-80 %)
 edges peaks at 140.3 mV, 584 ps after the pulse's first 50 % point, with
