@@ -36,7 +36,7 @@ channel: $(PACKAGES)
 # ------------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------------
-test: build pytest signoff pending
+test: build synth pytest signoff pending
 
 pytest: $(PACKAGES)
 	$(PYTHON) -m pytest -q

@@ -4,9 +4,6 @@
 # ==============================================================================
 import argparse
 import os
-import re
-import resource
-import subprocess
 import sys
 import tomllib
 from pathlib import Path
@@ -16,7 +13,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from biaxo import measure, prbs  # noqa: E402
+from biaxo import measure, prbs, spice  # noqa: E402
+from biaxo.spice import code_pins  # noqa: E402
 
 UI = 500e-12
 PERIOD = 2 * UI
@@ -33,11 +31,12 @@ CML_EDGE = 60e-12
 CODES = ROOT / "benches" / "lane_codes.toml"
 LADDER = ROOT / "channel" / "ladder.sp"
 STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 LAUNCH_NS = 10.0
 # bias and reference voltages of the launch run help the lane's operating point
 SETTLED = {"v(vbn)": ["vbn", "navbn", "nbvbn"], "v(vbc)": ["vbc", "navbc", "nbvbc"],
            "v(vref)": ["vref"]}
+CODE_NAMES = ("edge", "tail_trim", "post", "a0", "a1", "b0", "b1", "vref", "duty",
+              "trim_even", "trim_odd", "trim_err", "threshold")
 TAPS = (("post", "post"), ("ca0_", "a0"), ("ca1_", "a1"), ("cb0_", "b0"), ("cb1_", "b1"))
 
 
@@ -48,16 +47,6 @@ class LaneError(RuntimeError):
 # ------------------------------------------------------------------------------
 # Bench sources
 # ------------------------------------------------------------------------------
-def code_pins(prefix, code, width):
-    """Static code pins tied to the bench rails through 1 ohm."""
-    if not 0 <= code < 2 ** width:
-        raise LaneError(f"code {code} does not fit {width} bits")
-    nodes = [f"{prefix}{k}" for k in range(width)]
-    lines = [f"r{node} {node} {'vdd_b' if (code >> k) & 1 else '0'} 1"
-             for k, node in enumerate(nodes)]
-    return nodes, lines
-
-
 def transitions(times, bits, high, low, edge):
     """PWL points of an NRZ stream whose edges are centred on the given times."""
     level = bits[0]
@@ -70,15 +59,28 @@ def transitions(times, bits, high, low, edge):
     return " ".join(f"{t:.6g} {v:.4f}" for t, v in points)
 
 
-def cml_source(name, times, bits, vdd, resistance):
-    """CML pair through resistors equal to the mux's load."""
+def cml_source(name, times, bits, vdd, source):
+    """CML pair with the data mux's output edge at the lane's edge code.
+
+    Each side is a 60 ps step through the mux's load resistance into the
+    capacitance that the mux adds beside the driver's gates at that code,
+    as the tx_driver testbench fits them at the corner.
+    """
     inverted = [1 - bit for bit in bits]
     return [
         f"v{name}p {name}_sp 0 pwl({transitions(times, bits, vdd, vdd - CML_SWING, CML_EDGE)})",
         f"v{name}n {name}_sn 0 pwl({transitions(times, inverted, vdd, vdd - CML_SWING, CML_EDGE)})",
-        f"r{name}p {name}_sp {name}_p {resistance}",
-        f"r{name}n {name}_sn {name}_n {resistance}",
+        f"r{name}p {name}_sp {name}_p {source['ohm']}",
+        f"r{name}n {name}_sn {name}_n {source['ohm']}",
+        f"c{name}p {name}_p 0 {source['ff']}f",
+        f"c{name}n {name}_n 0 {source['ff']}f",
     ]
+
+
+def mux_source(codes, corner):
+    """The mux's equivalent source at the corner and edge code."""
+    table = codes["source"][corner]
+    return {"ohm": table["ohm"], "ff": table["ff"][codes["edge"]]}
 
 
 def supplies(vdd):
@@ -192,21 +194,13 @@ def forwarded_clock(vdd, delay):
 # ------------------------------------------------------------------------------
 # ngspice
 # ------------------------------------------------------------------------------
-def spiceinit(folder):
-    pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-    lines = ["set num_threads=1", "set ng_nomodcheck", "set wr_singlescale", "set wr_vecnames"]
-    lines += [f"osdi {pdk / 'ihp-sg13g2/libs.tech/ngspice/osdi' / model}" for model in OSDI]
-    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
-
-
 def deck(title, header, netlist, body, stop, vectors, output):
-    pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
     saves = " ".join(vectors)
     return "\n".join([
         title,
         f".include {header}",
         f".include {netlist}",
-        f".include {pdk / STDCELLS}",
+        f".include {spice.pdk_root() / STDCELLS}",
         f".include {LADDER}",
         *body,
         ".option reltol=1e-3",
@@ -223,27 +217,11 @@ def deck(title, header, netlist, body, stop, vectors, output):
 
 
 def run_ngspice(folder, name, text):
-    path = folder / f"{name}.sp"
-    path.write_text(text)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder,
-                            capture_output=True, text=True)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    log = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(log)
-    failed = [line for line in log.splitlines()
-              if line.lower().startswith("error") or "simulation(s) aborted" in line.lower()
-              or "timestep too small" in line.lower()]
-    if result.returncode != 0 or failed:
-        raise LaneError(f"ngspice failed on {name} (exit {result.returncode}): "
-                        + "; ".join(failed[:5]))
-    cost = {"cpu": (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)}
-    for key, label in (("iterations", "Total iterations"), ("points", "Transient timepoints")):
-        found = re.findall(rf"^{label} = (\d+)", log, re.MULTILINE)
-        if len(found) != 1:
-            raise LaneError(f"{name}: ngspice printed {len(found)} lines of '{label}'")
-        cost[key] = int(found[0])
-    return cost
+    """One ngspice run; its cost as CPU seconds, Newton iterations and time points."""
+    result = spice.run(folder, name, text)
+    if result.iterations == 0 or result.points == 0:
+        raise LaneError(f"{name}: ngspice printed no iteration or time-point count")
+    return {"cpu": result.cpu_s, "iterations": result.iterations, "points": result.points}
 
 
 def circular_phase(times, period):
@@ -274,13 +252,13 @@ def midlevel_crossings(t, v, window):
 # ------------------------------------------------------------------------------
 # Launch phases
 # ------------------------------------------------------------------------------
-def launch(folder, header, netlist, codes, vdd):
+def launch(folder, header, netlist, codes, vdd, corner):
     """Victim transmitter alone sending 0101 from its operating point.
 
     Gives the phases of ck250, d and the far pad, and the bias and reference
     voltages, which the lane takes as nodesets.
     """
-    load = codes["cml_load_ohm"]
+    load = mux_source(codes, corner)
     quiet = [0, 0]
     body = supplies(vdd) + transmitter(codes)
     for k in range(WORD):
@@ -315,10 +293,10 @@ def launch(folder, header, netlist, codes, vdd):
 # ------------------------------------------------------------------------------
 # Lane
 # ------------------------------------------------------------------------------
-def lane(folder, header, netlist, codes, vdd, corner, stop_ns):
-    phases = launch(folder, header, netlist, codes, vdd)
+def lane(folder, header, netlist, codes, vdd, corner, stop_ns, params):
+    phases = launch(folder, header, netlist, codes, vdd, corner)
     stop = stop_ns * 1e-9
-    load = codes["cml_load_ohm"]
+    load = mux_source(codes, corner)
 
     # victim: one contiguous PRBS7, each word launched just after a rising edge of ck250
     edges = phases["ck250"] + np.arange(int((stop - phases["ck250"]) / (4 * PERIOD)) + 2) * 4 * PERIOD
@@ -351,13 +329,14 @@ def lane(folder, header, netlist, codes, vdd, corner, stop_ns):
                        deck(f"* biaxo lane at {corner}", header, netlist, body, stop, vectors, "lane.txt"))
     wave = measure.read_wrdata(folder / "lane.txt", ["time"] + vectors)
     total = {key: cost[key] + phases["cost"][key] for key in cost}
-    return evaluate(folder, wave, sent, codes, vdd, corner, total)
+    taps = {"times": times, "a": neighbour_a[1:], "b": neighbour_b[1:]}
+    return evaluate(folder, wave, sent, codes, vdd, corner, total, params, taps)
 
 
 # ------------------------------------------------------------------------------
 # Figures
 # ------------------------------------------------------------------------------
-def evaluate(folder, wave, sent, codes, vdd, corner, cost):
+def evaluate(folder, wave, sent, codes, vdd, corner, cost, params, taps):
     t = wave["time"]
     slicer_input = wave["v(pad_v_rx)"] - wave["v(vref)"]
     start = COMPARE_FROM_NS * 1e-9
@@ -418,6 +397,11 @@ def evaluate(folder, wave, sent, codes, vdd, corner, cost):
     figures["sample_after_crossing_ps"] = sample_after
     figures["sample_offset_ps"] = sample_after - codes["sample_after_crossing_tt_ps"]
 
+    # the model at the lane's own sampling phase, same pattern and codes
+    model_height = model_eye(t, wave, periodic, taps, codes, params, instants, sample_after)
+    figures["model_eye_height_mv"] = model_height * 1e3
+    figures["model_eye_error_pct"] = abs(model_height - height) / height * 100
+
     # cost: ngspice's counts compare between machines, the CPU time is a benchmark only
     figures["newton_iterations_per_bit"] = cost["iterations"] / words.bits
     figures["timepoints_per_bit"] = cost["points"] / words.bits
@@ -425,6 +409,29 @@ def evaluate(folder, wave, sent, codes, vdd, corner, cost):
 
     plot_eye(folder, t, slicer_input, instants, corner)
     return figures
+
+
+def model_eye(t, wave, periodic, taps, codes, params, instants, sample_after):
+    """Model's eye height over the UIs that the lane compared, aligned bit for bit.
+
+    The victim's bit beside each tap bit is read from d at the driver pins
+    half a UI after the taps switch, and placed in the PRBS7 sent.
+    """
+    from biaxo import model
+
+    times = taps["times"]
+    history = model.POST
+    inside = np.flatnonzero((times > instants[0] - (history + 1) * UI) & (times + UI < instants[-1]))
+    if len(inside) < history + 16:
+        raise LaneError("too few tap bits inside the compared window for the model's eye")
+    d_diff = wave["v(d_p)"] - wave["v(d_n)"]
+    at_d = (measure.sample(t, d_diff, times[inside] + UI / 2) > 0).astype(int)
+    match = measure.compare(periodic, at_d)
+    if not match.found:
+        raise LaneError("d at the driver pins does not follow the PRBS7 sent")
+    victim = periodic[match.offset: match.offset + len(inside)]
+    return model.eye_height_at(params, codes, victim, taps["a"][inside], taps["b"][inside],
+                               sample_after, first=history)
 
 
 def plot_eye(folder, t, signal, instants, corner):
@@ -451,7 +458,7 @@ def plot_eye(folder, t, signal, instants, corner):
     Image.open(folder / "eye.png").convert("RGB").quantize(64).save(folder / "eye.png", optimize=True)
 
 
-def model_stage(folder, header, netlist, vdd, corner):
+def model_stage(folder, header, netlist, vdd, corner, settings):
     """Block runs at the corner, the model built from them, and the logic trained on it."""
     from biaxo import blockruns, harness, model
 
@@ -459,7 +466,8 @@ def model_stage(folder, header, netlist, vdd, corner):
     blocks.mkdir(exist_ok=True)
     params = blockruns.measure(blocks, header, netlist, vdd, corner)
     result = harness.run(blocks / "model_params.json", folder / "logic", case="bringup")
-    figures = model.report(params, result, folder, corner)
+    figures = model.report(params, result, folder, corner,
+                           fixed_edge_code=settings["fixed_edge_code"])
     return params, result, figures
 
 
@@ -484,16 +492,16 @@ def main():
             sys.exit(f"lane: missing file {path}")
 
     with open(CODES, "rb") as source:
-        table = tomllib.load(source)
-    codes = table["codes"] | table.get("corner", {}).get(corner, {})
+        settings = tomllib.load(source)["bench"]
     stop_ns = args.stop_ns or COMPARE_FROM_NS + WORD_LAG_NS + WORDS_WANTED * 4 * PERIOD * 1e9 + 2.5
-    spiceinit(folder)
+    spice.spiceinit(folder)
     try:
-        if args.model:
-            _, _, figures = model_stage(folder, header, netlist, vdd, corner)
-        else:
-            figures = lane(folder, header, netlist, codes, vdd, corner, stop_ns)
-    except (LaneError, ValueError, FileNotFoundError) as failure:
+        params, result, figures = model_stage(folder, header, netlist, vdd, corner, settings)
+        if not args.model:
+            codes = settings | {name: int(value) for name, value in result["codes"].items()}
+            figures = {f"code_{name}": codes[name] for name in CODE_NAMES}
+            figures |= lane(folder, header, netlist, codes, vdd, corner, stop_ns, params)
+    except (RuntimeError, ValueError, FileNotFoundError) as failure:
         sys.exit(f"lane: {failure}")
 
     for name, value in figures.items():

@@ -20,46 +20,59 @@ budgets. Its findings are listed in the following table.
 +-----+--------------------------------------------+----------+--------------------------------------------+---------------------------------------------+---------+
 | #   | Failing case                               | Severity | Fix                                        | Test or run                                 | Status  |
 +=====+============================================+==========+============================================+=============================================+=========+
-| R1  | With the lanes launched in step, the       | blocker  | Neighbours launch half a UI (250 ps) after | The lane prints the neighbours' skew at the | run     |
-|     | neighbour's FEXT lands on its next bit,    |          | the victim, so their FEXT falls on the     | transmit pads (skew_a_ps, skew_b_ps).       |         |
-|     | which no tap sees. Two taps then suppress  |          | victim's sampling instants and on the      | Model sweep of suppression against skew,    | pending |
-|     | it by only 0.9 to 2.4 dB.                  |          | taps' bits.                                | with the in-step case kept as a failure.    |         |
+| R1  | With the lanes launched in step, the       | blocker  | Neighbours launch half a UI (250 ps) after | The lane prints the neighbours' skew at the | run,    |
+|     | neighbour's FEXT lands on its next bit,    |          | the victim, so their FEXT falls on the     | transmit pads (skew_a_ps, skew_b_ps). The   | pending |
+|     | which no tap sees. Two taps then suppress  |          | victim's sampling instants and on the      | model's sweep of suppression against skew,  |         |
+|     | it by only 0.9 to 2.4 dB.                  |          | taps' bits.                                | with the in-step case kept as a failure, is |         |
+|     |                                            |          |                                            | not built.                                  |         |
 +-----+--------------------------------------------+----------+--------------------------------------------+---------------------------------------------+---------+
 | R2  | A tap step of 52 uA is coarse next to the  | major    | Six-bit balanced taps with u = 13 uA, a    | tx_driver bench prints the tap step         | run     |
-|     | 2 mV of FEXT at the sample, and sign-sign  |          | step of 0.33 % of the main tail. Codes are | (tap_lsb_ua). Model stop at 16 fixed points | pending |
-|     | dither drops suppression to 3 to 11 dB.    |          | frozen at their most frequent value.       | with the worst suppression printed.         |         |
+|     | 2 mV of FEXT at the sample, and sign-sign  |          | step of 0.33 % of the main tail. Codes are | (tap_lsb_ua). The model bench prints the    |         |
+|     | dither drops suppression to 3 to 11 dB.    |          | frozen at their most frequent value.       | worst suppression over 16 stop points of    |         |
+|     |                                            |          |                                            | converged training                          |         |
+|     |                                            |          |                                            | (fext_suppression_worst_stop_db).           |         |
 +-----+--------------------------------------------+----------+--------------------------------------------+---------------------------------------------+---------+
-| R3  | A neighbour carrying the victim's PRBS7    | major    | Training sends PRBS15 on every lane with   | Model correlation check and zero-coupling   | pending |
-|     | shifted by a few bits correlates with the  |          | the neighbours a third of a period apart.  | training case.                              |         |
-|     | victim's residual ISI.                     |          | Data mode uses PRBS9 and PRBS11.           |                                             |         |
+| R3  | A neighbour carrying the victim's PRBS7    | major    | Training sends PRBS15 on every lane with   | The model bench prints the correlations     | run     |
+|     | shifted by a few bits correlates with the  |          | the neighbours a third of a period apart.  | (corr_victim_max, corr_taps_max). The logic |         |
+|     | victim's residual ISI.                     |          | Data mode uses PRBS9 and PRBS11.           | bench trains with the coupling set to zero  |         |
+|     |                                            |          |                                            | (case zero_coupling).                       |         |
 +-----+--------------------------------------------+----------+--------------------------------------------+---------------------------------------------+---------+
 | R4  | A fixed divider can't follow the pad's     | major    | The rppd divider has a 5-bit code over     | rx_front bench prints vref minus the pad    | run     |
-|     | mean, which follows the termination's      |          | +-32 mV in 2 mV steps, centred after       | mean at every corner. The lane prints vref  | run     |
-|     | rppd: +-21 mV at the extreme corners.      |          | training.                                  | minus the eye centre. Centring by the logic | pending |
+|     | mean, which follows the termination's      |          | +-32 mV in 2 mV steps, centred after       | mean at every corner. The logic centres     |         |
+|     | rppd: +-21 mV at the extreme corners.      |          | training.                                  | vref on the model in every bring-up, and    |         |
+|     |                                            |          |                                            | the lane prints vref minus the eye centre.  |         |
 +-----+--------------------------------------------+----------+--------------------------------------------+---------------------------------------------+---------+
 | R5  | Placing the forwarded clock at each        | blocker  | The forwarded clock follows the launch and | rx_clk bench prints the insertion delay at  | run     |
-|     | corner's own optimum is an ideal deskew.   |          | the channel like a clock lane, with one    | every corner. The lane runs at slow and     | run     |
-|     |                                            |          | fixed skew set at typical.                 | fast with the fixed skew.                   |         |
+|     | corner's own optimum is an ideal deskew.   |          | the channel like a clock lane, with one    | every corner (row rx_clk_insertion). The    |         |
+|     |                                            |          | fixed skew set at typical.                 | lane runs at slow and fast with the fixed   |         |
+|     |                                            |          |                                            | skew.                                       |         |
 +-----+--------------------------------------------+----------+--------------------------------------------+---------------------------------------------+---------+
-| R6  | Taps returning through the replica put     | blocker  | The taps' other side returns to VDD, so    | tx_driver bench prints the replica current  | run     |
-|     | 2 mA of data-dependent current into the    |          | the replica carries the main current       | with the neighbours switching. The tailtrim | pending |
-|     | tail trim, which ends 20 % low.            |          | alone.                                     | bench is not built.                         |         |
+| R6  | Taps returning through the replica put 2   | blocker  | The taps' other side returns to VDD, so    | tx_driver bench prints the replica current  | run,    |
+|     | mA of data-dependent current into the tail |          | the replica carries the main current       | with the neighbours switching. The tailtrim | pending |
+|     | trim, which ends 20 % low.                 |          | alone.                                     | bench is not built.                         |         |
 +-----+--------------------------------------------+----------+--------------------------------------------+---------------------------------------------+---------+
 | R7  | A detector averaging cks and cksb from two | major    | An SR latch set by cks and reset by cksb   | dcc bench at slow with 42 and 58 % input,   | pending |
-|     | paths can't see the skew between them.     |          | at the slicer pins.                        | and a planted extra inverter in cksb.       |         |
+|     | paths can't see the skew between them.     |          | at the slicer pins.                        | and the delay case of R20. Not built.       |         |
 +-----+--------------------------------------------+----------+--------------------------------------------+---------------------------------------------+---------+
-| R8  | The comparator's decision lives on the TX  | major    | Tail and comparator engines run in the TX  | Logic bench case with the comparator on TX  | pending |
-|     | die while the relay ran only to the TX.    |          | logic, and the relay is two-way.           | ports only.                                 |         |
+| R8  | The comparator's decision lives on the TX  | major    | Tail and comparator engines run in the TX  | Logic bench cases tx_phase_0 to             | run     |
+|     | die while the relay ran only to the TX.    |          | logic, and the relay is two-way.           | tx_phase_7990: the comparator on TX ports   |         |
+|     |                                            |          |                                            | only, five phases of the word clocks, both  |         |
+|     |                                            |          |                                            | TX steps converge.                          |         |
 +-----+--------------------------------------------+----------+--------------------------------------------+---------------------------------------------+---------+
-| R9  | A trim counter that wraps reports success  | major    | Trims saturate and report a range status.  | Logic bench cases beyond each end of range. | pending |
-|     | with 146 mV of offset.                     |          | A step after a failed one is skipped.      |                                             |         |
+| R9  | A trim counter that wraps reports success  | major    | Trims saturate and report a range status.  | Logic bench cases sampler_range,            | run     |
+|     | with 146 mV of offset.                     |          | A step after a failed one is skipped and   | comparator_range and comparator_timeout.    |         |
+|     |                                            |          | flagged.                                   | Fault logic_trim_wrap must fail the logic   |         |
+|     |                                            |          |                                            | bench.                                      |         |
 +-----+--------------------------------------------+----------+--------------------------------------------+---------------------------------------------+---------+
-| R10 | A closed-loop DCC search costs 7 to 30 CPU | major    | The logic finds the duty code on the DCC's | Time of one dcc point at slow, recorded     | pending |
-|     | minutes a point.                           |          | swept table, and the transistor run at     | beside the CPU table.                       |         |
-|     |                                            |          | that code is short.                        |                                             |         |
+| R10 | A closed-loop DCC search costs 7 to 30 CPU | major    | The logic finds the duty code on the DCC's | The model takes the DCC's table from rx_clk | run,    |
+|     | minutes a point.                           |          | own swept table, and the transistor run at | runs at the corner, and the logic bench     | pending |
+|     |                                            |          | that code is short.                        | finds the code at 42 and 58 % input. The    |         |
+|     |                                            |          |                                            | dcc bench and the time of one point at slow |         |
+|     |                                            |          |                                            | are not built.                              |         |
 +-----+--------------------------------------------+----------+--------------------------------------------+---------------------------------------------+---------+
-| R11 | The eye budget did not add up.             | minor    | Budget rebuilt with the decision-side      | The lane prints eye height at tt. The model | run     |
-|     |                                            |          | lines.                                     | printing each budget line is not built.     | pending |
+| R11 | The eye budget did not add up.             | minor    | Budget rebuilt with the decision-side      | The model bench prints each budget line at  | run     |
+|     |                                            |          | lines.                                     | every corner (budget_*), beside the lane's  |         |
+|     |                                            |          |                                            | eye height.                                 |         |
 +-----+--------------------------------------------+----------+--------------------------------------------+---------------------------------------------+---------+
 
 1.2 Second review
@@ -91,4 +104,61 @@ checked with the shortest run that shows it, where the part exists.
 |     | sign of cks-to-cksb skew.                  |          | from the rising edges of cks and cksb. The |                                             |         |
 |     |                                            |          | duty figure is the spacing of those edges  |                                             |         |
 |     |                                            |          | at the slicer pins.                        |                                             |         |
++-----+--------------------------------------------+----------+--------------------------------------------+---------------------------------------------+---------+
+
+1.3 Review of the first lane
+----------------------------
+
+The first transistor lane, with codes set by hand at typical, was read as a
+designer would read it: its netlists, its eyes at three corners, a phase scan
+of its waveforms and one run with every canceller code at mid code. The plan
+was changed as each row of the following table says.
+
++-----+--------------------------------------------+----------+--------------------------------------------+---------------------------------------------+---------+
+| #   | Failing case                               | Severity | Fix                                        | Test or run                                 | Status  |
++=====+============================================+==========+============================================+=============================================+=========+
+| R12 | The hand-set canceller codes sat at their  | blocker  | tx_mux_cml sets the pad's edge with its    | The model prints each trained canceller     | run     |
+|     | end codes (a0 = b0 = 0, a1 = b1 = 63),     |          | rppd load and cap_cmim units switched by a | code's distance from the nearer end code at |         |
+|     | because the driver's 22 to 34 ps pad edges |          | 2-bit edge code, and training picks the    | every corner, held by the own row           |         |
+|     | make more FEXT at the samples than a tap's |          | code.                                      | canceller_margin (4 or more). The lane      |         |
+|     | 10 % reaches.                              |          |                                            | prints the 20-80 % edge of each TX pad.     |         |
++-----+--------------------------------------------+----------+--------------------------------------------+---------------------------------------------+---------+
+| R13 | The taps cancel the FEXT only near the     | major    | Training at every corner at that corner's  | Lane at slow on trained codes. Model phase  | run     |
+|     | phase at which their codes were set, and   |          | own sampling phase, through the error      | scan after training, printing the eye lost  |         |
+|     | the slow corner samples 61 ps later than   |          | sampler. A drift line in the eye budget.   | to 25 ps of drift either way.               |         |
+|     | tt.                                        |          |                                            |                                             |         |
++-----+--------------------------------------------+----------+--------------------------------------------+---------------------------------------------+---------+
+| R14 | The lane's cost was held by a limit in CPU | minor    | The lane prints Newton iterations and time | A goal on lane.newton_iterations_per_bit;   | run     |
+|     | seconds, which moved from 9.9 to 14.3      |          | points per bit compared. CPU seconds are a | lane-cpu left the open items.               |         |
+|     | minutes with the machine's load.           |          | benchmark.                                 |                                             |         |
++-----+--------------------------------------------+----------+--------------------------------------------+---------------------------------------------+---------+
+| R15 | No row used the nine block benches, so     | major    | Each block bench has an own row for its    | The block rows in the sign-off              | run     |
+|     | sign-off skipped them.                     |          | main budget.                               | configuration, at every corner.             |         |
++-----+--------------------------------------------+----------+--------------------------------------------+---------------------------------------------+---------+
+| R16 | Neither of the README's two commands       | minor    | A make prerequisite installs them from     | make lane and make test on a machine with   | run     |
+|     | installed the Python packages that the     |          | pyproject.toml.                            | only the system tools.                      |         |
+|     | project imports.                           |          |                                            |                                             |         |
++-----+--------------------------------------------+----------+--------------------------------------------+---------------------------------------------+---------+
+| R17 | An RC edge still moves 0.80 to 1.24 times  | major    | The 2-bit edge code. The sequencer starts  | The model prints the chosen edge code, the  | run     |
+|     | from fast to slow, which takes it out of   |          | at the fastest edge and steps slower while | pad edge and the FEXT ratio (own row        |         |
+|     | the canceller's window at one end or the   |          | a trained canceller code ends within 4     | fext_ratio) at every corner, and a fixed-RC |         |
+|     | other.                                     |          | codes of an end code, with a status bit if | case at slow.                               |         |
+|     |                                            |          | the slowest still does. The 5 % is equal-  |                                             |         |
+|     |                                            |          | level FEXT against the aggressor's own     |                                             |         |
+|     |                                            |          | far-pad swing.                             |                                             |         |
++-----+--------------------------------------------+----------+--------------------------------------------+---------------------------------------------+---------+
+| R18 | The CPU table costed the lane at the quiet | major    | Every transistor run is costed at the      | CI's wall time and each bench's CPU minutes | run     |
+|     | rate.                                      |          | loaded rate, and the lane sends only the   | recorded beside the CPU table.              |         |
+|     |                                            |          | bits that 127 compared bits and its start- |                                             |         |
+|     |                                            |          | up need.                                   |                                             |         |
++-----+--------------------------------------------+----------+--------------------------------------------+---------------------------------------------+---------+
+| R19 | The RX clock path's spread had been        | minor    | The spread budget stays at 120 ps.         | rx_clk rows on the insertion delay at every | run     |
+|     | tightened to 80 ps, against the timing     |          |                                            | corner (typical +-75 ps). The lane prints   |         |
+|     | budget of 0.15 UI either side of typical.  |          |                                            | its sampling offset from typical.           |         |
++-----+--------------------------------------------+----------+--------------------------------------------+---------------------------------------------+---------+
+| R20 | R7's planted extra inverter in the cksb    | minor    | The extra delay becomes a test that the    | Delay case at slow with 42 and 58 % input,  | pending |
+|     | path would be corrected by a detector that |          | duty loop corrects it. The planted fault   | and the duty-loop fault. Not built.         |         |
+|     | sees the sampling edges, so on a correct   |          | is a slip in the duty loop itself, aimed   |                                             |         |
+|     | design it is no fault, and a single        |          | at a short duty row.                       |                                             |         |
+|     | inverter would invert cksb.                |          |                                            |                                             |         |
 +-----+--------------------------------------------+----------+--------------------------------------------+---------------------------------------------+---------+
