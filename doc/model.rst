@@ -132,9 +132,9 @@ following table.
 Run        Deck                                                                 Parameters
 =========  ===================================================================  ==========================================
 driver0-3  tx_bias, two tx_mux_cml at edge code 0 to 3 fed by a CML clock       main current and its rising and falling
-           through 293 ohm and by inverters sized as the serialiser outputs,   shapes, post tap shape, dd lag, output
-           tx_driver with every tap at code 63, pad held at its mean by a       resistance and capacitance (.ac at 1 and
-           source; d and dd each step up and down once                          3 GHz)
+           through 293 ohm and by inverters sized as the serialiser             shapes, post tap shape, dd lag, output
+           outputs, tx_driver with every tap at code 63, pad held at its mean   resistance and capacitance (.ac at 1 and
+           by a source; d and dd each step up and down once                     3 GHz)
 tail       tx_bias and tx_driver with d at 1, operating points at trim codes    replica drop against the trim, replica
            0, 8, 16, 24, 31, 32, 40, 48, 56, 63 (interpolated between), 1 mA    resistance, each tap's unit
            into rep, each tap's data raised alone
@@ -166,14 +166,14 @@ outside the sign-off command, and carries a field saying so.
 The model assumes the noise and jitter in the following table. Both are
 printed with its figures (model.noise_mv_rms, model.jitter_ps_rms).
 
-==============================  =====================================================  =========================
-Quantity                        Source                                                 Value
-==============================  =====================================================  =========================
-Sampler input noise (rms)       .noise of rx_slicer, white density over 1/(2 aperture)  per corner, Section 5
-Comparator noise (rms)          taken equal to the sampler's                           per corner
-Sampling jitter against data    assumed, not simulated                                  2.0 ps rms, Gaussian
-Error rate read from the eye    assumed target                                          1e-12
-==============================  =====================================================  =========================
+==============================  ========================================================  =========================
+Quantity                        Source                                                    Value
+==============================  ========================================================  =========================
+Sampler input noise (rms)       .noise of rx_slicer, white density over 1/(2 aperture)    per corner, Section 5
+Comparator noise (rms)          taken equal to the sampler's                              per corner
+Sampling jitter against data    assumed, not simulated                                    2.0 ps rms, Gaussian
+Error rate read from the eye    assumed target                                            1e-12
+==============================  ========================================================  =========================
 
 The noise run holds the slicer at a DC clock level, where its tail carries
 only a part of its decision current and the reset devices load p and r, so
