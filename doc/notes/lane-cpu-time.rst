@@ -38,3 +38,11 @@ machine, and 9.9 minutes (4.37) once the wire loads were added. The same deck
 took 11.9 minutes in a `signoff sim` while other simulations ran, and 14.3
 minutes with the wire loads while a second sign-off run shared the machine.
 The target is met only on a quiet machine, so it stays on the open list.
+
+The lane's cost is now held by ngspice's counts, which do not move with the
+machine's load, and the limit in seconds was withdrawn. The lane prints its
+Newton iterations and time points a bit compared, and a goal holds the
+iterations at the worst corner's figure on trained codes plus 10 %. The window
+was cut to 16 words, which still gives 128 or more bits compared after the
+start-up. CPU seconds stay printed as a benchmark (see the lane's section of
+the datasheet).
