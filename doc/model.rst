@@ -217,14 +217,13 @@ residual offset, the 3 mV kickback allowance and 3 sigma of noise.
 5. Results
 ==========
 
-The figures in the following table are from the model. At each corner the
-parameters came from ``python3 -m biaxo.blockruns --corner CORNER`` (header
-from the kit's corner libraries, cells/ on the schematic), the codes from the
-logic's bring-up in ``biaxo.harness.run`` on those parameters, and the figures
-from ``biaxo.model.report`` with the fixed-RC case at edge code 0, where tt
-chose it. ``signoff sim signoff/biaxo.toml model --corner tt`` gave the same
-figures at tt (the same Newton iterations and time points in its block runs).
-Slow and fast were not run through the sign-off bench.
+The figures in the following table are from the model, as the model stage of
+the lane bench printed them in its runs of the results table of the
+datasheet's front section (``signoff sim signoff/biaxo.toml lane --corner
+CORNER``). At each corner the parameters came from the block runs on the
+schematic, the codes from the logic's bring-up in Icarus on those parameters,
+and the figures from ``biaxo.model.report`` with the fixed-RC case at edge
+code 0, where tt chose it.
 
 ================================  ========  ========  ========
 Figure                            tt        slow      fast
@@ -232,18 +231,18 @@ Figure                            tt        slow      fast
 Edge code chosen                  0         0         0
 Pad edge, near, 20-80 % (ps)      62.5      81.5      54.0
 FEXT ratio, each neighbour (%)    12.8      10.8      13.4
-Codes post, a0, a1, b0, b1        44 6 51   39 19 37  52 10 48
-                                  6 51      19 37     10 48
-Canceller margin (codes)          6         19        10
-Training (UI)                     12080     6048      18960
-FEXT suppression (dB)             20.6      15.5      10.7
-Worst of 16 stops (dB)            17.5      13.3      10.4
+Codes post, a0, a1, b0, b1        44 7 51   39 19 37  50 10 48
+                                  7 51      20 37     10 48
+Canceller margin (codes)          7         19        10
+Training (UI)                     12336     15808     15760
+FEXT suppression (dB)             20.4      15.7      10.6
+Worst of 16 stops (dB)            18.1      13.7      10.3
 Sample after crossing (ps)        264       322       209
-Eye, PRBS7/9/11 (mV)              125.2     144.9     102.0
-Loss to 25 ps early (mV)          2.6       5.0       17.5
-Loss to 25 ps late (mV)           6.4       4.7       10.2
-Statistical eye at 1e-12 (mV)     94.4      120.0     87.0
-Statistical eye at 1e-12 (UI)     0.82      0.86      0.87
+Eye, PRBS7/9/11 (mV)              122.4     144.1     101.6
+Loss to 25 ps early (mV)          3.3       5.9       17.2
+Loss to 25 ps late (mV)           5.7       4.6       9.5
+Statistical eye at 1e-12 (mV)     91.0      119.0     86.2
+Statistical eye at 1e-12 (UI)     0.83      0.86      0.88
 Sampler noise (mV rms)            2.61      2.09      1.40
 Largest correlation, victim       0.018     0.018     0.018
 Largest correlation, taps         0.016     0.016     0.016
@@ -255,18 +254,18 @@ table (mV, worst-case sums of the cursors).
 ================================  ========  ========  ========
 Line                              tt        slow      fast
 ================================  ========  ========  ========
-Main cursor                       134.2     153.6     113.7
-Residual ISI with the post tap    -7.8      -7.8      -7.0
-Residual FEXT, trained            -5.7      -7.1      -4.3
+Main cursor                       130.8     152.4     113.7
+Residual ISI with the post tap    -7.6      -7.8      -7.8
+Residual FEXT, trained            -5.5      -6.7      -4.2
 Wiring allowance                  -20.0     -20.0     -20.0
-Drift of 10 ps                    -2.4      -1.5      -9.8
-Design eye height                 98.3      117.1     72.6
-Half eye                          49.2      58.6      36.3
-Vref after centring               -2.1      -0.9      -4.3
-Residual offset                   -0.4      -1.3      -0.3
+Drift of 10 ps                    -3.0      -2.3      -10.1
+Design eye height                 94.7      115.6     71.6
+Half eye                          47.4      57.8      35.8
+Vref after centring               -1.2      -1.9      -2.2
+Residual offset                   -0.4      -0.1      -0.3
 Kickback allowance                -3.0      -3.0      -3.0
 Noise, 3 sigma                    -7.8      -6.3      -4.2
-Margin per side                   35.9      47.1      24.6
+Margin per side                   34.9      46.6      26.2
 ================================  ========  ========  ========
 
 The statistical eye and the bathtub at tt are shown below.
@@ -276,7 +275,7 @@ The statistical eye and the bathtub at tt are shown below.
 At fast the RX clock path is 55 ps quicker than at tt, so the even sampler
 takes the bit 209 ps after the crossing, on the rising side of the FEXT
 pulse. The two taps of each neighbour then leave more of it, and the
-suppression is 10.7 dB at edge code 0 against 12.0, 14.7 and 18.1 dB for the
+suppression is 10.6 dB at edge code 0 against 12.0, 14.7 and 18.1 dB for the
 least-squares codes at edge codes 1, 2 and 3. The sequencer keeps code 0,
 because its codes stand 10 codes from the ends. At slow the edge code fixed
 where tt chose it is the code that slow chooses too, so the fixed-RC case
