@@ -139,3 +139,28 @@ configuration holds it at 309, the worst of those plus 10 %. CPU seconds are
 printed as cpu_s_per_bit and gate nothing. They were 5.1, 4.0 and 5.0 s a bit
 with the three corners running side by side and no other load, so each lane
 took 11 to 14 minutes of wall time, block runs, model and logic included.
+
+The following table gives the cost of one sign-off run against the plan's CPU
+table, which costs a transistor run at 8 CPU s a bit, the rate seen on a loaded
+machine. The figures come from `bash .ci/run` in a clean clone of commit
+f49aee0 on 8 cores, with an empty HOME. Each run is one ngspice thread, so its
+wall time, taken from its run folder, stands for its CPU time. The whole CI
+run took 17.2 minutes of wall time and 80.5 CPU minutes, pytest, synthesis
+and the builds included. Its only failure was the goal's first form, which
+named the lane's figure where the goal reads rows, since mended.
+
+==============================================  =====  ===========  ===========
+Bench                                           Runs   Plan (min)   Run (min)
+==============================================  =====  ===========  ===========
+lane, with its block runs, model and logic      3      66           38.3
+model (three corners)                           3      12           7.1
+block benches (nine blocks, three corners)      27     33           26.3
+tailtrim and offset (20 seeds each)             40     50           not built
+dcc (five duties, three corners)                15     30           not built
+drawn driver: DRC, LVS, extraction and its row  4      6            not built
+logic bench (two Icarus runs at a time)         1      15 with the  0.8 wall,
+                                                       flow         1.5 CPU
+faults (two of four built)                      4      25           3.1
+==============================================  =====  ===========  ===========
+
+The slowest single run was the lane at fast, 13.6 minutes.
