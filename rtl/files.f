@@ -8,6 +8,7 @@ sync_2ff.sv
 reg_block.sv
 prbs_gen.sv
 prbs_checker.sv
+word_phase.sv
 tx_gearbox.sv
 rx_gearbox.sv
 trim_search.sv

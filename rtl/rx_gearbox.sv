@@ -12,32 +12,19 @@ module rx_gearbox (
   output logic [7:0]  word_e
 );
 
-  logic        toggle;
-  logic        seen;
-  logic        seen_last;
   logic        middle;
   logic [7:0]  low_d;
   logic [3:0]  low_e;
   logic [15:0] pair_d;
   logic [7:0]  pair_e;
 
-  always_ff @(posedge ck125 or negedge rst125_n) begin
-    if (!rst125_n) toggle <= 1'b0;
-    else           toggle <= ~toggle;
-  end
-
-  // word clock phase on the falling edge of ck250
-  always_ff @(negedge ck250 or negedge rst250_n) begin
-    if (!rst250_n) begin
-      seen      <= 1'b0;
-      seen_last <= 1'b0;
-    end else begin
-      seen      <= toggle;
-      seen_last <= seen;
-    end
-  end
-
-  assign middle = seen ^ seen_last;
+  word_phase u_phase (
+    .ck125    (ck125),
+    .rst125_n (rst125_n),
+    .ck250    (ck250),
+    .rst250_n (rst250_n),
+    .middle   (middle)
+  );
 
   // The pair is completed half-way through the word clock's cycle, so the
   // word clock takes it a whole ck250 period later.

@@ -10,30 +10,16 @@ module tx_gearbox (
   output logic [7:0]  ser_d
 );
 
-  logic       toggle;
-  logic       seen;
-  logic       seen_last;
   logic       middle;
   logic [7:0] high;
 
-  always_ff @(posedge ck125 or negedge rst125_n) begin
-    if (!rst125_n) toggle <= 1'b0;
-    else           toggle <= ~toggle;
-  end
-
-  // The word clock's phase is taken on the falling edge of ck250, so no flop
-  // samples a signal of the other clock on the rising edge that the two share.
-  always_ff @(negedge ck250 or negedge rst250_n) begin
-    if (!rst250_n) begin
-      seen      <= 1'b0;
-      seen_last <= 1'b0;
-    end else begin
-      seen      <= toggle;
-      seen_last <= seen;
-    end
-  end
-
-  assign middle = seen ^ seen_last;
+  word_phase u_phase (
+    .ck125    (ck125),
+    .rst125_n (rst125_n),
+    .ck250    (ck250),
+    .rst250_n (rst250_n),
+    .middle   (middle)
+  );
 
   // low half first, bit 0 first
   always_ff @(posedge ck250 or negedge rst250_n) begin
