@@ -21,8 +21,6 @@ BENCH_MODULE = "logic_bench"
 
 WORD = 8
 TRAINING_ORDER = 15
-NEIGHBOUR_A_SHIFT = 10922
-NEIGHBOUR_B_SHIFT = 21845
 DATA_ORDERS = {"victim": 7, "a": 9, "b": 11}
 TAPS = ("post", "a0", "a1", "b0", "b1")
 TRACED = TAPS + ("edge",)
@@ -123,8 +121,8 @@ class Neighbours:
         if mode == "prbs15":
             head = window >> (self.WINDOW - TRAINING_ORDER)
             first = int(self.position[head]) + self.HISTORY
-            a = (first + NEIGHBOUR_A_SHIFT) % self.length
-            b = (first + NEIGHBOUR_B_SHIFT) % self.length
+            a = (first + prbs.TRAINING_OFFSETS["a"]) % self.length
+            b = (first + prbs.TRAINING_OFFSETS["b"]) % self.length
             return mode, self.sequence[a:a + WORD], self.sequence[b:b + WORD]
         return mode, self._free("a"), self._free("b")
 

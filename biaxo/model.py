@@ -31,7 +31,6 @@ CODE_NAMES = ("edge", "tail_trim", "cmp_trim", "post", "a0", "a1", "b0", "b1", "
               "trim_even", "trim_odd", "trim_err", "threshold")
 CODE_LIMITS = {"edge": 3, "vref": 31, "threshold": 127}
 NEIGHBOUR_FAR_OHM = 50.0
-TRAINING_OFFSETS = {"a": 10922, "b": 21845}
 
 # Assumed, not simulated: random jitter of the forwarded clock against the
 # data at the slicer pins, and the bit error rate at which eyes are read.
@@ -676,7 +675,7 @@ def training_streams(count=prbs.period(15)):
     """Training: PRBS15 on every lane, the neighbours a third of the period ahead."""
     victim = prbs.prbs(15, prbs.period(15))
     streams = {"victim": victim}
-    for name, offset in TRAINING_OFFSETS.items():
+    for name, offset in prbs.TRAINING_OFFSETS.items():
         streams[name] = np.roll(victim, -offset)
     return {name: np.resize(bits, count).astype(float) for name, bits in streams.items()}
 

@@ -12,6 +12,10 @@ TAPS = {
     15: 14,
 }
 
+# training: neighbour bit k is the victim's PRBS15 bit k + offset, a third of
+# the period apart
+TRAINING_OFFSETS = {"a": 10922, "b": 21845}
+
 
 def prbs(order, count, seed=None):
     """Return `count` bits of PRBS`order` as a uint8 array.
