@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import math
+import re
 from pathlib import Path
 from typing import NamedTuple
 
@@ -378,3 +379,58 @@ def edge_time(t, v, low=0.2, high=0.8):
     if not durations:
         raise ValueError("no complete transition between the 20 and 80 % levels")
     return float(np.median(durations))
+
+
+# ------------------------------------------------------------------------------
+# Wiring capacitance of an extracted netlist
+# ------------------------------------------------------------------------------
+SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
+          "p": 1e-12, "f": 1e-15, "a": 1e-18}
+
+
+def spice_number(text):
+    """A SPICE value such as 1.5f, 2e-15 or 0.3pF, in base units."""
+    match = re.fullmatch(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpfa])?([a-z]*)",
+                         text.strip().lower())
+    if not match:
+        raise ValueError(f"not a SPICE number: '{text}'")
+    return float(match.group(1)) * SCALES.get(match.group(2), 1.0)
+
+
+def net_capacitance(text, subckt, net):
+    """Sum of the capacitors on one net of a subcircuit, in farads.
+
+    Every C element with a terminal on the net counts, to ground or coupling.
+    A net with no capacitor at all fails, because a schematic netlist has none
+    and must not pass for an extracted one.
+    """
+    lines = []
+    for line in text.splitlines():
+        line = line.split("$")[0].rstrip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line.strip() and not line.lstrip().startswith("*"):
+            lines.append(line.strip())
+
+    inside, found, total, count = False, False, 0.0, 0
+    for line in lines:
+        fields = line.split()
+        keyword = fields[0].lower()
+        if keyword == ".subckt" and len(fields) > 1 and fields[1].lower() == subckt.lower():
+            inside, found = True, True
+        elif keyword == ".ends" and inside:
+            inside = False
+        elif inside and keyword.startswith("c"):
+            if len(fields) < 4:
+                raise ValueError(f"capacitor line too short: '{line}'")
+            value = fields[3].split("=", 1)[1] if fields[3].lower().startswith("c=") else fields[3]
+            if net.lower() in (fields[1].lower(), fields[2].lower()):
+                total += spice_number(value)
+                count += 1
+    if not found:
+        raise ValueError(f"subcircuit {subckt} not found")
+    if inside:
+        raise ValueError(f"subcircuit {subckt} has no .ends")
+    if count == 0:
+        raise ValueError(f"no capacitor on net {net} of {subckt}: not an extracted netlist")
+    return total

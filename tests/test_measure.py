@@ -8,6 +8,7 @@ import numpy as np
 import pytest
 
 from biaxo.measure import (UNDECIDED, compare, crossings, digitise, edge_time, energy_pj_per_bit,
+                           net_capacitance, spice_number,
                            eye_height, eye_width, read_wrdata, sample, sampling_times)
 from biaxo.prbs import prbs
 
@@ -453,3 +454,45 @@ def test_edge_time_fails_on_a_flat_or_garbled_waveform():
         edge_time(t, np.r_[np.full(10, LOW), np.nan])
     with pytest.raises(ValueError):
         edge_time(t, np.linspace(LOW, HIGH, 11), low=0.8, high=0.2)
+
+
+# ------------------------------------------------------------------------------
+# Wiring capacitance of an extracted netlist
+# ------------------------------------------------------------------------------
+def test_spice_number_scales():
+    assert spice_number("2.5f") == pytest.approx(2.5e-15)
+    assert spice_number("0.5fF") == pytest.approx(0.5e-15)
+    assert spice_number("1e-15") == pytest.approx(1e-15)
+    assert spice_number("3MEG") == pytest.approx(3e6)
+    assert spice_number("3m") == pytest.approx(3e-3)
+
+
+@pytest.mark.parametrize("text", ["", "f", "1.2.3f", "abc", "1f2"])
+def test_spice_number_garbled_fails(text):
+    with pytest.raises(ValueError):
+        spice_number(text)
+
+
+def test_net_capacitance_sums_the_net():
+    text = (CASES / "extracted_driver.spice").read_text()
+    # 10 f to ground, 2.5 f written with the net second, 0.5 f as c=
+    assert net_capacitance(text, "tx_driver", "pad") == pytest.approx(13.0e-15)
+    assert net_capacitance(text, "tx_driver", "tail") == pytest.approx(7.0e-15)
+    assert net_capacitance(text, "tx_other", "pad") == pytest.approx(100e-15)
+
+
+def test_net_capacitance_schematic_fails():
+    text = ".subckt tx_driver pad vdd vss\nxr pad vdd vss rppd w=4u l=5.9u\n.ends\n"
+    with pytest.raises(ValueError, match="not an extracted"):
+        net_capacitance(text, "tx_driver", "pad")
+
+
+@pytest.mark.parametrize("text, message", [
+    (".subckt tx_bias iref vss\nC1 iref vss 1f\n.ends\n", "not found"),
+    (".subckt tx_driver pad vss\nC1 pad vss 1f\n", "no .ends"),
+    (".subckt tx_driver pad vss\nC1 pad vss one\n.ends\n", "not a SPICE number"),
+    (".subckt tx_driver pad vss\nC1 pad vss\n.ends\n", "too short"),
+])
+def test_net_capacitance_garbled_fails(text, message):
+    with pytest.raises(ValueError, match=message):
+        net_capacitance(text, "tx_driver", "pad")
