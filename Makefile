@@ -69,3 +69,10 @@ synth:
 	mkdir -p build/synth
 	TMPDIR=/tmp yosys -q -l build/synth/yosys.log -c rtl/synth.tcl
 	@grep -E "cells$$|Chip area|sequential" build/synth/stat.txt
+
+# ------------------------------------------------------------------------------
+# Block testbenches at the crossed corners, outside make test
+# ------------------------------------------------------------------------------
+.PHONY: crossed
+crossed: $(PACKAGES)
+	$(PYTHON) tools/crossed.py
