@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 PACKAGES := build/python-packages.stamp
 
-.PHONY: all build tables channel registers test pytest signoff pending lane clean
+.PHONY: all build tables channel registers layout test pytest signoff pending lane clean
 
 all: build
 
@@ -21,13 +21,16 @@ $(PACKAGES): pyproject.toml
 # ------------------------------------------------------------------------------
 # Build from source
 # ------------------------------------------------------------------------------
-build: tables channel registers
+build: tables channel registers layout
 
 tables: $(PACKAGES)
 	$(PYTHON) tools/sweep_tables.py --out build/tables
 
 registers: $(PACKAGES)
 	$(PYTHON) tools/registers.py --check
+
+layout: $(PACKAGES)
+	$(PYTHON) layout/tx_driver.py build/layout/tx_driver.gds
 
 channel: $(PACKAGES)
 	$(PYTHON) -m biaxo.channel --ladder channel/ladder.sp

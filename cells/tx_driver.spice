@@ -78,9 +78,4 @@ xca0  a_p  a_n  ca0_0 ca0_1 ca0_2 ca0_3 ca0_4 ca0_5 vbn pad vdd vss tx_driver_ta
 xca1  ad_p ad_n ca1_0 ca1_1 ca1_2 ca1_3 ca1_4 ca1_5 vbn pad vdd vss tx_driver_tap
 xcb0  b_p  b_n  cb0_0 cb0_1 cb0_2 cb0_3 cb0_4 cb0_5 vbn pad vdd vss tx_driver_tap
 xcb1  bd_p bd_n cb1_0 cb1_1 cb1_2 cb1_3 cb1_4 cb1_5 vbn pad vdd vss tx_driver_tap
-
-* wire loads, dropped once the block is drawn
-cw_pad pad vss 20f    ; wire load, estimate: pad bus along the segments and termination
-cw_d_p d_p vss 10f    ; wire load, estimate: across the main pair's fingers
-cw_d_n d_n vss 10f    ; wire load, estimate: across the main pair's fingers
 .ends tx_driver
