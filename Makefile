@@ -31,6 +31,8 @@ registers: $(PACKAGES)
 
 layout: $(PACKAGES)
 	$(PYTHON) layout/tx_driver.py build/layout/tx_driver.gds
+	signoff extract layout/extract.toml tx_driver --to build/layout/magic
+	$(PYTHON) layout/fold.py build/layout/magic/tx_driver.spice build/layout/tx_driver.spice
 
 channel: $(PACKAGES)
 	$(PYTHON) -m biaxo.channel --ladder channel/ladder.sp

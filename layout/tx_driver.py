@@ -518,13 +518,20 @@ def driver(dev):
 
 
 def main():
-    out = pathlib.Path(sys.argv[1] if len(sys.argv) > 1 else ROOT / "build" / "layout" / "tx_driver.gds")
+    """tx_driver.py [GDS] [--png PNG]: writes the GDS, and with --png the
+    datasheet's picture of it."""
+    args = sys.argv[1:]
+    png = args.pop(args.index("--png") + 1) if "--png" in args else None
+    out = pathlib.Path(args[0] if args else ROOT / "build" / "layout" / "tx_driver.gds")
     top = driver(devices())
     library = gdstk.Library(unit=1e-6, precision=1e-9)
     for cell in [top, *top.dependencies(True)]:
         library.add(cell)
     out.parent.mkdir(parents=True, exist_ok=True)
     library.write_gds(str(out))
+    if png:
+        subprocess.run(["klayout", "-zz", "-rd", f"gds={out}", "-rd", f"png={png}", "-r",
+                        str(ROOT / "layout" / "picture.py")], check=True)
 
 
 if __name__ == "__main__":
