@@ -13,6 +13,11 @@ vclk    vdd_clk 0 {vdd}
 vsl     vdd_sl  0 {vdd}
 vbench  vbench  0 {vdd}
 
+* The flops' outputs float while their clock is low, and at -40 C the
+* junction leakage no longer holds them, so the operating point fails. 1 Tohm
+* from every node to ground gives them a DC path that no edge can see.
+.option rshunt=1e12
+
 * ------------------------------------------------------------------------------
 * Clocks from rx_clk at the lane's duty code
 * ------------------------------------------------------------------------------
