@@ -37,6 +37,13 @@ def test_one_missed_row_in_either_place(setup, hold):
     assert crossed.block_status({("rx_des", "ss_cold"): result}, "rx_des", "ss_cold") == "missed"
 
 
+def test_figure_printed_twice_is_a_span():
+    text = output().replace("bits=60", "bits=60, duty_pct=49.87..50.12")
+    figures, _ = crossed.parse(text, "rx_des", "ss_cold", ROWS)
+    assert figures["duty_pct"] == [49.87, 50.12]
+    assert crossed.value_text(figures["duty_pct"]) == "49.87..50.12"
+
+
 def test_bit_errors_miss_with_rows_met():
     result = crossed.judge(0, output(errors=3), "rx_des", "ss_cold", ROWS)
     assert result["rows"]["rx_des.errors"] == "missed"
@@ -53,6 +60,7 @@ def test_every_row_met_is_met():
     output().replace("rx_des ss_cold:", "rx_des ff_hot:"),
     output().replace("hold_margin_ps=95.25", "hold_margin_ps=nan"),
     output().replace("hold_margin_ps=95.25", "hold_margin_ps"),
+    output().replace("hold_margin_ps=95.25", "hold_margin_ps=95.25.."),
     output().replace("row des_hold, met on the schematic: 95.25 ps (at least 100) at ss_cold\n", ""),
 ])
 def test_missing_or_garbled_output_raises(text):

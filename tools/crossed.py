@@ -81,6 +81,10 @@ def number(text):
     return value
 
 
+def spread(value):
+    return list(value) if isinstance(value, list) else [value, value]
+
+
 def parse(text, bench, corner, rows=()):
     """Figures and row verdicts of one `signoff sim` run; raises on missing output."""
     head = f"{bench} {corner}: "
@@ -89,11 +93,16 @@ def parse(text, bench, corner, rows=()):
         raise ValueError(f"{len(lines)} figure lines for {bench} at {corner}, expected 1")
 
     figures = {}
-    for item in lines[0][len(head):].split(", "):
+    content = lines[0][len(head):]
+    if "=" not in content:
+        raise ValueError(content[:300])
+    for item in content.split(", "):
         name, separator, value = item.partition("=")
         if not separator or not name.strip():
             raise ValueError(f"garbled figure {item!r}")
-        figures[name.strip()] = number(value.strip())
+        # a figure printed more than once shows as its least..greatest
+        low, dots, high = value.strip().partition("..")
+        figures[name.strip()] = [number(low), number(high)] if dots else number(low)
 
     verdicts = {}
     for line in text.splitlines():
@@ -128,7 +137,7 @@ def judge(returncode, text, bench, corner, rows):
             result["failures"].append(f"row {row['name']} {status}: {detail}")
 
     for name in ERROR_FIGURES & figures.keys():
-        if figures[name] != 0:
+        if spread(figures[name]) != [0, 0]:
             result["rows"][f"{bench}.{name}"] = "missed"
 
     # exit 1 is a missed row; anything else, or 1 with every row met, is a fault of the run
@@ -200,6 +209,8 @@ def table(header, body):
 def value_text(value):
     if value is None:
         return "-"
+    if isinstance(value, list):
+        return "..".join(value_text(end) for end in value)
     if value == int(value) and abs(value) < 1e6:
         return str(int(value))
     return f"{value:.4g}"
@@ -267,7 +278,7 @@ def render(config_path, benches, corners, rows, results):
                 text = value_text(value)
                 row = budgets.get(figure)
                 missed = (row and result["rows"].get(row["name"]) == "missed") or \
-                    (figure in ERROR_FIGURES and value not in (None, 0))
+                    (figure in ERROR_FIGURES and value is not None and spread(value) != [0, 0])
                 cells.append(f"[{text}]" if missed else text)
             if figure in budgets:
                 cells.append(f"{budget_text(budgets[figure])} {budgets[figure].get('unit', '')}")
