@@ -2,13 +2,7 @@
 # ==============================================================================
 # crossed.py  block testbenches at the crossed corners
 # ==============================================================================
-"""Run every block testbench once at every corner of corners/crossed.toml.
-
-Each run is `signoff sim` into build/crossed/BENCH.CORNER, two at a time. The
-printed figures and the row verdicts of signoff are collected into
-build/crossed/results.json and the datasheet section doc/crossed_corners.rst.
-Exits non-zero when any run did not complete.
-"""
+"""Every block testbench once at every corner of corners/crossed.toml, outside CI."""
 import argparse
 import json
 import re
@@ -49,6 +43,7 @@ LONGEST = ["rx_clk", "tx_ser", "tx_driver", "rx_des", "rx_front", "tx_mux_cml", 
 ERROR_FIGURES = {"errors"}
 
 ROW_LINE = re.compile(r"^row (\w+), ([^:]+): (.*)$")
+FIGURE_LINE = re.compile(r"^(?:\w+\.)?([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 
 
 # ------------------------------------------------------------------------------
@@ -58,6 +53,9 @@ def load(path):
     with open(path, "rb") as handle:
         config = tomllib.load(handle)
     benches = [bench["name"] for bench in config.get("bench", [])]
+    pattern = config.get("library", {}).get("schematic", "cells/{cell}.spice")
+    sources = [pattern.format(cell=cell) for cell in config.get("library", {}).get("cells", [])]
+    sources += [bench["deck"] for bench in config.get("bench", []) if "deck" in bench]
     corners = config.get("corner", [])
     rows = {}
     for row in config.get("spec", []):
@@ -65,7 +63,7 @@ def load(path):
         rows.setdefault(bench, []).append({**row, "bench": bench, "short": figure})
     if not benches or not corners:
         raise ValueError(f"{path} names no bench or no corner")
-    return benches, corners, rows
+    return benches, corners, rows, sources
 
 
 # ------------------------------------------------------------------------------
@@ -85,24 +83,37 @@ def spread(value):
     return list(value) if isinstance(value, list) else [value, value]
 
 
-def parse(text, bench, corner, rows=()):
+def figures_of(log):
+    """Every "name = number" line of an ngspice log, plot prefix dropped, repeats as a span."""
+    values = {}
+    for line in log.splitlines():
+        match = FIGURE_LINE.match(line)
+        if match:
+            values.setdefault(match.group(1), []).append(number(match.group(2)))
+    if not values:
+        raise ValueError("the log holds no figure")
+    return {name: [min(found), max(found)] if min(found) != max(found) else found[0]
+            for name, found in values.items()}
+
+
+def parse(text, log, bench, corner, rows=()):
     """Figures and row verdicts of one `signoff sim` run; raises on missing output."""
     head = f"{bench} {corner}: "
     lines = [line for line in text.splitlines() if line.startswith(head)]
     if len(lines) != 1:
         raise ValueError(f"{len(lines)} figure lines for {bench} at {corner}, expected 1")
-
-    figures = {}
     content = lines[0][len(head):]
     if "=" not in content:
         raise ValueError(content[:300])
+
+    # signoff shortens its list, so the log gives the figures and the list checks the log
+    figures = figures_of(log)
     for item in content.split(", "):
-        name, separator, value = item.partition("=")
+        name, separator, _ = item.partition("=")
         if not separator or not name.strip():
             raise ValueError(f"garbled figure {item!r}")
-        # a figure printed more than once shows as its least..greatest
-        low, dots, high = value.strip().partition("..")
-        figures[name.strip()] = [number(low), number(high)] if dots else number(low)
+        if " and " not in item and name.strip() not in figures:
+            raise ValueError(f"figure {name.strip()} printed by signoff is not in the log")
 
     verdicts = {}
     for line in text.splitlines():
@@ -115,12 +126,12 @@ def parse(text, bench, corner, rows=()):
     return figures, verdicts
 
 
-def judge(returncode, text, bench, corner, rows):
+def judge(returncode, text, log, bench, corner, rows):
     """One run's outcome: status complete or failed, figures, and each row met or missed."""
     result = {"bench": bench, "corner": corner, "returncode": returncode,
               "figures": {}, "rows": {}, "failures": []}
     try:
-        figures, verdicts = parse(text, bench, corner, rows)
+        figures, verdicts = parse(text, log, bench, corner, rows)
     except ValueError as error:
         result["failures"].append(str(error))
         result["status"] = "failed"
@@ -155,18 +166,18 @@ def folder(out, bench, corner):
     return Path(out) / f"{bench}.{corner}"
 
 
-def revision():
-    """Commit of the cells and benches, marked when either has changes not committed."""
+def revision(paths):
+    """Commit of the cells and decks, marked when any of them has changes not committed."""
     head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
                           capture_output=True, text=True, check=True).stdout.strip()
-    changed = subprocess.run(["git", "status", "--porcelain", "--", "cells", "benches"], cwd=ROOT,
-                             capture_output=True, text=True, check=True).stdout.strip()
+    changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", *paths],
+                             cwd=ROOT, capture_output=True, text=True, check=True).stdout.strip()
     return f"{head} with changes" if changed else head
 
 
-def simulate(config, out, bench, corner):
+def simulate(config, out, bench, corner, sources):
     target = folder(out, bench, corner)
-    commit = revision()
+    commit = revision(sources)
     command = ["signoff", "sim", config, bench, "--corner", corner, "--out", str(target), "-j", "1"]
     process = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
 
@@ -187,7 +198,9 @@ def collect(out, bench, corner, rows):
     text = log.read_text()
     match = re.search(r"^exit (-?\d+)$", text, re.MULTILINE)
     returncode = int(match.group(1)) if match else None
-    result = judge(returncode, text, bench, corner, rows)
+    deck_log = folder(out, bench, corner) / "spec" / bench / corner / "run.log"
+    deck_text = deck_log.read_text() if deck_log.exists() else ""
+    result = judge(returncode, text, deck_text, bench, corner, rows)
     match = re.search(r"^commit (.+)$", text, re.MULTILINE)
     result["commit"] = match.group(1) if match else "unknown"
     return result
@@ -232,6 +245,20 @@ def block_status(results, bench, corner):
     return "missed" if "missed" in result["rows"].values() else "met"
 
 
+def note_titles(bench):
+    """Titles of the block's design notes on the crossings, each the line above its rule."""
+    titles = []
+    for path in sorted((ROOT / "doc/notes").glob(f"{bench}-crossed-*.rst")):
+        lines = path.read_text().splitlines()
+        for above, line in zip(lines, lines[1:]):
+            if line and set(line) == {"="} and above and not above.startswith(".."):
+                titles.append(above)
+                break
+        else:
+            raise ValueError(f"{path} has no title")
+    return titles
+
+
 def render(config_path, benches, corners, rows, results):
     names = [corner["name"] for corner in corners]
     lines = ["Crossed corners", "===============", "",
@@ -262,9 +289,11 @@ def render(config_path, benches, corners, rows, results):
     lines += ["3. Results", "----------", ""]
     lines += ["Each block's main figures are given in the tables below, one column a crossing. "
               "A figure in brackets misses its budget, and a dash marks a run that gave no "
-              "value.", ""]
-    for number_, bench in enumerate(benches, 1):
-        title = f"3.{number_} {bench}"
+              "value. A figure that the testbench prints more than once is given as its least "
+              "and greatest value. The serialiser and deserialiser testbenches also count bit "
+              "errors, which must be 0.", ""]
+    for index, bench in enumerate(benches, 1):
+        title = f"3.{index} {bench}"
         lines += [title, "~" * len(title), ""]
         budgets = {row["short"]: row for row in rows.get(bench, [])}
         shown = FIGURES.get(bench, [])
@@ -300,6 +329,13 @@ def render(config_path, benches, corners, rows, results):
         lines += table(["Block", "Crossing", "Cause"], body) + [""]
     else:
         lines += ["Every run completed.", ""]
+
+    body = [[bench, title] for bench in benches for title in note_titles(bench)]
+    if body:
+        lines += ["5. Design notes", "---------------", ""]
+        lines += ["The causes of the misses and failures, and the mends made or proposed, are "
+                  "given in the design notes of the following table.", ""]
+        lines += table(["Block", "Design note"], body) + [""]
     return "\n".join(lines)
 
 
@@ -316,7 +352,7 @@ def main():
     parser.add_argument("--collect", action="store_true", help="write the section from the runs there")
     arguments = parser.parse_args()
 
-    benches, corners, rows = load(ROOT / arguments.config)
+    benches, corners, rows, sources = load(ROOT / arguments.config)
     names = [corner["name"] for corner in corners]
     for chosen, known in ((arguments.bench, benches), (arguments.corner, names)):
         unknown = set(chosen or []) - set(known)
@@ -331,7 +367,8 @@ def main():
                 if (not arguments.bench or bench in arguments.bench)
                 and (not arguments.corner or name in arguments.corner)]
         with ThreadPoolExecutor(max_workers=JOBS) as pool:
-            list(pool.map(lambda job: simulate(arguments.config, ROOT / arguments.out, *job), jobs))
+            list(pool.map(lambda job: simulate(arguments.config, ROOT / arguments.out, *job, sources),
+                          jobs))
 
     results = {(bench, name): collect(ROOT / arguments.out, bench, name, rows.get(bench, []))
                for bench in benches for name in names}
