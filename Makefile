@@ -29,10 +29,14 @@ tables: $(PACKAGES)
 registers: $(PACKAGES)
 	$(PYTHON) tools/registers.py --check
 
+# A layout that does not match its schematic gets no netlist: make goes on,
+# and sign-off's LVS reports the mismatch (a layout fault is built this way).
 layout: $(PACKAGES)
 	$(PYTHON) layout/tx_driver.py build/layout/tx_driver.gds
-	signoff extract layout/extract.toml tx_driver --to build/layout/magic
-	$(PYTHON) layout/fold.py build/layout/magic/tx_driver.spice build/layout/tx_driver.spice
+	rm -f build/layout/magic/tx_driver.spice build/layout/tx_driver.spice
+	-signoff extract layout/extract.toml tx_driver --to build/layout/magic
+	test ! -f build/layout/magic/tx_driver.spice || \
+	    $(PYTHON) layout/fold.py build/layout/magic/tx_driver.spice build/layout/tx_driver.spice
 
 channel: $(PACKAGES)
 	$(PYTHON) -m biaxo.channel --ladder channel/ladder.sp

@@ -4,6 +4,16 @@ tx_driver testbench, driver from tx_bias and the data mux into a channel stand-i
 * ==============================================================================
 
 * ------------------------------------------------------------------------------
+* Blocks beside the driver
+* ------------------------------------------------------------------------------
+* The bias and the data mux are read from their own files. Where a sign-off
+* configuration lists them as cells its copies replace these; the drawn
+* driver's configuration lists the driver alone, so it judges the driver's
+* extracted netlist with these two as part of the testbench.
+.include ../cells/tx_bias.spice
+.include ../cells/tx_mux_cml.spice
+
+* ------------------------------------------------------------------------------
 * Supplies
 * ------------------------------------------------------------------------------
 * The slice's own vdd feeds the driver and its bias alone. Sources and loads

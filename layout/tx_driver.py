@@ -25,10 +25,13 @@ VIAS = {1: VIA1, 2: VIA2, 3: VIA3, 4: VIA4}
 # Current density
 # ------------------------------------------------------------------------------
 # SG13G2 Process Specification, Section 2.15 (11 years at 105 C): Metal2 to
-# Metal5 carry 2 mA/um above 0.3 um of width, Metal1 1 mA/um, one Via1 to
-# Via4 0.4 mA. Pad, vdd and vss carry up to 12 mA, so their bands are Metal4
-# and Metal5 of 3.5 um each, 14 mA.
+# Metal5 carry 2 mA/um above 0.3 um of width, Metal1 1 mA/um, TopMetal1
+# 15 mA/um, one Via1 to Via4 0.4 mA, one TopVia1 1.4 mA. vss carries up to
+# 12 mA on Metal4 and Metal5 of 3.5 um each (14 mA), and vdd is on TopMetal1.
+# The pad band over the taps carries their 63 units each, 4.1 mA, on 2.5 um
+# of Metal5 (5 mA); the 12 mA of pad current flows only in the main section.
 BAND = 3.5
+PAD_BAND = 2.5
 
 
 def snap(value):
@@ -169,6 +172,40 @@ def row(cell, device, x, y, flip, strips, gates, tracks):
     return h
 
 
+def pair_row(cell, device, x, y, flip, drain_y, source_y, gate_y):
+    """A tap pair: drains to their track on one side, sources to theirs on the
+    other, so that no tail wire runs beside a pad wire, and the gate fingers
+    joined by a poly bar on the source side with a contact at either end."""
+    sign = -1 if flip else 1
+    base = y - device.bottom if not flip else y + device.top
+    cell.add(gdstk.Reference(device.cell, (x, base), x_reflection=flip))
+
+    def rect(layer, u0, v0, u1, v1):
+        box(cell, layer, x + u0, base + sign * v0, x + u1, base + sign * v1)
+
+    def local(absolute):
+        return (absolute - base) * sign
+
+    middle = (device.top + device.bottom) / 2
+    for index, u in enumerate(device.strips):
+        t = local(drain_y if index % 2 else source_y)
+        rect(M1, u - 0.08, middle, u + 0.08, t + 0.145 * (1 if t > middle else -1))
+        rect(M1, u - 0.145, t - 0.145, u + 0.145, t + 0.145)
+        rect(VIA1, u - 0.095, t - 0.095, u + 0.095, t + 0.095)
+
+    first, last = device.gates[0][0], device.gates[-1][1]
+    edge = device.bottom
+    rect(POLY, first - 1.0, edge - 0.5, last + 1.0, edge - 0.2)
+    for g0, g1, foot in device.gates:
+        rect(POLY, g0, edge - 0.21, g1, foot + 0.01)
+    t = local(gate_y)
+    for g in (first - 0.8, last + 0.8):
+        rect(CONT, g - 0.08, edge - 0.43, g + 0.08, edge - 0.27)
+        rect(M1, g - 0.08, t - 0.145, g + 0.08, edge - 0.22)
+        rect(M1, g - 0.145, t - 0.145, g + 0.145, t + 0.145)
+        rect(VIA1, g - 0.095, t - 0.095, g + 0.095, t + 0.095)
+
+
 def substrate_tie(cell, x0, x1, y0, y1, nwell=False):
     """A ptap (or an ntap in its own n-well) with its Metal1 over it."""
     box(cell, ACTIV, x0, y0, x1, y1)
@@ -237,30 +274,25 @@ def tap_cell(dev):
     y["tail_a_row"] = a_active + 1.5 + 0.55
     y["vss_a"] = y["tail_a_row"] + 0.6
 
-    # pairs: vdd pairs flipped below the pad pairs, one gate track between
+    # pairs: vdd pairs flipped below the pad pairs, gate and tail tracks between
     y["vdd"] = y["vss_a"] + 2.2
-    y["tail_v"] = y["vdd"] + 0.75
-    v_active = y["tail_v"] + 0.55
-    y["x"] = v_active + 0.3 + 0.75
-    p_row = y["x"] + 0.75
-    y["tail_p"] = p_row + 0.3 + 0.55
-    y["pad"] = y["tail_p"] + 0.75
+    v_active = y["vdd"] + 0.55
+    y["tail_v"] = v_active + 0.3 + 0.85
+    y["x"] = y["tail_v"] + 0.9
+    y["tail_p"] = y["x"] + 0.9
+    p_row = y["tail_p"] + 0.85
+    y["pad"] = p_row + 0.3 + 0.55
     height = y["pad"] + 1.5
 
-    # pad pairs: a_pad (gate x_p) left, b_pad (gate x_n) right
+    # pad pairs a_pad (x_p) and b_pad (x_n), vdd pairs b_vdd (x_p) and a_vdd (x_n)
     left, right = 2.0, 2.0 + pair.right + 3.0
-    even = ["tail", "drain"] * 32
-    for x0, gate in ((left, "x"), (right, "x")):
-        strips = ["tail_p" if s == "tail" else "pad" for s in even]
-        row(cell, pair, x0, p_row, False, strips, [gate] * 63, y)
-    # vdd pairs: b_vdd (gate x_p) left, a_vdd (gate x_n) right
     for x0 in (left, right):
-        strips = ["tail_v" if s == "tail" else "vdd" for s in even]
-        row(cell, pair, x0, v_active, True, strips, ["x"] * 63, y)
+        pair_row(cell, pair, x0, p_row, False, y["pad"], y["tail_p"], y["x"])
+        pair_row(cell, pair, x0, v_active, True, y["vdd"], y["tail_v"], y["x"])
     split = right - 1.5
     for name in ("tail_p", "tail_v", "x"):
-        track(cell, y[name], left - 0.3, split - 0.3)
-        track(cell, y[name], split + 0.3, right + pair.right + 0.3)
+        track(cell, y[name], left - 0.8, split - 0.3)
+        track(cell, y[name], split + 0.3, right + pair.right + 0.8)
     track(cell, y["pad"], 0, TAP_WIDTH, 0.6)
     track(cell, y["vdd"], 0, TAP_WIDTH, 0.6)
 
@@ -356,14 +388,20 @@ def main_pair(cell, device, x0, y0, drain, gate_label, labels):
         x = x0 + u
         up = index % 2 == 1
         box(cell, M1, x - 0.105, y0, x + 0.105, y0 + h)
-        low, high = (y0, y0 + h + 1.6) if up else (y0 - 1.6, y0 + h)
-        box(cell, M2, x - 0.13, low, x + 0.13, high)
-        box(cell, M3, x - 0.13, low, x + 0.13, high)
+        # Metal2 and Metal3 of a drain and of a source overlap only over the
+        # middle of the finger, which keeps the pad's coupling to the tail low
+        if up:
+            m2, m3 = (y0 + 1.5, y0 + h + 1.6), (y0 + 2.75, y0 + h + 1.6)
+        else:
+            m2, m3 = (y0 - 1.6, y0 + h - 1.5), (y0 - 1.6, y0 + h - 2.75)
+        box(cell, M2, x - 0.13, m2[0], x + 0.13, m2[1])
+        box(cell, M3, x - 0.13, m3[0], x + 0.13, m3[1])
         for k in range(9):
             yv = y0 + 0.3 + 0.55 * k
-            box(cell, VIA1, x - 0.095, yv - 0.095, x + 0.095, yv + 0.095)
-        for k in range(int((high - low - 0.6) / 0.5) + 1):
-            yv = low + 0.3 + 0.5 * k
+            if m2[0] + 0.145 <= yv <= m2[1] - 0.145:
+                box(cell, VIA1, x - 0.095, yv - 0.095, x + 0.095, yv + 0.095)
+        for k in range(int((m3[1] - m3[0] - 0.6) / 0.5) + 1):
+            yv = m3[0] + 0.3 + 0.5 * k
             box(cell, VIA2, x - 0.095, yv - 0.095, x + 0.095, yv + 0.095)
         for yv in ((y0 + h + 0.85, y0 + h + 1.35) if up else (y0 - 1.35, y0 - 0.85)):
             box(cell, VIA3, x - 0.095, yv - 0.095, x + 0.095, yv + 0.095)
@@ -463,12 +501,12 @@ def main_cell(dev, labels, bands):
             box(cell, TOPVIA1, x - 0.21, top_head - 0.21, x + 0.21, top_head + 0.21)
     box(cell, TM1, x0, top_head - 1.0, x1, top_head + 1.0)
 
-    # pad: Metal5 over the Metal4 plate, down the left edge to the pad band
+    # pad: Metal5 over the Metal4 plate, down its right end to the pad band
     pad_top = y_res - 0.28 + 0.3
     box(cell, M5, 2.0, y_pair + pair.top + 0.6, 2.0 + RESISTOR_PITCH * 7 + 4.0, pad_top)
     via_array(cell, 4, 2.0, y_pair + pair.top + 0.6, 2.0 + RESISTOR_PITCH * 7 + 4.0, pad_top)
-    box(cell, M5, 2.0, bands["pad"][0], 6.0, pad_top)
-    labels.append(("pad", M5, 4.0, (bands["pad"][1] + y_pair) / 2))
+    box(cell, M5, 36.0, bands["pad"][0], 41.0, pad_top)
+    labels.append(("pad", M5, 3.0, pad_top - 1.0))
 
     # vdd: TopMetal1 down the right edge to the vdd band
     box(cell, TM1, MAIN_WIDTH - 5.0, bands["vdd"][0], MAIN_WIDTH - 1.0, top_head + 1.0)
@@ -485,7 +523,7 @@ def driver(dev):
     top = gdstk.Cell("tx_driver")
     tap, y, height = tap_cell(dev)
     end = MAIN_WIDTH + TAP_WIDTH * len(TAPS)
-    bands = {"pad": (y["pad"] - BAND / 2, y["pad"] + BAND / 2), "vdd": (y["vdd"] - 1.5, y["vdd"] + 1.5),
+    bands = {"pad": (y["pad"] - PAD_BAND / 2, y["pad"] + PAD_BAND / 2), "vdd": (y["vdd"] - 1.5, y["vdd"] + 1.5),
              "vss": (y["vss_b"] - BAND / 2, y["vss_b"] + BAND / 2), "vbn": (-1.5, -0.7)}
     labels = []
     top.add(gdstk.Reference(main_cell(dev, labels, bands), (0, 0)))
@@ -504,7 +542,7 @@ def driver(dev):
         via_array(top, 3, x0 + 10.85, bands["vbn"][0], x0 + 11.15, bands["vbn"][1])
 
     # bands: pad on Metal5, vdd on TopMetal1, vss on Metal4 and Metal5, vbn on Metal4
-    box(top, M5, 2.0, bands["pad"][0], end - 0.5, bands["pad"][1])
+    box(top, M5, 36.0, bands["pad"][0], end - 0.5, bands["pad"][1])
     box(top, TM1, MAIN_WIDTH - 5.0, bands["vdd"][0], end - 0.5, bands["vdd"][1])
     box(top, M4, 2.0, bands["vss"][0], end - 0.5, bands["vss"][1])
     box(top, M5, 2.0, bands["vss"][0], end - 0.5, bands["vss"][1])
