@@ -195,11 +195,12 @@ def pair_row(cell, device, x, y, flip, drain_y, source_y, gate_y):
 
     first, last = device.gates[0][0], device.gates[-1][1]
     edge = device.bottom
-    rect(POLY, first - 1.0, edge - 0.5, last + 1.0, edge - 0.2)
+    rect(POLY, first - 1.0, edge - 0.36, last + 1.0, edge - 0.2)
     for g0, g1, foot in device.gates:
         rect(POLY, g0, edge - 0.21, g1, foot + 0.01)
     t = local(gate_y)
     for g in (first - 0.8, last + 0.8):
+        rect(POLY, g - 0.2, edge - 0.5, g + 0.2, edge - 0.2)
         rect(CONT, g - 0.08, edge - 0.43, g + 0.08, edge - 0.27)
         rect(M1, g - 0.08, t - 0.145, g + 0.08, edge - 0.22)
         rect(M1, g - 0.145, t - 0.145, g + 0.145, t + 0.145)
@@ -433,8 +434,8 @@ def main_cell(dev, labels, bands):
         y = {"vbn": active - 0.75, "tail": active + 1.5 + 0.75, "vss": active + 1.5 + 1.85}
         row(cell, tail, x_tail, active, False, strips, gates, y)
         track(cell, y["vbn"], 3.0, x_tail + tail.right)
-        track(cell, y["tail"], x_tail, x_tail + tail.right, 0.8)
-        track(cell, y["vss"], x_tail, x_tail + tail.right, 0.8)
+        track(cell, y["tail"], x_tail, x_tail + tail.right, 0.4)
+        track(cell, y["vss"], x_tail, x_tail + tail.right, 0.4)
         substrate_tie(cell, x_tail, x_tail + tail.right, y["vss"] + 0.45, y["vss"] + 0.95)
         box(cell, M1, x_tail, y["vss"] - 0.145, x_tail + tail.right, y["vss"] + 0.95)
         rows.append(y)
@@ -444,21 +445,22 @@ def main_cell(dev, labels, bands):
     main_pair(cell, pair, 12.0, y_pair, "pad", "d_n", labels)
     main_pair(cell, pair, 62.0, y_pair, "rep", "d_p", labels)
     tail_bar = (y_pair - 1.6, y_pair - 0.6)
-    box(cell, M4, 7.0, tail_bar[0] - 1.0, 78.0, tail_bar[1])
+    box(cell, M4, 7.0, tail_bar[0] - 1.0, 101.0, tail_bar[1])
 
-    # tail risers, 1.2 um wide for 2.4 mA each
-    for x in (8.0, 25.0, 40.0, 57.0, 75.0):
-        box(cell, M3, x - 0.6, rows[0]["tail"] - 0.4, x + 0.6, tail_bar[1])
-        via_array(cell, 3, x - 0.6, tail_bar[0] - 1.0, x + 0.6, tail_bar[1])
+    # tail risers, 0.8 um wide for 1.6 mA each, no more than 25 um apart so
+    # that a row's 1.6 mA leaves its narrow tracks within a few um
+    for x in (8.0, 25.0, 40.0, 57.0, 75.0, 100.0):
+        box(cell, M3, x - 0.4, rows[0]["tail"] - 0.2, x + 0.4, tail_bar[1])
+        via_array(cell, 3, x - 0.4, tail_bar[0] - 1.0, x + 0.4, tail_bar[1])
         for y in rows:
-            via_array(cell, 2, x - 0.6, y["tail"] - 0.4, x + 0.6, y["tail"] + 0.4)
+            via_array(cell, 2, x - 0.4, y["tail"] - 0.2, x + 0.4, y["tail"] + 0.2)
 
     # vss risers into the vss band, vbn riser down to the vbn line
-    for x in (15.0, 32.0, 49.0, 66.0, 90.0, 110.0):
-        box(cell, M3, x - 0.6, rows[0]["vss"] - 0.4, x + 0.6, rows[-1]["vss"] + 0.4)
-        via_array(cell, 3, x - 0.6, bands["vss"][0], x + 0.6, bands["vss"][1])
+    for x in (15.0, 32.0, 49.0, 66.0, 88.0, 110.0):
+        box(cell, M3, x - 0.4, rows[0]["vss"] - 0.2, x + 0.4, rows[-1]["vss"] + 0.2)
+        via_array(cell, 3, x - 0.4, bands["vss"][0], x + 0.4, bands["vss"][1])
         for y in rows:
-            via_array(cell, 2, x - 0.6, y["vss"] - 0.4, x + 0.6, y["vss"] + 0.4)
+            via_array(cell, 2, x - 0.4, y["vss"] - 0.2, x + 0.4, y["vss"] + 0.2)
     strap(cell, 3.5, bands["vbn"][0] + 0.15, rows[-1]["vbn"], [y["vbn"] for y in rows])
     via_array(cell, 3, 3.35, bands["vbn"][0], 3.65, bands["vbn"][1])
 
