@@ -15,4 +15,6 @@ view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.set_config("text-visible", "false")
 view.zoom_fit()
-view.save_image(png, 1400, 420)  # noqa: F821, set by -rd
+box = view.active_cellview().cell.dbbox()
+width = 1600
+view.save_image(png, width, int(width * box.height() / box.width() * 1.1) + 20)  # noqa: F821, set by -rd

@@ -445,15 +445,16 @@ def main_cell(dev, labels, bands):
     main_pair(cell, pair, 12.0, y_pair, "pad", "d_n", labels)
     main_pair(cell, pair, 62.0, y_pair, "rep", "d_p", labels)
     tail_bar = (y_pair - 1.6, y_pair - 0.6)
-    box(cell, M4, 7.0, tail_bar[0] - 1.0, 101.0, tail_bar[1])
+    box(cell, M4, 7.0, tail_bar[0] - 1.5, 101.0, tail_bar[1])
 
-    # tail risers, 0.8 um wide for 1.6 mA each, no more than 25 um apart so
-    # that a row's 1.6 mA leaves its narrow tracks within a few um
-    for x in (8.0, 25.0, 40.0, 57.0, 75.0, 100.0):
-        box(cell, M3, x - 0.4, rows[0]["tail"] - 0.2, x + 0.4, tail_bar[1])
-        via_array(cell, 3, x - 0.4, tail_bar[0] - 1.0, x + 0.4, tail_bar[1])
+    # tail risers, 1.6 um wide for 3.2 mA each, one on either side of each
+    # device of the pair, and none more than 25 um from the next, so that a
+    # row's 1.6 mA leaves its narrow tracks within a few um
+    for x in (9.0, 26.0, 41.0, 58.0, 76.0, 100.0):
+        box(cell, M3, x - 0.8, rows[0]["tail"] - 0.2, x + 0.8, tail_bar[1])
+        via_array(cell, 3, x - 0.8, tail_bar[0] - 1.5, x + 0.8, tail_bar[1])
         for y in rows:
-            via_array(cell, 2, x - 0.4, y["tail"] - 0.2, x + 0.4, y["tail"] + 0.2)
+            via_array(cell, 2, x - 0.8, y["tail"] - 0.2, x + 0.8, y["tail"] + 0.2)
 
     # vss risers into the vss band, vbn riser down to the vbn line
     for x in (15.0, 32.0, 49.0, 66.0, 88.0, 110.0):
@@ -508,7 +509,15 @@ def main_cell(dev, labels, bands):
     box(cell, M5, 2.0, y_pair + pair.top + 0.6, 2.0 + RESISTOR_PITCH * 7 + 4.0, pad_top)
     via_array(cell, 4, 2.0, y_pair + pair.top + 0.6, 2.0 + RESISTOR_PITCH * 7 + 4.0, pad_top)
     box(cell, M5, 36.0, bands["pad"][0], 41.0, pad_top)
-    labels.append(("pad", M5, 3.0, pad_top - 1.0))
+
+    # pad port on TopMetal1 over the termination
+    plate = (2.0, y_pair + pair.top + 0.6, 2.0 + RESISTOR_PITCH * 7 + 4.0, pad_top)
+    box(cell, TM1, *plate)
+    for i in range(int((plate[2] - plate[0] - 1.3) / 1.0) + 1):
+        for y in (plate[1] + 0.65, plate[3] - 0.65):
+            x = plate[0] + 0.65 + 1.0 * i
+            box(cell, TOPVIA1, x - 0.21, y - 0.21, x + 0.21, y + 0.21)
+    labels.append(("pad", TM1, 3.0, (plate[1] + plate[3]) / 2))
 
     # vdd: TopMetal1 down the right edge to the vdd band
     box(cell, TM1, MAIN_WIDTH - 5.0, bands["vdd"][0], MAIN_WIDTH - 1.0, top_head + 1.0)
