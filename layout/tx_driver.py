@@ -447,14 +447,15 @@ def main_cell(dev, labels, bands):
     tail_bar = (y_pair - 1.6, y_pair - 0.6)
     box(cell, M4, 7.0, tail_bar[0] - 1.5, 101.0, tail_bar[1])
 
-    # tail risers, 1.6 um wide for 3.2 mA each, one on either side of each
-    # device of the pair, and none more than 25 um from the next, so that a
-    # row's 1.6 mA leaves its narrow tracks within a few um
-    for x in (9.0, 26.0, 41.0, 58.0, 76.0, 100.0):
-        box(cell, M3, x - 0.8, rows[0]["tail"] - 0.2, x + 0.8, tail_bar[1])
-        via_array(cell, 3, x - 0.8, tail_bar[0] - 1.5, x + 0.8, tail_bar[1])
+    # tail risers: 2.4 um (4.8 mA) on either side of each device of the pair,
+    # which takes all 8 mA in turn, and 1.6 um between, none more than 25 um
+    # from the next, so that a row's 1.6 mA leaves its narrow tracks soon
+    for x, width in ((9.0, 2.4), (26.0, 2.4), (41.0, 1.6), (58.0, 2.4), (76.0, 2.4), (100.0, 1.6)):
+        half = width / 2
+        box(cell, M3, x - half, rows[0]["tail"] - 0.2, x + half, tail_bar[1])
+        via_array(cell, 3, x - half, tail_bar[0] - 1.5, x + half, tail_bar[1])
         for y in rows:
-            via_array(cell, 2, x - 0.8, y["tail"] - 0.2, x + 0.8, y["tail"] + 0.2)
+            via_array(cell, 2, x - half, y["tail"] - 0.2, x + half, y["tail"] + 0.2)
 
     # vss risers into the vss band, vbn riser down to the vbn line
     for x in (15.0, 32.0, 49.0, 66.0, 88.0, 110.0):
