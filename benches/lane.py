@@ -501,6 +501,9 @@ def main():
             codes = settings | {name: int(value) for name, value in result["codes"].items()}
             figures = {f"code_{name}": codes[name] for name in CODE_NAMES}
             figures |= lane(folder, header, netlist, codes, vdd, corner, stop_ns, params)
+            # the drawn driver's own wiring on the pad, which the schematic estimated
+            figures["driver_pad_wiring_ff"] = measure.net_capacitance(
+                netlist.read_text(), "tx_driver", "pad") * 1e15
     except (RuntimeError, ValueError, FileNotFoundError) as failure:
         sys.exit(f"lane: {failure}")
 
