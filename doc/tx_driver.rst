@@ -151,3 +151,83 @@ mux_c3_ff                   626       639       595
 The pad falls 20 to 25 ps later after its input crossing than it rises, at every corner. The input common mode dips by 0.3 V at each crossing, and the pair can only conduct there by pulling the main tail's node down with it. The pair's total current therefore sags during the crossing and overshoots after it. The overshoot lands on the pad for a falling pad and on the replica for a rising one. This is a duty-cycle distortion of about 0.05 UI, against 0.03 UI when d came from a 40 ps source. Drawing the main tail as 615 fingers with shared drains rather than separate devices took 2 ps off. Decoupling the tail node makes the sag deeper, because the capacitance there must be discharged before the pair can conduct. A cascode on the tail would isolate the rest of its drain capacitance, but there is no headroom for it at slow. With the mux's slower edge the pad's rising 50 % point comes up to 4 ps before the crossing of d, so delay_rise_ps is negative at tt and fast.
 
 The taps' edges and the canceller taps' weights in the transient were run at mid code only. Mismatch and the coupled channel were not run in this testbench, and the edge-code window comes from linear edges on the channel network, not from the pad's own waveform.
+
+7. Layout
+---------
+
+The driver is drawn by ``layout/tx_driver.py``, a gdstk script that places and wires the PDK's own PCells (nmos, pmos and rppd of the SG13_dev library), which KLayout writes through ``layout/devices.py``. ``make layout`` writes build/layout/tx_driver.gds, Magic's extracted netlist of it, and the netlist that sign-off simulates, in which ``layout/fold.py`` folds the fingers that share all their nets and size into one instance with m and keeps every wiring capacitor. The block is 522 um by 54 um (28,032 um²).
+
+.. figure:: img/tx_driver_layout.png
+
+   Layout of tx_driver, written by ``python3 layout/tx_driver.py build/layout/tx_driver.gds --png doc/img/tx_driver_layout.png``. The main stage is on the left and the five taps (post, ca0, ca1, cb0, cb1) follow to the right.
+
+The main stage is a column of its own. The 24 rppd units stand in one row at the top, the 8 termination units at the left end beside the pad port and the 16 replica units after them. Below them the main pair's pad device sits under the termination and its replica device under the replica, with their drains on Metal4 plates under the resistors' lower heads and their sources on a Metal4 tail bar below. The main tail is five rows of 123 units with one dummy at each end, gates on vbn. The dummy at a row's source end has gate, source and drain on vss and the one at its drain end on the tail node, so neither is compared by LVS. Six Metal3 risers join the rows' tail tracks to the tail bar.
+
+Each tap is one cell of 80 um by 34 um, and the five are abutted, so that their pad, vdd, vss and vbn tracks run through. The cell holds, from the top, the pad pairs of both sides along the pad track, the vdd pairs, one tail row for the pair A tails and one for the pair B tails, and the code logic of the six segments with its PMOS in an n-well at the bottom. A tail row holds the tap's 63 units between two dummies in common centroid. Unit 31 belongs to segment 0, and the two units at distance j from it belong to segment 5 less the number of trailing zeros of j, so every segment's units are spread over the row with their centroid at its middle. Each row has its substrate tie beside its vss track. The tap pairs take their drains to one side and their sources to the other, with the gate fingers joined by a poly bar on the source side, so that no tail wire runs beside a pad wire.
+
+The ports are labelled on metal in the top cell, as given in the following table.
+
+=================================  ===========  ================================================
+Port                               Metal        Place
+=================================  ===========  ================================================
+pad                                TopMetal1    plate over the termination, left end
+rep                                Metal4       plate under the replica's lower heads
+vdd                                TopMetal1    strip over the rppd's upper heads
+vss                                Metal5       band across the block over the tail rows
+vbn                                Metal4       line along the bottom edge
+d_p, d_n                           Metal1       left end of the replica and pad device
+dd_p ... bd_n                      Metal3       top edge of each tap, p side left
+post0 ... cb1_5                    Metal3       bottom edge of each tap
+=================================  ===========  ================================================
+
+The supply, ground and pad metal follow the current densities of the SG13G2 Process Specification, Section 2.15 (11 years at 105 C): 1 mA/um on Metal1, 2 mA/um on Metal2 to Metal5 and 15 mA/um on TopMetal1 for lines wider than 0.3 um, 0.36 mA on Metal1 and 0.6 mA on Metal2 to Metal5 for narrower ones, 0.4 mA a Via1 to Via4 and 1.4 mA a TopVia1. The wide nets are given in the following table.
+
+=================  ===================================================  ===========  ===========
+Net                Metal                                                Current      Capacity
+=================  ===================================================  ===========  ===========
+vss                Metal4 and Metal5, 3.5 um each, across the block     12.1 mA      14 mA
+vdd                TopMetal1, 3 um over the taps, 2 um over the rppd    9.8 mA       30 mA
+pad, main stage    Metal4, Metal5 and TopMetal1 plate, 2.4 um high      12.1 mA      45 mA
+pad, taps          Metal5, 2.5 um                                       4.1 mA       5 mA
+main tail, bar     Metal4, 2.5 um                                       4 mA         5 mA
+main tail, risers  Metal3, 2.4 um on either side of each pair device   8 mA         9.6 mA
+main pair strip    Metal1 0.21 um, Metal2 and Metal3 0.26 um            0.8 mA       1.2 mA
+=================  ===================================================  ===========  ===========
+
+The currents are the largest that flow. The vdd figure is the supply current of the testbench at fast, the pad carries the main tail and all five taps at their full weight, and the main tail bar carries at most half of the tail current from a device of the pair to one of the two risers beside it. Two more risers of 1.6 um keep every point of the main tail rows within 25 um of one. The extracted wiring capacitance of the nets that set the driver's speed is given in the following table, from Magic's extraction in ``make layout`` at commit fbbfc94. The figure is the sum of every wiring capacitor on the net. The devices' own junction and overlap capacitances are in their models and not in this table.
+
+===========================  ==========
+Net                          Wiring
+===========================  ==========
+pad                          168 fF
+rep                          52 fF
+main tail node               279 fF
+tap tail node, pair A side   48 fF
+tap tail node, pair B side   56 fF
+vbn                          412 fF
+d_p, d_n                     10 fF
+dd_p, dd_n (each tap input)  22 fF
+tap code input               4 fF
+all nets (tx_driver.wiring)  2998 fF
+===========================  ==========
+
+The estimated wire loads of the schematic were 20 fF on the pad and 10 fF on each side of d. The following table compares the driver testbench on the schematic without wire loads (``signoff sim signoff/tx_driver.toml tx_driver --corner X --schematic``) with the extracted netlist of the layout at commit fbbfc94 (``signoff run signoff/tx_driver.toml``). The pad edges are 20-80 % at edge codes 0 and 3, rise / fall.
+
+=========================  ===============  ===============  ===============
+Figure                     tt               slow             fast
+=========================  ===============  ===============  ===============
+swing_mv, schematic        198.4            210.0            189.0
+swing_mv, extracted        198.8            210.4            189.4
+pad edge, code 0, sch.     46.9 / 43.5      58.2 / 62.0      42.0 / 37.1
+pad edge, code 0, extr.    50.2 / 45.4      64.4 / 65.2      44.1 / 39.0
+pad edge, code 3, sch.     117.8 / 120.5    146.4 / 170.4    99.9 / 104.3
+pad edge, code 3, extr.    126.6 / 120.2    159.1 / 172.6    105.9 / 103.7
+delay_fall_ps, sch.        20.2             20.4             20.0
+delay_fall_ps, extr.       27.7             27.6             27.3
+cin_d_p_ff, sch. / extr.   116 / 134        119 / 139        120 / 136
+cin_dd_p_ff, sch. / extr.  27 / 43          27 / 42          28 / 44
+=========================  ===============  ===============  ===============
+
+The pad edges are 2 to 13 ps slower on the extracted netlist, the larger figures at the slow edge codes. The fall lags the input crossing by 7 ps more, because the main tail node's 279 fF deepens the sag of the tail during the crossing (Section 6). The tap inputs carry 16 fF more, mostly the gate tracks and poly bars along the 36 um pairs.
+
+``signoff run signoff/tx_driver.toml`` on the layout of commit fbbfc94 ended SIGNOFF PASS. DRC found no violation in the kit's KLayout deck, main and extra rules. Its density and antenna rules were not run. LVS matched 265 devices and 47 ports after Magic's extraction. driver_swing was 198.8, 210.4 and 189.4 mV at tt, slow and fast on the extracted netlist, with the tail trimmed to 7.98, 8.03 and 8.03 mA. The layout fault tests/faults/tx_driver_layout_pad_via.patch leaves the Via2 out of the taps' pad stacks, so the ten pad pairs' drains lose the pad band, and LVS catches it.

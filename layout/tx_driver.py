@@ -26,10 +26,11 @@ VIAS = {1: VIA1, 2: VIA2, 3: VIA3, 4: VIA4}
 # ------------------------------------------------------------------------------
 # SG13G2 Process Specification, Section 2.15 (11 years at 105 C): Metal2 to
 # Metal5 carry 2 mA/um above 0.3 um of width, Metal1 1 mA/um, TopMetal1
-# 15 mA/um, one Via1 to Via4 0.4 mA, one TopVia1 1.4 mA. vss carries up to
-# 12 mA on Metal4 and Metal5 of 3.5 um each (14 mA), and vdd is on TopMetal1.
-# The pad band over the taps carries their 63 units each, 4.1 mA, on 2.5 um
-# of Metal5 (5 mA); the 12 mA of pad current flows only in the main section.
+# 15 mA/um, one Via1 to Via4 0.4 mA, one TopVia1 1.4 mA. vss carries the
+# 12.1 mA of every tail on Metal4 and Metal5 of 3.5 um each (14 mA), and vdd
+# is on TopMetal1. The pad band over the taps carries their 63 units each,
+# 4.1 mA, on 2.5 um of Metal5 (5 mA), since the main pair's 8 mA flows only in
+# the main section.
 BAND = 3.5
 PAD_BAND = 2.5
 
@@ -128,7 +129,6 @@ def row(cell, device, x, y, flip, strips, gates, tracks):
     Metal2 track of its net on the strip side and each gate to the track of its
     net on the gate side. flip puts the strips below and the gates above.
     A gate given as '<' or '>' is tied to the strip on that side (dummies)."""
-    h = device.top - device.bottom
     sign = -1 if flip else 1
     base = y - device.bottom if not flip else y + device.top
     cell.add(gdstk.Reference(device.cell, (x, base), x_reflection=flip))
@@ -143,16 +143,12 @@ def row(cell, device, x, y, flip, strips, gates, tracks):
         return (absolute - base) * sign
 
     for u, net in zip(device.strips, strips):
-        if net is None:
-            continue
         t = local(tracks[net])
         rect(M1, u - 0.08, (device.top + device.bottom) / 2, u + 0.08, t + 0.145)
         rect(M1, u - 0.145, t - 0.145, u + 0.145, t + 0.145)
         rect(VIA1, u - 0.095, t - 0.095, u + 0.095, t + 0.095)
 
     for index, ((g0, g1, foot), net) in enumerate(zip(device.gates, gates)):
-        if net is None:
-            continue
         g = (g0 + g1) / 2
         half = max((g1 - g0) / 2, 0.15)
         edge = device.bottom
@@ -169,7 +165,6 @@ def row(cell, device, x, y, flip, strips, gates, tracks):
         rect(M1, g - 0.08, t - 0.145, g + 0.08, edge - 0.20)
         rect(M1, g - 0.145, t - 0.145, g + 0.145, t + 0.145)
         rect(VIA1, g - 0.095, t - 0.095, g + 0.095, t + 0.095)
-    return h
 
 
 def pair_row(cell, device, x, y, flip, drain_y, source_y, gate_y):
@@ -379,7 +374,7 @@ TAIL_ROWS = 5
 RESISTOR_PITCH = 5.0
 
 
-def main_pair(cell, device, x0, y0, drain, gate_label, labels):
+def main_pair(cell, device, x0, y0, gate_label, labels):
     """The 20 fingers with Metal1 to Metal3 stacked on every strip, drains up
     to a Metal4 bar, sources down to the tail bar, and the gate fingers joined
     by poly bars with contacts above and below the active area."""
@@ -442,8 +437,8 @@ def main_cell(dev, labels, bands):
 
     # main pair above the pad band, pad side under the termination
     y_pair = 37.0
-    main_pair(cell, pair, 12.0, y_pair, "pad", "d_n", labels)
-    main_pair(cell, pair, 62.0, y_pair, "rep", "d_p", labels)
+    main_pair(cell, pair, 12.0, y_pair, "d_n", labels)
+    main_pair(cell, pair, 62.0, y_pair, "d_p", labels)
     tail_bar = (y_pair - 1.6, y_pair - 0.6)
     box(cell, M4, 7.0, tail_bar[0] - 1.5, 101.0, tail_bar[1])
 
