@@ -31,12 +31,15 @@ registers: $(PACKAGES)
 
 # A layout that does not match its schematic gets no netlist: make goes on,
 # and sign-off's LVS reports the mismatch (a layout fault is built this way).
+# The netlist is replaced in one move, since other runs may be reading it.
 layout: $(PACKAGES)
 	$(PYTHON) layout/tx_driver.py build/layout/tx_driver.gds
-	rm -f build/layout/magic/tx_driver.spice build/layout/tx_driver.spice
+	rm -f build/layout/magic/tx_driver.spice
 	-signoff extract layout/extract.toml tx_driver --to build/layout/magic
-	test ! -f build/layout/magic/tx_driver.spice || \
-	    $(PYTHON) layout/fold.py build/layout/magic/tx_driver.spice build/layout/tx_driver.spice
+	if [ -f build/layout/magic/tx_driver.spice ]; then \
+	    $(PYTHON) layout/fold.py build/layout/magic/tx_driver.spice build/layout/tx_driver.spice.new && \
+	    mv build/layout/tx_driver.spice.new build/layout/tx_driver.spice; \
+	else rm -f build/layout/tx_driver.spice; fi
 
 channel: $(PACKAGES)
 	$(PYTHON) -m biaxo.channel --ladder channel/ladder.sp

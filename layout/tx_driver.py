@@ -374,7 +374,7 @@ TAIL_ROWS = 5
 RESISTOR_PITCH = 5.0
 
 
-def main_pair(cell, device, x0, y0, gate_label, labels):
+def main_pair(cell, device, x0, y0, gate_label, gate_y, labels):
     """The 20 fingers with Metal1 to Metal3 stacked on every strip, drains up
     to a Metal4 bar, sources down to the tail bar, and the gate fingers joined
     by poly bars with contacts above and below the active area."""
@@ -411,7 +411,11 @@ def main_pair(cell, device, x0, y0, gate_label, labels):
             box(cell, CONT, g - 0.08, base + sign * 0.25, g + 0.08, base + sign * 0.41)
     box(cell, M1, left, y0 - 0.46, left + 0.3, y0 + h + 0.46)
     box(cell, M4, x0 - 0.3, y0 + h + 0.6, right + 0.3, y0 + h + 1.6)
-    labels.append((gate_label, M1, left + 0.15, y0 + h / 2))
+
+    # gate out to the block's left edge on Metal4
+    stack(cell, 1, 4, left + 0.15, gate_y)
+    box(cell, M4, 1.9, gate_y - 0.2, left + 0.35, gate_y + 0.2)
+    labels.append((gate_label, M4, 2.1, gate_y))
 
 
 def main_cell(dev, labels, bands):
@@ -437,8 +441,8 @@ def main_cell(dev, labels, bands):
 
     # main pair above the pad band, pad side under the termination
     y_pair = 37.0
-    main_pair(cell, pair, 12.0, y_pair, "d_n", labels)
-    main_pair(cell, pair, 62.0, y_pair, "d_p", labels)
+    main_pair(cell, pair, 12.0, y_pair, "d_n", y_pair + 1.5, labels)
+    main_pair(cell, pair, 62.0, y_pair, "d_p", y_pair + 2.5, labels)
     tail_bar = (y_pair - 1.6, y_pair - 0.6)
     box(cell, M4, 7.0, tail_bar[0] - 1.5, 101.0, tail_bar[1])
 
@@ -573,7 +577,8 @@ def main():
     for cell in [top, *top.dependencies(True)]:
         library.add(cell)
     out.parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(str(out))
+    library.write_gds(str(out) + ".new")
+    os.replace(str(out) + ".new", out)
     if png:
         subprocess.run(["klayout", "-zz", "-rd", f"gds={out}", "-rd", f"png={png}", "-r",
                         str(ROOT / "layout" / "picture.py")], check=True)
