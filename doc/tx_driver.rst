@@ -175,7 +175,7 @@ rep                                Metal4       plate under the replica's lower 
 vdd                                TopMetal1    strip over the rppd's upper heads
 vss                                Metal5       band across the block over the tail rows
 vbn                                Metal4       line along the bottom edge
-d_p, d_n                           Metal1       left end of the replica and pad device
+d_p, d_n                           Metal4       lines along the main pair to the left edge
 dd_p ... bd_n                      Metal3       top edge of each tap, p side left
 post0 ... cb1_5                    Metal3       bottom edge of each tap
 =================================  ===========  ================================================
@@ -190,28 +190,28 @@ vdd                TopMetal1, 3 um over the taps, 2 um over the rppd    9.8 mA  
 pad, main stage    Metal4, Metal5 and TopMetal1 plate, 2.4 um high      12.1 mA      45 mA
 pad, taps          Metal5, 2.5 um                                       4.1 mA       5 mA
 main tail, bar     Metal4, 2.5 um                                       4 mA         5 mA
-main tail, risers  Metal3, 2.4 um on either side of each pair device   8 mA         9.6 mA
+main tail, risers  Metal3, 2.4 um on either side of each pair device    8 mA         9.6 mA
 main pair strip    Metal1 0.21 um, Metal2 and Metal3 0.26 um            0.8 mA       1.2 mA
 =================  ===================================================  ===========  ===========
 
-The currents are the largest that flow. The vdd figure is the supply current of the testbench at fast, the pad carries the main tail and all five taps at their full weight, and the main tail bar carries at most half of the tail current from a device of the pair to one of the two risers beside it. Two more risers of 1.6 um keep every point of the main tail rows within 25 um of one. The extracted wiring capacitance of the nets that set the driver's speed is given in the following table, from Magic's extraction in ``make layout`` at commit fbbfc94. The figure is the sum of every wiring capacitor on the net. The devices' own junction and overlap capacitances are in their models and not in this table.
+The currents are the largest that flow. The vdd figure is the supply current of the testbench at fast, the pad carries the main tail and all five taps at their full weight, and the main tail bar carries at most half of the tail current from a device of the pair to one of the two risers beside it. Two more risers of 1.6 um keep every point of the main tail rows within 25 um of one. The extracted wiring capacitance of the nets that set the driver's speed is given in the following table, from Magic's extraction in ``make layout`` at commit 1285be0. The figure is the sum of every wiring capacitor on the net. The devices' own junction and overlap capacitances are in their models and not in this table.
 
-===========================  ==========
+===========================  ============
 Net                          Wiring
-===========================  ==========
-pad                          168 fF
+===========================  ============
+pad                          169 fF
 rep                          52 fF
 main tail node               279 fF
 tap tail node, pair A side   48 fF
 tap tail node, pair B side   56 fF
 vbn                          412 fF
-d_p, d_n                     10 fF
+d_p, d_n                     15 fF, 12 fF
 dd_p, dd_n (each tap input)  22 fF
 tap code input               4 fF
-all nets (tx_driver.wiring)  2998 fF
-===========================  ==========
+all nets (tx_driver.wiring)  3003 fF
+===========================  ============
 
-The estimated wire loads of the schematic were 20 fF on the pad and 10 fF on each side of d. The following table compares the driver testbench on the schematic without wire loads (``signoff sim signoff/tx_driver.toml tx_driver --corner X --schematic``) with the extracted netlist of the layout at commit fbbfc94 (``signoff run signoff/tx_driver.toml``). The pad edges are 20-80 % at edge codes 0 and 3, rise / fall.
+The estimated wire loads of the schematic were 20 fF on the pad and 10 fF on each side of d. The following table compares the driver testbench on the schematic without wire loads (``signoff sim signoff/tx_driver.toml tx_driver --corner X --schematic``) with the extracted netlist of the layout at commit 1285be0 (``signoff run signoff/tx_driver.toml``). The pad edges are 20-80 % at edge codes 0 and 3, rise / fall.
 
 =========================  ===============  ===============  ===============
 Figure                     tt               slow             fast
@@ -219,15 +219,15 @@ Figure                     tt               slow             fast
 swing_mv, schematic        198.4            210.0            189.0
 swing_mv, extracted        198.8            210.4            189.4
 pad edge, code 0, sch.     46.9 / 43.5      58.2 / 62.0      42.0 / 37.1
-pad edge, code 0, extr.    50.2 / 45.4      64.4 / 65.2      44.1 / 39.0
+pad edge, code 0, extr.    50.6 / 45.8      65.0 / 65.7      44.5 / 39.4
 pad edge, code 3, sch.     117.8 / 120.5    146.4 / 170.4    99.9 / 104.3
-pad edge, code 3, extr.    126.6 / 120.2    159.1 / 172.6    105.9 / 103.7
+pad edge, code 3, extr.    127.3 / 120.9    159.9 / 173.5    106.5 / 104.4
 delay_fall_ps, sch.        20.2             20.4             20.0
 delay_fall_ps, extr.       27.7             27.6             27.3
-cin_d_p_ff, sch. / extr.   116 / 134        119 / 139        120 / 136
+cin_d_p_ff, sch. / extr.   116 / 139        119 / 144        120 / 142
 cin_dd_p_ff, sch. / extr.  27 / 43          27 / 42          28 / 44
 =========================  ===============  ===============  ===============
 
-The pad edges are 2 to 13 ps slower on the extracted netlist, the larger figures at the slow edge codes. The fall lags the input crossing by 7 ps more, because the main tail node's 279 fF deepens the sag of the tail during the crossing (Section 6). The tap inputs carry 16 fF more, mostly the gate tracks and poly bars along the 36 um pairs.
+The pad edges are 2 to 14 ps slower on the extracted netlist, the larger figures at the slow edge codes. The fall lags the input crossing by 7 ps more, because the main tail node's 279 fF deepens the sag of the tail during the crossing (Section 6). The tap inputs carry 16 fF more, mostly the gate tracks and poly bars along the 36 um pairs, and d_p about 23 fF more, of which 5 fF is its line to the block's edge.
 
-``signoff run signoff/tx_driver.toml`` on the layout of commit fbbfc94 ended SIGNOFF PASS. DRC found no violation in the kit's KLayout deck, main and extra rules. Its density and antenna rules were not run. LVS matched 265 devices and 47 ports after Magic's extraction. driver_swing was 198.8, 210.4 and 189.4 mV at tt, slow and fast on the extracted netlist, with the tail trimmed to 7.98, 8.03 and 8.03 mA. The layout fault tests/faults/tx_driver_layout_pad_via.patch leaves the Via2 out of the taps' pad stacks, so the ten pad pairs' drains lose the pad band, and LVS catches it.
+``signoff run signoff/tx_driver.toml`` on the layout of commit 1285be0 ended SIGNOFF PASS. DRC found no violation in the kit's KLayout deck, main and extra rules. Its density and antenna rules were not run. LVS matched 265 devices and 47 ports after Magic's extraction. driver_swing was 198.8, 210.4 and 189.4 mV at tt, slow and fast on the extracted netlist, with the tail trimmed to 7.98, 8.03 and 8.03 mA. The layout fault tests/faults/tx_driver_layout_pad_via.patch leaves the Via2 out of the taps' pad stacks, so the ten pad pairs' drains lose the pad band, and LVS catches it.
