@@ -582,6 +582,7 @@ def main():
     if png:
         subprocess.run(["klayout", "-zz", "-rd", f"gds={out}", "-rd", f"png={png}", "-r",
                         str(ROOT / "layout" / "picture.py")], check=True)
+        print(f"tx_driver.py: picture of {out} written to {png}")
 
 
 if __name__ == "__main__":
