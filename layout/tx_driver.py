@@ -17,7 +17,7 @@ GRID = 0.005
 ACTIV, POLY, CONT, PSD, NWELL = (1, 0), (5, 0), (6, 0), (14, 0), (31, 0)
 M1, M2, M3, M4, M5 = (8, 0), (10, 0), (30, 0), (50, 0), (67, 0)
 VIA1, VIA2, VIA3, VIA4 = (19, 0), (29, 0), (49, 0), (66, 0)
-TOPVIA1, TM1 = (125, 0), (126, 0)
+TOPVIA1, TM1, TOPVIA2, TM2 = (125, 0), (126, 0), (133, 0), (134, 0)
 METALS = {1: M1, 2: M2, 3: M3, 4: M4, 5: M5}
 VIAS = {1: VIA1, 2: VIA2, 3: VIA3, 4: VIA4}
 
@@ -30,7 +30,9 @@ VIAS = {1: VIA1, 2: VIA2, 3: VIA3, 4: VIA4}
 # 12.1 mA of every tail on Metal4 and Metal5 of 3.5 um each (14 mA), and vdd
 # is on TopMetal1. The pad band over the taps carries their 63 units each,
 # 4.1 mA, on 2.5 um of Metal5 (5 mA), since the main pair's 8 mA flows only in
-# the main section.
+# the main section. A tail unit's current moves about 1 % a mV of its
+# source, so vss also runs on 10 um of TopMetal2 (11 mOhm/sq, Section 2.13),
+# which keeps the taps' sources within about 1.5 mV of the main tail's.
 BAND = 3.5
 PAD_BAND = 2.5
 
@@ -355,6 +357,8 @@ def tap_cell(dev):
     strap(cell, 11.0, 0, y["vbn"], [y["vbn"]])
     strap(cell, 0.8, y["vdd_logic"], y["vdd"], [y["vdd_logic"], y["vdd"]])
     strap(cell, TAP_WIDTH - 1.0, y["vss_logic"], y["vss_a"], [y["vss_logic"], y["vss_b"], y["vss_a"]], width=0.6)
+    for x0 in (5.0, 41.0, 71.0):
+        strap(cell, x0, y["vss_b"], y["vss_a"], [y["vss_b"], y["vss_a"]], width=0.6)
     for x0 in range(8, 73, 8):
         stack(cell, 2, 5, x0, y["pad"])
     for x0 in (3, 7, 11, 40.5, 70, 74):
@@ -559,7 +563,16 @@ def driver(dev):
     box(top, M5, 2.0, bands["vss"][0], end - 0.5, bands["vss"][1])
     via_array(top, 4, 2.0, bands["vss"][0], end - 0.5, bands["vss"][1], pitch=1.0)
     box(top, M4, 2.0, bands["vbn"][0], end - 0.5, bands["vbn"][1])
-    labels.append(("vss", M5, 1.0 + MAIN_WIDTH / 2, y["vss_b"]))
+
+    # vss on TopMetal2, reached every 20 um through a TopMetal1 landing
+    middle = y["vss_b"]
+    box(top, TM2, 2.0, middle - 5.0, end - 0.5, middle + 5.0)
+    for x in range(10, int(end) - 5, 20):
+        box(top, TM1, x - 2.0, middle - 1.1, x + 2.0, middle + 1.1)
+        for dy in (-0.42, 0.42):
+            box(top, TOPVIA1, x - 1.41, middle + dy - 0.21, x - 0.99, middle + dy + 0.21)
+        box(top, TOPVIA2, x + 0.55, middle - 0.45, x + 1.45, middle + 0.45)
+    labels.append(("vss", TM2, 1.0 + MAIN_WIDTH / 2, middle))
     labels.append(("vbn", M4, MAIN_WIDTH / 2, sum(bands["vbn"]) / 2))
     for text, layer, x, y0 in labels:
         label(top, text, layer, x, y0)
