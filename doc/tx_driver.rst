@@ -173,7 +173,7 @@ Port                               Metal        Place
 pad                                TopMetal1    plate over the termination, left end
 rep                                Metal4       plate under the replica's lower heads
 vdd                                TopMetal1    strip over the rppd's upper heads
-vss                                Metal5       band across the block over the tail rows
+vss                                TopMetal2    band across the block over the tail rows
 vbn                                Metal4       line along the bottom edge
 d_p, d_n                           Metal4       lines along the main pair to the left edge
 dd_p ... bd_n                      Metal3       top edge of each tap, p side left
@@ -185,7 +185,7 @@ The supply, ground and pad metal follow the current densities of the SG13G2 Proc
 =================  ===================================================  ===========  ===========
 Net                Metal                                                Current      Capacity
 =================  ===================================================  ===========  ===========
-vss                Metal4 and Metal5, 3.5 um each, across the block     12.1 mA      14 mA
+vss                Metal4 and Metal5 3.5 um each, TopMetal2 10 um       12.1 mA      174 mA
 vdd                TopMetal1, 3 um over the taps, 2 um over the rppd    9.8 mA       30 mA
 pad, main stage    Metal4, Metal5 and TopMetal1 plate, 2.4 um high      12.1 mA      45 mA
 pad, taps          Metal5, 2.5 um                                       4.1 mA       5 mA
@@ -194,24 +194,28 @@ main tail, risers  Metal3, 2.4 um on either side of each pair device    8 mA    
 main pair strip    Metal1 0.21 um, Metal2 and Metal3 0.26 um            0.8 mA       1.2 mA
 =================  ===================================================  ===========  ===========
 
-The currents are the largest that flow. The vdd figure is the supply current of the testbench at fast, the pad carries the main tail and all five taps at their full weight, and the main tail bar carries at most half of the tail current from a device of the pair to one of the two risers beside it. Two more risers of 1.6 um keep every point of the main tail rows within 25 um of one. The extracted wiring capacitance of the nets that set the driver's speed is given in the following table, from Magic's extraction in ``make layout`` at commit 1285be0. The figure is the sum of every wiring capacitor on the net. The devices' own junction and overlap capacitances are in their models and not in this table.
+The currents are the largest that flow. The vdd figure is the supply current of the testbench at fast, the pad carries the main tail and all five taps at their full weight, and the main tail bar carries at most half of the tail current from a device of the pair to one of the two risers beside it. Two more risers of 1.6 um keep every point of the main tail rows within 25 um of one.
+
+A tail unit's current changes by about 1 % for each mV at its source (gm/ID of 10.4 /V at 13 uA, tt), so vss must hold every tail's source at the same voltage, which the extraction (capacitance only) does not check. With the Metal4 and Metal5 band alone (88 mOhm/sq a layer, SG13G2 Process Specification, Section 2.13) the farthest tap's sources would sit about 14 mV above the main tail's. The TopMetal2 band (11 mOhm/sq), reached from the band every 20 um, brings the estimate to about 1.5 mV.
+
+The extracted wiring capacitance of the nets that set the driver's speed is given in the following table, from Magic's extraction in ``make layout`` at commit 15f0ea6. The figure is the sum of every wiring capacitor on the net. The devices' own junction and overlap capacitances are in their models and not in this table.
 
 ===========================  ============
 Net                          Wiring
 ===========================  ============
 pad                          169 fF
 rep                          52 fF
-main tail node               279 fF
+main tail node               282 fF
 tap tail node, pair A side   48 fF
 tap tail node, pair B side   56 fF
-vbn                          412 fF
+vbn                          415 fF
 d_p, d_n                     15 fF, 12 fF
 dd_p, dd_n (each tap input)  22 fF
 tap code input               4 fF
-all nets (tx_driver.wiring)  3003 fF
+all nets (tx_driver.wiring)  3031 fF
 ===========================  ============
 
-The estimated wire loads of the schematic were 20 fF on the pad and 10 fF on each side of d. The following table compares the driver testbench on the schematic without wire loads (``signoff sim signoff/tx_driver.toml tx_driver --corner X --schematic``) with the extracted netlist of the layout at commit 1285be0 (``signoff run signoff/tx_driver.toml``). The pad edges are 20-80 % at edge codes 0 and 3, rise / fall.
+The estimated wire loads of the schematic were 20 fF on the pad and 10 fF on each side of d. The following table compares the driver testbench on the schematic without wire loads (``signoff sim signoff/tx_driver.toml tx_driver --corner X --schematic``) with the extracted netlist of the layout at commit 15f0ea6 (``signoff run signoff/tx_driver.toml``). The pad edges are 20-80 % at edge codes 0 and 3, rise / fall.
 
 =========================  ===============  ===============  ===============
 Figure                     tt               slow             fast
@@ -219,15 +223,15 @@ Figure                     tt               slow             fast
 swing_mv, schematic        198.4            210.0            189.0
 swing_mv, extracted        198.8            210.4            189.4
 pad edge, code 0, sch.     46.9 / 43.5      58.2 / 62.0      42.0 / 37.1
-pad edge, code 0, extr.    50.6 / 45.8      65.0 / 65.7      44.5 / 39.4
+pad edge, code 0, extr.    50.6 / 45.8      65.0 / 65.7      44.4 / 39.4
 pad edge, code 3, sch.     117.8 / 120.5    146.4 / 170.4    99.9 / 104.3
-pad edge, code 3, extr.    127.3 / 120.9    159.9 / 173.5    106.5 / 104.4
+pad edge, code 3, extr.    127.3 / 120.8    159.9 / 173.4    106.5 / 104.3
 delay_fall_ps, sch.        20.2             20.4             20.0
 delay_fall_ps, extr.       27.7             27.6             27.3
 cin_d_p_ff, sch. / extr.   116 / 139        119 / 144        120 / 142
 cin_dd_p_ff, sch. / extr.  27 / 43          27 / 42          28 / 44
 =========================  ===============  ===============  ===============
 
-The pad edges are 2 to 14 ps slower on the extracted netlist, the larger figures at the slow edge codes. The fall lags the input crossing by 7 ps more, because the main tail node's 279 fF deepens the sag of the tail during the crossing (Section 6). The tap inputs carry 16 fF more, mostly the gate tracks and poly bars along the 36 um pairs, and d_p about 23 fF more, of which 5 fF is its line to the block's edge.
+The pad edges are 2 to 14 ps slower on the extracted netlist, the larger figures at the slow edge codes. The fall lags the input crossing by 7 ps more, because the main tail node's 282 fF deepens the sag of the tail during the crossing (Section 6). The tap inputs carry 16 fF more, mostly the gate tracks and poly bars along the 36 um pairs, and d_p about 23 fF more, of which 5 fF is its line to the block's edge.
 
-``signoff run signoff/tx_driver.toml`` on the layout of commit 1285be0 ended SIGNOFF PASS. DRC found no violation in the kit's KLayout deck, main and extra rules. Its density and antenna rules were not run. LVS matched 265 devices and 47 ports after Magic's extraction. driver_swing was 198.8, 210.4 and 189.4 mV at tt, slow and fast on the extracted netlist, with the tail trimmed to 7.98, 8.03 and 8.03 mA. The layout fault tests/faults/tx_driver_layout_pad_via.patch leaves the Via2 out of the taps' pad stacks, so the ten pad pairs' drains lose the pad band, and LVS catches it.
+``signoff run signoff/tx_driver.toml`` on the layout of commit 15f0ea6 ended SIGNOFF PASS. DRC found no violation in the kit's KLayout deck, main and extra rules. Its density and antenna rules were not run. LVS matched 265 devices and 47 ports after Magic's extraction. driver_swing was 198.8, 210.4 and 189.4 mV at tt, slow and fast on the extracted netlist, with the tail trimmed to 7.98, 8.03 and 8.03 mA. The layout fault tests/faults/tx_driver_layout_pad_via.patch leaves the Via2 out of the taps' pad stacks, so the ten pad pairs' drains lose the pad band, and LVS catches it.
