@@ -379,9 +379,9 @@ RESISTOR_PITCH = 5.0
 
 
 def main_pair(cell, device, x0, y0, gate_label, gate_y, labels):
-    """The 20 fingers with Metal1 to Metal3 stacked on every strip, drains up
-    to a Metal4 bar, sources down to the tail bar, and the gate fingers joined
-    by poly bars with contacts above and below the active area."""
+    """The 20 fingers with Metal2 and Metal3 over every strip, drains up to a
+    Metal4 bar, sources down to the tail bar, and the gate fingers joined by
+    poly bars with contacts above and below the active area."""
     cell.add(gdstk.Reference(device.cell, (x0, y0)))
     h = device.top
     for index, u in enumerate(device.strips):
