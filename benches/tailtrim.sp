@@ -77,11 +77,11 @@ r_bd_n    src_bd_n  bd_n  200
 * ------------------------------------------------------------------------------
 * Comparator, trim code 32 until the search
 * ------------------------------------------------------------------------------
-* 250 MHz CMOS clock through 100 ohm. Its edge at 4.98 ns takes a tail
-* decision after 4.7 ns of switching neighbours, 2.6 time constants of the
-* comparator's replica filter. An offset decision has both inputs on ref and
-* uses the edge at 0.98 ns.
-v_ck      src_ck 0  pulse(0 {vdd} 0.96n 40p 40p 1.96n 4n)
+* 250 MHz CMOS clock through 100 ohm. Every decision, offset or tail, is the
+* first edge of a run, at 1.98 ns, after 1.75 ns of switching neighbours. The
+* comparator's threshold moves by about 1 mV once it is clocked for many
+* cycles, and the same timing in both searches keeps that out of the result.
+v_ck      src_ck 0  pulse(0 {vdd} 1.96n 40p 40p 1.96n 4n)
 r_ck      src_ck ck 100
 v_ct0     ct0    0  dc 0
 v_ct1     ct1    0  dc 0
@@ -123,8 +123,8 @@ repeat 64
     let level = $vdd_v*(floor($code/2^$k) - 2*floor($code/2^($k+1)))
     alter v_ct$k dc = $&level
   end
-  tran 10p 3n
-  meas tran q find v(dec) at=2.9n > /dev/null
+  tran 10p 4n
+  meas tran q find v(dec) at=3.9n > /dev/null
   set decision = 0
   if q > $vdd_v/2
     set decision = 1
@@ -164,8 +164,8 @@ repeat 64
     let level = $vdd_v*(floor($code/2^$k) - 2*floor($code/2^($k+1)))
     alter v_tt$k dc = $&level
   end
-  tran 10p 7n
-  meas tran q find v(dec) at=6.9n > /dev/null
+  tran 10p 4n
+  meas tran q find v(dec) at=3.9n > /dev/null
   set decision = 0
   if q > $vdd_v/2
     set decision = 1

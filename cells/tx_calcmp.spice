@@ -38,37 +38,34 @@ xr_ref2   ref1   ref2   vss  rppd w=4u l=5.9u                  ; replica's 400 o
 xr_ref3   ref2   ref3   vss  rppd w=4u l=5.9u                  ; replica's 400 ohm unit
 xr_ref4   ref3   ref4   vss  rppd w=4u l=5.9u                  ; replica's 400 ohm unit
 xr_ref5   ref4   ref    vss  rppd w=4u l=5.9u                  ; replica's 400 ohm unit
-xm_shift  ref    ref    copy vss sg13_lv_nmos w=24u l=0.5u     ; gm/ID 12, 0.41 V at 100 uA with body effect
-xm_copy   copy   iref   vss  vss sg13_lv_nmos w=8u  l=2u       ; same device as the diode
+xm_shift  ref    ref    copy vss sg13_lv_nmos w=24u l=0.5u     ; gm/ID 14, 0.41 V at 100 uA with its source at 0.6 V
+xm_copy   copy   iref   vss  vss sg13_lv_nmos w=8u  l=2u       ; same device as the diode, gm/ID 5.2, 0.7 % of current a sigma
 xc_ref    ref    vdd    cap_cmim w=25u l=25u                   ; 0.9 pF, holds ref against kickback
 
 * ------------------------------------------------------------------------------
-* Replica filter, the reference's own impedance
+* Input networks
 * ------------------------------------------------------------------------------
 * The input pair's gates dip with the common source at every decision, and
 * ref gives way to it through its 2 kohm while rep, at 25 ohm, does not. That
 * alone made 75 mV of offset. rep therefore reaches the comparator through the
-* same five units and capacitor, so the kick is common mode. The filter also
-* averages the replica's ripple over 1.8 ns.
-xr_rep1   rep    rep1   vss  rppd w=4u l=5.9u                  ; as xr_ref1, carries no dc
+* same five units and capacitor as ref, so the kick is common mode, and the
+* filter averages the replica's ripple over 1.8 ns. The input short joins ref
+* to the filter's far end, so each gate keeps its own network in calibration,
+* and the differential kick of an offset acts alike in both modes.
+xcal      cal    cal_n  vdd  vss  tx_calcmp_inv
+xs_rep    rep_in cal    rep  vdd  sg13_lv_pmos w=2u l=0.13u    ; 1 kohm at 1 V, beyond the filter
+xs_short  rep_in cal_n  ref  vdd  sg13_lv_pmos w=2u l=0.13u    ; as xs_rep
+xr_rep1   rep_in rep1   vss  rppd w=4u l=5.9u                  ; as xr_ref1, carries no dc
 xr_rep2   rep1   rep2   vss  rppd w=4u l=5.9u                  ; as xr_ref1, carries no dc
 xr_rep3   rep2   rep3   vss  rppd w=4u l=5.9u                  ; as xr_ref1, carries no dc
 xr_rep4   rep3   rep4   vss  rppd w=4u l=5.9u                  ; as xr_ref1, carries no dc
 xr_rep5   rep4   rep_f  vss  rppd w=4u l=5.9u                  ; as xr_ref1, carries no dc
 xc_rep    rep_f  vdd    cap_cmim w=25u l=25u                   ; matches xc_ref
 
-* ------------------------------------------------------------------------------
-* Input switches
-* ------------------------------------------------------------------------------
-* inp always sees ref. inn sees rep_f, or ref while cal is 1. Every input
-* switch is the same pmos, and xs_dummy gives inp the off switch to ref that
-* xs_short gives inn, so both gates carry the same junctions. The gate
-* capacitors take most of each decision's kick locally.
-xcal      cal    cal_n  vdd  vss  tx_calcmp_inv
-xs_ref    inp    vss    ref  vdd  sg13_lv_pmos w=2u l=0.13u    ; always on, matches xs_rep
-xs_dummy  inp    vdd    ref  vdd  sg13_lv_pmos w=2u l=0.13u    ; always off, matches xs_short
-xs_rep    inn    cal    rep_f vdd sg13_lv_pmos w=2u l=0.13u    ; 1 kohm at 1 V
-xs_short  inn    cal_n  ref  vdd  sg13_lv_pmos w=2u l=0.13u    ; as xs_rep
+* Both gates see one switch and a capacitor of their own, which take most of
+* each decision's kick locally.
+xs_inp    inp    vss    ref   vdd sg13_lv_pmos w=2u l=0.13u    ; always on, 1 kohm
+xs_inn    inn    vss    rep_f vdd sg13_lv_pmos w=2u l=0.13u    ; matches xs_inp
 xc_inp    inp    vdd    cap_cmim w=18u l=18u                   ; 0.5 pF, twice the gate
 xc_inn    inn    vdd    cap_cmim w=18u l=18u                   ; matches xc_inp
 
@@ -79,9 +76,9 @@ xc_inn    inn    vdd    cap_cmim w=18u l=18u                   ; matches xc_inp
 xm_tail   s      ck     vss  vss  sg13_lv_nmos w=4u  l=0.13u   ; fast pull of s, speed not critical
 xm_inp    p      inp    s    vss  sg13_lv_nmos w=24u l=1u      ; 24 um2, 0.8 mV of vt sigma, sets the trim step
 xm_inn    r      inn    s    vss  sg13_lv_nmos w=24u l=1u      ; matches xm_inp
-xm_ln1    on     op     p    vss  sg13_lv_nmos w=2u  l=0.13u   ; fast regeneration, offset over the pair gain
-xm_ln2    op     on     r    vss  sg13_lv_nmos w=2u  l=0.13u   ; matches xm_ln1
-xm_lp1    on     op     vdd  vdd  sg13_lv_pmos w=2u  l=0.13u   ; fast regeneration
+xm_ln1    on     op     p    vss  sg13_lv_nmos w=12u l=0.3u    ; 3.6 um2, reaches the input almost 1:1
+xm_ln2    op     on     r    vss  sg13_lv_nmos w=12u l=0.3u    ; matches xm_ln1
+xm_lp1    on     op     vdd  vdd  sg13_lv_pmos w=2u  l=0.13u   ; fast regeneration, 0.07 of its offset reaches the input
 xm_lp2    op     on     vdd  vdd  sg13_lv_pmos w=2u  l=0.13u   ; matches xm_lp1
 
 * reset
@@ -114,7 +111,7 @@ xm_b4     dec_n  set    vss  vss  sg13_lv_nmos w=0.5u l=0.13u  ; mirror of the d
 * their units on r, and the MSB's complement switches 32 units on p, so code
 * 32 leaves every unit off. Every switch gate comes through two inverters
 * scaled with its bit, because a gate follows the kick of p or r as far as
-* its driver lets it, and an unscaled driver moved the middle code by 8 mV.
+* its driver lets it, and unscaled drivers moved the middle code by 14 mV.
 xtinv     trim5  trim5_n vdd vss  tx_calcmp_inv
 xb0       trim0   r      s    vdd  vss  tx_calcmp_bit n=1
 xb1       trim1   r      s    vdd  vss  tx_calcmp_bit n=2
