@@ -49,6 +49,14 @@ e10 h0n   cm dh0   0 -0.5
 e11 h127p cm dh127 0 0.5
 e12 h127n cm dh127 0 -0.5
 
+* resolve pattern about the threshold: -1, +1, -1, +10, -10 mV from clock
+* edge 0 on; vofs is set to the measured threshold before its own run
+vofs   dofs 0 0
+vdr    dr dofs pwl(0 -1m 0.7n -1m 0.74n 1m 1.7n 1m 1.74n -1m 2.7n -1m 2.74n 10m
++ 3.7n 10m 3.74n -10m)
+e13 rp cm dr 0 0.5
+e14 rn cm dr 0 -0.5
+
 * ------------------------------------------------------------------------------
 * Slicers
 * ------------------------------------------------------------------------------
@@ -94,6 +102,13 @@ rckh127 ck_src ckh127 100
 xh127 in_ph127 in_nh127 ckh127 0 0 0 0 0 hi hi hi hi hi hi hi hi
 + qh127 qbh127 vbench 0 rx_slicer
 cqh127 qh127 0 15f
+
+rpr rp in_pr 25
+rnr rn in_nr 25
+rckr ck_src ckr 100
+xr in_pr in_nr ckr 0 0 0 0 0 hi 0 0 0 0 0 0 hi
++ qr qbr vbench 0 rx_slicer
+cqr qr 0 15f
 
 .control
 set num_threads=1
@@ -242,5 +257,66 @@ let kick_mv = vecmax(abs(v(in_pa)[215,270] - v(ap)[215,270]))*1e3
 print clk_to_q_ps clk_to_q_rise_ps clk_to_q_fall_ps resolution_mv
 print offset_mid_mv trim_lsb_mv trim_range_mv trim_low_mv trim_high_mv
 print thr_step_mv thr_range_mv thr_low_mv thr_high_mv current_ua kick_mv
+
+* ------------------------------------------------------------------------------
+* Resolve time at a known offset
+* ------------------------------------------------------------------------------
+* A second run puts slicer xr's input about the threshold that the ramp of the
+* middle code found, and times q at 1 mV (edges 1 and 2) and 10 mV (edges 3
+* and 4). The regeneration time constant follows from the two, and gives the
+* smallest input that reaches q within the 500 ps of evaluation at half rate.
+let ofs = t_mid*1e-3
+alter vofs dc = ofs
+save v(ckr) v(qr)
+tran 2p 5.2n
+linearize v(ckr) v(qr)
+
+* q is searched up to 900 ps after each clock edge; an edge not found within
+* that reads 999 ps
+let hr = vecmax(v(ckr))/2
+let delays = vector(4)
+let delays = delays*0 + 999
+let k = 1
+while k < 5
+  let tck = 0
+  let i = 100 + 500*k
+  while i < 130 + 500*k
+    if v(ckr)[i] < hr
+      if v(ckr)[i+1] >= hr
+        let tck = i + (hr - v(ckr)[i])/(v(ckr)[i+1] - v(ckr)[i])
+      end
+    end
+    let i = i + 1
+  end
+  let i = 105 + 500*k
+  let found = 0
+  let rising = (k eq 1) + (k eq 3)
+  while i < 560 + 500*k
+    if found = 0
+      if rising = 1
+        if v(qr)[i] < hr
+          if v(qr)[i+1] >= hr
+            let delays[k-1] = 2*(i + (hr - v(qr)[i])/(v(qr)[i+1] - v(qr)[i]) - tck)
+            let found = 1
+          end
+        end
+      else
+        if v(qr)[i] >= hr
+          if v(qr)[i+1] < hr
+            let delays[k-1] = 2*(i + (v(qr)[i] - hr)/(v(qr)[i] - v(qr)[i+1]) - tck)
+            let found = 1
+          end
+        end
+      end
+    end
+    let i = i + 1
+  end
+  let k = k + 1
+end
+let clk_to_q_1mv_ps  = max(delays[0], delays[1])
+let clk_to_q_10mv_ps = max(delays[2], delays[3])
+let regen_tau_ps     = (clk_to_q_1mv_ps - clk_to_q_10mv_ps)/ln(10)
+let resolve_min_mv   = 10*exp((clk_to_q_10mv_ps - 500)/regen_tau_ps)
+print clk_to_q_1mv_ps clk_to_q_10mv_ps regen_tau_ps resolve_min_mv
 .endc
 .end
