@@ -186,15 +186,23 @@ without a flag. Otherwise the TX sets TAIL_SKIPPED and keeps the tail trim.
 While the TX runs, the RX waits for a STATUS reply that follows the command's
 own reply and shows BUSY at 0.
 
-Training starts at edge code 0. After each pass a canceller code below 4 or
-above 59 sends the next slower edge code to the TX and trains again from the
-codes reached. If edge code 3 still leaves a canceller code there, EDGE is
-set and the codes are kept. PASSED.TRAIN is set only for a pass that leaves
-every canceller code 4 or more codes from both end codes.
+Training starts at edge code 0. After each pass at edge code 0, 1 or 2, a
+canceller code below 12 or above 51 (STEP_MARGIN) sends the next slower edge
+code to the TX and trains again from the codes reached. After the pass at edge
+code 3, or a pass that leaves every canceller code 12 or more codes from both
+end codes, PASSED.TRAIN is set when every canceller code is 4 or more codes
+from both end codes (END_MARGIN), and EDGE is set otherwise, with the codes
+kept.
+
+The step margin is wider than the 4 codes that the taps need for range. With
+the drawn driver at the fast corner, training at edge code 0 left its codes
+9 codes from an end, where the two taps fit the FEXT pulse of the fastest
+edge poorly (9.3 dB of suppression in the model, against 12.6 dB at edge
+code 2).
 
 A pass at edge code 0, 1 or 2 ends early when that edge code is bound to
-fail: when a canceller tap has stepped against an end code 8 times in a row,
-or when a canceller code has stayed within 4 codes of an end code for a
+be left: when a canceller tap has stepped against an end code 8 times in a
+row, or when a canceller code has stayed within 12 codes of an end code for a
 quarter of TRAIN_WORDS. The freeze and the check then follow as after a whole
 pass. The pass at edge code 3 always runs in full.
 

@@ -90,7 +90,11 @@ module rx_sequencer
 
   localparam logic [1:0] PRBS7  = 2'd0;
   localparam logic [1:0] PRBS15 = 2'd3;
-  localparam int         END_MARGIN = 4;
+  localparam int         END_MARGIN  = 4;
+  // Training steps to a slower edge while a canceller code is within
+  // STEP_MARGIN of an end code. At the fastest edges the two taps fit the
+  // FEXT pulse poorly long before their codes reach the ends.
+  localparam int         STEP_MARGIN = 12;
 
   state_t      state;
   logic        fresh;
@@ -98,6 +102,7 @@ module rx_sequencer
   logic [2:0]  sequence_pattern;
   logic [8:0]  fine;            // step passed or not enabled
   logic        near_end;
+  logic        slower;
   logic [15:0] near_words;
   logic        cut_short;
   logic [1:0]  engine;
@@ -126,21 +131,24 @@ module rx_sequencer
 
   assign pattern = busy ? sequence_pattern : idle_pattern;
 
-  // a canceller code within END_MARGIN of an end code
-  function automatic logic outside(input logic [5:0] code);
-    return code < 6'(END_MARGIN) || code > 6'(63 - END_MARGIN);
+  // a canceller code within a margin of an end code
+  function automatic logic outside(input logic [5:0] code, input int margin);
+    return code < 6'(margin) || code > 6'(63 - margin);
   endfunction
 
-  assign near_end = outside(codes[6 +: 6]) || outside(codes[12 +: 6])
-                 || outside(codes[18 +: 6]) || outside(codes[24 +: 6]);
+  assign near_end = outside(codes[6 +: 6], END_MARGIN) || outside(codes[12 +: 6], END_MARGIN)
+                 || outside(codes[18 +: 6], END_MARGIN) || outside(codes[24 +: 6], END_MARGIN);
+  assign slower   = outside(codes[6 +: 6], STEP_MARGIN) || outside(codes[12 +: 6], STEP_MARGIN)
+                 || outside(codes[18 +: 6], STEP_MARGIN) || outside(codes[24 +: 6], STEP_MARGIN);
 
   // A pass at an edge code below 3 ends early once a canceller tap is held
   // against an end code, or once a canceller code has stayed within
-  // END_MARGIN of an end code for a quarter of a pass, because that edge code
-  // will then fail. The freeze and the check follow as after a whole pass.
+  // STEP_MARGIN of an end code for a quarter of a pass, because that edge
+  // code will then be left. The freeze and the check follow as after a whole
+  // pass.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n)                                near_words <= '0;
-    else if (state != S_TRAIN_RUN || !near_end) near_words <= '0;
+    else if (state != S_TRAIN_RUN || !slower)   near_words <= '0;
     else if (near_words != '1)                  near_words <= near_words + 16'd1;
   end
 
@@ -343,16 +351,16 @@ module rx_sequencer
             end
           end
 
-          // slower edge while a canceller code ends near an end code
+          // slower edge while a canceller code ends within STEP_MARGIN of an end
           S_TRAIN_FREEZE: begin
             if (!fresh && !lms_busy) begin
               fresh <= 1'b1;
-              if (!near_end) begin
-                passed[RX_STEPS_TRAIN] <= 1'b1;
-                state <= S_VREF;
-              end else if (edge_code != 2'd3) begin
+              if (slower && edge_code != 2'd3) begin
                 edge_code <= edge_code + 2'd1;
                 state     <= S_TRAIN_EDGE;
+              end else if (!near_end) begin
+                passed[RX_STEPS_TRAIN] <= 1'b1;
+                state <= S_VREF;
               end else begin
                 status[RX_STATUS_EDGE] <= 1'b1;
                 state <= S_VREF;
