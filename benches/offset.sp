@@ -21,8 +21,15 @@ vlogic vlogic 0 {vdd}
 * the five taps at code 32, 5 x 32 x 13 uA. The residual search moves this
 * current to move the pad against vref. The neighbours are quiet and
 * terminated at both ends as the drivers and receivers would.
+* Two settings serve the design notes: cal_ma sets that current during the
+* search, and trim_search = 0 leaves every trim at 32. The control section
+* reads them from the nodes knob_ma and knob_search.
+.param cal_ma = 2.08
+.param trim_search = 1
+vknobma  knob_ma     0 {cal_ma}
+vknobs   knob_search 0 {trim_search}
 .include channel/ladder.sp
-isink  pad_tx    0       dc 2.08m
+isink  pad_tx    0       dc {cal_ma*1m}
 xtxv   pad_tx    vbench  0 rppd w=4u l=5.9u m=8
 xtxa   pad_na_tx vbench  0 rppd w=4u l=5.9u m=8
 xtxb   pad_nb_tx vbench  0 rppd w=4u l=5.9u m=8
@@ -37,35 +44,22 @@ vcal   cal 0 {vdd}
 xfront pad vref 0 0 0 0 vlogic cal vdd 0 rx_front
 
 * ------------------------------------------------------------------------------
-* Sampler clocks
+* Clock path at duty code 32, as during calibration
 * ------------------------------------------------------------------------------
-* By default cks and cksb are bench clocks that reproduce rx_clk's outputs at
-* duty code 32 under this load at tt: edges of 41/62 ps (cks, rise/fall) and
-* 36/57 ps (cksb) from 20 to 80 %, rising at 505 and 1011 ps and falling at
-* 893 and 455 ps of each period. Each comes through 100 ohm, near the output
-* resistance of rx_clk's last inverters. With full_clock = 1 the bench runs
-* rx_clk from the forwarded clock and the whole rx_des instead, which costs
-* four times as much and serves to check the bench clocks.
-.param full_clock = 0
-.if (full_clock == 1)
+* Forwarded clock of 50 ps edges through 100 ohm, as the lane's clock lane.
 vfwd   fwd_src 0 pulse(0 {vdd} 0.2n 50p 50p 450p 1n)
 rfwd   fwd_src ck_fwd 100
 vrst   rst_src 0 pwl(0 {vdd} 1.5n {vdd} 1.54n 0)
 rrst   rst_src rst 1k
 xclk   ck_fwd rst 0 0 0 0 0 vlogic cks cksb ck500 ck250 vdd 0 rx_clk
+
+* ------------------------------------------------------------------------------
+* Deserialiser
+* ------------------------------------------------------------------------------
+* The whole rx_des loads the slicers and the clocks, as in the lane, although
+* it is half of the run's cost.
 xdes   qe qo qx cks cksb ck500 ck250 rst rd0 rd1 rd2 rd3 rd4 rd5 rd6 rd7 re0 re1 re2 re3
 + vdd 0 rx_des
-.else
-vcks   cks_src  0 pulse(0 {vdd} 0.480n 30p 45p 358p 1n)
-rcks   cks_src  cks 100
-vcksb  cksb_src 0 pulse(0 {vdd} 0.988n 26p 41p 414p 1n)
-rcksb  cksb_src cksb 100
-
-* the deserialiser's first flop of each chain, even and error taken on cksb
-xfe    cksb qe fe_b vdd 0 rx_des_flop
-xfo    cks  qo fo_b vdd 0 rx_des_flop
-xfx    cksb qx fx_b vdd 0 rx_des_flop
-.endif
 
 * ------------------------------------------------------------------------------
 * Samplers
@@ -97,7 +91,7 @@ xerr  pad vref cks  xtr0 xtr1 xtr2 xtr3 xtr4 xtr5 0 0 0 0 0 0 vlogic qx qxb vdd 
 
 .control
 set num_threads=1
-save v(vdd) v(cks) v(cksb) v(qe) v(qo) v(qx) v(pad) v(vref)
+save v(vdd) v(cks) v(cksb) v(qe) v(qo) v(qx) v(pad) v(vref) v(knob_ma) v(knob_search)
 
 * ------------------------------------------------------------------------------
 * State
@@ -118,6 +112,8 @@ let bit = 0
 let toggled = 0
 let steps = 0
 let search_steps = 0
+let cal_ma = 0
+let searching = 0
 let probes = 0
 let k = 0
 let j = 0
@@ -156,6 +152,8 @@ alter isink dc = 6.05m
 op
 let const.vh = v(vdd)
 let const.half = v(vdd)/2
+let const.cal_ma = v(knob_ma)
+let const.searching = v(knob_search)
 let const.d1 = (v(pad) - v(vref))*1e3
 alter isink dc = 6.55m
 op
@@ -177,7 +175,10 @@ let i0 = 6.05 + d1/slope
 * read 480 ps after that edge, where the deserialiser takes it. The samplers
 * are searched in the sequencer's order.
 alter vcal dc = vh
-alter isink dc = 2.08m
+alter isink dc = cal_ma*1m
+if searching = 0
+  let phase = 3
+end
 stop when time > 2.2n
 tran 50p 1u
 set tranplot = $curplot
