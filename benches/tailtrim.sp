@@ -77,11 +77,12 @@ r_bd_n    src_bd_n  bd_n  200
 * ------------------------------------------------------------------------------
 * Comparator, trim code 32 until the search
 * ------------------------------------------------------------------------------
-* 250 MHz CMOS clock through 100 ohm. Every decision, offset or tail, is the
-* first edge of a run, at 1.98 ns, after 1.75 ns of switching neighbours. The
-* comparator's threshold moves by about 1 mV once it is clocked for many
-* cycles, and the same timing in both searches keeps that out of the result.
-v_ck      src_ck 0  pulse(0 {vdd} 1.96n 40p 40p 1.96n 4n)
+* 125 MHz CMOS clock through 100 ohm, the logic's decision rate. Every
+* decision, offset or tail, is the first edge of a run, at 1.98 ns, after
+* 1.75 ns of switching neighbours. The comparator's threshold moves by up to
+* 1 mV once it is clocked for many cycles, and the same timing in both
+* searches keeps that out of the result.
+v_ck      src_ck 0  pulse(0 {vdd} 1.96n 40p 40p 3.96n 8n)
 r_ck      src_ck ck 100
 v_ct0     ct0    0  dc 0
 v_ct1     ct1    0  dc 0

@@ -29,9 +29,10 @@ r_rep     src_rep  rep  25
 i_ref_sink ref     0    dc 0
 
 * ------------------------------------------------------------------------------
-* Clock, 250 MHz CMOS through 100 ohm, rising at 0.98 ns + k x 4 ns
+* Clock, 125 MHz CMOS through 100 ohm, rising at 0.98 ns + k x 8 ns
 * ------------------------------------------------------------------------------
-v_ck      src_ck 0  pulse(0 {vdd} 0.96n 40p 40p 1.96n 4n)
+* The logic takes one decision in every 125 MHz word clock cycle.
+v_ck      src_ck 0  pulse(0 {vdd} 0.96n 40p 40p 3.96n 8n)
 r_ck      src_ck ck 100
 
 * ------------------------------------------------------------------------------
@@ -155,7 +156,7 @@ let half = $vdd_v/2
 foreach side 1 -1
   let level = $ref_v - $thr32 - $side*1m
   alter v_rep dc = $&level
-  tran 5p 5n
+  tran 5p 9n
   if $side > 0
     meas tran t_dec trig v(ck) val=$&half rise=1 targ v(xdut.set) val=$&half rise=1 > /dev/null
     let x = 1e12*t_dec
@@ -165,7 +166,7 @@ foreach side 1 -1
     let x = 1e12*t_dec
     set decision_fall = $&x
   end
-  meas tran i_avg avg i(v_cmp) from=0.98n to=4.98n > /dev/null
+  meas tran i_avg avg i(v_cmp) from=0.98n to=8.98n > /dev/null
   let x = -1e6*i_avg
   set supply_eval = $&x
   destroy all

@@ -40,7 +40,7 @@ xr_ref4   ref3   ref4   vss  rppd w=4u l=5.9u                  ; replica's 400 o
 xr_ref5   ref4   ref    vss  rppd w=4u l=5.9u                  ; replica's 400 ohm unit
 xm_shift  ref    ref    copy vss sg13_lv_nmos w=24u l=0.5u     ; gm/ID 14, 0.41 V at 100 uA with its source at 0.6 V
 xm_copy   copy   iref   vss  vss sg13_lv_nmos w=8u  l=2u       ; same device as the diode, gm/ID 5.2, 0.7 % of current a sigma
-xc_ref    ref    vdd    cap_cmim w=25u l=25u                   ; 0.9 pF, holds ref against kickback
+xc_ref    ref    vdd    cap_cmim w=40u l=40u                   ; 2.4 pF, holds ref against kickback
 
 * ------------------------------------------------------------------------------
 * Input networks
@@ -49,25 +49,28 @@ xc_ref    ref    vdd    cap_cmim w=25u l=25u                   ; 0.9 pF, holds r
 * ref gives way to it through its 2 kohm while rep, at 25 ohm, does not. That
 * alone made 75 mV of offset. rep therefore reaches the comparator through the
 * same five units and capacitor as ref, so the kick is common mode, and the
-* filter averages the replica's ripple over 1.8 ns. The input short joins ref
-* to the filter's far end, so each gate keeps its own network in calibration,
-* and the differential kick of an offset acts alike in both modes.
+* filter averages the replica's ripple over 4.8 ns. The input short joins ref
+* to the filter's far end, so each gate keeps its own network in calibration.
+* Each decision pulls about 0.2 pC from each network. With 0.9 pF there, and
+* 1 kohm switches in front of the filter, the two networks recovered
+* differently between decisions, and at 125 MHz the threshold of a comparator
+* clocked on moved by 10 mV.
 xcal      cal    cal_n  vdd  vss  tx_calcmp_inv
-xs_rep    rep_in cal    rep  vdd  sg13_lv_pmos w=2u l=0.13u    ; 1 kohm at 1 V, beyond the filter
-xs_short  rep_in cal_n  ref  vdd  sg13_lv_pmos w=2u l=0.13u    ; as xs_rep
+xs_rep    rep_in cal    rep  vdd  sg13_lv_pmos w=8u l=0.13u    ; 250 ohm, small beside the filter's 2 kohm
+xs_short  rep_in cal_n  ref  vdd  sg13_lv_pmos w=8u l=0.13u    ; as xs_rep
 xr_rep1   rep_in rep1   vss  rppd w=4u l=5.9u                  ; as xr_ref1, carries no dc
 xr_rep2   rep1   rep2   vss  rppd w=4u l=5.9u                  ; as xr_ref1, carries no dc
 xr_rep3   rep2   rep3   vss  rppd w=4u l=5.9u                  ; as xr_ref1, carries no dc
 xr_rep4   rep3   rep4   vss  rppd w=4u l=5.9u                  ; as xr_ref1, carries no dc
 xr_rep5   rep4   rep_f  vss  rppd w=4u l=5.9u                  ; as xr_ref1, carries no dc
-xc_rep    rep_f  vdd    cap_cmim w=25u l=25u                   ; matches xc_ref
+xc_rep    rep_f  vdd    cap_cmim w=40u l=40u                   ; matches xc_ref
 
 * Both gates see one switch and a capacitor of their own, which take most of
 * each decision's kick locally.
 xs_inp    inp    vss    ref   vdd sg13_lv_pmos w=2u l=0.13u    ; always on, 1 kohm
 xs_inn    inn    vss    rep_f vdd sg13_lv_pmos w=2u l=0.13u    ; matches xs_inp
-xc_inp    inp    vdd    cap_cmim w=18u l=18u                   ; 0.5 pF, twice the gate
-xc_inn    inn    vdd    cap_cmim w=18u l=18u                   ; matches xc_inp
+xc_inp    inp    vdd    cap_cmim w=26u l=26u                   ; 1 pF, four times the gate
+xc_inn    inn    vdd    cap_cmim w=26u l=26u                   ; matches xc_inp
 
 * ------------------------------------------------------------------------------
 * StrongARM core
