@@ -26,8 +26,9 @@ nmos and pmos regeneration pair and four reset devices, followed by an
 inverter on each output and a NOR SR latch, whose output dec holds the
 decision for a whole clock period. The comparator decides at the rising edge
 of ck and resets while ck is low. ck is meant to be the 125 MHz word clock,
-so that the logic's synchroniser sees one decision a cycle. inp is ref and inn is rep, so dec is 1 when
-the replica drop exceeds the reference drop (the tail is too large).
+so that the logic's synchroniser sees one decision a cycle. inp is ref and
+inn is rep, so dec is 1 when the replica drop exceeds the reference drop (the
+tail is too large).
 
 Both inputs reach the gates through the same network: a 2 kohm source (the
 reference itself, or five more units in series with rep), 2.4 pF of cap_cmim
@@ -38,9 +39,9 @@ inside the 16 word clock cycles (128 ns) that the logic waits after a code
 change.
 
 With cal at 1 the rep filter's far end is switched from rep to ref (pmos
-switches of 250 ohm), so both gates sit at ref behind their own networks and the decision is the sign of
-the offset plus the trim. The logic then steps cmp_trim, and a larger code
-moves dec towards 1.
+switches of 250 ohm), so both gates sit at ref behind their own networks and
+the decision is the sign of the offset plus the trim. The logic then steps
+cmp_trim, and a larger code moves dec towards 1.
 
 The offset trim is capacitive. A unit is a minimum nmos switch with an off
 device beyond it, and adds its channel and junction charge to p or r while it
@@ -100,8 +101,9 @@ xm_inp, xm_inn     24 / 1           0.8 mV threshold sigma each. Sets the trim s
 xm_ln1, xm_ln2     12 / 0.3         reaches the input almost 1:1 (10 mV on one gate
                                     moves the threshold by 11 mV), 2 mV sigma each
 xm_lp1, xm_lp2     2 / 0.13         0.07 of its offset reaches the input
-xm_tail            4 / 0.13         pulls the common source within 100 ps
-reset pmos         1 / 0.13         restore every node within the 2 ns reset
+xm_tail            4 / 0.13         fast pull of the common source, speed is not critical
+reset pmos         1 / 0.13         restore p, r, on and op to within 2 mV of vdd in
+                                    the 4 ns reset
 gate switches      pmos 2 / 0.13    1 kohm, no dc current
 filter switches    pmos 8 / 0.13    250 ohm, small beside the filter's 2 kohm
 trim units         0.15 / 0.13      0.86 mV of input each at tt, 32 units for the MSB
@@ -109,8 +111,8 @@ trim units         0.15 / 0.13      0.86 mV of input each at tt, 32 units for th
 
 The comparator's offset is trimmed, so its mismatch costs trim range only.
 What the calibration leaves is the trim step (up to one step of the
-comparator, 1 mV or 0.5 % of the tail, and up to one step of the tail trim,
-0.87 %) and the copy's mismatch.
+comparator, 0.86 mV or 0.43 % of the tail, and up to one step of the tail
+trim, 0.87 %) and the copy's mismatch.
 
 4. Results
 ==========

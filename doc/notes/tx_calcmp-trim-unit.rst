@@ -20,4 +20,5 @@ its inverters scaled with its unit count.
 The unit is now capacitive only: a minimum switch with an off device beyond
 it. The step is set by the ratio of the unit's charge to that of the input
 pair's drain, and the input pair grew from 8 to 24 um wide for it, which also
-lowers the offset. The step is 0.97, 0.94 and 1.02 mV at tt, slow and fast.
+lowers the offset. The step was then 0.97, 0.94 and 1.02 mV at tt, slow and
+fast, and is 0.86, 0.81 and 0.89 mV since the gates carry 1 pF each.
