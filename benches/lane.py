@@ -3,6 +3,7 @@
 # lane.py  whole-lane PRBS bench on transistors
 # ==============================================================================
 import argparse
+import math
 import os
 import sys
 import tomllib
@@ -81,6 +82,17 @@ def mux_source(codes, corner):
     """The mux's equivalent source at the corner and edge code."""
     table = codes["source"][corner]
     return {"ohm": table["ohm"], "ff": table["ff"][codes["edge"]]}
+
+
+def source_lag(codes, corner):
+    """Extra 50 % delay of the bench sources' RC at the edge code over code 0.
+
+    The taps' and neighbours' timing was set at code 0, and d itself is
+    measured at the code, so the sources start earlier by what their own
+    added capacitance delays them.
+    """
+    table = codes["source"][corner]
+    return math.log(2) * table["ohm"] * (table["ff"][codes["edge"]] - table["ff"][0]) * 1e-15
 
 
 def supplies(vdd):
@@ -305,7 +317,8 @@ def lane(folder, header, netlist, codes, vdd, corner, stop_ns, params):
     word_times = [0.0] + list(edges[:-1] + WORD_LAUNCH)
 
     # neighbours: taps switch with d, their own drivers half a UI later
-    times = phases["d"] + codes["tap_shift_ps"] * 1e-12 + np.arange(int(stop / UI) + 2) * UI
+    times = (phases["d"] + codes["tap_shift_ps"] * 1e-12 - source_lag(codes, corner)
+             + np.arange(int(stop / UI) + 2) * UI)
     launches = times + UI / 2 + codes["neighbour_shift_ps"] * 1e-12
     neighbour_a = prbs.prbs(9, len(times) + 1)
     neighbour_b = prbs.prbs(11, len(times) + 1)
