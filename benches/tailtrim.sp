@@ -124,8 +124,8 @@ repeat 64
     let level = $vdd_v*(floor($code/2^$k) - 2*floor($code/2^($k+1)))
     alter v_ct$k dc = $&level
   end
-  tran 10p 4n
-  meas tran q find v(dec) at=3.9n > /dev/null
+  tran 10p 3.2n
+  meas tran q find v(dec) at=3.1n > /dev/null
   set decision = 0
   if q > $vdd_v/2
     set decision = 1
@@ -165,8 +165,8 @@ repeat 64
     let level = $vdd_v*(floor($code/2^$k) - 2*floor($code/2^($k+1)))
     alter v_tt$k dc = $&level
   end
-  tran 10p 4n
-  meas tran q find v(dec) at=3.9n > /dev/null
+  tran 10p 3.2n
+  meas tran q find v(dec) at=3.1n > /dev/null
   set decision = 0
   if q > $vdd_v/2
     set decision = 1
@@ -200,19 +200,19 @@ set tail_code = $code
 * Main tail current at the code found
 * ------------------------------------------------------------------------------
 * The replica's mean voltage with d at 1 and then at 0, neighbours switching,
-* over two periods of b. Their difference over the replica resistance is the
+* over one period of b. Their difference over the replica resistance is the
 * main tail alone: a current that reached the replica from anywhere else
 * would flow with d at 0 too.
-tran 10p 6n
-meas tran rep_one avg v(rep) from=2n to=6n > /dev/null
+tran 10p 4.25n
+meas tran rep_one avg v(rep) from=2.25n to=4.25n > /dev/null
 let x = rep_one
 set rep_one_v = $&x
 destroy all
 let level = $vdd_v - 0.6
 alter v_d_p dc = $&level
 alter v_d_n dc = $vdd_v
-tran 10p 6n
-meas tran rep_zero avg v(rep) from=2n to=6n > /dev/null
+tran 10p 4.25n
+meas tran rep_zero avg v(rep) from=2.25n to=4.25n > /dev/null
 let x = rep_zero
 set rep_zero_v = $&x
 destroy all

@@ -179,15 +179,16 @@ comparator is clocked as in the block testbench.
 The offset is searched first with cal at 1, and then the tail with cal at 0,
 each as the logic's engine runs it: start at code 32, the first decision sets
 the direction, one code a step until the decision differs, and that code is
-kept. Each decision is one transient from the operating point at its code,
-which is the settled state that the logic waits for, with the decision on
-the clock edge at 1.98 ns after 1.75 ns of switching neighbours. The
+kept. Each decision is one transient of 3.2 ns from the operating point at
+its code, which is the settled state that the logic waits for, with the
+decision on the clock edge at 1.98 ns after 1.75 ns of switching neighbours. The
 transient is noiseless and the neighbours repeat with the clock, so a
 second decision at a code would repeat the first. The vote is therefore one
 decision.
 
 The main current is the mean replica voltage with d at 0 less that with d at
-1, each over 4 ns of switching neighbours, over the replica resistance. The
+1, each over one 2 ns period of b after 2.25 ns of switching neighbours,
+over the replica resistance. The
 taps return to vdd, so with d at 0 no current reaches the replica, and a
 current that did would flow in both states and drop out. The figure uses only
 the driver's own ports, so it holds on the extracted driver, whose inner
@@ -209,30 +210,30 @@ tx_calcmp.
 Seed   cmp_trim tail_trim decisions I_main   target   error
                                      (mA)     (mA)     (%)
 ====== ======== ========= ========= ======== ======== =========
-1            31        35         6    8.260    8.041     +2.74
-2            33        35         6    8.141    8.060     +1.01
-3            48        38        24    8.147    8.075     +0.90
+1            31        35         6    8.259    8.041     +2.74
+2            33        35         6    8.140    8.060     +1.00
+3            48        38        24    8.147    8.075     +0.89
 4            28        35         9    8.066    8.039     +0.33
-5            23        30        13    8.065    8.041     +0.31
-6            31        34         5    7.973    8.019     -0.58
-7            37        33         8    8.116    8.036     +1.00
+5            23        30        13    8.064    8.041     +0.29
+6            31        34         5    7.972    8.019     -0.59
+7            37        33         8    8.115    8.036     +0.99
 8            23        31        12    7.961    8.036     -0.93
 9            34        37         9    8.103    8.059     +0.55
 10           36        33         7    8.051    8.039     +0.15
-11           27        34         9    8.109    8.041     +0.84
-12           20        30        16    7.947    8.037     -1.12
-13           34        30         6    7.954    8.058     -1.31
-14           37        33         8    8.060    8.043     +0.21
-15           38        34        10    8.035    8.065     -0.37
-16           25        33        10    7.942    8.050     -1.35
+11           27        34         9    8.108    8.041     +0.83
+12           20        30        16    7.947    8.037     -1.13
+13           34        30         6    7.953    8.058     -1.31
+14           37        33         8    8.059    8.043     +0.20
+15           38        34        10    8.035    8.065     -0.38
+16           25        33        10    7.941    8.050     -1.37
 17           36        35         9    8.049    8.028     +0.26
-18           37        35        10    8.143    8.040     +1.29
-19           29        34         7    8.112    8.032     +1.00
-20           35        35         8    7.954    8.027     -0.91
+18           37        35        10    8.143    8.040     +1.28
+19           29        34         7    8.111    8.032     +0.99
+20           35        35         8    7.953    8.027     -0.92
 ====== ======== ========= ========= ======== ======== =========
 
 The worst error is 2.74 % at seed 1, against the specification's 4 %, and
-the row tail_error is met. The signed errors have a mean of +0.20 % and a
+the row tail_error is met. The signed errors have a mean of +0.19 % and a
 standard deviation of 1.04 %. Most searches start below the target (code 32
 gives 7.98 mA against a target of 8.04 mA) and stop at the first code above
 it, which leaves up to one step of 0.87 % high, and the copy is 0.3 % high.
@@ -242,8 +243,8 @@ The comparator's offset, read from the codes that the search found at
 0.86 mV a step, has a standard deviation of 5.7 mV over the 20 seeds and
 spans -13.8 to +10.3 mV, inside the trim range of +-25 mV at every
 corner. The searches took 2 to 17 offset decisions and 2 to 7 tail decisions. A seed
-took 71 CPU seconds, two seeds at a time with other simulations on the
-machine (1418 CPU seconds for the 20 seeds).
+took 48 CPU seconds, two seeds at a time with other simulations on the
+machine (959 CPU seconds for the 20 seeds).
 
 6. Limits
 =========
