@@ -11,9 +11,18 @@ A diode-connected device (xm_shift) between ref and the copy drops 0.41 V at
 100 uA, so the copy's drain sits near the diode's voltage at the typical
 corner, and the copy is 0.3 % high there. The diode's voltage rises at the
 slow corner while vdd falls, and the reverse at the fast corner, so the copy
-is 2.1 % low at slow and 3.0 % high at fast. A cascode with its gate at vdd
-was worse (2.7, 0.4 and 5.4 %). A cascode bias that tracks the diode itself
-would need a second diode stacked on it, which has no headroom at 1.14 V.
+is 2.1 % low at slow and 3.0 % high at fast. Two other biases of the copy's
+drain were tried, with the copy's error at tt, slow and fast:
+
+- a cascode with its gate at vdd: +2.7, +0.4 and +5.4 %
+- an nmos cascode (w 8 um, l 0.5 um) whose gate is a pmos follower of iref
+  fed by 10 kohm from vdd: +0.4, -1.5 and +1.9 %. The follower runs in weak
+  inversion and the cascode near strong inversion, and their gate voltages
+  drift apart with temperature.
+
+A cascode bias that tracks the diode itself would need a second diode stacked
+on it, which has no headroom at 1.14 V. The diode-connected xm_shift stays,
+as the simplest of the three with the smallest error at the typical corner.
 This error moves the tail current at the extreme corners and is not removed
 by the calibration. The tail_error row is judged at the typical corner only,
 where the bench copies iref within 0.3 %.
