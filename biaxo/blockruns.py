@@ -560,7 +560,9 @@ def measure(folder, header, netlist, vdd, corner, workers=1, command=None):
             "tail_ma": _rounded(np.asarray(tail["drop_mv"]) / tail["replica_ohm"]),
             "replica_drop_mv": _rounded(tail["drop_mv"], 3),
             "replica_ohm": tail["replica_ohm"],
-            # tx_calcmp is not built: its reference is iref in 80 replica units
+            # The comparator is not simulated here. Its reference stands for iref
+            # in 80 replica units, and its step for the tx_calcmp testbench's
+            # 0.8 to 0.9 mV, so the logic's searches take a few more codes.
             "reference_drop_mv": 8.0 * tail["replica_ohm"],
             "comparator_offset_mv": 0.0,
             "comparator_trim_step_mv": 1.0,
