@@ -21,15 +21,8 @@ vlogic vlogic 0 {vdd}
 * the five taps at code 32, 5 x 32 x 13 uA. The residual search moves this
 * current to move the pad against vref. The neighbours are quiet and
 * terminated at both ends as the drivers and receivers would.
-* Two settings serve the design notes: cal_ma sets that current during the
-* search, and trim_search = 0 leaves every trim at 32. The control section
-* reads them from the nodes knob_ma and knob_search.
-.param cal_ma = 2.08
-.param trim_search = 1
-vknobma  knob_ma     0 {cal_ma}
-vknobs   knob_search 0 {trim_search}
 .include channel/ladder.sp
-isink  pad_tx    0       dc {cal_ma*1m}
+isink  pad_tx    0       dc 2.08m
 xtxv   pad_tx    vbench  0 rppd w=4u l=5.9u m=8
 xtxa   pad_na_tx vbench  0 rppd w=4u l=5.9u m=8
 xtxb   pad_nb_tx vbench  0 rppd w=4u l=5.9u m=8
@@ -91,7 +84,7 @@ xerr  pad vref cks  xtr0 xtr1 xtr2 xtr3 xtr4 xtr5 0 0 0 0 0 0 vlogic qx qxb vdd 
 
 .control
 set num_threads=1
-save v(vdd) v(cks) v(cksb) v(qe) v(qo) v(qx) v(pad) v(vref) v(knob_ma) v(knob_search)
+save v(vdd) v(cks) v(cksb) v(qe) v(qo) v(qx) v(pad) v(vref)
 
 * ------------------------------------------------------------------------------
 * State
@@ -112,8 +105,6 @@ let bit = 0
 let toggled = 0
 let steps = 0
 let search_steps = 0
-let cal_ma = 0
-let searching = 0
 let probes = 0
 let k = 0
 let j = 0
@@ -152,8 +143,6 @@ alter isink dc = 6.05m
 op
 let const.vh = v(vdd)
 let const.half = v(vdd)/2
-let const.cal_ma = v(knob_ma)
-let const.searching = v(knob_search)
 let const.d1 = (v(pad) - v(vref))*1e3
 alter isink dc = 6.55m
 op
@@ -175,10 +164,7 @@ let i0 = 6.05 + d1/slope
 * read 480 ps after that edge, where the deserialiser takes it. The samplers
 * are searched in the sequencer's order.
 alter vcal dc = vh
-alter isink dc = cal_ma*1m
-if searching = 0
-  let phase = 3
-end
+alter isink dc = 2.08m
 stop when time > 2.2n
 tran 50p 1u
 set tranplot = $curplot
