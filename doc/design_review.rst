@@ -47,9 +47,12 @@ budgets. Its findings are listed in the following table.
 |     |                                            |          | fixed skew set at typical.                 | lane runs at slow and fast with the fixed   |         |
 |     |                                            |          |                                            | skew.                                       |         |
 +-----+--------------------------------------------+----------+--------------------------------------------+---------------------------------------------+---------+
-| R6  | Taps returning through the replica put 2   | blocker  | The taps' other side returns to VDD, so    | tx_driver bench prints the replica current  | run,    |
-|     | mA of data-dependent current into the tail |          | the replica carries the main current       | with the neighbours switching. The tailtrim | pending |
-|     | trim, which ends 20 % low.                 |          | alone.                                     | bench is not built.                         |         |
+| R6  | Taps returning through the replica put 2   | blocker  | The taps' other side returns to VDD, so    | tx_driver bench prints the replica current  | run     |
+|     | mA of data-dependent current into the tail |          | the replica carries the main current       | with the neighbours switching. The tailtrim |         |
+|     | trim, which ends 20 % low.                 |          | alone.                                     | bench trims the tail with the neighbours    |         |
+|     |                                            |          |                                            | switching and the taps at reset codes over  |         |
+|     |                                            |          |                                            | 20 seeds and measures the main tail itself  |         |
+|     |                                            |          |                                            | (worst error 2.74 %).                       |         |
 +-----+--------------------------------------------+----------+--------------------------------------------+---------------------------------------------+---------+
 | R7  | A detector averaging cks and cksb from two | major    | An SR latch set by cks and reset by cksb   | dcc bench at slow with 42 and 58 % input,   | pending |
 |     | paths can't see the skew between them.     |          | at the slicer pins.                        | and the delay case of R20. Not built.       |         |
@@ -84,10 +87,12 @@ checked with the shortest run that shows it, where the part exists.
 +-----+--------------------------------------------+----------+--------------------------------------------+---------------------------------------------+---------+
 | #   | Failing case                               | Severity | Fix                                        | Test or run                                 | Status  |
 +=====+============================================+==========+============================================+=============================================+=========+
-| S1  | The locked eye rows read a schematic lane, | major    | The driver's output stage, taps and        | The slow lane must load the extracted       | pending |
-|     | so wiring of the 30 steered segments on    |          | termination get a gdstk layout, a          | driver and fail when it is absent.          |         |
-|     | the pad could close the eye unseen.        |          | configuration of kind analog and a         |                                             |         |
-|     |                                            |          | parasitic budget.                          |                                             |         |
+| S1  | The locked eye rows read a schematic lane, | major    | The driver's output stage, taps and        | Every bench of the slice simulates the      | run     |
+|     | so wiring of the 30 steered segments on    |          | termination get a gdstk layout, a          | extracted driver, and the lane prints its   |         |
+|     | the pad could close the eye unseen.        |          | configuration of kind analog and a         | wiring on the pad and fails without an      |         |
+|     |                                            |          | parasitic budget.                          | extracted netlist (169 fF; slow eye 138.5   |         |
+|     |                                            |          |                                            | mV, 0.85 UI). DRC, LVS and driver_swing in  |         |
+|     |                                            |          |                                            | the drawn driver's own sign-off.            |         |
 +-----+--------------------------------------------+----------+--------------------------------------------+---------------------------------------------+---------+
 | S2  | Canceller taps that switch with the        | blocker  | The taps' data (a, ad, b, bd) switches     | The lane drives the taps with the victim's  | run     |
 |     | neighbour are half settled at the victim's |          | with the victim's d, 250 ps before the     | timing and prints the measured lead of the  |         |
@@ -161,4 +166,27 @@ was changed as each row of the following table says.
 |     | sees the sampling edges, so on a correct   |          | is a slip in the duty loop itself, aimed   |                                             |         |
 |     | design it is no fault, and a single        |          | at a short duty row.                       |                                             |         |
 |     | inverter would invert cksb.                |          |                                            |                                             |         |
++-----+--------------------------------------------+----------+--------------------------------------------+---------------------------------------------+---------+
+
+1.4 Review of the drawn driver
+------------------------------
+
+The lane on the drawn driver's extracted netlist was read again at every
+corner, with the model's suppression against edge code and the trained codes
+against the optimum codes. The plan was changed as the row of the following
+table says.
+
++-----+--------------------------------------------+----------+--------------------------------------------+---------------------------------------------+---------+
+| #   | Failing case                               | Severity | Fix                                        | Test or run                                 | Status  |
++=====+============================================+==========+============================================+=============================================+=========+
+| R21 | With the drawn driver's extracted netlist, | blocker  | The sequencer steps to a slower edge code  | Model bench at every corner on the          | run     |
+|     | training at the fast corner kept edge code |          | while a canceller code is within 12 codes  | extracted driver: edge code 2 at tt and     |         |
+|     | 0, whose canceller codes ended 9 codes     |          | of an end code (STEP_MARGIN). The status   | fast, 0 at slow, with 18.2, 15.7 and 12.4   |         |
+|     | from an end, and the model's FEXT          |          | bit and the own row keep the 4-code range  | dB. Logic bench, 13 cases.                  |         |
+|     | suppression fell to 9.3 dB against the 10  |          | margin.                                    |                                             |         |
+|     | dB row. Optimum codes at that edge give    |          |                                            |                                             |         |
+|     | 9.4 dB, so the two taps' fit to the        |          |                                            |                                             |         |
+|     | fastest FEXT pulse, not their range, was   |          |                                            |                                             |         |
+|     | the limit (9.4, 10.3, 12.6 and 16.4 dB at  |          |                                            |                                             |         |
+|     | edge codes 0 to 3 with optimum codes).     |          |                                            |                                             |         |
 +-----+--------------------------------------------+----------+--------------------------------------------+---------------------------------------------+---------+

@@ -111,7 +111,7 @@ pad_edge3_ps (rise / fall)      119 / 123   148 / 173   101 / 108
 pad_swing0_mv to 3              202-206     214-216     192-197
 ==============================  ==========  ==========  ==========
 
-The sequencer takes the fastest code at which every trained canceller code stays 4 or more codes from both end codes. The following table gives, for each corner, the codes that ``tools/lane_codes.py`` predicts on the channel network for a linear edge equal to the faster pad edge, and the FEXT peak of each neighbour at the victim's far pad for the slower one, as a share of the aggressor's own far-pad swing. The channel test holds these figures.
+The table below was made under the sequencer's first rule, which took the fastest code at which every trained canceller code stays 4 or more codes from both end codes. Training now steps slower while a code is within 12 codes of an end (logic section of this datasheet), and on the model with the drawn driver it takes edge code 2 at tt and fast and edge code 0 at slow. The following table gives, for each corner, the codes that ``tools/lane_codes.py`` predicts on the channel network for a linear edge equal to the faster pad edge, and the FEXT peak of each neighbour at the victim's far pad for the slower one, as a share of the aggressor's own far-pad swing. The channel test holds these figures.
 
 ==========  ====  ==================  ==================  ============
 Corner      Code  Pad edge (ps)       Codes (a0, a1)      FEXT peak

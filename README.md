@@ -37,39 +37,46 @@ subcircuit in cells/, one block a file.
 
 The lane carries PRBS7 at 2 Gb/s through the channel on transistors with both
 neighbours switching, on the codes that the logic found on the model at each
-corner. Every lane figure below comes from the schematic, with no block drawn
-yet, and from the lane bench (`signoff sim signoff/biaxo.toml lane --corner
-CORNER`, the same script that `make test` runs through `signoff run`). The
-bench first makes the block runs at its corner, builds the model, trains the
-logic on it in Icarus, and then runs the transistor deck on the codes found.
-A short run proves no low error rate, and the bit counts are those simulated.
+corner. The driver is the drawn one, simulated from its extracted netlist
+(wiring capacitance only), and every other block is its schematic. The lane
+figures come from the lane bench (`signoff sim signoff/biaxo.toml lane
+--corner CORNER`, the same script that `make test` runs through `signoff
+run`), at commit 4e209e6 for tt and fast and at acc04c6 for slow, whose deck
+and codes the later commits leave unchanged. The bench first makes the block
+runs at its corner, builds the model, trains the logic on it in Icarus, and
+then runs the transistor deck on the codes found. A short run proves no low
+error rate, and the bit counts are those simulated.
 
 The following table gives the lane at the three corners. The eye rows of the
-specification ask for the extracted driver, which is not drawn yet, so those
-rows are met only on the schematic.
+specification are judged at slow on the extracted driver.
 
 | Figure | Specification | tt | slow | fast |
 |---|---|---|---|---|
 | PRBS7 bit errors, deserialiser words | 0 | 0 | 0 | 0 |
 | Bits compared after start-up | >= 127 | 128 | 136 | 136 |
 | Slicer decisions compared, errors | | 139, 0 | 139, 0 | 139, 0 |
-| Eye height at the sampling edge (mV) | >= 70 at slow, extracted | 121.9 | 142.4 | 103.6 |
-| Eye width at the slicer reference (UI) | >= 0.55 at slow, extracted | 0.86 | 0.86 | 0.87 |
-| Energy, slice's own supply (pJ/bit) | <= 34 at tt | 13.6 | 12.0 | 15.1 |
-| Model's eye at the lane's phase (mV), its error (%) | <= 20 % | 122.9, 0.8 | 145.9, 2.5 | 98.9, 4.5 |
-| Edge code, post, a0, a1, b0, b1 | | 0, 44, 7, 51, 7, 51 | 0, 39, 19, 37, 20, 37 | 0, 50, 10, 48, 10, 48 |
-| Tail trim, vref, duty codes | | 31, 18, 28 | 42, 7, 27 | 22, 25, 30 |
-| TX pad 20-80 % edge, victim and neighbours (ps) | | 71, 72, 75 | 101, 97, 98 | 58, 57, 61 |
-| Neighbours' launch after the victim at the TX pads (ps) | 250 | 249 | 256 | 236 |
-| Sampling edge after the mean crossing, offset from tt (ps) | | 256, -2 | 321, 63 | 199, -59 |
-| vref minus the eye centre (mV) | | -1.0 | 0.3 | 1.8 |
-| Newton iterations, time points a bit compared | | 279, 72 | 216, 57 | 281, 68 |
-| ngspice CPU seconds a bit compared (benchmark) | | 5.1 | 4.0 | 5.0 |
+| Eye height at the sampling edge (mV), extracted driver | >= 70 at slow | 124.2 | 138.5 | 108.7 |
+| Eye width at the slicer reference (UI), extracted driver | >= 0.55 at slow | 0.81 | 0.85 | 0.81 |
+| Energy, slice's own supply (pJ/bit) | <= 34 at tt | 13.5 | 12.0 | 15.1 |
+| Model's eye at the lane's phase (mV), its error (%) | <= 20 % | 122.6, 1.3 | 145.7, 5.2 | 100.6, 7.4 |
+| Edge code, post, a0, a1, b0, b1 | | 2, 44, 13, 45, 13, 45 | 0, 39, 19, 38, 19, 38 | 2, 50, 12, 45, 12, 46 |
+| Tail trim, vref, duty codes | | 31, 19, 28 | 42, 8, 27 | 22, 25, 30 |
+| TX pad 20-80 % edge, victim and neighbours (ps) | | 106, 117, 119 | 104, 102, 102 | 91, 96, 98 |
+| Neighbours' launch after the victim at the TX pads (ps) | 250 | 250 | 257 | 235 |
+| Sampling edge after the mean crossing, offset from tt (ps) | | 255, -3 | 320, 62 | 200, -58 |
+| vref minus the eye centre (mV) | | 2.7 | -0.1 | 1.0 |
+| Driver's extracted wiring on the pad (fF) | | 169 | 169 | 169 |
+| Newton iterations, time points a bit compared | | 258, 64 | 222, 58 | 271, 65 |
+| ngspice CPU seconds a bit compared (benchmark) | | 5.2 | 5.2 | 5.4 |
 
 The forwarded clock has one fixed skew, set at tt, so the sampling edge moves
-with the receiver clock's insertion delay (63 ps later at slow, 59 ps earlier
+with the receiver clock's insertion delay (62 ps later at slow, 58 ps earlier
 at fast). Training at each corner's own phase keeps the canceller taps
 matched to it. The victim's pad edge includes its own taps switching with d.
+The drawn driver's wiring adds 169 fF on the pad, where the schematic had
+estimated 20 fF. The slow eye on the first floorplan, with 299 fF there, was
+136.6 mV, against 142.4 mV on the schematic before the layout, so the wiring
+costs less than the 20 mV that the eye budget allows for it.
 
 The following table gives the model's figures at each corner, from the model
 stage of the same lane runs (`signoff sim signoff/biaxo.toml model --corner
@@ -79,36 +86,46 @@ and its error rates are estimates.
 
 | Figure (model) | Specification | tt | slow | fast |
 |---|---|---|---|---|
-| FEXT suppression after training (dB) | >= 10, stretch 14 | 20.4 | 15.7 | 10.6 |
-| Worst suppression over 16 stop points (dB) | | 18.1 | 13.7 | 10.3 |
-| Training until converged (UI) | stretch <= 65,536 | 12,336 | 15,808 | 15,760 |
-| Canceller codes' distance from an end code | >= 4 (own row) | 7 | 19 | 10 |
-| Each neighbour's FEXT over its own far swing (%) | >= 5 (own row) | 12.8 | 10.8 | 13.4 |
-| Eye lost to 25 ps of drift, early and late (mV) | | 3.3, 5.7 | 5.9, 4.6 | 17.2, 9.5 |
-| Statistical eye at 1e-12, height and width | | 91 mV, 0.83 UI | 119 mV, 0.86 UI | 86 mV, 0.88 UI |
+| FEXT suppression after training (dB) | >= 10, stretch 14 | 18.2 | 15.7 | 12.4 |
+| Worst suppression over 16 stop points (dB) | | 16.8 | 12.5 | 11.6 |
+| Training until converged (UI) | stretch <= 65,536 | 44,464 | 7,104 | 50,832 |
+| Edge code chosen, pad edge (ps) | | 2, 114 | 0, 86 | 2, 96 |
+| Canceller codes' distance from an end code | >= 4 (own row) | 13 | 19 | 12 |
+| Each neighbour's FEXT over its own far swing (%) | >= 5 (own row) | 7.8 | 10.6 | 8.7 |
+| Eye lost to 25 ps of drift, early and late (mV) | | 1.6, 0.6 | 6.9, 4.6 | 9.8, -1.1 |
+| Statistical eye at 1e-12, height and width | | 90 mV, 0.78 UI | 119 mV, 0.84 UI | 89 mV, 0.86 UI |
 
-The fast corner meets the suppression row by 0.6 dB. There the sequencer keeps
-the fastest edge code, because every trained canceller code is 10 or more
-codes from an end. The logic bench (`signoff sim signoff/biaxo.toml logic`,
-13 cases on the typical model, Icarus) passes every case, and its training
-trace is in doc/img/training_tt.png.
+Training steps to a slower edge code while a canceller code is within 12
+codes of an end code. At fast, the drawn driver's fastest edge left 9.3 dB of
+suppression with codes 9 from an end, because two taps fit the FEXT pulse of
+that edge poorly, and edge code 2 gives 12.4 dB. The logic bench
+(`signoff sim signoff/biaxo.toml logic`, 13 cases on the typical model,
+Icarus) passes every case, and its training trace is in
+doc/img/training_tt.png.
 
-The following table gives the channel and the main block figures at tt.
+The following table gives the calibrations, the drawn driver and the main
+block figures at tt.
 
 | Figure | Value | Run |
 |---|---|---|
+| Tail-current error after trim, worst of 20 seeds (spec <= 4 %) | 2.74 % | tailtrim bench, extracted driver, schematic tx_bias and tx_calcmp |
+| tx_calcmp trim step, residual offset after trim | 0.86 mV, -0.33 mV | tx_calcmp bench, schematic |
+| Drawn driver: DRC, LVS, pad swing with the tail at 8 mA | 0 errors, match, 198.8 mV | `signoff run signoff/tx_driver.toml`, extracted |
+| Drawn driver: area, wiring on the pad and the main tail | 28,032 um2, 169 fF, 282 fF | `make layout`, extracted |
 | Channel loss at 1 GHz, with pads | 4.00 dB | `python3 -m biaxo.channel --report`, model |
-| Driver main tail, pad swing | 7.98 mA, 198 mV | tx_driver bench, schematic |
-| Pad 20-80 % edge at edge codes 0 to 3 | 49, 72, 96, 119 ps (rise) | tx_driver bench, schematic |
+| Pad 20-80 % edge at edge codes 0 and 3, rise and fall | 50.6/45.8 and 127.3/120.8 ps | tx_driver bench, extracted |
 | Tap step and range | 26.2 uA, +-0.825 mA | tx_driver bench, schematic |
 | Slicer clock-to-q at 10 mV | 290 ps | rx_slicer bench, schematic |
 | Receiver clock insertion delay, tt/slow/fast | 276/343/224 ps | rx_clk bench, schematic |
 
-The specification rows that are not met or not built yet stand in
-signoff/pending with their reasons, and `make test` prints that list. The eye
-at tt is in doc/img/eye_tt.png, the model's statistical eye and bathtub at tt
-in doc/img/model_eye_tt.png and the channel's loss and FEXT in
-doc/img/channel.png.
+The slicers' residual offset after calibration misses its row on the
+offset bench and stands in signoff/pending with the other rows that are not
+met or not built yet, with their reasons, and `make test` prints that list.
+The blocks were also run once at six crossed corners, outside CI (`make
+crossed`, doc/crossed_corners.rst). The eye at tt is in doc/img/eye_tt.png,
+the model's statistical eye and bathtub at tt in doc/img/model_eye_tt.png, the
+channel's loss and FEXT in doc/img/channel.png and the driver's layout in
+doc/img/tx_driver_layout.png.
 
 ## 3. Tools
 
@@ -116,7 +133,7 @@ The project needs these tools on the machine: ngspice 45 with the IHP SG13G2
 kit under `$PDK_ROOT`, Icarus Verilog 13, Yosys with read_slang, Python 3.11,
 GNU make, and `signoff`, the sign-off command. The Python packages that the
 project imports (numpy, scipy, scikit-rf, matplotlib, pillow, pytest and
-cocotb) are listed in pyproject.toml, and both make commands below install
+cocotb, and gdstk for the layout) are listed in pyproject.toml, and both make commands below install
 them first. `signoff run` judges
 every specification row over the corners. Only a last line of SIGNOFF PASS is
 signed off; SIGNOFF OPEN means that every failure stands in signoff/pending.
