@@ -461,7 +461,7 @@ def plot_eye(folder, t, signal, instants, corner):
     axes.axhline(0, color="black", linewidth=0.6)
     axes.set_xlabel("time from the sampling edge (ps)")
     axes.set_ylabel("pad minus vref (mV)")
-    axes.set_title(f"Slicer input, transistor lane, {corner}, schematic")
+    axes.set_title(f"Slicer input, transistor lane, {corner}, extracted driver")
     figure.tight_layout()
     figure.savefig(folder / "eye.png")
     plt.close(figure)
@@ -512,11 +512,11 @@ def main():
         params, result, figures = model_stage(folder, header, netlist, vdd, corner, settings)
         if not args.model:
             codes = settings | {name: int(value) for name, value in result["codes"].items()}
+            # the drawn driver's own wiring on the pad, which the schematic estimated
+            wiring = measure.net_capacitance(netlist.read_text(), "tx_driver", "pad")
             figures = {f"code_{name}": codes[name] for name in CODE_NAMES}
             figures |= lane(folder, header, netlist, codes, vdd, corner, stop_ns, params)
-            # the drawn driver's own wiring on the pad, which the schematic estimated
-            figures["driver_pad_wiring_ff"] = measure.net_capacitance(
-                netlist.read_text(), "tx_driver", "pad") * 1e15
+            figures["driver_pad_wiring_ff"] = wiring * 1e15
     except (RuntimeError, ValueError, FileNotFoundError) as failure:
         sys.exit(f"lane: {failure}")
 

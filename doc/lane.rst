@@ -35,10 +35,13 @@ Bench sources           1 GHz clock and resets through kit buffers, parallel dat
 The slice has its own supply (vslice), and every bench part runs from a
 second one, so that the energy figure holds the slice alone.
 
-Every cell carries estimated wire loads on its long nets (capacitors named
-cw_NET, 5 to 20 fF), which will be dropped once the block is drawn. They were
-added after the block testbenches were run, so the block sections of this
-datasheet give figures without them, while the lane's figures include them.
+The driver is the drawn one, read from its extracted netlist (wiring
+capacitance only, parallel fingers folded), in the victim and in both
+neighbours. The lane reads the driver's wiring on the pad from that netlist
+and stops when it finds none, so a schematic driver cannot pass for the drawn
+one. Every other cell carries estimated wire loads on its long nets
+(capacitors named cw_NET, 5 to 20 fF), which will be dropped once the block is
+drawn.
 
 1.2 Timing
 ----------
@@ -113,6 +116,7 @@ newton_iterations_per_bit   ngspice's Newton iterations (launch and lane runs) o
 timepoints_per_bit          ngspice's transient time points over the bits compared
 cpu_s_per_bit               ngspice CPU seconds over the bits compared (a benchmark,
                             gates nothing)
+driver_pad_wiring_ff        the drawn driver's extracted wiring capacitance on its pad
 ==========================  ===============================================================
 
 The script exits non-zero when ngspice fails, a waveform is missing or the
@@ -121,10 +125,10 @@ slicer decisions do not align with the PRBS sent.
 1.5 Results
 -----------
 
-The lane carries PRBS7 with no error at tt, slow and fast on the schematic, on
-the codes that the logic found on the model at each corner. Its figures are in
-the results table at the front of the datasheet (Section 2), from
-``signoff sim signoff/biaxo.toml lane --corner CORNER`` run once at each
+The lane carries PRBS7 with no error at tt, slow and fast with the drawn
+driver, on the codes that the logic found on the model at each corner. Its
+figures are in the results table at the front of the datasheet (Section 2),
+from ``signoff sim signoff/biaxo.toml lane --corner CORNER`` run once at each
 corner. The eye at tt is shown in doc/img/eye_tt.png from the tt run
 (``make lane`` writes it again).
 
