@@ -29,8 +29,9 @@ vda  da 0 pwl(
 + 19.74n 0.2m 20.7n 0.2m 20.74n -0.2m 21.7n -0.2m 21.74n 0.1m 22.7n 0.1m 22.74n -0.1m 23.7n -0.1m
 + 23.74n 10m 24.7n 10m 24.74n -10m 25.7n -10m 25.74n 10m 26.7n 10m 26.74n -10m
 + )
-e1 ap cm da 0 0.5
-e2 an cm da 0 -0.5
+e1 ap cm dx 0 0.5
+e2 an cm dx 0 -0.5
+vofs dx da 0
 
 * threshold ramps, linear over 64 clock cycles
 vdt0   dt0   0 pulse(-80m  0m    0.22n 64n 1n 1n 200n)
@@ -48,14 +49,6 @@ e9  h0p   cm dh0   0 0.5
 e10 h0n   cm dh0   0 -0.5
 e11 h127p cm dh127 0 0.5
 e12 h127n cm dh127 0 -0.5
-
-* resolve pattern about the threshold: -1, +1, -1, +10, -10 mV from clock
-* edge 0 on; vofs is set to the measured threshold before its own run
-vofs   dofs 0 0
-vdr    dr dofs pwl(0 -1m 0.7n -1m 0.74n 1m 1.7n 1m 1.74n -1m 2.7n -1m 2.74n 10m
-+ 3.7n 10m 3.74n -10m)
-e13 rp cm dr 0 0.5
-e14 rn cm dr 0 -0.5
 
 * ------------------------------------------------------------------------------
 * Slicers
@@ -102,13 +95,6 @@ rckh127 ck_src ckh127 100
 xh127 in_ph127 in_nh127 ckh127 0 0 0 0 0 hi hi hi hi hi hi hi hi
 + qh127 qbh127 vbench 0 rx_slicer
 cqh127 qh127 0 15f
-
-rpr rp in_pr 25
-rnr rn in_nr 25
-rckr ck_src ckr 100
-xr in_pr in_nr ckr 0 0 0 0 0 hi 0 0 0 0 0 0 hi
-+ qr qbr vbench 0 rx_slicer
-cqr qr 0 15f
 
 .control
 set num_threads=1
@@ -261,60 +247,72 @@ print thr_step_mv thr_range_mv thr_low_mv thr_high_mv current_ua kick_mv
 * ------------------------------------------------------------------------------
 * Resolve time at a known offset
 * ------------------------------------------------------------------------------
-* A second run puts slicer xr's input about the threshold that the ramp of the
-* middle code found, and times q at 1 mV (edges 1 and 2) and 10 mV (edges 3
-* and 4). The regeneration time constant follows from the two, and gives the
+* Two short runs move the timing slicer's input onto the threshold that the
+* ramp of the middle code found, scale the first +-10 mV cycles to +-1 mV and
+* then keep them at +-10 mV, and time q rising at edge 2 and falling at edge 3,
+* after two edges that set the latch's history.
+* vofs sits ahead of the gain, so it is divided by it.
+* The regeneration time constant follows from the two levels, and gives the
 * smallest input that reaches q within the 500 ps of evaluation at half rate.
+* An edge of q not found within 850 ps of its clock edge reads 999 ps.
 let ofs = t_mid*1e-3
-alter vofs dc = ofs
-save v(ckr) v(qr)
-tran 2p 5.2n
-linearize v(ckr) v(qr)
-
-* q is searched up to 900 ps after each clock edge; an edge not found within
-* that reads 999 ps
-let hr = vecmax(v(ckr))/2
-let delays = vector(4)
-let delays = delays*0 + 999
-let k = 1
-while k < 5
-  let tck = 0
-  let i = 100 + 500*k
-  while i < 130 + 500*k
-    if v(ckr)[i] < hr
-      if v(ckr)[i+1] >= hr
-        let tck = i + (hr - v(ckr)[i])/(v(ckr)[i+1] - v(ckr)[i])
-      end
-    end
-    let i = i + 1
-  end
-  let i = 105 + 500*k
-  let found = 0
-  let rising = (k eq 1) + (k eq 3)
-  while i < 560 + 500*k
-    if found = 0
-      if rising = 1
-        if v(qr)[i] < hr
-          if v(qr)[i+1] >= hr
-            let delays[k-1] = 2*(i + (hr - v(qr)[i])/(v(qr)[i+1] - v(qr)[i]) - tck)
-            let found = 1
-          end
-        end
-      else
-        if v(qr)[i] >= hr
-          if v(qr)[i+1] < hr
-            let delays[k-1] = 2*(i + (v(qr)[i] - hr)/(v(qr)[i] - v(qr)[i+1]) - tck)
-            let found = 1
-          end
+set threshold = "$&ofs"
+foreach level 1 10
+  let gain = $level/20
+  let shift = $threshold/(2*gain)
+  alter e1 gain = gain
+  alter e2 gain = -gain
+  alter vofs dc = shift
+  tran 5p 4.1n
+  linearize v(cka) v(qa)
+  let hr = vecmax(v(cka))/2
+  let delays = vector(2)
+  let delays = delays*0 + 999
+  let k = 2
+  while k < 4
+    let tck = 0
+    let i = 36 + 200*k
+    while i < 56 + 200*k
+      if v(cka)[i] < hr
+        if v(cka)[i+1] >= hr
+          let tck = i + (hr - v(cka)[i])/(v(cka)[i+1] - v(cka)[i])
         end
       end
+      let i = i + 1
     end
-    let i = i + 1
+    let found = 0
+    let i = 44 + 200*k
+    while i < 214 + 200*k
+      if found = 0
+        if k = 3
+          if v(qa)[i] >= hr
+            if v(qa)[i+1] < hr
+              let delays[0] = 5*(i + (v(qa)[i] - hr)/(v(qa)[i] - v(qa)[i+1]) - tck)
+              let found = 1
+            end
+          end
+        else
+          if v(qa)[i] < hr
+            if v(qa)[i+1] >= hr
+              let delays[1] = 5*(i + (hr - v(qa)[i])/(v(qa)[i+1] - v(qa)[i]) - tck)
+              let found = 1
+            end
+          end
+        end
+      end
+      let i = i + 1
+    end
+    let k = k + 1
   end
-  let k = k + 1
+  let worst = max(delays[0], delays[1])
+  if $level = 1
+    set slow1 = "$&worst"
+  else
+    set slow10 = "$&worst"
+  end
 end
-let clk_to_q_1mv_ps  = max(delays[0], delays[1])
-let clk_to_q_10mv_ps = max(delays[2], delays[3])
+let clk_to_q_1mv_ps  = $slow1
+let clk_to_q_10mv_ps = $slow10
 let regen_tau_ps     = (clk_to_q_1mv_ps - clk_to_q_10mv_ps)/ln(10)
 let resolve_min_mv   = 10*exp((clk_to_q_10mv_ps - 500)/regen_tau_ps)
 print clk_to_q_1mv_ps clk_to_q_10mv_ps regen_tau_ps resolve_min_mv

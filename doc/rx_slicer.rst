@@ -114,3 +114,109 @@ cycle, are the likely causes and have not been separated.
 The middle codes leave about 2 mV of offset without mismatch, which includes
 the unequal loads of q (15 fF) and qb (none). The trim removes it. No mismatch
 run was made.
+
+5. Offset calibration
+=====================
+
+The offset testbench runs the receiver's calibration on transistors with
+mismatch, one seed of the kit's statistical models a run, at tt. rx_front with
+its calibration switch feeds the even, odd and error slicers as in the lane
+(inp on the pad, inn on vref, error threshold at code 64), rx_clk makes cks and
+cksb at duty code 32 from a forwarded clock of 50 ps edges through 100 ohm,
+and the slicers and clocks drive the whole rx_des, as in the lane. The line is
+the channel model, quiet,
+with the driver's 50 ohm termination and its static pad current at the TX end
+(2.08 mA, the five taps at code 32 while all ones are sent).
+
+With cal high, each trim is searched as the logic does it, in the order even,
+odd, error: start at 32, the first vote sets the direction, one code a vote
+until a vote differs from the first, and an end code reached without a toggle
+is kept. The transient has no noise, so a vote is one decision, made on the
+first edge of the sampler's clock at least 300 ps after the code changed and
+read 480 ps after that edge, where the deserialiser takes it. With cal low the
+residual offset of each slicer at its code is found by bisection of the pad
+against vref, moved by the TX end's current. A probe votes at least 1.3 ns
+after the current changed and takes pad minus vref as its mean over the clock
+period before its vote. The brackets end under 0.3 mV, and the residual is the
+middle of a slicer's bracket. The row slicer_offset takes the largest magnitude
+of the three as offset.residual_mv and holds it to 8 mV over 20 seeds.
+
+The following table gives the figures of ``signoff sim signoff/biaxo.toml
+offset --corner tt --samples 20`` (run with ``-j 2``) on the deck of commit
+908e913, schematic with the cells' estimated wire loads. The deck of 8c073a4
+differs only in two settings that the run left at their defaults, and gives
+the same mismatch for each seed.
+
+===================================== ================================
+Figure                                Value
+===================================== ================================
+offset.residual_mv, worst seed        17.8 mV (seed 8, odd slicer)
+seeds above 8 mV                      8 of 20 (12 of 60 slicers)
+worst residual, even / odd / error    12.4 / 17.8 / 10.4 mV
+residuals, mean and sigma (60)        2.3 mV, 6.0 mV
+codes found, even                     30 to 63, 16 of 20 at 63
+codes found, odd                      0 to 63, 16 of 20 at 0 or 63
+codes found, error                    0 to 63, 17 of 20 at 0 or 63
+votes of the search                   36 to 97 a seed
+residual probes                       10 to 27 a seed
+CPU time                              207 s a seed (69 CPU minutes)
+===================================== ================================
+
+.. figure:: img/offset_histogram.png
+
+   Residual offsets of the three slicers over the 20 seeds, from the run of
+   the table (schematic, tt), made by tools/offset_histogram.py.
+
+The row slicer_offset is missed. The logic calibrates with the transmitter
+sending all ones, so during the search the pad and vref sit at the '1' level,
+about vdd - 39 mV, while data are sliced at about vdd - 111 mV. At the '1'
+level the trim spans only about 6 mV, so 49 of the 60 trims ran to an end
+code, and a code found there moves the threshold about five times as far at
+the data level. The calibration switch also leaves the pad 3.0 mV above vref
+during the search. The design notes on the trim range at the calibration
+level and on the calibration switch's drop give the figures. With the pad held
+at the data level during the search (a copy of the deck with 6.05 mA at the TX
+end, a level that the logic's present sequence does not give), seeds 1 to 6
+gave a worst residual of 5.3 mV against 12.4 mV. The cells were not changed, since
+the lane and the model rest on them.
+
+A seed costs 3.5 times the aim of 60 CPU seconds. rx_clk and rx_des are two
+thirds of the devices, and a search that ends at an end code takes 32 votes,
+so the cost would fall with a working trim. The residual of one seed repeats
+within about 1 mV when the order of the probes changes, and a seed's mismatch
+follows the order of the netlist (design note on seeds and the netlist).
+
+6. Resolution at a known offset
+===============================
+
+The slicer testbench also times q with the timing slicer's input placed about
+the threshold that the middle-code ramp found. Two further runs of 4.1 ns
+alternate the input by +-1 mV and by +-10 mV about that threshold, and q is
+timed rising at clock edge 2 and falling at edge 3, after two edges that set
+the latch's history. The worse edge at each level is reported, and the
+regeneration time constant follows from the two, tau = (t1 - t10) / ln 10.
+The smallest input that reaches q within the 500 ps of evaluation at half
+rate is then 10 mV x exp((t10 - 500 ps) / tau). It is extrapolated below
+1 mV, where the ramp gives the threshold to 0.125 mV only. The following table
+gives the schematic figures of ``signoff sim signoff/biaxo.toml rx_slicer
+--corner X``, with the slow corner also at -40 C, as a crossed-corner row
+sets it.
+
+==================== ====== ======== ======== ======== ===============
+Figure               Unit   tt       slow     fast     slow at -40 C
+==================== ====== ======== ======== ======== ===============
+clk_to_q_1mv_ps      ps     342.2    460.5    255.1    588.1
+clk_to_q_10mv_ps     ps     283.9    377.0    219.5    397.8
+regen_tau_ps         ps     25.3     36.3     15.5     82.6
+resolve_min_mv       mV     < 0.01   0.34     < 0.01   2.9
+==================== ====== ======== ======== ======== ===============
+
+At the slow corner the slicer resolves 1 mV in 460 ps, inside the 500 ps of
+evaluation, and by its time constant about 0.34 mV in time. At ss, 1.14 V and
+-40 C the regeneration is more than twice as slow, 1 mV takes 588 ps, and the
+smallest input resolved in time is about 2.9 mV. The 10 mV figures are a few
+picoseconds below clk_to_q_ps of Section 3, which was taken about zero and so
+at 8 to 12 mV from the threshold. The two runs add about a quarter to the
+testbench's time points (at most 5 ps a step against 10 ps in the main run),
+and one pair of runs at tt on the shared machine took 57 CPU s against 41 s
+without them.
