@@ -112,8 +112,8 @@ The current has doubled (351 uA at tt against 157 uA before). The wider tail
 cycle, are the likely causes and have not been separated.
 
 The middle codes leave about 2 mV of offset without mismatch, which includes
-the unequal loads of q (15 fF) and qb (none). The trim removes it. No mismatch
-run was made.
+the unequal loads of q (15 fF) and qb (none). The trim removes it. The
+mismatch runs are those of the offset calibration in Section 5.
 
 5. Offset calibration
 =====================
