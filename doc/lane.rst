@@ -136,35 +136,41 @@ corner. The eye at tt is shown in doc/img/eye_tt.png from the tt run
 --------
 
 The lane's cost is given by ngspice's own counts, which do not move with the
-machine's load. In the runs of Section 2 it took 279, 216 and 281 Newton
-iterations and 72, 57 and 68 time points a bit compared at tt, slow and fast,
-launch run included. The goal lane.newton_iterations_per_bit of the sign-off
-configuration holds it at 309, the worst of those plus 10 %. CPU seconds are
-printed as cpu_s_per_bit and gate nothing. They were 5.1, 4.0 and 5.0 s a bit
-with the three corners running side by side and no other load, so each lane
-took 11 to 14 minutes of wall time, block runs, model and logic included.
+machine's load. In the runs of Section 2, on the extracted driver, it took
+258, 222 and 271 Newton iterations and 64, 58 and 65 time points a bit
+compared at tt, slow and fast, launch run included. The goal
+lane.newton_iterations_per_bit of the sign-off configuration holds it at 309,
+the worst figure of the schematic lane on trained codes (280.5) plus 10 %.
+CPU seconds are printed as cpu_s_per_bit and gate nothing. They were 5.2 to
+5.4 s a bit with other runs sharing the machine, so each lane took 12 to 15
+minutes of wall time, block runs, model and logic included.
 
 The following table gives the cost of one sign-off run against the plan's CPU
 table, which costs a transistor run at 8 CPU s a bit, the rate seen on a loaded
 machine. The figures come from `bash .ci/run` in a clean clone of commit
-f49aee0 on 8 cores, with an empty HOME. Each run is one ngspice thread, so its
-wall time, taken from its run folder, stands for its CPU time. The whole CI
-run took 17.2 minutes of wall time and 80.5 CPU minutes, pytest, synthesis
-and the builds included. Its only failure was the goal's first form, which
-named the lane's figure where the goal reads rows, since mended.
+8e88045 on 8 cores, with an empty HOME, while other simulations shared the
+machine. Each run is one ngspice thread, so its wall time, taken from its run
+folder, stands for its CPU time. The whole CI run took 37 minutes of wall
+time, over the 30 that CI aims at, because the offset testbench carries
+rx_clk and the whole rx_des and most of its searches run to an end code (5.3
+minutes a seed). Its only failure was the driver fault's first form, a
+schematic-only slip that no longer matched the extracted driver, since planted
+in the layout as well.
 
 ==============================================  =====  ===========  ===========
 Bench                                           Runs   Plan (min)   Run (min)
 ==============================================  =====  ===========  ===========
-lane, with its block runs, model and logic      3      66           38.3
-model (three corners)                           3      12           7.1
-block benches (nine blocks, three corners)      27     33           26.3
-tailtrim and offset (20 seeds each)             40     50           not built
+lane, with its block runs, model and logic      3      66           51.4
+model (three corners)                           3      12           8.7
+block benches (ten blocks, crossed-corner       37     33           46.9
+rows included)
+tailtrim (20 seeds)                             20     50 with      18.7
+offset (20 seeds)                               20     offset       106.9
 dcc (five duties, three corners)                15     30           not built
-drawn driver: DRC, LVS, extraction and its row  4      6            not built
-logic bench (two Icarus runs at a time)         1      15 with the  0.8 wall,
-                                                       flow         1.5 CPU
-faults (two of four built)                      4      25           3.1
+drawn driver: DRC, LVS, extraction and its row  4      6            1.6
+logic bench (two Icarus runs at a time)         1      15 with the  2.1
+                                                       flow
+faults (three of four built)                    4      25           1.3
 ==============================================  =====  ===========  ===========
 
-The slowest single run was the lane at fast, 13.6 minutes.
+The slowest single run was the lane at fast, 19 minutes.
