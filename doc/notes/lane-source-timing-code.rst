@@ -1,6 +1,6 @@
-=====================================
+=========================================
 lane: bench sources at a slower edge code
-=====================================
+=========================================
 
 Once training chose edge code 2 at tt and fast, the lane printed the
 neighbours 296 ps after the victim at the TX pads and the taps' data 48 ps

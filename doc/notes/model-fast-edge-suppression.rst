@@ -1,6 +1,6 @@
-==========================================
+==============================================
 model: suppression at fast on the drawn driver
-==========================================
+==============================================
 
 With the drawn driver's extracted netlist in every bench, the model bench at
 fast trained at edge code 0 and gave 9.3 dB of FEXT suppression against the

@@ -1,6 +1,6 @@
-=====================================
+==================================
 offset: trim units gated from vref
-=====================================
+==================================
 
 A second attempt at the slicer's residual offset moved the gates of the trim
 units from vdd to the slicer's own inn, which is vref, so that a unit has the
