@@ -9,8 +9,11 @@ charge is the sum of the fingers'. Wiring capacitors and the other elements
 are copied unchanged."""
 
 import collections
-import re
 import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from biaxo.measure import spice_number  # noqa: E402
 
 SIZES = ("ad", "pd", "as", "ps")
 
@@ -36,20 +39,12 @@ def fold(lines):
 
     devices = []
     for index, ((drain, gate, source, body, model, w, l), fingers) in enumerate(groups.items()):
-        means = {size: sum(number(f[size]) for f in fingers) / len(fingers) for size in SIZES}
+        means = {size: sum(spice_number(f[size]) for f in fingers) / len(fingers) for size in SIZES}
         devices.append(f"Xf{index} {drain} {gate} {source} {body} {model} w={w} l={l} "
                        + " ".join(f"{size}={means[size]:.6g}" for size in SIZES)
                        + f" pre_layout=0 m={len(fingers)}\n")
     end = next(i for i, line in enumerate(kept) if line.lower().startswith(".ends"))
     return kept[:end] + devices + kept[end:], sum(len(f) for f in groups.values()), len(groups)
-
-
-def number(text):
-    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
-    match = re.fullmatch(r"([-+0-9.eE]+)([fpnum]?)", text)
-    if not match:
-        raise ValueError(f"not a number: {text}")
-    return float(match[1]) * scale.get(match[2], 1.0)
 
 
 def main():

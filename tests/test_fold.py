@@ -6,6 +6,8 @@ from pathlib import Path
 
 import pytest
 
+from biaxo.measure import spice_number
+
 SPEC = importlib.util.spec_from_file_location(
     "fold", Path(__file__).parent.parent / "layout" / "fold.py")
 fold = importlib.util.module_from_spec(SPEC)
@@ -34,10 +36,10 @@ def test_parallel_fingers_become_one_instance():
     assert devices[0][1:6] == ["pad", "g", "tail", "vss", "sg13_lv_nmos"]
     assert first["m"] == "3" and first["w"] == "1u"
     # X1 is drawn with drain and source exchanged, so its as and ad swap
-    assert fold.number(first["ad"]) == pytest.approx(50e-15 / 3, rel=1e-5)
-    assert fold.number(first["as"]) == pytest.approx(80e-15 / 3, rel=1e-5)
-    assert fold.number(first["pd"]) == pytest.approx(5e-6 / 3, rel=1e-5)
-    assert fold.number(first["ps"]) == pytest.approx(8e-6 / 3, rel=1e-5)
+    assert spice_number(first["ad"]) == pytest.approx(50e-15 / 3, rel=1e-5)
+    assert spice_number(first["as"]) == pytest.approx(80e-15 / 3, rel=1e-5)
+    assert spice_number(first["pd"]) == pytest.approx(5e-6 / 3, rel=1e-5)
+    assert spice_number(first["ps"]) == pytest.approx(8e-6 / 3, rel=1e-5)
     second = dict(word.split("=") for word in devices[1][6:])
     assert second["m"] == "1" and second["w"] == "2u"
 
@@ -55,7 +57,7 @@ def test_multiplied_device_fails():
 
 
 def test_garbled_size_fails():
-    with pytest.raises(ValueError, match="not a number"):
+    with pytest.raises(ValueError, match="not a SPICE number"):
         fold.fold(NETLIST.replace("ad=10f", "ad=ten", 1).splitlines(keepends=True))
 
 
