@@ -132,6 +132,7 @@ Address  Register   Access  Bits  Field         Reset  Function
 0x1                         7     TAIL_SKIPPED  0      Tail step skipped, comparator step failed
 0x2      PATTERN    rw      1:0   ORDER         0      0 PRBS7, 1 PRBS9, 2 PRBS11, 3 PRBS15
 0x2                         2     QUIET         0      Send all ones
+0x2                         3     LEVEL         0      Hold the line at the data's mean level, over QUIET
 0x3      SEED_LOW   rw      10:0  SEED          2047   Seed, MSB first
 0x4      SEED_HIGH  rw      3:0   SEED          15     Seed bits 14 to 11
 0x5      EDGE       rw      1:0   CODE          0      edge
@@ -163,7 +164,7 @@ STEP  State                Action                                               
 0     S_IDLE               waits for START
 1     S_TX_SEND            sends the comparator and tail command to the TX               TX_WAIT cycles from START        CMP_TIMEOUT, TAIL_TIMEOUT
 2     S_TX_WAIT            waits for a STATUS reply with BUSY at 0                       TX_WAIT cycles from START        CMP_RANGE, TAIL_RANGE, TAIL_SKIPPED
-3     S_EVEN               even sampler offset, cal at 1, TX quiet                      CAL_TIMEOUT cycles               EVEN_RANGE, EVEN_TIMEOUT
+3     S_EVEN               even sampler offset, cal at 1, TX at the data level          CAL_TIMEOUT cycles               EVEN_RANGE, EVEN_TIMEOUT
 4     S_ODD                odd sampler offset                                            CAL_TIMEOUT cycles               ODD_RANGE, ODD_TIMEOUT
 5     S_ERR                error sampler offset, threshold at 64                         CAL_TIMEOUT cycles               ERR_RANGE, ERR_TIMEOUT
 6     S_DUTY               duty code, cal at 0                                            CAL_TIMEOUT cycles               DUTY_RANGE, DUTY_TIMEOUT
@@ -232,8 +233,23 @@ duty        duty_q      1 (duty above 50 %)          down
 
 The comparator step holds cmp_cal at 1. The tail step holds every bit of
 ser_d at 1, so the main current flows into the replica. The sampler steps
-hold cal at 1 and the TX sends all ones. Each word gives eight decisions of
-each sampler.
+hold cal at 1 with the line at the data's mean level. Each word gives eight
+decisions of each sampler.
+
+For the sampler and duty steps the sequencer sets PATTERN.LEVEL on the TX, and
+each engine starts once the relay has carried it (or after TX_WAIT cycles if
+the relay has not synchronised), so the engine's first settle wait also covers
+the TX's change. While LEVEL is set and no TX engine runs, the TX sends all
+zeros, so the main tail flows into the pad, sets every tap's code pins to 63,
+where a tap sends nothing to the pad with zeros, and sets the tail's pins 28
+codes below its trimmed code (saturating at 0). The pad then carries
+8 mA x (1 - 28 x 0.87 %) = 6.05 mA, the mean of the data's two levels
+(8 mA + 5 x 63 x 13 uA)/2, and the pad sits where the samplers slice data.
+The trimmed code stays in the TX register and returns to the pins with LEVEL
+low. A slicer's trim moves its threshold about five times more at the data
+level than at the '1' level, where the samplers were calibrated before
+(design review R22). The neighbour lanes run the same sequence and send zeros
+as well; the model answers a decision during calibration without the line.
 
 6. Training
 ===========
@@ -376,6 +392,7 @@ Address  Register      Access  Bits   Field          Reset  Function
 0x29     TX_WAIT       rw      15:0   CYCLES         16384  RX word clock cycles
 0x2A     TX_PATTERN    rw      1:0    ORDER          0      0 PRBS7, 1 PRBS9, 2 PRBS11, 3 PRBS15
 0x2A                           2      QUIET          0      Send all ones
+0x2A                           3      LEVEL          0      Hold the line at the data's mean level, over QUIET
 0x2B     TX_SEED_LOW   rw      10:0   SEED           2047   Seed as the first bits sent, MSB first
 0x2C     TX_SEED_HIGH  rw      3:0    SEED           15     Seed bits 14 to 11
 0x2D     TX_SETTLE     rw      7:0    CYCLES         16     TX word clock cycles

@@ -194,6 +194,7 @@ package biaxo_regs_pkg;
   localparam int RX_TX_PATTERN_ORDER_LSB = 0;
   localparam int RX_TX_PATTERN_ORDER_WIDTH = 2;
   localparam int RX_TX_PATTERN_QUIET = 2;
+  localparam int RX_TX_PATTERN_LEVEL = 3;
   localparam int RX_TX_SEED_LOW_SEED_LSB = 0;
   localparam int RX_TX_SEED_LOW_SEED_WIDTH = 11;
   localparam int RX_TX_SEED_HIGH_SEED_LSB = 0;
@@ -222,7 +223,7 @@ package biaxo_regs_pkg;
   localparam logic [687:0] RX_RESET =
     {16'h0000, 16'h0000, 16'h0000, 16'h0000, 16'h0000, 16'h0200, 16'h000f, 16'h0010, 16'h000f, 16'h07ff, 16'h0000, 16'h4000, 16'h0028, 16'h0100, 16'h0400, 16'h1000, 16'h0007, 16'h0010, 16'h0008, 16'h0020, 16'h1000, 16'h0000, 16'h0020, 16'h0020, 16'h0020, 16'h0020, 16'h0020, 16'h0020, 16'h0020, 16'h0000, 16'h0040, 16'h0010, 16'h0020, 16'h0020, 16'h0020, 16'h0020, 16'h0000, 16'h0000, 16'h0000, 16'h0000, 16'h0000, 16'h01ff, 16'h0000};
   localparam logic [687:0] RX_MASK =
-    {16'h7f7f, 16'hffff, 16'hffff, 16'hffff, 16'hffff, 16'h07ff, 16'h000f, 16'h00ff, 16'h000f, 16'h07ff, 16'h0007, 16'hffff, 16'h003f, 16'hffff, 16'hffff, 16'hffff, 16'h000f, 16'h00ff, 16'h00ff, 16'h03ff, 16'hffff, 16'h00ff, 16'h003f, 16'h003f, 16'h003f, 16'h003f, 16'h003f, 16'h003f, 16'h003f, 16'h0003, 16'h007f, 16'h001f, 16'h003f, 16'h003f, 16'h003f, 16'h003f, 16'h0001, 16'h001f, 16'hffff, 16'h01ff, 16'h1f7f, 16'h01ff, 16'h000f};
+    {16'h7f7f, 16'hffff, 16'hffff, 16'hffff, 16'hffff, 16'h07ff, 16'h000f, 16'h00ff, 16'h000f, 16'h07ff, 16'h000f, 16'hffff, 16'h003f, 16'hffff, 16'hffff, 16'hffff, 16'h000f, 16'h00ff, 16'h00ff, 16'h03ff, 16'hffff, 16'h00ff, 16'h003f, 16'h003f, 16'h003f, 16'h003f, 16'h003f, 16'h003f, 16'h003f, 16'h0003, 16'h007f, 16'h001f, 16'h003f, 16'h003f, 16'h003f, 16'h003f, 16'h0001, 16'h001f, 16'hffff, 16'h01ff, 16'h1f7f, 16'h01ff, 16'h000f};
   localparam logic [42:0] RX_IS_RW    = 43'h3fffc00042;
   localparam logic [42:0] RX_IS_RO    = 43'h7c00020003c;
   localparam logic [42:0] RX_IS_HW    = 43'h1fff80;
@@ -279,6 +280,7 @@ package biaxo_regs_pkg;
   localparam int TX_PATTERN_ORDER_LSB = 0;
   localparam int TX_PATTERN_ORDER_WIDTH = 2;
   localparam int TX_PATTERN_QUIET = 2;
+  localparam int TX_PATTERN_LEVEL = 3;
   localparam int TX_SEED_LOW_SEED_LSB = 0;
   localparam int TX_SEED_LOW_SEED_WIDTH = 11;
   localparam int TX_SEED_HIGH_SEED_LSB = 0;
@@ -311,7 +313,7 @@ package biaxo_regs_pkg;
   localparam logic [255:0] TX_RESET =
     {16'h0200, 16'h000f, 16'h0010, 16'h0020, 16'h0020, 16'h0020, 16'h0020, 16'h0020, 16'h0020, 16'h0020, 16'h0000, 16'h000f, 16'h07ff, 16'h0000, 16'h0000, 16'h0000};
   localparam logic [255:0] TX_MASK =
-    {16'h07ff, 16'h000f, 16'h00ff, 16'h003f, 16'h003f, 16'h003f, 16'h003f, 16'h003f, 16'h003f, 16'h003f, 16'h0003, 16'h000f, 16'h07ff, 16'h0007, 16'h00ff, 16'h0007};
+    {16'h07ff, 16'h000f, 16'h00ff, 16'h003f, 16'h003f, 16'h003f, 16'h003f, 16'h003f, 16'h003f, 16'h003f, 16'h0003, 16'h000f, 16'h07ff, 16'h000f, 16'h00ff, 16'h0007};
   localparam logic [15:0] TX_IS_RW    = 16'hff3c;
   localparam logic [15:0] TX_IS_RO    = 16'h2;
   localparam logic [15:0] TX_IS_HW    = 16'hc0;

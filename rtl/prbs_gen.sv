@@ -8,6 +8,7 @@ module prbs_gen
   input  logic        rst_n,
   input  logic [1:0]  order,
   input  logic        quiet,
+  input  logic        zeros,
   input  logic        ones,
   input  logic [14:0] seed,
   input  logic        restart,
@@ -36,7 +37,11 @@ module prbs_gen
       word  <= '1;
     end else begin
       state <= run[16 +: 15];
-      word  <= (quiet || ones) ? '1 : run[15:0];
+      // the engines' ones first, then the line held at its level, then QUIET
+      if (ones)       word <= '1;
+      else if (zeros) word <= '0;
+      else if (quiet) word <= '1;
+      else            word <= run[15:0];
     end
   end
 

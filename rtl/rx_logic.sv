@@ -66,7 +66,7 @@ module rx_logic
   logic                   relay_timeout;
   logic                   tx_command;
   logic [10:0]            tx_command_data;
-  logic [2:0]             pattern;
+  logic [3:0]             pattern;
 
   logic [3:0]             engine_start;
   logic                   engine_abort;
@@ -215,7 +215,7 @@ module rx_logic
     assign request_data[a*11 +: 11] = request_word[a];
   end
 
-  assign shadow_word[TX_PATTERN_ADDR]   = {8'd0, pattern};
+  assign shadow_word[TX_PATTERN_ADDR]   = {7'd0, pattern};
   assign shadow_word[TX_SEED_LOW_ADDR]  = value[RX_TX_SEED_LOW*16 +: 11];
   assign shadow_word[TX_SEED_HIGH_ADDR] = value[RX_TX_SEED_HIGH*16 +: 11];
   assign shadow_word[TX_EDGE_ADDR]      = {9'd0, edge_code};
@@ -268,7 +268,7 @@ module rx_logic
     .train_words     (value[RX_TRAIN_WORDS*16 +: 16]),
     .lock_timeout    (value[RX_LOCK_TIMEOUT*16 +: 16]),
     .tx_wait         (value[RX_TX_WAIT*16 +: 16]),
-    .idle_pattern    (value[RX_TX_PATTERN*16 +: 3]),
+    .idle_pattern    (value[RX_TX_PATTERN*16 +: 4]),
     .relay_synced    (relay_synced),
     .replied         (replied),
     .replied_address (replied_address),

@@ -12,7 +12,7 @@ module rx_sequencer
   input  logic [15:0] train_words,
   input  logic [15:0] lock_timeout,
   input  logic [15:0] tx_wait,
-  input  logic [2:0]  idle_pattern,
+  input  logic [3:0]  idle_pattern,
 
   // relay
   input  logic        relay_synced,
@@ -21,7 +21,7 @@ module rx_sequencer
   input  logic [7:0]  tx_status,
   output logic        tx_command,
   output logic [10:0] tx_command_data,
-  output logic [2:0]  pattern,
+  output logic [3:0]  pattern,
 
   // sampler and duty engines: even, odd, error, duty
   output logic [3:0]  engine_start,
@@ -99,7 +99,9 @@ module rx_sequencer
   state_t      state;
   logic        fresh;
   logic [15:0] timer;
-  logic [2:0]  sequence_pattern;
+  logic [3:0]  sequence_pattern;
+  logic        armed;           // the step's engine has been started
+  logic        level_ready;
   logic [8:0]  fine;            // step passed or not enabled
   logic        near_end;
   logic        slower;
@@ -130,6 +132,12 @@ module rx_sequencer
   assign cal   = state == S_EVEN || state == S_ODD || state == S_ERR;
 
   assign pattern = busy ? sequence_pattern : idle_pattern;
+
+  // The samplers' and duty steps hold the TX at its data level (PATTERN.LEVEL),
+  // and an engine starts once the relay has carried that to the TX. A TX that
+  // never answers has already timed out in S_TX_SEND or S_TX_WAIT, so the wait
+  // ends after TX_WAIT cycles in any case.
+  assign level_ready = !fresh && !armed && timer >= 16'd4 && (relay_synced || timer >= tx_wait);
 
   // a canceller code within a margin of an end code
   function automatic logic outside(input logic [5:0] code, input int margin);
@@ -181,16 +189,21 @@ module rx_sequencer
           tx_command      = run_cmp || run_tail;
           tx_command_data = (11'(run_cmp) << TX_COMMAND_CMP) | (11'(run_tail) << TX_COMMAND_TAIL);
         end
-        S_EVEN:         engine_start    = {3'd0, run_even};
-        S_ODD:          engine_start    = {2'd0, run_odd, 1'b0};
+        S_TRAIN_RUN:    lms_clear       = 1'b1;
+        S_TRAIN_FREEZE: lms_freeze      = 1'b1;
+        S_VREF:         vref_start      = vref_ready;
+        default: ;
+      endcase
+    end
+    if (level_ready) begin
+      case (state)
+        S_EVEN:  engine_start = {3'd0, run_even};
+        S_ODD:   engine_start = {2'd0, run_odd, 1'b0};
         S_ERR: begin
           engine_start    = {1'b0, run_err, 2'd0};
           threshold_reset = run_err;
         end
-        S_DUTY:         engine_start    = {run_duty, 3'd0};
-        S_TRAIN_RUN:    lms_clear       = 1'b1;
-        S_TRAIN_FREEZE: lms_freeze      = 1'b1;
-        S_VREF:         vref_start      = vref_ready;
+        S_DUTY:  engine_start = {run_duty, 3'd0};
         default: ;
       endcase
     end
@@ -210,6 +223,7 @@ module rx_sequencer
       fresh            <= 1'b0;
       timer            <= '0;
       sequence_pattern <= '0;
+      armed            <= 1'b0;
       checker_order    <= PRBS7;
       checker_restart  <= 1'b0;
       edge_code        <= '0;
@@ -283,11 +297,14 @@ module rx_sequencer
             end
           end
 
-          // sampler offsets and duty, one engine each
+          // sampler offsets and duty, one engine each, the line at its level
           S_EVEN, S_ODD, S_ERR, S_DUTY: begin
             if (fresh) begin
               timer            <= '0;
-              sequence_pattern <= {1'b1, sequence_pattern[1:0]};
+              armed            <= 1'b0;
+              sequence_pattern <= {2'b10, sequence_pattern[1:0]};
+            end else if (!armed) begin
+              if (level_ready) armed <= 1'b1;
             end else if (!engine_busy[engine]) begin
               if (steps[RX_STEPS_EVEN + int'(engine)]) begin
                 passed[RX_STEPS_EVEN + int'(engine)] <= !engine_range[engine] && !engine_timeout[engine];
@@ -316,7 +333,7 @@ module rx_sequencer
                 state <= S_VREF;
                 fresh <= 1'b1;
               end else begin
-                sequence_pattern <= {1'b0, PRBS15};
+                sequence_pattern <= {2'b00, PRBS15};
                 checker_order    <= PRBS15;
                 edge_code        <= '0;
               end
@@ -381,7 +398,7 @@ module rx_sequencer
           // vref from the mean levels
           S_VREF: begin
             if (fresh) begin
-              sequence_pattern <= {1'b0, PRBS15};
+              sequence_pattern <= {2'b00, PRBS15};
               if (!steps[RX_STEPS_VREF]) begin
                 state <= S_DATA_START;
                 fresh <= 1'b1;
@@ -407,7 +424,7 @@ module rx_sequencer
                 state <= S_IDLE;
                 done  <= 1'b1;
               end else begin
-                sequence_pattern <= {1'b0, PRBS7};
+                sequence_pattern <= {2'b00, PRBS7};
                 checker_order    <= PRBS7;
               end
             end else if (timer >= 16'd4 && relay_synced) begin

@@ -44,6 +44,8 @@ module tx_logic
   logic                  hold_ones;
   logic                  restart;
   logic [15:0]           word;
+  logic [5:0]            tail_code;
+  logic                  level;
 
   // ------------------------------------------------------------------------------
   // Resets and inputs
@@ -98,19 +100,37 @@ module tx_logic
   always_comb begin
     hw_value = '0;
     hw_value[TX_STATUS*16 +: 16]    = {8'd0, tx_status};
-    hw_value[TX_TAIL_TRIM*16 +: 16] = {10'd0, tail_trim};
+    hw_value[TX_TAIL_TRIM*16 +: 16] = {10'd0, tail_code};
     hw_value[TX_CMP_TRIM*16 +: 16]  = {10'd0, cmp_trim};
   end
 
   // a read of COMMAND returns STATUS, so each command's reply shows its effect
   assign reply_data = (read_address == TX_COMMAND_ADDR) ? {8'd0, tx_status} : read_data;
 
+  // ------------------------------------------------------------------------------
+  // Line held at the data's mean level
+  // ------------------------------------------------------------------------------
+  // While PATTERN.LEVEL is set and no TX engine runs, the pad carries the mean
+  // of the data's two levels, so that the RX samplers are calibrated at the
+  // input level at which they slice. The mean current is
+  // (8 mA + 5 x 63 x 13 uA)/2 = 6.05 mA, 24.4 % under the trimmed 8 mA. All
+  // zeros send the main tail to the pad; every tap at code 63 steers all its
+  // segments to pair A, which sends nothing to the pad with zeros; and the
+  // tail drops 28 trim steps of 0.87 % of the code-32 current (tx_bias),
+  // 24.4 %. The trimmed code stays in its register and returns with LEVEL low.
+  localparam int LEVEL_STEPS = 28;
+
+  assign level = value[TX_PATTERN*16 + TX_PATTERN_LEVEL] && !tx_status[TX_STATUS_BUSY];
+
+  assign tail_trim = !level ? tail_code
+                   : (tail_code > 6'(LEVEL_STEPS)) ? tail_code - 6'(LEVEL_STEPS) : 6'd0;
+
   assign edge_code = value[TX_EDGE*16 +: 2];
-  assign post      = value[TX_POST*16 +: 6];
-  assign a0        = value[TX_A0*16 +: 6];
-  assign a1        = value[TX_A1*16 +: 6];
-  assign b0        = value[TX_B0*16 +: 6];
-  assign b1        = value[TX_B1*16 +: 6];
+  assign post      = level ? 6'd63 : value[TX_POST*16 +: 6];
+  assign a0        = level ? 6'd63 : value[TX_A0*16 +: 6];
+  assign a1        = level ? 6'd63 : value[TX_A1*16 +: 6];
+  assign b0        = level ? 6'd63 : value[TX_B0*16 +: 6];
+  assign b1        = level ? 6'd63 : value[TX_B1*16 +: 6];
 
   // ------------------------------------------------------------------------------
   // Comparator offset and tail
@@ -128,7 +148,7 @@ module tx_logic
     .load_tail (strobe[TX_TAIL_TRIM]),
     .load_code (write_data[5:0]),
     .cmp_trim  (cmp_trim),
-    .tail_trim (tail_trim),
+    .tail_trim (tail_code),
     .cmp_cal   (cmp_cal),
     .hold_ones (hold_ones),
     .status    (tx_status)
@@ -149,6 +169,7 @@ module tx_logic
     .rst_n   (rst125_n),
     .order   (value[TX_PATTERN*16 + TX_PATTERN_ORDER_LSB +: 2]),
     .quiet   (value[TX_PATTERN*16 + TX_PATTERN_QUIET]),
+    .zeros   (level),
     .ones    (hold_ones),
     .seed    ({value[TX_SEED_HIGH*16 +: 4], value[TX_SEED_LOW*16 +: 11]}),
     .restart (restart),

@@ -59,6 +59,11 @@ module biaxo_bench #(
   logic [37:0] rx_codes;
   logic [8:0]  flags;
 
+  // The tail's trimmed code as the TX engine holds it; the tail pins drop 28
+  // codes below it while the TX holds the line at its data level.
+  logic [5:0]  tail_register;
+
+  assign tail_register = dut.u_tx.tail_code;
   assign tx_codes = {edge_code, tail_trim, cmp_trim, post, a0, a1, b0, b1};
   assign rx_codes = {vref, duty, trim_even, trim_odd, trim_err, threshold};
   assign flags    = {cal, cmp_cal, lock, seq_done, seq_busy, seq_step};

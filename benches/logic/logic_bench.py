@@ -178,7 +178,8 @@ class Bench:
                                                          flags["cmp_cal"])
                 dut.duty_q.value = self.lane.duty_detector(codes["duty"])
                 self.trace.add(ui, codes)
-                self.trims.add(ui, codes)
+                # the trims trace follows the engines' codes, not the pins
+                self.trims.add(ui, dict(codes, tail_trim=dut.tail_register.value.to_unsigned()))
                 if not self.steps or self.steps[-1][1] != flags["step"]:
                     self.steps.append((ui, flags["step"]))
                 if self.words % POLL_WORDS == 0:
