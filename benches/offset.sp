@@ -17,12 +17,16 @@ vlogic vlogic 0 {vdd}
 * ------------------------------------------------------------------------------
 * The victim's TX end is the driver's own 50 ohm rppd termination with the
 * driver's static pad current, which is a DC current while the line is quiet.
-* With all ones sent the main tail flows into the replica, so the pad carries
-* the five taps at code 32, 5 x 32 x 13 uA. The residual search moves this
-* current to move the pad against vref. The neighbours are quiet and
-* terminated at both ends as the drivers and receivers would.
+* During the samplers' steps the TX holds the line at its data level: all
+* zeros, the main tail 28 trim steps below its trimmed code and every tap at
+* code 63, which sends no tap current with zeros. The pad then carries the
+* main tail alone, 8 mA - 28 x 0.069 mA = 6.06 mA at tt (tx_bias step of
+* 0.87 % of 7.98 mA), which is the mean of the data's two levels,
+* (8 + 5 x 63 x 13 uA)/2. The residual search moves this current to move the
+* pad against vref. The neighbours are quiet and terminated at both ends as
+* the drivers and receivers would.
 .include channel/ladder.sp
-isink  pad_tx    0       dc 2.08m
+isink  pad_tx    0       dc 6.05m
 xtxv   pad_tx    vbench  0 rppd w=4u l=5.9u m=8
 xtxa   pad_na_tx vbench  0 rppd w=4u l=5.9u m=8
 xtxb   pad_nb_tx vbench  0 rppd w=4u l=5.9u m=8
@@ -164,7 +168,7 @@ let i0 = 6.05 + d1/slope
 * read 480 ps after that edge, where the deserialiser takes it. The samplers
 * are searched in the sequencer's order.
 alter vcal dc = vh
-alter isink dc = 2.08m
+alter isink dc = 6.06m
 stop when time > 2.2n
 tran 50p 1u
 set tranplot = $curplot

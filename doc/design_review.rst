@@ -190,3 +190,24 @@ table says.
 |     | the limit (9.4, 10.3, 12.6 and 16.4 dB at  |          |                                            |                                             |         |
 |     | edge codes 0 to 3 with optimum codes).     |          |                                            |                                             |         |
 +-----+--------------------------------------------+----------+--------------------------------------------+---------------------------------------------+---------+
+
+1.5 Review of the offset calibration
+------------------------------------
+
+The offset testbench's first run over 20 seeds was read again with the
+slicer's trim range measured at several input levels. The plan was changed as
+the row of the following table says; the row slicer_offset stays open after
+it (rx_slicer datasheet, Section 5).
+
++-----+--------------------------------------------+----------+--------------------------------------------+---------------------------------------------+---------+
+| #   | Failing case                               | Severity | Fix                                        | Test or run                                 | Status  |
++=====+============================================+==========+============================================+=============================================+=========+
+| R22 | The samplers were calibrated with the TX   | major    | The TX holds the line at the data's mean   | Offset bench at tt, 20 seeds: 2 of 20 seeds | run     |
+|     | sending all ones, so the pad and vref sat  |          | level during the sampler and duty steps    | above 8 mV (worst 17.9 mV, both trims at an |         |
+|     | at the '1' level (about vdd - 39 mV),      |          | (PATTERN.LEVEL: all zeros, the tail 28     | end code), 9 of 60 trims at an end code.    |         |
+|     | where the slicer's trim spans about 6 mV   |          | trim steps below its trimmed code, every   | Logic bench, 13 cases.                      |         |
+|     | and moves the threshold five times less    |          | tap at code 63), and the sequencer starts  |                                             |         |
+|     | than at the data level. 49 of 60 trims ran |          | each engine once the relay has carried the |                                             |         |
+|     | to an end code on the offset bench and the |          | pattern.                                   |                                             |         |
+|     | worst residual was 17.8 mV.                |          |                                            |                                             |         |
++-----+--------------------------------------------+----------+--------------------------------------------+---------------------------------------------+---------+

@@ -124,9 +124,12 @@ its calibration switch feeds the even, odd and error slicers as in the lane
 (inp on the pad, inn on vref, error threshold at code 64), rx_clk makes cks and
 cksb at duty code 32 from a forwarded clock of 50 ps edges through 100 ohm,
 and the slicers and clocks drive the whole rx_des, as in the lane. The line is
-the channel model, quiet,
-with the driver's 50 ohm termination and its static pad current at the TX end
-(2.08 mA, the five taps at code 32 while all ones are sent).
+the channel model, quiet, with the driver's 50 ohm termination and its static
+pad current at the TX end. During the search that current is 6.06 mA, the
+main tail 28 trim steps below its trimmed code with zeros sent and the taps at
+code 63, which is what the TX holds while the logic's PATTERN.LEVEL is set
+(logic datasheet, Section 5): the pad then sits at the mean of the data's two
+levels, where the samplers slice.
 
 With cal high, each trim is searched as the logic does it, in the order even,
 odd, error: start at 32, the first vote sets the direction, one code a vote
@@ -142,24 +145,22 @@ middle of a slicer's bracket. The row slicer_offset takes the largest magnitude
 of the three as offset.residual_mv and holds it to 8 mV over 20 seeds.
 
 The following table gives the figures of ``signoff sim signoff/biaxo.toml
-offset --corner tt --samples 20`` (run with ``-j 2``) on the deck of commit
-908e913, schematic with the cells' estimated wire loads. The deck of 8c073a4
-differs only in two settings that the run left at their defaults, and gives
-the same mismatch for each seed.
+offset --corner tt --samples 20`` on the deck of this section, schematic with
+the cells' estimated wire loads.
 
 ===================================== ================================
 Figure                                Value
 ===================================== ================================
-offset.residual_mv, worst seed        17.8 mV (seed 8, odd slicer)
-seeds above 8 mV                      8 of 20 (12 of 60 slicers)
-worst residual, even / odd / error    12.4 / 17.8 / 10.4 mV
-residuals, mean and sigma (60)        2.3 mV, 6.0 mV
-codes found, even                     30 to 63, 16 of 20 at 63
-codes found, odd                      0 to 63, 16 of 20 at 0 or 63
-codes found, error                    0 to 63, 17 of 20 at 0 or 63
-votes of the search                   36 to 97 a seed
-residual probes                       10 to 27 a seed
-CPU time                              207 s a seed (69 CPU minutes)
+offset.residual_mv, worst seed        17.9 mV (seed 8, odd slicer)
+seeds above 8 mV                      2 of 20 (2 of 60 slicers)
+worst residual, even / odd / error    4.1 / 17.9 / 11.1 mV
+residuals, mean and sigma (60)        -0.9 mV, 3.5 mV
+codes found, even                     15 to 63, 1 of 20 at 63
+codes found, odd                      1 to 63, 4 of 20 at 63
+codes found, error                    0 to 63, 4 of 20 at 0 or 63
+votes of the search                   6 to 76 a seed
+residual probes                       11 to 23 a seed
+wall time                             about 165 s a seed, six at once
 ===================================== ================================
 
 .. figure:: img/offset_histogram.png
@@ -167,24 +168,19 @@ CPU time                              207 s a seed (69 CPU minutes)
    Residual offsets of the three slicers over the 20 seeds, from the run of
    the table (schematic, tt), made by tools/offset_histogram.py.
 
-The row slicer_offset is missed. The logic calibrates with the transmitter
-sending all ones, so during the search the pad and vref sit at the '1' level,
-about vdd - 39 mV, while data are sliced at about vdd - 111 mV. At the '1'
-level the trim spans only about 6 mV, so 49 of the 60 trims ran to an end
-code, and a code found there moves the threshold about five times as far at
-the data level. The calibration switch also leaves the pad 3.0 mV above vref
-during the search. The design notes on the trim range at the calibration
-level and on the calibration switch's drop give the figures. With the pad held
-at the data level during the search (a copy of the deck with 6.05 mA at the TX
-end, a level that the logic's present sequence does not give), seeds 1 to 6
-gave a worst residual of 5.3 mV against 12.4 mV. The cells were not changed, since
-the lane and the model rest on them.
-
-A seed costs 3.5 times the aim of 60 CPU seconds. rx_clk and rx_des are two
-thirds of the devices, and a search that ends at an end code takes 32 votes,
-so the cost would fall with a working trim. The residual of one seed repeats
-within about 1 mV when the order of the probes changes, and a seed's mismatch
-follows the order of the netlist (design note on seeds and the netlist).
+The row slicer_offset is missed by two slicers whose trim ran to an end code:
+seed 8's odd slicer at code 63 with -17.9 mV left and seed 9's error slicer at
+code 0 with +11.1 mV. The other 58 end within 7.8 mV. The samplers were first
+calibrated with the TX sending all ones, so the pad sat at the '1' level
+(about vdd - 39 mV), where the trim spans only about 6 mV; that gave 17.8 mV
+with 8 seeds above 8 mV and 49 of 60 trims at an end code. At the data level
+the trim spans -18.3 to +14.3 mV, while the offsets that the seeds imply
+spread with a sigma of 8 to 13 mV a sampler. A range of about +-30 mV there
+would need trim units 1.85 times as strong, whose step at the slicer
+testbench's level would exceed the 1.5 mV budget at tt and slow. The design
+notes on the trim range at the calibration level, on the calibration switch's
+drop, on trim units gated from vref and on the calibration at the data level
+give the three attempts and their figures; the row stays open.
 
 6. Resolution at a known offset
 ===============================

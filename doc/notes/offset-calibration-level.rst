@@ -71,3 +71,6 @@ against the 6.05 mA mean). All zeros with the tail trimmed to its lowest code
 (about 6 mA) and the taps at code 63 (no tap current with zeros) would come
 close, at the cost of a change to the logic's sequence and to the tail's
 trimmed state during the search.
+
+The calibration at the data level was made later; the note on it gives its
+figures over the 20 seeds.

@@ -21,3 +21,6 @@ and the vref code, and with the ratio of the switch to the interpolator's
 resistance. It would vanish with the pad at vref's level during calibration,
 and it falls with the switch's resistance. Neither was changed here, because
 rx_front belongs to the lane as it stands.
+
+The calibration at the data level was made later; the note on it gives its
+figures over the 20 seeds.

@@ -35,3 +35,6 @@ is a calibration at the data level: the sequencer sends all zeros with the
 tail trimmed low and the taps at an end code during the sampler steps, so that
 the pad sits near vdd - 111 mV. That changes the sequencer, the model's
 calibration answers and the harness.
+
+The calibration at the data level was made later; the note on it gives its
+figures over the 20 seeds.
