@@ -41,8 +41,7 @@ corner. The driver is the drawn one, simulated from its extracted netlist
 (wiring capacitance only), and every other block is its schematic. The lane
 figures come from the lane bench (`signoff sim signoff/biaxo.toml lane
 --corner CORNER`, the same script that `make test` runs through `signoff
-run`), at commit 4e209e6 for tt and fast and at acc04c6 for slow, whose deck
-and codes the later commits leave unchanged. The bench first makes the block
+run`), at commit 758a9ed. The bench first makes the block
 runs at its corner, builds the model, trains the logic on it in Icarus, and
 then runs the transistor deck on the codes found. A short run proves no low
 error rate, and the bit counts are those simulated.
@@ -53,24 +52,24 @@ specification are judged at slow on the extracted driver.
 | Figure | Specification | tt | slow | fast |
 |---|---|---|---|---|
 | PRBS7 bit errors, deserialiser words | 0 | 0 | 0 | 0 |
-| Bits compared after start-up | >= 127 | 128 | 136 | 136 |
+| Bits compared after start-up | >= 127 | 128 | 136 | 128 |
 | Slicer decisions compared, errors | | 139, 0 | 139, 0 | 139, 0 |
-| Eye height at the sampling edge (mV), extracted driver | >= 70 at slow | 124.2 | 138.5 | 108.7 |
-| Eye width at the slicer reference (UI), extracted driver | >= 0.55 at slow | 0.81 | 0.85 | 0.81 |
-| Energy, slice's own supply (pJ/bit) | <= 34 at tt | 13.5 | 12.0 | 15.1 |
-| Model's eye at the lane's phase (mV), its error (%) | <= 20 % | 122.6, 1.3 | 145.7, 5.2 | 100.6, 7.4 |
-| Edge code, post, a0, a1, b0, b1 | | 2, 44, 13, 45, 13, 45 | 0, 39, 19, 38, 19, 38 | 2, 50, 12, 45, 12, 46 |
-| Tail trim, vref, duty codes | | 31, 19, 28 | 42, 8, 27 | 22, 25, 30 |
-| TX pad 20-80 % edge, victim and neighbours (ps) | | 106, 117, 119 | 104, 102, 102 | 91, 96, 98 |
-| Neighbours' launch after the victim at the TX pads (ps) | 250 | 250 | 257 | 235 |
-| Sampling edge after the mean crossing, offset from tt (ps) | | 255, -3 | 320, 62 | 200, -58 |
-| vref minus the eye centre (mV) | | 2.7 | -0.1 | 1.0 |
+| Eye height at the sampling edge (mV), extracted driver | >= 70 at slow | 124.8 | 138.9 | 104.7 |
+| Eye width at the slicer reference (UI), extracted driver | >= 0.55 at slow | 0.80 | 0.84 | 0.80 |
+| Energy, slice's own supply (pJ/bit) | <= 34 at tt | 13.6 | 12.0 | 15.1 |
+| Model's eye at the lane's phase (mV), its error (%) | <= 20 % | 122.2, 2.1 | 145.8, 5.0 | 99.3, 5.2 |
+| Edge code, post, a0, a1, b0, b1 | | 2, 43, 13, 45, 12, 45 | 0, 40, 20, 39, 19, 39 | 3, 49, 14, 43, 13, 43 |
+| Tail trim, vref, duty codes | | 31, 18, 28 | 42, 7, 27 | 22, 26, 30 |
+| TX pad 20-80 % edge, victim and neighbours (ps) | | 107, 118, 120 | 104, 102, 101 | 106, 120, 121 |
+| Neighbours' launch after the victim at the TX pads (ps) | 250 | 250 | 257 | 232 |
+| Sampling edge after the mean crossing, offset from tt (ps) | | 255, -3 | 320, 62 | 195, -63 |
+| vref minus the eye centre (mV) | | 0.5 | -2.2 | 0.5 |
 | Driver's extracted wiring on the pad (fF) | | 169 | 169 | 169 |
-| Newton iterations, time points a bit compared | | 258, 64 | 222, 58 | 271, 65 |
-| ngspice CPU seconds a bit compared (benchmark) | | 5.2 | 5.2 | 5.4 |
+| Newton iterations, time points a bit compared | | 261, 65 | 220, 58 | 309, 76 |
+| ngspice CPU seconds a bit compared (benchmark) | | 5.0 | 4.2 | 6.0 |
 
 The forwarded clock has one fixed skew, set at tt, so the sampling edge moves
-with the receiver clock's insertion delay (62 ps later at slow, 58 ps earlier
+with the receiver clock's insertion delay (62 ps later at slow, 63 ps earlier
 at fast). Training at each corner's own phase keeps the canceller taps
 matched to it. The victim's pad edge includes its own taps switching with d.
 The drawn driver's wiring adds 169 fF on the pad, where the schematic had
@@ -86,19 +85,24 @@ and its error rates are estimates.
 
 | Figure (model) | Specification | tt | slow | fast |
 |---|---|---|---|---|
-| FEXT suppression after training (dB) | >= 10, stretch 14 | 18.2 | 15.7 | 12.4 |
-| Worst suppression over 16 stop points (dB) | | 16.8 | 12.5 | 11.6 |
-| Training until converged (UI) | stretch <= 65,536 | 44,464 | 7,104 | 50,832 |
-| Edge code chosen, pad edge (ps) | | 2, 114 | 0, 86 | 2, 96 |
-| Canceller codes' distance from an end code | >= 4 (own row) | 13 | 19 | 12 |
-| Each neighbour's FEXT over its own far swing (%) | >= 5 (own row) | 7.8 | 10.6 | 8.7 |
-| Eye lost to 25 ps of drift, early and late (mV) | | 1.6, 0.6 | 6.9, 4.6 | 9.8, -1.1 |
-| Statistical eye at 1e-12, height and width | | 90 mV, 0.78 UI | 119 mV, 0.84 UI | 89 mV, 0.86 UI |
+| FEXT suppression after training (dB) | >= 10, stretch 14 | 18.1 | 15.1 | 15.7 |
+| Worst suppression over 16 stop points (dB) | | 15.6 | 13.5 | 15.0 |
+| Training until converged (UI) | stretch <= 65,536 | 48,592 | 9,408 | 85,232 |
+| Edge code chosen, pad edge (ps) | | 2, 114 | 0, 86 | 3, 120 |
+| Canceller codes' distance from an end code | >= 4 (own row) | 12 | 19 | 13 |
+| Each neighbour's FEXT over its own far swing (%) | >= 5 (own row) | 7.8 | 10.6 | 7.3 |
+| Eye lost to 25 ps of drift, early and late (mV) | | 2.2, 0.7 | 5.3, 4.4 | 9.5, -0.7 |
+| Statistical eye at 1e-12, height and width | | 90 mV, 0.78 UI | 119 mV, 0.86 UI | 86 mV, 0.85 UI |
 
 Training steps to a slower edge code while a canceller code is within 12
 codes of an end code. At fast, the drawn driver's fastest edge left 9.3 dB of
 suppression with codes 9 from an end, because two taps fit the FEXT pulse of
-that edge poorly, and edge code 2 gives 12.4 dB. The logic bench
+that edge poorly. On this run a canceller code ended the pass at edge code 2
+within 12 codes of an end, so training went on to edge code 3 (15.7 dB) and
+took 85,232 UI, over the stretch goal of 65,536 UI. Before the TX held the
+line at its level for the sampler steps, which moved the model's noise draws
+of training, the same corner stopped at edge code 2 with 12.4 dB after 50,832
+UI. The logic bench
 (`signoff sim signoff/biaxo.toml logic`, 13 cases on the typical model,
 Icarus) passes every case, and its training trace is in
 doc/img/training_tt.png.
