@@ -147,7 +147,7 @@ copy_error_pct       %      0.31     -2.06    2.98
 offset_mid_mv        mV     -0.57    -0.64    -0.41
 trim_low_mv          mV     -27.4    -25.8    -28.6
 trim_high_mv         mV     26.9     25.2     27.7
-trim_range_mv        mV     26.9     25.2     27.7     20 or more
+trim_range_mv        mV     26.9     25.2     27.7     25 or more
 trim_lsb_mv          mV     0.86     0.81     0.89     about 1
 trim_mid_step_mv     mV     0.78     0.70     0.94
 residual_mv          mV     0.86     0.81     0.94     2 or less
@@ -163,8 +163,9 @@ sides with the 31 low units, is within 15 % of the mean. Without mismatch the
 offset search ends at code 33 and leaves 0.21 to 0.49 mV, within about half
 a step. The decision time is far inside the 4 ns evaluation phase. The run
 took 252 CPU seconds for the three corners, two at a time, under ``time``,
-with other simulations on the machine. The trim range row asks for 20 mV,
-3.5 times the offset sigma found over the tailtrim seeds (Section 5).
+with other simulations on the machine. The trim range row asks for 25 mV,
+4.4 times the offset sigma found over the tailtrim seeds (Section 5); the
+slow corner meets it by 0.2 mV.
 
 5. Calibration over mismatch
 ============================
