@@ -65,7 +65,9 @@ pending:
 # ------------------------------------------------------------------------------
 # Lane at the typical corner
 # ------------------------------------------------------------------------------
-lane: $(PACKAGES)
+# The lane simulates the drawn driver from its extracted netlist, so the
+# layout is built first.
+lane: layout
 	signoff sim signoff/biaxo.toml lane --corner tt
 	cp build/signoff/biaxo.sim.lane/spec/lane/tt/eye.png doc/img/eye_tt.png
 
