@@ -211,3 +211,115 @@ it (rx_slicer datasheet, Section 5).
 |     | to an end code on the offset bench and the |          | pattern.                                   |                                             |         |
 |     | worst residual was 17.8 mV.                |          |                                            |                                             |         |
 +-----+--------------------------------------------+----------+--------------------------------------------+---------------------------------------------+---------+
+
+1.6 Review after the drawn driver
+---------------------------------
+
+The slice as built after the drawn driver (extracted driver, trained codes,
+the tail and offset calibrations on transistors) was read again with five
+short simulations: clock-to-q of changed slicers at tt and slow, rx_clk at
+slow at the corrected codes, and the tailtrim bench at tt and fast on the same
+seeds. The mismatch figures are the kit's own (lv nmos Avt 3.9 mV um, pmos
+2.2 mV um, current factor 0.5 %/sqrt(WL), and an absolute dL of 2 nm). The
+plan was changed as the following table says. Each row stays pending until
+the run that covers it is built.
+
++-----+--------------------------------------------+----------+--------------------------------------------+---------------------------------------------+---------+
+| #   | Failing case                               | Severity | Fix                                        | Test or run                                 | Status  |
++=====+============================================+==========+============================================+=============================================+=========+
+| R23 | The slicer's 4u/0.13u input pair gives an  | major    | The data slicers become a variant without  | Offset bench, 20 seeds at tt. The slicer    | pending |
+|     | offset sigma of about 10 mV by the kit's   |          | the threshold DAC. Every sampler's offset  | bench prints clock-to-q at 1 and 10 mV at   |         |
+|     | mismatch figures, and its trim reaches     |          | sigma is budgeted at 6 mV or less (R32),   | slow. Not built.                            |         |
+|     | -18.3/+14.3 mV at the data level, so about |          | with a trim that reaches 4 sigma either    |                                             |         |
+|     | 2 of 60 slicers miss 8 mV (2 seen on the   |          | side at the data level in steps of 1.5 mV  |                                             |         |
+|     | offset bench). The data slicers also carry |          | or less.                                   |                                             |         |
+|     | the idle 7-bit threshold DAC.              |          |                                            |                                             |         |
++-----+--------------------------------------------+----------+--------------------------------------------+---------------------------------------------+---------+
+| R24 | The slicer trim is a current steered by    | major    | The trim step is held within 0.5 to 1.5 mV | Offset bench at slow, fast and ff, 1.14 V,  | pending |
+|     | long nmos units, so its step follows their |          | at every corner and crossing, by a trim    | 125 C with fixed seeds as own rows, and a   |         |
+|     | current: 0.198 mV at ff, 1.14 V, 125 C and |          | that does not follow a device current      | trim range row at every corner. Not built.  |         |
+|     | 1.75 mV at ss, 1.14 V, -40 C. At the hot   |          | (capacitive, or a voltage step from rppd). |                                             |         |
+|     | fast crossing the trim spans about         |          |                                            |                                             |         |
+|     | -4.1/+3.2 mV, and about a quarter of the   |          |                                            |                                             |         |
+|     | slicers would miss 8 mV.                   |          |                                            |                                             |         |
++-----+--------------------------------------------+----------+--------------------------------------------+---------------------------------------------+---------+
+| R25 | The duty code moves capacitor units        | major    | The correction stays split between the two | Insertion row at the corrected code for 50  | pending |
+|     | between the set and reset ramps, so cks    |          | ramps, which keeps the insertion delay at  | % input, and shift rows at 42 and 58 %      |         |
+|     | moves with the input duty as well as cksb. |          | its minimum. The shift of the sampling     | input, at every corner. The model at 42 and |         |
+|     | At slow the code that corrects a 50 %      |          | edges with input duty is held to 40 ps     | 58 % input at slow, and one slow lane with  |         |
+|     | input (26) gives 352.5 ps of insertion     |          | either way (0.08 UI in the timing budget), | a 58 % forwarded clock. Not built.          |         |
+|     | delay against the 351.4 ps window, and a   |          | training follows the duty calibration, and |                                             |         |
+|     | 58 % input gives 388.8 ps. The insertion   |          | the insertion window applies at the        |                                             |         |
+|     | row is taken only at code 32 with 50 %     |          | corrected code for 50 % input.             |                                             |         |
+|     | input, and the lane and model run a 50 %   |          |                                            |                                             |         |
+|     | clock only.                                |          |                                            |                                             |         |
++-----+--------------------------------------------+----------+--------------------------------------------+---------------------------------------------+---------+
+| R26 | A detector offset cancelled by a trim at   | major    | A chopped search. rx_logic drives the      | Logic bench cases with a detector offset of | pending |
+|     | swapped inputs lands the duty loop on 1 -  |          | detector's swap pin, the duty code is      | +3 % and -3 % at 42 and 58 % input, each    |         |
+|     | D of the starting duty: at slow with 42 %  |          | searched once straight and once swapped,   | ending within 48 to 52 %. The rx_dutydet    |         |
+|     | input the loop ends at 55.9 %. The logic   |          | and the rounded mean of the two codes is   | bench at 49.5 and 50.5 % in both swap       |         |
+|     | has no swap output and one duty search,    |          | kept. The model's detector carries an      | states. Not built.                          |         |
+|     | and the model's detector is ideal.         |          | offset.                                    |                                             |         |
++-----+--------------------------------------------+----------+--------------------------------------------+---------------------------------------------+---------+
+| R27 | tail_error is judged at tt only, while     | major    | The reference copy holds its ratio within  | Own rows tail_error at slow and at fast,    | pending |
+|     | tx_calcmp's copy of iref runs 2.1 % low at |          | 1 % at every corner (drain held at the     | each over fixed seeds, on the extracted     |         |
+|     | slow and 3.0 % high at fast. On two seeds  |          | diode's voltage, or longer devices with    | driver. Not built.                          |         |
+|     | the error after trim grew from 1.56 and    |          | the tx_bias diode lengthened to match).    |                                             |         |
+|     | 0.52 % at tt to 3.60 and 2.46 % at fast,   |          |                                            |                                             |         |
+|     | so the worst tt seed (2.74 %) would be     |          |                                            |                                             |         |
+|     | about 4.7 % at fast against 4 %.           |          |                                            |                                             |         |
++-----+--------------------------------------------+----------+--------------------------------------------+---------------------------------------------+---------+
+
+1.7 Review of the fixes after the drawn driver
+----------------------------------------------
+
+The plan as fixed in Section 1.6 was read again with two short runs at slow
+(rx_clk with the correction on the cksb ramp alone, and rx_slicer clocked by
+pulses high for 174, 303 and 394 ps). Its findings changed the fixes of R25
+and R27, as the following table says. The chopped duty search was also
+worked through: both searches stop one code past their crossings in the same
+direction, so the mean keeps up to one code plus rounding (about 0.6 % at
+slow), and where one search ends at a range end or times out the mean is
+still kept and the duty step reports that search's status.
+
++-----+--------------------------------------------+----------+--------------------------------------------+---------------------------------------------+---------+
+| #   | Failing case                               | Severity | Fix                                        | Test or run                                 | Status  |
++=====+============================================+==========+============================================+=============================================+=========+
+| R28 | With the correction on the cksb ramp       | blocker  | cks and cksb become complementary, each    | rx_clk rows on the high and low phase of    | pending |
+|     | alone, cks still falls two gates after     |          | falling when the other rises, so every     | cks and cksb, at least 480 ps at the        |         |
+|     | ck_in falls, so with a 42 % input it is    |          | sampler has half a period to decide and    | corrected code for 42, 50 and 58 % input,   |         |
+|     | high for 174 ps at slow, where the slicer  |          | half to reset at any input duty. The       | every corner. Not built.                    |         |
+|     | resolves nothing. The cell as built is     |          | correction stays split between the ramps.  |                                             |         |
+|     | high for 345 ps at slow with a 42 % input, |          |                                            |                                             |         |
+|     | and a slicer clocked high for 303 ps       |          |                                            |                                             |         |
+|     | resolves +-10 mV but not +-3 mV.           |          |                                            |                                             |         |
++-----+--------------------------------------------+----------+--------------------------------------------+---------------------------------------------+---------+
+| R29 | A fixed cks ramp about 80 ps heavier,      | major    | Withdrawn with the cksb-only correction.   | Insertion row at the corrected code for 50  | pending |
+|     | which a cksb-only correction needs for a   |          | The split correction keeps the insertion   | % input. Not built.                         |         |
+|     | 58 % input, gives 426 to 431 ps of         |          | delay of the cell as built.                |                                             |         |
+|     | insertion at slow against the 351.4 ps     |          |                                            |                                             |         |
+|     | window and a slow-to-fast spread of about  |          |                                            |                                             |         |
+|     | 135 ps against 120 ps.                     |          |                                            |                                             |         |
++-----+--------------------------------------------+----------+--------------------------------------------+---------------------------------------------+---------+
+| R30 | A doubled cksb ramp is not fully           | major    | Withdrawn with the cksb-only correction. A | rx_clk bench at slow: duty at code 63 with  | pending |
+|     | precharged by the device sized for 130 fF. |          | ramp that grows keeps its precharge and    | 42 % input and at code 0 with 58 % input,   |         |
+|     | At slow with 42 % input it starts from     |          | discharge devices scaled with its units.   | as rows. Not built.                         |         |
+|     | 1.08 V, and the duty reaches only 45.96 %  |          |                                            |                                             |         |
+|     | at code 63.                                |          |                                            |                                             |         |
++-----+--------------------------------------------+----------+--------------------------------------------+---------------------------------------------+---------+
+| R31 | The offset bench probes the residual 11 to | major    | The residual is bracketed from the         | CPU minutes a seed and CI's wall time       | pending |
+|     | 23 times a seed at about 2 ns each, 5.3    |          | search's last two codes (3 to 4 probes),   | recorded beside the CPU table. Not built.   |         |
+|     | CPU minutes a seed, and the new rows at    |          | at most 1.5 CPU minutes a seed, and the    |                                             |         |
+|     | the corners add about 75 CPU minutes,      |          | CPU table carries every new row.           |                                             |         |
+|     | about 48 minutes of CI against 30.         |          |                                            |                                             |         |
++-----+--------------------------------------------+----------+--------------------------------------------+---------------------------------------------+---------+
+| R32 | An offset sigma of 5 mV needs about a      | major    | The sigma budget is 6 mV (an 8u/0.26u      | The offset rows and the rx_clk rows on      | pending |
+|     | 16u/0.26u pair, eight times today's gate   |          | pair), with the trim covering 4 sigma and  | slicer instances. Not built.                |         |
+|     | area. The rx_clk and dcc benches load cks  |          | kickback held at 3 mV. The rx_clk and dcc  |                                             |         |
+|     | and cksb with fixed capacitors taken from  |          | benches load the clocks with rx_slicer     |                                             |         |
+|     | today's slicer, which a new slicer         |          | instances.                                 |                                             |         |
+|     | changes. The tracking cascode for the      |          |                                            |                                             |         |
+|     | reference copy was already tried, and a    |          |                                            |                                             |         |
+|     | longer copy needs the tx_bias diode        |          |                                            |                                             |         |
+|     | lengthened too.                            |          |                                            |                                             |         |
++-----+--------------------------------------------+----------+--------------------------------------------+---------------------------------------------+---------+
