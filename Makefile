@@ -88,3 +88,27 @@ synth:
 .PHONY: crossed
 crossed: $(PACKAGES)
 	$(PYTHON) tools/crossed.py
+
+# ------------------------------------------------------------------------------
+# Model at the three corners: departures table and neighbour skew sweep
+# ------------------------------------------------------------------------------
+# Every model run empties the bench's folder, so each corner's parameter set is
+# copied out before the next corner runs.
+MODEL_RUN    := build/signoff/biaxo.sim.model/spec/model
+MODEL_SETS   := build/model
+MODEL_PARAMS := $(foreach corner,tt slow fast,$(MODEL_SETS)/$(corner)/model_params.json)
+
+.PHONY: model-params departures skew-sweep
+model-params: $(PACKAGES)
+	for corner in tt slow fast; do \
+	    rm -rf $(MODEL_SETS)/$$corner && mkdir -p $(MODEL_SETS)/$$corner && \
+	    signoff sim signoff/biaxo.toml model --corner $$corner && \
+	    cp $(MODEL_RUN)/$$corner/blocks/model_params.json $(MODEL_RUN)/$$corner/model_figures.json \
+	       $(MODEL_SETS)/$$corner/ || exit 1; \
+	done
+
+departures: model-params
+	$(PYTHON) -m biaxo.departures $(MODEL_PARAMS)
+
+skew-sweep: model-params
+	$(PYTHON) -m biaxo.skew $(MODEL_PARAMS) --plot doc/img/skew_sweep.png

@@ -205,9 +205,10 @@ def tap_weight(code):
 class Slice:
     """Far-pad step responses and receiver laws of one parameter set."""
 
-    def __init__(self, params, coupling=1.0):
+    def __init__(self, params, coupling=1.0, skew=NEIGHBOUR_SKEW):
         self.params = validate(params)
         self.coupling = float(coupling)
+        self.skew = float(skew)
         self.driver = params["driver"]
         self.receiver = params["receiver"]
         self.tail = params["tail"]
@@ -266,15 +267,15 @@ class Slice:
             offset = UI + lag if tap == "post" else (UI if tap.endswith("1") else 0.0)
             result[tap] = (shape, shape, offset)
 
-        # neighbours' own main and post taps, launched half a UI later
+        # neighbours' own main and post taps, launched `skew` after the victim
         post_unit = self.driver["tap_unit_ua"]["post"] * 1e-6
         post_shape = self._current(table["taps"]["post"])
         for name, column in (("a", 0), ("b", 2)):
             result[f"{name}_main"] = (slicer(rise, column, -main_amps * self.coupling),
                                       slicer(fall, column, -main_amps * self.coupling),
-                                      NEIGHBOUR_SKEW)
+                                      self.skew)
             shape = slicer(post_shape, column, post_unit * self.coupling)
-            result[f"{name}_post"] = (shape, shape, NEIGHBOUR_SKEW + UI + lag)
+            result[f"{name}_post"] = (shape, shape, self.skew + UI + lag)
         self._steps[edge] = result
         return result
 
@@ -471,8 +472,8 @@ class Lane:
     HISTORY = POST + 2
 
     def __init__(self, params, *, coupling=1.0, duty_in_pct=50.0, seed=1,
-                 comparator_offset_mv=None, sampler_offset_mv=None):
-        self.slice = Slice(params, coupling)
+                 comparator_offset_mv=None, sampler_offset_mv=None, skew=NEIGHBOUR_SKEW):
+        self.slice = Slice(params, coupling, skew)
         self.duty_in = float(duty_in_pct)
         self.rng = np.random.default_rng(seed)
         tail = params["tail"]
@@ -596,13 +597,13 @@ class Lane:
 # Eye over a pattern
 # ==============================================================================
 @functools.lru_cache(maxsize=4)
-def _cached_slice(key, text):
-    return Slice(json.loads(text))
+def _cached_slice(key, text, skew):
+    return Slice(json.loads(text), skew=skew)
 
 
-def slice_of(params):
+def slice_of(params, skew=NEIGHBOUR_SKEW):
     text = json.dumps(params, sort_keys=True)
-    return _cached_slice(hashlib.sha1(text.encode()).hexdigest(), text)
+    return _cached_slice(hashlib.sha1(text.encode()).hexdigest(), text, float(skew))
 
 
 def _streams(victim_bits, a_bits, b_bits):

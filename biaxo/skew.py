@@ -1,0 +1,132 @@
+# ==============================================================================
+# skew.py  FEXT suppression against the neighbours' launch skew
+# ==============================================================================
+import argparse
+import sys
+from pathlib import Path
+
+from biaxo import departures, model
+
+SKEWS_PS = tuple(range(-250, 251, 25))
+IN_STEP_PS = 0
+ROW_DB = 10.0
+STRETCH_DB = 14.0
+
+
+class SweepError(RuntimeError):
+    pass
+
+
+def point(params, skew_ps):
+    """Suppression at one skew, with the optimum codes and with a sign-sign LMS run."""
+    slice_ = model.Slice(params, skew=skew_ps * 1e-12)
+    codes = departures.trained_codes(slice_)
+    phases = departures.sampling_phases(slice_, codes)
+    noise = params["receiver"]["noise_mv_rms"] * 1e-3
+    trained, _ = departures.train(slice_, codes, "sign", noise)
+    return {
+        "skew_ps": skew_ps,
+        "edge": codes["edge"],
+        "margin": model.end_margin(codes),
+        "optimum_db": model.suppression_db(slice_, codes, phases),
+        "sign_db": model.suppression_db(slice_, trained, departures.sampling_phases(slice_, trained)),
+    }
+
+
+def sweep(params, skews_ps=SKEWS_PS):
+    return [point(params, skew) for skew in skews_ps]
+
+
+def table(results):
+    """Printed sweep, one column pair a corner; a point below the row is marked miss."""
+    corners = list(results)
+    header = f"{'skew (ps)':>9}" + "".join(
+        f"  {corner + ' dB':>9} {'edge':>4} {'SS-LMS':>7}" for corner in corners)
+    lines = [header]
+    skews = [row["skew_ps"] for row in results[corners[0]]]
+    for number, skew in enumerate(skews):
+        cells = ""
+        marks = []
+        for corner in corners:
+            row = results[corner][number]
+            if row["skew_ps"] != skew:
+                raise SweepError(f"{corner} was swept at other skews")
+            cells += f"  {row['optimum_db']:9.1f} {row['edge']:4d} {row['sign_db']:7.1f}"
+            if min(row["optimum_db"], row["sign_db"]) < ROW_DB:
+                marks.append(f"miss at {corner}")
+        label = "  in step" if skew == IN_STEP_PS else ""
+        if skew == round(model.NEIGHBOUR_SKEW * 1e12):
+            label = "  design"
+        lines.append(f"{skew:9d}{cells}{label}  {', '.join(marks)}".rstrip())
+    return "\n".join(lines)
+
+
+def summary(results):
+    """Lines naming the lanes in step and every miss against the row."""
+    lines = []
+    for corner, rows in results.items():
+        found = [row for row in rows if row["skew_ps"] == IN_STEP_PS]
+        if not found:
+            raise SweepError(f"{corner}: the sweep holds no point with the lanes in step")
+        value = min(found[0]["optimum_db"], found[0]["sign_db"])
+        state = "miss" if value < ROW_DB else "met"
+        misses = [row["skew_ps"] for row in rows if min(row["optimum_db"], row["sign_db"]) < ROW_DB]
+        lines.append(f"{corner}: lanes in step {value:.1f} dB ({state} against {ROW_DB:.0f} dB); "
+                     f"misses at {', '.join(f'{skew} ps' for skew in misses) or 'no skew'}")
+    return "\n".join(lines)
+
+
+def plot(path, results):
+    import matplotlib
+
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    from PIL import Image
+
+    figure, axes = plt.subplots(figsize=(6, 3.2), dpi=90)
+    for corner, rows in results.items():
+        skews = [row["skew_ps"] for row in rows]
+        axes.plot(skews, [row["optimum_db"] for row in rows], marker="o", markersize=3,
+                  label=f"{corner}, optimum codes")
+        axes.plot(skews, [row["sign_db"] for row in rows], linestyle=":", color=axes.lines[-1].get_color(),
+                  label=f"{corner}, sign-sign LMS")
+    axes.axhline(ROW_DB, color="black", linewidth=0.8)
+    axes.axhline(STRETCH_DB, color="black", linewidth=0.6, linestyle="--")
+    axes.axvline(model.NEIGHBOUR_SKEW * 1e12, color="grey", linewidth=0.6)
+    axes.axvline(IN_STEP_PS, color="grey", linewidth=0.6, linestyle=":")
+    axes.set_xlabel("neighbours' launch after the victim (ps)")
+    axes.set_ylabel("FEXT suppression (dB)")
+    axes.set_title("Model: suppression against neighbour skew", fontsize=9)
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize=6, ncol=3, loc="lower right")
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+
+    # a 64-colour palette keeps the committed plot small
+    Image.open(path).convert("RGB").quantize(64).save(path, optimize=True)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m biaxo.skew")
+    parser.add_argument("params", nargs="+", help="model_params.json of each corner")
+    parser.add_argument("--plot", type=Path, help="PNG of the sweep")
+    args = parser.parse_args(argv)
+    try:
+        sets = {}
+        for path in args.params:
+            params = model.load_params(path)
+            if params["corner"] in sets:
+                raise SweepError(f"corner {params['corner']} given twice")
+            sets[params["corner"]] = params
+        results = {corner: sweep(params) for corner, params in sets.items()}
+        print(table(results))
+        print(summary(results))
+        if args.plot:
+            plot(args.plot, results)
+    except (OSError, ValueError, SweepError) as failure:
+        sys.exit(f"skew: {failure}")
+
+
+if __name__ == "__main__":
+    main()
