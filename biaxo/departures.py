@@ -32,6 +32,7 @@ PAM_PRE, PAM_POST = 1, 6
 LMS_STEPS = (1 / 32, 1 / 128)
 LEVEL_SAMPLES = 64
 TRAINING_UI = 2 * 65536
+PASS_UI = 65536
 TRAINING_SEED = 1
 
 FFE_DELAYS = {"none": (), "post": (1,), "ffe": (-1, 1, 2, 3)}
@@ -56,7 +57,7 @@ def calibrated_codes(slice_):
     return dict(codes, **{name: 32 for name in model.CANCELLERS})
 
 
-def trained_codes(slice_):
+def optimum_codes(slice_):
     """Post and canceller codes at the model's optimum, edge code as the sequencer steps it.
 
     The sequencer starts at edge code 0 and moves to the next slower code
@@ -68,6 +69,23 @@ def trained_codes(slice_):
         # the sampling phase follows the post code, so settle the pair
         for _ in range(3):
             codes = model.optimum_codes(slice_, codes, slice_.sampling_phase_s(codes))
+        if model.end_margin(codes) >= STEP_MARGIN:
+            break
+    return codes
+
+
+def trained_codes(slice_, noise):
+    """Codes after sign-sign LMS passes of PASS_UI each, stepped through the edge codes.
+
+    Each pass starts from the codes of the one before, and the next slower
+    edge code follows while a canceller code ends within STEP_MARGIN codes
+    of an end code, as the sequencer does. The passes' early ends are left
+    out, so every pass runs in full.
+    """
+    codes = calibrated_codes(slice_)
+    for edge in range(4):
+        codes, _ = train(slice_, dict(codes, edge=edge), "sign", noise, count=PASS_UI,
+                         start=codes)
         if model.end_margin(codes) >= STEP_MARGIN:
             break
     return codes
@@ -370,6 +388,44 @@ def canceller_suppression(rows, offsets, grid=False):
     return 10 * math.log10(reference / residual)
 
 
+def pattern_suppression(slice_, codes, offsets, count=4094):
+    """Suppression of a least-squares canceller on the model's own measure (Section 1.5).
+
+    The taps are fitted to the FEXT samples themselves, PRBS9 and PRBS11
+    at the even and odd instants, so the neighbours' unequal rising and
+    falling edges, which no linear canceller removes, stay in.
+    """
+    streams = model.data_streams(count)
+    steps = slice_.steps(codes["edge"])
+    scale = slice_.scale(codes["tail_trim"])
+    post = model.tap_weight(codes["post"])
+    phases = sampling_phases(slice_, codes)
+
+    def levels(entry, stream):
+        return scale * np.concatenate([model._levels(entry, streams[stream], phase, model.POST)
+                                       for phase in phases])
+
+    fext = 0.0
+    columns, mid = [], []
+    for name in ("a", "b"):
+        fext = fext + levels(steps[f"{name}_main"], name) + post * levels(steps[f"{name}_post"], name)
+        for offset in offsets:
+            rise, fall, delay = steps[f"{name}0"] if offset <= 0 else steps[f"{name}1"]
+            moved = offset if offset <= 0 else offset - 1
+            columns.append(levels((rise, fall, delay + moved * UI), name))
+            if offset in (0, 1):
+                mid.append(columns[-1])
+    if len(mid) != 4:
+        raise ValueError(f"canceller offsets {offsets} leave out the lane's own taps")
+    columns = np.column_stack(columns)
+    columns = columns - columns.mean(axis=0)
+    fext = fext - np.mean(fext)
+    weights = scipy.optimize.lsq_linear(columns, -fext, bounds=(-63, 63)).x
+    reference = fext + np.sum(mid, axis=0) - np.mean(np.sum(mid, axis=0))
+    residual = fext + columns @ weights
+    return 10 * math.log10(np.mean(reference ** 2) / np.mean(residual ** 2))
+
+
 def within_two_ui_pct(fexts):
     """Share of the FEXT cursors' power on the bits that the two taps carry (k, k - 1)."""
     fexts = [np.asarray(fext, dtype=float) for fext in fexts]
@@ -393,9 +449,10 @@ def cancellers(slice_, codes):
                            unit[f"{name}0"], unit[f"{name}1"]))
         rows.append(phases)
         share.append(phases[0][0])
-    figures = {f"suppression_{count}_db": canceller_suppression(rows, offsets)
-               for count, offsets in CANCELLER_OFFSETS.items()}
-    figures["grid_2_db"] = canceller_suppression(rows, CANCELLER_OFFSETS[2], grid=True)
+    figures = {}
+    for count, offsets in CANCELLER_OFFSETS.items():
+        figures[f"suppression_{count}_db"] = canceller_suppression(rows, offsets)
+        figures[f"pattern_{count}_db"] = pattern_suppression(slice_, codes, offsets)
     figures["within_two_ui_pct"] = within_two_ui_pct(share)
     figures["model_suppression_db"] = model.suppression_db(slice_, codes,
                                                            sampling_phases(slice_, codes))
@@ -422,32 +479,34 @@ def training_samples(slice_, codes, count=TRAINING_UI):
     linear in the five tap weights: base holds the main pairs, units the
     input per unit weight of post, a0, a1, b0 and b1, and inputs each tap's
     data as +-1 (post: victim k-1, a0: a k, a1: a k-1, b0: b k, b1: b k-1).
+    Samples follow each source's own rising and falling step, as the
+    model's lane does.
     """
     scale = slice_.scale(codes["tail_trim"])
-    edge = codes["edge"]
+    steps = slice_.steps(codes["edge"])
     even, _ = sampling_phases(slice_, codes)
-    streams = model.training_streams(count + model.POST + model.PRE)
     first = model.POST
+    streams = model.training_streams(count + first)
     index = np.arange(first, count + first)
-    index = index[(index % 2 == 0) & (streams["victim"][index] == 1)]
-    lags = np.arange(-model.PRE, model.POST + 1)
+    gated = (index % 2 == 0) & (streams["victim"][index] == 1)
+    index = index[gated]
 
-    def filtered(stream, source):
-        cursor = scale * model.source_cursors(slice_, edge, source, even)
-        return (streams[stream][index[:, None] - lags[None, :]] - 0.5) @ cursor
+    def levels(stream, source):
+        return scale * model._levels(steps[source], streams[stream], even, first)[gated]
 
-    base = filtered("victim", "main") + filtered("a", "a_main") + filtered("b", "b_main")
+    base = levels("victim", "main") + levels("a", "a_main") + levels("b", "b_main")
     units = np.column_stack([
-        filtered("victim", "post") + filtered("a", "a_post") + filtered("b", "b_post"),
-        filtered("a", "a0"), filtered("a", "a1"), filtered("b", "b0"), filtered("b", "b1")])
+        levels("victim", "post") + levels("a", "a_post") + levels("b", "b_post"),
+        levels("a", "a0"), levels("a", "a1"), levels("b", "b0"), levels("b", "b1")])
     signs = {name: 2 * streams[name] - 1 for name in ("victim", "a", "b")}
     inputs = np.column_stack([signs["victim"][index - 1], signs["a"][index], signs["a"][index - 1],
                               signs["b"][index], signs["b"][index - 1]])
     return index - first, base, units, inputs
 
 
-def train(slice_, codes, rule, noise, step=LMS_STEPS[0], count=TRAINING_UI, seed=TRAINING_SEED):
-    """Training of the five taps from mid code on the model's cursors.
+def train(slice_, codes, rule, noise, step=LMS_STEPS[0], count=TRAINING_UI, seed=TRAINING_SEED,
+          start=None):
+    """Training of the five taps from mid code, or from the codes in `start`, on the model.
 
     rule "sign" is the logic's sign-sign LMS: an accumulator per tap adds
     +1 where the error sample equals the tap's data and -1 otherwise, and
@@ -465,13 +524,14 @@ def train(slice_, codes, rule, noise, step=LMS_STEPS[0], count=TRAINING_UI, seed
     noise_draws = np.random.default_rng(seed).normal(0.0, noise, len(ui))
     threshold_step = slice_.receiver["threshold_step_mv"] * 1e-3
     names = model.TAPS
-    values = np.full(len(names), 32.0)
-    level = float(np.mean(base + units @ np.array([model.tap_weight(32)] * 5)))
+    current = np.array([32 if start is None else int(start[name]) for name in names])
+    values = current.astype(float)
+    level = float(np.mean(base + units @ (2 * current - 63)))
     totals = np.zeros(len(names), dtype=int)
     level_total = 0
     history = [[] for _ in names]
-    trace = {"ui": [0], "edge": [codes["edge"]], **{name: [32] for name in names}}
-    current = np.full(len(names), 32)
+    trace = {"ui": [0], "edge": [codes["edge"]],
+             **{name: [int(code)] for name, code in zip(names, current)}}
 
     for number in range(len(ui)):
         weights = 2 * current - 63
@@ -544,8 +604,8 @@ def lms_rules(slice_, codes, noise):
 def departures(params, skew=model.NEIGHBOUR_SKEW):
     """Every figure of the departures table at one parameter set."""
     slice_ = model.Slice(params, skew=skew)
-    codes = trained_codes(slice_)
     noise = params["receiver"]["noise_mv_rms"] * 1e-3
+    codes = trained_codes(slice_, noise)
     figures = {"corner": params["corner"], "noise_mv_rms": noise * 1e3}
     for name in ("edge", "post") + model.CANCELLERS:
         figures[f"code_{name}"] = codes[name]
@@ -578,8 +638,8 @@ def eye_cost_pct(ours, theirs):
 
 # rows: figure, label, unit format, True where larger is better
 ROWS = (
-    ("code_edge", "Edge code, trained by the model's optimum", "{:.0f}", None),
-    ("code_post", "Post code", "{:.0f}", None),
+    ("code_edge", "Edge code after sign-sign LMS passes", "{:.0f}", None),
+    ("code_post", "Post code after sign-sign LMS passes", "{:.0f}", None),
     ("noise_mv_rms", "Sampler noise (mV rms)", "{:.2f}", None),
     ("modulation_swing_far_mv", "1. Far-pad swing, both lines (mV)", "{:.1f}", None),
     ("modulation_main_cursor_mv", "1. NRZ main cursor (mV)", "{:.1f}", None),
@@ -611,12 +671,17 @@ ROWS = (
     ("ffe_ffe_largest_weight", "2. Largest FFE tap weight of 63", "{:.0f}", None),
     ("ffe_cost_pct", "2. Eye lost to one post tap (%)", "{:.1f}", False),
     ("canceller_within_two_ui_pct", "3. FEXT power on bits k and k-1 (%)", "{:.1f}", True),
-    ("canceller_suppression_2_db", "3. Suppression, 2 taps, least squares (dB)", "{:.1f}", True),
-    ("canceller_suppression_8_db", "3. Suppression, 8 taps, least squares (dB)", "{:.1f}", True),
-    ("canceller_suppression_16_db", "3. Suppression, 16 taps, least squares (dB)", "{:.1f}",
-     True),
-    ("canceller_grid_2_db", "3. Suppression, 2 taps on the 6-bit grid (dB)", "{:.1f}", True),
-    ("canceller_model_suppression_db", "3. Suppression, 2 taps, model's Section 1.5 (dB)",
+    ("canceller_suppression_2_db", "3. Suppression, 2 taps, least squares on cursors (dB)",
+     "{:.1f}", True),
+    ("canceller_suppression_8_db", "3. Suppression, 8 taps, least squares on cursors (dB)",
+     "{:.1f}", True),
+    ("canceller_pattern_2_db", "3. Suppression, 2 taps, least squares on samples (dB)",
+     "{:.1f}", True),
+    ("canceller_pattern_8_db", "3. Suppression, 8 taps, least squares on samples (dB)",
+     "{:.1f}", True),
+    ("canceller_pattern_16_db", "3. Suppression, 16 taps, least squares on samples (dB)",
+     "{:.1f}", True),
+    ("canceller_model_suppression_db", "3. Suppression, trained codes, Section 1.5 (dB)",
      "{:.1f}", True),
     ("canceller_height_2_mv", "3. Eye, 2 taps (mV)", "{:.1f}", True),
     ("canceller_height_8_mv", "3. Eye, 8 taps (mV)", "{:.1f}", True),

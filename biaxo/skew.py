@@ -18,18 +18,20 @@ class SweepError(RuntimeError):
 
 
 def point(params, skew_ps):
-    """Suppression at one skew, with the optimum codes and with a sign-sign LMS run."""
+    """Suppression at one skew, with the codes of a sign-sign LMS run and the optimum codes."""
     slice_ = model.Slice(params, skew=skew_ps * 1e-12)
-    codes = departures.trained_codes(slice_)
-    phases = departures.sampling_phases(slice_, codes)
     noise = params["receiver"]["noise_mv_rms"] * 1e-3
-    trained, _ = departures.train(slice_, codes, "sign", noise)
+    trained = departures.trained_codes(slice_, noise)
+    optimum = departures.optimum_codes(slice_)
     return {
         "skew_ps": skew_ps,
-        "edge": codes["edge"],
-        "margin": model.end_margin(codes),
-        "optimum_db": model.suppression_db(slice_, codes, phases),
-        "sign_db": model.suppression_db(slice_, trained, departures.sampling_phases(slice_, trained)),
+        "edge": trained["edge"],
+        "margin": model.end_margin(trained),
+        "trained_db": model.suppression_db(slice_, trained,
+                                           departures.sampling_phases(slice_, trained)),
+        "optimum_edge": optimum["edge"],
+        "optimum_db": model.suppression_db(slice_, optimum,
+                                           departures.sampling_phases(slice_, optimum)),
     }
 
 
@@ -38,10 +40,14 @@ def sweep(params, skews_ps=SKEWS_PS):
 
 
 def table(results):
-    """Printed sweep, one column pair a corner; a point below the row is marked miss."""
+    """Printed sweep, columns of each corner; a point below the row is marked miss.
+
+    The trained figure is judged. The optimum's figure and edge code stand
+    beside it as a check.
+    """
     corners = list(results)
     header = f"{'skew (ps)':>9}" + "".join(
-        f"  {corner + ' dB':>9} {'edge':>4} {'SS-LMS':>7}" for corner in corners)
+        f"  {corner + ' dB':>9} {'edge':>4} {'optimum':>8}" for corner in corners)
     lines = [header]
     skews = [row["skew_ps"] for row in results[corners[0]]]
     for number, skew in enumerate(skews):
@@ -51,11 +57,14 @@ def table(results):
             row = results[corner][number]
             if row["skew_ps"] != skew:
                 raise SweepError(f"{corner} was swept at other skews")
-            cells += f"  {row['optimum_db']:9.1f} {row['edge']:4d} {row['sign_db']:7.1f}"
-            if min(row["optimum_db"], row["sign_db"]) < ROW_DB:
+            check = f"{row['optimum_db']:.1f}/{row['optimum_edge']}"
+            cells += f"  {row['trained_db']:9.1f} {row['edge']:4d} {check:>8}"
+            if row["trained_db"] < ROW_DB:
                 marks.append(f"miss at {corner}")
-        label = "  in step" if skew == IN_STEP_PS else ""
-        if skew == round(model.NEIGHBOUR_SKEW * 1e12):
+        label = ""
+        if skew == IN_STEP_PS:
+            label = "  in step"
+        elif skew == round(model.NEIGHBOUR_SKEW * 1e12):
             label = "  design"
         lines.append(f"{skew:9d}{cells}{label}  {', '.join(marks)}".rstrip())
     return "\n".join(lines)
@@ -68,9 +77,9 @@ def summary(results):
         found = [row for row in rows if row["skew_ps"] == IN_STEP_PS]
         if not found:
             raise SweepError(f"{corner}: the sweep holds no point with the lanes in step")
-        value = min(found[0]["optimum_db"], found[0]["sign_db"])
+        value = found[0]["trained_db"]
         state = "miss" if value < ROW_DB else "met"
-        misses = [row["skew_ps"] for row in rows if min(row["optimum_db"], row["sign_db"]) < ROW_DB]
+        misses = [row["skew_ps"] for row in rows if row["trained_db"] < ROW_DB]
         lines.append(f"{corner}: lanes in step {value:.1f} dB ({state} against {ROW_DB:.0f} dB); "
                      f"misses at {', '.join(f'{skew} ps' for skew in misses) or 'no skew'}")
     return "\n".join(lines)
@@ -86,17 +95,17 @@ def plot(path, results):
     figure, axes = plt.subplots(figsize=(6, 3.2), dpi=90)
     for corner, rows in results.items():
         skews = [row["skew_ps"] for row in rows]
-        axes.plot(skews, [row["optimum_db"] for row in rows], marker="o", markersize=3,
-                  label=f"{corner}, optimum codes")
-        axes.plot(skews, [row["sign_db"] for row in rows], linestyle=":", color=axes.lines[-1].get_color(),
-                  label=f"{corner}, sign-sign LMS")
+        line, = axes.plot(skews, [row["trained_db"] for row in rows], marker="o", markersize=3,
+                          label=f"{corner}, trained")
+        axes.plot(skews, [row["optimum_db"] for row in rows], linestyle=":",
+                  color=line.get_color(), label=f"{corner}, optimum")
     axes.axhline(ROW_DB, color="black", linewidth=0.8)
     axes.axhline(STRETCH_DB, color="black", linewidth=0.6, linestyle="--")
     axes.axvline(model.NEIGHBOUR_SKEW * 1e12, color="grey", linewidth=0.6)
     axes.axvline(IN_STEP_PS, color="grey", linewidth=0.6, linestyle=":")
     axes.set_xlabel("neighbours' launch after the victim (ps)")
     axes.set_ylabel("FEXT suppression (dB)")
-    axes.set_title("Model: suppression against neighbour skew", fontsize=9)
+    axes.set_title("Model: FEXT suppression against the neighbours' skew", fontsize=9)
     axes.grid(True, alpha=0.3)
     axes.legend(fontsize=6, ncol=3, loc="lower right")
     figure.tight_layout()

@@ -185,7 +185,7 @@ def test_no_fext_cannot_be_shared():
 # ------------------------------------------------------------------------------
 def test_both_rules_reach_the_least_squares_codes(params):
     slice_ = model.Slice(params)
-    codes = departures.trained_codes(slice_)
+    codes = departures.optimum_codes(slice_)
     noise = params["receiver"]["noise_mv_rms"] * 1e-3
     for rule in ("sign", "full"):
         trained, converged = departures.train(slice_, codes, rule, noise, count=32768)
@@ -197,7 +197,7 @@ def test_both_rules_reach_the_least_squares_codes(params):
 def test_unknown_training_rule_fails(params):
     slice_ = model.Slice(params)
     with pytest.raises(ValueError):
-        departures.train(slice_, departures.trained_codes(slice_), "median", 1e-3, count=1000)
+        departures.train(slice_, departures.optimum_codes(slice_), "median", 1e-3, count=1000)
 
 
 def test_freeze_takes_the_most_frequent_code_and_a_tie_to_the_newer():

@@ -45,14 +45,15 @@ def test_fext_on_the_next_bit_is_a_miss(params):
     # on the neighbour's next bit, which no tap carries
     design = skew.point(params, 250)
     early = skew.point(params, -250)
-    assert design["optimum_db"] > skew.ROW_DB
+    assert design["trained_db"] > skew.ROW_DB
+    assert early["trained_db"] < skew.ROW_DB
     assert early["optimum_db"] < skew.ROW_DB
-    assert abs(design["sign_db"] - design["optimum_db"]) < 2
+    assert abs(design["trained_db"] - design["optimum_db"]) < 2
 
 
 def rows(values):
-    return [{"skew_ps": value, "edge": 0, "margin": 20, "optimum_db": db, "sign_db": db}
-            for value, db in values]
+    return [{"skew_ps": value, "edge": 0, "margin": 20, "trained_db": db, "optimum_edge": 0,
+             "optimum_db": db} for value, db in values]
 
 
 def test_table_marks_each_miss_and_the_lanes_in_step():
