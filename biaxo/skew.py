@@ -9,6 +9,8 @@ from biaxo import departures, model
 
 SKEWS_PS = tuple(range(-250, 251, 25))
 IN_STEP_PS = 0
+# neighbours half a UI early put their FEXT on their next bit, which no tap carries
+FAILING_PS = -250
 ROW_DB = 10.0
 STRETCH_DB = 14.0
 
@@ -61,28 +63,34 @@ def table(results):
             cells += f"  {row['trained_db']:9.1f} {row['edge']:4d} {check:>8}"
             if row["trained_db"] < ROW_DB:
                 marks.append(f"miss at {corner}")
-        label = ""
-        if skew == IN_STEP_PS:
-            label = "  in step"
-        elif skew == round(model.NEIGHBOUR_SKEW * 1e12):
-            label = "  design"
+        label = {IN_STEP_PS: "  in step", FAILING_PS: "  failing case",
+                 round(model.NEIGHBOUR_SKEW * 1e12): "  design"}.get(skew, "")
         lines.append(f"{skew:9d}{cells}{label}  {', '.join(marks)}".rstrip())
     return "\n".join(lines)
 
 
 def summary(results):
-    """Lines naming the lanes in step and every miss against the row."""
+    """Lines naming the lanes in step, the failing case and every miss against the row."""
     lines = []
     for corner, rows in results.items():
-        found = [row for row in rows if row["skew_ps"] == IN_STEP_PS]
-        if not found:
-            raise SweepError(f"{corner}: the sweep holds no point with the lanes in step")
-        value = found[0]["trained_db"]
-        state = "miss" if value < ROW_DB else "met"
+        found = {}
+        for skew in (IN_STEP_PS, FAILING_PS):
+            points = [row for row in rows if row["skew_ps"] == skew]
+            if not points:
+                raise SweepError(f"{corner}: the sweep holds no point at {skew} ps")
+            value = points[0]["trained_db"]
+            found[skew] = f"{value:.1f} dB ({'miss' if value < ROW_DB else 'met'})"
         misses = [row["skew_ps"] for row in rows if row["trained_db"] < ROW_DB]
-        lines.append(f"{corner}: lanes in step {value:.1f} dB ({state} against {ROW_DB:.0f} dB); "
-                     f"misses at {', '.join(f'{skew} ps' for skew in misses) or 'no skew'}")
+        lines.append(f"{corner}: lanes in step {found[IN_STEP_PS]}, failing case "
+                     f"{found[FAILING_PS]} against {ROW_DB:.0f} dB; misses at "
+                     f"{', '.join(f'{skew} ps' for skew in misses) or 'no skew'}")
     return "\n".join(lines)
+
+
+def failing_case_misses(results):
+    """True when the failing case misses the row at every corner."""
+    return all(row["trained_db"] < ROW_DB for rows in results.values()
+               for row in rows if row["skew_ps"] == FAILING_PS)
 
 
 def plot(path, results):
@@ -103,6 +111,9 @@ def plot(path, results):
     axes.axhline(STRETCH_DB, color="black", linewidth=0.6, linestyle="--")
     axes.axvline(model.NEIGHBOUR_SKEW * 1e12, color="grey", linewidth=0.6)
     axes.axvline(IN_STEP_PS, color="grey", linewidth=0.6, linestyle=":")
+    for skew, text in ((IN_STEP_PS, "in step"), (model.NEIGHBOUR_SKEW * 1e12, "design")):
+        axes.annotate(text, (skew, 1.0), xycoords=("data", "axes fraction"), fontsize=7,
+                      ha="right", va="top", rotation=90)
     axes.set_xlabel("neighbours' launch after the victim (ps)")
     axes.set_ylabel("FEXT suppression (dB)")
     axes.set_title("Model: FEXT suppression against the neighbours' skew", fontsize=9)
@@ -133,6 +144,9 @@ def main(argv=None):
         print(summary(results))
         if args.plot:
             plot(args.plot, results)
+        if not failing_case_misses(results):
+            raise SweepError(f"the failing case ({FAILING_PS} ps) meets the {ROW_DB:.0f} dB row "
+                             "at some corner, where no tap carries the bit that its FEXT falls on")
     except (OSError, ValueError, SweepError) as failure:
         sys.exit(f"skew: {failure}")
 

@@ -57,21 +57,27 @@ def rows(values):
 
 
 def test_table_marks_each_miss_and_the_lanes_in_step():
-    results = {"tt": rows([(-25, 12.0), (0, 9.5), (25, 15.0)]),
-               "slow": rows([(-25, 8.0), (0, 11.0), (25, 15.0)])}
+    results = {"tt": rows([(-250, 2.0), (-25, 12.0), (0, 9.5), (25, 15.0)]),
+               "slow": rows([(-250, 1.0), (-25, 8.0), (0, 11.0), (25, 15.0)])}
     lines = skew.table(results).splitlines()
-    assert lines[1].endswith("miss at slow")
-    assert "in step" in lines[2] and lines[2].endswith("miss at tt")
-    assert "miss" not in lines[3]
+    assert "failing case" in lines[1] and lines[1].endswith("miss at tt, miss at slow")
+    assert lines[2].endswith("miss at slow")
+    assert "in step" in lines[3] and lines[3].endswith("miss at tt")
+    assert "miss" not in lines[4]
     text = skew.summary(results)
-    assert "tt: lanes in step 9.5 dB (miss" in text
-    assert "slow: lanes in step 11.0 dB (met" in text
-    assert "misses at -25 ps" in text
+    assert "tt: lanes in step 9.5 dB (miss), failing case 2.0 dB (miss)" in text
+    assert "slow: lanes in step 11.0 dB (met)" in text
+    assert "misses at -250 ps, -25 ps" in text
+    assert skew.failing_case_misses(results)
+    results["slow"][0]["trained_db"] = 10.5
+    assert not skew.failing_case_misses(results)
 
 
 def test_sweep_without_the_lanes_in_step_fails():
     with pytest.raises(skew.SweepError):
-        skew.summary({"tt": rows([(-25, 12.0), (25, 15.0)])})
+        skew.summary({"tt": rows([(-250, 2.0), (-25, 12.0), (25, 15.0)])})
+    with pytest.raises(skew.SweepError):
+        skew.summary({"tt": rows([(0, 12.0), (25, 15.0)])})
     with pytest.raises(skew.SweepError):
         skew.table({"tt": rows([(0, 12.0)]), "fast": rows([(25, 12.0)])})
 
