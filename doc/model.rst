@@ -38,7 +38,8 @@ as I_main(T) / I_main(32), because the taps take their tail from the same vbn.
 The canceller taps' data switches with d at the driver pins, the post tap's
 data one UI later (plus the measured lag of the dd mux), and each neighbour's
 own driver, a copy of the victim's with the same post code, half a UI after
-the victim at its pad.
+the victim at its pad. That launch skew is a parameter of ``Slice`` and
+``Lane`` (``skew``, 250 ps unless given), which the sweep of Section 6 moves.
 
 1.2 Channel
 -----------
@@ -293,3 +294,318 @@ Newton iterations                 47316     46254     47839
 Time points                       14290     14290     14290
 CPU seconds                       103       111       107
 ================================  ========  ========  ========
+
+6. Neighbour skew
+=================
+
+The neighbours launch 250 ps, half a UI, after the victim, so that the FEXT of
+their edges reaches the victim's sampling instants while their bits k and
+k - 1, which the canceller taps carry, are on the line (design review R1). The
+sweep moves that skew from -250 to +250 ps in 25 ps steps at every corner,
+each corner on its own parameter set, and judges the suppression of
+Section 1.5 against the specification's 10 dB.
+
+At each skew the codes are those of a model sign-sign LMS run (Section 7.4).
+A pass of 65,536 UI starts from mid code at edge code 0, and the next slower
+edge code is trained from the codes of the pass before while a canceller code
+ends within 12 codes of an end code, as the sequencer steps it. The early end
+of a pass is left out, so every pass runs in full. The least-squares codes of
+``biaxo.model.optimum_codes``, stepped through the edge codes by the same
+rule, are printed beside them as a check.
+
+The sweep is made by ``make skew-sweep``. It runs ``signoff sim
+signoff/biaxo.toml model --corner C`` at tt, slow and fast, keeps each
+corner's parameter set in build/model/C/, and then runs::
+
+   python3 -m biaxo.skew build/model/tt/model_params.json \
+       build/model/slow/model_params.json build/model/fast/model_params.json \
+       --plot doc/img/skew_sweep.png
+
+The target stops with an error when the failing case (neighbours half a UI
+early) meets the row at any corner. The figures in the following table are
+from the model, from that run at commit 9bea052, on parameters from the block
+runs of the schematic blocks and the extracted driver. Each corner gives the
+suppression in dB and the edge code that training reached, and every
+suppression below 10 dB is a miss.
+
+=========  ==============  ==============  ==============  ===============================
+Skew (ps)  tt dB, edge     slow dB, edge   fast dB, edge   Case, misses
+=========  ==============  ==============  ==============  ===============================
+-250       1.7, 0          0.8, 0          1.3, 0          failing case, miss at every
+                                                           corner
+-225       1.7, 1          1.1, 0          0.1, 0          miss at every corner
+-200       1.6, 0          1.4, 0          9.0, 0          miss at every corner
+-175       0.8, 0          1.5, 0          16.4, 0         miss at tt and slow
+-150       0.2, 0          1.4, 0          17.2, 0         miss at tt and slow
+-125       7.4, 0          1.1, 0          16.9, 0         miss at tt and slow
+-100       15.2, 0         0.5, 0          17.5, 0         miss at slow
+-75        16.4, 0         0.1, 0          18.2, 0         miss at slow
+-50        15.3, 0         2.5, 0          15.6, 0         miss at slow
+-25        13.4, 0         7.8, 0          12.4, 0         miss at slow
+0          14.2, 0         11.9, 0         14.1, 0         lanes in step, met
+25         16.3, 0         15.2, 0         16.4, 0
+50         16.0, 0         15.9, 0         9.3, 0          miss at fast
+75         12.4, 0         14.9, 0         8.3, 0          miss at fast
+100        11.0, 0         14.3, 0         11.6, 0
+125        11.8, 0         13.4, 0         14.1, 0
+150        13.7, 0         13.6, 0         12.3, 0
+175        14.5, 0         14.1, 0         17.9, 3
+200        13.7, 0         15.3, 0         18.8, 3
+225        15.1, 1         15.1, 0         22.9, 3
+250        18.2, 2         15.8, 0         12.5, 2         design
+=========  ==============  ==============  ==============  ===============================
+
+The optimum codes differ from the trained ones by at most 0.8 dB and end at
+the same edge code at every point. The sweep is shown below, the dotted lines being the
+optimum codes.
+
+.. image:: img/skew_sweep.png
+
+With the lanes in step the model meets the row at every corner, with 11.9 dB
+at slow as the lowest, where the review's estimate on stand-in channels gave
+0.9 to 2.4 dB. On the project's channel the FEXT step at the victim's far pad
+peaks at -11.4 mV at the far pad's own crossing and then decays slowly, to
+-4.5 mV 250 ps later and -2.4 mV after 1 ns (tt, edge code 0). At an in-step
+sample, 263 ps after the crossing, the FEXT therefore lies mostly on the
+neighbour's current bit (-4.1 mV), which tap a0 carries, and only 0.45 mV on
+its next bit. The review's failing geometry, the FEXT peak on the neighbour's
+next bit (-11.0 mV at tt), appears with the neighbours half a UI early, and
+that point is kept as the failing case. The note model-skew-in-step in
+doc/notes gives the details.
+
+The misses lie where the neighbours lead by 125 ps or more at tt, 25 ps or
+more at slow, whose sampling instant is 58 ps later after the crossing than at
+tt, and 200 ps or more at fast. At fast the neighbours 50 and 75 ps late miss
+as well (9.3 and 8.3 dB), because the fast corner samples 55 ps earlier than
+tt and the steep side of the FEXT pulse then falls on the sampling instant,
+where two taps fit it poorly. At the design skew the model's training gives
+18.2, 15.8 and 12.5 dB. The logic's bring-up on the same parameter sets, in
+the model bench runs of that make target, gives 18.1, 15.1 and 15.7 dB. At fast the model's
+pass at edge code 2 ends with its codes exactly 12 codes from an end code and
+stays there, where the logic's pass ended one code nearer and stepped to edge
+code 3. The curve is jagged where neighbouring skews end at different edge
+codes.
+
+7. Departures from the 10GBASE-T canceller
+==========================================
+
+The canceller follows the transmitter-side MISO FEXT canceller of "The
+Application of New Far-End Crosstalk Cancellation in 10GBASE-T" (Sections II
+and III). In that design every pair sends PAM16 symbols through a
+Tomlinson-Harashima precoder. During start-up the receiver trains its
+feedforward and feedback equalizers and one FEXT filter for each disturbing
+pair jointly by LMS, and the feedback filter and the FEXT filters then move to
+the transmitter as the precoder and the canceller. The paper's Section IV
+reports 20.99 dB of suppression on its cable model. The slice keeps the
+structure (training at the receiver on known sequences, codes relayed back,
+cancellation at the transmitter from the neighbours' data) and departs from it
+in four ways.
+
+The following table gives each departure, its reason and its cost in the
+model at tt and at the worst corner. The cost is the eye height lost to the
+departure against the paper's choice on the same channel and lane, as a share
+of the departure's own eye, and is held against the model's own error, the
+20 % of the model_agreement row.
+
+==================================  ========================================  ==========================================  ===================
+Departure                           Reason                                    Figures at tt, and at the worst corner      Cost
+==================================  ========================================  ==========================================  ===================
+1. NRZ for PAM16 with precoding     A channel of 4 dB at 1 GHz needs no       Statistical eye at 1e-12: NRZ 91.0 mV,      Gains the whole
+                                    spectral saving at 2 Gb/s, and a          PAM16 closed. Worst: fast, NRZ 89.4 mV,     eye, more than the
+                                    StrongARM slicer decides NRZ, where       PAM16 closed at every corner                model's error
+                                    PAM16 needs an ADC, a modulo and a
+                                    precoder at 500 MBd
+2. One post tap for FFE and FBE     The ISI after the main cursor is mostly   Residual ISI 4.5 against 4.2 mV, eye 121.5  0.3 % at tt, 0.8 %
+                                    the first post-cursor, and every TX tap   against 121.9 mV. Worst: slow, 5.5 against  at slow, within the
+                                    is a current cell with its own data mux   4.5 mV of ISI                               model's error
+3. Two taps a neighbour             The package FEXT lies within two UI       Suppression 18.2 against 18.9 dB (8 taps).  1.5 % at tt, 1.8 %
+                                    (99.5 % of its power on bits k and        Worst: fast, 12.6 against 12.7 dB, and      at slow, within the
+                                    k-1), and every tap costs a cell, a mux   slow, 15.9 against 17.5 dB                  model's error
+                                    and its training
+4. Sign-sign LMS for full LMS       One error sampler gives the error's sign  18.2 dB with either rule, training 6,862    0.0 % at tt, a gain
+                                    only, and full LMS needs its value at     against 1,414 UI (full LMS, step 1/32).     at slow and fast,
+                                    every sample                              Worst: fast, 12.5 dB, 7,966 against 1,746   within the model's
+                                                                              UI                                          error
+==================================  ========================================  ==========================================  ===================
+
+Departures 2 to 4 cost at most 1.8 % of the eye, well inside both the row's
+20 % and the 2.1 to 5.2 % by which the model met the transistor lane, so the
+model cannot tell them from no cost at all. Departure 1 changes the eye by
+more than the model's error, and in the slice's favour, because PAM16 closes
+at 1e-12 at every corner.
+
+The whole table is printed by ``make departures``, which makes the parameter
+sets as ``make skew-sweep`` does (Section 6) and then runs::
+
+   python3 -m biaxo.departures build/model/tt/model_params.json \
+       build/model/slow/model_params.json build/model/fast/model_params.json
+
+The figures are from the model, from that run at commit 9bea052. Every
+departure uses the codes of the model's sign-sign LMS passes of Section 6 at
+the design skew of 250 ps. At fast those passes end at edge code 2, where the
+logic's bring-up went on to edge code 3 (Section 6). The last column names
+the worst corner of each figure, and "equal" where the corners share it. The
+run printed the following table.
+
+::
+
+   Figure (model)                                                  tt     slow     fast    worst
+   Edge code after sign-sign LMS passes                             2        0        2    
+   Post code after sign-sign LMS passes                            44       40       50    
+   Sampler noise (mV rms)                                        2.61     2.09     1.40    
+   1. Far-pad swing, both lines (mV)                            144.6    163.5    128.4    
+   1. NRZ main cursor (mV)                                      131.0    152.4    113.7    
+   1. Neighbour's FEXT over its far swing (%)                     7.8     10.6      8.7    
+   1. FEXT at the sample, uncancelled (mV rms)                   6.95     4.88     6.19    
+   1. NRZ eye, FEXT uncancelled (mV)                             91.1    120.6     77.3    fast
+   1. NRZ eye at 1e-12, FEXT uncancelled (mV)                    65.8    102.6     66.4    tt
+   1. NRZ eye, trained cancellers (mV)                          118.3    138.5    101.5    fast
+   1. NRZ eye at 1e-12, trained cancellers (mV)                  91.0    119.4     89.4    fast
+   1. PAM16 sub-eye, FEXT uncancelled (mV)                        0.3      0.7     -0.0    fast
+   1. PAM16 sub-eye at 1e-12, FEXT uncancelled (mV)               0.0      0.0      0.0    equal
+   1. PAM16 sub-eye, FEXT removed (mV)                            8.8      9.9      7.8    fast
+   1. PAM16 sub-eye at 1e-12, FEXT removed (mV)                   0.0      0.0      0.0    equal
+   1. Eye at 1e-12 lost by NRZ (%)                               -100     -100     -100    equal
+   2. Residual ISI, no FFE tap, worst-case (mV)                  13.4     12.0     15.1    fast
+   2. Residual ISI, one post tap, worst-case (mV)                 4.5      5.5      4.4    slow
+   2. Residual ISI, 1 pre and 3 post taps, worst-case (mV)        4.2      4.5      3.8    slow
+   2. Residual ISI, one post tap (mV rms)                        0.52     0.66     0.50    slow
+   2. Residual ISI, 1 pre and 3 post taps (mV rms)               0.46     0.50     0.43    slow
+   2. Eye, no FFE tap (mV)                                      111.8    134.2     92.7    fast
+   2. Eye, one post tap (mV)                                    121.5    140.5    105.2    fast
+   2. Eye, 1 pre and 3 post taps (mV)                           121.9    141.5    105.9    fast
+   2. Eye at 1e-12, one post tap (mV)                            93.6    121.0     92.2    fast
+   2. Eye at 1e-12, 1 pre and 3 post taps (mV)                   93.8    121.6     92.6    fast
+   2. Largest FFE tap weight of 63                                 39       25       53    
+   2. Eye lost to one post tap (%)                                0.3      0.8      0.7    slow
+   3. FEXT power on bits k and k-1 (%)                           99.5     98.7     99.3    slow
+   3. Suppression, 2 taps, least squares on cursors (dB)         24.5     19.6     24.6    slow
+   3. Suppression, 8 taps, least squares on cursors (dB)         28.2     24.4     28.1    slow
+   3. Suppression, 2 taps, least squares on samples (dB)         18.2     15.9     12.6    fast
+   3. Suppression, 8 taps, least squares on samples (dB)         18.9     17.5     12.7    fast
+   3. Suppression, 16 taps, least squares on samples (dB)        19.3     18.2     12.8    fast
+   3. Suppression, trained codes, Section 1.5 (dB)               18.2     15.8     12.5    fast
+   3. Eye, 2 taps (mV)                                          118.6    138.8    101.9    fast
+   3. Eye, 8 taps (mV)                                          120.4    141.4    103.5    fast
+   3. Eye lost to 2 taps (%)                                      1.5      1.8      1.6    slow
+   4. Suppression, sign-sign LMS (dB)                            18.2     15.8     12.5    fast
+   4. Suppression, full LMS, step 1/32 (dB)                      17.5     15.6     12.4    fast
+   4. Suppression, full LMS, step 1/128 (dB)                     18.2     15.7     12.5    fast
+   4. Training until converged, sign-sign LMS (UI)               6862     4296     7966    fast
+   4. Training until converged, full LMS, 1/32 (UI)              1414     1160     1746    fast
+   4. Training until converged, full LMS, 1/128 (UI)             4966     3784     8028    fast
+   4. Eye, sign-sign LMS codes (mV)                             118.3    138.5    101.5    fast
+   4. Eye, full LMS codes, the better step (mV)                 118.3    138.3    101.3    fast
+   4. Eye lost to sign-sign LMS (%)                               0.0     -0.1     -0.3    tt
+   
+   1. NRZ in place of PAM16: gains 100 % of the eye, more than the model's 20 % error
+   2. One post tap in place of the FFE and FBE: within the model's 20 % error (+0.8 % of the eye)
+   3. Two canceller taps in place of long filters: within the model's 20 % error (+1.8 % of the eye)
+   4. Sign-sign LMS in place of full LMS: within the model's 20 % error (+0.0 % of the eye)
+
+7.1 NRZ and PAM16
+-----------------
+
+Both carry 2 Gb/s over the project's channel from the slice's drivers, NRZ
+in 500 ps bits and PAM16 in 2 ns symbols of four bits. Both steer the whole
+main tail, so the peak swing is the same, 144.6 mV at the far pad at tt
+(163.5 mV at slow and 128.4 mV at fast). Both neighbours carry the victim's
+modulation at the same swing, launched 250 ps after the victim, and their
+FEXT peaks at 7.8 % of their own far swing at tt, 6.95 mV rms at the NRZ
+sampling instant with the canceller off. The sampler noise and the 2 ps of
+jitter of Section 3 apply to both.
+
+The precoder is taken as ideal. It removes every post-cursor of the victim,
+and its output spreads evenly over the whole drive range, so the 16 levels
+leave a sub-eye of 1/16 of the main cursor. The victim's pre-cursors and the
+neighbours' FEXT then act as evenly spread cursors, whose density has the
+transform sin(w c / 2) / (w c / 2) in place of the cos(w c / 2) of Section 1.4.
+NRZ is judged at the lane's sampling instant with the trained codes, or with
+the canceller taps off. PAM16 is judged at the instant of its best worst-case
+sub-eye within the symbol, with the FEXT as the channel couples it, or removed
+whole as the paper's canceller would remove it at best. The eye height is the
+worst-case sum of the linear cursors, and the eye at 1e-12 the opening of
+Section 1.4 around the mid-level threshold.
+
+PAM16 keeps 8.8 mV of worst-case sub-eye at tt with the FEXT removed and
+closes at 1e-12 at every corner. It would open only with a sampler noise below
+0.63 mV rms (8.8 mV over twice 6.94 sigma), a quarter of the slicer's
+2.61 mV. NRZ is worst at fast, whose main cursor is the smallest (113.7 mV).
+
+7.2 Feedforward taps
+--------------------
+
+Longer TX equalizers are built from the post tap's own cell, moved by whole
+UIs to carry the victim's bits k + 1, k - 1, k - 2 and k - 3. Each tap's
+weight zeroes the cursor at its own lag, as training does for the one post
+tap, and is rounded to the 6-bit grid. The neighbours carry the same
+equalizer, and their two canceller taps are fitted again by least squares. The
+residual ISI is the worst-case sum and the rms of every cursor but the main
+one. The largest weight of the longer equalizer is 53 of 63 (fast), within
+range.
+
+One post tap leaves 4.5 mV of worst-case ISI at tt, against 13.4 mV with no
+tap and 4.2 mV with one pre-cursor and three post-cursor taps. Slow is the
+worst corner, with 5.5 against 4.5 mV, because its slowest edges leave the
+most ISI on the second and later post-cursors.
+
+7.3 Canceller length
+--------------------
+
+Longer cancellers carry the neighbour's bits k - m for m from -2 to 5 (8 taps)
+and from -2 to 13 (16 taps), each tap the a0 or a1 cell moved by whole UIs.
+Their weights are fitted by least squares within the taps' range of 63 units
+and left unrounded, because a balanced 6-bit tap never reaches weight 0, and
+on the grid every tap that should be off would add one unit of error. The
+suppression is measured two ways, against the lane's two taps at mid code as
+in Section 1.5.
+
+- On the linear cursors (the mean of the rising and falling steps), fitted at
+  the even instant and judged at the even and odd instants.
+- On the FEXT samples themselves, PRBS9 and PRBS11 at the even and odd
+  instants with the rising and falling steps, which is the measure of
+  Section 1.5.
+
+The uncancelled FEXT puts 99.5 % of its cursors' power on bits k and k - 1 at
+tt (98.7 % at slow), so the package FEXT lies within two UI. On the cursors 8
+taps gain 3.5 to 4.8 dB over two, but on the samples only 0.1 to 1.6 dB,
+because the rest of the residual comes from the neighbours' unequal rising and
+falling edges, which no linear canceller of any length removes. That part
+dominates at fast, where 16 taps gain 0.2 dB. Fast gives the lowest
+suppression, since its early sampling instant sits on the steep side of the
+FEXT pulse (note model-fast-edge-suppression), and slow gives the largest
+cost, 2.6 mV of eye.
+
+7.4 Sign-sign and full LMS
+--------------------------
+
+Both rules train the five taps from mid code at the trained edge code over
+131,072 UI of the training sequences, on the same samples and the same noise
+(seed 1). The samples are those of the model's lane (Section 1.3), the even
+UIs that carry a victim 1, each the sum of every source's rising or falling
+steps with the tap weights and the sampler's noise.
+
+- Sign-sign LMS follows the logic. Each tap's accumulator adds +1 where the
+  error sample equals the tap's data and -1 otherwise, and steps the code at
+  +-32 (the reset LMS_LIMIT). The threshold follows the '1' level by its own
+  accumulator, one threshold code at +-16. Each code freezes at its most
+  frequent value over its last 16 updates.
+- Full LMS moves each code by the step times the error in mV times the tap's
+  data (+-1) at every sample, with steps of 1/32 and 1/128 code per mV. The
+  code is held as a real number and rounded into the DAC, the '1' level
+  follows the error with a time constant of 64 samples, and each code freezes
+  at its last value.
+
+Training ends where every code stays within its settled band, widened by one
+code, as the logic bench measures it (``biaxo.harness.converged_ui``). The
+logic bench counts from the first pass at edge code 0 (48,592 UI at tt),
+whereas these runs count one pass from mid code at the final edge code.
+
+Both rules reach the same codes within one code and the same suppression,
+18.2 dB at tt. Sign-sign LMS takes 6,862 UI there, against 1,414 UI for full
+LMS at a step of 1/32, which leaves 0.7 dB less through its coarser dither,
+and 4,966 UI at 1/128, which reaches the same 18.2 dB. Fast is the worst
+corner for both figures, 12.5 dB and 7,966 UI for sign-sign LMS. The departure
+costs training time, up to five times, and no eye. Full LMS would need the
+error's value at every sample, an ADC on the error path or a sweep of the
+error sampler's threshold, which the slice does not have.
