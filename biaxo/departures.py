@@ -343,18 +343,17 @@ def feedforward(slice_, codes, noise, delays):
 # ==============================================================================
 # Two canceller taps against a longer least-squares canceller
 # ==============================================================================
-def canceller_fit(fext, tap0, tap1, offsets, grid=False):
-    """Least-squares canceller weights within the taps' range, on the 6-bit grid if `grid`.
+def canceller_fit(fext, tap0, tap1, offsets):
+    """Least-squares canceller weights within the taps' range, left unrounded.
 
     The taps carry bits k - m for m in offsets. tap0 and tap1 are the
     lane's taps on bits k and k - 1, and a tap on another bit is the nearer
     of them moved by whole UIs. The paper's filters have fine coefficients,
-    and a 6-bit tap never reaches weight 0, so longer cancellers are
-    compared with weights left unrounded.
+    and a 6-bit balanced tap never reaches weight 0, so on the code grid
+    every tap that should be off would add one unit of error.
     """
     basis = np.column_stack([tap_cursors(tap0, tap1, offset) for offset in offsets])
-    fitted = scipy.optimize.lsq_linear(basis, -np.asarray(fext), bounds=(-63, 63)).x
-    return [quantised(value) for value in fitted] if grid else list(fitted)
+    return list(scipy.optimize.lsq_linear(basis, -np.asarray(fext), bounds=(-63, 63)).x)
 
 
 def tap_cursors(tap0, tap1, offset):
@@ -368,7 +367,7 @@ def canceller_residual(fext, tap0, tap1, offsets, weights):
     return cursor
 
 
-def canceller_suppression(rows, offsets, grid=False):
+def canceller_suppression(rows, offsets):
     """Suppression in dB of a canceller on bits k - m, m in offsets.
 
     rows holds, for each neighbour, a list over the sampling phases of
@@ -379,7 +378,7 @@ def canceller_suppression(rows, offsets, grid=False):
     reference = residual = 0.0
     for phases in rows:
         fext, tap0, tap1 = phases[0]
-        weights = canceller_fit(fext, tap0, tap1, offsets, grid)
+        weights = canceller_fit(fext, tap0, tap1, offsets)
         for fext, tap0, tap1 in phases:
             reference += np.sum((np.asarray(fext) + tap0 + tap1) ** 2)
             residual += np.sum(canceller_residual(fext, tap0, tap1, offsets, weights) ** 2)

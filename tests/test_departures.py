@@ -154,14 +154,13 @@ def test_fext_within_two_ui_gives_equal_suppression_at_2_and_8_taps():
     assert departures.within_two_ui_pct([fext]) == pytest.approx(100.0)
 
 
-def test_lane_taps_on_the_code_grid():
-    # weights +21 and -11 leave -0.05 and +0.08 mV
+def test_canceller_weights_take_the_sign_that_cancels():
+    # a tap whose unit lowers the input by 0.1 mV needs +20.5 against +2.05 mV
     tap0, tap1 = cursor(lag_0=-1e-4), cursor(lag_1=-1e-4)
     fext = cursor(lag_0=2.05e-3, lag_1=-1.02e-3)
-    assert departures.canceller_fit(fext, tap0, tap1, (0, 1), grid=True) == [21, -11]
-    grid = departures.canceller_suppression([[(fext, tap0, tap1)]], (0, 1), grid=True)
-    expected = 10 * math.log10((1.95 ** 2 + 1.12 ** 2) / (0.05 ** 2 + 0.08 ** 2))
-    assert grid == pytest.approx(expected, abs=0.01)
+    assert departures.canceller_fit(fext, tap0, tap1, (0, 1)) == pytest.approx([20.5, -10.2])
+    # beyond the taps' range the weight stops at 63
+    assert departures.canceller_fit(10 * fext, tap0, tap1, (0, 1)) == pytest.approx([63, -63])
 
 
 def test_fext_beyond_two_ui_needs_the_longer_canceller():
