@@ -296,10 +296,9 @@ def feedforward(slice_, codes, noise, delays):
     even, _ = sampling_phases(slice_, codes)
 
     def cursors_at(phase):
-        unit = {name: scale * model.source_cursors(slice_, edge, name, phase)
+        return {name: scale * model.source_cursors(slice_, edge, name, phase)
                 for name in ("main", "post") + model.CANCELLERS
                 + ("a_main", "a_post", "b_main", "b_post")}
-        return unit
 
     unit = cursors_at(even)
     weights = zero_forcing(unit["main"], unit["post"], delays)
