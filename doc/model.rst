@@ -218,32 +218,33 @@ residual offset, the 3 mV kickback allowance and 3 sigma of noise.
 5. Results
 ==========
 
-The figures in the following table are from the model, as the model stage of
-the lane bench printed them in its runs of the results table of the
-datasheet's front section (``signoff sim signoff/biaxo.toml lane --corner
-CORNER``). At each corner the parameters came from the block runs on the
-schematic, the codes from the logic's bring-up in Icarus on those parameters,
-and the figures from ``biaxo.model.report`` with the fixed-RC case at edge
-code 0, where tt chose it.
+The figures in the following table are from the model, as the model bench
+printed them in the runs of ``make skew-sweep`` at commit 9bea052
+(``signoff sim signoff/biaxo.toml model --corner CORNER``, the same stage that
+the lane bench runs first). At each corner the parameters came from the block
+runs of the schematic blocks and the extracted driver, the codes from the
+logic's bring-up in Icarus on those parameters, and the figures from
+``biaxo.model.report`` with the fixed-RC case at edge code 2, where tt chose
+it.
 
 ================================  ========  ========  ========
 Figure                            tt        slow      fast
 ================================  ========  ========  ========
-Edge code chosen                  0         0         0
-Pad edge, near, 20-80 % (ps)      62.5      81.5      54.0
-FEXT ratio, each neighbour (%)    12.8      10.8      13.4
-Codes post, a0, a1, b0, b1        44 7 51   39 19 37  50 10 48
-                                  7 51      20 37     10 48
-Canceller margin (codes)          7         19        10
-Training (UI)                     12336     15808     15760
-FEXT suppression (dB)             20.4      15.7      10.6
-Worst of 16 stops (dB)            18.1      13.7      10.3
+Edge code chosen                  2         0         3
+Pad edge, near, 20-80 % (ps)      114.0     85.5      120.0
+FEXT ratio, each neighbour (%)    7.8       10.6      7.3
+Codes post, a0, a1, b0, b1        43 13 45  40 20 39  49 14 43
+                                  12 45     19 39     13 43
+Canceller margin (codes)          12        19        13
+Training (UI)                     48592     9408      85232
+FEXT suppression (dB)             18.1      15.1      15.7
+Worst of 16 stops (dB)            15.6      13.5      15.0
 Sample after crossing (ps)        264       322       209
-Eye, PRBS7/9/11 (mV)              122.4     144.1     101.6
-Loss to 25 ps early (mV)          3.3       5.9       17.2
-Loss to 25 ps late (mV)           5.7       4.6       9.5
-Statistical eye at 1e-12 (mV)     91.0      119.0     86.2
-Statistical eye at 1e-12 (UI)     0.83      0.86      0.88
+Eye, PRBS7/9/11 (mV)              121.2     143.4     101.9
+Loss to 25 ps early (mV)          2.2       5.3       9.5
+Loss to 25 ps late (mV)           0.7       4.4       -0.7
+Statistical eye at 1e-12 (mV)     89.6      119.0     86.0
+Statistical eye at 1e-12 (UI)     0.78      0.86      0.85
 Sampler noise (mV rms)            2.61      2.09      1.40
 Largest correlation, victim       0.018     0.018     0.018
 Largest correlation, taps         0.016     0.016     0.016
@@ -255,33 +256,33 @@ table (mV, worst-case sums of the cursors).
 ================================  ========  ========  ========
 Line                              tt        slow      fast
 ================================  ========  ========  ========
-Main cursor                       130.8     152.4     113.7
-Residual ISI with the post tap    -7.6      -7.8      -7.8
-Residual FEXT, trained            -5.5      -6.7      -4.2
+Main cursor                       130.0     152.4     111.5
+Residual ISI with the post tap    -7.8      -7.6      -8.2
+Residual FEXT, trained            -5.5      -7.2      -5.2
 Wiring allowance                  -20.0     -20.0     -20.0
-Drift of 10 ps                    -3.0      -2.3      -10.1
-Design eye height                 94.7      115.6     71.6
-Half eye                          47.4      57.8      35.8
-Vref after centring               -1.2      -1.9      -2.2
-Residual offset                   -0.4      -0.1      -0.3
+Drift of 10 ps                    -1.2      -1.9      -3.3
+Design eye height                 95.4      115.7     74.8
+Half eye                          47.7      57.8      37.4
+Vref after centring               -1.5      -2.0      -0.2
+Residual offset                   -1.3      -0.1      -1.1
 Kickback allowance                -3.0      -3.0      -3.0
 Noise, 3 sigma                    -7.8      -6.3      -4.2
-Margin per side                   34.9      46.6      26.2
+Margin per side                   34.0      46.5      28.9
 ================================  ========  ========  ========
 
-The statistical eye and the bathtub at tt are shown below.
+The statistical eye and the bathtub at tt are shown below, from the model
+bench at tt at the same commit, which writes them as eye_model.png.
 
 .. image:: img/model_eye_tt.png
 
 At fast the RX clock path is 55 ps quicker than at tt, so the even sampler
 takes the bit 209 ps after the crossing, on the rising side of the FEXT
-pulse. The two taps of each neighbour then leave more of it, and the
-suppression is 10.6 dB at edge code 0 against 12.0, 14.7 and 18.1 dB for the
-least-squares codes at edge codes 1, 2 and 3. The sequencer keeps code 0,
-because its codes stand 10 codes from the ends. At slow the edge code fixed
-where tt chose it is the code that slow chooses too, so the fixed-RC case
-gives the same figures as the trained one (10.8 % and 20 codes with
-least-squares codes). The slowest code at slow gives a FEXT ratio of 4.9 %.
+pulse, where two taps fit it poorly at the fastest edges. Training there ended
+a pass at edge code 2 with a canceller code within 12 codes of an end code
+and went on to edge code 3, which gives 15.7 dB (note
+model-fast-edge-suppression). At slow the edge code fixed where tt chose it,
+edge code 2, gives a pad edge of 149.5 ps, a FEXT ratio of 6.1 %, 19 codes of
+margin and 17.5 dB with least-squares codes, against the trained edge code 0.
 
 The block runs cost the counts in the following table at each corner, one
 ngspice thread a run. The CPU seconds were taken with two runs at a time on a
