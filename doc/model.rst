@@ -530,7 +530,7 @@ Section 1.4 around the mid-level threshold.
 
 PAM16 keeps 8.8 mV of worst-case sub-eye at tt with the FEXT removed and
 closes at 1e-12 at every corner. It would open only with a sampler noise below
-0.63 mV rms (8.8 mV over twice 6.94 sigma), a quarter of the slicer's
+0.63 mV rms, at which 8.8 mV spans 2 x 6.94 sigma, a quarter of the slicer's
 2.61 mV. NRZ is worst at fast, whose main cursor is the smallest (113.7 mV).
 
 7.2 Feedforward taps
@@ -547,8 +547,9 @@ range.
 
 One post tap leaves 4.5 mV of worst-case ISI at tt, against 13.4 mV with no
 tap and 4.2 mV with one pre-cursor and three post-cursor taps. Slow is the
-worst corner, with 5.5 against 4.5 mV, because its slowest edges leave the
-most ISI on the second and later post-cursors.
+worst corner in mV, with 5.5 against 4.5 mV, because its swing is the
+largest. Against the main cursor the residual ISI of one post tap is 3.4, 3.6
+and 3.9 % at tt, slow and fast.
 
 7.3 Canceller length
 --------------------
