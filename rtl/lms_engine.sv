@@ -3,7 +3,9 @@
 // ==============================================================================
 module lms_engine
   import biaxo_pkg::*;
-(
+#(
+  parameter int STEP_MARGIN = 12
+) (
   input  logic        clk,
   input  logic        rst_n,
   input  logic [15:0] word_d,
@@ -15,6 +17,7 @@ module lms_engine
   input  logic        track_zero,    // the '0' level instead of the '1' level
   input  logic        clear,
   input  logic        freeze,
+  input  logic        clip,          // canceller codes out to STEP_MARGIN
   input  logic [9:0]  lms_limit,
   input  logic [7:0]  level_limit,
   input  logic [4:0]  load,          // post, a0, a1, b0, b1
@@ -108,7 +111,9 @@ module lms_engine
   // Taps and threshold
   // ------------------------------------------------------------------------------
   for (genvar t = 0; t < 5; t++) begin : g_tap
-    lms_tap u_tap (
+    lms_tap #(
+      .CLIP (t == 0 ? 0 : STEP_MARGIN)
+    ) u_tap (
       .clk       (clk),
       .rst_n     (rst_n),
       .clear     (clear),
@@ -116,6 +121,7 @@ module lms_engine
       .step      (step[t]),
       .limit     (lms_limit),
       .freeze    (freeze),
+      .clip      (clip),
       .load      (load[t]),
       .load_code (load_code),
       .code      (codes[t*6 +: 6]),

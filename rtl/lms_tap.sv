@@ -4,6 +4,7 @@
 module lms_tap #(
   parameter int         DEPTH = 16,
   parameter int         PIN   = 8,       // updates in a row against an end code
+  parameter int         CLIP  = 0,       // distance from an end code after clip
   parameter logic [5:0] RESET = 6'd32
 ) (
   input  logic              clk,
@@ -13,6 +14,7 @@ module lms_tap #(
   input  logic signed [4:0] step,      // sum of s(e) s(x) over the word
   input  logic [9:0]        limit,
   input  logic              freeze,    // code to its most frequent value
+  input  logic              clip,      // code out to CLIP from its nearer end
   input  logic              load,
   input  logic [5:0]        load_code,
   output logic [5:0]        code,
@@ -71,6 +73,9 @@ module lms_tap #(
       for (int i = 0; i < DEPTH; i++) history[i] <= RESET;
     end else if (load) begin
       code <= load_code;
+    end else if (clip) begin
+      if (code < 6'(CLIP))           code <= 6'(CLIP);
+      else if (code > 6'(63 - CLIP)) code <= 6'(63 - CLIP);
     end else if (clear) begin
       accumulator   <= '0;
       filled        <= '0;

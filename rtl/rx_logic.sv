@@ -46,6 +46,11 @@ module rx_logic
   localparam logic [15:0] POLL_MASK = (16'd1 << TX_STATUS_ADDR) | (16'd1 << TX_TAIL_TRIM_ADDR)
                                     | (16'd1 << TX_CMP_TRIM_ADDR);
 
+  // Training steps to a slower edge while a canceller code is within
+  // STEP_MARGIN of an end code. At the fastest edges the two taps fit the
+  // FEXT pulse poorly long before their codes reach the ends.
+  localparam int          STEP_MARGIN = 12;
+
   logic                   rst125_n;
   logic                   rst250_n;
   logic [15:0]            word_d;
@@ -90,6 +95,7 @@ module rx_logic
   logic                   lms_adapt;
   logic                   lms_track;
   logic                   lms_freeze;
+  logic                   lms_clip;
   logic                   lms_busy;
   logic [4:0]             pinned;
   logic [29:0]            codes;
@@ -259,7 +265,9 @@ module rx_logic
   // ------------------------------------------------------------------------------
   // Sequencer
   // ------------------------------------------------------------------------------
-  rx_sequencer u_sequencer (
+  rx_sequencer #(
+    .STEP_MARGIN (STEP_MARGIN)
+  ) u_sequencer (
     .clk             (ck125),
     .rst_n           (rst125_n),
     .start           (strobe[RX_CONTROL] && bus_wdata[RX_CONTROL_START]),
@@ -291,6 +299,7 @@ module rx_logic
     .lms_adapt       (lms_adapt),
     .lms_track       (lms_track),
     .lms_freeze      (lms_freeze),
+    .lms_clip        (lms_clip),
     .lms_busy        (lms_busy),
     .pinned          (pinned),
     .codes           (codes),
@@ -383,7 +392,9 @@ module rx_logic
     .bits     (bits)
   );
 
-  lms_engine u_lms (
+  lms_engine #(
+    .STEP_MARGIN (STEP_MARGIN)
+  ) u_lms (
     .clk                 (ck125),
     .rst_n               (rst125_n),
     .word_d              (word_d),
@@ -395,6 +406,7 @@ module rx_logic
     .track_zero          (vref_track_zero),
     .clear               (lms_clear),
     .freeze              (lms_freeze),
+    .clip                (lms_clip),
     .lms_limit           (value[RX_LMS_LIMIT*16 +: 10]),
     .level_limit         (value[RX_LEVEL_LIMIT*16 +: 8]),
     .load                ({strobe[RX_B1], strobe[RX_B0], strobe[RX_A1], strobe[RX_A0], strobe[RX_POST]}),

@@ -3,7 +3,9 @@
 // ==============================================================================
 module rx_sequencer
   import biaxo_regs_pkg::*;
-(
+#(
+  parameter int STEP_MARGIN = 12
+) (
   input  logic        clk,
   input  logic        rst_n,
   input  logic        start,
@@ -43,6 +45,7 @@ module rx_sequencer
   output logic        lms_adapt,
   output logic        lms_track,
   output logic        lms_freeze,
+  output logic        lms_clip,
   input  logic        lms_busy,
   input  logic [4:0]  pinned,
   input  logic [29:0] codes,
@@ -91,10 +94,6 @@ module rx_sequencer
   localparam logic [1:0] PRBS7  = 2'd0;
   localparam logic [1:0] PRBS15 = 2'd3;
   localparam int         END_MARGIN  = 4;
-  // Training steps to a slower edge while a canceller code is within
-  // STEP_MARGIN of an end code. At the fastest edges the two taps fit the
-  // FEXT pulse poorly long before their codes reach the ends.
-  localparam int         STEP_MARGIN = 12;
 
   state_t      state;
   logic        fresh;
@@ -106,6 +105,9 @@ module rx_sequencer
   logic        near_end;
   logic        slower;
   logic [15:0] near_words;
+  logic        final_pass;      // the pass runs in full
+  logic        trial;
+  logic        trial_end;
   logic        cut_short;
   logic [1:0]  engine;
 
@@ -149,18 +151,23 @@ module rx_sequencer
   assign slower   = outside(codes[6 +: 6], STEP_MARGIN) || outside(codes[12 +: 6], STEP_MARGIN)
                  || outside(codes[18 +: 6], STEP_MARGIN) || outside(codes[24 +: 6], STEP_MARGIN);
 
-  // A pass at an edge code below 3 ends early once a canceller tap is held
-  // against an end code, or once a canceller code has stayed within
-  // STEP_MARGIN of an end code for a quarter of a pass, because that edge
-  // code will then be left. The freeze and the check follow as after a whole
-  // pass.
+  // A pass at an edge code below 3 is a trial of that edge code until a
+  // quarter of TRAIN_WORDS. It ends early once a canceller tap is held against
+  // an end code, or once a canceller code has stayed within STEP_MARGIN of an
+  // end code for a sixteenth of TRAIN_WORDS, and it ends at the quarter with a
+  // code still within STEP_MARGIN. With every code clear of the margin there
+  // it goes on as the final pass. A code must stay inside for the sixteenth
+  // in a row, so one dither step across the margin does not end the trial.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n)                                near_words <= '0;
     else if (state != S_TRAIN_RUN || !slower)   near_words <= '0;
     else if (near_words != '1)                  near_words <= near_words + 16'd1;
   end
 
-  assign cut_short = edge_code != 2'd3 && (|pinned[4:1] || near_words >= {2'b00, train_words[15:2]});
+  assign trial     = edge_code != 2'd3 && !final_pass;
+  assign trial_end = timer >= {2'b00, train_words[15:2]};
+  assign cut_short = trial && (|pinned[4:1] || near_words >= {4'b0000, train_words[15:4]}
+                               || (trial_end && slower));
 
   // even, odd, error, duty engines by state
   always_comb begin
@@ -182,6 +189,7 @@ module rx_sequencer
     threshold_reset = 1'b0;
     lms_clear       = 1'b0;
     lms_freeze      = 1'b0;
+    lms_clip        = 1'b0;
     vref_start      = 1'b0;
     if (fresh) begin
       case (state)
@@ -191,6 +199,7 @@ module rx_sequencer
         end
         S_TRAIN_RUN:    lms_clear       = 1'b1;
         S_TRAIN_FREEZE: lms_freeze      = 1'b1;
+        S_TRAIN_EDGE:   lms_clip        = 1'b1;
         S_VREF:         vref_start      = vref_ready;
         default: ;
       endcase
@@ -227,6 +236,7 @@ module rx_sequencer
       checker_order    <= PRBS7;
       checker_restart  <= 1'b0;
       edge_code        <= '0;
+      final_pass       <= 1'b0;
       passes           <= '0;
       passed           <= '0;
       status           <= '0;
@@ -336,6 +346,7 @@ module rx_sequencer
                 sequence_pattern <= {2'b00, PRBS15};
                 checker_order    <= PRBS15;
                 edge_code        <= '0;
+                final_pass       <= 1'b0;
               end
             end else if (timer >= 16'd4 && relay_synced) begin
               checker_restart <= 1'b1;
@@ -365,16 +376,23 @@ module rx_sequencer
             end else if (timer >= train_words || cut_short) begin
               state <= S_TRAIN_FREEZE;
               fresh <= 1'b1;
+            end else if (trial && trial_end) begin
+              final_pass <= 1'b1;
             end
           end
 
-          // slower edge while a canceller code ends within STEP_MARGIN of an end
+          // slower edge while a canceller code ends within STEP_MARGIN of an
+          // end, a final pass after a trial cut short with every code clear
           S_TRAIN_FREEZE: begin
             if (!fresh && !lms_busy) begin
               fresh <= 1'b1;
               if (slower && edge_code != 2'd3) begin
-                edge_code <= edge_code + 2'd1;
-                state     <= S_TRAIN_EDGE;
+                edge_code  <= edge_code + 2'd1;
+                final_pass <= 1'b0;
+                state      <= S_TRAIN_EDGE;
+              end else if (trial) begin
+                final_pass <= 1'b1;
+                state      <= S_TRAIN_RUN;
               end else if (!near_end) begin
                 passed[RX_STEPS_TRAIN] <= 1'b1;
                 state <= S_VREF;
@@ -385,6 +403,9 @@ module rx_sequencer
             end
           end
 
+          // The next pass starts its canceller codes no nearer than STEP_MARGIN
+          // to an end, so a code whose optimum lies outside the margin at the
+          // slower edge need not climb out through it.
           S_TRAIN_EDGE: begin
             if (fresh) begin
               timer <= '0;
