@@ -107,7 +107,9 @@ module rx_sequencer
   logic [15:0] near_words;
   logic        final_pass;      // the pass runs in full
   logic        trial;
+  logic [15:0] trial_words;
   logic        trial_end;
+  logic [15:0] near_limit;
   logic        cut_short;
   logic [1:0]  engine;
 
@@ -151,23 +153,27 @@ module rx_sequencer
   assign slower   = outside(codes[6 +: 6], STEP_MARGIN) || outside(codes[12 +: 6], STEP_MARGIN)
                  || outside(codes[18 +: 6], STEP_MARGIN) || outside(codes[24 +: 6], STEP_MARGIN);
 
-  // A pass at an edge code below 3 is a trial of that edge code until a
-  // quarter of TRAIN_WORDS. It ends early once a canceller tap is held against
-  // an end code, or once a canceller code has stayed within STEP_MARGIN of an
-  // end code for a sixteenth of TRAIN_WORDS, and it ends at the quarter with a
-  // code still within STEP_MARGIN. With every code clear of the margin there
-  // it goes on as the final pass. A code must stay inside for the sixteenth
-  // in a row, so one dither step across the margin does not end the trial.
+  // A pass at an edge code below 3 starts as a trial of that edge code: half
+  // of TRAIN_WORDS at edge code 0, whose codes start from mid code, and a
+  // quarter at edge codes 1 and 2, whose codes start at the margin. A trial
+  // ends once a canceller tap is held against an end code, once a canceller
+  // code has stayed within STEP_MARGIN for a sixteenth of TRAIN_WORDS, or at
+  // its length with a code still within STEP_MARGIN. With every code clear
+  // there it goes on as the whole pass, which a code ends only after a
+  // quarter of TRAIN_WORDS within the margin, so the dither of a trained code
+  // about the margin does not leave its edge code.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n)                                near_words <= '0;
     else if (state != S_TRAIN_RUN || !slower)   near_words <= '0;
     else if (near_words != '1)                  near_words <= near_words + 16'd1;
   end
 
-  assign trial     = edge_code != 2'd3 && !final_pass;
-  assign trial_end = timer >= {2'b00, train_words[15:2]};
-  assign cut_short = trial && (|pinned[4:1] || near_words >= {4'b0000, train_words[15:4]}
-                               || (trial_end && slower));
+  assign trial       = edge_code != 2'd3 && !final_pass;
+  assign trial_words = edge_code == 2'd0 ? {1'b0, train_words[15:1]} : {2'b00, train_words[15:2]};
+  assign near_limit  = trial ? {4'b0000, train_words[15:4]} : {2'b00, train_words[15:2]};
+  assign trial_end   = timer >= trial_words;
+  assign cut_short   = edge_code != 2'd3 && (|pinned[4:1] || near_words >= near_limit
+                                             || (trial && trial_end && slower));
 
   // even, odd, error, duty engines by state
   always_comb begin
