@@ -171,9 +171,10 @@ STEP  State                Action                                               
 7     S_TRAIN_START        PRBS15 on the TX, edge code 0, skipped unless all three       none                             TRAIN_SKIPPED
                            sampler offsets passed
 8     S_TRAIN_LOCK         waits for the checker to lock on PRBS15                       LOCK_TIMEOUT words               TRAIN_TIMEOUT
-9     S_TRAIN_RUN          one training pass of TRAIN_WORDS words                       TRAIN_WORDS words
+9     S_TRAIN_RUN          one training pass, a trial or the final pass                  TRAIN_WORDS words
 10    S_TRAIN_FREEZE       freezes the taps, checks the canceller codes                 none                             EDGE
-11    S_TRAIN_EDGE         sends the next slower edge code, then trains again            none
+11    S_TRAIN_EDGE         moves canceller codes out to STEP_MARGIN, sends the next     none
+                           slower edge code, then trains again
 12    S_VREF               vref centring, skipped unless the even and error offsets     VREF_STEPS iterations            VREF_RANGE, VREF_TIMEOUT,
                            passed                                                                                         VREF_SKIPPED
 13    S_DATA_START         PRBS7 on the TX
@@ -188,12 +189,13 @@ While the TX runs, the RX waits for a STATUS reply that follows the command's
 own reply and shows BUSY at 0.
 
 Training starts at edge code 0. After each pass at edge code 0, 1 or 2, a
-canceller code below 12 or above 51 (STEP_MARGIN) sends the next slower edge
-code to the TX and trains again from the codes reached. After the pass at edge
-code 3, or a pass that leaves every canceller code 12 or more codes from both
-end codes, PASSED.TRAIN is set when every canceller code is 4 or more codes
-from both end codes (END_MARGIN), and EDGE is set otherwise, with the codes
-kept.
+frozen canceller code below 12 or above 51 (STEP_MARGIN) sends the next
+slower edge code to the TX and trains again from the codes reached, with
+every canceller code below 12 raised to 12 and every one above 51 lowered to
+51. After a whole pass at edge code 3, or a whole pass that leaves every
+canceller code 12 or more codes from both end codes, PASSED.TRAIN is set when
+every canceller code is 4 or more codes from both end codes (END_MARGIN), and
+EDGE is set otherwise, with the codes kept.
 
 The step margin is wider than the 4 codes that the taps need for range. With
 the drawn driver at the fast corner, training at edge code 0 left its codes
@@ -201,11 +203,24 @@ the drawn driver at the fast corner, training at edge code 0 left its codes
 edge poorly (9.3 dB of suppression in the model, against 12.6 dB at edge
 code 2).
 
-A pass at edge code 0, 1 or 2 ends early when that edge code is bound to
-be left: when a canceller tap has stepped against an end code 8 times in a
-row, or when a canceller code has stayed within 12 codes of an end code for a
-quarter of TRAIN_WORDS. The freeze and the check then follow as after a whole
-pass. The pass at edge code 3 always runs in full.
+A pass at edge code 0, 1 or 2 is a trial of that edge code for its first
+half of TRAIN_WORDS at edge code 0, whose codes start from mid code, and for
+its first quarter at edge codes 1 and 2. When every canceller code is 12 or
+more codes from both end codes at the trial's end, the trial goes on as the
+whole pass, and otherwise the pass ends there. The trial ends earlier when a
+canceller tap has stepped against an end code 8 times in a row, or when a
+canceller code has stayed within 12 codes of an end code for a sixteenth of
+TRAIN_WORDS in a row. The freeze and the check then follow as after a whole
+pass, and a trial whose frozen canceller codes are all clear of the step
+margin is followed by a whole pass at the same edge code. A whole pass at
+edge code 0, 1 or 2 ends early in the same way, but only after a code has
+stayed within the margin for a quarter of TRAIN_WORDS in a row, so that the
+dither of a trained code about the margin does not leave its edge code. The
+pass at edge code 3 always runs in full.
+
+The canceller codes are raised to 12 (or lowered to 51) at a step because a
+code carried from the faster edge would otherwise start inside the margin,
+and could end the trial while it still climbs towards an optimum outside it.
 
 5. Calibration engines
 ======================
@@ -284,6 +299,42 @@ data by a margin of one in 16 (correlation 1/16) steps once every 128 words
 at the reset LMS_LIMIT of 32. The 32 codes from mid code to an end code then
 take the reset TRAIN_WORDS of 4096 words (65,536 UI), and a tap with
 a stronger correlation takes less.
+
+Near its optimum a tap's accumulator only wanders, and it reaches the limit
+about once every 256 words. A trial therefore tells a code a few codes inside
+the step margin within a sixteenth of TRAIN_WORDS, and a code on the margin
+within a quarter. At fast the codes took 12,700 and 17,400 UI from mid code
+to within the margin with two noise seeds of the model, so the trial at edge
+code 0 is longer than the quarter. LMS_LIMIT is not lowered for the trials, because the relay
+writes one TX register every 7 or 8 word clock cycles, lowest address first,
+and at a quarter of the limit the TX's b0 and b1 fell more than 20 codes
+behind the RX's copies.
+
+The training length, the suppression and the codes on the model are given in
+the following table, from the model bench at each corner (``signoff sim
+signoff/biaxo.toml model --corner CORNER`` at commit d5d5e79, with the
+extracted driver and every other block's schematic), which makes the block
+runs at the corner, builds the model from them and trains this logic on it in
+Icarus. The training length is the harness's training_ui, from the start of
+training to the point after which every tap code stays within one code of its
+band over the second half of the last pass.
+
+=====================================================  ==========  ==========  ==========
+Figure (model)                                         tt          slow        fast
+=====================================================  ==========  ==========  ==========
+Training until converged (UI), stretch <= 65,536       21,712      9,408       48,752
+FEXT suppression after training (dB)                   18.1        15.1        15.5
+Edge code chosen                                       2           0           3
+Passes run                                             3           1           4
+Canceller codes' distance from an end code             12          19          13
+=====================================================  ==========  ==========  ==========
+
+At fast the least-squares optimum of a0 and b0 at edge code 2 lies on the
+step margin itself (12 codes from an end), so the step from edge code 2 there
+follows the codes' dither. The trial then ends at the quarter, and a run that
+keeps edge code 2 leaves about 12.6 dB of suppression. The logic testbench
+(``signoff sim signoff/biaxo.toml logic``, 13 cases on the typical model)
+passes every case, and its bring-up converges after 20,944 UI at edge code 2.
 
 7. Vref centring
 ================
@@ -420,9 +471,9 @@ is given in the following table.
 =====================================  ==========
 Figure                                 Value
 =====================================  ==========
-cells                                  12672
-flip-flops (sg13g2_dfrbpq_1)           2000
-area (um2)                             209834
+cells                                  12780
+flip-flops (sg13g2_dfrbpq_1)           2005
+area (um2)                             211175
 sequential area                        47 %
 latches, multiple drivers, undriven    0
 =====================================  ==========
