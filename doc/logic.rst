@@ -305,10 +305,10 @@ about once every 256 words. A trial therefore tells a code a few codes inside
 the step margin within a sixteenth of TRAIN_WORDS, and a code on the margin
 within a quarter. At fast the codes took 12,700 and 17,400 UI from mid code
 to within the margin with two noise seeds of the model, so the trial at edge
-code 0 is longer than the quarter. LMS_LIMIT is not lowered for the trials, because the relay
-writes one TX register every 7 or 8 word clock cycles, lowest address first,
-and at a quarter of the limit the TX's b0 and b1 fell more than 20 codes
-behind the RX's copies.
+code 0 is longer than the quarter. LMS_LIMIT is not lowered for the trials,
+because the relay writes one TX register every 7 or 8 word clock cycles,
+lowest address first, and at a quarter of the limit the TX's b0 and b1 fell
+more than 20 codes behind the RX's copies.
 
 The training length, the suppression and the codes on the model are given in
 the following table, from the model bench at each corner (``signoff sim
@@ -331,10 +331,13 @@ Canceller codes' distance from an end code             12          19          1
 
 At fast the least-squares optimum of a0 and b0 at edge code 2 lies on the
 step margin itself (12 codes from an end), so the step from edge code 2 there
-follows the codes' dither. The trial then ends at the quarter, and a run that
-keeps edge code 2 leaves about 12.6 dB of suppression. The logic testbench
-(``signoff sim signoff/biaxo.toml logic``, 13 cases on the typical model)
-passes every case, and its bring-up converges after 20,944 UI at edge code 2.
+follows the codes' dither, and a run that keeps edge code 2 leaves about
+12.6 dB of suppression with the model's optimum codes. With the model's noise
+seeds 2 to 4 instead of the bench's seed 1, training at fast took 41,072 to
+57,456 UI and ended at edge code 3 (design note, logic: training over its
+stretch length). The logic testbench (``signoff sim signoff/biaxo.toml
+logic``, 13 cases on the typical model) passes every case, and its bring-up
+converges after 20,944 UI at edge code 2.
 
 7. Vref centring
 ================
