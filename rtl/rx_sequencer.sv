@@ -105,7 +105,7 @@ module rx_sequencer
   logic        near_end;
   logic        slower;
   logic [15:0] near_words;
-  logic        final_pass;      // the pass runs in full
+  logic        final_pass;      // trial over, the whole pass runs
   logic        trial;
   logic [15:0] trial_words;
   logic        trial_end;
@@ -388,7 +388,7 @@ module rx_sequencer
           end
 
           // slower edge while a canceller code ends within STEP_MARGIN of an
-          // end, a final pass after a trial cut short with every code clear
+          // end, a whole pass after a trial cut short with every code clear
           S_TRAIN_FREEZE: begin
             if (!fresh && !lms_busy) begin
               fresh <= 1'b1;
