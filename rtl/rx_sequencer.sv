@@ -106,6 +106,7 @@ module rx_sequencer
   logic        slower;
   logic [15:0] near_words;
   logic        final_pass;      // trial over, the whole pass runs
+  logic        went_on;         // the whole pass is the trial gone on
   logic        trial;
   logic [15:0] trial_words;
   logic        trial_end;
@@ -161,7 +162,8 @@ module rx_sequencer
   // its length with a code still within STEP_MARGIN. With every code clear
   // there it goes on as the whole pass, which a code ends only after a
   // quarter of TRAIN_WORDS within the margin, so the dither of a trained code
-  // about the margin does not leave its edge code.
+  // about the margin does not leave its edge code. The whole pass after a
+  // trial cut short keeps the sixteenth, because its codes sit on the margin.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n)                                near_words <= '0;
     else if (state != S_TRAIN_RUN || !slower)   near_words <= '0;
@@ -170,7 +172,7 @@ module rx_sequencer
 
   assign trial       = edge_code != 2'd3 && !final_pass;
   assign trial_words = edge_code == 2'd0 ? {1'b0, train_words[15:1]} : {2'b00, train_words[15:2]};
-  assign near_limit  = trial ? {4'b0000, train_words[15:4]} : {2'b00, train_words[15:2]};
+  assign near_limit  = went_on ? {2'b00, train_words[15:2]} : {4'b0000, train_words[15:4]};
   assign trial_end   = timer >= trial_words;
   assign cut_short   = edge_code != 2'd3 && (|pinned[4:1] || near_words >= near_limit
                                              || (trial && trial_end && slower));
@@ -243,6 +245,7 @@ module rx_sequencer
       checker_restart  <= 1'b0;
       edge_code        <= '0;
       final_pass       <= 1'b0;
+      went_on          <= 1'b0;
       passes           <= '0;
       passed           <= '0;
       status           <= '0;
@@ -353,6 +356,7 @@ module rx_sequencer
                 checker_order    <= PRBS15;
                 edge_code        <= '0;
                 final_pass       <= 1'b0;
+                went_on          <= 1'b0;
               end
             end else if (timer >= 16'd4 && relay_synced) begin
               checker_restart <= 1'b1;
@@ -384,6 +388,7 @@ module rx_sequencer
               fresh <= 1'b1;
             end else if (trial && trial_end) begin
               final_pass <= 1'b1;
+              went_on    <= 1'b1;
             end
           end
 
@@ -395,6 +400,7 @@ module rx_sequencer
               if (slower && edge_code != 2'd3) begin
                 edge_code  <= edge_code + 2'd1;
                 final_pass <= 1'b0;
+                went_on    <= 1'b0;
                 state      <= S_TRAIN_EDGE;
               end else if (trial) begin
                 final_pass <= 1'b1;
