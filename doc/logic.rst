@@ -212,11 +212,12 @@ canceller tap has stepped against an end code 8 times in a row, or when a
 canceller code has stayed within 12 codes of an end code for a sixteenth of
 TRAIN_WORDS in a row. The freeze and the check then follow as after a whole
 pass, and a trial whose frozen canceller codes are all clear of the step
-margin is followed by a whole pass at the same edge code. A whole pass at
-edge code 0, 1 or 2 ends early in the same way, but only after a code has
-stayed within the margin for a quarter of TRAIN_WORDS in a row, so that the
-dither of a trained code about the margin does not leave its edge code. The
-pass at edge code 3 always runs in full.
+margin is followed by a whole pass at the same edge code, which ends early by
+the same rules, apart from the trial's length. A whole pass that a trial
+went on into ends early only after a code has stayed within the margin for a
+quarter of TRAIN_WORDS in a row, so that the dither of a trained code about
+the margin does not leave its edge code. The pass at edge code 3 always runs
+in full.
 
 The canceller codes are raised to 12 (or lowered to 51) at a step because a
 code carried from the faster edge would otherwise start inside the margin,
@@ -312,7 +313,7 @@ more than 20 codes behind the RX's copies.
 
 The training length, the suppression and the codes on the model are given in
 the following table, from the model bench at each corner (``signoff sim
-signoff/biaxo.toml model --corner CORNER`` at commit d5d5e79, with the
+signoff/biaxo.toml model --corner CORNER`` at commit ea96775, with the
 extracted driver and every other block's schematic), which makes the block
 runs at the corner, builds the model from them and trains this logic on it in
 Icarus. The training length is the harness's training_ui, from the start of
@@ -333,8 +334,8 @@ At fast the least-squares optimum of a0 and b0 at edge code 2 lies on the
 step margin itself (12 codes from an end), so the step from edge code 2 there
 follows the codes' dither, and a run that keeps edge code 2 leaves about
 12.6 dB of suppression with the model's optimum codes. With the model's noise
-seeds 2 to 4 instead of the bench's seed 1, training at fast took 41,072 to
-57,456 UI and ended at edge code 3 (design note, logic: training over its
+seeds 2 to 6 instead of the bench's seed 1, training at fast took 41,072 to
+56,560 UI and ended at edge code 3 (design note, logic: training over its
 stretch length). The logic testbench (``signoff sim signoff/biaxo.toml
 logic``, 13 cases on the typical model) passes every case, and its bring-up
 converges after 20,944 UI at edge code 2.
@@ -474,10 +475,10 @@ is given in the following table.
 =====================================  ==========
 Figure                                 Value
 =====================================  ==========
-cells                                  12780
-flip-flops (sg13g2_dfrbpq_1)           2005
-area (um2)                             211175
-sequential area                        47 %
+cells                                  12943
+flip-flops (sg13g2_dfrbpq_1)           2006
+area (um2)                             212496
+sequential area                        46 %
 latches, multiple drivers, undriven    0
 =====================================  ==========
 

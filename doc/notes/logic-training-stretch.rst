@@ -47,10 +47,10 @@ that sit on the margin.
 Each attempt was run on the model parameters of the three model bench runs
 above, with the bench's own logic stage (the bring-up of biaxo/harness.py in
 Icarus and the model's report) in a scratch folder. The rows of commits
-909c95a, a3b7eaf and d5d5e79 (the kept design) come from the model bench
-itself, whose block runs give the same parameters. The following table gives
-the training length, the FEXT suppression and the edge code, with the bench's
-noise seed of the model (seed 1).
+909c95a, a3b7eaf, d5d5e79 and ea96775 (the kept design) come from the model
+bench itself, whose block runs give the same parameters. The following table
+gives the training length, the FEXT suppression and the edge code, with the
+bench's noise seed of the model (seed 1).
 
 ==================================================  ==================  ==================  ==================  ========
 Attempt                                             tt                  slow                fast                Kept
@@ -60,7 +60,8 @@ Before (commit 909c95a)                             48,592, 18.1 dB, 2  9,408, 1
 2. Trials, codes moved to the margin, final pass    37,744, 18.0 dB, 2  48,576, 15.3 dB, 0  45,040, 15.6 dB, 3  no
 3. As 2, a trial clear of the margin goes on        21,712, 18.1 dB, 2  9,408, 15.1 dB, 0   45,040, 15.6 dB, 3  no
 4. As 3, codes not moved to the margin              37,712, 19.0 dB, 3  not run             38,768, 15.3 dB, 3  no
-5. As 3, a longer trial at edge code 0              21,712, 18.1 dB, 2  9,408, 15.1 dB, 0   48,752, 15.5 dB, 3  yes
+5. As 3, a longer trial at edge code 0              21,712, 18.1 dB, 2  9,408, 15.1 dB, 0   48,752, 15.5 dB, 3  no
+6. As 5, the sixteenth after a trial cut short      21,712, 18.1 dB, 2  9,408, 15.1 dB, 0   48,752, 15.5 dB, 3  yes
 ==================================================  ==================  ==================  ==================  ========
 
 In attempt 1 each edge code was tried in a pass of an eighth of TRAIN_WORDS
@@ -94,32 +95,41 @@ TRAIN_WORDS while they climbed towards their optimum of 13, so tt left edge
 code 2 with no trained code there within the margin. Slow was not run for
 attempt 4, because it never steps and the move never acts there.
 
-Attempt 5 makes the trial at edge code 0, whose codes start from mid code,
-half of TRAIN_WORDS long, and lets a whole pass at edge code 0, 1 or 2 end
-once a code has stayed within the margin for a quarter of TRAIN_WORDS in a
-row, the rule of commit 909c95a. The following table gives the training
-length of attempts 3 and 5 with other noise seeds of the model (the
-harness's seed option), from the same scratch runs.
+Attempt 5 (commit d5d5e79) makes the trial at edge code 0, whose codes
+start from mid code, half of TRAIN_WORDS long, and lets a whole pass at edge
+code 0, 1 or 2 end once a code has stayed within the margin for a quarter of
+TRAIN_WORDS in a row, the rule of commit 909c95a. With seeds 3 and 5 the
+trial at edge code 2 ended with a code within the margin but froze clear of
+it. The whole pass then stepped only once a code had stayed inside for the
+quarter, 21,040 and 58,304 UI after its start (57,456 and 112,240 UI).
 
-==============  ==========  ==========
-Seed, corner    Attempt 3   Attempt 5
-==============  ==========  ==========
-1, fast         45,040      48,752
-2, fast         88,560      41,072
-3, fast         33,520      57,456
-4, fast         40,688      56,560
-2, tt           not run     23,248
-==============  ==========  ==========
+Attempt 6 (commit ea96775) keeps the sixteenth in a whole pass that follows a
+trial cut short, whose codes are known to sit on the margin, and the quarter
+only in a whole pass that a trial clear of the margin went on into. The
+following table gives the training length of attempts 3, 5 and 6 with other
+noise seeds of the model (the harness's seed option), from the same scratch
+runs.
 
-Every run of attempt 5 ended at edge code 3 at fast and 2 at tt. With seed 3
-the trial at edge code 2 froze clear of the margin, the whole pass then held
-a code inside for a quarter of TRAIN_WORDS, and stepped. With seed 4 the
-pass at edge code 3 settled 22,000 UI after its start.
+==============  ==========  ==========  ==========
+Seed, corner    Attempt 3   Attempt 5   Attempt 6
+==============  ==========  ==========  ==========
+1, fast         45,040      48,752      48,752
+2, fast         88,560      41,072      41,072
+3, fast         33,520      57,456      44,400
+4, fast         40,688      56,560      56,560
+5, fast         not run     112,240     51,648
+6, fast         not run     46,320      46,320
+2, tt           not run     23,248      23,248
+==============  ==========  ==========  ==========
+
+Every run of attempts 5 and 6 ended at edge code 3 at fast and 2 at tt. With
+seed 4 the pass at edge code 3 settled 22,000 UI after its start, which no
+rule of the sequencer shortens.
 
 3. Fix
 ======
 
-The sequencer keeps attempt 5. Training never ends at an edge code below 3
+The sequencer keeps attempt 6. Training never ends at an edge code below 3
 with a trained canceller code within 12 codes of an end, as before. The step
 margin, the end margin, the freeze, LMS_LIMIT and TRAIN_WORDS are unchanged.
 The figures of the kept design on the model bench are given in the logic
@@ -128,3 +138,12 @@ datasheet (TX and RX calibration and training, Section 6).
 At fast the step from edge code 2 remains decided by the dither. A run that
 keeps edge code 2 there leaves about 12.6 dB of suppression (optimum codes),
 which meets the 10 dB row and not the 14 dB stretch row.
+
+The trained codes at fast moved by one code (post 48 and a1 44, against 49
+and 43 before). The lane bench at fast on them (``signoff sim
+signoff/biaxo.toml lane --corner fast``, extracted driver, schematic
+elsewhere) compared 128 bits without an error, with an eye of 105.1 mV and
+0.80 UI, and its Newton iterations rose from 309 to 312.3 a bit compared,
+over the goal of 309. The codes at tt and slow are those of commit 909c95a,
+apart from vref at tt (19, against 18), which the vref step found later in
+the run.
