@@ -146,4 +146,5 @@ elsewhere) compared 128 bits without an error, with an eye of 105.1 mV and
 0.80 UI, and its Newton iterations rose from 309 to 312.3 a bit compared,
 over the goal of 309. The codes at tt and slow are those of commit 909c95a,
 apart from vref at tt (19, against 18), which the vref step found later in
-the run.
+the run. The lane bench at tt compared 128 bits without an error, with an
+eye of 124.7 mV and 0.81 UI and 258 Newton iterations a bit compared.
