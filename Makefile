@@ -88,3 +88,13 @@ synth:
 .PHONY: crossed
 crossed: $(PACKAGES)
 	$(PYTHON) tools/crossed.py
+
+# ------------------------------------------------------------------------------
+# Logic through the stock OpenROAD flow
+# ------------------------------------------------------------------------------
+.PHONY: flow flow-image
+flow:
+	signoff sim signoff/biaxo.toml flow
+
+flow-image:
+	$(PYTHON) flow/flow.py --work build/flow --image doc/img/logic_layout.png
