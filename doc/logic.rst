@@ -431,5 +431,6 @@ Timing, placement and routing belong to the flow and are not covered here.
 On each die ck250 and ck125 are one synchronous pair, with ck125 at half the
 rate and rising together with ck250. The two dies' clocks are asynchronous
 to each other, and every path between them runs through the relay, whose
-data is held while its toggle passes two flops, so those paths are false
-paths for timing.
+data is held while its toggle passes two flops, so those paths carry no
+hold check and only a bound of one word clock period (flow datasheet,
+Section 3).

@@ -146,8 +146,8 @@ def run(work):
     corners = {corner: timing(work, corner) for corner in LIBERTY}
     for corner, found in corners.items():
         if found["setup_warnings"] != 0:
-            raise FlowError(f"{found['unconstrained_endpoints']:.0f} unconstrained endpoints "
-                            f"at {corner}")
+            raise FlowError(f"check_setup warns {found['setup_warnings']:.0f} times at {corner}, "
+                            f"see {work / f'check_setup_{corner}.txt'}")
         figures[f"setup_slack_{corner}_ns"] = found["setup_slack_ns"]
         figures[f"hold_slack_{corner}_ns"] = found["hold_slack_ns"]
     for name in ("cell_count", "core_area_um2", "utilisation_pct"):
@@ -187,7 +187,7 @@ def image(work, path):
 # Main
 # ------------------------------------------------------------------------------
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="biaxo_logic through the stock OpenROAD flow")
     parser.add_argument("--work", type=Path,
                         default=Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "flow")))
     parser.add_argument("--image", type=Path, help="PNG of the routed layout")
