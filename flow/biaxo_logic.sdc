@@ -7,7 +7,7 @@ source /opt/signoff/sdc.tcl
 # Clocks
 # ------------------------------------------------------------------------------
 # Each die's ck250 rises with every rising ck125, so the pair is one
-# synchronous group with no exception: the gearboxes move words on the ck250
+# synchronous group with no exception. The gearboxes move words on the ck250
 # edge half-way through the ck125 cycle (4 ns) and take the word phase on the
 # falling ck250 edge (2 ns), which is what the timer checks.
 create_clock -name tx_ck125 -period 8.0 -waveform {0.0 4.0} [get_ports tx_ck125]
@@ -15,6 +15,7 @@ create_clock -name tx_ck250 -period 4.0 -waveform {0.0 2.0} [get_ports tx_ck250]
 create_clock -name rx_ck125 -period 8.0 -waveform {0.0 4.0} [get_ports rx_ck125]
 create_clock -name rx_ck250 -period 4.0 -waveform {0.0 2.0} [get_ports rx_ck250]
 
+# on-chip variation
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 

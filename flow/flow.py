@@ -30,6 +30,8 @@ LIBERTY = {
 }
 TIMING_FIGURES = ("setup_slack_ns", "hold_slack_ns", "setup_warnings", "cell_count",
                   "core_area_um2", "utilisation_pct")
+FORMATS = {"route_violations": ".0f", "cell_count": ".0f", "core_area_um2": ".0f",
+           "utilisation_pct": ".2f", "flow_cpu_min": ".1f", "flow_wall_min": ".1f"}
 TOOLS = {"OPENROAD_EXE": "openroad", "OPENSTA_EXE": "sta", "YOSYS_EXE": "yosys",
          "KLAYOUT_CMD": "klayout"}
 
@@ -199,8 +201,7 @@ def main():
     if not args.no_run:
         figures = run(work)
         for name, value in figures.items():
-            text = f"{value:.0f}" if name in ("route_violations", "cell_count") else f"{value:.4g}"
-            print(f"{name} = {text}")
+            print(f"{name} = {value:{FORMATS.get(name, '.4f')}}")
     if args.image:
         image(work, args.image.resolve())
 

@@ -1,8 +1,6 @@
 # ==============================================================================
 # timing.tcl  routed slack at one Liberty corner, and the core's figures
 # ==============================================================================
-# Run as: openroad -exit timing.tcl, with ODB, SPEF, LIBERTY, SDC and
-# TIMING_CORNER set.
 foreach name {ODB SPEF LIBERTY SDC} {
   if { ![info exists ::env($name)] || ![file exists $::env($name)] } {
     error "timing.tcl: $name is not set or names no file"
@@ -24,14 +22,16 @@ set ::clock_tree_built 1
 source $::env(SDC)
 read_spef $::env(SPEF)
 set_propagated_clock [all_clocks]
+
+# the slack figures' derate, whatever the SDC sets
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
 # ------------------------------------------------------------------------------
 # Checks
 # ------------------------------------------------------------------------------
-# every warning of check_setup counts: a missing delay, an unconstrained
-# endpoint, a loop or a register without a clock
+# Every warning of check_setup fails the run, such as a missing port delay,
+# an unconstrained endpoint, a loop or a register without a clock.
 set checks [file join [pwd] check_setup_$::env(TIMING_CORNER).txt]
 check_setup -verbose > $checks
 set handle [open $checks]
