@@ -180,9 +180,9 @@ Whole flow                             66.3         23.9
 
 The stages come from the flow's own step logs, and the whole flow adds the
 make and script steps between them. Detailed routing takes three quarters
-of the CPU time. Its first two passes leave about 1,300 Metal2 conflicts at
-the cells' pins, which the third pass clears by rerouting whole regions,
-and the antenna repair after it costs two more short passes. An earlier run
+of the CPU time. Its first three passes leave about 1,300 Metal2 conflicts
+at the cells' pins, which the fourth pass nearly clears, and the antenna
+repair after it costs two more short passes. An earlier run
 of the same settings by hand, ``python3 flow/flow.py`` in build/flow, took
 84 CPU minutes and 30.3 wall minutes, so the time moves with the load on the
 machine, and the bench allows 60 minutes.

@@ -16,9 +16,17 @@ Via1, and with cells abutting, neighbouring landings met on the same or the
 adjacent Metal2 track. Global routing does not see that crowding. The fix
 pads every cell by one site on each side in global and detailed placement,
 at 40 % core utilisation and a density of 0.56. Pin access then took 54 CPU
-seconds, and the passes left 4,828, 1,297, 1,298, 11 and 0 violations (the
-third pass rips up and reroutes whole regions). The antenna repair that
-follows adds 78 violations, which two more passes clear.
+seconds, and the passes left 4,828, 1,297, 1,298, 11 and 0 violations. The
+antenna repair that follows adds 78 violations, which two more passes
+clear.
 
-Detailed routing is still the larger part of the flow's CPU time (65 of 84
-CPU minutes in that run), most of it in the first two passes.
+Detailed routing is still most of the flow's CPU time (51 of 66 CPU minutes
+in the bench run), most of it in the first two passes. The router's report
+after the second pass, taken again from the bench run's global route with
+``detailed_route -droute_end_iter 1``, holds 1,307 violations, all on
+Metal2: 652 shorts between two signal nets and 655 spacing violations, 443
+of them within one net. They lie across the whole height of the rows, most
+at the height of the cells' pins, and only 80 touch a supply net. They come
+from pin access, most likely from the Via1 landings and the patches that
+Metal2's minimum area (0.144 um2) adds to them, and not from the power
+grid's via stacks.
