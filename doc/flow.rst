@@ -103,6 +103,9 @@ cmp_dec, duty_q, rst_n                             arrive at any phase and pass 
 set_false_path -hold from cmp_dec, duty_q, rst_n   those inputs have no phase to the clock
 =================================================  ===============================================================
 
+cmp_dec, duty_q and rst_n take their word clock at the port, with no
+reference pin, so that the 2 ns bound holds their wire alone.
+
 Every other port meets a block of the slice (rx_des, tx_ser, the trim and
 tap DACs) or the die's register bus, placed beside the logic and clocked
 from the same clock. A quarter of the port clock's period is given to that
