@@ -30,3 +30,9 @@ at the height of the cells' pins, and only 80 touch a supply net. They come
 from pin access, most likely from the Via1 landings and the patches that
 Metal2's minimum area (0.144 um2) adds to them, and not from the power
 grid's via stacks.
+
+Two sites of padding on each side, at 35 % core utilisation and a density of
+0.62, were tried by hand in a scratch folder on the same commit. The passes
+left 4,619, 1,142, 817, 30, 2, 2 and 0 violations and the antenna repair 32,
+and detailed routing took 56 CPU minutes against 51, so the wider padding
+was not kept.
