@@ -101,7 +101,7 @@ MODEL_SETS   := build/model
 MODEL_PARAMS := $(foreach corner,tt slow fast,$(MODEL_SETS)/$(corner)/model_params.json)
 
 .PHONY: model-params departures skew-sweep
-model-params: $(PACKAGES)
+model-params: layout
 	for corner in tt slow fast; do \
 	    rm -rf $(MODEL_SETS)/$$corner && mkdir -p $(MODEL_SETS)/$$corner && \
 	    signoff sim signoff/biaxo.toml model --corner $$corner && \
@@ -114,3 +114,13 @@ departures: model-params
 
 skew-sweep: model-params
 	$(PYTHON) -m biaxo.skew $(MODEL_PARAMS) --plot doc/img/skew_sweep.png
+
+# ------------------------------------------------------------------------------
+# Logic through the stock OpenROAD flow
+# ------------------------------------------------------------------------------
+.PHONY: flow flow-image
+flow:
+	signoff sim signoff/biaxo.toml flow
+
+flow-image:
+	$(PYTHON) flow/flow.py --work build/flow --image doc/img/logic_layout.png
