@@ -170,7 +170,15 @@ dcc (five duties, three corners)                15     30           not built
 drawn driver: DRC, LVS, extraction and its row  4      6            1.6
 logic bench (two Icarus runs at a time)         1      15 with the  2.1
                                                        flow
+flow (stock OpenROAD flow, 4 threads)           1                   66.3
 faults (three of four built)                    4      25           1.3
 ==============================================  =====  ===========  ===========
 
 The slowest single run was the lane at fast, 19 minutes.
+
+The flow's row was added later, from its bench run (``signoff sim
+signoff/biaxo.toml flow`` at commit 1aec4fe, doc/flow.rst, Section 5). It
+took 66.3 CPU minutes and 23.9 minutes of wall time on 4 threads, 51 of
+them in detailed routing, against the 15 CPU minutes that the plan gave the
+logic bench and the flow together, so the flow is now the longest single run
+of CI.

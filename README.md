@@ -78,34 +78,50 @@ estimated 20 fF. The slow eye on the first floorplan, with 299 fF there, was
 costs less than the 20 mV that the eye budget allows for it.
 
 The following table gives the model's figures at each corner, from the model
-stage of the same lane runs (`signoff sim signoff/biaxo.toml model --corner
-CORNER` prints the same). The model assumes 2 ps rms of jitter and the
-samplers' input-referred noise from a .noise run (2.6, 2.1 and 1.4 mV rms),
-and its error rates are estimates.
+bench (`signoff sim signoff/biaxo.toml model --corner CORNER`) after the
+shorter training, at commit ea96775. The model assumes 2 ps rms of jitter and
+the samplers' input-referred noise from a .noise run (2.6, 2.1 and 1.4 mV
+rms), and its error rates are estimates.
 
 | Figure (model) | Specification | tt | slow | fast |
 |---|---|---|---|---|
-| FEXT suppression after training (dB) | >= 10, stretch 14 | 18.1 | 15.1 | 15.7 |
-| Worst suppression over 16 stop points (dB) | | 15.6 | 13.5 | 15.0 |
-| Training until converged (UI) | stretch <= 65,536 | 48,592 | 9,408 | 85,232 |
-| Edge code chosen, pad edge (ps) | | 2, 114 | 0, 86 | 3, 120 |
+| FEXT suppression after training (dB) | >= 10, stretch 14 | 18.1 | 15.1 | 15.5 |
+| Worst suppression over 16 stop points (dB) | | 16.8 | 13.5 | 14.8 |
+| Training until converged (UI) | stretch <= 65,536 | 21,712 | 9,408 | 48,752 |
+| Edge code chosen | | 2 | 0 | 3 |
 | Canceller codes' distance from an end code | >= 4 (own row) | 12 | 19 | 13 |
-| Each neighbour's FEXT over its own far swing (%) | >= 5 (own row) | 7.8 | 10.6 | 7.3 |
-| Eye lost to 25 ps of drift, early and late (mV) | | 2.2, 0.7 | 5.3, 4.4 | 9.5, -0.7 |
-| Statistical eye at 1e-12, height and width | | 90 mV, 0.78 UI | 119 mV, 0.86 UI | 86 mV, 0.85 UI |
+| Statistical eye at 1e-12, height and width | | 90 mV, 0.76 UI | 119 mV, 0.86 UI | 85 mV, 0.85 UI |
 
-Training steps to a slower edge code while a canceller code is within 12
-codes of an end code. At fast, the drawn driver's fastest edge left 9.3 dB of
-suppression with codes 9 from an end, because two taps fit the FEXT pulse of
-that edge poorly. On this run a canceller code ended the pass at edge code 2
-within 12 codes of an end, so training went on to edge code 3 (15.7 dB) and
-took 85,232 UI, over the stretch goal of 65,536 UI. Before the TX held the
-line at its level for the sampler steps, which moved the model's noise draws
-of training, the same corner stopped at edge code 2 with 12.4 dB after 50,832
-UI. The logic bench
-(`signoff sim signoff/biaxo.toml logic`, 13 cases on the typical model,
-Icarus) passes every case, and its training trace is in
-doc/img/training_tt.png.
+Training tries each edge code from the fastest. A trial ends early once a
+canceller code has stayed within 12 codes of an end code, and training then
+steps one edge code slower, so the edge codes that will be left cost a few
+thousand UI each (doc/logic.rst, Section 6). The logic bench (`signoff sim
+signoff/biaxo.toml logic`, 13 cases on the typical model, Icarus) passes every
+case, and its training trace is in doc/img/training_tt.png.
+
+The model also costs the departures from the 10GBASE-T canceller and sweeps
+the neighbours' skew (doc/model.rst, Sections 6 and 7, from `make departures`
+and `make skew-sweep` at commit 9bea052, model). NRZ keeps a 91.0 mV
+statistical eye at 1e-12 at tt where PAM16 with precoding is closed at every
+corner. One post tap, two canceller taps a neighbour and sign-sign LMS each
+cost at most 1.8 % of the eye against a longer FFE, an 8-tap least-squares
+canceller and full LMS, which is within the model's own error. With the
+neighbours launched half a UI late the model's trained suppression is 18.2,
+15.8 and 12.5 dB at tt, slow and fast. With the lanes in step it is still
+14.2, 11.9 and 14.1 dB on the project's channel, so the failing case kept in
+the sweep is the neighbours half a UI early (1.7, 0.8 and 1.3 dB).
+
+The logic goes through the stock OpenROAD flow on the SG13G2 cells (`make
+flow`, doc/flow.rst, routed layout). The following table gives its figures
+from that bench at commit 1aec4fe, each slack with a 5 % derate and one
+Liberty corner loaded.
+
+| Figure (routed logic) | Specification | Value |
+|---|---|---|
+| Detailed-route violations | 0 | 0 |
+| Worst setup and hold slack, slow Liberty corner (ns) | >= 0 | 0.289, 0.271 |
+| Worst setup and hold slack, fast Liberty corner (ns) | >= 0 | 1.289, 0.113 |
+| Cells, core area, utilisation | | 15,686, 603,306 um2, 43.5 % |
 
 The following table gives the calibrations, the drawn driver and the main
 block figures at tt.
@@ -138,7 +154,8 @@ doc/img/tx_driver_layout.png.
 ## 3. Tools
 
 The project needs these tools on the machine: ngspice 45 with the IHP SG13G2
-kit under `$PDK_ROOT`, Icarus Verilog 13, Yosys with read_slang, Python 3.11,
+kit under `$PDK_ROOT`, Icarus Verilog 13, Yosys with read_slang, OpenROAD with
+OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3.11,
 GNU make, and `signoff`, the sign-off command. The Python packages that the
 project imports (numpy, scipy, scikit-rf, matplotlib, pillow, pytest and
 cocotb, and gdstk for the layout) are listed in pyproject.toml, and both make commands below install
@@ -149,19 +166,24 @@ signed off; SIGNOFF OPEN means that every failure stands in signoff/pending.
 ## 4. Use
 
 The test command installs the Python packages, builds the sizing tables, the
-channel and the register package from source, synthesises the logic, runs
-pytest, runs `signoff run` whole on each configuration in signoff/, and prints
-the open items.
+channel, the register package and the drawn driver from source, synthesises
+the logic, runs pytest, runs `signoff run` whole on each configuration in
+signoff/ (the logic's flow included), and prints the open items.
 
 ```
 make test
 ```
 
-The lane at the typical corner, with its eye plot written to doc/img/eye_tt.png:
+The lane at the typical corner, with its eye plot written to doc/img/eye_tt.png,
+builds the drawn driver's layout and extraction first:
 
 ```
 make lane
 ```
+
+Longer runs outside the test command: `make departures` and `make skew-sweep`
+(the model at three corners), `make flow` (the logic through the OpenROAD
+flow alone) and `make crossed` (the block testbenches at the crossed corners).
 
 ## 5. Layout of the repository
 
@@ -171,6 +193,7 @@ The following table lists the folders.
 |---|---|
 | cells/ | one SPICE subcircuit a block |
 | rtl/ | SystemVerilog logic, one module a file, the register table and the synthesis script |
+| flow/ | the OpenROAD flow settings, SDC and script of the logic |
 | benches/ | ngspice decks a block, the lane and model bench (lane.py) with its bench settings, and the logic bench |
 | channel/ | the generated coupled RLGC ladder |
 | biaxo/ | channel generator, PRBS, the lane's measurements, the model, its block runs and the logic harness |
