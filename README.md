@@ -41,7 +41,9 @@ corner. The driver is the drawn one, simulated from its extracted netlist
 (wiring capacitance only), and every other block is its schematic. The lane
 figures come from the lane bench (`signoff sim signoff/biaxo.toml lane
 --corner CORNER`, the same script that `make test` runs through `signoff
-run`), at commit 758a9ed. The bench first makes the block
+run`). The tt and fast columns are from commit 337d2a3, after the shorter
+training, and the slow column is from commit 758a9ed, because the shorter
+training left the slow corner's codes as they were. The bench first makes the block
 runs at its corner, builds the model, trains the logic on it in Icarus, and
 then runs the transistor deck on the codes found. A short run proves no low
 error rate, and the bit counts are those simulated.
@@ -54,19 +56,24 @@ specification are judged at slow on the extracted driver.
 | PRBS7 bit errors, deserialiser words | 0 | 0 | 0 | 0 |
 | Bits compared after start-up | >= 127 | 128 | 136 | 128 |
 | Slicer decisions compared, errors | | 139, 0 | 139, 0 | 139, 0 |
-| Eye height at the sampling edge (mV), extracted driver | >= 70 at slow | 124.8 | 138.9 | 104.7 |
-| Eye width at the slicer reference (UI), extracted driver | >= 0.55 at slow | 0.80 | 0.84 | 0.80 |
-| Energy, slice's own supply (pJ/bit) | <= 34 at tt | 13.6 | 12.0 | 15.1 |
-| Model's eye at the lane's phase (mV), its error (%) | <= 20 % | 122.2, 2.1 | 145.8, 5.0 | 99.3, 5.2 |
-| Edge code, post, a0, a1, b0, b1 | | 2, 43, 13, 45, 12, 45 | 0, 40, 20, 39, 19, 39 | 3, 49, 14, 43, 13, 43 |
-| Tail trim, vref, duty codes | | 31, 18, 28 | 42, 7, 27 | 22, 26, 30 |
+| Eye height at the sampling edge (mV), extracted driver | >= 70 at slow | 124.7 | 138.9 | 105.1 |
+| Eye width at the slicer reference (UI), extracted driver | >= 0.55 at slow | 0.81 | 0.84 | 0.80 |
+| Energy, slice's own supply (pJ/bit) | <= 34 at tt | 13.5 | 12.0 | 15.1 |
+| Model's eye at the lane's phase (mV), its error (%) | <= 20 % | 122.2, 2.0 | 145.8, 5.0 | 98.7, 6.1 |
+| Edge code, post, a0, a1, b0, b1 | | 2, 43, 13, 45, 12, 45 | 0, 40, 20, 39, 19, 39 | 3, 48, 14, 44, 13, 43 |
+| Tail trim, vref, duty codes | | 31, 19, 28 | 42, 7, 27 | 22, 26, 30 |
 | TX pad 20-80 % edge, victim and neighbours (ps) | | 107, 118, 120 | 104, 102, 101 | 106, 120, 121 |
 | Neighbours' launch after the victim at the TX pads (ps) | 250 | 250 | 257 | 232 |
 | Sampling edge after the mean crossing, offset from tt (ps) | | 255, -3 | 320, 62 | 195, -63 |
-| vref minus the eye centre (mV) | | 0.5 | -2.2 | 0.5 |
+| vref minus the eye centre (mV) | | 2.4 | -2.2 | 0.2 |
 | Driver's extracted wiring on the pad (fF) | | 169 | 169 | 169 |
-| Newton iterations, time points a bit compared | | 261, 65 | 220, 58 | 309, 76 |
-| ngspice CPU seconds a bit compared (benchmark) | | 5.0 | 4.2 | 6.0 |
+| Newton iterations, time points a bit compared | | 258, 64 | 220, 58 | 312, 76 |
+| ngspice CPU seconds a bit compared (benchmark) | | 6.0 | 4.2 | 7.5 |
+
+The lane's cost at fast, 312 Newton iterations a bit compared on the codes of
+the shorter training, misses the project's goal of 309 (the worst schematic
+lane plus 10 %), where the same lane took 309 on the earlier codes. That goal
+stands in signoff/pending.
 
 The forwarded clock has one fixed skew, set at tt, so the sampling edge moves
 with the receiver clock's insertion delay (62 ps later at slow, 63 ps earlier
