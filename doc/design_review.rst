@@ -8,8 +8,9 @@
 The plan of the slice was reviewed before design by reviewers who had no part
 in it. Each finding below was shown with a failing case, and the plan was fixed
 as the row says. No requirement was eased. A finding is marked *run* where the
-named bench or test runs in CI today, and *pending* where the part that covers
-it is not built yet. Every pending finding also stands in signoff/pending.
+named bench or test runs in CI today, or, for a make target outside CI, where
+its recorded result stands in the datasheet, and *pending* where the part that
+covers it is not built yet. Every pending finding also stands in signoff/pending.
 
 1.1 First review
 ----------------
