@@ -148,6 +148,11 @@ Core area (um2)                                                603,306
 Utilisation, fill cells excluded (%)                           43.5
 ==============================================  =============  ==========
 
+The same bench on the logic with the shorter training (commit f105a21) gave
+0 violations, 0.248 and 0.266 ns of setup and hold slack at the slow corner,
+1.263 and 0.107 ns at the fast corner, 16,592 cells, 625,320 um2 of core and
+43.0 % utilisation, in 72.1 CPU minutes and 26 minutes of wall time.
+
 The worst setup path at the slow corner is the RX gearbox's half-period
 path, from the word phase flop on the falling ck250 edge to the enable of
 the 16-bit pair. The LMS taps' freeze path (lms_tap, entry to best_code) is
