@@ -182,3 +182,10 @@ took 66.3 CPU minutes and 23.9 minutes of wall time on 4 threads, 51 of
 them in detailed routing, against the 15 CPU minutes that the plan gave the
 logic bench and the flow together, so the flow is now the longest single run
 of CI.
+
+The whole CI run with the flow, ``bash .ci/run`` in a clean clone of commit
+1d94109 with an empty HOME on 8 cores, took 67 minutes of wall time (4,028
+s) and passed, over the 30 minutes that CI aims at. The flow started 27
+minutes into the sign-off run, after the transistor benches had taken the
+cores, and ran for 32.5 minutes of wall time and 81.4 CPU minutes on 4
+threads, so it alone set the last half hour of the run.
