@@ -13,7 +13,6 @@ import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-FLOW_HOME = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
 FLOW = ROOT / "flow"
 CONFIG = FLOW / "config.mk"
 SDC = FLOW / "biaxo_logic.sdc"
@@ -99,13 +98,14 @@ def tool_paths():
 
 
 def make(work, target, log):
-    command = ["make", "-f", f"{FLOW_HOME}/Makefile", f"DESIGN_CONFIG={CONFIG}",
+    flow_home = os.environ.get("FLOW_HOME", "/opt/orfs/flow")
+    command = ["make", "-f", f"{flow_home}/Makefile", f"DESIGN_CONFIG={CONFIG}",
                f"WORK_HOME={work}", f"NUM_CORES={NUM_CORES}", f"FLOW_VARIANT={VARIANT}"]
     command += [f"{key}={value}" for key, value in tool_paths().items()]
     command.append(target)
 
     # abc writes its scratch files under TMPDIR
-    environment = dict(os.environ, FLOW_HOME=str(FLOW_HOME), TMPDIR="/tmp")
+    environment = dict(os.environ, FLOW_HOME=flow_home, TMPDIR="/tmp")
     with open(log, "w") as handle:
         result = subprocess.run(command, cwd=work, env=environment, stdout=handle,
                                 stderr=subprocess.STDOUT)
@@ -115,7 +115,7 @@ def make(work, target, log):
 
 def timing(work, corner):
     results = work / "results" / PLATFORM / DESIGN / VARIANT
-    lib = FLOW_HOME / "platforms" / PLATFORM / "lib"
+    lib = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow")) / "platforms" / PLATFORM / "lib"
     environment = dict(os.environ, ODB=str(results / "6_final.odb"),
                        SPEF=str(results / "6_final.spef"), LIBERTY=str(lib / LIBERTY[corner]),
                        SDC=str(SDC), TIMING_CORNER=corner)
@@ -171,7 +171,8 @@ def image(work, path):
 
     # the platform's layer colours, copied into the run folder
     layers = work / "sg13g2.lyp"
-    shutil.copyfile(FLOW_HOME / "platforms" / PLATFORM / "sg13g2.lyp", layers)
+    flow_home = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
+    shutil.copyfile(flow_home / "platforms" / PLATFORM / "sg13g2.lyp", layers)
 
     path.unlink(missing_ok=True)
     command = [tool_paths()["KLAYOUT_CMD"], "-zz", "-rd", f"gds={results / '6_final.gds'}",
