@@ -124,3 +124,22 @@ flow:
 
 flow-image:
 	$(PYTHON) flow/flow.py --work build/flow --image doc/img/logic_layout.png
+
+# ------------------------------------------------------------------------------
+# Duty loop with 25 ps more in the cksb path, at slow
+# ------------------------------------------------------------------------------
+# The patched copy and its run folders stay under build/. The results are
+# printed whether or not the duty rows hold, and make then fails on a miss.
+DELAY_COPY := build/dcc-delay
+
+.PHONY: dcc-delay
+dcc-delay:
+	rm -rf $(DELAY_COPY) && mkdir -p $(DELAY_COPY)
+	git ls-files -z | xargs -0 cp --parents -t $(DELAY_COPY)
+	patch -p1 -d $(DELAY_COPY) < tests/cases/rx_clk_cksb_delay.patch
+	cd $(DELAY_COPY) && signoff sim signoff/biaxo.toml dcc --corner slow --at duty_in=42,58; \
+	    status=$$?; \
+	    for point in 42.0 58.0; do \
+	        echo "==== dcc bench at slow, input duty $$point %, cksb path 25 ps slower"; \
+	        cat build/signoff/biaxo.sim.dcc/spec/dcc/slow_duty_in_$$point/command.log || status=1; \
+	    done; exit $$status
