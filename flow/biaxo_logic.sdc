@@ -61,8 +61,8 @@ set_input_delay {*}$rx_word -min 0.0 $bus_inputs
 set ser_outputs [get_ports {ser_d[*]}]
 set tx_outputs  [get_ports {edge_code[*] tail_trim[*] cmp_trim[*] post[*] a0[*] a1[*] b0[*] b1[*]
                             cmp_cal tx_status[*]}]
-set rx_outputs  [get_ports {vref[*] duty[*] trim_even[*] trim_odd[*] trim_err[*] threshold[*] cal
-                            bus_rdata[*] seq_step[*] seq_busy seq_done lock}]
+set rx_outputs  [get_ports {vref[*] duty[*] duty_swap trim_even[*] trim_odd[*] trim_err[*] threshold[*]
+                            cal bus_rdata[*] seq_step[*] seq_busy seq_done lock}]
 set_output_delay {*}$tx_ser  -max 1.0 $ser_outputs
 set_output_delay {*}$tx_ser  -min 0.0 $ser_outputs
 set_output_delay {*}$tx_word -max 2.0 $tx_outputs

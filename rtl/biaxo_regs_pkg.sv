@@ -5,7 +5,7 @@
 package biaxo_regs_pkg;
 
   // rx registers
-  localparam int RX_COUNT = 43;
+  localparam int RX_COUNT = 45;
 
   localparam int RX_CONTROL           = 0;
   localparam int RX_STEPS             = 1;
@@ -29,27 +29,29 @@ package biaxo_regs_pkg;
   localparam int RX_TAIL_TRIM         = 19;
   localparam int RX_CMP_TRIM          = 20;
   localparam int RX_TX_STATUS         = 21;
-  localparam int RX_TRAIN_WORDS       = 22;
-  localparam int RX_LMS_LIMIT         = 23;
-  localparam int RX_LEVEL_LIMIT       = 24;
-  localparam int RX_CAL_SETTLE        = 25;
-  localparam int RX_CAL_VOTES         = 26;
-  localparam int RX_CAL_TIMEOUT       = 27;
-  localparam int RX_LOCK_TIMEOUT      = 28;
-  localparam int RX_VREF_WORDS        = 29;
-  localparam int RX_VREF_STEPS        = 30;
-  localparam int RX_TX_WAIT           = 31;
-  localparam int RX_TX_PATTERN        = 32;
-  localparam int RX_TX_SEED_LOW       = 33;
-  localparam int RX_TX_SEED_HIGH      = 34;
-  localparam int RX_TX_SETTLE         = 35;
-  localparam int RX_TX_VOTES          = 36;
-  localparam int RX_TX_TIMEOUT        = 37;
-  localparam int RX_ERRORS_LOW        = 38;
-  localparam int RX_ERRORS_HIGH       = 39;
-  localparam int RX_BITS_LOW          = 40;
-  localparam int RX_BITS_HIGH         = 41;
-  localparam int RX_LEVELS            = 42;
+  localparam int RX_DUTY_SEARCH       = 22;
+  localparam int RX_TRAIN_WORDS       = 23;
+  localparam int RX_LMS_LIMIT         = 24;
+  localparam int RX_LEVEL_LIMIT       = 25;
+  localparam int RX_CAL_SETTLE        = 26;
+  localparam int RX_CAL_VOTES         = 27;
+  localparam int RX_CAL_TIMEOUT       = 28;
+  localparam int RX_LOCK_TIMEOUT      = 29;
+  localparam int RX_VREF_WORDS        = 30;
+  localparam int RX_VREF_STEPS        = 31;
+  localparam int RX_TX_WAIT           = 32;
+  localparam int RX_TX_PATTERN        = 33;
+  localparam int RX_TX_SEED_LOW       = 34;
+  localparam int RX_TX_SEED_HIGH      = 35;
+  localparam int RX_TX_SETTLE         = 36;
+  localparam int RX_TX_VOTES          = 37;
+  localparam int RX_TX_TIMEOUT        = 38;
+  localparam int RX_ERRORS_LOW        = 39;
+  localparam int RX_ERRORS_HIGH       = 40;
+  localparam int RX_BITS_LOW          = 41;
+  localparam int RX_BITS_HIGH         = 42;
+  localparam int RX_LEVELS            = 43;
+  localparam int RX_DUTY_SETTLE       = 44;
 
   localparam logic [7:0] RX_CONTROL_ADDR      = 8'h0;
   localparam logic [7:0] RX_STEPS_ADDR        = 8'h1;
@@ -73,6 +75,7 @@ package biaxo_regs_pkg;
   localparam logic [7:0] RX_TAIL_TRIM_ADDR    = 8'h1c;
   localparam logic [7:0] RX_CMP_TRIM_ADDR     = 8'h1d;
   localparam logic [7:0] RX_TX_STATUS_ADDR    = 8'h1e;
+  localparam logic [7:0] RX_DUTY_SEARCH_ADDR  = 8'h1f;
   localparam logic [7:0] RX_TRAIN_WORDS_ADDR  = 8'h20;
   localparam logic [7:0] RX_LMS_LIMIT_ADDR    = 8'h21;
   localparam logic [7:0] RX_LEVEL_LIMIT_ADDR  = 8'h22;
@@ -94,6 +97,7 @@ package biaxo_regs_pkg;
   localparam logic [7:0] RX_BITS_LOW_ADDR     = 8'h32;
   localparam logic [7:0] RX_BITS_HIGH_ADDR    = 8'h33;
   localparam logic [7:0] RX_LEVELS_ADDR       = 8'h34;
+  localparam logic [7:0] RX_DUTY_SETTLE_ADDR  = 8'h35;
 
   localparam int RX_CONTROL_START = 0;
   localparam int RX_CONTROL_STOP = 1;
@@ -113,6 +117,7 @@ package biaxo_regs_pkg;
   localparam int RX_STATE_BUSY = 4;
   localparam int RX_STATE_DONE = 5;
   localparam int RX_STATE_LOCK = 6;
+  localparam int RX_STATE_SWAP = 7;
   localparam int RX_STATE_EDGE_LSB = 8;
   localparam int RX_STATE_EDGE_WIDTH = 2;
   localparam int RX_STATE_PASS_LSB = 10;
@@ -171,6 +176,14 @@ package biaxo_regs_pkg;
   localparam int RX_CMP_TRIM_CODE_WIDTH = 6;
   localparam int RX_TX_STATUS_VALUE_LSB = 0;
   localparam int RX_TX_STATUS_VALUE_WIDTH = 8;
+  localparam int RX_DUTY_SEARCH_STRAIGHT_LSB = 0;
+  localparam int RX_DUTY_SEARCH_STRAIGHT_WIDTH = 6;
+  localparam int RX_DUTY_SEARCH_STRAIGHT_RANGE = 6;
+  localparam int RX_DUTY_SEARCH_STRAIGHT_TIMEOUT = 7;
+  localparam int RX_DUTY_SEARCH_SWAPPED_LSB = 8;
+  localparam int RX_DUTY_SEARCH_SWAPPED_WIDTH = 6;
+  localparam int RX_DUTY_SEARCH_SWAPPED_RANGE = 14;
+  localparam int RX_DUTY_SEARCH_SWAPPED_TIMEOUT = 15;
   localparam int RX_TRAIN_WORDS_COUNT_LSB = 0;
   localparam int RX_TRAIN_WORDS_COUNT_WIDTH = 16;
   localparam int RX_LMS_LIMIT_COUNT_LSB = 0;
@@ -217,17 +230,19 @@ package biaxo_regs_pkg;
   localparam int RX_LEVELS_ONE_WIDTH = 7;
   localparam int RX_LEVELS_ZERO_LSB = 8;
   localparam int RX_LEVELS_ZERO_WIDTH = 7;
+  localparam int RX_DUTY_SETTLE_CYCLES_LSB = 0;
+  localparam int RX_DUTY_SETTLE_CYCLES_WIDTH = 8;
 
-  localparam logic [343:0] RX_ADDRESS =
-    {8'h34, 8'h33, 8'h32, 8'h31, 8'h30, 8'h2f, 8'h2e, 8'h2d, 8'h2c, 8'h2b, 8'h2a, 8'h29, 8'h28, 8'h27, 8'h26, 8'h25, 8'h24, 8'h23, 8'h22, 8'h21, 8'h20, 8'h1e, 8'h1d, 8'h1c, 8'h1b, 8'h1a, 8'h19, 8'h18, 8'h17, 8'h16, 8'h15, 8'h14, 8'h13, 8'h12, 8'h11, 8'h10, 8'h06, 8'h05, 8'h04, 8'h03, 8'h02, 8'h01, 8'h00};
-  localparam logic [687:0] RX_RESET =
-    {16'h0000, 16'h0000, 16'h0000, 16'h0000, 16'h0000, 16'h0200, 16'h000f, 16'h0010, 16'h000f, 16'h07ff, 16'h0000, 16'h4000, 16'h0028, 16'h0100, 16'h0400, 16'h1000, 16'h0007, 16'h0010, 16'h0008, 16'h0020, 16'h1000, 16'h0000, 16'h0020, 16'h0020, 16'h0020, 16'h0020, 16'h0020, 16'h0020, 16'h0020, 16'h0000, 16'h0040, 16'h0010, 16'h0020, 16'h0020, 16'h0020, 16'h0020, 16'h0000, 16'h0000, 16'h0000, 16'h0000, 16'h0000, 16'h01ff, 16'h0000};
-  localparam logic [687:0] RX_MASK =
-    {16'h7f7f, 16'hffff, 16'hffff, 16'hffff, 16'hffff, 16'h07ff, 16'h000f, 16'h00ff, 16'h000f, 16'h07ff, 16'h000f, 16'hffff, 16'h003f, 16'hffff, 16'hffff, 16'hffff, 16'h000f, 16'h00ff, 16'h00ff, 16'h03ff, 16'hffff, 16'h00ff, 16'h003f, 16'h003f, 16'h003f, 16'h003f, 16'h003f, 16'h003f, 16'h003f, 16'h0003, 16'h007f, 16'h001f, 16'h003f, 16'h003f, 16'h003f, 16'h003f, 16'h0001, 16'h001f, 16'hffff, 16'h01ff, 16'h1f7f, 16'h01ff, 16'h000f};
-  localparam logic [42:0] RX_IS_RW    = 43'h3fffc00042;
-  localparam logic [42:0] RX_IS_RO    = 43'h7c00020003c;
-  localparam logic [42:0] RX_IS_HW    = 43'h1fff80;
-  localparam logic [42:0] RX_IS_PULSE = 43'h1;
+  localparam logic [359:0] RX_ADDRESS =
+    {8'h35, 8'h34, 8'h33, 8'h32, 8'h31, 8'h30, 8'h2f, 8'h2e, 8'h2d, 8'h2c, 8'h2b, 8'h2a, 8'h29, 8'h28, 8'h27, 8'h26, 8'h25, 8'h24, 8'h23, 8'h22, 8'h21, 8'h20, 8'h1f, 8'h1e, 8'h1d, 8'h1c, 8'h1b, 8'h1a, 8'h19, 8'h18, 8'h17, 8'h16, 8'h15, 8'h14, 8'h13, 8'h12, 8'h11, 8'h10, 8'h06, 8'h05, 8'h04, 8'h03, 8'h02, 8'h01, 8'h00};
+  localparam logic [719:0] RX_RESET =
+    {16'h0020, 16'h0000, 16'h0000, 16'h0000, 16'h0000, 16'h0000, 16'h0200, 16'h000f, 16'h0010, 16'h000f, 16'h07ff, 16'h0000, 16'h4000, 16'h0028, 16'h0100, 16'h0400, 16'h1000, 16'h0007, 16'h0010, 16'h0008, 16'h0020, 16'h1000, 16'h0000, 16'h0000, 16'h0020, 16'h0020, 16'h0020, 16'h0020, 16'h0020, 16'h0020, 16'h0020, 16'h0000, 16'h0040, 16'h0010, 16'h0020, 16'h0020, 16'h0020, 16'h0020, 16'h0000, 16'h0000, 16'h0000, 16'h0000, 16'h0000, 16'h01ff, 16'h0000};
+  localparam logic [719:0] RX_MASK =
+    {16'h00ff, 16'h7f7f, 16'hffff, 16'hffff, 16'hffff, 16'hffff, 16'h07ff, 16'h000f, 16'h00ff, 16'h000f, 16'h07ff, 16'h000f, 16'hffff, 16'h003f, 16'hffff, 16'hffff, 16'hffff, 16'h000f, 16'h00ff, 16'h00ff, 16'h03ff, 16'hffff, 16'hffff, 16'h00ff, 16'h003f, 16'h003f, 16'h003f, 16'h003f, 16'h003f, 16'h003f, 16'h003f, 16'h0003, 16'h007f, 16'h001f, 16'h003f, 16'h003f, 16'h003f, 16'h003f, 16'h0001, 16'h001f, 16'hffff, 16'h01ff, 16'h1fff, 16'h01ff, 16'h000f};
+  localparam logic [44:0] RX_IS_RW    = 45'h107fff800042;
+  localparam logic [44:0] RX_IS_RO    = 45'hf800060003c;
+  localparam logic [44:0] RX_IS_HW    = 45'h1fff80;
+  localparam logic [44:0] RX_IS_PULSE = 45'h1;
 
   // tx registers
   localparam int TX_COUNT = 16;

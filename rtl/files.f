@@ -12,6 +12,7 @@ word_phase.sv
 tx_gearbox.sv
 rx_gearbox.sv
 trim_search.sv
+duty_search.sv
 tx_calibration.sv
 relay_slave.sv
 relay_master.sv

@@ -14,6 +14,7 @@ module rx_logic
 
   output logic [4:0]  vref,
   output logic [5:0]  duty,
+  output logic        duty_swap,
   output logic [5:0]  trim_even,
   output logic [5:0]  trim_odd,
   output logic [5:0]  trim_err,
@@ -81,6 +82,9 @@ module rx_logic
   logic [3:0]             ones_even;
   logic [3:0]             ones_odd;
   logic [3:0]             ones_err;
+  logic [5:0]             duty_straight;
+  logic [5:0]             duty_swapped;
+  logic [3:0]             duty_flags;
   logic                   sequence_cal;
   logic                   threshold_reset;
 
@@ -177,7 +181,7 @@ module rx_logic
     assign hw_value[i*16 +: 16] = hw[i];
   end
 
-  assign hw[RX_STATE]       = {3'd0, passes, edge_code, 1'b0, lock, seq_done, seq_busy, seq_step};
+  assign hw[RX_STATE]       = {3'd0, passes, edge_code, duty_swap, lock, seq_done, seq_busy, seq_step};
   assign hw[RX_PASSED]      = {7'd0, passed};
   assign hw[RX_STATUS]      = status;
   assign hw[RX_STATUS2]     = {11'd0, relay_timeout, status2};
@@ -196,6 +200,7 @@ module rx_logic
   assign hw[RX_TAIL_TRIM]   = mirror[TX_TAIL_TRIM_ADDR*16 +: 16];
   assign hw[RX_CMP_TRIM]    = mirror[TX_CMP_TRIM_ADDR*16 +: 16];
   assign hw[RX_TX_STATUS]   = mirror[TX_STATUS_ADDR*16 +: 16];
+  assign hw[RX_DUTY_SEARCH] = {duty_flags[3:2], duty_swapped, duty_flags[1:0], duty_straight};
   assign hw[RX_ERRORS_LOW]  = errors[15:0];
   assign hw[RX_ERRORS_HIGH] = errors[31:16];
   assign hw[RX_BITS_LOW]    = bits[15:0];
@@ -364,14 +369,30 @@ module rx_logic
     .timeout_error (engine_timeout[2])
   );
 
-  // A larger duty code lengthens the high time, and duty_q is 1 above 50 %
-  trim_search u_duty (
-    .clk (ck125), .rst_n (rst125_n), .start (engine_start[3]), .abort (engine_abort), .rising (1'b1),
-    .settle (value[RX_CAL_SETTLE*16 +: 8]), .votes (value[RX_CAL_VOTES*16 +: 4]),
-    .timeout (value[RX_CAL_TIMEOUT*16 +: 16]), .ones ({3'd0, duty_q_sync}), .total (4'd1),
-    .load (strobe[RX_DUTY]), .load_code (bus_wdata[5:0]), .code (duty),
-    .busy (engine_busy[3]), .done (), .range_error (engine_range[3]),
-    .timeout_error (engine_timeout[3])
+  // The duty code is searched with the detector straight and then swapped,
+  // and the rounded mean of the two codes cancels the detector's offset.
+  duty_search u_duty (
+    .clk              (ck125),
+    .rst_n            (rst125_n),
+    .start            (engine_start[3]),
+    .abort            (engine_abort),
+    .settle           (value[RX_DUTY_SETTLE*16 +: 8]),
+    .votes            (value[RX_CAL_VOTES*16 +: 4]),
+    .timeout          (value[RX_CAL_TIMEOUT*16 +: 16]),
+    .q                (duty_q_sync),
+    .load             (strobe[RX_DUTY]),
+    .load_code        (bus_wdata[5:0]),
+    .code             (duty),
+    .swap             (duty_swap),
+    .straight_code    (duty_straight),
+    .straight_range   (duty_flags[0]),
+    .straight_timeout (duty_flags[1]),
+    .swapped_code     (duty_swapped),
+    .swapped_range    (duty_flags[2]),
+    .swapped_timeout  (duty_flags[3]),
+    .busy             (engine_busy[3]),
+    .range_error      (engine_range[3]),
+    .timeout_error    (engine_timeout[3])
   );
 
   // ------------------------------------------------------------------------------

@@ -47,7 +47,7 @@ module biaxo_bench #(
   logic [4:0]  vref;
   logic [5:0]  duty, trim_even, trim_odd, trim_err;
   logic [6:0]  threshold;
-  logic        cal;
+  logic        cal, duty_swap;
   logic [15:0] bus_rdata;
   logic [3:0]  seq_step;
   logic        seq_busy, seq_done, lock;
@@ -57,7 +57,7 @@ module biaxo_bench #(
   // codes in one read each, in the order of the bench's tables
   logic [49:0] tx_codes;
   logic [37:0] rx_codes;
-  logic [8:0]  flags;
+  logic [9:0]  flags;
 
   // The tail's trimmed code as the TX engine holds it; the tail pins drop 28
   // codes below it while the TX holds the line at its data level.
@@ -66,7 +66,7 @@ module biaxo_bench #(
   assign tail_register = dut.u_tx.tail_code;
   assign tx_codes = {edge_code, tail_trim, cmp_trim, post, a0, a1, b0, b1};
   assign rx_codes = {vref, duty, trim_even, trim_odd, trim_err, threshold};
-  assign flags    = {cal, cmp_cal, lock, seq_done, seq_busy, seq_step};
+  assign flags    = {duty_swap, cal, cmp_cal, lock, seq_done, seq_busy, seq_step};
 
   // ------------------------------------------------------------------------------
   // Deserialiser queue

@@ -1,6 +1,7 @@
 # ==============================================================================
 # logic_bench.py  cocotb run of the logic with the model answering
 # ==============================================================================
+import collections
 import json
 import os
 import tomllib
@@ -17,13 +18,17 @@ RESET_CYCLES = 20
 AFTER_RESET_CYCLES = 16
 POLL_WORDS = 32
 SETTINGS_CYCLES = 256
+# The detector answers for the duty code and swap of 25 answers (200 ns)
+# before, the longest that its decision may take to follow a change.
+DETECTOR_DELAY = 25
 
 # packed as in biaxo_bench.sv, most significant first
 TX_CODES = (("edge", 2), ("tail_trim", 6), ("cmp_trim", 6), ("post", 6), ("a0", 6), ("a1", 6),
             ("b0", 6), ("b1", 6))
 RX_CODES = (("vref", 5), ("duty", 6), ("trim_even", 6), ("trim_odd", 6), ("trim_err", 6),
             ("threshold", 7))
-FLAGS = (("cal", 1), ("cmp_cal", 1), ("lock", 1), ("done", 1), ("busy", 1), ("step", 4))
+FLAGS = (("swap", 1), ("cal", 1), ("cmp_cal", 1), ("lock", 1), ("done", 1), ("busy", 1),
+         ("step", 4))
 TRIMS = ("tail_trim", "cmp_trim", "trim_even", "trim_odd", "trim_err", "duty", "vref")
 
 
@@ -70,7 +75,8 @@ class Bench:
         self.lane = model.Lane(params, coupling=options["coupling"],
                                duty_in_pct=options["duty_in_pct"], seed=options["seed"],
                                comparator_offset_mv=options["comparator_offset_mv"],
-                               sampler_offset_mv=options["sampler_offset_mv"])
+                               sampler_offset_mv=options["sampler_offset_mv"],
+                               duty_trip_pct=options["duty_trip_pct"])
         self.neighbours = harness.Neighbours()
         self.registers = tomllib.loads(Path(settings["registers"]).read_text())
 
@@ -87,6 +93,8 @@ class Bench:
         self.mode_words = {}
         self.trace = ChangeTrace(harness.TRACED)
         self.trims = ChangeTrace(TRIMS)
+        self.detector = ChangeTrace(("duty", "swap"))
+        self.held = collections.deque(maxlen=DETECTOR_DELAY + 1)
         self.steps = []
         self.modes = []
         self.limit_reached = False
@@ -157,6 +165,7 @@ class Bench:
         codes.update(unpack(dut.rx_codes.value.to_unsigned(), RX_CODES))
         self.flags = unpack(dut.flags.value.to_unsigned(), FLAGS)
         codes["cal"] = self.flags["cal"]
+        codes["swap"] = self.flags["swap"]
         self.codes = codes
 
     async def answer(self):
@@ -176,7 +185,10 @@ class Bench:
                 codes, flags = self.codes, self.flags
                 dut.cmp_dec.value = self.lane.comparator(codes["tail_trim"], codes["cmp_trim"],
                                                          flags["cmp_cal"])
-                dut.duty_q.value = self.lane.duty_detector(codes["duty"])
+                self.held.append((codes["duty"], codes["swap"]))
+                if len(self.held) == self.held.maxlen:
+                    dut.duty_q.value = self.lane.duty_detector(*self.held[0])
+                self.detector.add(ui, codes)
                 self.trace.add(ui, codes)
                 # the trims trace follows the engines' codes, not the pins
                 self.trims.add(ui, dict(codes, tail_trim=dut.tail_register.value.to_unsigned()))
@@ -219,7 +231,7 @@ class Bench:
             if register["access"] != "pulse":
                 values[register["name"]] = await self.read(register["address"])
         status = {}
-        for name in ("STATE", "PASSED", "STATUS", "STATUS2"):
+        for name in ("STATE", "PASSED", "STATUS", "STATUS2", "DUTY_SEARCH"):
             for field in next(r for r in self.registers["rx"] if r["name"] == name)["fields"]:
                 status[f"{name}.{field['name']}"] = bits_of(values[name], field["bits"])
         for field in next(r for r in self.registers["tx"] if r["name"] == "STATUS")["fields"]:
@@ -249,6 +261,7 @@ class Bench:
             "mode_words":    self.mode_words,
             "trace":         self.trace.table(),
             "trims":         self.trims.table(),
+            "detector":      self.detector.table(),
             "steps":         self.steps,
             "modes":         self.modes,
         }
