@@ -35,6 +35,14 @@ MID = 32
 # beyond the trims' reach by half their range again
 BEYOND_RANGE = 1.5
 PHASES_PS = (0, 1300, 4000, 6700, 7990)
+# detector offsets (% of duty) and the input duties they are run at
+DUTY_OFFSETS_PCT = (3.0, -3.0)
+DUTY_INPUTS_PCT = (42.0, 58.0)
+# a detector 5 % low at 42 % input, whose straight search runs out at code 63
+RANGE_OFFSET_PCT = -5.0
+RANGE_INPUT_PCT = 42.0
+# a time-out within a few codes of each search, whose codes then lie either side of 32
+TIMEOUT_CYCLES = 200
 TX_STEPS = ["CMP", "TAIL"]
 SAMPLERS = ("even", "odd", "err")
 
@@ -66,6 +74,18 @@ def cases(params):
         ("duty_42", "calibration", {"duty_in_pct": 42.0, "steps": ["DUTY"]}, check_duty),
         ("duty_58", "calibration", {"duty_in_pct": 58.0, "steps": ["DUTY"]}, check_duty),
     ]
+    for offset in DUTY_OFFSETS_PCT:
+        for duty_in in DUTY_INPUTS_PCT:
+            sign = "plus" if offset > 0 else "minus"
+            table.append((f"duty_offset_{sign}{abs(offset):g}_{duty_in:g}", "calibration",
+                          {"duty_in_pct": duty_in, "duty_trip_pct": offset_trips(offset),
+                           "steps": ["DUTY"]}, check_duty))
+    table.append(("duty_search_range", "calibration",
+                  {"duty_in_pct": RANGE_INPUT_PCT, "duty_trip_pct": offset_trips(RANGE_OFFSET_PCT),
+                   "steps": ["DUTY"]}, check_duty_range))
+    table.append(("duty_search_timeout", "calibration",
+                  {"duty_in_pct": 50.0, "duty_trip_pct": offset_trips(3.0), "steps": ["DUTY"],
+                   "registers": {"CAL_TIMEOUT": TIMEOUT_CYCLES}}, check_duty_timeout))
     for phase in PHASES_PS:
         table.append((f"tx_phase_{phase}", "calibration", {"phase_ps": phase, "steps": TX_STEPS},
                       check_tx_steps))
@@ -105,6 +125,39 @@ def decision_curve(decide, coarse=COARSE, fine=FINE):
     for code in range(max(0, edge - REACH), min(64, edge + REACH + 1)):
         ones[code] = np.mean([decide(code) for _ in range(fine)])
     return ones
+
+
+def offset_trips(offset_pct):
+    """Detector trips (straight, swapped) of a detector that reads offset_pct high."""
+    return [50.0 - offset_pct, 50.0 + offset_pct]
+
+
+def chopped_search(decide, start=MID, top=63):
+    """Codes at which the logic's straight and swapped duty searches end.
+
+    decide(code, swap) is the detector's decision without noise. Each search
+    starts at `start`, steps the way its first decision gives (down on a 1
+    with swap low, up on a 1 with swap high) until a decision differs from the
+    first, and stops at an end code with its range flag. Returns
+    {"straight": (code, range), "swapped": (code, range), "duty": rounded mean}.
+    """
+    ends = {}
+    for name, swap in (("straight", 0), ("swapped", 1)):
+        code = start
+        first = decide(code, swap)
+        if first not in (0, 1):
+            raise BenchError(f"detector decision {first!r} at code {code} is not 0 or 1")
+        up = bool(first) == bool(swap)
+        while True:
+            if decide(code, swap) != first:
+                ends[name] = (code, False)
+                break
+            if (up and code == top) or (not up and code == 0):
+                ends[name] = (code, True)
+                break
+            code += 1 if up else -1
+    ends["duty"] = (ends["straight"][0] + ends["swapped"][0] + 1) // 2
+    return ends
 
 
 def lane_of(params, options):
@@ -291,11 +344,82 @@ def duty_misses(context, result):
     return []
 
 
+def expected_search(context, result):
+    options = result["options"]
+    lane = model.Lane(context["params"], duty_in_pct=options["duty_in_pct"],
+                      duty_trip_pct=options["duty_trip_pct"])
+    return chopped_search(lane.duty_detector)
+
+
+def search_misses(context, result, expected):
+    """Both searches' codes and flags, the kept mean and the swap's course."""
+    status, codes = result["status"], result["codes"]
+    misses = []
+    for name in ("straight", "swapped"):
+        code, at_end = expected[name]
+        field = f"DUTY_SEARCH.{name.upper()}"
+        if status.get(field) != code:
+            misses.append(f"{name} search ended at {status.get(field)}, the model's at {code}")
+        if status.get(f"{field}_RANGE") != int(at_end):
+            misses.append(f"{name} search range flag {status.get(f'{field}_RANGE')}, "
+                          f"expected {int(at_end)}")
+        if status.get(f"{field}_TIMEOUT") != 0:
+            misses.append(f"{name} search timed out")
+    mean = (status.get("DUTY_SEARCH.STRAIGHT", 0) + status.get("DUTY_SEARCH.SWAPPED", 0) + 1) // 2
+    if codes["duty"] != mean or codes["duty"] != expected["duty"]:
+        misses.append(f"duty code {codes['duty']} is not the rounded mean {mean} of the searches "
+                      f"(model {expected['duty']})")
+
+    at_end = expected["straight"][1] or expected["swapped"][1]
+    if status.get("STATUS.DUTY_RANGE") != int(at_end):
+        misses.append(f"STATUS.DUTY_RANGE {status.get('STATUS.DUTY_RANGE')}, expected {int(at_end)}")
+    others = [name for name in flags_clear(status) if name != "STATUS.DUTY_RANGE"]
+    misses += [f"{name} set" for name in others]
+    failed = passed(status, context["registers"], ["DUTY"])
+    if at_end and not failed:
+        misses.append("duty step passed with a search at an end code")
+    elif not at_end:
+        misses += failed
+
+    swaps = [value for k, value in enumerate(result["detector"]["swap"])
+             if k == 0 or value != result["detector"]["swap"][k - 1]]
+    if swaps != [0, 1, 0] or status.get("STATE.SWAP") != 0:
+        misses.append(f"duty_swap ran {swaps}, not low, high and low again")
+    return misses
+
+
 def check_duty(context, result):
-    status = result["status"]
-    misses = passed(status, context["registers"], ["DUTY"])
-    misses += flags_clear(status)
-    return misses + duty_misses(context, result)
+    """Searches as on the model, their mean within the tolerance of 50 % at the pins."""
+    return search_misses(context, result, expected_search(context, result)) + \
+        duty_misses(context, result)
+
+
+def check_duty_timeout(context, result):
+    """Both searches cut short on their way, and their mean kept with the time-out flag."""
+    status, codes = result["status"], result["codes"]
+    expected = expected_search(context, result)
+    misses = flags_set(status, ["STATUS.DUTY_TIMEOUT", "DUTY_SEARCH.STRAIGHT_TIMEOUT",
+                                "DUTY_SEARCH.SWAPPED_TIMEOUT"])
+    found = {}
+    for name in ("straight", "swapped"):
+        end = expected[name][0]
+        found[name] = status.get(f"DUTY_SEARCH.{name.upper()}", -1)
+        if not min(MID, end) < found[name] < max(MID, end):
+            misses.append(f"{name} search stopped at {found[name]}, not between {MID} and {end}")
+    mean = (found["straight"] + found["swapped"] + 1) // 2
+    if codes["duty"] != mean:
+        misses.append(f"duty code {codes['duty']} is not the rounded mean {mean} of the searches")
+    if not passed(status, context["registers"], ["DUTY"]):
+        misses.append("duty step passed after a time-out")
+    return misses
+
+
+def check_duty_range(context, result):
+    """The mean is kept, and the range flag set, where one search ends at an end code."""
+    expected = expected_search(context, result)
+    if not (expected["straight"][1] or expected["swapped"][1]):
+        return ["the case's detector leaves both searches inside the range on the model"]
+    return search_misses(context, result, expected)
 
 
 # ------------------------------------------------------------------------------
@@ -352,6 +476,11 @@ def main():
     for name, _, _, _ in table:
         for miss in misses.get(name, []):
             print(f"miss: {name}: {miss}")
+    params = model.load_params(args.params)
+    for name, _, options, _ in table:
+        result = results[name][0]
+        if "duty_in_pct" in options and result is not None:
+            print(f"duty: {duty_line(params, result)}  ({name})")
     print(f"failed: {' '.join(misses) if misses else 'none'}")
     print(f"failures = {len(misses)}")
     print(f"cases = {len(table)}")
@@ -367,6 +496,20 @@ def main():
         if bringup is None or not bringup.get("training"):
             raise BenchError("no bring-up trace to plot")
         plot_training(bringup, Path(args.plot))
+
+
+def duty_line(params, result):
+    """Input, trips, both searches, the kept code and its pin duty on the model."""
+    options, status = result["options"], result["status"]
+    code = result["codes"]["duty"]
+    pins = model.slice_of(params).duty_pct(code, options["duty_in_pct"])
+    straight, swapped = (f"{status.get(f'DUTY_SEARCH.{name}')}"
+                         f"{' at the end' if status.get(f'DUTY_SEARCH.{name}_RANGE') else ''}"
+                         for name in ("STRAIGHT", "SWAPPED"))
+    trips = ", ".join(f"{trip:g}" for trip in options["duty_trip_pct"])
+    return (f"input {options['duty_in_pct']:g} %, trips ({trips}) %, straight {straight}, "
+            f"swapped {swapped}, kept {code}, pins {pins:.2f} %, "
+            f"range {status.get('STATUS.DUTY_RANGE')}, timeout {status.get('STATUS.DUTY_TIMEOUT')}")
 
 
 def plot_training(result, path):

@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from biaxo import prbs
+from biaxo import model, prbs
 
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl"
@@ -34,6 +34,7 @@ LATENCY_WORDS = 4
 OPTIONS = {
     "coupling":             1.0,
     "duty_in_pct":          50.0,
+    "duty_trip_pct":        [50.0, 50.0],
     "seed":                 1,
     "comparator_offset_mv": None,
     "sampler_offset_mv":    None,
@@ -287,6 +288,10 @@ def case_options(case, options):
         raise HarnessError(f"phase_ps {settings['phase_ps']} lies outside 0 to {CK125_PS - 1}")
     if int(settings["max_cycles"]) <= 0 or int(settings["data_bits"]) <= 0:
         raise HarnessError("max_cycles and data_bits must be positive")
+    try:
+        settings["duty_trip_pct"] = list(model.duty_trips(settings["duty_trip_pct"]))
+    except ValueError as error:
+        raise HarnessError(str(error)) from None
     return settings
 
 
@@ -425,3 +430,74 @@ def training(result, states):
         "band":         settled_band(trace, last_start, end),
         "stops":        [dict(result["codes"], **stop) for stop in stop_points(trace, converged, end)],
     }
+
+
+# ------------------------------------------------------------------------------
+# Duty step alone
+# ------------------------------------------------------------------------------
+def duty_step(params, folder, duty_in_pct, duty_trip_pct=(50.0, 50.0), **options):
+    """Run the logic's duty step alone on the model and return its codes and flags.
+
+    params is a model parameter file or a parameter dict (written to
+    folder/model_params.json), duty_in_pct the input duty (%) of rx_clk, and
+    duty_trip_pct the detector's trips (straight, swapped) in pin duty (%),
+    (50 - o, 50 + o) for a detector that reads o % high. Further options are
+    those of run(), for example seed, registers or max_cycles. The answer:
+
+        duty              final duty code, the rounded mean of the two searches
+        straight          code where the search with duty_swap low ended
+        swapped           code where the search with duty_swap high ended
+        straight_range, straight_timeout, swapped_range, swapped_timeout
+                          each search's own flags (DUTY_SEARCH)
+        range, timeout    STATUS.DUTY_RANGE and STATUS.DUTY_TIMEOUT
+        passed            PASSED.DUTY, set when neither flag is
+        pin_duty_pct      the model's pin duty at the final code
+        result            the whole result of run()
+
+    For example, duty_step("build/model/slow/model_params.json", "build/dcc/42",
+    42.0, (47.0, 53.0)) searches a 42 % input with a detector 3 % high. A run
+    that fails, or in which the duty step did not run, raises HarnessError.
+    """
+    folder = Path(folder)
+    if isinstance(params, dict):
+        folder.mkdir(parents=True, exist_ok=True)
+        params_path = folder / "model_params.json"
+        params_path.write_text(json.dumps(params, indent=1) + "\n")
+    else:
+        params_path = Path(params)
+    if "steps" in options:
+        raise HarnessError("the duty step runs alone, so steps is not an option here")
+    result = run(params_path, folder, "calibration", duty_in_pct=duty_in_pct,
+                 duty_trip_pct=list(duty_trip_pct), steps=["DUTY"], **options)
+
+    states = sequencer_states((RTL / "rx_sequencer.sv").read_text())
+    if states.get("S_DUTY") not in [step for _, step in result["steps"]]:
+        raise HarnessError(f"the duty step did not run, see {folder / 'sim.log'}")
+    status = result["status"]
+    wanted = ("STATUS.DUTY_RANGE", "STATUS.DUTY_TIMEOUT", "PASSED.STEPS", "DUTY_SEARCH.STRAIGHT",
+              "DUTY_SEARCH.SWAPPED", "DUTY_SEARCH.STRAIGHT_RANGE", "DUTY_SEARCH.STRAIGHT_TIMEOUT",
+              "DUTY_SEARCH.SWAPPED_RANGE", "DUTY_SEARCH.SWAPPED_TIMEOUT")
+    missing = [name for name in wanted if name not in status]
+    if missing:
+        raise HarnessError(f"the result lacks {', '.join(missing)}")
+    if result["registers"].get("DUTY") != result["codes"]["duty"]:
+        raise HarnessError(f"DUTY reads {result['registers'].get('DUTY')}, "
+                           f"the pins carry {result['codes']['duty']}")
+
+    registers = tomllib.loads((RTL / "registers.toml").read_text())
+    code = result["codes"]["duty"]
+    return {
+        "duty":             code,
+        "straight":         status["DUTY_SEARCH.STRAIGHT"],
+        "swapped":          status["DUTY_SEARCH.SWAPPED"],
+        "straight_range":   status["DUTY_SEARCH.STRAIGHT_RANGE"],
+        "straight_timeout": status["DUTY_SEARCH.STRAIGHT_TIMEOUT"],
+        "swapped_range":    status["DUTY_SEARCH.SWAPPED_RANGE"],
+        "swapped_timeout":  status["DUTY_SEARCH.SWAPPED_TIMEOUT"],
+        "range":            status["STATUS.DUTY_RANGE"],
+        "timeout":          status["STATUS.DUTY_TIMEOUT"],
+        "passed":           int(bool(status["PASSED.STEPS"] & step_mask(["DUTY"], registers))),
+        "pin_duty_pct":     model.slice_of(model.load_params(params_path)).duty_pct(code, duty_in_pct),
+        "result":           result,
+    }
+

@@ -354,6 +354,20 @@ class Slice:
         return PERIOD * self.duty_pct(codes["duty"], duty_in) / 100 - UI
 
 
+def duty_trips(values):
+    """Pin duty (%) at which the detector toggles with swap low and with swap high.
+
+    A detector that reads the spacing o % high trips at (50 - o, 50 + o).
+    """
+    try:
+        trips = tuple(float(value) for value in values)
+    except (TypeError, ValueError):
+        raise ValueError(f"duty trips must be two numbers, got {values!r}") from None
+    if len(trips) != 2 or not all(0.0 < trip < 100.0 for trip in trips):
+        raise ValueError(f"duty trips must be two duties between 0 and 100 %, got {values!r}")
+    return trips
+
+
 def _interpolate(code, codes, values):
     """Piecewise linear in the code, straight-line extension past the table's ends."""
     if codes[0] <= code <= codes[-1]:
@@ -472,9 +486,11 @@ class Lane:
     HISTORY = POST + 2
 
     def __init__(self, params, *, coupling=1.0, duty_in_pct=50.0, seed=1,
-                 comparator_offset_mv=None, sampler_offset_mv=None, skew=NEIGHBOUR_SKEW):
+                 comparator_offset_mv=None, sampler_offset_mv=None, skew=NEIGHBOUR_SKEW,
+                 duty_trip_pct=(50.0, 50.0)):
         self.slice = Slice(params, coupling, skew)
         self.duty_in = float(duty_in_pct)
+        self.duty_trips = duty_trips(duty_trip_pct)
         self.rng = np.random.default_rng(seed)
         tail = params["tail"]
         self.comparator_offset = (tail["comparator_offset_mv"] if comparator_offset_mv is None
@@ -505,8 +521,13 @@ class Lane:
         drop = self.slice.tail_ma(tail_trim) * 1e-3 * tail["replica_ohm"]
         return int(drop - tail["reference_drop_mv"] * 1e-3 + self.comparator_offset + trim + noise > 0)
 
-    def duty_detector(self, duty):
-        return int(self.slice.duty_pct(duty, self.duty_in) > 50.0)
+    def duty_detector(self, duty, swap=0):
+        """rx_dutydet: 1 above its straight trip, or with swap high below its swapped trip."""
+        pins = self.slice.duty_pct(duty, self.duty_in)
+        straight, swapped = self.duty_trips
+        if swap not in (0, 1):
+            raise ValueError(f"swap must be 0 or 1, got {swap!r}")
+        return int(pins < swapped) if swap else int(pins > straight)
 
     def _phases(self, codes):
         key = (codes["edge"], codes["post"], codes["duty"])

@@ -260,6 +260,9 @@ TT = Path(__file__).resolve().parent / "cases" / "model_tt.json"
     ("bringup", {"phase": 100}),
     ("bringup", {"phase_ps": 8000}),
     ("bringup", {"max_cycles": 0}),
+    ("calibration", {"duty_trip_pct": [50.0]}),
+    ("calibration", {"duty_trip_pct": ["high", 53.0]}),
+    ("calibration", {"duty_trip_pct": [47.0, 153.0]}),
 ])
 def test_bad_case_fails(tmp_path, case, options):
     with pytest.raises(HarnessError):
@@ -281,6 +284,21 @@ def test_garbled_parameter_file_fails(tmp_path):
 def test_cycle_limit_fails(tmp_path):
     with pytest.raises(HarnessError, match="ended early"):
         harness.run(TT, tmp_path, "bringup", max_cycles=200)
+
+
+def test_duty_step_alone_with_an_offset_detector(tmp_path):
+    found = harness.duty_step(TT, tmp_path, 42.0, (47.0, 53.0))
+    # the straight search stops past 47 %, the swapped one past 53 %, and the
+    # mean lands at the code that the ideal detector finds
+    assert (found["straight"], found["swapped"], found["duty"]) == (43, 59, 51)
+    assert (found["range"], found["timeout"], found["passed"]) == (0, 0, 1)
+    assert found["straight_range"] == found["swapped_range"] == 0
+    assert 48.0 < found["pin_duty_pct"] < 52.0
+
+
+def test_duty_step_refuses_other_steps(tmp_path):
+    with pytest.raises(HarnessError, match="alone"):
+        harness.duty_step(TT, tmp_path, 42.0, steps=["EVEN"])
 
 
 def test_reset_leaves_no_unknown_output(tmp_path):
@@ -368,3 +386,99 @@ def test_sampler_range_case_on_known_results(script):
     assert "STATUS.EVEN_RANGE" in misses
     assert "trim_even ended at 1, not 63" in misses
     assert any("jumped" in miss for miss in misses)
+
+
+# ------------------------------------------------------------------------------
+# Chopped duty search
+# ------------------------------------------------------------------------------
+def linear_detector(straight_trip, swapped_trip):
+    """Detector on pins of 40 % + code / 4."""
+    def decide(code, swap):
+        pins = 40.0 + code / 4
+        return int(pins < swapped_trip) if swap else int(pins > straight_trip)
+    return decide
+
+
+@pytest.mark.parametrize("trips, straight, swapped, duty", [
+    ((50.0, 50.0), (41, False), (40, False), 41),   # code 40 gives exactly 50 %, below neither
+    ((47.0, 53.0), (28, False), (52, False), 40),
+    ((53.0, 47.0), (53, False), (27, False), 40),
+    ((56.0, 44.0), (63, True), (15, False), 39),    # straight never trips: range, mean kept
+    ((37.0, 63.0), (0, True), (63, True), 32),
+])
+def test_chopped_search_on_a_known_detector(script, trips, straight, swapped, duty):
+    found = script.chopped_search(linear_detector(*trips))
+    assert found == {"straight": straight, "swapped": swapped, "duty": duty}
+
+
+def test_chopped_search_needs_decisions_of_0_or_1(script):
+    with pytest.raises(script.BenchError):
+        script.chopped_search(lambda code, swap: 2)
+
+
+def test_offset_trips_sign(script):
+    assert script.offset_trips(3.0) == [47.0, 53.0]
+    assert script.offset_trips(-3.0) == [53.0, 47.0]
+
+
+def duty_result(straight, swapped, duty, range_flags=(0, 0), swaps=(0, 1, 0), passed_duty=1):
+    status = {"DUTY_SEARCH.STRAIGHT": straight, "DUTY_SEARCH.SWAPPED": swapped,
+              "DUTY_SEARCH.STRAIGHT_RANGE": range_flags[0], "DUTY_SEARCH.SWAPPED_RANGE": range_flags[1],
+              "DUTY_SEARCH.STRAIGHT_TIMEOUT": 0, "DUTY_SEARCH.SWAPPED_TIMEOUT": 0,
+              "STATUS.DUTY_RANGE": int(any(range_flags)), "STATUS.DUTY_TIMEOUT": 0,
+              "STATE.SWAP": 0, "PASSED.STEPS": passed_duty << 5}
+    return {"status": status, "codes": {"duty": duty},
+            "detector": {"duty": [32] * len(swaps), "swap": list(swaps)}}
+
+
+STEPS = {"registers": {"STEPS": [{"name": name, "bits": str(k)} for k, name in
+                                 enumerate(["CMP", "TAIL", "EVEN", "ODD", "ERR", "DUTY",
+                                            "TRAIN", "VREF", "DATA"])]}}
+
+
+def test_search_misses_on_known_results(script):
+    inside = {"straight": (28, False), "swapped": (52, False), "duty": 40}
+    assert script.search_misses(STEPS, duty_result(28, 52, 40), inside) == []
+    # the straight search's code kept in place of the mean, in either order
+    assert any("rounded mean" in miss
+               for miss in script.search_misses(STEPS, duty_result(28, 52, 28), inside))
+    assert any("swapped search ended" in miss
+               for miss in script.search_misses(STEPS, duty_result(52, 28, 40), inside))
+    # swap never raised, or raised twice
+    for swaps in ((0,), (0, 1, 0, 1, 0)):
+        assert any("duty_swap" in miss
+                   for miss in script.search_misses(STEPS, duty_result(28, 52, 40, swaps=swaps), inside))
+
+
+def test_search_misses_at_a_range_end(script):
+    ended = {"straight": (63, True), "swapped": (15, False), "duty": 39}
+    good = duty_result(63, 15, 39, range_flags=(1, 0), passed_duty=0)
+    assert script.search_misses(STEPS, good, ended) == []
+    unflagged = duty_result(63, 15, 39, passed_duty=0)
+    misses = script.search_misses(STEPS, unflagged, ended)
+    assert any("STATUS.DUTY_RANGE" in miss for miss in misses)
+    assert any("straight search range flag" in miss for miss in misses)
+    passed = duty_result(63, 15, 39, range_flags=(1, 0), passed_duty=1)
+    assert "duty step passed with a search at an end code" in script.search_misses(STEPS, passed, ended)
+
+
+
+def test_timeout_check_on_known_results(script, monkeypatch):
+    monkeypatch.setattr(script, "expected_search", lambda context, result: {
+        "straight": (20, False), "swapped": (37, False), "duty": 29})
+
+    def cut(straight, swapped, duty, passed_duty=0):
+        result = duty_result(straight, swapped, duty, passed_duty=passed_duty)
+        result["status"].update({"STATUS.DUTY_TIMEOUT": 1, "DUTY_SEARCH.STRAIGHT_TIMEOUT": 1,
+                                 "DUTY_SEARCH.SWAPPED_TIMEOUT": 1})
+        return result
+
+    assert script.check_duty_timeout(STEPS, cut(28, 36, 32)) == []
+    assert any("rounded mean" in miss for miss in script.check_duty_timeout(STEPS, cut(28, 36, 28)))
+    # a search that ran the wrong way, in either order
+    assert any("straight search stopped" in miss for miss in script.check_duty_timeout(STEPS, cut(36, 36, 36)))
+    assert any("swapped search stopped" in miss for miss in script.check_duty_timeout(STEPS, cut(28, 28, 28)))
+    assert "duty step passed after a time-out" in script.check_duty_timeout(STEPS, cut(28, 36, 32, 1))
+    unflagged = cut(28, 36, 32)
+    unflagged["status"]["STATUS.DUTY_TIMEOUT"] = 0
+    assert "STATUS.DUTY_TIMEOUT" in script.check_duty_timeout(STEPS, unflagged)

@@ -245,6 +245,45 @@ def test_duty_detector_and_its_code_at_each_input(params):
         assert decisions.index(1) in (found, found + 1)
 
 
+def linear_duty(params, slope=0.25):
+    """Parameters whose pin duty is 40 % + slope x code at every input duty."""
+    linear = copy.deepcopy(params)
+    for key in ("42", "50", "58"):
+        linear["receiver"]["duty_pct"][key] = [[0, 40.0], [63, 40.0 + 63 * slope]]
+    return linear
+
+
+@pytest.mark.parametrize("trips, straight, swapped", [
+    ((50.0, 50.0), 41, 39),     # ideal: 1 above 50 % (code 40 sits on it), 1 below it swapped
+    ((47.0, 53.0), 29, 51),     # reads 3 % high: 1 from 47 %, swapped 1 up to 53 %
+    ((53.0, 47.0), 53, 27),     # reads 3 % low
+])
+def test_duty_detector_trips_in_both_swap_states(params, trips, straight, swapped):
+    lane = model.Lane(linear_duty(params), duty_in_pct=42.0, duty_trip_pct=trips)
+    assert [lane.duty_detector(code, 0) for code in range(64)] == [0] * straight + [1] * (64 - straight)
+    assert [lane.duty_detector(code, 1) for code in range(64)] == [1] * (swapped + 1) + [0] * (63 - swapped)
+
+
+def test_duty_detector_default_is_ideal_and_straight(params):
+    lane = model.Lane(linear_duty(params), duty_in_pct=42.0)
+    assert lane.duty_trips == (50.0, 50.0)
+    assert lane.duty_detector(41) == 1 and lane.duty_detector(40) == 0
+
+
+@pytest.mark.parametrize("trips", [
+    (50.0,), (47.0, 50.0, 53.0), ("high", 53.0), (float("nan"), 50.0), (0.0, 50.0), (50.0, 100.0), None,
+])
+def test_garbled_duty_trips_fail(params, trips):
+    with pytest.raises(ValueError):
+        model.Lane(params, duty_trip_pct=trips)
+
+
+@pytest.mark.parametrize("swap", [2, -1, None])
+def test_duty_detector_needs_a_swap_of_0_or_1(params, swap):
+    with pytest.raises(ValueError):
+        model.Lane(params).duty_detector(32, swap)
+
+
 def test_word_decides_the_victim_data(params):
     lane = model.Lane(params, seed=7)
     streams = model.data_streams(400)
