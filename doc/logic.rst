@@ -73,6 +73,7 @@ des_e                                in         4      ck250  rx_des error decis
 duty_q                               in         1      ck125  duty detector decision, through two flops
 vref                                 out        5      ck125  rx_front vref code, reset 16
 duty                                 out        6      ck125  rx_clk duty code, reset 32
+duty_swap                            out        1      ck125  rx_dutydet input swap, 1 during the swapped duty search
 trim_even, trim_odd, trim_err        out        6      ck125  rx_slicer offset trims, reset 32
 threshold                            out        7      ck125  error sampler threshold, reset 64
 cal                                  out        1      ck125  rx_front calibration switch
@@ -167,7 +168,7 @@ STEP  State                Action                                               
 3     S_EVEN               even sampler offset, cal at 1, TX at the data level          CAL_TIMEOUT cycles               EVEN_RANGE, EVEN_TIMEOUT
 4     S_ODD                odd sampler offset                                            CAL_TIMEOUT cycles               ODD_RANGE, ODD_TIMEOUT
 5     S_ERR                error sampler offset, threshold at 64                         CAL_TIMEOUT cycles               ERR_RANGE, ERR_TIMEOUT
-6     S_DUTY               duty code, cal at 0                                            CAL_TIMEOUT cycles               DUTY_RANGE, DUTY_TIMEOUT
+6     S_DUTY               duty code, cal at 0, searched straight and swapped            CAL_TIMEOUT cycles each search   DUTY_RANGE, DUTY_TIMEOUT
 7     S_TRAIN_START        PRBS15 on the TX, edge code 0, skipped unless all three       none                             TRAIN_SKIPPED
                            sampler offsets passed
 8     S_TRAIN_LOCK         waits for the checker to lock on PRBS15                       LOCK_TIMEOUT words               TRAIN_TIMEOUT
@@ -228,9 +229,9 @@ and could end the trial while it still climbs towards an optimum outside it.
 
 The comparator offset, the tail, the three sampler offsets and the duty code
 are each found by one search engine. It starts at code 32, waits CAL_SETTLE
-(TX_SETTLE on the TX) cycles after every code change, and then takes the
-majority of the decisions of CAL_VOTES words (TX_VOTES decisions on the TX),
-so that noise cannot end the search early. The first vote sets the direction
+cycles (TX_SETTLE on the TX, DUTY_SETTLE for the duty) after every code
+change, and then takes the majority of the decisions of CAL_VOTES words
+(TX_VOTES decisions on the TX), so that noise cannot end the search early. The first vote sets the direction
 of the search, and the engine steps one code at a time until a vote differs
 from the first. It then keeps the code at which the decision toggled. A trim
 that reaches 0 or 63 without a toggle stays there and sets its range flag.
@@ -244,7 +245,8 @@ tail_trim   cmp_dec     1 (tail too large)           down
 trim_even   des_d even  0                            up
 trim_odd    des_d odd   0                            up
 trim_err    des_e       0                            up
-duty        duty_q      1 (duty above 50 %)          down
+duty        duty_q      1 (duty above 50 %)          down, with duty_swap low
+duty        duty_q      0 (duty below 50 %)          up, with duty_swap high
 ==========  ==========  ===========================  ===========================
 
 The comparator step holds cmp_cal at 1. The tail step holds every bit of
@@ -266,6 +268,79 @@ low. A slicer's trim moves its threshold about five times more at the data
 level than at the '1' level, where the samplers were calibrated before
 (design review R22). The neighbour lanes run the same sequence and send zeros
 as well; the model answers a decision during calibration without the line.
+
+5.1 Chopped duty search
+-----------------------
+
+The duty detector (rx_dutydet) compares the spacing from cks rising to cksb
+rising with half the period, and an offset of its latch or comparator moves
+that comparison. The duty step therefore runs the search engine twice. The
+first search runs with duty_swap low, where duty_q is 1 when the spacing
+exceeds half the period. The second starts again at code 32 with duty_swap
+high, where the detector's inputs are exchanged and duty_q is 1 below half
+the period, so that search runs in the opposite sense. The duty code kept is
+the rounded mean of the two end codes, (straight + swapped + 1) / 2.
+
+A detector that reads the spacing o % of duty high toggles at a pin duty of
+50 - o % with duty_swap low and at 50 + o % with duty_swap high. Its offset
+moves the two end codes by the same number of codes in opposite directions,
+so it cancels in the mean. A trim of the detector at swapped inputs would
+instead land the loop on 100 % less the starting duty (design review R26).
+Each search stops at the first code past its toggle in the direction in
+which it runs, so the kept code can lie up to one code plus the rounding
+past the crossing, as a single search does.
+
+If a search reaches code 0 or 63 without a toggle, or runs for CAL_TIMEOUT
+cycles, it stops there, and the mean is still kept. DUTY_RANGE or
+DUTY_TIMEOUT is then set and PASSED.DUTY stays 0. DUTY_SEARCH holds both end
+codes with each search's own flags, and STATE.SWAP shows the duty_swap pin.
+The bit only shows the pin and cannot force it. duty_q cannot be read on the
+bus, so a forced swap would serve no procedure, and a force left set would
+turn the straight search into a second swapped one.
+
+The detector's decision is valid within 200 ns of a change of the spacing.
+The duty engine therefore waits DUTY_SETTLE cycles, 32 (256 ns) at reset,
+after each code change. The swap changes on the edge that returns the code
+to 32 for the second search, so the same wait covers it. duty_q passes two
+flops, so the first decision of a vote shows the detector as it was
+DUTY_SETTLE cycles after the change. The sampler engines keep CAL_SETTLE,
+whose 16 cycles (128 ns) left both searches one code late (design note,
+logic: duty search ahead of its detector).
+
+The duty cases of the logic testbench are listed in the following table. On
+the testbench the model's detector answers from the duty code and duty_swap
+that the logic drove 200 ns before, and a detector offset is given as the
+two trips (straight, swapped) in pin duty. Every case compares both end
+codes, the kept code and the flags with the same two searches run on the
+model's detector, and checks that duty_swap went high once and low again.
+The cases of an ideal detector and of a 3 % offset also check that the pins
+end within 48 to 52 %. The figures are from ``signoff sim
+signoff/biaxo.toml logic`` at commit 1a2bb5a, on the typical model.
+
+=====================  =========  =========  ========  =======  ====  ============  ============
+Case                   Input (%)  Trips (%)  Straight  Swapped  Kept  Pin duty (%)  Flags
+=====================  =========  =========  ========  =======  ====  ============  ============
+duty_42                42         50, 50     51        51       51    50.18
+duty_58                58         50, 50     7         7        7     49.81
+duty_offset_plus3_42   42         47, 53     43        59       51    50.18
+duty_offset_plus3_58   58         47, 53     0, end    15       8     50.17         DUTY_RANGE
+duty_offset_minus3_42  42         53, 47     59        43       51    50.18
+duty_offset_minus3_58  58         53, 47     15        0, end   8     50.17         DUTY_RANGE
+duty_search_range      42         55, 45     63, end   38       51    50.18         DUTY_RANGE
+duty_search_timeout    50         47, 53     28        36       32    51.11         DUTY_TIMEOUT
+=====================  =========  =========  ========  =======  ====  ============  ============
+
+With a 58 % input the pins reach only 47.25 % at code 0 on the typical
+model, so the search that looks for 47 % runs to code 0 and sets DUTY_RANGE
+while the mean lands at 50.17 %. A 3 % detector offset at 58 % input asks for
+11 % of correction, beyond the 10 % that rx_clk is built for (design note,
+logic: duty search at an end code). The time-out case sets CAL_TIMEOUT to 200
+cycles, which stops each search four codes from 32.
+
+``biaxo.harness.duty_step`` runs the duty step alone in Icarus on a given
+model parameter set, input duty and pair of trips, and returns the kept code,
+both end codes, each search's flags and the step's status (its docstring
+gives the fields).
 
 6. Training
 ===========
@@ -337,8 +412,8 @@ follows the codes' dither, and a run that keeps edge code 2 leaves about
 seeds 2 to 6 instead of the bench's seed 1, training at fast took 41,072 to
 56,560 UI and ended at edge code 3 (design note, logic: training over its
 stretch length). The logic testbench (``signoff sim signoff/biaxo.toml
-logic``, 13 cases on the typical model) passes every case, and its bring-up
-converges after 20,944 UI at edge code 2.
+logic`` at commit 1a2bb5a, 19 cases on the typical model) passes every case,
+and its bring-up converges after 22,496 UI at edge code 2.
 
 7. Vref centring
 ================
@@ -483,9 +558,9 @@ is given in the following table.
 =====================================  ==========
 Figure                                 Value
 =====================================  ==========
-cells                                  12943
-flip-flops (sg13g2_dfrbpq_1)           2006
-area (um2)                             212496
+cells                                  13072
+flip-flops (sg13g2_dfrbpq_1)           2039
+area (um2)                             216001
 sequential area                        46 %
 latches, multiple drivers, undriven    0
 =====================================  ==========

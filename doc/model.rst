@@ -94,8 +94,10 @@ In the word model the next word's bits are not known yet, so the last bits of
 a word see no pre-cursor change.
 
 The comparator decides 1 when I_main(T) R_rep - V_ref + offset +
-(cmp_trim - 32) x step + n is positive, and the duty detector 1 when the duty
-at the slicer pins is above 50 %.
+(cmp_trim - 32) x step + n is positive. The duty detector decides 1 when the
+duty at the slicer pins is above its straight trip with swap low, and below
+its swapped trip with swap high. A detector that reads the duty o % high has
+the trips 50 - o and 50 + o %, and an ideal one 50 and 50 % (the default).
 
 1.4 Statistical eye
 -------------------
