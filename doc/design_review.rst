@@ -187,7 +187,7 @@ table says.
 | R21 | With the drawn driver's extracted netlist, | blocker  | The sequencer steps to a slower edge code  | Model bench at every corner on the          | run     |
 |     | training at the fast corner kept edge code |          | while a canceller code is within 12 codes  | extracted driver: edge code 2 at tt and     |         |
 |     | 0, whose canceller codes ended 9 codes     |          | of an end code (STEP_MARGIN). The status   | fast, 0 at slow, with 18.2, 15.7 and 12.4   |         |
-|     | from an end, and the model's FEXT          |          | bit and the own row keep the 4-code range  | dB. Logic bench, 13 cases.                  |         |
+|     | from an end, and the model's FEXT          |          | bit and the own row keep the 4-code range  | dB. Logic bench, 19 cases.                  |         |
 |     | suppression fell to 9.3 dB against the 10  |          | margin.                                    |                                             |         |
 |     | dB row. Optimum codes at that edge give    |          |                                            |                                             |         |
 |     | 9.4 dB, so the two taps' fit to the        |          |                                            |                                             |         |
@@ -210,7 +210,7 @@ it (rx_slicer datasheet, Section 5).
 | R22 | The samplers were calibrated with the TX   | major    | The TX holds the line at the data's mean   | Offset bench at tt, 20 seeds: 2 of 20 seeds | run     |
 |     | sending all ones, so the pad and vref sat  |          | level during the sampler and duty steps    | above 8 mV (worst 17.9 mV, both trims at an |         |
 |     | at the '1' level (about vdd - 39 mV),      |          | (PATTERN.LEVEL: all zeros, the tail 28     | end code), 9 of 60 trims at an end code.    |         |
-|     | where the slicer's trim spans about 6 mV   |          | trim steps below its trimmed code, every   | Logic bench, 13 cases.                      |         |
+|     | where the slicer's trim spans about 6 mV   |          | trim steps below its trimmed code, every   | Logic bench, 19 cases.                      |         |
 |     | and moves the threshold five times less    |          | tap at code 63), and the sequencer starts  |                                             |         |
 |     | than at the data level. 49 of 60 trims ran |          | each engine once the relay has carried the |                                             |         |
 |     | to an end code on the offset bench and the |          | pattern.                                   |                                             |         |

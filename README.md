@@ -103,7 +103,7 @@ Training tries each edge code from the fastest. A trial ends early once a
 canceller code has stayed within 12 codes of an end code, and training then
 steps one edge code slower, so the edge codes that will be left cost a few
 thousand UI each (doc/logic.rst, Section 6). The logic bench (`signoff sim
-signoff/biaxo.toml logic`, 13 cases on the typical model, Icarus) passes every
+signoff/biaxo.toml logic`, 19 cases on the typical model, Icarus) passes every
 case, and its training trace is in doc/img/training_tt.png.
 
 The model also costs the departures from the 10GBASE-T canceller and sweeps
