@@ -137,7 +137,7 @@ dcc-delay:
 	rm -rf $(DELAY_COPY) && mkdir -p $(DELAY_COPY)
 	git ls-files -z | xargs -0 cp --parents -t $(DELAY_COPY)
 	patch -p1 -d $(DELAY_COPY) < tests/cases/rx_clk_cksb_delay.patch
-	cd $(DELAY_COPY) && signoff sim signoff/biaxo.toml dcc --corner slow --at duty_in=42,58; \
+	cd $(DELAY_COPY) && signoff sim signoff/biaxo.toml dcc -j 2 --corner slow --at duty_in=42,58; \
 	    status=$$?; \
 	    for point in 42.0 58.0; do \
 	        echo "==== dcc bench at slow, input duty $$point %, cksb path 25 ps slower"; \
