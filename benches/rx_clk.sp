@@ -10,6 +10,7 @@ Biaxo RX clock path: rx_clk duty range, insertion delay, clock edges and current
 * rx_clk has its own source so that its current can be read. The code and
 * reset sources are bench-side and draw no current from vdd.
 vdd     vdd     0 {vdd}
+vsl     vdd_sl  0 {vdd}
 
 * ------------------------------------------------------------------------------
 * Forwarded clock, 1 GHz, 40 ps edges through 100 ohm
@@ -35,12 +36,26 @@ vdu5    du5     0 {vdd}
 * ------------------------------------------------------------------------------
 xdut ck_in rst du0 du1 du2 du3 du4 du5 cks cksb ck500 ck250 vdd 0 rx_clk
 
-* Each slicer clock input is a capacitor of 36 fF, the charge that one
-* rx_slicer ck pin takes on a clock edge at tt.
-* cks: even and error slicers 2 x 36 fF, duty detector 5 fF, rx_des 3 fF, wire 10 fF
-ccks    cks     0 90f
-* cksb: odd slicer 36 fF, duty detector 5 fF, wire 10 fF
-ccksb   cksb    0 51f
+* Slicers on their clocks, even and error on cks and odd on cksb, with every
+* trim and threshold code at its middle. Their inputs sit at the pad's mean
+* level with 4 mV between them, so that each decision is a small one. They
+* have their own supply, so that vdd carries rx_clk's current alone.
+.param cm = {vdd - 0.15}
+vinp    inp_src 0 {cm + 0.002}
+vinn    inn_src 0 {cm - 0.002}
+rinp    inp_src inp 25
+rinn    inn_src inn 25
+vhi     hi      0 {vdd}
+xsle inp inn cks  0 0 0 0 0 hi 0 0 0 0 0 0 hi qe qeb vdd_sl 0 rx_slicer
+xslr inp inn cks  0 0 0 0 0 hi 0 0 0 0 0 0 hi qr qrb vdd_sl 0 rx_slicer
+xslo inp inn cksb 0 0 0 0 0 hi 0 0 0 0 0 0 hi qo qob vdd_sl 0 rx_slicer
+
+* The duty detector's cell is built beside this one, so its clock inputs
+* are 5 fF each here.
+* cks: duty detector 5 fF, rx_des clock buffer 3 fF, wire 10 fF
+ccks    cks     0 18f
+* cksb: duty detector 5 fF, rx_des clock buffer 3 fF, wire 10 fF
+ccksb   cksb    0 18f
 * ck500: wire to rx_des 5 fF; ck250: rx_des clock buffer 2 fF and wire 5 fF
 cck500  ck500   0 5f
 cck250  ck250   0 7f
@@ -53,13 +68,19 @@ set num_threads=1
 * ------------------------------------------------------------------------------
 * Runs 0 to 5 are fixed: code 32, 0, 63 and 31 at 50 % input, then code 32
 * at 42 and 58 %. Runs 6 to 14 try three codes around the one that the
-* measured law predicts for each input duty, and the best is kept.
-let nrun    = 15
-compose rduty values 50 50 50 50 42 58 42 42 42 50 50 50 58 58 58
-compose rcode values 32 0 63 31 32 32 0 0 0 0 0 0 0 0 0
-let result  = vector(15)
-let lows    = vector(15)
-let lowb    = vector(15)
+* measured law predicts for each input duty, and the best is kept. Runs 15
+* and 16 are the range ends against the input: code 63 at 42 % and code 0
+* at 58 %.
+let nrun    = 17
+compose rduty values 50 50 50 50 42 58 42 42 42 50 50 50 58 58 58 42 58
+compose rcode values 32 0 63 31 32 32 0 0 0 0 0 0 0 0 0 63 0
+let result  = vector(17)
+let lows    = vector(17)
+let lowb    = vector(17)
+let highs   = vector(17)
+let highb   = vector(17)
+let inss    = vector(17)
+let insb    = vector(17)
 let failed  = 0
 let vsup    = 0
 let ins     = 0
@@ -148,10 +169,12 @@ while run < nrun
   end
 
   * the first run is longer, to hold one whole ck250 period for the current
+  * A 5 ps step moves the duty by under 0.01 % against a 2 ps one and takes
+  * a third of the time with the slicers on the clocks.
   if run = 0
-    tran 2p 8.2n
+    tran 5p 8.2n
   else
-    tran 2p 5.2n
+    tran 5p 5.2n
   end
   if run = 0
     let vsup = mean(v(vdd))
@@ -174,9 +197,11 @@ while run < nrun
     let result[run] = -1
   else
     let result[run] = 100*(m_b - m_s)/(m_s2 - m_s)
+    let inss[run] = m_s - m_ck
+    let insb[run] = m_b - m_ck
   end
 
-  * low phases at the slicer pins
+  * high and low phases at the slicer pins
   let m_sf = -1
   meas tran m_sf when v(cks)=$&half fall=1 from=$&t1 > /dev/null
   let m_bf = -1
@@ -188,6 +213,8 @@ while run < nrun
   else
     let lows[run] = m_s2 - m_sf
     let lowb[run] = m_b2 - m_bf
+    let highs[run] = m_sf - m_s
+    let highb[run] = m_bf - m_b
   end
 
   * insertion delay, edges and current at code 32, 50 % input
@@ -276,9 +303,10 @@ let cks_fall_ps  = edge[1]*1e12
 let cksb_rise_ps = edge[2]*1e12
 let cksb_fall_ps = edge[3]*1e12
 
-* shortest low phase over the three corrected input duties
+* shortest phases over the three corrected input duties
 let cks_low_ps  = 1e6
 let cksb_low_ps = 1e6
+let phase_min_ps = 1e6
 let j = 0
 while j < 3
   let run = bestrun[j]
@@ -288,8 +316,39 @@ while j < 3
   if lowb[run]*1e12 < cksb_low_ps
     let cksb_low_ps = lowb[run]*1e12
   end
+  let phases = vector(4)
+  let phases[0] = lows[run]*1e12
+  let phases[1] = lowb[run]*1e12
+  let phases[2] = highs[run]*1e12
+  let phases[3] = highb[run]*1e12
+  if vecmin(phases) < phase_min_ps
+    let phase_min_ps = vecmin(phases)
+  end
   let j = j + 1
 end
+
+* Sampling-edge shift at the corrected codes for 42 and 58 % against the one
+* for 50 %, each edge from ck_in rising. The larger of the cks and the cksb
+* shift is kept with its sign.
+let run = bestrun[1]
+let insertion50_ps = inss[run]*1e12
+let shift = vector(2)
+let j = 0
+while j < 2
+  let run = bestrun[2*j]
+  let step_s = (inss[run] - inss[bestrun[1]])*1e12
+  let step_b = (insb[run] - insb[bestrun[1]])*1e12
+  if abs(step_s) >= abs(step_b)
+    let shift[j] = step_s
+  else
+    let shift[j] = step_b
+  end
+  let j = j + 1
+end
+let shift42_ps = shift[0]
+let shift58_ps = shift[1]
+let duty63_at42_pct = result[15]
+let duty0_at58_pct  = result[16]
 
 let duty_pct = best[0]
 print duty_pct
@@ -300,6 +359,7 @@ print duty_pct
 print insertion_ps duty_min_pct duty_max_pct duty_lsb_pct duty_mid_step_pct current_ua
 print code42 code50 code58
 print cks_rise_ps cks_fall_ps cksb_rise_ps cksb_fall_ps cks_low_ps cksb_low_ps
+print phase_min_ps insertion50_ps shift42_ps shift58_ps duty63_at42_pct duty0_at58_pct
 .endc
 
 .end

@@ -6,6 +6,9 @@
 * wn 1u). Each ramp is an rppd resistor into MOS gate capacitance, because that
 * RC delay moves a few percent from fast to slow where a gate delay moves 2x.
 * cks carries two slicer clock inputs of 36 fF each, and cksb one.
+* The set ramp's unit is 0.85 and the reset ramp's 1.3 of a 0.4u unit, so a
+* code step moves cksb more than cks and the sampling edges shift by only
+* 0.4 of an input duty error once it is corrected.
 
 * ------------------------------------------------------------------------------
 * Static flop with reset, q = d after clk rises, q = 0 while rst is high
@@ -45,21 +48,21 @@ xskp qb clk c vdd sg13_lv_pmos w=0.3u l=0.13u        ; keeper gate, minimum
 * ------------------------------------------------------------------------------
 * The switch sits under the resistor. Above it, the switch would run as a
 * degenerated current source and bring back the transistor spread.
-.subckt rx_clk_ramp in ramp vdd vss
-xpre ramp in vdd vdd sg13_lv_pmos w=8u l=0.13u       ; 130 fF back to vdd before the other ramp trips
-xdis tail in vss vss sg13_lv_nmos w=6u l=0.13u       ; 70 ohm, small next to the rppd
+.subckt rx_clk_ramp in ramp vdd vss wpre=8u wdis=6u
+xpre ramp in vdd vdd sg13_lv_pmos w={wpre} l=0.13u   ; 8u for 130 fF of 0.4u units, scaled with the units
+xdis tail in vss vss sg13_lv_nmos w={wdis} l=0.13u   ; 6u, 70 ohm for 0.4u units, scaled with the units
 xres ramp tail vss rppd w=1u l=5u                    ; 1.37 kohm, 2 ps a unit
 .ends rx_clk_ramp
 
 * ------------------------------------------------------------------------------
 * Capacitor unit: gate capacitance behind a transmission gate
 * ------------------------------------------------------------------------------
-* About 2.1 fF on and 0.3 fF off. Bits are multiples of this unit so that the
+* About 2.1 fF on and 0.3 fF off at 0.4u. Bits are multiples of this unit so that the
 * switch resistance scales with the capacitance it carries.
-.subckt rx_clk_unit ramp on onb vdd vss
+.subckt rx_clk_unit ramp on onb vdd vss wc=0.4u
 xtn ramp on cap vss sg13_lv_nmos w=0.15u l=0.13u     ; minimum, keeps off-state load low
 xtp ramp onb cap vdd sg13_lv_pmos w=0.15u l=0.13u    ; minimum, conducts near vdd
-xcap vss cap vss vss sg13_lv_nmos w=0.4u l=0.2u      ; 1.2 fF, inverted over the ramp
+xcap vss cap vss vss sg13_lv_nmos w={wc} l=0.2u      ; 1.2 fF at 0.4u, inverted over the ramp
 .ends rx_clk_unit
 
 * ------------------------------------------------------------------------------
@@ -93,26 +96,26 @@ xdi4 du4 dub4 vdd vss rx_clk_inv wn=0.3u wp=0.6u      ; static
 xdi5 du5 dub5 vdd vss rx_clk_inv wn=0.3u wp=0.6u      ; static
 
 * input phases
-xinv ck_in ckn vdd vss rx_clk_inv wn=2u wp=4u         ; FO4 into the ramp switches
+xinv ck_in ckn vdd vss rx_clk_inv wn=8u wp=16u        ; FO1.5, its delay sets the fixed units below
 
 * set ramp, started by ck_in rising, one unit a code step down
-xrsa ck_in ramps vdd vss rx_clk_ramp
-xus0 ramps dub0 du0 vdd vss rx_clk_unit m=1           ; bit 0
-xus1 ramps dub1 du1 vdd vss rx_clk_unit m=2           ; bit 1
-xus2 ramps dub2 du2 vdd vss rx_clk_unit m=4           ; bit 2
-xus3 ramps dub3 du3 vdd vss rx_clk_unit m=8           ; bit 3
-xus4 ramps dub4 du4 vdd vss rx_clk_unit m=16          ; bit 4
-xus5 ramps dub5 du5 vdd vss rx_clk_unit m=32          ; bit 5
-xusf ramps vdd vss vdd vss rx_clk_unit m=13           ; the input inverter's delay, centres fast
+xrsa ck_in ramps vdd vss rx_clk_ramp wpre=6.8u wdis=5.1u ; 0.85 of the 0.4u ramp
+xus0 ramps dub0 du0 vdd vss rx_clk_unit m=1 wc=0.34u  ; bit 0
+xus1 ramps dub1 du1 vdd vss rx_clk_unit m=2 wc=0.34u  ; bit 1
+xus2 ramps dub2 du2 vdd vss rx_clk_unit m=4 wc=0.34u  ; bit 2
+xus3 ramps dub3 du3 vdd vss rx_clk_unit m=8 wc=0.34u  ; bit 3
+xus4 ramps dub4 du4 vdd vss rx_clk_unit m=16 wc=0.34u ; bit 4
+xus5 ramps dub5 du5 vdd vss rx_clk_unit m=32 wc=0.34u ; bit 5
+xusf ramps vdd vss vdd vss rx_clk_unit m=16 wc=0.34u  ; the input inverter's delay, centres fast
 
 * reset ramp, started by ck_in falling, one unit a code step up
-xrrs ckn rampr vdd vss rx_clk_ramp
-xur0 rampr du0 dub0 vdd vss rx_clk_unit m=1           ; bit 0
-xur1 rampr du1 dub1 vdd vss rx_clk_unit m=2           ; bit 1
-xur2 rampr du2 dub2 vdd vss rx_clk_unit m=4           ; bit 2
-xur3 rampr du3 dub3 vdd vss rx_clk_unit m=8           ; bit 3
-xur4 rampr du4 dub4 vdd vss rx_clk_unit m=16          ; bit 4
-xur5 rampr du5 dub5 vdd vss rx_clk_unit m=32          ; bit 5
+xrrs ckn rampr vdd vss rx_clk_ramp wpre=10.4u wdis=7.8u ; 1.3 of the 0.4u ramp
+xur0 rampr du0 dub0 vdd vss rx_clk_unit m=1 wc=0.52u  ; bit 0
+xur1 rampr du1 dub1 vdd vss rx_clk_unit m=2 wc=0.52u  ; bit 1
+xur2 rampr du2 dub2 vdd vss rx_clk_unit m=4 wc=0.52u  ; bit 2
+xur3 rampr du3 dub3 vdd vss rx_clk_unit m=8 wc=0.52u  ; bit 3
+xur4 rampr du4 dub4 vdd vss rx_clk_unit m=16 wc=0.52u ; bit 4
+xur5 rampr du5 dub5 vdd vss rx_clk_unit m=32 wc=0.52u ; bit 5
 
 * trip nodes
 * Each node rises when its own ramp trips and is reset in the other half of
@@ -125,18 +128,23 @@ xlp3 setb rampr vdd vdd sg13_lv_pmos w=6u l=0.13u    ; mirror of xlp1
 xln3 setb rampr lr vss sg13_lv_nmos w=1u l=0.13u     ; mirror of xln1
 xln4 lr ck_in vss vss sg13_lv_nmos w=1u l=0.13u      ; mirror of xln2
 
-* sampler clock buffers
-* The first stage gates each trip node with its half of ck_in. The rising
-* edges of cks and cksb, which the slicers sample on, come from the ramps,
-* and the falling edges follow ck_in. That keeps the low phase near 500 ps
-* whatever the code, so the slicers reset under load.
-* A ramp that has not tripped by the next input edge loses its clock edge.
-* Even code 0 at 42 % input and code 63 at 58 % input trip in time at slow.
-* The cksb buffer is 0.6 of the cks one, as its load is.
-xbs1 set ck_in cks_d vdd vss rx_clk_nand wn=6u wp=3u  ; stack of two, nmos-strong for rising cks
-xbs2 cks_d cks vdd vss rx_clk_inv wn=5u wp=16u        ; 90 fF of slicers, detector, rx_des and wire
-xbr1 setb ckn cksb_d vdd vss rx_clk_nand wn=3.6u wp=1.8u ; 0.6 of xbs1
-xbr2 cksb_d cksb vdd vss rx_clk_inv wn=3u wp=9.6u     ; 51 fF, 0.6 of xbs2
+* sampler clock drivers
+* Each trip node pulls one clock down directly and, through a nand with its
+* half of ck_in, pulls the other up one gate later. The direct pull-down is
+* sized down until its falling edge meets the rising edge of the other
+* clock, so cks falls when cksb rises and the other way round. The nand
+* releases the pull-up on the next edge of ck_in, before the other ramp can
+* trip, so the two drivers of a clock never fight. The cross-coupled
+* inverters hold each clock between its drives. The cksb side is 0.6 of the
+* cks side, as its load is.
+xsx set ck_in xs vdd vss rx_clk_nand wn=4u wp=2u     ; stack of two into 16u, light on the trip node
+xrx setb ckn xr vdd vss rx_clk_nand wn=4u wp=2u      ; matches xsx, so both rising edges take two gates
+xpa cks xs vdd vdd sg13_lv_pmos w=16u l=0.13u        ; 120 fF of slicers, detector, rx_des and wire
+xna cks setb vss vss sg13_lv_nmos w=5u l=0.13u       ; one gate early, sized to fall as cksb rises
+xpb cksb xr vdd vdd sg13_lv_pmos w=10u l=0.13u       ; 70 fF, 0.6 of xpa
+xnb cksb set vss vss sg13_lv_nmos w=2.5u l=0.13u     ; sized to fall as cks rises, 0.5 of xna
+xks cks cksb vdd vss rx_clk_inv wn=1u wp=2u          ; keeper, minimum that holds 120 fF
+xkr cksb cks vdd vss rx_clk_inv wn=1u wp=2u          ; keeper, matches xks
 
 * dividers, clocked from cks
 xdck cks ckd vdd vss rx_clk_inv wn=0.5u wp=1u         ; small tap, 2 fF on cks
