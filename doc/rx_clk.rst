@@ -5,46 +5,59 @@ rx_clk  RX clock path
 1. Design
 =========
 
-rx_clk turns the forwarded 1 GHz clock into the sampler clocks cks and cksb
-and divides it by 2 and 4 for the deserialiser. The rising edge of ck_in
-starts the set ramp and the falling edge, through one inverter, starts the
-reset ramp. Each ramp is a node precharged to vdd and discharged through a
-1.37 kohm rppd resistor into MOS gate capacitance. A 6 um pmos on each ramp
-pulls its trip node high when the ramp has fallen by about one pmos
-threshold. cks rises when the set ramp trips and cksb rises when the reset
-ramp trips, so the spacing from cks rising to cksb rising is the input's
-high time plus the difference of the two ramp delays. No nmos fights the
-pmos at the trip, because the node's pull-down is enabled only in the other
-half of the input period.
+rx_clk turns the forwarded 1 GHz clock into the complementary sampler clocks
+cks and cksb and divides it by 2 and 4 for the deserialiser. The rising edge
+of ck_in starts the set ramp and the falling edge, through one inverter,
+starts the reset ramp. Each ramp is a node precharged to vdd and discharged
+through a 1.37 kohm rppd resistor into MOS gate capacitance. A 6 um pmos on
+each ramp pulls its trip node high when the ramp has fallen by about one
+pmos threshold. The trip node is reset in the other half of the input
+period, once its ramp is precharged again, so no nmos fights the pmos at the
+trip.
 
-The falling edges do not come from the ramps. Each trip node reaches its
-output buffer through a nand gate with its half of ck_in (ck_in for cks,
-its complement for cksb), so cks falls two gates after ck_in falls and cksb
-three gates after ck_in rises. The low phase of each sampler clock therefore
-stays between 495 and 580 ps at every corner and every corrected input duty,
-long enough for the slicers to reset. The duty at the slicer pins is set by the
-rising edges alone. The cksb buffer is scaled to 0.6 of the cks buffer, as
-its load is, and the remaining skew is corrected with the duty.
+Each trip node drives both clocks. The set node pulls cksb down through a
+2.5 um nmos, and through a nand with ck_in and a 16 um pmos it pulls cks up.
+The reset node does the same to cks and cksb through a 5 um nmos and a nand
+with the inverted ck_in into a 10 um pmos. cks therefore rises and cksb falls
+when the set ramp trips, and cksb rises and cks falls when the reset ramp
+trips, so each sampler clock falls when the other rises and every slicer
+has half a period to decide and half to reset at any input duty. The direct
+pull-down is one gate earlier than the pull-up, and its width is chosen so
+that the two edges of a pair cross mid-supply within 10 ps of each other at
+every corner. The nand releases each pull-up on the next edge of ck_in,
+before the other ramp can trip, so the two drivers of a clock never
+conduct together, and a pair of 1u/2u cross-coupled inverters holds both
+clocks between drives. The cksb drivers are 0.6 of the cks drivers, as its
+load is. The spacing from cks rising to cksb rising, and so the duty at the
+slicer pins, is the input's high time plus the difference of the two ramp
+delays.
 
 The duty code moves capacitor units between the ramps. Each ramp has 63
-units (about 2 fF each behind a transmission gate) in binary groups. The
-reset ramp takes the units whose code bit is 1 and the set ramp those whose
-bit is 0, so one code step lengthens the spacing by two units. The set ramp
-carries 13 fixed units more, which stand for the input inverter on the reset
-side and centre the range at the fast corner. An RC ramp was chosen over a
-current-starved stage because its delay moves far less over the corners
-than a gate delay.
+units in binary groups behind transmission gates. The reset ramp takes the
+units whose code bit is 1 and the set ramp those whose bit is 0, so a larger
+code lengthens the spacing. A set-ramp unit is 0.85 and a reset-ramp unit
+1.3 of a 0.4 um gate (about 1.8 and 2.7 fF when on), and each ramp's
+precharge and discharge devices are scaled in the same ratio. A code step
+therefore moves cksb about 1.5 times as far as cks. When the code corrects
+an input duty error, both sampling edges move by about 0.4 of that error
+instead of half, which keeps the shift within 40 ps for 42 to 58 % input,
+while the split between the ramps keeps the insertion delay near its
+minimum. The set ramp carries 16 fixed units, which stand for the input
+inverter on the reset side and centre the range at the fast corner. An RC
+ramp was chosen over a current-starved stage because its delay moves far
+less over the corners than a gate delay.
 
 A ramp that has not tripped by the next edge of ck_in is precharged and its
-clock edge is lost. At slow, code 0 with 42 % input and code 63 with 58 %
-input still give both edges (31.1 and 72.9 % duty), so no code loses an edge
-for a 42 to 58 % input.
+clock edge is lost. Code 0 with 58 % input and code 63 with 42 % input,
+the range ends against the input, keep both edges at every corner
+(Section 4).
 
 The dividers are static flops with reset, clocked from cks through a small
 tap. ck500 toggles on each rising edge of cks, and ck250 on each rising edge
 of ck500. While rst is high, both are held low.
 
-The cell contains 133 transistor instances, of which 56 are in the dividers.
+The cell contains 137 device instances (135 transistors and the two ramp
+resistors), of which 56 are in the dividers.
 
 2. Ports
 ========
@@ -70,8 +83,9 @@ vdd, vss     supply     1.2 V and ground
 The spacing from cks rising to cksb rising, and so the duty at the slicer
 pins, grows with the code. The steps are nearly uniform over the range, with
 the mean step at every corner given in Section 4. The step from code 31 to
-code 32 is the smallest, about 0.27 % at tt and slow. Code 32 is within 2 %
-of neutral at every corner, and the duty detector's loop is expected to find
+code 32 is the smallest, about 0.25 % at every corner. The code that
+corrects a 50 % input is 27 to 29, so code 32 is within about 2 % of
+neutral at every corner, and the duty detector's loop is expected to find
 the code at each corner.
 
 4. Performance
@@ -79,61 +93,85 @@ the code at each corner.
 
 The figures below were printed by the testbench benches/rx_clk.sp on the
 schematic, run as ``signoff sim signoff/biaxo.toml rx_clk --corner tt``
-(also ``slow`` and ``fast``). The clock enters through 100 ohm with 40 ps
-edges. cks is loaded with 90 fF and cksb with 51 fF. Each slicer clock input
-is a capacitor of 36 fF, the charge that one rx_slicer ck pin takes on a
-clock edge at tt, and the loads also hold 5 fF of duty detector and 10 fF of
-wire on each clock and the 3 fF rx_des clock buffer on cks. The insertion
-delay, the edges and the current are taken at code 32 with 50 % input, and
-the edges from 20 to 80 % of the supply. The duty at the slicer pins is the
-best of three codes around the one that the measured law predicts for each
-input duty. The low phase is the shortest of the three corrected runs, taken
-at mid-supply. The LSB is the mean step from code 0 to code 63, and the
+(also ``slow`` and ``fast``), at commit 08ee6b7 with the slicers on their own
+supply. The clock enters through 100 ohm with 40 ps edges. cks clocks two
+rx_slicer instances (even and error) and cksb one (odd), each with its trim
+and threshold codes at mid-scale and its inputs 4 mV apart at the pad's mean
+level (vdd - 0.15 V) through 25 ohm. Each clock also carries 18 fF: 5 fF for
+the duty detector, whose cell is built separately, the 3 fF rx_des clock
+buffer and 10 fF of wire. The slicers have their own supply, so the current
+is that of rx_clk alone.
+
+Each run measures three settled periods with a 5 ps time step. The
+insertion delay (ck_in rising to cks rising, both at mid-supply), the edges
+and the current are taken at code 32 with 50 % input, and the edges from 20
+to 80 % of the supply. The duty at the slicer pins is the best of three
+codes around the one that the measured law predicts for each input duty,
+and these are the corrected codes. The phase is the shortest high or low
+phase of cks and cksb at mid-supply over the corrected codes for 42, 50 and
+58 % input. The shift is the move of the sampling edges, each timed from
+ck_in rising, at the corrected code for 42 or 58 % input against the one for
+50 %, and of the cks and cksb edges the one with the larger move is given
+with its sign. The LSB is the mean step from code 0 to code 63, and the
 middle step is the one from code 31 to code 32.
 
 The figures were taken with the estimated wire loads of the cells. The
 following table gives the results against the budgets of the architecture,
-Section 3. The rows rx_clk_duty_low, rx_clk_duty_high, rx_clk_duty_lsb and
-rx_clk_insertion of the sign-off configuration hold them at every corner.
-The insertion-delay budget of 0.15 UI either side of typical is held as a
-window of +-75 ps about 276.4 ps, the typical value from the tt run of this
-table, that is 201.4 to 351.4 ps at every corner.
+Section 3, with the sign-off row that holds each at every corner. The
+insertion-delay budget of 0.15 UI either side of typical is held as a window
+of +-75 ps about 276.4 ps, the typical value of the first cell at code 32,
+that is 201.4 to 351.4 ps.
 
-=============================  =========  =========  =========  =============
-Figure                         tt         slow       fast       Budget
-=============================  =========  =========  =========  =============
-Insertion delay (ps)           276.4      342.6      223.7      201.4 to 351.4
-Duty, 42 % input (%)           50.03      50.16      50.04      48 to 52
-Duty, 50 % input (%)           49.95      49.92      49.96      48 to 52
-Duty, 58 % input (%)           50.10      50.00      50.02      48 to 52
-Code for 42 % input            51         47         56
-Code for 50 % input            29         26         31
-Code for 58 % input            8          6          7
-Duty at code 0 (%)             39.04      39.36      39.64      <= 40
-Duty at code 63 (%)            62.59      64.89      60.38      >= 60
-Mean LSB (%)                   0.374      0.405      0.329      <= 0.5
-Step from code 31 to 32 (%)    0.267      0.271      0.234
-cks rise, 20-80 % (ps)         45.9       65.1       32.8
-cks fall, 80-20 % (ps)         70.9       101.5      52.0
-cksb rise, 20-80 % (ps)        43.3       61.4       31.0
-cksb fall, 80-20 % (ps)        65.9       95.2       49.0
-cks low phase (ps)             567.4      573.4      558.0
-cksb low phase (ps)            509.4      492.3      512.2
-Supply current (uA)            819.9      765.4      879.8
-CPU time of the run (s)        90.4       134.2      118.0
-=============================  =========  =========  =========  =============
+=============================  ======  ======  ======  ==============  ==================
+Figure                         tt      slow    fast    Budget          Row
+=============================  ======  ======  ======  ==============  ==================
+Insertion delay, code 32 (ps)  274.3   340.3   222.2   201.4 to 351.4  rx_clk_insertion
+Insertion delay, 50 % input    279.0   346.5   225.4   201.4 to 351.4  rx_clk_insertion50
+at its code (ps)
+Shortest phase (ps)            495.4   488.4   496.0   >= 480          rx_clk_phase
+Edge shift, 42 % input (ps)    -33.0   -33.9   -34.1   -40 to 40       rx_clk_shift42
+Edge shift, 58 % input (ps)    32.6    30.3    31.5    -40 to 40       rx_clk_shift58
+Duty at code 0 (%)             38.48   37.95   39.53   <= 40           rx_clk_duty_low
+Duty at code 63 (%)            63.31   64.22   61.57   >= 60           rx_clk_duty_high
+Duty at code 63, 42 % input    55.23   54.77   53.55   >= 52           rx_clk_reach42
+(%)
+Duty at code 0, 58 % input     46.58   46.61   47.55   <= 48           rx_clk_reach58
+(%)
+Mean LSB (%)                   0.394   0.417   0.350   <= 0.5          rx_clk_duty_lsb
+Duty, 42 % input (%)           50.20   49.87   50.09   48 to 52
+Duty, 50 % input (%)           50.00   49.85   49.95   48 to 52
+Duty, 58 % input (%)           50.05   49.83   50.06   48 to 52
+Code for 42 % input            49      49      52
+Code for 50 % input            28      27      29
+Code for 58 % input            9       8       7
+Step from code 31 to 32 (%)    0.247   0.234   0.253
+cks rise, 20-80 % (ps)         47.7    66.5    35.1
+cks fall, 80-20 % (ps)         60.3    84.5    47.0
+cksb rise, 20-80 % (ps)        43.5    60.4    31.7
+cksb fall, 80-20 % (ps)        74.1    104.6   57.0
+cks low phase (ps)             500.7   503.2   500.6
+cksb low phase (ps)            495.4   488.4   496.0
+Supply current (uA)            897.2   829.6   973.0
+CPU time of the run (s)        242.0   234.2   238.7
+=============================  ======  ======  ======  ==============  ==================
 
-The insertion delay spreads by 118.8 ps from slow to fast, 66.2 ps above
-typical at slow and 52.6 ps below it at fast. Every budget is met at every
-corner, with the least room in the insertion delay at slow (8.8 ps) and the
-duty at code 63 at fast (0.38 %). At 50 % input the best code at slow is 26,
-one below the lane's code of 27. The shortest low phase is that of cksb with
-42 % input, where the reset ramp carries most of the units. The CPU times are
-user and system seconds of ``signoff sim`` under /usr/bin/time, with other
-simulations sharing the machine.
+Every budget is met at every corner. At the corrected code for 50 % input
+the insertion delay is 67.5 ps above typical at slow and 53.6 ps below it at
+fast, a spread of 121.1 ps, where Section 3 of the architecture states 120
+ps and the window row holds +-75 ps. At code 32 the spread is 118.1 ps. The
+least room is in the insertion delay at slow (4.9 ps), the phase of cksb at
+slow (8.4 ps) and the duty at code 0 with 58 % input at fast (0.45 %). The
+shortest phase is cksb's low phase, where cksb falls a few picoseconds
+before cks rises. The edge shifts are about 0.4 of the input's duty error at
+every corner, as the unequal ramp units set them.
 
-With three rx_slicer instances in place of the capacitors (even and error
-on cks, odd on cksb), the duty at slow moved by about 0.1 % and both
-rising edges came 6 ps earlier. At slow, with 42 % and with 58 % input at their codes, every
-StrongARM output was within 1 mV of vdd when its clock began to rise, so
-the capacitors stand for the slicers in the testbench.
+The CPU time is the user time of ``signoff sim`` under /usr/bin/time, halved
+because each call also runs the row at 1.14 V and 125 C (rx_clk_duty_low_hot)
+for the same length, with other simulations sharing the machine. The former
+testbench, with capacitors for the slicers and a 2 ps step, took 197 s a run
+at tt on the same loaded machine.
+
+At ff, 1.14 V, 125 C the duty at code 0 is 40.67 % against 40 % (row
+rx_clk_duty_low_hot, printed by the fast run), where the first cell gave
+41.3 %. At that crossing code 0 with 58 % input gives 48.74 %, above the 48 %
+that the reach row holds at the three corners.
