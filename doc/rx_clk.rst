@@ -18,19 +18,19 @@ trip.
 Each trip node drives both clocks. The set node pulls cksb down through a
 2.5 um nmos, and through a nand with ck_in and a 16 um pmos it pulls cks up.
 The reset node does the same to cks and cksb through a 5 um nmos and a nand
-with the inverted ck_in into a 10 um pmos. cks therefore rises and cksb falls
-when the set ramp trips, and cksb rises and cks falls when the reset ramp
-trips, so each sampler clock falls when the other rises and every slicer
-has half a period to decide and half to reset at any input duty. The direct
-pull-down is one gate earlier than the pull-up, and its width is chosen so
-that the two edges of a pair cross mid-supply within 10 ps of each other at
-every corner. The nand releases each pull-up on the next edge of ck_in,
-before the other ramp can trip, so the two drivers of a clock never
-conduct together, and a pair of 1u/2u cross-coupled inverters holds both
-clocks between drives. The cksb drivers are 0.6 of the cks drivers, as its
-load is. The spacing from cks rising to cksb rising, and so the duty at the
-slicer pins, is the input's high time plus the difference of the two ramp
-delays.
+with the inverted ck_in into a 10 um pmos. cks therefore rises and cksb
+falls when the set ramp trips, and cksb rises and cks falls when the reset
+ramp trips, so each sampler clock falls when the other rises and every
+slicer has half a period to decide and half to reset at any input duty. The
+direct pull-down is one gate earlier than the pull-up, and its width is
+chosen so that the two edges of a pair cross mid-supply within about 10 ps
+of each other at every corner. The nand releases each pull-up on the next
+edge of ck_in, before the other ramp can trip, so the two drivers of a clock
+never conduct together, and a pair of 1u/2u cross-coupled inverters holds
+both clocks between drives. The cksb drivers are 0.6 of the cks drivers, as
+its load is. The spacing from cks rising to cksb rising, and so the duty at
+the slicer pins, is the input's high time plus the difference of the two
+ramp delays.
 
 The duty code moves capacitor units between the ramps. Each ramp has 63
 units in binary groups behind transmission gates. The reset ramp takes the
@@ -93,8 +93,7 @@ the code at each corner.
 
 The figures below were printed by the testbench benches/rx_clk.sp on the
 schematic, run as ``signoff sim signoff/biaxo.toml rx_clk --corner tt``
-(also ``slow`` and ``fast``), at commit 08ee6b7 with the slicers on their own
-supply. The clock enters through 100 ohm with 40 ps edges. cks clocks two
+(also ``slow`` and ``fast``), at commit 08ee6b7. The clock enters through 100 ohm with 40 ps edges. cks clocks two
 rx_slicer instances (even and error) and cksb one (odd), each with its trim
 and threshold codes at mid-scale and its inputs 4 mV apart at the pad's mean
 level (vdd - 0.15 V) through 25 ohm. Each clock also carries 18 fF: 5 fF for
