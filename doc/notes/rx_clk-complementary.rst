@@ -24,8 +24,9 @@ cross-coupled inverter pair holds the clocks between drives.
 The correction stays split between the two ramps, which keeps the insertion
 delay near its minimum. With equal units on both ramps, once the corrected
 code is found the sampling edges move by half of the input's duty error,
-about 40 ps at slow for 42 or 58 % input. Short runs at slow found about
-+33 ps at 58 % and about -40 ps at 42 %, on the limit. The set ramp's unit
+about 40 ps at slow for 42 or 58 % input. Short runs of the new drivers
+with equal units at slow found +33 ps at 58 % input, and about -40 ps at 42 %
+(extrapolated from code 43, which gave 46.9 %), on the limit. The set ramp's unit
 is therefore 0.85 of the former unit and the reset ramp's 1.3, so a code
 step moves cksb about 1.5 times as far as cks, and each ramp's precharge
 and discharge devices are scaled with its units.
