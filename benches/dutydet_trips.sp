@@ -109,12 +109,12 @@ destroy all
 * Run 0: swap 0, rate 0.5000 ps/ns
 * ------------------------------------------------------------------------------
 let sign = 1 - 2*0
-let s_pin = -1.0000 + skew - 0.5000*8.0
+let s_pin = -1.0000 - 0.5000*8.0
 let value = vsup*(0.54 + sign*1.19*s_pin/1000)
 alterparam icp1 = $&value
 let value = vsup*(0.54 - sign*1.19*s_pin/1000)
 alterparam icn1 = $&value
-let s_pin = -1.0000 + skew - 0.5000*16.0
+let s_pin = -1.0000 - 0.5000*16.0
 let value = vsup*(0.54 + sign*1.19*s_pin/1000)
 alterparam icp2 = $&value
 let value = vsup*(0.54 - sign*1.19*s_pin/1000)
@@ -127,7 +127,8 @@ let value = ripple[2]*(1 - 0) + ripple[3]*0
 alterparam rp2 = $&value
 let value = ripple[3]*(1 - 0) + ripple[2]*0
 alterparam rn2 = $&value
-alterparam s0 = -1.0000
+let value = -1.0000 - skew
+alterparam s0 = $&value
 alterparam rate = 0.5000
 alterparam sw = 0
 reset
@@ -156,12 +157,12 @@ destroy all
 * Run 1: swap 0, rate -0.5000 ps/ns
 * ------------------------------------------------------------------------------
 let sign = 1 - 2*0
-let s_pin = 1.0000 + skew - -0.5000*8.0
+let s_pin = 1.0000 - -0.5000*8.0
 let value = vsup*(0.54 + sign*1.19*s_pin/1000)
 alterparam icp1 = $&value
 let value = vsup*(0.54 - sign*1.19*s_pin/1000)
 alterparam icn1 = $&value
-let s_pin = 1.0000 + skew - -0.5000*16.0
+let s_pin = 1.0000 - -0.5000*16.0
 let value = vsup*(0.54 + sign*1.19*s_pin/1000)
 alterparam icp2 = $&value
 let value = vsup*(0.54 - sign*1.19*s_pin/1000)
@@ -174,7 +175,8 @@ let value = ripple[2]*(1 - 0) + ripple[3]*0
 alterparam rp2 = $&value
 let value = ripple[3]*(1 - 0) + ripple[2]*0
 alterparam rn2 = $&value
-alterparam s0 = 1.0000
+let value = 1.0000 - skew
+alterparam s0 = $&value
 alterparam rate = -0.5000
 alterparam sw = 0
 reset
@@ -203,12 +205,12 @@ destroy all
 * Run 2: swap 1, rate 0.5000 ps/ns
 * ------------------------------------------------------------------------------
 let sign = 1 - 2*1
-let s_pin = -1.0000 + skew - 0.5000*8.0
+let s_pin = -1.0000 - 0.5000*8.0
 let value = vsup*(0.54 + sign*1.19*s_pin/1000)
 alterparam icp1 = $&value
 let value = vsup*(0.54 - sign*1.19*s_pin/1000)
 alterparam icn1 = $&value
-let s_pin = -1.0000 + skew - 0.5000*16.0
+let s_pin = -1.0000 - 0.5000*16.0
 let value = vsup*(0.54 + sign*1.19*s_pin/1000)
 alterparam icp2 = $&value
 let value = vsup*(0.54 - sign*1.19*s_pin/1000)
@@ -221,7 +223,8 @@ let value = ripple[2]*(1 - 1) + ripple[3]*1
 alterparam rp2 = $&value
 let value = ripple[3]*(1 - 1) + ripple[2]*1
 alterparam rn2 = $&value
-alterparam s0 = -1.0000
+let value = -1.0000 - skew
+alterparam s0 = $&value
 alterparam rate = 0.5000
 alterparam sw = 1
 reset
@@ -250,12 +253,12 @@ destroy all
 * Run 3: swap 1, rate -0.5000 ps/ns
 * ------------------------------------------------------------------------------
 let sign = 1 - 2*1
-let s_pin = 1.0000 + skew - -0.5000*8.0
+let s_pin = 1.0000 - -0.5000*8.0
 let value = vsup*(0.54 + sign*1.19*s_pin/1000)
 alterparam icp1 = $&value
 let value = vsup*(0.54 - sign*1.19*s_pin/1000)
 alterparam icn1 = $&value
-let s_pin = 1.0000 + skew - -0.5000*16.0
+let s_pin = 1.0000 - -0.5000*16.0
 let value = vsup*(0.54 + sign*1.19*s_pin/1000)
 alterparam icp2 = $&value
 let value = vsup*(0.54 - sign*1.19*s_pin/1000)
@@ -268,7 +271,8 @@ let value = ripple[2]*(1 - 1) + ripple[3]*1
 alterparam rp2 = $&value
 let value = ripple[3]*(1 - 1) + ripple[2]*1
 alterparam rn2 = $&value
-alterparam s0 = 1.0000
+let value = 1.0000 - skew
+alterparam s0 = $&value
 alterparam rate = -0.5000
 alterparam sw = 1
 reset

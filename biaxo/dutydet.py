@@ -38,7 +38,7 @@ class TripError(ValueError):
 # ==============================================================================
 
 def ramp_runs():
-    """Start shift, rate and length of the four runs, in ps, ps/ns and ns.
+    """Start shift at the pins, rate and length of the four runs, in ps, ps/ns and ns.
 
     Each run starts with the averages reading REACH_PS + 1 ps short of the
     middle and ends with the input REACH_PS + 2 ps past it plus the lag, so
@@ -224,12 +224,12 @@ RUN = """
 * Run {index}: swap {swap}, rate {rate} ps/ns
 * ------------------------------------------------------------------------------
 let sign = 1 - 2*{swap}
-let s_pin = {start} + skew - {rate}*{lag_m1}
+let s_pin = {start} - {rate}*{lag_m1}
 let value = vsup*({cm} + sign*{gain}*s_pin/1000)
 alterparam icp1 = $&value
 let value = vsup*({cm} - sign*{gain}*s_pin/1000)
 alterparam icn1 = $&value
-let s_pin = {start} + skew - {rate}*{lag_av}
+let s_pin = {start} - {rate}*{lag_av}
 let value = vsup*({cm} + sign*{gain}*s_pin/1000)
 alterparam icp2 = $&value
 let value = vsup*({cm} - sign*{gain}*s_pin/1000)
@@ -242,7 +242,8 @@ let value = ripple[2]*(1 - {swap}) + ripple[3]*{swap}
 alterparam rp2 = $&value
 let value = ripple[3]*(1 - {swap}) + ripple[2]*{swap}
 alterparam rn2 = $&value
-alterparam s0 = {start}
+let value = {start} - skew
+alterparam s0 = $&value
 alterparam rate = {rate}
 alterparam sw = {swap}
 reset
