@@ -29,7 +29,8 @@ xdrs    ks      cks  vbench 0 rx_dutydet_inv wn=5u wp=16u
 xdrb    kb      cksb vbench 0 rx_dutydet_inv wn=3u wp=9.6u
 
 * Each slicer ck pin is 36 fF, the charge that one rx_slicer ck pin takes on
-* a clock edge at tt. The detector is the device itself.
+* a clock edge at tt, as in the rx_clk testbench. The detector is the device
+* itself.
 * cks: even and error slicers 2 x 36 fF, rx_des 3 fF, wire 10 fF
 ccks    cks     0 85f
 * cksb: odd slicer 36 fF, wire 10 fF
@@ -46,7 +47,10 @@ vswap   swap    0 {sw*vdd}
 * ------------------------------------------------------------------------------
 * Device
 * ------------------------------------------------------------------------------
-xdut cks cksb ck swap q vdd 0 rx_dutydet
+* the detector's own load on each pin is read through a 0 V source
+vins    cks     cks_in  0
+vinb    cksb    cksb_in 0
+xdut cks_in cksb_in ck swap q vdd 0 rx_dutydet
 cq      q       0 2f
 
 * The averages start near their settled values, so that a decision costs a
@@ -85,6 +89,8 @@ let want   = 0
 let wrong  = 0
 let errors = 0
 let point  = 0
+let cks_load_ff  = 0
+let cksb_load_ff = 0
 let duty_pin_pct = 0
 let diff_mv = 0
 let ripple = 0*vector(4)
@@ -131,6 +137,12 @@ meas tran r_a find v(xdut.avn) at=2n
 meas tran r_b find v(xdut.avn) at=3n
 meas tran r_m avg v(xdut.avn) from=2n to=3n
 let ripple[3] = (r_a + r_b)/2 - r_m
+
+* detector load, charge over swing on the rising edges at 1.63 and 2.13 ns
+meas tran m_qs integ i(vins) from=1.5n to=1.9n
+meas tran m_qb integ i(vinb) from=2.0n to=2.4n
+let cks_load_ff  = 1e15*m_qs/vsup
+let cksb_load_ff = 1e15*m_qb/vsup
 destroy all
 
 * ------------------------------------------------------------------------------
@@ -212,7 +224,7 @@ end
 * ------------------------------------------------------------------------------
 let skew_ps = skew
 let ripple_mv = 1e3*ripple[0]
-print skew_ps ripple_mv errors
+print skew_ps ripple_mv cks_load_ff cksb_load_ff errors
 .endc
 
 .end

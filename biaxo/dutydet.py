@@ -90,6 +90,16 @@ def write_deck(path, header, netlist, vdd):
     return Path(path)
 
 
+def measure(folder, header, netlist, vdd):
+    """Runs the trip deck in folder; returns the trips and the run's CPU seconds."""
+    from biaxo import spice
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    spice.spiceinit(folder)
+    result = spice.run(folder, "dutydet_trips", deck_text(header, netlist, vdd))
+    return read_trips(result.log), result.cpu_s
+
+
 # ==============================================================================
 # Output
 # ==============================================================================
@@ -299,7 +309,17 @@ def main(argv=None):
     parser.add_argument("--netlist", type=Path)
     parser.add_argument("--vdd", type=float)
     parser.add_argument("--read", type=Path, help="print the trips read from an ngspice log")
+    parser.add_argument("--corner", help="run the deck at this corner of the limits file, cells/*.spice")
     args = parser.parse_args(argv)
+    if args.corner:
+        from biaxo.blockruns import kit_header
+        folder = ROOT / "build" / "dutydet" / args.corner
+        folder.mkdir(parents=True, exist_ok=True)
+        header, netlist, vdd = kit_header(folder, args.corner)
+        trips, cpu = measure(folder, header, netlist, vdd)
+        print(f"trip_straight_pct = {trips[0]:.3f}\ntrip_swapped_pct = {trips[1]:.3f}\n"
+              f"chopped_offset_pct = {chopped_offset_pct(trips):.3f}\ncpu_s = {cpu:.1f}")
+        return 0
     if args.deck:
         args.deck.write_text(deck_text(args.header, args.netlist, args.vdd))
     if args.read:

@@ -70,10 +70,11 @@ xlb resb lq lqb vdd vss rx_dutydet_nand wn=2u wp=2u   ; as xla
 * Averages
 * ------------------------------------------------------------------------------
 * Each side is two RC stages. One stage fast enough to settle within 200 ns
-* leaves about 60 mV of 1 GHz ripple on the difference, five times the 12 mV
-* that 0.5 % of duty makes. The second stage takes it to about 1 mV, and
-* the comparator samples it at a fixed phase of the 1 GHz clock, so what is
-* left reads as an offset of 0.05 % at most.
+* leaves about 140 mV peak to peak of 1 GHz ripple on the difference, where
+* 0.5 % of duty makes 14 mV. The second stage takes it to about 3 mV. The
+* comparator samples the ripple at a fixed phase of the 1 GHz clock, and
+* that phase moves by half a period with the swap, so the sampled part
+* stays in the chopped result (0.03 % of duty at tt).
 xbp lq lq_n vdd vss rx_dutydet_inv wn=0.5u wp=1u      ; light load on the latch
 xbn lqb lqb_n vdd vss rx_dutydet_inv wn=0.5u wp=1u    ; as xbp
 xdp lq_n dp vdd vss rx_dutydet_inv wn=1u wp=2u        ; 2 kohm, small beside 10 kohm

@@ -10,7 +10,7 @@ about 400 ns of simulated time a swap state, about 6 CPU minutes at tt at
 0.5 CPU s a ns.
 
 Both resistors were halved (10 and 20 kohm, 16 ns of lag). The ripple on the
-difference grew to about 2.6 mV peak to peak, against the 14 mV that 0.5 %
+difference grew to about 3 mV peak to peak, against the 14 mV that 0.5 %
 of duty makes, and a step of 38 mV now settles to 1 mV in about 60 ns. The
 comparator samples the ripple at a fixed phase of the 1 GHz clock, and that
 phase moves by half a period with the swap, so the ripple reads as an
