@@ -52,12 +52,12 @@ The ports are listed in the following table.
 =========  =========  ======================================================
 Port       Direction  Function
 =========  =========  ======================================================
-cks        in         sampler clock at the slicer pins, 2.8 to 3.0 fF of load
-cksb       in         complement of cks at the slicer pins, as cks
+cks        in         sampler clock at the slicer pins, 3 fF of load
+cksb       in         complement of cks at the slicer pins, 3 fF of load
 ck         in         decision clock, ck250 of rx_clk, 250 MHz
 swap       in         static CMOS, exchanges cks and cksb ahead of the latch
-q          out        static CMOS, 1 when the spacing from the first input's
-                      rising edge to the second's exceeds half the period
+q          out        static CMOS; with swap low, 1 when the spacing from cks
+                      rising to cksb rising exceeds half the period
 vdd, vss   supply     1.2 V and ground
 =========  =========  ======================================================
 
@@ -151,7 +151,7 @@ mean of the upward and the downward toggle. The comparator decides every
 within 0.1 % of duty. The same deck is written for a command bench's own
 header and netlist by ``biaxo.dutydet.write_deck`` and read by
 ``biaxo.dutydet.read_trips``, and ``python3 -m biaxo.dutydet --corner
-CORNER`` runs it on the kit's corner libraries and cells/*.spice.
+CORNER`` runs it on the kit's corner libraries and ``cells/*.spice``.
 
 The following table gives the trips on the schematic without mismatch,
 from ``python3 -m biaxo.dutydet --corner CORNER``.
