@@ -109,12 +109,12 @@ destroy all
 * Run 0: swap 0, rate 0.5000 ps/ns
 * ------------------------------------------------------------------------------
 let sign = 1 - 2*0
-let s_pin = -1.0000 - 0.5000*8.0
+let s_pin = -3.0000 - 0.5000*8.0
 let value = vsup*(0.54 + sign*1.19*s_pin/1000)
 alterparam icp1 = $&value
 let value = vsup*(0.54 - sign*1.19*s_pin/1000)
 alterparam icn1 = $&value
-let s_pin = -1.0000 - 0.5000*16.0
+let s_pin = -3.0000 - 0.5000*16.0
 let value = vsup*(0.54 + sign*1.19*s_pin/1000)
 alterparam icp2 = $&value
 let value = vsup*(0.54 - sign*1.19*s_pin/1000)
@@ -127,12 +127,12 @@ let value = ripple[2]*(1 - 0) + ripple[3]*0
 alterparam rp2 = $&value
 let value = ripple[3]*(1 - 0) + ripple[2]*0
 alterparam rn2 = $&value
-let value = -1.0000 - skew
+let value = -3.0000 - skew
 alterparam s0 = $&value
 alterparam rate = 0.5000
 alterparam sw = 0
 reset
-tran 10p 40.00n
+tran 10p 48.00n
 let m_t = -1
 meas tran m_q0 find v(q) at=1.5n
 meas tran m_t when v(q)=$&half cross=1 from=1.5n
@@ -157,12 +157,12 @@ destroy all
 * Run 1: swap 0, rate -0.5000 ps/ns
 * ------------------------------------------------------------------------------
 let sign = 1 - 2*0
-let s_pin = 1.0000 - -0.5000*8.0
+let s_pin = 3.0000 - -0.5000*8.0
 let value = vsup*(0.54 + sign*1.19*s_pin/1000)
 alterparam icp1 = $&value
 let value = vsup*(0.54 - sign*1.19*s_pin/1000)
 alterparam icn1 = $&value
-let s_pin = 1.0000 - -0.5000*16.0
+let s_pin = 3.0000 - -0.5000*16.0
 let value = vsup*(0.54 + sign*1.19*s_pin/1000)
 alterparam icp2 = $&value
 let value = vsup*(0.54 - sign*1.19*s_pin/1000)
@@ -175,12 +175,12 @@ let value = ripple[2]*(1 - 0) + ripple[3]*0
 alterparam rp2 = $&value
 let value = ripple[3]*(1 - 0) + ripple[2]*0
 alterparam rn2 = $&value
-let value = 1.0000 - skew
+let value = 3.0000 - skew
 alterparam s0 = $&value
 alterparam rate = -0.5000
 alterparam sw = 0
 reset
-tran 10p 40.00n
+tran 10p 48.00n
 let m_t = -1
 meas tran m_q0 find v(q) at=1.5n
 meas tran m_t when v(q)=$&half cross=1 from=1.5n
@@ -205,12 +205,12 @@ destroy all
 * Run 2: swap 1, rate 0.5000 ps/ns
 * ------------------------------------------------------------------------------
 let sign = 1 - 2*1
-let s_pin = -1.0000 - 0.5000*8.0
+let s_pin = -3.0000 - 0.5000*8.0
 let value = vsup*(0.54 + sign*1.19*s_pin/1000)
 alterparam icp1 = $&value
 let value = vsup*(0.54 - sign*1.19*s_pin/1000)
 alterparam icn1 = $&value
-let s_pin = -1.0000 - 0.5000*16.0
+let s_pin = -3.0000 - 0.5000*16.0
 let value = vsup*(0.54 + sign*1.19*s_pin/1000)
 alterparam icp2 = $&value
 let value = vsup*(0.54 - sign*1.19*s_pin/1000)
@@ -223,12 +223,12 @@ let value = ripple[2]*(1 - 1) + ripple[3]*1
 alterparam rp2 = $&value
 let value = ripple[3]*(1 - 1) + ripple[2]*1
 alterparam rn2 = $&value
-let value = -1.0000 - skew
+let value = -3.0000 - skew
 alterparam s0 = $&value
 alterparam rate = 0.5000
 alterparam sw = 1
 reset
-tran 10p 40.00n
+tran 10p 48.00n
 let m_t = -1
 meas tran m_q0 find v(q) at=1.5n
 meas tran m_t when v(q)=$&half cross=1 from=1.5n
@@ -253,12 +253,12 @@ destroy all
 * Run 3: swap 1, rate -0.5000 ps/ns
 * ------------------------------------------------------------------------------
 let sign = 1 - 2*1
-let s_pin = 1.0000 - -0.5000*8.0
+let s_pin = 3.0000 - -0.5000*8.0
 let value = vsup*(0.54 + sign*1.19*s_pin/1000)
 alterparam icp1 = $&value
 let value = vsup*(0.54 - sign*1.19*s_pin/1000)
 alterparam icn1 = $&value
-let s_pin = 1.0000 - -0.5000*16.0
+let s_pin = 3.0000 - -0.5000*16.0
 let value = vsup*(0.54 + sign*1.19*s_pin/1000)
 alterparam icp2 = $&value
 let value = vsup*(0.54 - sign*1.19*s_pin/1000)
@@ -271,12 +271,12 @@ let value = ripple[2]*(1 - 1) + ripple[3]*1
 alterparam rp2 = $&value
 let value = ripple[3]*(1 - 1) + ripple[2]*1
 alterparam rn2 = $&value
-let value = 1.0000 - skew
+let value = 3.0000 - skew
 alterparam s0 = $&value
 alterparam rate = -0.5000
 alterparam sw = 1
 reset
-tran 10p 40.00n
+tran 10p 48.00n
 let m_t = -1
 meas tran m_q0 find v(q) at=1.5n
 meas tran m_t when v(q)=$&half cross=1 from=1.5n

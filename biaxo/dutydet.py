@@ -21,7 +21,7 @@ TITLE = "Biaxo RX duty detector trips: pin duty at which q toggles, swap low and
 # (2 ps a toggle at 0.5 ps/ns, half of which is left in the mean).
 RATE_PS_PER_NS = 0.5
 LAG_NS         = (16.0, 8.0)
-REACH_PS       = 8.0
+REACH_PS       = 10.0
 GAIN           = 1.19
 COMMON_MODE    = 0.54
 

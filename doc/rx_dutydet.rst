@@ -143,9 +143,10 @@ with swap low and with swap high. The trip deck benches/dutydet_trips.sp is
 written by ``python3 -m biaxo.dutydet --deck benches/dutydet_trips.sp``.
 Its clocks are those of the decision testbench, with cksb shaped by a
 behavioural source whose shift s ramps at 0.5 ps/ns. For each swap state
-it ramps s up from 8 ps below 50 % (as the averages read it) and down from
-8 ps above, each run starting with the averages on the ramp's lag, and
-takes s at the pins where q toggles. The lag (about 10 ps) cancels in the
+it ramps s up from 11 ps below 50 % (as the averages read it) and down from
+11 ps above, each run starting with the averages on the ramp's lag, and
+takes s at the pins where q toggles, so trips within 10 ps (1 %) of 50 %
+are found and any other fails the run. The lag (about 10 ps) cancels in the
 mean of the upward and the downward toggle. The comparator decides every
 4 ns, so each toggle is read up to 2 ps late, and a trip is resolved to
 within 0.1 % of duty. The same deck is written for a command bench's own
@@ -159,14 +160,20 @@ from ``python3 -m biaxo.dutydet --corner CORNER``.
 =====================================  ========  ========  ========
 Figure                                 tt        slow      fast
 =====================================  ========  ========  ========
-Trip, swap low (%)                     50.102    49.906    50.102
-Trip, swap high (%)                    50.098    49.900    50.099
-Chopped offset (%)                     0.100     0.097     0.100
-CPU time of the run (s)                75.7      59.1      75.7
+Trip, swap low (%)                     50.102    50.004    50.102
+Trip, swap high (%)                    50.098    49.999    50.099
+Chopped offset (%)                     0.100     0.001     0.100
+CPU time of the run (s)                89.3      84.0      87.4
 =====================================  ========  ========  ========
 
-Without mismatch the two trips agree within 0.006 %, and their common
-distance from 50 % is within the 0.1 % resolution of the ramp.
+Without mismatch the two trips agree within 0.006 %, because both swap
+states cross on the same grid of decisions. Their common distance from
+50 % moves within the 0.1 % resolution of the ramp: the same deck with 8 ps
+of reach gave 49.906 and 49.900 % at slow, and at tt with the ramp at
+0.25 ps/ns (and 8 ps of reach), run once outside the sign-off in 142 CPU
+seconds, 50.150 and 50.148 %. At slow the deck takes 84 CPU seconds, where
+the aim for the dcc bench's reuse was 60, because its reach was widened
+from 8 to 10 ps (59 CPU seconds before).
 
 4.3 Offset over mismatch seeds
 ------------------------------
@@ -175,16 +182,16 @@ The row rx_dutydet_offset of the sign-off configuration holds the chopped
 offset, the distance of the mean of the two trips from 50 %, at 0.5 % or
 less over three mismatch seeds at tt. The following table gives the seeds'
 figures from ``signoff sim signoff/biaxo.toml dutydet_offset --corner tt
---samples 3 -j 2`` on the schematic, which took 228.5 CPU seconds for the
-three runs.
+--samples 3 -j 2`` on the schematic, which took 263.3 CPU seconds for the
+three runs (the kit's mismatch models with seeds 1, 2 and 3).
 
 ======  ===================  ===================  ===================
 Seed    Trip, swap low (%)   Trip, swap high (%)  Chopped offset (%)
 ======  ===================  ===================  ===================
-1       50.203               50.098               0.151
-2       50.003               50.298               0.150
-3       50.601               49.796               0.199
+1       50.204               50.098               0.151
+2       50.004               50.298               0.151
+3       50.602               49.698               0.150
 ======  ===================  ===================  ===================
 
 Each swap state alone is off by up to 0.6 % of duty, most of it from the
-comparator and latch, and the chopped search leaves at most 0.2 %.
+comparator and latch, and the chopped search leaves 0.15 %.

@@ -10,5 +10,6 @@ detector had not toggled when the upward ramp with swap low ended, and the
 run failed.
 
 The ramp is now set at the pins, the source shift being the pin shift less
-the measured skew, so every seed sees a window of 8 ps either side of 50 %
-beyond the ramp's lag.
+the measured skew, and its reach was widened from 8 to 10 ps either side of
+50 % beyond the ramp's lag, because the third seed's trip with swap low lay
+6 ps above 50 %.
