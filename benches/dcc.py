@@ -10,10 +10,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from biaxo import blockruns, dcc, harness, measure, model, spice  # noqa: E402
+from biaxo import blockruns, dcc, dutydet, harness, measure, model, spice  # noqa: E402
 
 VECTORS = ["time", "v(cks)", "v(cksb)", "v(ck_fwd)"]
-IDEAL_TRIPS = (50.0, 50.0)
 
 
 class BenchError(RuntimeError):
@@ -23,13 +22,9 @@ class BenchError(RuntimeError):
 # ------------------------------------------------------------------------------
 # Detector trips
 # ------------------------------------------------------------------------------
-def detector_trips(folder, header, netlist, vdd, corner, missing):
-    """Pin duties at which the detector's q toggles, swap low and swap high."""
-    if not dcc.has_detector(netlist.read_text()):
-        missing.append("rx_dutydet is not in the netlist, so its trips are the ideal 50 and 50 %")
-        return IDEAL_TRIPS
-    missing.append("no function measures the detector's trips on transistors")
-    return IDEAL_TRIPS
+def detector_trips(folder, header, netlist, vdd):
+    """Pin duties at which the detector's q toggles, swap low and swap high, and the CPU time."""
+    return dutydet.measure(folder / "trips", header, netlist, vdd)
 
 
 # ------------------------------------------------------------------------------
@@ -72,23 +67,23 @@ def main():
         if not path.is_file():
             sys.exit(f"dcc: missing file {path}")
     spice.spiceinit(folder)
-    detector = dcc.has_detector(netlist.read_text())
-    missing = []
+    if not dcc.has_detector(netlist.read_text()):
+        sys.exit("dcc: rx_dutydet is not in the netlist")
 
     try:
-        # table of every code at this input duty
+        # table at this input duty
         table_run = simulate(folder, "table", dcc.table_deck(header, netlist, vdd, duty_in,
-                                                            detector, corner))
+                                                            corner))
         table = dcc.read_table(measure.read_wrdata(folder / "table.txt", VECTORS), vdd)
         (folder / "table.json").write_text(json.dumps({"corner": corner, "duty_in_pct": duty_in,
                                                        "duty_pct": table}, indent=1) + "\n")
 
-        trips = detector_trips(folder, header, netlist, vdd, corner, missing)
+        trips, trips_cpu = detector_trips(folder, header, netlist, vdd)
         step = duty_step(folder, table, trips, duty_in, corner, vdd)
 
         # short run at the chosen code
         final_run = simulate(folder, "final", dcc.final_deck(header, netlist, vdd, duty_in,
-                                                            step["duty"], detector, corner))
+                                                            step["duty"], corner))
         duty = dcc.settled_pct(measure.read_wrdata(folder / "final.txt", VECTORS), vdd)
         table_duty = dcc.duty_at(table, step["duty"])
         if abs(table_duty - step["pin_duty_pct"]) > 0.01:
@@ -111,15 +106,14 @@ def main():
         "table_min_pct":      table[0][1],
         "table_max_pct":      table[-1][1],
         "table_cpu_s":        table_run.cpu_s,
+        "trips_cpu_s":        trips_cpu,
         "final_cpu_s":        final_run.cpu_s,
-        "simulated_ns":       (dcc.table_stop() + dcc.final_stop()) * 1e9,
+        "table_ns":           dcc.table_stop() * 1e9,
+        "trips_ns":           sum(run[3] for run in dutydet.ramp_runs()),
+        "final_ns":           dcc.final_stop() * 1e9,
     }
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-    if missing:
-        for reason in missing:
-            print(f"dcc: {reason}", file=sys.stderr)
-        sys.exit("dcc: a part of the duty loop is missing, so this point cannot pass")
 
 
 if __name__ == "__main__":

@@ -13,23 +13,23 @@ SOURCE_OHM = 100
 CLOCK_EDGE = 50e-12
 CODE_EDGE = 40e-12
 RESET_RELEASE = 1.5e-9
-SWEEP_START = 3e-9
-FINAL_PERIODS = 5
+SWEEP_START = 2e-9
+FINAL_PERIODS = 4
 PAD_BELOW_VDD = 0.15
 SLICER_INPUT_V = 0.05
 SLICER_TRIM = 32
 SLICER_THRESHOLD = 64
-DETECTOR_STAND_IN_FF = 5
 DESERIALISER_PIN_FF = 3
+WIRE_FF = 10
 
-# Every fourth code and code 63 are swept, two periods each, and the first
-# period after each change is read. The model fills the codes between by
-# straight lines, which the final run at the chosen code then checks. The
-# codes change 250 ps before the period's rising source edge, while the set
-# ramp is being precharged, so both ramps of the period read start with the
-# new units in place. The second period's cksb edge may fall after the next
-# change, which is why it is not read.
-SWEPT_CODES = tuple(range(0, 64, 4)) + (63,)
+# Every eighth code, both sides of the carry from 31 to 32 and code 63 are
+# swept, two periods each, and the first period after each change is read.
+# The model fills the codes between by straight lines, which the final run at
+# the chosen code then checks. The codes change 250 ps before the period's
+# rising source edge, while the set ramp is being precharged, so both ramps of
+# the period read start with the new units in place. The second period's cksb
+# edge may fall after the next change, which is why it is not read.
+SWEPT_CODES = (0, 8, 16, 24, 31, 32, 40, 48, 56, 63)
 PERIODS_PER_CODE = 2
 CODE_LEAD = 250e-12
 
@@ -85,7 +85,7 @@ def has_detector(netlist_text):
     return re.search(r"^\s*\.subckt\s+rx_dutydet\b", netlist_text, re.I | re.M) is not None
 
 
-def clock_path(vdd, detector):
+def clock_path(vdd):
     """rx_clk with its slicers, deserialiser pins and duty detector on cks and cksb."""
     common = vdd - PAD_BELOW_VDD
     lines = ["* supplies", f"vclk vdd 0 {vdd}", f"vbench vdd_b 0 {vdd}",
@@ -108,16 +108,13 @@ def clock_path(vdd, detector):
                   f"q{name} q{name}b vdd 0 rx_slicer",
                   f"cq{name} q{name} 0 5f"]
 
-    lines += ["* deserialiser clock inputs",
-              f"cdescks cks 0 {DESERIALISER_PIN_FF}f", f"cdescksb cksb 0 {DESERIALISER_PIN_FF}f"]
-    if detector:
-        lines += ["* duty detector at the slicer pins, inputs straight",
-                  "rswap swap 0 1",
-                  "xdet cks cksb ck250 swap qdet vdd 0 rx_dutydet",
-                  "cqdet qdet 0 5f"]
-    else:
-        lines += ["* stand-in for the duty detector's pins, the cell being absent",
-                  f"cdetcks cks 0 {DETECTOR_STAND_IN_FF}f", f"cdetcksb cksb 0 {DETECTOR_STAND_IN_FF}f"]
+    lines += ["* duty detector at the slicer pins, inputs straight",
+              "rswap swap 0 1",
+              "xdet cks cksb ck250 swap qdet vdd 0 rx_dutydet",
+              "cqdet qdet 0 5f",
+              "* deserialiser clock inputs and the wire to the detector, as in the rx_clk testbench",
+              f"cdescks cks 0 {DESERIALISER_PIN_FF + WIRE_FF}f",
+              f"cdescksb cksb 0 {DESERIALISER_PIN_FF + WIRE_FF}f"]
     return lines
 
 
@@ -143,12 +140,12 @@ def final_stop():
     return SWEEP_START + (FINAL_PERIODS + 0.5) * PERIOD
 
 
-def table_deck(header, netlist, vdd, duty_in_pct, detector, corner):
+def table_deck(header, netlist, vdd, duty_in_pct, corner):
     """Every code in turn at one input duty."""
     periods = len(SWEPT_CODES) * PERIODS_PER_CODE
     changes = [(0.0, SWEPT_CODES[0])] + [(segment_start(index) - CODE_LEAD, code)
                                          for index, code in enumerate(SWEPT_CODES) if index > 0]
-    body = clock_path(vdd, detector) + ["* forwarded clock"]
+    body = clock_path(vdd) + ["* forwarded clock"]
     body += forwarded_clock(duty_in_pct, SWEEP_START, periods + 1, vdd)
     body += ["* duty code, stepped"] + code_sources(changes, vdd)
     stop = table_stop()
@@ -156,9 +153,9 @@ def table_deck(header, netlist, vdd, duty_in_pct, detector, corner):
                 body, stop, "table.txt")
 
 
-def final_deck(header, netlist, vdd, duty_in_pct, code, detector, corner):
+def final_deck(header, netlist, vdd, duty_in_pct, code, corner):
     """The chosen code held from the start."""
-    body = clock_path(vdd, detector) + ["* forwarded clock"]
+    body = clock_path(vdd) + ["* forwarded clock"]
     body += forwarded_clock(duty_in_pct, SWEEP_START, FINAL_PERIODS + 1, vdd)
     body += ["* duty code"] + code_sources([(0.0, code)], vdd)
     stop = final_stop()
