@@ -140,6 +140,6 @@ dcc-delay:
 	cd $(DELAY_COPY) && signoff sim signoff/biaxo.toml dcc -j 2 --corner slow --at duty_in=42,58; \
 	    status=$$?; \
 	    for point in 42.0 58.0; do \
-	        echo "==== dcc bench at slow, input duty $$point %, cksb path 25 ps slower"; \
+	        echo "==== dcc bench at slow, input duty $$point %, two more inverters in the cksb path"; \
 	        cat build/signoff/biaxo.sim.dcc/spec/dcc/slow_duty_in_$$point/command.log || status=1; \
 	    done; exit $$status

@@ -80,11 +80,114 @@ must agree with the model's within 0.01 %.
 4. Results
 ==========
 
+The following table gives the duty at the slicer pins from the final run,
+with the code that the logic kept in brackets, at every corner and input
+duty. The figures are from ``signoff sim signoff/biaxo.toml dcc -j 2
+--corner slow`` and ``--corner tt,fast`` at commit ec608d6, on the
+schematic (rx_clk, rx_slicer and rx_dutydet). The rows duty_cycle and
+duty_cycle_42 were met at all 15 points.
+
+==============  ==============  ==============  ==============
+Input duty (%)  tt              slow            fast
+==============  ==============  ==============  ==============
+42              50.20 (49)      50.18 (50)      50.39 (53)
+46              50.36 (39)      50.19 (38)      50.28 (41)
+50              50.08 (28)      49.87 (27)      49.82 (28)
+54              50.01 (18)      49.57 (17)      49.87 (17)
+58              49.89 (8)       49.94 (8)       49.83 (6)
+==============  ==============  ==============  ==============
+
+The following table gives the detector's trips that the same runs measured.
+They do not depend on the input duty.
+
+==============================  ========  ========  ========
+Figure                          tt        slow      fast
+==============================  ========  ========  ========
+Trip, swap low (%)              50.102    50.004    50.102
+Trip, swap high (%)             50.098    49.999    50.099
+==============================  ========  ========  ========
+
+At every point both searches ended on the same code, and no range or
+time-out status was set. Each search stops on the first code past its
+crossing, and both run in the same direction from code 32, so the kept
+code lies up to one step past 50 % on the side of code 32. That gives the
+largest error, 0.43 % at slow with 54 % input, where the mean code step
+is 0.42 %. The table's duty at the kept code differed from the final
+run's by at most 0.04 %.
+
 5. Cost
 =======
+
+One point at slow simulates 221 ns on transistors: 22.5 ns of table,
+192 ns of the detector's trip deck and 6.5 ns of final run. The following
+table gives the CPU seconds of the three ngspice runs of each point at
+slow, from the run of Section 4, with other simulations sharing the
+machine.
+
+==============  ========  ========  ========  ========
+Input duty (%)  Table     Trips     Final     Sum
+==============  ========  ========  ========  ========
+42              45.5      77.8      15.7      139.0
+46              44.6      75.1      13.2      132.9
+50              36.2      66.3      15.7      118.1
+54              55.3      67.5      9.8       132.6
+58              33.5      58.3      10.6      102.4
+==============  ========  ========  ========  ========
+
+The five slow points took 11.4 CPU minutes in all (2.3 a point, the
+logic's Icarus run and the scripts included), against the aim of 2. The
+trip deck is more than half of it. The ten points at tt and fast took 26.7
+CPU minutes, so the whole row costs about 38 CPU minutes against the 30
+that the CPU table of doc/lane.rst gives the dcc bench. In ``signoff sim``
+the row duty_cycle_42 shares the run of duty_cycle at 42 % input (five
+run folders for the six points of the two rows).
 
 6. Duty fault
 =============
 
+The circuit fault of the duty loop is tests/faults/rx_dutydet_pulse_swap.patch,
+a [[fault]] of the sign-off configuration that must fail the row
+duty_cycle_42 (42 % input, every corner). It exchanges the set and reset
+pulses at the inputs of rx_dutydet's SR latch, so the latch is set by cksb
+and reset by cks, and q reads one period less the true spacing. With swap
+low q is then 1 below half the period, and with swap high above it, so the
+logic's two searches would each step away from the crossing to a range end.
+
+On a patched copy, ``signoff sim signoff/biaxo.toml dcc -j 1 --corner slow
+--at duty_in=42`` failed the row at the testbench's second step. The trip
+deck found no toggle of q in the direction of its ramps ("measure m_t ...
+out of interval"), so the run exited with an error and duty_cycle_42 was
+not met. The same command on the unpatched project met the row with
+50.18 %. The fault is therefore caught by the trip measurement, which
+cannot describe a detector whose q falls as the spacing grows, and not by
+the duty figure of the final run. The fault's rerun at tt and fast was not
+made here.
+
 7. Delay in the cksb path
 =========================
+
+The delay case tests/cases/rx_clk_cksb_delay.patch adds two inverters in
+rx_clk ahead of the gate of cksb's pull-up, so the rising edge of cksb at
+the slicer pins comes later and its falling edge does not. At code 32 with
+50 % input the two inverters add 51 ps at tt and 72 ps at slow, where the
+plan had estimated about 25 ps. ``make dcc-delay`` applies the patch to a
+copy of the project under build/dcc-delay and runs the dcc testbench there
+at slow with 42 and 58 % input. The following table gives its result at
+commit ec608d6, on the schematic.
+
+===============================  ==============  ==============
+Figure                           42 % input      58 % input
+===============================  ==============  ==============
+Duty at the slicer pins (%)      49.63           53.38
+Code kept (straight, swapped)    30 (30, 30)     0 (0, 0)
+Range status                     0               1
+Table's duty at code 0 (%)       36.17           53.11
+===============================  ==============  ==============
+
+With 42 % input the loop corrected the delay. With 58 % input it is a miss
+of the duty row (53.38 % against 52 %): the delay moves the table by about
+6.7 %, and at code 0 the duty is still above 50 %, so both searches end at
+code 0 with their range status. The unpatched cell gives 46.40 % at code 0
+at slow with 58 % input, so a delay of up to about 36 ps on the rising edge
+of cksb would still be found, and the plan's 25 ps would be
+(doc/notes/dcc-delay-range.rst). The case stays in as a listed miss.
