@@ -56,8 +56,9 @@ codes and one of every fourth code agreed within 0.01 % at the codes that
 both held, and a run held at code 47 read 50.333 % where the full sweep had
 50.333 %. On the complementary rx_clk at slow with 42 % input, the line
 between codes 48 and 56 gives 50.14 % at code 50, and the final run at that
-code reads 50.18 %. The full sweep of 64 codes cost 169 CPU seconds at slow,
-which is why the table is sparse (doc/notes/dcc-table-cost.rst).
+code reads 50.18 %. The full sweep of 64 codes had cost 169 CPU seconds at
+slow on the earlier cell, which is why the table is sparse
+(doc/notes/dcc-table-cost.rst).
 
 3. Detector trips and duty step
 ===============================
