@@ -161,8 +161,9 @@ out of interval"), so the run exited with an error and duty_cycle_42 was
 not met. The same command on the unpatched project met the row with
 50.18 %. The fault is therefore caught by the trip measurement, which
 cannot describe a detector whose q falls as the spacing grows, and not by
-the duty figure of the final run. The fault's rerun at tt and fast was not
-made here.
+the duty figure of the final run. The same command with ``--corner
+tt,fast`` on the patched copy failed the row at both corners in the same
+way.
 
 7. Delay in the cksb path
 =========================
