@@ -15,6 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from biaxo import measure, prbs, spice  # noqa: E402
+from biaxo.model import INPUT_DUTY_RANGE  # noqa: E402
 from biaxo.spice import code_pins  # noqa: E402
 
 UI = 500e-12
@@ -39,6 +40,9 @@ SETTLED = {"v(vbn)": ["vbn", "navbn", "nbvbn"], "v(vbc)": ["vbc", "navbc", "nbvb
 CODE_NAMES = ("edge", "tail_trim", "post", "a0", "a1", "b0", "b1", "vref", "duty",
               "trim_even", "trim_odd", "trim_err", "threshold")
 TAPS = (("post", "post"), ("ca0_", "a0"), ("ca1_", "a1"), ("cb0_", "b0"), ("cb1_", "b1"))
+FORWARDED_EDGE = 50e-12
+# the model bench's extra bring-ups at other input duties of the forwarded clock
+INPUT_DUTIES = {"slow": (42.0, 58.0)}
 
 
 class LaneError(RuntimeError):
@@ -197,10 +201,28 @@ def channel(far_loads):
     return lines + far_loads
 
 
-def forwarded_clock(vdd, delay):
+def forwarded_clock(vdd, delay, duty_in=50.0):
+    """Clock lane's 1 GHz clock, high for duty_in % of the period between its mid-swing points."""
+    high = duty_in / 100 * PERIOD - FORWARDED_EDGE
+    edge = f"{FORWARDED_EDGE * 1e12:g}p"
     return ["* forwarded clock from the clock lane through 100 ohm",
-            f"vfwd fwd_src 0 pulse(0 {vdd} {delay:.6g} 50p 50p {UI - 50e-12:.6g} {PERIOD:.6g})",
+            f"vfwd fwd_src 0 pulse(0 {vdd} {delay:.6g} {edge} {edge} {high:.6g} {PERIOD:.6g})",
             "rfwd fwd_src ck_fwd 100"]
+
+
+def input_duty(environ):
+    """Input duty of the forwarded clock (%), from sign-off's duty_in parameter, 50 without it."""
+    text = environ.get("SIGNOFF_DUTY_IN", "").strip()
+    if not text:
+        return 50.0
+    try:
+        duty = float(text)
+    except ValueError:
+        raise LaneError(f"duty_in = {text!r} is not a number") from None
+    low, high = INPUT_DUTY_RANGE
+    if not low <= duty <= high:
+        raise LaneError(f"duty_in = {text} % lies outside the forwarded clock's {low:g} to {high:g} %")
+    return duty
 
 
 # ------------------------------------------------------------------------------
@@ -305,7 +327,7 @@ def launch(folder, header, netlist, codes, vdd, corner):
 # ------------------------------------------------------------------------------
 # Lane
 # ------------------------------------------------------------------------------
-def lane(folder, header, netlist, codes, vdd, corner, stop_ns, params):
+def lane(folder, header, netlist, codes, vdd, corner, stop_ns, params, duty_in=50.0):
     phases = launch(folder, header, netlist, codes, vdd, corner)
     stop = stop_ns * 1e-9
     load = mux_source(codes, corner)
@@ -325,7 +347,7 @@ def lane(folder, header, netlist, codes, vdd, corner, stop_ns, params):
     body = supplies(vdd) + data_sources(word_times, words, vdd) + transmitter(codes)
     body += neighbour("na", codes, vdd) + neighbour("nb", codes, vdd)
     body += channel([]) + receiver(codes)
-    body += forwarded_clock(vdd, phases["far"] + codes["clock_skew_ps"] * 1e-12)
+    body += forwarded_clock(vdd, phases["far"] + codes["clock_skew_ps"] * 1e-12, duty_in)
     body.append(".nodeset " + " ".join(f"v({node})={phases['settled'][vector]:.4f}"
                                   for vector, nodes in SETTLED.items() for node in nodes))
     for name, stream in (("a", neighbour_a), ("b", neighbour_b)):
@@ -334,7 +356,7 @@ def lane(folder, header, netlist, codes, vdd, corner, stop_ns, params):
         body += cml_source(f"n{name}d", launches, stream[1:], vdd, load)
         body += cml_source(f"n{name}dd", launches, stream[:-1], vdd, load)
 
-    vectors = (["v(pad_v_rx)", "v(vref)", "v(cks)", "v(cksb)", "v(qeven)", "v(qodd)",
+    vectors = (["v(pad_v_rx)", "v(vref)", "v(ck_fwd)", "v(cks)", "v(cksb)", "v(qeven)", "v(qodd)",
                 "v(ck250r)", "i(vslice)", "v(pad_v_tx)", "v(pad_na_tx)", "v(pad_nb_tx)",
                 "v(d_p)", "v(d_n)", "v(a_p)", "v(a_n)", "v(nad_p)", "v(nad_n)", "v(b_p)", "v(b_n)",
                 "v(nbd_p)", "v(nbd_n)"] + [f"v(rd{k})" for k in range(8)])
@@ -343,13 +365,13 @@ def lane(folder, header, netlist, codes, vdd, corner, stop_ns, params):
     wave = measure.read_wrdata(folder / "lane.txt", ["time"] + vectors)
     total = {key: cost[key] + phases["cost"][key] for key in cost}
     taps = {"times": times, "a": neighbour_a[1:], "b": neighbour_b[1:]}
-    return evaluate(folder, wave, sent, codes, vdd, corner, total, params, taps)
+    return evaluate(folder, wave, sent, codes, vdd, corner, total, params, taps, duty_in)
 
 
 # ------------------------------------------------------------------------------
 # Figures
 # ------------------------------------------------------------------------------
-def evaluate(folder, wave, sent, codes, vdd, corner, cost, params, taps):
+def evaluate(folder, wave, sent, codes, vdd, corner, cost, params, taps, duty_in=50.0):
     t = wave["time"]
     slicer_input = wave["v(pad_v_rx)"] - wave["v(vref)"]
     start = COMPARE_FROM_NS * 1e-9
@@ -410,6 +432,12 @@ def evaluate(folder, wave, sent, codes, vdd, corner, cost, params, taps):
     figures["sample_after_crossing_ps"] = sample_after
     figures["sample_offset_ps"] = sample_after - codes["sample_after_crossing_tt_ps"]
 
+    # forwarded clock's duty at rx_clk's input and the duty at the slicer pins
+    figures["forwarded_duty_pct"] = measure.spacing_pct(t[late], wave["v(ck_fwd)"][late],
+                                                        wave["v(ck_fwd)"][late], vdd / 2, PERIOD, "fall")
+    figures["pin_duty_pct"] = measure.spacing_pct(t[late], wave["v(cks)"][late], wave["v(cksb)"][late],
+                                                  vdd / 2, PERIOD)
+
     # the model at the lane's own sampling phase, same pattern and codes
     model_height = model_eye(t, wave, periodic, taps, codes, params, instants, sample_after)
     figures["model_eye_height_mv"] = model_height * 1e3
@@ -420,7 +448,7 @@ def evaluate(folder, wave, sent, codes, vdd, corner, cost, params, taps):
     figures["timepoints_per_bit"] = cost["points"] / words.bits
     figures["cpu_s_per_bit"] = cost["cpu"] / words.bits
 
-    plot_eye(folder, t, slicer_input, instants, corner)
+    plot_eye(folder, t, slicer_input, instants, corner, duty_in)
     return figures
 
 
@@ -447,7 +475,7 @@ def model_eye(t, wave, periodic, taps, codes, params, instants, sample_after):
                                sample_after, first=history)
 
 
-def plot_eye(folder, t, signal, instants, corner):
+def plot_eye(folder, t, signal, instants, corner, duty_in=50.0):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -461,7 +489,8 @@ def plot_eye(folder, t, signal, instants, corner):
     axes.axhline(0, color="black", linewidth=0.6)
     axes.set_xlabel("time from the sampling edge (ps)")
     axes.set_ylabel("pad minus vref (mV)")
-    axes.set_title(f"Slicer input, transistor lane, {corner}, extracted driver")
+    clock = "" if duty_in == 50 else f", {duty_in:g} % clock"
+    axes.set_title(f"Slicer input, transistor lane, {corner}{clock}, extracted driver")
     figure.tight_layout()
     figure.savefig(folder / "eye.png")
     plt.close(figure)
@@ -471,16 +500,25 @@ def plot_eye(folder, t, signal, instants, corner):
     Image.open(folder / "eye.png").convert("RGB").quantize(64).save(folder / "eye.png", optimize=True)
 
 
-def model_stage(folder, header, netlist, vdd, corner, settings):
-    """Block runs at the corner, the model built from them, and the logic trained on it."""
+def model_stage(folder, header, netlist, vdd, corner, settings, duty_in=50.0, other_duties=()):
+    """Block runs at the corner, the model built from them, and the logic trained on it.
+
+    Each of other_duties gets its own bring-up on the same model with that
+    input duty, and its eye and suppression join the figures.
+    """
     from biaxo import blockruns, harness, model
 
     blocks = folder / "blocks"
     blocks.mkdir(exist_ok=True)
     params = blockruns.measure(blocks, header, netlist, vdd, corner)
-    result = harness.run(blocks / "model_params.json", folder / "logic", case="bringup")
+    result = harness.run(blocks / "model_params.json", folder / "logic", case="bringup",
+                         duty_in_pct=duty_in)
     figures = model.report(params, result, folder, corner,
-                           fixed_edge_code=settings["fixed_edge_code"])
+                           fixed_edge_code=settings["fixed_edge_code"], duty_in_pct=duty_in)
+    for duty in other_duties:
+        other = harness.run(blocks / "model_params.json", folder / f"logic_duty{duty:g}",
+                            case="bringup", duty_in_pct=duty)
+        figures |= model.input_duty_figures(params, other, duty, figures["sample_after_crossing_ps"])
     return params, result, figures
 
 
@@ -509,13 +547,16 @@ def main():
     stop_ns = args.stop_ns or COMPARE_FROM_NS + WORD_LAG_NS + WORDS_WANTED * 4 * PERIOD * 1e9 + 2.5
     spice.spiceinit(folder)
     try:
-        params, result, figures = model_stage(folder, header, netlist, vdd, corner, settings)
+        duty_in = input_duty(os.environ)
+        others = INPUT_DUTIES.get(corner, ()) if args.model and duty_in == 50 else ()
+        params, result, figures = model_stage(folder, header, netlist, vdd, corner, settings,
+                                              duty_in, others)
         if not args.model:
             codes = settings | {name: int(value) for name, value in result["codes"].items()}
             # the drawn driver's own wiring on the pad, which the schematic estimated
             wiring = measure.net_capacitance(netlist.read_text(), "tx_driver", "pad")
             figures = {f"code_{name}": codes[name] for name in CODE_NAMES}
-            figures |= lane(folder, header, netlist, codes, vdd, corner, stop_ns, params)
+            figures |= lane(folder, header, netlist, codes, vdd, corner, stop_ns, params, duty_in)
             figures["driver_pad_wiring_ff"] = wiring * 1e15
     except (RuntimeError, ValueError, FileNotFoundError) as failure:
         sys.exit(f"lane: {failure}")

@@ -425,6 +425,7 @@ def clock_figures(folder, vdd):
     t = wave["time"]
     duty = {"42": [], "50": [], "58": []}
     delay = []
+    delay_in = {"42": [], "58": []}
     for number, (percent, code) in enumerate(CLOCK_SEGMENTS):
         start = CLOCK_START + (3 * number + 2) * model.PERIOD
         window = (t > start) & (t < start + model.PERIOD + 200e-12)
@@ -437,10 +438,10 @@ def clock_figures(folder, vdd):
         if len(cksb) < 1:
             raise spice.SpiceError(f"clock deck: cksb lost at {percent} % and code {code}")
         duty[str(percent)].append([code, float((cksb[0] - cks[0]) / model.PERIOD * 100)])
-        if percent == 50:
-            # from the source's mid-swing point, as the lane places the clock lane
-            delay.append([code, float((cks[0] - start - CLOCK_EDGE / 2) * 1e12)])
-    return {"duty_pct": duty, "delay_ps": delay}
+        # from the source's mid-swing point, as the lane places the clock lane
+        after = [code, float((cks[0] - start - CLOCK_EDGE / 2) * 1e12)]
+        (delay if percent == 50 else delay_in[str(percent)]).append(after)
+    return {"duty_pct": duty, "delay_ps": delay, "delay_in_ps": delay_in}
 
 
 def pair_crossing(t, wave, name, near):
@@ -577,6 +578,7 @@ def measure(folder, header, netlist, vdd, corner, workers=1, command=None):
             **noise,
             "duty_pct": clock["duty_pct"],
             "delay_ps": clock["delay_ps"],
+            "delay_in_ps": clock["delay_in_ps"],
         },
         "runs": {name: {"cpu_s": round(run.cpu_s, 2), "iterations": run.iterations,
                         "points": run.points} for name, run in runs.items()},

@@ -308,6 +308,34 @@ def eye_width(t, v, reference, sample_times, bits, ui):
 
 
 # ==============================================================================
+# Clock duty
+# ==============================================================================
+
+def spacing_pct(t, first, second, level, period, to="rise"):
+    """Mean spacing from each rise of `first` to the next crossing of `second`, in % of period.
+
+    `to` is the direction of the crossing of `second` that ends a spacing:
+    'rise' gives the duty at a pair of sampler pins (cks to cksb), and
+    'fall' with `second` equal to `first` the duty of one clock. Rises of
+    `first` with no such crossing within a period after them are not counted.
+    """
+    if to not in ("rise", "fall"):
+        raise ValueError(f"direction must be 'rise' or 'fall', got {to!r}")
+    if not period > 0:
+        raise ValueError(f"period must be positive, got {period}")
+    starts = crossings(t, first, level, "rise")
+    ends = crossings(t, second, level, to)
+    spacings = []
+    for start in starts:
+        later = ends[ends > start]
+        if later.size and later[0] - start < period:
+            spacings.append(later[0] - start)
+    if not spacings:
+        raise ValueError("no rise followed by its crossing within a period")
+    return float(np.mean(spacings) / period * 100)
+
+
+# ==============================================================================
 # Supply energy
 # ==============================================================================
 

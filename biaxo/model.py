@@ -145,6 +145,12 @@ def validate(params):
             raise ParameterError(f"receiver.duty_pct.{duty} is missing")
         _table(receiver["duty_pct"][duty], f"receiver.duty_pct.{duty}")
     _table(receiver["delay_ps"], "receiver.delay_ps")
+    # delays at 42 and 58 % input came later, so a set without them is still read
+    if "delay_in_ps" in receiver:
+        for duty in ("42", "58"):
+            if duty not in receiver["delay_in_ps"]:
+                raise ParameterError(f"receiver.delay_in_ps.{duty} is missing")
+            _table(receiver["delay_in_ps"][duty], f"receiver.delay_in_ps.{duty}")
     for name in ("termination_ohm", "trim_step_mv", "threshold_step_mv", "aperture_width_ps"):
         if receiver[name] <= 0:
             raise ParameterError(f"receiver.{name} must be positive")
@@ -307,9 +313,23 @@ class Slice:
                   for key in ("42", "50", "58")]
         return _interpolate(duty_in, np.array([42.0, 50.0, 58.0]), np.array(values))
 
-    def clock_delay_s(self, code):
+    def clock_delay_s(self, code, duty_in=50.0):
+        """RX clock path's delay at the code, moved toward its 42 or 58 % input table.
+
+        The 50 % table spans every code. A table at another input duty spans
+        only the codes near that input's correction, so its difference from
+        the 50 % table is held at its end values beyond them, and scaled
+        linearly in the input duty between 50 % and the table's duty.
+        """
         codes, delay = _table(self.receiver["delay_ps"], "delay")
-        return _interpolate(code, codes, delay) * 1e-12
+        base = _interpolate(code, codes, delay)
+        if duty_in == 50 or "delay_in_ps" not in self.receiver:
+            return base * 1e-12
+        key = "58" if duty_in > 50 else "42"
+        other_codes, other = _table(self.receiver["delay_in_ps"][key], "delay")
+        difference = other - np.array([_interpolate(c, codes, delay) for c in other_codes])
+        weight = abs(duty_in - 50) / 8
+        return (base + weight * float(np.interp(code, other_codes, difference))) * 1e-12
 
     def threshold_v(self, sampler, codes, offsets=None):
         """Slicer threshold at its input (pad minus vref)."""
@@ -343,10 +363,10 @@ class Slice:
             times.append(phases[index - 1, 0] + v0 / (v0 - v1) * STEP)
         return float(np.mean(times))
 
-    def sampling_phase_s(self, codes):
+    def sampling_phase_s(self, codes, duty_in=50.0):
         """Even sampler's instant after the victim's d crossing of the sampled bit."""
         crossing = self.crossing_s(codes["edge"], codes["post"])
-        after = (self.params["clock_skew_ps"] * 1e-12 + self.clock_delay_s(codes["duty"])
+        after = (self.params["clock_skew_ps"] * 1e-12 + self.clock_delay_s(codes["duty"], duty_in)
                  + self.receiver["aperture_delay_ps"] * 1e-12) % UI
         return crossing + after
 
@@ -511,7 +531,7 @@ class Lane:
     def _phases(self, codes):
         key = (codes["edge"], codes["post"], codes["duty"])
         if key not in self._timing:
-            even = self.slice.sampling_phase_s(codes)
+            even = self.slice.sampling_phase_s(codes, self.duty_in)
             self._timing[key] = (even, even + self.slice.odd_shift_s(codes, self.duty_in))
         return self._timing[key]
 
@@ -905,13 +925,15 @@ def budget(slice_, codes, phase, noise):
     return {f"budget_{name}": value for name, value in lines.items()}
 
 
-def report(params, result, folder, corner, *, fixed_edge_code=None, zero_coupling=None):
+def report(params, result, folder, corner, *, fixed_edge_code=None, zero_coupling=None,
+           duty_in_pct=50.0):
     """Model figures after training, without the 'model.' prefix.
 
     result is the training result of the logic bench: codes, trace, stops
     and training_ui. fixed_edge_code is the edge code chosen at tt, for
     the fixed-RC case kept at slow. zero_coupling is the training result
-    with the coupling set to zero.
+    with the coupling set to zero. duty_in_pct is the forwarded clock's
+    duty, which places the odd sampler.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -926,8 +948,7 @@ def report(params, result, folder, corner, *, fixed_edge_code=None, zero_couplin
 
     noise = params["receiver"]["noise_mv_rms"] * 1e-3
     jitter = JITTER_PS_RMS * 1e-12
-    even = slice_.sampling_phase_s(codes)
-    odd = even + slice_.odd_shift_s(codes, 50.0)
+    even, odd = sampling_instants(slice_, codes, duty_in_pct)
     crossing = slice_.crossing_s(codes["edge"], codes["post"])
     figures = {
         "noise_mv_rms": noise * 1e3,
@@ -967,15 +988,10 @@ def report(params, result, folder, corner, *, fixed_edge_code=None, zero_couplin
     figures["eye_best_shift_ps"] = shifts[int(np.argmax(heights))] * 1e12
 
     # statistical eye and bathtub
-    scan = crossing + np.arange(-0.1 * UI, 1.1 * UI, 2 * STEP)
-    volts, rate = statistical_eye(slice_, codes, scan, noise, jitter)
-    threshold = (slice_.vref_offset_v(codes["vref"], codes["tail_trim"])
-                 + slice_.threshold_v("even", codes))
-    middle = int(np.argmin(np.abs(scan - even)))
-    column = int(np.argmin(np.abs(volts - threshold)))
-    figures["stat_eye_height_mv"] = opening(volts, rate[middle], threshold) * 1e3
-    figures["stat_eye_width_ui"] = opening(scan, rate[:, column], even) / UI
-    figures["ber_at_sample"] = float(rate[middle, column])
+    eye = sampled_stat_eye(slice_, codes, even, crossing, noise, jitter)
+    figures["stat_eye_height_mv"] = eye["height_mv"]
+    figures["stat_eye_width_ui"] = eye["width_ui"]
+    figures["ber_at_sample"] = eye["ber"]
 
     # R3
     figures["corr_victim_max"], figures["corr_taps_max"] = correlations()
@@ -989,7 +1005,7 @@ def report(params, result, folder, corner, *, fixed_edge_code=None, zero_couplin
     # R17: the edge fixed where tt chose it
     if corner == "slow" and fixed_edge_code is not None:
         fixed = dict(codes, edge=int(fixed_edge_code))
-        at = slice_.sampling_phase_s(fixed)
+        at = slice_.sampling_phase_s(fixed, duty_in_pct)
         fixed = optimum_codes(slice_, fixed, at)
         figures["fixed_rc_edge_code"] = int(fixed_edge_code)
         figures["fixed_rc_pad_edge_ps"] = pad_edge_ps(slice_, fixed["edge"])
@@ -997,13 +1013,80 @@ def report(params, result, folder, corner, *, fixed_edge_code=None, zero_couplin
                                                  for name in ("a", "b"))
         figures["fixed_rc_margin_codes"] = end_margin(fixed)
         figures["fixed_rc_suppression_db"] = suppression_db(
-            slice_, fixed, (at, at + slice_.odd_shift_s(fixed, 50.0)))
+            slice_, fixed, (at, at + slice_.odd_shift_s(fixed, duty_in_pct)))
 
     if corner == "tt":
-        plot(folder / "eye_model.png", scan - even, volts, rate, threshold, corner,
-             noise, jitter)
+        plot(folder / "eye_model.png", eye["scan"] - even, eye["volts"], eye["rate"],
+             eye["threshold"], corner, noise, jitter)
     (folder / "model_figures.json").write_text(json.dumps(figures, indent=1) + "\n")
     return figures
+
+
+def sampling_instants(slice_, codes, duty_in_pct):
+    """Even and odd sampling instants after d for the codes and the input duty."""
+    even = slice_.sampling_phase_s(codes, duty_in_pct)
+    return even, even + slice_.odd_shift_s(codes, duty_in_pct)
+
+
+def sampled_stat_eye(slice_, codes, even, crossing, noise, jitter):
+    """Statistical eye over 1.2 UI from the crossing, read at the even instant and threshold."""
+    scan = crossing + np.arange(-0.1 * UI, 1.1 * UI, 2 * STEP)
+    volts, rate = statistical_eye(slice_, codes, scan, noise, jitter)
+    threshold = (slice_.vref_offset_v(codes["vref"], codes["tail_trim"])
+                 + slice_.threshold_v("even", codes))
+    middle = int(np.argmin(np.abs(scan - even)))
+    column = int(np.argmin(np.abs(volts - threshold)))
+    return {"height_mv": opening(volts, rate[middle], threshold) * 1e3,
+            "width_ui": opening(scan, rate[:, column], even) / UI,
+            "ber": float(rate[middle, column]),
+            "scan": scan, "volts": volts, "rate": rate, "threshold": threshold}
+
+
+INPUT_DUTY_RANGE = (42.0, 58.0)
+
+
+def input_duty_figures(params, result, duty_in_pct, reference_ps):
+    """Eye and FEXT suppression of a bring-up at another input duty of the forwarded clock.
+
+    result is the logic's bring-up at that duty, so its codes were found
+    with the duty detector at that duty and trained at the phase that
+    the duty code gives. reference_ps is the sampling instant after the
+    crossing of the bring-up at 50 % input, from which the shift is taken.
+    Each figure is defined as report() defines it at 50 %, and its name
+    carries the duty (eye_58_mv).
+    """
+    duty = float(duty_in_pct)
+    low, high = INPUT_DUTY_RANGE
+    if not low <= duty <= high:
+        raise ValueError(f"input duty {duty_in_pct!r} % lies outside {low:g} to {high:g} %")
+    if not math.isfinite(float(reference_ps)):
+        raise ValueError(f"reference instant {reference_ps!r} ps is not a number")
+    if "codes" not in result:
+        raise KeyError("bring-up result has no codes")
+    slice_ = slice_of(params)
+    codes = {name: int(result["codes"][name]) for name in CODE_NAMES}
+    check_codes(codes)
+
+    noise = params["receiver"]["noise_mv_rms"] * 1e-3
+    even, odd = sampling_instants(slice_, codes, duty)
+    crossing = slice_.crossing_s(codes["edge"], codes["post"])
+    after = (even - crossing) * 1e12
+    eye = sampled_stat_eye(slice_, codes, even, crossing, noise, JITTER_PS_RMS * 1e-12)
+    height = pattern_eye(slice_, codes, data_streams(2047 + POST), even)[0]
+
+    tag = f"{duty:g}".replace(".", "p")
+    return {
+        f"code_duty_{tag}":                 codes["duty"],
+        f"pin_duty_{tag}_pct":              slice_.duty_pct(codes["duty"], duty),
+        f"edge_code_{tag}":                 codes["edge"],
+        f"canceller_margin_{tag}_codes":    end_margin(codes),
+        f"sample_after_crossing_{tag}_ps":  after,
+        f"sample_shift_{tag}_ps":           after - float(reference_ps),
+        f"fext_suppression_{tag}_db":       suppression_db(slice_, codes, (even, odd)),
+        f"eye_{tag}_mv":                    height * 1e3,
+        f"stat_eye_height_{tag}_mv":        eye["height_mv"],
+        f"stat_eye_width_{tag}_ui":         eye["width_ui"],
+    }
 
 
 def plot(path, shifts, volts, rate, threshold, corner, noise, jitter):

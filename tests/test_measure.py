@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 from biaxo.measure import (UNDECIDED, compare, crossings, digitise, edge_time, energy_pj_per_bit,
-                           net_capacitance, spice_number,
+                           net_capacitance, spacing_pct, spice_number,
                            eye_height, eye_width, read_wrdata, sample, sampling_times)
 from biaxo.prbs import prbs
 
@@ -496,3 +496,50 @@ def test_net_capacitance_schematic_fails():
 def test_net_capacitance_garbled_fails(text, message):
     with pytest.raises(ValueError, match=message):
         net_capacitance(text, "tx_driver", "pad")
+
+
+# ==============================================================================
+# spacing_pct
+# ==============================================================================
+
+GRID = np.linspace(0, 10e-9, 10001)
+
+
+def clock(period, duty, delay, edge=20e-12):
+    """Trapezoid clock on GRID, high for duty of the period between its mid-swing points."""
+    times, values = [0.0], [0.0]
+    for rise in delay + np.arange(int((GRID[-1] - delay) / period)) * period:
+        fall = rise + duty * period
+        times += [rise - edge / 2, rise + edge / 2, fall - edge / 2, fall + edge / 2]
+        values += [0.0, 1.2, 1.2, 0.0]
+    return GRID, np.interp(GRID, times, values)
+
+
+def test_spacing_of_one_clock_is_its_duty():
+    period = 1e-9
+    for duty in (0.42, 0.58):
+        t, v = clock(period, duty, 0.3e-9)
+        assert spacing_pct(t, v, v, 0.6, period, "fall") == pytest.approx(100 * duty, abs=0.01)
+
+
+def test_spacing_of_a_pair_in_both_orders():
+    period = 1e-9
+    t, cks = clock(period, 0.45, 0.2e-9)
+    _, cksb = clock(period, 0.45, 0.2e-9 + 0.53e-9)
+    assert spacing_pct(t, cks, cksb, 0.6, period) == pytest.approx(53.0, abs=0.01)
+    assert spacing_pct(t, cksb, cks, 0.6, period) == pytest.approx(47.0, abs=0.01)
+
+
+def test_spacing_needs_its_crossings():
+    period = 1e-9
+    t, v = clock(period, 0.5, 0.2e-9)
+    with pytest.raises(ValueError, match="no rise"):
+        spacing_pct(t, v, np.zeros(len(t)), 0.6, period)
+    with pytest.raises(ValueError, match="direction"):
+        spacing_pct(t, v, v, 0.6, period, "both")
+    with pytest.raises(ValueError, match="period"):
+        spacing_pct(t, v, v, 0.6, 0.0)
+    garbled = v.copy()
+    garbled[10] = np.nan
+    with pytest.raises(ValueError):
+        spacing_pct(t, garbled, v, 0.6, period)

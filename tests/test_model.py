@@ -403,6 +403,101 @@ def test_worst_stop_is_the_lowest_in_either_order(params, trained, tmp_path):
 
 
 # ------------------------------------------------------------------------------
+# Bring-ups at another input duty
+# ------------------------------------------------------------------------------
+def corrected_code(slice_, duty_in):
+    return int(np.argmin([abs(slice_.duty_pct(code, duty_in) - 50) for code in range(64)]))
+
+
+def test_input_duty_figures_at_50_are_the_report_figures(params, trained, tmp_path):
+    result, _ = trained
+    report = model.report(params, result, tmp_path, "slow")
+    figures = model.input_duty_figures(params, result, 50, report["sample_after_crossing_ps"])
+    assert figures["eye_50_mv"] == pytest.approx(report["eye_height_mv"], abs=1e-9)
+    assert figures["stat_eye_height_50_mv"] == pytest.approx(report["stat_eye_height_mv"])
+    assert figures["stat_eye_width_50_ui"] == pytest.approx(report["stat_eye_width_ui"])
+    assert figures["fext_suppression_50_db"] == pytest.approx(report["fext_suppression_db"])
+    assert figures["canceller_margin_50_codes"] == report["canceller_margin_codes"]
+    assert figures["sample_shift_50_ps"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_input_duty_shifts_the_sampling_edge_by_the_clock_delay(params, trained):
+    # At tt the codes that correct 42, 50 and 58 % input are 51, 29 and 8,
+    # and the clock path's delay falls as the code rises.
+    result, _ = trained
+    slice_ = model.slice_of(params)
+    codes = {name: int(result["codes"][name]) for name in model.CODE_NAMES}
+    middle = corrected_code(slice_, 50)
+    reference = (slice_.sampling_phase_s(dict(codes, duty=middle))
+                 - slice_.crossing_s(codes["edge"], codes["post"])) * 1e12
+    for duty in (42, 58):
+        code = corrected_code(slice_, duty)
+        figures = model.input_duty_figures(params, dict(result, codes=dict(codes, duty=code)),
+                                           duty, reference)
+        expected = (slice_.clock_delay_s(code) - slice_.clock_delay_s(middle)) * 1e12
+        assert figures[f"sample_shift_{duty}_ps"] == pytest.approx(expected, abs=1e-6)
+        assert figures[f"code_duty_{duty}"] == code
+        assert figures[f"pin_duty_{duty}_pct"] == pytest.approx(50, abs=0.5)
+    assert model.input_duty_figures(params, dict(result, codes=dict(codes, duty=8)), 58,
+                                    reference)["sample_shift_58_ps"] > 20
+    # with its own input's delay table the clock path is 4 ps quicker at 58 %
+    quicker = model.input_duty_figures(with_input_delays(params, {"42": 0.0, "58": 4.0}),
+                                       dict(result, codes=dict(codes, duty=8)), 58, reference)
+    expected = (slice_.clock_delay_s(8) - slice_.clock_delay_s(middle)) * 1e12 - 4.0
+    assert quicker["sample_shift_58_ps"] == pytest.approx(expected, abs=1e-6)
+    assert model.input_duty_figures(params, dict(result, codes=dict(codes, duty=51)), 42,
+                                    reference)["sample_shift_42_ps"] < -20
+
+
+def test_uncorrected_input_duty_moves_the_odd_sampler(params, trained):
+    # The code that corrects 50 % input leaves the pins near 58 % with a
+    # 58 % input, so the odd sampler takes its bits 80 ps late after their
+    # own crossings.
+    result, _ = trained
+    slice_ = model.slice_of(params)
+    codes = {name: int(result["codes"][name]) for name in model.CODE_NAMES}
+    middle = dict(codes, duty=corrected_code(slice_, 50))
+    figures = model.input_duty_figures(params, dict(result, codes=middle), 58, 0.0)
+    assert figures["pin_duty_58_pct"] == pytest.approx(58, abs=1.5)
+    even = slice_.sampling_phase_s(middle)
+    odd = even + model.PERIOD * figures["pin_duty_58_pct"] / 100 - UI
+    assert odd - even == pytest.approx(80e-12, abs=15e-12)
+    assert figures["fext_suppression_58_db"] == pytest.approx(
+        model.suppression_db(slice_, middle, (even, odd)))
+    corrected = model.input_duty_figures(
+        params, dict(result, codes=dict(codes, duty=corrected_code(slice_, 58))), 58, 0.0)
+    assert figures["fext_suppression_58_db"] < corrected["fext_suppression_58_db"]
+
+
+def test_report_places_the_odd_sampler_at_the_input_duty(params, trained, tmp_path):
+    result, _ = trained
+    straight = model.report(params, result, tmp_path, "fast")
+    skewed = model.report(params, result, tmp_path, "fast", duty_in_pct=58.0)
+    assert skewed["fext_suppression_db"] < straight["fext_suppression_db"]
+    assert skewed["eye_height_mv"] == pytest.approx(straight["eye_height_mv"])
+
+
+@pytest.mark.parametrize("duty, reference", [(30.0, 0.0), (70.0, 0.0), (float("nan"), 0.0),
+                                             (58.0, float("nan"))])
+def test_input_duty_figures_refuse_bad_inputs(params, trained, duty, reference):
+    result, _ = trained
+    with pytest.raises(ValueError):
+        model.input_duty_figures(params, result, duty, reference)
+
+
+def test_input_duty_figures_need_codes(params, trained):
+    result, _ = trained
+    with pytest.raises(KeyError):
+        model.input_duty_figures(params, {"stops": result["stops"]}, 58, 0.0)
+    codes = dict(result["codes"])
+    codes.pop("duty")
+    with pytest.raises(KeyError):
+        model.input_duty_figures(params, dict(result, codes=codes), 58, 0.0)
+    with pytest.raises(ValueError):
+        model.input_duty_figures(params, dict(result, codes=dict(result["codes"], duty=64)), 58, 0.0)
+
+
+# ------------------------------------------------------------------------------
 # Block-run measurements
 # ------------------------------------------------------------------------------
 from biaxo import blockruns, spice  # noqa: E402
@@ -503,6 +598,43 @@ def test_clock_figures_of_known_edges(tmp_path):
     assert dict(map(tuple, figures["delay_ps"]))[32] == pytest.approx(268.0, abs=1.5)
     duty = dict(map(tuple, figures["duty_pct"]["42"]))
     assert duty[52] == pytest.approx(100 * (0.4 + 52 / 630 + 8 / 400), abs=0.2)
+    assert [code for code, _ in figures["delay_ps"]] == [0, 16, 28, 32, 48, 63]
+    assert dict(map(tuple, figures["delay_in_ps"]["58"]))[8] == pytest.approx(292.0, abs=1.5)
+    assert dict(map(tuple, figures["delay_in_ps"]["42"]))[63] == pytest.approx(237.0, abs=1.5)
+
+
+def with_input_delays(params, early_ps):
+    """The typical set with 42 and 58 % tables whose delay is early_ps below the 50 % table's."""
+    params = copy.deepcopy(params)
+    slice_ = model.Slice(params)
+    params["receiver"]["delay_in_ps"] = {
+        duty: [[code, slice_.clock_delay_s(code) * 1e12 - early_ps[duty]] for code in codes]
+        for duty, codes in (("42", (40, 52, 63)), ("58", (0, 8, 20)))}
+    return params
+
+
+def test_clock_delay_follows_the_input_duty(params):
+    slice_ = model.Slice(with_input_delays(params, {"42": 1.0, "58": 4.0}))
+    plain = model.Slice(params)
+    for code in (0, 8, 29, 51, 63):
+        base = plain.clock_delay_s(code)
+        assert slice_.clock_delay_s(code) == base
+        assert slice_.clock_delay_s(code, 58.0) == pytest.approx(base - 4e-12, abs=1e-15)
+        assert slice_.clock_delay_s(code, 54.0) == pytest.approx(base - 2e-12, abs=1e-15)
+        assert slice_.clock_delay_s(code, 42.0) == pytest.approx(base - 1e-12, abs=1e-15)
+        # a set without the tables keeps the 50 % table at every input
+        assert plain.clock_delay_s(code, 58.0) == base
+
+
+def test_input_delay_tables_are_checked(params):
+    broken = with_input_delays(params, {"42": 1.0, "58": 4.0})
+    broken["receiver"]["delay_in_ps"].pop("58")
+    with pytest.raises(model.ParameterError, match="delay_in_ps.58"):
+        model.validate(broken)
+    broken = with_input_delays(params, {"42": 1.0, "58": 4.0})
+    broken["receiver"]["delay_in_ps"]["42"] = [[52, 300.0], [40, 310.0]]
+    with pytest.raises(model.ParameterError, match="codes must rise"):
+        model.validate(broken)
 
 
 # ------------------------------------------------------------------------------
