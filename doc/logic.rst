@@ -73,6 +73,7 @@ des_e                                in         4      ck250  rx_des error decis
 duty_q                               in         1      ck125  duty detector decision, through two flops
 vref                                 out        5      ck125  rx_front vref code, reset 16
 duty                                 out        6      ck125  rx_clk duty code, reset 32
+duty_swap                            out        1      ck125  rx_dutydet input swap, 1 during the swapped duty search
 trim_even, trim_odd, trim_err        out        6      ck125  rx_slicer offset trims, reset 32
 threshold                            out        7      ck125  error sampler threshold, reset 64
 cal                                  out        1      ck125  rx_front calibration switch
@@ -167,7 +168,7 @@ STEP  State                Action                                               
 3     S_EVEN               even sampler offset, cal at 1, TX at the data level          CAL_TIMEOUT cycles               EVEN_RANGE, EVEN_TIMEOUT
 4     S_ODD                odd sampler offset                                            CAL_TIMEOUT cycles               ODD_RANGE, ODD_TIMEOUT
 5     S_ERR                error sampler offset, threshold at 64                         CAL_TIMEOUT cycles               ERR_RANGE, ERR_TIMEOUT
-6     S_DUTY               duty code, cal at 0                                            CAL_TIMEOUT cycles               DUTY_RANGE, DUTY_TIMEOUT
+6     S_DUTY               duty code, cal at 0, searched straight and swapped            CAL_TIMEOUT cycles each search   DUTY_RANGE, DUTY_TIMEOUT
 7     S_TRAIN_START        PRBS15 on the TX, edge code 0, skipped unless all three       none                             TRAIN_SKIPPED
                            sampler offsets passed
 8     S_TRAIN_LOCK         waits for the checker to lock on PRBS15                       LOCK_TIMEOUT words               TRAIN_TIMEOUT
@@ -228,9 +229,9 @@ and could end the trial while it still climbs towards an optimum outside it.
 
 The comparator offset, the tail, the three sampler offsets and the duty code
 are each found by one search engine. It starts at code 32, waits CAL_SETTLE
-(TX_SETTLE on the TX) cycles after every code change, and then takes the
-majority of the decisions of CAL_VOTES words (TX_VOTES decisions on the TX),
-so that noise cannot end the search early. The first vote sets the direction
+cycles (TX_SETTLE on the TX, DUTY_SETTLE for the duty) after every code
+change, and then takes the majority of the decisions of CAL_VOTES words
+(TX_VOTES decisions on the TX), so that noise cannot end the search early. The first vote sets the direction
 of the search, and the engine steps one code at a time until a vote differs
 from the first. It then keeps the code at which the decision toggled. A trim
 that reaches 0 or 63 without a toggle stays there and sets its range flag.
@@ -244,7 +245,8 @@ tail_trim   cmp_dec     1 (tail too large)           down
 trim_even   des_d even  0                            up
 trim_odd    des_d odd   0                            up
 trim_err    des_e       0                            up
-duty        duty_q      1 (duty above 50 %)          down
+duty        duty_q      1 (duty above 50 %)          down, with duty_swap low
+duty        duty_q      0 (duty below 50 %)          up, with duty_swap high
 ==========  ==========  ===========================  ===========================
 
 The comparator step holds cmp_cal at 1. The tail step holds every bit of
@@ -266,6 +268,79 @@ low. A slicer's trim moves its threshold about five times more at the data
 level than at the '1' level, where the samplers were calibrated before
 (design review R22). The neighbour lanes run the same sequence and send zeros
 as well; the model answers a decision during calibration without the line.
+
+5.1 Chopped duty search
+-----------------------
+
+The duty detector (rx_dutydet) compares the spacing from cks rising to cksb
+rising with half the period, and an offset of its latch or comparator moves
+that comparison. The duty step therefore runs the search engine twice. The
+first search runs with duty_swap low, where duty_q is 1 when the spacing
+exceeds half the period. The second starts again at code 32 with duty_swap
+high, where the detector's inputs are exchanged and duty_q is 1 below half
+the period, so that search runs in the opposite sense. The duty code kept is
+the rounded mean of the two end codes, (straight + swapped + 1) / 2.
+
+A detector that reads the spacing o % of duty high toggles at a pin duty of
+50 - o % with duty_swap low and at 50 + o % with duty_swap high. Its offset
+moves the two end codes by the same number of codes in opposite directions,
+so it cancels in the mean. A trim of the detector at swapped inputs would
+instead land the loop on 100 % less the starting duty (design review R26).
+Each search stops at the first code past its toggle in the direction in
+which it runs, so the kept code can lie up to one code plus the rounding
+past the crossing, as a single search does.
+
+If a search reaches code 0 or 63 without a toggle, or runs for CAL_TIMEOUT
+cycles, it stops there, and the mean is still kept. DUTY_RANGE or
+DUTY_TIMEOUT is then set and PASSED.DUTY stays 0. DUTY_SEARCH holds both end
+codes with each search's own flags, and STATE.SWAP shows the duty_swap pin.
+The bit only shows the pin and cannot force it. duty_q cannot be read on the
+bus, so a forced swap would serve no procedure, and a force left set would
+turn the straight search into a second swapped one.
+
+The detector's decision is valid within 200 ns of a change of the spacing.
+The duty engine therefore waits DUTY_SETTLE cycles, 32 (256 ns) at reset,
+after each code change. The swap changes on the edge that returns the code
+to 32 for the second search, so the same wait covers it. duty_q passes two
+flops, so the first decision of a vote shows the detector as it was
+DUTY_SETTLE cycles after the change. The sampler engines keep CAL_SETTLE,
+whose 16 cycles (128 ns) left both searches one code late (design note,
+logic: duty search ahead of its detector).
+
+The duty cases of the logic testbench are listed in the following table. On
+the testbench the model's detector answers from the duty code and duty_swap
+that the logic drove 200 ns before, and a detector offset is given as the
+two trips (straight, swapped) in pin duty. Every case compares both end
+codes, the kept code and the flags with the same two searches run on the
+model's detector, and checks that duty_swap went high once and low again.
+The cases of an ideal detector and of a 3 % offset also check that the pins
+end within 48 to 52 %. The figures are from ``signoff sim
+signoff/biaxo.toml logic`` at commit 1a2bb5a, on the typical model.
+
+=====================  =========  =========  ========  =======  ====  ============  ============
+Case                   Input (%)  Trips (%)  Straight  Swapped  Kept  Pin duty (%)  Flags
+=====================  =========  =========  ========  =======  ====  ============  ============
+duty_42                42         50, 50     51        51       51    50.18
+duty_58                58         50, 50     7         7        7     49.81
+duty_offset_plus3_42   42         47, 53     43        59       51    50.18
+duty_offset_plus3_58   58         47, 53     0, end    15       8     50.17         DUTY_RANGE
+duty_offset_minus3_42  42         53, 47     59        43       51    50.18
+duty_offset_minus3_58  58         53, 47     15        0, end   8     50.17         DUTY_RANGE
+duty_search_range      42         55, 45     63, end   38       51    50.18         DUTY_RANGE
+duty_search_timeout    50         47, 53     28        36       32    51.11         DUTY_TIMEOUT
+=====================  =========  =========  ========  =======  ====  ============  ============
+
+With a 58 % input the pins reach only 47.25 % at code 0 on the typical
+model, so the search that looks for 47 % runs to code 0 and sets DUTY_RANGE
+while the mean lands at 50.17 %. A 3 % detector offset at 58 % input asks for
+11 % of correction, beyond the 10 % that rx_clk is built for (design note,
+logic: duty search at an end code). The time-out case sets CAL_TIMEOUT to 200
+cycles, which stops each search four codes from 32.
+
+``biaxo.harness.duty_step`` runs the duty step alone in Icarus on a given
+model parameter set, input duty and pair of trips, and returns the kept code,
+both end codes, each search's flags and the step's status (its docstring
+gives the fields).
 
 6. Training
 ===========
@@ -337,8 +412,8 @@ follows the codes' dither, and a run that keeps edge code 2 leaves about
 seeds 2 to 6 instead of the bench's seed 1, training at fast took 41,072 to
 56,560 UI and ended at edge code 3 (design note, logic: training over its
 stretch length). The logic testbench (``signoff sim signoff/biaxo.toml
-logic``, 13 cases on the typical model) passes every case, and its bring-up
-converges after 20,944 UI at edge code 2.
+logic`` at commit 1a2bb5a, 19 cases on the typical model) passes every case,
+and its bring-up converges after 22,496 UI at edge code 2.
 
 7. Vref centring
 ================
@@ -375,91 +450,99 @@ a one-cycle strobe and reads 0. Unused addresses read 0.
 
 .. rx register table begin, generated by tools/registers.py from rtl/registers.toml, do not edit
 
-=======  ============  ======  =====  =============  =====  ================================================================
-Address  Register      Access  Bits   Field          Reset  Function
-=======  ============  ======  =====  =============  =====  ================================================================
-0x00     CONTROL       pulse   0      START          0      Start the sequence from its first enabled step
-0x00                           1      STOP           0      Stop the sequence and return to idle
-0x00                           2      SNAPSHOT       0      Copy the error and bit counts to ERRORS and BITS
-0x00                           3      CLEAR          0      Clear the error and bit counts
-0x01     STEPS         rw      0      CMP            1      Comparator offset (TX)
-0x01                           1      TAIL           1      Tail current (TX)
-0x01                           2      EVEN           1      Even sampler offset
-0x01                           3      ODD            1      Odd sampler offset
-0x01                           4      ERR            1      Error sampler offset
-0x01                           5      DUTY           1      Duty code
-0x01                           6      TRAIN          1      Edge code, post and canceller taps
-0x01                           7      VREF           1      Vref centring
-0x01                           8      DATA           1      Data mode with the checker
-0x02     STATE         ro      3:0    STEP           0      Current step, numbered as in the sequencer table
-0x02                           4      BUSY           0      Sequence running
-0x02                           5      DONE           0      Data mode reached
-0x02                           6      LOCK           0      Checker locked
-0x02                           9:8    EDGE           0      Edge code of the last training pass
-0x02                           12:10  PASS           0      Training passes run
-0x03     PASSED        ro      8:0    STEPS          0      Completed steps
-0x04     STATUS        ro      0      CMP_RANGE      0      Comparator trim reached an end code
-0x04                           1      CMP_TIMEOUT    0      Comparator step timed out
-0x04                           2      TAIL_RANGE     0      Tail trim reached an end code
-0x04                           3      TAIL_TIMEOUT   0      Tail step timed out
-0x04                           4      TAIL_SKIPPED   0      Tail step skipped, comparator step failed
-0x04                           5      EVEN_RANGE     0      Even trim reached an end code
-0x04                           6      EVEN_TIMEOUT   0      Even step timed out
-0x04                           7      ODD_RANGE      0      Odd trim reached an end code
-0x04                           8      ODD_TIMEOUT    0      Odd step timed out
-0x04                           9      ERR_RANGE      0      Error trim reached an end code
-0x04                           10     ERR_TIMEOUT    0      Error step timed out
-0x04                           11     DUTY_RANGE     0      Duty code reached an end code
-0x04                           12     DUTY_TIMEOUT   0      Duty step timed out
-0x04                           13     TRAIN_TIMEOUT  0      Checker did not lock on the training sequence
-0x04                           14     TRAIN_SKIPPED  0      Training skipped, a sampler offset step failed
-0x04                           15     EDGE           0      A canceller code within 4 of an end code at edge code 3
-0x05     STATUS2       ro      0      VREF_RANGE     0      Vref code reached an end code
-0x05                           1      VREF_TIMEOUT   0      Vref step used all of VREF_STEPS
-0x05                           2      VREF_SKIPPED   0      Vref step skipped, even or error offset step failed
-0x05                           3      DATA_TIMEOUT   0      Checker did not lock on the data sequence
-0x05                           4      RELAY_TIMEOUT  0      TX did not answer a relay transfer
-0x06     FORCE         rw      0      CAL            0      Calibration switch on, ORed with the sequencer's
-0x10     TRIM_EVEN     hw      5:0    CODE           32     trim_even
-0x11     TRIM_ODD      hw      5:0    CODE           32     trim_odd
-0x12     TRIM_ERR      hw      5:0    CODE           32     trim_err
-0x13     DUTY          hw      5:0    CODE           32     duty
-0x14     VREF          hw      4:0    CODE           16     vref
-0x15     THRESHOLD     hw      6:0    CODE           64     threshold
-0x16     EDGE          hw      1:0    CODE           0      edge
-0x17     POST          hw      5:0    CODE           32     post
-0x18     A0            hw      5:0    CODE           32     a0
-0x19     A1            hw      5:0    CODE           32     a1
-0x1A     B0            hw      5:0    CODE           32     b0
-0x1B     B1            hw      5:0    CODE           32     b1
-0x1C     TAIL_TRIM     hw      5:0    CODE           32     tail_trim
-0x1D     CMP_TRIM      hw      5:0    CODE           32     cmp_trim
-0x1E     TX_STATUS     ro      7:0    VALUE          0      TX STATUS
-0x20     TRAIN_WORDS   rw      15:0   COUNT          4096   Words, 4096 is 65,536 UI
-0x21     LMS_LIMIT     rw      9:0    COUNT          32     A tap code steps when its accumulator reaches +T or -T
-0x22     LEVEL_LIMIT   rw      7:0    COUNT          8      The threshold code steps when its accumulator reaches this count
-0x23     CAL_SETTLE    rw      7:0    CYCLES         16     Word clock cycles
-0x24     CAL_VOTES     rw      3:0    WORDS          7      Words, 1 to 15
-0x25     CAL_TIMEOUT   rw      15:0   CYCLES         4096   Word clock cycles
-0x26     LOCK_TIMEOUT  rw      15:0   WORDS          1024   Words
-0x27     VREF_WORDS    rw      15:0   WORDS          256    Words, followed by 64 words of averaging
-0x28     VREF_STEPS    rw      5:0    COUNT          40     Vref iterations
-0x29     TX_WAIT       rw      15:0   CYCLES         16384  RX word clock cycles
-0x2A     TX_PATTERN    rw      1:0    ORDER          0      0 PRBS7, 1 PRBS9, 2 PRBS11, 3 PRBS15
-0x2A                           2      QUIET          0      Send all ones
-0x2A                           3      LEVEL          0      Hold the line at the data's mean level, over QUIET
-0x2B     TX_SEED_LOW   rw      10:0   SEED           2047   Seed as the first bits sent, MSB first
-0x2C     TX_SEED_HIGH  rw      3:0    SEED           15     Seed bits 14 to 11
-0x2D     TX_SETTLE     rw      7:0    CYCLES         16     TX word clock cycles
-0x2E     TX_VOTES      rw      3:0    COUNT          15     Decisions, 1 to 15
-0x2F     TX_TIMEOUT    rw      10:0   CYCLES16       512    Units of 16 TX word clock cycles
-0x30     ERRORS_LOW    ro      15:0   COUNT          0      Errors
-0x31     ERRORS_HIGH   ro      15:0   COUNT          0      Errors
-0x32     BITS_LOW      ro      15:0   COUNT          0      Bits
-0x33     BITS_HIGH     ro      15:0   COUNT          0      Bits
-0x34     LEVELS        ro      6:0    ONE            0      Mean '1' level
-0x34                           14:8   ZERO           0      Mean '0' level
-=======  ============  ======  =====  =============  =====  ================================================================
+=======  ============  ======  =====  ================  =====  ================================================================
+Address  Register      Access  Bits   Field             Reset  Function
+=======  ============  ======  =====  ================  =====  ================================================================
+0x00     CONTROL       pulse   0      START             0      Start the sequence from its first enabled step
+0x00                           1      STOP              0      Stop the sequence and return to idle
+0x00                           2      SNAPSHOT          0      Copy the error and bit counts to ERRORS and BITS
+0x00                           3      CLEAR             0      Clear the error and bit counts
+0x01     STEPS         rw      0      CMP               1      Comparator offset (TX)
+0x01                           1      TAIL              1      Tail current (TX)
+0x01                           2      EVEN              1      Even sampler offset
+0x01                           3      ODD               1      Odd sampler offset
+0x01                           4      ERR               1      Error sampler offset
+0x01                           5      DUTY              1      Duty code
+0x01                           6      TRAIN             1      Edge code, post and canceller taps
+0x01                           7      VREF              1      Vref centring
+0x01                           8      DATA              1      Data mode with the checker
+0x02     STATE         ro      3:0    STEP              0      Current step, numbered as in the sequencer table
+0x02                           4      BUSY              0      Sequence running
+0x02                           5      DONE              0      Data mode reached
+0x02                           6      LOCK              0      Checker locked
+0x02                           7      SWAP              0      Duty detector's inputs swapped (duty_swap)
+0x02                           9:8    EDGE              0      Edge code of the last training pass
+0x02                           12:10  PASS              0      Training passes run
+0x03     PASSED        ro      8:0    STEPS             0      Completed steps
+0x04     STATUS        ro      0      CMP_RANGE         0      Comparator trim reached an end code
+0x04                           1      CMP_TIMEOUT       0      Comparator step timed out
+0x04                           2      TAIL_RANGE        0      Tail trim reached an end code
+0x04                           3      TAIL_TIMEOUT      0      Tail step timed out
+0x04                           4      TAIL_SKIPPED      0      Tail step skipped, comparator step failed
+0x04                           5      EVEN_RANGE        0      Even trim reached an end code
+0x04                           6      EVEN_TIMEOUT      0      Even step timed out
+0x04                           7      ODD_RANGE         0      Odd trim reached an end code
+0x04                           8      ODD_TIMEOUT       0      Odd step timed out
+0x04                           9      ERR_RANGE         0      Error trim reached an end code
+0x04                           10     ERR_TIMEOUT       0      Error step timed out
+0x04                           11     DUTY_RANGE        0      A duty search reached an end code
+0x04                           12     DUTY_TIMEOUT      0      A duty search timed out
+0x04                           13     TRAIN_TIMEOUT     0      Checker did not lock on the training sequence
+0x04                           14     TRAIN_SKIPPED     0      Training skipped, a sampler offset step failed
+0x04                           15     EDGE              0      A canceller code within 4 of an end code at edge code 3
+0x05     STATUS2       ro      0      VREF_RANGE        0      Vref code reached an end code
+0x05                           1      VREF_TIMEOUT      0      Vref step used all of VREF_STEPS
+0x05                           2      VREF_SKIPPED      0      Vref step skipped, even or error offset step failed
+0x05                           3      DATA_TIMEOUT      0      Checker did not lock on the data sequence
+0x05                           4      RELAY_TIMEOUT     0      TX did not answer a relay transfer
+0x06     FORCE         rw      0      CAL               0      Calibration switch on, ORed with the sequencer's
+0x10     TRIM_EVEN     hw      5:0    CODE              32     trim_even
+0x11     TRIM_ODD      hw      5:0    CODE              32     trim_odd
+0x12     TRIM_ERR      hw      5:0    CODE              32     trim_err
+0x13     DUTY          hw      5:0    CODE              32     duty
+0x14     VREF          hw      4:0    CODE              16     vref
+0x15     THRESHOLD     hw      6:0    CODE              64     threshold
+0x16     EDGE          hw      1:0    CODE              0      edge
+0x17     POST          hw      5:0    CODE              32     post
+0x18     A0            hw      5:0    CODE              32     a0
+0x19     A1            hw      5:0    CODE              32     a1
+0x1A     B0            hw      5:0    CODE              32     b0
+0x1B     B1            hw      5:0    CODE              32     b1
+0x1C     TAIL_TRIM     hw      5:0    CODE              32     tail_trim
+0x1D     CMP_TRIM      hw      5:0    CODE              32     cmp_trim
+0x1E     TX_STATUS     ro      7:0    VALUE             0      TX STATUS
+0x1F     DUTY_SEARCH   ro      5:0    STRAIGHT          0      Code where the search with duty_swap low ended
+0x1F                           6      STRAIGHT_RANGE    0      That search reached an end code
+0x1F                           7      STRAIGHT_TIMEOUT  0      That search timed out
+0x1F                           13:8   SWAPPED           0      Code where the search with duty_swap high ended
+0x1F                           14     SWAPPED_RANGE     0      That search reached an end code
+0x1F                           15     SWAPPED_TIMEOUT   0      That search timed out
+0x20     TRAIN_WORDS   rw      15:0   COUNT             4096   Words, 4096 is 65,536 UI
+0x21     LMS_LIMIT     rw      9:0    COUNT             32     A tap code steps when its accumulator reaches +T or -T
+0x22     LEVEL_LIMIT   rw      7:0    COUNT             8      The threshold code steps when its accumulator reaches this count
+0x23     CAL_SETTLE    rw      7:0    CYCLES            16     Word clock cycles
+0x24     CAL_VOTES     rw      3:0    WORDS             7      Words, 1 to 15
+0x25     CAL_TIMEOUT   rw      15:0   CYCLES            4096   Word clock cycles
+0x26     LOCK_TIMEOUT  rw      15:0   WORDS             1024   Words
+0x27     VREF_WORDS    rw      15:0   WORDS             256    Words, followed by 64 words of averaging
+0x28     VREF_STEPS    rw      5:0    COUNT             40     Vref iterations
+0x29     TX_WAIT       rw      15:0   CYCLES            16384  RX word clock cycles
+0x2A     TX_PATTERN    rw      1:0    ORDER             0      0 PRBS7, 1 PRBS9, 2 PRBS11, 3 PRBS15
+0x2A                           2      QUIET             0      Send all ones
+0x2A                           3      LEVEL             0      Hold the line at the data's mean level, over QUIET
+0x2B     TX_SEED_LOW   rw      10:0   SEED              2047   Seed as the first bits sent, MSB first
+0x2C     TX_SEED_HIGH  rw      3:0    SEED              15     Seed bits 14 to 11
+0x2D     TX_SETTLE     rw      7:0    CYCLES            16     TX word clock cycles
+0x2E     TX_VOTES      rw      3:0    COUNT             15     Decisions, 1 to 15
+0x2F     TX_TIMEOUT    rw      10:0   CYCLES16          512    Units of 16 TX word clock cycles
+0x30     ERRORS_LOW    ro      15:0   COUNT             0      Errors
+0x31     ERRORS_HIGH   ro      15:0   COUNT             0      Errors
+0x32     BITS_LOW      ro      15:0   COUNT             0      Bits
+0x33     BITS_HIGH     ro      15:0   COUNT             0      Bits
+0x34     LEVELS        ro      6:0    ONE               0      Mean '1' level
+0x34                           14:8   ZERO              0      Mean '0' level
+0x35     DUTY_SETTLE   rw      7:0    CYCLES            32     Word clock cycles, 32 is 256 ns
+=======  ============  ======  =====  ================  =====  ================================================================
 
 .. rx register table end
 
@@ -475,9 +558,9 @@ is given in the following table.
 =====================================  ==========
 Figure                                 Value
 =====================================  ==========
-cells                                  12943
-flip-flops (sg13g2_dfrbpq_1)           2006
-area (um2)                             212496
+cells                                  13072
+flip-flops (sg13g2_dfrbpq_1)           2039
+area (um2)                             216001
 sequential area                        46 %
 latches, multiple drivers, undriven    0
 =====================================  ==========
