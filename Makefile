@@ -71,6 +71,20 @@ lane: layout
 	signoff sim signoff/biaxo.toml lane --corner tt
 	cp build/signoff/biaxo.sim.lane/spec/lane/tt/eye.png doc/img/eye_tt.png
 
+# ------------------------------------------------------------------------------
+# Lane at slow with a 58 % forwarded clock
+# ------------------------------------------------------------------------------
+# The logic finds its codes on the model with the same 58 % clock, and the
+# transistor deck is then clocked with it.
+LANE_DUTY58 := build/signoff/biaxo.sim.lane/spec/lane/slow_duty_in_58.0
+
+.PHONY: lane-duty58
+lane-duty58: layout
+	signoff sim signoff/biaxo.toml lane --corner slow --at duty_in=58
+	@grep -E "^(errors|bits|slicer_errors|slicer_bits|eye_height_mv|eye_width_ui|forwarded_duty_pct|pin_duty_pct|code_duty|sample_after_crossing_ps) = " \
+	    $(LANE_DUTY58)/command.log
+	cp $(LANE_DUTY58)/eye.png doc/img/eye_slow_duty58.png
+
 clean:
 	rm -rf build
 

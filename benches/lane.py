@@ -518,7 +518,7 @@ def model_stage(folder, header, netlist, vdd, corner, settings, duty_in=50.0, ot
     for duty in other_duties:
         other = harness.run(blocks / "model_params.json", folder / f"logic_duty{duty:g}",
                             case="bringup", duty_in_pct=duty)
-        figures |= model.input_duty_figures(params, other, duty, figures["sample_after_crossing_ps"])
+        figures |= model.input_duty_figures(params, other, duty, figures)
     return params, result, figures
 
 

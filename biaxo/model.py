@@ -1066,27 +1066,30 @@ def sampled_stat_eye(slice_, codes, even, crossing, noise, jitter):
 INPUT_DUTY_RANGE = (42.0, 58.0)
 
 
-def input_duty_figures(params, result, duty_in_pct, reference_ps):
+def input_duty_figures(params, result, duty_in_pct, reference):
     """Eye and FEXT suppression of a bring-up at another input duty of the forwarded clock.
 
     result is the logic's bring-up at that duty, so its codes were found
     with the duty detector at that duty and trained at the phase that
-    the duty code gives. reference_ps is the sampling instant after the
-    crossing of the bring-up at 50 % input, from which the shift is taken.
-    Each figure is defined as report() defines it at 50 %, and its name
-    carries the duty (eye_58_mv).
+    the duty code gives. reference holds report()'s figures of the
+    bring-up at 50 % input, from whose duty code and sampling instant the
+    shifts are taken. Each figure is defined as report() defines it at
+    50 %, and its name carries the duty (eye_58_mv).
     """
     duty = float(duty_in_pct)
     low, high = INPUT_DUTY_RANGE
     if not low <= duty <= high:
         raise ValueError(f"input duty {duty_in_pct!r} % lies outside {low:g} to {high:g} %")
-    if not math.isfinite(float(reference_ps)):
+    reference_ps = float(reference["sample_after_crossing_ps"])
+    if not math.isfinite(reference_ps):
         raise ValueError(f"reference instant {reference_ps!r} ps is not a number")
     if "codes" not in result:
         raise KeyError("bring-up result has no codes")
     slice_ = slice_of(params)
     codes = {name: int(result["codes"][name]) for name in CODE_NAMES}
     check_codes(codes)
+    reference_code = int(reference["code_duty"])
+    check_codes({"duty": reference_code}, ("duty",))
 
     noise = params["receiver"]["noise_mv_rms"] * 1e-3
     even, odd = sampling_instants(slice_, codes, duty)
@@ -1102,7 +1105,9 @@ def input_duty_figures(params, result, duty_in_pct, reference_ps):
         f"edge_code_{tag}":                 codes["edge"],
         f"canceller_margin_{tag}_codes":    end_margin(codes),
         f"sample_after_crossing_{tag}_ps":  after,
-        f"sample_shift_{tag}_ps":           after - float(reference_ps),
+        f"sample_shift_{tag}_ps":           after - reference_ps,
+        f"clock_shift_{tag}_ps":            (slice_.clock_delay_s(codes["duty"], duty)
+                                             - slice_.clock_delay_s(reference_code)) * 1e12,
         f"fext_suppression_{tag}_db":       suppression_db(slice_, codes, (even, odd)),
         f"eye_{tag}_mv":                    height * 1e3,
         f"stat_eye_height_{tag}_mv":        eye["height_mv"],

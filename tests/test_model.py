@@ -448,16 +448,24 @@ def corrected_code(slice_, duty_in):
     return int(np.argmin([abs(slice_.duty_pct(code, duty_in) - 50) for code in range(64)]))
 
 
+def reference_at(slice_, codes, duty):
+    """report()'s figures of a 50 % bring-up that the shifts are taken from."""
+    after = (slice_.sampling_phase_s(dict(codes, duty=duty))
+             - slice_.crossing_s(codes["edge"], codes["post"])) * 1e12
+    return {"sample_after_crossing_ps": after, "code_duty": duty}
+
+
 def test_input_duty_figures_at_50_are_the_report_figures(params, trained, tmp_path):
     result, _ = trained
     report = model.report(params, result, tmp_path, "slow")
-    figures = model.input_duty_figures(params, result, 50, report["sample_after_crossing_ps"])
+    figures = model.input_duty_figures(params, result, 50, report)
     assert figures["eye_50_mv"] == pytest.approx(report["eye_height_mv"], abs=1e-9)
     assert figures["stat_eye_height_50_mv"] == pytest.approx(report["stat_eye_height_mv"])
     assert figures["stat_eye_width_50_ui"] == pytest.approx(report["stat_eye_width_ui"])
     assert figures["fext_suppression_50_db"] == pytest.approx(report["fext_suppression_db"])
     assert figures["canceller_margin_50_codes"] == report["canceller_margin_codes"]
     assert figures["sample_shift_50_ps"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["clock_shift_50_ps"] == pytest.approx(0.0, abs=1e-9)
 
 
 def test_input_duty_shifts_the_sampling_edge_by_the_clock_delay(params, trained):
@@ -467,25 +475,44 @@ def test_input_duty_shifts_the_sampling_edge_by_the_clock_delay(params, trained)
     slice_ = model.slice_of(params)
     codes = {name: int(result["codes"][name]) for name in model.CODE_NAMES}
     middle = corrected_code(slice_, 50)
-    reference = (slice_.sampling_phase_s(dict(codes, duty=middle))
-                 - slice_.crossing_s(codes["edge"], codes["post"])) * 1e12
+    reference = reference_at(slice_, codes, middle)
     for duty in (42, 58):
         code = corrected_code(slice_, duty)
         figures = model.input_duty_figures(params, dict(result, codes=dict(codes, duty=code)),
                                            duty, reference)
         expected = (slice_.clock_delay_s(code) - slice_.clock_delay_s(middle)) * 1e12
         assert figures[f"sample_shift_{duty}_ps"] == pytest.approx(expected, abs=1e-6)
+        assert figures[f"clock_shift_{duty}_ps"] == pytest.approx(expected, abs=1e-6)
         assert figures[f"code_duty_{duty}"] == code
         assert figures[f"pin_duty_{duty}_pct"] == pytest.approx(50, abs=0.5)
     assert model.input_duty_figures(params, dict(result, codes=dict(codes, duty=8)), 58,
                                     reference)["sample_shift_58_ps"] > 20
+    assert model.input_duty_figures(params, dict(result, codes=dict(codes, duty=51)), 42,
+                                    reference)["sample_shift_42_ps"] < -20
+
     # with its own input's delay table the clock path is 4 ps quicker at 58 %
     quicker = model.input_duty_figures(with_input_delays(params, {"42": 0.0, "58": 4.0}),
                                        dict(result, codes=dict(codes, duty=8)), 58, reference)
     expected = (slice_.clock_delay_s(8) - slice_.clock_delay_s(middle)) * 1e12 - 4.0
     assert quicker["sample_shift_58_ps"] == pytest.approx(expected, abs=1e-6)
-    assert model.input_duty_figures(params, dict(result, codes=dict(codes, duty=51)), 42,
-                                    reference)["sample_shift_42_ps"] < -20
+    assert quicker["clock_shift_58_ps"] == pytest.approx(expected, abs=1e-6)
+
+
+def test_clock_shift_leaves_out_the_crossing(params, trained):
+    # A post code 6 higher moves the far pad's crossing, and with it the
+    # sampling instant after d, but not the clock path's delay.
+    result, _ = trained
+    slice_ = model.slice_of(params)
+    codes = {name: int(result["codes"][name]) for name in model.CODE_NAMES}
+    reference = reference_at(slice_, codes, 29)
+    moved = dict(codes, duty=8, post=codes["post"] + 6)
+    figures = model.input_duty_figures(params, dict(result, codes=moved), 58, reference)
+    clock = (slice_.clock_delay_s(8) - slice_.clock_delay_s(29)) * 1e12
+    crossing = (slice_.crossing_s(codes["edge"], codes["post"])
+                - slice_.crossing_s(moved["edge"], moved["post"])) * 1e12
+    assert abs(crossing) > 1
+    assert figures["clock_shift_58_ps"] == pytest.approx(clock, abs=1e-6)
+    assert figures["sample_shift_58_ps"] == pytest.approx(clock + crossing, abs=1e-6)
 
 
 def test_uncorrected_input_duty_moves_the_odd_sampler(params, trained):
@@ -496,7 +523,8 @@ def test_uncorrected_input_duty_moves_the_odd_sampler(params, trained):
     slice_ = model.slice_of(params)
     codes = {name: int(result["codes"][name]) for name in model.CODE_NAMES}
     middle = dict(codes, duty=corrected_code(slice_, 50))
-    figures = model.input_duty_figures(params, dict(result, codes=middle), 58, 0.0)
+    reference = reference_at(slice_, codes, middle["duty"])
+    figures = model.input_duty_figures(params, dict(result, codes=middle), 58, reference)
     assert figures["pin_duty_58_pct"] == pytest.approx(58, abs=1.5)
     even = slice_.sampling_phase_s(middle)
     odd = even + model.PERIOD * figures["pin_duty_58_pct"] / 100 - UI
@@ -504,7 +532,7 @@ def test_uncorrected_input_duty_moves_the_odd_sampler(params, trained):
     assert figures["fext_suppression_58_db"] == pytest.approx(
         model.suppression_db(slice_, middle, (even, odd)))
     corrected = model.input_duty_figures(
-        params, dict(result, codes=dict(codes, duty=corrected_code(slice_, 58))), 58, 0.0)
+        params, dict(result, codes=dict(codes, duty=corrected_code(slice_, 58))), 58, reference)
     assert figures["fext_suppression_58_db"] < corrected["fext_suppression_58_db"]
 
 
@@ -516,8 +544,13 @@ def test_report_places_the_odd_sampler_at_the_input_duty(params, trained, tmp_pa
     assert skewed["eye_height_mv"] == pytest.approx(straight["eye_height_mv"])
 
 
-@pytest.mark.parametrize("duty, reference", [(30.0, 0.0), (70.0, 0.0), (float("nan"), 0.0),
-                                             (58.0, float("nan"))])
+@pytest.mark.parametrize("duty, reference", [
+    (30.0, {"sample_after_crossing_ps": 300.0, "code_duty": 29}),
+    (70.0, {"sample_after_crossing_ps": 300.0, "code_duty": 29}),
+    (float("nan"), {"sample_after_crossing_ps": 300.0, "code_duty": 29}),
+    (58.0, {"sample_after_crossing_ps": float("nan"), "code_duty": 29}),
+    (58.0, {"sample_after_crossing_ps": 300.0, "code_duty": 64}),
+])
 def test_input_duty_figures_refuse_bad_inputs(params, trained, duty, reference):
     result, _ = trained
     with pytest.raises(ValueError):
@@ -526,14 +559,18 @@ def test_input_duty_figures_refuse_bad_inputs(params, trained, duty, reference):
 
 def test_input_duty_figures_need_codes(params, trained):
     result, _ = trained
+    reference = {"sample_after_crossing_ps": 300.0, "code_duty": 29}
     with pytest.raises(KeyError):
-        model.input_duty_figures(params, {"stops": result["stops"]}, 58, 0.0)
+        model.input_duty_figures(params, {"stops": result["stops"]}, 58, reference)
+    with pytest.raises(KeyError):
+        model.input_duty_figures(params, result, 58, {"sample_after_crossing_ps": 300.0})
     codes = dict(result["codes"])
     codes.pop("duty")
     with pytest.raises(KeyError):
-        model.input_duty_figures(params, dict(result, codes=codes), 58, 0.0)
+        model.input_duty_figures(params, dict(result, codes=codes), 58, reference)
     with pytest.raises(ValueError):
-        model.input_duty_figures(params, dict(result, codes=dict(result["codes"], duty=64)), 58, 0.0)
+        model.input_duty_figures(params, dict(result, codes=dict(result["codes"], duty=64)), 58,
+                                 reference)
 
 
 # ------------------------------------------------------------------------------
