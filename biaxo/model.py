@@ -1072,9 +1072,9 @@ def input_duty_figures(params, result, duty_in_pct, reference):
     result is the logic's bring-up at that duty, so its codes were found
     with the duty detector at that duty and trained at the phase that
     the duty code gives. reference holds report()'s figures of the
-    bring-up at 50 % input, from whose duty code and sampling instant the
-    shifts are taken. Each figure is defined as report() defines it at
-    50 %, and its name carries the duty (eye_58_mv).
+    bring-up at 50 % input, from whose sampling instant the shift is
+    taken. Each figure is defined as report() defines it at 50 %, and its
+    name carries the duty (eye_58_mv).
     """
     duty = float(duty_in_pct)
     low, high = INPUT_DUTY_RANGE
@@ -1088,8 +1088,6 @@ def input_duty_figures(params, result, duty_in_pct, reference):
     slice_ = slice_of(params)
     codes = {name: int(result["codes"][name]) for name in CODE_NAMES}
     check_codes(codes)
-    reference_code = int(reference["code_duty"])
-    check_codes({"duty": reference_code}, ("duty",))
 
     noise = params["receiver"]["noise_mv_rms"] * 1e-3
     even, odd = sampling_instants(slice_, codes, duty)
@@ -1106,8 +1104,6 @@ def input_duty_figures(params, result, duty_in_pct, reference):
         f"canceller_margin_{tag}_codes":    end_margin(codes),
         f"sample_after_crossing_{tag}_ps":  after,
         f"sample_shift_{tag}_ps":           after - reference_ps,
-        f"clock_shift_{tag}_ps":            (slice_.clock_delay_s(codes["duty"], duty)
-                                             - slice_.clock_delay_s(reference_code)) * 1e12,
         f"fext_suppression_{tag}_db":       suppression_db(slice_, codes, (even, odd)),
         f"eye_{tag}_mv":                    height * 1e3,
         f"stat_eye_height_{tag}_mv":        eye["height_mv"],

@@ -449,10 +449,10 @@ def corrected_code(slice_, duty_in):
 
 
 def reference_at(slice_, codes, duty):
-    """report()'s figures of a 50 % bring-up that the shifts are taken from."""
+    """report()'s figure of a 50 % bring-up that the shift is taken from."""
     after = (slice_.sampling_phase_s(dict(codes, duty=duty))
              - slice_.crossing_s(codes["edge"], codes["post"])) * 1e12
-    return {"sample_after_crossing_ps": after, "code_duty": duty}
+    return {"sample_after_crossing_ps": after}
 
 
 def test_input_duty_figures_at_50_are_the_report_figures(params, trained, tmp_path):
@@ -465,7 +465,6 @@ def test_input_duty_figures_at_50_are_the_report_figures(params, trained, tmp_pa
     assert figures["fext_suppression_50_db"] == pytest.approx(report["fext_suppression_db"])
     assert figures["canceller_margin_50_codes"] == report["canceller_margin_codes"]
     assert figures["sample_shift_50_ps"] == pytest.approx(0.0, abs=1e-9)
-    assert figures["clock_shift_50_ps"] == pytest.approx(0.0, abs=1e-9)
 
 
 def test_input_duty_shifts_the_sampling_edge_by_the_clock_delay(params, trained):
@@ -482,7 +481,6 @@ def test_input_duty_shifts_the_sampling_edge_by_the_clock_delay(params, trained)
                                            duty, reference)
         expected = (slice_.clock_delay_s(code) - slice_.clock_delay_s(middle)) * 1e12
         assert figures[f"sample_shift_{duty}_ps"] == pytest.approx(expected, abs=1e-6)
-        assert figures[f"clock_shift_{duty}_ps"] == pytest.approx(expected, abs=1e-6)
         assert figures[f"code_duty_{duty}"] == code
         assert figures[f"pin_duty_{duty}_pct"] == pytest.approx(50, abs=0.5)
     assert model.input_duty_figures(params, dict(result, codes=dict(codes, duty=8)), 58,
@@ -495,24 +493,6 @@ def test_input_duty_shifts_the_sampling_edge_by_the_clock_delay(params, trained)
                                        dict(result, codes=dict(codes, duty=8)), 58, reference)
     expected = (slice_.clock_delay_s(8) - slice_.clock_delay_s(middle)) * 1e12 - 4.0
     assert quicker["sample_shift_58_ps"] == pytest.approx(expected, abs=1e-6)
-    assert quicker["clock_shift_58_ps"] == pytest.approx(expected, abs=1e-6)
-
-
-def test_clock_shift_leaves_out_the_crossing(params, trained):
-    # A post code 6 higher moves the far pad's crossing, and with it the
-    # sampling instant after d, but not the clock path's delay.
-    result, _ = trained
-    slice_ = model.slice_of(params)
-    codes = {name: int(result["codes"][name]) for name in model.CODE_NAMES}
-    reference = reference_at(slice_, codes, 29)
-    moved = dict(codes, duty=8, post=codes["post"] + 6)
-    figures = model.input_duty_figures(params, dict(result, codes=moved), 58, reference)
-    clock = (slice_.clock_delay_s(8) - slice_.clock_delay_s(29)) * 1e12
-    crossing = (slice_.crossing_s(codes["edge"], codes["post"])
-                - slice_.crossing_s(moved["edge"], moved["post"])) * 1e12
-    assert abs(crossing) > 1
-    assert figures["clock_shift_58_ps"] == pytest.approx(clock, abs=1e-6)
-    assert figures["sample_shift_58_ps"] == pytest.approx(clock + crossing, abs=1e-6)
 
 
 def test_uncorrected_input_duty_moves_the_odd_sampler(params, trained):
@@ -545,11 +525,11 @@ def test_report_places_the_odd_sampler_at_the_input_duty(params, trained, tmp_pa
 
 
 @pytest.mark.parametrize("duty, reference", [
-    (30.0, {"sample_after_crossing_ps": 300.0, "code_duty": 29}),
-    (70.0, {"sample_after_crossing_ps": 300.0, "code_duty": 29}),
-    (float("nan"), {"sample_after_crossing_ps": 300.0, "code_duty": 29}),
-    (58.0, {"sample_after_crossing_ps": float("nan"), "code_duty": 29}),
-    (58.0, {"sample_after_crossing_ps": 300.0, "code_duty": 64}),
+    (30.0, {"sample_after_crossing_ps": 300.0}),
+    (70.0, {"sample_after_crossing_ps": 300.0}),
+    (float("nan"), {"sample_after_crossing_ps": 300.0}),
+    (58.0, {"sample_after_crossing_ps": float("nan")}),
+    (58.0, {"sample_after_crossing_ps": "late"}),
 ])
 def test_input_duty_figures_refuse_bad_inputs(params, trained, duty, reference):
     result, _ = trained
@@ -559,11 +539,11 @@ def test_input_duty_figures_refuse_bad_inputs(params, trained, duty, reference):
 
 def test_input_duty_figures_need_codes(params, trained):
     result, _ = trained
-    reference = {"sample_after_crossing_ps": 300.0, "code_duty": 29}
+    reference = {"sample_after_crossing_ps": 300.0}
     with pytest.raises(KeyError):
         model.input_duty_figures(params, {"stops": result["stops"]}, 58, reference)
     with pytest.raises(KeyError):
-        model.input_duty_figures(params, result, 58, {"sample_after_crossing_ps": 300.0})
+        model.input_duty_figures(params, result, 58, {"eye_height_mv": 140.0})
     codes = dict(result["codes"])
     codes.pop("duty")
     with pytest.raises(KeyError):
