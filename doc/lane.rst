@@ -61,7 +61,8 @@ these phases as follows.
 * The forwarded clock follows the far pad's crossings like a clock lane, with
   one fixed skew (clock_skew_ps in benches/lane_codes.toml) chosen at tt and
   used at every corner. The spread of the receiver's clock insertion delay
-  over the corners is therefore a real loss of margin.
+  over the corners is therefore a real loss of margin. The clock is high for
+  half the period unless the bench is given another input duty (Section 1.7).
 
 The victim sends PRBS7 from the all-ones seed, neighbour A PRBS9 and neighbour
 B PRBS11.
@@ -107,6 +108,9 @@ vref_minus_centre_mv        vref against the centre of the eye at the sampling e
 sample_after_crossing_ps    sampling edges after the mean crossing at the reference
 pad_edge_v_ps, _na, _nb     20-80 % edge of each TX pad (median of rises and falls)
 sample_offset_ps            sampling edge after the mean crossing, less its tt value
+forwarded_duty_pct          forwarded clock's high time over the period at rx_clk's input
+pin_duty_pct                spacing from cks rising to cksb rising over the period, at the
+                            slicer pins
 code_NAME                   each code that the logic found on the model
 model_eye_height_mv         the model's eye at the lane's sampling phase, same pattern
                             and codes, each tap bit aligned with d at the driver pins

@@ -74,12 +74,12 @@ stated rms. With the calibration switch closed the input is zero.
 
 The even and error samplers take bit k at
 
-   t_k = k UI + t_cross + ((skew + t_clk(duty) + t_ap) mod UI)
+   t_k = k UI + t_cross + ((skew + t_clk(duty, D_in) + t_ap) mod UI)
 
 from the victim's d crossing of bit 0, where t_cross is the far pad's mean
 crossing for a 0101 pattern, skew the clock lane's fixed skew (set at tt in the
-lane bench), t_clk the RX clock path's delay at the duty code and t_ap the
-aperture delay. The odd sampler takes the next bit D x 2 UI later, D being
+lane bench), t_clk the RX clock path's delay at the duty code and the input
+duty D_in (Section 2), and t_ap the aperture delay. The odd sampler takes the next bit D x 2 UI later, D being
 the duty at the slicer pins for the duty code and the input duty. Each
 sample gets a Gaussian jitter of the stated rms.
 
@@ -152,6 +152,14 @@ clock      rx_clk with its dividers in reset, 90 and 51 fF on cks and cksb,     
            and 58 % (codes near their corrections)                              source's mid-swing to cks
 =========  ===================================================================  ==========================================
 
+The clock run gives the delay at every code for 50 % input, and at the three
+codes near each correction for 42 and 58 % input. At another input duty the
+model adds to the 50 % table the difference of the nearer table from it,
+held at that table's end values beyond its codes and scaled linearly from 0 at
+50 % to the whole at 42 or 58 %. The sampling instants therefore move with the
+duty code that the logic finds and with the input duty itself. A set written
+before the tables at 42 and 58 % were kept uses the 50 % table at every input.
+
 The comparator tx_calcmp is not built. Its reference drop is taken as iref in
 80 replica units (8 mA x R_rep), its offset as 0, its trim step as 1 mV and
 its noise as the slicer's. The canceller taps are cells identical to the post
@@ -209,6 +217,25 @@ corr_victim_max, corr_taps_max      largest correlation of a tap's gated input w
                                     -2 to 10 and with another tap's input over PRBS15 training
 budget_*                            lines of the eye budget at the sampling instant, worst-case sums
 fixed_rc_*                          slow only: the edge code fixed where tt chose it, least-squares codes
+*_42_*, *_58_*                      slow only: a bring-up at 42 and at 58 % input, Section 5.1
+==================================  ====================================================================
+
+At slow the model bench runs the logic's bring-up twice more on the same
+parameters, with the forwarded clock at 42 and at 58 % input duty, and
+prints the figures in the following table for each, the duty in the name
+(model.eye_58_mv). Each is defined as at 50 % input. No row judges them.
+
+==================================  ====================================================================
+Figure (42 shown)                   Meaning
+==================================  ====================================================================
+code_duty_42, pin_duty_42_pct       duty code found and the duty at the slicer pins there
+edge_code_42                        edge code chosen
+canceller_margin_42_codes           smallest distance of a0, a1, b0, b1 from the nearer end code
+sample_after_crossing_42_ps         even sampling instant after the far pad's crossing
+sample_shift_42_ps                  that instant less the one of the bring-up at 50 % input
+fext_suppression_42_db              Section 1.5, the odd instant at the pin duty
+eye_42_mv                           eye at the even instant over 2047 bits of PRBS7, 9 and 11
+stat_eye_height_42_mv, _width_42_ui statistical eye at 1e-12 at the sampling instant and the threshold
 ==================================  ====================================================================
 
 The budget lines follow the eye budget of the architecture: main cursor,
@@ -297,6 +324,46 @@ Newton iterations                 47316     46254     47839
 Time points                       14290     14290     14290
 CPU seconds                       103       111       107
 ================================  ========  ========  ========
+
+5.1 Input duty of the forwarded clock
+-------------------------------------
+
+The duty code splits its correction between rx_clk's set and reset ramps,
+so the sampling edges move with the forwarded clock's input duty, and
+training follows the duty calibration at the moved phase. The following
+table gives the model bench at slow (``signoff sim signoff/biaxo.toml model
+--corner slow`` at commit 28345c7), whose bring-ups at 42, 50 and 58 % input
+ran on the same parameters with an ideal duty detector. The figures are from
+the model and are recorded, not judged by a row. A dash marks a figure that
+the bench prints only away from 50 %.
+
+====================================  ========  ========  ========
+Figure, slow                          42 %      50 %      58 %
+====================================  ========  ========  ========
+Duty code found                       47        27        4
+Duty at the slicer pins (%)           50.25     \-        49.77
+Edge code chosen                      0         0         0
+Canceller margin (codes)              14        19        22
+Sample after crossing (ps)            283.0     322.1     364.0
+Shift from 50 % input (ps)            -39.0     \-        41.9
+FEXT suppression (dB)                 17.9      15.8      14.5
+Eye, PRBS7/9/11 (mV)                  140.9     144.2     139.6
+Statistical eye at 1e-12 (mV)         117.2     119.4     114.0
+Statistical eye at 1e-12 (UI)         0.844     0.856     0.852
+====================================  ========  ========  ========
+
+The sampling instant after the crossing is set by the clock path alone in
+the model, so its shift is the shift of the sampling edges that the rx_clk
+budget holds to 40 ps either way. It is 41.9 ps later with 58 % input than
+with 50 %, over that budget (note model-duty-shift-slow), and 39.0 ps earlier
+with 42 % input. Training at the moved phase keeps the eye within 4.6 mV of
+the 50 % case and the suppression above the specification's 10 dB at both
+input duties.
+
+The clock run's delays at 58 % input lie 1.4 to 2.9 ps below the 50 % table
+at the same codes, and those at 42 % input within 0.2 ps of it, so most of
+the shift comes from the duty code. The two extra bring-ups cost about 2.2
+CPU minutes at slow, and the other corners do not run them.
 
 6. Neighbour skew
 =================
