@@ -489,8 +489,8 @@ def plot_eye(folder, t, signal, instants, corner, duty_in=50.0):
     axes.axhline(0, color="black", linewidth=0.6)
     axes.set_xlabel("time from the sampling edge (ps)")
     axes.set_ylabel("pad minus vref (mV)")
-    clock = "" if duty_in == 50 else f", {duty_in:g} % clock"
-    axes.set_title(f"Slicer input, transistor lane, {corner}{clock}, extracted driver")
+    lane = "transistor lane" if duty_in == 50 else f"{duty_in:g} % clock"
+    axes.set_title(f"Slicer input, {lane}, {corner}, extracted driver")
     figure.tight_layout()
     figure.savefig(folder / "eye.png")
     plt.close(figure)

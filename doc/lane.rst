@@ -193,3 +193,50 @@ s) and passed, over the 30 minutes that CI aims at. The flow started 27
 minutes into the sign-off run, after the transistor benches had taken the
 cores, and ran for 32.5 minutes of wall time and 81.4 CPU minutes on 4
 threads, so it alone set the last half hour of the run.
+
+1.7 Forwarded clock at 58 %
+---------------------------
+
+The lane bench takes the forwarded clock's input duty from the sign-off
+parameter duty_in (``--at duty_in=58``) and runs at 50 % without it. It stops
+with an error for a duty outside the specification's 42 to 58 %. The logic
+then finds every code on the model with that input duty, so that its duty
+search sees the pin duty of that input and training runs at the sampling
+phase that the duty code gives. The deck's forwarded clock is high for that
+share of the period between its mid-swing points, and its rising edges stay
+where they are at 50 %, so the sampling edges move only through rx_clk.
+
+``make lane-duty58`` runs the slow lane so (``signoff sim
+signoff/biaxo.toml lane --corner slow --at duty_in=58``), prints its bits,
+errors, eye and duties, and copies its eye to doc/img/eye_slow_duty58.png.
+No row of ``signoff run`` takes this case, so its figures are recorded here.
+The following table gives that run at commit a8ae7fd beside the slow lane at
+50 % input of the same commit (``signoff sim signoff/biaxo.toml lane --corner
+slow``). Both use the drawn driver from its extracted netlist, rx_clk's
+complementary sampler clocks and the logic's chopped duty search.
+
+===============================================  ==============  ==============
+Figure, slow, extracted driver                   50 % input      58 % input
+===============================================  ==============  ==============
+PRBS7 bit errors, deserialiser words             0               0
+Bits compared after start-up                     136             136
+Slicer decisions compared, errors                139, 0          139, 0
+Eye height at the sampling edge (mV)             138.0           134.2
+Eye width at the slicer reference (UI)           0.84            0.85
+Forwarded clock's duty at rx_clk's input (%)     49.98           57.98
+Duty code found, duty at the slicer pins (%)     28, 50.05       8, 49.88
+Sampling edge after the mean crossing (ps)       321.4           349.6
+Codes post, a0, a1, b0, b1                       39 20 38 19 38  37 22 35 22 35
+vref minus the eye centre (mV)                   -2.3            -0.8
+Model's eye at the lane's phase (mV), error (%)  145.5, 5.5      143.8, 7.1
+Newton iterations, time points a bit compared    225, 60         224, 59
+===============================================  ==============  ==============
+
+With 58 % input the sampling edges come 28.2 ps later after the mean
+crossing than with 50 %, where the rx_clk testbench gives 30.3 ps and the
+model 31.7 ps at slow, within the 40 ps of the rx_clk budget. Training at
+the moved phase keeps the eye 3.8 mV below the 50 % case, with no error, and
+the duty at the slicer pins within 0.12 % of 50 %. The eye at 58 % input is
+shown in doc/img/eye_slow_duty58.png, drawn from that run's waveforms. The
+run took about 19 CPU minutes, 14.8 of them in the lane deck at 6.5 CPU s a
+bit compared.

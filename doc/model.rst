@@ -235,7 +235,8 @@ sample_after_crossing_42_ps         even sampling instant after the far pad's cr
 sample_shift_42_ps                  that instant less the one of the bring-up at 50 % input
 fext_suppression_42_db              Section 1.5, the odd instant at the pin duty
 eye_42_mv                           eye at the even instant over 2047 bits of PRBS7, 9 and 11
-stat_eye_height_42_mv, _width_42_ui statistical eye at 1e-12 at the sampling instant and the threshold
+stat_eye_height_42_mv               statistical eye at 1e-12 at the sampling instant, height
+stat_eye_width_42_ui                the same eye's width at the threshold
 ==================================  ====================================================================
 
 The budget lines follow the eye budget of the architecture: main cursor,
@@ -332,38 +333,44 @@ The duty code splits its correction between rx_clk's set and reset ramps,
 so the sampling edges move with the forwarded clock's input duty, and
 training follows the duty calibration at the moved phase. The following
 table gives the model bench at slow (``signoff sim signoff/biaxo.toml model
---corner slow`` at commit 28345c7), whose bring-ups at 42, 50 and 58 % input
-ran on the same parameters with an ideal duty detector. The figures are from
-the model and are recorded, not judged by a row. A dash marks a figure that
-the bench prints only away from 50 %.
+--corner slow`` at commit a8ae7fd, with rx_clk's complementary sampler
+clocks and the logic's chopped duty search), whose bring-ups at 42, 50 and
+58 % input ran on the same parameters with an ideal duty detector. The
+figures are from the model and are recorded, not judged by a row. A dash
+marks a figure that the bench prints only away from 50 %.
 
 ====================================  ========  ========  ========
 Figure, slow                          42 %      50 %      58 %
 ====================================  ========  ========  ========
-Duty code found                       47        27        4
-Duty at the slicer pins (%)           50.25     \-        49.77
+Duty code found                       51        28        8
+Duty at the slicer pins (%)           50.36     \-        49.92
 Edge code chosen                      0         0         0
-Canceller margin (codes)              14        19        22
-Sample after crossing (ps)            283.0     322.1     364.0
-Shift from 50 % input (ps)            -39.0     \-        41.9
-FEXT suppression (dB)                 17.9      15.8      14.5
-Eye, PRBS7/9/11 (mV)                  140.9     144.2     139.6
-Statistical eye at 1e-12 (mV)         117.2     119.4     114.0
+Codes post, a0, a1, b0, b1            42 15 43  39 20 38  37 22 35
+                                      15 43     19 38     22 35
+Canceller margin (codes)              15        19        22
+Sample after crossing (ps)            288.7     324.3     356.0
+Shift from 50 % input (ps)            -35.7     \-        31.7
+FEXT suppression (dB)                 17.4      15.0      15.3
+Eye, PRBS7/9/11 (mV)                  141.6     143.8     141.9
+Statistical eye at 1e-12 (mV)         117.0     119.0     116.0
 Statistical eye at 1e-12 (UI)         0.844     0.856     0.852
 ====================================  ========  ========  ========
 
 The sampling instant after the crossing is set by the clock path alone in
 the model, so its shift is the shift of the sampling edges that the rx_clk
-budget holds to 40 ps either way. It is 41.9 ps later with 58 % input than
-with 50 %, over that budget (note model-duty-shift-slow), and 39.0 ps earlier
-with 42 % input. Training at the moved phase keeps the eye within 4.6 mV of
-the 50 % case and the suppression above the specification's 10 dB at both
-input duties.
+budget holds to 40 ps either way. It is 31.7 ps later with 58 % input than
+with 50 % and 35.7 ps earlier with 42 % input, near the 30.3 and -33.9 ps
+of the rx_clk testbench at slow, which clocks rx_slicer instances where the
+model's clock run has fixed capacitors. Training at the moved phase keeps the
+eye within 2.2 mV of the 50 % case and the suppression above the
+specification's 10 dB at both input duties. Before the complementary clocks
+the model gave +41.9 and -39.0 ps (note model-duty-shift-slow).
 
-The clock run's delays at 58 % input lie 1.4 to 2.9 ps below the 50 % table
-at the same codes, and those at 42 % input within 0.2 ps of it, so most of
-the shift comes from the duty code. The two extra bring-ups cost about 2.2
-CPU minutes at slow, and the other corners do not run them.
+The clock run's delays at 58 % input lie 2.6 to 4.6 ps below the 50 % table
+at the same codes, and those at 42 % input within 1.8 ps of it. Without the
+58 % table the model would place the shift at 35.4 ps. The two extra
+bring-ups cost about 2 CPU minutes at slow, and the other corners do not run
+them.
 
 6. Neighbour skew
 =================
