@@ -79,9 +79,10 @@ The even and error samplers take bit k at
 from the victim's d crossing of bit 0, where t_cross is the far pad's mean
 crossing for a 0101 pattern, skew the clock lane's fixed skew (set at tt in the
 lane bench), t_clk the RX clock path's delay at the duty code and the input
-duty D_in (Section 2), and t_ap the aperture delay. The odd sampler takes the next bit D x 2 UI later, D being
-the duty at the slicer pins for the duty code and the input duty. Each
-sample gets a Gaussian jitter of the stated rms.
+duty D_in (Section 2), and t_ap the aperture delay. The odd sampler takes the
+next bit D x 2 UI later, D being the duty at the slicer pins for the duty
+code and the input duty. Each sample gets a Gaussian jitter of the stated
+rms.
 
 The sample of bit k sums, over every source s, its data changes times its
 step response:
