@@ -41,9 +41,8 @@ corner. The driver is the drawn one, simulated from its extracted netlist
 (wiring capacitance only), and every other block is its schematic. The lane
 figures come from the lane bench (`signoff sim signoff/biaxo.toml lane
 --corner CORNER`, the same script that `make test` runs through `signoff
-run`). The tt and fast columns are from commit 337d2a3, after the shorter
-training, and the slow column is from commit 758a9ed, because the shorter
-training left the slow corner's codes as they were. The bench first makes the block
+run`). Every column is from commit a992a07, with the complementary sampler
+clocks of the receiver and the chopped duty search. The bench first makes the block
 runs at its corner, builds the model, trains the logic on it in Icarus, and
 then runs the transistor deck on the codes found. A short run proves no low
 error rate, and the bit counts are those simulated.
@@ -56,27 +55,27 @@ specification are judged at slow on the extracted driver.
 | PRBS7 bit errors, deserialiser words | 0 | 0 | 0 | 0 |
 | Bits compared after start-up | >= 127 | 128 | 136 | 128 |
 | Slicer decisions compared, errors | | 139, 0 | 139, 0 | 139, 0 |
-| Eye height at the sampling edge (mV), extracted driver | >= 70 at slow | 124.7 | 138.9 | 105.1 |
-| Eye width at the slicer reference (UI), extracted driver | >= 0.55 at slow | 0.81 | 0.84 | 0.80 |
-| Energy, slice's own supply (pJ/bit) | <= 34 at tt | 13.5 | 12.0 | 15.1 |
-| Model's eye at the lane's phase (mV), its error (%) | <= 20 % | 122.2, 2.0 | 145.8, 5.0 | 98.7, 6.1 |
-| Edge code, post, a0, a1, b0, b1 | | 2, 43, 13, 45, 12, 45 | 0, 40, 20, 39, 19, 39 | 3, 48, 14, 44, 13, 43 |
-| Tail trim, vref, duty codes | | 31, 19, 28 | 42, 7, 27 | 22, 26, 30 |
-| TX pad 20-80 % edge, victim and neighbours (ps) | | 107, 118, 120 | 104, 102, 101 | 106, 120, 121 |
+| Eye height at the sampling edge (mV), extracted driver | >= 70 at slow | 125.0 | 138.0 | 105.4 |
+| Eye width at the slicer reference (UI), extracted driver | >= 0.55 at slow | 0.80 | 0.84 | 0.80 |
+| Energy, slice's own supply (pJ/bit) | <= 34 at tt | 13.6 | 12.0 | 15.1 |
+| Model's eye at the lane's phase (mV), its error (%) | <= 20 % | 122.8, 1.8 | 145.5, 5.5 | 99.9, 5.2 |
+| Edge code, post, a0, a1, b0, b1 | | 2, 44, 13, 45, 12, 45 | 0, 39, 20, 38, 19, 38 | 3, 48, 14, 44, 14, 44 |
+| Tail trim, vref, duty codes | | 31, 18, 28 | 42, 7, 28 | 22, 26, 28 |
+| TX pad 20-80 % edge, victim and neighbours (ps) | | 107, 117, 120 | 105, 102, 102 | 107, 120, 121 |
 | Neighbours' launch after the victim at the TX pads (ps) | 250 | 250 | 257 | 232 |
-| Sampling edge after the mean crossing, offset from tt (ps) | | 255, -3 | 320, 62 | 195, -63 |
-| vref minus the eye centre (mV) | | 2.4 | -2.2 | 0.2 |
+| Sampling edge after the mean crossing, offset from tt (ps) | | 256, -2 | 321, 63 | 198, -60 |
+| vref minus the eye centre (mV) | | 1.4 | -2.3 | 0.5 |
 | Driver's extracted wiring on the pad (fF) | | 169 | 169 | 169 |
-| Newton iterations, time points a bit compared | | 258, 64 | 220, 58 | 312, 76 |
-| ngspice CPU seconds a bit compared (benchmark) | | 6.0 | 4.2 | 7.5 |
+| Newton iterations, time points a bit compared | | 264, 67 | 225, 60 | 326, 79 |
+| ngspice CPU seconds a bit compared (benchmark) | | 7.5 | 6.6 | 9.6 |
 
-The lane's cost at fast, 312 Newton iterations a bit compared on the codes of
-the shorter training, misses the project's goal of 309 (the worst schematic
-lane plus 10 %), where the same lane took 309 on the earlier codes. That goal
-stands in signoff/pending.
+The lane's cost at fast, 326 Newton iterations a bit compared, misses the
+project's goal of 309 (the worst schematic lane plus 10 %). It was 309 on the
+codes before the shorter training and 312 after it, before the receiver's
+clocks became complementary. That goal stands in signoff/pending.
 
 The forwarded clock has one fixed skew, set at tt, so the sampling edge moves
-with the receiver clock's insertion delay (62 ps later at slow, 63 ps earlier
+with the receiver clock's insertion delay (63 ps later at slow, 60 ps earlier
 at fast). Training at each corner's own phase keeps the canceller taps
 matched to it. The victim's pad edge includes its own taps switching with d.
 The drawn driver's wiring adds 169 fF on the pad, where the schematic had
@@ -85,19 +84,19 @@ estimated 20 fF. The slow eye on the first floorplan, with 299 fF there, was
 costs less than the 20 mV that the eye budget allows for it.
 
 The following table gives the model's figures at each corner, from the model
-bench (`signoff sim signoff/biaxo.toml model --corner CORNER`) after the
-shorter training, at commit ea96775. The model assumes 2 ps rms of jitter and
+bench's figures that the lane bench (`signoff sim signoff/biaxo.toml lane
+--corner CORNER`) printed at commit a992a07. The model assumes 2 ps rms of jitter and
 the samplers' input-referred noise from a .noise run (2.6, 2.1 and 1.4 mV
 rms), and its error rates are estimates.
 
 | Figure (model) | Specification | tt | slow | fast |
 |---|---|---|---|---|
-| FEXT suppression after training (dB) | >= 10, stretch 14 | 18.1 | 15.1 | 15.5 |
-| Worst suppression over 16 stop points (dB) | | 16.8 | 13.5 | 14.8 |
-| Training until converged (UI) | stretch <= 65,536 | 21,712 | 9,408 | 48,752 |
+| FEXT suppression after training (dB) | >= 10, stretch 14 | 17.7 | 15.0 | 17.9 |
+| Worst suppression over 16 stop points (dB) | | 16.2 | 12.3 | 16.1 |
+| Training until converged (UI) | stretch <= 65,536 | 23,520 | 13,024 | 46,304 |
 | Edge code chosen | | 2 | 0 | 3 |
-| Canceller codes' distance from an end code | >= 4 (own row) | 12 | 19 | 13 |
-| Statistical eye at 1e-12, height and width | | 90 mV, 0.76 UI | 119 mV, 0.86 UI | 85 mV, 0.85 UI |
+| Canceller codes' distance from an end code | >= 4 (own row) | 12 | 19 | 14 |
+| Statistical eye at 1e-12, height and width | | 90 mV, 0.78 UI | 119 mV, 0.86 UI | 86 mV, 0.85 UI |
 
 Training tries each edge code from the fastest. A trial ends early once a
 canceller code has stayed within 12 codes of an end code, and training then
@@ -146,7 +145,7 @@ block figures at tt.
 | Tap step and range | 26.2 uA, +-0.825 mA | tx_driver bench, schematic |
 | Slicer residual offset after trim, worst of 20 seeds (spec <= 8 mV); seeds above 8 mV | 17.9 mV; 2 of 20 | offset bench, calibration at the data level, schematic |
 | Slicer clock-to-q at 10 mV | 290 ps | rx_slicer bench, schematic |
-| Receiver clock insertion delay, tt/slow/fast | 276/343/224 ps | rx_clk bench, schematic |
+| Receiver clock insertion delay at code 32, and at the code for 50 % input, tt/slow/fast | 274/340/222 ps, 279/347/225 ps | rx_clk bench, schematic |
 
 The slicers' residual offset after calibration misses its row on the
 offset bench: the samplers are calibrated with the line held at the data's
