@@ -84,8 +84,8 @@ estimated 20 fF. The slow eye on the first floorplan, with 299 fF there, was
 costs less than the 20 mV that the eye budget allows for it.
 
 The following table gives the model's figures at each corner, from the model
-bench's figures that the lane bench (`signoff sim signoff/biaxo.toml lane
---corner CORNER`) printed at commit a992a07. The model assumes 2 ps rms of jitter and
+that the lane bench builds before its transistor deck, in the same runs at
+commit a992a07. The model assumes 2 ps rms of jitter and
 the samplers' input-referred noise from a .noise run (2.6, 2.1 and 1.4 mV
 rms), and its error rates are estimates.
 
