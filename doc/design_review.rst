@@ -107,13 +107,16 @@ checked with the shortest run that shows it, where the part exists.
 |     | leave 2.0 dB, against 35.7 dB for taps     |          |                                            |                                             |         |
 |     | switched with d.                           |          |                                            |                                             |         |
 +-----+--------------------------------------------+----------+--------------------------------------------+---------------------------------------------+---------+
-| S3  | The duty detector's comparator has no trim | major    | rx_dutydet calibrates once with cks and    | dcc bench with fixed mismatch seeds.        | pending |
-|     | and a 30 mV offset leaves 52.5 % duty.     |          | cksb swapped and averages the two codes.   |                                             |         |
+| S3  | The duty detector's comparator has no trim | major    | The duty code is searched once with the    | rx_dutydet_offset: chopped offset 0.150 to  | run     |
+|     | and a 30 mV offset leaves 52.5 % duty.     |          | detector's inputs straight and once        | 0.151 % of duty over seeds 1 to 3 at tt     |         |
+|     |                                            |          | swapped, and the rounded mean of the two   | (row 0.5 %), trips measured on transistors. |         |
+|     |                                            |          | codes is kept, so the comparator's offset  |                                             |         |
+|     |                                            |          | cancels.                                   |                                             |         |
 +-----+--------------------------------------------+----------+--------------------------------------------+---------------------------------------------+---------+
-| S4  | A level-set SR latch reads 50 % for one    | major    | The latch is set and reset by short pulses | dcc bench with cksb 30 ps early and late.   | pending |
-|     | sign of cks-to-cksb skew.                  |          | from the rising edges of cks and cksb. The |                                             |         |
-|     |                                            |          | duty figure is the spacing of those edges  |                                             |         |
-|     |                                            |          | at the slicer pins.                        |                                             |         |
+| S4  | A level-set SR latch reads 50 % for one    | major    | The latch is set and reset by short pulses | rx_dutydet bench with cksb 30 ps early and  | run     |
+|     | sign of cks-to-cksb skew.                  |          | from the rising edges of cks and cksb. The | late and at 49.5 and 50.5 %, both swap      |         |
+|     |                                            |          | duty figure is the spacing of those edges  | states: 0 wrong decisions at every corner   |         |
+|     |                                            |          | at the slicer pins.                        | (rx_dutydet_resolve, schematic).            |         |
 +-----+--------------------------------------------+----------+--------------------------------------------+---------------------------------------------+---------+
 
 1.3 Review of the first lane
@@ -248,23 +251,28 @@ the run that covers it is built.
 |     | -4.1/+3.2 mV, and about a quarter of the   |          |                                            |                                             |         |
 |     | slicers would miss 8 mV.                   |          |                                            |                                             |         |
 +-----+--------------------------------------------+----------+--------------------------------------------+---------------------------------------------+---------+
-| R25 | The duty code moves capacitor units        | major    | The correction stays split between the two | Insertion row at the corrected code for 50  | pending |
-|     | between the set and reset ramps, so cks    |          | ramps, which keeps the insertion delay at  | % input, and shift rows at 42 and 58 %      |         |
-|     | moves with the input duty as well as cksb. |          | its minimum. The shift of the sampling     | input, at every corner. The model at 42 and |         |
-|     | At slow the code that corrects a 50 %      |          | edges with input duty is held to 40 ps     | 58 % input at slow, and one slow lane with  |         |
-|     | input (26) gives 352.5 ps of insertion     |          | either way (0.08 UI in the timing budget), | a 58 % forwarded clock. Not built.          |         |
-|     | delay against the 351.4 ps window, and a   |          | training follows the duty calibration, and |                                             |         |
-|     | 58 % input gives 388.8 ps. The insertion   |          | the insertion window applies at the        |                                             |         |
-|     | row is taken only at code 32 with 50 %     |          | corrected code for 50 % input.             |                                             |         |
-|     | input, and the lane and model run a 50 %   |          |                                            |                                             |         |
-|     | clock only.                                |          |                                            |                                             |         |
+| R25 | The duty code moves capacitor units        | major    | The correction stays split between the two | rx_clk rows at every corner (schematic, on  | run     |
+|     | between the set and reset ramps, so cks    |          | ramps, which keeps the insertion delay at  | rx_slicer instances): insertion at the      |         |
+|     | moves with the input duty as well as cksb. |          | its minimum. The shift of the sampling     | corrected code for 50 % input               |         |
+|     | At slow the code that corrects a 50 %      |          | edges with input duty is held to 40 ps     | 279.0/346.5/225.4 ps (rx_clk_insertion50),  |         |
+|     | input (26) gives 352.5 ps of insertion     |          | either way (0.08 UI in the timing budget), | sampling-edge shift -33.0/-33.9/-34.1 ps at |         |
+|     | delay against the 351.4 ps window, and a   |          | training follows the duty calibration, and | 42 % and +32.6/+30.3/+31.5 ps at 58 % input |         |
+|     | 58 % input gives 388.8 ps. The insertion   |          | the insertion window applies at the        | (rx_clk_shift42, rx_clk_shift58). The model |         |
+|     | row is taken only at code 32 with 50 %     |          | corrected code for 50 % input.             | at 42 and 58 % input at slow (model         |         |
+|     | input, and the lane and model run a 50 %   |          |                                            | datasheet, Section 5.1) and the slow lane   |         |
+|     | clock only.                                |          |                                            | with a 58 % forwarded clock (make lane-     |         |
+|     |                                            |          |                                            | duty58: 0 errors in 136 bits, 134.2 mV,     |         |
+|     |                                            |          |                                            | edge moved 28.2 ps; lane datasheet, Section |         |
+|     |                                            |          |                                            | 1.7).                                       |         |
 +-----+--------------------------------------------+----------+--------------------------------------------+---------------------------------------------+---------+
-| R26 | A detector offset cancelled by a trim at   | major    | A chopped search. rx_logic drives the      | Logic bench cases with a detector offset of | pending |
-|     | swapped inputs lands the duty loop on 1 -  |          | detector's swap pin, the duty code is      | +3 % and -3 % at 42 and 58 % input, each    |         |
-|     | D of the starting duty: at slow with 42 %  |          | searched once straight and once swapped,   | ending within 48 to 52 %. The rx_dutydet    |         |
-|     | input the loop ends at 55.9 %. The logic   |          | and the rounded mean of the two codes is   | bench at 49.5 and 50.5 % in both swap       |         |
-|     | has no swap output and one duty search,    |          | kept. The model's detector carries an      | states. Not built.                          |         |
-|     | and the model's detector is ideal.         |          | offset.                                    |                                             |         |
+| R26 | A detector offset cancelled by a trim at   | major    | A chopped search. rx_logic drives the      | Logic bench cases duty_offset_plus3_42/58   | run     |
+|     | swapped inputs lands the duty loop on 1 -  |          | detector's swap pin, the duty code is      | and duty_offset_minus3_42/58 end at 50.18   |         |
+|     | D of the starting duty: at slow with 42 %  |          | searched once straight and once swapped,   | and 50.17 % on the typical model (the 58 %  |         |
+|     | input the loop ends at 55.9 %. The logic   |          | and the rounded mean of the two codes is   | cases with DUTY_RANGE, one search at code   |         |
+|     | has no swap output and one duty search,    |          | kept. The model's detector carries an      | 0); duty_search_range keeps the mean with   |         |
+|     | and the model's detector is ideal.         |          | offset.                                    | DUTY_RANGE. The rx_dutydet bench decides    |         |
+|     |                                            |          |                                            | 49.5 and 50.5 % in both swap states at      |         |
+|     |                                            |          |                                            | every corner (rx_dutydet_resolve).          |         |
 +-----+--------------------------------------------+----------+--------------------------------------------+---------------------------------------------+---------+
 | R27 | tail_error is judged at tt only, while     | major    | The reference copy holds its ratio within  | Own rows tail_error at slow and at fast,    | pending |
 |     | tx_calcmp's copy of iref runs 2.1 % low at |          | 1 % at every corner (drain held at the     | each over fixed seeds, on the extracted     |         |
@@ -290,27 +298,27 @@ still kept and the duty step reports that search's status.
 +-----+--------------------------------------------+----------+--------------------------------------------+---------------------------------------------+---------+
 | #   | Failing case                               | Severity | Fix                                        | Test or run                                 | Status  |
 +=====+============================================+==========+============================================+=============================================+=========+
-| R28 | With the correction on the cksb ramp       | blocker  | cks and cksb become complementary, each    | rx_clk rows on the high and low phase of    | pending |
-|     | alone, cks still falls two gates after     |          | falling when the other rises, so every     | cks and cksb, at least 480 ps at the        |         |
-|     | ck_in falls, so with a 42 % input it is    |          | sampler has half a period to decide and    | corrected code for 42, 50 and 58 % input,   |         |
-|     | high for 174 ps at slow, where the slicer  |          | half to reset at any input duty. The       | every corner. Not built.                    |         |
-|     | resolves nothing. The cell as built is     |          | correction stays split between the ramps.  |                                             |         |
+| R28 | With the correction on the cksb ramp       | blocker  | cks and cksb become complementary, each    | rx_clk_phase at every corner: shortest high | run     |
+|     | alone, cks still falls two gates after     |          | falling when the other rises, so every     | or low phase of cks and cksb at the         |         |
+|     | ck_in falls, so with a 42 % input it is    |          | sampler has half a period to decide and    | corrected codes for 42, 50 and 58 % input   |         |
+|     | high for 174 ps at slow, where the slicer  |          | half to reset at any input duty. The       | 495.4/488.4/496.0 ps (rx_clk bench,         |         |
+|     | resolves nothing. The cell as built is     |          | correction stays split between the ramps.  | schematic, on rx_slicer instances).         |         |
 |     | high for 345 ps at slow with a 42 % input, |          |                                            |                                             |         |
 |     | and a slicer clocked high for 303 ps       |          |                                            |                                             |         |
 |     | resolves +-10 mV but not +-3 mV.           |          |                                            |                                             |         |
 +-----+--------------------------------------------+----------+--------------------------------------------+---------------------------------------------+---------+
-| R29 | A fixed cks ramp about 80 ps heavier,      | major    | Withdrawn with the cksb-only correction.   | Insertion row at the corrected code for 50  | pending |
-|     | which a cksb-only correction needs for a   |          | The split correction keeps the insertion   | % input. Not built.                         |         |
-|     | 58 % input, gives 426 to 431 ps of         |          | delay of the cell as built.                |                                             |         |
+| R29 | A fixed cks ramp about 80 ps heavier,      | major    | Withdrawn with the cksb-only correction.   | rx_clk_insertion50 at every corner:         | run     |
+|     | which a cksb-only correction needs for a   |          | The split correction keeps the insertion   | 279.0/346.5/225.4 ps at the corrected code  |         |
+|     | 58 % input, gives 426 to 431 ps of         |          | delay of the cell as built.                | for 50 % input (rx_clk bench, schematic).   |         |
 |     | insertion at slow against the 351.4 ps     |          |                                            |                                             |         |
 |     | window and a slow-to-fast spread of about  |          |                                            |                                             |         |
 |     | 135 ps against 120 ps.                     |          |                                            |                                             |         |
 +-----+--------------------------------------------+----------+--------------------------------------------+---------------------------------------------+---------+
-| R30 | A doubled cksb ramp is not fully           | major    | Withdrawn with the cksb-only correction. A | rx_clk bench at slow: duty at code 63 with  | pending |
-|     | precharged by the device sized for 130 fF. |          | ramp that grows keeps its precharge and    | 42 % input and at code 0 with 58 % input,   |         |
-|     | At slow with 42 % input it starts from     |          | discharge devices scaled with its units.   | as rows. Not built.                         |         |
-|     | 1.08 V, and the duty reaches only 45.96 %  |          |                                            |                                             |         |
-|     | at code 63.                                |          |                                            |                                             |         |
+| R30 | A doubled cksb ramp is not fully           | major    | Withdrawn with the cksb-only correction. A | rx_clk_reach42 and rx_clk_reach58 at every  | run     |
+|     | precharged by the device sized for 130 fF. |          | ramp that grows keeps its precharge and    | corner: duty at code 63 with 42 % input     |         |
+|     | At slow with 42 % input it starts from     |          | discharge devices scaled with its units.   | 55.23/54.77/53.55 % and at code 0 with 58 % |         |
+|     | 1.08 V, and the duty reaches only 45.96 %  |          |                                            | input 46.58/46.61/47.55 % (rx_clk bench,    |         |
+|     | at code 63.                                |          |                                            | schematic).                                 |         |
 +-----+--------------------------------------------+----------+--------------------------------------------+---------------------------------------------+---------+
 | R31 | The offset bench probes the residual 11 to | major    | The residual is bracketed from the         | CPU minutes a seed and CI's wall time       | pending |
 |     | 23 times a seed at about 2 ns each, 5.3    |          | search's last two codes (3 to 4 probes),   | recorded beside the CPU table. Not built.   |         |
