@@ -59,8 +59,10 @@ budgets. Its findings are listed in the following table.
 |     |                                            |          |                                            | 20 seeds and measures the main tail itself  |         |
 |     |                                            |          |                                            | (worst error 2.74 %).                       |         |
 +-----+--------------------------------------------+----------+--------------------------------------------+---------------------------------------------+---------+
-| R7  | A detector averaging cks and cksb from two | major    | An SR latch set by cks and reset by cksb   | dcc bench at slow with 42 and 58 % input,   | pending |
-|     | paths can't see the skew between them.     |          | at the slicer pins.                        | and the delay case of R20. Not built.       |         |
+| R7  | A detector averaging cks and cksb from two | major    | An SR latch set by cks and reset by cksb   | dcc bench at slow with 42 and 58 % input:   | run     |
+|     | paths can't see the skew between them.     |          | at the slicer pins.                        | 50.18 and 49.94 % at the slicer pins (rows  |         |
+|     |                                            |          |                                            | duty_cycle and duty_cycle_42, schematic),   |         |
+|     |                                            |          |                                            | and the delay case of R20.                  |         |
 +-----+--------------------------------------------+----------+--------------------------------------------+---------------------------------------------+---------+
 | R8  | The comparator's decision lives on the TX  | major    | Tail and comparator engines run in the TX  | Logic bench cases tx_phase_0 to             | run     |
 |     | die while the relay ran only to the TX.    |          | logic, and the relay is two-way.           | tx_phase_7990: the comparator on TX ports   |         |
@@ -72,11 +74,14 @@ budgets. Its findings are listed in the following table.
 |     |                                            |          | flagged.                                   | Fault logic_trim_wrap must fail the logic   |         |
 |     |                                            |          |                                            | bench.                                      |         |
 +-----+--------------------------------------------+----------+--------------------------------------------+---------------------------------------------+---------+
-| R10 | A closed-loop DCC search costs 7 to 30 CPU | major    | The logic finds the duty code on the DCC's | The model takes the DCC's table from rx_clk | run,    |
-|     | minutes a point.                           |          | own swept table, and the transistor run at | runs at the corner, and the logic bench     | pending |
-|     |                                            |          | that code is short.                        | finds the code at 42 and 58 % input. The    |         |
-|     |                                            |          |                                            | dcc bench and the time of one point at slow |         |
-|     |                                            |          |                                            | are not built.                              |         |
+| R10 | A closed-loop DCC search costs 7 to 30 CPU | major    | The logic finds the duty code on the DCC's | The model takes the DCC's table from rx_clk | run     |
+|     | minutes a point.                           |          | own swept table, and the transistor run at | runs at the corner, and the logic bench     |         |
+|     |                                            |          | that code is short.                        | finds the code at 42 and 58 % input. One    |         |
+|     |                                            |          |                                            | dcc point at slow simulates 221 ns and      |         |
+|     |                                            |          |                                            | takes 102 to 139 CPU s of ngspice, 2.3 CPU  |         |
+|     |                                            |          |                                            | minutes with the logic (dcc datasheet,      |         |
+|     |                                            |          |                                            | Section 5; CPU table in the lane            |         |
+|     |                                            |          |                                            | datasheet).                                 |         |
 +-----+--------------------------------------------+----------+--------------------------------------------+---------------------------------------------+---------+
 | R11 | The eye budget did not add up.             | minor    | Budget rebuilt with the decision-side      | The model bench prints each budget line at  | run     |
 |     |                                            |          | lines.                                     | every corner (budget_*), beside the lane's  |         |
@@ -169,11 +174,12 @@ was changed as each row of the following table says.
 |     | tightened to 80 ps, against the timing     |          |                                            | corner (typical +-75 ps). The lane prints   |         |
 |     | budget of 0.15 UI either side of typical.  |          |                                            | its sampling offset from typical.           |         |
 +-----+--------------------------------------------+----------+--------------------------------------------+---------------------------------------------+---------+
-| R20 | R7's planted extra inverter in the cksb    | minor    | The extra delay becomes a test that the    | Delay case at slow with 42 and 58 % input,  | pending |
-|     | path would be corrected by a detector that |          | duty loop corrects it. The planted fault   | and the duty-loop fault. Not built.         |         |
-|     | sees the sampling edges, so on a correct   |          | is a slip in the duty loop itself, aimed   |                                             |         |
-|     | design it is no fault, and a single        |          | at a short duty row.                       |                                             |         |
-|     | inverter would invert cksb.                |          |                                            |                                             |         |
+| R20 | R7's planted extra inverter in the cksb    | minor    | The extra delay becomes a test that the    | make dcc-delay: two inverters add 72 ps at  | run     |
+|     | path would be corrected by a detector that |          | duty loop corrects it. The planted fault   | slow, where 42 % input is corrected to      |         |
+|     | sees the sampling edges, so on a correct   |          | is a slip in the duty loop itself, aimed   | 49.63 % and 58 % input is missed at 53.38 % |         |
+|     | design it is no fault, and a single        |          | at a short duty row.                       | (code 0, range status), a listed miss.      |         |
+|     | inverter would invert cksb.                |          |                                            | Fault rx_dutydet_pulse_swap fails           |         |
+|     |                                            |          |                                            | duty_cycle_42 at every corner.              |         |
 +-----+--------------------------------------------+----------+--------------------------------------------+---------------------------------------------+---------+
 
 1.4 Review of the drawn driver

@@ -170,7 +170,9 @@ block benches (ten blocks, crossed-corner       37     33           46.9
 rows included)
 tailtrim (20 seeds)                             20     50 with      18.7
 offset (20 seeds)                               20     offset       106.9
-dcc (five duties, three corners)                15     30           not built
+dcc (five duties, three corners)                15     30           38.1
+rx_dutydet decisions (three corners)            3      10 with      1.6
+rx_dutydet trips (three seeds at tt)            3      dcc          4.4
 drawn driver: DRC, LVS, extraction and its row  4      6            1.6
 logic bench (two Icarus runs at a time)         1      15 with the  2.1
                                                        flow
@@ -179,6 +181,14 @@ faults (three of four built)                    4      25           1.3
 ==============================================  =====  ===========  ===========
 
 The slowest single run was the lane at fast, 19 minutes.
+
+The dcc and rx_dutydet rows were added later from their own bench runs on
+the schematic (``signoff sim signoff/biaxo.toml dcc`` at the three corners at
+commit ec608d6, ``rx_dutydet`` at each corner and ``dutydet_offset --samples
+3`` at tt), on a machine shared with other runs. One dcc point at slow
+simulates 221 ns (22.5 ns of rx_clk's table, 192 ns of the detector's trip
+deck and 6.5 ns of the run at the code found) and takes 2.3 CPU minutes with
+the logic, so the row costs about 8 CPU minutes over the plan's 30.
 
 The flow's row was added later, from its bench run (``signoff sim
 signoff/biaxo.toml flow`` at commit 1aec4fe, doc/flow.rst, Section 5). It

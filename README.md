@@ -31,6 +31,11 @@ subcircuit in cells/, one block a file.
  <------------| rx_des |<---------------| rx_clk |<-----------------                          v
               | 2:8,1:4|<-- slicer q    | DCC,/2,/4
               +--------+                +--------+
+                                  duty code ^   | cks, cksb at the slicer pins
+                                            |   v
+                   duty_q, duty_swap <--> +------------+
+                       (RX logic)         | rx_dutydet |
+                                          +------------+
 ```
 
 ## 2. Results
@@ -147,6 +152,32 @@ block figures at tt.
 | Slicer clock-to-q at 10 mV | 290 ps | rx_slicer bench, schematic |
 | Receiver clock insertion delay at code 32, and at the code for 50 % input, tt/slow/fast | 274/340/222 ps, 279/347/225 ps | rx_clk bench, schematic |
 
+The duty corrector holds the sampling clocks' duty at the slicer pins within
+the specification's 50 +-2 % for every input duty from 42 to 58 %, at every
+corner. The following table gives the duty after correction from the dcc
+bench (`signoff sim signoff/biaxo.toml dcc --corner CORNER`, schematic, at
+commit ec608d6). Each point sweeps rx_clk's own table at that corner and input
+duty, measures rx_dutydet's trips on transistors, lets the logic's chopped
+duty search find the code on that table, and then runs rx_clk, three slicers
+and the detector at that code.
+
+| Input duty (%) | Specification | tt | slow | fast |
+|---|---|---|---|---|
+| 42 | 48 to 52 % | 50.20 | 50.18 | 50.39 |
+| 46 | 48 to 52 % | 50.36 | 50.19 | 50.28 |
+| 50 | 48 to 52 % | 50.08 | 49.87 | 49.82 |
+| 54 | 48 to 52 % | 50.01 | 49.57 | 49.87 |
+| 58 | 48 to 52 % | 49.89 | 49.94 | 49.83 |
+
+The sampler clocks are complementary, so each has at least 488 ps high and
+low at the corrected codes (rx_clk bench, slow). The sampling edges move with
+the input duty by -34 ps at 42 % and +33 ps at most at 58 % (rx_clk bench),
+and the slow lane with a 58 % forwarded clock (`make lane-duty58`, extracted
+driver, commit a8ae7fd) compared 136 bits with no error and a 134.2 mV eye.
+Two inverters added to the cksb path (`make dcc-delay`) add 72 ps at slow,
+which the loop corrects with 42 % input (49.63 %) but not with 58 % (53.38 %
+at code 0), a miss that stands in signoff/pending.
+
 The slicers' residual offset after calibration misses its row on the
 offset bench: the samplers are calibrated with the line held at the data's
 mean level, and two of 60 slicers have offsets beyond the trim's range there
@@ -191,7 +222,9 @@ make lane
 
 Longer runs outside the test command: `make departures` and `make skew-sweep`
 (the model at three corners), `make flow` (the logic through the OpenROAD
-flow alone) and `make crossed` (the block testbenches at the crossed corners).
+flow alone), `make crossed` (the block testbenches at the crossed corners),
+`make lane-duty58` (the slow lane with a 58 % forwarded clock) and `make
+dcc-delay` (the duty loop at slow with two extra inverters in the cksb path).
 
 ## 5. Layout of the repository
 
