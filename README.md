@@ -169,9 +169,10 @@ and the detector at that code.
 | 54 | 48 to 52 % | 50.01 | 49.57 | 49.87 |
 | 58 | 48 to 52 % | 49.89 | 49.94 | 49.83 |
 
-The sampler clocks are complementary, so each has at least 488 ps high and
-low at the corrected codes (rx_clk bench, slow). The sampling edges move with
-the input duty by -34 ps at 42 % and +33 ps at most at 58 % (rx_clk bench),
+The sampler clocks are complementary, so each is high and low for at least
+488 ps at the corrected codes (rx_clk bench, slow, schematic). The sampling
+edges move with the input duty by up to -34 ps at 42 % and +33 ps at 58 %
+(rx_clk bench),
 and the slow lane with a 58 % forwarded clock (`make lane-duty58`, extracted
 driver, commit a8ae7fd) compared 136 bits with no error and a 134.2 mV eye.
 Two inverters added to the cksb path (`make dcc-delay`) add 72 ps at slow,
@@ -237,7 +238,7 @@ The following table lists the folders.
 | flow/ | the OpenROAD flow settings, SDC and script of the logic |
 | benches/ | ngspice decks a block, the lane and model bench (lane.py) with its bench settings, and the logic bench |
 | channel/ | the generated coupled RLGC ladder |
-| biaxo/ | channel generator, PRBS, the lane's measurements, the model, its block runs and the logic harness |
+| biaxo/ | channel generator, PRBS, the lane's measurements, the model, its block runs, the logic harness, and the duty detector's and dcc bench's decks and measurements |
 | tools/ | sizing-table sweep, the channel-network tap fit and the register generator |
 | signoff/ | sign-off configuration, locked limits and the open items |
 | doc/ | datasheet sections, design review, design notes and plots |
