@@ -152,6 +152,10 @@ The same bench on the logic with the shorter training (commit f105a21) gave
 0 violations, 0.248 and 0.266 ns of setup and hold slack at the slow corner,
 1.263 and 0.107 ns at the fast corner, 16,592 cells, 625,320 um2 of core and
 43.0 % utilisation, in 72.1 CPU minutes and 26 minutes of wall time.
+With the chopped duty search and its registers (commit 107bae1) it gave 0
+violations, 0.306 and 0.274 ns at the slow corner, 1.296 and 0.116 ns at the
+fast corner, 16,397 cells, 624,940 um2 of core and 43.4 % utilisation, in
+81.9 CPU minutes and 34 minutes of wall time beside other simulations.
 
 The worst setup path at the slow corner is the RX gearbox's half-period
 path, from the word phase flop on the falling ck250 edge to the enable of

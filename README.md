@@ -124,17 +124,17 @@ the sweep is the neighbours half a UI early (1.7, 0.8 and 1.3 dB).
 
 The logic goes through the stock OpenROAD flow on the SG13G2 cells (`make
 flow`, doc/flow.rst, routed layout). The following table gives its figures
-from that bench (`signoff sim signoff/biaxo.toml flow`) at commit f105a21,
-with the shorter training, each slack with a 5 % derate and one Liberty
-corner loaded. The run took 72.1 CPU minutes and 26 minutes of wall time on 4
-threads.
+from that bench (`signoff sim signoff/biaxo.toml flow`) at commit 107bae1,
+with the chopped duty search, each slack with a 5 % derate and one Liberty
+corner loaded. The run took 81.9 CPU minutes and 34 minutes of wall time on 4
+threads beside other simulations.
 
 | Figure (routed logic) | Specification | Value |
 |---|---|---|
 | Detailed-route violations | 0 | 0 |
-| Worst setup and hold slack, slow Liberty corner (ns) | >= 0 | 0.248, 0.266 |
-| Worst setup and hold slack, fast Liberty corner (ns) | >= 0 | 1.263, 0.107 |
-| Cells, core area, utilisation | | 16,592, 625,320 um2, 43.0 % |
+| Worst setup and hold slack, slow Liberty corner (ns) | >= 0 | 0.306, 0.274 |
+| Worst setup and hold slack, fast Liberty corner (ns) | >= 0 | 1.296, 0.116 |
+| Cells, core area, utilisation | | 16,397, 624,940 um2, 43.4 % |
 
 The following table gives the calibrations, the drawn driver and the main
 block figures at tt.
