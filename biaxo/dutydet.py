@@ -25,7 +25,25 @@ REACH_PS       = 10.0
 GAIN           = 1.19
 COMMON_MODE    = 0.54
 
+# ------------------------------------------------------------------------------
+# Polarity probe
+# ------------------------------------------------------------------------------
+# The averages start at their common mode with no difference and move towards
+# the settled difference (70 to 90 mV at 3 % of duty) with the ladder's slow
+# mode of about 15 ns. At the decision of 12.88 ns they have covered about half
+# of it, well beyond the comparator's offset and the ripple, and q is read
+# 0.72 ns later, as in the decision testbench.
+PROBE_TITLE    = "Biaxo RX duty detector polarity: q at 53 and 47 % pin duty, swap low"
+PROBE_SHIFT_PS = 30.0
+PROBE_DECIDE_NS = 12.88
+PROBE_READ_NS  = 13.6
+PROBE_STOP_NS  = 14.0
+PROBE_FIGURES  = ("probe_q_late", "probe_q_early")
+LOW_LEVEL      = 0.2
+HIGH_LEVEL     = 0.8
+
 FIGURES = ("trip_straight_pct", "trip_swapped_pct")
+SENSES = (1, -1)
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
@@ -55,14 +73,40 @@ def ramp_runs():
     return runs
 
 
-def deck_text(header=None, netlist=None, vdd=None):
-    """The trip deck; with no header, the form that sign-off supplies."""
+def check_sense(sense):
+    if sense not in SENSES or isinstance(sense, bool):
+        raise TripError(f"sense must be +1 or -1, got {sense!r}")
+    return int(sense)
+
+
+def includes(header, netlist, vdd):
+    if netlist is None or vdd is None:
+        raise TripError("a deck with a header needs the netlist and vdd too")
+    return [f".include {Path(header).resolve()}", f".include {Path(netlist).resolve()}",
+            f".param vdd={float(vdd)}", ""]
+
+
+def start_check(sense):
+    """Epilogue test that fails when q did not start on the side that a run's ramp leaves."""
+    tests = []
+    for index, (swap, _, rate, _) in enumerate(ramp_runs()):
+        starts_low = sense * (1 - 2 * swap) * rate > 0
+        tests.append(f"first[{index}] > {LOW_LEVEL}" if starts_low else f"first[{index}] < {HIGH_LEVEL}")
+    return " | ".join(tests)
+
+
+def deck_text(header=None, netlist=None, vdd=None, sense=1):
+    """The trip deck; with no header, the form that sign-off supplies.
+
+    sense is the detector's polarity from the probe: +1 when q rises with the
+    spacing (swap low), -1 when it falls. It sets the averages' presets and
+    the side that q must start on, and a trip is the pin duty at which q
+    toggles either way.
+    """
+    sense = check_sense(sense)
     lines = [TITLE, ""]
     if header is not None:
-        if netlist is None or vdd is None:
-            raise TripError("a deck with a header needs the netlist and vdd too")
-        lines += [f".include {Path(header).resolve()}", f".include {Path(netlist).resolve()}",
-                  f".param vdd={float(vdd)}", ""]
+        lines += includes(header, netlist, vdd)
     lines += [
         "* " + "=" * 78,
         "* dutydet_trips.sp  duty detector trips on a ramp of the spacing",
@@ -70,16 +114,38 @@ def deck_text(header=None, netlist=None, vdd=None):
         "* Written by python3 -m biaxo.dutydet --deck benches/dutydet_trips.sp",
         "",
     ]
-    lines += BODY.splitlines()
+    lines += BODY.splitlines() + [LATCH_IC[sense]]
     runs = ramp_runs()
     control = [".control", "set num_threads=1", "option method=gear", ""]
     control += PROLOGUE.splitlines()
     for index, (swap, start, rate, length) in enumerate(runs):
-        control += RUN.format(index=index, swap=swap, start=f"{start:.4f}", rate=f"{rate:.4f}",
+        sign = f"1 - 2*{swap}" if sense > 0 else f"2*{swap} - 1"
+        control += RUN.format(index=index, swap=swap, sign=sign, start=f"{start:.4f}",
+                              rate=f"{rate:.4f}",
                               length=f"{length:.2f}", lag_av=f"{LAG_NS[0]:.1f}",
                               lag_m1=f"{LAG_NS[1]:.1f}", gain=GAIN, cm=COMMON_MODE,
                               up=1 if rate > 0 else 0).splitlines()
-    control += EPILOGUE.splitlines()
+    control += EPILOGUE.format(side="low" if sense > 0 else "high",
+                               check=start_check(sense)).splitlines()
+    control += [".endc", "", ".end", ""]
+    return "\n".join(lines + control)
+
+
+def probe_text(header, netlist, vdd):
+    """The polarity probe: q with swap low and the spacing held 30 ps long and short."""
+    lines = [PROBE_TITLE, ""] + includes(header, netlist, vdd)
+    lines += [
+        "* " + "=" * 78,
+        "* dutydet_sense.sp  duty detector polarity at two held spacings",
+        "* " + "=" * 78,
+        "* Written by biaxo.dutydet.probe_text",
+        "",
+    ]
+    lines += BODY.splitlines() + [PROBE_LATCH_IC]
+    middle = f"{COMMON_MODE * float(vdd):.4f}"
+    control = [".control", "set num_threads=1", "option method=gear", ""]
+    control += PROBE.format(middle=middle, decision=f"{PROBE_DECIDE_NS:g}", read=f"{PROBE_READ_NS:g}", stop=f"{PROBE_STOP_NS:g}",
+                            late=f"{PROBE_SHIFT_PS:g}", early=f"{-PROBE_SHIFT_PS:g}").strip().splitlines()
     control += [".endc", "", ".end", ""]
     return "\n".join(lines + control)
 
@@ -91,13 +157,19 @@ def write_deck(path, header, netlist, vdd):
 
 
 def measure(folder, header, netlist, vdd):
-    """Runs the trip deck in folder; returns the trips and the run's CPU seconds."""
+    """Runs the polarity probe and then the trip deck in folder.
+
+    Returns the trips (straight, swapped), the sense (+1 or -1) and the CPU
+    seconds of the two runs (probe, trips).
+    """
     from biaxo import spice
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     spice.spiceinit(folder)
-    result = spice.run(folder, "dutydet_trips", deck_text(header, netlist, vdd))
-    return read_trips(result.log), result.cpu_s
+    probe = spice.run(folder, "dutydet_sense", probe_text(header, netlist, vdd))
+    sense = read_sense(probe.log)
+    result = spice.run(folder, "dutydet_trips", deck_text(header, netlist, vdd, sense))
+    return read_trips(result.log), sense, (probe.cpu_s, result.cpu_s)
 
 
 # ==============================================================================
@@ -120,6 +192,30 @@ def read_trips(log):
             raise TripError(f"{name} = {value} lies outside the detector's reach")
         values[name] = value
     return values["trip_straight_pct"], values["trip_swapped_pct"]
+
+
+def read_sense(log):
+    """+1 when q is 1 at 53 % and 0 at 47 % (swap low), -1 the other way round."""
+    if not isinstance(log, str) or not log.strip():
+        raise TripError("probe log is empty")
+    levels = {}
+    for name in PROBE_FIGURES:
+        found = re.findall(rf"^\s*{name}\s*=\s*(\S+)\s*$", log, flags=re.MULTILINE)
+        if len(found) != 1:
+            raise TripError(f"{name}: {len(found)} lines in the log, expected one")
+        if not re.fullmatch(NUMBER, found[0]):
+            raise TripError(f"{name}: '{found[0]}' is not a number")
+        value = float(found[0])
+        if -LOW_LEVEL <= value <= LOW_LEVEL:
+            levels[name] = 0
+        elif HIGH_LEVEL <= value <= 1 + LOW_LEVEL:
+            levels[name] = 1
+        else:
+            raise TripError(f"{name}: q at {value:.3f} of the supply is no logic level")
+    late, early = (levels[name] for name in PROBE_FIGURES)
+    if late == early:
+        raise TripError(f"q reads {late} at both spacings, so the detector does not respond")
+    return 1 if late else -1
 
 
 def chopped_offset_pct(trips):
@@ -181,9 +277,20 @@ cq      q       0 2f
 .param rn1 = 0
 .param rp2 = 0
 .param rn2 = 0
-.ic v(xdut.m1p)={icp1 + rp1} v(xdut.m1n)={icn1 + rn1} v(xdut.avp)={icp2 + rp2} v(xdut.avn)={icn2 + rn2}
-.ic v(xdut.lq)={(1 - sw)*vdd} v(xdut.lqb)={sw*vdd}
-"""
+.ic v(xdut.m1p)={icp1 + rp1} v(xdut.m1n)={icn1 + rn1} v(xdut.avp)={icp2 + rp2} v(xdut.avn)={icn2 + rn2}"""
+
+# At 0 ns the last rising edge was cks's, so the latch was last set by a with
+# swap low, or reset with the pulses the other way round.
+LATCH_IC = {
+    1:  ".ic v(xdut.lq)={(1 - sw)*vdd} v(xdut.lqb)={sw*vdd}",
+    -1: ".ic v(xdut.lq)={sw*vdd} v(xdut.lqb)={(1 - sw)*vdd}",
+}
+
+# The probe does not know which way round the latch is, so it holds a's set
+# pulse low during the operating point and lets the latch take the state that
+# the pulse gives it. A wrong latch state for the first half period would move
+# the first stage by more than the signal.
+PROBE_LATCH_IC = ".ic v(xdut.setb)=0 v(xdut.resb)={vdd}"
 
 PROLOGUE = """
 * ------------------------------------------------------------------------------
@@ -233,7 +340,7 @@ RUN = """
 * ------------------------------------------------------------------------------
 * Run {index}: swap {swap}, rate {rate} ps/ns
 * ------------------------------------------------------------------------------
-let sign = 1 - 2*{swap}
+let sign = {sign}
 let s_pin = {start} - {rate}*{lag_m1}
 let value = vsup*({cm} + sign*{gain}*s_pin/1000)
 alterparam icp1 = $&value
@@ -283,9 +390,9 @@ EPILOGUE = """
 * ------------------------------------------------------------------------------
 * Figures
 * ------------------------------------------------------------------------------
-* q must start on the side that the ramp leaves: low with swap low on the way
+* q must start on the side that the ramp leaves: {side} with swap low on the way
 * up, and so on.
-if first[0] > 0.2 | first[1] < 0.8 | first[2] < 0.8 | first[3] > 0.2
+if {check}
   echo dutydet trips: q started on the wrong side in a run
   quit 1
 end
@@ -302,12 +409,50 @@ print trip_straight_pct trip_swapped_pct chopped_offset_pct lag_ps skew_ps
 """
 
 
+PROBE = """
+* ------------------------------------------------------------------------------
+* Held spacings, swap low
+* ------------------------------------------------------------------------------
+* Vectors made before the first run live in the constant plot and outlive
+* each run's destroy.
+let probe_q_late  = -1
+let probe_q_early = -1
+let value         = 0
+alterparam icp1 = {middle}
+alterparam icn1 = {middle}
+alterparam icp2 = {middle}
+alterparam icn2 = {middle}
+alterparam s0 = {late}
+reset
+tran 10p {stop}n
+meas tran m_q find v(q) at={read}n
+meas tran m_p find v(xdut.avp) at={decision}n
+meas tran m_n find v(xdut.avn) at={decision}n
+let probe_q_late = m_q/mean(v(vdd))
+let value = (m_p - m_n)*1000
+echo probe spacing {late} ps q $&probe_q_late difference $&value mV
+destroy all
+alterparam s0 = {early}
+reset
+tran 10p {stop}n
+meas tran m_q find v(q) at={read}n
+meas tran m_p find v(xdut.avp) at={decision}n
+meas tran m_n find v(xdut.avn) at={decision}n
+let probe_q_early = m_q/mean(v(vdd))
+let value = (m_p - m_n)*1000
+echo probe spacing {early} ps q $&probe_q_early difference $&value mV
+destroy all
+print probe_q_late probe_q_early
+"""
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__ or TITLE)
     parser.add_argument("--deck", type=Path, help="write the sign-off form of the deck here")
     parser.add_argument("--header", type=Path, help="header to include (with --netlist, --vdd)")
     parser.add_argument("--netlist", type=Path)
     parser.add_argument("--vdd", type=float)
+    parser.add_argument("--sense", type=int, default=1, help="detector polarity of the deck, 1 or -1")
     parser.add_argument("--read", type=Path, help="print the trips read from an ngspice log")
     parser.add_argument("--corner", help="run the deck at this corner of the limits file, cells/*.spice")
     args = parser.parse_args(argv)
@@ -316,12 +461,14 @@ def main(argv=None):
         folder = ROOT / "build" / "dutydet" / args.corner
         folder.mkdir(parents=True, exist_ok=True)
         header, netlist, vdd = kit_header(folder, args.corner)
-        trips, cpu = measure(folder, header, netlist, vdd)
-        print(f"trip_straight_pct = {trips[0]:.3f}\ntrip_swapped_pct = {trips[1]:.3f}\n"
-              f"chopped_offset_pct = {chopped_offset_pct(trips):.3f}\ncpu_s = {cpu:.1f}")
+        trips, sense, cpu = measure(folder, header, netlist, vdd)
+        print(f"detector_sense = {sense}\ntrip_straight_pct = {trips[0]:.3f}\n"
+              f"trip_swapped_pct = {trips[1]:.3f}\n"
+              f"chopped_offset_pct = {chopped_offset_pct(trips):.3f}\n"
+              f"sense_cpu_s = {cpu[0]:.1f}\ncpu_s = {cpu[1]:.1f}")
         return 0
     if args.deck:
-        args.deck.write_text(deck_text(args.header, args.netlist, args.vdd))
+        args.deck.write_text(deck_text(args.header, args.netlist, args.vdd, args.sense))
     if args.read:
         trips = read_trips(args.read.read_text(errors="replace"))
         print(f"trip_straight_pct = {trips[0]:.3f}\ntrip_swapped_pct = {trips[1]:.3f}")

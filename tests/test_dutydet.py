@@ -7,7 +7,8 @@ from pathlib import Path
 import pytest
 
 from biaxo import dutydet
-from biaxo.dutydet import TripError, chopped_offset_pct, deck_text, ramp_runs, read_trips
+from biaxo.dutydet import (TripError, chopped_offset_pct, deck_text, probe_text, ramp_runs, read_sense,
+                           read_trips)
 
 CASES = Path(__file__).parent / "cases"
 ROOT = Path(__file__).parent.parent
@@ -58,6 +59,67 @@ def test_error_log_fails():
 
 
 # ------------------------------------------------------------------------------
+# Polarity probe
+# ------------------------------------------------------------------------------
+def probe_log(late="9.999781e-01", early="2.344176e-05"):
+    return ("Circuit: biaxo rx duty detector polarity\n"
+            f"probe spacing 30 ps q {late} difference 38.0984 mV\n"
+            f"probe spacing -30 ps q {early} difference -22.3634 mV\n"
+            f"probe_q_late = {late}\n"
+            f"probe_q_early = {early}\n")
+
+
+def test_sense_of_a_detector_rising_with_the_spacing():
+    assert read_sense(probe_log()) == 1
+
+
+def test_sense_of_a_detector_falling_with_the_spacing():
+    assert read_sense(probe_log("2.402403e-05", "9.999895e-01")) == -1
+
+
+@pytest.mark.parametrize("late, early", [
+    ("9.999781e-01", "1.000013e+00"),
+    ("2.3e-05", "-1.0e-03"),
+])
+def test_same_q_at_both_spacings_fails(late, early):
+    with pytest.raises(TripError, match="both spacings"):
+        read_sense(probe_log(late, early))
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    probe_log().replace("probe_q_early", "probe_q_other"),
+    probe_log() + "probe_q_late = 1.000000e+00\n",
+    probe_log(late="nan"),
+    probe_log(early="0.0x"),
+    probe_log(late="5.000000e-01"),
+    probe_log(early="-1.000000e+00"),
+    probe_log(late="1.500000e+00"),
+    "Error: measure  m_q  find : out of interval\n",
+])
+def test_missing_or_garbled_probe_log_fails(text):
+    with pytest.raises(TripError):
+        read_sense(text)
+
+
+def test_probe_holds_both_spacings_with_swap_low(tmp_path):
+    text = probe_text(tmp_path / "header.sp", tmp_path / "cells.spice", 1.14)
+    assert text.splitlines()[0] == dutydet.PROBE_TITLE
+    assert ".param vdd=1.14" in text
+    assert text.count("\ntran 10p 14n") == 2
+    assert "alterparam s0 = 30\n" in text and "alterparam s0 = -30\n" in text
+    assert "alterparam rate" not in text and "alterparam sw" not in text
+    # both averages start at the common mode, 0.54 of 1.14 V
+    assert text.count("= 0.6156\n") == 4
+    assert dutydet.PROBE_LATCH_IC in text and dutydet.LATCH_IC[1] not in text
+
+
+def test_probe_needs_header_netlist_and_vdd(tmp_path):
+    with pytest.raises(TripError):
+        probe_text(tmp_path / "header.sp", None, 1.2)
+
+
+# ------------------------------------------------------------------------------
 # Chopped offset
 # ------------------------------------------------------------------------------
 def test_offset_of_opposite_trips_cancels():
@@ -102,6 +164,24 @@ def test_deck_with_header_needs_netlist_and_vdd(tmp_path):
         deck_text(tmp_path / "header.sp", None, 1.2)
     with pytest.raises(TripError):
         deck_text(tmp_path / "header.sp", tmp_path / "cells.spice", None)
+
+
+def test_falling_sense_inverts_presets_and_start_sides():
+    rising, falling = deck_text(sense=1), deck_text(sense=-1)
+    assert rising.count("let sign = 1 - 2*0") == 2 and rising.count("let sign = 1 - 2*1") == 2
+    assert falling.count("let sign = 2*0 - 1") == 2 and falling.count("let sign = 2*1 - 1") == 2
+    assert "if first[0] > 0.2 | first[1] < 0.8 | first[2] < 0.8 | first[3] > 0.2" in rising
+    assert "if first[0] < 0.8 | first[1] > 0.2 | first[2] > 0.2 | first[3] < 0.8" in falling
+    assert dutydet.LATCH_IC[1] in rising and dutydet.LATCH_IC[-1] in falling
+    assert dutydet.LATCH_IC[-1] not in rising and dutydet.LATCH_IC[1] not in falling
+    # the trips are still the mean of the toggles
+    assert falling.count("let trip_straight_pct = 50 + (toggle[0] + toggle[1])/20") == 1
+
+
+@pytest.mark.parametrize("sense", [0, 2, -2, True, None, "1"])
+def test_deck_needs_a_sense_of_plus_or_minus_one(sense):
+    with pytest.raises(TripError):
+        deck_text(sense=sense)
 
 
 def test_committed_deck_is_current():
