@@ -347,7 +347,7 @@ def duty_misses(context, result):
 def expected_search(context, result):
     options = result["options"]
     lane = model.Lane(context["params"], duty_in_pct=options["duty_in_pct"],
-                      duty_trip_pct=options["duty_trip_pct"])
+                      duty_trip_pct=options["duty_trip_pct"], duty_sense=options["duty_sense"])
     return chopped_search(lane.duty_detector)
 
 

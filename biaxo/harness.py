@@ -35,6 +35,7 @@ OPTIONS = {
     "coupling":             1.0,
     "duty_in_pct":          50.0,
     "duty_trip_pct":        [50.0, 50.0],
+    "duty_sense":           1,
     "seed":                 1,
     "comparator_offset_mv": None,
     "sampler_offset_mv":    None,
@@ -290,6 +291,7 @@ def case_options(case, options):
         raise HarnessError("max_cycles and data_bits must be positive")
     try:
         settings["duty_trip_pct"] = list(model.duty_trips(settings["duty_trip_pct"]))
+        settings["duty_sense"] = model.detector_sense(settings["duty_sense"])
     except ValueError as error:
         raise HarnessError(str(error)) from None
     return settings
@@ -435,14 +437,17 @@ def training(result, states):
 # ------------------------------------------------------------------------------
 # Duty step alone
 # ------------------------------------------------------------------------------
-def duty_step(params, folder, duty_in_pct, duty_trip_pct=(50.0, 50.0), **options):
+def duty_step(params, folder, duty_in_pct, duty_trip_pct=(50.0, 50.0), duty_sense=1, **options):
     """Run the logic's duty step alone on the model and return its codes and flags.
 
     params is a model parameter file or a parameter dict (written to
     folder/model_params.json), duty_in_pct the input duty (%) of rx_clk, and
     duty_trip_pct the detector's trips (straight, swapped) in pin duty (%),
-    (50 - o, 50 + o) for a detector that reads o % high. Further options are
-    those of run(), for example seed, registers or max_cycles. The answer:
+    (50 - o, 50 + o) for a detector that reads o % high, and duty_sense its
+    polarity, +1 when q rises with the spacing (swap low) and -1 when it
+    falls, which inverts every answer of the model's detector. Further
+    options are those of run(), for example seed, registers or max_cycles.
+    The answer:
 
         duty              final duty code, the rounded mean of the two searches
         straight          code where the search with duty_swap low ended
@@ -468,7 +473,8 @@ def duty_step(params, folder, duty_in_pct, duty_trip_pct=(50.0, 50.0), **options
     if "steps" in options:
         raise HarnessError("the duty step runs alone, so steps is not an option here")
     result = run(params_path, folder, "calibration", duty_in_pct=duty_in_pct,
-                 duty_trip_pct=list(duty_trip_pct), steps=["DUTY"], **options)
+                 duty_trip_pct=list(duty_trip_pct), duty_sense=duty_sense, steps=["DUTY"],
+                 **options)
 
     states = sequencer_states((RTL / "rx_sequencer.sv").read_text())
     if states.get("S_DUTY") not in [step for _, step in result["steps"]]:

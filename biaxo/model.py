@@ -388,6 +388,13 @@ def duty_trips(values):
     return trips
 
 
+def detector_sense(value):
+    """+1 for a detector whose q rises with the spacing (swap low), -1 for one whose q falls."""
+    if isinstance(value, bool) or value not in (1, -1):
+        raise ValueError(f"duty sense must be +1 or -1, got {value!r}")
+    return int(value)
+
+
 def _interpolate(code, codes, values):
     """Piecewise linear in the code, straight-line extension past the table's ends."""
     if codes[0] <= code <= codes[-1]:
@@ -507,10 +514,11 @@ class Lane:
 
     def __init__(self, params, *, coupling=1.0, duty_in_pct=50.0, seed=1,
                  comparator_offset_mv=None, sampler_offset_mv=None, skew=NEIGHBOUR_SKEW,
-                 duty_trip_pct=(50.0, 50.0)):
+                 duty_trip_pct=(50.0, 50.0), duty_sense=1):
         self.slice = Slice(params, coupling, skew)
         self.duty_in = float(duty_in_pct)
         self.duty_trips = duty_trips(duty_trip_pct)
+        self.duty_sense = detector_sense(duty_sense)
         self.rng = np.random.default_rng(seed)
         tail = params["tail"]
         self.comparator_offset = (tail["comparator_offset_mv"] if comparator_offset_mv is None
@@ -542,12 +550,17 @@ class Lane:
         return int(drop - tail["reference_drop_mv"] * 1e-3 + self.comparator_offset + trim + noise > 0)
 
     def duty_detector(self, duty, swap=0):
-        """rx_dutydet: 1 above its straight trip, or with swap high below its swapped trip."""
+        """rx_dutydet: 1 above its straight trip, or with swap high below its swapped trip.
+
+        With a duty sense of -1 (q falling as the spacing grows) every answer
+        is inverted, and the trips stay the pin duties at which q toggles.
+        """
         pins = self.slice.duty_pct(duty, self.duty_in)
         straight, swapped = self.duty_trips
         if swap not in (0, 1):
             raise ValueError(f"swap must be 0 or 1, got {swap!r}")
-        return int(pins < swapped) if swap else int(pins > straight)
+        decision = int(pins < swapped) if swap else int(pins > straight)
+        return decision if self.duty_sense > 0 else 1 - decision
 
     def _phases(self, codes):
         key = (codes["edge"], codes["post"], codes["duty"])

@@ -264,9 +264,25 @@ def test_duty_detector_trips_in_both_swap_states(params, trips, straight, swappe
     assert [lane.duty_detector(code, 1) for code in range(64)] == [1] * (swapped + 1) + [0] * (63 - swapped)
 
 
+@pytest.mark.parametrize("trips, straight, swapped", [
+    ((50.0, 50.0), 41, 39),
+    ((47.0, 53.0), 29, 51),
+])
+def test_falling_duty_detector_inverts_both_swap_states(params, trips, straight, swapped):
+    lane = model.Lane(linear_duty(params), duty_in_pct=42.0, duty_trip_pct=trips, duty_sense=-1)
+    assert [lane.duty_detector(code, 0) for code in range(64)] == [1] * straight + [0] * (64 - straight)
+    assert [lane.duty_detector(code, 1) for code in range(64)] == [0] * (swapped + 1) + [1] * (63 - swapped)
+
+
+@pytest.mark.parametrize("sense", [0, 2, -2, True, None, "-1", 0.5])
+def test_duty_sense_must_be_plus_or_minus_one(params, sense):
+    with pytest.raises(ValueError):
+        model.Lane(params, duty_sense=sense)
+
+
 def test_duty_detector_default_is_ideal_and_straight(params):
     lane = model.Lane(linear_duty(params), duty_in_pct=42.0)
-    assert lane.duty_trips == (50.0, 50.0)
+    assert lane.duty_trips == (50.0, 50.0) and lane.duty_sense == 1
     assert lane.duty_detector(41) == 1 and lane.duty_detector(40) == 0
 
 

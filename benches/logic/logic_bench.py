@@ -76,7 +76,8 @@ class Bench:
                                duty_in_pct=options["duty_in_pct"], seed=options["seed"],
                                comparator_offset_mv=options["comparator_offset_mv"],
                                sampler_offset_mv=options["sampler_offset_mv"],
-                               duty_trip_pct=options["duty_trip_pct"])
+                               duty_trip_pct=options["duty_trip_pct"],
+                               duty_sense=options["duty_sense"])
         self.neighbours = harness.Neighbours()
         self.registers = tomllib.loads(Path(settings["registers"]).read_text())
 
