@@ -30,17 +30,18 @@ COMMON_MODE    = 0.54
 # ------------------------------------------------------------------------------
 # The averages start at their common mode with no difference and move towards
 # the settled difference (70 to 90 mV at 3 % of duty) with the ladder's slow
-# mode of about 15 ns. At the decision of 12.88 ns they have covered about half
-# of it, well beyond the comparator's offset and the ripple, and q is read
-# 0.72 ns later, as in the decision testbench.
-PROBE_TITLE    = "Biaxo RX duty detector polarity: q at 53 and 47 % pin duty, swap low"
-PROBE_SHIFT_PS = 30.0
+# mode of about 15 ns. By the decision at 12.88 ns they have covered about
+# half of it (22 and 38 mV at slow), several times the comparator's offset
+# sigma and the ripple, and q is read 0.72 ns later, as in the decision
+# testbench. Each spacing costs 14 ns of simulated time.
+PROBE_TITLE     = "Biaxo RX duty detector polarity: q at 53 and 47 % pin duty, swap low"
+PROBE_SHIFT_PS  = 30.0
 PROBE_DECIDE_NS = 12.88
-PROBE_READ_NS  = 13.6
-PROBE_STOP_NS  = 14.0
-PROBE_FIGURES  = ("probe_q_late", "probe_q_early")
-LOW_LEVEL      = 0.2
-HIGH_LEVEL     = 0.8
+PROBE_READ_NS   = 13.6
+PROBE_STOP_NS   = 14.0
+PROBE_FIGURES   = ("probe_q_late", "probe_q_early")
+LOW_LEVEL       = 0.2
+HIGH_LEVEL      = 0.8
 
 FIGURES = ("trip_straight_pct", "trip_swapped_pct")
 SENSES = (1, -1)
@@ -121,8 +122,7 @@ def deck_text(header=None, netlist=None, vdd=None, sense=1):
     for index, (swap, start, rate, length) in enumerate(runs):
         sign = f"1 - 2*{swap}" if sense > 0 else f"2*{swap} - 1"
         control += RUN.format(index=index, swap=swap, sign=sign, start=f"{start:.4f}",
-                              rate=f"{rate:.4f}",
-                              length=f"{length:.2f}", lag_av=f"{LAG_NS[0]:.1f}",
+                              rate=f"{rate:.4f}", length=f"{length:.2f}", lag_av=f"{LAG_NS[0]:.1f}",
                               lag_m1=f"{LAG_NS[1]:.1f}", gain=GAIN, cm=COMMON_MODE,
                               up=1 if rate > 0 else 0).splitlines()
     control += EPILOGUE.format(side="low" if sense > 0 else "high",
@@ -144,15 +144,17 @@ def probe_text(header, netlist, vdd):
     lines += BODY.splitlines() + [PROBE_LATCH_IC]
     middle = f"{COMMON_MODE * float(vdd):.4f}"
     control = [".control", "set num_threads=1", "option method=gear", ""]
-    control += PROBE.format(middle=middle, decision=f"{PROBE_DECIDE_NS:g}", read=f"{PROBE_READ_NS:g}", stop=f"{PROBE_STOP_NS:g}",
-                            late=f"{PROBE_SHIFT_PS:g}", early=f"{-PROBE_SHIFT_PS:g}").strip().splitlines()
+    probe = PROBE.format(middle=middle, decision=f"{PROBE_DECIDE_NS:g}", read=f"{PROBE_READ_NS:g}",
+                         stop=f"{PROBE_STOP_NS:g}", late=f"{PROBE_SHIFT_PS:g}",
+                         early=f"{-PROBE_SHIFT_PS:g}")
+    control += probe.strip().splitlines()
     control += [".endc", "", ".end", ""]
     return "\n".join(lines + control)
 
 
-def write_deck(path, header, netlist, vdd):
+def write_deck(path, header, netlist, vdd, sense=1):
     """Writes the trip deck for a command bench's own header and netlist."""
-    Path(path).write_text(deck_text(header, netlist, vdd))
+    Path(path).write_text(deck_text(header, netlist, vdd, sense))
     return Path(path)
 
 

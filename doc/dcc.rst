@@ -7,15 +7,15 @@ dcc  duty loop on transistors
 
 The dcc testbench closes the duty loop at one corner and one input duty in
 four steps. It sweeps rx_clk's own table of duty against code on
-transistors, measures the duty detector's trips on transistors, runs the
-logic's chopped duty step alone in Icarus on that table with those trips,
-and then simulates rx_clk at the code that the logic found. The duty rows
-are judged on that last run. The testbench is benches/dcc.py, a command
-bench of the sign-off configuration that runs once for each corner and
-input duty (``signoff sim signoff/biaxo.toml dcc --corner slow`` runs the
-five input duties of the row duty_cycle). Any step that fails, a missing
-rx_dutydet included, makes the run exit with an error, so the rows are then
-not met.
+transistors, measures the duty detector's polarity and trips on
+transistors, runs the logic's chopped duty step alone in Icarus on that
+table with that detector, and then simulates rx_clk at the code that the
+logic found. The duty rows are judged on that last run. The testbench is
+benches/dcc.py, a command bench of the sign-off configuration that runs
+once for each corner and input duty (``signoff sim signoff/biaxo.toml dcc
+--corner slow`` runs the five input duties of the row duty_cycle). Any step
+that fails, a missing rx_dutydet included, makes the run exit with an
+error, so the rows are then not met.
 
 Both transistor runs hold the same circuit. rx_clk drives three rx_slicer
 instances (even and error slicers on cks, odd slicer on cksb, trim code 32,
@@ -60,23 +60,28 @@ code reads 50.18 %. The full sweep of 64 codes had cost 169 CPU seconds at
 slow on the earlier cell, which is why the table is sparse
 (doc/notes/dcc-table-cost.rst).
 
-3. Detector trips and duty step
-===============================
+3. Detector and duty step
+=========================
 
-The trips are measured on the detector's own trip deck
-(``biaxo.dutydet.measure``, doc/rx_dutydet.rst, Section 4.2) with the
-corner's header and netlist. It ramps the spacing at the pins through 50 %
-in both directions and both swap states, and finds trips within 1 % of duty
-of 50 %. A detector that trips further out, or whose q does not toggle,
-fails the run.
+The detector is measured by ``biaxo.dutydet.measure`` with the corner's
+header and netlist, in two runs (rx_dutydet datasheet, Section 4.2). A short
+polarity probe first holds the spacing 30 ps long and 30 ps short with swap
+low and gives the sense, +1 when q rises with the spacing and -1 when it
+falls. The trip deck, set up for that sense, then ramps the spacing at the
+pins through 50 % in both directions and both swap states and finds trips
+within 1 % of duty of 50 %. A detector that gives the same q at both probe
+spacings, trips further out or whose q does not toggle fails the run. The
+testbench prints the sense as detector_sense beside the trips.
 
 The duty step runs through ``biaxo.harness.duty_step``: the logic's duty
 step alone in Icarus, with the model's detector set to the measured trips
+and sense (option duty_sense, which inverts every answer for a sense of -1)
 and the model's input duty set to the case's. It searches the code from 32
 with swap low and again with swap high and keeps the rounded mean of the
 two codes. The testbench prints the kept code, both searches' codes, the
 range and time-out status, and the table's duty at the kept code, which
-must agree with the model's within 0.01 %.
+must agree with the model's within 0.01 %. Each search's own range status
+is printed as range_straight and range_swapped.
 
 4. Results
 ==========
@@ -86,7 +91,10 @@ with the code that the logic kept in brackets, at every corner and input
 duty. The figures are from ``signoff sim signoff/biaxo.toml dcc -j 2
 --corner slow`` and ``--corner tt,fast`` at commit ec608d6, on the
 schematic (rx_clk, rx_slicer and rx_dutydet). The rows duty_cycle and
-duty_cycle_42 were met at all 15 points.
+duty_cycle_42 were met at all 15 points. With the polarity probe in place,
+``signoff sim signoff/biaxo.toml dcc --corner slow --at duty_in=42`` gave
+the same figures (50.18 % at code 50, trips 50.004 and 49.999 %) and a
+sense of +1.
 
 ==============  ==============  ==============  ==============
 Input duty (%)  tt              slow            fast
@@ -119,11 +127,11 @@ run's by at most 0.04 %.
 5. Cost
 =======
 
-One point at slow simulates 221 ns on transistors: 22.5 ns of table,
-192 ns of the detector's trip deck and 6.5 ns of final run. The following
-table gives the CPU seconds of the three ngspice runs of each point at
-slow, from the run of Section 4, with other simulations sharing the
-machine.
+One point at slow simulates 249 ns on transistors: 22.5 ns of table,
+28 ns of the detector's polarity probe, 192 ns of its trip deck and 6.5 ns
+of final run. The following table gives the CPU seconds of the three
+ngspice runs of each point at slow, from the run of Section 4, before the
+probe was added, with other simulations sharing the machine.
 
 ==============  ========  ========  ========  ========
 Input duty (%)  Table     Trips     Final     Sum
@@ -143,6 +151,13 @@ that the CPU table of doc/lane.rst gives the dcc bench. In ``signoff sim``
 the row duty_cycle_42 shares the run of duty_cycle at 42 % input (five
 run folders for the six points of the two rows).
 
+The probe costs 14.0 CPU seconds at slow with 42 % input, where the table
+took 45.6, the trip deck 81.1 and the final run 11.8, and the whole point
+2.8 CPU minutes (``signoff sim signoff/biaxo.toml dcc --corner slow --at
+duty_in=42`` under /usr/bin/time, with another simulation sharing the
+machine). Over the 15 points of the row the probe adds about 3.5 CPU
+minutes.
+
 6. Duty fault
 =============
 
@@ -151,19 +166,34 @@ a [[fault]] of the sign-off configuration that must fail the row
 duty_cycle_42 (42 % input, every corner). It exchanges the set and reset
 pulses at the inputs of rx_dutydet's SR latch, so the latch is set by cksb
 and reset by cks, and q reads one period less the true spacing. With swap
-low q is then 1 below half the period, and with swap high above it, so the
-logic's two searches would each step away from the crossing to a range end.
+low q is then 1 below half the period, and with swap high above it, so q
+falls as the spacing grows and the logic's two searches each step away from
+the crossing to a range end.
 
-On a patched copy, ``signoff sim signoff/biaxo.toml dcc -j 1 --corner slow
---at duty_in=42`` failed the row at the testbench's second step. The trip
-deck found no toggle of q in the direction of its ramps ("measure m_t ...
-out of interval"), so the run exited with an error and duty_cycle_42 was
-not met. The same command on the unpatched project met the row with
-50.18 %. The fault is therefore caught by the trip measurement, which
-cannot describe a detector whose q falls as the spacing grows, and not by
-the duty figure of the final run. The same command with ``--corner
-tt,fast`` on the patched copy failed the row at both corners in the same
-way.
+The following table gives the result on a patched copy of the project,
+from ``signoff sim signoff/biaxo.toml dcc --corner slow --at duty_in=42``
+and ``--corner tt,fast --at duty_in=42 -j 2``, on the schematic.
+
+===============================  ==========  ==========  ==========
+Figure                           tt          slow        fast
+===============================  ==========  ==========  ==========
+Detector sense                   -1          -1          -1
+Trip, swap low (%)               50.098      49.999      50.099
+Trip, swap high (%)              50.102      50.004      50.102
+Code kept (straight, swapped)    0 (0, 0)    0 (0, 0)    0 (0, 0)
+Range status of both searches    1, 1        1, 1        1, 1
+Duty at the slicer pins (%)      30.46       29.27       31.61
+===============================  ==========  ==========  ==========
+
+At every corner the probe found q falling as the spacing grows, and the
+trip deck set up for that sense gave the unpatched trips of Section 4 with
+the swap states exchanged. On a detector of that sense both searches of the
+logic stepped away from the crossing to code 0 and set their range status,
+so the final run at code 0 left the duty far below 48 % and duty_cycle_42
+failed on its figure at every corner. The same command at slow on the
+unpatched project met the row with 50.18 % and a sense of +1 (design note,
+dcc: polarity of the duty detector). The three patched points took 2.9
+CPU minutes at slow and 5.8 at tt and fast together.
 
 7. Delay in the cksb path
 =========================

@@ -338,9 +338,9 @@ logic: duty search at an end code). The time-out case sets CAL_TIMEOUT to 200
 cycles, which stops each search four codes from 32.
 
 ``biaxo.harness.duty_step`` runs the duty step alone in Icarus on a given
-model parameter set, input duty and pair of trips, and returns the kept code,
-both end codes, each search's flags and the step's status (its docstring
-gives the fields).
+model parameter set, input duty, pair of trips and detector sense, and
+returns the kept code, both end codes, each search's flags and the step's
+status (its docstring gives the fields).
 
 6. Training
 ===========

@@ -99,6 +99,8 @@ The comparator decides 1 when I_main(T) R_rep - V_ref + offset +
 duty at the slicer pins is above its straight trip with swap low, and below
 its swapped trip with swap high. A detector that reads the duty o % high has
 the trips 50 - o and 50 + o %, and an ideal one 50 and 50 % (the default).
+A detector whose q falls as the spacing grows has a sense of -1 (option
+duty_sense, +1 by default), and every decision is then inverted.
 
 1.4 Statistical eye
 -------------------

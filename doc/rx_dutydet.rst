@@ -154,6 +154,22 @@ header and netlist by ``biaxo.dutydet.write_deck`` and read by
 ``biaxo.dutydet.read_trips``, and ``python3 -m biaxo.dutydet --corner
 CORNER`` runs it on the kit's corner libraries and ``cells/*.spice``.
 
+The presets and the starting side of q assume a polarity, so a command
+bench (``biaxo.dutydet.measure``) first runs a polarity probe on the same
+circuit. With swap low it holds s at +30 and -30 ps (53 and 47 %), starts
+the four averaging nodes at 0.54 of the supply with no difference, and
+reads q 0.72 ns after the decision at 12.88 ns, by which the difference has
+covered about half of its settled value. The sense is +1 when q is 1 at
+53 % and 0 at 47 %, and -1 the other way round. The same q at both, or q
+between 20 and 80 % of the supply, fails the run. During the operating
+point the set pulse of the cks side is held low, so the latch starts in the
+state that this pulse gives it whichever way round its inputs are. At slow
+the difference at the read decision was 38 and -22 mV, and the probe took
+13 to 14 CPU seconds (two runs of 14 ns, schematic). The trip deck is then
+written for that sense. With -1 the averages' presets and the side that q
+must start on are inverted, and a trip is still the pin duty at which q
+toggles. The deck for +1 is the sign-off deck above.
+
 The following table gives the trips on the schematic without mismatch,
 from ``python3 -m biaxo.dutydet --corner CORNER``.
 

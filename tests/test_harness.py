@@ -263,6 +263,8 @@ TT = Path(__file__).resolve().parent / "cases" / "model_tt.json"
     ("calibration", {"duty_trip_pct": [50.0]}),
     ("calibration", {"duty_trip_pct": ["high", 53.0]}),
     ("calibration", {"duty_trip_pct": [47.0, 153.0]}),
+    ("calibration", {"duty_sense": 0}),
+    ("calibration", {"duty_sense": "falling"}),
 ])
 def test_bad_case_fails(tmp_path, case, options):
     with pytest.raises(HarnessError):
@@ -294,6 +296,17 @@ def test_duty_step_alone_with_an_offset_detector(tmp_path):
     assert (found["range"], found["timeout"], found["passed"]) == (0, 0, 1)
     assert found["straight_range"] == found["swapped_range"] == 0
     assert 48.0 < found["pin_duty_pct"] < 52.0
+
+
+def test_duty_step_with_a_falling_detector_runs_to_range_ends(tmp_path):
+    found = harness.duty_step(TT, tmp_path, 42.0, (50.0, 50.0), -1)
+    # every answer is the wrong way, so both searches step away from 50 %
+    # down to code 0 and flag it
+    assert (found["straight"], found["swapped"], found["duty"]) == (0, 0, 0)
+    assert found["straight_range"] == found["swapped_range"] == 1
+    assert (found["range"], found["timeout"], found["passed"]) == (1, 0, 0)
+    assert found["pin_duty_pct"] < 48.0
+    assert found["result"]["options"]["duty_sense"] == -1
 
 
 def test_duty_step_refuses_other_steps(tmp_path):
