@@ -77,8 +77,10 @@ budgets. Its findings are listed in the following table.
 | R10 | A closed-loop DCC search costs 7 to 30 CPU | major    | The logic finds the duty code on the DCC's | The model takes the DCC's table from rx_clk | run     |
 |     | minutes a point.                           |          | own swept table, and the transistor run at | runs at the corner, and the logic bench     |         |
 |     |                                            |          | that code is short.                        | finds the code at 42 and 58 % input. One    |         |
-|     |                                            |          |                                            | dcc point at slow simulates 221 ns and      |         |
-|     |                                            |          |                                            | takes 102 to 139 CPU s of ngspice, 2.3 CPU  |         |
+|     |                                            |          |                                            | dcc point at slow simulates 249 ns (22.5 ns |         |
+|     |                                            |          |                                            | of table, 28 ns of polarity probe, 192 ns   |         |
+|     |                                            |          |                                            | of trip deck, 6.5 ns at the code found) and |         |
+|     |                                            |          |                                            | takes 167 CPU s of ngspice, about 2.8 CPU   |         |
 |     |                                            |          |                                            | minutes with the logic (dcc datasheet,      |         |
 |     |                                            |          |                                            | Section 5; CPU table in the lane            |         |
 |     |                                            |          |                                            | datasheet).                                 |         |
@@ -179,7 +181,11 @@ was changed as each row of the following table says.
 |     | sees the sampling edges, so on a correct   |          | is a slip in the duty loop itself, aimed   | 49.63 % and 58 % input is missed at 53.38 % |         |
 |     | design it is no fault, and a single        |          | at a short duty row.                       | (code 0, range status), a listed miss.      |         |
 |     | inverter would invert cksb.                |          |                                            | Fault rx_dutydet_pulse_swap fails           |         |
-|     |                                            |          |                                            | duty_cycle_42 at every corner.              |         |
+|     |                                            |          |                                            | duty_cycle_42 on its duty at every corner:  |         |
+|     |                                            |          |                                            | the dcc bench measures the detector's sense |         |
+|     |                                            |          |                                            | as -1, both searches end at code 0 with     |         |
+|     |                                            |          |                                            | range status, and the pins read 29.27,      |         |
+|     |                                            |          |                                            | 30.46 and 31.61 % at slow, tt and fast.     |         |
 +-----+--------------------------------------------+----------+--------------------------------------------+---------------------------------------------+---------+
 
 1.4 Review of the drawn driver

@@ -186,9 +186,11 @@ The dcc and rx_dutydet rows were added later from their own bench runs on
 the schematic (``signoff sim signoff/biaxo.toml dcc`` at the three corners at
 commit ec608d6, ``rx_dutydet`` at each corner and ``dutydet_offset --samples
 3`` at tt), on a machine shared with other runs. One dcc point at slow
-simulates 221 ns (22.5 ns of rx_clk's table, 192 ns of the detector's trip
-deck and 6.5 ns of the run at the code found) and takes 2.3 CPU minutes with
-the logic, so the row costs about 8 CPU minutes over the plan's 30.
+simulated 221 ns (22.5 ns of rx_clk's table, 192 ns of the detector's trip
+deck and 6.5 ns of the run at the code found) and took 2.3 CPU minutes with
+the logic, so the row cost about 8 CPU minutes over the plan's 30. The
+detector's polarity probe, added after those runs, adds 28 ns and 13 to 14
+CPU s a point, about 3.5 CPU minutes over the row.
 
 The flow's row was added later, from its bench run (``signoff sim
 signoff/biaxo.toml flow`` at commit 1aec4fe, doc/flow.rst, Section 5). It
