@@ -98,24 +98,27 @@ from cks or cksb to the slicer output, both at mid-supply.
 
 The following table gives the results against the budget of the
 architecture, Section 3, held at every corner by the rows rx_des_setup and
-rx_des_hold of the sign-off configuration.
+rx_des_hold of the sign-off configuration. They were printed at commit
+f13934e, with rx_clk's complementary sampler clocks (``signoff sim
+signoff/biaxo.toml rx_des --corner tt,slow,fast -j 3``). The earlier clock
+path gave 198.3 ps of capture setup margin at slow and 553.9 ps of hold at
+fast, and each run took 122 to 129 CPU seconds.
 
 =============================  =======  =======  =======  ==========
 Figure                         tt       slow     fast     Budget
 =============================  =======  =======  =======  ==========
 Bit errors (of 60 read)        0        0        0        0
-Capture setup margin (ps)      271.1    198.3    322.9    >= 100
-Capture hold margin (ps)       563.2    567.9    553.9    >= 100
-Chain setup margin (ps)        417.2    380.6    440.4
-Chain hold margin (ps)         505.4    511.3    503.3
-Word register setup (ps)       373.2    523.2    266.8
-Word register hold (ps)        543.6    357.2    673.4
-Slicer clock-to-q, max (ps)    259.3    347.6    200.3
-Slicer clock-to-q, min (ps)    198.8    255.7    153.0
-rd stable before ck250 (ps)    1734.5   1625.4   1807.7
-rd stable after ck250 (ps)     2198.8   2280.1   2144.4
-Supply current (uA)            300.5    279.4    325.6
-CPU time of the run (s)        128.7    126.6    122.0
+Capture setup margin (ps)      278.4    205.3    331.8    >= 100
+Capture hold margin (ps)       561.2    549.4    558.2    >= 100
+Chain setup margin (ps)        415.3    389.7    433.9
+Chain hold margin (ps)         506.8    501.7    509.2
+Word register setup (ps)       373.6    523.4    267.0
+Word register hold (ps)        542.6    357.4    673.5
+Slicer clock-to-q, max (ps)    253.8    331.9    197.6
+Slicer clock-to-q, min (ps)    195.1    246.4    151.2
+rd stable before ck250 (ps)    1734.2   1625.8   1808.0
+rd stable after ck250 (ps)     2198.8   2279.7   2144.4
+Supply current (uA)            299.7    278.7    324.8
 =============================  =======  =======  =======  ==========
 
 Every slicer bit is taken on the clock edge opposite to its own, half a
@@ -125,8 +128,7 @@ testbench, with bench flops in place of the slicers and the earlier duty
 codes, gave 139 ps of setup at slow and 105 ps of hold at fast. The hold
 margin grew because the even and error bits are now taken on cksb. The setup
 margin changed with the duty codes, the clock path and the slicers together,
-and these were not separated. The CPU times are user and system seconds of ``signoff sim`` under
-/usr/bin/time, with other simulations sharing the machine.
+and these were not separated.
 
 5. Limits
 =========
