@@ -222,12 +222,12 @@ it (rx_slicer datasheet, Section 5).
 +-----+--------------------------------------------+----------+--------------------------------------------+---------------------------------------------+---------+
 | #   | Failing case                               | Severity | Fix                                        | Test or run                                 | Status  |
 +=====+============================================+==========+============================================+=============================================+=========+
-| R22 | The samplers were calibrated with the TX   | major    | The TX holds the line at the data's mean   | Offset bench at tt, 20 seeds: 2 of 20 seeds | run     |
-|     | sending all ones, so the pad and vref sat  |          | level during the sampler and duty steps    | above 8 mV (worst 17.9 mV, both trims at an |         |
-|     | at the '1' level (about vdd - 39 mV),      |          | (PATTERN.LEVEL: all zeros, the tail 28     | end code), 9 of 60 trims at an end code.    |         |
-|     | where the slicer's trim spans about 6 mV   |          | trim steps below its trimmed code, every   | Logic bench, 19 cases.                      |         |
-|     | and moves the threshold five times less    |          | tap at code 63), and the sequencer starts  |                                             |         |
-|     | than at the data level. 49 of 60 trims ran |          | each engine once the relay has carried the |                                             |         |
+| R22 | The samplers were calibrated with the TX   | major    | The TX holds the line at the data's mean   | Offset bench at tt, 20 seeds: worst 7.34 mV | run     |
+|     | sending all ones, so the pad and vref sat  |          | level during the sampler and duty steps    | in the sign-off run at commit bf3e835, with |         |
+|     | at the '1' level (about vdd - 39 mV),      |          | (PATTERN.LEVEL: all zeros, the tail 28     | the complementary sampler clocks (17.9 mV   |         |
+|     | where the slicer's trim spans about 6 mV   |          | trim steps below its trimmed code, every   | with 2 of 20 seeds above 8 mV before them,  |         |
+|     | and moves the threshold five times less    |          | tap at code 63), and the sequencer starts  | 9 of 60 trims at an end code). Logic bench, |         |
+|     | than at the data level. 49 of 60 trims ran |          | each engine once the relay has carried the | 19 cases.                                   |         |
 |     | to an end code on the offset bench and the |          | pattern.                                   |                                             |         |
 |     | worst residual was 17.8 mV.                |          |                                            |                                             |         |
 +-----+--------------------------------------------+----------+--------------------------------------------+---------------------------------------------+---------+

@@ -168,7 +168,15 @@ wall time                             about 165 s a seed, six at once
    Residual offsets of the three slicers over the 20 seeds, from the run of
    the table (schematic, tt), made by tools/offset_histogram.py.
 
-The row slicer_offset is missed by two slicers whose trim ran to an end code:
+The offset bench takes its sampler clocks from rx_clk. In the sign-off run
+at commit bf3e835 (``bash .ci/run``), after rx_clk's cks and cksb became
+complementary and the duty search chopped, the same bench gave 7.34 mV at
+worst over the 20 seeds (seed 19), the next worst seeds 6.37 and 6.17 mV, so
+the row slicer_offset is met. Which of the two changes moved the residuals
+was not separated by a run. The rest of this section describes the run of
+the table above.
+
+In that run the row slicer_offset is missed by two slicers whose trim ran to an end code:
 seed 8's odd slicer at code 63 with -17.9 mV left and seed 9's error slicer at
 code 0 with +11.1 mV. The other 58 end within 7.8 mV. The samplers were first
 calibrated with the TX sending all ones, so the pad sat at the '1' level

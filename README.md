@@ -148,7 +148,7 @@ block figures at tt.
 | Channel loss at 1 GHz, with pads | 4.00 dB | `python3 -m biaxo.channel --report`, model |
 | Pad 20-80 % edge at edge codes 0 and 3, rise and fall | 50.6/45.8 and 127.3/120.8 ps | tx_driver bench, extracted |
 | Tap step and range | 26.2 uA, +-0.825 mA | tx_driver bench, schematic |
-| Slicer residual offset after trim, worst of 20 seeds (spec <= 8 mV); seeds above 8 mV | 17.9 mV; 2 of 20 | offset bench, calibration at the data level, schematic |
+| Slicer residual offset after trim, worst of 20 seeds (spec <= 8 mV); seeds above 8 mV | 7.34 mV; 0 of 20 | offset bench in the sign-off run at commit bf3e835, calibration at the data level, complementary sampler clocks, schematic |
 | Slicer clock-to-q at 10 mV | 290 ps | rx_slicer bench, schematic |
 | Receiver clock insertion delay at code 32, and at the code for 50 % input, tt/slow/fast | 274/340/222 ps, 279/347/225 ps | rx_clk bench, schematic |
 
@@ -179,12 +179,11 @@ Two inverters added to the cksb path (`make dcc-delay`) add 72 ps at slow,
 which the loop corrects with 42 % input (49.63 %) but not with 58 % (53.38 %
 at code 0), a miss that stands in signoff/pending.
 
-The slicers' residual offset after calibration misses its row on the
-offset bench: the samplers are calibrated with the line held at the data's
-mean level, and two of 60 slicers have offsets beyond the trim's range there
-(doc/rx_slicer.rst, Section 5). It stands in signoff/pending with the other
-rows that are not met or not built yet, with their reasons, and `make test`
-prints that list.
+The slicers' residual offset after calibration meets its row, 7.34 mV at
+worst over 20 seeds, since the sampler clocks became complementary (it was
+17.9 mV with two seeds above 8 mV before, doc/rx_slicer.rst, Section 5). The
+rows that are not met or not built yet stand in signoff/pending with their
+reasons, and `make test` prints that list.
 The blocks were also run once at six crossed corners, outside CI (`make
 crossed`, doc/crossed_corners.rst). The eye at tt is in doc/img/eye_tt.png,
 the model's statistical eye and bathtub at tt in doc/img/model_eye_tt.png, the
