@@ -22,11 +22,17 @@ vlogic vlogic 0 {vdd}
 * code 63, which sends no tap current with zeros. The pad then carries the
 * main tail alone, 8 mA - 28 x 0.069 mA = 6.06 mA at tt (tx_bias step of
 * 0.87 % of 7.98 mA), which is the mean of the data's two levels,
-* (8 + 5 x 63 x 13 uA)/2. The residual search moves this current to move the
+* (8 + 5 x 63 x 13 uA)/2. The residual probes move this current to move the
 * pad against vref. The neighbours are quiet and terminated at both ends as
 * the drivers and receivers would.
+*
+* The 6.06 mA is kept at every corner. The tail's step at slow and fast
+* (0.86 % of 7.40 mA and 0.87 % of 8.71 mA) would give 6.22 and 5.88 mA, so
+* the pad sits up to 3 mV (18 mV/mA) off the data's mean during the search.
+* The trim's step follows no device current, and the residual is probed
+* about vref with the switch open, so the figure does not follow this shift.
 .include channel/ladder.sp
-isink  pad_tx    0       dc 6.05m
+isink  pad_tx    0       dc 6.06m
 xtxv   pad_tx    vbench  0 rppd w=4u l=5.9u m=8
 xtxa   pad_na_tx vbench  0 rppd w=4u l=5.9u m=8
 xtxb   pad_nb_tx vbench  0 rppd w=4u l=5.9u m=8
@@ -61,8 +67,8 @@ xdes   qe qo qx cks cksb ck500 ck250 rst rd0 rd1 rd2 rd3 rd4 rd5 rd6 rd7 re0 re1
 * ------------------------------------------------------------------------------
 * Samplers
 * ------------------------------------------------------------------------------
-* Trim codes come from one source a bit, set by the search below. Every
-* threshold is at code 64.
+* Trim codes come from one source a bit, set by the search below, and start
+* at 32. The error sampler's threshold is at code 64.
 vetr0 etr0 0 0
 vetr1 etr1 0 0
 vetr2 etr2 0 0
@@ -94,84 +100,63 @@ save v(vdd) v(cks) v(cksb) v(qe) v(qo) v(qx) v(pad) v(vref)
 * State
 * ------------------------------------------------------------------------------
 * Every loop vector lives in the const plot, so that each run can read it.
+* The probes sit 1.5 trim steps (of about 1 mV) either side of zero, and the
+* wide probe a little beyond the row's 8 mV, so that a sampler left outside
+* it fails the row whatever the error of the current's map.
 let vh = 0
 let half = 0
-let code = vector(3)
-let code = code*0 + 32
-let range = vector(3)
-let range = range*0
-let dec = vector(3)
+let code = vector(3)*0 + 32
+let votes = vector(3)*0
+let range = vector(3)*0
 let phase = 0
 let first = 1
 let fdec = 0
 let d = 0
 let bit = 0
 let toggled = 0
-let steps = 0
-let search_steps = 0
-let probes = 0
-let k = 0
 let j = 0
+let k = 0
 let edge = vector(3)
 let vote = vector(3)
 let read = vector(3)
 let now = 0
-let stop_at = 0
-let start_at = 0
 let tread = 0
+let start_at = 0
+let first_dec = vector(3)
+let second_dec = vector(3)
 let din = 0
 let xset = 0
-let d1 = 0
-let d2 = 0
-let slope = 0
-let i0 = 0
+let step_mv = 1.5
+let wide_mv = 8.5
+let wide_low = 0
+let wide_high = 0
+let i0 = 6.06
+let slope = 18
+let i_first = 0
+let din_first = 0
 let current = 0
-let lo = vector(3)
-let hi = vector(3)
-let haslo = vector(3)
-let hashi = vector(3)
-let width = 0
-let pick = 0
-let need = 0
-let levels = vector(4)
-let levels[0] = -8
-let levels[1] = 8
-let levels[2] = -64
-let levels[3] = 64
-
-* ------------------------------------------------------------------------------
-* Pad against the TX end current, cal = 0
-* ------------------------------------------------------------------------------
-alter vcal dc = 0
-alter isink dc = 6.05m
-op
-let const.vh = v(vdd)
-let const.half = v(vdd)/2
-let const.d1 = (v(pad) - v(vref))*1e3
-alter isink dc = 6.55m
-op
-let const.d2 = (v(pad) - v(vref))*1e3
-setplot const
-destroy all
-let slope = (d1 - d2)/0.5
-let i0 = 6.05 + d1/slope
+let probes = 0
+let lo = vector(3)*0 - 1e3
+let hi = vector(3)*0 + 1e3
+let haslo = vector(3)*0
+let hashi = vector(3)*0
 
 * ------------------------------------------------------------------------------
 * Trim search, cal = 1
 * ------------------------------------------------------------------------------
-* One transient runs through the whole search and stops at every vote, where
-* the next code is set. Each trim starts at 32. The first vote sets the
-* direction, and the code moves one step a vote until a vote differs from the
-* first; that code is kept. A code that reaches 0 or 63 without a toggle stays
-* there. The transient is noiseless, so a vote is one decision, made on the
-* first edge of the sampler's clock at least 300 ps after the code changed and
-* read 480 ps after that edge, where the deserialiser takes it. The samplers
-* are searched in the sequencer's order.
-alter vcal dc = vh
-alter isink dc = 6.06m
+* One transient runs through the search and the probes, and stops at every
+* vote, where the next code is set. Each trim starts at 32. The first vote
+* sets the direction, and the code moves one step a vote until a vote differs
+* from the first; that code is kept. A code that reaches 0 or 63 without a
+* toggle stays there. The transient is noiseless, so a vote is one decision,
+* made on the first edge of the sampler's clock at least 300 ps after the
+* code changed and read 480 ps after that edge, where the deserialiser takes
+* it. The samplers are searched in the sequencer's order.
 stop when time > 2.2n
 tran 50p 1u
 set tranplot = $curplot
+let const.vh = v(vdd)[0]
+let const.half = v(vdd)[0]/2
 meas tran te when v(cks)=$&half rise=2
 meas tran to when v(cksb)=$&half rise=1
 let const.edge[0] = te
@@ -181,66 +166,15 @@ let const.now = 2.2n
 setplot const
 
 while phase < 3
-  let k = 0
-  while k < 6
-    let bit = vh*(floor(code[0]/2^k) - 2*floor(code[0]/2^(k+1)))
-    if k = 0
-      alter vetr0 dc = bit
+  let j = 0
+  foreach side e o x
+    let k = 0
+    while k < 6
+      let bit = vh*(floor(code[j]/2^k) - 2*floor(code[j]/2^(k+1)))
+      alter v{$side}tr$&k dc = $&bit
+      let k = k + 1
     end
-    if k = 1
-      alter vetr1 dc = bit
-    end
-    if k = 2
-      alter vetr2 dc = bit
-    end
-    if k = 3
-      alter vetr3 dc = bit
-    end
-    if k = 4
-      alter vetr4 dc = bit
-    end
-    if k = 5
-      alter vetr5 dc = bit
-    end
-    let bit = vh*(floor(code[1]/2^k) - 2*floor(code[1]/2^(k+1)))
-    if k = 0
-      alter votr0 dc = bit
-    end
-    if k = 1
-      alter votr1 dc = bit
-    end
-    if k = 2
-      alter votr2 dc = bit
-    end
-    if k = 3
-      alter votr3 dc = bit
-    end
-    if k = 4
-      alter votr4 dc = bit
-    end
-    if k = 5
-      alter votr5 dc = bit
-    end
-    let bit = vh*(floor(code[2]/2^k) - 2*floor(code[2]/2^(k+1)))
-    if k = 0
-      alter vxtr0 dc = bit
-    end
-    if k = 1
-      alter vxtr1 dc = bit
-    end
-    if k = 2
-      alter vxtr2 dc = bit
-    end
-    if k = 3
-      alter vxtr3 dc = bit
-    end
-    if k = 4
-      alter vxtr4 dc = bit
-    end
-    if k = 5
-      alter vxtr5 dc = bit
-    end
-    let k = k + 1
+    let j = j + 1
   end
   let vote = edge + ceil((now + 300p - edge)/1n)*1n
   let read = vote + 480p
@@ -261,7 +195,7 @@ while phase < 3
   end
   let const.d = qv gt half
   setplot const
-  let steps = steps + 1
+  let votes[phase] = votes[phase] + 1
   let bit = code[phase]
   echo "search sampler $&phase code $&bit decision $&d"
 
@@ -299,129 +233,144 @@ while phase < 3
     end
   end
 end
-let search_steps = steps
+let search_votes = votes[0] + votes[1] + votes[2]
 let search_ns = now*1e9
 
 * ------------------------------------------------------------------------------
 * Residual offset, cal = 0
 * ------------------------------------------------------------------------------
-* A new transient from the operating point with the switch open. The pad is
-* moved against vref by the TX end's current, whose map to pad minus vref is
-* corrected after every probe. A probe votes on each sampler's first edge at
-* least 1.3 ns after the current changed, and takes pad minus vref as its
-* mean over the clock period before the earlier of those edges, since the
-* samplers' kickback leaves about 1 mV of ripple at the clock rate. The
-* probes are -8 and +8 mV, then -64 and +64 mV for a sampler still outside
-* them. The brackets are then halved one sampler after the other, so that
-* the pad moves far only twice, until every bracket is under 0.3 mV.
-delete all
+* The transient goes on with the switch open. Vref then relaxes towards its
+* own level with the interpolator's 90 ns, which the probes follow because
+* each measures pad minus vref. The pad is moved by the TX end's current,
+* whose map to pad minus vref is corrected after every probe. A probe takes
+* two decisions of each sampler, on its first two edges at least 1.5 ns after
+* the current changed, and pad minus vref as the mean over the clock period
+* before the earliest of those edges, since the samplers' kickback leaves
+* about 1 mV of ripple at the clock rate. The pad has settled to 3 % of a
+* step 0.5 ns after the change, and a longer wait would add a clock period.
+*
+* Two decisions are taken because a slicer within about 1 mV of its
+* threshold can decide opposite to its previous decision, so one decision
+* depends on the path of the probes. A level with a 0 among its decisions
+* raises the bracket's low end and one with a 1 lowers its high end; where a
+* sampler decided both ways, the ends cross and the width is negative. The
+* probes are at -1.5, 0 and +1.5 steps, then at -8.5 mV for a sampler with no
+* 0 yet and at +8.5 mV for one with no 1 yet.
 alter vcal dc = 0
-let lo = lo*0 - 70
-let hi = hi*0 + 70
-let haslo = haslo*0
-let hashi = hashi*0
-let k = 0
-let now = 0.4n
-while probes < 40
-  if k < 4
-    let xset = levels[k]
-    let k = k + 1
-    if k > 2
-      if xset < 0
-        let need = 3 - haslo[0] - haslo[1] - haslo[2]
-      else
-        let need = 3 - hashi[0] - hashi[1] - hashi[2]
-      end
-      if need = 0
-        continue
+while probes < 5
+  if probes < 3
+    let xset = (probes - 1)*step_mv
+  else
+    let xset = 0
+    if haslo[0]*haslo[1]*haslo[2] = 0
+      if wide_low = 0
+        let xset = -wide_mv
+        let wide_low = 1
       end
     end
-  else
-    let pick = -1
-    let j = 2
-    while j >= 0
-      if haslo[j]*hashi[j] > 0
-        if hi[j] - lo[j] > 0.3
-          let pick = j
+    if xset = 0
+      if hashi[0]*hashi[1]*hashi[2] = 0
+        if wide_high = 0
+          let xset = wide_mv
+          let wide_high = 1
         end
       end
-      let j = j - 1
     end
-    if pick < 0
+    if xset = 0
       break
     end
-    let xset = (lo[pick] + hi[pick])/2
   end
 
   let current = i0 - xset/slope
   alter isink dc = current*1e-3
-  let vote = edge + ceil((now + 1.3n - edge)/1n)*1n
+  let vote = edge + ceil((now + 1.5n - edge)/1n)*1n
   let read = vote + 480p
-  let now = vecmax(read) + 5p
-  if probes = 0
-    stop when time > $&now
-    tran 50p 1u
-    set tranplot = $curplot
-  else
-    delete all
-    stop when time > $&now
-    resume
-    setplot $tranplot
-  end
+  let now = vecmax(read) + 1n + 5p
+  delete all
+  stop when time > $&now
+  resume
+  setplot $tranplot
   let tread = read[0]
-  meas tran qve find v(qe) at=$&tread
-  meas tran qvx find v(qx) at=$&tread
+  meas tran qe1 find v(qe) at=$&tread
+  meas tran qx1 find v(qx) at=$&tread
+  let tread = read[0] + 1n
+  meas tran qe2 find v(qe) at=$&tread
+  meas tran qx2 find v(qx) at=$&tread
   let tread = read[1]
-  meas tran qvo find v(qo) at=$&tread
+  meas tran qo1 find v(qo) at=$&tread
+  let tread = read[1] + 1n
+  meas tran qo2 find v(qo) at=$&tread
   let tread = vecmin(vote)
   let start_at = tread - 1n
   meas tran padm avg v(pad) from=$&start_at to=$&tread
   meas tran vrefm avg v(vref) from=$&start_at to=$&tread
   let const.din = (padm - vrefm)*1e3
-  let const.dec[0] = qve gt half
-  let const.dec[1] = qvo gt half
-  let const.dec[2] = qvx gt half
+  let const.first_dec[0] = qe1 gt half
+  let const.first_dec[1] = qo1 gt half
+  let const.first_dec[2] = qx1 gt half
+  let const.second_dec[0] = qe2 gt half
+  let const.second_dec[1] = qo2 gt half
+  let const.second_dec[2] = qx2 gt half
   setplot const
-  let probes = probes + 1
-  let i0 = current + din/slope
-  echo "probe $&xset mV at $&din mV decisions $&dec"
+  echo "probe $&xset mV at $&din mV decisions $&first_dec then $&second_dec"
 
   let j = 0
   while j < 3
-    if din > lo[j]
-      if din < hi[j]
-        if dec[j] = 1
-          let hi[j] = din
-          let hashi[j] = 1
-        else
-          let lo[j] = din
-          let haslo[j] = 1
-        end
+    if first_dec[j] + second_dec[j] < 2
+      if din > lo[j]
+        let lo[j] = din
       end
+      let haslo[j] = 1
+    end
+    if first_dec[j] + second_dec[j] > 0
+      if din < hi[j]
+        let hi[j] = din
+      end
+      let hashi[j] = 1
     end
     let j = j + 1
   end
+
+  if probes = 0
+    let i_first = current
+    let din_first = din
+  else
+    let slope = (din_first - din)/(current - i_first)
+  end
+  let i0 = current + din/slope
+  let probes = probes + 1
 end
 
 * ------------------------------------------------------------------------------
 * Figures
 * ------------------------------------------------------------------------------
-* A sampler left outside the probes gets about 67 mV.
-let residual = (lo + hi)/2
-let residual_even_mv  = residual[0]
-let residual_odd_mv   = residual[1]
-let residual_err_mv   = residual[2]
-let residual_mv       = vecmax(abs(residual))
-let residual_width_mv = vecmax(hi - lo)
-let code_even         = code[0]
-let code_odd          = code[1]
-let code_err          = code[2]
-let range_hits        = range[0] + range[1] + range[2]
-let residual_probes   = probes
-let residual_ns       = now*1e9
-print residual_mv residual_even_mv residual_odd_mv residual_err_mv residual_width_mv
-print code_even code_odd code_err range_hits
-print search_steps search_ns residual_probes residual_ns
-rusage totiter traniter tranpoints
+* A closed bracket gives its middle and width. A sampler that decided one way
+* at every probe gets its outermost probe, and a width of 99 mV.
+let closed = haslo*hashi
+let outer = haslo*lo + (1 - haslo)*hi
+let residual = closed*(lo + hi)/2 + (1 - closed)*outer
+let width = closed*(hi - lo) + (1 - closed)*99
+let residual_mv      = vecmax(abs(residual))
+let residual_even_mv = residual[0]
+let residual_odd_mv  = residual[1]
+let residual_err_mv  = residual[2]
+let width_even_mv    = width[0]
+let width_odd_mv     = width[1]
+let width_err_mv     = width[2]
+let open_brackets    = 3 - closed[0] - closed[1] - closed[2]
+let code_even        = code[0]
+let code_odd         = code[1]
+let code_err         = code[2]
+let votes_even       = votes[0]
+let votes_odd        = votes[1]
+let votes_err        = votes[2]
+let range_hits       = range[0] + range[1] + range[2]
+let residual_probes  = probes
+let sim_ns           = now*1e9
+print residual_mv residual_even_mv residual_odd_mv residual_err_mv
+print width_even_mv width_odd_mv width_err_mv open_brackets
+print code_even code_odd code_err votes_even votes_odd votes_err range_hits
+print search_votes search_ns residual_probes sim_ns
+rusage totiter traniter tranpoints time
 .endc
 .end

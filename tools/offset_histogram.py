@@ -13,6 +13,7 @@ a sign-off output folder, for example
 and prints one row a seed with the codes and residuals.
 """
 import argparse
+import math
 import re
 import sys
 from pathlib import Path
@@ -27,15 +28,36 @@ FIGURES = [f"residual_{name}_mv" for name in SAMPLERS] + [f"code_{name}" for nam
 LIMIT_MV = 8.0
 
 
-def read_seed(log):
-    """Figures of one run.log; raises when one is missing."""
+def read_seed_text(text):
+    """Figures of one run's log text; raises when one is missing, repeated or not a number."""
     values = {}
-    for name, value in re.findall(r"^(\w+) = (\S+)$", Path(log).read_text(), re.M):
-        values[name] = float(value)
+    for name, value in re.findall(r"^(\w+) = (\S+)$", text, re.M):
+        if name not in FIGURES:
+            continue
+        if name in values:
+            raise ValueError(f"{name} printed twice")
+        number = float(value)
+        if not math.isfinite(number):
+            raise ValueError(f"{name} = {value}")
+        values[name] = number
     missing = [name for name in FIGURES if name not in values]
     if missing:
-        raise ValueError(f"{log}: no {', '.join(missing)}")
+        raise ValueError(f"no {', '.join(missing)}")
     return values
+
+
+def read_seed(log):
+    """Figures of one run.log."""
+    try:
+        return read_seed_text(Path(log).read_text())
+    except ValueError as error:
+        raise ValueError(f"{log}: {error}") from None
+
+
+def worst(values):
+    """The sampler with the largest residual magnitude, and its residual."""
+    name = max(SAMPLERS, key=lambda sampler: abs(values[f"residual_{sampler}_mv"]))
+    return name, values[f"residual_{name}_mv"]
 
 
 def read_run(folder):
@@ -80,11 +102,11 @@ def main():
     args = parser.parse_args()
 
     seeds = read_run(args.folder)
-    print("seed  code_even code_odd code_err  residual_even residual_odd residual_err (mV)")
+    print("seed  code_even code_odd code_err  residual_even residual_odd residual_err (mV)  worst")
     for seed, values in seeds.items():
         codes = " ".join(f"{values[f'code_{name}']:8.0f}" for name in SAMPLERS)
         residuals = " ".join(f"{values[f'residual_{name}_mv']:12.2f}" for name in SAMPLERS)
-        print(f"{seed:4d}  {codes}  {residuals}")
+        print(f"{seed:4d}  {codes}  {residuals}       {worst(values)[0]}")
     plot(seeds, args.out, args.title)
     return 0
 

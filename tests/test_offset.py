@@ -1,0 +1,118 @@
+# ==============================================================================
+# test_offset.py  readers of the offset bench's figures and cost
+# ==============================================================================
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
+
+import offset_histogram  # noqa: E402
+import spice_cost  # noqa: E402
+
+
+def rusage(cpu="81.1002", iterations="11215", points="2427"):
+    return ("residual_mv = 7.6400000000e-01\n"
+            f"Total iterations = {iterations}\n\n"
+            "Transient iterations = 10903\n\n"
+            f"Transient timepoints = {points}\n\n"
+            f"Total analysis time (seconds) = {cpu}\n"
+            "Note: Simulation executed from .control section\n")
+
+
+def figures(even="7.64e-01", odd="-1.07e-01", err="1.617e+00", codes=("28", "22", "46")):
+    return (f"residual_even_mv = {even}\n"
+            f"residual_odd_mv = {odd}\n"
+            f"residual_err_mv = {err}\n"
+            f"code_even = {codes[0]}\n"
+            f"code_odd = {codes[1]}\n"
+            f"code_err = {codes[2]}\n")
+
+
+# ------------------------------------------------------------------------------
+# Cost
+# ------------------------------------------------------------------------------
+def test_known_cost():
+    cost = spice_cost.read_cost(rusage())
+    assert cost == {"cpu_s": pytest.approx(81.1002), "newton_iterations": 11215, "time_points": 2427}
+
+
+def test_cost_fields_keep_their_labels():
+    cost = spice_cost.read_cost(rusage(cpu="2427", points="81"))
+    assert (cost["cpu_s"], cost["time_points"]) == (2427, 81)
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    rusage().replace("Total iterations", "Total operations"),
+    rusage() + "Total iterations = 11216\n",
+    rusage(cpu="nan"),
+    rusage(cpu="8.1x"),
+    rusage(cpu="0"),
+    rusage(iterations="112.5"),
+    rusage(points="-3"),
+])
+def test_missing_or_garbled_cost_fails(text):
+    with pytest.raises(spice_cost.CostError):
+        spice_cost.read_cost(text)
+
+
+def test_cost_script_prints_figures(tmp_path, capsys):
+    (tmp_path / "run.log").write_text(rusage())
+    assert spice_cost.main(["spice_cost.py", str(tmp_path / "run.log")]) == 0
+    assert capsys.readouterr().out == "cpu_s = 81.1\nnewton_iterations = 11215\ntime_points = 2427\n"
+
+
+def test_cost_script_fails_on_missing_log(tmp_path):
+    assert spice_cost.main(["spice_cost.py", str(tmp_path / "run.log")]) == 1
+
+
+# ------------------------------------------------------------------------------
+# Residuals over the seeds
+# ------------------------------------------------------------------------------
+def write_run(folder, seeds):
+    for seed, text in seeds.items():
+        run = folder / "spec" / "offset" / f"tt_sample_{seed}"
+        run.mkdir(parents=True)
+        (run / "run.log").write_text("Circuit: offset\n" + text)
+
+
+def test_known_seed():
+    values = offset_histogram.read_seed_text(figures())
+    assert values["residual_err_mv"] == pytest.approx(1.617)
+    assert values["residual_odd_mv"] == pytest.approx(-0.107)
+    assert values["code_err"] == 46
+
+
+def test_seeds_in_numeric_order(tmp_path):
+    write_run(tmp_path, {10: figures(even="-2.0"), 2: figures(even="3.0")})
+    seeds = offset_histogram.read_run(tmp_path)
+    assert list(seeds) == [2, 10]
+    assert [values["residual_even_mv"] for values in seeds.values()] == [3.0, -2.0]
+
+
+@pytest.mark.parametrize("even, odd, err, worst", [
+    ("1.0", "-6.5", "2.0", ("odd", -6.5)),
+    ("6.5", "-1.0", "2.0", ("even", 6.5)),
+    ("1.0", "2.0", "-6.5", ("err", -6.5)),
+])
+def test_worst_sampler_in_every_order(even, odd, err, worst):
+    assert offset_histogram.worst(offset_histogram.read_seed_text(figures(even, odd, err))) == worst
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    figures().replace("residual_odd_mv", "residual_other_mv"),
+    figures(err="1.6x"),
+    figures(even="nan"),
+    figures() + "residual_even_mv = 2.0\n",
+])
+def test_missing_or_garbled_seed_fails(text):
+    with pytest.raises(ValueError):
+        offset_histogram.read_seed_text(text)
+
+
+def test_empty_run_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        offset_histogram.read_run(tmp_path)
