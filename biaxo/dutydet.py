@@ -178,18 +178,23 @@ def measure(folder, header, netlist, vdd):
 # Output
 # ==============================================================================
 
+def named_number(log, name):
+    """The number of the one line 'name = number' in a printed log."""
+    found = re.findall(rf"^\s*{name}\s*=\s*(\S+)\s*$", log, flags=re.MULTILINE)
+    if len(found) != 1:
+        raise TripError(f"{name}: {len(found)} lines in the log, expected one")
+    if not re.fullmatch(NUMBER, found[0]):
+        raise TripError(f"{name}: '{found[0]}' is not a number")
+    return float(found[0])
+
+
 def read_trips(log):
     """(trip_straight_pct, trip_swapped_pct) from the printed log of a trip run."""
     if not isinstance(log, str) or not log.strip():
         raise TripError("trip log is empty")
     values = {}
     for name in FIGURES:
-        found = re.findall(rf"^\s*{name}\s*=\s*(\S+)\s*$", log, flags=re.MULTILINE)
-        if len(found) != 1:
-            raise TripError(f"{name}: {len(found)} lines in the log, expected one")
-        if not re.fullmatch(NUMBER, found[0]):
-            raise TripError(f"{name}: '{found[0]}' is not a number")
-        value = float(found[0])
+        value = named_number(log, name)
         if not 40.0 < value < 60.0:
             raise TripError(f"{name} = {value} lies outside the detector's reach")
         values[name] = value
@@ -202,12 +207,7 @@ def read_sense(log):
         raise TripError("probe log is empty")
     levels = {}
     for name in PROBE_FIGURES:
-        found = re.findall(rf"^\s*{name}\s*=\s*(\S+)\s*$", log, flags=re.MULTILINE)
-        if len(found) != 1:
-            raise TripError(f"{name}: {len(found)} lines in the log, expected one")
-        if not re.fullmatch(NUMBER, found[0]):
-            raise TripError(f"{name}: '{found[0]}' is not a number")
-        value = float(found[0])
+        value = named_number(log, name)
         if -LOW_LEVEL <= value <= LOW_LEVEL:
             levels[name] = 0
         elif HIGH_LEVEL <= value <= 1 + LOW_LEVEL:
