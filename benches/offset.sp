@@ -67,8 +67,9 @@ xdes   qe qo qx cks cksb ck500 ck250 rst rd0 rd1 rd2 rd3 rd4 rd5 rd6 rd7 re0 re1
 * ------------------------------------------------------------------------------
 * Samplers
 * ------------------------------------------------------------------------------
-* Trim codes come from one source a bit, set by the search below, and start
-* at 32. The error sampler's threshold is at code 64.
+* The even and odd samplers are the data slicers, the error sampler keeps its
+* threshold DAC at code 64. Trim codes come from one source a bit, set by the
+* search below, and start at 32.
 vetr0 etr0 0 0
 vetr1 etr1 0 0
 vetr2 etr2 0 0
@@ -88,8 +89,8 @@ vxtr3 xtr3 0 0
 vxtr4 xtr4 0 0
 vxtr5 xtr5 0 {vdd}
 
-xeven pad vref cks  etr0 etr1 etr2 etr3 etr4 etr5 0 0 0 0 0 0 vlogic qe qeb vdd 0 rx_slicer
-xodd  pad vref cksb otr0 otr1 otr2 otr3 otr4 otr5 0 0 0 0 0 0 vlogic qo qob vdd 0 rx_slicer
+xeven pad vref cks  etr0 etr1 etr2 etr3 etr4 etr5 qe qeb vdd 0 rx_slicer_data
+xodd  pad vref cksb otr0 otr1 otr2 otr3 otr4 otr5 qo qob vdd 0 rx_slicer_data
 xerr  pad vref cks  xtr0 xtr1 xtr2 xtr3 xtr4 xtr5 0 0 0 0 0 0 vlogic qx qxb vdd 0 rx_slicer
 
 .control
@@ -122,8 +123,7 @@ let read = vector(3)
 let now = 0
 let tread = 0
 let start_at = 0
-let first_dec = vector(3)
-let second_dec = vector(3)
+let ones = vector(3)
 let din = 0
 let xset = 0
 let step_mv = 1.5
@@ -140,6 +140,11 @@ let lo = vector(3)*0 - 1e3
 let hi = vector(3)*0 + 1e3
 let haslo = vector(3)*0
 let hashi = vector(3)*0
+let split_lo = vector(3)*0 + 1e3
+let split_hi = vector(3)*0 - 1e3
+let splits = vector(3)*0
+let lowest = 1e3
+let highest = -1e3
 
 * ------------------------------------------------------------------------------
 * Trim search, cal = 1
@@ -249,13 +254,15 @@ let search_ns = now*1e9
 * about 1 mV of ripple at the clock rate. The pad has settled to 3 % of a
 * step 0.5 ns after the change, and a longer wait would add a clock period.
 *
-* Two decisions are taken because a slicer within about 1 mV of its
-* threshold can decide opposite to its previous decision, so one decision
-* depends on the path of the probes. A level with a 0 among its decisions
-* raises the bracket's low end and one with a 1 lowers its high end; where a
-* sampler decided both ways, the ends cross and the width is negative. The
-* probes are at -1.5, 0 and +1.5 steps, then at -8.5 mV for a sampler with no
-* 0 yet and at +8.5 mV for one with no 1 yet.
+* A sampler can decide opposite to its previous decision over a band of a
+* few millivolts (t0 after a 0, t1 after a 1, t0 below t1), so two decisions
+* are taken. Two zeros put the level below t0, two ones above t1, and one of
+* each inside the band. The residual is the band's middle, (t0 + t1)/2, and
+* its bracket runs from the mean of the highest two-zero level and the
+* highest split level to the mean of the lowest split level and the lowest
+* two-one level. Without a split these are the plain bracket's ends. The
+* probes are at -1.5, 0 and +1.5 steps, then at -8.5 mV for a sampler with
+* no two-zero level yet and at +8.5 mV for one with no two-one level yet.
 alter vcal dc = 0
 while probes < 5
   if probes < 3
@@ -305,30 +312,42 @@ while probes < 5
   meas tran padm avg v(pad) from=$&start_at to=$&tread
   meas tran vrefm avg v(vref) from=$&start_at to=$&tread
   let const.din = (padm - vrefm)*1e3
-  let const.first_dec[0] = qe1 gt half
-  let const.first_dec[1] = qo1 gt half
-  let const.first_dec[2] = qx1 gt half
-  let const.second_dec[0] = qe2 gt half
-  let const.second_dec[1] = qo2 gt half
-  let const.second_dec[2] = qx2 gt half
+  let const.ones[0] = (qe1 gt half) + (qe2 gt half)
+  let const.ones[1] = (qo1 gt half) + (qo2 gt half)
+  let const.ones[2] = (qx1 gt half) + (qx2 gt half)
   setplot const
-  echo "probe $&xset mV at $&din mV decisions $&first_dec then $&second_dec"
+  echo "probe $&xset mV at $&din mV ones of two $&ones"
 
   let j = 0
   while j < 3
-    if first_dec[j] + second_dec[j] < 2
+    if ones[j] = 0
       if din > lo[j]
         let lo[j] = din
       end
       let haslo[j] = 1
     end
-    if first_dec[j] + second_dec[j] > 0
+    if ones[j] = 2
       if din < hi[j]
         let hi[j] = din
       end
       let hashi[j] = 1
     end
+    if ones[j] = 1
+      if din < split_lo[j]
+        let split_lo[j] = din
+      end
+      if din > split_hi[j]
+        let split_hi[j] = din
+      end
+      let splits[j] = 1
+    end
     let j = j + 1
+  end
+  if din < lowest
+    let lowest = din
+  end
+  if din > highest
+    let highest = din
   end
 
   if probes = 0
@@ -344,12 +363,17 @@ end
 * ------------------------------------------------------------------------------
 * Figures
 * ------------------------------------------------------------------------------
-* A closed bracket gives its middle and width. A sampler that decided one way
-* at every probe gets its outermost probe, and a width of 99 mV.
+* A closed bracket gives its middle and width. A sampler without a two-zero
+* or a two-one level gets the outermost probe on that side, and a width of
+* 99 mV, so that it fails the row.
 let closed = haslo*hashi
-let outer = haslo*lo + (1 - haslo)*hi
-let residual = closed*(lo + hi)/2 + (1 - closed)*outer
-let width = closed*(hi - lo) + (1 - closed)*99
+let split_lo = splits*split_lo + (1 - splits)*hi
+let split_hi = splits*split_hi + (1 - splits)*lo
+let bottom = (lo + split_hi)/2
+let top = (split_lo + hi)/2
+let outer = (1 - haslo)*lowest + haslo*highest
+let residual = closed*(bottom + top)/2 + (1 - closed)*outer
+let width = closed*(top - bottom) + (1 - closed)*99
 let residual_mv      = vecmax(abs(residual))
 let residual_even_mv = residual[0]
 let residual_odd_mv  = residual[1]
@@ -358,6 +382,7 @@ let width_even_mv    = width[0]
 let width_odd_mv     = width[1]
 let width_err_mv     = width[2]
 let open_brackets    = 3 - closed[0] - closed[1] - closed[2]
+let split_samplers   = splits[0] + splits[1] + splits[2]
 let code_even        = code[0]
 let code_odd         = code[1]
 let code_err         = code[2]
@@ -368,7 +393,7 @@ let range_hits       = range[0] + range[1] + range[2]
 let residual_probes  = probes
 let sim_ns           = now*1e9
 print residual_mv residual_even_mv residual_odd_mv residual_err_mv
-print width_even_mv width_odd_mv width_err_mv open_brackets
+print width_even_mv width_odd_mv width_err_mv open_brackets split_samplers
 print code_even code_odd code_err votes_even votes_odd votes_err range_hits
 print search_votes search_ns residual_probes sim_ns
 rusage totiter traniter tranpoints time
