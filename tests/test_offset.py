@@ -25,9 +25,12 @@ def figures(even="7.64e-01", odd="-1.07e-01", err="1.617e+00", codes=("28", "22"
     return (f"residual_even_mv = {even}\n"
             f"residual_odd_mv = {odd}\n"
             f"residual_err_mv = {err}\n"
+            "width_even_mv = 1.5\nwidth_odd_mv = 4.25\nwidth_err_mv = 99\n"
             f"code_even = {codes[0]}\n"
             f"code_odd = {codes[1]}\n"
-            f"code_err = {codes[2]}\n")
+            f"code_err = {codes[2]}\n"
+            "votes_even = 5\nvotes_odd = 11\nvotes_err = 15\n"
+            "residual_probes = 4\nopen_brackets = 1\n")
 
 
 # ------------------------------------------------------------------------------
@@ -71,18 +74,21 @@ def test_cost_script_fails_on_missing_log(tmp_path):
 # ------------------------------------------------------------------------------
 # Residuals over the seeds
 # ------------------------------------------------------------------------------
-def write_run(folder, seeds):
-    for seed, text in seeds.items():
+def write_run(folder, seeds, cpu=("90.5", "60.5")):
+    for (seed, text), seconds in zip(seeds.items(), cpu):
         run = folder / "spec" / "offset" / f"tt_sample_{seed}"
         run.mkdir(parents=True)
         (run / "run.log").write_text("Circuit: offset\n" + text)
+        (run / "post.log").write_text(f"cpu_s = {seconds}\nnewton_iterations = 12000\ntime_points = 2500\n")
 
 
 def test_known_seed():
-    values = offset_histogram.read_seed_text(figures())
+    values = offset_histogram.read_seed_text(figures(), "cpu_s = 81.1\nnewton_iterations = 11215\n")
     assert values["residual_err_mv"] == pytest.approx(1.617)
     assert values["residual_odd_mv"] == pytest.approx(-0.107)
     assert values["code_err"] == 46
+    assert values["width_odd_mv"] == 4.25
+    assert values["cpu_s"] == pytest.approx(81.1)
 
 
 def test_seeds_in_numeric_order(tmp_path):
@@ -90,6 +96,7 @@ def test_seeds_in_numeric_order(tmp_path):
     seeds = offset_histogram.read_run(tmp_path)
     assert list(seeds) == [2, 10]
     assert [values["residual_even_mv"] for values in seeds.values()] == [3.0, -2.0]
+    assert [values["cpu_s"] for values in seeds.values()] == [60.5, 90.5]
 
 
 @pytest.mark.parametrize("even, odd, err, worst", [
@@ -101,9 +108,25 @@ def test_worst_sampler_in_every_order(even, odd, err, worst):
     assert offset_histogram.worst(offset_histogram.read_seed_text(figures(even, odd, err))) == worst
 
 
+@pytest.mark.parametrize("first, second", [("-9.5", "3.0"), ("3.0", "-9.5")])
+def test_summary_in_both_orders(tmp_path, first, second):
+    write_run(tmp_path, {1: figures(even=first), 2: figures(even=second)})
+    result = offset_histogram.summary(offset_histogram.read_run(tmp_path))
+    worst_seed = 1 if first == "-9.5" else 2
+    assert result["worst"] == (worst_seed, "even", -9.5)
+    assert result["worst_even_mv"] == -9.5
+    assert result["worst_err_mv"] == pytest.approx(1.617)
+    assert result["seeds_above_limit"] == 1
+    assert result["votes"] == (31, 31, 31)
+    assert result["cpu_s"] == (60.5, 90.5, pytest.approx(75.5))
+    assert result["code_err"] == (46, 46)
+    assert result["open_brackets"] == 2
+
+
 @pytest.mark.parametrize("text", [
     "",
     figures().replace("residual_odd_mv", "residual_other_mv"),
+    figures().replace("votes_err = 15\n", ""),
     figures(err="1.6x"),
     figures(even="nan"),
     figures() + "residual_even_mv = 2.0\n",
@@ -111,6 +134,19 @@ def test_worst_sampler_in_every_order(even, odd, err, worst):
 def test_missing_or_garbled_seed_fails(text):
     with pytest.raises(ValueError):
         offset_histogram.read_seed_text(text)
+
+
+@pytest.mark.parametrize("post", ["", "cpu_s = 81.1\n", "cpu_s = 8.1.1\nnewton_iterations = 11215\n"])
+def test_missing_or_garbled_cost_of_a_seed_fails(post):
+    with pytest.raises(ValueError):
+        offset_histogram.read_seed_text(figures(), post)
+
+
+def test_seed_without_post_log_fails(tmp_path):
+    write_run(tmp_path, {1: figures()})
+    (tmp_path / "spec" / "offset" / "tt_sample_1" / "post.log").unlink()
+    with pytest.raises(OSError):
+        offset_histogram.read_run(tmp_path)
 
 
 def test_empty_run_fails(tmp_path):
