@@ -101,9 +101,9 @@ save v(vdd) v(cks) v(cksb) v(qe) v(qo) v(qx) v(pad) v(vref)
 * State
 * ------------------------------------------------------------------------------
 * Every loop vector lives in the const plot, so that each run can read it.
-* The probes sit 1.5 trim steps (of about 1 mV) either side of zero, and the
-* wide probe a little beyond the row's 8 mV, so that a sampler left outside
-* it fails the row whatever the error of the current's map.
+* The probes sit 1.5 trim steps (of about 1 mV) either side of zero. The last
+* wide probe is a little beyond the row's 8 mV, so that a sampler left
+* outside it fails the row whatever the error of the current's map.
 let vh = 0
 let half = 0
 let code = vector(3)*0 + 32
@@ -127,9 +127,11 @@ let ones = vector(3)
 let din = 0
 let xset = 0
 let step_mv = 1.5
-let wide_mv = 8.5
-let wide_low = 0
-let wide_high = 0
+let wide_mv = vector(2)
+let wide_mv[0] = 4.5
+let wide_mv[1] = 8.5
+let low_tier = 0
+let high_tier = 0
 let i0 = 6.06
 let slope = 18
 let i_first = 0
@@ -261,25 +263,26 @@ let search_ns = now*1e9
 * its bracket runs from the mean of the highest two-zero level and the
 * highest split level to the mean of the lowest split level and the lowest
 * two-one level. Without a split these are the plain bracket's ends. The
-* probes are at -1.5, 0 and +1.5 steps, then at -8.5 mV for a sampler with
-* no two-zero level yet and at +8.5 mV for one with no two-one level yet.
+* probes are at -1.5, 0 and +1.5 steps, then at -4.5 and -8.5 mV while a
+* sampler has no two-zero level, and at +4.5 and +8.5 mV while one has no
+* two-one level.
 alter vcal dc = 0
-while probes < 5
+while probes < 7
   if probes < 3
     let xset = (probes - 1)*step_mv
   else
     let xset = 0
     if haslo[0]*haslo[1]*haslo[2] = 0
-      if wide_low = 0
-        let xset = -wide_mv
-        let wide_low = 1
+      if low_tier < 2
+        let xset = -wide_mv[low_tier]
+        let low_tier = low_tier + 1
       end
     end
     if xset = 0
       if hashi[0]*hashi[1]*hashi[2] = 0
-        if wide_high = 0
-          let xset = wide_mv
-          let wide_high = 1
+        if high_tier < 2
+          let xset = wide_mv[high_tier]
+          let high_tier = high_tier + 1
         end
       end
     end
