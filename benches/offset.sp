@@ -135,7 +135,8 @@ let high_tier = 0
 let i0 = 6.06
 let slope = 18
 let i_first = 0
-let din_first = 0
+let pad_first = 0
+let pad_mv = 0
 let current = 0
 let probes = 0
 let lo = vector(3)*0 - 1e3
@@ -248,13 +249,16 @@ let search_ns = now*1e9
 * ------------------------------------------------------------------------------
 * The transient goes on with the switch open. Vref then relaxes towards its
 * own level with the interpolator's 90 ns, which the probes follow because
-* each measures pad minus vref. The pad is moved by the TX end's current,
-* whose map to pad minus vref is corrected after every probe. A probe takes
-* two decisions of each sampler, on its first two edges at least 1.5 ns after
+* each measures pad minus vref. The pad is moved by the TX end's current.
+* The map's slope comes from the pad alone, which vref's drift does not
+* move, and its offset is corrected after every probe. A probe takes two
+* decisions of each sampler, on its first two edges at least 1.5 ns after
 * the current changed, and pad minus vref as the mean over the clock period
 * before the earliest of those edges, since the samplers' kickback leaves
 * about 1 mV of ripple at the clock rate. The pad has settled to 3 % of a
 * step 0.5 ns after the change, and a longer wait would add a clock period.
+* A decision is read 950 ps after its edge, since near its threshold a
+* sampler at slow has not resolved at 480 ps.
 *
 * A sampler can decide opposite to its previous decision over a band of a
 * few millivolts (t0 after a 0, t1 after a 1, t0 below t1), so two decisions
@@ -294,7 +298,7 @@ while probes < 7
   let current = i0 - xset/slope
   alter isink dc = current*1e-3
   let vote = edge + ceil((now + 1.5n - edge)/1n)*1n
-  let read = vote + 480p
+  let read = vote + 950p
   let now = vecmax(read) + 1n + 5p
   delete all
   stop when time > $&now
@@ -315,6 +319,7 @@ while probes < 7
   meas tran padm avg v(pad) from=$&start_at to=$&tread
   meas tran vrefm avg v(vref) from=$&start_at to=$&tread
   let const.din = (padm - vrefm)*1e3
+  let const.pad_mv = padm*1e3
   let const.ones[0] = (qe1 gt half) + (qe2 gt half)
   let const.ones[1] = (qo1 gt half) + (qo2 gt half)
   let const.ones[2] = (qx1 gt half) + (qx2 gt half)
@@ -355,9 +360,9 @@ while probes < 7
 
   if probes = 0
     let i_first = current
-    let din_first = din
+    let pad_first = pad_mv
   else
-    let slope = (din_first - din)/(current - i_first)
+    let slope = (pad_first - pad_mv)/(current - i_first)
   end
   let i0 = current + din/slope
   let probes = probes + 1
@@ -367,14 +372,17 @@ end
 * Figures
 * ------------------------------------------------------------------------------
 * A closed bracket gives its middle and width. A sampler without a two-zero
-* or a two-one level gets the outermost probe on that side, and a width of
-* 99 mV, so that it fails the row.
+* or a two-one level gets the outermost probe on that side, raised to the
+* last probe's nominal 8.5 mV where the map fell short, and a width of 99 mV,
+* so that it fails the row.
 let closed = haslo*hashi
 let split_lo = splits*split_lo + (1 - splits)*hi
 let split_hi = splits*split_hi + (1 - splits)*lo
 let bottom = (lo + split_hi)/2
 let top = (split_lo + hi)/2
 let outer = (1 - haslo)*lowest + haslo*highest
+let short = abs(outer) lt wide_mv[1]
+let outer = outer + short*(((outer gt 0) - (outer lt 0))*wide_mv[1] - outer)
 let residual = closed*(bottom + top)/2 + (1 - closed)*outer
 let width = closed*(top - bottom) + (1 - closed)*99
 let residual_mv      = vecmax(abs(residual))
