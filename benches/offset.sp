@@ -101,9 +101,10 @@ save v(vdd) v(cks) v(cksb) v(qe) v(qo) v(qx) v(pad) v(vref)
 * State
 * ------------------------------------------------------------------------------
 * Every loop vector lives in the const plot, so that each run can read it.
-* The probes sit 1.5 trim steps (of about 1 mV) either side of zero. The last
-* wide probe is a little beyond the row's 8 mV, so that a sampler left
-* outside it fails the row whatever the error of the current's map.
+* The first probe is at zero, where the current's map is least known, then
+* 1.5 trim steps (of about 1 mV) below and above. The last wide probe is a
+* little beyond the row's 8 mV, so that a sampler left outside it fails the
+* row whatever the error of the map.
 let vh = 0
 let half = 0
 let code = vector(3)*0 + 32
@@ -126,7 +127,9 @@ let start_at = 0
 let ones = vector(3)
 let din = 0
 let xset = 0
-let step_mv = 1.5
+let inner_mv = vector(3)*0
+let inner_mv[1] = -1.5
+let inner_mv[2] = 1.5
 let wide_mv = vector(2)
 let wide_mv[0] = 4.5
 let wide_mv[1] = 8.5
@@ -267,13 +270,13 @@ let search_ns = now*1e9
 * its bracket runs from the mean of the highest two-zero level and the
 * highest split level to the mean of the lowest split level and the lowest
 * two-one level. Without a split these are the plain bracket's ends. The
-* probes are at -1.5, 0 and +1.5 steps, then at -4.5 and -8.5 mV while a
+* probes are at 0, -1.5 and +1.5 mV, then at -4.5 and -8.5 mV while a
 * sampler has no two-zero level, and at +4.5 and +8.5 mV while one has no
 * two-one level.
 alter vcal dc = 0
 while probes < 7
   if probes < 3
-    let xset = (probes - 1)*step_mv
+    let xset = inner_mv[probes]
   else
     let xset = 0
     if haslo[0]*haslo[1]*haslo[2] = 0
