@@ -24,14 +24,18 @@ q disconnected from rx_des                  26     even: -1.8 to above +3.8 mV
 even sampler alone (odd and error removed)  26     even: +1.0 to above +4.1 mV
 offset testbench as committed               32     odd: +8.2 to above +13.6 mV
 inp and inn on ideal sources                32     even: +4.3 to +11.3 mV
+inp, inn and both clocks on ideal sources   32     even: +2.6 to +8.3 mV
 ==========================================  =====  =============================
 
 The odd and error samplers alternate over bands of 3 mV or more in the runs
-at code 26. The earlier rx_slicer at code 32 showed a band of 1.8 mV (seed 1,
-tt). The band stays without vref's 15 pF, without the deserialiser's flops on
-q, without the other two samplers, with every trim unit switched off (code
-32), and with both inputs on ideal sources, so it comes from the slicer or
-its clock. Its cause was not found here, and the cells were not changed.
+at code 26. With inputs and clocks on ideal sources the odd sampler's band
+is +2.3 to +7.3 mV, and the error sampler's (rx_slicer) is about 1 mV, as
+the earlier rx_slicer's 1.8 mV at code 32 (seed 1, tt). The band stays
+without vref's 15 pF, without the deserialiser's flops on q, without the
+other two samplers, with every trim unit switched off (code 32), and with
+inputs and clocks on ideal sources, so it comes from the data slicer
+itself. Its cause inside the cell was not found here, and the cells were
+not changed.
 
 The band affects the calibration in two ways. The search votes with one
 decision, so it stops where the band's near end (t0 when the code falls, t1
@@ -40,7 +44,7 @@ zero. The logic votes with the majority of 56 decisions, and a tie counts as
 0, so without noise it would stop where t1 crosses zero. With the samplers'
 input noise (1.4 to 2.6 mV rms in the model, earlier cell) both lie closer
 to the middle. In data the threshold moves by half the band with the
-sampler's previous decision, which the eye budget does not hold.
+sampler's previous decision, for which the eye budget has no line.
 
 The residual probes now take two decisions at each level and bracket the
 band's middle (Section 5 of the slicer datasheet). A band wider than the
