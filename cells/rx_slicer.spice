@@ -1,12 +1,21 @@
 * ==============================================================================
-* rx_slicer.spice  StrongARM slicer with offset trim and threshold
+* rx_slicer.spice  StrongARM error sampler with trim and threshold DAC
 * ==============================================================================
 * Junction areas are left unset, so the PDK's pre-layout values apply.
 
-.subckt rx_slicer_inv a y vdd vss
-xmp y a vdd vdd sg13_lv_pmos w=3u l=0.13u      ; holds the switch gates against kickback
-xmn y a vss vss sg13_lv_nmos w=1.5u l=0.13u    ; holds the switch gates against kickback
-.ends
+.subckt rx_slicer_inv a y vdd vss n=1
+xmp y a vdd vdd sg13_lv_pmos w=1u   l=0.13u m={n}    ; holds a switch gate against kickback
+xmn y a vss vss sg13_lv_nmos w=0.5u l=0.13u m={n}    ; holds a switch gate against kickback
+.ends rx_slicer_inv
+
+* ------------------------------------------------------------------------------
+* Trim bit, n switched units on one node
+* ------------------------------------------------------------------------------
+.subckt rx_slicer_bit on node s vdd vss n=1
+xinv_n  on   on_n vdd vss rx_slicer_inv n={n}
+xm_sw   node on_n mid vdd sg13_lv_pmos w=0.15u l=0.13u m={n}  ; minimum, the unit itself
+xm_off  mid  vdd  vdd vdd sg13_lv_pmos w=0.15u l=0.13u m={n}  ; off, leaks mid to vdd
+.ends rx_slicer_bit
 
 .subckt rx_slicer inp inn ck tr0 tr1 tr2 tr3 tr4 tr5 th0 th1 th2 th3 th4 th5 th6
 + q qb vdd vss
@@ -14,77 +23,94 @@ xmn y a vss vss sg13_lv_nmos w=1.5u l=0.13u    ; holds the switch gates against 
 * ------------------------------------------------------------------------------
 * StrongARM core
 * ------------------------------------------------------------------------------
-xmtail s ck vss vss sg13_lv_nmos w=12u l=0.13u    ; 12u over 8u saves 10 ps at slow
-xm1 p inp s vss sg13_lv_nmos w=4u l=0.13u         ; gm/ID 4 at vgs 0.9 V (tables)
-xm2 r inn s vss sg13_lv_nmos w=4u l=0.13u         ; gm/ID 4 at vgs 0.9 V (tables)
-xm3 on op p vss sg13_lv_nmos w=3u l=0.13u         ; regeneration
-xm4 op on r vss sg13_lv_nmos w=3u l=0.13u         ; regeneration
-xm5 on op vdd vdd sg13_lv_pmos w=3u l=0.13u       ; regeneration
-xm6 op on vdd vdd sg13_lv_pmos w=3u l=0.13u       ; regeneration
+xmtail s ck vss vss sg13_lv_nmos w=16u l=0.13u    ; 16u, a narrower tail loses 25 ps at slow
+xm1 p inp s vss sg13_lv_nmos w=8u l=0.26u         ; 2.1 um2, 3.8 mV of offset sigma as a pair
+xm2 r inn s vss sg13_lv_nmos w=8u l=0.26u         ; matches xm1
+xm3 on op p vss sg13_lv_nmos w=4u l=0.13u         ; 9.0 mV sigma as a pair, reaches the input 1.2:1
+xm4 op on r vss sg13_lv_nmos w=4u l=0.13u         ; matches xm3
+xm5 on op vdd vdd sg13_lv_pmos w=3u l=0.13u       ; 0.5 mV sigma as a pair
+xm6 op on vdd vdd sg13_lv_pmos w=3u l=0.13u       ; matches xm5
 
 * reset
-xm7 p ck vdd vdd sg13_lv_pmos w=2u l=0.13u        ; full reset in 400 ps at slow
-xm8 r ck vdd vdd sg13_lv_pmos w=2u l=0.13u        ; full reset in 400 ps at slow
+xm7 p ck vdd vdd sg13_lv_pmos w=6u l=0.13u        ; 6u, p within 2 mV of vdd before the edge at slow
+xm8 r ck vdd vdd sg13_lv_pmos w=6u l=0.13u        ; matches xm7
 xm9 on ck vdd vdd sg13_lv_pmos w=2u l=0.13u       ; full reset in 400 ps at slow
 xm10 op ck vdd vdd sg13_lv_pmos w=2u l=0.13u      ; full reset in 400 ps at slow
 
 * ------------------------------------------------------------------------------
 * SR latch
 * ------------------------------------------------------------------------------
-* The comparator outputs drive the bottom nmos of each stack, whose load does
-* not depend on the held state.
-xmq1 q on vdd vdd sg13_lv_pmos w=1.5u l=0.13u     ; drives 5 fF flop and wire
-xmq2 q qb vdd vdd sg13_lv_pmos w=1.5u l=0.13u     ; drives 5 fF flop and wire
-xmq3 q qb nq vss sg13_lv_nmos w=2u l=0.13u        ; stacked, 2x
-xmq4 nq on vss vss sg13_lv_nmos w=2u l=0.13u      ; stacked, 2x
-xmb1 qb op vdd vdd sg13_lv_pmos w=1.5u l=0.13u    ; mirror of q side
-xmb2 qb q vdd vdd sg13_lv_pmos w=1.5u l=0.13u     ; mirror of q side
-xmb3 qb q nb vss sg13_lv_nmos w=2u l=0.13u        ; mirror of q side
-xmb4 nb op vss vss sg13_lv_nmos w=2u l=0.13u      ; mirror of q side
+* One inverter on each comparator output starts every decision from the same
+* state, so that the latch's held state does not load on and op unequally.
+* Driven straight from on and op, the NAND latch of the previous cell made the
+* slicer toggle with a steady input within about 3 mV of its threshold.
+xiset on set vdd vss rx_slicer_inv n=2       ; isolates on from the held state
+xiclr op clr vdd vss rx_slicer_inv n=2       ; isolates op from the held state
+xmq1 q clr vss vss sg13_lv_nmos w=3u l=0.13u      ; nor, pulls q down in one gate
+xmq2 q qb vss vss sg13_lv_nmos w=1u l=0.13u       ; nor, holds q low
+xmq3 q qb nq vdd sg13_lv_pmos w=8u l=0.13u        ; nor, stacked pmos, drives 15 fF
+xmq4 nq clr vdd vdd sg13_lv_pmos w=8u l=0.13u     ; nor, stacked pmos, drives 15 fF
+xmb1 qb set vss vss sg13_lv_nmos w=4u l=0.13u     ; nor, pulls qb down, starts q rising
+xmb2 qb q vss vss sg13_lv_nmos w=1u l=0.13u       ; nor, holds qb low
+xmb3 qb q nb vdd sg13_lv_pmos w=2u l=0.13u        ; nor, small, so that qb falls fast
+xmb4 nb set vdd vdd sg13_lv_pmos w=2u l=0.13u     ; nor, small, so that qb falls fast
 
 * ------------------------------------------------------------------------------
 * Offset trim
 * ------------------------------------------------------------------------------
-* A unit is a long nmos with its gate at vdd and a short code switch above it.
-* Units on r raise the threshold and units on p lower it. The low bits switch
-* their units on r, and the MSB's complement switches 32 units on p, so the
-* middle code leaves every unit off. The unit gates sit on vdd because a code
-* line follows the kickback of the tail node, and a unit gated straight from a
-* code line changed its step with the line's driver (3 to 1 between p and r).
+* Capacitive units on p slow that side and raise the threshold. The low bits
+* switch their units on p and the MSB's complement switches 32 units on r, so
+* code 32 leaves every unit off. A unit is a minimum switch with an off device
+* beyond it, and each bit drives its switch gates through two inverters scaled
+* with its unit count.
 xtinv tr5 trn vdd vss rx_slicer_inv
-xts0 r tr0 xt0 vss sg13_lv_nmos w=0.17u l=0.13u m=1    ; switch, scaled with its unit
-xtu0 xt0 vdd s vss sg13_lv_nmos w=0.17u l=1.2u m=1     ; trim unit, 1.2 mV at slow
-xts1 r tr1 xt1 vss sg13_lv_nmos w=0.17u l=0.13u m=2    ; switch, scaled with its unit
-xtu1 xt1 vdd s vss sg13_lv_nmos w=0.17u l=1.2u m=2     ; trim unit x2
-xts2 r tr2 xt2 vss sg13_lv_nmos w=0.17u l=0.13u m=4    ; switch, scaled with its unit
-xtu2 xt2 vdd s vss sg13_lv_nmos w=0.17u l=1.2u m=4     ; trim unit x4
-xts3 r tr3 xt3 vss sg13_lv_nmos w=0.17u l=0.13u m=8    ; switch, scaled with its unit
-xtu3 xt3 vdd s vss sg13_lv_nmos w=0.17u l=1.2u m=8     ; trim unit x8
-xts4 r tr4 xt4 vss sg13_lv_nmos w=0.17u l=0.13u m=16   ; switch, scaled with its unit
-xtu4 xt4 vdd s vss sg13_lv_nmos w=0.17u l=1.2u m=16    ; trim unit x16
-xts5 p trn xt5 vss sg13_lv_nmos w=0.17u l=0.13u m=32   ; switch, scaled with its unit
-xtu5 xt5 vdd s vss sg13_lv_nmos w=0.17u l=1.2u m=32    ; trim unit x32, codes below 32
+xb0 tr0 p s vdd vss rx_slicer_bit n=1
+xb1 tr1 p s vdd vss rx_slicer_bit n=2
+xb2 tr2 p s vdd vss rx_slicer_bit n=4
+xb3 tr3 p s vdd vss rx_slicer_bit n=8
+xb4 tr4 p s vdd vss rx_slicer_bit n=16
+xb5 trn r s vdd vss rx_slicer_bit n=32
+
+* A unit alone moves the threshold by 2.4 mV at tt. The threshold switches
+* load p and r as well, so 64 units held on at each of p and r set the step
+* near 1 mV. They are four instances a side, since the kit draws dL and dW once
+* an instance.
+xfp0 p vss mfp0 vdd sg13_lv_pmos w=0.15u l=0.13u m=16   ; fixed load, as 16 units on
+xfpo0 mfp0 vdd vdd vdd sg13_lv_pmos w=0.15u l=0.13u m=16  ; off, as in a unit
+xfp1 p vss mfp1 vdd sg13_lv_pmos w=0.15u l=0.13u m=16   ; fixed load, as 16 units on
+xfpo1 mfp1 vdd vdd vdd sg13_lv_pmos w=0.15u l=0.13u m=16  ; off, as in a unit
+xfp2 p vss mfp2 vdd sg13_lv_pmos w=0.15u l=0.13u m=16   ; fixed load, as 16 units on
+xfpo2 mfp2 vdd vdd vdd sg13_lv_pmos w=0.15u l=0.13u m=16  ; off, as in a unit
+xfp3 p vss mfp3 vdd sg13_lv_pmos w=0.15u l=0.13u m=16   ; fixed load, as 16 units on
+xfpo3 mfp3 vdd vdd vdd sg13_lv_pmos w=0.15u l=0.13u m=16  ; off, as in a unit
+xfr0 r vss mfr0 vdd sg13_lv_pmos w=0.15u l=0.13u m=16   ; fixed load, as 16 units on
+xfro0 mfr0 vdd vdd vdd sg13_lv_pmos w=0.15u l=0.13u m=16  ; off, as in a unit
+xfr1 r vss mfr1 vdd sg13_lv_pmos w=0.15u l=0.13u m=16   ; fixed load, as 16 units on
+xfro1 mfr1 vdd vdd vdd sg13_lv_pmos w=0.15u l=0.13u m=16  ; off, as in a unit
+xfr2 r vss mfr2 vdd sg13_lv_pmos w=0.15u l=0.13u m=16   ; fixed load, as 16 units on
+xfro2 mfr2 vdd vdd vdd sg13_lv_pmos w=0.15u l=0.13u m=16  ; off, as in a unit
+xfr3 r vss mfr3 vdd sg13_lv_pmos w=0.15u l=0.13u m=16   ; fixed load, as 16 units on
+xfro3 mfr3 vdd vdd vdd sg13_lv_pmos w=0.15u l=0.13u m=16  ; off, as in a unit
 
 * ------------------------------------------------------------------------------
 * Threshold
 * ------------------------------------------------------------------------------
-xhinv th6 thn vdd vss rx_slicer_inv
+xhinv th6 thn vdd vss rx_slicer_inv n=8
 xhs0 r th0 xh0 vss sg13_lv_nmos w=0.22u l=0.13u m=1    ; switch, scaled with its unit
-xhu0 xh0 vdd s vss sg13_lv_nmos w=0.22u l=0.6u m=1     ; threshold unit, 3 mV
+xhu0 xh0 vdd s vss sg13_lv_nmos w=0.22u l=0.15u m=1     ; threshold unit, 3 mV at tt
 xhs1 r th1 xh1 vss sg13_lv_nmos w=0.22u l=0.13u m=2    ; switch, scaled with its unit
-xhu1 xh1 vdd s vss sg13_lv_nmos w=0.22u l=0.6u m=2     ; threshold unit x2
+xhu1 xh1 vdd s vss sg13_lv_nmos w=0.22u l=0.15u m=2     ; threshold unit x2
 xhs2 r th2 xh2 vss sg13_lv_nmos w=0.22u l=0.13u m=4    ; switch, scaled with its unit
-xhu2 xh2 vdd s vss sg13_lv_nmos w=0.22u l=0.6u m=4     ; threshold unit x4
+xhu2 xh2 vdd s vss sg13_lv_nmos w=0.22u l=0.15u m=4     ; threshold unit x4
 xhs3 r th3 xh3 vss sg13_lv_nmos w=0.22u l=0.13u m=8    ; switch, scaled with its unit
-xhu3 xh3 vdd s vss sg13_lv_nmos w=0.22u l=0.6u m=8     ; threshold unit x8
+xhu3 xh3 vdd s vss sg13_lv_nmos w=0.22u l=0.15u m=8     ; threshold unit x8
 xhs4 r th4 xh4 vss sg13_lv_nmos w=0.22u l=0.13u m=16   ; switch, scaled with its unit
-xhu4 xh4 vdd s vss sg13_lv_nmos w=0.22u l=0.6u m=16    ; threshold unit x16
+xhu4 xh4 vdd s vss sg13_lv_nmos w=0.22u l=0.15u m=16    ; threshold unit x16
 xhs5 r th5 xh5 vss sg13_lv_nmos w=0.22u l=0.13u m=32   ; switch, scaled with its unit
-xhu5 xh5 vdd s vss sg13_lv_nmos w=0.22u l=0.6u m=32    ; threshold unit x32
+xhu5 xh5 vdd s vss sg13_lv_nmos w=0.22u l=0.15u m=32    ; threshold unit x32
 xhs6 p thn xh6 vss sg13_lv_nmos w=0.22u l=0.13u m=64   ; switch, scaled with its unit
-xhu6 xh6 vdd s vss sg13_lv_nmos w=0.22u l=0.6u m=64    ; threshold unit x64, codes below 64
-
+xhu6 xh6 vdd s vss sg13_lv_nmos w=0.22u l=0.15u m=64    ; threshold unit x64, codes below 64
 
 * wire loads, dropped once the block is drawn
 cw_q q vss 5f    ; wire load, estimate: to the deserialiser
-.ends
+.ends rx_slicer
