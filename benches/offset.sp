@@ -253,9 +253,10 @@ let search_ns = now*1e9
 * The transient goes on with the switch open. Vref then relaxes towards its
 * own level with the interpolator's 90 ns, which the probes follow because
 * each measures pad minus vref. The pad is moved by the TX end's current.
-* Its map starts from 6.06 mA and the line's 18 mV/mA at the pad. The slope
-* then comes from the pad alone, which vref's drift does not move, and the
-* offset is corrected after every probe. A probe takes two
+* Its map starts from 6.06 mA and the line's 18 mV/mA at the pad. Once the
+* current has moved by 50 uA from the first probe, the slope comes from the
+* pad alone, which vref's drift does not move, and the offset is corrected
+* after every probe. A probe takes two
 * decisions of each sampler, on its first two edges at least 1.5 ns after
 * the current changed, and pad minus vref as the mean over the clock period
 * before the earliest of those edges, since the samplers' kickback leaves
@@ -366,7 +367,9 @@ while probes < 7
     let i_first = current
     let pad_first = pad_mv
   else
-    let slope = (pad_first - pad_mv)/(current - i_first)
+    if abs(current - i_first) > 0.05
+      let slope = (pad_first - pad_mv)/(current - i_first)
+    end
   end
   let i0 = current + din/slope
   let probes = probes + 1
