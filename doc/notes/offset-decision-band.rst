@@ -52,3 +52,8 @@ inner probes at +-1.5 mV needs further probes at 4.5 and 8.5 mV, which add
 3.5 ns each. The slicer's resolution test alternates its input each cycle,
 which the band helps rather than hinders, so it does not show the band. A
 test at a constant input near the threshold would.
+
+On the final cells (isolated NOR latch) the band is much narrower. In the
+20-seed run at tt, 23 of the 60 samplers still decided both ways at one
+probe level, and every bracket closed within the probes at 4.5 mV (Section
+5 of the slicer datasheet).
