@@ -9,12 +9,12 @@ xmn y a vss vss sg13_lv_nmos w=0.5u l=0.13u m={n}    ; holds a switch gate again
 .ends rx_slicer_data_inv
 
 * ------------------------------------------------------------------------------
-* Trim bit, n switched units on one node
+* Trim bit, n switched pmos units on one node
 * ------------------------------------------------------------------------------
 .subckt rx_slicer_data_bit on node s vdd vss n=1
-xinv_n  on   on_n vdd vss rx_slicer_data_inv n={n}
+xinv_n  on   on_n vdd vss rx_slicer_data_inv n={n}    ; scaled, holds the gates against the kick of p and r
 xm_sw   node on_n mid vdd sg13_lv_pmos w=0.15u l=0.13u m={n}  ; minimum, the unit itself
-xm_off  mid  vdd  vdd vdd sg13_lv_pmos w=0.15u l=0.13u m={n}  ; off, leaks mid to vdd
+xm_off  mid  vdd  vdd vdd sg13_lv_pmos w=0.15u l=0.13u m={n}  ; off, leaks mid to vdd when the unit is off
 .ends rx_slicer_data_bit
 
 .subckt rx_slicer_data inp inn ck tr0 tr1 tr2 tr3 tr4 tr5 q qb vdd vss
@@ -25,8 +25,8 @@ xm_off  mid  vdd  vdd vdd sg13_lv_pmos w=0.15u l=0.13u m={n}  ; off, leaks mid t
 xmtail s ck vss vss sg13_lv_nmos w=16u l=0.13u    ; 16u, a narrower tail loses 25 ps at slow
 xm1 p inp s vss sg13_lv_nmos w=8u l=0.26u         ; 2.1 um2, 3.8 mV of offset sigma as a pair
 xm2 r inn s vss sg13_lv_nmos w=8u l=0.26u         ; matches xm1
-xm3 on op p vss sg13_lv_nmos w=4u l=0.13u         ; 9.0 mV sigma as a pair, reaches the input 1.2:1
-xm4 op on r vss sg13_lv_nmos w=4u l=0.13u         ; matches xm3
+xm3 on op p vss sg13_lv_nmos w=6u l=0.2u          ; 3.4 mV sigma as a pair, reaches the input 0.67:1
+xm4 op on r vss sg13_lv_nmos w=6u l=0.2u          ; matches xm3
 xm5 on op vdd vdd sg13_lv_pmos w=3u l=0.13u       ; 0.5 mV sigma as a pair
 xm6 op on vdd vdd sg13_lv_pmos w=3u l=0.13u       ; matches xm5
 
@@ -59,9 +59,10 @@ xmb4 nb set vdd vdd sg13_lv_pmos w=2u l=0.13u     ; nor, small, so that qb falls
 * ------------------------------------------------------------------------------
 * Capacitive units on p slow that side and raise the threshold. The low bits
 * switch their units on p and the MSB's complement switches 32 units on r, so
-* code 32 leaves every unit off. A unit is a minimum switch with an off device
-* beyond it, and each bit drives its switch gates through two inverters scaled
-* with its unit count.
+* code 32 leaves every unit off. A unit is a minimum pmos switch with an off
+* pmos beyond it, and each bit drives its switch gates through an inverter
+* scaled with its unit count. An nmos switch passes p only once p has fallen
+* by a threshold, and its far node did not recover between decisions at slow.
 xtinv tr5 trn vdd vss rx_slicer_data_inv
 xb0 tr0 p s vdd vss rx_slicer_data_bit n=1
 xb1 tr1 p s vdd vss rx_slicer_data_bit n=2
@@ -74,38 +75,38 @@ xb5 trn r s vdd vss rx_slicer_data_bit n=32
 * of p and r set the step near 1 mV, and because they are the same devices as
 * the trim units the step keeps its ratio to the load over the corners. They
 * are eight instances a side, since the kit draws dL and dW once an instance.
-xfp0 p vss mfp0 vdd sg13_lv_pmos w=0.15u l=0.13u m=16   ; fixed load, as 16 units on
-xfpo0 mfp0 vdd vdd vdd sg13_lv_pmos w=0.15u l=0.13u m=16  ; off, as in a unit
-xfp1 p vss mfp1 vdd sg13_lv_pmos w=0.15u l=0.13u m=16   ; fixed load, as 16 units on
-xfpo1 mfp1 vdd vdd vdd sg13_lv_pmos w=0.15u l=0.13u m=16  ; off, as in a unit
-xfp2 p vss mfp2 vdd sg13_lv_pmos w=0.15u l=0.13u m=16   ; fixed load, as 16 units on
-xfpo2 mfp2 vdd vdd vdd sg13_lv_pmos w=0.15u l=0.13u m=16  ; off, as in a unit
-xfp3 p vss mfp3 vdd sg13_lv_pmos w=0.15u l=0.13u m=16   ; fixed load, as 16 units on
-xfpo3 mfp3 vdd vdd vdd sg13_lv_pmos w=0.15u l=0.13u m=16  ; off, as in a unit
-xfp4 p vss mfp4 vdd sg13_lv_pmos w=0.15u l=0.13u m=16   ; fixed load, as 16 units on
-xfpo4 mfp4 vdd vdd vdd sg13_lv_pmos w=0.15u l=0.13u m=16  ; off, as in a unit
-xfp5 p vss mfp5 vdd sg13_lv_pmos w=0.15u l=0.13u m=16   ; fixed load, as 16 units on
-xfpo5 mfp5 vdd vdd vdd sg13_lv_pmos w=0.15u l=0.13u m=16  ; off, as in a unit
-xfp6 p vss mfp6 vdd sg13_lv_pmos w=0.15u l=0.13u m=16   ; fixed load, as 16 units on
-xfpo6 mfp6 vdd vdd vdd sg13_lv_pmos w=0.15u l=0.13u m=16  ; off, as in a unit
-xfp7 p vss mfp7 vdd sg13_lv_pmos w=0.15u l=0.13u m=16   ; fixed load, as 16 units on
-xfpo7 mfp7 vdd vdd vdd sg13_lv_pmos w=0.15u l=0.13u m=16  ; off, as in a unit
-xfr0 r vss mfr0 vdd sg13_lv_pmos w=0.15u l=0.13u m=16   ; fixed load, as 16 units on
-xfro0 mfr0 vdd vdd vdd sg13_lv_pmos w=0.15u l=0.13u m=16  ; off, as in a unit
-xfr1 r vss mfr1 vdd sg13_lv_pmos w=0.15u l=0.13u m=16   ; fixed load, as 16 units on
-xfro1 mfr1 vdd vdd vdd sg13_lv_pmos w=0.15u l=0.13u m=16  ; off, as in a unit
-xfr2 r vss mfr2 vdd sg13_lv_pmos w=0.15u l=0.13u m=16   ; fixed load, as 16 units on
-xfro2 mfr2 vdd vdd vdd sg13_lv_pmos w=0.15u l=0.13u m=16  ; off, as in a unit
-xfr3 r vss mfr3 vdd sg13_lv_pmos w=0.15u l=0.13u m=16   ; fixed load, as 16 units on
-xfro3 mfr3 vdd vdd vdd sg13_lv_pmos w=0.15u l=0.13u m=16  ; off, as in a unit
-xfr4 r vss mfr4 vdd sg13_lv_pmos w=0.15u l=0.13u m=16   ; fixed load, as 16 units on
-xfro4 mfr4 vdd vdd vdd sg13_lv_pmos w=0.15u l=0.13u m=16  ; off, as in a unit
-xfr5 r vss mfr5 vdd sg13_lv_pmos w=0.15u l=0.13u m=16   ; fixed load, as 16 units on
-xfro5 mfr5 vdd vdd vdd sg13_lv_pmos w=0.15u l=0.13u m=16  ; off, as in a unit
-xfr6 r vss mfr6 vdd sg13_lv_pmos w=0.15u l=0.13u m=16   ; fixed load, as 16 units on
-xfro6 mfr6 vdd vdd vdd sg13_lv_pmos w=0.15u l=0.13u m=16  ; off, as in a unit
-xfr7 r vss mfr7 vdd sg13_lv_pmos w=0.15u l=0.13u m=16   ; fixed load, as 16 units on
-xfro7 mfr7 vdd vdd vdd sg13_lv_pmos w=0.15u l=0.13u m=16  ; off, as in a unit
+xfp0 p vss mfp0 vdd sg13_lv_pmos w=0.15u l=0.13u m=16   ; fixed load, 16 units held on
+xfpo0 mfp0 vdd vdd vdd sg13_lv_pmos w=0.15u l=0.13u m=16  ; off, as in a trim unit
+xfp1 p vss mfp1 vdd sg13_lv_pmos w=0.15u l=0.13u m=16   ; fixed load, 16 units held on
+xfpo1 mfp1 vdd vdd vdd sg13_lv_pmos w=0.15u l=0.13u m=16  ; off, as in a trim unit
+xfp2 p vss mfp2 vdd sg13_lv_pmos w=0.15u l=0.13u m=16   ; fixed load, 16 units held on
+xfpo2 mfp2 vdd vdd vdd sg13_lv_pmos w=0.15u l=0.13u m=16  ; off, as in a trim unit
+xfp3 p vss mfp3 vdd sg13_lv_pmos w=0.15u l=0.13u m=16   ; fixed load, 16 units held on
+xfpo3 mfp3 vdd vdd vdd sg13_lv_pmos w=0.15u l=0.13u m=16  ; off, as in a trim unit
+xfp4 p vss mfp4 vdd sg13_lv_pmos w=0.15u l=0.13u m=16   ; fixed load, 16 units held on
+xfpo4 mfp4 vdd vdd vdd sg13_lv_pmos w=0.15u l=0.13u m=16  ; off, as in a trim unit
+xfp5 p vss mfp5 vdd sg13_lv_pmos w=0.15u l=0.13u m=16   ; fixed load, 16 units held on
+xfpo5 mfp5 vdd vdd vdd sg13_lv_pmos w=0.15u l=0.13u m=16  ; off, as in a trim unit
+xfp6 p vss mfp6 vdd sg13_lv_pmos w=0.15u l=0.13u m=16   ; fixed load, 16 units held on
+xfpo6 mfp6 vdd vdd vdd sg13_lv_pmos w=0.15u l=0.13u m=16  ; off, as in a trim unit
+xfp7 p vss mfp7 vdd sg13_lv_pmos w=0.15u l=0.13u m=16   ; fixed load, 16 units held on
+xfpo7 mfp7 vdd vdd vdd sg13_lv_pmos w=0.15u l=0.13u m=16  ; off, as in a trim unit
+xfr0 r vss mfr0 vdd sg13_lv_pmos w=0.15u l=0.13u m=16   ; fixed load, 16 units held on
+xfro0 mfr0 vdd vdd vdd sg13_lv_pmos w=0.15u l=0.13u m=16  ; off, as in a trim unit
+xfr1 r vss mfr1 vdd sg13_lv_pmos w=0.15u l=0.13u m=16   ; fixed load, 16 units held on
+xfro1 mfr1 vdd vdd vdd sg13_lv_pmos w=0.15u l=0.13u m=16  ; off, as in a trim unit
+xfr2 r vss mfr2 vdd sg13_lv_pmos w=0.15u l=0.13u m=16   ; fixed load, 16 units held on
+xfro2 mfr2 vdd vdd vdd sg13_lv_pmos w=0.15u l=0.13u m=16  ; off, as in a trim unit
+xfr3 r vss mfr3 vdd sg13_lv_pmos w=0.15u l=0.13u m=16   ; fixed load, 16 units held on
+xfro3 mfr3 vdd vdd vdd sg13_lv_pmos w=0.15u l=0.13u m=16  ; off, as in a trim unit
+xfr4 r vss mfr4 vdd sg13_lv_pmos w=0.15u l=0.13u m=16   ; fixed load, 16 units held on
+xfro4 mfr4 vdd vdd vdd sg13_lv_pmos w=0.15u l=0.13u m=16  ; off, as in a trim unit
+xfr5 r vss mfr5 vdd sg13_lv_pmos w=0.15u l=0.13u m=16   ; fixed load, 16 units held on
+xfro5 mfr5 vdd vdd vdd sg13_lv_pmos w=0.15u l=0.13u m=16  ; off, as in a trim unit
+xfr6 r vss mfr6 vdd sg13_lv_pmos w=0.15u l=0.13u m=16   ; fixed load, 16 units held on
+xfro6 mfr6 vdd vdd vdd sg13_lv_pmos w=0.15u l=0.13u m=16  ; off, as in a trim unit
+xfr7 r vss mfr7 vdd sg13_lv_pmos w=0.15u l=0.13u m=16   ; fixed load, 16 units held on
+xfro7 mfr7 vdd vdd vdd sg13_lv_pmos w=0.15u l=0.13u m=16  ; off, as in a trim unit
 
 * wire loads, dropped once the block is drawn
 cw_q q vss 5f    ; wire load, estimate: to the deserialiser
