@@ -14,19 +14,20 @@ charge follows the gate area, which the offset budget sets, so only the rate
 can be changed. The previous cell had about 250 fF of long unit channels on
 s, which slowed s and hid the effect.
 
-Four changes were simulated (tt, slow and fast, ss at -40 C and ff at 1.14 V
-and 125 C, with the scratch deck of the testbench's timing part):
+The changes in the following table were simulated on the schematic with a
+scratch deck of the testbench's timing part (+-10 mV about zero), at tt, slow
+and fast. The capacitance on s also adds 100 to 300 uA of supply current.
 
-============================================ ============ ==============
+============================================ ============ ================
 Change                                       kick (mV)    slow clk-to-q
-============================================ ============ ==============
+============================================ ============ ================
 none (16 um tail)                            15 to 23     355 ps
-tail 6 um or 4 um                            6 to 11      +60 to +100 ps
-150 to 600 fF on s                           7 to 13      unchanged
-1 pF on s with a 6 to 10 um tail             2 to 5       stalled reset
-tail split, 2 um on ck and 16 um 60 ps later 3 to 6       +100 ps
-dummy device on each input, channel on ck    19 to 25     unchanged
-============================================ ============ ==============
+tail 6 um, 4 um or 3 um                      6 to 11      +55 to +200 ps
+150 to 600 fF on s                           5 to 14      unchanged
+1 pF on s with a 6 to 10 um tail             2 to 5       reset incomplete
+tail split, 2 um on ck, 16 um behind buffers 3 to 6       +110 to +200 ps
+dummy device on each input, channel on ck    13 to 25     unchanged
+============================================ ============ ================
 
 A large capacitance on s holds s near 0.35 V through reset, so the pair
 conducts from the reset devices and p does not return to vdd at slow. The
