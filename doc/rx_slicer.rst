@@ -5,30 +5,80 @@ rx_slicer
 1. Design
 =========
 
-The slicer is a StrongARM comparator followed by a NAND SR latch, used three
-times in the receiver (even data on cks, odd data on cksb, error on cks). The
-input common mode is about vdd - 0.15 V, so the input pair is nmos. At that
-level it has ample overdrive even at 1.14 V and 125 C, where a pmos pair would
-be nearly off. The comparator resets while ck is low and decides at the rising
-edge of ck. The latch holds the decision for the whole period, and q is high
-when inp - inn is above the threshold.
+The receiver has three samplers, each a StrongARM comparator followed by an
+SR latch. The even and odd data slicers are the cell rx_slicer_data, clocked
+on cks and cksb. The error sampler is the cell rx_slicer, which adds a 7-bit
+current-steered threshold DAC. The input common mode is about vdd - 0.15 V, so
+the input pair is nmos. The comparator resets while ck is low and decides at
+the rising edge of ck, and the latch holds the decision for the whole period.
+q is high when inp - inn is above the threshold.
 
-The offset trim and the threshold are binary-weighted current units from the
-input pair's drains (p and r) to its common source. A unit is a long nmos with
-its gate at vdd, in series with a short code switch. Units on r raise the
-threshold and units on p lower it. The low bits of each code switch their units
-on r directly from the code pins, and the complement of the MSB, made by one
-inverter, switches the MSB's units on p. The middle code therefore turns every
-unit off, so the data slicers, which tie th to 64, carry no extra current. A
-unit shares the input pair's source and sees the same tail, so its step
-follows the pair's gain across the corners.
+The input pair is 8u/0.26u, four times the gate area of the previous cell, so
+that the offset sigma by the kit's mismatch figures is 6 mV or less. One
+inverter follows each comparator output, and the two inverters drive a NOR
+latch. Both inverters start every decision from the same state, so the held
+state does not load on and op unequally (design note on toggling). The reset
+devices of p and r are 6 um wide so that p and r return to vdd within 2 mV at
+slow despite the trim load.
 
-The cell has 49 transistor instances, against 157 in the previous version.
+The offset trim is capacitive. A unit is a minimum pmos switch with an off
+pmos beyond it, and adds its channel and junction charge to p or r while it is
+on. A unit on p slows p and raises the threshold. The five low bits switch 1
+to 16 units on p, and the complement of the MSB switches 32 units on r, so
+code 32 leaves every unit off. Each bit drives its switch gates through an
+inverter scaled with its unit count. A minimum unit alone moves the threshold
+by about 2.4 mV, so 128 units held on at each of p and r (64 in the error
+sampler, whose threshold switches load p and r as well) set the step near
+1 mV. Since the fixed units are the same devices as the trim units, the step
+keeps its ratio to the load over the corners. The step does not follow a
+device current. It still follows the pair's overdrive, and runs from 0.69 mV
+at ss, 1.14 V, -40 C to 1.21 mV at ff, 1.14 V, 125 C.
+
+The error sampler's threshold DAC keeps the previous cell's structure: long
+nmos units with their gates at vdd, from p or r to the common source, each
+behind a code switch. The low six bits put units on r and the complement of
+th6 puts 64 units on p, so code 64 turns every unit off. The units are
+0.22u/0.15u, 2.5 times the current of the previous 0.22u/0.6u units, because
+the larger pair carries more current.
+
+The devices and the offset budget are given in the following table. Each
+sigma is the device's threshold, current-factor and length mismatch by the
+kit's lv figures (threshold 3.9 mV um for nmos and 2.2 mV um for pmos, current
+factor 0.5 and 0.33 %/sqrt(W L), an absolute dL of 2 nm and dW of 4 nm, as in
+sg13g2_moslv_mismatch.lib of the kit), times the threshold sensitivity of the
+input to that device. The sensitivities were found on the schematic at tt by
+offsetting one device at a time (5 mV on its gate, 1 % on its width, 2 nm on
+its length) and bisecting the first decision after the operating point. They
+were a scratch run and are not repeated by the testbench. The length term of
+xm3 and xm4 is scaled from that of the earlier 4u/0.13u devices.
+
+================== ============== ===================================== ==========
+Device             w/l (um)       Reason                                Sigma, pair
+================== ============== ===================================== ==========
+xm1, xm2 (input)   8 / 0.26       offset budget. Threshold 1:1, current 3.8, 1.6,
+                                  factor 3.3 mV a %, dL 1.17 mV a 2 nm  1.6 mV
+xm3, xm4 (regen.)  6 / 0.2        0.67 mV at the input a mV of their    3.4, 1.0 mV
+                                  threshold. 4u/0.13u gave 4.9 mV
+xm5, xm6 (regen.)  pmos 3 / 0.13  0.13 mV a mV of threshold             0.6, 1.0 mV
+xmtail             16 / 0.13      a narrower tail loses 25 ps at slow   common
+xm7, xm8 (reset)   pmos 6 / 0.13  p and r at vdd within 2 mV at slow    < 0.1 mV
+xm9, xm10 (reset)  pmos 2 / 0.13  on and op reset at slow               < 0.1 mV
+fixed trim units   pmos 0.15/0.13 128 a side (data), 64 (error), in     1.4 mV (dW),
+                   x16 an inst.   instances of 16: dW of 4 nm is 2.7 %  0.5 mV (dL)
+xiset, xiclr       inv, n = 2     isolate on and op from the latch      < 0.1 mV
+================== ============== ===================================== ==========
+
+The sum in quadrature is 6.0 mV, within the 6 mV of the architecture but not
+the 5.5 mV aimed for. The trim range row therefore asks for 24 mV, 4 sigma.
+The input pair alone gives 4.5 mV and the regeneration nmos 3.5 mV. The kit
+draws dL and dW once an instance whatever its multiplier, so the fixed units
+are split into instances of 16 units, and a mismatch run with the kit's
+statistical models sees them as 16 independent groups.
 
 2. Ports
 ========
 
-The ports are listed in the following table.
+The ports are listed in the following table. rx_slicer_data has no th pins.
 
 ============ ========= ====================================================
 Port         Direction Function
@@ -36,7 +86,7 @@ Port         Direction Function
 inp, inn     in        line (pad) and reference (vref), about vdd - 0.15 V
 ck           in        CMOS clock, decision at the rising edge
 tr0..tr5     in        offset trim, offset binary, LSB first, 32 = zero
-th0..th6     in        threshold, offset binary, LSB first, 64 = zero
+th0..th6     in        rx_slicer only: threshold, offset binary, 64 = zero
 q, qb        out       decision (q = 1 for inp - inn above the threshold)
 vdd, vss     supply    1.2 V and ground
 ============ ========= ====================================================
@@ -45,78 +95,98 @@ The effective threshold is
 
    inp - inn = offset + (tr - 32) x trim step + (th - 64) x threshold step
 
-so a higher tr or th code raises the threshold. The steps are given in
-Section 3.
+so a higher tr or th code raises the threshold, as in the previous cell, and
+the logic and registers are unchanged. The steps are given in Section 3.
 
 3. Performance
 ==============
 
-The testbench drives each slicer through 25 ohm per input at a common mode of
-vdd - 0.15 V, with a 1 GHz clock of 40 ps edges through 100 ohm, and loads q
-with 15 fF (a 5 fF deserialiser flop and 10 fF of wire). Clock-to-q is taken
-from the clock at mid-supply to q at mid-supply with +-10 mV alternating each
-cycle, and the worse edge is reported. The resolution is the smallest of 5, 3,
-2, 1.5, 1, 0.7, 0.5, 0.3, 0.2 and 0.1 mV that is decided correctly as +a after
--a and as -a after +a, together with every larger one. Thresholds are found on
-five further slicers (trim codes 0, 32 and 63, threshold codes 0 and 127) from
-linear input ramps over 64 cycles, read just before each next edge. The ramps
-span 0 to 80 mV for the trim ends and 40 to 400 mV for the threshold ends. The
-trim and threshold steps are the end-to-end averages. The current is that of
-the timing slicer's own supply with the input alternating every cycle. The
-kickback is the largest excursion at the inp pin behind its 25 ohm source.
+The testbench (benches/rx_slicer.sp) drives twelve slicers through 25 ohm per
+input at a common mode of vdd - 0.15 V, with a 1 GHz clock of 40 ps edges
+through 100 ohm, and loads each q with 15 fF. Data slicers sit at trim codes
+0, 15, 16, 31, 32, 33 and 63, and error samplers at trim codes 0, 32 and 63
+and at threshold codes 0 and 127. Each finds its threshold in steady
+clocking: ten steps of successive approximation driven by its own q, then a
+ramp of 1/1024 of its span a decision across the threshold from below, which
+resolves 0.094 mV for the trim and 0.78 mV for the threshold ends. A latch
+that keeps a little of its previous decision biases a successive
+approximation by a different amount at every code, and the ramp does not.
+The step figures are the mean from code 0 to 63 and the single steps 15 to
+16, 31 to 32 and 32 to 33, and trim_step_max_mv and trim_step_min_mv take the
+largest and smallest of the four. A thirteenth slicer at code 32 runs the
+successive approximation alone and then alternates +-1 mV and +-10 mV about
+its threshold, timing q rising and falling after two edges that set the
+latch's history, and then +-1, 0.5, 0.2 and 0.1 mV for the resolution. The
+current is its own supply over four periods at 10 mV, and the kickback is the
+largest excursion at its inp pin behind 25 ohm over the same four periods,
+which include the reset edge. That edge falls on the other data slicer's
+sampling edge.
 
-The following table gives the schematic figures of
-``signoff sim signoff/biaxo.toml rx_slicer --corner tt`` (and ``slow``,
-``fast``), with the estimated wire loads of the cells. The rows
-rx_slicer_trim_lsb and rx_slicer_threshold_range of the sign-off
-configuration hold the trim step and the threshold range at every corner.
+The following table gives the schematic figures of ``signoff sim
+signoff/biaxo.toml rx_slicer --corner tt`` (and ``slow``, ``fast``), with the
+estimated wire loads of the cells. The run at slow also gives the slow corner
+at -40 C (ss, 1.14 V, -40 C) and the run at fast the fast corner at 1.14 V and
+125 C (ff, 1.14 V, 125 C), through the rows' ``at`` settings.
 
-=================== ====== ======== ======== ========
-Figure              Unit   tt       slow     fast
-=================== ====== ======== ======== ========
-clk_to_q_ps         ps     289.6    385.3    224.8
-clk_to_q_rise_ps    ps     248.4    327.1    190.0
-clk_to_q_fall_ps    ps     289.6    385.3    224.8
-resolution_mv       mV     1.5      1.5      1.5
-offset_mid_mv       mV     -1.88    -1.88    -2.63
-trim_lsb_mv         mV     0.87     1.21     0.81
-trim_low_mv         mV     -28.8    -40.0    -26.8
-trim_high_mv        mV     26.3     36.3     24.5
-trim_range_mv       mV     26.3     36.3     24.5
-thr_step_mv         mV     3.07     3.42     3.20
-thr_low_mv          mV     -187.2   -226.6   -192.1
-thr_high_mv         mV     202.2    207.8    214.2
-thr_range_mv        mV     187.2    207.8    192.1
-current_ua          uA     350.9    291.2    414.3
-kick_mv             mV     1.61     1.14     2.19
-CPU time of the run s      37.2     45.7     57.0
-=================== ====== ======== ======== ========
+=================== ====== ======== ======== ======== ========== ==========
+Figure              Unit   tt       slow     fast     ss -40 C   ff 125 C
+=================== ====== ======== ======== ======== ========== ==========
+clk_to_q_10mv_ps    ps     255.3    369.5    185.3    357.8      254.7
+clk_to_q_1mv_ps     ps     315.4    467.9    223.2    492.4      303.6
+regen_tau_ps        ps     26.1     42.7     16.4     58.5       21.2
+resolution_mv       mV     0.1      0.2      0.1      0.5        0.1
+offset_mid_mv       mV     -0.02    0.08     0.11     -0.39      0.49
+trim_lsb_mv         mV     1.007    0.928    1.145    0.690      1.211
+trim_step_15_mv     mV     1.031    0.938    1.125    0.656      1.219
+trim_step_31_mv     mV     0.938    0.938    1.066    0.656      1.160
+trim_step_32_mv     mV     1.066    0.972    1.219    0.695      1.313
+trim_low_mv         mV     -32.2    -29.7    -36.6    -22.0      -38.7
+trim_high_mv        mV     31.2     28.8     35.6     21.4       37.6
+trim_range_mv       mV     31.2     28.8     35.6     21.4       37.6
+err_offset_mid_mv   mV     -0.02    0.26     -0.02    -0.30      0.30
+err_trim_lsb_mv     mV     1.040    0.946    1.202    0.703      1.275
+err_trim_range_mv   mV     32.3     29.3     37.3     21.8       39.6
+thr_step_mv         mV     3.87     4.06     3.86     2.53       5.44
+thr_low_mv          mV     -227.2   -240.7   -228.7   -146.7     -327.5
+thr_high_mv         mV     263.9    275.4    260.8    174.7      362.8
+thr_range_mv        mV     227.2    240.7    228.7    146.7      327.5
+current_ua          uA     342.9    324.7    372.7    299.1      360.6
+kick_mv             mV     18.0     14.5     21.8     15.8       17.5
+=================== ====== ======== ======== ======== ========== ==========
 
-The trim step meets the budget of 1.5 mV at every corner and varies by 1.5 to 1
-from slow to fast. The threshold range meets +-160 mV at every corner. The CPU
-times are user and system seconds of ``signoff sim`` under /usr/bin/time, with
-other simulations sharing the machine.
+The trim is monotonic at every corner, and every step measured lies within
+0.5 to 1.5 mV. The clock-to-q at 10 mV is 369.5 ps at slow, against the
+previous cell's 377 ps. At ss, 1.14 V and -40 C the regeneration slows to
+58 ps, and the smallest input that reaches q within 500 ps is about 0.9 mV.
+A run takes about 105 CPU seconds a corner (user time of ``signoff sim``
+under /usr/bin/time, three corners at once on the shared machine).
 
 4. Limits not met
 =================
 
-Clock-to-q misses the target of 200 ps at tt (290 ps) and slow (385 ps), and
-is above the 150 ps at tt and 250 ps at slow for which the deserialiser was
-first sized. The deserialiser's testbench now runs on three of these slicers
-and keeps its capture margins (see its datasheet). The falling edge of q is
-the slower by 35 to 58 ps, because it passes through both NAND gates of the
-latch.
+The kickback at the pad is 14.5 to 21.8 mV against 3 mV at every corner. The
+input pair's channel charge, which its gate area sets, flows in the 30 ps in
+which the tail pulls the common source down. The attempts are in the design
+note on the kickback of the larger pair, and the row rx_slicer_kickback
+stays open.
 
-The current has doubled (351 uA at tt against 157 uA before). The wider tail
-(12 um) and the unit nodes, which now swing with the common source every
-cycle, are the likely causes and have not been separated.
+At ss, 1.14 V and -40 C the trim reaches -22.0 and +21.4 mV (error sampler
+-22.5 and +21.8 mV) against 24 mV, with a mean step of 0.69 mV. The step
+follows the input pair's overdrive, and its spread of 1.75 to 1 from that
+crossing to ff, 1.14 V, 125 C leaves no step that meets both the 24 mV range
+at the cold crossing and the 1.5 mV limit at the hot one. The row
+rx_slicer_trim_range_cold stays open.
 
-The middle codes leave about 2 mV of offset without mismatch, which includes
-the unequal loads of q (15 fF) and qb (none). The trim removes it. The
-mismatch runs are those of the offset calibration in Section 5.
+The offset sigma is 6.0 mV by the kit's figures, within the budget of 6 mV
+but above the 5.5 mV aimed for, and the error sampler's threshold range at ss,
+1.14 V, -40 C (146.7 mV) is below 160 mV, where no row holds it.
 
 5. Offset calibration
 =====================
+
+This section describes the calibration runs on the previous cell (a 4u/0.13u
+input pair, a current trim and the threshold DAC in every slicer), and its
+figures are that cell's.
 
 The offset testbench runs the receiver's calibration on transistors with
 mismatch, one seed of the kit's statistical models a run, at tt. rx_front with
@@ -189,38 +259,3 @@ testbench's level would exceed the 1.5 mV budget at tt and slow. The design
 notes on the trim range at the calibration level, on the calibration switch's
 drop, on trim units gated from vref and on the calibration at the data level
 give the three attempts and their figures; the row stays open.
-
-6. Resolution at a known offset
-===============================
-
-The slicer testbench also times q with the timing slicer's input placed about
-the threshold that the middle-code ramp found. Two further runs of 4.1 ns
-alternate the input by +-1 mV and by +-10 mV about that threshold, and q is
-timed rising at clock edge 2 and falling at edge 3, after two edges that set
-the latch's history. The worse edge at each level is reported, and the
-regeneration time constant follows from the two, tau = (t1 - t10) / ln 10.
-The smallest input that reaches q within the 500 ps of evaluation at half
-rate is then 10 mV x exp((t10 - 500 ps) / tau). It is extrapolated below
-1 mV, where the ramp gives the threshold to 0.125 mV only. The following table
-gives the schematic figures of ``signoff sim signoff/biaxo.toml rx_slicer
---corner X``, with the slow corner also at -40 C, as a crossed-corner row
-sets it.
-
-==================== ====== ======== ======== ======== ===============
-Figure               Unit   tt       slow     fast     slow at -40 C
-==================== ====== ======== ======== ======== ===============
-clk_to_q_1mv_ps      ps     342.2    460.5    255.1    588.1
-clk_to_q_10mv_ps     ps     283.9    377.0    219.5    397.8
-regen_tau_ps         ps     25.3     36.3     15.5     82.6
-resolve_min_mv       mV     < 0.01   0.34     < 0.01   2.9
-==================== ====== ======== ======== ======== ===============
-
-At the slow corner the slicer resolves 1 mV in 460 ps, inside the 500 ps of
-evaluation, and by its time constant about 0.34 mV in time. At ss, 1.14 V and
--40 C the regeneration is more than twice as slow, 1 mV takes 588 ps, and the
-smallest input resolved in time is about 2.9 mV. The 10 mV figures are a few
-picoseconds below clk_to_q_ps of Section 3, which was taken about zero and so
-at 8 to 12 mV from the threshold. The two runs add about a quarter to the
-testbench's time points (at most 5 ps a step against 10 ps in the main run),
-and one pair of runs at tt on the shared machine took 57 CPU s against 41 s
-without them.
