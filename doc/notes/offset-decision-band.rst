@@ -47,13 +47,14 @@ to the middle. In data the threshold moves by half the band with the
 sampler's previous decision, for which the eye budget has no line.
 
 The residual probes now take two decisions at each level and bracket the
-band's middle (Section 5 of the slicer datasheet). A band wider than the
+band's middle (offset calibration datasheet, Section 3). A band wider than the
 inner probes at +-1.5 mV needs further probes at 4.5 and 8.5 mV, which add
 3.5 ns each. The slicer's resolution test alternates its input each cycle,
 which the band helps rather than hinders, so it does not show the band. A
 test at a constant input near the threshold would.
 
-On the final cells (isolated NOR latch) the band is much narrower. In the
+On the cells of commit 389aaeb (isolated NOR latch) the band is much
+narrower. In the
 20-seed run at tt, 23 of the 60 samplers still decided both ways at one
-probe level, and every bracket closed within the probes at 4.5 mV (Section
-5 of the slicer datasheet).
+probe level, and every bracket closed within the probes at 4.5 mV (offset
+calibration datasheet, Section 4).
