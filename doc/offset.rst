@@ -146,16 +146,15 @@ any corner, adds a second set of seeds at 1.14 V and 125 C to each run.
 The rows slicer_offset, offset_slow, offset_fast and offset_hot are met.
 The bench misses its budget of 1.5 CPU minutes a seed. The tt run took
 174 CPU s a seed on average (112 to 288 s) with more simulations than cores
-on the machine, and 13,941 Newton iterations a seed (18,872 at fast),
-which cost about 7 ms each with two runs on the machine (about 100 s a seed
-at tt). A tt run lasts
-45.4 ns of transient on average, of which the search takes 29.8 ns (13 to
-45 votes of 1 ns, one code a vote as the logic steps) and the probes about
-4 ns each.
+on the machine, and 13,941 Newton iterations a seed (18,872 at fast), which
+cost about 7 ms each with two runs on the machine (about 100 s a seed at
+tt). A tt run lasts 45.4 ns of transient on average, of which the search
+takes 29.8 ns (13 to 45 votes of 1 ns, one code a vote as the logic steps)
+and the probes about 4 ns each.
 
-On these cells 23 of the 60 samplers at tt (2 of 15 at slow) still
-had a split level, where nearly every sampler split on the first version,
-so most brackets close with the three inner probes. The widths above 3 mV belong to
+On these cells 23 of the 60 samplers at tt (2 of 15 at slow) still had a
+split level, where nearly every sampler split on the first version, so most
+brackets close with the three inner probes. The widths above 3 mV belong to
 samplers whose band or threshold needed a probe at 4.5 mV.
 
 .. figure:: img/offset_histogram.png
