@@ -173,9 +173,13 @@ stays open.
 At ss, 1.14 V and -40 C the trim reaches -22.0 and +21.4 mV (error sampler
 -22.5 and +21.8 mV) against 24 mV, with a mean step of 0.69 mV. The step
 follows the input pair's overdrive, and its spread of 1.75 to 1 from that
-crossing to ff, 1.14 V, 125 C leaves no step that meets both the 24 mV range
-at the cold crossing and the 1.5 mV limit at the hot one. The row
-rx_slicer_trim_range_cold stays open.
+crossing to ff, 1.14 V, 125 C leaves a window of about 2 % of the step between
+the 24 mV range at the cold crossing and the 1.5 mV limit at the hot one.
+With 100 fixed units a side (36 in the error sampler) both ends are met, but
+the regeneration nmos then weigh more in the offset and its sigma by the
+kit's figures rises to 6.1 mV. The attempts are in the design note on the
+trim range at ss, 1.14 V and -40 C, and the row rx_slicer_trim_range_cold
+stays open.
 
 The offset sigma is 6.0 mV by the kit's figures, within the budget of 6 mV
 but above the 5.5 mV aimed for, and the error sampler's threshold range at ss,
