@@ -177,7 +177,8 @@ crossing to ff, 1.14 V, 125 C leaves a window of about 2 % of the step between
 the 24 mV range at the cold crossing and the 1.5 mV limit at the hot one.
 With 100 fixed units a side (36 in the error sampler) both ends are met, but
 the regeneration nmos then weigh more in the offset and its sigma by the
-kit's figures rises to 6.1 mV. The attempts are in the design note on the
+kit's figures rises to 6.1 mV (6.01 mV with the fixed units in instances of
+two and the regeneration pmos 0.16 um long). The attempts are in the design note on the
 trim range at ss, 1.14 V and -40 C, and the row rx_slicer_trim_range_cold
 stays open.
 

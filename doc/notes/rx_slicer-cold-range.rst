@@ -36,7 +36,7 @@ Step  Change                                        Sigma by the kit
 1a    100 fixed units a side in 10 instances of 10  6.1 mV
       (data), 36 in 6 of 6 (error sampler)
 1b    96 a side in 48 instances of 2 (data), 32 in  6.0 mV
-      16 of 2 (error), xm3 and xm4 7u/0.2u
+      16 of 2 (error), xm3 and xm4 7u/0.2u          (5.99)
 1c    as 1a in instances of 2, xm5 and xm6 pmos     6.0 mV (6.01)
       3u/0.16u
 ===== ============================================= ==================
@@ -68,7 +68,8 @@ with ``--corner slow --at vdd=1.14 --at temp=-40`` and ``--corner fast --at
 vdd=1.14 --at temp=125``, except the cold figure of 1b, which is ngspice on
 the deck that signoff wrote for that crossing with the 1b cells. 1b ran hot
 with its fixed units in instances of 6, which is the same circuit without
-mismatch. All are schematic. A dash marks a run not made.
+mismatch. The slow figures of 1c are ngspice on the deck that signoff wrote
+for slow with the 1c cells. All are schematic. A dash marks a run not made.
 
 =================== ======== ======= ======= ======= ======= =======
 Figure (mV, ps)     Step     tt      slow    fast    ss cold ff hot
@@ -76,48 +77,49 @@ Figure (mV, ps)     Step     tt      slow    fast    ss cold ff hot
 trim_lsb_mv         0        1.007   0.928   1.145   0.690   1.211
                     1a       1.145   1.056   1.300   0.780   1.385
                     1b       -       -       -       0.784   1.401
-                    1c       -       -       -       @lsb    1.385
+                    1c       -       1.056   -       0.778   1.385
 trim_step_max_mv    0        1.066   0.972   1.219   0.695   1.313
                     1a       1.160   1.160   1.406   0.785   1.441
                     1b       -       -       -       0.844   1.500
-                    1c       -       -       -       @max    1.441
+                    1c       -       1.066   -       0.844   1.441
 trim_step_min_mv    0        0.938   0.928   1.066   0.656   1.160
                     1a       1.125   0.938   1.160   0.656   1.385
                     1b       -       -       -       0.750   1.401
-                    1c       -       -       -       @min    1.385
+                    1c       -       1.031   -       0.750   1.385
 trim_range_mv       0        31.2    28.8    35.6    21.4    37.6
                     1a       35.5    32.8    40.4    24.2    42.9
                     1b       -       -       -       24.3    43.5
-                    1c       -       -       -       @rng    42.9
+                    1c       -       32.7    -       24.1    42.9
 err_trim_lsb_mv     0        1.040   0.946   1.202   0.703   1.275
                     1a       1.199   1.087   1.379   0.799   1.483
                     1b       -       -       -       0.805   1.501
-                    1c       -       -       -       @elsb   1.483
+                    1c       -       1.089   -       0.799   1.483
 err_trim_range_mv   0        32.3    29.3    37.3    21.8    39.6
                     1a       37.2    33.7    42.8    24.8    46.1
                     1b       -       -       -       24.9    46.7
-                    1c       -       -       -       @erng   46.0
+                    1c       -       33.8    -       24.9    46.0
 thr_range_mv        0        227.2   240.7   228.7   146.7   327.5
                     1a       209.1   221.1   205.0   131.0   301.6
+                    1c       -       222.1   -       131.0   302.8
 clk_to_q_10mv_ps    0        255.3   369.5   185.3   357.8   254.7
                     1a       252.0   363.2   181.9   357.0   248.1
                     1b       -       -       -       362.0   -
-                    1c       -       -       -       @ckq    253.1
+                    1c       -       373.5   -       365.5   253.1
 regen_tau_ps        0        26.1    42.7    16.4    58.5    21.2
                     1a       26.3    43.0    16.4    56.4    22.2
-                    1c       -       -       -       -       36.0
+                    1c       -       45.8    -       60.8    36.0
 =================== ======== ======= ======= ======= ======= =======
 
 1a meets both ends of the trim and every other trim row, with clock-to-q
 363.2 ps at slow, but its offset sigma is 6.1 mV. 1b holds the sigma and
 misses the step at ff, 1.14 V, 125 C, where the step from code 32 to 33 is
 1.5000 mV against at most 1.5 mV and the error sampler's mean step 1.501 mV.
-1c meets both ends with the sigma at 6.01 mV, and its longer pmos raise the
-regeneration time constant at the hot crossing from 22 to 36 ps. Its clock-to-q
-at slow was not run. The window between the two ends is about 2 % of the
-step, under a third of the testbench's 0.094 mV resolution at the hot
-crossing, and no version both meets it and holds the sigma, so the cells are
-as before.
+1c meets both ends and the clock-to-q row (373.5 ps at slow against 377 ps)
+with the sigma at 6.01 mV, and its longer pmos raise the regeneration time
+constant at the hot crossing from 22 to 36 ps. It was not run at tt and
+fast. The window between the two ends is about 2 % of the step, under a third
+of the testbench's 0.094 mV resolution at the hot crossing, and no version
+both meets it and holds the sigma, so the cells are as before.
 
 Three routes were not tried. The regeneration nmos could be made longer
 rather than wider (their length adds no junction on p, but their channel on
