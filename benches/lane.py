@@ -179,14 +179,19 @@ def receiver(codes):
             f"xrxfront pad_v_rx vref {' '.join(vcode)} cal vdd 0 rx_front",
             "rcal cal 0 1",
             f"xrxclk ck_fwd rst_rx {' '.join(duty)} cks cksb ck500r ck250r vdd 0 rx_clk"]
-    for name, clock, threshold in (("even", "cks", 64), ("odd", "cksb", 64),
-                                   ("err", "cks", codes["threshold"])):
+    # data samplers without a threshold DAC, the error sampler with its own
+    for name, clock in (("even", "cks"), ("odd", "cksb"), ("err", "cks")):
         trim, tied = code_pins(f"{name}tr", codes[f"trim_{name}"], 6)
         lines += tied
-        thr, tied = code_pins(f"{name}th", threshold, 7)
-        lines += tied
-        body.append(f"xsl{name} pad_v_rx vref {clock} {' '.join(trim)} {' '.join(thr)} "
-                    f"q{name} q{name}b vdd 0 rx_slicer")
+        pins = trim
+        cell = "rx_slicer_data"
+        if name == "err":
+            thr, tied = code_pins(f"{name}th", codes["threshold"], 7)
+            lines += tied
+            pins = trim + thr
+            cell = "rx_slicer"
+        body.append(f"xsl{name} pad_v_rx vref {clock} {' '.join(pins)} "
+                    f"q{name} q{name}b vdd 0 {cell}")
     rd = " ".join(f"rd{k}" for k in range(8))
     re = " ".join(f"re{k}" for k in range(4))
     body.append(f"xrxdes qeven qodd qerr cks cksb ck500r ck250r rst_rx {rd} {re} vdd 0 rx_des")

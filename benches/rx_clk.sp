@@ -36,19 +36,20 @@ vdu5    du5     0 {vdd}
 * ------------------------------------------------------------------------------
 xdut ck_in rst du0 du1 du2 du3 du4 du5 cks cksb ck500 ck250 vdd 0 rx_clk
 
-* Slicers on their clocks, even and error on cks and odd on cksb, with every
-* trim and threshold code at its middle. Their inputs sit at the pad's mean
-* level with 4 mV between them, so that each decision is a small one. They
-* have their own supply, so that vdd carries rx_clk's current alone.
+* Samplers on their clocks, the even data slicer and the error sampler on
+* cks and the odd data slicer on cksb, with every trim and threshold code at
+* its middle. Their inputs sit at the pad's mean level with 4 mV between
+* them, so that each decision is a small one. They have their own supply, so
+* that vdd carries rx_clk's current alone.
 .param cm = {vdd - 0.15}
 vinp    inp_src 0 {cm + 0.002}
 vinn    inn_src 0 {cm - 0.002}
 rinp    inp_src inp 25
 rinn    inn_src inn 25
 vhi     hi      0 {vdd}
-xsle inp inn cks  0 0 0 0 0 hi 0 0 0 0 0 0 hi qe qeb vdd_sl 0 rx_slicer
+xsle inp inn cks  0 0 0 0 0 hi qe qeb vdd_sl 0 rx_slicer_data
 xslr inp inn cks  0 0 0 0 0 hi 0 0 0 0 0 0 hi qr qrb vdd_sl 0 rx_slicer
-xslo inp inn cksb 0 0 0 0 0 hi 0 0 0 0 0 0 hi qo qob vdd_sl 0 rx_slicer
+xslo inp inn cksb 0 0 0 0 0 hi qo qob vdd_sl 0 rx_slicer_data
 
 * The duty detector's cell is built beside this one, so its clock inputs
 * are 5 fF each here.

@@ -1,4 +1,4 @@
-Biaxo RX deserialiser: rx_des behind rx_clk and three rx_slicer cells
+Biaxo RX deserialiser: rx_des behind rx_clk, two data slicers and the error sampler
 
 * ==============================================================================
 * rx_des.sp  deserialiser words and capture margins
@@ -118,9 +118,9 @@ rerr    err_src erri 25
 rref    vref_src vref 25
 vhi     hi 0 {vdd}
 
-* trims at 32 and thresholds at 64, no trim units on
-xsle pad  vref cks  0 0 0 0 0 hi 0 0 0 0 0 0 hi de qeb vdd_sl 0 rx_slicer
-xslo pad  vref cksb 0 0 0 0 0 hi 0 0 0 0 0 0 hi do qob vdd_sl 0 rx_slicer
+* trims at 32 and the threshold at 64, no trim units on
+xsle pad  vref cks  0 0 0 0 0 hi de qeb vdd_sl 0 rx_slicer_data
+xslo pad  vref cksb 0 0 0 0 0 hi do qob vdd_sl 0 rx_slicer_data
 xslr erri vref cks  0 0 0 0 0 hi 0 0 0 0 0 0 hi e  qrb vdd_sl 0 rx_slicer
 
 * wire from the slicers

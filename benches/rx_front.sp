@@ -30,15 +30,15 @@ xdut   pad vref c0 c1 c2 c3 c4 cal vdd 0 rx_front
 * ------------------------------------------------------------------------------
 * Clocked load
 * ------------------------------------------------------------------------------
-* Even and error slicers on cks, odd on cksb, inn on vref as in the receiver.
-* Each q carries a 5 fF flop and 10 fF of wire.
+* Even data slicer and error sampler on cks, odd data slicer on cksb, inn on
+* vref as in the receiver. Each q carries a 5 fF flop and 10 fF of wire.
 vcks  cks_src  0 pulse(0 {vdd} 0.2n 40p 40p 460p 1n)
 vcksb cksb_src 0 pulse({vdd} 0 0.2n 40p 40p 460p 1n)
 rcks  cks_src  cks  100
 rcksb cksb_src cksb 100
 vmid  mid 0 {vdd}
-xeven  pad vref cks  0 0 0 0 0 mid 0 0 0 0 0 0 mid qe  qeb vdd 0 rx_slicer
-xodd   pad vref cksb 0 0 0 0 0 mid 0 0 0 0 0 0 mid qo  qob vdd 0 rx_slicer
+xeven  pad vref cks  0 0 0 0 0 mid qe  qeb vdd 0 rx_slicer_data
+xodd   pad vref cksb 0 0 0 0 0 mid qo  qob vdd 0 rx_slicer_data
 xerror pad vref cks  0 0 0 0 0 mid 0 0 0 0 0 0 mid qx  qxb vdd 0 rx_slicer
 cqe  qe  0 15f
 cqo  qo  0 15f

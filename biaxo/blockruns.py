@@ -224,9 +224,13 @@ def front_figures(run):
 # ------------------------------------------------------------------------------
 SLICER_CYCLES = 24
 SLICER_START = 1e-9
+# The data samplers are rx_slicer_data, and the error sampler, with its
+# threshold DAC, is rx_slicer. A threshold code of None marks a data slicer.
 # name: trim code, threshold code, input ramp from, to (V)
-RAMPS = {"mid": (32, 64, -8e-3, 8e-3), "trim0": (0, 64, -60e-3, -10e-3),
-         "trim63": (63, 64, 10e-3, 60e-3), "thr127": (32, 127, 120e-3, 260e-3)}
+RAMPS = {"mid": (32, None, -8e-3, 8e-3), "trim0": (0, None, -60e-3, -10e-3),
+         "trim63": (63, None, 10e-3, 60e-3),
+         "err_mid": (32, 64, -8e-3, 8e-3), "err_trim0": (0, 64, -60e-3, -10e-3),
+         "err_trim63": (63, 64, 10e-3, 60e-3), "thr127": (32, 127, 120e-3, 260e-3)}
 # Input steps sweep past the clock edge. A step from -3a to +a is seen only
 # when a quarter or less of the slicer's weighting lies before it, and one
 # from -a to +3a when three quarters or less do.
@@ -238,11 +242,14 @@ def slicer_edge(cycle):
     return SLICER_START + cycle * model.PERIOD
 
 
-def slicer_pins(name, trim, threshold):
+def slicer_pins(name, trim, threshold=None, inputs=None, supply="vdd"):
+    """A data slicer (rx_slicer_data) without a threshold code, else the error sampler."""
+    inputs = inputs or f"{name}_ip {name}_in {name}_ck"
     trims = " ".join("vdd_b" if (trim >> k) & 1 else "0" for k in range(6))
+    if threshold is None:
+        return f"x{name} {inputs} {trims} q{name} qb{name} {supply} 0 rx_slicer_data"
     thresholds = " ".join("vdd_b" if (threshold >> k) & 1 else "0" for k in range(7))
-    return (f"x{name} {name}_ip {name}_in {name}_ck {trims} {thresholds} q{name} qb{name} "
-            f"vdd 0 rx_slicer")
+    return f"x{name} {inputs} {trims} {thresholds} q{name} qb{name} {supply} 0 rx_slicer"
 
 
 def slicer_input(name, points, common):
@@ -271,7 +278,7 @@ def slicer_deck(vdd):
             points += [(step - 5e-12, before), (step + 5e-12, after),
                        (edge + 600e-12, after), (edge + 620e-12, before)]
         body += slicer_input(name, points, common)
-        body += [f"r{name}ck ck_src {name}_ck 100", slicer_pins(name, 32, 64),
+        body += [f"r{name}ck ck_src {name}_ck 100", slicer_pins(name, 32),
                  f"cq{name} q{name} 0 15f"]
     vectors = ["v(mid_ck)"] + [f"v(q{name})" for name in list(RAMPS) + list(APERTURES)]
     control = [f"tran 2p {stop * 1e9:.4f}n 0 10p", f"wrdata slicer.txt {' '.join(vectors)}"]
@@ -321,7 +328,8 @@ def slicer_figures(folder, vdd):
     return {"slicer_offset_mv": thresholds["mid"] * 1e3,
             "trim_step_mv": (thresholds["trim63"] - thresholds["trim0"]) / 63 * 1e3,
             "trim_low_mv": thresholds["trim0"] * 1e3, "trim_high_mv": thresholds["trim63"] * 1e3,
-            "threshold_step_mv": (thresholds["thr127"] - thresholds["mid"]) / 63 * 1e3,
+            "err_trim_step_mv": (thresholds["err_trim63"] - thresholds["err_trim0"]) / 63 * 1e3,
+            "threshold_step_mv": (thresholds["thr127"] - thresholds["err_mid"]) / 63 * 1e3,
             "aperture_delay_ps": (instants["quarter"] + instants["three_quarters"]) / 2 * 1e12,
             "aperture_width_ps": (instants["three_quarters"] - instants["quarter"]) * 1e12}
 
@@ -342,7 +350,7 @@ def noise_deck(vdd):
         f"vck n_ck 0 dc {NOISE_CLOCK_V[0]}",
         f"vip n_sp 0 dc {common:.4f} ac 1", f"vin n_sn 0 dc {common:.4f}",
         "rip n_sp n_ip 25", "rin n_sn n_in 25",
-        slicer_pins("n", 32, 64), "cqn qn 0 15f",
+        slicer_pins("n", 32), "cqn qn 0 15f",
         # a symmetric first guess keeps Newton off a latched state
         f".nodeset v(xn.op)={vdd:.3f} v(xn.on)={vdd:.3f}"]
     control = []
@@ -392,6 +400,30 @@ CLOCK_START = 1e-9
 CLOCK_EDGE = 50e-12
 
 
+# the rx_clk testbench's other loads on cks and cksb: duty detector 5 fF,
+# rx_des clock buffer 3 fF and wire 10 fF
+CLOCK_OTHER_FF = 18
+CLOCK_SLICER_INPUT_V = 4e-3
+
+
+def clock_load(vdd):
+    """Even and error samplers on cks and odd on cksb, as in the rx_clk testbench.
+
+    Their inputs sit at the pad's mean level 4 mV apart, so that every
+    decision is a small one, and they draw from the bench supply.
+    """
+    common = vdd - PAD_BELOW_VDD
+    lines = ["* samplers on their clocks, trims at 32 and the threshold at 64",
+             f"vslp sl_sp 0 dc {common + CLOCK_SLICER_INPUT_V / 2:.4f}",
+             f"vsln sl_sn 0 dc {common - CLOCK_SLICER_INPUT_V / 2:.4f}",
+             "rslp sl_sp sl_ip 25", "rsln sl_sn sl_in 25"]
+    for name, clock, threshold in (("even", "cks", None), ("err", "cks", 64), ("odd", "cksb", None)):
+        lines.append(slicer_pins(name, 32, threshold, f"sl_ip sl_in {clock}", "vdd_b"))
+    lines += ["* duty detector, deserialiser and wire on each clock",
+              f"ccks cks 0 {CLOCK_OTHER_FF}f", f"ccksb cksb 0 {CLOCK_OTHER_FF}f"]
+    return lines
+
+
 def clock_deck(vdd):
     """rx_clk with its dividers held in reset, the forwarded clock through 100 ohm."""
     body = supplies(vdd)
@@ -413,9 +445,8 @@ def clock_deck(vdd):
     body += [f"vdu{bit} du{bit} 0 {pwl(codes[bit][1:] if len(codes[bit]) > 1 else codes[bit])}"
              for bit in range(6)]
     body += [f"xclk ck_fwd rst {' '.join(f'du{bit}' for bit in range(6))} cks cksb ck500 ck250 "
-             "vdd 0 rx_clk",
-             "* slicers, duty detector, deserialiser and wire on each clock",
-             "ccks cks 0 90f", "ccksb cksb 0 51f"]
+             "vdd 0 rx_clk"]
+    body += clock_load(vdd)
     control = [f"tran 2p {stop * 1e9:.4f}n 0 10p", "wrdata clock.txt v(cks) v(cksb)"]
     return body, control
 
@@ -573,8 +604,9 @@ def measure(folder, header, netlist, vdd, corner, workers=1, command=None):
             "termination_ohm": front["termination_ohm"],
             "vref_below_vdd_mv": _rounded(front["vref_below_vdd_mv"], 3),
             **{name: slicer[name] for name in ("slicer_offset_mv", "trim_step_mv",
-                                               "threshold_step_mv", "aperture_delay_ps",
-                                               "aperture_width_ps", "trim_low_mv", "trim_high_mv")},
+                                               "err_trim_step_mv", "threshold_step_mv",
+                                               "aperture_delay_ps", "aperture_width_ps",
+                                               "trim_low_mv", "trim_high_mv")},
             **noise,
             "duty_pct": clock["duty_pct"],
             "delay_ps": clock["delay_ps"],

@@ -99,13 +99,17 @@ def clock_path(vdd):
              f"vinn in_sn 0 dc {common - SLICER_INPUT_V / 2:.4f}",
              "rinp in_sp in_p 25", "rinn in_sn in_n 25"]
 
-    # even and error slicers on cks, odd on cksb
+    # even and odd data slicers, the error sampler with its threshold DAC
     for name, clock in (("even", "cks"), ("err", "cks"), ("odd", "cksb")):
-        trim, tied = spice.code_pins(f"{name}tr", SLICER_TRIM, 6)
-        threshold, tied_threshold = spice.code_pins(f"{name}th", SLICER_THRESHOLD, 7)
-        lines += tied + tied_threshold
-        lines += [f"xsl{name} in_p in_n {clock} {' '.join(trim)} {' '.join(threshold)} "
-                  f"q{name} q{name}b vdd 0 rx_slicer",
+        pins, tied = spice.code_pins(f"{name}tr", SLICER_TRIM, 6)
+        lines += tied
+        cell = "rx_slicer_data"
+        if name == "err":
+            threshold, tied = spice.code_pins(f"{name}th", SLICER_THRESHOLD, 7)
+            lines += tied
+            pins = pins + threshold
+            cell = "rx_slicer"
+        lines += [f"xsl{name} in_p in_n {clock} {' '.join(pins)} q{name} q{name}b vdd 0 {cell}",
                   f"cq{name} q{name} 0 5f"]
 
     lines += ["* duty detector at the slicer pins, inputs straight",

@@ -154,6 +154,12 @@ def validate(params):
     for name in ("termination_ohm", "trim_step_mv", "threshold_step_mv", "aperture_width_ps"):
         if receiver[name] <= 0:
             raise ParameterError(f"receiver.{name} must be positive")
+    # The error sampler's own trim step came with the data variant of the
+    # slicer. A set without it gives the error sampler the data step.
+    if "err_trim_step_mv" in receiver:
+        _check(receiver, {"err_trim_step_mv": float}, "receiver")
+        if receiver["err_trim_step_mv"] <= 0:
+            raise ParameterError("receiver.err_trim_step_mv must be positive")
     if receiver["noise_mv_rms"] < 0:
         raise ParameterError("receiver.noise_mv_rms must not be negative")
     return params
@@ -331,11 +337,17 @@ class Slice:
         weight = abs(duty_in - 50) / 8
         return (base + weight * float(np.interp(code, other_codes, difference))) * 1e-12
 
+    def trim_step_mv(self, sampler):
+        """Offset trim step of a sampler, the error sampler's own where the set has it."""
+        if sampler == "err":
+            return self.receiver.get("err_trim_step_mv", self.receiver["trim_step_mv"])
+        return self.receiver["trim_step_mv"]
+
     def threshold_v(self, sampler, codes, offsets=None):
         """Slicer threshold at its input (pad minus vref)."""
         receiver = self.receiver
         offset = receiver["slicer_offset_mv"] if offsets is None else offsets[sampler]
-        volts = offset + (codes[f"trim_{sampler}"] - 32) * receiver["trim_step_mv"]
+        volts = offset + (codes[f"trim_{sampler}"] - 32) * self.trim_step_mv(sampler)
         if sampler == "err":
             volts += (codes["threshold"] - 64) * receiver["threshold_step_mv"]
         return volts * 1e-3

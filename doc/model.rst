@@ -70,7 +70,12 @@ with I_mean = (I_main + 5 x 63 u) / 2 on each line. A sampler decides 1 when
    v_in + n > offset + (trim - 32) x trim step [+ (threshold - 64) x threshold step]
 
 where the bracket belongs to the error sampler and n is Gaussian noise of the
-stated rms. With the calibration switch closed the input is zero.
+stated rms. With the calibration switch closed the input is zero. The even
+and odd samplers are the data slicer (rx_slicer_data), and the offset, the
+trim step, the aperture and the noise are its own. The error sampler is
+rx_slicer, with the threshold DAC, and takes its own trim step
+(err_trim_step_mv). A parameter set written before the data slicer gives the
+error sampler the data step.
 
 The even and error samplers take bit k at
 
@@ -145,14 +150,19 @@ tail       tx_bias and tx_driver with d at 1, operating points at trim codes    
            0, 8, 16, 24, 31, 32, 40, 48, 56, 63 (interpolated between), 1 mA    resistance, each tap's unit
            into rep, each tap's data raised alone
 front      rx_front at every vref code                                          vref against vdd, termination
-slicer     six rx_slicer on one clock through 100 ohm, inputs through 25 ohm    offset, trim step and ends, threshold
-           a leg at vdd - 0.15 V: ramps over 24 cycles at trim 32, 0, 63 and    step, aperture delay and width
-           threshold 127; input steps swept past the clock edge in 5 ps steps
-noise      rx_slicer held as a preamplifier by a DC clock (0.40 to 0.70 V),     input noise density at 1 GHz, taken over
-           .noise at each level, SPARSE solver                                  1 / (2 x aperture width)
-clock      rx_clk with its dividers in reset, 90 and 51 fF on cks and cksb,     duty at the slicer pins against the code
-           forwarded clock through 100 ohm at 50 % (codes 0 to 63), 42 %        at each input duty, delay from the
-           and 58 % (codes near their corrections)                              source's mid-swing to cks
+slicer     five rx_slicer_data and four rx_slicer on one clock through 100      data slicer: offset, trim step and ends,
+           ohm, inputs through 25 ohm a leg at vdd - 0.15 V: ramps over 24      aperture delay and width; error sampler:
+           cycles at trim 32, 0, 63 on each cell and at threshold 127 on        trim step, threshold step from its own
+           rx_slicer; input steps swept past the clock edge in 5 ps steps       middle code
+           on rx_slicer_data
+noise      rx_slicer_data held as a preamplifier by a DC clock (0.40 to 0.70    input noise density at 1 GHz, taken over
+           V), .noise at each level, SPARSE solver                              1 / (2 x aperture width)
+clock      rx_clk with its dividers in reset, cks loaded by an rx_slicer_data   duty at the slicer pins against the code
+           and an rx_slicer and cksb by an rx_slicer_data (inputs 4 mV apart    at each input duty, delay from the
+           at the pad's mean), and 18 fF on each for the duty detector,         source's mid-swing to cks
+           rx_des and wire, as in the rx_clk testbench; forwarded clock
+           through 100 ohm at 50 % (codes 0 to 63), 42 % and 58 % (codes near
+           their corrections)
 =========  ===================================================================  ==========================================
 
 The clock run gives the delay at every code for 50 % input, and at the three
@@ -183,7 +193,7 @@ printed with its figures (model.noise_mv_rms, model.jitter_ps_rms).
 ==============================  ========================================================  =========================
 Quantity                        Source                                                    Value
 ==============================  ========================================================  =========================
-Sampler input noise (rms)       .noise of rx_slicer, white density over 1/(2 aperture)    per corner, Section 5
+Sampler input noise (rms)       .noise of rx_slicer_data, white over 1/(2 aperture)       per corner, Section 5
 Comparator noise (rms)          taken equal to the sampler's                              per corner
 Sampling jitter against data    assumed, not simulated                                    2.0 ps rms, Gaussian
 Error rate read from the eye    assumed target                                            1e-12

@@ -346,6 +346,38 @@ def test_error_sampler_threshold_direction(params):
     assert low == [1] * 4 and high == [0] * 4
 
 
+def test_error_sampler_takes_its_own_trim_step(params):
+    own = copy.deepcopy(params)
+    own["receiver"]["err_trim_step_mv"] = 2.5 * params["receiver"]["trim_step_mv"]
+    model.validate(own)
+    step = params["receiver"]["trim_step_mv"]
+    base = model.Slice(own)
+    codes = dict(CODES, trim_even=40, trim_odd=24, trim_err=40)
+    zero = dict(CODES, trim_even=32, trim_odd=32, trim_err=32)
+    offsets = {"even": 0.0, "odd": 0.0, "err": 0.0}
+    assert base.threshold_v("even", codes, offsets) == pytest.approx(8 * step * 1e-3)
+    assert base.threshold_v("odd", codes, offsets) == pytest.approx(-8 * step * 1e-3)
+    assert (base.threshold_v("err", codes) - base.threshold_v("err", zero)
+            == pytest.approx(8 * 2.5 * step * 1e-3))
+    # the threshold DAC adds on the error sampler alone
+    raised = dict(codes, threshold=74)
+    assert (base.threshold_v("err", raised) - base.threshold_v("err", codes)
+            == pytest.approx(10 * params["receiver"]["threshold_step_mv"] * 1e-3))
+    assert base.threshold_v("even", raised) == base.threshold_v("even", codes)
+    # a set without the error sampler's step gives it the data step
+    plain = model.Slice(params)
+    assert (plain.threshold_v("err", codes) - plain.threshold_v("err", zero)
+            == pytest.approx(8 * step * 1e-3))
+
+
+@pytest.mark.parametrize("value", [0.0, -0.9, "0.9 mV", float("inf"), True])
+def test_error_sampler_trim_step_is_checked(params, value):
+    broken = copy.deepcopy(params)
+    broken["receiver"]["err_trim_step_mv"] = value
+    with pytest.raises(model.ParameterError, match="err_trim_step_mv"):
+        model.validate(broken)
+
+
 def test_bad_codes_fail(params):
     lane = model.Lane(params)
     bits = [0] * 8
@@ -594,6 +626,102 @@ def test_switch_point_midway_and_through_a_dither():
     for bits in ([0] * 12, [0] + [1] * 11, [0] * 6 + [1, 0, 1, 0, 1, 0]):
         with pytest.raises(spice.SpiceError):
             blockruns.switch_point(np.array(bits), values, "x")
+
+
+# ramp: index of the last cycle below its threshold
+KNOWN_SWITCH = {"mid": 9, "trim0": 14, "trim63": 6, "err_mid": 16, "err_trim0": 5,
+                "err_trim63": 19, "thr127": 12}
+# aperture: index of the first step swept past unseen
+KNOWN_UNSEEN = {"quarter": 4, "three_quarters": 7}
+
+
+def slicer_wave(path, switch=KNOWN_SWITCH, unseen=KNOWN_UNSEEN, vdd=1.2):
+    """slicer.txt of a slicer deck whose samplers switch at known cycles."""
+    cycles = blockruns.SLICER_CYCLES
+    edges = np.array([blockruns.slicer_edge(cycle) for cycle in range(cycles)])
+    t = np.arange(0, blockruns.slicer_edge(cycles), 1e-12)
+    # 40 ps edges through vdd/2 at the nominal instants
+    corners = [(0.0, 0.0)]
+    for edge in edges:
+        corners += [(edge - 20e-12, 0.0), (edge + 20e-12, vdd), (edge + 460e-12, vdd),
+                    (edge + 500e-12, 0.0)]
+    clock = np.interp(t, *zip(*corners))
+    columns = [t, clock]
+    names = list(blockruns.RAMPS) + list(blockruns.APERTURES)
+    for name in names:
+        if name in switch:
+            bits = (np.arange(cycles) > switch[name]).astype(int)
+        else:
+            bits = (np.arange(cycles) < unseen[name]).astype(int)
+        q = np.zeros(len(t))
+        for edge, bit in zip(edges, bits):
+            q = np.where((t > edge + 100e-12) & (t < edge + 950e-12), vdd * bit, q)
+        columns.append(q)
+    header = "time v(mid_ck) " + " ".join(f"v(q{name})" for name in names)
+    np.savetxt(path / "slicer.txt", np.column_stack(columns), header=header, comments="")
+
+
+def ramp_switch(name, switch=KNOWN_SWITCH):
+    """Input midway between the last cycle below the threshold and the first above."""
+    trim, threshold, low, high = blockruns.RAMPS[name]
+    cycle = switch[name] + 0.5
+    return low + (high - low) * cycle * model.PERIOD / (
+        blockruns.slicer_edge(blockruns.SLICER_CYCLES) - blockruns.SLICER_START)
+
+
+def test_slicer_figures_take_each_figure_from_its_own_sampler(tmp_path):
+    slicer_wave(tmp_path)
+    figures = blockruns.slicer_figures(tmp_path, 1.2)
+    assert figures["slicer_offset_mv"] == pytest.approx(ramp_switch("mid") * 1e3)
+    assert figures["trim_step_mv"] == pytest.approx(
+        (ramp_switch("trim63") - ramp_switch("trim0")) / 63 * 1e3)
+    assert figures["err_trim_step_mv"] == pytest.approx(
+        (ramp_switch("err_trim63") - ramp_switch("err_trim0")) / 63 * 1e3)
+    assert figures["threshold_step_mv"] == pytest.approx(
+        (ramp_switch("thr127") - ramp_switch("err_mid")) / 63 * 1e3)
+    # steps at -30 + 5k ps: the quarter point lies between -15 and -10 ps,
+    # the three-quarter point between 0 and 5 ps
+    assert figures["aperture_delay_ps"] == pytest.approx(-5.0)
+    assert figures["aperture_width_ps"] == pytest.approx(15.0)
+
+    # the data and the error ramps swapped give other figures
+    swapped = dict(KNOWN_SWITCH, trim0=KNOWN_SWITCH["err_trim0"], err_trim0=KNOWN_SWITCH["trim0"],
+                   mid=KNOWN_SWITCH["err_mid"], err_mid=KNOWN_SWITCH["mid"])
+    slicer_wave(tmp_path, swapped)
+    other = blockruns.slicer_figures(tmp_path, 1.2)
+    for name in ("slicer_offset_mv", "trim_step_mv", "err_trim_step_mv", "threshold_step_mv"):
+        assert other[name] != pytest.approx(figures[name], abs=0.05)
+
+
+def test_slicer_figures_fail_on_a_sampler_that_never_switches(tmp_path):
+    slicer_wave(tmp_path, dict(KNOWN_SWITCH, err_trim63=blockruns.SLICER_CYCLES))
+    with pytest.raises(spice.SpiceError, match="err_trim63"):
+        blockruns.slicer_figures(tmp_path, 1.2)
+    (tmp_path / "slicer.txt").write_text("time v(mid_ck)\n0 0\n")
+    with pytest.raises((spice.SpiceError, ValueError)):
+        blockruns.slicer_figures(tmp_path, 1.2)
+
+
+def test_data_samplers_are_the_data_variant():
+    body, _, _ = blockruns.slicer_deck(1.2)
+    cells = {line.split()[0]: line.split()[-1] for line in body if line.startswith("x")}
+    for name, (trim, threshold, low, high) in blockruns.RAMPS.items():
+        assert cells[f"x{name}"] == ("rx_slicer_data" if threshold is None else "rx_slicer")
+    assert cells["xthr127"] == "rx_slicer" and cells["xerr_mid"] == "rx_slicer"
+    assert cells["xmid"] == cells["xtrim0"] == cells["xquarter"] == "rx_slicer_data"
+    data = next(line for line in body if line.startswith("xmid ")).split()
+    error = next(line for line in body if line.startswith("xthr127 ")).split()
+    # inp inn ck, 6 trim pins, q qb vdd vss, and 7 threshold pins on the error sampler
+    assert len(data) == 1 + 3 + 6 + 4 + 1 and len(error) == 1 + 3 + 6 + 7 + 4 + 1
+
+
+def test_clock_deck_loads_the_clocks_with_samplers():
+    body, _ = blockruns.clock_deck(1.2)
+    samplers = [line.split() for line in body if line.startswith("x") and "rx_slicer" in line]
+    clocks = sorted((words[3], words[-1]) for words in samplers)
+    assert clocks == [("cks", "rx_slicer"), ("cks", "rx_slicer_data"), ("cksb", "rx_slicer_data")]
+    capacitors = {line.split()[1]: line.split()[3] for line in body if line.startswith("c")}
+    assert capacitors == {"cks": "18f", "cksb": "18f"}
 
 
 def test_echoed_lines_and_their_faults():
