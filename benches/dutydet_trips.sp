@@ -33,9 +33,17 @@ bshift  shift   0 v = {s0} + {rate}*time*1e9
 xdrs    ks      cks  vbench 0 rx_dutydet_inv wn=5u wp=16u
 xdrb    kb      cksb vbench 0 rx_dutydet_inv wn=3u wp=9.6u
 
-* slicer ck pins of 36 fF each, rx_des 3 fF and wire 10 fF on cks
-ccks    cks     0 85f
-ccksb   cksb    0 46f
+* Samplers on the pins as in the receiver: the even data slicer and the
+* error sampler on cks, the odd data slicer on cksb, codes at their middle,
+* inputs 4 mV apart at the pad's mean level. They draw from vbench.
+vslp    sl_p    0 {vdd - 0.148}
+vsln    sl_n    0 {vdd - 0.152}
+xsle    sl_p sl_n cks  0 0 0 0 0 vbench qe qeb vbench 0 rx_slicer_data
+xslr    sl_p sl_n cks  0 0 0 0 0 vbench 0 0 0 0 0 0 vbench qr qrb vbench 0 rx_slicer
+xslo    sl_p sl_n cksb 0 0 0 0 0 vbench qo qob vbench 0 rx_slicer_data
+* cks: rx_des 3 fF and wire 10 fF; cksb: wire 10 fF
+ccks    cks     0 13f
+ccksb   cksb    0 10f
 
 * ck250 at 250 MHz, rising 0.25 ns after cks as rx_clk's divider gives it
 vkc     kc      0 pulse({vdd} 0 {0.88n - tin/2} {tin} {tin} {2n - tin} 4n)

@@ -28,13 +28,17 @@ vkb     kb      0 pulse({vdd} 0 {0.13n + s_src*1p - tin/2} {tin} {tin} {0.5n - t
 xdrs    ks      cks  vbench 0 rx_dutydet_inv wn=5u wp=16u
 xdrb    kb      cksb vbench 0 rx_dutydet_inv wn=3u wp=9.6u
 
-* Each slicer ck pin is 36 fF, the charge that one rx_slicer ck pin takes on
-* a clock edge at tt, as in the rx_clk testbench. The detector is the device
-* itself.
-* cks: even and error slicers 2 x 36 fF, rx_des 3 fF, wire 10 fF
-ccks    cks     0 85f
-* cksb: odd slicer 36 fF, wire 10 fF
-ccksb   cksb    0 46f
+* Samplers on the pins as in the receiver: the even data slicer and the
+* error sampler on cks, the odd data slicer on cksb, codes at their middle,
+* inputs 4 mV apart at the pad's mean level. They draw from vbench.
+vslp    sl_p    0 {vdd - 0.148}
+vsln    sl_n    0 {vdd - 0.152}
+xsle    sl_p sl_n cks  0 0 0 0 0 vbench qe qeb vbench 0 rx_slicer_data
+xslr    sl_p sl_n cks  0 0 0 0 0 vbench 0 0 0 0 0 0 vbench qr qrb vbench 0 rx_slicer
+xslo    sl_p sl_n cksb 0 0 0 0 0 vbench qo qob vbench 0 rx_slicer_data
+* cks: rx_des 3 fF and wire 10 fF; cksb: wire 10 fF
+ccks    cks     0 13f
+ccksb   cksb    0 10f
 
 * ck250 at 250 MHz, rising 0.25 ns after cks as rx_clk's divider gives it,
 * through rx_clk's ck250 driver
