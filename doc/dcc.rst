@@ -17,15 +17,16 @@ once for each corner and input duty (``signoff sim signoff/biaxo.toml dcc
 that fails, a missing rx_dutydet included, makes the run exit with an
 error, so the rows are then not met.
 
-Both transistor runs hold the same circuit. rx_clk drives three rx_slicer
-instances (even and error slicers on cks, odd slicer on cksb, trim code 32,
-threshold code 64, inputs held 50 mV apart about the pad's common mode) and
-rx_dutydet, whose inputs are the slicer pins, whose swap input is low and
-whose clock is ck250. Each clock also carries 3 fF for the deserialiser's
-clock buffer and 10 fF of wire to the detector, as in the rx_clk testbench.
-The forwarded clock is a 1 GHz source with 50 ps edges centred on their
-nominal instants, so that its duty holds at mid-supply, behind 100 ohm. The
-dividers leave reset at 1.5 ns and the clock starts at 2 ns.
+Both transistor runs hold the same circuit. rx_clk drives the three samplers
+(the even data slicer rx_slicer_data and the error sampler rx_slicer on cks,
+the odd rx_slicer_data on cksb, trim code 32, threshold code 64, inputs held
+50 mV apart about the pad's common mode) and rx_dutydet, whose inputs are the
+slicer pins, whose swap input is low and whose clock is ck250. Each clock also
+carries 3 fF for the deserialiser's clock buffer and 10 fF of wire to the
+detector, as in the rx_clk testbench. The forwarded clock is a 1 GHz source
+with 50 ps edges centred on their nominal instants, so that its duty holds at
+mid-supply, behind 100 ohm. The dividers leave reset at 1.5 ns and the clock
+starts at 2 ns.
 
 The duty at the slicer pins is the spacing from a rising edge of cks to the
 next rising edge of cksb over the spacing to the next rising edge of cks,

@@ -21,7 +21,8 @@ The deck contains the following parts.
 Part                    Contents
 ======================  ==============================================================
 Victim transmitter      tx_clkgen, tx_ser, two tx_mux_cml (d and dd), tx_bias, tx_driver
-Victim receiver         rx_front, rx_clk, three rx_slicer (even, odd, error), rx_des
+Victim receiver         rx_front, rx_clk, two rx_slicer_data (even, odd), rx_slicer
+                        (error), rx_des
 Neighbours              one tx_bias and one tx_driver each, on the bench supply, the
                         same tail trim and post code as the victim
 Channel                 the generated three-line ladder, 50 ohm far terminations of

@@ -92,14 +92,15 @@ the code at each corner.
 ==============
 
 The figures below were printed by the testbench benches/rx_clk.sp on the
-schematic, run as ``signoff sim signoff/biaxo.toml rx_clk --corner tt``
-(also ``slow`` and ``fast``), at commit 08ee6b7. The clock enters through 100 ohm with 40 ps edges. cks clocks two
-rx_slicer instances (even and error) and cksb one (odd), each with its trim
-and threshold codes at mid-scale and its inputs 4 mV apart at the pad's mean
-level (vdd - 0.15 V) through 25 ohm. Each clock also carries 18 fF: 5 fF for
-the duty detector, whose cell is built separately, the 3 fF rx_des clock
-buffer and 10 fF of wire. The slicers have their own supply, so the current
-is that of rx_clk alone.
+schematic, run as ``signoff sim signoff/biaxo.toml rx_clk --corner tt`` (also
+``slow`` and ``fast``), at commit 08ee6b7. The clock enters through 100 ohm
+with 40 ps edges. cks clocks the even data slicer (rx_slicer_data) and the
+error sampler (rx_slicer), and cksb the odd data slicer (rx_slicer_data), each
+with its trim and threshold codes at mid-scale and its inputs 4 mV apart at
+the pad's mean level (vdd - 0.15 V) through 25 ohm. Each clock also carries 18
+fF: 5 fF for the duty detector, whose cell is built separately, the 3 fF
+rx_des clock buffer and 10 fF of wire. The slicers have their own supply, so
+the current is that of rx_clk alone.
 
 Each run measures three settled periods with a 5 ps time step. The
 insertion delay (ck_in rising to cks rising, both at mid-supply), the edges

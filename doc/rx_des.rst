@@ -71,13 +71,14 @@ loads within 60 ps of the chains' change at slow.
 ==============
 
 The figures below were printed by the testbench benches/rx_des.sp on the
-schematic, run as ``signoff sim signoff/biaxo.toml rx_des --corner tt``
-(also ``slow`` and ``fast``). The clocks come from rx_clk at the lane's duty
-codes (29 at tt, 27 at slow, 31 at fast), with ck_in driven through 100 ohm
-with 40 ps edges. Three rx_slicer cells make the data, the even and error
-slicers on cks and the odd slicer on cksb, with their trims and thresholds
-at the middle codes. cks and cksb also carry 15 fF of duty detector and
-wire, each slicer output 10 fF of wire and each word output 5 fF.
+schematic, run as ``signoff sim signoff/biaxo.toml rx_des --corner tt`` (also
+``slow`` and ``fast``). The clocks come from rx_clk at the lane's duty codes
+(29 at tt, 27 at slow, 31 at fast), with ck_in driven through 100 ohm with 40
+ps edges. The samplers make the data, the even data slicer (rx_slicer_data)
+and the error sampler (rx_slicer) on cks and the odd data slicer
+(rx_slicer_data) on cksb, with their trims and the threshold at the middle
+codes. cks and cksb also carry 15 fF of duty detector and wire, each slicer
+output 10 fF of wire and each word output 5 fF.
 
 The even and odd slicers share a pad-like input, PRBS7 at 2 Gb/s through
 25 ohm with 60 ps edges, against a reference through 25 ohm at vdd - 0.15 V.

@@ -91,13 +91,15 @@ Comparator reset            0.5 um               reset within 2 ns
 
 The testbench benches/rx_dutydet.sp drives cks and cksb through the final
 inverters of rx_clk's buffers (cks through 5/16 um, cksb through 3/9.6 um)
-from sources with 60 ps edges, loaded as at the slicer pins (cks 85 fF,
-cksb 46 fF, each slicer ck pin 36 fF). ck is a 250 MHz clock through
-rx_clk's ck250 driver, rising 0.25 ns after cks. cks is a 50 % clock and
-cksb the complement of cks moved by s, so the pin duty is 50 + s/10 ps %.
-A first run of 3.2 ns at s = 0 measures the drivers' own skew, which the
-sources then correct, the detector's load on each pin and the 1 GHz ripple
-of each averaging node at the start phase.
+from sources with 60 ps edges, loaded as at the slicer pins. cks carries the
+even data slicer (rx_slicer_data) and the error sampler (rx_slicer), cksb the
+odd data slicer, with their codes at the middle and their inputs 4 mV apart at
+the pad's mean, and cks 13 fF more (rx_des 3 fF and wire) and cksb 10 fF
+(wire). ck is a 250 MHz clock through rx_clk's ck250 driver, rising 0.25 ns
+after cks. cks is a 50 % clock and cksb the complement of cks moved by s, so
+the pin duty is 50 + s/10 ps %. A first run of 3.2 ns at s = 0 measures the
+drivers' own skew, which the sources then correct, the detector's load on each
+pin and the 1 GHz ripple of each averaging node at the start phase.
 
 Each decision starts the averages near their settled values (.ic), each
 side at vdd x (0.54 +- 1.19 x (D - 0.5)) plus its ripple at the start,

@@ -30,9 +30,10 @@ driver's mean current of 6.05 mA in 25 ohm, and a step is vdd/600 (2.00 mV at
 current from the string, which bows the law by up to 0.4 mV (Section 3).
 
 vref is decoupled to vdd by 15 pF of cap_cmim, the same return as the pad's
-through its termination, to hold the kickback of the three slicers whose inn
-inputs it feeds. The interpolator's output resistance is about 6.5 kohm, so a
-code change settles in under a microsecond.
+through its termination, to hold the kickback of the three samplers whose inn
+inputs it feeds (the two data slicers and the error sampler). The
+interpolator's output resistance is about 6.5 kohm, so a code change settles
+in under a microsecond.
 
 When cal is high, a pmos switch (about 100 ohm) joins vref to the pad. The pad
 is the stiffer node (25 ohm), so vref follows the pad's mean within 2 % of the
@@ -62,18 +63,19 @@ vdd, vss   supply    1.2 V and ground
 
 The testbench holds the TX end at the pad (an rppd 50 ohm termination of the
 same geometry to a separate bench supply, and a 6.05 mA sink), steps vc over
-every code with the line quiet, and reports vref against the pad's mean at codes
-16, 0 and 31 and the code nearest the mean (centring). The bow is the largest
-distance of any code from the straight line through codes 0 and 31. A second
-copy with its own supply gives the divider current and the termination's
-resistance. The ripple is the peak-to-peak vref with three rx_slicer cells
-clocked at 1 GHz (even and error on cks, odd on cksb), the line toggling by
-3 mA at 2 Gb/s, at code 16. The range is that of an offset-binary code,
-half the full scale of the 32 codes (16 mean steps). The following table gives
-the schematic figures of ``signoff sim signoff/biaxo.toml rx_front --corner
-tt`` (and ``slow``, ``fast``), with the estimated wire loads of the cells. The
-rows rx_front_vref_range (at least 32 mV) and rx_front_vref_step (at most
-2 mV) of the sign-off configuration hold the budget at every corner.
+every code with the line quiet, and reports vref against the pad's mean at
+codes 16, 0 and 31 and the code nearest the mean (centring). The bow is the
+largest distance of any code from the straight line through codes 0 and 31. A
+second copy with its own supply gives the divider current and the
+termination's resistance. The ripple is the peak-to-peak vref with the three
+samplers clocked at 1 GHz (the even rx_slicer_data and the error rx_slicer on
+cks, the odd rx_slicer_data on cksb), the line toggling by 3 mA at 2 Gb/s, at
+code 16. The range is that of an offset-binary code, half the full scale of
+the 32 codes (16 mean steps). The following table gives the schematic figures
+of ``signoff sim signoff/biaxo.toml rx_front --corner tt`` (and ``slow``,
+``fast``), with the estimated wire loads of the cells. The rows
+rx_front_vref_range (at least 32 mV) and rx_front_vref_step (at most 2 mV) of
+the sign-off configuration hold the budget at every corner.
 
 =================== ====== ======= ======= =======
 Figure              Unit   tt      slow    fast
