@@ -230,7 +230,7 @@ SLICER_START = 1e-9
 RAMPS = {"mid": (32, None, -8e-3, 8e-3), "trim0": (0, None, -60e-3, -10e-3),
          "trim63": (63, None, 10e-3, 60e-3),
          "err_mid": (32, 64, -8e-3, 8e-3), "err_trim0": (0, 64, -60e-3, -10e-3),
-         "err_trim63": (63, 64, 10e-3, 60e-3), "thr127": (32, 127, 120e-3, 260e-3)}
+         "err_trim63": (63, 64, 10e-3, 60e-3), "thr127": (32, 127, 150e-3, 370e-3)}
 # Input steps sweep past the clock edge. A step from -3a to +a is seen only
 # when a quarter or less of the slicer's weighting lies before it, and one
 # from -a to +3a when three quarters or less do.
