@@ -334,7 +334,9 @@ def slicer_figures(folder, vdd):
             "aperture_width_ps": (instants["three_quarters"] - instants["quarter"]) * 1e12}
 
 
-NOISE_CLOCK_V = (0.40, 0.45, 0.50, 0.55, 0.60, 0.65, 0.70)
+# The final slicer's drain moves by up to 0.7 V between levels 50 mV apart,
+# so the levels are 10 mV apart.
+NOISE_CLOCK_V = tuple(round(0.40 + 0.01 * step, 2) for step in range(31))
 
 
 def noise_deck(vdd):
