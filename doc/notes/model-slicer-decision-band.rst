@@ -37,3 +37,7 @@ within one 0.1 mV step, at -1.86 mV.
 
 The fix belongs to the cell. The measurement's limit of three cycles is
 kept, because a band that wide is not an offset that the model can hold.
+The final cell drives its latch through one inverter on each comparator
+output. On it the same slow ramp showed no band (a clean switch within one
+0.1 mV step at tt, for the data slicer and the error sampler alike), and the
+model's block runs found every threshold at tt, slow and fast.
