@@ -261,34 +261,39 @@ residual offset, the 3 mV kickback allowance and 3 sigma of noise.
 5. Results
 ==========
 
-The figures in the following table are from the model, as the model bench
-printed them in the runs of ``make skew-sweep`` at commit 9bea052
-(``signoff sim signoff/biaxo.toml model --corner CORNER``, the same stage that
-the lane bench runs first). At each corner the parameters came from the block
-runs of the schematic blocks and the extracted driver, the codes from the
-logic's bring-up in Icarus on those parameters, and the figures from
-``biaxo.model.report`` with the fixed-RC case at edge code 2, where tt chose
-it.
+The figures in the following table are from the model on the final
+rx_slicer_data and rx_slicer, as the model stage of ``signoff sim
+signoff/biaxo.toml lane --corner tt,slow,fast -j 3`` printed them at commit
+1b92eb9 (the same stage that ``signoff sim signoff/biaxo.toml model`` runs).
+At each corner the parameters came from the block runs of the schematic
+blocks and the extracted driver, the codes from the logic's bring-up in
+Icarus on those parameters, and the figures from ``biaxo.model.report``
+with the fixed-RC case at edge code 2.
 
 ================================  ========  ========  ========
 Figure                            tt        slow      fast
 ================================  ========  ========  ========
-Edge code chosen                  2         0         3
-Pad edge, near, 20-80 % (ps)      114.0     85.5      120.0
-FEXT ratio, each neighbour (%)    7.8       10.6      7.3
-Codes post, a0, a1, b0, b1        43 13 45  40 20 39  49 14 43
-                                  12 45     19 39     13 43
-Canceller margin (codes)          12        19        13
-Training (UI)                     48592     9408      85232
-FEXT suppression (dB)             18.1      15.1      15.7
-Worst of 16 stops (dB)            15.6      13.5      15.0
-Sample after crossing (ps)        264       322       209
-Eye, PRBS7/9/11 (mV)              121.2     143.4     101.9
-Loss to 25 ps early (mV)          2.2       5.3       9.5
-Loss to 25 ps late (mV)           0.7       4.4       -0.7
-Statistical eye at 1e-12 (mV)     89.6      119.0     86.0
-Statistical eye at 1e-12 (UI)     0.78      0.86      0.85
-Sampler noise (mV rms)            2.61      2.09      1.40
+Edge code chosen                  3         0         3
+Pad edge, near, 20-80 % (ps)      140.5     85.5      120.0
+FEXT ratio, each neighbour (%)    6.5       10.6      7.3
+Codes post, a0, a1, b0, b1        43 14 43  38 23 33  48 14 44
+                                  15 43     24 33     13 44
+Canceller margin (codes)          14        23        13
+Training (UI)                     32352     9568      39680
+FEXT suppression (dB)             17.5      13.0      18.4
+Worst of 16 stops (dB)            15.5      8.8       16.4
+Sample after crossing (ps)        274       358       211
+Eye, PRBS7/9/11 (mV)              120.4     148.1     102.6
+Loss to 25 ps early (mV)          3.9       4.0       10.6
+Loss to 25 ps late (mV)           0.5       3.0       0.3
+Statistical eye at 1e-12 (mV)     96.4      110.8     84.4
+Statistical eye at 1e-12 (UI)     0.82      0.86      0.85
+Sampler noise (mV rms)            2.02      3.03      1.55
+Data slicer offset (mV)           -0.33     -0.33     -0.33
+Data slicer trim step (mV)        1.045     0.979     1.177
+Error sampler trim step (mV)      1.045     0.979     1.243
+Threshold step (mV)               4.21      4.35      4.06
+Aperture delay, width (ps)        40, 25    55, 35    32.5, 20
 Largest correlation, victim       0.018     0.018     0.018
 Largest correlation, taps         0.016     0.016     0.016
 ================================  ========  ========  ========
@@ -299,44 +304,49 @@ table (mV, worst-case sums of the cursors).
 ================================  ========  ========  ========
 Line                              tt        slow      fast
 ================================  ========  ========  ========
-Main cursor                       130.0     152.4     111.5
-Residual ISI with the post tap    -7.8      -7.6      -8.2
-Residual FEXT, trained            -5.5      -7.2      -5.2
+Main cursor                       129.5     155.2     111.7
+Residual ISI with the post tap    -8.3      -6.4      -8.4
+Residual FEXT, trained            -5.7      -6.8      -5.1
 Wiring allowance                  -20.0     -20.0     -20.0
-Drift of 10 ps                    -1.2      -1.9      -3.3
-Design eye height                 95.4      115.7     74.8
-Half eye                          47.7      57.8      37.4
-Vref after centring               -1.5      -2.0      -0.2
-Residual offset                   -1.3      -0.1      -1.1
+Drift of 10 ps                    -2.3      -1.4      -4.0
+Design eye height                 93.2      120.6     74.2
+Half eye                          46.6      60.3      37.1
+Vref after centring               -1.5      -1.0      -1.9
+Residual offset                   -0.7      -0.7      -0.9
 Kickback allowance                -3.0      -3.0      -3.0
-Noise, 3 sigma                    -7.8      -6.3      -4.2
-Margin per side                   34.0      46.5      28.9
+Noise, 3 sigma                    -6.1      -9.1      -4.6
+Margin per side                   35.3      46.6      26.8
 ================================  ========  ========  ========
 
-The statistical eye and the bathtub at tt are shown below, from the model
-bench at tt at the same commit, which writes them as eye_model.png.
+The statistical eye and the bathtub at tt are shown below, from the same
+run at tt, which writes them as eye_model.png.
 
 .. image:: img/model_eye_tt.png
 
-At fast the RX clock path is 55 ps quicker than at tt, so the even sampler
-takes the bit 209 ps after the crossing, on the rising side of the FEXT
-pulse, where two taps fit it poorly at the fastest edges. Training there ended
-a pass at edge code 2 with a canceller code within 12 codes of an end code
-and went on to edge code 3, which gives 15.7 dB (note
-model-fast-edge-suppression). At slow the edge code fixed where tt chose it,
-edge code 2, gives a pad edge of 149.5 ps, a FEXT ratio of 6.1 %, 19 codes of
-margin and 17.5 dB with least-squares codes, against the trained edge code 0.
+At slow the even sampler now takes the bit 358 ps after the crossing, 36 ps
+later than on the earlier slicer (322 ps). The final slicer's aperture delay
+is 55 ps there against 40 ps at tt, and rx_clk's insertion delay grew by
+about 10 ps under the heavier clock pins, while the clock lane's skew is
+fixed at tt. The trained suppression at slow fell from 15.1 to 13.0 dB,
+which meets the specification's 10 dB and misses its 14 dB stretch, and the
+worst of the 16 stops fell to 8.8 dB. At slow the edge code fixed where tt
+chose it, edge code 2, gives a pad edge of 149.5 ps, a FEXT ratio of 6.1 %,
+22 codes of margin and 16.1 dB with least-squares codes, against the trained
+edge code 0. At tt training now chooses edge code 3 (2 before). The sampler
+noise is taken from clock levels 10 mV apart (note model-noise-clock-levels).
 
 The block runs cost the counts in the following table at each corner, one
-ngspice thread a run. The CPU seconds were taken with two runs at a time on a
-shared machine.
+ngspice thread a run, from the same runs. The CPU seconds were taken with
+the three corners at once on a machine loaded beyond its cores by other
+runs. The slicer and clock runs, with their larger sampler cells, took 80
+and 70 CPU seconds of each corner's total.
 
 ================================  ========  ========  ========
 Block runs                        tt        slow      fast
 ================================  ========  ========  ========
-Newton iterations                 47316     46254     47839
-Time points                       14290     14290     14290
-CPU seconds                       103       111       107
+Newton iterations                 50423     48645     52106
+Time points                       14352     14303     14403
+CPU seconds                       252       246       264
 ================================  ========  ========  ========
 
 5.1 Input duty of the forwarded clock
@@ -369,15 +379,15 @@ Statistical eye at 1e-12 (mV)         117.0     119.0     116.0
 Statistical eye at 1e-12 (UI)         0.844     0.856     0.852
 ====================================  ========  ========  ========
 
-The sampling instant after the crossing is set by the clock path alone in
-the model, so its shift is the shift of the sampling edges that the rx_clk
-budget holds to 40 ps either way. It is 31.7 ps later with 58 % input than
-with 50 % and 35.7 ps earlier with 42 % input, near the 30.3 and -33.9 ps
-of the rx_clk testbench at slow, which clocks rx_slicer instances where the
-model's clock run has fixed capacitors. Training at the moved phase keeps the
-eye within 2.2 mV of the 50 % case and the suppression above the
-specification's 10 dB at both input duties. Before the complementary clocks
-the model gave +41.9 and -39.0 ps (note model-duty-shift-slow).
+The sampling instant after the crossing is set by the clock path alone in the
+model, so its shift is the shift of the sampling edges that the rx_clk budget
+holds to 40 ps either way. It is 31.7 ps later with 58 % input than with 50 %
+and 35.7 ps earlier with 42 % input, near the 30.3 and -33.9 ps of the rx_clk
+testbench at slow (earlier slicer, and capacitors in place of the slicers in
+the model's clock run at the time). Training at the moved phase keeps the eye
+within 2.2 mV of the 50 % case and the suppression above the specification's
+10 dB at both input duties. Before the complementary clocks the model gave
++41.9 and -39.0 ps (note model-duty-shift-slow).
 
 The clock run's delays at 58 % input lie 2.6 to 4.6 ps below the 50 % table
 at the same codes, and those at 42 % input within 1.8 ps of it. Without the
