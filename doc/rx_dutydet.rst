@@ -131,6 +131,13 @@ Load on cks, cksb (fF)                 2.9, 2.9  2.8, 2.8  3.0, 3.0
 CPU time of the run (s)                30.4      34.7      33.4
 =====================================  ========  ========  ========
 
+The table was taken with capacitors of 85 and 46 fF for the earlier
+slicers' clock pins. With the sampler instances of the first rx_slicer_data
+the testbench at tt (``signoff sim signoff/biaxo.toml rx_dutydet --corner
+tt`` at commit c70821e) again made no wrong decision, with a drivers' skew
+of -1.9 ps and the differences at 47 and 53 % at -85.7 and 85.5 mV, in 63.6
+CPU seconds. It was not rerun on the final cells.
+
 At slow the start is about 10 mV off the settled difference, which the
 decision at 49.5 % still reads on the right side (-3.2 mV). A run of the
 same point over 30 ns showed the difference moving on to -13.2 mV with q
@@ -183,6 +190,14 @@ Trip, swap high (%)                    50.098    49.999    50.099
 Chopped offset (%)                     0.100     0.001     0.100
 CPU time of the run (s)                89.3      84.0      87.4
 =====================================  ========  ========  ========
+
+The trip deck now carries the sampler instances of Section 4.1. On the
+final cells the dcc testbench's runs of the deck (``signoff sim
+signoff/biaxo.toml dcc --corner tt,slow -j 2`` at commit b872f03, schematic)
+gave trips of 50.302 and 50.298 % at tt and 50.198 and 50.194 % at slow.
+The deck took 270 to 300 CPU seconds a run on a machine loaded beyond its
+cores, about three times its cost with the capacitors. The table above and
+Section 4.3 were not rerun.
 
 Without mismatch the two trips agree within 0.006 %, because both swap
 states cross on the same grid of decisions. Their common distance from
