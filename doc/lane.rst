@@ -131,11 +131,48 @@ slicer decisions do not align with the PRBS sent.
 -----------
 
 The lane carries PRBS7 with no error at tt, slow and fast with the drawn
-driver, on the codes that the logic found on the model at each corner. Its
-figures are in the results table at the front of the datasheet (Section 2),
-from ``signoff sim signoff/biaxo.toml lane --corner CORNER`` run once at each
-corner. The eye at tt is shown in doc/img/eye_tt.png from the tt run
-(``make lane`` writes it again).
+driver, on the codes that the logic found on the model at each corner. The
+following table gives its figures on the final rx_slicer_data and rx_slicer,
+from ``signoff sim signoff/biaxo.toml lane --corner tt,slow,fast -j 3`` at
+commit 1b92eb9, the drawn driver from its extracted netlist and every other
+block from its schematic.
+
+================================================  ===============  ===============  ===============
+Figure                                            tt               slow             fast
+================================================  ===============  ===============  ===============
+PRBS7 bit errors, deserialiser words              0                0                \-
+Bits compared after start-up                      128              136              \-
+Slicer decisions compared, errors                 139, 0           139, 0           \-
+Eye height at the sampling edge (mV)              122.8            133.3            \-
+Eye width at the slicer reference (UI)            0.78             0.83             \-
+Energy, slice's own supply (pJ/bit)               13.5             12.2             \-
+Model's eye at the lane's phase (mV), error (%)   120.4, 2.0       145.7, 9.4       \-
+Edge code, post, a0, a1, b0, b1                   3, 43, 14, 43,   0, 38, 23, 33,   \-
+                                                  15, 43           24, 33
+Tail trim, vref, duty codes                       31, 18, 28       43, 6, 28        \-
+Sampler trims even, odd, error; threshold         33, 33, 33; 47   33, 33, 33; 47   \-
+Sampling edge after the mean crossing (ps)        262.0            330.1            \-
+vref minus the eye centre (mV)                    2.1              -3.2             \-
+Duty at the slicer pins (%)                       49.80            49.84            \-
+Newton iterations, time points a bit compared     287, 73          238, 63          \-
+ngspice CPU seconds a bit compared (benchmark)    8.3              6.9              \-
+================================================  ===============  ===============  ===============
+
+Against the earlier slicer (commit a992a07) the eye fell from 125.0 to
+122.8 mV at tt and from 138.0 to 133.3 mV at slow, and the model's error at
+slow grew from 5.5 to 9.4 %. The sampling edge at slow comes 330 ps after
+the mean crossing, 9 ps later than before, because rx_clk's insertion delay
+grew under the heavier clock pins of the final slicers (note
+rx_clk-insertion-final-slicer). The eye at tt is shown in
+doc/img/eye_tt.png from the tt run (``make lane`` writes it again).
+
+The fast lane of the same command gave no figures. Its transistor deck had
+reached 63 ns of its 79.5 ns when the bench's 30-minute limit ended it, on
+a machine loaded by about eleven runs on eight cores, so its Newton
+iterations a bit compared are not known on the final slicers (326 on the
+earlier slicer at commit a992a07). Its model stage gave the codes edge 3,
+post 48, a0 14, a1 44, b0 13, b1 44, vref 25, duty 29, sampler trims 33 and
+threshold 76.
 
 1.6 Cost
 --------
