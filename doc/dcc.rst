@@ -89,22 +89,21 @@ is printed as range_straight and range_swapped.
 
 The following table gives the duty at the slicer pins from the final run,
 with the code that the logic kept in brackets, at every corner and input
-duty. The figures are from ``signoff sim signoff/biaxo.toml dcc -j 2
---corner slow`` and ``--corner tt,fast`` at commit ec608d6, on the
-schematic (rx_clk, rx_slicer and rx_dutydet). The rows duty_cycle and
-duty_cycle_42 were met at all 15 points. With the polarity probe in place,
-``signoff sim signoff/biaxo.toml dcc --corner slow --at duty_in=42`` gave
-the same figures (50.18 % at code 50, trips 50.004 and 49.999 %) and a
-sense of +1.
+duty. The tt and slow columns are from ``signoff sim signoff/biaxo.toml dcc
+--corner tt,slow -j 2`` at commit b872f03, on the schematic with the final
+rx_slicer_data and rx_slicer (and rx_clk and rx_dutydet), the detector's
+trip deck carrying sampler instances on its pins. The fast column is from
+commit ec608d6, on the earlier rx_slicer, and was not rerun. The rows
+duty_cycle and duty_cycle_42 were met at every point run.
 
 ==============  ==============  ==============  ==============
 Input duty (%)  tt              slow            fast
 ==============  ==============  ==============  ==============
-42              50.20 (49)      50.18 (50)      50.39 (53)
-46              50.36 (39)      50.19 (38)      50.28 (41)
-50              50.08 (28)      49.87 (27)      49.82 (28)
-54              50.01 (18)      49.57 (17)      49.87 (17)
-58              49.89 (8)       49.94 (8)       49.83 (6)
+42              50.40 (50)      50.60 (52)      50.39 (53)
+46              50.52 (40)      50.26 (39)      50.28 (41)
+50              50.28 (29)      49.98 (28)      49.82 (28)
+54              50.22 (19)      50.14 (19)      49.87 (17)
+58              50.08 (9)       50.05 (9)       49.83 (6)
 ==============  ==============  ==============  ==============
 
 The following table gives the detector's trips that the same runs measured.
@@ -113,20 +112,29 @@ They do not depend on the input duty.
 ==============================  ========  ========  ========
 Figure                          tt        slow      fast
 ==============================  ========  ========  ========
-Trip, swap low (%)              50.102    50.004    50.102
-Trip, swap high (%)             50.098    49.999    50.099
+Trip, swap low (%)              50.302    50.198    50.102
+Trip, swap high (%)             50.298    50.194    50.099
 ==============================  ========  ========  ========
 
 At every point both searches ended on the same code, and no range or
-time-out status was set. Each search stops on the first code past its
-crossing, and both run in the same direction from code 32, so the kept
-code lies up to one step past 50 % on the side of code 32. That gives the
-largest error, 0.43 % at slow with 54 % input, where the mean code step
-is 0.42 %. The table's duty at the kept code differed from the final
-run's by at most 0.04 %.
+time-out status was set. The trips lie 0.2 to 0.3 % above 50 %, about
+0.2 % further out than with the capacitors of the earlier slicers' pins,
+and the kept code follows them, so every duty run is 0.1 to 0.6 % above
+50 %. The largest, 50.60 % at slow with 42 % input, leaves 1.4 % of the
+row's 2 %.
 
 5. Cost
 =======
+
+With the final slicers and the sampler instances in the detector's decks,
+one point at tt took 53 to 59 CPU seconds of table, 39 to 51 of polarity
+probe, 279 to 299 of trip deck and 15 to 18 of final run, about 7 CPU
+minutes with the logic (the run of Section 4, on a machine loaded beyond
+its cores). At slow with 42 % input the same parts took 54, 49, 270 and
+13 CPU seconds. The trip deck costs about three times what it did with
+capacitors on the pins, so the 15 points of the row now take about 105 CPU
+minutes against the 30 of the CPU table in doc/lane.rst. The rest of this
+section gives the cost on the earlier slicer.
 
 One point at slow simulates 249 ns on transistors: 22.5 ns of table,
 28 ns of the detector's polarity probe, 192 ns of its trip deck and 6.5 ns
