@@ -92,8 +92,9 @@ the code at each corner.
 ==============
 
 The figures below were printed by the testbench benches/rx_clk.sp on the
-schematic, run as ``signoff sim signoff/biaxo.toml rx_clk --corner tt`` (also
-``slow`` and ``fast``), at commit 08ee6b7. The clock enters through 100 ohm
+schematic, run as ``signoff sim signoff/biaxo.toml rx_clk --corner tt,fast
+-j 2`` at commit 1b92eb9 and ``--corner slow`` at commit 5cf3f9f, both with
+the final rx_slicer_data and rx_slicer. The clock enters through 100 ohm
 with 40 ps edges. cks clocks the even data slicer (rx_slicer_data) and the
 error sampler (rx_slicer), and cksb the odd data slicer (rx_slicer_data), each
 with its trim and threshold codes at mid-scale and its inputs 4 mV apart at
@@ -125,53 +126,53 @@ that is 201.4 to 351.4 ps.
 =============================  ======  ======  ======  ==============  ==================
 Figure                         tt      slow    fast    Budget          Row
 =============================  ======  ======  ======  ==============  ==================
-Insertion delay, code 32 (ps)  274.3   340.3   222.2   201.4 to 351.4  rx_clk_insertion
-Insertion delay, 50 % input    279.0   346.5   225.4   201.4 to 351.4  rx_clk_insertion50
+Insertion delay, code 32 (ps)  282.7   352.0   228.4   201.4 to 351.4  rx_clk_insertion
+Insertion delay, 50 % input    285.6   356.3   231.6   201.4 to 351.4  rx_clk_insertion50
 at its code (ps)
-Shortest phase (ps)            495.4   488.4   496.0   >= 480          rx_clk_phase
-Edge shift, 42 % input (ps)    -33.0   -33.9   -34.1   -40 to 40       rx_clk_shift42
-Edge shift, 58 % input (ps)    32.6    30.3    31.5    -40 to 40       rx_clk_shift58
-Duty at code 0 (%)             38.48   37.95   39.53   <= 40           rx_clk_duty_low
-Duty at code 63 (%)            63.31   64.22   61.57   >= 60           rx_clk_duty_high
-Duty at code 63, 42 % input    55.23   54.77   53.55   >= 52           rx_clk_reach42
+Shortest phase (ps)            492.2   486.7   492.5   >= 480          rx_clk_phase
+Edge shift, 42 % input (ps)    -34.2   -34.3   -34.5   -40 to 40       rx_clk_shift42
+Edge shift, 58 % input (ps)    32.3    30.4    31.6    -40 to 40       rx_clk_shift58
+Duty at code 0 (%)             38.26   37.57   39.36   <= 40           rx_clk_duty_low
+Duty at code 63 (%)            63.13   64.06   61.42   >= 60           rx_clk_duty_high
+Duty at code 63, 42 % input    55.04   54.49   53.41   >= 52           rx_clk_reach42
 (%)
-Duty at code 0, 58 % input     46.58   46.61   47.55   <= 48           rx_clk_reach58
+Duty at code 0, 58 % input     46.36   46.30   47.38   <= 48           rx_clk_reach58
 (%)
-Mean LSB (%)                   0.394   0.417   0.350   <= 0.5          rx_clk_duty_lsb
-Duty, 42 % input (%)           50.20   49.87   50.09   48 to 52
-Duty, 50 % input (%)           50.00   49.85   49.95   48 to 52
-Duty, 58 % input (%)           50.05   49.83   50.06   48 to 52
-Code for 42 % input            49      49      52
-Code for 50 % input            28      27      29
-Code for 58 % input            9       8       7
-Step from code 31 to 32 (%)    0.247   0.234   0.253
-cks rise, 20-80 % (ps)         47.7    66.5    35.1
-cks fall, 80-20 % (ps)         60.3    84.5    47.0
-cksb rise, 20-80 % (ps)        43.5    60.4    31.7
-cksb fall, 80-20 % (ps)        74.1    104.6   57.0
-cks low phase (ps)             500.7   503.2   500.6
-cksb low phase (ps)            495.4   488.4   496.0
-Supply current (uA)            897.2   829.6   973.0
-CPU time of the run (s)        242.0   234.2   238.7
+Mean LSB (%)                   0.395   0.421   0.350   <= 0.5          rx_clk_duty_lsb
+Duty, 42 % input (%)           49.91   49.91   50.14   48 to 52
+Duty, 50 % input (%)           50.19   49.93   49.90   48 to 52
+Duty, 58 % input (%)           49.98   49.98   49.92   48 to 52
+Code for 42 % input            49      50      53
+Code for 50 % input            29      28      29
+Code for 58 % input            9       9       7
+Step from code 31 to 32 (%)    0.244   0.233   0.253
+cks rise, 20-80 % (ps)         63.2    87.4    46.5
+cks fall, 80-20 % (ps)         72.5    101.7   57.1
+cksb rise, 20-80 % (ps)        56.4    78.1    41.1
+cksb fall, 80-20 % (ps)        88.4    124.6   68.8
+cks low phase (ps)             498.3   497.4   495.3
+cksb low phase (ps)            492.2   486.7   492.5
+Supply current (uA)            991.6   916.7   1075.5
 =============================  ======  ======  ======  ==============  ==================
 
-Every budget is met at every corner. At the corrected code for 50 % input
-the insertion delay is 67.5 ps above typical at slow and 53.6 ps below it at
-fast, a spread of 121.1 ps, where Section 3 of the architecture states 120
-ps and the window row holds +-75 ps. At code 32 the spread is 118.1 ps. The
-least room is in the insertion delay at slow (4.9 ps), the phase of cksb at
-slow (8.4 ps) and the duty at code 0 with 58 % input at fast (0.45 %). The
-shortest phase is cksb's low phase, where cksb falls a few picoseconds
-before cks rises. The edge shifts are about 0.4 of the input's duty error at
-every corner, as the unequal ramp units set them.
+On the final slicers the insertion delay at slow misses both window rows,
+by 0.6 ps at code 32 and by 4.9 ps at the corrected code for 50 % input
+(note rx_clk-insertion-final-slicer). Every other budget is met at every
+corner. Each slicer clock pin now takes 61.8 fF (rx_slicer_data) or 61.3 fF
+(rx_slicer) of charge on an edge at tt, against 36.4 fF for the earlier
+rx_slicer, so the edges at the pins are 15 to 20 ps slower at slow. At the
+corrected code for 50 % input the delay spreads 124.8 ps from slow to fast,
+against the 120 ps of the clock path budget (121.1 ps on the earlier
+slicer). The least room elsewhere is in the phase of cksb at slow (6.7 ps)
+and the duty at code 0 with 58 % input at fast (0.62 %).
 
-The CPU time is the user time of ``signoff sim`` under /usr/bin/time, halved
-because each call also runs the row at 1.14 V and 125 C (rx_clk_duty_low_hot)
-for the same length, with other simulations sharing the machine. The former
-testbench, with capacitors for the slicers and a 2 ps step, took 197 s a run
-at tt on the same loaded machine.
+Each call also runs the row at 1.14 V and 125 C (rx_clk_duty_low_hot) for
+the same length. Under /usr/bin/time the tt and fast runs took 1049 CPU
+seconds together and the slow run 529 (two runs each), about 260 s a run,
+against 235 to 242 s on the earlier slicer, with other simulations loading
+the machine beyond its cores.
 
-At ff, 1.14 V, 125 C the duty at code 0 is 40.67 % against 40 % (row
-rx_clk_duty_low_hot, printed by the fast run), where the first cell gave
-41.3 %. At that crossing code 0 with 58 % input gives 48.74 %, above the 48 %
+At ff, 1.14 V, 125 C the duty at code 0 is 40.48 % against 40 % (row
+rx_clk_duty_low_hot, printed by the fast run on the final slicers; 40.67 %
+on the earlier slicer), where the first cell gave 41.3 %. At that crossing code 0 with 58 % input gives 48.74 %, above the 48 %
 that the reach row holds at the three corners.
