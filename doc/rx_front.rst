@@ -72,8 +72,9 @@ samplers clocked at 1 GHz (the even rx_slicer_data and the error rx_slicer on
 cks, the odd rx_slicer_data on cksb), the line toggling by 3 mA at 2 Gb/s, at
 code 16. The range is that of an offset-binary code, half the full scale of
 the 32 codes (16 mean steps). The following table gives the schematic figures
-of ``signoff sim signoff/biaxo.toml rx_front --corner tt`` (and ``slow``,
-``fast``), with the estimated wire loads of the cells. The rows
+of ``signoff sim signoff/biaxo.toml rx_front --corner tt,slow,fast -j 1``
+at commit 1b92eb9, with the final rx_slicer_data and rx_slicer and the
+estimated wire loads of the cells. The rows
 rx_front_vref_range (at least 32 mV) and rx_front_vref_step (at most 2 mV) of
 the sign-off configuration hold the budget at every corner.
 
@@ -90,8 +91,7 @@ vref_centred_code          16      5       25
 vref_bow_mv         mV     0.41    0.38    0.43
 divider_ua          uA     210.0   178.0   246.8
 rterm_ohm           ohm    49.94   54.81   45.52
-vref_ripple_mv      mV     0.50    0.35    0.64
-CPU time of the run s      29.7    20.8    25.2
+vref_ripple_mv      mV     1.87    1.53    2.30
 =================== ====== ======= ======= =======
 
 The step follows vdd (vdd/600), so the budget of +-32 mV in 2 mV steps is met
@@ -103,6 +103,9 @@ fail (see the design note on the vref range). Before centring, vref is 21 mV
 off the pad's mean at slow and 18 mV off at fast, as expected from the
 termination's sheet resistance and the supply. Centring brings both within
 0.5 mV and leaves 5 codes (slow) and 6 codes (fast) of range in hand. The bow
-of 0.4 mV is a fifth of a step and keeps the law monotonic. The CPU times are
-user and system seconds of ``signoff sim`` under /usr/bin/time, with other
-simulations sharing the machine.
+of 0.4 mV is a fifth of a step and keeps the law monotonic. The ripple
+grew from 0.50, 0.35 and 0.64 mV on the earlier slicers to 1.87, 1.53 and
+2.30 mV, from the kickback of the wider input pairs, and is still within the
+3 mV kickback allowance of the eye budget. The nine runs (with the rows at
+-40 C and at 1.14 V and 125 C) took 438 CPU seconds on a machine loaded
+beyond its cores.
