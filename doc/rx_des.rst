@@ -122,6 +122,28 @@ rd stable after ck250 (ps)     2198.8   2279.7   2144.4
 Supply current (uA)            299.7    278.7    324.8
 =============================  =======  =======  =======  ==========
 
+The table above is on the earlier rx_slicer. The following table gives the
+figures that the same testbench printed on the final rx_slicer_data and
+rx_slicer (``signoff sim signoff/biaxo.toml rx_des --corner tt,slow,fast -j
+2`` at commit 1b92eb9, schematic). The rows rx_des_setup and rx_des_hold
+are met at every corner.
+
+=============================  =======  =======  =======  ==========
+Figure, final slicers          tt       slow     fast     Budget
+=============================  =======  =======  =======  ==========
+Bit errors (of 60 read)        0        0        0        0
+Capture setup margin (ps)      292.0    194.8    353.9    >= 100
+Capture hold margin (ps)       563.2    582.7    550.8    >= 100
+Chain setup margin (ps)        420.8    397.3    437.7
+Word register setup (ps)       371.8    521.4    265.7
+Slicer clock-to-q, max (ps)    236.2    335.2    173.9
+Slicer clock-to-q, min (ps)    210.4    297.9    153.7
+Supply current (uA)            299.4    278.4    324.4
+=============================  =======  =======  =======  ==========
+
+The setup margin at slow fell by 10.5 ps, as the slicer's slowest answer
+grew from 331.9 to 335.2 ps and the heavier clock pins slowed cks and cksb.
+
 Every slicer bit is taken on the clock edge opposite to its own, half a
 period later. The capture setup margin is therefore about half a period less
 the slicer's slowest answer, and the hold margin is large. The earlier
