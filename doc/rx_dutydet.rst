@@ -91,13 +91,15 @@ Comparator reset            0.5 um               reset within 2 ns
 
 The testbench benches/rx_dutydet.sp drives cks and cksb through the final
 inverters of rx_clk's buffers (cks through 5/16 um, cksb through 3/9.6 um)
-from sources with 60 ps edges, loaded as at the slicer pins (cks 85 fF,
-cksb 46 fF, each slicer ck pin 36 fF). ck is a 250 MHz clock through
-rx_clk's ck250 driver, rising 0.25 ns after cks. cks is a 50 % clock and
-cksb the complement of cks moved by s, so the pin duty is 50 + s/10 ps %.
-A first run of 3.2 ns at s = 0 measures the drivers' own skew, which the
-sources then correct, the detector's load on each pin and the 1 GHz ripple
-of each averaging node at the start phase.
+from sources with 60 ps edges, loaded as at the slicer pins. cks carries the
+even data slicer (rx_slicer_data) and the error sampler (rx_slicer), cksb the
+odd data slicer, with their codes at the middle and their inputs 4 mV apart at
+the pad's mean, and cks 13 fF more (rx_des 3 fF and wire) and cksb 10 fF
+(wire). ck is a 250 MHz clock through rx_clk's ck250 driver, rising 0.25 ns
+after cks. cks is a 50 % clock and cksb the complement of cks moved by s, so
+the pin duty is 50 + s/10 ps %. A first run of 3.2 ns at s = 0 measures the
+drivers' own skew, which the sources then correct, the detector's load on each
+pin and the 1 GHz ripple of each averaging node at the start phase.
 
 Each decision starts the averages near their settled values (.ic), each
 side at vdd x (0.54 +- 1.19 x (D - 0.5)) plus its ripple at the start,
@@ -128,6 +130,13 @@ Bench drivers' skew (ps)               -3.0      -4.1      -2.1
 Load on cks, cksb (fF)                 2.9, 2.9  2.8, 2.8  3.0, 3.0
 CPU time of the run (s)                30.4      34.7      33.4
 =====================================  ========  ========  ========
+
+The table was taken with capacitors of 85 and 46 fF for the earlier
+slicers' clock pins. With the sampler instances of the first rx_slicer_data
+the testbench at tt (``signoff sim signoff/biaxo.toml rx_dutydet --corner
+tt`` at commit c70821e) again made no wrong decision, with a drivers' skew
+of -1.9 ps and the differences at 47 and 53 % at -85.7 and 85.5 mV, in 63.6
+CPU seconds. It was not rerun on the final cells.
 
 At slow the start is about 10 mV off the settled difference, which the
 decision at 49.5 % still reads on the right side (-3.2 mV). A run of the
@@ -181,6 +190,14 @@ Trip, swap high (%)                    50.098    49.999    50.099
 Chopped offset (%)                     0.100     0.001     0.100
 CPU time of the run (s)                89.3      84.0      87.4
 =====================================  ========  ========  ========
+
+The trip deck now carries the sampler instances of Section 4.1. On the
+final cells the dcc testbench's runs of the deck (``signoff sim
+signoff/biaxo.toml dcc --corner tt,slow -j 2`` at commit b872f03, schematic)
+gave trips of 50.302 and 50.298 % at tt and 50.198 and 50.194 % at slow.
+The deck took 270 to 300 CPU seconds a run on a machine loaded beyond its
+cores, about three times its cost with the capacitors. The table above and
+Section 4.3 were not rerun.
 
 Without mismatch the two trips agree within 0.006 %, because both swap
 states cross on the same grid of decisions. Their common distance from
