@@ -189,78 +189,12 @@ but above the 5.5 mV aimed for, and the error sampler's threshold range at ss,
 5. Offset calibration
 =====================
 
-This section describes the calibration runs on the previous cell (a 4u/0.13u
-input pair, a current trim and the threshold DAC in every slicer), and its
-figures are that cell's.
-
-The offset testbench runs the receiver's calibration on transistors with
-mismatch, one seed of the kit's statistical models a run, at tt. rx_front with
-its calibration switch feeds the even, odd and error slicers as in the lane
-(inp on the pad, inn on vref, error threshold at code 64), rx_clk makes cks and
-cksb at duty code 32 from a forwarded clock of 50 ps edges through 100 ohm,
-and the slicers and clocks drive the whole rx_des, as in the lane. The line is
-the channel model, quiet, with the driver's 50 ohm termination and its static
-pad current at the TX end. During the search that current is 6.06 mA, the
-main tail 28 trim steps below its trimmed code with zeros sent and the taps at
-code 63, which is what the TX holds while the logic's PATTERN.LEVEL is set
-(logic datasheet, Section 5): the pad then sits at the mean of the data's two
-levels, where the samplers slice.
-
-With cal high, each trim is searched as the logic does it, in the order even,
-odd, error: start at 32, the first vote sets the direction, one code a vote
-until a vote differs from the first, and an end code reached without a toggle
-is kept. The transient has no noise, so a vote is one decision, made on the
-first edge of the sampler's clock at least 300 ps after the code changed and
-read 480 ps after that edge, where the deserialiser takes it. With cal low the
-residual offset of each slicer at its code is found by bisection of the pad
-against vref, moved by the TX end's current. A probe votes at least 1.3 ns
-after the current changed and takes pad minus vref as its mean over the clock
-period before its vote. The brackets end under 0.3 mV, and the residual is the
-middle of a slicer's bracket. The row slicer_offset takes the largest magnitude
-of the three as offset.residual_mv and holds it to 8 mV over 20 seeds.
-
-The following table gives the figures of ``signoff sim signoff/biaxo.toml
-offset --corner tt --samples 20`` on the deck of this section, schematic with
-the cells' estimated wire loads.
-
-===================================== ================================
-Figure                                Value
-===================================== ================================
-offset.residual_mv, worst seed        17.9 mV (seed 8, odd slicer)
-seeds above 8 mV                      2 of 20 (2 of 60 slicers)
-worst residual, even / odd / error    4.1 / 17.9 / 11.1 mV
-residuals, mean and sigma (60)        -0.9 mV, 3.5 mV
-codes found, even                     15 to 63, 1 of 20 at 63
-codes found, odd                      1 to 63, 4 of 20 at 63
-codes found, error                    0 to 63, 4 of 20 at 0 or 63
-votes of the search                   6 to 76 a seed
-residual probes                       11 to 23 a seed
-wall time                             about 165 s a seed, six at once
-===================================== ================================
-
-.. figure:: img/offset_histogram.png
-
-   Residual offsets of the three slicers over the 20 seeds, from the run of
-   the table (schematic, tt), made by tools/offset_histogram.py.
-
-The offset bench takes its sampler clocks from rx_clk. In the sign-off run
-at commit bf3e835 (``bash .ci/run``), after rx_clk's cks and cksb became
-complementary and the duty search chopped, the same bench gave 7.34 mV at
-worst over the 20 seeds (seed 19), the next worst seeds 6.37 and 6.17 mV, so
-the row slicer_offset is met. Which of the two changes moved the residuals
-was not separated by a run. The rest of this section describes the run of
-the table above.
-
-In that run the row slicer_offset is missed by two slicers whose trim ran to an end code:
-seed 8's odd slicer at code 63 with -17.9 mV left and seed 9's error slicer at
-code 0 with +11.1 mV. The other 58 end within 7.8 mV. The samplers were first
-calibrated with the TX sending all ones, so the pad sat at the '1' level
-(about vdd - 39 mV), where the trim spans only about 6 mV; that gave 17.8 mV
-with 8 seeds above 8 mV and 49 of 60 trims at an end code. At the data level
-the trim spans -18.3 to +14.3 mV, while the offsets that the seeds imply
-spread with a sigma of 8 to 13 mV a sampler. A range of about +-30 mV there
-would need trim units 1.85 times as strong, whose step at the slicer
-testbench's level would exceed the 1.5 mV budget at tt and slow. The design
-notes on the trim range at the calibration level, on the calibration switch's
-drop, on trim units gated from vref and on the calibration at the data level
-give the three attempts and their figures; the row stays open.
+The samplers' calibration on transistors with mismatch is described in the
+offset calibration datasheet, with its testbench, its residual probes and
+its runs. On these cells the worst residual offset after trim is 3.06 mV
+over 20 seeds at tt and 2.70, 2.66 and 3.36 mV over 5 seeds each at slow,
+at fast and at ff, 1.14 V, 125 C (offset testbench, schematic, cells of
+commit 389aaeb), against 8 mV. The previous cell, with its 4u/0.13u pair and
+current trim, left 17.9 mV over the same 20 seeds with its calibration at
+the data level, and 7.34 mV in the sign-off run at commit bf3e835 after the
+sampler clocks became complementary.

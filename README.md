@@ -46,8 +46,12 @@ corner. The driver is the drawn one, simulated from its extracted netlist
 (wiring capacitance only), and every other block is its schematic. The lane
 figures come from the lane bench (`signoff sim signoff/biaxo.toml lane
 --corner CORNER`, the same script that `make test` runs through `signoff
-run`). Every column is from commit a992a07, with the complementary sampler
-clocks of the receiver and the chopped duty search. The bench first makes the block
+run`). The tt and slow columns are from commit 1b92eb9, on the redesigned
+samplers (rx_slicer_data for the even and odd data, rx_slicer for the error
+sampler). The fast column is from commit a992a07, on the earlier slicer,
+because the fast lane on the redesigned samplers was ended by the bench's
+time-out of that run before it printed. rx_clk's sampler clock drivers were
+resized for the new clock pins after these runs. The bench first makes the block
 runs at its corner, builds the model, trains the logic on it in Icarus, and
 then runs the transistor deck on the codes found. A short run proves no low
 error rate, and the bit counts are those simulated.
@@ -60,28 +64,26 @@ specification are judged at slow on the extracted driver.
 | PRBS7 bit errors, deserialiser words | 0 | 0 | 0 | 0 |
 | Bits compared after start-up | >= 127 | 128 | 136 | 128 |
 | Slicer decisions compared, errors | | 139, 0 | 139, 0 | 139, 0 |
-| Eye height at the sampling edge (mV), extracted driver | >= 70 at slow | 125.0 | 138.0 | 105.4 |
-| Eye width at the slicer reference (UI), extracted driver | >= 0.55 at slow | 0.80 | 0.84 | 0.80 |
-| Energy, slice's own supply (pJ/bit) | <= 34 at tt | 13.6 | 12.0 | 15.1 |
-| Model's eye at the lane's phase (mV), its error (%) | <= 20 % | 122.8, 1.8 | 145.5, 5.5 | 99.9, 5.2 |
-| Edge code, post, a0, a1, b0, b1 | | 2, 44, 13, 45, 12, 45 | 0, 39, 20, 38, 19, 38 | 3, 48, 14, 44, 14, 44 |
-| Tail trim, vref, duty codes | | 31, 18, 28 | 42, 7, 28 | 22, 26, 28 |
-| TX pad 20-80 % edge, victim and neighbours (ps) | | 107, 117, 120 | 105, 102, 102 | 107, 120, 121 |
-| Neighbours' launch after the victim at the TX pads (ps) | 250 | 250 | 257 | 232 |
-| Sampling edge after the mean crossing, offset from tt (ps) | | 256, -2 | 321, 63 | 198, -60 |
-| vref minus the eye centre (mV) | | 1.4 | -2.3 | 0.5 |
+| Eye height at the sampling edge (mV), extracted driver | >= 70 at slow | 122.8 | 133.3 | 105.4 |
+| Eye width at the slicer reference (UI), extracted driver | >= 0.55 at slow | 0.78 | 0.83 | 0.80 |
+| Energy, slice's own supply (pJ/bit) | <= 34 at tt | 13.5 | 12.2 | 15.1 |
+| Model's eye at the lane's phase (mV), its error (%) | <= 20 % | 120.4, 2.0 | 145.7, 9.4 | 99.9, 5.2 |
+| Edge code, post, a0, a1, b0, b1 | | 3, 43, 14, 43, 15, 43 | 0, 38, 23, 33, 24, 33 | 3, 48, 14, 44, 14, 44 |
+| Tail trim, vref, duty codes | | 31, 18, 28 | 43, 6, 28 | 22, 26, 28 |
+| Sampling edge after the mean crossing (ps) | | 262 | 330 | 198 |
+| vref minus the eye centre (mV) | | 2.1 | -3.2 | 0.5 |
 | Driver's extracted wiring on the pad (fF) | | 169 | 169 | 169 |
-| Newton iterations, time points a bit compared | | 264, 67 | 225, 60 | 326, 79 |
-| ngspice CPU seconds a bit compared (benchmark) | | 7.5 | 6.6 | 9.6 |
+| Newton iterations, time points a bit compared | | 287, 73 | 238, 63 | 326, 79 |
+| ngspice CPU seconds a bit compared (benchmark) | | 8.3 | 6.9 | 9.6 |
 
-The lane's cost at fast, 326 Newton iterations a bit compared, misses the
-project's goal of 309 (the worst schematic lane plus 10 %). It was 309 on the
-codes before the shorter training and 312 after it, before the receiver's
-clocks became complementary. That goal stands in signoff/pending.
+The lane's cost at fast, 326 Newton iterations a bit compared on the earlier
+slicer, misses the project's goal of 309 (the worst schematic lane plus
+10 %). That goal stands in signoff/pending. The redesigned samplers raised
+the cost at tt from 264 to 287 iterations a bit.
 
 The forwarded clock has one fixed skew, set at tt, so the sampling edge moves
-with the receiver clock's insertion delay (63 ps later at slow, 60 ps earlier
-at fast). Training at each corner's own phase keeps the canceller taps
+with the receiver clock's insertion delay (68 ps later at slow on the
+redesigned samplers, 60 ps earlier at fast on the earlier slicer). Training at each corner's own phase keeps the canceller taps
 matched to it. The victim's pad edge includes its own taps switching with d.
 The drawn driver's wiring adds 169 fF on the pad, where the schematic had
 estimated 20 fF. The slow eye on the first floorplan, with 299 fF there, was
@@ -89,19 +91,26 @@ estimated 20 fF. The slow eye on the first floorplan, with 299 fF there, was
 costs less than the 20 mV that the eye budget allows for it.
 
 The following table gives the model's figures at each corner, from the model
-that the lane bench builds before its transistor deck, in the same runs at
-commit a992a07. The model assumes 2 ps rms of jitter and
-the samplers' input-referred noise from a .noise run (2.6, 2.1 and 1.4 mV
-rms), and its error rates are estimates.
+that the lane bench builds before its transistor deck, at commit 1b92eb9 on
+the redesigned samplers (the fast model stage finished before that lane's
+time-out). The model assumes 2 ps rms of jitter and the samplers'
+input-referred noise from a .noise run of the data slicer (2.0, 3.0 and
+1.6 mV rms), and its error rates are estimates.
 
 | Figure (model) | Specification | tt | slow | fast |
 |---|---|---|---|---|
-| FEXT suppression after training (dB) | >= 10, stretch 14 | 17.7 | 15.0 | 17.9 |
-| Worst suppression over 16 stop points (dB) | | 16.2 | 12.3 | 16.1 |
-| Training until converged (UI) | stretch <= 65,536 | 23,520 | 13,024 | 46,304 |
-| Edge code chosen | | 2 | 0 | 3 |
-| Canceller codes' distance from an end code | >= 4 (own row) | 12 | 19 | 14 |
-| Statistical eye at 1e-12, height and width | | 90 mV, 0.78 UI | 119 mV, 0.86 UI | 86 mV, 0.85 UI |
+| FEXT suppression after training (dB) | >= 10, stretch 14 | 17.5 | 13.0 | 18.4 |
+| Worst suppression over 16 stop points (dB) | | 15.5 | 8.8 | 16.4 |
+| Training until converged (UI) | stretch <= 65,536 | 32,352 | 9,568 | 39,680 |
+| Edge code chosen | | 3 | 0 | 3 |
+| Canceller codes' distance from an end code | >= 4 (own row) | 14 | 23 | 13 |
+| Statistical eye at 1e-12, height and width | | 96 mV, 0.82 UI | 111 mV, 0.86 UI | 84 mV, 0.85 UI |
+
+At slow the suppression, 13.0 dB, misses the stretch goal of 14 dB (15.0 dB
+on the earlier slicer), while the specification's 10 dB is met. The model's
+sampling instant at slow came 36 ps later than on the earlier slicer, under
+the heavier clock pins, and its sampler noise rose from 2.1 to 3.0 mV rms.
+Which of the two lowered the suppression was not separated by a run.
 
 Training tries each edge code from the fastest. A trial ends early once a
 canceller code has stayed within 12 codes of an end code, and training then
@@ -148,26 +157,31 @@ block figures at tt.
 | Channel loss at 1 GHz, with pads | 4.00 dB | `python3 -m biaxo.channel --report`, model |
 | Pad 20-80 % edge at edge codes 0 and 3, rise and fall | 50.6/45.8 and 127.3/120.8 ps | tx_driver bench, extracted |
 | Tap step and range | 26.2 uA, +-0.825 mA | tx_driver bench, schematic |
-| Slicer residual offset after trim, worst of 20 seeds (spec <= 8 mV); seeds above 8 mV | 7.34 mV; 0 of 20 | offset bench in the sign-off run at commit bf3e835, calibration at the data level, complementary sampler clocks, schematic |
-| Slicer clock-to-q at 10 mV | 290 ps | rx_slicer bench, schematic |
+| Slicer residual offset after trim, worst of 20 seeds (spec <= 8 mV); seeds above 8 mV | 3.06 mV; 0 of 20 | `signoff sim signoff/biaxo.toml offset --corner tt --samples 20`, redesigned samplers at commit 389aaeb, schematic |
+| Slicer residual offset, worst of 5 seeds at slow, fast and ff 1.14 V 125 C (own rows, <= 8 mV) | 2.70, 2.66, 3.36 mV | offset bench, same cells, schematic |
+| Data slicer offset sigma by the kit's mismatch figures, trim step and range | 6.0 mV, 1.007 mV, -32.2/+31.2 mV | rx_slicer bench, schematic |
+| Data slicer clock-to-q at 10 mV, tt and slow | 255 and 370 ps | rx_slicer bench, schematic |
+| Data slicer kickback at inp behind 25 ohm (own row <= 3 mV) | 18.0 mV | rx_slicer bench, schematic, open in signoff/pending |
 | Receiver clock insertion delay at code 32, and at the code for 50 % input, tt/slow/fast | 274/340/222 ps, 279/347/225 ps | rx_clk bench, schematic |
 
 The duty corrector holds the sampling clocks' duty at the slicer pins within
 the specification's 50 +-2 % for every input duty from 42 to 58 %, at every
 corner. The following table gives the duty after correction from the dcc
-bench (`signoff sim signoff/biaxo.toml dcc --corner CORNER`, schematic, at
-commit ec608d6). Each point sweeps rx_clk's own table at that corner and input
+bench (`signoff sim signoff/biaxo.toml dcc --corner CORNER`, schematic). The
+tt and slow columns are from commit b872f03 on the redesigned samplers, and
+the fast column from commit ec608d6 on the earlier slicer, which was not
+rerun. Each point sweeps rx_clk's own table at that corner and input
 duty, measures rx_dutydet's trips on transistors, lets the logic's chopped
 duty search find the code on that table, and then runs rx_clk, three slicers
 and the detector at that code.
 
 | Input duty (%) | Specification | tt | slow | fast |
 |---|---|---|---|---|
-| 42 | 48 to 52 % | 50.20 | 50.18 | 50.39 |
-| 46 | 48 to 52 % | 50.36 | 50.19 | 50.28 |
-| 50 | 48 to 52 % | 50.08 | 49.87 | 49.82 |
-| 54 | 48 to 52 % | 50.01 | 49.57 | 49.87 |
-| 58 | 48 to 52 % | 49.89 | 49.94 | 49.83 |
+| 42 | 48 to 52 % | 50.40 | 50.60 | 50.39 |
+| 46 | 48 to 52 % | 50.52 | 50.26 | 50.28 |
+| 50 | 48 to 52 % | 50.28 | 49.98 | 49.82 |
+| 54 | 48 to 52 % | 50.22 | 50.14 | 49.87 |
+| 58 | 48 to 52 % | 50.08 | 50.05 | 49.83 |
 
 The sampler clocks are complementary, so each is high and low for at least
 488 ps at the corrected codes (rx_clk bench, slow, schematic). The sampling
@@ -179,10 +193,14 @@ Two inverters added to the cksb path (`make dcc-delay`) add 72 ps at slow,
 which the loop corrects with 42 % input (49.63 %) but not with 58 % (53.38 %
 at code 0), a miss that stands in signoff/pending.
 
-The slicers' residual offset after calibration meets its row, 7.34 mV at
-worst over 20 seeds, since the sampler clocks became complementary (it was
-17.9 mV with two seeds above 8 mV before, doc/rx_slicer.rst, Section 5). The
-rows that are not met or not built yet stand in signoff/pending with their
+The receiver's samplers were redesigned for offset (doc/rx_slicer.rst): an
+8u/0.26u input pair, a capacitive trim whose step does not follow a device
+current (0.69 to 1.21 mV from ss, 1.14 V, -40 C to ff, 1.14 V, 125 C), and
+data slicers without the threshold DAC. Their residual offset after
+calibration is 3.06 mV at worst over 20 seeds at tt and at most 3.36 mV over
+5 seeds at each of slow, fast and ff, 1.14 V, 125 C (doc/offset.rst). The
+kickback of the larger pair and the trim's range at ss, 1.14 V, -40 C are
+missed. The rows that are not met or not built yet stand in signoff/pending with their
 reasons, and `make test` prints that list.
 The blocks were also run once at six crossed corners, outside CI (`make
 crossed`, doc/crossed_corners.rst). The eye at tt is in doc/img/eye_tt.png,
