@@ -247,21 +247,29 @@ the run that covers it is built.
 +-----+--------------------------------------------+----------+--------------------------------------------+---------------------------------------------+---------+
 | #   | Failing case                               | Severity | Fix                                        | Test or run                                 | Status  |
 +=====+============================================+==========+============================================+=============================================+=========+
-| R23 | The slicer's 4u/0.13u input pair gives an  | major    | The data slicers become a variant without  | Offset bench, 20 seeds at tt. The slicer    | pending |
-|     | offset sigma of about 10 mV by the kit's   |          | the threshold DAC. Every sampler's offset  | bench prints clock-to-q at 1 and 10 mV at   |         |
-|     | mismatch figures, and its trim reaches     |          | sigma is budgeted at 6 mV or less (R32),   | slow. Not built.                            |         |
-|     | -18.3/+14.3 mV at the data level, so about |          | with a trim that reaches 4 sigma either    |                                             |         |
-|     | 2 of 60 slicers miss 8 mV (2 seen on the   |          | side at the data level in steps of 1.5 mV  |                                             |         |
-|     | offset bench). The data slicers also carry |          | or less.                                   |                                             |         |
-|     | the idle 7-bit threshold DAC.              |          |                                            |                                             |         |
+| R23 | The slicer's 4u/0.13u input pair gives an  | major    | The data slicers become a variant without  | Offset bench, 20 seeds at tt: 3.06 mV at    | run     |
+|     | offset sigma of about 10 mV by the kit's   |          | the threshold DAC. Every sampler's offset  | worst, 0 of 20 above 8 mV (`signoff sim     |         |
+|     | mismatch figures, and its trim reaches     |          | sigma is budgeted at 6 mV or less (R32),   | signoff/biaxo.toml offset --corner tt       |         |
+|     | -18.3/+14.3 mV at the data level, so about |          | with a trim that reaches 4 sigma either    | --samples 20`, cells of commit 389aaeb,     |         |
+|     | 2 of 60 slicers miss 8 mV (2 seen on the   |          | side at the data level in steps of 1.5 mV  | schematic). rx_slicer_data has no threshold |         |
+|     | offset bench). The data slicers also carry |          | or less.                                   | DAC. Offset sigma 6.0 mV by the kit's       |         |
+|     | the idle 7-bit threshold DAC.              |          |                                            | figures, the regeneration nmos 6u/0.2u      |         |
+|     |                                            |          |                                            | included. Trim -32.2/+31.2 mV at tt, but    |         |
+|     |                                            |          |                                            | -22.0/+21.4 mV at ss, 1.14 V, -40 C against |         |
+|     |                                            |          |                                            | 24 mV, open after three attempts. Slicer    |         |
+|     |                                            |          |                                            | bench: clock-to-q at 10 mV 369.5 ps and at  |         |
+|     |                                            |          |                                            | 1 mV 467.9 ps at slow. Kickback 14.5 to     |         |
+|     |                                            |          |                                            | 21.8 mV against 3 mV, open.                 |         |
 +-----+--------------------------------------------+----------+--------------------------------------------+---------------------------------------------+---------+
-| R24 | The slicer trim is a current steered by    | major    | The trim step is held within 0.5 to 1.5 mV | Offset bench at slow, fast and ff, 1.14 V,  | pending |
-|     | long nmos units, so its step follows their |          | at every corner and crossing, by a trim    | 125 C with fixed seeds as own rows, and a   |         |
-|     | current: 0.198 mV at ff, 1.14 V, 125 C and |          | that does not follow a device current      | trim range row at every corner. Not built.  |         |
-|     | 1.75 mV at ss, 1.14 V, -40 C. At the hot   |          | (capacitive, or a voltage step from rppd). |                                             |         |
-|     | fast crossing the trim spans about         |          |                                            |                                             |         |
-|     | -4.1/+3.2 mV, and about a quarter of the   |          |                                            |                                             |         |
-|     | slicers would miss 8 mV.                   |          |                                            |                                             |         |
+| R24 | The slicer trim is a current steered by    | major    | The trim step is held within 0.5 to 1.5 mV | Capacitive trim of switched pmos units with | run     |
+|     | long nmos units, so its step follows their |          | at every corner and crossing, by a trim    | fixed load units. Mean step 0.690 to 1.211  |         |
+|     | current: 0.198 mV at ff, 1.14 V, 125 C and |          | that does not follow a device current      | mV and single steps 0.66 to 1.31 mV over    |         |
+|     | 1.75 mV at ss, 1.14 V, -40 C. At the hot   |          | (capacitive, or a voltage step from rppd). | tt, slow, fast and both crossings           |         |
+|     | fast crossing the trim spans about         |          |                                            | (rx_slicer bench, rows at every corner and  |         |
+|     | -4.1/+3.2 mV, and about a quarter of the   |          |                                            | crossing). Offset bench, 5 seeds each: 2.70 |         |
+|     | slicers would miss 8 mV.                   |          |                                            | mV at slow, 2.66 mV at fast, 3.36 mV at ff, |         |
+|     |                                            |          |                                            | 1.14 V, 125 C (own rows offset_slow,        |         |
+|     |                                            |          |                                            | offset_fast, offset_hot).                   |         |
 +-----+--------------------------------------------+----------+--------------------------------------------+---------------------------------------------+---------+
 | R25 | The duty code moves capacitor units        | major    | The correction stays split between the two | rx_clk rows at every corner (schematic, on  | run     |
 |     | between the set and reset ramps, so cks    |          | ramps, which keeps the insertion delay at  | rx_slicer instances): insertion at the      |         |
@@ -332,19 +340,22 @@ still kept and the duty step reports that search's status.
 |     | 1.08 V, and the duty reaches only 45.96 %  |          |                                            | input 46.58/46.61/47.55 % (rx_clk bench,    |         |
 |     | at code 63.                                |          |                                            | schematic).                                 |         |
 +-----+--------------------------------------------+----------+--------------------------------------------+---------------------------------------------+---------+
-| R31 | The offset bench probes the residual 11 to | major    | The residual is bracketed from the         | CPU minutes a seed and CI's wall time       | pending |
-|     | 23 times a seed at about 2 ns each, 5.3    |          | search's last two codes (3 to 4 probes),   | recorded beside the CPU table. Not built.   |         |
-|     | CPU minutes a seed, and the new rows at    |          | at most 1.5 CPU minutes a seed, and the    |                                             |         |
-|     | the corners add about 75 CPU minutes,      |          | CPU table carries every new row.           |                                             |         |
-|     | about 48 minutes of CI against 30.         |          |                                            |                                             |         |
+| R31 | The offset bench probes the residual 11 to | major    | The residual is bracketed from the         | The residual is bracketed in 3 to 5 probes  | run     |
+|     | 23 times a seed at about 2 ns each, 5.3    |          | search's last two codes (3 to 4 probes),   | of two decisions each, about the middle of  |         |
+|     | CPU minutes a seed, and the new rows at    |          | at most 1.5 CPU minutes a seed, and the    | a sampler's decision band. Newton           |         |
+|     | the corners add about 75 CPU minutes,      |          | CPU table carries every new row.           | iterations a seed 13,941 at tt (mean), 112  |         |
+|     | about 48 minutes of CI against 30.         |          |                                            | to 288 CPU s with more runs than cores, so  |         |
+|     |                                            |          |                                            | the 1.5 CPU minutes a seed are missed and   |         |
+|     |                                            |          |                                            | stand in signoff/pending (offset            |         |
+|     |                                            |          |                                            | calibration datasheet, Section 4).          |         |
 +-----+--------------------------------------------+----------+--------------------------------------------+---------------------------------------------+---------+
-| R32 | An offset sigma of 5 mV needs about a      | major    | The sigma budget is 6 mV (an 8u/0.26u      | The offset rows and the rx_clk rows on      | pending |
-|     | 16u/0.26u pair, eight times today's gate   |          | pair), with the trim covering 4 sigma and  | slicer instances. Not built.                |         |
-|     | area. The rx_clk and dcc benches load cks  |          | kickback held at 3 mV. The rx_clk and dcc  |                                             |         |
-|     | and cksb with fixed capacitors taken from  |          | benches load the clocks with rx_slicer     |                                             |         |
-|     | today's slicer, which a new slicer         |          | instances.                                 |                                             |         |
-|     | changes. The tracking cascode for the      |          |                                            |                                             |         |
-|     | reference copy was already tried, and a    |          |                                            |                                             |         |
-|     | longer copy needs the tx_bias diode        |          |                                            |                                             |         |
-|     | lengthened too.                            |          |                                            |                                             |         |
+| R32 | An offset sigma of 5 mV needs about a      | major    | The sigma budget is 6 mV (an 8u/0.26u      | Offset rows at tt, slow, fast and ff, 1.14  | run     |
+|     | 16u/0.26u pair, eight times today's gate   |          | pair), with the trim covering 4 sigma and  | V, 125 C as above. rx_clk, dcc, rx_dutydet  |         |
+|     | area. The rx_clk and dcc benches load cks  |          | kickback held at 3 mV. The rx_clk and dcc  | and the model's clock run load cks and cksb |         |
+|     | and cksb with fixed capacitors taken from  |          | benches load the clocks with rx_slicer     | with rx_slicer_data and rx_slicer           |         |
+|     | today's slicer, which a new slicer         |          | instances.                                 | instances. Under the new pins (62 fF a      |         |
+|     | changes. The tracking cascode for the      |          |                                            | slicer clock pin against 36 fF) rx_clk's    |         |
+|     | reference copy was already tried, and a    |          |                                            | drivers were resized. Kickback at 3 mV is   |         |
+|     | longer copy needs the tx_bias diode        |          |                                            | missed. The tail copy is left to the tail   |         |
+|     | lengthened too.                            |          |                                            | at the corners.                             |         |
 +-----+--------------------------------------------+----------+--------------------------------------------+---------------------------------------------+---------+
