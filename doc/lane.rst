@@ -244,6 +244,21 @@ minutes into the sign-off run, after the transistor benches had taken the
 cores, and ran for 32.5 minutes of wall time and 81.4 CPU minutes on 4
 threads, so it alone set the last half hour of the run.
 
+The sign-off run at commit 173b3dc, with the duty loop on transistors,
+took 75 minutes of wall time (4,523 s). The redesigned samplers then moved
+three rows of the table. The offset bench costs 13,941 Newton iterations a
+seed at tt on average and 112 to 288 CPU s a seed on a full machine, and it
+now runs 35 seeds (20 at tt and 5 each at slow, fast and ff, 1.14 V,
+125 C), about 100 CPU minutes against 107 for the 20 seeds before (offset
+calibration datasheet, Section 4). A dcc point takes about 6.9 CPU minutes,
+against 2.8 before, because the detector's trip deck now carries sampler
+instances on its clock pins (``signoff sim signoff/biaxo.toml dcc --corner
+tt,slow -j 2`` at commit b872f03, 69 CPU minutes over 10 points), so the 15
+points cost about 104 CPU minutes. The lane at tt costs 287 Newton
+iterations a bit against 264, and the fast lane of one run was ended by the
+bench's 30-minute time-out on a machine running about eleven simulations,
+so that time-out is now 45 minutes.
+
 1.7 Forwarded clock at 58 %
 ---------------------------
 
