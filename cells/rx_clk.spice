@@ -147,7 +147,7 @@ xln4 lr ck_in vss vss sg13_lv_nmos w=1u l=0.13u      ; mirror of xln2
 xsx set ck_in xs vdd vss rx_clk_nand wna=4u wnb=4u wpa=0.3u wpb=2u  ; trip-node pmos a holder only, 2u pmos releases xpa
 xrx setb ckn xr vdd vss rx_clk_nand wna=3u wnb=6u wpa=0.3u wpb=2u   ; 3u on setb lowers the range at fast, the stack stays at 2u
 xpa cks xs vdd vdd sg13_lv_pmos w=16u l=0.13u        ; 141 fF, kept, wider loads xs and comes out later
-xna cks setb vss vss sg13_lv_nmos w=5u l=0.13u       ; one gate early, falls within 5 ps of cksb rising
+xna cks setb vss vss sg13_lv_nmos w=5u l=0.13u       ; one gate early, falls within 7 ps of cksb rising
 xpb cksb xr vdd vdd sg13_lv_pmos w=10u l=0.13u       ; 80 fF, 0.6 of xpa
 xnb cksb set vss vss sg13_lv_nmos w=2.5u l=0.13u     ; falls within 7 ps of cks rising, wider loads set
 xks cks cksb vdd vss rx_clk_inv wn=0.5u wp=1u        ; keeper, half size so that xnb and xna win within 7 ps
