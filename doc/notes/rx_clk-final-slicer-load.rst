@@ -64,3 +64,10 @@ delay at slow is 336.5 ps at code 32 and 340.8 ps at the corrected code for
 where code 0 gives 39.65 % and 47.66 % with 58 % input, against 39.37 % and
 47.38 % before, and at ff, 1.14 V, 125 C, where code 0 gives 40.76 % against
 40.67 % (row rx_clk_duty_low_hot, still missed).
+
+The deserialiser's testbench was rerun on the new cell with
+``signoff sim signoff/biaxo.toml rx_des --corner tt,slow,fast -j 3``
+(schematic, at its duty codes of 29, 27 and 31). The capture setup margin
+is 289.6, 187.8 and 353.4 ps at tt, slow and fast, and 212.2 ps at slow,
+-40 C. The hold margin is 570.0, 595.8 and 554.9 ps. Every rx_des row is
+met.
