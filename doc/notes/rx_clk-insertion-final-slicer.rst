@@ -27,5 +27,6 @@ Both rows hold 351.4 ps, 75 ps above the typical delay, and the final cells
 exceed it by 0.6 and 4.9 ps. The slower edges come from the final buffers of
 cks and cksb driving the larger pins. The fix belongs to rx_clk (a stronger
 last stage on cks and cksb, which the spread budget then has to carry at
-fast) or to the slicer's clock load. Neither cell was changed here, and the
-misses stand as open rows.
+fast) or to the slicer's clock load. The trip nodes were then unloaded, with
+the drivers kept at their widths, and both rows hold (design note on the
+insertion delay under final slicers).

@@ -162,7 +162,7 @@ block figures at tt.
 | Data slicer offset sigma by the kit's mismatch figures, trim step and range | 6.0 mV, 1.007 mV, -32.2/+31.2 mV | rx_slicer bench, schematic |
 | Data slicer clock-to-q at 10 mV, tt and slow | 255 and 370 ps | rx_slicer bench, schematic |
 | Data slicer kickback at inp behind 25 ohm (own row <= 3 mV) | 18.0 mV | rx_slicer bench, schematic, open in signoff/pending |
-| Receiver clock insertion delay at code 32, and at the code for 50 % input, tt/slow/fast | 274/340/222 ps, 279/347/225 ps | rx_clk bench, schematic |
+| Receiver clock insertion delay at code 32, and at the code for 50 % input, tt/slow/fast | 271/337/220 ps, 274/341/221 ps | `signoff sim signoff/biaxo.toml rx_clk --corner tt,slow,fast -j 3`, drivers for the redesigned samplers, schematic |
 
 The duty corrector holds the sampling clocks' duty at the slicer pins within
 the specification's 50 +-2 % for every input duty from 42 to 58 %, at every
@@ -184,7 +184,7 @@ and the detector at that code.
 | 58 | 48 to 52 % | 50.08 | 50.05 | 49.83 |
 
 The sampler clocks are complementary, so each is high and low for at least
-488 ps at the corrected codes (rx_clk bench, slow, schematic). The sampling
+492 ps at the corrected codes (rx_clk bench, slow, schematic). The sampling
 edges move with the input duty by up to -34 ps at 42 % and +33 ps at 58 %
 (rx_clk bench),
 and the slow lane with a 58 % forwarded clock (`make lane-duty58`, extracted
