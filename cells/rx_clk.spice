@@ -5,8 +5,7 @@
 * Gate delays are sized from the FO4 table (65 ps at tt, 95 ps at slow for
 * wn 1u). Each ramp is an rppd resistor into MOS gate capacitance, because that
 * RC delay moves a few percent from fast to slow where a gate delay moves 2x.
-* cks carries two slicer clock inputs of 62 fF each, about 141 fF in all,
-* and cksb one, about 80 fF.
+* cks carries two slicer clock inputs of 36 fF each, and cksb one.
 * The set ramp's unit is 0.85 and the reset ramp's 1.3 of a 0.4u unit, so a
 * code step moves cksb more than cks and the sampling edges shift by only
 * 0.4 of an input duty error once it is corrected.
@@ -77,11 +76,11 @@ xp y a vdd vdd sg13_lv_pmos w={wp} l=0.13u           ; pmos 2x
 * ------------------------------------------------------------------------------
 * Nand gate, input a on the output side of the stack
 * ------------------------------------------------------------------------------
-.subckt rx_clk_nand a b y vdd vss wna=1u wnb=1u wpa=1u wpb=1u
-xna y a m vss sg13_lv_nmos w={wna} l=0.13u           ; width from the instance
-xnb m b vss vss sg13_lv_nmos w={wnb} l=0.13u         ; settles before a, series resistance only
-xpa y a vdd vdd sg13_lv_pmos w={wpa} l=0.13u         ; width from the instance
-xpb y b vdd vdd sg13_lv_pmos w={wpb} l=0.13u         ; width from the instance
+.subckt rx_clk_nand a b y vdd vss wn=1u wp=1u
+xna y a m vss sg13_lv_nmos w={wn} l=0.13u            ; width from the instance
+xnb m b vss vss sg13_lv_nmos w={wn} l=0.13u          ; settles before a, series resistance only
+xpa y a vdd vdd sg13_lv_pmos w={wp} l=0.13u          ; width from the instance
+xpb y b vdd vdd sg13_lv_pmos w={wp} l=0.13u          ; width from the instance
 .ends rx_clk_nand
 
 * ==============================================================================
@@ -138,20 +137,14 @@ xln4 lr ck_in vss vss sg13_lv_nmos w=1u l=0.13u      ; mirror of xln2
 * trip, so the two drivers of a clock never fight. The cross-coupled
 * inverters hold each clock between its drives. The cksb side is 0.6 of the
 * cks side, as its load is.
-* The trip nodes, not the drivers, set the insertion delay. A trip node is
-* pulled up by a 6u pmos from a slow ramp, and every gate on it costs about
-* 8 ps a micron at slow, so a wider xpa behind a wider nand came out later.
-* The nand's pmos on the trip node only holds its output high until the trip
-* and is kept at minimum. Lighter trip nodes narrow the duty range at fast,
-* so the reset side is unloaded further, which moves the range back down.
-xsx set ck_in xs vdd vss rx_clk_nand wna=4u wnb=4u wpa=0.3u wpb=2u  ; trip-node pmos a holder only, 2u pmos releases xpa
-xrx setb ckn xr vdd vss rx_clk_nand wna=3u wnb=6u wpa=0.3u wpb=2u   ; 3u on setb lowers the range at fast, the stack stays at 2u
-xpa cks xs vdd vdd sg13_lv_pmos w=16u l=0.13u        ; 141 fF, kept, wider loads xs and comes out later
-xna cks setb vss vss sg13_lv_nmos w=5u l=0.13u       ; one gate early, falls within 7 ps of cksb rising
-xpb cksb xr vdd vdd sg13_lv_pmos w=10u l=0.13u       ; 80 fF, 0.6 of xpa
-xnb cksb set vss vss sg13_lv_nmos w=2.5u l=0.13u     ; falls within 7 ps of cks rising, wider loads set
-xks cks cksb vdd vss rx_clk_inv wn=0.5u wp=1u        ; keeper, half size so that xnb and xna win within 7 ps
-xkr cksb cks vdd vss rx_clk_inv wn=0.5u wp=1u        ; keeper, matches xks
+xsx set ck_in xs vdd vss rx_clk_nand wn=4u wp=2u     ; stack of two into 16u, light on the trip node
+xrx setb ckn xr vdd vss rx_clk_nand wn=4u wp=2u      ; matches xsx, so both rising edges take two gates
+xpa cks xs vdd vdd sg13_lv_pmos w=16u l=0.13u        ; 120 fF of slicers, detector, rx_des and wire
+xna cks setb vss vss sg13_lv_nmos w=5u l=0.13u       ; one gate early, sized to fall as cksb rises
+xpb cksb xr vdd vdd sg13_lv_pmos w=10u l=0.13u       ; 70 fF, 0.6 of xpa
+xnb cksb set vss vss sg13_lv_nmos w=2.5u l=0.13u     ; sized to fall as cks rises, 0.5 of xna
+xks cks cksb vdd vss rx_clk_inv wn=1u wp=2u          ; keeper, minimum that holds 120 fF
+xkr cksb cks vdd vss rx_clk_inv wn=1u wp=2u          ; keeper, matches xks
 
 * dividers, clocked from cks
 xdck cks ckd vdd vss rx_clk_inv wn=0.5u wp=1u         ; small tap, 2 fF on cks

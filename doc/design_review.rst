@@ -355,7 +355,8 @@ still kept and the duty step reports that search's status.
 |     | and cksb with fixed capacitors taken from  |          | benches load the clocks with rx_slicer     | with rx_slicer_data and rx_slicer           |         |
 |     | today's slicer, which a new slicer         |          | instances.                                 | instances. Under the new pins (62 fF a      |         |
 |     | changes. The tracking cascode for the      |          |                                            | slicer clock pin against 36 fF) rx_clk's    |         |
-|     | reference copy was already tried, and a    |          |                                            | drivers were resized. Kickback at 3 mV is   |         |
-|     | longer copy needs the tx_bias diode        |          |                                            | missed. The tail copy is left to the tail   |         |
-|     | lengthened too.                            |          |                                            | at the corners.                             |         |
+|     | reference copy was already tried, and a    |          |                                            | insertion delay at slow misses its window   |         |
+|     | longer copy needs the tx_bias diode        |          |                                            | by 0.6 and 4.9 ps, open. Kickback at 3 mV   |         |
+|     | lengthened too.                            |          |                                            | is missed. The tail copy is left to the     |         |
+|     |                                            |          |                                            | tail at the corners.                        |         |
 +-----+--------------------------------------------+----------+--------------------------------------------+---------------------------------------------+---------+

@@ -26,15 +26,11 @@ direct pull-down is one gate earlier than the pull-up, and its width is
 chosen so that the two edges of a pair cross mid-supply within about 10 ps
 of each other at every corner. The nand releases each pull-up on the next
 edge of ck_in, before the other ramp can trip, so the two drivers of a clock
-never conduct together, and a pair of 0.5u/1u cross-coupled inverters holds
+never conduct together, and a pair of 1u/2u cross-coupled inverters holds
 both clocks between drives. The cksb drivers are 0.6 of the cks drivers, as
-its load is. The trip nodes rather than the drivers set the insertion delay,
-because each is pulled up by a 6 um pmos from a slow ramp. The nand's pmos
-on the trip node only holds the nand output high until the trip and is
-therefore at the 0.3 um minimum, and the reset-side nand takes a 3 um nmos
-on its trip node above a 6 um one on the inverted input. The spacing from
-cks rising to cksb rising, and so the duty at the slicer pins, is the
-input's high time plus the difference of the two ramp delays.
+its load is. The spacing from cks rising to cksb rising, and so the duty at
+the slicer pins, is the input's high time plus the difference of the two
+ramp delays.
 
 The duty code moves capacitor units between the ramps. Each ramp has 63
 units in binary groups behind transmission gates. The reset ramp takes the
@@ -88,7 +84,7 @@ The spacing from cks rising to cksb rising, and so the duty at the slicer
 pins, grows with the code. The steps are nearly uniform over the range, with
 the mean step at every corner given in Section 4. The step from code 31 to
 code 32 is the smallest, about 0.25 % at every corner. The code that
-corrects a 50 % input is 28 to 30, so code 32 is within about 2 % of
+corrects a 50 % input is 27 to 29, so code 32 is within about 2 % of
 neutral at every corner, and the duty detector's loop is expected to find
 the code at each corner.
 
@@ -96,8 +92,9 @@ the code at each corner.
 ==============
 
 The figures below were printed by the testbench benches/rx_clk.sp on the
-schematic, run as ``signoff sim signoff/biaxo.toml rx_clk --corner
-tt,slow,fast -j 3`` at commit 242c705. The clock enters through 100 ohm
+schematic, run as ``signoff sim signoff/biaxo.toml rx_clk --corner tt,fast
+-j 2`` at commit 1b92eb9 and ``--corner slow`` at commit 5cf3f9f, both with
+the final rx_slicer_data and rx_slicer. The clock enters through 100 ohm
 with 40 ps edges. cks clocks the even data slicer (rx_slicer_data) and the
 error sampler (rx_slicer), and cksb the odd data slicer (rx_slicer_data), each
 with its trim and threshold codes at mid-scale and its inputs 4 mV apart at
@@ -129,6 +126,34 @@ that is 201.4 to 351.4 ps.
 =============================  ======  ======  ======  ==============  ==================
 Figure                         tt      slow    fast    Budget          Row
 =============================  ======  ======  ======  ==============  ==================
+Insertion delay, code 32 (ps)  282.7   352.0   228.4   201.4 to 351.4  rx_clk_insertion
+Insertion delay, 50 % input    285.6   356.3   231.6   201.4 to 351.4  rx_clk_insertion50
+at its code (ps)
+Shortest phase (ps)            492.2   486.7   492.5   >= 480          rx_clk_phase
+Edge shift, 42 % input (ps)    -34.2   -34.3   -34.5   -40 to 40       rx_clk_shift42
+Edge shift, 58 % input (ps)    32.3    30.4    31.6    -40 to 40       rx_clk_shift58
+Duty at code 0 (%)             38.26   37.57   39.36   <= 40           rx_clk_duty_low
+Duty at code 63 (%)            63.13   64.06   61.42   >= 60           rx_clk_duty_high
+Duty at code 63, 42 % input    55.04   54.49   53.41   >= 52           rx_clk_reach42
+(%)
+Duty at code 0, 58 % input     46.36   46.30   47.38   <= 48           rx_clk_reach58
+(%)
+Mean LSB (%)                   0.395   0.421   0.350   <= 0.5          rx_clk_duty_lsb
+Duty, 42 % input (%)           49.91   49.91   50.14   48 to 52
+Duty, 50 % input (%)           50.19   49.93   49.90   48 to 52
+Duty, 58 % input (%)           49.98   49.98   49.92   48 to 52
+Code for 42 % input            49      50      53
+Code for 50 % input            29      28      29
+Code for 58 % input            9       9       7
+Step from code 31 to 32 (%)    0.244   0.233   0.253
+cks rise, 20-80 % (ps)         63.2    87.4    46.5
+cks fall, 80-20 % (ps)         72.5    101.7   57.1
+cksb rise, 20-80 % (ps)        56.4    78.1    41.1
+cksb fall, 80-20 % (ps)        88.4    124.6   68.8
+cks low phase (ps)             498.3   497.4   495.3
+cksb low phase (ps)            492.2   486.7   492.5
+Supply current (uA)            991.6   916.7   1075.5
+=============================  ======  ======  ======  ==============  ==================
 
 On the final slicers the insertion delay at slow misses both window rows,
 by 0.6 ps at code 32 and by 4.9 ps at the corrected code for 50 % input
@@ -151,55 +176,3 @@ At ff, 1.14 V, 125 C the duty at code 0 is 40.48 % against 40 % (row
 rx_clk_duty_low_hot, printed by the fast run on the final slicers; 40.67 %
 on the earlier slicer), where the first cell gave 41.3 %. At that crossing code 0 with 58 % input gives 48.74 %, above the 48 %
 that the reach row holds at the three corners.
-=======
-Insertion delay, code 32 (ps)  271.2   336.5   219.5   201.4 to 351.4  rx_clk_insertion
-Insertion delay, 50 % input    274.0   340.8   221.1   201.4 to 351.4  rx_clk_insertion50
-at its code (ps)
-Shortest phase (ps)            497.7   492.3   497.1   >= 480          rx_clk_phase
-Edge shift, 42 % input (ps)    -33.7   -33.1   -34.1   -40 to 40       rx_clk_shift42
-Edge shift, 58 % input (ps)    32.5    32.4    31.8    -40 to 40       rx_clk_shift58
-Duty at code 0 (%)             38.64   38.08   39.65   <= 40           rx_clk_duty_low
-Duty at code 63 (%)            62.68   63.76   61.01   >= 60           rx_clk_duty_high
-Duty at code 63, 42 % input    54.62   54.95   53.00   >= 52           rx_clk_reach42
-(%)
-Duty at code 0, 58 % input     46.72   46.68   47.66   <= 48           rx_clk_reach58
-(%)
-Mean LSB (%)                   0.382   0.408   0.339   <= 0.5          rx_clk_duty_lsb
-Duty, 42 % input (%)           49.91   49.85   50.09   48 to 52
-Duty, 50 % input (%)           50.06   49.87   50.14   48 to 52
-Duty, 58 % input (%)           50.20   50.18   50.10   48 to 52
-Code for 42 % input            50      49      54
-Code for 50 % input            29      28      30
-Code for 58 % input            9       9       7
-Step from code 31 to 32 (%)    0.246   0.249   0.244
-cks rise, 20-80 % (ps)         60.0    82.7    44.2
-cks fall, 80-20 % (ps)         68.6    96.4    53.8
-cksb rise, 20-80 % (ps)        52.0    71.7    37.9
-cksb fall, 80-20 % (ps)        83.9    118.7   65.3
-cks low phase (ps)             500.7   501.3   497.1
-cksb low phase (ps)            497.7   492.3   497.7
-Supply current (uA)            958.9   885.1   1039.2
-CPU time a run (s)             277     277     277
-=============================  ======  ======  ======  ==============  ==================
-
-Every budget is met at every corner. At the corrected code for 50 % input
-the insertion delay is 64.4 ps above typical at slow and 55.3 ps below it at
-fast, a spread of 119.7 ps, where Section 3 of the architecture states 120
-ps and the window row holds +-75 ps. At code 32 the spread is 117.0 ps. The
-least room is in the duty at code 0 at fast (0.35 %) and with 58 % input
-there (0.34 %), the insertion delay at slow (10.6 ps) and the phase of cksb
-at slow (12.3 ps). The edge shifts are about 0.4 of the input's duty error
-at every corner, as the unequal ramp units set them. The slicers load cks
-with about 141 fF and cksb with about 80 fF, and the design note "rx_clk:
-insertion delay under final slicers" gives the driver sizing for that load.
-
-The CPU time is the user time of ``signoff sim`` under /usr/bin/time,
-1663.6 s for the call, divided by six because the call runs each corner
-twice, once more at 1.14 V and 125 C for the row rx_clk_duty_low_hot, with
-other simulations sharing the machine.
-
-At ff, 1.14 V, 125 C the duty at code 0 is 40.76 % against 40 % (row
-rx_clk_duty_low_hot, printed by the fast run), where the first cell gave
-41.3 % and the drivers for 36 fF slicer inputs 40.67 %. At that crossing
-code 0 with 58 % input gives 48.83 %, above the 48 % that the reach row
-holds at the three corners.

@@ -71,3 +71,17 @@ The deserialiser's testbench was rerun on the new cell with
 is 289.6, 187.8 and 353.4 ps at tt, slow and fast, and 212.2 ps at slow,
 -40 C. The hold margin is 570.0, 595.8 and 554.9 ps. Every rx_des row is
 met.
+
+The sizing was then taken out again. In the sign-off run at commit 1fc8b98
+(``bash .ci/run``) the sampling edge at fast came about 10 ps earlier than
+with the earlier sizing, and the logic's training on the model kept edge
+code 0 at fast, where the FEXT ratio is 13.4 % and the trained canceller
+codes ended 13 codes from an end code while leaving most of the FEXT. The
+model's FEXT suppression at fast was 5.88 dB against the specification's
+10 dB. The model bench at fast on the same cells with the earlier rx_clk
+sizing (``signoff sim signoff/biaxo.toml model --corner fast``) chose edge
+code 3 and gave 18.2 dB. A miss of the specification's suppression costs
+more than the insertion window's miss of 0.6 and 4.9 ps at slow, so the
+earlier sizing is kept, and the two insertion rows stand open. The training's
+edge choice, which tests only the codes' distance from an end code, is the
+cause to mend.

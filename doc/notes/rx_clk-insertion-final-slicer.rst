@@ -27,6 +27,8 @@ Both rows hold 351.4 ps, 75 ps above the typical delay, and the final cells
 exceed it by 0.6 and 4.9 ps. The slower edges come from the final buffers of
 cks and cksb driving the larger pins. The fix belongs to rx_clk (a stronger
 last stage on cks and cksb, which the spread budget then has to carry at
-fast) or to the slicer's clock load. The trip nodes were then unloaded, with
-the drivers kept at their widths, and both rows hold (design note on the
-insertion delay under final slicers).
+fast) or to the slicer's clock load. Unloading the trip nodes met both rows
+but moved the model's training at fast to an edge code where the FEXT
+suppression misses the specification (design note on the insertion delay
+under final slicers), so the cell keeps these sizes and the misses stand as
+open rows.

@@ -48,10 +48,10 @@ figures come from the lane bench (`signoff sim signoff/biaxo.toml lane
 --corner CORNER`, the same script that `make test` runs through `signoff
 run`). The tt and slow columns are from commit 1b92eb9, on the redesigned
 samplers (rx_slicer_data for the even and odd data, rx_slicer for the error
-sampler). The fast column is from commit a992a07, on the earlier slicer,
-because the fast lane on the redesigned samplers was ended by the bench's
-time-out of that run before it printed. rx_clk's sampler clock drivers were
-resized for the new clock pins after these runs. The bench first makes the block
+sampler). The fast column is from a later run of `signoff sim
+signoff/biaxo.toml lane --corner fast` on the same design with the
+regeneration nmos at their final 6u/0.2u, because the fast lane of the first
+run was ended by the bench's time-out. The bench first makes the block
 runs at its corner, builds the model, trains the logic on it in Icarus, and
 then runs the transistor deck on the codes found. A short run proves no low
 error rate, and the bit counts are those simulated.
@@ -64,26 +64,26 @@ specification are judged at slow on the extracted driver.
 | PRBS7 bit errors, deserialiser words | 0 | 0 | 0 | 0 |
 | Bits compared after start-up | >= 127 | 128 | 136 | 128 |
 | Slicer decisions compared, errors | | 139, 0 | 139, 0 | 139, 0 |
-| Eye height at the sampling edge (mV), extracted driver | >= 70 at slow | 122.8 | 133.3 | 105.4 |
-| Eye width at the slicer reference (UI), extracted driver | >= 0.55 at slow | 0.78 | 0.83 | 0.80 |
-| Energy, slice's own supply (pJ/bit) | <= 34 at tt | 13.5 | 12.2 | 15.1 |
-| Model's eye at the lane's phase (mV), its error (%) | <= 20 % | 120.4, 2.0 | 145.7, 9.4 | 99.9, 5.2 |
-| Edge code, post, a0, a1, b0, b1 | | 3, 43, 14, 43, 15, 43 | 0, 38, 23, 33, 24, 33 | 3, 48, 14, 44, 14, 44 |
-| Tail trim, vref, duty codes | | 31, 18, 28 | 43, 6, 28 | 22, 26, 28 |
-| Sampling edge after the mean crossing (ps) | | 262 | 330 | 198 |
-| vref minus the eye centre (mV) | | 2.1 | -3.2 | 0.5 |
+| Eye height at the sampling edge (mV), extracted driver | >= 70 at slow | 122.8 | 133.3 | 103.0 |
+| Eye width at the slicer reference (UI), extracted driver | >= 0.55 at slow | 0.78 | 0.83 | 0.81 |
+| Energy, slice's own supply (pJ/bit) | <= 34 at tt | 13.5 | 12.2 | 15.0 |
+| Model's eye at the lane's phase (mV), its error (%) | <= 20 % | 120.4, 2.0 | 145.7, 9.4 | 101.9, 1.1 |
+| Edge code, post, a0, a1, b0, b1 | | 3, 43, 14, 43, 15, 43 | 0, 38, 23, 33, 24, 33 | 3, 50, 14, 45, 13, 44 |
+| Tail trim, vref, duty codes | | 31, 18, 28 | 43, 6, 28 | 22, 27, 29 |
+| Sampling edge after the mean crossing (ps) | | 262 | 330 | 203 |
+| vref minus the eye centre (mV) | | 2.1 | -3.2 | 4.2 |
 | Driver's extracted wiring on the pad (fF) | | 169 | 169 | 169 |
-| Newton iterations, time points a bit compared | | 287, 73 | 238, 63 | 326, 79 |
-| ngspice CPU seconds a bit compared (benchmark) | | 8.3 | 6.9 | 9.6 |
+| Newton iterations, time points a bit compared | | 287, 73 | 238, 63 | 341, 85 |
+| ngspice CPU seconds a bit compared (benchmark) | | 8.3 | 6.9 | 11.5 |
 
-The lane's cost at fast, 326 Newton iterations a bit compared on the earlier
-slicer, misses the project's goal of 309 (the worst schematic lane plus
-10 %). That goal stands in signoff/pending. The redesigned samplers raised
-the cost at tt from 264 to 287 iterations a bit.
+The lane's cost at fast, 341 Newton iterations a bit compared (326 on the
+earlier slicer), misses the project's goal of 309 (the worst schematic lane
+plus 10 %). That goal stands in signoff/pending. The redesigned samplers
+raised the cost at tt from 264 to 287 iterations a bit.
 
 The forwarded clock has one fixed skew, set at tt, so the sampling edge moves
 with the receiver clock's insertion delay (68 ps later at slow on the
-redesigned samplers, 60 ps earlier at fast on the earlier slicer). Training at each corner's own phase keeps the canceller taps
+redesigned samplers, 59 ps earlier at fast). Training at each corner's own phase keeps the canceller taps
 matched to it. The victim's pad edge includes its own taps switching with d.
 The drawn driver's wiring adds 169 fF on the pad, where the schematic had
 estimated 20 fF. The slow eye on the first floorplan, with 299 fF there, was
@@ -162,7 +162,7 @@ block figures at tt.
 | Data slicer offset sigma by the kit's mismatch figures, trim step and range | 6.0 mV, 1.007 mV, -32.2/+31.2 mV | rx_slicer bench, schematic |
 | Data slicer clock-to-q at 10 mV, tt and slow | 255 and 370 ps | rx_slicer bench, schematic |
 | Data slicer kickback at inp behind 25 ohm (own row <= 3 mV) | 18.0 mV | rx_slicer bench, schematic, open in signoff/pending |
-| Receiver clock insertion delay at code 32, and at the code for 50 % input, tt/slow/fast | 271/337/220 ps, 274/341/221 ps | `signoff sim signoff/biaxo.toml rx_clk --corner tt,slow,fast -j 3`, drivers for the redesigned samplers, schematic |
+| Receiver clock insertion delay at code 32, and at the code for 50 % input, tt/slow/fast (own rows 201.4 to 351.4 ps) | 283/352/228 ps, 286/356/232 ps | `signoff sim signoff/biaxo.toml rx_clk`, redesigned samplers on its pins, schematic; slow missed, open in signoff/pending |
 
 The duty corrector holds the sampling clocks' duty at the slicer pins within
 the specification's 50 +-2 % for every input duty from 42 to 58 %, at every
@@ -184,7 +184,7 @@ and the detector at that code.
 | 58 | 48 to 52 % | 50.08 | 50.05 | 49.83 |
 
 The sampler clocks are complementary, so each is high and low for at least
-492 ps at the corrected codes (rx_clk bench, slow, schematic). The sampling
+486 ps at the corrected codes (rx_clk bench, slow, schematic). The sampling
 edges move with the input duty by up to -34 ps at 42 % and +33 ps at 58 %
 (rx_clk bench),
 and the slow lane with a 58 % forwarded clock (`make lane-duty58`, extracted
