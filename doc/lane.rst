@@ -134,45 +134,42 @@ The lane carries PRBS7 with no error at tt, slow and fast with the drawn
 driver, on the codes that the logic found on the model at each corner. The
 following table gives its figures on the final rx_slicer_data and rx_slicer,
 from ``signoff sim signoff/biaxo.toml lane --corner tt,slow,fast -j 3`` at
-commit 1b92eb9, the drawn driver from its extracted netlist and every other
-block from its schematic.
+commit bf6b6b0, the drawn driver from its extracted netlist and every other
+block from its schematic. The three lanes ran at once beside other
+simulations, about eight on eight cores, and took 23 minutes of wall time
+and 60 CPU minutes together.
 
 ================================================  ===============  ===============  ===============
 Figure                                            tt               slow             fast
 ================================================  ===============  ===============  ===============
-PRBS7 bit errors, deserialiser words              0                0                \-
-Bits compared after start-up                      128              136              \-
-Slicer decisions compared, errors                 139, 0           139, 0           \-
-Eye height at the sampling edge (mV)              122.8            133.3            \-
-Eye width at the slicer reference (UI)            0.78             0.83             \-
-Energy, slice's own supply (pJ/bit)               13.5             12.2             \-
-Model's eye at the lane's phase (mV), error (%)   120.4, 2.0       145.7, 9.4       \-
-Edge code, post, a0, a1, b0, b1                   3, 43, 14, 43,   0, 38, 23, 33,   \-
-                                                  15, 43           24, 33
-Tail trim, vref, duty codes                       31, 18, 28       43, 6, 28        \-
-Sampler trims even, odd, error; threshold         33, 33, 33; 47   33, 33, 33; 47   \-
-Sampling edge after the mean crossing (ps)        262.0            330.1            \-
-vref minus the eye centre (mV)                    2.1              -3.2             \-
-Duty at the slicer pins (%)                       49.80            49.84            \-
-Newton iterations, time points a bit compared     287, 73          238, 63          \-
-ngspice CPU seconds a bit compared (benchmark)    8.3              6.9              \-
+PRBS7 bit errors, deserialiser words              0                0                0
+Bits compared after start-up                      128              136              128
+Slicer decisions compared, errors                 139, 0           139, 0           139, 0
+Eye height at the sampling edge (mV)              122.4            132.3            103.0
+Eye width at the slicer reference (UI)            0.78             0.84             0.81
+Energy, slice's own supply (pJ/bit)               13.5             12.2             15.0
+Model's eye at the lane's phase (mV), error (%)   119.9, 2.0       143.5, 8.4       101.9, 1.1
+Edge code, post, a0, a1, b0, b1                   3, 43, 14, 43,   0, 37, 24, 33,   3, 50, 14, 45,
+                                                  15, 42           24, 32           13, 44
+Tail trim, vref, duty codes                       31, 18, 28       42, 8, 28        22, 27, 29
+Sampler trims even, odd, error; threshold         33, 33, 33; 48   31, 31, 31; 46   31, 31, 31; 76
+Sampling edge after the mean crossing (ps)        262.1            329.1            202.6
+vref minus the eye centre (mV)                    2.2              -0.4             4.2
+Duty at the slicer pins (%)                       49.80            49.82            49.91
+Newton iterations, time points a bit compared     287, 73          237, 62          341, 85
+ngspice CPU seconds a bit compared (benchmark)    7.1              5.8              8.5
 ================================================  ===============  ===============  ===============
 
 Against the earlier slicer (commit a992a07) the eye fell from 125.0 to
-122.8 mV at tt and from 138.0 to 133.3 mV at slow, and the model's error at
-slow grew from 5.5 to 9.4 %. The sampling edge at slow comes 330 ps after
-the mean crossing, 9 ps later than before, because rx_clk's insertion delay
+122.4 mV at tt and from 138.0 to 132.3 mV at slow, and the model's error at
+slow grew from 5.5 to 8.4 %. The sampling edge at slow comes 329 ps after
+the mean crossing, 8 ps later than before, because rx_clk's insertion delay
 grew under the heavier clock pins of the final slicers (note
-rx_clk-insertion-final-slicer). The eye at tt is shown in
-doc/img/eye_tt.png from the tt run (``make lane`` writes it again).
-
-The fast lane of the same command gave no figures. Its transistor deck had
-reached 63 ns of its 79.5 ns when the bench's 30-minute limit ended it, on
-a machine loaded by about eleven runs on eight cores, so its Newton
-iterations a bit compared are not known on the final slicers (326 on the
-earlier slicer at commit a992a07). Its model stage gave the codes edge 3,
-post 48, a0 14, a1 44, b0 13, b1 44, vref 25, duty 29, sampler trims 33 and
-threshold 76.
+rx_clk-insertion-final-slicer). The fast lane takes 341 Newton iterations a
+bit compared, against 326 on the earlier slicer, which misses the goal of
+Section 1.6. The eyes at the three corners are shown in doc/img/eye_tt.png,
+eye_slow.png and eye_fast.png from these runs (``make lane`` writes the tt
+eye again).
 
 1.6 Cost
 --------

@@ -46,12 +46,10 @@ corner. The driver is the drawn one, simulated from its extracted netlist
 (wiring capacitance only), and every other block is its schematic. The lane
 figures come from the lane bench (`signoff sim signoff/biaxo.toml lane
 --corner CORNER`, the same script that `make test` runs through `signoff
-run`). The tt and slow columns are from commit 1b92eb9, on the redesigned
-samplers (rx_slicer_data for the even and odd data, rx_slicer for the error
-sampler). The fast column is from a later run of `signoff sim
-signoff/biaxo.toml lane --corner fast` on the same design with the
-regeneration nmos at their final 6u/0.2u, because the fast lane of the first
-run was ended by the bench's time-out. The bench first makes the block
+run`). Every column is from `signoff sim signoff/biaxo.toml lane --corner
+tt,slow,fast -j 3` at commit bf6b6b0, on the redesigned samplers
+(rx_slicer_data for the even and odd data, rx_slicer for the error
+sampler). The bench first makes the block
 runs at its corner, builds the model, trains the logic on it in Icarus, and
 then runs the transistor deck on the codes found. A short run proves no low
 error rate, and the bit counts are those simulated.
@@ -64,17 +62,17 @@ specification are judged at slow on the extracted driver.
 | PRBS7 bit errors, deserialiser words | 0 | 0 | 0 | 0 |
 | Bits compared after start-up | >= 127 | 128 | 136 | 128 |
 | Slicer decisions compared, errors | | 139, 0 | 139, 0 | 139, 0 |
-| Eye height at the sampling edge (mV), extracted driver | >= 70 at slow | 122.8 | 133.3 | 103.0 |
-| Eye width at the slicer reference (UI), extracted driver | >= 0.55 at slow | 0.78 | 0.83 | 0.81 |
+| Eye height at the sampling edge (mV), extracted driver | >= 70 at slow | 122.4 | 132.3 | 103.0 |
+| Eye width at the slicer reference (UI), extracted driver | >= 0.55 at slow | 0.78 | 0.84 | 0.81 |
 | Energy, slice's own supply (pJ/bit) | <= 34 at tt | 13.5 | 12.2 | 15.0 |
-| Model's eye at the lane's phase (mV), its error (%) | <= 20 % | 120.4, 2.0 | 145.7, 9.4 | 101.9, 1.1 |
-| Edge code, post, a0, a1, b0, b1 | | 3, 43, 14, 43, 15, 43 | 0, 38, 23, 33, 24, 33 | 3, 50, 14, 45, 13, 44 |
-| Tail trim, vref, duty codes | | 31, 18, 28 | 43, 6, 28 | 22, 27, 29 |
-| Sampling edge after the mean crossing (ps) | | 262 | 330 | 203 |
-| vref minus the eye centre (mV) | | 2.1 | -3.2 | 4.2 |
+| Model's eye at the lane's phase (mV), its error (%) | <= 20 % | 119.9, 2.0 | 143.5, 8.4 | 101.9, 1.1 |
+| Edge code, post, a0, a1, b0, b1 | | 3, 43, 14, 43, 15, 42 | 0, 37, 24, 33, 24, 32 | 3, 50, 14, 45, 13, 44 |
+| Tail trim, vref, duty codes | | 31, 18, 28 | 42, 8, 28 | 22, 27, 29 |
+| Sampling edge after the mean crossing (ps) | | 262 | 329 | 203 |
+| vref minus the eye centre (mV) | | 2.2 | -0.4 | 4.2 |
 | Driver's extracted wiring on the pad (fF) | | 169 | 169 | 169 |
-| Newton iterations, time points a bit compared | | 287, 73 | 238, 63 | 341, 85 |
-| ngspice CPU seconds a bit compared (benchmark) | | 8.3 | 6.9 | 11.5 |
+| Newton iterations, time points a bit compared | | 287, 73 | 237, 62 | 341, 85 |
+| ngspice CPU seconds a bit compared (benchmark) | | 7.1 | 5.8 | 8.5 |
 
 The lane's cost at fast, 341 Newton iterations a bit compared (326 on the
 earlier slicer), misses the project's goal of 309 (the worst schematic lane
@@ -82,7 +80,7 @@ plus 10 %). That goal stands in signoff/pending. The redesigned samplers
 raised the cost at tt from 264 to 287 iterations a bit.
 
 The forwarded clock has one fixed skew, set at tt, so the sampling edge moves
-with the receiver clock's insertion delay (68 ps later at slow on the
+with the receiver clock's insertion delay (67 ps later at slow on the
 redesigned samplers, 59 ps earlier at fast). Training at each corner's own phase keeps the canceller taps
 matched to it. The victim's pad edge includes its own taps switching with d.
 The drawn driver's wiring adds 169 fF on the pad, where the schematic had
@@ -91,26 +89,29 @@ estimated 20 fF. The slow eye on the first floorplan, with 299 fF there, was
 costs less than the 20 mV that the eye budget allows for it.
 
 The following table gives the model's figures at each corner, from the model
-that the lane bench builds before its transistor deck, at commit 1b92eb9 on
-the redesigned samplers (the fast model stage finished before that lane's
-time-out). The model assumes 2 ps rms of jitter and the samplers'
-input-referred noise from a .noise run of the data slicer (2.0, 3.0 and
-1.6 mV rms), and its error rates are estimates.
+that the lane bench builds before its transistor deck, in the lane run of
+commit bf6b6b0 above. The model assumes 2 ps rms of jitter and the
+samplers' input-referred noise from a .noise run of the data slicer (2.5,
+2.3 and 1.9 mV rms at tt, slow and fast), and its error rates are
+estimates.
 
 | Figure (model) | Specification | tt | slow | fast |
 |---|---|---|---|---|
-| FEXT suppression after training (dB) | >= 10, stretch 14 | 17.5 | 13.0 | 18.4 |
-| Worst suppression over 16 stop points (dB) | | 15.5 | 8.8 | 16.4 |
-| Training until converged (UI) | stretch <= 65,536 | 32,352 | 9,568 | 39,680 |
+| FEXT suppression after training (dB) | >= 10, stretch 14 | 17.0 | 12.8 | 18.2 |
+| Worst suppression over 16 stop points (dB) | | 15.0 | 10.4 | 17.2 |
+| Training until converged (UI) | stretch <= 65,536 | 57,568 | 9,312 | 54,016 |
 | Edge code chosen | | 3 | 0 | 3 |
-| Canceller codes' distance from an end code | >= 4 (own row) | 14 | 23 | 13 |
-| Statistical eye at 1e-12, height and width | | 96 mV, 0.82 UI | 111 mV, 0.86 UI | 84 mV, 0.85 UI |
+| Canceller codes' distance from an end code | >= 4 (own row) | 14 | 24 | 13 |
+| Statistical eye at 1e-12, height and width | | 89 mV, 0.79 UI | 118 mV, 0.87 UI | 80 mV, 0.82 UI |
 
-At slow the suppression, 13.0 dB, misses the stretch goal of 14 dB (15.0 dB
+At slow the suppression, 12.8 dB, misses the stretch goal of 14 dB (15.0 dB
 on the earlier slicer), while the specification's 10 dB is met. The model's
-sampling instant at slow came 36 ps later than on the earlier slicer, under
-the heavier clock pins, and its sampler noise rose from 2.1 to 3.0 mV rms.
-Which of the two lowered the suppression was not separated by a run.
+sampling instant at slow comes about 36 ps later than on the earlier slicer,
+under the heavier clock pins, and its sampler noise is 2.3 mV rms against
+2.1 mV rms. Which of the two lowered the suppression was not separated by a
+run. Training at tt and fast took 57,568 and 54,016 UI, against 32,352 and
+39,680 UI on the cells of commit 1b92eb9, before the regeneration nmos went
+to 6u/0.2u, and the cause of that rise was not separated by a run either.
 
 Training tries each edge code from the fastest. A trial ends early once a
 canceller code has stayed within 12 codes of an end code, and training then
@@ -203,7 +204,8 @@ kickback of the larger pair and the trim's range at ss, 1.14 V, -40 C are
 missed. The rows that are not met or not built yet stand in signoff/pending with their
 reasons, and `make test` prints that list.
 The blocks were also run once at six crossed corners, outside CI (`make
-crossed`, doc/crossed_corners.rst). The eye at tt is in doc/img/eye_tt.png,
+crossed`, doc/crossed_corners.rst). The eyes of the lane runs above are in
+doc/img/eye_tt.png, eye_slow.png and eye_fast.png,
 the model's statistical eye and bathtub at tt in doc/img/model_eye_tt.png, the
 channel's loss and FEXT in doc/img/channel.png and the driver's layout in
 doc/img/tx_driver_layout.png.
