@@ -165,22 +165,21 @@ STEP  State                Action                                               
 0     S_IDLE               waits for START
 1     S_TX_SEND            sends the comparator and tail command to the TX               TX_WAIT cycles from START        CMP_TIMEOUT, TAIL_TIMEOUT
 2     S_TX_WAIT            waits for a STATUS reply with BUSY at 0                       TX_WAIT cycles from START        CMP_RANGE, TAIL_RANGE, TAIL_SKIPPED
-3     S_EVEN               even sampler offset, cal at 1, TX at the data level          CAL_TIMEOUT cycles               EVEN_RANGE, EVEN_TIMEOUT
-4     S_ODD                odd sampler offset                                            CAL_TIMEOUT cycles               ODD_RANGE, ODD_TIMEOUT
-5     S_ERR                error sampler offset, threshold at 64                         CAL_TIMEOUT cycles               ERR_RANGE, ERR_TIMEOUT
-6     S_DUTY               duty code, cal at 0, searched straight and swapped            CAL_TIMEOUT cycles each search   DUTY_RANGE, DUTY_TIMEOUT
-7     S_TRAIN_START        PRBS15 on the TX, edge code 0, skipped unless all three       none                             TRAIN_SKIPPED
+3     S_SAMPLERS           even, odd and error sampler offsets together, cal at 1,      CAL_TIMEOUT cycles each engine   EVEN_RANGE, EVEN_TIMEOUT, ODD_RANGE,
+                           TX at the data level, threshold at 64                                                         ODD_TIMEOUT, ERR_RANGE, ERR_TIMEOUT
+4     S_DUTY               duty code, cal at 0, searched straight and swapped           CAL_TIMEOUT cycles each search   DUTY_RANGE, DUTY_TIMEOUT
+5     S_TRAIN_START        PRBS15 on the TX, edge code 0, skipped unless all three      none                             TRAIN_SKIPPED
                            sampler offsets passed
-8     S_TRAIN_LOCK         waits for the checker to lock on PRBS15                       LOCK_TIMEOUT words               TRAIN_TIMEOUT
-9     S_TRAIN_RUN          one training pass, a trial or the final pass                  TRAIN_WORDS words
-10    S_TRAIN_FREEZE       freezes the taps, checks the canceller codes                 none                             EDGE
-11    S_TRAIN_EDGE         moves canceller codes out to STEP_MARGIN, sends the next     none
+6     S_TRAIN_LOCK         waits for the checker to lock on PRBS15                      LOCK_TIMEOUT words               TRAIN_TIMEOUT
+7     S_TRAIN_RUN          one training pass, a trial or the final pass                 TRAIN_WORDS words
+8     S_TRAIN_FREEZE       freezes the taps, checks the canceller codes                 none                             EDGE
+9     S_TRAIN_EDGE         moves canceller codes out to STEP_MARGIN, sends the next     none
                            slower edge code, then trains again
-12    S_VREF               vref centring, skipped unless the even and error offsets     VREF_STEPS iterations            VREF_RANGE, VREF_TIMEOUT,
-                           passed                                                                                         VREF_SKIPPED
-13    S_DATA_START         PRBS7 on the TX
-14    S_DATA_LOCK          waits for the checker to lock on PRBS7                        LOCK_TIMEOUT words               DATA_TIMEOUT
-15    S_DATA               counts checker errors until STOP or START
+10    S_VREF               vref centring, skipped unless the even and error offsets     VREF_STEPS iterations            VREF_RANGE, VREF_TIMEOUT,
+                           passed                                                                                        VREF_SKIPPED
+11    S_DATA_START         PRBS7 on the TX
+12    S_DATA_LOCK          waits for the checker to lock on PRBS7                       LOCK_TIMEOUT words               DATA_TIMEOUT
+13    S_DATA               counts checker errors until STOP or START
 ====  ===================  ===========================================================  ===============================  ===================================
 
 The TX runs its two steps itself, so the comparator's decision never leaves
@@ -250,9 +249,14 @@ duty        duty_q      0 (duty below 50 %)          up, with duty_swap high
 ==========  ==========  ===========================  ===========================
 
 The comparator step holds cmp_cal at 1. The tail step holds every bit of
-ser_d at 1, so the main current flows into the replica. The sampler steps
-hold cal at 1 with the line at the data's mean level. Each word gives eight
-decisions of each sampler.
+ser_d at 1, so the main current flows into the replica. The sampler step
+holds cal at 1 with the line at the data's mean level. Each word gives eight
+decisions of each sampler, so the three sampler engines start in the same
+cycle, each only when its bit in STEPS is set, and the error sampler's
+threshold is loaded with 64 at that cycle. Every engine counts its own
+CAL_TIMEOUT. The step ends once every started engine has stopped, and only
+then are the three PASSED bits and range and time-out flags written, so the
+step lasts as long as the longest of the three searches.
 
 For the sampler and duty steps the sequencer sets PATTERN.LEVEL on the TX, and
 each engine starts once the relay has carried it (or after TX_WAIT cycles if

@@ -76,19 +76,17 @@ module rx_sequencer
     S_IDLE         = 4'd0,
     S_TX_SEND      = 4'd1,
     S_TX_WAIT      = 4'd2,
-    S_EVEN         = 4'd3,
-    S_ODD          = 4'd4,
-    S_ERR          = 4'd5,
-    S_DUTY         = 4'd6,
-    S_TRAIN_START  = 4'd7,
-    S_TRAIN_LOCK   = 4'd8,
-    S_TRAIN_RUN    = 4'd9,
-    S_TRAIN_FREEZE = 4'd10,
-    S_TRAIN_EDGE   = 4'd11,
-    S_VREF         = 4'd12,
-    S_DATA_START   = 4'd13,
-    S_DATA_LOCK    = 4'd14,
-    S_DATA         = 4'd15
+    S_SAMPLERS     = 4'd3,
+    S_DUTY         = 4'd4,
+    S_TRAIN_START  = 4'd5,
+    S_TRAIN_LOCK   = 4'd6,
+    S_TRAIN_RUN    = 4'd7,
+    S_TRAIN_FREEZE = 4'd8,
+    S_TRAIN_EDGE   = 4'd9,
+    S_VREF         = 4'd10,
+    S_DATA_START   = 4'd11,
+    S_DATA_LOCK    = 4'd12,
+    S_DATA         = 4'd13
   } state_t;
 
   localparam logic [1:0] PRBS7  = 2'd0;
@@ -99,7 +97,7 @@ module rx_sequencer
   logic        fresh;
   logic [15:0] timer;
   logic [3:0]  sequence_pattern;
-  logic        armed;           // the step's engine has been started
+  logic        armed;           // the step's engines have been started
   logic        level_ready;
   logic [8:0]  fine;            // step passed or not enabled
   logic        near_end;
@@ -112,7 +110,7 @@ module rx_sequencer
   logic        trial_end;
   logic [15:0] near_limit;
   logic        cut_short;
-  logic [1:0]  engine;
+  logic [2:0]  samplers;
 
   logic        run_cmp;
   logic        run_tail;
@@ -134,12 +132,12 @@ module rx_sequencer
   assign busy  = state != S_IDLE;
   assign fine  = ~steps | passed;
   assign count = state == S_DATA;
-  assign cal   = state == S_EVEN || state == S_ODD || state == S_ERR;
+  assign cal   = state == S_SAMPLERS;
 
   assign pattern = busy ? sequence_pattern : idle_pattern;
 
   // The samplers' and duty steps hold the TX at its data level (PATTERN.LEVEL),
-  // and an engine starts once the relay has carried that to the TX. A TX that
+  // and their engines start once the relay has carried that to the TX. A TX that
   // never answers has already timed out in S_TX_SEND or S_TX_WAIT, so the wait
   // ends after TX_WAIT cycles in any case.
   assign level_ready = !fresh && !armed && timer >= 16'd4 && (relay_synced || timer >= tx_wait);
@@ -177,15 +175,8 @@ module rx_sequencer
   assign cut_short   = edge_code != 2'd3 && (|pinned[4:1] || near_words >= near_limit
                                              || (trial && trial_end && slower));
 
-  // even, odd, error, duty engines by state
-  always_comb begin
-    case (state)
-      S_ODD:   engine = 2'd1;
-      S_ERR:   engine = 2'd2;
-      S_DUTY:  engine = 2'd3;
-      default: engine = 2'd0;
-    endcase
-  end
+  // even, odd and error engines of the samplers step
+  assign samplers = {run_err, run_odd, run_even};
 
   // ------------------------------------------------------------------------------
   // Strobes on entry to a state
@@ -214,13 +205,11 @@ module rx_sequencer
     end
     if (level_ready) begin
       case (state)
-        S_EVEN:  engine_start = {3'd0, run_even};
-        S_ODD:   engine_start = {2'd0, run_odd, 1'b0};
-        S_ERR: begin
-          engine_start    = {1'b0, run_err, 2'd0};
+        S_SAMPLERS: begin
+          engine_start    = {1'b0, samplers};
           threshold_reset = run_err;
         end
-        S_DUTY:  engine_start = {run_duty, 3'd0};
+        S_DUTY:     engine_start = {run_duty, 3'd0};
         default: ;
       endcase
     end
@@ -276,14 +265,14 @@ module rx_sequencer
           // TX calibration, run by the TX engines
           S_TX_SEND: begin
             if (!(steps[RX_STEPS_CMP] || steps[RX_STEPS_TAIL])) begin
-              state <= S_EVEN;
+              state <= S_SAMPLERS;
               fresh <= 1'b1;
             end else if (!fresh && replied && replied_address == TX_COMMAND_ADDR) begin
               state <= S_TX_WAIT;
             end else if (timer >= tx_wait) begin
               status[RX_STATUS_CMP_TIMEOUT]  <= steps[RX_STEPS_CMP];
               status[RX_STATUS_TAIL_TIMEOUT] <= steps[RX_STEPS_TAIL];
-              state <= S_EVEN;
+              state <= S_SAMPLERS;
               fresh <= 1'b1;
             end
           end
@@ -306,36 +295,53 @@ module rx_sequencer
                                                && !tx_status[TX_STATUS_TAIL_TIMEOUT]
                                                && !tx_status[TX_STATUS_TAIL_SKIPPED];
               end
-              state <= S_EVEN;
+              state <= S_SAMPLERS;
               fresh <= 1'b1;
             end else if (timer >= tx_wait) begin
               status[RX_STATUS_CMP_TIMEOUT]  <= steps[RX_STEPS_CMP];
               status[RX_STATUS_TAIL_TIMEOUT] <= steps[RX_STEPS_TAIL];
-              state <= S_EVEN;
+              state <= S_SAMPLERS;
               fresh <= 1'b1;
             end
           end
 
-          // sampler offsets and duty, one engine each, the line at its level
-          S_EVEN, S_ODD, S_ERR, S_DUTY: begin
+          // The three sampler engines run together and the step ends once
+          // the last has stopped. An engine not enabled is never started.
+          S_SAMPLERS: begin
             if (fresh) begin
               timer            <= '0;
               armed            <= 1'b0;
               sequence_pattern <= {2'b10, sequence_pattern[1:0]};
             end else if (!armed) begin
               if (level_ready) armed <= 1'b1;
-            end else if (!engine_busy[engine]) begin
-              if (steps[RX_STEPS_EVEN + int'(engine)]) begin
-                passed[RX_STEPS_EVEN + int'(engine)] <= !engine_range[engine] && !engine_timeout[engine];
-                status[RX_STATUS_EVEN_RANGE + 2 * int'(engine)]   <= engine_range[engine];
-                status[RX_STATUS_EVEN_TIMEOUT + 2 * int'(engine)] <= engine_timeout[engine];
+            end else if (!(|engine_busy[2:0])) begin
+              for (int k = 0; k < 3; k++) begin
+                if (samplers[k]) begin
+                  passed[RX_STEPS_EVEN + k]             <= !engine_range[k] && !engine_timeout[k];
+                  status[RX_STATUS_EVEN_RANGE + 2 * k]   <= engine_range[k];
+                  status[RX_STATUS_EVEN_TIMEOUT + 2 * k] <= engine_timeout[k];
+                end
               end
-              case (state)
-                S_EVEN:  state <= S_ODD;
-                S_ODD:   state <= S_ERR;
-                S_ERR:   state <= S_DUTY;
-                default: state <= S_TRAIN_START;
-              endcase
+              state <= S_DUTY;
+              fresh <= 1'b1;
+            end
+          end
+
+          // duty, the line at its level
+          S_DUTY: begin
+            if (fresh) begin
+              timer            <= '0;
+              armed            <= 1'b0;
+              sequence_pattern <= {2'b10, sequence_pattern[1:0]};
+            end else if (!armed) begin
+              if (level_ready) armed <= 1'b1;
+            end else if (!engine_busy[3]) begin
+              if (run_duty) begin
+                passed[RX_STEPS_DUTY]         <= !engine_range[3] && !engine_timeout[3];
+                status[RX_STATUS_DUTY_RANGE]   <= engine_range[3];
+                status[RX_STATUS_DUTY_TIMEOUT] <= engine_timeout[3];
+              end
+              state <= S_TRAIN_START;
               fresh <= 1'b1;
             end
           end
