@@ -110,17 +110,18 @@ let half = 0
 let code = vector(3)*0 + 32
 let votes = vector(3)*0
 let range = vector(3)*0
-let phase = 0
-let first = 1
-let fdec = 0
+let first = vector(3)*0 + 1
+let fdec = vector(3)*0
+let done = vector(3)*0
+let rounds = 0
 let d = 0
 let bit = 0
-let toggled = 0
 let j = 0
 let k = 0
 let edge = vector(3)
 let vote = vector(3)
 let read = vector(3)
+let decision = vector(3)
 let now = 0
 let tread = 0
 let start_at = 0
@@ -156,13 +157,15 @@ let highest = -1e3
 * Trim search, cal = 1
 * ------------------------------------------------------------------------------
 * One transient runs through the search and the probes, and stops at every
-* vote, where the next code is set. Each trim starts at 32. The first vote
-* sets the direction, and the code moves one step a vote until a vote differs
-* from the first; that code is kept. A code that reaches 0 or 63 without a
-* toggle stays there. The transient is noiseless, so a vote is one decision,
-* made on the first edge of the sampler's clock at least 300 ps after the
-* code changed and read 480 ps after that edge, where the deserialiser takes
-* it. The samplers are searched in the sequencer's order.
+* vote, where the next codes are set. The three trims are searched together,
+* as the logic's sampler step runs its three engines at once. Each starts at
+* 32, its first vote sets its direction, and its code moves one step a vote
+* until a vote differs from its first, and that code is kept. A code that
+* reaches 0 or 63 without a toggle stays there. The transient is noiseless,
+* so a vote is one decision, made on the first edge of the sampler's clock at
+* least 300 ps after the codes changed and read 480 ps after that edge, where
+* the deserialiser takes it. The next codes are set after the last read of
+* the samplers still searching.
 stop when time > 2.2n
 tran 50p 1u
 set tranplot = $curplot
@@ -176,7 +179,7 @@ let const.edge[2] = te
 let const.now = 2.2n
 setplot const
 
-while phase < 3
+while vecmin(done) = 0
   let j = 0
   foreach side e o x
     let k = 0
@@ -189,62 +192,65 @@ while phase < 3
   end
   let vote = edge + ceil((now + 300p - edge)/1n)*1n
   let read = vote + 480p
-  let tread = read[phase]
-  let now = tread + 5p
+  let now = vecmax((1 - done)*read) + 5p
   delete all
   stop when time > $&now
   resume
   setplot $tranplot
-  if const.phase = 0
-    meas tran qv find v(qe) at=$&tread
+  if const.done[0] = 0
+    let tread = read[0]
+    meas tran qv0 find v(qe) at=$&tread
   end
-  if const.phase = 1
-    meas tran qv find v(qo) at=$&tread
+  if const.done[1] = 0
+    let tread = read[1]
+    meas tran qv1 find v(qo) at=$&tread
   end
-  if const.phase = 2
-    meas tran qv find v(qx) at=$&tread
+  if const.done[2] = 0
+    let tread = read[2]
+    meas tran qv2 find v(qx) at=$&tread
   end
-  let const.d = qv gt half
+  let const.decision[0] = qv0 gt half
+  let const.decision[1] = qv1 gt half
+  let const.decision[2] = qv2 gt half
   setplot const
-  let votes[phase] = votes[phase] + 1
-  let bit = code[phase]
-  echo "search sampler $&phase code $&bit decision $&d"
+  let rounds = rounds + 1
 
-  if first = 0
-    if d = fdec
-      let toggled = 0
-    else
-      let toggled = 1
-    end
-  else
-    let toggled = 0
-    let fdec = d
-    let first = 0
-  end
-  if toggled = 1
-    let phase = phase + 1
-    let first = 1
-  else
-    if fdec = 1
-      if code[phase] = 63
-        let range[phase] = 1
-        let phase = phase + 1
-        let first = 1
+  let j = 0
+  while j < 3
+    if done[j] = 0
+      let votes[j] = votes[j] + 1
+      let d = decision[j]
+      let bit = code[j]
+      echo "search sampler $&j code $&bit decision $&d"
+      if first[j] = 1
+        let fdec[j] = d
+        let first[j] = 0
       else
-        let code[phase] = code[phase] + 1
-      end
-    else
-      if code[phase] = 0
-        let range[phase] = 1
-        let phase = phase + 1
-        let first = 1
-      else
-        let code[phase] = code[phase] - 1
+        let done[j] = d ne fdec[j]
       end
     end
+    if done[j] = 0
+      if fdec[j] = 1
+        if code[j] = 63
+          let range[j] = 1
+          let done[j] = 1
+        else
+          let code[j] = code[j] + 1
+        end
+      else
+        if code[j] = 0
+          let range[j] = 1
+          let done[j] = 1
+        else
+          let code[j] = code[j] - 1
+        end
+      end
+    end
+    let j = j + 1
   end
 end
 let search_votes = votes[0] + votes[1] + votes[2]
+let search_rounds = rounds
 let search_ns = now*1e9
 
 * ------------------------------------------------------------------------------
@@ -413,7 +419,7 @@ let sim_ns           = now*1e9
 print residual_mv residual_even_mv residual_odd_mv residual_err_mv
 print width_even_mv width_odd_mv width_err_mv open_brackets split_samplers
 print code_even code_odd code_err votes_even votes_odd votes_err range_hits
-print search_votes search_ns residual_probes sim_ns
+print search_votes search_rounds search_ns residual_probes sim_ns
 rusage totiter traniter tranpoints time
 .endc
 .end
