@@ -57,14 +57,6 @@ rrst   rst_src rst 1k
 xclk   ck_fwd rst 0 0 0 0 0 vlogic cks cksb ck500 ck250 vdd 0 rx_clk
 
 * ------------------------------------------------------------------------------
-* Deserialiser
-* ------------------------------------------------------------------------------
-* The whole rx_des loads the slicers and the clocks, as in the lane, although
-* it is half of the run's cost.
-xdes   qe qo qx cks cksb ck500 ck250 rst rd0 rd1 rd2 rd3 rd4 rd5 rd6 rd7 re0 re1 re2 re3
-+ vdd 0 rx_des
-
-* ------------------------------------------------------------------------------
 * Samplers
 * ------------------------------------------------------------------------------
 * The even and odd samplers are the data slicers, the error sampler keeps its
@@ -92,6 +84,32 @@ vxtr5 xtr5 0 {vdd}
 xeven pad vref cks  etr0 etr1 etr2 etr3 etr4 etr5 qe qeb vdd 0 rx_slicer_data
 xodd  pad vref cksb otr0 otr1 otr2 otr3 otr4 otr5 qo qob vdd 0 rx_slicer_data
 xerr  pad vref cks  xtr0 xtr1 xtr2 xtr3 xtr4 xtr5 0 0 0 0 0 0 vlogic qx qxb vdd 0 rx_slicer
+
+* ------------------------------------------------------------------------------
+* Deserialiser input stage
+* ------------------------------------------------------------------------------
+* The slicer outputs and the sampler clocks drive the devices of rx_des that
+* they reach, its first flop of each chain and first two buffers of each
+* clock, and the flops behind those are capacitors of the charge that their
+* pins draw (benches/rx_des_input.inc). On the rx_des_input testbench the
+* charge that cks, cksb, ck250 and each slicer output give this model and
+* the whole rx_des agree within 0.01 %, and the first flops' clocks cross
+* within 2 ps. The whole rx_des was half of this bench's cost. The include of
+* the cell brings its flop and inverter, not rx_des itself.
+*
+* whole_des = 1 puts the whole rx_des back, to compare the two loads on the
+* same seeds. The deserialiser comes after the samplers in the deck, so the
+* samplers draw the same mismatch with either load.
+.param whole_des = 0
+.param whole = {whole_des}
+.include cells/rx_des.spice
+.include benches/rx_des_input.inc
+.if (whole == 1)
+xdes   qe qo qx cks cksb ck500 ck250 rst rd0 rd1 rd2 rd3 rd4 rd5 rd6 rd7 re0 re1 re2 re3
++ vdd 0 rx_des
+.else
+xdes   qe qo qx cks cksb ck250 vdd 0 rx_des_input
+.endif
 
 .control
 set num_threads=1
