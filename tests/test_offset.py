@@ -21,7 +21,8 @@ def rusage(cpu="81.1002", iterations="11215", points="2427"):
             "Note: Simulation executed from .control section\n")
 
 
-def figures(even="7.64e-01", odd="-1.07e-01", err="1.617e+00", codes=("28", "22", "46")):
+def figures(even="7.64e-01", odd="-1.07e-01", err="1.617e+00", codes=("28", "22", "46"),
+            votes=("5", "11", "15")):
     return (f"residual_even_mv = {even}\n"
             f"residual_odd_mv = {odd}\n"
             f"residual_err_mv = {err}\n"
@@ -29,7 +30,7 @@ def figures(even="7.64e-01", odd="-1.07e-01", err="1.617e+00", codes=("28", "22"
             f"code_even = {codes[0]}\n"
             f"code_odd = {codes[1]}\n"
             f"code_err = {codes[2]}\n"
-            "votes_even = 5\nvotes_odd = 11\nvotes_err = 15\n"
+            f"votes_even = {votes[0]}\nvotes_odd = {votes[1]}\nvotes_err = {votes[2]}\n"
             "residual_probes = 4\nopen_brackets = 1\n")
 
 
@@ -118,9 +119,19 @@ def test_summary_in_both_orders(tmp_path, first, second):
     assert result["worst_err_mv"] == pytest.approx(1.617)
     assert result["seeds_above_limit"] == 1
     assert result["votes"] == (31, 31, 31)
+    assert result["rounds"] == (15, 15, 15)
     assert result["cpu_s"] == (60.5, 90.5, pytest.approx(75.5))
     assert result["code_err"] == (46, 46)
     assert result["open_brackets"] == 2
+
+
+@pytest.mark.parametrize("first, second", [(("20", "3", "4"), ("2", "6", "9")),
+                                           (("2", "6", "9"), ("20", "3", "4"))])
+def test_search_rounds_are_the_longest_search_in_both_orders(tmp_path, first, second):
+    write_run(tmp_path, {1: figures(votes=first), 2: figures(votes=second)})
+    result = offset_histogram.summary(offset_histogram.read_run(tmp_path))
+    assert result["rounds"] == (9, 20, pytest.approx(14.5))
+    assert result["votes"] == (17, 27, pytest.approx(22.0))
 
 
 @pytest.mark.parametrize("text", [

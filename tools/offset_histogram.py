@@ -114,6 +114,10 @@ def summary(seeds):
         result[f"width_{name}_mv"] = spread(f"width_{name}_mv")[:2]
     votes = [sum(values[f"votes_{name}"] for name in SAMPLERS) for values in seeds.values()]
     result["votes"] = min(votes), max(votes), statistics.fmean(votes)
+
+    # the three searches run together, so a seed's search lasts its longest one
+    rounds = [max(values[f"votes_{name}"] for name in SAMPLERS) for values in seeds.values()]
+    result["rounds"] = min(rounds), max(rounds), statistics.fmean(rounds)
     return result
 
 
@@ -129,6 +133,7 @@ def print_summary(result):
         narrow, wide = result[f"width_{name}_mv"]
         print(f"{name}: codes {low:.0f} to {high:.0f}, bracket widths {narrow:.2f} to {wide:.2f} mV")
     print("votes a seed: {:.0f} to {:.0f}, mean {:.1f}".format(*result["votes"]))
+    print("search rounds a seed: {:.0f} to {:.0f}, mean {:.1f}".format(*result["rounds"]))
     print("probes a seed: {:.0f} to {:.0f}, mean {:.1f}".format(*result["probes"])
           + f"; open brackets {result['open_brackets']:.0f}")
     print("CPU s a seed: {:.1f} to {:.1f}, mean {:.1f}".format(*result["cpu_s"]))
