@@ -93,9 +93,9 @@ xerr  pad vref cks  xtr0 xtr1 xtr2 xtr3 xtr4 xtr5 0 0 0 0 0 0 vlogic qx qxb vdd 
 * clock, and the flops behind those are capacitors of the charge that their
 * pins draw (benches/rx_des_input.inc). On the rx_des_input testbench the
 * charge that cks, cksb, ck250 and each slicer output give this model and
-* the whole rx_des agree within 0.01 %, and the first flops' clocks cross
-* within 2 ps. The whole rx_des was half of this bench's cost. The include of
-* the cell brings its flop and inverter, not rx_des itself.
+* the whole rx_des agree within 0.1 % at every corner, and the first flops'
+* clocks cross within 7 ps. The whole rx_des was half of this bench's cost.
+* The include of the cell brings its flop and inverter, not rx_des itself.
 *
 * whole_des = 1 puts the whole rx_des back, to compare the two loads on the
 * same seeds. The deserialiser comes after the samplers in the deck, so the
