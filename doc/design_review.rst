@@ -340,14 +340,17 @@ still kept and the duty step reports that search's status.
 |     | 1.08 V, and the duty reaches only 45.96 %  |          |                                            | input 46.58/46.61/47.55 % (rx_clk bench,    |         |
 |     | at code 63.                                |          |                                            | schematic).                                 |         |
 +-----+--------------------------------------------+----------+--------------------------------------------+---------------------------------------------+---------+
-| R31 | The offset bench probes the residual 11 to | major    | The residual is bracketed from the         | The residual is bracketed in 3 to 5 probes  | run     |
-|     | 23 times a seed at about 2 ns each, 5.3    |          | search's last two codes (3 to 4 probes),   | of two decisions each, about the middle of  |         |
-|     | CPU minutes a seed, and the new rows at    |          | at most 1.5 CPU minutes a seed, and the    | a sampler's decision band. Newton           |         |
-|     | the corners add about 75 CPU minutes,      |          | CPU table carries every new row.           | iterations a seed 13,941 at tt (mean), 112  |         |
-|     | about 48 minutes of CI against 30.         |          |                                            | to 288 CPU s with more runs than cores, so  |         |
-|     |                                            |          |                                            | the 1.5 CPU minutes a seed are missed and   |         |
-|     |                                            |          |                                            | stand in signoff/pending (offset            |         |
-|     |                                            |          |                                            | calibration datasheet, Section 4).          |         |
+| R31 | The offset bench probes the residual 11 to | major    | The residual is bracketed from the         | The three trims are searched at once, as    | run     |
+|     | 23 times a seed at about 2 ns each, 5.3    |          | search's last two codes (3 to 4 probes),   | the logic does it, and the samplers drive   |         |
+|     | CPU minutes a seed, and the new rows at    |          | at most 1.5 CPU minutes a seed, and the    | rx_des's input stage with the later flops   |         |
+|     | the corners add about 75 CPU minutes,      |          | CPU table carries every new row.           | as kit capacitors of their measured charge. |         |
+|     | about 48 minutes of CI against 30.         |          |                                            | The residual is bracketed in 3 to 5 probes  |         |
+|     |                                            |          |                                            | of two decisions each. Newton iterations a  |         |
+|     |                                            |          |                                            | seed 8,684 at tt and 11,655 at fast (mean), |         |
+|     |                                            |          |                                            | at most 63.1 CPU s a seed at tt and 73.7 at |         |
+|     |                                            |          |                                            | fast, so the budget is met (offset          |         |
+|     |                                            |          |                                            | calibration datasheet, Section 4, commit    |         |
+|     |                                            |          |                                            | 0dfde6a).                                   |         |
 +-----+--------------------------------------------+----------+--------------------------------------------+---------------------------------------------+---------+
 | R32 | An offset sigma of 5 mV needs about a      | major    | The sigma budget is 6 mV (an 8u/0.26u      | Offset rows at tt, slow, fast and ff, 1.14  | run     |
 |     | 16u/0.26u pair, eight times today's gate   |          | pair), with the trim covering 4 sigma and  | V, 125 C as above. rx_clk, dcc, rx_dutydet  |         |

@@ -256,6 +256,31 @@ iterations a bit against 264, and the fast lane of one run was ended by the
 bench's 30-minute time-out on a machine running about eleven simulations,
 so that time-out is now 45 minutes.
 
+The whole CI run at commit bf6b6b0 passed. ``bash .ci/run`` in a clean
+clone with an empty HOME, alone on 8 cores, took 53.8 minutes of wall time
+and 332 CPU minutes (user and system time of the whole run), and the same
+commit's run on the CI machine took 5,742 s (96 minutes). The offset
+bench then changed. It searches the three samplers at once, as the logic
+now does, and loads them with rx_des's input stage, whose later flops are
+kit capacitors of their measured charge (offset calibration datasheet,
+Section 4). The following table gives its cost a seed from ``signoff sim
+signoff/biaxo.toml offset`` at commit 0dfde6a, three seeds at a time on a
+machine with a load average of 3.5 to 5.3 on 8 cores.
+
+==========================  ============  ============  ============  ============
+Offset bench, a seed        tt, 20 seeds  slow, 5       fast, 5       hot, 5
+==========================  ============  ============  ============  ============
+CPU s, mean                 42.8          49.7          65.4          45.4
+CPU s, largest              63.1          56.0          73.7          53.2
+Newton iterations, mean     8,684         8,390         11,655        8,038
+Newton iterations, largest  13,244        9,063         13,522        8,679
+==========================  ============  ============  ============  ============
+
+The 35 seeds took about 28 CPU minutes, against about 100 before, and
+every seed is within the 1.5 CPU minutes a seed of the CPU table. Before
+the change the same three seeds at tt took 13,832 Newton iterations a seed
+on average.
+
 1.7 Forwarded clock at 58 %
 ---------------------------
 

@@ -158,8 +158,8 @@ block figures at tt.
 | Channel loss at 1 GHz, with pads | 4.00 dB | `python3 -m biaxo.channel --report`, model |
 | Pad 20-80 % edge at edge codes 0 and 3, rise and fall | 50.6/45.8 and 127.3/120.8 ps | tx_driver bench, extracted |
 | Tap step and range | 26.2 uA, +-0.825 mA | tx_driver bench, schematic |
-| Slicer residual offset after trim, worst of 20 seeds (spec <= 8 mV); seeds above 8 mV | 3.06 mV; 0 of 20 | `signoff sim signoff/biaxo.toml offset --corner tt --samples 20`, redesigned samplers at commit 389aaeb, schematic |
-| Slicer residual offset, worst of 5 seeds at slow, fast and ff 1.14 V 125 C (own rows, <= 8 mV) | 2.70, 2.66, 3.36 mV | offset bench, same cells, schematic |
+| Slicer residual offset after trim, worst of 20 seeds (spec <= 8 mV); seeds above 8 mV | 3.06 mV; 0 of 20 | `signoff sim signoff/biaxo.toml offset --corner tt --at vdd=1.2 --at temp=25 --samples 20 -j 3` at commit 0dfde6a, redesigned samplers, schematic |
+| Slicer residual offset, worst of 5 seeds at slow, fast and ff 1.14 V 125 C (own rows, <= 8 mV) | 3.63, 3.68, 3.30 mV | offset bench at the same commit, schematic |
 | Data slicer offset sigma by the kit's mismatch figures, trim step and range | 6.0 mV, 1.007 mV, -32.2/+31.2 mV | rx_slicer bench, schematic |
 | Data slicer clock-to-q at 10 mV, tt and slow | 255 and 370 ps | rx_slicer bench, schematic |
 | Data slicer kickback at inp behind 25 ohm (own row <= 3 mV) | 18.0 mV | rx_slicer bench, schematic, open in signoff/pending |
@@ -198,8 +198,10 @@ The receiver's samplers were redesigned for offset (doc/rx_slicer.rst): an
 8u/0.26u input pair, a capacitive trim whose step does not follow a device
 current (0.69 to 1.21 mV from ss, 1.14 V, -40 C to ff, 1.14 V, 125 C), and
 data slicers without the threshold DAC. Their residual offset after
-calibration is 3.06 mV at worst over 20 seeds at tt and at most 3.36 mV over
+calibration is 3.06 mV at worst over 20 seeds at tt and at most 3.68 mV over
 5 seeds at each of slow, fast and ff, 1.14 V, 125 C (doc/offset.rst). The
+logic searches the three trims at once, and the offset testbench does the
+same on transistors for at most 74 CPU s a seed. The
 kickback of the larger pair and the trim's range at ss, 1.14 V, -40 C are
 missed. The rows that are not met or not built yet stand in signoff/pending with their
 reasons, and `make test` prints that list.
