@@ -156,6 +156,10 @@ With the chopped duty search and its registers (commit 107bae1) it gave 0
 violations, 0.306 and 0.274 ns at the slow corner, 1.296 and 0.116 ns at the
 fast corner, 16,397 cells, 624,940 um2 of core and 43.4 % utilisation, in
 81.9 CPU minutes and 34 minutes of wall time beside other simulations.
+With the three sampler trims searched in one step (commit af302f3) it gave
+0 violations, 0.287 and 0.261 ns at the slow corner, 1.290 and 0.111 ns at
+the fast corner, 16,386 cells, 619,683 um2 of core and 43.7 % utilisation,
+in 88.3 CPU minutes and 31.5 minutes of wall time beside other simulations.
 
 The worst setup path at the slow corner is the RX gearbox's half-period
 path, from the word phase flop on the falling ck250 edge to the enable of

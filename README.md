@@ -134,17 +134,17 @@ the sweep is the neighbours half a UI early (1.7, 0.8 and 1.3 dB).
 
 The logic goes through the stock OpenROAD flow on the SG13G2 cells (`make
 flow`, doc/flow.rst, routed layout). The following table gives its figures
-from that bench (`signoff sim signoff/biaxo.toml flow`) at commit 107bae1,
-with the chopped duty search, each slack with a 5 % derate and one Liberty
-corner loaded. The run took 81.9 CPU minutes and 34 minutes of wall time on 4
-threads beside other simulations.
+from that bench (`signoff sim signoff/biaxo.toml flow`) at commit af302f3,
+with the three sampler trims searched at once, each slack with a 5 % derate
+and one Liberty corner loaded. The run took 88.3 CPU minutes and 31.5
+minutes of wall time on 4 threads beside other simulations.
 
 | Figure (routed logic) | Specification | Value |
 |---|---|---|
 | Detailed-route violations | 0 | 0 |
-| Worst setup and hold slack, slow Liberty corner (ns) | >= 0 | 0.306, 0.274 |
-| Worst setup and hold slack, fast Liberty corner (ns) | >= 0 | 1.296, 0.116 |
-| Cells, core area, utilisation | | 16,397, 624,940 um2, 43.4 % |
+| Worst setup and hold slack, slow Liberty corner (ns) | >= 0 | 0.287, 0.261 |
+| Worst setup and hold slack, fast Liberty corner (ns) | >= 0 | 1.290, 0.111 |
+| Cells, core area, utilisation | | 16,386, 619,683 um2, 43.7 % |
 
 The following table gives the calibrations, the drawn driver and the main
 block figures at tt.
