@@ -23,7 +23,7 @@ class BenchError(RuntimeError):
 # Detector trips
 # ------------------------------------------------------------------------------
 def detector_trips(folder, header, netlist, vdd):
-    """The detector's trips (swap low, swap high), its sense and the probe's and trips' CPU time."""
+    """The detector's trips at its pins and at the deck's sources, its sense and the runs' CPU time."""
     return dutydet.measure(folder / "trips", header, netlist, vdd)
 
 
@@ -78,7 +78,9 @@ def main():
         (folder / "table.json").write_text(json.dumps({"corner": corner, "duty_in_pct": duty_in,
                                                        "duty_pct": table}, indent=1) + "\n")
 
-        trips, sense, (sense_cpu, trips_cpu) = detector_trips(folder, header, netlist, vdd)
+        # the model compares the trips with the table's pin duty, so it gets
+        # the trips taken at the pins
+        trips, source, sense, (sense_cpu, trips_cpu) = detector_trips(folder, header, netlist, vdd)
         step = duty_step(folder, table, trips, sense, duty_in, corner, vdd)
 
         # short run at the chosen code
@@ -94,28 +96,30 @@ def main():
         sys.exit(f"dcc: {failure}")
 
     figures = {
-        "duty_pct":           duty,
-        "code":               step["duty"],
-        "code_straight":      step["straight"],
-        "code_swapped":       step["swapped"],
-        "status_range":       step["range"],
-        "status_timeout":     step["timeout"],
-        "range_straight":     step["straight_range"],
-        "range_swapped":      step["swapped_range"],
-        "trip_straight_pct":  trips[0],
-        "trip_swapped_pct":   trips[1],
-        "detector_sense":     sense,
-        "table_duty_pct":     table_duty,
-        "table_min_pct":      table[0][1],
-        "table_max_pct":      table[-1][1],
-        "table_cpu_s":        table_run.cpu_s,
-        "sense_cpu_s":        sense_cpu,
-        "trips_cpu_s":        trips_cpu,
-        "final_cpu_s":        final_run.cpu_s,
-        "table_ns":           dcc.table_stop() * 1e9,
-        "sense_ns":           2 * dutydet.PROBE_STOP_NS,
-        "trips_ns":           sum(run[3] for run in dutydet.ramp_runs()),
-        "final_ns":           dcc.final_stop() * 1e9,
+        "duty_pct":            duty,
+        "code":                step["duty"],
+        "code_straight":       step["straight"],
+        "code_swapped":        step["swapped"],
+        "status_range":        step["range"],
+        "status_timeout":      step["timeout"],
+        "range_straight":      step["straight_range"],
+        "range_swapped":       step["swapped_range"],
+        "trip_straight_pct":   trips[0],
+        "trip_swapped_pct":    trips[1],
+        "source_straight_pct": source[0],
+        "source_swapped_pct":  source[1],
+        "detector_sense":      sense,
+        "table_duty_pct":      table_duty,
+        "table_min_pct":       table[0][1],
+        "table_max_pct":       table[-1][1],
+        "table_cpu_s":         table_run.cpu_s,
+        "sense_cpu_s":         sense_cpu,
+        "trips_cpu_s":         trips_cpu,
+        "final_cpu_s":         final_run.cpu_s,
+        "table_ns":            dcc.table_stop() * 1e9,
+        "sense_ns":            2 * dutydet.PROBE_STOP_NS,
+        "trips_ns":            sum(run.length for run in dutydet.ramp_runs()),
+        "final_ns":            dcc.final_stop() * 1e9,
     }
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -5,6 +5,7 @@ import argparse
 import re
 import sys
 from pathlib import Path
+from typing import NamedTuple, Optional
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "dutydet_trips.sp"
@@ -15,13 +16,21 @@ TITLE = "Biaxo RX duty detector trips: pin duty at which q toggles, swap low and
 # Ramp
 # ------------------------------------------------------------------------------
 # The averages lag a ramp of the spacing by the sum of their time constants
-# (16 ns), which cancels in the mean of an upward and a downward toggle. Each
-# run starts with the averages on that lag, so it needs no settling. q is
-# decided every 4 ns, so the ramp rate sets the trip's quantisation
-# (2 ps a toggle at 0.5 ps/ns, half of which is left in the mean).
+# (16 ns), which cancels in the mean of an upward and a downward toggle. q is
+# decided every 4 ns, so the ramp rate sets the trip's quantisation (2 ps a
+# toggle at 0.5 ps/ns, half of which is left in the mean).
+#
+# Each swap state starts with a wide upward run that only locates the trip.
+# Its averages are preset from the nominal gain and common mode, which
+# mismatch moves, and the error decays with the ladder's 13.5 ns mode, so
+# that run's toggle is not used. The downward and the upward run that give
+# the trip span REACH_PS either side of the trip located by the run before,
+# and start from that run's end state moved along the ramp. Run lengths are
+# whole periods, so each start sits at the phase of the end state.
 RATE_PS_PER_NS = 0.5
 LAG_NS         = (16.0, 8.0)
-REACH_PS       = 10.0
+LOCATE_PS      = 20.0
+REACH_PS       = 8.0
 GAIN           = 1.19
 COMMON_MODE    = 0.54
 
@@ -43,7 +52,8 @@ PROBE_FIGURES   = ("probe_q_late", "probe_q_early")
 LOW_LEVEL       = 0.2
 HIGH_LEVEL      = 0.8
 
-FIGURES = ("trip_straight_pct", "trip_swapped_pct")
+FIGURES        = ("trip_straight_pct", "trip_swapped_pct")
+SOURCE_FIGURES = ("source_straight_pct", "source_swapped_pct")
 SENSES = (1, -1)
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
@@ -52,26 +62,49 @@ class TripError(ValueError):
     pass
 
 
+class Ramp(NamedTuple):
+    swap: int
+    start: Optional[float]
+    rate: float
+    length: float
+    role: str
+
+
 # ==============================================================================
 # Deck
 # ==============================================================================
 
 def ramp_runs():
-    """Start shift at the pins, rate and length of the four runs, in ps, ps/ns and ns.
+    """The six runs, three for each swap state: locate, down and up.
 
-    Each run starts with the averages reading REACH_PS + 1 ps short of the
-    middle and ends with the input REACH_PS + 2 ps past it plus the lag, so
-    that a trip within REACH_PS of 50 % toggles q once.
+    start is the pin shift at 0 ns in ps for a locating run, and None for a
+    run whose start follows the toggle of the run before. rate is in ps/ns
+    and length in ns.
     """
     lag = RATE_PS_PER_NS * LAG_NS[0]
-    start = -(REACH_PS + 1) + lag
-    stop = REACH_PS + 2 + lag
-    length = (stop - start) / RATE_PS_PER_NS + 2
+    locate = (2 * LOCATE_PS + 3) / RATE_PS_PER_NS + 2
+    follow = (2 * REACH_PS + 3) / RATE_PS_PER_NS + 2
     runs = []
     for swap in (0, 1):
-        runs.append((swap, start, RATE_PS_PER_NS, length))
-        runs.append((swap, -start, -RATE_PS_PER_NS, length))
+        runs.append(Ramp(swap, -(LOCATE_PS + 1) + lag, RATE_PS_PER_NS, locate, "locate"))
+        runs.append(Ramp(swap, None, -RATE_PS_PER_NS, follow, "down"))
+        runs.append(Ramp(swap, None, RATE_PS_PER_NS, follow, "up"))
+    for run in runs:
+        if not float(run.length).is_integer():
+            raise TripError(f"run length {run.length} ns is not a whole number of periods")
     return runs
+
+
+def follow_offset(rate):
+    """Pin shift at the start of a following run less the pin shift at the toggle before.
+
+    The toggle before, on the opposite ramp, lies one lag past the trip in
+    the pins' shift. The new run starts with its averages reading
+    REACH_PS + 1 ps short of the trip.
+    """
+    lag = abs(rate) * LAG_NS[0]
+    direction = 1 if rate > 0 else -1
+    return 2 * direction * lag - direction * (REACH_PS + 1)
 
 
 def check_sense(sense):
@@ -90,10 +123,15 @@ def includes(header, netlist, vdd):
 def start_check(sense):
     """Epilogue test that fails when q did not start on the side that a run's ramp leaves."""
     tests = []
-    for index, (swap, _, rate, _) in enumerate(ramp_runs()):
-        starts_low = sense * (1 - 2 * swap) * rate > 0
+    for index, run in enumerate(ramp_runs()):
+        starts_low = sense * (1 - 2 * run.swap) * run.rate > 0
         tests.append(f"first[{index}] > {LOW_LEVEL}" if starts_low else f"first[{index}] < {HIGH_LEVEL}")
     return " | ".join(tests)
+
+
+def toggle_block(index, rate):
+    """Control lines after a run's tran: the toggle, and the pin duty and source shift there."""
+    return TOGGLE.format(index=index, rate=f"{rate:.4f}").strip("\n")
 
 
 def deck_text(header=None, netlist=None, vdd=None, sense=1):
@@ -116,17 +154,29 @@ def deck_text(header=None, netlist=None, vdd=None, sense=1):
         "",
     ]
     lines += BODY.splitlines() + [LATCH_IC[sense]]
-    runs = ramp_runs()
     control = [".control", "set num_threads=1", "option method=gear", ""]
     control += PROLOGUE.splitlines()
-    for index, (swap, start, rate, length) in enumerate(runs):
-        sign = f"1 - 2*{swap}" if sense > 0 else f"2*{swap} - 1"
-        control += RUN.format(index=index, swap=swap, sign=sign, start=f"{start:.4f}",
-                              rate=f"{rate:.4f}", length=f"{length:.2f}", lag_av=f"{LAG_NS[0]:.1f}",
-                              lag_m1=f"{LAG_NS[1]:.1f}", gain=GAIN, cm=COMMON_MODE,
-                              up=1 if rate > 0 else 0).splitlines()
-    control += EPILOGUE.format(side="low" if sense > 0 else "high",
-                               check=start_check(sense)).splitlines()
+    runs = ramp_runs()
+    for index, run in enumerate(runs):
+        sign = f"1 - 2*{run.swap}" if sense > 0 else f"2*{run.swap} - 1"
+        fields = dict(index=index, swap=run.swap, role=run.role, sign=sign, rate=f"{run.rate:.4f}",
+                      length=f"{run.length:.0f}", gain=GAIN, cm=COMMON_MODE)
+        if run.start is None:
+            prior = runs[index - 1]
+            # each stage reads the shift late by its lag on both ramps
+            lead = [(prior.rate - run.rate) * lag for lag in (LAG_NS[1], LAG_NS[0])]
+            control += FOLLOW.format(prior=index - 1, offset=f"{follow_offset(run.rate):.4f}",
+                                     lead_m1=f"{lead[0]:.4f}", lead_av=f"{lead[1]:.4f}",
+                                     **fields).splitlines()
+        else:
+            reads = [run.start - run.rate * lag for lag in (LAG_NS[1], LAG_NS[0])]
+            control += LOCATE.format(start=f"{run.start:.4f}", read_m1=f"{reads[0]:.4f}",
+                                     read_av=f"{reads[1]:.4f}", **fields).splitlines()
+        control += TRAN.format(**fields).splitlines()
+        control += toggle_block(index, run.rate).splitlines()
+        control += END_STATE.format(**fields).splitlines()
+    control += EPILOGUE.format(side="low" if sense > 0 else "high", check=start_check(sense),
+                               runs=len(runs)).splitlines()
     control += [".endc", "", ".end", ""]
     return "\n".join(lines + control)
 
@@ -161,8 +211,9 @@ def write_deck(path, header, netlist, vdd, sense=1):
 def measure(folder, header, netlist, vdd):
     """Runs the polarity probe and then the trip deck in folder.
 
-    Returns the trips (straight, swapped), the sense (+1 or -1) and the CPU
-    seconds of the two runs (probe, trips).
+    Returns the trips at the detector's pins (straight, swapped), the same
+    trips at the deck's sources, the sense (+1 or -1) and the CPU seconds of
+    the two runs (probe, trips).
     """
     from biaxo import spice
     folder = Path(folder)
@@ -171,7 +222,7 @@ def measure(folder, header, netlist, vdd):
     probe = spice.run(folder, "dutydet_sense", probe_text(header, netlist, vdd))
     sense = read_sense(probe.log)
     result = spice.run(folder, "dutydet_trips", deck_text(header, netlist, vdd, sense))
-    return read_trips(result.log), sense, (probe.cpu_s, result.cpu_s)
+    return read_trips(result.log), read_source_trips(result.log), sense, (probe.cpu_s, result.cpu_s)
 
 
 # ==============================================================================
@@ -188,17 +239,26 @@ def named_number(log, name):
     return float(found[0])
 
 
-def read_trips(log):
-    """(trip_straight_pct, trip_swapped_pct) from the printed log of a trip run."""
+def read_pair(log, names):
     if not isinstance(log, str) or not log.strip():
         raise TripError("trip log is empty")
-    values = {}
-    for name in FIGURES:
+    values = []
+    for name in names:
         value = named_number(log, name)
         if not 40.0 < value < 60.0:
             raise TripError(f"{name} = {value} lies outside the detector's reach")
-        values[name] = value
-    return values["trip_straight_pct"], values["trip_swapped_pct"]
+        values.append(value)
+    return tuple(values)
+
+
+def read_trips(log):
+    """(trip_straight_pct, trip_swapped_pct), the pin duty at the trips, from a trip run's log."""
+    return read_pair(log, FIGURES)
+
+
+def read_source_trips(log):
+    """(source_straight_pct, source_swapped_pct), the source duty at the trips, from a trip run's log."""
+    return read_pair(log, SOURCE_FIGURES)
 
 
 def read_sense(log):
@@ -308,16 +368,25 @@ PROLOGUE = """
 * ------------------------------------------------------------------------------
 * Vectors made before the first run live in the constant plot and outlive
 * each run's destroy.
-let failed = 0
-let vsup   = 0
-let half   = 0
-let skew   = 0
-let value  = 0
-let sign   = 0
-let s_pin  = 0
-let toggle = vector(4)
-let first  = vector(4)
-let ripple = 0*vector(4)
+let failed   = 0
+let repeated = 0
+let garbled  = 0
+let vsup     = 0
+let half     = 0
+let skew     = 0
+let value    = 0
+let sign     = 0
+let start    = 0
+let source   = 0
+let delta    = 0
+let period   = 0
+let duty     = 0
+let pin_pct  = vector(6)
+let src_ps   = vector(6)
+let src_end  = vector(6)
+let first    = vector(6)
+let node     = vector(4)
+let ripple   = 0*vector(4)
 tran 10p 3.2n
 let vsup = mean(v(vdd))
 let half = vsup/2
@@ -346,20 +415,21 @@ let ripple[3] = (r_a + r_b)/2 - r_m
 destroy all
 """
 
-RUN = """
+# The skew calibrated at 3.2 ns only places the ramp. The pins' skew drifts
+# by about 1 ps from it over a run, so each trip is taken at the pins.
+LOCATE = """
 * ------------------------------------------------------------------------------
-* Run {index}: swap {swap}, rate {rate} ps/ns
+* Run {index}: swap {swap}, {role}, rate {rate} ps/ns
 * ------------------------------------------------------------------------------
 let sign = {sign}
-let s_pin = {start} - {rate}*{lag_m1}
-let value = vsup*({cm} + sign*{gain}*s_pin/1000)
+let start = {start}
+let value = vsup*({cm} + sign*{gain}*({read_m1})/1000)
 alterparam icp1 = $&value
-let value = vsup*({cm} - sign*{gain}*s_pin/1000)
+let value = vsup*({cm} - sign*{gain}*({read_m1})/1000)
 alterparam icn1 = $&value
-let s_pin = {start} - {rate}*{lag_av}
-let value = vsup*({cm} + sign*{gain}*s_pin/1000)
+let value = vsup*({cm} + sign*{gain}*({read_av})/1000)
 alterparam icp2 = $&value
-let value = vsup*({cm} - sign*{gain}*s_pin/1000)
+let value = vsup*({cm} - sign*{gain}*({read_av})/1000)
 alterparam icn2 = $&value
 let value = ripple[0]*(1 - {swap}) + ripple[1]*{swap}
 alterparam rp1 = $&value
@@ -369,33 +439,99 @@ let value = ripple[2]*(1 - {swap}) + ripple[3]*{swap}
 alterparam rp2 = $&value
 let value = ripple[3]*(1 - {swap}) + ripple[2]*{swap}
 alterparam rn2 = $&value
-let value = {start} - skew
-alterparam s0 = $&value
+let source = start - skew
+"""
+
+# The end state of the run before already holds the ripple at the start
+# phase, so the ripple terms are cleared. Each stage moves by the change of
+# the shift that it reads, at its own lag.
+FOLLOW = """
+* ------------------------------------------------------------------------------
+* Run {index}: swap {swap}, {role}, rate {rate} ps/ns, from run {prior}
+* ------------------------------------------------------------------------------
+let sign = {sign}
+let start = 10*(pin_pct[{prior}] - 50) + ({offset})
+let source = start - skew
+let delta = source - src_end[{prior}] + ({lead_m1})
+let value = node[0] + vsup*sign*{gain}*delta/1000
+alterparam icp1 = $&value
+let value = node[1] - vsup*sign*{gain}*delta/1000
+alterparam icn1 = $&value
+let delta = source - src_end[{prior}] + ({lead_av})
+let value = node[2] + vsup*sign*{gain}*delta/1000
+alterparam icp2 = $&value
+let value = node[3] - vsup*sign*{gain}*delta/1000
+alterparam icn2 = $&value
+alterparam rp1 = 0
+alterparam rn1 = 0
+alterparam rp2 = 0
+alterparam rn2 = 0
+"""
+
+TRAN = """
+alterparam s0 = $&source
 alterparam rate = {rate}
 alterparam sw = {swap}
 reset
 tran 10p {length}n
+let src_end[{index}] = source + ({rate})*{length}
+"""
+
+# A pin duty is the spacing from a cks rising edge to the next cksb rising
+# edge over the cks period, all at half the supply, moved along the ramp
+# from the cksb edge to the toggle.
+TOGGLE = """
 let m_t = -1
 meas tran m_q0 find v(q) at=1.5n
 meas tran m_t when v(q)=$&half cross=1 from=1.5n
+let m_l = m_t
+meas tran m_l when v(q)=$&half cross=last from=1.5n
 if m_t < 0
   let failed = failed + 1
   let m_t = 1.5n
+  let m_l = 1.5n
+end
+if m_l > m_t
+  let repeated = repeated + 1
 end
 meas tran m_s find v(shift) at=$&m_t
-let m_from = m_t - 1.6n
-meas tran m_b1 when v(cksb)=$&half rise=1 from=$&m_from
-let m_from = m_b1 - 1n
-meas tran m_s1 when v(cks)=$&half rise=1 from=$&m_from
-let value = (m_b1 - m_s1)*1e12 - 500
-echo pin shift measured $&value
+let m_o = -1
+let m_b = -1
+let m_c = -1
+let m_from = m_t - 1.5n
+meas tran m_o when v(cks)=$&half rise=1 from=$&m_from
+meas tran m_c when v(cks)=$&half rise=2 from=$&m_from
+meas tran m_b when v(cksb)=$&half rise=1 from=$&m_o
+let period = 0
+let duty = 0
+if m_o > 0 & m_b > m_o & m_c > m_b
+  let period = (m_c - m_o)*1e12
+end
+if period > 900 & period < 1100
+  let duty = 100*(m_b - m_o)/(m_c - m_o) + 100*({rate})*(m_t - m_b)*1e9/period
+else
+  let garbled = garbled + 1
+end
 let first[{index}] = m_q0/vsup
-let value = m_s + skew
-let toggle[{index}] = value
-echo trip run {index} swap {swap} rate {rate} q after the first decision $&m_q0 toggle at $&m_t s at the pins $&value ps
+let pin_pct[{index}] = duty
+let src_ps[{index}] = m_s
+echo trip run {index} rate {rate} q after the first decision $&m_q0 toggle at $&m_t pin duty $&duty % source shift $&m_s ps
+"""
+
+END_STATE = """
+meas tran e_a find v(xdut.m1p) at={length}n
+meas tran e_b find v(xdut.m1n) at={length}n
+meas tran e_c find v(xdut.avp) at={length}n
+meas tran e_d find v(xdut.avn) at={length}n
+let node[0] = e_a
+let node[1] = e_b
+let node[2] = e_c
+let node[3] = e_d
 destroy all
 """
 
+# Only the downward and upward runs after each locating run (1, 2 and 4, 5)
+# give trips.
 EPILOGUE = """
 * ------------------------------------------------------------------------------
 * Figures
@@ -407,15 +543,26 @@ if {check}
   quit 1
 end
 if failed > 0
-  echo dutydet trips: q did not toggle in $&failed runs
+  echo dutydet trips: q did not toggle in $&failed of {runs} runs
   quit 1
 end
-let trip_straight_pct = 50 + (toggle[0] + toggle[1])/20
-let trip_swapped_pct  = 50 + (toggle[2] + toggle[3])/20
-let chopped_offset_pct = abs((trip_straight_pct + trip_swapped_pct)/2 - 50)
-let lag_ps = (toggle[0] - toggle[1] + toggle[2] - toggle[3])/4
+if repeated > 0
+  echo dutydet trips: q toggled more than once in $&repeated runs
+  quit 1
+end
+if garbled > 0
+  echo dutydet trips: the pin edges at the toggle were not found in $&garbled runs
+  quit 1
+end
+let trip_straight_pct   = (pin_pct[1] + pin_pct[2])/2
+let trip_swapped_pct    = (pin_pct[4] + pin_pct[5])/2
+let chopped_offset_pct  = abs((trip_straight_pct + trip_swapped_pct)/2 - 50)
+let source_straight_pct = 50 + (src_ps[1] + src_ps[2])/20
+let source_swapped_pct  = 50 + (src_ps[4] + src_ps[5])/20
+let source_offset_pct   = abs((source_straight_pct + source_swapped_pct)/2 - 50)
+let lag_ps  = 10*(pin_pct[2] - pin_pct[1] + pin_pct[5] - pin_pct[4])/4
 let skew_ps = skew
-print trip_straight_pct trip_swapped_pct chopped_offset_pct lag_ps skew_ps
+print trip_straight_pct trip_swapped_pct chopped_offset_pct source_straight_pct source_swapped_pct source_offset_pct lag_ps skew_ps
 """
 
 
@@ -471,17 +618,20 @@ def main(argv=None):
         folder = ROOT / "build" / "dutydet" / args.corner
         folder.mkdir(parents=True, exist_ok=True)
         header, netlist, vdd = kit_header(folder, args.corner)
-        trips, sense, cpu = measure(folder, header, netlist, vdd)
+        trips, source, sense, cpu = measure(folder, header, netlist, vdd)
         print(f"detector_sense = {sense}\ntrip_straight_pct = {trips[0]:.3f}\n"
               f"trip_swapped_pct = {trips[1]:.3f}\n"
               f"chopped_offset_pct = {chopped_offset_pct(trips):.3f}\n"
+              f"source_straight_pct = {source[0]:.3f}\nsource_swapped_pct = {source[1]:.3f}\n"
               f"sense_cpu_s = {cpu[0]:.1f}\ncpu_s = {cpu[1]:.1f}")
         return 0
     if args.deck:
         args.deck.write_text(deck_text(args.header, args.netlist, args.vdd, args.sense))
     if args.read:
-        trips = read_trips(args.read.read_text(errors="replace"))
-        print(f"trip_straight_pct = {trips[0]:.3f}\ntrip_swapped_pct = {trips[1]:.3f}")
+        text = args.read.read_text(errors="replace")
+        trips, source = read_trips(text), read_source_trips(text)
+        print(f"trip_straight_pct = {trips[0]:.3f}\ntrip_swapped_pct = {trips[1]:.3f}\n"
+              f"source_straight_pct = {source[0]:.3f}\nsource_swapped_pct = {source[1]:.3f}")
     return 0
 
 
