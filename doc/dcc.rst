@@ -68,11 +68,16 @@ The detector is measured by ``biaxo.dutydet.measure`` with the corner's
 header and netlist, in two runs (rx_dutydet datasheet, Section 4.2). A short
 polarity probe first holds the spacing 30 ps long and 30 ps short with swap
 low and gives the sense, +1 when q rises with the spacing and -1 when it
-falls. The trip deck, set up for that sense, then ramps the spacing at the
-pins through 50 % in both directions and both swap states and finds trips
-within 1 % of duty of 50 %. A detector that gives the same q at both probe
-spacings, trips further out or whose q does not toggle fails the run. The
-testbench prints the sense as detector_sense beside the trips.
+falls. The trip deck, set up for that sense, then locates each swap
+state's trip on a wide ramp of the spacing and takes it as the mean of a
+downward and an upward toggle about it, within 2 % of duty of 50 %. Each
+trip is the pin duty at the toggles, measured at the detector's pins as
+Section 1 measures the table's duty, so the model's detector and the
+table that the logic searches on share one reference. A detector that
+gives the same q at both probe spacings, trips further out or whose q does
+not toggle exactly once fails the run. The testbench prints the sense as
+detector_sense beside the trips, and the trips at the deck's sources as
+source_straight_pct and source_swapped_pct, which the model does not get.
 
 The duty step runs through ``biaxo.harness.duty_step``: the logic's duty
 step alone in Icarus, with the model's detector set to the measured trips
@@ -89,52 +94,69 @@ is printed as range_straight and range_swapped.
 
 The following table gives the duty at the slicer pins from the final run,
 with the code that the logic kept in brackets, at every corner and input
-duty. The tt and slow columns are from ``signoff sim signoff/biaxo.toml dcc
---corner tt,slow -j 2`` at commit b872f03, on the schematic with the final
-rx_slicer_data and rx_slicer (and rx_clk and rx_dutydet), the detector's
-trip deck carrying sampler instances on its pins. The fast column is from
-commit ec608d6, on the earlier rx_slicer, and was not rerun. The rows
+duty. The tt column is from ``signoff sim signoff/biaxo.toml dcc --corner
+tt -j 2`` at commit 85bf038, with the detector's trips taken at its pins.
+The slow column is from ``--corner tt,slow -j 2`` at commit b872f03, whose
+trip deck added the skew calibrated at its start to the source shift. Both
+are on the schematic with the final rx_slicer_data and rx_slicer (and
+rx_clk and rx_dutydet), the trip deck carrying sampler instances on its
+pins. The fast column is from commit ec608d6, on the earlier rx_slicer.
+Neither slow nor fast was rerun with the present trip deck. The rows
 duty_cycle and duty_cycle_42 were met at every point run.
 
 ==============  ==============  ==============  ==============
 Input duty (%)  tt              slow            fast
 ==============  ==============  ==============  ==============
-42              50.40 (50)      50.60 (52)      50.39 (53)
+42              50.76 (51)      50.60 (52)      50.39 (53)
 46              50.52 (40)      50.26 (39)      50.28 (41)
 50              50.28 (29)      49.98 (28)      49.82 (28)
 54              50.22 (19)      50.14 (19)      49.87 (17)
 58              50.08 (9)       50.05 (9)       49.83 (6)
 ==============  ==============  ==============  ==============
 
-The following table gives the detector's trips that the same runs measured.
-They do not depend on the input duty.
+The following table gives the detector's trips that the same runs
+measured, and at tt also the trips at the deck's sources. They do not
+depend on the input duty.
 
-==============================  ========  ========  ========
-Figure                          tt        slow      fast
-==============================  ========  ========  ========
-Trip, swap low (%)              50.302    50.198    50.102
-Trip, swap high (%)             50.298    50.194    50.099
-==============================  ========  ========  ========
+====================================  ========  ========  ========
+Figure                                tt        slow      fast
+====================================  ========  ========  ========
+Trip, swap low (%)                    50.382    50.198    50.102
+Trip, swap high (%)                   50.371    50.194    50.099
+Trip at the sources, swap low (%)     50.765
+Trip at the sources, swap high (%)    50.755
+====================================  ========  ========  ========
 
 At every point both searches ended on the same code, and no range or
-time-out status was set. The trips lie 0.2 to 0.3 % above 50 %, about
-0.2 % further out than with the capacitors of the earlier slicers' pins,
-and the kept code follows them, so every duty run is 0.1 to 0.6 % above
-50 %. The largest, 50.60 % at slow with 42 % input, leaves 1.4 % of the
-row's 2 %.
+time-out status was set. The trips lie 0.2 to 0.4 % above 50 %, and the
+kept code follows them, so every duty run is 0.1 to 0.8 % above 50 %. At
+tt the trips at the pins are 0.08 and 0.07 % above those of the earlier
+deck (50.302 and 50.298 %), because each is now read at the pins at its
+toggle and from runs that start settled. At 42 % input that moved the kept
+code from 50 to 51 and the duty from 50.40 to 50.76 %, and the other four
+points kept their codes and moved by 0.01 % or less. The largest duty,
+50.76 % at tt with 42 % input, leaves 1.24 % of the row's 2 %.
 
 5. Cost
 =======
 
-With the final slicers and the sampler instances in the detector's decks,
-one point at tt took 53 to 59 CPU seconds of table, 39 to 51 of polarity
-probe, 279 to 299 of trip deck and 15 to 18 of final run, about 7 CPU
-minutes with the logic (the run of Section 4, on a machine loaded beyond
-its cores). At slow with 42 % input the same parts took 54, 49, 270 and
-13 CPU seconds. The trip deck costs about three times what it did with
-capacitors on the pins, so the 15 points of the row now take about 105 CPU
-minutes against the 30 of the CPU table in doc/lane.rst. The rest of this
-section gives the cost on the earlier slicer.
+With the trips taken at the pins the trip deck simulates 339 ns (a
+locating run and two narrow runs a swap state), where it simulated 195.
+One point at tt then took 47 to 72 CPU seconds of table, 38 to 60 of
+polarity probe, 430 to 513 of trip deck and 12 to 24 of final run, and the
+five points took 3142 CPU seconds together, about 10.5 CPU minutes a point
+with the logic (the tt run of Section 4, two runs at a time). At that rate
+the 15 points of the row take about 157 CPU minutes.
+
+With the earlier trip deck and the same slicers, one point at tt took 53 to
+59 CPU seconds of table, 39 to 51 of polarity probe, 279 to 299 of trip
+deck and 15 to 18 of final run, about 7 CPU minutes with the logic (the
+run at commit b872f03, on a machine loaded beyond its cores). At slow with
+42 % input the same parts took 54, 49, 270 and 13 CPU seconds. That trip
+deck cost about three times what it did with capacitors on the pins, and
+the 15 points of the row took about 105 CPU minutes against the 30 of the
+CPU table in doc/lane.rst. The rest of this section gives the cost on the
+earlier slicer.
 
 One point at slow simulates 249 ns on transistors: 22.5 ns of table,
 28 ns of the detector's polarity probe, 192 ns of its trip deck and 6.5 ns

@@ -29,9 +29,10 @@ period.
 Every offset after the swap stage reads as an offset of opposite sign in
 the two swap states, so the chopped duty search (the mean of a search with
 swap low and one with swap high) cancels it. What the chopped search keeps
-is the mismatch of the two input inverters ahead of the swap, and the part
-of the 1 GHz ripple that the comparator samples, whose phase moves by half
-a period with the swap (0.03 % of duty at the bench's phase).
+is the mismatch of the two input inverters ahead of the swap and of the
+four swap gates, each of which carries one clock only, and the part of the
+1 GHz ripple that the comparator samples, whose phase moves by half a
+period with the swap (0.03 % of duty at the bench's phase).
 
 The averages lag a change of the spacing by 16 ns (the sum of the stages'
 time constants). In an 80 ns run of the decision testbench's circuit at tt
@@ -150,18 +151,49 @@ under /usr/bin/time, with other simulations sharing the machine.
 A detector is described by its two trips, the pin duty at which q toggles
 with swap low and with swap high. The trip deck benches/dutydet_trips.sp is
 written by ``python3 -m biaxo.dutydet --deck benches/dutydet_trips.sp``.
-Its clocks are those of the decision testbench, with cksb shaped by a
-behavioural source whose shift s ramps at 0.5 ps/ns. For each swap state
-it ramps s up from 11 ps below 50 % (as the averages read it) and down from
-11 ps above, each run starting with the averages on the ramp's lag, and
-takes s at the pins where q toggles, so trips within 10 ps (1 %) of 50 %
-are found and any other fails the run. The lag (about 10 ps) cancels in the
-mean of the upward and the downward toggle. The comparator decides every
+Its clocks and loads are those of the decision testbench, with cksb shaped
+by a behavioural source whose shift s ramps at 0.5 ps/ns. The pin duty is
+the spacing from a cks rising edge to the next cksb rising edge over the
+cks period, both at half the supply, as the dcc testbench measures it. At
+each toggle the deck measures it over the period before the toggle and
+moves it along the ramp to the toggle. The duty at the sources there
+(50 + s/10 %) is printed beside it. The two differ by the skew of the
+drivers and loads, 1.5 to 6.5 ps over the seeds of Section 4.3.
+
+Each swap state takes three runs, which the following table lists with
+the span of each ramp as the averages read it.
+
+======  ======  ================================================  ======
+Run     Ramp    Span                                              Length
+======  ======  ================================================  ======
+First   up      21 ps below 50 % to 22 ps above it                88 ns
+Second  down    9 ps above the first run's trip to 10 ps below    40 ns
+Third   up      9 ps below the second run's trip to 10 ps above   40 ns
+======  ======  ================================================  ======
+
+The first run starts with the averages on the ramp's lag, preset from the
+common mode and gain of Section 1 plus the start ripple, and only locates
+the trip. Mismatch moves the settled averages away from those presets, and
+the error decays with the 13.5 ns mode, so an early toggle in that run is
+pulled towards the presets. The second and third runs start from the end
+state of the run before, moved along the ramp at each stage's own lag, and
+the trip is the mean of their two toggles, in which the lag (about 9 ps)
+cancels. Run lengths are whole periods, so each start keeps the ripple
+phase of the end state it was taken from. The comparator decides every
 4 ns, so each toggle is read up to 2 ps late, and a trip is resolved to
-within 0.1 % of duty. The same deck is written for a command bench's own
-header and netlist by ``biaxo.dutydet.write_deck`` and read by
-``biaxo.dutydet.read_trips``, and ``python3 -m biaxo.dutydet --corner
-CORNER`` runs it on the kit's corner libraries and ``cells/*.spice``.
+within 0.1 % of duty. Trips within 20 ps (2 %) of 50 % are found. A run in
+which q does not start on the side that its ramp leaves, does not toggle,
+toggles twice, or whose pin edges at the toggle are not found fails the
+deck. With the calibration run the deck simulates 339 ns.
+
+The deck prints the trips at the pins (trip_straight_pct,
+trip_swapped_pct), the chopped offset at the pins (chopped_offset_pct),
+the same at the sources (source_straight_pct, source_swapped_pct,
+source_offset_pct), the lag and the skew measured at the start. The same
+deck is written for a command bench's own header and netlist by
+``biaxo.dutydet.write_deck`` and read by ``biaxo.dutydet.read_trips`` and
+``read_source_trips``, and ``python3 -m biaxo.dutydet --corner CORNER``
+runs it on the kit's corner libraries and ``cells/*.spice``.
 
 The presets and the starting side of q assume a polarity, so a command
 bench (``biaxo.dutydet.measure``) first runs a polarity probe on the same
@@ -179,8 +211,11 @@ written for that sense. With -1 the averages' presets and the side that q
 must start on are inverted, and a trip is still the pin duty at which q
 toggles. The deck for +1 is the sign-off deck above.
 
-The following table gives the trips on the schematic without mismatch,
-from ``python3 -m biaxo.dutydet --corner CORNER``.
+The following table gives the trips on the schematic without mismatch
+from an earlier form of the deck, with capacitors on the pins and one
+upward and one downward run a swap state from nominal presets, by
+``python3 -m biaxo.dutydet --corner CORNER``. It was not rerun with the
+present deck.
 
 =====================================  ========  ========  ========
 Figure                                 tt        slow      fast
@@ -191,40 +226,45 @@ Chopped offset (%)                     0.100     0.001     0.100
 CPU time of the run (s)                89.3      84.0      87.4
 =====================================  ========  ========  ========
 
-The trip deck now carries the sampler instances of Section 4.1. On the
-final cells the dcc testbench's runs of the deck (``signoff sim
-signoff/biaxo.toml dcc --corner tt,slow -j 2`` at commit b872f03, schematic)
-gave trips of 50.302 and 50.298 % at tt and 50.198 and 50.194 % at slow.
-The deck took 270 to 300 CPU seconds a run on a machine loaded beyond its
-cores, about three times its cost with the capacitors. The table above and
-Section 4.3 were not rerun.
-
-Without mismatch the two trips agree within 0.006 %, because both swap
-states cross on the same grid of decisions. Their common distance from
-50 % moves within the 0.1 % resolution of the ramp: the same deck with 8 ps
-of reach gave 49.906 and 49.900 % at slow, and at tt with the ramp at
-0.25 ps/ns (and 8 ps of reach), run once outside the sign-off in 142 CPU
-seconds, 50.150 and 50.148 %. At slow the deck takes 84 CPU seconds, where
-the aim for the dcc bench's reuse was 60, because its reach was widened
-from 8 to 10 ps (59 CPU seconds before).
+With the sampler instances of Section 4.1 the same form of the deck, in
+the dcc testbench's runs (``signoff sim signoff/biaxo.toml dcc --corner
+tt,slow -j 2`` at commit b872f03, schematic), gave trips of 50.302 and
+50.298 % at tt and 50.198 and 50.194 % at slow, in 270 to 300 CPU seconds
+a run. The present deck, in the dcc testbench's run at tt (``signoff sim
+signoff/biaxo.toml dcc --corner tt -j 2`` at commit 85bf038, schematic),
+gave trips of 50.382 and 50.371 % at the pins and 50.765 and 50.755 % at
+the sources, a chopped offset of 0.377 % at the pins, in 430 to 513 CPU
+seconds a run. Slow and fast were not run with the present deck. Without
+mismatch the two trips agree within 0.011 %, because both swap states
+cross on nearly the same grid of decisions.
 
 4.3 Offset over mismatch seeds
 ------------------------------
 
 The row rx_dutydet_offset of the sign-off configuration holds the chopped
-offset, the distance of the mean of the two trips from 50 %, at 0.5 % or
-less over three mismatch seeds at tt. The following table gives the seeds'
-figures from ``signoff sim signoff/biaxo.toml dutydet_offset --corner tt
---samples 3 -j 2`` on the schematic, which took 263.3 CPU seconds for the
-three runs (the kit's mismatch models with seeds 1, 2 and 3).
+offset at the pins, the distance of the mean of the two trips from 50 %,
+at 0.5 % or less over three mismatch seeds at tt. The following table
+gives the seeds' figures from ``signoff sim signoff/biaxo.toml
+dutydet_offset --corner tt --samples 3 -j 2`` on the deck of commit
+85bf038 (schematic, the kit's mismatch models with seeds 1, 2 and 3). The
+three runs took 1227 CPU seconds together.
 
-======  ===================  ===================  ===================
-Seed    Trip, swap low (%)   Trip, swap high (%)  Chopped offset (%)
-======  ===================  ===================  ===================
-1       50.204               50.098               0.151
-2       50.004               50.298               0.151
-3       50.602               49.698               0.150
-======  ===================  ===================  ===================
+======  ===============  ===============  ===============  ===============
+Seed    Trips at the     Chopped offset   Trips at the     Chopped offset
+        pins (%)         at the pins (%)  sources (%)      at the sources
+                                                           (%)
+======  ===============  ===============  ===============  ===============
+1       49.769, 51.490   0.630            50.414, 52.073   1.244
+2       49.420, 49.583   0.498            49.597, 49.737   0.333
+3       50.744, 50.956   0.850            50.938, 51.178   1.058
+======  ===============  ===============  ===============  ===============
 
-Each swap state alone is off by up to 0.6 % of duty, most of it from the
-comparator and latch, and the chopped search leaves 0.15 %.
+The row is not met on seeds 1 and 3. Without mismatch the same deck
+already leaves 0.377 % at tt (Section 4.2). The input inverters, alike in
+size, switch 3.1 ps apart because the cks edge at the pins is slower than
+the cksb edge (72.5 against 63.5 ps), and that sits ahead of the swap. The
+seeds spread about it by the detector's own mismatch ahead of the swap,
+mostly that of the input inverters (design note, rx_dutydet: trips at the
+pins with sampler loads). With capacitors on the pins the
+earlier deck gave 0.150 % on each seed, and its presets from the nominal
+gain and common mode made an offset read small.
