@@ -226,6 +226,14 @@ unpatched project met the row with 50.18 % and a sense of +1 (design note,
 dcc: polarity of the duty detector). The three patched points took 2.9
 CPU minutes at slow and 5.8 at tt and fast together.
 
+With the trips taken at the pins, the patched copy at tt (``signoff sim
+signoff/biaxo.toml dcc --corner tt --at duty_in=42`` on commit 1698a01
+with the patch applied, schematic, final slicers) gave a sense of -1,
+trips of 50.372 and 50.382 % (those of Section 4 with the swap states
+exchanged), code 0 (0, 0) with both range statuses set and 30.23 % at the
+slicer pins, so duty_cycle_42 failed on its figure. The point took 576 CPU
+seconds, 452 of them in the trip deck. Slow and fast were not rerun.
+
 7. Delay in the cksb path
 =========================
 
