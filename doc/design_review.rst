@@ -114,11 +114,14 @@ checked with the shortest run that shows it, where the part exists.
 |     | leave 2.0 dB, against 35.7 dB for taps     |          |                                            |                                             |         |
 |     | switched with d.                           |          |                                            |                                             |         |
 +-----+--------------------------------------------+----------+--------------------------------------------+---------------------------------------------+---------+
-| S3  | The duty detector's comparator has no trim | major    | The duty code is searched once with the    | rx_dutydet_offset: chopped offset 0.150 to  | run     |
-|     | and a 30 mV offset leaves 52.5 % duty.     |          | detector's inputs straight and once        | 0.151 % of duty over seeds 1 to 3 at tt     |         |
-|     |                                            |          | swapped, and the rounded mean of the two   | (row 0.5 %), trips measured on transistors. |         |
-|     |                                            |          | codes is kept, so the comparator's offset  |                                             |         |
-|     |                                            |          | cancels.                                   |                                             |         |
+| S3  | The duty detector's comparator has no trim | major    | The duty code is searched once with the    | rx_dutydet_offset: chopped offset at the    | run     |
+|     | and a 30 mV offset leaves 52.5 % duty.     |          | detector's inputs straight and once        | detector's pins 0.498 to 0.850 % over seeds |         |
+|     |                                            |          | swapped, and the rounded mean of the two   | 1 to 3 at tt (row 0.5 %), and 0.377 %       |         |
+|     |                                            |          | codes is kept, so the comparator's offset  | without mismatch (dcc bench at tt), trips   |         |
+|     |                                            |          | cancels.                                   | measured on transistors (commit 85bf038).   |         |
+|     |                                            |          |                                            | Missed, because the input inverters ahead   |         |
+|     |                                            |          |                                            | of the swap switch about 3 ps apart on the  |         |
+|     |                                            |          |                                            | unequal pin edges; open in signoff/pending. |         |
 +-----+--------------------------------------------+----------+--------------------------------------------+---------------------------------------------+---------+
 | S4  | A level-set SR latch reads 50 % for one    | major    | The latch is set and reset by short pulses | rx_dutydet bench with cksb 30 ps early and  | run     |
 |     | sign of cks-to-cksb skew.                  |          | from the rising edges of cks and cksb. The | late and at 49.5 and 50.5 %, both swap      |         |
