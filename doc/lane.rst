@@ -281,6 +281,18 @@ every seed is within the 1.5 CPU minutes a seed of the CPU table. Before
 the change the same three seeds at tt took 13,832 Newton iterations a seed
 on average.
 
+The duty detector's trip deck then changed as well. It takes every trip
+at the detector's own pins, from a wide locating run and two settled narrow
+runs in each swap state, and simulates 339 ns where it took 192 ns
+(rx_dutydet datasheet). ``signoff sim signoff/biaxo.toml dutydet_offset
+--corner tt`` at commit 85bf038 took 20.4 CPU minutes over its three
+seeds, and ``signoff sim signoff/biaxo.toml dcc --corner tt -j 2`` 52.4 CPU
+minutes over its five points, about 10.5 CPU minutes a point (table 47 to
+72 s, polarity probe 38 to 60 s, trip deck 430 to 513 s, run at the code
+found 12 to 24 s). The 15 points of the duty row would then cost about 157
+CPU minutes against about 104. Every point runs the same trip deck, whose
+result does not depend on the input duty.
+
 1.7 Forwarded clock at 58 %
 ---------------------------
 
