@@ -134,10 +134,10 @@ The lane carries PRBS7 with no error at tt, slow and fast with the drawn
 driver, on the codes that the logic found on the model at each corner. The
 following table gives its figures on the final rx_slicer_data and rx_slicer,
 from ``signoff sim signoff/biaxo.toml lane --corner tt,slow,fast -j 3`` at
-commit bf6b6b0, the drawn driver from its extracted netlist and every other
+commit 181fb50, the drawn driver from its extracted netlist and every other
 block from its schematic. The three lanes ran at once beside other
-simulations, about eight on eight cores, and took 23 minutes of wall time
-and 60 CPU minutes together.
+simulations, about eight on eight cores, and took 24 minutes of wall time
+and 65 CPU minutes together.
 
 ================================================  ===============  ===============  ===============
 Figure                                            tt               slow             fast
@@ -145,24 +145,24 @@ Figure                                            tt               slow         
 PRBS7 bit errors, deserialiser words              0                0                0
 Bits compared after start-up                      128              136              128
 Slicer decisions compared, errors                 139, 0           139, 0           139, 0
-Eye height at the sampling edge (mV)              122.4            132.3            103.0
-Eye width at the slicer reference (UI)            0.78             0.84             0.81
-Energy, slice's own supply (pJ/bit)               13.5             12.2             15.0
-Model's eye at the lane's phase (mV), error (%)   119.9, 2.0       143.5, 8.4       101.9, 1.1
-Edge code, post, a0, a1, b0, b1                   3, 43, 14, 43,   0, 37, 24, 33,   3, 50, 14, 45,
-                                                  15, 42           24, 32           13, 44
-Tail trim, vref, duty codes                       31, 18, 28       42, 8, 28        22, 27, 29
-Sampler trims even, odd, error; threshold         33, 33, 33; 48   31, 31, 31; 46   31, 31, 31; 76
-Sampling edge after the mean crossing (ps)        262.1            329.1            202.6
-vref minus the eye centre (mV)                    2.2              -0.4             4.2
-Duty at the slicer pins (%)                       49.80            49.82            49.91
-Newton iterations, time points a bit compared     287, 73          237, 62          341, 85
-ngspice CPU seconds a bit compared (benchmark)    7.1              5.8              8.5
+Eye height at the sampling edge (mV)              122.7            132.2            102.3
+Eye width at the slicer reference (UI)            0.78             0.83             0.81
+Energy, slice's own supply (pJ/bit)               13.5             12.1             15.0
+Model's eye at the lane's phase (mV), error (%)   120.8, 1.6       142.9, 8.2       101.3, 1.0
+Edge code, post, a0, a1, b0, b1                   3, 43, 14, 44,   0, 36, 25, 33,   3, 49, 14, 43,
+                                                  14, 43           25, 33           15, 44
+Tail trim, vref, duty codes                       31, 18, 28       42, 7, 28        22, 27, 29
+Sampler trims even, odd, error; threshold         33, 31, 33; 50   31, 31, 31; 78   31, 31, 31; 78
+Sampling edge after the mean crossing (ps)        262.1            328.9            202.4
+vref minus the eye centre (mV)                    2.5              -3.0             3.7
+Duty at the slicer pins (%)                       49.80            49.76            49.92
+Newton iterations, time points a bit compared     288, 73          235, 63          341, 85
+ngspice CPU seconds a bit compared (benchmark)    7.8              6.4              9.1
 ================================================  ===============  ===============  ===============
 
 Against the earlier slicer (commit a992a07) the eye fell from 125.0 to
-122.4 mV at tt and from 138.0 to 132.3 mV at slow, and the model's error at
-slow grew from 5.5 to 8.4 %. The sampling edge at slow comes 329 ps after
+122.7 mV at tt and from 138.0 to 132.2 mV at slow, and the model's error at
+slow grew from 5.5 to 8.2 %. The sampling edge at slow comes 329 ps after
 the mean crossing, 8 ps later than before, because rx_clk's insertion delay
 grew under the heavier clock pins of the final slicers (note
 rx_clk-insertion-final-slicer). The fast lane takes 341 Newton iterations a

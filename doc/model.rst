@@ -264,7 +264,7 @@ residual offset, the 3 mV kickback allowance and 3 sigma of noise.
 The figures in the following table are from the model on the final
 rx_slicer_data and rx_slicer, as the model stage of ``signoff sim
 signoff/biaxo.toml lane --corner tt,slow,fast -j 3`` printed them at commit
-bf6b6b0 (the same stage that ``signoff sim signoff/biaxo.toml model`` runs).
+181fb50 (the same stage that ``signoff sim signoff/biaxo.toml model`` runs).
 At each corner the parameters came from the block runs of the schematic
 blocks and the extracted driver, the codes from the logic's bring-up in
 Icarus on those parameters, and the figures from ``biaxo.model.report``
@@ -276,18 +276,18 @@ Figure                            tt        slow      fast
 Edge code chosen                  3         0         3
 Pad edge, near, 20-80 % (ps)      140.5     85.5      120.0
 FEXT ratio, each neighbour (%)    6.5       10.6      7.3
-Codes post, a0, a1, b0, b1        43 14 43  37 24 33  50 14 45
-                                  15 42     24 32     13 44
-Canceller margin (codes)          14        24        13
-Training (UI)                     57568     9312      54016
-FEXT suppression (dB)             17.0      12.8      18.2
-Worst of 16 stops (dB)            15.0      10.4      17.2
+Codes post, a0, a1, b0, b1        43 14 44  36 25 33  49 14 43
+                                  14 43     25 33     15 44
+Canceller margin (codes)          14        25        14
+Training (UI)                     30048     27744     59520
+FEXT suppression (dB)             17.6      12.2      17.8
+Worst of 16 stops (dB)            15.8      10.2      15.9
 Sample after crossing (ps)        274       358       211
-Eye, PRBS7/9/11 (mV)              120.2     147.0     102.5
-Loss to 25 ps early (mV)          3.9       5.5       10.1
-Loss to 25 ps late (mV)           -0.2      2.5       -0.1
-Statistical eye at 1e-12 (mV)     89.4      118.4     80.2
-Statistical eye at 1e-12 (UI)     0.79      0.87      0.82
+Eye, PRBS7/9/11 (mV)              120.1     146.6     102.8
+Loss to 25 ps early (mV)          3.0       5.9       9.9
+Loss to 25 ps late (mV)           1.0       1.3       1.7
+Statistical eye at 1e-12 (mV)     89.8      117.8     79.8
+Statistical eye at 1e-12 (UI)     0.78      0.88      0.83
 Sampler noise (mV rms)            2.54      2.33      1.93
 Data slicer offset (mV)           -0.33     0.34      0.34
 Data slicer trim step (mV)        0.979     0.946     1.111
@@ -305,17 +305,17 @@ table (mV, worst-case sums of the cursors).
 Line                              tt        slow      fast
 ================================  ========  ========  ========
 Main cursor                       129.5     154.0     111.7
-Residual ISI with the post tap    -8.3      -6.9      -7.5
-Residual FEXT, trained            -6.2      -6.6      -5.2
+Residual ISI with the post tap    -8.3      -7.4      -8.0
+Residual FEXT, trained            -5.6      -6.9      -5.6
 Wiring allowance                  -20.0     -20.0     -20.0
-Drift of 10 ps                    -2.3      -2.0      -4.1
-Design eye height                 92.8      118.5     74.9
-Half eye                          46.4      59.3      37.5
-Vref after centring               -1.5      -3.9      -2.3
-Residual offset                   -0.6      -0.6      -0.8
+Drift of 10 ps                    -1.5      -2.1      -2.4
+Design eye height                 94.1      117.6     75.8
+Half eye                          47.0      58.8      37.9
+Vref after centring               -1.5      -2.0      -2.3
+Residual offset                   -1.3      -0.6      -0.8
 Kickback allowance                -3.0      -3.0      -3.0
 Noise, 3 sigma                    -7.6      -7.0      -5.8
-Margin per side                   33.6      44.8      25.5
+Margin per side                   33.6      46.2      26.0
 ================================  ========  ========  ========
 
 The statistical eye and the bathtub at tt are shown below, from the same
@@ -327,9 +327,9 @@ At slow the even sampler now takes the bit 358 ps after the crossing, 36 ps
 later than on the earlier slicer (322 ps). The final slicer's aperture delay
 is 55 ps there against 40 ps at tt, and rx_clk's insertion delay grew by
 about 10 ps under the heavier clock pins, while the clock lane's skew is
-fixed at tt. The trained suppression at slow fell from 15.1 to 12.8 dB,
+fixed at tt. The trained suppression at slow fell from 15.1 to 12.2 dB,
 which meets the specification's 10 dB and misses its 14 dB stretch, and the
-worst of the 16 stops fell to 10.4 dB. At slow the edge code fixed where tt
+worst of the 16 stops fell to 10.2 dB. At slow the edge code fixed where tt
 chose it, edge code 2, gives a pad edge of 149.5 ps, a FEXT ratio of 6.1 %,
 22 codes of margin and 16.1 dB with least-squares codes, against the trained
 edge code 0. At tt training now chooses edge code 3 (2 before). The sampler
@@ -339,14 +339,14 @@ The block runs cost the counts in the following table at each corner, one
 ngspice thread a run, from the same runs. The CPU seconds were taken with
 the three corners at once on a machine of eight cores running about eight
 simulations. The slicer and clock runs, with their larger sampler cells,
-took 71 to 73 and 49 to 58 CPU seconds of each corner's total.
+took 83, 73, 73 and 51, 46, 48 CPU seconds at tt, slow and fast.
 
 ================================  ========  ========  ========
 Block runs                        tt        slow      fast
 ================================  ========  ========  ========
 Newton iterations                 51836     49582     52730
 Time points                       14352     14303     14403
-CPU seconds                       214       204       221
+CPU seconds                       237       213       226
 ================================  ========  ========  ========
 
 5.1 Input duty of the forwarded clock

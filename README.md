@@ -47,7 +47,7 @@ corner. The driver is the drawn one, simulated from its extracted netlist
 figures come from the lane bench (`signoff sim signoff/biaxo.toml lane
 --corner CORNER`, the same script that `make test` runs through `signoff
 run`). Every column is from `signoff sim signoff/biaxo.toml lane --corner
-tt,slow,fast -j 3` at commit bf6b6b0, on the redesigned samplers
+tt,slow,fast -j 3` at commit 181fb50, on the redesigned samplers
 (rx_slicer_data for the even and odd data, rx_slicer for the error
 sampler). The bench first makes the block
 runs at its corner, builds the model, trains the logic on it in Icarus, and
@@ -62,26 +62,26 @@ specification are judged at slow on the extracted driver.
 | PRBS7 bit errors, deserialiser words | 0 | 0 | 0 | 0 |
 | Bits compared after start-up | >= 127 | 128 | 136 | 128 |
 | Slicer decisions compared, errors | | 139, 0 | 139, 0 | 139, 0 |
-| Eye height at the sampling edge (mV), extracted driver | >= 70 at slow | 122.4 | 132.3 | 103.0 |
-| Eye width at the slicer reference (UI), extracted driver | >= 0.55 at slow | 0.78 | 0.84 | 0.81 |
-| Energy, slice's own supply (pJ/bit) | <= 34 at tt | 13.5 | 12.2 | 15.0 |
-| Model's eye at the lane's phase (mV), its error (%) | <= 20 % | 119.9, 2.0 | 143.5, 8.4 | 101.9, 1.1 |
-| Edge code, post, a0, a1, b0, b1 | | 3, 43, 14, 43, 15, 42 | 0, 37, 24, 33, 24, 32 | 3, 50, 14, 45, 13, 44 |
-| Tail trim, vref, duty codes | | 31, 18, 28 | 42, 8, 28 | 22, 27, 29 |
-| Sampling edge after the mean crossing (ps) | | 262 | 329 | 203 |
-| vref minus the eye centre (mV) | | 2.2 | -0.4 | 4.2 |
+| Eye height at the sampling edge (mV), extracted driver | >= 70 at slow | 122.7 | 132.2 | 102.3 |
+| Eye width at the slicer reference (UI), extracted driver | >= 0.55 at slow | 0.78 | 0.83 | 0.81 |
+| Energy, slice's own supply (pJ/bit) | <= 34 at tt | 13.5 | 12.1 | 15.0 |
+| Model's eye at the lane's phase (mV), its error (%) | <= 20 % | 120.8, 1.6 | 142.9, 8.2 | 101.3, 1.0 |
+| Edge code, post, a0, a1, b0, b1 | | 3, 43, 14, 44, 14, 43 | 0, 36, 25, 33, 25, 33 | 3, 49, 14, 43, 15, 44 |
+| Tail trim, vref, duty codes | | 31, 18, 28 | 42, 7, 28 | 22, 27, 29 |
+| Sampling edge after the mean crossing (ps) | | 262 | 329 | 202 |
+| vref minus the eye centre (mV) | | 2.5 | -3.0 | 3.7 |
 | Driver's extracted wiring on the pad (fF) | | 169 | 169 | 169 |
-| Newton iterations, time points a bit compared | | 287, 73 | 237, 62 | 341, 85 |
-| ngspice CPU seconds a bit compared (benchmark) | | 7.1 | 5.8 | 8.5 |
+| Newton iterations, time points a bit compared | | 288, 73 | 235, 63 | 341, 85 |
+| ngspice CPU seconds a bit compared (benchmark) | | 7.8 | 6.4 | 9.1 |
 
 The lane's cost at fast, 341 Newton iterations a bit compared (326 on the
 earlier slicer), misses the project's goal of 309 (the worst schematic lane
 plus 10 %). That goal stands in signoff/pending. The redesigned samplers
-raised the cost at tt from 264 to 287 iterations a bit.
+raised the cost at tt from 264 to 288 iterations a bit.
 
 The forwarded clock has one fixed skew, set at tt, so the sampling edge moves
 with the receiver clock's insertion delay (67 ps later at slow on the
-redesigned samplers, 59 ps earlier at fast). Training at each corner's own phase keeps the canceller taps
+redesigned samplers, 60 ps earlier at fast). Training at each corner's own phase keeps the canceller taps
 matched to it. The victim's pad edge includes its own taps switching with d.
 The drawn driver's wiring adds 169 fF on the pad, where the schematic had
 estimated 20 fF. The slow eye on the first floorplan, with 299 fF there, was
@@ -90,28 +90,30 @@ costs less than the 20 mV that the eye budget allows for it.
 
 The following table gives the model's figures at each corner, from the model
 that the lane bench builds before its transistor deck, in the lane run of
-commit bf6b6b0 above. The model assumes 2 ps rms of jitter and the
+commit 181fb50 above. The model assumes 2 ps rms of jitter and the
 samplers' input-referred noise from a .noise run of the data slicer (2.5,
 2.3 and 1.9 mV rms at tt, slow and fast), and its error rates are
 estimates.
 
 | Figure (model) | Specification | tt | slow | fast |
 |---|---|---|---|---|
-| FEXT suppression after training (dB) | >= 10, stretch 14 | 17.0 | 12.8 | 18.2 |
-| Worst suppression over 16 stop points (dB) | | 15.0 | 10.4 | 17.2 |
-| Training until converged (UI) | stretch <= 65,536 | 57,568 | 9,312 | 54,016 |
+| FEXT suppression after training (dB) | >= 10, stretch 14 | 17.6 | 12.2 | 17.8 |
+| Worst suppression over 16 stop points (dB) | | 15.8 | 10.2 | 15.9 |
+| Training until converged (UI) | stretch <= 65,536 | 30,048 | 27,744 | 59,520 |
 | Edge code chosen | | 3 | 0 | 3 |
-| Canceller codes' distance from an end code | >= 4 (own row) | 14 | 24 | 13 |
-| Statistical eye at 1e-12, height and width | | 89 mV, 0.79 UI | 118 mV, 0.87 UI | 80 mV, 0.82 UI |
+| Canceller codes' distance from an end code | >= 4 (own row) | 14 | 25 | 14 |
+| Statistical eye at 1e-12, height and width | | 90 mV, 0.78 UI | 118 mV, 0.88 UI | 80 mV, 0.83 UI |
 
-At slow the suppression, 12.8 dB, misses the stretch goal of 14 dB (15.0 dB
+At slow the suppression, 12.2 dB, misses the stretch goal of 14 dB (15.0 dB
 on the earlier slicer), while the specification's 10 dB is met. The model's
 sampling instant at slow comes about 36 ps later than on the earlier slicer,
 under the heavier clock pins, and its sampler noise is 2.3 mV rms against
 2.1 mV rms. Which of the two lowered the suppression was not separated by a
-run. Training at tt and fast took 57,568 and 54,016 UI, against 32,352 and
-39,680 UI on the cells of commit 1b92eb9, before the regeneration nmos went
-to 6u/0.2u, and the cause of that rise was not separated by a run either.
+run. Training took 30,048, 27,744 and 59,520 UI at tt, slow and fast. The
+lane run of commit bf6b6b0, which differs only in that the three sampler
+trims were searched one after another, gave 57,568, 9,312 and 54,016 UI,
+so the training length moves by up to a factor of three between bring-ups
+of the same design. The cause of that spread was not separated by a run.
 
 Training tries each edge code from the fastest. A trial ends early once a
 canceller code has stayed within 12 codes of an end code, and training then
