@@ -19,8 +19,8 @@ xpb y b vdd vdd sg13_lv_pmos w={wp} l=0.13u           ; width from the instance
 * Transmission gate
 * ------------------------------------------------------------------------------
 .subckt rx_dutydet_tg a y on onb vdd vss
-xn a on y vss sg13_lv_nmos w=0.5u l=0.13u             ; 2 kohm into 3 fF, 6 ps
-xp a onb y vdd sg13_lv_pmos w=1u l=0.13u              ; matches xn near mid-supply
+xn a on y vss sg13_lv_nmos w=0.2u l=0.13u             ; small, so xis and xib see a light load
+xp a onb y vdd sg13_lv_pmos w=0.4u l=0.13u            ; matches xn near mid-supply
 .ends rx_dutydet_tg
 
 * ------------------------------------------------------------------------------
@@ -40,11 +40,12 @@ xg a d5 yb vdd vss rx_dutydet_nand wn=2u wp=2u        ; drives one latch input
 * ------------------------------------------------------------------------------
 * Input stage and swap
 * ------------------------------------------------------------------------------
-* Mismatch of the two input inverters is the only offset that the chopped
-* search does not cancel, because it sits ahead of the swap. Everything after
-* the swap reads as an offset of opposite sign in the two swap states.
-xis cks cks_n vdd vss rx_dutydet_inv wn=0.5u wp=1u    ; about 4 fF on the slicer pin
-xib cksb cksb_n vdd vss rx_dutydet_inv wn=0.5u wp=1u  ; as xis
+* The input inverters and the swap gates sit ahead of the swap, so the chopped
+* search cancels neither their mismatch nor their response to the pins' unequal
+* edges. A lightly loaded input inverter delays both edges alike and matches
+* better, which keeps that offset small at about 1.4x the former pin load.
+xis cks cks_n vdd vss rx_dutydet_inv wn=0.8u wp=1.3u  ; 4.2 fF on the slicer pin, trips swept
+xib cksb cksb_n vdd vss rx_dutydet_inv wn=0.8u wp=1.3u ; as xis
 xsw swap swap_n vdd vss rx_dutydet_inv wn=0.3u wp=0.6u ; static, minimum
 xsw2 swap_n swap_b vdd vss rx_dutydet_inv wn=0.3u wp=0.6u ; static, minimum
 
@@ -53,8 +54,8 @@ xta1 cks_n a_n swap_n swap_b vdd vss rx_dutydet_tg
 xta2 cksb_n a_n swap_b swap_n vdd vss rx_dutydet_tg
 xtb1 cksb_n b_n swap_n swap_b vdd vss rx_dutydet_tg
 xtb2 cks_n b_n swap_b swap_n vdd vss rx_dutydet_tg
-xia a_n a vdd vss rx_dutydet_inv wn=0.5u wp=1u        ; drives the pulse generator
-xib2 b_n b vdd vss rx_dutydet_inv wn=0.5u wp=1u       ; as xia
+xia a_n a vdd vss rx_dutydet_inv wn=0.3u wp=0.6u      ; light load on the swap gates
+xib2 b_n b vdd vss rx_dutydet_inv wn=0.3u wp=0.6u     ; as xia
 
 * ------------------------------------------------------------------------------
 * Pulses and SR latch
