@@ -7,8 +7,8 @@ rx_dutydet  duty detector
 
 rx_dutydet tells the duty calibration whether the spacing from cks rising
 to cksb rising, taken at the slicer clock pins, is longer than half the
-period. Each pin drives one small inverter. A swap stage of four
-transmission gates passes the two clocks straight (a from cks, b from cksb)
+period. Each pin drives one 0.8/1.3 um inverter. A swap stage of four
+small transmission gates passes the two clocks straight (a from cks, b from cksb)
 or exchanged, as the static swap input says. The rising edge of a and the
 rising edge of b each start a pulse of five gate delays, and the pulses set
 and reset a nand SR latch. The latch output is therefore high from a rising
@@ -30,9 +30,20 @@ Every offset after the swap stage reads as an offset of opposite sign in
 the two swap states, so the chopped duty search (the mean of a search with
 swap low and one with swap high) cancels it. What the chopped search keeps
 is the mismatch of the two input inverters ahead of the swap and of the
-four swap gates, each of which carries one clock only, and the part of the
-1 GHz ripple that the comparator samples, whose phase moves by half a
+four swap gates, each of which carries one clock only, the input
+inverters' response to the unequal edges of cks and cksb, and the part of
+the 1 GHz ripple that the comparator samples, whose phase moves by half a
 period with the swap (0.03 % of duty at the bench's phase).
+
+An input inverter's delay from its pin's mid-supply crossing grows with
+the pin's edge, and the edge of cks at the pins is slower than that of
+cksb (72.5 against 63.5 ps, 10 to 90 %, at tt). The swap gates and the
+inverters behind them are therefore kept small, so that the input
+inverters drive a light load and switch close to their input's crossing.
+The input inverters' threshold barely matters. Swap gates at the pins,
+ahead of the input inverters, would chop the inverters' mismatch but not
+the edge-rate term, and their junctions and resistance load the pins
+(design note, rx_dutydet: input stage and edge rate).
 
 The averages lag a change of the spacing by 16 ns (the sum of the stages'
 time constants). In an 80 ns run of the decision testbench's circuit at tt
@@ -53,8 +64,8 @@ The ports are listed in the following table.
 =========  =========  ======================================================
 Port       Direction  Function
 =========  =========  ======================================================
-cks        in         sampler clock at the slicer pins, 3 fF of load
-cksb       in         complement of cks at the slicer pins, 3 fF of load
+cks        in         sampler clock at the slicer pins, 4.2 fF of load
+cksb       in         complement of cks at the slicer pins, 4.2 fF of load
 ck         in         decision clock, ck250 of rx_clk, 250 MHz
 swap       in         static CMOS, exchanges cks and cksb ahead of the latch
 q          out        static CMOS; with swap low, 1 when the spacing from cks
@@ -72,8 +83,9 @@ the netlist also carries beside each device.
 ==========================  ===================  ==========================================
 Part                        Size                 Reason
 ==========================  ===================  ==========================================
-Input inverters             0.5/1 um             3 fF on a slicer clock pin
-Swap gates                  0.5 um n, 1 um p     6 ps into 3 fF
+Input inverters             0.8/1.3 um           4.2 fF a pin, least edge-rate offset
+Swap gates                  0.2 um n, 0.4 um p   light load on the input inverters
+Inverters behind the swap   0.3/0.6 um           light load on the swap gates
 Pulse delay chain           five 0.3/0.6 um      pulse outlasts the latch's flip at slow
 Pulse nand, latch nands     2 um                 latch flips within the pulse
 RC drivers                  1/2 um               2 kohm, small beside 10 kohm
@@ -158,7 +170,7 @@ cks period, both at half the supply, as the dcc testbench measures it. At
 each toggle the deck measures it over the period before the toggle and
 moves it along the ramp to the toggle. The duty at the sources there
 (50 + s/10 %) is printed beside it. The two differ by the skew of the
-drivers and loads, 1.5 to 6.5 ps over the seeds of Section 4.3.
+drivers and loads, 1.4 to 5.8 ps over the seeds of Section 4.3.
 
 Each swap state takes three runs, which the following table lists with
 the span of each ramp as the averages read it.
@@ -245,26 +257,24 @@ The row rx_dutydet_offset of the sign-off configuration holds the chopped
 offset at the pins, the distance of the mean of the two trips from 50 %,
 at 0.5 % or less over three mismatch seeds at tt. The following table
 gives the seeds' figures from ``signoff sim signoff/biaxo.toml
-dutydet_offset --corner tt --samples 3 -j 2`` on the deck of commit
-85bf038 (schematic, the kit's mismatch models with seeds 1, 2 and 3). The
-three runs took 1227 CPU seconds together.
+dutydet_offset --corner tt -j 3`` at commit bf75bdd (schematic, the kit's
+mismatch models with seeds 1, 2 and 3). The three runs took 1367 CPU
+seconds together.
 
-======  ===============  ===============  ===============  ===============
-Seed    Trips at the     Chopped offset   Trips at the     Chopped offset
-        pins (%)         at the pins (%)  sources (%)      at the sources
-                                                           (%)
-======  ===============  ===============  ===============  ===============
-1       49.769, 51.490   0.630            50.414, 52.073   1.244
-2       49.420, 49.583   0.498            49.597, 49.737   0.333
-3       50.744, 50.956   0.850            50.938, 51.178   1.058
-======  ===============  ===============  ===============  ===============
+======  ===============  ===============  ===============
+Seed    Trips at the     Chopped offset   Chopped offset
+        pins (%)         at the pins (%)  at the sources
+                                          (%)
+======  ===============  ===============  ===============
+1       49.330, 51.321   0.325            0.901
+2       49.456, 49.778   0.383            0.232
+3       50.372, 50.219   0.295            0.514
+======  ===============  ===============  ===============
 
-The row is not met on seeds 1 and 3. Without mismatch the same deck
-already leaves 0.377 % at tt (Section 4.2). The input inverters, alike in
-size, switch 3.1 ps apart because the cks edge at the pins is slower than
-the cksb edge (72.5 against 63.5 ps), and that sits ahead of the swap. The
-seeds spread about it by the detector's own mismatch ahead of the swap,
-mostly that of the input inverters (design note, rx_dutydet: trips at the
-pins with sampler loads). With capacitors on the pins the
-earlier deck gave 0.150 % on each seed, and its presets from the nominal
-gain and common mode made an offset read small.
+The row is met on every seed, with 0.117 % of the limit left on seed 2.
+With the former input stage (0.5/1 um input inverters, 0.5/1 um swap
+gates and inverters behind them, 2.9 fF on each pin) the same deck gave
+0.630, 0.498 and 0.850 % at commit 85bf038. What is left is the input
+inverters' mismatch, which seed 2 shows, and their response to the unequal
+pin edges, which mismatch in the drivers and samplers also moves and which
+seed 1 shows (design note, rx_dutydet: input stage and edge rate).
