@@ -94,51 +94,55 @@ is printed as range_straight and range_swapped.
 
 The following table gives the duty at the slicer pins from the final run,
 with the code that the logic kept in brackets, at every corner and input
-duty. The tt column is from ``signoff sim signoff/biaxo.toml dcc --corner
-tt -j 2`` at commit 85bf038, with the detector's trips taken at its pins.
-The slow column is from ``--corner tt,slow -j 2`` at commit b872f03, whose
-trip deck added the skew calibrated at its start to the source shift. Both
-are on the schematic with the final rx_slicer_data and rx_slicer (and
-rx_clk and rx_dutydet), the trip deck carrying sampler instances on its
-pins. The fast column is from commit ec608d6, on the earlier rx_slicer.
-Neither slow nor fast was rerun with the present trip deck. The rows
-duty_cycle and duty_cycle_42 were met at every point run.
+duty. It is from ``signoff sim signoff/biaxo.toml dcc --corner
+tt,slow,fast -j 4`` at commit bf75bdd, on the schematic with the final
+rx_clk, rx_slicer_data, rx_slicer and rx_dutydet (0.8/1.3 um input
+inverters), the detector's trips taken at its pins. The rows duty_cycle
+and duty_cycle_42 were met at every point.
 
 ==============  ==============  ==============  ==============
 Input duty (%)  tt              slow            fast
 ==============  ==============  ==============  ==============
-42              50.76 (51)      50.60 (52)      50.39 (53)
-46              50.52 (40)      50.26 (39)      50.28 (41)
-50              50.28 (29)      49.98 (28)      49.82 (28)
-54              50.22 (19)      50.14 (19)      49.87 (17)
-58              50.08 (9)       50.05 (9)       49.83 (6)
+42              50.41 (50)      50.24 (51)      50.56 (54)
+46              50.53 (40)      50.27 (39)      50.49 (42)
+50              49.88 (28)      49.99 (28)      50.01 (29)
+54              49.79 (18)      49.72 (18)      50.09 (18)
+58              50.09 (9)       50.07 (9)       50.04 (7)
 ==============  ==============  ==============  ==============
 
-The following table gives the detector's trips that the same runs
-measured, and at tt also the trips at the deck's sources. They do not
-depend on the input duty.
+The following table gives the detector's trips that the same run
+measured, at the pins and at the deck's sources. They do not depend on the
+input duty.
 
 ====================================  ========  ========  ========
 Figure                                tt        slow      fast
 ====================================  ========  ========  ========
-Trip, swap low (%)                    50.382    50.198    50.102
-Trip, swap high (%)                   50.371    50.194    50.099
-Trip at the sources, swap low (%)     50.765
-Trip at the sources, swap high (%)    50.755
+Trip, swap low (%)                    50.202    50.086    50.219
+Trip, swap high (%)                   50.190    50.071    50.212
+Chopped offset at the pins (%)        0.196     0.078     0.215
+Trip at the sources, swap low (%)     50.594    50.637    50.511
+Trip at the sources, swap high (%)    50.584    50.623    50.504
 ====================================  ========  ========  ========
 
-At every point both searches ended on the same code, and no range or
-time-out status was set. The trips lie 0.2 to 0.4 % above 50 %, and the
-kept code follows them, so every duty run is 0.1 to 0.8 % above 50 %. At
-tt the trips at the pins are 0.08 and 0.07 % above those of the earlier
-deck (50.302 and 50.298 %), because each is now read at the pins at its
-toggle and from runs that start settled. At 42 % input that moved the kept
-code from 50 to 51 and the duty from 50.40 to 50.76 %, and the other four
-points kept their codes and moved by 0.01 % or less. The largest duty,
-50.76 % at tt with 42 % input, leaves 1.24 % of the row's 2 %.
+Both searches ended on the same code at every point but two (54 and 53
+at fast with 42 % input, 9 and 8 at slow with 58 %), where the rounded
+mean was kept, and no range or time-out status was set. The trips lie 0.07 to 0.22 % above 50 %, where
+the former input stage (0.5/1 um input inverters) gave 50.382 and
+50.371 % at tt (commit 85bf038), because the larger input inverters,
+lightly loaded, respond less to the slower edge of cks. The kept code
+follows the trips, so every duty run lies within 0.6 % of 50 %. The
+largest distance from 50 %, 50.56 % at fast with 42 % input, leaves
+1.44 % of the row's 2 %.
 
 5. Cost
 =======
+
+In the run of Section 4 one point took 44 to 65 CPU seconds of table, 32
+to 54 of polarity probe, 397 to 506 of trip deck and 12 to 20 of final
+run, 491 to 629 in all, four points at a time. The four parts of the 15
+points took 8478 CPU seconds, and the whole command 8684 CPU seconds
+(about 145 CPU minutes, user and system time under /usr/bin/time) in 39
+minutes of wall time. The figures below are from earlier runs.
 
 With the trips taken at the pins the trip deck simulates 339 ns (a
 locating run and two narrow runs a swap state), where it simulated 195.
@@ -233,6 +237,14 @@ trips of 50.372 and 50.382 % (those of Section 4 with the swap states
 exchanged), code 0 (0, 0) with both range statuses set and 30.23 % at the
 slicer pins, so duty_cycle_42 failed on its figure. The point took 576 CPU
 seconds, 452 of them in the trip deck. Slow and fast were not rerun.
+
+On the present input stage the patch applies unchanged but for its hunk's
+line number. The patched copy at tt (the same command on commit bf75bdd
+with the patch applied, schematic) gave a sense of -1, trips of 50.190 and
+50.201 % (those of Section 4 with the swap states exchanged), code 0
+(0, 0) with both range statuses set and 30.24 % at the slicer pins, so
+duty_cycle_42 (and duty_cycle) failed on the figure. The point took 633
+CPU seconds, 482 of them in the trip deck. Slow and fast were not rerun.
 
 7. Delay in the cksb path
 =========================

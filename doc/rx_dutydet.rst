@@ -124,36 +124,33 @@ s = -5 and +5 ps (49.5 and 50.5 %) and at -30 and +30 ps (cksb 30 ps early
 and late), each with swap low and high, eight a corner.
 
 The following table gives the results on the schematic, from ``signoff
-sim signoff/biaxo.toml rx_dutydet --corner CORNER -j 1``. The difference of
-the averages is taken at the second decision, swap low. The row
-rx_dutydet_resolve of the sign-off configuration holds the wrong decisions
-at 0 at every corner.
+sim signoff/biaxo.toml rx_dutydet --corner CORNER`` at commit bf75bdd.
+The difference of the averages is taken at the second decision, swap low.
+The row rx_dutydet_resolve of the sign-off configuration holds the wrong
+decisions at 0 at every corner.
 
 =====================================  ========  ========  ========
 Figure                                 tt        slow      fast
 =====================================  ========  ========  ========
 Wrong decisions of 8                   0         0         0
-Pin duty at s = -5 and +5 ps (%)       49.51,    49.48,    49.52,
-                                       50.52     50.51     50.50
-Difference at 49.5 and 50.5 % (mV)     -13.8,    -3.2,     -15.5,
-                                       14.2      23.5      13.8
-Difference at 47 and 53 % (mV)         -83.9,    -70.1,    -88.5,
-                                       84.3      90.4      86.7
-Bench drivers' skew (ps)               -3.0      -4.1      -2.1
-Load on cks, cksb (fF)                 2.9, 2.9  2.8, 2.8  3.0, 3.0
-CPU time of the run (s)                30.4      34.7      33.4
+Pin duty at s = -5 and +5 ps (%)       49.48,    49.49,    49.49,
+                                       50.50     50.51     50.49
+Difference at 49.5 and 50.5 % (mV)     -13.7,    -2.7,     -15.3,
+                                       14.3      24.0      13.9
+Difference at 47 and 53 % (mV)         -83.7,    -69.4,    -88.5,
+                                       84.3      90.8      87.0
+Bench drivers' skew (ps)               -3.6      -5.3      -2.7
+Load on cks, cksb (fF)                 4.2, 4.1  3.9, 3.9  4.3, 4.3
+CPU time of the run (s)                93.1      93.7      96.0
 =====================================  ========  ========  ========
 
-The table was taken with capacitors of 85 and 46 fF for the earlier
-slicers' clock pins. With the sampler instances of the first rx_slicer_data
-the testbench at tt (``signoff sim signoff/biaxo.toml rx_dutydet --corner
-tt`` at commit c70821e) again made no wrong decision, with a drivers' skew
-of -1.9 ps and the differences at 47 and 53 % at -85.7 and 85.5 mV, in 63.6
-CPU seconds. It was not rerun on the final cells.
+With the former input stage (0.5/1 um input inverters) the loads were
+2.9 fF at tt, 2.8 at slow and 3.0 at fast, on the earlier slicers. The
+rx_clk testbench carries 5 fF on each pin for the detector.
 
 At slow the start is about 10 mV off the settled difference, which the
-decision at 49.5 % still reads on the right side (-3.2 mV). A run of the
-same point over 30 ns showed the difference moving on to -13.2 mV with q
+decision at 49.5 % still reads on the right side (-2.7 mV). On the former
+input stage a run of the same point over 30 ns showed the difference moving on to -13.2 mV with q
 unchanged. The CPU times are user and system seconds of ``signoff sim``
 under /usr/bin/time, with other simulations sharing the machine.
 
@@ -243,12 +240,27 @@ the dcc testbench's runs (``signoff sim signoff/biaxo.toml dcc --corner
 tt,slow -j 2`` at commit b872f03, schematic), gave trips of 50.302 and
 50.298 % at tt and 50.198 and 50.194 % at slow, in 270 to 300 CPU seconds
 a run. The present deck, in the dcc testbench's run at tt (``signoff sim
-signoff/biaxo.toml dcc --corner tt -j 2`` at commit 85bf038, schematic),
+signoff/biaxo.toml dcc --corner tt -j 2`` at commit 85bf038, schematic,
+the former 0.5/1 um input inverters),
 gave trips of 50.382 and 50.371 % at the pins and 50.765 and 50.755 % at
 the sources, a chopped offset of 0.377 % at the pins, in 430 to 513 CPU
-seconds a run. Slow and fast were not run with the present deck. Without
-mismatch the two trips agree within 0.011 %, because both swap states
-cross on nearly the same grid of decisions.
+seconds a run. Without mismatch the two trips agree within 0.015 %,
+because both swap states cross on nearly the same grid of decisions.
+
+The following table gives the trips of the present cell from the dcc
+testbench's run at every corner (``signoff sim signoff/biaxo.toml dcc
+--corner tt,slow,fast -j 4`` at commit bf75bdd, schematic), which gives
+the same trips at each input duty.
+
+=====================================  ========  ========  ========
+Figure                                 tt        slow      fast
+=====================================  ========  ========  ========
+Trip, swap low (%)                     50.202    50.086    50.219
+Trip, swap high (%)                    50.190    50.071    50.212
+Chopped offset at the pins (%)         0.196     0.078     0.215
+Chopped offset at the sources (%)      0.589     0.630     0.507
+Trip deck's CPU time a run (s)         432-446   397-489   478-506
+=====================================  ========  ========  ========
 
 4.3 Offset over mismatch seeds
 ------------------------------
