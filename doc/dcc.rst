@@ -126,10 +126,11 @@ Trip at the sources, swap high (%)    50.584    50.623    50.504
 
 Both searches ended on the same code at every point but two (54 and 53
 at fast with 42 % input, 9 and 8 at slow with 58 %), where the rounded
-mean was kept, and no range or time-out status was set. The trips lie 0.07 to 0.22 % above 50 %, where
-the former input stage (0.5/1 um input inverters) gave 50.382 and
-50.371 % at tt (commit 85bf038), because the larger input inverters,
-lightly loaded, respond less to the slower edge of cks. The kept code
+mean was kept, and no range or time-out status was set. The trips lie
+0.07 to 0.22 % above 50 %, where the former input stage (0.5/1 um input
+inverters) gave 50.382 and 50.371 % at tt (commit 85bf038), because the
+larger input inverters, lightly loaded, respond less to the slower edge
+of cks. The kept code
 follows the trips, so every duty run lies within 0.6 % of 50 %. The
 largest distance from 50 %, 50.56 % at fast with 42 % input, leaves
 1.44 % of the row's 2 %.
