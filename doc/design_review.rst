@@ -115,13 +115,12 @@ checked with the shortest run that shows it, where the part exists.
 |     | switched with d.                           |          |                                            |                                             |         |
 +-----+--------------------------------------------+----------+--------------------------------------------+---------------------------------------------+---------+
 | S3  | The duty detector's comparator has no trim | major    | The duty code is searched once with the    | rx_dutydet_offset: chopped offset at the    | run     |
-|     | and a 30 mV offset leaves 52.5 % duty.     |          | detector's inputs straight and once        | detector's pins 0.498 to 0.850 % over seeds |         |
-|     |                                            |          | swapped, and the rounded mean of the two   | 1 to 3 at tt (row 0.5 %), and 0.377 %       |         |
-|     |                                            |          | codes is kept, so the comparator's offset  | without mismatch (dcc bench at tt), trips   |         |
-|     |                                            |          | cancels.                                   | measured on transistors (commit 85bf038).   |         |
-|     |                                            |          |                                            | Missed, because the input inverters ahead   |         |
-|     |                                            |          |                                            | of the swap switch about 3 ps apart on the  |         |
-|     |                                            |          |                                            | unequal pin edges; open in signoff/pending. |         |
+|     | and a 30 mV offset leaves 52.5 % duty.     |          | detector's inputs straight and once        | detector's pins 0.325, 0.383 and 0.295 % on |         |
+|     |                                            |          | swapped, and the rounded mean of the two   | seeds 1 to 3 at tt (row 0.5 %), trips       |         |
+|     |                                            |          | codes is kept, so the comparator's offset  | measured on transistors at commit bf75bdd,  |         |
+|     |                                            |          | cancels.                                   | after the input inverters were enlarged and |         |
+|     |                                            |          |                                            | lightly loaded (design note on the input    |         |
+|     |                                            |          |                                            | stage and edge rate).                       |         |
 +-----+--------------------------------------------+----------+--------------------------------------------+---------------------------------------------+---------+
 | S4  | A level-set SR latch reads 50 % for one    | major    | The latch is set and reset by short pulses | rx_dutydet bench with cksb 30 ps early and  | run     |
 |     | sign of cks-to-cksb skew.                  |          | from the rising edges of cks and cksb. The | late and at 49.5 and 50.5 %, both swap      |         |

@@ -291,7 +291,11 @@ minutes over its five points, about 10.5 CPU minutes a point (table 47 to
 72 s, polarity probe 38 to 60 s, trip deck 430 to 513 s, run at the code
 found 12 to 24 s). The 15 points of the duty row would then cost about 157
 CPU minutes against about 104. Every point runs the same trip deck, whose
-result does not depend on the input duty.
+result does not depend on the input duty. With the detector's larger input
+inverters (commit bf75bdd), ``signoff sim signoff/biaxo.toml dcc --corner
+tt,slow,fast -j 4`` took 145 CPU minutes over the 15 points (491 to 629 CPU
+s a point) in 39 minutes of wall time, and ``dutydet_offset`` 23 CPU
+minutes over its three seeds.
 
 1.7 Forwarded clock at 58 %
 ---------------------------

@@ -166,25 +166,25 @@ block figures at tt.
 | Data slicer clock-to-q at 10 mV, tt and slow | 255 and 370 ps | rx_slicer bench, schematic |
 | Data slicer kickback at inp behind 25 ohm (own row <= 3 mV) | 18.0 mV | rx_slicer bench, schematic, open in signoff/pending |
 | Receiver clock insertion delay at code 32, and at the code for 50 % input, tt/slow/fast (own rows 201.4 to 351.4 ps) | 283/352/228 ps, 286/356/232 ps | `signoff sim signoff/biaxo.toml rx_clk`, redesigned samplers on its pins, schematic; slow missed, open in signoff/pending |
+| Duty detector's chopped offset at its pins, worst of 3 seeds at tt (own row <= 0.5 %) | 0.383 % | `signoff sim signoff/biaxo.toml dutydet_offset --corner tt -j 3` at commit bf75bdd, schematic |
 
 The duty corrector holds the sampling clocks' duty at the slicer pins within
 the specification's 50 +-2 % for every input duty from 42 to 58 %, at every
 corner. The following table gives the duty after correction from the dcc
-bench (`signoff sim signoff/biaxo.toml dcc --corner CORNER`, schematic). The
-tt and slow columns are from commit b872f03 on the redesigned samplers, and
-the fast column from commit ec608d6 on the earlier slicer, which was not
-rerun. Each point sweeps rx_clk's own table at that corner and input
+bench (`signoff sim signoff/biaxo.toml dcc --corner tt,slow,fast -j 4` at
+commit bf75bdd, schematic, with the detector's larger input inverters and
+its trips taken at its own pins). Each point sweeps rx_clk's own table at that corner and input
 duty, measures rx_dutydet's trips on transistors, lets the logic's chopped
 duty search find the code on that table, and then runs rx_clk, three slicers
 and the detector at that code.
 
 | Input duty (%) | Specification | tt | slow | fast |
 |---|---|---|---|---|
-| 42 | 48 to 52 % | 50.40 | 50.60 | 50.39 |
-| 46 | 48 to 52 % | 50.52 | 50.26 | 50.28 |
-| 50 | 48 to 52 % | 50.28 | 49.98 | 49.82 |
-| 54 | 48 to 52 % | 50.22 | 50.14 | 49.87 |
-| 58 | 48 to 52 % | 50.08 | 50.05 | 49.83 |
+| 42 | 48 to 52 % | 50.41 | 50.24 | 50.56 |
+| 46 | 48 to 52 % | 50.53 | 50.27 | 50.49 |
+| 50 | 48 to 52 % | 49.88 | 49.99 | 50.01 |
+| 54 | 48 to 52 % | 49.79 | 49.72 | 50.09 |
+| 58 | 48 to 52 % | 50.09 | 50.07 | 50.04 |
 
 The sampler clocks are complementary, so each is high and low for at least
 486 ps at the corrected codes (rx_clk bench, slow, schematic). The sampling
