@@ -1,22 +1,29 @@
 # ==============================================================================
 # Makefile  build, test and lane targets of the bit slice
 # ==============================================================================
-PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-PACKAGES := build/python-packages.stamp
+# ------------------------------------------------------------------------------
+# Python environment under build/
+# ------------------------------------------------------------------------------
+# The packages go into a virtual environment, since a distribution's own
+# python3 refuses pip installs (PEP 668). Its bin/ leads PATH for every
+# recipe, so the scripts that signoff starts run in it too.
+BOOTSTRAP_PYTHON := $(shell command -v python3)
+VENV             := build/venv
+export PATH      := $(CURDIR)/$(VENV)/bin:$(PATH)
+PYTHON           := $(CURDIR)/$(VENV)/bin/python3
+PACKAGES         := $(VENV)/packages.stamp
 
 .PHONY: all build tables channel registers layout test pytest signoff pending lane clean
 
 all: build
 
-# ------------------------------------------------------------------------------
-# Python packages that the project imports, as pyproject.toml lists them
-# ------------------------------------------------------------------------------
 $(PACKAGES): pyproject.toml
+	test -x $(PYTHON) || $(BOOTSTRAP_PYTHON) -m venv $(VENV)
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check \
 	    $$($(PYTHON) -c 'import tomllib; print(" ".join(tomllib.load(open("pyproject.toml", "rb"))["project"]["dependencies"]))')
-	mkdir -p $(@D) && touch $@
+	touch $@
 
 # ------------------------------------------------------------------------------
 # Build from source
@@ -53,7 +60,7 @@ test: build synth pytest signoff pending
 pytest: $(PACKAGES)
 	$(PYTHON) -m pytest -q
 
-signoff:
+signoff: $(PACKAGES)
 	@status=0; for config in $(CONFIGS); do \
 	    signoff run $$config || status=1; \
 	done; exit $$status
@@ -92,7 +99,7 @@ clean:
 # Logic synthesis on the standard cells
 # ------------------------------------------------------------------------------
 .PHONY: synth
-synth:
+synth: $(PACKAGES)
 	$(PYTHON) tools/registers.py --check
 	mkdir -p build/synth
 	TMPDIR=/tmp yosys -q -l build/synth/yosys.log -c rtl/synth.tcl
@@ -133,10 +140,10 @@ skew-sweep: model-params
 # Logic through the stock OpenROAD flow
 # ------------------------------------------------------------------------------
 .PHONY: flow flow-image
-flow:
+flow: $(PACKAGES)
 	signoff sim signoff/biaxo.toml flow
 
-flow-image:
+flow-image: $(PACKAGES)
 	$(PYTHON) flow/flow.py --work build/flow --image doc/img/logic_layout.png
 
 # ------------------------------------------------------------------------------
@@ -147,7 +154,7 @@ flow-image:
 DELAY_COPY := build/dcc-delay
 
 .PHONY: dcc-delay
-dcc-delay:
+dcc-delay: $(PACKAGES)
 	rm -rf $(DELAY_COPY) && mkdir -p $(DELAY_COPY)
 	git ls-files -z | xargs -0 cp --parents -t $(DELAY_COPY)
 	patch -p1 -d $(DELAY_COPY) < tests/cases/rx_clk_cksb_delay.patch

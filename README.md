@@ -221,8 +221,13 @@ kit under `$PDK_ROOT`, Icarus Verilog 13, Yosys with read_slang, OpenROAD with
 OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3.11,
 GNU make, and `signoff`, the sign-off command. The Python packages that the
 project imports (numpy, scipy, scikit-rf, matplotlib, pillow, pytest and
-cocotb, and gdstk for the layout) are listed in pyproject.toml, and both make commands below install
-them first. `signoff run` judges
+cocotb, and gdstk for the layout) are listed in pyproject.toml. Both make
+commands below install them first into a virtual environment under
+build/venv, made from the first python3 on the PATH (a distribution's own
+interpreter, which refuses pip installs, serves as well as a user-installed
+one), and every make recipe runs with build/venv/bin first on the PATH. A
+bench started by hand with `signoff sim` needs the same PATH (`export
+PATH=$PWD/build/venv/bin:$PATH` after a first `make build`). `signoff run` judges
 every specification row over the corners. Only a last line of SIGNOFF PASS is
 signed off; SIGNOFF OPEN means that every failure stands in signoff/pending.
 
