@@ -16,16 +16,36 @@ vbench vbench 0  {vdd}
 * The TX end is the driver's 50 ohm rppd termination and its mean current,
 * behind the line's 35.8 ohm of DC resistance (1433 ohm/m over 25 mm).
 * Data toggles 3 mA about the mean at 2 Gb/s.
-vc0 c0 0 0
-vc1 c1 0 0
-vc2 c2 0 0
-vc3 c3 0 0
-vc4 c4 0 0
 vcal cal 0 0
 xtx    txpad vbench 0 rppd w=6u l=2.04u m=2
 isink  txpad 0 dc 6.05m pulse(4.55m 7.55m 0.1n 40p 40p 460p 1n)
 rline  txpad pad 35.8
 xdut   pad vref c0 c1 c2 c3 c4 cal vdd 0 rx_front
+
+* ------------------------------------------------------------------------------
+* Code through the logic's output buffers
+* ------------------------------------------------------------------------------
+* Every code pin is driven as the placed logic drives it, by the kit's
+* sg13g2_buf_1 with the flow's 10 fF output load, from the core supply. Each
+* pin also feeds the second copy below.
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+vlogic vlogic 0 {vdd}
+
+.subckt bench_code_pin src pin vlogic
+xbuf pin src vlogic 0 sg13g2_buf_1
+c_load pin 0 10f
+.ends bench_code_pin
+
+vc0   src_c0 0 0
+vc1   src_c1 0 0
+vc2   src_c2 0 0
+vc3   src_c3 0 0
+vc4   src_c4 0 0
+xpin0 src_c0 c0 vlogic bench_code_pin
+xpin1 src_c1 c1 vlogic bench_code_pin
+xpin2 src_c2 c2 vlogic bench_code_pin
+xpin3 src_c3 c3 vlogic bench_code_pin
+xpin4 src_c4 c4 vlogic bench_code_pin
 
 * ------------------------------------------------------------------------------
 * Clocked load
@@ -153,7 +173,16 @@ let vref_bow_mv       = vecmax(abs(const.levels - line))
 let divider_ua        = const.divider_ua
 let rterm_ohm         = const.rterm_ohm
 let vref_ripple_mv    = (vecmax(window) - vecmin(window))*1e3
+
+* 15/16 carry in mean steps, rising over every code
+let vref_carry        = 31*(const.levels[16] - const.levels[15])/(const.levels[31] - const.levels[0])
+let vref_rising       = 0
+if vecmin(const.levels[1,31] - const.levels[0,30]) > 0
+  let vref_rising     = 1
+end
 print vref_minus_pad_mv vref_low_mv vref_high_mv vref_step_mv vref_range_mv
 print vref_centred_mv vref_centred_code vref_bow_mv divider_ua rterm_ohm vref_ripple_mv
+print vref_carry vref_rising
+rusage totiter traniter tranpoints time
 .endc
 .end

@@ -16,13 +16,33 @@ v_bench   vbench 0  {vdd}
 * iref source with 1 Mohm of output resistance
 i_ref     vbench iref  100u
 r_iref    vbench iref  1meg
-v_trim0   trim0  0  dc 0
-v_trim1   trim1  0  dc 0
-v_trim2   trim2  0  dc 0
-v_trim3   trim3  0  dc 0
-v_trim4   trim4  0  dc 0
-v_trim5   trim5  0  dc {vdd}
 xdut iref trim0 trim1 trim2 trim3 trim4 trim5 vbn vbc vdd 0 tx_bias
+
+* ------------------------------------------------------------------------------
+* Trim code 32 through the logic's output buffers
+* ------------------------------------------------------------------------------
+* Every trim pin is driven as the placed logic drives it, by the kit's
+* sg13g2_buf_1 with the flow's 10 fF output load, from the core supply.
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+v_logic   vlogic 0  {vdd}
+
+.subckt bench_code_pin src pin vlogic
+xbuf pin src vlogic 0 sg13g2_buf_1
+c_load pin 0 10f
+.ends bench_code_pin
+
+v_trim0   src_trim0  0  dc 0
+v_trim1   src_trim1  0  dc 0
+v_trim2   src_trim2  0  dc 0
+v_trim3   src_trim3  0  dc 0
+v_trim4   src_trim4  0  dc 0
+v_trim5   src_trim5  0  dc {vdd}
+xpin0     src_trim0  trim0  vlogic bench_code_pin
+xpin1     src_trim1  trim1  vlogic bench_code_pin
+xpin2     src_trim2  trim2  vlogic bench_code_pin
+xpin3     src_trim3  trim3  vlogic bench_code_pin
+xpin4     src_trim4  trim4  vlogic bench_code_pin
+xpin5     src_trim5  trim5  vlogic bench_code_pin
 
 * ------------------------------------------------------------------------------
 * Loads
@@ -107,6 +127,9 @@ repeat 64
   if $code = 63
     set main_63 = $&x
   end
+  if $code = 31 | $code = 32
+    set law_$code = $&x
+  end
   set main_last = $&x
   let x = $code + 1
   set code = $&x
@@ -125,6 +148,13 @@ let trim_max_pct      = 100*($main_63/$main_32 - 1)
 let trim_lsb_pct      = 100*($main_63 - $main_0)/63/$main_32
 let trim_step_max_pct = 100*$step_max/$main_32
 let trim_step_min_pct = 100*$step_min/$main_32
+
+* 31/32 carry in mean steps, rising over every code
+let trim_carry        = 63*($law_32 - $law_31)/($main_63 - $main_0)
+let trim_rising       = 0
+if $step_min > 0
+  let trim_rising     = 1
+end
 let vbc_unit_ua       = 1e6*$unit_lo
 let vbc_unit_hi_ua    = 1e6*$unit_hi
 let bias_supply_ua    = 1e6*$bias_supply
@@ -141,6 +171,9 @@ echo "trim_step_min_pct = $&trim_step_min_pct"
 echo "vbc_unit_ua = $&vbc_unit_ua"
 echo "vbc_unit_hi_ua = $&vbc_unit_hi_ua"
 echo "bias_supply_ua = $&bias_supply_ua"
+echo "trim_carry = $&trim_carry"
+echo "trim_rising = $&trim_rising"
+rusage totiter traniter tranpoints time
 .endc
 
 .end

@@ -36,14 +36,34 @@ v_ck      src_ck 0  pulse(0 {vdd} 0.96n 40p 40p 3.96n 8n)
 r_ck      src_ck ck 100
 
 * ------------------------------------------------------------------------------
-* Comparator, trim code 32, inputs apart
+* Trim code 32 through the logic's output buffers
 * ------------------------------------------------------------------------------
-v_trim0   trim0  0  dc 0
-v_trim1   trim1  0  dc 0
-v_trim2   trim2  0  dc 0
-v_trim3   trim3  0  dc 0
-v_trim4   trim4  0  dc 0
-v_trim5   trim5  0  dc {vdd}
+* Every trim pin is driven as the placed logic drives it, by the kit's
+* sg13g2_buf_1 with the flow's 10 fF output load, from the core supply.
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+v_logic   vlogic 0  {vdd}
+
+.subckt bench_code_pin src pin vlogic
+xbuf pin src vlogic 0 sg13g2_buf_1
+c_load pin 0 10f
+.ends bench_code_pin
+
+v_trim0   src_trim0  0  dc 0
+v_trim1   src_trim1  0  dc 0
+v_trim2   src_trim2  0  dc 0
+v_trim3   src_trim3  0  dc 0
+v_trim4   src_trim4  0  dc 0
+v_trim5   src_trim5  0  dc {vdd}
+xpin0     src_trim0  trim0  vlogic bench_code_pin
+xpin1     src_trim1  trim1  vlogic bench_code_pin
+xpin2     src_trim2  trim2  vlogic bench_code_pin
+xpin3     src_trim3  trim3  vlogic bench_code_pin
+xpin4     src_trim4  trim4  vlogic bench_code_pin
+xpin5     src_trim5  trim5  vlogic bench_code_pin
+
+* ------------------------------------------------------------------------------
+* Comparator, inputs apart
+* ------------------------------------------------------------------------------
 v_cal     cal    0  dc 0
 xdut rep ref iref ck trim0 trim1 trim2 trim3 trim4 trim5 cal dec vdd 0 tx_calcmp
 
@@ -196,6 +216,13 @@ let residual_mv      = trim_lsb_mv
 if trim_mid_step_mv > residual_mv
   let residual_mv    = trim_mid_step_mv
 end
+
+* 31/32 carry of the added input in mean steps
+let trim_carry       = 63*($thr31 - $thr32)/($thr0 - $thr63)
+let trim_rising      = 1
+if $thr31 >= $thr0 | $thr32 >= $thr31 | $thr63 >= $thr32
+  let trim_rising    = 0
+end
 let cal_code         = $cal_code
 let cal_residual_mv  = 1e3*$thr_cal
 let decision_rise_ps = $decision_rise
@@ -223,6 +250,9 @@ echo "decision_rise_ps = $&decision_rise_ps"
 echo "decision_fall_ps = $&decision_fall_ps"
 echo "decision_ps = $&decision_ps"
 echo "supply_ua = $&supply_ua"
+echo "trim_carry = $&trim_carry"
+echo "trim_rising = $&trim_rising"
+rusage totiter traniter tranpoints time
 .endc
 
 .end

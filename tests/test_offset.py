@@ -47,6 +47,11 @@ def test_cost_fields_keep_their_labels():
     assert (cost["cpu_s"], cost["time_points"]) == (2427, 81)
 
 
+def test_cost_of_operating_points_alone():
+    cost = spice_cost.read_cost(rusage(cpu="0.52", iterations="3", points="0"))
+    assert (cost["cpu_s"], cost["newton_iterations"], cost["time_points"]) == (0.52, 3, 0)
+
+
 @pytest.mark.parametrize("text", [
     "",
     rusage().replace("Total iterations", "Total operations"),
@@ -56,6 +61,7 @@ def test_cost_fields_keep_their_labels():
     rusage(cpu="0"),
     rusage(iterations="112.5"),
     rusage(points="-3"),
+    rusage(iterations="0"),
 ])
 def test_missing_or_garbled_cost_fails(text):
     with pytest.raises(spice_cost.CostError):
@@ -132,6 +138,11 @@ def test_search_rounds_are_the_longest_search_in_both_orders(tmp_path, first, se
     result = offset_histogram.summary(offset_histogram.read_run(tmp_path))
     assert result["rounds"] == (9, 20, pytest.approx(14.5))
     assert result["votes"] == (17, 27, pytest.approx(22.0))
+
+
+def test_cost_of_operating_points_alone():
+    cost = spice_cost.read_cost(rusage(cpu="0.52", iterations="3", points="0"))
+    assert (cost["cpu_s"], cost["newton_iterations"], cost["time_points"]) == (0.52, 3, 0)
 
 
 @pytest.mark.parametrize("text", [

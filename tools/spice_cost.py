@@ -38,7 +38,9 @@ def read_cost(text):
             value = float(found[0])
         except ValueError:
             raise CostError(f"garbled '{label}' line: {found[0]!r}") from None
-        if not math.isfinite(value) or value <= 0:
+        # a deck of operating points alone has no time points
+        least_allowed = 0 if name == "time_points" else math.nextafter(0, 1)
+        if not math.isfinite(value) or value < least_allowed:
             raise CostError(f"'{label}' is {found[0]}")
         if name != "cpu_s" and not value.is_integer():
             raise CostError(f"'{label}' is not a count: {found[0]}")
