@@ -109,3 +109,27 @@ grew from 0.50, 0.35 and 0.64 mV on the earlier slicers to 1.87, 1.53 and
 3 mV kickback allowance of the eye budget. The nine runs (with the rows at
 -40 C and at 1.14 V and 125 C) took 438 CPU seconds on a machine loaded
 beyond its cores.
+
+The vref law is also judged at its major carry, with the five code pins
+driven as the placed logic drives them: the kit's sg13g2_buf_1 from an ideal
+source, with 10 fF on its output and the core supply. The carry step is the
+step from code 15 to 16 in units of the mean step from code 0 to 31, and the
+law rises when every one of the 31 steps is positive. The following table
+gives the figures of ``signoff sim signoff/biaxo.toml rx_front --corner tt``
+(and ``slow``, ``fast``, each with ``-j 1``) at commit b004b3a, schematic.
+The rows rx_front_vref_carry (0.5 to 1.5 steps) and rx_front_vref_rising
+hold them at every corner.
+
+=================== ====== ======= ======= =======
+Figure              Unit   tt      slow    fast
+=================== ====== ======= ======= =======
+vref_step_mv        mV     2.007   1.889   2.126
+vref_carry          steps  0.989   0.989   0.989
+vref_rising                1       1       1
+cpu_s (analysis)    s      63.4    53.1    55.4
+=================== ====== ======= ======= =======
+
+The same figures hold to the third digit at -40 C and at 1.14 V and 125 C on
+each corner. The step at the carry is 1.1 % short of the mean at every
+corner. Step, range and bow in these runs match the table above to its
+digits, so the drivers do not move the law.

@@ -64,6 +64,20 @@ CPU time of the run (s)      16.5      7.0       26.3
 
 The trim range and step are stated against the code-32 current at the same corner. Every step is positive, so the trim is monotonic at all three corners. The CPU times are user and system seconds of ``signoff sim`` under /usr/bin/time, with other simulations sharing the machine, which accounts for most of their spread.
 
+The trim law is also judged at its major carry, with the six trim pins driven as the placed logic drives them: the kit's sg13g2_buf_1 from an ideal source, with 10 fF on its output and the core supply. The carry step is the step from code 31 to 32 in units of the mean step from code 0 to 63, and the law counts as rising when every one of the 63 steps is positive. The following table gives the figures of ``signoff sim signoff/biaxo.toml tx_bias --corner tt`` (and ``slow``, ``fast``) at commit b004b3a, schematic, with the driver's extracted netlist as the load. The rows tx_bias_trim_carry (0.5 to 1.5 steps) and tx_bias_trim_rising hold them at every corner.
+
+===========================  ========  ========  ========  ===================
+Figure                       tt        slow      fast      Budget
+===========================  ========  ========  ========  ===================
+main_code0_ma                5.72      5.32      6.27
+main_code63_ma               10.11     9.32      11.02
+trim_carry (steps)           0.999     1.003     0.998     0.5 to 1.5
+trim_rising                  1         1         1         1
+cpu_s, analysis only (s)     28.0      17.1      49.9
+===========================  ========  ========  ========  ===================
+
+The step at the carry is within 0.3 % of the mean step at every corner. Every bit is built from one PMOS unit with its series switch scaled with the bit, and the gates are static, so the drivers on the pins do not move the law.
+
 5. Limits
 ---------
 

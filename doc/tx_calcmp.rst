@@ -167,6 +167,39 @@ with other simulations on the machine. The trim range row asks for 25 mV,
 4.4 times the offset sigma found over the tailtrim seeds (Section 5); the
 slow corner meets it by 0.2 mV.
 
+The offset trim is also judged at its major carry, with the six trim pins
+driven as the placed logic drives them: the kit's sg13g2_buf_1 from an ideal
+source, with 10 fF on its output and the core supply. The law is the input
+that the trim adds, which rises with the code while the threshold falls. The
+carry step is the step from code 31 to 32 in units of the mean step from code
+0 to 63, and the law rises when codes 0, 31, 32 and 63 come in order. The
+following table gives the figures of ``signoff sim signoff/biaxo.toml
+tx_calcmp --corner tt`` (and ``slow``, ``fast``) at commit b004b3a,
+schematic. The rows calcmp_trim_carry (0.5 to 1.5 steps) and
+calcmp_trim_rising hold them at every corner.
+
+==================== ====== ======== ======== ======== ================
+Figure               Unit   tt       slow     fast     Budget
+==================== ====== ======== ======== ======== ================
+trim_low_mv          mV     -27.3    -25.8    -28.3
+trim_high_mv         mV     27.0     25.2     28.0
+trim_lsb_mv          mV     0.861    0.810    0.894
+trim_mid_step_mv     mV     0.781    0.703    0.664
+trim_carry           steps  0.908    0.868    0.743    0.5 to 1.5
+trim_rising                 1        1        1        1
+cpu_s (analysis)     s      169      151      140
+==================== ====== ======== ======== ======== ================
+
+Each threshold is bisected to 0.04 mV, so a carry figure is good to about
+0.05 steps. At fast the same deck with the trim pins on ideal sources gave a
+carry of 0.828 (0.742 mV), two bisection steps away, which is as close as
+the bench can tell the drivers apart. The carry step is the difference
+between the MSB's 32 units on p and the 31 low units on r, which are not
+equally effective, and it is smallest at fast. At tt the step across the
+carries 15/16 and 47/48 was also taken once, in the same bench with those
+codes added (1.044 steps at the larger), and those codes were then left out
+to keep the run short.
+
 5. Calibration over mismatch
 ============================
 
