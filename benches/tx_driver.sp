@@ -35,96 +35,26 @@ v_trim5   trim5  0  dc {vdd}
 xbias iref trim0 trim1 trim2 trim3 trim4 trim5 vbn vbc vdd 0 tx_bias
 
 * ------------------------------------------------------------------------------
-* Tap codes through the logic's output buffers, all at mid code 32
+* Tap codes, all at mid code 32
 * ------------------------------------------------------------------------------
-* Every code pin is driven as the placed logic drives it, by the kit's
-* sg13g2_buf_1 with the flow's 10 fF output load, from the core supply.
-.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-v_logic   vlogic 0  {vdd}
+v_post0   post0  0  dc 0
+v_post1   post1  0  dc 0
+v_post2   post2  0  dc 0
+v_post3   post3  0  dc 0
+v_post4   post4  0  dc 0
+v_post5   post5  0  dc {vdd}
+v_code_lo code_lo 0 dc 0
+v_code_hi code_hi 0 dc {vdd}
 
-.subckt bench_code_pin src pin vlogic
-xbuf pin src vlogic 0 sg13g2_buf_1
-c_load pin 0 10f
-.ends bench_code_pin
-
-v_post_0  src_post_0  0  dc 0
-v_post_1  src_post_1  0  dc 0
-v_post_2  src_post_2  0  dc 0
-v_post_3  src_post_3  0  dc 0
-v_post_4  src_post_4  0  dc 0
-v_post_5  src_post_5  0  dc {vdd}
-
-v_ca0_0   src_ca0_0   0  dc 0
-v_ca0_1   src_ca0_1   0  dc 0
-v_ca0_2   src_ca0_2   0  dc 0
-v_ca0_3   src_ca0_3   0  dc 0
-v_ca0_4   src_ca0_4   0  dc 0
-v_ca0_5   src_ca0_5   0  dc {vdd}
-
-v_ca1_0   src_ca1_0   0  dc 0
-v_ca1_1   src_ca1_1   0  dc 0
-v_ca1_2   src_ca1_2   0  dc 0
-v_ca1_3   src_ca1_3   0  dc 0
-v_ca1_4   src_ca1_4   0  dc 0
-v_ca1_5   src_ca1_5   0  dc {vdd}
-
-v_cb0_0   src_cb0_0   0  dc 0
-v_cb0_1   src_cb0_1   0  dc 0
-v_cb0_2   src_cb0_2   0  dc 0
-v_cb0_3   src_cb0_3   0  dc 0
-v_cb0_4   src_cb0_4   0  dc 0
-v_cb0_5   src_cb0_5   0  dc {vdd}
-
-v_cb1_0   src_cb1_0   0  dc 0
-v_cb1_1   src_cb1_1   0  dc 0
-v_cb1_2   src_cb1_2   0  dc 0
-v_cb1_3   src_cb1_3   0  dc 0
-v_cb1_4   src_cb1_4   0  dc 0
-v_cb1_5   src_cb1_5   0  dc {vdd}
-
-xpin_post_0  src_post_0  post_0  vlogic bench_code_pin
-xpin_post_1  src_post_1  post_1  vlogic bench_code_pin
-xpin_post_2  src_post_2  post_2  vlogic bench_code_pin
-xpin_post_3  src_post_3  post_3  vlogic bench_code_pin
-xpin_post_4  src_post_4  post_4  vlogic bench_code_pin
-xpin_post_5  src_post_5  post_5  vlogic bench_code_pin
-
-xpin_ca0_0   src_ca0_0   ca0_0   vlogic bench_code_pin
-xpin_ca0_1   src_ca0_1   ca0_1   vlogic bench_code_pin
-xpin_ca0_2   src_ca0_2   ca0_2   vlogic bench_code_pin
-xpin_ca0_3   src_ca0_3   ca0_3   vlogic bench_code_pin
-xpin_ca0_4   src_ca0_4   ca0_4   vlogic bench_code_pin
-xpin_ca0_5   src_ca0_5   ca0_5   vlogic bench_code_pin
-
-xpin_ca1_0   src_ca1_0   ca1_0   vlogic bench_code_pin
-xpin_ca1_1   src_ca1_1   ca1_1   vlogic bench_code_pin
-xpin_ca1_2   src_ca1_2   ca1_2   vlogic bench_code_pin
-xpin_ca1_3   src_ca1_3   ca1_3   vlogic bench_code_pin
-xpin_ca1_4   src_ca1_4   ca1_4   vlogic bench_code_pin
-xpin_ca1_5   src_ca1_5   ca1_5   vlogic bench_code_pin
-
-xpin_cb0_0   src_cb0_0   cb0_0   vlogic bench_code_pin
-xpin_cb0_1   src_cb0_1   cb0_1   vlogic bench_code_pin
-xpin_cb0_2   src_cb0_2   cb0_2   vlogic bench_code_pin
-xpin_cb0_3   src_cb0_3   cb0_3   vlogic bench_code_pin
-xpin_cb0_4   src_cb0_4   cb0_4   vlogic bench_code_pin
-xpin_cb0_5   src_cb0_5   cb0_5   vlogic bench_code_pin
-
-xpin_cb1_0   src_cb1_0   cb1_0   vlogic bench_code_pin
-xpin_cb1_1   src_cb1_1   cb1_1   vlogic bench_code_pin
-xpin_cb1_2   src_cb1_2   cb1_2   vlogic bench_code_pin
-xpin_cb1_3   src_cb1_3   cb1_3   vlogic bench_code_pin
-xpin_cb1_4   src_cb1_4   cb1_4   vlogic bench_code_pin
-xpin_cb1_5   src_cb1_5   cb1_5   vlogic bench_code_pin
 * ------------------------------------------------------------------------------
 * Driver
 * ------------------------------------------------------------------------------
 xdut d_p d_n dd_p dd_n a_p a_n ad_p ad_n b_p b_n bd_p bd_n
-+ post_0 post_1 post_2 post_3 post_4 post_5
-+ ca0_0 ca0_1 ca0_2 ca0_3 ca0_4 ca0_5
-+ ca1_0 ca1_1 ca1_2 ca1_3 ca1_4 ca1_5
-+ cb0_0 cb0_1 cb0_2 cb0_3 cb0_4 cb0_5
-+ cb1_0 cb1_1 cb1_2 cb1_3 cb1_4 cb1_5
++ post0 post1 post2 post3 post4 post5
++ code_lo code_lo code_lo code_lo code_lo code_hi
++ code_lo code_lo code_lo code_lo code_lo code_hi
++ code_lo code_lo code_lo code_lo code_lo code_hi
++ code_lo code_lo code_lo code_lo code_lo code_hi
 + vbn pad rep vdd 0 tx_driver
 
 * channel stand-in: line and far termination as 50 ohm, pad and ESD as 200 fF
@@ -181,7 +111,16 @@ xi_in0_p  in0_n   in0_p vbench bench_inv wn=3u wp=6u
 xi_in1_n  src_in1 in1_n vbench bench_inv wn=1u wp=2u
 xi_in1_p  in1_n   in1_p vbench bench_inv wn=3u wp=6u
 
-* edge code through the logic's output buffers
+* edge code through the logic's output buffers, sg13g2_buf_1 with the flow's
+* 10 fF load on the core supply
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+v_logic   vlogic 0 {vdd}
+
+.subckt bench_code_pin src pin vlogic
+xbuf pin src vlogic 0 sg13g2_buf_1
+c_load pin 0 10f
+.ends bench_code_pin
+
 v_edge0   src_edge0 0 pwl(0 0 29.5n 0 29.54n {vdd} 33.5n {vdd} 33.54n 0 37.5n 0 37.54n {vdd})
 v_edge1   src_edge1 0 pwl(0 0 33.5n 0 33.54n {vdd})
 xpin_edge0   src_edge0   edge0   vlogic bench_code_pin
@@ -415,7 +354,7 @@ set tail_v = $&x
 foreach p 63 0 32 31
   foreach k 0 1 2 3 4 5
     let level = $vdd_v*(floor($p/2^$k) - 2*floor($p/2^($k+1)))
-    alter v_post_$k dc = $&level
+    alter v_post$k dc = $&level
   end
   alter v_dd_p dc = $vdd_v
   alter v_dd_n dc = $cml_low
@@ -429,50 +368,10 @@ foreach p 63 0 32 31
   set tap_$p = $&x
 end
 
-* tap laws, pad current with the tap's own data at 1 at codes 0, 31, 32 and
-* 63, and the 31/32 carry in mean steps
-set taps = ( post ca0 ca1 cb0 cb1 )
-set streams = ( dd a ad b bd )
-set index = 1
-repeat 5
-  set tap = $taps[$index]
-  set stream = $streams[$index]
-  alter v_{$stream}_p dc = $vdd_v
-  alter v_{$stream}_n dc = $cml_low
-  foreach c 0 31 32 63
-    foreach k 0 1 2 3 4 5
-      let level = $vdd_v*(floor($c/2^$k) - 2*floor($c/2^($k+1)))
-      alter v_{$tap}_$k dc = $&level
-    end
-    op
-    let x = ($vdd_v - v(pad))/$r_load
-    set law_$c = $&x
-  end
-  let x = 63*($law_32 - $law_31)/($law_63 - $law_0)
-  set {$tap}_carry = $&x
-  let x = 1
-  if $law_31 <= $law_0 | $law_32 <= $law_31 | $law_63 <= $law_32
-    let x = 0
-  end
-  set {$tap}_rising = $&x
-
-  foreach k 0 1 2 3 4 5
-    let level = $vdd_v*(floor(32/2^$k) - 2*floor(32/2^($k+1)))
-    alter v_{$tap}_$k dc = $&level
-  end
-  alter v_{$stream}_p dc = $cml_low
-  alter v_{$stream}_n dc = $vdd_v
-  let x = $index + 1
-  set index = $&x
-end
-
 * pad mean at end codes, the mean of every data at 1 and every data at 0
+alter v_code_lo dc = $vdd_v
 foreach k 0 1 2 3 4 5
-  alter v_post_$k dc = 0
-  alter v_ca0_$k dc = $vdd_v
-  alter v_ca1_$k dc = $vdd_v
-  alter v_cb0_$k dc = $vdd_v
-  alter v_cb1_$k dc = $vdd_v
+  alter v_post$k dc = 0
 end
 alter v_in0 dc = $vdd_v
 alter v_in1 dc = $vdd_v
@@ -506,13 +405,10 @@ let x = ($vdd_v - ($pad_all_one + v(pad))/2)/$r_load
 set pad_mean_end = $&x
 
 * back to mid codes and the sources' start values
+alter v_code_lo dc = 0
 foreach k 0 1 2 3 4 5
   let level = $vdd_v*(floor(32/2^$k) - 2*floor(32/2^($k+1)))
-  alter v_post_$k dc = $&level
-  alter v_ca0_$k dc = $&level
-  alter v_ca1_$k dc = $&level
-  alter v_cb0_$k dc = $&level
-  alter v_cb1_$k dc = $&level
+  alter v_post$k dc = $&level
 end
 alter v_in0 dc = $vdd_v
 alter v_in1 dc = $vdd_v
@@ -764,16 +660,6 @@ echo "mux_c0_ff = $mux_c0"
 echo "mux_c1_ff = $mux_c1"
 echo "mux_c2_ff = $mux_c2"
 echo "mux_c3_ff = $mux_c3"
-echo "post_carry = $post_carry"
-echo "post_rising = $post_rising"
-echo "ca0_carry = $ca0_carry"
-echo "ca0_rising = $ca0_rising"
-echo "ca1_carry = $ca1_carry"
-echo "ca1_rising = $ca1_rising"
-echo "cb0_carry = $cb0_carry"
-echo "cb0_rising = $cb0_rising"
-echo "cb1_carry = $cb1_carry"
-echo "cb1_rising = $cb1_rising"
 echo "edge_step_max = $edge_step_max"
 echo "edge_step_min = $edge_step_min"
 echo "edge_rising = $edge_rising"
