@@ -96,7 +96,7 @@ r_load_ohm                  25.0      26.3      23.6
 
 The main tail's tolerance is half of the trim's 1 % LSB, since the search keeps the nearer of two codes. The replica current with the neighbours and dd switching equals the main tail within 0.1 %. The replica ripple is the mux's own: while d holds 1, the low side of d dips by up to 38 mV at every clock crossing (fast), as the tail passes from one data pair to the other, and the pad device's current follows. The input capacitances are the charge drawn by one side over one edge each way, divided by twice that side's swing, so they include the pair's Miller charge. On d, the p side drives the replica device and the n side the pad device. The supply current is what the driver and tx_bias draw from their own vdd, and the mux has a supply of its own. The far termination supplies line_ma on top of it.
 
-Every tap's law is also taken across its major carry, with every code pin of the driver and the mux's edge pins driven as the placed logic drives them: the kit's sg13g2_buf_1 from an ideal source, with 10 fF on its output and the core supply. For each tap in turn the tap's own data is held at 1 and the pad current is taken from operating points at codes 0, 31, 32 and 63, the other taps at 32. The carry step is the step from 31 to 32 in units of the mean step over the 63 codes. The following table gives the figures of ``signoff sim signoff/biaxo.toml tx_driver --corner tt`` (and ``slow``, ``fast``) at commit b004b3a on the extracted driver. The rows tx_driver_*_carry (0.5 to 1.5 steps) and tx_driver_*_rising hold them at every corner.
+Every tap's law is also taken across its major carry in a testbench of its own (tx_driver_codes), which holds the driver, tx_bias at trim code 32 and the 50 ohm line, with d at 1 and the taps' data from CML level sources. Each of the 30 code pins is driven as the placed logic drives it, by the kit's sg13g2_buf_1 from an ideal source, with 10 fF on its output and the core supply. For each tap in turn the tap's own data is set to 1 and the pad voltage, which is linear in the driver's current, is taken from operating points at codes 0, 31, 32 and 63, the other taps at 32. The carry step is the step from 31 to 32 in units of the mean step over the 63 codes. The operating points sit in a bench of their own because 32 buffers in the driver bench made its transient about half as costly again. The following table gives the figures of ``signoff sim signoff/biaxo.toml tx_driver_codes --corner tt`` (and ``slow``, ``fast``) at commit c60d06f on the extracted driver. The rows tx_driver_*_carry (0.5 to 1.5 steps) and tx_driver_*_rising hold them at every corner.
 
 =================================  ========  ========  ========  ==============
 Figure                             tt        slow      fast      Budget
@@ -105,10 +105,10 @@ post_carry (steps)                 0.993     0.994     0.993     0.5 to 1.5
 ca0_carry, ca1_carry (steps)       0.993     0.994     0.993     0.5 to 1.5
 cb0_carry, cb1_carry (steps)       0.993     0.994     0.993     0.5 to 1.5
 post_rising ... cb1_rising         1         1         1         1
-cpu_s, analysis only (s)           139       131       150
+cpu_s, analysis only (s)           11.6      12.1      25.2
 =================================  ========  ========  ========  ==============
 
-The five taps give the same figures to four digits, because they are one circuit and the extraction holds capacitance only, which an operating point does not see. The law is taken at dc, with the tail gates settled. Each segment's tail gate hangs on a minimum NMOS pass device from vbn, so the 32-unit segment's gate has the slowest recovery from the kick of its tail node. A transient of the bench's circuit at tt on the extracted driver, outside the sign-off configuration, toggled dd as 1100 at 2 Gb/s with the post tap at codes 0, 31, 32 and 63. The 32-unit gate dipped by 10 mV at each crossing of dd, and the pad swings gave a carry of 1.008 steps, against 0.993 at dc. The canceller taps were not run in the transient.
+The five taps give the same figures to four digits, because they are one circuit and the extraction holds capacitance only, which an operating point does not see. The law is taken at dc, with the tail gates settled. Each segment's tail gate hangs on a minimum NMOS pass device from vbn, so the 32-unit segment's gate has the slowest recovery from the kick of its tail node. A transient of the tx_driver testbench's circuit at tt (commit b004b3a, every code pin on its buffer, extracted driver), run outside the sign-off configuration, toggled dd as 1100 at 2 Gb/s with the post tap at codes 0, 31, 32 and 63 and every other input held. The 32-unit gate dipped by 10 mV at each crossing of dd, and the pad swings gave a carry of 1.008 steps, against 0.993 at dc. The canceller taps were not run in the transient.
 
 5. Edge code
 ------------
@@ -125,7 +125,7 @@ pad_edge3_ps (rise / fall)      119 / 123   148 / 173   101 / 108
 pad_swing0_mv to 3              202-206     214-216     192-197
 ==============================  ==========  ==========  ==========
 
-The sequencer steps the edge code towards slower edges, so the pad edge must slow at every code. Its law is judged as the taps' are, with every step between adjacent codes in units of the mean step from code 0 to 3, because the two bits switch two and four units of the same 75 fF capacitor and the step from code 1 to 2 is the code's carry. The following table gives the figures from the runs of the tap laws above (commit b004b3a, extracted driver, edge pins on sg13g2_buf_1), with the pad edge as the slower of rise and fall. The rows tx_driver_edge_step_max (1.5 steps or less), tx_driver_edge_step_min (0.5 steps or more) and tx_driver_edge_rising hold them at every corner.
+The sequencer steps the edge code towards slower edges, so the pad edge must slow at every code. Its law is judged as the taps' are, with every step between adjacent codes in units of the mean step from code 0 to 3, because the two bits switch two and four units of the same 75 fF capacitor and the step from code 1 to 2 is the code's carry. The following table gives the figures of ``signoff sim signoff/biaxo.toml tx_driver --corner tt`` (and ``slow``, ``fast``) at commit c60d06f on the extracted driver, with both edge pins on sg13g2_buf_1 as above and the pad edge as the slower of rise and fall. The rows tx_driver_edge_step_max (1.5 steps or less), tx_driver_edge_step_min (0.5 steps or more) and tx_driver_edge_rising hold them at every corner.
 
 =========================  ========  ========  ========  ==============
 Figure                     tt        slow      fast      Budget
