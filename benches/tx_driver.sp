@@ -111,9 +111,20 @@ xi_in0_p  in0_n   in0_p vbench bench_inv wn=3u wp=6u
 xi_in1_n  src_in1 in1_n vbench bench_inv wn=1u wp=2u
 xi_in1_p  in1_n   in1_p vbench bench_inv wn=3u wp=6u
 
-* edge code, CMOS levels
-v_edge0   edge0 0 pwl(0 0 29.5n 0 29.54n {vdd} 33.5n {vdd} 33.54n 0 37.5n 0 37.54n {vdd})
-v_edge1   edge1 0 pwl(0 0 33.5n 0 33.54n {vdd})
+* edge code through the logic's output buffers, sg13g2_buf_1 with the flow's
+* 10 fF load on the core supply
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+v_logic   vlogic 0 {vdd}
+
+.subckt bench_code_pin src pin vlogic
+xbuf pin src vlogic 0 sg13g2_buf_1
+c_load pin 0 10f
+.ends bench_code_pin
+
+v_edge0   src_edge0 0 pwl(0 0 29.5n 0 29.54n {vdd} 33.5n {vdd} 33.54n 0 37.5n 0 37.54n {vdd})
+v_edge1   src_edge1 0 pwl(0 0 33.5n 0 33.54n {vdd})
+xpin_edge0   src_edge0   edge0   vlogic bench_code_pin
+xpin_edge1   src_edge1   edge1   vlogic bench_code_pin
 
 xmux in0_p in0_n in1_p in1_n ck_p ck_n vbc edge0 edge1 mux_p mux_n vmux 0 tx_mux_cml
 r_d_p     mux_p d_p 10
@@ -541,6 +552,21 @@ end
 let x = mux_r
 set mux_r_ohm = $&x
 
+* edge law, the pad's 20-80 % edge over the four codes, in mean steps
+let mean_step = ($pad_edge3 - $pad_edge0)/3
+let step_low  = ($pad_edge1 - $pad_edge0)/mean_step
+let step_mid  = ($pad_edge2 - $pad_edge1)/mean_step
+let step_high = ($pad_edge3 - $pad_edge2)/mean_step
+let x = max(max(step_low, step_mid), step_high)
+set edge_step_max = $&x
+let x = min(min(step_low, step_mid), step_high)
+set edge_step_min = $&x
+let x = 1
+if $pad_edge1 <= $pad_edge0 | $pad_edge2 <= $pad_edge1 | $pad_edge3 <= $pad_edge2
+  let x = 0
+end
+set edge_rising = $&x
+
 * ------------------------------------------------------------------------------
 * Figures
 * ------------------------------------------------------------------------------
@@ -634,6 +660,10 @@ echo "mux_c0_ff = $mux_c0"
 echo "mux_c1_ff = $mux_c1"
 echo "mux_c2_ff = $mux_c2"
 echo "mux_c3_ff = $mux_c3"
+echo "edge_step_max = $edge_step_max"
+echo "edge_step_min = $edge_step_min"
+echo "edge_rising = $edge_rising"
+rusage totiter traniter tranpoints time
 .endc
 
 .end
