@@ -20,7 +20,8 @@ from scipy.stats import binom  # noqa: E402
 from biaxo import harness, model  # noqa: E402
 
 PARAMS = ROOT / "tests" / "cases" / "model_tt.json"
-WORKERS = 2
+# cases run at once, each one Icarus process
+WORKERS = int(os.environ.get("BIAXO_LOGIC_WORKERS", "2"))
 # decisions per code in the model scans, and the share taken as uncertain
 COARSE = 15
 FINE = 200
@@ -45,6 +46,12 @@ RANGE_INPUT_PCT = 42.0
 TIMEOUT_CYCLES = 200
 TX_STEPS = ["CMP", "TAIL"]
 SAMPLERS = ("even", "odd", "err")
+# two STARTs of the sampler and training steps, as after a temperature change
+RESTART_STEPS = ["EVEN", "ODD", "ERR", "TRAIN"]
+RESTART_CYCLES = 120000
+# a duty code held before the step, away from 32 and from both searches' codes
+ABORT_HELD = 20
+ABORT_INPUT_PCT = 42.0
 
 
 class BenchError(RuntimeError):
@@ -86,9 +93,16 @@ def cases(params):
     table.append(("duty_search_timeout", "calibration",
                   {"duty_in_pct": 50.0, "duty_trip_pct": offset_trips(3.0), "steps": ["DUTY"],
                    "registers": {"CAL_TIMEOUT": TIMEOUT_CYCLES}}, check_duty_timeout))
+    for search in harness.SEARCHES:
+        table.append((f"duty_abort_{search}", "calibration",
+                      {"duty_in_pct": ABORT_INPUT_PCT, "steps": ["DUTY"],
+                       "registers": {"DUTY": ABORT_HELD}, "stop_in_search": search},
+                      check_duty_abort))
     for phase in PHASES_PS:
         table.append((f"tx_phase_{phase}", "calibration", {"phase_ps": phase, "steps": TX_STEPS},
                       check_tx_steps))
+    table.append(("restart", "calibration",
+                  {"starts": 2, "steps": RESTART_STEPS, "max_cycles": RESTART_CYCLES}, check_restart))
     return table
 
 
@@ -422,6 +436,69 @@ def check_duty_range(context, result):
     return search_misses(context, result, expected)
 
 
+def check_duty_abort(context, result):
+    """A STOP in one search restores the code held before the step and flags it."""
+    options, status, codes = result["options"], result["status"], result["codes"]
+    search, held = options["stop_in_search"], options["registers"]["DUTY"]
+    swap = harness.SEARCHES.index(search)
+    misses = flags_set(status, ["STATUS2.DUTY_ABORTED"])
+    misses += [f"{name} set" for name in flags_clear(status) if name != "STATUS2.DUTY_ABORTED"]
+    if not passed(status, context["registers"], ["DUTY"]):
+        misses.append("duty step passed after a STOP")
+    if codes["duty"] != held or result["registers"].get("DUTY") != held:
+        misses.append(f"duty code {codes['duty']} at the pins and {result['registers'].get('DUTY')} "
+                      f"in DUTY after the STOP, {held} held before the step")
+    if status.get("STATE.SWAP") != 0 or status.get("STATE.BUSY") != 0:
+        misses.append(f"STATE.SWAP {status.get('STATE.SWAP')} and STATE.BUSY "
+                      f"{status.get('STATE.BUSY')} after the STOP")
+
+    stop = result.get("stop_ui")
+    if stop is None:
+        return misses + ["no STOP was given"]
+    trace = result["detector"]
+    rows = list(zip(trace["ui"], trace["duty"], trace["swap"]))
+    before = [(code, state) for ui, code, state in rows if ui <= stop]
+    after = [(code, state) for ui, code, state in rows if ui > stop]
+    begun = [k for k, (code, state) in enumerate(before) if (code, state) == (MID, swap)]
+    searched = before[begun[0]:] if begun else []
+    if not any(state == swap and abs(code - MID) >= harness.STOP_CODES for code, state in searched):
+        misses.append(f"the {search} search was not {harness.STOP_CODES} codes from {MID} at the STOP")
+    if search == "straight" and any(state for _, state in before):
+        misses.append("the swapped search had begun before the STOP")
+    if after != [(held, 0)]:
+        misses.append(f"duty and swap ran {after} after the STOP, not straight back to ({held}, 0)")
+    return misses
+
+
+def check_restart(context, result):
+    """Both STARTs train from mid code at edge code 0, the second on a trained lane."""
+    runs = result.get("runs") or []
+    if len(runs) != 2:
+        return [f"{len(runs)} trainings found, one for each of two STARTs wanted"]
+    misses = []
+    for number, run in enumerate(runs, 1):
+        start = run["start_codes"]
+        off = [f"{name} {start[name]}" for name in harness.TAPS if start[name] != MID]
+        off += [f"edge {start['edge']}"] if start["edge"] != 0 else []
+        if off:
+            misses.append(f"START {number} trained from {', '.join(off)}, not mid code at edge code 0")
+    held = runs[1]["held_codes"]
+    if held["edge"] == 0 and all(held[name] == MID for name in harness.TAPS):
+        misses.append("the first training left mid codes at edge code 0, so the second START shows nothing")
+
+    status, codes = result["status"], result["codes"]
+    misses += passed(status, context["registers"], RESTART_STEPS)
+    misses += flags_clear(status)
+    for name in model.CANCELLERS:
+        if not END_MARGIN <= codes[name] <= 63 - END_MARGIN:
+            misses.append(f"{name} {codes[name]} within {END_MARGIN} of an end code")
+    return misses
+
+
+def codes_text(codes):
+    return ", ".join(f"{name} {codes[name]}" for name in harness.TRACED)
+
+
 # ------------------------------------------------------------------------------
 # Runs
 # ------------------------------------------------------------------------------
@@ -479,8 +556,20 @@ def main():
     params = model.load_params(args.params)
     for name, _, options, _ in table:
         result = results[name][0]
-        if "duty_in_pct" in options and result is not None:
+        if result is None:
+            continue
+        if options.get("stop_in_search"):
+            print(f"abort: {abort_line(result)}  ({name})")
+        elif "duty_in_pct" in options:
             print(f"duty: {duty_line(params, result)}  ({name})")
+    restart = results["restart"][0]
+    if restart is not None and len(restart.get("runs") or []) == 2:
+        first, second = restart["runs"]
+        print(f"restart: START 2 found {codes_text(second['held_codes'])} and trained from "
+              f"{codes_text(second['start_codes'])}, ending at edge code {restart['codes']['edge']}")
+        print(f"restart: training {first['training_ui']} UI after START 1 and "
+              f"{second['training_ui']} UI after START 2")
+        print(f"restart_training_ui = {second['training_ui']}")
     print(f"failed: {' '.join(misses) if misses else 'none'}")
     print(f"failures = {len(misses)}")
     print(f"cases = {len(table)}")
@@ -510,6 +599,18 @@ def duty_line(params, result):
     return (f"input {options['duty_in_pct']:g} %, trips ({trips}) %, straight {straight}, "
             f"swapped {swapped}, kept {code}, pins {pins:.2f} %, "
             f"range {status.get('STATUS.DUTY_RANGE')}, timeout {status.get('STATUS.DUTY_TIMEOUT')}")
+
+
+def abort_line(result):
+    """Search stopped, the code it had reached, and the code and flag after the STOP."""
+    options, status = result["options"], result["status"]
+    if result.get("stop_ui") is None:
+        return f"no STOP in the {options['stop_in_search']} search"
+    trace = result["detector"]
+    reached = [code for ui, code in zip(trace["ui"], trace["duty"]) if ui <= result["stop_ui"]]
+    return (f"{options['stop_in_search']} search stopped at code {reached[-1]}, "
+            f"held {options['registers']['DUTY']}, duty {result['codes']['duty']} after the STOP, "
+            f"DUTY_ABORTED {status.get('STATUS2.DUTY_ABORTED')}")
 
 
 def plot_training(result, path):

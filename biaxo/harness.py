@@ -44,7 +44,14 @@ OPTIONS = {
     "max_cycles":           60000,
     "steps":                None,
     "registers":            {},
+    "starts":               1,
+    "stop_in_search":       None,
 }
+# STARTs after the first wait for the sequence before to end. A STOP in a duty
+# search (straight or swapped) comes once that search is this many codes from 32.
+SEARCHES = ("straight", "swapped")
+STOP_CODES = 4
+MID_CODE = 32
 # bringup runs the whole sequence and counts checker errors in data mode;
 # calibration stops where the sequence ends; reset only checks the outputs
 CASES = ("bringup", "calibration", "reset")
@@ -289,6 +296,10 @@ def case_options(case, options):
         raise HarnessError(f"phase_ps {settings['phase_ps']} lies outside 0 to {CK125_PS - 1}")
     if int(settings["max_cycles"]) <= 0 or int(settings["data_bits"]) <= 0:
         raise HarnessError("max_cycles and data_bits must be positive")
+    if not isinstance(settings["starts"], int) or settings["starts"] < 1:
+        raise HarnessError(f"starts {settings['starts']!r} is not a count of 1 or more")
+    if settings["stop_in_search"] not in (None,) + SEARCHES:
+        raise HarnessError(f"stop_in_search {settings['stop_in_search']!r} is none of {', '.join(SEARCHES)}")
     try:
         settings["duty_trip_pct"] = list(model.duty_trips(settings["duty_trip_pct"]))
         settings["duty_sense"] = model.detector_sense(settings["duty_sense"])
@@ -392,7 +403,7 @@ def run(params_path, folder, case="bringup", **options):
     case_file = folder / "case.json"
     case_file.write_text(json.dumps({
         "case": case, "options": settings, "steps": steps, "ports": ports,
-        "params": str(params_path), "registers": str(RTL / "registers.toml"),
+        "params": str(params_path), "registers": str(RTL / "registers.toml"), "states": states,
     }, indent=1) + "\n")
     result = simulate(folder, case_file)
     if not result.get("complete"):
@@ -403,6 +414,8 @@ def run(params_path, folder, case="bringup", **options):
     result["training"] = found
     result["training_ui"] = found["training_ui"] if found else None
     result["stops"] = found["stops"] if found else []
+    if settings["starts"] > 1:
+        result["runs"] = start_runs(result, states)
     return result
 
 
@@ -432,6 +445,39 @@ def training(result, states):
         "band":         settled_band(trace, last_start, end),
         "stops":        [dict(result["codes"], **stop) for stop in stop_points(trace, converged, end)],
     }
+
+
+def start_runs(result, states):
+    """Training of each START, with the codes held before it and those it trains from.
+
+    The steps of a START run from its UI in result["start_uis"] to the next
+    START's. held_codes are the RX registers read just before the START, and
+    start_codes the TX pins as its first pass began. Every START must have
+    run a training pass.
+    """
+    starts = result.get("start_uis")
+    held = result.get("start_registers") or []
+    if not starts:
+        raise HarnessError("the result holds no START points")
+    if len(held) != len(starts):
+        raise HarnessError(f"{len(held)} register reads for {len(starts)} STARTs")
+    if any(later <= earlier for earlier, later in zip(starts, starts[1:])):
+        raise HarnessError(f"START points {starts} do not rise")
+    runs = []
+    for k, begin in enumerate(starts):
+        end = starts[k + 1] if k + 1 < len(starts) else np.inf
+        steps = [(ui, step) for ui, step in result["steps"] if begin <= ui < end]
+        found = training(dict(result, steps=steps), states)
+        if found is None:
+            raise HarnessError(f"START {k + 1} ran no training pass")
+        first = next(ui for ui, step in steps if step == states["S_TRAIN_RUN"])
+        found["start_codes"] = code_at(result["trace"], first)
+        try:
+            found["held_codes"] = {name: held[k][name.upper()] for name in TRACED}
+        except (KeyError, TypeError):
+            raise HarnessError(f"the registers read before START {k + 1} lack a code") from None
+        runs.append(found)
+    return runs
 
 
 # ------------------------------------------------------------------------------

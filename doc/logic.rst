@@ -168,8 +168,8 @@ STEP  State                Action                                               
 3     S_SAMPLERS           even, odd and error sampler offsets together, cal at 1,      CAL_TIMEOUT cycles each engine   EVEN_RANGE, EVEN_TIMEOUT, ODD_RANGE,
                            TX at the data level, threshold at 64                                                         ODD_TIMEOUT, ERR_RANGE, ERR_TIMEOUT
 4     S_DUTY               duty code, cal at 0, searched straight and swapped           CAL_TIMEOUT cycles each search   DUTY_RANGE, DUTY_TIMEOUT
-5     S_TRAIN_START        PRBS15 on the TX, edge code 0, skipped unless all three      none                             TRAIN_SKIPPED
-                           sampler offsets passed
+5     S_TRAIN_START        PRBS15 on the TX, edge code 0, post and canceller codes 32,  none                             TRAIN_SKIPPED
+                           skipped unless all three sampler offsets passed
 6     S_TRAIN_LOCK         waits for the checker to lock on PRBS15                      LOCK_TIMEOUT words               TRAIN_TIMEOUT
 7     S_TRAIN_RUN          one training pass, a trial or the final pass                 TRAIN_WORDS words
 8     S_TRAIN_FREEZE       freezes the taps, checks the canceller codes                 none                             EDGE
@@ -182,20 +182,37 @@ STEP  State                Action                                               
 13    S_DATA               counts checker errors until STOP or START
 ====  ===================  ===========================================================  ===============================  ===================================
 
+A write of CONTROL.STOP returns the sequencer to S_IDLE within one cycle and
+stops every RX engine. The sampler trims, vref and the tap codes keep the
+codes at which they stopped. The duty code instead returns to the code that
+it held before the duty step, and STATUS2.DUTY_ABORTED is set when a duty
+search was running, because a half-finished search can leave the sampling
+clock further from 50 % than the code before it. A STOP in the same cycle as
+a step's start starts no engine.
+
 The TX runs its two steps itself, so the comparator's decision never leaves
 the TX die. The tail step runs only after a comparator step that ended
 without a flag. Otherwise the TX sets TAIL_SKIPPED and keeps the tail trim.
 While the TX runs, the RX waits for a STATUS reply that follows the command's
 own reply and shows BUSY at 0.
 
-Training starts at edge code 0. After each pass at edge code 0, 1 or 2, a
-frozen canceller code below 12 or above 51 (STEP_MARGIN) sends the next
-slower edge code to the TX and trains again from the codes reached, with
-every canceller code below 12 raised to 12 and every one above 51 lowered to
-51. After a whole pass at edge code 3, or a whole pass that leaves every
-canceller code 12 or more codes from both end codes, PASSED.TRAIN is set when
-every canceller code is 4 or more codes from both end codes (END_MARGIN), and
-EDGE is set otherwise, with the codes kept.
+Every training step starts at edge code 0 with the post and canceller codes
+at 32 (mid code), also on a lane that has been trained before. A second
+START, as after a temperature change, therefore trains from the same codes as
+the first START after reset, and its result does not depend on the codes
+held. Codes held from an earlier training belong to the edge code at which
+that training ended, not to edge code 0, and the trial lengths below assume
+codes that start from mid code. A training step that is disabled or skipped
+leaves the edge and tap codes as they were, so codes written on the bus are
+kept when STEPS.TRAIN is 0.
+
+After each pass at edge code 0, 1 or 2, a frozen canceller code below 12 or
+above 51 (STEP_MARGIN) sends the next slower edge code to the TX and trains
+again from the codes reached, with every canceller code below 12 raised to 12
+and every one above 51 lowered to 51. After a whole pass at edge code 3, or a
+whole pass that leaves every canceller code 12 or more codes from both end
+codes, PASSED.TRAIN is set when every canceller code is 4 or more codes from
+both end codes (END_MARGIN), and EDGE is set otherwise, with the codes kept.
 
 The step margin is wider than the 4 codes that the taps need for range. With
 the drawn driver at the fast corner, training at edge code 0 left its codes
@@ -301,6 +318,11 @@ codes with each search's own flags, and STATE.SWAP shows the duty_swap pin.
 The bit only shows the pin and cannot force it. duty_q cannot be read on the
 bus, so a forced swap would serve no procedure, and a force left set would
 turn the straight search into a second swapped one.
+
+A STOP during either search returns the duty code to its value from before
+the step, sets duty_swap low and sets STATUS2.DUTY_ABORTED. The codes in
+DUTY_SEARCH are then those of the last searches that ended, which can
+belong to an earlier duty step.
 
 The detector's decision is valid within 200 ns of a change of the spacing.
 The duty engine therefore waits DUTY_SETTLE cycles, 32 (256 ns) at reset,
@@ -454,9 +476,9 @@ a one-cycle strobe and reads 0. Unused addresses read 0.
 
 .. rx register table begin, generated by tools/registers.py from rtl/registers.toml, do not edit
 
-=======  ============  ======  =====  ================  =====  ================================================================
+=======  ============  ======  =====  ================  =====  ==========================================================================
 Address  Register      Access  Bits   Field             Reset  Function
-=======  ============  ======  =====  ================  =====  ================================================================
+=======  ============  ======  =====  ================  =====  ==========================================================================
 0x00     CONTROL       pulse   0      START             0      Start the sequence from its first enabled step
 0x00                           1      STOP              0      Stop the sequence and return to idle
 0x00                           2      SNAPSHOT          0      Copy the error and bit counts to ERRORS and BITS
@@ -467,7 +489,7 @@ Address  Register      Access  Bits   Field             Reset  Function
 0x01                           3      ODD               1      Odd sampler offset
 0x01                           4      ERR               1      Error sampler offset
 0x01                           5      DUTY              1      Duty code
-0x01                           6      TRAIN             1      Edge code, post and canceller taps
+0x01                           6      TRAIN             1      Edge code, post and canceller taps, trained from edge code 0 and code 32
 0x01                           7      VREF              1      Vref centring
 0x01                           8      DATA              1      Data mode with the checker
 0x02     STATE         ro      3:0    STEP              0      Current step, numbered as in the sequencer table
@@ -499,6 +521,7 @@ Address  Register      Access  Bits   Field             Reset  Function
 0x05                           2      VREF_SKIPPED      0      Vref step skipped, even or error offset step failed
 0x05                           3      DATA_TIMEOUT      0      Checker did not lock on the data sequence
 0x05                           4      RELAY_TIMEOUT     0      TX did not answer a relay transfer
+0x05                           5      DUTY_ABORTED      0      STOP during a duty search, duty code restored to its value before the step
 0x06     FORCE         rw      0      CAL               0      Calibration switch on, ORed with the sequencer's
 0x10     TRIM_EVEN     hw      5:0    CODE              32     trim_even
 0x11     TRIM_ODD      hw      5:0    CODE              32     trim_odd
@@ -546,7 +569,7 @@ Address  Register      Access  Bits   Field             Reset  Function
 0x34     LEVELS        ro      6:0    ONE               0      Mean '1' level
 0x34                           14:8   ZERO              0      Mean '0' level
 0x35     DUTY_SETTLE   rw      7:0    CYCLES            32     Word clock cycles, 32 is 256 ns
-=======  ============  ======  =====  ================  =====  ================================================================
+=======  ============  ======  =====  ================  =====  ==========================================================================
 
 .. rx register table end
 

@@ -145,6 +145,7 @@ package biaxo_regs_pkg;
   localparam int RX_STATUS2_VREF_SKIPPED = 2;
   localparam int RX_STATUS2_DATA_TIMEOUT = 3;
   localparam int RX_STATUS2_RELAY_TIMEOUT = 4;
+  localparam int RX_STATUS2_DUTY_ABORTED = 5;
   localparam int RX_FORCE_CAL = 0;
   localparam int RX_TRIM_EVEN_CODE_LSB = 0;
   localparam int RX_TRIM_EVEN_CODE_WIDTH = 6;
@@ -238,7 +239,7 @@ package biaxo_regs_pkg;
   localparam logic [719:0] RX_RESET =
     {16'h0020, 16'h0000, 16'h0000, 16'h0000, 16'h0000, 16'h0000, 16'h0200, 16'h000f, 16'h0010, 16'h000f, 16'h07ff, 16'h0000, 16'h4000, 16'h0028, 16'h0100, 16'h0400, 16'h1000, 16'h0007, 16'h0010, 16'h0008, 16'h0020, 16'h1000, 16'h0000, 16'h0000, 16'h0020, 16'h0020, 16'h0020, 16'h0020, 16'h0020, 16'h0020, 16'h0020, 16'h0000, 16'h0040, 16'h0010, 16'h0020, 16'h0020, 16'h0020, 16'h0020, 16'h0000, 16'h0000, 16'h0000, 16'h0000, 16'h0000, 16'h01ff, 16'h0000};
   localparam logic [719:0] RX_MASK =
-    {16'h00ff, 16'h7f7f, 16'hffff, 16'hffff, 16'hffff, 16'hffff, 16'h07ff, 16'h000f, 16'h00ff, 16'h000f, 16'h07ff, 16'h000f, 16'hffff, 16'h003f, 16'hffff, 16'hffff, 16'hffff, 16'h000f, 16'h00ff, 16'h00ff, 16'h03ff, 16'hffff, 16'hffff, 16'h00ff, 16'h003f, 16'h003f, 16'h003f, 16'h003f, 16'h003f, 16'h003f, 16'h003f, 16'h0003, 16'h007f, 16'h001f, 16'h003f, 16'h003f, 16'h003f, 16'h003f, 16'h0001, 16'h001f, 16'hffff, 16'h01ff, 16'h1fff, 16'h01ff, 16'h000f};
+    {16'h00ff, 16'h7f7f, 16'hffff, 16'hffff, 16'hffff, 16'hffff, 16'h07ff, 16'h000f, 16'h00ff, 16'h000f, 16'h07ff, 16'h000f, 16'hffff, 16'h003f, 16'hffff, 16'hffff, 16'hffff, 16'h000f, 16'h00ff, 16'h00ff, 16'h03ff, 16'hffff, 16'hffff, 16'h00ff, 16'h003f, 16'h003f, 16'h003f, 16'h003f, 16'h003f, 16'h003f, 16'h003f, 16'h0003, 16'h007f, 16'h001f, 16'h003f, 16'h003f, 16'h003f, 16'h003f, 16'h0001, 16'h003f, 16'hffff, 16'h01ff, 16'h1fff, 16'h01ff, 16'h000f};
   localparam logic [44:0] RX_IS_RW    = 45'h107fff800042;
   localparam logic [44:0] RX_IS_RO    = 45'hf800060003c;
   localparam logic [44:0] RX_IS_HW    = 45'h1fff80;

@@ -90,9 +90,9 @@ module duty_search #(
       swapped_range    <= 1'b0;
       swapped_timeout  <= 1'b0;
     end else if (abort && busy) begin
+      // kept still holds the code from before the step
       phase <= IDLE;
       swap  <= 1'b0;
-      kept  <= search_code;
     end else begin
       case (phase)
         IDLE: if (load) kept <= load_code;

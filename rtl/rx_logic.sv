@@ -95,6 +95,7 @@ module rx_logic
   logic [31:0]            errors;
   logic [31:0]            bits;
 
+  logic                   lms_reset;
   logic                   lms_clear;
   logic                   lms_adapt;
   logic                   lms_track;
@@ -117,7 +118,7 @@ module rx_logic
   logic [2:0]             passes;
   logic [8:0]             passed;
   logic [15:0]            status;
-  logic [3:0]             status2;
+  logic [5:0]             status2;
 
   // ------------------------------------------------------------------------------
   // Resets, inputs and words
@@ -184,7 +185,7 @@ module rx_logic
   assign hw[RX_STATE]       = {3'd0, passes, edge_code, duty_swap, lock, seq_done, seq_busy, seq_step};
   assign hw[RX_PASSED]      = {7'd0, passed};
   assign hw[RX_STATUS]      = status;
-  assign hw[RX_STATUS2]     = {11'd0, relay_timeout, status2};
+  assign hw[RX_STATUS2]     = {10'd0, status2 | (6'(relay_timeout) << RX_STATUS2_RELAY_TIMEOUT)};
   assign hw[RX_TRIM_EVEN]   = {10'd0, trim_even};
   assign hw[RX_TRIM_ODD]    = {10'd0, trim_odd};
   assign hw[RX_TRIM_ERR]    = {10'd0, trim_err};
@@ -300,6 +301,7 @@ module rx_logic
     .checker_restart (checker_restart),
     .count           (count),
     .locked          (lock),
+    .lms_reset       (lms_reset),
     .lms_clear       (lms_clear),
     .lms_adapt       (lms_adapt),
     .lms_track       (lms_track),
@@ -430,8 +432,9 @@ module rx_logic
     .clip                (lms_clip),
     .lms_limit           (value[RX_LMS_LIMIT*16 +: 10]),
     .level_limit         (value[RX_LEVEL_LIMIT*16 +: 8]),
-    .load                ({strobe[RX_B1], strobe[RX_B0], strobe[RX_A1], strobe[RX_A0], strobe[RX_POST]}),
-    .load_code           (bus_wdata[5:0]),
+    .load                ({strobe[RX_B1], strobe[RX_B0], strobe[RX_A1], strobe[RX_A0], strobe[RX_POST]}
+                          | {5{lms_reset}}),
+    .load_code           (lms_reset ? 6'd32 : bus_wdata[5:0]),
     .load_threshold      (strobe[RX_THRESHOLD] || threshold_reset),
     .load_threshold_code (threshold_reset ? 7'd64 : bus_wdata[6:0]),
     .codes               (codes),

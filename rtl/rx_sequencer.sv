@@ -41,6 +41,7 @@ module rx_sequencer
   input  logic        locked,
 
   // taps
+  output logic        lms_reset,
   output logic        lms_clear,
   output logic        lms_adapt,
   output logic        lms_track,
@@ -69,7 +70,7 @@ module rx_sequencer
   output logic [2:0]  passes,
   output logic [8:0]  passed,
   output logic [15:0] status,
-  output logic [3:0]  status2
+  output logic [5:0]  status2
 );
 
   typedef enum logic [3:0] {
@@ -119,14 +120,17 @@ module rx_sequencer
   logic        run_err;
   logic        run_duty;
   logic        vref_ready;
+  logic        train_ready;
 
-  assign run_cmp    = steps[RX_STEPS_CMP];
-  assign run_tail   = steps[RX_STEPS_TAIL];
-  assign run_even   = steps[RX_STEPS_EVEN];
-  assign run_odd    = steps[RX_STEPS_ODD];
-  assign run_err    = steps[RX_STEPS_ERR];
-  assign run_duty   = steps[RX_STEPS_DUTY];
-  assign vref_ready = steps[RX_STEPS_VREF] && fine[RX_STEPS_EVEN] && fine[RX_STEPS_ERR];
+  assign run_cmp     = steps[RX_STEPS_CMP];
+  assign run_tail    = steps[RX_STEPS_TAIL];
+  assign run_even    = steps[RX_STEPS_EVEN];
+  assign run_odd     = steps[RX_STEPS_ODD];
+  assign run_err     = steps[RX_STEPS_ERR];
+  assign run_duty    = steps[RX_STEPS_DUTY];
+  assign vref_ready  = steps[RX_STEPS_VREF] && fine[RX_STEPS_EVEN] && fine[RX_STEPS_ERR];
+  assign train_ready = steps[RX_STEPS_TRAIN] && fine[RX_STEPS_EVEN] && fine[RX_STEPS_ODD]
+                    && fine[RX_STEPS_ERR];
 
   assign step  = state;
   assign busy  = state != S_IDLE;
@@ -153,15 +157,16 @@ module rx_sequencer
                  || outside(codes[18 +: 6], STEP_MARGIN) || outside(codes[24 +: 6], STEP_MARGIN);
 
   // A pass at an edge code below 3 starts as a trial of that edge code: half
-  // of TRAIN_WORDS at edge code 0, whose codes start from mid code, and a
-  // quarter at edge codes 1 and 2, whose codes start at the margin. A trial
-  // ends once a canceller tap is held against an end code, once a canceller
-  // code has stayed within STEP_MARGIN for a sixteenth of TRAIN_WORDS, or at
-  // its length with a code still within STEP_MARGIN. With every code clear
-  // there it goes on as the whole pass, which a code ends only after a
-  // quarter of TRAIN_WORDS within the margin, so the dither of a trained code
-  // about the margin does not leave its edge code. The whole pass after a
-  // trial cut short keeps the sixteenth, because its codes sit on the margin.
+  // of TRAIN_WORDS at edge code 0, whose codes start from mid code after
+  // every START, and a quarter at edge codes 1 and 2, whose codes start at the
+  // margin. A trial ends once a canceller tap is held against an end code,
+  // once a canceller code has stayed within STEP_MARGIN for a sixteenth of
+  // TRAIN_WORDS, or at its length with a code still within STEP_MARGIN. With
+  // every code clear there it goes on as the whole pass, which a code ends
+  // only after a quarter of TRAIN_WORDS within the margin, so the dither of a
+  // trained code about the margin does not leave its edge code. The whole
+  // pass after a trial cut short keeps the sixteenth, because its codes sit
+  // on the margin.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n)                                near_words <= '0;
     else if (state != S_TRAIN_RUN || !slower)   near_words <= '0;
@@ -181,21 +186,25 @@ module rx_sequencer
   // ------------------------------------------------------------------------------
   // Strobes on entry to a state
   // ------------------------------------------------------------------------------
+  // A STOP in the same cycle suppresses every strobe, since an engine takes its
+  // start ahead of its abort and would otherwise run on after the sequence.
   always_comb begin
     tx_command      = 1'b0;
     tx_command_data = '0;
     engine_start    = '0;
     threshold_reset = 1'b0;
+    lms_reset       = 1'b0;
     lms_clear       = 1'b0;
     lms_freeze      = 1'b0;
     lms_clip        = 1'b0;
     vref_start      = 1'b0;
-    if (fresh) begin
+    if (fresh && !stop) begin
       case (state)
         S_TX_SEND: begin
           tx_command      = run_cmp || run_tail;
           tx_command_data = (11'(run_cmp) << TX_COMMAND_CMP) | (11'(run_tail) << TX_COMMAND_TAIL);
         end
+        S_TRAIN_START:  lms_reset       = train_ready;
         S_TRAIN_RUN:    lms_clear       = 1'b1;
         S_TRAIN_FREEZE: lms_freeze      = 1'b1;
         S_TRAIN_EDGE:   lms_clip        = 1'b1;
@@ -203,7 +212,7 @@ module rx_sequencer
         default: ;
       endcase
     end
-    if (level_ready) begin
+    if (level_ready && !stop) begin
       case (state)
         S_SAMPLERS: begin
           engine_start    = {1'b0, samplers};
@@ -246,8 +255,11 @@ module rx_sequencer
       if (timer != '1) timer <= timer + 16'd1;
       if (edge_load) edge_code <= edge_load_code;
 
+      // A STOP during a duty search returns the duty code to its value from
+      // before the step (duty_search), and DUTY_ABORTED records that.
       if (stop) begin
         state <= S_IDLE;
+        if (engine_busy[3]) status2[RX_STATUS2_DUTY_ABORTED] <= 1'b1;
       end else if (start) begin
         state            <= S_TX_SEND;
         fresh            <= 1'b1;
@@ -346,14 +358,17 @@ module rx_sequencer
             end
           end
 
-          // training from edge code 0
+          // Training restarts from edge code 0 with the post and canceller
+          // codes at mid code (lms_reset), also on a trained lane, because
+          // codes held from an earlier training belong to the edge code kept
+          // then and would not match the trial lengths.
           S_TRAIN_START: begin
             if (fresh) begin
               timer <= '0;
               if (!steps[RX_STEPS_TRAIN]) begin
                 state <= S_VREF;
                 fresh <= 1'b1;
-              end else if (!(fine[RX_STEPS_EVEN] && fine[RX_STEPS_ODD] && fine[RX_STEPS_ERR])) begin
+              end else if (!train_ready) begin
                 status[RX_STATUS_TRAIN_SKIPPED] <= 1'b1;
                 state <= S_VREF;
                 fresh <= 1'b1;

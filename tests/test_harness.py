@@ -228,6 +228,62 @@ def test_training_window_from_the_sequencer_steps():
         harness.training(result, states)
 
 
+# ui, post, a0, a1, b0, b1, edge: a training to edge code 2, and a second
+# START that returns every code to mid code at edge code 0
+RESTART_ROWS = [
+    (0,    32, 32, 32, 32, 32, 0),
+    (1300, 40, 28, 36, 30, 34, 0),
+    (2000, 44, 26, 38, 28, 36, 2),
+    (2600, 45, 25, 38, 28, 36, 2),
+    (5100, 32, 32, 32, 32, 32, 0),
+    (6500, 41, 27, 37, 29, 35, 0),
+    (7000, 44, 26, 38, 28, 36, 0),
+]
+RESTART_STEPS = [(0, 0), (950, 7), (1000, 8), (1200, 9), (3200, 10), (3300, 0),
+                 (5050, 7), (5100, 8), (5300, 9), (8000, 10), (8100, 0)]
+
+
+# RX registers read before each START: reset codes, then the first training's
+HELD = [{"POST": 32, "A0": 32, "A1": 32, "B0": 32, "B1": 32, "EDGE": 0, "VREF": 16},
+        {"POST": 46, "A0": 25, "A1": 38, "B0": 28, "B1": 36, "EDGE": 2, "VREF": 16}]
+
+
+def restart_result(rows=RESTART_ROWS, steps=RESTART_STEPS, starts=(900, 5000), held=HELD):
+    return {"trace": trace_of(rows), "codes": {"vref": 15}, "steps": list(steps),
+            "start_uis": list(starts), "start_registers": list(held)}
+
+
+def test_start_runs_from_known_steps():
+    runs = harness.start_runs(restart_result(), harness.sequencer_states(ENUM))
+    assert len(runs) == 2
+    assert [run["start_ui"] for run in runs] == [950, 5050]
+    assert [run["training_ui"] for run in runs] == [1050, 1450]
+    mid = {"post": 32, "a0": 32, "a1": 32, "b0": 32, "b1": 32, "edge": 0}
+    assert runs[0]["start_codes"] == runs[0]["held_codes"] == mid
+    assert runs[1]["start_codes"] == mid
+    assert runs[1]["held_codes"] == {"post": 46, "a0": 25, "a1": 38, "b0": 28, "b1": 36, "edge": 2}
+
+
+def test_start_runs_see_codes_held_from_the_first_training():
+    rows = RESTART_ROWS[:4] + RESTART_ROWS[5:]
+    runs = harness.start_runs(restart_result(rows), harness.sequencer_states(ENUM))
+    assert runs[1]["start_codes"] == {"post": 45, "a0": 25, "a1": 38, "b0": 28, "b1": 36, "edge": 2}
+    assert runs[1]["held_codes"]["post"] == 46
+
+
+@pytest.mark.parametrize("starts, steps, held", [
+    ((), RESTART_STEPS, []),
+    ((5000, 900), RESTART_STEPS, HELD),
+    ((900, 5000), RESTART_STEPS[:6] + [(5050, 7), (5100, 8), (8100, 0)], HELD),
+    ((900, 5000), RESTART_STEPS, HELD[:1]),
+    ((900, 5000), RESTART_STEPS, [HELD[0], {"POST": 46}]),
+])
+def test_start_runs_fail_without_a_training_or_codes_for_each_start(starts, steps, held):
+    with pytest.raises(HarnessError):
+        harness.start_runs(restart_result(steps=steps, starts=starts, held=held),
+                           harness.sequencer_states(ENUM))
+
+
 def test_sequencer_without_training_states_fails():
     with pytest.raises(HarnessError):
         harness.sequencer_states(ENUM.replace("S_TRAIN_RUN", "S_ADAPT"))
@@ -265,6 +321,9 @@ TT = Path(__file__).resolve().parent / "cases" / "model_tt.json"
     ("calibration", {"duty_trip_pct": [47.0, 153.0]}),
     ("calibration", {"duty_sense": 0}),
     ("calibration", {"duty_sense": "falling"}),
+    ("calibration", {"starts": 0}),
+    ("calibration", {"starts": 1.5}),
+    ("calibration", {"stop_in_search": "both"}),
 ])
 def test_bad_case_fails(tmp_path, case, options):
     with pytest.raises(HarnessError):
@@ -495,3 +554,88 @@ def test_timeout_check_on_known_results(script, monkeypatch):
     unflagged = cut(28, 36, 32)
     unflagged["status"]["STATUS.DUTY_TIMEOUT"] = 0
     assert "STATUS.DUTY_TIMEOUT" in script.check_duty_timeout(STEPS, unflagged)
+
+
+# ------------------------------------------------------------------------------
+# Duty search stopped
+# ------------------------------------------------------------------------------
+def abort_result(search, rows, stop_ui, duty=20, aborted=1, passed_duty=0):
+    status = {"STATUS.DUTY_RANGE": 0, "STATUS.DUTY_TIMEOUT": 0, "STATUS2.DUTY_ABORTED": aborted,
+              "STATE.SWAP": 0, "STATE.BUSY": 0, "PASSED.STEPS": passed_duty << 5}
+    return {"options": {"stop_in_search": search, "registers": {"DUTY": 20}}, "status": status,
+            "codes": {"duty": duty}, "registers": {"DUTY": duty}, "stop_ui": stop_ui,
+            "detector": {"ui": [row[0] for row in rows], "duty": [row[1] for row in rows],
+                         "swap": [row[2] for row in rows]}}
+
+
+# ui, duty, swap
+STRAIGHT_ROWS = [(0, 20, 0), (100, 32, 0), (200, 33, 0), (300, 34, 0), (400, 35, 0),
+                 (500, 36, 0), (560, 20, 0)]
+SWAPPED_ROWS = STRAIGHT_ROWS[:-1] + [(600, 51, 0), (700, 32, 1), (800, 33, 1), (900, 34, 1),
+                                     (1000, 35, 1), (1100, 36, 1), (1160, 20, 0)]
+
+
+def test_duty_abort_on_known_results(script):
+    assert script.check_duty_abort(STEPS, abort_result("straight", STRAIGHT_ROWS, 520)) == []
+    assert script.check_duty_abort(STEPS, abort_result("swapped", SWAPPED_ROWS, 1120)) == []
+
+    # the half-finished code kept, at the pins and in the trace
+    kept = abort_result("straight", STRAIGHT_ROWS[:-1], 520, duty=36)
+    misses = script.check_duty_abort(STEPS, kept)
+    assert any("held before the step" in miss for miss in misses)
+    assert any("after the STOP" in miss for miss in misses)
+
+    # no flag, or a step that passed
+    assert "STATUS2.DUTY_ABORTED" in script.check_duty_abort(
+        STEPS, abort_result("straight", STRAIGHT_ROWS, 520, aborted=0))
+    assert "duty step passed after a STOP" in script.check_duty_abort(
+        STEPS, abort_result("straight", STRAIGHT_ROWS, 520, passed_duty=1))
+
+
+def test_duty_abort_needs_the_named_search(script):
+    # the swapped search's trace judged as the straight one, and the other way
+    misses = script.check_duty_abort(STEPS, abort_result("straight", SWAPPED_ROWS, 1120))
+    assert "the swapped search had begun before the STOP" in misses
+    misses = script.check_duty_abort(STEPS, abort_result("swapped", STRAIGHT_ROWS, 520))
+    assert any("swapped search was not" in miss for miss in misses)
+    # a STOP before the search had moved, and none at all
+    early = abort_result("straight", STRAIGHT_ROWS[:3] + [(260, 20, 0)], 250)
+    assert any("straight search was not" in miss for miss in script.check_duty_abort(STEPS, early))
+    assert "no STOP was given" in script.check_duty_abort(
+        STEPS, abort_result("straight", STRAIGHT_ROWS, None))
+
+
+# ------------------------------------------------------------------------------
+# Two STARTs
+# ------------------------------------------------------------------------------
+MID_CODES = {"post": 32, "a0": 32, "a1": 32, "b0": 32, "b1": 32, "edge": 0}
+TRAINED = {"post": 45, "a0": 25, "a1": 38, "b0": 28, "b1": 36, "edge": 2}
+
+
+def two_starts(second_start=MID_CODES, held=TRAINED, runs=2, passed_steps=0b001011100):
+    result = {"runs": [{"start_codes": MID_CODES, "held_codes": MID_CODES, "training_ui": 1050},
+                       {"start_codes": second_start, "held_codes": held, "training_ui": 1450}][:runs],
+              "status": {"PASSED.STEPS": passed_steps, "STATUS.EDGE": 0, "STATUS2.DUTY_ABORTED": 0},
+              "codes": {"a0": 25, "a1": 38, "b0": 28, "b1": 36}}
+    return result
+
+
+def test_restart_on_known_results(script):
+    assert script.check_restart(STEPS, two_starts()) == []
+    # the second START trained from the held codes
+    misses = script.check_restart(STEPS, two_starts(second_start=TRAINED))
+    assert misses == ["START 2 trained from post 45, a0 25, a1 38, b0 28, b1 36, edge 2, "
+                      "not mid code at edge code 0"]
+    # only an edge code held, or only one tap
+    assert any("edge 1" in miss for miss in
+               script.check_restart(STEPS, two_starts(second_start=dict(MID_CODES, edge=1))))
+    assert any("b1 40" in miss for miss in
+               script.check_restart(STEPS, two_starts(second_start=dict(MID_CODES, b1=40))))
+
+
+def test_restart_needs_a_trained_lane_and_two_runs(script):
+    assert "the first training left mid codes at edge code 0, so the second START shows nothing" in \
+        script.check_restart(STEPS, two_starts(held=MID_CODES))
+    assert script.check_restart(STEPS, two_starts(runs=1)) == [
+        "1 trainings found, one for each of two STARTs wanted"]
+    assert "TRAIN" in script.check_restart(STEPS, two_starts(passed_steps=0b000011100))

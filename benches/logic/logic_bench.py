@@ -98,6 +98,9 @@ class Bench:
         self.held = collections.deque(maxlen=DETECTOR_DELAY + 1)
         self.steps = []
         self.modes = []
+        self.start_uis = []
+        self.start_registers = []
+        self.stop_ui = None
         self.limit_reached = False
 
     # --------------------------------------------------------------------------
@@ -217,6 +220,27 @@ class Bench:
                 self.ended.set()
                 self.counted.set()
 
+    # --------------------------------------------------------------------------
+    # STOP in a duty search
+    # --------------------------------------------------------------------------
+    async def stop_in_search(self, search):
+        """STOP once the named duty search has stepped STOP_CODES codes from 32."""
+        dut = self.dut
+        swap = harness.SEARCHES.index(search)
+        duty_step = self.settings["states"]["S_DUTY"]
+        begun = False
+        while True:
+            await RisingEdge(dut.rx_ck125)
+            flags = unpack(dut.flags.value.to_unsigned(), FLAGS)
+            if flags["step"] != duty_step or flags["swap"] != swap:
+                continue
+            code = unpack(dut.rx_codes.value.to_unsigned(), RX_CODES)["duty"]
+            begun = begun or code == harness.MID_CODE
+            if begun and abs(code - harness.MID_CODE) >= harness.STOP_CODES:
+                break
+        self.stop_ui = harness.WORD * dut.tx_words.value.to_unsigned()
+        await self.pulse("STOP")
+
     def poll(self, flags):
         if flags["busy"]:
             self.started = True
@@ -265,6 +289,9 @@ class Bench:
             "detector":      self.detector.table(),
             "steps":         self.steps,
             "modes":         self.modes,
+            "start_uis":     self.start_uis,
+            "start_registers": self.start_registers,
+            "stop_ui":       self.stop_ui,
         }
 
 
@@ -298,8 +325,21 @@ async def logic_case(dut):
 
     # the relay copies the TX settings in turn, so they reach the TX before the start
     await Timer(SETTINGS_CYCLES * CK125_PS, unit="ps")
-    await bench.pulse("START")
-    await bench.ended.wait()
+    if options["stop_in_search"]:
+        cocotb.start_soon(bench.stop_in_search(options["stop_in_search"]))
+
+    # each further START follows the end of the sequence before
+    for run in range(options["starts"]):
+        if run:
+            bench.started = False
+            bench.ended = Event()
+        if options["starts"] > 1:
+            bench.start_registers.append((await bench.status())[0])
+        bench.start_uis.append(harness.WORD * dut.tx_words.value.to_unsigned())
+        await bench.pulse("START")
+        await bench.ended.wait()
+        if bench.limit_reached:
+            break
 
     errors = bits = None
     if bench.flags["done"] and not bench.limit_reached and settings["case"] == "bringup":
