@@ -206,6 +206,14 @@ codes that start from mid code. A training step that is disabled or skipped
 leaves the edge and tap codes as they were, so codes written on the bus are
 kept when STEPS.TRAIN is 0.
 
+The logic testbench's restart case runs the sampler and training steps, and
+once the sequence has ended it gives START again. It checks that both STARTs
+trained from code 32 at edge code 0 at the TX pins, that the first left
+other codes in the registers, and that the second passed. At commit 85a6a4e
+the second START found 43, 14, 43, 14 and 43 (post, a0, a1, b0, b1) at edge
+code 3 and trained from mid code in 30,880 UI, against 58,528 UI for the
+first (design note, logic: second START from the held tap codes).
+
 After each pass at edge code 0, 1 or 2, a frozen canceller code below 12 or
 above 51 (STEP_MARGIN) sends the next slower edge code to the TX and trains
 again from the codes reached, with every canceller code below 12 raised to 12
@@ -341,7 +349,8 @@ codes, the kept code and the flags with the same two searches run on the
 model's detector, and checks that duty_swap went high once and low again.
 The cases of an ideal detector and of a 3 % offset also check that the pins
 end within 48 to 52 %. The figures are from ``signoff sim
-signoff/biaxo.toml logic`` at commit 1a2bb5a, on the typical model.
+signoff/biaxo.toml logic`` at commit 85a6a4e, on the typical model, and are
+the same as at commit 1a2bb5a.
 
 =====================  =========  =========  ========  =======  ====  ============  ============
 Case                   Input (%)  Trips (%)  Straight  Swapped  Kept  Pin duty (%)  Flags
@@ -362,6 +371,13 @@ while the mean lands at 50.17 %. A 3 % detector offset at 58 % input asks for
 11 % of correction, beyond the 10 % that rx_clk is built for (design note,
 logic: duty search at an end code). The time-out case sets CAL_TIMEOUT to 200
 cycles, which stops each search four codes from 32.
+
+The cases duty_abort_straight and duty_abort_swapped write 20 to DUTY, run
+the duty step at 42 % input and give STOP once the named search is 4 codes
+from 32. Each checks that the duty pins return to 20 with duty_swap low and
+stay there, that DUTY reads 20, that DUTY_ABORTED is set and PASSED.DUTY is
+0, and that the search had reached those 4 codes before the STOP. Both pass
+at commit 85a6a4e (design note, logic: duty code after a STOP in a search).
 
 ``biaxo.harness.duty_step`` runs the duty step alone in Icarus on a given
 model parameter set, input duty, pair of trips and detector sense, and
@@ -438,8 +454,8 @@ follows the codes' dither, and a run that keeps edge code 2 leaves about
 seeds 2 to 6 instead of the bench's seed 1, training at fast took 41,072 to
 56,560 UI and ended at edge code 3 (design note, logic: training over its
 stretch length). The logic testbench (``signoff sim signoff/biaxo.toml
-logic`` at commit 1a2bb5a, 19 cases on the typical model) passes every case,
-and its bring-up converges after 22,496 UI at edge code 2.
+logic`` at commit 85a6a4e, 22 cases on the typical model) passes every case,
+and its bring-up converges after 24,288 UI at edge code 2.
 
 7. Vref centring
 ================
@@ -580,14 +596,14 @@ Address  Register      Access  Bits   Field             Reset  Function
 the SG13G2 standard cells. It stops with an error on a latch, on a net with
 more than one driver, on a used net without a driver and on a variable that
 nothing assigns, both right after elaboration and after mapping. The result
-is given in the following table.
+at commit 85a6a4e is given in the following table.
 
 =====================================  ==========
 Figure                                 Value
 =====================================  ==========
-cells                                  13072
-flip-flops (sg13g2_dfrbpq_1)           2039
-area (um2)                             216001
+cells                                  13055
+flip-flops (sg13g2_dfrbpq_1)           2040
+area (um2)                             215809
 sequential area                        46 %
 latches, multiple drivers, undriven    0
 =====================================  ==========
