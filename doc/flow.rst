@@ -160,6 +160,11 @@ With the three sampler trims searched in one step (commit af302f3) it gave
 0 violations, 0.287 and 0.261 ns at the slow corner, 1.290 and 0.111 ns at
 the fast corner, 16,386 cells, 619,683 um2 of core and 43.7 % utilisation,
 in 88.3 CPU minutes and 31.5 minutes of wall time beside other simulations.
+With training from mid codes at every START and the duty code restored after
+a STOP (commit 22f7a73) it gave 0 violations, 0.224 and 0.201 ns at the slow
+corner, 1.255 and 0.079 ns at the fast corner, 16,554 cells, 631,357 um2 of
+core and 43.2 % utilisation, in 78.2 CPU minutes and 38.5 minutes of wall
+time beside other simulations.
 
 The worst setup path at the slow corner is the RX gearbox's half-period
 path, from the word phase flop on the falling ck250 edge to the enable of
