@@ -168,8 +168,8 @@ STEP  State                Action                                               
 3     S_SAMPLERS           even, odd and error sampler offsets together, cal at 1,      CAL_TIMEOUT cycles each engine   EVEN_RANGE, EVEN_TIMEOUT, ODD_RANGE,
                            TX at the data level, threshold at 64                                                         ODD_TIMEOUT, ERR_RANGE, ERR_TIMEOUT
 4     S_DUTY               duty code, cal at 0, searched straight and swapped           CAL_TIMEOUT cycles each search   DUTY_RANGE, DUTY_TIMEOUT
-5     S_TRAIN_START        PRBS15 on the TX, edge code 0, skipped unless all three      none                             TRAIN_SKIPPED
-                           sampler offsets passed
+5     S_TRAIN_START        PRBS15 on the TX, edge code 0, post and canceller codes 32,  none                             TRAIN_SKIPPED
+                           skipped unless all three sampler offsets passed
 6     S_TRAIN_LOCK         waits for the checker to lock on PRBS15                      LOCK_TIMEOUT words               TRAIN_TIMEOUT
 7     S_TRAIN_RUN          one training pass, a trial or the final pass                 TRAIN_WORDS words
 8     S_TRAIN_FREEZE       freezes the taps, checks the canceller codes                 none                             EDGE
@@ -182,20 +182,45 @@ STEP  State                Action                                               
 13    S_DATA               counts checker errors until STOP or START
 ====  ===================  ===========================================================  ===============================  ===================================
 
+A write of CONTROL.STOP returns the sequencer to S_IDLE within one cycle and
+stops every RX engine. The sampler trims, vref and the tap codes keep the
+codes at which they stopped. The duty code instead returns to the code that
+it held before the duty step, and STATUS2.DUTY_ABORTED is set when a duty
+search was running, because a half-finished search can leave the sampling
+clock further from 50 % than the code before it. A STOP in the same cycle as
+a step's start starts no engine.
+
 The TX runs its two steps itself, so the comparator's decision never leaves
 the TX die. The tail step runs only after a comparator step that ended
 without a flag. Otherwise the TX sets TAIL_SKIPPED and keeps the tail trim.
 While the TX runs, the RX waits for a STATUS reply that follows the command's
 own reply and shows BUSY at 0.
 
-Training starts at edge code 0. After each pass at edge code 0, 1 or 2, a
-frozen canceller code below 12 or above 51 (STEP_MARGIN) sends the next
-slower edge code to the TX and trains again from the codes reached, with
-every canceller code below 12 raised to 12 and every one above 51 lowered to
-51. After a whole pass at edge code 3, or a whole pass that leaves every
-canceller code 12 or more codes from both end codes, PASSED.TRAIN is set when
-every canceller code is 4 or more codes from both end codes (END_MARGIN), and
-EDGE is set otherwise, with the codes kept.
+Every training step starts at edge code 0 with the post and canceller codes
+at 32 (mid code), also on a lane that has been trained before. A second
+START, as after a temperature change, therefore trains from the same codes as
+the first START after reset, and its result does not depend on the codes
+held. Codes held from an earlier training belong to the edge code at which
+that training ended, not to edge code 0, and the trial lengths below assume
+codes that start from mid code. A training step that is disabled or skipped
+leaves the edge and tap codes as they were, so codes written on the bus are
+kept when STEPS.TRAIN is 0.
+
+The logic testbench's restart case runs the sampler and training steps, and
+once the sequence has ended it gives START again. It checks that both STARTs
+trained from code 32 at edge code 0 at the TX pins, that the first left
+other codes in the registers, and that the second passed. At commit 85a6a4e
+the second START found 43, 14, 43, 14 and 43 (post, a0, a1, b0, b1) at edge
+code 3 and trained from mid code in 30,880 UI, against 58,528 UI for the
+first (design note, logic: second START from the held tap codes).
+
+After each pass at edge code 0, 1 or 2, a frozen canceller code below 12 or
+above 51 (STEP_MARGIN) sends the next slower edge code to the TX and trains
+again from the codes reached, with every canceller code below 12 raised to 12
+and every one above 51 lowered to 51. After a whole pass at edge code 3, or a
+whole pass that leaves every canceller code 12 or more codes from both end
+codes, PASSED.TRAIN is set when every canceller code is 4 or more codes from
+both end codes (END_MARGIN), and EDGE is set otherwise, with the codes kept.
 
 The step margin is wider than the 4 codes that the taps need for range. With
 the drawn driver at the fast corner, training at edge code 0 left its codes
@@ -302,6 +327,11 @@ The bit only shows the pin and cannot force it. duty_q cannot be read on the
 bus, so a forced swap would serve no procedure, and a force left set would
 turn the straight search into a second swapped one.
 
+A STOP during either search returns the duty code to its value from before
+the step, sets duty_swap low and sets STATUS2.DUTY_ABORTED. The codes in
+DUTY_SEARCH are then those of the last searches that ended, which can
+belong to an earlier duty step.
+
 The detector's decision is valid within 200 ns of a change of the spacing.
 The duty engine therefore waits DUTY_SETTLE cycles, 32 (256 ns) at reset,
 after each code change. The swap changes on the edge that returns the code
@@ -319,7 +349,8 @@ codes, the kept code and the flags with the same two searches run on the
 model's detector, and checks that duty_swap went high once and low again.
 The cases of an ideal detector and of a 3 % offset also check that the pins
 end within 48 to 52 %. The figures are from ``signoff sim
-signoff/biaxo.toml logic`` at commit 1a2bb5a, on the typical model.
+signoff/biaxo.toml logic`` at commit 85a6a4e, on the typical model, and are
+the same as at commit 1a2bb5a.
 
 =====================  =========  =========  ========  =======  ====  ============  ============
 Case                   Input (%)  Trips (%)  Straight  Swapped  Kept  Pin duty (%)  Flags
@@ -340,6 +371,13 @@ while the mean lands at 50.17 %. A 3 % detector offset at 58 % input asks for
 11 % of correction, beyond the 10 % that rx_clk is built for (design note,
 logic: duty search at an end code). The time-out case sets CAL_TIMEOUT to 200
 cycles, which stops each search four codes from 32.
+
+The cases duty_abort_straight and duty_abort_swapped write 20 to DUTY, run
+the duty step at 42 % input and give STOP once the named search is 4 codes
+from 32. Each checks that the duty pins return to 20 with duty_swap low and
+stay there, that DUTY reads 20, that DUTY_ABORTED is set and PASSED.DUTY is
+0, and that the search had reached those 4 codes before the STOP. Both pass
+at commit 85a6a4e (design note, logic: duty code after a STOP in a search).
 
 ``biaxo.harness.duty_step`` runs the duty step alone in Icarus on a given
 model parameter set, input duty, pair of trips and detector sense, and
@@ -416,8 +454,8 @@ follows the codes' dither, and a run that keeps edge code 2 leaves about
 seeds 2 to 6 instead of the bench's seed 1, training at fast took 41,072 to
 56,560 UI and ended at edge code 3 (design note, logic: training over its
 stretch length). The logic testbench (``signoff sim signoff/biaxo.toml
-logic`` at commit 1a2bb5a, 19 cases on the typical model) passes every case,
-and its bring-up converges after 22,496 UI at edge code 2.
+logic`` at commit 85a6a4e, 22 cases on the typical model) passes every case,
+and its bring-up converges after 24,288 UI at edge code 2.
 
 7. Vref centring
 ================
@@ -454,9 +492,9 @@ a one-cycle strobe and reads 0. Unused addresses read 0.
 
 .. rx register table begin, generated by tools/registers.py from rtl/registers.toml, do not edit
 
-=======  ============  ======  =====  ================  =====  ================================================================
+=======  ============  ======  =====  ================  =====  ==========================================================================
 Address  Register      Access  Bits   Field             Reset  Function
-=======  ============  ======  =====  ================  =====  ================================================================
+=======  ============  ======  =====  ================  =====  ==========================================================================
 0x00     CONTROL       pulse   0      START             0      Start the sequence from its first enabled step
 0x00                           1      STOP              0      Stop the sequence and return to idle
 0x00                           2      SNAPSHOT          0      Copy the error and bit counts to ERRORS and BITS
@@ -467,7 +505,7 @@ Address  Register      Access  Bits   Field             Reset  Function
 0x01                           3      ODD               1      Odd sampler offset
 0x01                           4      ERR               1      Error sampler offset
 0x01                           5      DUTY              1      Duty code
-0x01                           6      TRAIN             1      Edge code, post and canceller taps
+0x01                           6      TRAIN             1      Edge code, post and canceller taps, trained from edge code 0 and code 32
 0x01                           7      VREF              1      Vref centring
 0x01                           8      DATA              1      Data mode with the checker
 0x02     STATE         ro      3:0    STEP              0      Current step, numbered as in the sequencer table
@@ -499,6 +537,7 @@ Address  Register      Access  Bits   Field             Reset  Function
 0x05                           2      VREF_SKIPPED      0      Vref step skipped, even or error offset step failed
 0x05                           3      DATA_TIMEOUT      0      Checker did not lock on the data sequence
 0x05                           4      RELAY_TIMEOUT     0      TX did not answer a relay transfer
+0x05                           5      DUTY_ABORTED      0      STOP during a duty search, duty code restored to its value before the step
 0x06     FORCE         rw      0      CAL               0      Calibration switch on, ORed with the sequencer's
 0x10     TRIM_EVEN     hw      5:0    CODE              32     trim_even
 0x11     TRIM_ODD      hw      5:0    CODE              32     trim_odd
@@ -546,7 +585,7 @@ Address  Register      Access  Bits   Field             Reset  Function
 0x34     LEVELS        ro      6:0    ONE               0      Mean '1' level
 0x34                           14:8   ZERO              0      Mean '0' level
 0x35     DUTY_SETTLE   rw      7:0    CYCLES            32     Word clock cycles, 32 is 256 ns
-=======  ============  ======  =====  ================  =====  ================================================================
+=======  ============  ======  =====  ================  =====  ==========================================================================
 
 .. rx register table end
 
@@ -557,14 +596,14 @@ Address  Register      Access  Bits   Field             Reset  Function
 the SG13G2 standard cells. It stops with an error on a latch, on a net with
 more than one driver, on a used net without a driver and on a variable that
 nothing assigns, both right after elaboration and after mapping. The result
-is given in the following table.
+at commit 85a6a4e is given in the following table.
 
 =====================================  ==========
 Figure                                 Value
 =====================================  ==========
-cells                                  13072
-flip-flops (sg13g2_dfrbpq_1)           2039
-area (um2)                             216001
+cells                                  13055
+flip-flops (sg13g2_dfrbpq_1)           2040
+area (um2)                             215809
 sequential area                        46 %
 latches, multiple drivers, undriven    0
 =====================================  ==========
