@@ -136,17 +136,18 @@ the sweep is the neighbours half a UI early (1.7, 0.8 and 1.3 dB).
 
 The logic goes through the stock OpenROAD flow on the SG13G2 cells (`make
 flow`, doc/flow.rst, routed layout). The following table gives its figures
-from that bench (`signoff sim signoff/biaxo.toml flow`) at commit af302f3,
-with the three sampler trims searched at once, each slack with a 5 % derate
-and one Liberty corner loaded. The run took 88.3 CPU minutes and 31.5
-minutes of wall time on 4 threads beside other simulations.
+from that bench (`signoff sim signoff/biaxo.toml flow`) at commit 22f7a73,
+with training from mid codes at every START and the duty code restored after
+a STOP, each slack with a 5 % derate and one Liberty corner loaded. The run
+took 78.2 CPU minutes and 38.5 minutes of wall time on 4 threads beside other
+simulations.
 
 | Figure (routed logic) | Specification | Value |
 |---|---|---|
 | Detailed-route violations | 0 | 0 |
-| Worst setup and hold slack, slow Liberty corner (ns) | >= 0 | 0.287, 0.261 |
-| Worst setup and hold slack, fast Liberty corner (ns) | >= 0 | 1.290, 0.111 |
-| Cells, core area, utilisation | | 16,386, 619,683 um2, 43.7 % |
+| Worst setup and hold slack, slow Liberty corner (ns) | >= 0 | 0.224, 0.201 |
+| Worst setup and hold slack, fast Liberty corner (ns) | >= 0 | 1.255, 0.079 |
+| Cells, core area, utilisation | | 16,554, 631,357 um2, 43.2 % |
 
 The following table gives the calibrations, the drawn driver and the main
 block figures at tt.
