@@ -7,10 +7,11 @@ Biaxo RX clock path: rx_clk duty range, insertion delay, clock edges and current
 * ------------------------------------------------------------------------------
 * Supplies
 * ------------------------------------------------------------------------------
-* rx_clk has its own source so that its current can be read. The code and
-* reset sources are bench-side and draw no current from vdd.
+* rx_clk has its own source so that its current can be read. The code
+* buffers and the reset source are bench-side and draw no current from vdd.
 vdd     vdd     0 {vdd}
 vsl     vdd_sl  0 {vdd}
+vdig    vdd_dig 0 {vdd}
 
 * ------------------------------------------------------------------------------
 * Forwarded clock, 1 GHz, 40 ps edges through 100 ohm
@@ -24,12 +25,26 @@ vrst    rst_src 0 pwl(0 {vdd} 1.5n {vdd} 1.54n 0)
 rrst    rst_src rst 1k
 
 * duty code, 32 to start
-vdu0    du0     0 0
-vdu1    du1     0 0
-vdu2    du2     0 0
-vdu3    du3     0 0
-vdu4    du4     0 0
-vdu5    du5     0 {vdd}
+* Each pin is driven as the placed logic drives it, by the kit's buf_1 with
+* the flow's 10 fF output load.
+vdu0    du0_src 0 0
+vdu1    du1_src 0 0
+vdu2    du2_src 0 0
+vdu3    du3_src 0 0
+vdu4    du4_src 0 0
+vdu5    du5_src 0 {vdd}
+xbdu0   du0     du0_src vdd_dig 0 sg13g2_buf_1
+xbdu1   du1     du1_src vdd_dig 0 sg13g2_buf_1
+xbdu2   du2     du2_src vdd_dig 0 sg13g2_buf_1
+xbdu3   du3     du3_src vdd_dig 0 sg13g2_buf_1
+xbdu4   du4     du4_src vdd_dig 0 sg13g2_buf_1
+xbdu5   du5     du5_src vdd_dig 0 sg13g2_buf_1
+cdu0    du0     0 10f
+cdu1    du1     0 10f
+cdu2    du2     0 10f
+cdu3    du3     0 10f
+cdu4    du4     0 10f
+cdu5    du5     0 10f
 
 * ------------------------------------------------------------------------------
 * Device and loads
@@ -361,6 +376,13 @@ print insertion_ps duty_min_pct duty_max_pct duty_lsb_pct duty_mid_step_pct curr
 print code42 code50 code58
 print cks_rise_ps cks_fall_ps cksb_rise_ps cksb_fall_ps cks_low_ps cksb_low_ps
 print phase_min_ps insertion50_ps shift42_ps shift58_ps duty63_at42_pct duty0_at58_pct
+
+* code law at 50 % input, read by the post script for the carry steps
+let duty_code0  = result[1]
+let duty_code31 = result[3]
+let duty_code32 = result[0]
+let duty_code63 = result[2]
+print duty_code0 duty_code31 duty_code32 duty_code63
 .endc
 
 .end
