@@ -76,10 +76,10 @@ xp y a vdd vdd sg13_lv_pmos w={wp} l=0.13u           ; pmos 2x
 * ------------------------------------------------------------------------------
 * Nand gate, input a on the output side of the stack
 * ------------------------------------------------------------------------------
-.subckt rx_clk_nand a b y vdd vss wn=1u wp=1u
+.subckt rx_clk_nand a b y vdd vss wn=1u wp=1u wpa=1u
 xna y a m vss sg13_lv_nmos w={wn} l=0.13u            ; width from the instance
 xnb m b vss vss sg13_lv_nmos w={wn} l=0.13u          ; settles before a, series resistance only
-xpa y a vdd vdd sg13_lv_pmos w={wp} l=0.13u          ; width from the instance
+xpa y a vdd vdd sg13_lv_pmos w={wpa} l=0.13u         ; width from the instance
 xpb y b vdd vdd sg13_lv_pmos w={wp} l=0.13u          ; width from the instance
 .ends rx_clk_nand
 
@@ -87,35 +87,45 @@ xpb y b vdd vdd sg13_lv_pmos w={wp} l=0.13u          ; width from the instance
 * Duty corrector and buffers
 * ==============================================================================
 .subckt rx_clk ck_in rst du0 du1 du2 du3 du4 du5 cks cksb ck500 ck250 vdd vss
-* code complements
-xdi0 du0 dub0 vdd vss rx_clk_inv wn=0.3u wp=0.6u      ; static, minimum
-xdi1 du1 dub1 vdd vss rx_clk_inv wn=0.3u wp=0.6u      ; static
-xdi2 du2 dub2 vdd vss rx_clk_inv wn=0.3u wp=0.6u      ; static
-xdi3 du3 dub3 vdd vss rx_clk_inv wn=0.3u wp=0.6u      ; static
-xdi4 du4 dub4 vdd vss rx_clk_inv wn=0.3u wp=0.6u      ; static
-xdi5 du5 dub5 vdd vss rx_clk_inv wn=0.3u wp=0.6u      ; static
+* code drivers
+* Both polarities of each bit are driven inside the cell, scaled with the
+* bit's units, because the ramps kick the transmission gates' gates on every
+* edge. Driven from the pins through the logic's buf_1, those kicks shrank
+* the step across the 31 to 32 carry to about 0.2 of a mean step at tt.
+xdi0 du0 dub0 vdd vss rx_clk_inv wn=0.3u wp=0.6u      ; minimum
+xdr0 dub0 dul0 vdd vss rx_clk_inv wn=0.3u wp=0.6u     ; minimum
+xdi1 du1 dub1 vdd vss rx_clk_inv wn=0.3u wp=0.6u      ; minimum
+xdr1 dub1 dul1 vdd vss rx_clk_inv wn=0.3u wp=0.6u     ; minimum
+xdi2 du2 dub2 vdd vss rx_clk_inv wn=0.3u wp=0.6u      ; minimum
+xdr2 dub2 dul2 vdd vss rx_clk_inv wn=0.3u wp=0.6u     ; minimum
+xdi3 du3 dub3 vdd vss rx_clk_inv wn=0.5u wp=1u        ; 8 units
+xdr3 dub3 dul3 vdd vss rx_clk_inv wn=0.5u wp=1u       ; 8 units
+xdi4 du4 dub4 vdd vss rx_clk_inv wn=1u wp=2u          ; 16 units
+xdr4 dub4 dul4 vdd vss rx_clk_inv wn=1u wp=2u         ; 16 units
+xdi5 du5 dub5 vdd vss rx_clk_inv wn=2u wp=4u          ; 32 units, 9.6u of gate on each line
+xdr5 dub5 dul5 vdd vss rx_clk_inv wn=2u wp=4u         ; 32 units
 
 * input phases
 xinv ck_in ckn vdd vss rx_clk_inv wn=8u wp=16u        ; FO1.5, its delay sets the fixed units below
 
 * set ramp, started by ck_in rising, one unit a code step down
 xrsa ck_in ramps vdd vss rx_clk_ramp wpre=6.8u wdis=5.1u ; 0.85 of the 0.4u ramp
-xus0 ramps dub0 du0 vdd vss rx_clk_unit m=1 wc=0.34u  ; bit 0
-xus1 ramps dub1 du1 vdd vss rx_clk_unit m=2 wc=0.34u  ; bit 1
-xus2 ramps dub2 du2 vdd vss rx_clk_unit m=4 wc=0.34u  ; bit 2
-xus3 ramps dub3 du3 vdd vss rx_clk_unit m=8 wc=0.34u  ; bit 3
-xus4 ramps dub4 du4 vdd vss rx_clk_unit m=16 wc=0.34u ; bit 4
-xus5 ramps dub5 du5 vdd vss rx_clk_unit m=32 wc=0.34u ; bit 5
+xus0 ramps dub0 dul0 vdd vss rx_clk_unit m=1 wc=0.34u  ; bit 0
+xus1 ramps dub1 dul1 vdd vss rx_clk_unit m=2 wc=0.34u  ; bit 1
+xus2 ramps dub2 dul2 vdd vss rx_clk_unit m=4 wc=0.34u  ; bit 2
+xus3 ramps dub3 dul3 vdd vss rx_clk_unit m=8 wc=0.34u  ; bit 3
+xus4 ramps dub4 dul4 vdd vss rx_clk_unit m=16 wc=0.34u ; bit 4
+xus5 ramps dub5 dul5 vdd vss rx_clk_unit m=32 wc=0.34u ; bit 5
 xusf ramps vdd vss vdd vss rx_clk_unit m=16 wc=0.34u  ; the input inverter's delay, centres fast
 
 * reset ramp, started by ck_in falling, one unit a code step up
 xrrs ckn rampr vdd vss rx_clk_ramp wpre=10.4u wdis=7.8u ; 1.3 of the 0.4u ramp
-xur0 rampr du0 dub0 vdd vss rx_clk_unit m=1 wc=0.52u  ; bit 0
-xur1 rampr du1 dub1 vdd vss rx_clk_unit m=2 wc=0.52u  ; bit 1
-xur2 rampr du2 dub2 vdd vss rx_clk_unit m=4 wc=0.52u  ; bit 2
-xur3 rampr du3 dub3 vdd vss rx_clk_unit m=8 wc=0.52u  ; bit 3
-xur4 rampr du4 dub4 vdd vss rx_clk_unit m=16 wc=0.52u ; bit 4
-xur5 rampr du5 dub5 vdd vss rx_clk_unit m=32 wc=0.52u ; bit 5
+xur0 rampr dul0 dub0 vdd vss rx_clk_unit m=1 wc=0.52u  ; bit 0
+xur1 rampr dul1 dub1 vdd vss rx_clk_unit m=2 wc=0.52u  ; bit 1
+xur2 rampr dul2 dub2 vdd vss rx_clk_unit m=4 wc=0.52u  ; bit 2
+xur3 rampr dul3 dub3 vdd vss rx_clk_unit m=8 wc=0.52u  ; bit 3
+xur4 rampr dul4 dub4 vdd vss rx_clk_unit m=16 wc=0.52u ; bit 4
+xur5 rampr dul5 dub5 vdd vss rx_clk_unit m=32 wc=0.52u ; bit 5
 
 * trip nodes
 * Each node rises when its own ramp trips and is reset in the other half of
@@ -137,12 +147,16 @@ xln4 lr ck_in vss vss sg13_lv_nmos w=1u l=0.13u      ; mirror of xln2
 * trip, so the two drivers of a clock never fight. The cross-coupled
 * inverters hold each clock between its drives. The cksb side is 0.6 of the
 * cks side, as its load is.
-xsx set ck_in xs vdd vss rx_clk_nand wn=4u wp=2u     ; stack of two into 16u, light on the trip node
-xrx setb ckn xr vdd vss rx_clk_nand wn=4u wp=2u      ; matches xsx, so both rising edges take two gates
+* Each micron of gate on a trip node costs about 8 ps of insertion delay at
+* slow, so the set node keeps 8.5u in all. Its nand takes a 1.5u pmos on set
+* to make room for the 3u xnb. A wider xnb makes cksb fall before cks rises,
+* because set itself rises slowly.
+xsx set ck_in xs vdd vss rx_clk_nand wn=4u wp=2u wpa=1.5u ; stack of two into 16u, 1.5u pmos on set as xnb takes 3u
+xrx setb ckn xr vdd vss rx_clk_nand wn=4u wp=2u wpa=2u ; matches xsx, so both rising edges take two gates
 xpa cks xs vdd vdd sg13_lv_pmos w=16u l=0.13u        ; 120 fF of slicers, detector, rx_des and wire
 xna cks setb vss vss sg13_lv_nmos w=5u l=0.13u       ; one gate early, sized to fall as cksb rises
 xpb cksb xr vdd vdd sg13_lv_pmos w=10u l=0.13u       ; 70 fF, 0.6 of xpa
-xnb cksb set vss vss sg13_lv_nmos w=2.5u l=0.13u     ; sized to fall as cks rises, 0.5 of xna
+xnb cksb set vss vss sg13_lv_nmos w=3u l=0.13u       ; sized to fall as cks rises, 0.6 of xna
 xks cks cksb vdd vss rx_clk_inv wn=1u wp=2u          ; keeper, minimum that holds 120 fF
 xkr cksb cks vdd vss rx_clk_inv wn=1u wp=2u          ; keeper, matches xks
 
