@@ -16,7 +16,7 @@ period, once its ramp is precharged again, so no nmos fights the pmos at the
 trip.
 
 Each trip node drives both clocks. The set node pulls cksb down through a
-2.5 um nmos, and through a nand with ck_in and a 16 um pmos it pulls cks up.
+3 um nmos, and through a nand with ck_in and a 16 um pmos it pulls cks up.
 The reset node does the same to cks and cksb through a 5 um nmos and a nand
 with the inverted ck_in into a 10 um pmos. cks therefore rises and cksb
 falls when the set ramp trips, and cksb rises and cks falls when the reset
@@ -28,7 +28,10 @@ of each other at every corner. The nand releases each pull-up on the next
 edge of ck_in, before the other ramp can trip, so the two drivers of a clock
 never conduct together, and a pair of 1u/2u cross-coupled inverters holds
 both clocks between drives. The cksb drivers are 0.6 of the cks drivers, as
-its load is. The spacing from cks rising to cksb rising, and so the duty at
+its load is. Each micron of gate on a trip node adds about 8 ps of
+insertion delay at slow, so the set node's nand takes a 1.5 um pmos on its
+set input against 2 um on the reset side, which keeps the set node's gate
+load at 8.5 um. The spacing from cks rising to cksb rising, and so the duty at
 the slicer pins, is the input's high time plus the difference of the two
 ramp delays.
 
@@ -56,7 +59,7 @@ The dividers are static flops with reset, clocked from cks through a small
 tap. ck500 toggles on each rising edge of cks, and ck250 on each rising edge
 of ck500. While rst is high, both are held low.
 
-The cell contains 137 device instances (135 transistors and the two ramp
+The cell contains 149 device instances (147 transistors and the two ramp
 resistors), of which 56 are in the dividers.
 
 2. Ports
@@ -81,27 +84,44 @@ vdd, vss     supply     1.2 V and ground
 ===========
 
 The spacing from cks rising to cksb rising, and so the duty at the slicer
-pins, grows with the code. The steps are nearly uniform over the range, with
-the mean step at every corner given in Section 4. The step from code 31 to
-code 32 is the smallest, about 0.25 % at every corner. The code that
-corrects a 50 % input is 27 to 29, so code 32 is within about 2 % of
-neutral at every corner, and the duty detector's loop is expected to find
-the code at each corner.
+pins, grows with the code. The steps are nearly uniform over the range,
+with the mean step at every corner given in Section 4. Each code bit is
+driven inside the cell in both polarities by a pair of inverters scaled
+with the bit's units (0.3u/0.6u for bits 0 to 2, 0.5u/1u, 1u/2u and 2u/4u
+for bits 3, 4 and 5), because every ramp edge kicks the gates of the
+transmission gates that switch the units. A pin therefore carries only the
+gate of the first inverter.
+
+The testbench drives each code pin as the placed logic does, through the
+kit's buf_1 into 10 fF from a supply of its own. It takes the law with
+50 % input at code 0, at codes 31 and 32 on either side of the carry into
+bit 5, and at code 63. The carry step is the step from code 31 to code 32
+in units of the mean step from code 0 to code 63. It must lie within 0.5 to
+1.5 mean steps, and the duty must rise over the four codes, at every corner
+(rows rx_clk_duty_carry_max, rx_clk_duty_carry_min and rx_clk_duty_rising).
+The testbench's post script (tools/code_law.py) computes these figures
+from the duty that the testbench prints at each code.
+
+The code that corrects a 50 % input is 29 at every corner, so code 32 is
+within about 1.5 % of neutral, and the duty detector's loop is expected to
+find the code at each corner.
 
 4. Performance
 ==============
 
 The figures below were printed by the testbench benches/rx_clk.sp on the
-schematic, run as ``signoff sim signoff/biaxo.toml rx_clk --corner tt,fast
--j 2`` at commit 1b92eb9 and ``--corner slow`` at commit 5cf3f9f, both with
-the final rx_slicer_data and rx_slicer. The clock enters through 100 ohm
-with 40 ps edges. cks clocks the even data slicer (rx_slicer_data) and the
-error sampler (rx_slicer), and cksb the odd data slicer (rx_slicer_data), each
+schematic at commit f2f317d, run as ``signoff sim signoff/biaxo.toml rx_clk
+--corner tt -j 1 --at temp=25 --at vdd=1.2``, the same with ``--corner slow
+--at temp=125 --at vdd=1.14``, and ``--corner fast -j 1``, with the final
+rx_slicer_data and rx_slicer. The clock enters through 100 ohm with 40 ps
+edges. Each code pin is driven by the kit's buf_1 into 10 fF from a supply
+of its own. cks clocks the even data slicer (rx_slicer_data) and the error
+sampler (rx_slicer), and cksb the odd data slicer (rx_slicer_data), each
 with its trim and threshold codes at mid-scale and its inputs 4 mV apart at
-the pad's mean level (vdd - 0.15 V) through 25 ohm. Each clock also carries 18
-fF: 5 fF for the duty detector, whose cell is built separately, the 3 fF
-rx_des clock buffer and 10 fF of wire. The slicers have their own supply, so
-the current is that of rx_clk alone.
+the pad's mean level (vdd - 0.15 V) through 25 ohm. Each clock also carries
+18 fF: 5 fF for the duty detector, whose cell is built separately, the 3 fF
+rx_des clock buffer and 10 fF of wire. The slicers have their own supply,
+so the current is that of rx_clk alone.
 
 Each run measures three settled periods with a 5 ps time step. The
 insertion delay (ck_in rising to cks rising, both at mid-supply), the edges
@@ -114,7 +134,7 @@ phase of cks and cksb at mid-supply over the corrected codes for 42, 50 and
 ck_in rising, at the corrected code for 42 or 58 % input against the one for
 50 %, and of the cks and cksb edges the one with the larger move is given
 with its sign. The LSB is the mean step from code 0 to code 63, and the
-middle step is the one from code 31 to code 32.
+carry step is defined in Section 3.
 
 The figures were taken with the estimated wire loads of the cells. The
 following table gives the results against the budgets of the architecture,
@@ -123,56 +143,60 @@ insertion-delay budget of 0.15 UI either side of typical is held as a window
 of +-75 ps about 276.4 ps, the typical value of the first cell at code 32,
 that is 201.4 to 351.4 ps.
 
-=============================  ======  ======  ======  ==============  ==================
-Figure                         tt      slow    fast    Budget          Row
-=============================  ======  ======  ======  ==============  ==================
-Insertion delay, code 32 (ps)  282.7   352.0   228.4   201.4 to 351.4  rx_clk_insertion
-Insertion delay, 50 % input    285.6   356.3   231.6   201.4 to 351.4  rx_clk_insertion50
+=============================  ===========  ===========  ===========  ==============  =====================
+Figure                         tt           slow         fast         Budget          Row
+=============================  ===========  ===========  ===========  ==============  =====================
+Insertion delay, code 32 (ps)  282.1        351.0        227.7        201.4 to 351.4  rx_clk_insertion
+Insertion delay, 50 % input    287.2        356.6        232.1        201.4 to 351.4  rx_clk_insertion50
 at its code (ps)
-Shortest phase (ps)            492.2   486.7   492.5   >= 480          rx_clk_phase
-Edge shift, 42 % input (ps)    -34.2   -34.3   -34.5   -40 to 40       rx_clk_shift42
-Edge shift, 58 % input (ps)    32.3    30.4    31.6    -40 to 40       rx_clk_shift58
-Duty at code 0 (%)             38.26   37.57   39.36   <= 40           rx_clk_duty_low
-Duty at code 63 (%)            63.13   64.06   61.42   >= 60           rx_clk_duty_high
-Duty at code 63, 42 % input    55.04   54.49   53.41   >= 52           rx_clk_reach42
+Shortest phase (ps)            494.4        488.7        497.4        >= 480          rx_clk_phase
+Edge shift, 42 % input (ps)    -35.1        -37.6        -34.7        -40 to 40       rx_clk_shift42
+Edge shift, 58 % input (ps)    33.4         31.9         31.9         -40 to 40       rx_clk_shift58
+Duty at code 0 (%)             38.18        37.44        39.38        <= 40           rx_clk_duty_low
+Duty at code 63 (%)            63.11        63.94        61.51        >= 60           rx_clk_duty_high
+Duty at code 63, 42 % input    55.02        54.35        53.50        >= 52           rx_clk_reach42
 (%)
-Duty at code 0, 58 % input     46.36   46.30   47.38   <= 48           rx_clk_reach58
+Duty at code 0, 58 % input     46.29        46.21        47.40        <= 48           rx_clk_reach58
 (%)
-Mean LSB (%)                   0.395   0.421   0.350   <= 0.5          rx_clk_duty_lsb
-Duty, 42 % input (%)           49.91   49.91   50.14   48 to 52
-Duty, 50 % input (%)           50.19   49.93   49.90   48 to 52
-Duty, 58 % input (%)           49.98   49.98   49.92   48 to 52
-Code for 42 % input            49      50      53
-Code for 50 % input            29      28      29
-Code for 58 % input            9       9       7
-Step from code 31 to 32 (%)    0.244   0.233   0.253
-cks rise, 20-80 % (ps)         63.2    87.4    46.5
-cks fall, 80-20 % (ps)         72.5    101.7   57.1
-cksb rise, 20-80 % (ps)        56.4    78.1    41.1
-cksb fall, 80-20 % (ps)        88.4    124.6   68.8
-cks low phase (ps)             498.3   497.4   495.3
-cksb low phase (ps)            492.2   486.7   492.5
-Supply current (uA)            991.6   916.7   1075.5
-=============================  ======  ======  ======  ==============  ==================
+Mean LSB (%)                   0.396        0.421        0.351        <= 0.5          rx_clk_duty_lsb
+Carry step, 31 to 32 (mean     0.994        0.992        0.973        0.5 to 1.5      rx_clk_duty_carry_max,
+steps)                                                                                rx_clk_duty_carry_min
+Duty rises over codes 0, 31,   1            1            1            1               rx_clk_duty_rising
+32 and 63
+Duty after correction, 42 to   49.87 to     50.04 to     49.83 to     48 to 52
+58 % input (%)                 50.19        50.15        49.88
+Code for 42 % input            49           51           52
+Code for 50 % input            29           29           29
+Code for 58 % input            10           10           7
+Step from code 31 to 32 (%)    0.393        0.417        0.342
+cks rise, 20-80 % (ps)         61.9         85.6         45.6
+cks fall, 80-20 % (ps)         72.6         101.9        57.1
+cksb rise, 20-80 % (ps)        56.7         78.5         41.2
+cksb fall, 80-20 % (ps)        78.9         110.9        61.6
+cks low phase (ps)             499.1        494.4        498.1
+cksb low phase (ps)            504.4        504.7        500.4
+Supply current (uA)            992.1        917.2        1075.9
+=============================  ===========  ===========  ===========  ==============  =====================
 
-On the final slicers the insertion delay at slow misses both window rows,
-by 0.6 ps at code 32 and by 4.9 ps at the corrected code for 50 % input
-(note rx_clk-insertion-final-slicer). Every other budget is met at every
-corner. Each slicer clock pin now takes 61.8 fF (rx_slicer_data) or 61.3 fF
-(rx_slicer) of charge on an edge at tt, against 36.4 fF for the earlier
-rx_slicer, so the edges at the pins are 15 to 20 ps slower at slow. At the
-corrected code for 50 % input the delay spreads 124.8 ps from slow to fast,
-against the 120 ps of the clock path budget (121.1 ps on the earlier
-slicer). The least room elsewhere is in the phase of cksb at slow (6.7 ps)
-and the duty at code 0 with 58 % input at fast (0.62 %).
+The insertion delay at the corrected code for 50 % input misses its window
+at slow by 5.2 ps (notes rx_clk-insertion-final-slicer and
+rx_clk-carry-step), and the delay at code 32 meets it there by 0.4 ps.
+Every other budget is met at every corner. Each slicer clock pin takes
+61.8 fF (rx_slicer_data) or 61.3 fF (rx_slicer) of charge on an edge at tt,
+so the edges at the pins are slow at slow. At the corrected code for 50 %
+input the delay spreads 124.4 ps from slow to fast, against the 120 ps of
+the clock path budget. The least room elsewhere is in the edge shift for
+42 % input at slow (2.4 ps) and the duty at code 0 with 58 % input at fast
+(0.60 %). cksb falls more slowly than it rises, by 32 ps at slow, because
+its pull-down is driven by the set node itself (note rx_clk-cksb-fall).
 
-Each call also runs the row at 1.14 V and 125 C (rx_clk_duty_low_hot) for
-the same length. Under /usr/bin/time the tt and fast runs took 1049 CPU
-seconds together and the slow run 529 (two runs each), about 260 s a run,
-against 235 to 242 s on the earlier slicer, with other simulations loading
-the machine beyond its cores.
+The fast call also runs the row at 1.14 V and 125 C (rx_clk_duty_low_hot)
+for the same length, and the other calls were held to their own corner by
+``--at``. The tt and slow runs took 255 and 233 CPU seconds and the two
+fast runs 549.
 
-At ff, 1.14 V, 125 C the duty at code 0 is 40.48 % against 40 % (row
-rx_clk_duty_low_hot, printed by the fast run on the final slicers; 40.67 %
-on the earlier slicer), where the first cell gave 41.3 %. At that crossing code 0 with 58 % input gives 48.74 %, above the 48 %
-that the reach row holds at the three corners.
+At ff, 1.14 V, 125 C the duty at code 0 is 40.62 % against 40 % (row
+rx_clk_duty_low_hot, printed by the fast run), where the first cell gave
+41.3 %. At that crossing code 0 with 58 % input gives 48.70 %, above the
+48 % that the reach row holds at the three corners, and the carry step is
+0.998 mean steps.
