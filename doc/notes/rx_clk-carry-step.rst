@@ -9,10 +9,10 @@ The testbench drove the duty code pins from ideal sources and printed only
 the mean step and the step from code 31 to code 32. That step was 0.62,
 0.55 and 0.72 of a mean step at tt, slow and fast. The placed logic drives
 each code pin through the kit's buf_1 into the flow's 10 fF, and with the
-pins driven that way the step fell to 0.19 of a mean step at tt, and at slow
-code 32 gave 0.06 % less than code 31, so the law no longer rose
-(``signoff sim signoff/biaxo.toml rx_clk --corner tt`` and ``--corner slow``
-at commit 6a04db1, schematic).
+pins driven that way the step fell to 0.19 of a mean step at tt and 0.46
+at fast, and at slow code 32 gave 0.06 % less than code 31, so the law no
+longer rose (``signoff sim signoff/biaxo.toml rx_clk`` at each corner on the
+cell of commit 6a04db1, schematic).
 
 The cause is the gates of the transmission gates that switch the capacitor
 units. Every ramp edge couples into them through the channels of the units

@@ -15,8 +15,8 @@ cksb stayed high that much longer than half a period.
 
 The attempts below were simulated at slow on the testbench's circuit, with
 the code pins on the kit's buf_1, cut down to single runs outside sign-off.
-Code 28 is the corrected code for 50 % input there. A phase of 500 ps on
-both sides means that cksb falls exactly as cks rises.
+Code 28 is within one step of the corrected code for 50 % input there. A
+phase of 500 ps on both sides means that cksb falls as cks rises.
 
 =============================================  =========  =========  =========  ===============
 Change to the cksb drivers                     cksb fall  Insertion  Insertion  cksb low / high
