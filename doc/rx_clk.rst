@@ -200,3 +200,10 @@ rx_clk_duty_low_hot, printed by the fast run), where the first cell gave
 41.3 %. At that crossing code 0 with 58 % input gives 48.70 %, above the
 48 % that the reach row holds at the three corners, and the carry step is
 0.998 mean steps.
+
+The sampling edge at the corrected code for 50 % input is 1.4, 1.9 and
+0.6 ps later at tt, slow and fast than on the cell of commit 6a04db1 with
+the same testbench. The model bench at fast on this cell (``signoff sim
+signoff/biaxo.toml model --corner fast -j 1`` at commit c664a3d, schematic)
+trains edge code 3 and duty code 29 and gives 18.1 dB of FEXT suppression,
+16.4 dB at the worst stop.
