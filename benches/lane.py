@@ -444,8 +444,10 @@ def evaluate(folder, wave, sent, codes, vdd, corner, cost, params, taps, duty_in
                                                   vdd / 2, PERIOD)
 
     # the model at the lane's own sampling phase, same pattern and codes
-    model_height = model_eye(t, wave, periodic, taps, codes, params, instants, sample_after)
+    model_height, model_centre = model_eye(t, wave, periodic, taps, codes, params, instants,
+                                           sample_after)
     figures["model_eye_height_mv"] = model_height * 1e3
+    figures["model_vref_minus_centre_mv"] = model_centre * 1e3
     figures["model_eye_error_pct"] = abs(model_height - height) / height * 100
 
     # cost: ngspice's counts compare between machines, the CPU time is a benchmark only
@@ -458,7 +460,7 @@ def evaluate(folder, wave, sent, codes, vdd, corner, cost, params, taps, duty_in
 
 
 def model_eye(t, wave, periodic, taps, codes, params, instants, sample_after):
-    """Model's eye height over the UIs that the lane compared, aligned bit for bit.
+    """Model's eye height and vref less its centre over the UIs that the lane compared.
 
     The victim's bit beside each tap bit is read from d at the driver pins
     half a UI after the taps switch, and placed in the PRBS7 sent.
@@ -476,8 +478,9 @@ def model_eye(t, wave, periodic, taps, codes, params, instants, sample_after):
     if not match.found:
         raise LaneError("d at the driver pins does not follow the PRBS7 sent")
     victim = periodic[match.offset: match.offset + len(inside)]
-    return model.eye_height_at(params, codes, victim, taps["a"][inside], taps["b"][inside],
-                               sample_after, first=history)
+    pattern = (params, codes, victim, taps["a"][inside], taps["b"][inside], sample_after)
+    return (model.eye_height_at(*pattern, first=history),
+            model.vref_minus_centre_at(*pattern, first=history))
 
 
 def plot_eye(folder, t, signal, instants, corner, duty_in=50.0):

@@ -3,6 +3,8 @@
 # logic.py  self-checking logic bench on the typical model
 # ==============================================================================
 import argparse
+import copy
+import json
 import os
 import resource
 import sys
@@ -20,6 +22,9 @@ from scipy.stats import binom  # noqa: E402
 from biaxo import harness, model  # noqa: E402
 
 PARAMS = ROOT / "tests" / "cases" / "model_tt.json"
+SAMPLER_LAWS = ROOT / "tests" / "cases" / "sampler_laws_slow.json"
+VREF_LAW_CASE = "vref_law_slow"
+VREF_BUDGET_MV = 3.0
 WORKERS = 2
 # decisions per code in the model scans, and the share taken as uncertain
 COARSE = 15
@@ -423,6 +428,58 @@ def check_duty_range(context, result):
 
 
 # ------------------------------------------------------------------------------
+# vref on the error sampler's measured law
+# ------------------------------------------------------------------------------
+def law_params(params, laws_path, folder):
+    """The typical set with the error sampler's threshold and trim laws of another corner."""
+    try:
+        measured = json.loads(Path(laws_path).read_text())
+        laws = {name: measured["laws"][name] for name in ("threshold", "trim_err")}
+        source = f"{measured['generated']} ({measured['corner']})"
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise BenchError(f"{laws_path}: no sampler laws ({error})") from None
+    mixed = copy.deepcopy(params)
+    mixed["receiver"]["laws"].update(laws)
+    mixed["generated"] += f"; the error sampler's laws {source}"
+    try:
+        model.validate(mixed)
+    except model.ParameterError as error:
+        raise BenchError(f"{laws_path}: {error}") from None
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / "params.json"
+    path.write_text(json.dumps(mixed, indent=1) + "\n")
+    return path
+
+
+def run_vref_law(params_path, folder, name=VREF_LAW_CASE, laws_path=SAMPLER_LAWS):
+    """Whole calibration on the typical model with the error sampler's laws of laws_path."""
+    try:
+        path = law_params(model.load_params(params_path), laws_path, folder / name)
+        return name, harness.run(path, folder / name, "calibration"), None
+    except (BenchError, harness.HarnessError) as error:
+        return name, None, str(error)
+
+
+def vref_from_centre_mv(params, result):
+    """vref less the eye centre at the even sampling instant for the result's codes."""
+    slice_ = model.slice_of(params)
+    codes = {name: int(result["codes"][name]) for name in model.CODE_NAMES}
+    even = slice_.sampling_phase_s(codes, result["options"]["duty_in_pct"])
+    streams = model.data_streams(2047 + model.POST)
+    return model.vref_minus_centre_v(slice_, codes, streams, even) * 1e3
+
+
+def check_vref_law(context, params, result):
+    misses = passed(result["status"], context["registers"], ["VREF"])
+    offset = vref_from_centre_mv(params, result)
+    if abs(offset) > VREF_BUDGET_MV:
+        levels = result["registers"].get("LEVELS", 0)
+        misses.append(f"vref {offset:+.1f} mV from the eye centre at code {result['codes']['vref']}, "
+                      f"mean levels at threshold codes {levels & 0x7f} and {(levels >> 8) & 0x7f}")
+    return misses
+
+
+# ------------------------------------------------------------------------------
 # Runs
 # ------------------------------------------------------------------------------
 def run_case(params_path, folder, name, case, options):
@@ -443,9 +500,12 @@ def run_all(params_path, folder):
     with ProcessPoolExecutor(max_workers=WORKERS) as pool:
         jobs = [pool.submit(run_case, params_path, folder, name, case, options)
                 for name, case, options, _ in table]
+        law_job = pool.submit(run_vref_law, params_path, folder)
         for job in jobs:
             name, result, error = job.result()
             results[name] = (result, error)
+        law_name, law_result, law_error = law_job.result()
+        results[law_name] = (law_result, law_error)
 
     misses = {}
     for name, _, _, check in table:
@@ -456,6 +516,12 @@ def run_all(params_path, folder):
         found = check(context, result)
         if found:
             misses[name] = found
+    if law_result is None:
+        misses[law_name] = [law_error]
+    else:
+        found = check_vref_law(context, model.load_params(folder / law_name / "params.json"), law_result)
+        if found:
+            misses[law_name] = found
     return table, results, misses
 
 
@@ -473,7 +539,7 @@ def main():
     if reset is None:
         raise BenchError(f"the reset run failed, so no output was checked: {error}")
 
-    for name, _, _, _ in table:
+    for name in results:
         for miss in misses.get(name, []):
             print(f"miss: {name}: {miss}")
     params = model.load_params(args.params)
@@ -481,9 +547,13 @@ def main():
         result = results[name][0]
         if "duty_in_pct" in options and result is not None:
             print(f"duty: {duty_line(params, result)}  ({name})")
+    law_result = results[VREF_LAW_CASE][0]
+    if law_result is not None:
+        laws = model.load_params(folder / VREF_LAW_CASE / "params.json")
+        print(f"{VREF_LAW_CASE}_mv = {vref_from_centre_mv(laws, law_result):.3f}")
     print(f"failed: {' '.join(misses) if misses else 'none'}")
     print(f"failures = {len(misses)}")
-    print(f"cases = {len(table)}")
+    print(f"cases = {len(results)}")
     print(f"unknown_outputs = {len(reset['unknown_outputs'])}")
     bringup = results["bringup"][0]
     if bringup is not None and bringup.get("training"):

@@ -35,16 +35,19 @@ SHAPE_STOP_PS = 600.0
 TAP_OF_MUX = {"dd": "post", "a": "a0", "ad": "a1", "b": "b0", "bd": "b1"}
 PAD_BELOW_VDD = 0.15
 TRIM_CODES = (0, 8, 16, 24, 31, 32, 40, 48, 56, 63)
+# code laws: zero, either side of each major carry and full scale
+TAP_LAW_CODES = (0, 31, 32, 63)
 
 
 def deck(title, header, netlist, body, control):
-    return "\n".join([title, f".include {header}", f".include {netlist}", *body,
+    return "\n".join([title, f".include {header}", f".include {netlist}",
+                      f".include {spice.pdk_root() / spice.STDCELLS}", *body,
                       ".control", "set num_threads=1", *control,
                       "rusage totiter traniter tranpoints", ".endc", ".end", ""])
 
 
 def supplies(vdd):
-    return ["* supplies", f"vdrv vdd 0 {vdd}", f"vbench vdd_b 0 {vdd}"]
+    return ["* supplies", f"vdrv vdd 0 {vdd}", f"vbench vdd_b 0 {vdd}", f"vlogic vdd_l 0 {vdd}"]
 
 
 def bench_inverter():
@@ -134,23 +137,25 @@ def driver_deck(edge, trim, vdd):
 
 
 def tail_deck(vdd):
-    """Operating points: replica drop at every trim code, replica resistance, tap units.
+    """Operating points: replica drop at the trim codes, replica resistance, tap laws.
 
     d is held at 1, so the main tail flows into the replica. The taps sit
     at code 63 with their data at 0, which puts none of their current on
-    the pad, and each tap's data is then raised alone.
+    the pad, and each tap's data is then raised alone. Every code pin is
+    driven as the logic drives it.
     """
     high, low = vdd, vdd - CML_SWING
     body = supplies(vdd)
     body += ["* bias from the bench reference", "iiref vdd_b iref 100u", "riref vdd_b iref 1meg"]
-    trim = [f"ttrim{k}" for k in range(6)]
-    body += [f"v{node} {node} 0 dc {vdd if (32 >> k) & 1 else 0}" for k, node in enumerate(trim)]
+    trim, lines = spice.logic_pins("ttrim", 32, 6, vdd)
+    body += lines
     body.append(f"xbias iref {' '.join(trim)} vbn vbc vdd 0 tx_bias")
-    pins = []
-    for prefix in ("post", "ca0_", "ca1_", "cb0_", "cb1_"):
-        nodes, tied = spice.code_pins(prefix, 63, 6)
+    pins, tap_pins = [], {}
+    for prefix, tap in zip(("post", "ca0_", "ca1_", "cb0_", "cb1_"), TAP_OF_MUX.values()):
+        nodes, lines = spice.logic_pins(prefix, 63, 6, vdd)
         pins += nodes
-        body += tied
+        tap_pins[tap] = nodes
+        body += lines
     inputs = []
     for name in ("d",) + tuple(TAP_OF_MUX):
         level = 1 if name == "d" else 0
@@ -163,9 +168,9 @@ def tail_deck(vdd):
 
     control = []
     for code in TRIM_CODES:
-        control += [f"alter v{node} dc = {vdd if (code >> k) & 1 else 0}" for k, node in enumerate(trim)]
+        control += spice.alter_code(trim, code, vdd)
         control += ["op", "let drop = v(vdd) - v(rep)", f'echo "tail {code} $&drop"']
-    control += [f"alter v{node} dc = {vdd if (32 >> k) & 1 else 0}" for k, node in enumerate(trim)]
+    control += spice.alter_code(trim, 32, vdd)
     control += ["op", "let drop = v(vdd) - v(rep)", "let pad = i(vpad)", 'echo "replica 0 $&drop"',
                 'echo "tap 0 $&pad"', "alter irep dc = 1m", "op", "let drop = v(vdd) - v(rep)",
                 'echo "replica 1 $&drop"', "alter irep dc = 0"]
@@ -173,6 +178,16 @@ def tail_deck(vdd):
         control += [f"alter v{name}p dc = {high:.4f}", f"alter v{name}n dc = {low:.4f}", "op",
                     "let pad = i(vpad)", f'echo "tap {number} $&pad"',
                     f"alter v{name}p dc = {low:.4f}", f"alter v{name}n dc = {high:.4f}"]
+
+    # tap laws: pad current with the tap's data low and high at each code
+    for number, (name, tap) in enumerate(TAP_OF_MUX.items(), 1):
+        for code in TAP_LAW_CODES:
+            control += spice.alter_code(tap_pins[tap], code, vdd)
+            control += ["op", "let pad = i(vpad)", f'echo "taplaw {number} {code} 0 $&pad"',
+                        f"alter v{name}p dc = {high:.4f}", f"alter v{name}n dc = {low:.4f}", "op",
+                        "let pad = i(vpad)", f'echo "taplaw {number} {code} 1 $&pad"',
+                        f"alter v{name}p dc = {low:.4f}", f"alter v{name}n dc = {high:.4f}"]
+        control += spice.alter_code(tap_pins[tap], 63, vdd)
     return body, control
 
 
@@ -191,19 +206,40 @@ def tail_figures(run):
         raise spice.SpiceError(f"tail deck: replica {ohm:.2f} ohm, tap units {units}")
     # the trim is binary weighted and nearly linear, so the codes between are interpolated
     drop = np.interp(np.arange(64), TRIM_CODES, [row[1] * 1e3 for row in drops])
-    return {"drop_mv": drop, "replica_ohm": ohm, "tap_unit_ua": units}
+    return {"drop_mv": drop, "replica_ohm": ohm, "tap_unit_ua": units,
+            "tap_law_ua": tap_laws(run)}
+
+
+def tap_laws(run):
+    """Each tap's sink current with its data high less that with it low, at each law code."""
+    rows = spice.echoed(run.log, "taplaw")
+    found = {}
+    for number, code, data, current in rows:
+        key = (int(number), int(code), int(data))
+        if key in found:
+            raise spice.SpiceError(f"tail deck: tap law row {key} given twice")
+        found[key] = current
+    laws = {}
+    for number, tap in enumerate(TAP_OF_MUX.values(), 1):
+        missing = [(code, data) for code in TAP_LAW_CODES for data in (0, 1)
+                   if (number, code, data) not in found]
+        if missing:
+            raise spice.SpiceError(f"tail deck: tap {tap} has no law point at {missing}")
+        # i(vpad) falls as the driver sinks more from the pad
+        laws[tap] = [[code, (found[(number, code, 0)] - found[(number, code, 1)]) * 1e6]
+                     for code in TAP_LAW_CODES]
+    return laws
 
 
 def front_deck(vdd):
     """Operating points of rx_front at every vref code, the pad at the far pad's mean."""
-    codes = [f"vc{k}" for k in range(5)]
-    body = supplies(vdd)
-    body += [f"v{node} {node} 0 dc 0" for node in codes]
+    codes, lines = spice.logic_pins("vc", 0, 5, vdd)
+    body = supplies(vdd) + lines
     body += [f"xfront pad vref {' '.join(codes)} cal vdd 0 rx_front", "rcal cal 0 1",
              f"vpad pad 0 dc {vdd - 0.111:.4f}"]
     control = []
     for code in range(32):
-        control += [f"alter v{node} dc = {vdd if (code >> k) & 1 else 0}" for k, node in enumerate(codes)]
+        control += spice.alter_code(codes, code, vdd)
         control += ["op", "let below = v(vdd) - v(vref)", "let term = (v(vdd) - v(pad)) / i(vpad)",
                     f'echo "vref {code} $&below $&term"']
     return body, control
@@ -226,30 +262,69 @@ SLICER_CYCLES = 24
 SLICER_START = 1e-9
 # The data samplers are rx_slicer_data, and the error sampler, with its
 # threshold DAC, is rx_slicer. A threshold code of None marks a data slicer.
-# name: trim code, threshold code, input ramp from, to (V)
-RAMPS = {"mid": (32, None, -8e-3, 8e-3), "trim0": (0, None, -60e-3, -10e-3),
-         "trim63": (63, None, 10e-3, 60e-3),
-         "err_mid": (32, 64, -8e-3, 8e-3), "err_trim0": (0, 64, -60e-3, -10e-3),
-         "err_trim63": (63, 64, 10e-3, 60e-3), "thr127": (32, 127, 150e-3, 370e-3)}
+TRIM_LAW_CODES = (0, 31, 32, 63)
+THRESHOLD_LAW_CODES = (0, 31, 32, 63, 64, 65, 95, 96, 127)
+# The first pass places each threshold code within a wide window about a
+# 4.2 mV step. Codes below 64 sit higher, as a DAC that steps back at its
+# MSB carry puts them.
+THRESHOLD_GUESS_MV = 4.2
+THRESHOLD_BELOW_MSB_MV = 20.0
+THRESHOLD_WINDOW_MV = 90.0
+
+
+def threshold_window(code):
+    centre = (code - 64) * THRESHOLD_GUESS_MV + (THRESHOLD_BELOW_MSB_MV if code < 64 else 0.0)
+    return (centre - THRESHOLD_WINDOW_MV) * 1e-3, (centre + THRESHOLD_WINDOW_MV) * 1e-3
+
+
+def law_ramps():
+    """name: trim code, threshold code, input ramp from, to (V), for every law point."""
+    ramps = {"mid": (32, None, -8e-3, 8e-3), "trim0": (0, None, -60e-3, -10e-3),
+             "trim31": (31, None, -20e-3, 15e-3), "trim63": (63, None, 10e-3, 60e-3),
+             "err_trim0": (0, 64, -60e-3, -10e-3), "err_trim31": (31, 64, -20e-3, 15e-3),
+             "err_mid": (32, 64, -8e-3, 8e-3), "err_trim63": (63, 64, 10e-3, 60e-3)}
+    for code in THRESHOLD_LAW_CODES:
+        if code != 64:
+            ramps[f"thr{code}"] = (32, code, *threshold_window(code))
+    return ramps
+
+
+RAMPS = law_ramps()
 # Input steps sweep past the clock edge. A step from -3a to +a is seen only
 # when a quarter or less of the slicer's weighting lies before it, and one
 # from -a to +3a when three quarters or less do.
 APERTURES = {"quarter": (-15e-3, 5e-3), "three_quarters": (-5e-3, 15e-3)}
 STEP_SWEEP_PS = (-30.0, 5.0)
+# The second pass ramps this far past the first pass's resolution either
+# side, which also covers the move that the logic's buffers give the threshold.
+FINE_MARGIN_V = 4e-3
 
 
 def slicer_edge(cycle):
     return SLICER_START + cycle * model.PERIOD
 
 
-def slicer_pins(name, trim, threshold=None, inputs=None, supply="vdd"):
-    """A data slicer (rx_slicer_data) without a threshold code, else the error sampler."""
+def slicer_pins(name, trim, threshold=None, inputs=None, supply="vdd", vdd=None):
+    """A data slicer (rx_slicer_data) without a threshold code, else the error sampler.
+
+    With vdd given, the code pins are driven as the logic drives them,
+    otherwise tied to the bench rails.
+    """
     inputs = inputs or f"{name}_ip {name}_in {name}_ck"
-    trims = " ".join("vdd_b" if (trim >> k) & 1 else "0" for k in range(6))
+    lines = []
+
+    def pins(prefix, code, width):
+        if vdd is None:
+            return " ".join("vdd_b" if (code >> k) & 1 else "0" for k in range(width))
+        nodes, driven = spice.logic_pins(f"{name}_{prefix}", code, width, vdd)
+        lines.extend(driven)
+        return " ".join(nodes)
+
+    trims = pins("tr", trim, 6)
     if threshold is None:
-        return f"x{name} {inputs} {trims} q{name} qb{name} {supply} 0 rx_slicer_data"
-    thresholds = " ".join("vdd_b" if (threshold >> k) & 1 else "0" for k in range(7))
-    return f"x{name} {inputs} {trims} {thresholds} q{name} qb{name} {supply} 0 rx_slicer"
+        return [f"x{name} {inputs} {trims} q{name} qb{name} {supply} 0 rx_slicer_data", *lines]
+    thresholds = pins("th", threshold, 7)
+    return [f"x{name} {inputs} {trims} {thresholds} q{name} qb{name} {supply} 0 rx_slicer", *lines]
 
 
 def slicer_input(name, points, common):
@@ -260,17 +335,22 @@ def slicer_input(name, points, common):
             f"r{name}p {name}_sp {name}_ip 25", f"r{name}n {name}_sn {name}_in 25"]
 
 
-def slicer_deck(vdd):
-    """Threshold ramps at end codes, and input steps swept past the clock edge."""
+def ramp_deck(vdd, ramps, apertures, output, driven):
+    """Threshold ramps, and input steps swept past the clock edge, on one clock.
+
+    With driven set, the ramped samplers' code pins are driven as the
+    logic drives them, otherwise tied to the bench rails.
+    """
     common = vdd - PAD_BELOW_VDD
     stop = slicer_edge(SLICER_CYCLES)
     body = supplies(vdd)
     body.append(f"vck ck_src 0 pulse(0 {vdd} {SLICER_START - 20e-12:.6g} 40p 40p 460p 1n)")
-    for name, (trim, threshold, low, high) in RAMPS.items():
+    for name, (trim, threshold, low, high) in ramps.items():
         body += slicer_input(name, [(0.0, low), (SLICER_START, low), (stop, high)], common)
-        body += [f"r{name}ck ck_src {name}_ck 100", slicer_pins(name, trim, threshold),
+        body += [f"r{name}ck ck_src {name}_ck 100",
+                 *slicer_pins(name, trim, threshold, vdd=vdd if driven else None),
                  f"cq{name} q{name} 0 15f"]
-    for name, (before, after) in APERTURES.items():
+    for name, (before, after) in apertures.items():
         points = [(0.0, before)]
         for cycle in range(SLICER_CYCLES):
             edge = slicer_edge(cycle)
@@ -278,11 +358,37 @@ def slicer_deck(vdd):
             points += [(step - 5e-12, before), (step + 5e-12, after),
                        (edge + 600e-12, after), (edge + 620e-12, before)]
         body += slicer_input(name, points, common)
-        body += [f"r{name}ck ck_src {name}_ck 100", slicer_pins(name, 32),
+        body += [f"r{name}ck ck_src {name}_ck 100", *slicer_pins(name, 32),
                  f"cq{name} q{name} 0 15f"]
-    vectors = ["v(mid_ck)"] + [f"v(q{name})" for name in list(RAMPS) + list(APERTURES)]
-    control = [f"tran 2p {stop * 1e9:.4f}n 0 10p", f"wrdata slicer.txt {' '.join(vectors)}"]
+    first = next(iter(ramps))
+    vectors = [f"v({first}_ck)"] + [f"v(q{name})" for name in list(ramps) + list(apertures)]
+    control = [f"tran 2p {stop * 1e9:.4f}n 0 10p", f"wrdata {output} {' '.join(vectors)}"]
     return body, control, vectors
+
+
+def slicer_deck(vdd):
+    """First pass: every law point in a wide window, and the aperture sweeps.
+
+    The logic's buffers on some 200 code pins would cost four times the
+    slicers' own CPU time, so this pass, which only places the second
+    pass's windows, ties the pins to the rails.
+    """
+    return ramp_deck(vdd, RAMPS, APERTURES, "slicer.txt", driven=False)
+
+
+def fine_ramps(coarse):
+    """Second pass: each law point ramped across the first pass's resolution about its result."""
+    ramps = {}
+    for name, (trim, threshold, low, high) in RAMPS.items():
+        if name not in coarse:
+            raise spice.SpiceError(f"slicer first pass gave no threshold for {name}")
+        half = (high - low) / SLICER_CYCLES + FINE_MARGIN_V
+        ramps[name] = (trim, threshold, coarse[name] - half, coarse[name] + half)
+    return ramps
+
+
+def law_deck(vdd, coarse):
+    return ramp_deck(vdd, fine_ramps(coarse), {}, "law.txt", driven=True)
 
 
 def switch_point(bits, values, name):
@@ -301,14 +407,16 @@ def switch_point(bits, values, name):
     return float((values[ones[0]] + values[zeros[-1]]) / 2)
 
 
-def slicer_figures(folder, vdd):
-    vectors = ["v(mid_ck)"] + [f"v(q{name})" for name in list(RAMPS) + list(APERTURES)]
-    wave = read_wrdata(folder / "slicer.txt", ["time"] + vectors)
+def ramp_switches(folder, output, ramps, apertures, vdd):
+    """Input at which each ramped sampler switches (V), and each swept step's switch instant (s)."""
+    first = next(iter(ramps))
+    vectors = [f"v({first}_ck)"] + [f"v(q{name})" for name in list(ramps) + list(apertures)]
+    wave = read_wrdata(folder / output, ["time"] + vectors)
     t = wave["time"]
-    clock = crossings(t, wave["v(mid_ck)"], vdd / 2, "rise")
+    clock = crossings(t, wave[f"v({first}_ck)"], vdd / 2, "rise")
     clock = clock[clock > SLICER_START - UI][:SLICER_CYCLES]
     if len(clock) != SLICER_CYCLES:
-        raise spice.SpiceError(f"slicer deck: {len(clock)} clock edges, {SLICER_CYCLES} expected")
+        raise spice.SpiceError(f"{output}: {len(clock)} clock edges, {SLICER_CYCLES} expected")
 
     def decisions(name):
         held = sample(t, wave[f"v(q{name})"], clock + 900e-12)
@@ -318,20 +426,46 @@ def slicer_figures(folder, vdd):
         return bits
 
     thresholds = {}
-    for name, (trim, threshold, low, high) in RAMPS.items():
+    for name, (trim, threshold, low, high) in ramps.items():
         inputs = low + (high - low) * (clock - SLICER_START) / (slicer_edge(SLICER_CYCLES) - SLICER_START)
         thresholds[name] = switch_point(decisions(name), inputs, name)
 
     # a step later than the sampling instant is not seen, so decisions go from 1 to 0
     steps = (STEP_SWEEP_PS[0] + np.arange(SLICER_CYCLES) * STEP_SWEEP_PS[1]) * 1e-12
-    instants = {name: switch_point(1 - decisions(name), steps, name) for name in APERTURES}
+    instants = {name: switch_point(1 - decisions(name), steps, name) for name in apertures}
+    return thresholds, instants
+
+
+def slicer_figures(folder, vdd, fine=None):
+    """Sampler figures of the first pass, the law points from the second where it is given.
+
+    fine is the second pass's threshold of every law point (V).
+    """
+    coarse, instants = ramp_switches(folder, "slicer.txt", RAMPS, APERTURES, vdd)
+    thresholds = coarse if fine is None else fine
+    missing = [name for name in RAMPS if name not in thresholds]
+    if missing:
+        raise spice.SpiceError(f"no threshold for {', '.join(missing)}")
+
+    def law(names):
+        return [[code, thresholds[name] * 1e3] for code, name in names]
+
+    data = law((code, "mid" if code == 32 else f"trim{code}") for code in TRIM_LAW_CODES)
+    error = law((code, "err_mid" if code == 32 else f"err_trim{code}") for code in TRIM_LAW_CODES)
+    threshold = law((code, "err_mid" if code == 64 else f"thr{code}") for code in THRESHOLD_LAW_CODES)
     return {"slicer_offset_mv": thresholds["mid"] * 1e3,
-            "trim_step_mv": (thresholds["trim63"] - thresholds["trim0"]) / 63 * 1e3,
+            "trim_step_mv": mean_step(data), "err_trim_step_mv": mean_step(error),
+            "threshold_step_mv": mean_step(threshold),
             "trim_low_mv": thresholds["trim0"] * 1e3, "trim_high_mv": thresholds["trim63"] * 1e3,
-            "err_trim_step_mv": (thresholds["err_trim63"] - thresholds["err_trim0"]) / 63 * 1e3,
-            "threshold_step_mv": (thresholds["thr127"] - thresholds["err_mid"]) / 63 * 1e3,
+            "laws": {"trim_data": data, "trim_err": error, "threshold": threshold},
             "aperture_delay_ps": (instants["quarter"] + instants["three_quarters"]) / 2 * 1e12,
-            "aperture_width_ps": (instants["three_quarters"] - instants["quarter"]) * 1e12}
+            "aperture_width_ps": (instants["three_quarters"] - instants["quarter"]) * 1e12,
+            "coarse": coarse}
+
+
+def mean_step(law):
+    """Mean step of a law over its whole code range."""
+    return (law[-1][1] - law[0][1]) / (law[-1][0] - law[0][0])
 
 
 # The final slicer's drain moves by up to 0.7 V between levels 50 mV apart,
@@ -352,7 +486,7 @@ def noise_deck(vdd):
         f"vck n_ck 0 dc {NOISE_CLOCK_V[0]}",
         f"vip n_sp 0 dc {common:.4f} ac 1", f"vin n_sn 0 dc {common:.4f}",
         "rip n_sp n_ip 25", "rin n_sn n_in 25",
-        slicer_pins("n", 32), "cqn qn 0 15f",
+        *slicer_pins("n", 32), "cqn qn 0 15f",
         # a symmetric first guess keeps Newton off a latched state
         f".nodeset v(xn.op)={vdd:.3f} v(xn.on)={vdd:.3f}"]
     control = []
@@ -396,7 +530,7 @@ def noise_figures(folder, run, aperture_ps, vdd):
 # RX clock path
 # ------------------------------------------------------------------------------
 # input duty (%), duty code; three cycles each, the third one measured
-CLOCK_SEGMENTS = ([(50, code) for code in (0, 16, 28, 32, 48, 63)]
+CLOCK_SEGMENTS = ([(50, code) for code in (0, 16, 28, 31, 32, 48, 63)]
                   + [(42, code) for code in (40, 52, 63)] + [(58, code) for code in (0, 8, 20)])
 CLOCK_START = 1e-9
 CLOCK_EDGE = 50e-12
@@ -420,7 +554,7 @@ def clock_load(vdd):
              f"vsln sl_sn 0 dc {common - CLOCK_SLICER_INPUT_V / 2:.4f}",
              "rslp sl_sp sl_ip 25", "rsln sl_sn sl_in 25"]
     for name, clock, threshold in (("even", "cks", None), ("err", "cks", 64), ("odd", "cksb", None)):
-        lines.append(slicer_pins(name, 32, threshold, f"sl_ip sl_in {clock}", "vdd_b"))
+        lines += slicer_pins(name, 32, threshold, f"sl_ip sl_in {clock}", "vdd_b")
     lines += ["* duty detector, deserialiser and wire on each clock",
               f"ccks cks 0 {CLOCK_OTHER_FF}f", f"ccksb cksb 0 {CLOCK_OTHER_FF}f"]
     return lines
@@ -444,8 +578,11 @@ def clock_deck(vdd):
     stop = CLOCK_START + 3 * len(CLOCK_SEGMENTS) * model.PERIOD
     body += [f"vfwd fwd_src 0 {pwl(points)}", "rfwd fwd_src ck_fwd 100",
              f"vrst rst 0 dc {vdd}"]
-    body += [f"vdu{bit} du{bit} 0 {pwl(codes[bit][1:] if len(codes[bit]) > 1 else codes[bit])}"
-             for bit in range(6)]
+    # duty code pins driven as the logic drives them
+    for bit in range(6):
+        body += [f"vdu{bit}_in du{bit}_in 0 {pwl(codes[bit][1:] if len(codes[bit]) > 1 else codes[bit])}",
+                 f"xdu{bit}_buf du{bit} du{bit}_in vdd_l 0 sg13g2_buf_1",
+                 f"cdu{bit}_load du{bit} 0 {spice.LOGIC_LOAD_FF}f"]
     body += [f"xclk ck_fwd rst {' '.join(f'du{bit}' for bit in range(6))} cks cksb ck500 ck250 "
              "vdd 0 rx_clk"]
     body += clock_load(vdd)
@@ -547,14 +684,16 @@ def measure(folder, header, netlist, vdd, corner, workers=1, command=None):
     decks = {f"driver{edge}": driver_deck(edge, 32, vdd)[:2] for edge in range(4)}
     decks["tail"] = tail_deck(vdd)
     decks["front"] = front_deck(vdd)
-    decks["slicer"] = slicer_deck(vdd)[:2]
     decks["noise"] = noise_deck(vdd)
     decks["clock"] = clock_deck(vdd)
     texts = {name: deck(f"* biaxo model block run {name} at {corner}", header, netlist, *parts)
              for name, parts in decks.items()}
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
+        samplers = pool.submit(sampler_passes, folder, header, netlist, vdd, corner)
         futures = {name: pool.submit(spice.run, folder, name, text) for name, text in texts.items()}
         runs = {name: future.result() for name, future in futures.items()}
+        fine, sampler_runs = samplers.result()
+    runs |= sampler_runs
 
     # driver
     steps = [driver_steps(folder, edge) for edge in range(4)]
@@ -563,7 +702,7 @@ def measure(folder, header, netlist, vdd, corner, workers=1, command=None):
     capacitance = -(admittance[1] / (2 * np.pi * 1e9) + admittance[3] / (2 * np.pi * 3e9)) / 2
     tail = tail_figures(runs["tail"])
     front = front_figures(runs["front"])
-    slicer = slicer_figures(folder, vdd)
+    slicer = slicer_figures(folder, vdd, fine)
     noise = noise_figures(folder, runs["noise"], slicer["aperture_width_ps"], vdd)
     clock = clock_figures(folder, vdd)
 
@@ -582,6 +721,8 @@ def measure(folder, header, netlist, vdd, corner, workers=1, command=None):
             "shape_start_ps": SHAPE_START_PS,
             "shape_step_ps": SHAPE_STEP_PS,
             "tap_unit_ua": tail["tap_unit_ua"],
+            "tap_law_ua": {tap: [[code, round(value, 4)] for code, value in law]
+                           for tap, law in tail["tap_law_ua"].items()},
             # the canceller taps are cells identical to the post tap, and their
             # bench sources reproduce the data mux's edge
             "edges": [{"main_rise": _rounded(step["main_rise"]),
@@ -608,7 +749,7 @@ def measure(folder, header, netlist, vdd, corner, workers=1, command=None):
             **{name: slicer[name] for name in ("slicer_offset_mv", "trim_step_mv",
                                                "err_trim_step_mv", "threshold_step_mv",
                                                "aperture_delay_ps", "aperture_width_ps",
-                                               "trim_low_mv", "trim_high_mv")},
+                                               "trim_low_mv", "trim_high_mv", "laws")},
             **noise,
             "duty_pct": clock["duty_pct"],
             "delay_ps": clock["delay_ps"],
@@ -624,6 +765,36 @@ def measure(folder, header, netlist, vdd, corner, workers=1, command=None):
         [slice_.vref_offset_v(code, 32) * 1e3 for code in range(32)], 3)
     (folder / "model_params.json").write_text(dump(params))
     return params
+
+
+def sampler_passes(folder, header, netlist, vdd, corner):
+    """Both passes of the sampler laws: the second pass's thresholds and the two runs."""
+    runs = {"slicer": spice.run(folder, "slicer", deck(f"* biaxo model block run slicer at {corner}",
+                                                       header, netlist, *slicer_deck(vdd)[:2]))}
+    coarse, _ = ramp_switches(folder, "slicer.txt", RAMPS, APERTURES, vdd)
+    runs["law"] = spice.run(folder, "law", deck(f"* biaxo model block run law at {corner}", header,
+                                                netlist, *law_deck(vdd, coarse)[:2]))
+    fine, _ = ramp_switches(folder, "law.txt", fine_ramps(coarse), {}, vdd)
+    return fine, runs
+
+
+def sampler_laws(folder, header, netlist, vdd, corner, command=None):
+    """The samplers' code laws alone, as a test case of the logic bench takes them."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    spice.spiceinit(folder)
+    fine, runs = sampler_passes(folder, Path(header).resolve(), Path(netlist).resolve(), vdd, corner)
+    figures = slicer_figures(folder, vdd, fine)
+    return {
+        "generated": (f"generated by {command or 'biaxo.blockruns.sampler_laws'} from block "
+                      f"simulations at {corner} on the schematic; do not edit"),
+        "corner": corner,
+        "vdd_v": vdd,
+        "laws": {name: [[code, round(value, 4)] for code, value in rows]
+                 for name, rows in figures["laws"].items()},
+        "runs": {name: {"cpu_s": round(run.cpu_s, 2), "iterations": run.iterations,
+                        "points": run.points} for name, run in runs.items()},
+    }
 
 
 def clock_skew_ps():
@@ -739,6 +910,8 @@ def nominal(corner="tt", vdd=1.2):
             "shape_start_ps": start,
             "shape_step_ps": step,
             "tap_unit_ua": {name: figures["tap_unit_ua"] for name in model.TAPS},
+            "tap_law_ua": {name: [[0, -63 * figures["tap_unit_ua"]], [63, 63 * figures["tap_unit_ua"]]]
+                           for name in model.TAPS},
             "edges": edges,
         },
         "tail": {
@@ -755,6 +928,10 @@ def nominal(corner="tt", vdd=1.2):
             "slicer_offset_mv": figures["slicer_offset_mv"],
             "trim_step_mv": figures["trim_step_mv"],
             "threshold_step_mv": figures["threshold_step_mv"],
+            "laws": {"threshold": [[code, (code - 64) * figures["threshold_step_mv"]]
+                                   for code in (0, 64, 127)],
+                     "trim_data": [[code, (code - 32) * figures["trim_step_mv"]] for code in (0, 32, 63)],
+                     "trim_err": [[code, (code - 32) * figures["trim_step_mv"]] for code in (0, 32, 63)]},
             "noise_mv_rms": figures["noise_mv_rms"],
             "aperture_delay_ps": figures["aperture_delay_ps"],
             "aperture_width_ps": figures["aperture_width_ps"],
@@ -785,6 +962,7 @@ def main(argv=None):
     parser.add_argument("--workers", type=int, default=1, help="ngspice runs at once")
     parser.add_argument("--nominal", action="store_true",
                         help="datasheet figures in place of block runs")
+    parser.add_argument("--laws", action="store_true", help="the samplers' code laws alone")
     args = parser.parse_args(argv)
 
     if args.nominal:
@@ -795,7 +973,8 @@ def main(argv=None):
 
     folder = args.folder or ROOT / "build" / "model" / args.corner
     folder.mkdir(parents=True, exist_ok=True)
-    command = f"python3 -m biaxo.blockruns --corner {args.corner} --out {args.out}"
+    command = (f"python3 -m biaxo.blockruns --corner {args.corner}{' --laws' if args.laws else ''} "
+               f"--out {args.out}")
     if "SIGNOFF_HEADER" in os.environ and "SIGNOFF_NETLIST" in os.environ:
         header, netlist = Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
         vdd = float(os.environ["SIGNOFF_VDD"])
@@ -804,7 +983,10 @@ def main(argv=None):
         header, netlist, vdd = kit_header(folder, args.corner)
         command += " (header from the kit's corner libraries, cells/*.spice)"
     try:
-        params = measure(folder, header, netlist, vdd, args.corner, args.workers, command)
+        if args.laws:
+            params = sampler_laws(folder, header, netlist, vdd, args.corner, command)
+        else:
+            params = measure(folder, header, netlist, vdd, args.corner, args.workers, command)
     except (spice.SpiceError, model.ParameterError, ValueError, OSError) as failure:
         sys.exit(f"blockruns: {failure}")
     args.out.write_text(dump(params))

@@ -396,7 +396,7 @@ def pattern_suppression(slice_, codes, offsets, count=4094):
     streams = model.data_streams(count)
     steps = slice_.steps(codes["edge"])
     scale = slice_.scale(codes["tail_trim"])
-    post = model.tap_weight(codes["post"])
+    post = slice_.tap_weight("post", codes["post"])
     phases = sampling_phases(slice_, codes)
 
     def levels(entry, stream):
@@ -436,7 +436,7 @@ def within_two_ui_pct(fexts):
 def cancellers(slice_, codes):
     scale = slice_.scale(codes["tail_trim"])
     edge = codes["edge"]
-    post = model.tap_weight(codes["post"])
+    post = slice_.tap_weight("post", codes["post"])
     rows, share = [], []
     for name in ("a", "b"):
         phases = []

@@ -61,7 +61,8 @@ REQUIRED = {
     "receiver": dict,
 }
 DRIVER = {"trim_code": int, "main_ma": float, "output_ohm": float, "output_ff": float,
-          "shape_start_ps": float, "shape_step_ps": float, "tap_unit_ua": dict, "edges": list}
+          "shape_start_ps": float, "shape_step_ps": float, "tap_unit_ua": dict,
+          "tap_law_ua": dict, "edges": list}
 EDGE = {"main_rise": list, "main_fall": list, "taps": dict, "dd_lag_ps": float}
 TAIL = {"tail_ma": list, "replica_ohm": float, "reference_drop_mv": float,
         "comparator_offset_mv": float, "comparator_trim_step_mv": float,
@@ -69,7 +70,9 @@ TAIL = {"tail_ma": list, "replica_ohm": float, "reference_drop_mv": float,
 RECEIVER = {"termination_ohm": float, "vref_below_vdd_mv": list, "slicer_offset_mv": float,
             "trim_step_mv": float, "threshold_step_mv": float, "noise_mv_rms": float,
             "aperture_delay_ps": float, "aperture_width_ps": float, "duty_pct": dict,
-            "delay_ps": list}
+            "delay_ps": list, "laws": dict}
+# code laws of the samplers: full-scale code
+SAMPLER_LAWS = {"threshold": 127, "trim_data": 63, "trim_err": 63}
 
 
 def _check(table, fields, where):
@@ -138,6 +141,13 @@ def validate(params):
         # a unit below zero is a tap wired with its sign reversed, which the rows must show
         if _numbers([driver["tap_unit_ua"][tap]], f"driver.tap_unit_ua.{tap}")[0] == 0:
             raise ParameterError(f"driver.tap_unit_ua.{tap} is zero")
+        if tap not in driver["tap_law_ua"]:
+            raise ParameterError(f"driver.tap_law_ua.{tap} is missing")
+        _law_table(driver["tap_law_ua"][tap], 63, f"driver.tap_law_ua.{tap}")
+    for name, full in SAMPLER_LAWS.items():
+        if name not in receiver["laws"]:
+            raise ParameterError(f"receiver.laws.{name} is missing")
+        _law_table(receiver["laws"][name], full, f"receiver.laws.{name}")
     _numbers(tail["tail_ma"], "tail.tail_ma", 64, positive=True)
     _numbers(receiver["vref_below_vdd_mv"], "receiver.vref_below_vdd_mv", 32)
     for duty in ("42", "50", "58"):
@@ -180,6 +190,22 @@ def _table(rows, where):
     return array[:, 0], array[:, 1]
 
 
+def _law_table(rows, full, where):
+    """A code law's table, which must run from code 0 to full scale."""
+    codes, values = _table(rows, where)
+    if codes[0] != 0 or codes[-1] != full:
+        raise ParameterError(f"{where} spans codes {codes[0]:g} to {codes[-1]:g}, not 0 to {full}")
+    return codes, values
+
+
+def law(rows, code):
+    """Output of a code law at a code, linear between its measured (code, value) rows."""
+    codes, values = _table(rows, "law")
+    if isinstance(code, bool) or not codes[0] <= code <= codes[-1]:
+        raise ValueError(f"code {code!r} lies outside the law's codes {codes[0]:g} to {codes[-1]:g}")
+    return float(np.interp(code, codes, values))
+
+
 def load_params(path):
     """Parameter set written by biaxo.blockruns.measure(); raises on a bad file."""
     path = Path(path)
@@ -207,7 +233,7 @@ def check_codes(codes, names=CODE_NAMES):
 
 
 def tap_weight(code):
-    """Signed tap current in units u: x = 1 puts P u on the pad, x = 0 (63 - P) u."""
+    """Ideal signed tap current in units u: x = 1 puts P u on the pad, x = 0 (63 - P) u."""
     return 2 * code - 63
 
 
@@ -240,6 +266,10 @@ class Slice:
         """Tail and taps follow vbn, so every current scales with the trimmed tail."""
         reference = self.tail_ma(self.driver["trim_code"])
         return self.tail_ma(trim) / reference
+
+    def tap_weight(self, tap, code):
+        """Signed tap current in units u, from the tap's measured law."""
+        return law(self.driver["tap_law_ua"][tap], code) / self.driver["tap_unit_ua"][tap]
 
     def _current(self, shape):
         start = self.driver["shape_start_ps"] * 1e-12
@@ -310,7 +340,7 @@ class Slice:
 
     def vref_offset_v(self, vref, trim):
         """vref minus the far pad's mean."""
-        below = self.receiver["vref_below_vdd_mv"][int(vref)] * 1e-3
+        below = law(list(enumerate(self.receiver["vref_below_vdd_mv"])), vref) * 1e-3
         return float(-below - self.pad_mean_v(trim))
 
     def duty_pct(self, code, duty_in):
@@ -337,19 +367,14 @@ class Slice:
         weight = abs(duty_in - 50) / 8
         return (base + weight * float(np.interp(code, other_codes, difference))) * 1e-12
 
-    def trim_step_mv(self, sampler):
-        """Offset trim step of a sampler, the error sampler's own where the set has it."""
-        if sampler == "err":
-            return self.receiver.get("err_trim_step_mv", self.receiver["trim_step_mv"])
-        return self.receiver["trim_step_mv"]
-
     def threshold_v(self, sampler, codes, offsets=None):
-        """Slicer threshold at its input (pad minus vref)."""
-        receiver = self.receiver
-        offset = receiver["slicer_offset_mv"] if offsets is None else offsets[sampler]
-        volts = offset + (codes[f"trim_{sampler}"] - 32) * self.trim_step_mv(sampler)
+        """Slicer threshold at its input (pad minus vref), its offset at trim 32 and threshold 64."""
+        laws = self.receiver["laws"]
+        offset = self.receiver["slicer_offset_mv"] if offsets is None else offsets[sampler]
+        trim = laws["trim_err" if sampler == "err" else "trim_data"]
+        volts = offset + law(trim, codes[f"trim_{sampler}"]) - law(trim, 32)
         if sampler == "err":
-            volts += (codes["threshold"] - 64) * receiver["threshold_step_mv"]
+            volts += law(laws["threshold"], codes["threshold"]) - law(laws["threshold"], 64)
         return volts * 1e-3
 
     # ------------------------------------------------------------------------
@@ -363,7 +388,7 @@ class Slice:
         bits = np.tile([0, 1], 24)
         phases = np.arange(0, UI, STEP)[:, None]
         steps = self.steps(edge)
-        pad = _levels(steps["main"], bits, phases, 40) + tap_weight(post) * _levels(
+        pad = _levels(steps["main"], bits, phases, 40) + self.tap_weight("post", post) * _levels(
             steps["post"], bits, phases, 40)
         times = []
         for column, falling in ((0, True), (1, False)):
@@ -485,14 +510,14 @@ def _levels(entry, bits, phases, first=0):
 def source_weights(codes, slice_):
     """Weight and data stream of every source for the given codes."""
     scale = slice_.scale(codes["tail_trim"])
-    post = tap_weight(codes["post"])
+    post = slice_.tap_weight("post", codes["post"])
     return {
         "main": ("victim", scale),
         "post": ("victim", scale * post),
-        "a0": ("a", scale * tap_weight(codes["a0"])),
-        "a1": ("a", scale * tap_weight(codes["a1"])),
-        "b0": ("b", scale * tap_weight(codes["b0"])),
-        "b1": ("b", scale * tap_weight(codes["b1"])),
+        "a0": ("a", scale * slice_.tap_weight("a0", codes["a0"])),
+        "a1": ("a", scale * slice_.tap_weight("a1", codes["a1"])),
+        "b0": ("b", scale * slice_.tap_weight("b0", codes["b0"])),
+        "b1": ("b", scale * slice_.tap_weight("b1", codes["b1"])),
         "a_main": ("a", scale),
         "a_post": ("a", scale * post),
         "b_main": ("b", scale),
@@ -700,15 +725,8 @@ def crossing_phase_s(slice_, codes, streams, first):
     return float((np.angle(angles.mean()) % (2 * np.pi)) * UI / (2 * np.pi))
 
 
-def eye_height_at(params, codes, victim_bits, a_bits, b_bits, phase_ps, *, first=POST):
-    """Eye height (V) of pad minus vref at the given sampling phase over the pattern.
-
-    phase_ps is the sampling instant after the mean crossing of the slicer
-    input at its reference, as the lane measures it, and is the same for
-    every bit. Samples from bit `first` on are judged, so that each has
-    its whole ISI history inside the pattern. Noise and jitter are not
-    added.
-    """
+def _lane_samples(params, codes, victim_bits, a_bits, b_bits, phase_ps, first):
+    """Pad minus vref at one phase after the crossing at vref, and which bits were 1."""
     slice_ = slice_of(params)
     check_codes(codes)
     streams = _streams(victim_bits, a_bits, b_bits)
@@ -721,7 +739,26 @@ def eye_height_at(params, codes, victim_bits, a_bits, b_bits, phase_ps, *, first
     sent = streams["victim"][first:] == 1
     if sent.all() or not sent.any():
         raise ValueError("the judged bits must hold both a 1 and a 0")
+    return signal, sent
+
+
+def eye_height_at(params, codes, victim_bits, a_bits, b_bits, phase_ps, *, first=POST):
+    """Eye height (V) of pad minus vref at the given sampling phase over the pattern.
+
+    phase_ps is the sampling instant after the mean crossing of the slicer
+    input at its reference, as the lane measures it, and is the same for
+    every bit. Samples from bit `first` on are judged, so that each has
+    its whole ISI history inside the pattern. Noise and jitter are not
+    added.
+    """
+    signal, sent = _lane_samples(params, codes, victim_bits, a_bits, b_bits, phase_ps, first)
     return float(signal[sent].min() - signal[~sent].max())
+
+
+def vref_minus_centre_at(params, codes, victim_bits, a_bits, b_bits, phase_ps, *, first=POST):
+    """vref less the eye's centre (V) where eye_height_at reads the eye."""
+    signal, sent = _lane_samples(params, codes, victim_bits, a_bits, b_bits, phase_ps, first)
+    return -float(signal[sent].min() + signal[~sent].max()) / 2
 
 
 def pattern_eye(slice_, codes, streams, phase, first=POST):
@@ -729,6 +766,16 @@ def pattern_eye(slice_, codes, streams, phase, first=POST):
     pad = slicer_samples(slice_, codes, streams, np.atleast_1d(phase)[:, None], first)
     sent = streams["victim"][first:] == 1
     return pad[:, sent].min(axis=1) - pad[:, ~sent].max(axis=1)
+
+
+def vref_minus_centre_v(slice_, codes, streams, phase, first=POST):
+    """vref less the eye's centre at one phase after d, as the lane bench reads it."""
+    pad = slicer_samples(slice_, codes, streams, phase, first)
+    signal = pad - slice_.vref_offset_v(codes["vref"], codes["tail_trim"])
+    sent = streams["victim"][first:] == 1
+    if not sent.any() or sent.all():
+        raise ValueError("the pattern needs both 1s and 0s for an eye centre")
+    return -float(signal[sent].min() + signal[~sent].max()) / 2
 
 
 def data_streams(count):
@@ -807,15 +854,17 @@ def optimum_codes(slice_, codes, phase):
             ("main",) + TAPS + ("a_main", "a_post", "b_main", "b_post")}
     first = PRE + 1
     best = dict(codes)
-    post = -unit["main"][first] / unit["post"][first]
-    best["post"] = int(np.clip(round((post + 63) / 2), 0, 63))
 
+    def nearest(tap, weight):
+        return int(np.argmin([abs(slice_.tap_weight(tap, code) - weight) for code in range(64)]))
+
+    best["post"] = nearest("post", -unit["main"][first] / unit["post"][first])
     for name in ("a", "b"):
-        fext = unit[f"{name}_main"] + tap_weight(best["post"]) * unit[f"{name}_post"]
+        fext = unit[f"{name}_main"] + slice_.tap_weight("post", best["post"]) * unit[f"{name}_post"]
         basis = np.column_stack([unit[f"{name}0"], unit[f"{name}1"]])
         weights, *_ = np.linalg.lstsq(basis, -fext, rcond=None)
         for tap, weight in zip((f"{name}0", f"{name}1"), weights):
-            best[tap] = int(np.clip(round((weight + 63) / 2), 0, 63))
+            best[tap] = nearest(tap, weight)
     return best
 
 
@@ -959,11 +1008,8 @@ def budget(slice_, codes, phase, noise):
                                  ("main_cursor_mv", "isi_mv", "fext_mv", "wiring_allowance_mv",
                                   "drift_10ps_mv"))
     lines["half_eye_mv"] = lines["eye_height_mv"] / 2
-    offset = slice_.receiver["slicer_offset_mv"]
-    step = slice_.receiver["trim_step_mv"]
     lines["vref_mv"] = -abs(slice_.vref_offset_v(codes["vref"], codes["tail_trim"])) * 1e3
-    lines["offset_mv"] = -max(abs(offset + (codes[f"trim_{name}"] - 32) * step)
-                              for name in ("even", "odd"))
+    lines["offset_mv"] = -max(abs(slice_.threshold_v(name, codes)) for name in ("even", "odd")) * 1e3
     lines["kickback_allowance_mv"] = -3.0
     lines["noise_3sigma_mv"] = -3 * noise * 1e3
     lines["margin_mv"] = lines["half_eye_mv"] + sum(lines[name] for name in (
@@ -1032,6 +1078,7 @@ def report(params, result, folder, corner, *, fixed_edge_code=None, zero_couplin
     figures["eye_loss_early_25ps_mv"] = (heights[centre] - heights[centre - 5]) * 1e3
     figures["eye_loss_late_25ps_mv"] = (heights[centre] - heights[centre + 5]) * 1e3
     figures["eye_best_shift_ps"] = shifts[int(np.argmax(heights))] * 1e12
+    figures["vref_minus_centre_mv"] = vref_minus_centre_v(slice_, codes, streams, even) * 1e3
 
     # statistical eye and bathtub
     eye = sampled_stat_eye(slice_, codes, even, crossing, noise, jitter)

@@ -8,6 +8,9 @@ from pathlib import Path
 from typing import NamedTuple
 
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
+STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+# the flow's output load on every port of the placed logic
+LOGIC_LOAD_FF = 10
 
 
 class SpiceError(RuntimeError):
@@ -40,6 +43,29 @@ def code_pins(prefix, code, width, high="vdd_b"):
     lines = [f"r{node} {node} {high if (code >> k) & 1 else '0'} 1"
              for k, node in enumerate(nodes)]
     return nodes, lines
+
+
+def logic_pins(prefix, code, width, vdd, supply="vdd_l"):
+    """Code pins driven as the placed logic drives them.
+
+    Each pin is an sg13g2_buf_1 on the logic's supply with the flow's
+    output load, fed by an ideal source v<pin>_in that a deck can alter.
+    """
+    if not 0 <= code < 2 ** width:
+        raise ValueError(f"code {code} does not fit {width} bits")
+    nodes = [f"{prefix}{k}" for k in range(width)]
+    lines = []
+    for k, node in enumerate(nodes):
+        level = vdd if (code >> k) & 1 else 0
+        lines += [f"v{node}_in {node}_in 0 dc {level}",
+                  f"x{node}_buf {node} {node}_in {supply} 0 sg13g2_buf_1",
+                  f"c{node}_load {node} 0 {LOGIC_LOAD_FF}f"]
+    return nodes, lines
+
+
+def alter_code(nodes, code, vdd):
+    """Control lines that set pins made by logic_pins to another code."""
+    return [f"alter v{node}_in dc = {vdd if (code >> k) & 1 else 0}" for k, node in enumerate(nodes)]
 
 
 def _count(log, label):

@@ -433,6 +433,18 @@ code, when its sign reverses, or at an end code with VREF_RANGE. Only the
 sign of the difference is used, so the scale of the threshold DAC does not
 enter the vref code. LEVELS holds the two levels of the last iteration.
 
+The step does rely on the threshold law being symmetric about code 64. A law
+whose codes below 64 sit higher than those above it by a carry's step-back
+moves the centre of the two levels, and vref with it, by about half that
+step. The logic bench therefore runs one case (vref_law_slow) on the typical
+model with the error sampler's threshold and trim laws as measured at slow
+(tests/cases/sampler_laws_slow.json, written by ``python3 -m
+biaxo.blockruns --corner slow --laws --out tests/cases/sampler_laws_slow.json``
+from rx_slicer's schematic). The case runs the whole calibration and fails
+where vref ends more than 3 mV from the model's eye centre at the even
+sampling instant, the vref line of the eye budget. The bench prints that
+distance as vref_law_slow_mv.
+
 8. Checker
 ==========
 

@@ -26,11 +26,15 @@ with its own output resistance and capacitance. With the victim's data d, the
 post tap's data dd and the canceller taps' data x (a, ad, b, bd), the sink
 current is
 
-   i(t) = I_main (1 - d) + sum over taps [ (63 - P) u + (2P - 63) u x ]
+   i(t) = I_main (1 - d) + sum over taps [ I_0(P) + L(P) x ]
 
 where each change of a data signal follows the step shape measured for it,
-and P is the tap's code. Data 1 steers the main tail into the replica, so the
-pad is high, and a tap whose code rises lowers the pad while its data is 1.
+P is the tap's code, I_0(P) the tap's current on the pad with x at 0 and L(P)
+the tap's law (Section 2.1), the current that x = 1 adds. An ideal tap has
+I_0 = (63 - P) u and L = (2P - 63) u. The model weights the tap's unit step
+by L(P) / u, and the mean pad level takes the ideal I_0. Data 1 steers the
+main tail into the replica, so the pad is high, and a tap whose code rises
+lowers the pad while its data is 1.
 The main pair has one shape for a rising and one for a falling data edge, and
 the taps share the post tap's shape. Every current scales with the tail trim
 as I_main(T) / I_main(32), because the taps take their tail from the same vbn.
@@ -65,17 +69,17 @@ less vref's offset from that mean:
 
    v_in = v_pad - (vref(code) - pad mean),   pad mean = -Re Z(0) I_mean
 
-with I_mean = (I_main + 5 x 63 u) / 2 on each line. A sampler decides 1 when
+with I_mean = (I_main + 5 x 63 u) / 2 on each line, and vref(code) the
+vref law of Section 2.1. A sampler decides 1 when
 
-   v_in + n > offset + (trim - 32) x trim step [+ (threshold - 64) x threshold step]
+   v_in + n > offset + T(trim) - T(32) [+ H(threshold) - H(64)]
 
-where the bracket belongs to the error sampler and n is Gaussian noise of the
-stated rms. With the calibration switch closed the input is zero. The even
-and odd samplers are the data slicer (rx_slicer_data), and the offset, the
-trim step, the aperture and the noise are its own. The error sampler is
-rx_slicer, with the threshold DAC, and takes its own trim step
-(err_trim_step_mv). A parameter set written before the data slicer gives the
-error sampler the data step.
+where T is the sampler's trim law, H the threshold law (Section 2.1), the
+bracket belongs to the error sampler and n is Gaussian noise of the stated
+rms. With the calibration switch closed the input is zero. The even and odd
+samplers are the data slicer (rx_slicer_data), and the offset, the trim law,
+the aperture and the noise are its own. The error sampler is rx_slicer, with
+the threshold DAC, and takes its own trim law.
 
 The even and error samplers take bit k at
 
@@ -95,7 +99,7 @@ step response:
    v_k = sum_s w_s [ sum_m dx_s(k - m) g_s(t_k - (k - m) UI - t_s) + x_s(k - M - 1) g_s(inf) - g_s(inf) / 2 ]
 
 with lags m from -3 to M = 24, the rising or falling step g_s chosen by the
-sign of the change, and w_s the source's weight (1, or the tap weight 2P - 63).
+sign of the change, and w_s the source's weight (1, or the tap weight L(P) / u).
 In the word model the next word's bits are not known yet, so the last bits of
 a word see no pre-cursor change.
 
@@ -147,25 +151,29 @@ driver0-3  tx_bias, two tx_mux_cml at edge code 0 to 3 fed by a CML clock       
            outputs, tx_driver with every tap at code 63, pad held at its mean   resistance and capacitance (.ac at 1 and
            by a source; d and dd each step up and down once                     3 GHz)
 tail       tx_bias and tx_driver with d at 1, operating points at trim codes    replica drop against the trim, replica
-           0, 8, 16, 24, 31, 32, 40, 48, 56, 63 (interpolated between), 1 mA    resistance, each tap's unit
-           into rep, each tap's data raised alone
+           0, 8, 16, 24, 31, 32, 40, 48, 56, 63 (interpolated between), 1 mA    resistance, each tap's unit and law
+           into rep, each tap's data raised alone, then each tap at codes 0,
+           31, 32 and 63 with its data low and high
 front      rx_front at every vref code                                          vref against vdd, termination
-slicer     five rx_slicer_data and four rx_slicer on one clock through 100      data slicer: offset, trim step and ends,
-           ohm, inputs through 25 ohm a leg at vdd - 0.15 V: ramps over 24      aperture delay and width; error sampler:
-           cycles at trim 32, 0, 63 on each cell and at threshold 127 on        trim step, threshold step from its own
-           rx_slicer; input steps swept past the clock edge in 5 ps steps       middle code
-           on rx_slicer_data
+slicer     six rx_slicer_data and twelve rx_slicer on one clock through 100     first pass of every sampler law point,
+           ohm, inputs through 25 ohm a leg at vdd - 0.15 V: ramps over 24      aperture delay and width
+           cycles at each law point in a wide window, code pins tied; input
+           steps swept past the clock edge in 5 ps steps on rx_slicer_data
+law        the same ramps over 24 cycles, each across the first pass's          sampler trim and threshold laws, data
+           resolution plus 4 mV either side of its first-pass threshold,        slicer offset
+           code pins driven by the logic's buffers
 noise      rx_slicer_data held as a preamplifier by a DC clock (0.40 to 0.70    input noise density at 1 GHz, taken over
            V), .noise at each level, SPARSE solver                              1 / (2 x aperture width)
 clock      rx_clk with its dividers in reset, cks loaded by an rx_slicer_data   duty at the slicer pins against the code
            and an rx_slicer and cksb by an rx_slicer_data (inputs 4 mV apart    at each input duty, delay from the
            at the pad's mean), and 18 fF on each for the duty detector,         source's mid-swing to cks
            rx_des and wire, as in the rx_clk testbench; forwarded clock
-           through 100 ohm at 50 % (codes 0 to 63), 42 % and 58 % (codes near
-           their corrections)
+           through 100 ohm at 50 % (codes 0, 16, 28, 31, 32, 48, 63), 42 % and
+           58 % (codes near their corrections), duty pins driven by the
+           logic's buffers
 =========  ===================================================================  ==========================================
 
-The clock run gives the delay at every code for 50 % input, and at the three
+The clock run gives the delay at seven codes for 50 % input, and at the three
 codes near each correction for 42 and 58 % input. At another input duty the
 model adds to the 50 % table the difference of the nearer table from it,
 held at that table's end values beyond its codes and scaled linearly from 0 at
@@ -178,6 +186,52 @@ The comparator tx_calcmp is not built. Its reference drop is taken as iref in
 its noise as the slicer's. The canceller taps are cells identical to the post
 tap and their bench sources reproduce the data mux's edge, so they share the
 post tap's shape. The clock lane's skew is read from the lane bench's settings.
+
+2.1 Code laws
+-------------
+
+Every calibration loop of the slice closes on a code law, and the model
+takes each law as measured at the corner, piecewise linear between the
+measured codes (``biaxo.model.law``). No law is taken from a mean step, so
+a carry that steps back or a curved law reaches the logic as it is. The
+laws and their measured codes are given in the following table.
+
+====================  ============================  ========================================  ==========
+Law                   Output                        Codes measured                            Run
+====================  ============================  ========================================  ==========
+Threshold H           error sampler's threshold     0, 31, 32, 63, 64, 65, 95, 96, 127        law
+                      at trim 32 (mV)
+Trim T, data slicer   threshold (mV)                0, 31, 32, 63                             law
+Trim T, error         threshold at threshold 64     0, 31, 32, 63                             law
+sampler               (mV)
+Taps L (post, a0,     sink current that the tap's   0, 31, 32, 63                             tail
+a1, b0, b1)           data adds (uA)
+vref                  vref below vdd (mV)           every code                                front
+Duty                  duty at the slicer pins (%)   0, 16, 28, 31, 32, 48, 63 at 50 % input   clock
+Tail trim             main tail (mA)                0, 8, 16, 24, 31, 32, 40, 48, 56, 63      tail
+====================  ============================  ========================================  ==========
+
+Each law holds code 0, both sides of its major carries and full scale. In
+the law, tail, front and clock runs every code pin of the measured block is
+driven as the placed logic drives it: a kit sg13g2_buf_1 on its own supply
+at the corner's vdd, fed by an ideal source, with the flow's 10 fF of output
+load. The code pins of the driver runs, of the slicer's first pass, of the
+aperture and noise samplers and of the samplers that load the clock run
+stay tied to the rails. Those runs measure no law, and a buffer on each of
+the first pass's 200 code pins would cost about four times the slicers' own
+CPU time.
+
+The sampler laws come from two passes, because the threshold DAC is not
+known to be linear before it is measured. The first pass ramps each law
+point over 24 cycles across a window of 180 mV about a 4.2 mV step (50 mV for
+the trim ends), which places it within half its 7.5 mV resolution. The
+second pass ramps each point across that resolution plus 4 mV either side of
+the first pass's threshold, so each law point is read to about 0.5 mV.
+
+The mean steps of the parameter set (threshold_step_mv, trim_step_mv,
+err_trim_step_mv) are each law's full-scale span over its codes. The logic
+bench sizes its out-of-range offsets from them, and the model itself reads
+only the laws.
 
 The typical set in tests/cases/model_tt.json is made by
 ``python3 -m biaxo.blockruns --corner tt --out tests/cases/model_tt.json``,
@@ -218,6 +272,8 @@ Figure                              Meaning
 ==================================  ====================================================================
 fext_suppression_db                 Section 1.5, trained codes
 fext_suppression_worst_stop_db      the lowest over the 16 stop points of training
+vref_minus_centre_mv                vref less the eye's centre at the even instant over the data
+                                    patterns, as the lane bench reads it
 training_ui                         UI from the start of training to convergence (logic bench)
 canceller_margin_codes              smallest distance of a0, a1, b0, b1 from the nearer end code
 edge_code, pad_edge_ps              chosen edge code and the victim's near-pad 20-80 % edge there

@@ -44,6 +44,9 @@ class StepSlice:
     def scale(self, trim):
         return 1.0
 
+    def tap_weight(self, tap, code):
+        return model.tap_weight(code)
+
 
 @pytest.fixture(scope="module")
 def params():

@@ -49,10 +49,22 @@ class IdealSlice:
     def scale(self, trim):
         return 1.0
 
+    def tap_weight(self, tap, code):
+        return model.tap_weight(code)
+
+    def vref_offset_v(self, vref, trim):
+        return self.offset
+
+    offset = 0.0
+
 
 @pytest.fixture(scope="module")
 def params():
-    return model.load_params(TYPICAL)
+    # Without its clock delays at 42 and 58 % input, the typical set keeps the
+    # 50 % table at every input. The tests of those tables add their own.
+    typical = model.load_params(TYPICAL)
+    typical["receiver"].pop("delay_in_ps")
+    return typical
 
 
 # ------------------------------------------------------------------------------
@@ -87,6 +99,13 @@ def test_garbled_file_fails(tmp_path):
     lambda p: p["receiver"]["duty_pct"].pop("42"),
     lambda p: p["receiver"].__setitem__("delay_ps", [[32, 270.0], [0, 280.0]]),
     lambda p: p.__setitem__("format", 99),
+    lambda p: p["receiver"].pop("laws"),
+    lambda p: p["receiver"]["laws"].pop("threshold"),
+    lambda p: p["receiver"]["laws"]["threshold"].pop(),
+    lambda p: p["receiver"]["laws"]["trim_err"].pop(0),
+    lambda p: p["receiver"]["laws"].__setitem__("trim_data", [[0, -30.0], [63, "30 mV"]]),
+    lambda p: p["driver"]["tap_law_ua"].pop("b1"),
+    lambda p: p["driver"]["tap_law_ua"].__setitem__("a0", [[63, 800.0], [0, -800.0]]),
 ])
 def test_damaged_field_fails(tmp_path, damage):
     broken = json.loads(TYPICAL.read_text())
@@ -125,6 +144,19 @@ def test_tap_sign_lowers_the_input_where_its_data_is_one():
     ones = streams["a"][30:] == 1
     assert np.all(high[ones] < 0) and np.all(high[~ones] > 0)
     assert high[ones][0] == pytest.approx(-1e-4 * 63 / 2)
+
+
+def test_vref_minus_centre_of_known_levels():
+    slice_ = IdealSlice(main=ideal_step(0.1), a_main=ideal_step(0.01))
+    streams = {"victim": np.tile([0.0, 1.0, 1.0, 0.0], 10), "a": np.ones(40), "b": np.zeros(40)}
+    codes = dict(CODES, post=32, a0=32, a1=32, b0=32, b1=32)
+    # levels at +-50 mV, both raised 5 mV by the neighbour's steady 1
+    for offset, expected in ((3e-3, -2e-3), (-3e-3, -8e-3)):
+        slice_.offset = offset
+        assert model.vref_minus_centre_v(slice_, codes, streams, UI / 2, first=30) == pytest.approx(
+            expected, abs=1e-9)
+    with pytest.raises(ValueError):
+        model.vref_minus_centre_v(slice_, codes, dict(streams, victim=np.ones(40)), UI / 2, first=30)
 
 
 def test_real_slice_main_cursor(params):
@@ -238,7 +270,7 @@ def test_comparator_calibration_sign(params):
 
 
 def test_duty_detector_and_its_code_at_each_input(params):
-    for duty_in, found in ((42.0, 51), (50.0, 29), (58.0, 8)):
+    for duty_in, found in ((42.0, 50), (50.0, 29), (58.0, 9)):
         lane = model.Lane(params, duty_in_pct=duty_in)
         decisions = [lane.duty_detector(code) for code in range(64)]
         assert decisions == sorted(decisions)
@@ -346,36 +378,101 @@ def test_error_sampler_threshold_direction(params):
     assert low == [1] * 4 and high == [0] * 4
 
 
-def test_error_sampler_takes_its_own_trim_step(params):
-    own = copy.deepcopy(params)
-    own["receiver"]["err_trim_step_mv"] = 2.5 * params["receiver"]["trim_step_mv"]
-    model.validate(own)
-    step = params["receiver"]["trim_step_mv"]
-    base = model.Slice(own)
-    codes = dict(CODES, trim_even=40, trim_odd=24, trim_err=40)
-    zero = dict(CODES, trim_even=32, trim_odd=32, trim_err=32)
+# ------------------------------------------------------------------------------
+# Code laws
+# ------------------------------------------------------------------------------
+# a 6-bit law that steps back by 47 units at its carry
+STEP_BACK = [[0, -100.0], [31, -7.0], [32, -54.0], [63, 100.0]]
+
+
+def test_law_is_linear_between_its_measured_codes():
+    assert model.law(STEP_BACK, 0) == -100.0
+    assert model.law(STEP_BACK, 31) == -7.0
+    assert model.law(STEP_BACK, 32) == -54.0
+    assert model.law(STEP_BACK, 10) == pytest.approx(-100.0 + 93.0 * 10 / 31)
+    assert model.law(STEP_BACK, 47.5) == pytest.approx(23.0)
+    # the carry keeps its own sign, not the mean step's
+    assert model.law(STEP_BACK, 32) - model.law(STEP_BACK, 31) == pytest.approx(-47.0)
+
+
+def test_law_of_falling_and_rising_values():
+    falling = [[0, 30.0], [32, 2.0], [63, -40.0]]
+    rising = [[0, -40.0], [32, 2.0], [63, 30.0]]
+    assert model.law(falling, 16) == pytest.approx(16.0)
+    assert model.law(rising, 16) == pytest.approx(-19.0)
+    assert model.law(falling, 48) == pytest.approx(2.0 - 42.0 * 16 / 31)
+    assert model.law(rising, 48) == pytest.approx(2.0 + 28.0 * 16 / 31)
+
+
+@pytest.mark.parametrize("rows", [
+    [], [[0, 1.0]], [[63, 100.0], [31, -7.0], [0, -100.0]], [[0, 1.0], [0, 2.0]],
+    [[0, "one"], [63, 2.0]], [[0, float("nan")], [63, 2.0]], [[0, 1.0, 2.0], [63, 2.0, 3.0]],
+    "0 1 63 2", None,
+])
+def test_garbled_law_fails(rows):
+    with pytest.raises(model.ParameterError):
+        model.law(rows, 10)
+
+
+@pytest.mark.parametrize("code", [-1, 64, 1e9, True, float("nan")])
+def test_law_refuses_a_code_outside_its_measured_codes(code):
+    with pytest.raises(ValueError):
+        model.law(STEP_BACK, code)
+
+
+def with_laws(params, threshold=None, trim_err=None, tap=None):
+    params = copy.deepcopy(params)
+    laws = params["receiver"]["laws"]
+    if threshold is not None:
+        laws["threshold"] = threshold
+    if trim_err is not None:
+        laws["trim_err"] = trim_err
+    if tap is not None:
+        params["driver"]["tap_law_ua"]["a0"] = tap
+    return model.validate(params)
+
+
+def test_error_sampler_follows_its_threshold_and_trim_laws(params):
+    threshold = [[0, -300.0], [63, -10.0], [64, -50.0], [127, 250.0]]
+    own = model.Slice(with_laws(params, threshold=threshold, trim_err=STEP_BACK))
     offsets = {"even": 0.0, "odd": 0.0, "err": 0.0}
-    assert base.threshold_v("even", codes, offsets) == pytest.approx(8 * step * 1e-3)
-    assert base.threshold_v("odd", codes, offsets) == pytest.approx(-8 * step * 1e-3)
-    assert (base.threshold_v("err", codes) - base.threshold_v("err", zero)
-            == pytest.approx(8 * 2.5 * step * 1e-3))
-    # the threshold DAC adds on the error sampler alone
-    raised = dict(codes, threshold=74)
-    assert (base.threshold_v("err", raised) - base.threshold_v("err", codes)
-            == pytest.approx(10 * params["receiver"]["threshold_step_mv"] * 1e-3))
-    assert base.threshold_v("even", raised) == base.threshold_v("even", codes)
-    # a set without the error sampler's step gives it the data step
+    centre = dict(CODES, trim_err=32, threshold=64)
+    assert own.threshold_v("err", centre, offsets) == 0.0
+    # 40 mV above code 64 one code below it, and 300 mV over 63 codes above it
+    assert own.threshold_v("err", dict(centre, threshold=63), offsets) == pytest.approx(40e-3)
+    assert own.threshold_v("err", dict(centre, threshold=127), offsets) == pytest.approx(300e-3)
+    assert own.threshold_v("err", dict(centre, threshold=0), offsets) == pytest.approx(-250e-3)
+    assert own.threshold_v("err", dict(centre, trim_err=31), offsets) == pytest.approx(47e-3)
+    assert own.threshold_v("err", dict(centre, trim_err=63), offsets) == pytest.approx(154e-3)
+    # the data samplers keep their own law and no threshold DAC
     plain = model.Slice(params)
-    assert (plain.threshold_v("err", codes) - plain.threshold_v("err", zero)
-            == pytest.approx(8 * step * 1e-3))
+    for sampler in ("even", "odd"):
+        codes = dict(centre, threshold=127, **{f"trim_{sampler}": 40})
+        assert own.threshold_v(sampler, codes, offsets) == plain.threshold_v(sampler, codes, offsets)
+        assert own.threshold_v(sampler, codes, offsets) == pytest.approx(
+            (model.law(params["receiver"]["laws"]["trim_data"], 40)
+             - model.law(params["receiver"]["laws"]["trim_data"], 32)) * 1e-3)
 
 
-@pytest.mark.parametrize("value", [0.0, -0.9, "0.9 mV", float("inf"), True])
-def test_error_sampler_trim_step_is_checked(params, value):
-    broken = copy.deepcopy(params)
-    broken["receiver"]["err_trim_step_mv"] = value
-    with pytest.raises(model.ParameterError, match="err_trim_step_mv"):
-        model.validate(broken)
+def test_tap_weight_follows_its_law(params):
+    unit = params["driver"]["tap_unit_ua"]["a0"]
+    slice_ = model.Slice(with_laws(params, tap=[[0, -63 * unit], [31, 5 * unit], [32, -3 * unit],
+                                                [63, 63 * unit]]))
+    assert slice_.tap_weight("a0", 31) == pytest.approx(5.0)
+    assert slice_.tap_weight("a0", 32) == pytest.approx(-3.0)
+    assert slice_.tap_weight("a0", 63) == pytest.approx(63.0)
+    assert slice_.tap_weight("a0", 16) == pytest.approx(-63 + 68 * 16 / 31)
+    weights = model.source_weights(dict(CODES, a0=31, b0=31), slice_)
+    scale = slice_.scale(CODES["tail_trim"])
+    assert weights["a0"] == ("a", pytest.approx(5.0 * scale))
+    assert weights["b0"][1] == pytest.approx(scale * slice_.tap_weight("b0", 31))
+
+
+def test_law_must_span_its_codes(params):
+    with pytest.raises(model.ParameterError, match="threshold"):
+        with_laws(params, threshold=[[0, -300.0], [64, 0.0], [126, 250.0]])
+    with pytest.raises(model.ParameterError, match="trim_err"):
+        with_laws(params, trim_err=[[1, -30.0], [63, 30.0]])
 
 
 def test_bad_codes_fail(params):
@@ -516,7 +613,7 @@ def test_input_duty_figures_at_50_are_the_report_figures(params, trained, tmp_pa
 
 
 def test_input_duty_shifts_the_sampling_edge_by_the_clock_delay(params, trained):
-    # At tt the codes that correct 42, 50 and 58 % input are 51, 29 and 8,
+    # At tt the codes that correct 42, 50 and 58 % input are 50, 29 and 9,
     # and the clock path's delay falls as the code rises.
     result, _ = trained
     slice_ = model.slice_of(params)
@@ -629,14 +726,18 @@ def test_switch_point_midway_and_through_a_dither():
 
 
 # ramp: index of the last cycle below its threshold
-KNOWN_SWITCH = {"mid": 9, "trim0": 14, "trim63": 6, "err_mid": 16, "err_trim0": 5,
-                "err_trim63": 19, "thr127": 12}
+KNOWN_SWITCH = {"mid": 9, "trim0": 14, "trim31": 10, "trim63": 6, "err_mid": 16, "err_trim0": 5,
+                "err_trim31": 12, "err_trim63": 19, "thr0": 11, "thr31": 13, "thr32": 7,
+                "thr63": 17, "thr65": 8, "thr95": 15, "thr96": 9, "thr127": 12}
 # aperture: index of the first step swept past unseen
 KNOWN_UNSEEN = {"quarter": 4, "three_quarters": 7}
 
 
-def slicer_wave(path, switch=KNOWN_SWITCH, unseen=KNOWN_UNSEEN, vdd=1.2):
-    """slicer.txt of a slicer deck whose samplers switch at known cycles."""
+def slicer_wave(path, switch=KNOWN_SWITCH, unseen=KNOWN_UNSEEN, vdd=1.2, ramps=None,
+                output="slicer.txt"):
+    """A ramp deck's output whose samplers switch at known cycles."""
+    ramps = blockruns.RAMPS if ramps is None else ramps
+    apertures = blockruns.APERTURES if output == "slicer.txt" else {}
     cycles = blockruns.SLICER_CYCLES
     edges = np.array([blockruns.slicer_edge(cycle) for cycle in range(cycles)])
     t = np.arange(0, blockruns.slicer_edge(cycles), 1e-12)
@@ -647,7 +748,7 @@ def slicer_wave(path, switch=KNOWN_SWITCH, unseen=KNOWN_UNSEEN, vdd=1.2):
                     (edge + 500e-12, 0.0)]
     clock = np.interp(t, *zip(*corners))
     columns = [t, clock]
-    names = list(blockruns.RAMPS) + list(blockruns.APERTURES)
+    names = list(ramps) + list(apertures)
     for name in names:
         if name in switch:
             bits = (np.arange(cycles) > switch[name]).astype(int)
@@ -657,13 +758,13 @@ def slicer_wave(path, switch=KNOWN_SWITCH, unseen=KNOWN_UNSEEN, vdd=1.2):
         for edge, bit in zip(edges, bits):
             q = np.where((t > edge + 100e-12) & (t < edge + 950e-12), vdd * bit, q)
         columns.append(q)
-    header = "time v(mid_ck) " + " ".join(f"v(q{name})" for name in names)
-    np.savetxt(path / "slicer.txt", np.column_stack(columns), header=header, comments="")
+    header = f"time v({names[0]}_ck) " + " ".join(f"v(q{name})" for name in names)
+    np.savetxt(path / output, np.column_stack(columns), header=header, comments="")
 
 
-def ramp_switch(name, switch=KNOWN_SWITCH):
+def ramp_switch(name, switch=KNOWN_SWITCH, ramps=None):
     """Input midway between the last cycle below the threshold and the first above."""
-    trim, threshold, low, high = blockruns.RAMPS[name]
+    trim, threshold, low, high = (blockruns.RAMPS if ramps is None else ramps)[name]
     cycle = switch[name] + 0.5
     return low + (high - low) * cycle * model.PERIOD / (
         blockruns.slicer_edge(blockruns.SLICER_CYCLES) - blockruns.SLICER_START)
@@ -678,7 +779,7 @@ def test_slicer_figures_take_each_figure_from_its_own_sampler(tmp_path):
     assert figures["err_trim_step_mv"] == pytest.approx(
         (ramp_switch("err_trim63") - ramp_switch("err_trim0")) / 63 * 1e3)
     assert figures["threshold_step_mv"] == pytest.approx(
-        (ramp_switch("thr127") - ramp_switch("err_mid")) / 63 * 1e3)
+        (ramp_switch("thr127") - ramp_switch("thr0")) / 127 * 1e3)
     # steps at -30 + 5k ps: the quarter point lies between -15 and -10 ps,
     # the three-quarter point between 0 and 5 ps
     assert figures["aperture_delay_ps"] == pytest.approx(-5.0)
@@ -689,13 +790,58 @@ def test_slicer_figures_take_each_figure_from_its_own_sampler(tmp_path):
                    mid=KNOWN_SWITCH["err_mid"], err_mid=KNOWN_SWITCH["mid"])
     slicer_wave(tmp_path, swapped)
     other = blockruns.slicer_figures(tmp_path, 1.2)
-    for name in ("slicer_offset_mv", "trim_step_mv", "err_trim_step_mv", "threshold_step_mv"):
+    for name in ("slicer_offset_mv", "trim_step_mv", "err_trim_step_mv"):
         assert other[name] != pytest.approx(figures[name], abs=0.05)
+
+
+def test_slicer_laws_take_every_code_from_its_own_sampler(tmp_path):
+    slicer_wave(tmp_path)
+    laws = blockruns.slicer_figures(tmp_path, 1.2)["laws"]
+    assert [code for code, _ in laws["threshold"]] == list(blockruns.THRESHOLD_LAW_CODES)
+    assert [code for code, _ in laws["trim_data"]] == [0, 31, 32, 63]
+    names = {0: "thr0", 31: "thr31", 32: "thr32", 63: "thr63", 64: "err_mid", 65: "thr65",
+             95: "thr95", 96: "thr96", 127: "thr127"}
+    for code, value in laws["threshold"]:
+        assert value == pytest.approx(ramp_switch(names[code]) * 1e3)
+    assert dict(map(tuple, laws["trim_data"]))[31] == pytest.approx(ramp_switch("trim31") * 1e3)
+    assert dict(map(tuple, laws["trim_err"]))[31] == pytest.approx(ramp_switch("err_trim31") * 1e3)
+    assert dict(map(tuple, laws["trim_err"]))[32] == pytest.approx(ramp_switch("err_mid") * 1e3)
+    # 63 and 65 swapped move the law's points, not its ends
+    swapped = dict(KNOWN_SWITCH, thr63=KNOWN_SWITCH["thr65"], thr65=KNOWN_SWITCH["thr63"])
+    slicer_wave(tmp_path, swapped)
+    other = dict(map(tuple, blockruns.slicer_figures(tmp_path, 1.2)["laws"]["threshold"]))
+    assert other[63] == pytest.approx(ramp_switch("thr63", swapped) * 1e3)
+    assert other[63] != pytest.approx(dict(map(tuple, laws["threshold"]))[63], abs=1.0)
+
+
+def test_second_pass_ramps_about_the_first_and_gives_the_laws(tmp_path):
+    coarse = {name: 1e-3 * number for number, name in enumerate(blockruns.RAMPS)}
+    ramps = blockruns.fine_ramps(coarse)
+    for name, (trim, threshold, low, high) in ramps.items():
+        first = blockruns.RAMPS[name]
+        assert (trim, threshold) == first[:2]
+        assert (low + high) / 2 == pytest.approx(coarse[name])
+        # wider than the first pass's step, far narrower than its window
+        assert (first[3] - first[2]) / blockruns.SLICER_CYCLES < (high - low) / 2
+        assert high - low < (first[3] - first[2]) / (4 if name.startswith("thr") else 1)
+    slicer_wave(tmp_path, ramps=ramps, output="law.txt")
+    fine, instants = blockruns.ramp_switches(tmp_path, "law.txt", ramps, {}, 1.2)
+    assert instants == {}
+    slicer_wave(tmp_path)
+    laws = blockruns.slicer_figures(tmp_path, 1.2, fine)["laws"]
+    assert dict(map(tuple, laws["threshold"]))[96] == pytest.approx(ramp_switch("thr96", ramps=ramps) * 1e3)
+    with pytest.raises(spice.SpiceError, match="thr95"):
+        blockruns.fine_ramps({name: 0.0 for name in blockruns.RAMPS if name != "thr95"})
+    with pytest.raises(spice.SpiceError, match="thr31"):
+        blockruns.slicer_figures(tmp_path, 1.2, {name: 0.0 for name in fine if name != "thr31"})
 
 
 def test_slicer_figures_fail_on_a_sampler_that_never_switches(tmp_path):
     slicer_wave(tmp_path, dict(KNOWN_SWITCH, err_trim63=blockruns.SLICER_CYCLES))
     with pytest.raises(spice.SpiceError, match="err_trim63"):
+        blockruns.slicer_figures(tmp_path, 1.2)
+    slicer_wave(tmp_path, dict(KNOWN_SWITCH, thr63=0))
+    with pytest.raises(spice.SpiceError, match="thr63"):
         blockruns.slicer_figures(tmp_path, 1.2)
     (tmp_path / "slicer.txt").write_text("time v(mid_ck)\n0 0\n")
     with pytest.raises((spice.SpiceError, ValueError)):
@@ -715,13 +861,33 @@ def test_data_samplers_are_the_data_variant():
     assert len(data) == 1 + 3 + 6 + 4 + 1 and len(error) == 1 + 3 + 6 + 7 + 4 + 1
 
 
+def test_law_samplers_take_their_codes_from_logic_buffers():
+    body, _, _ = blockruns.slicer_deck(1.2)
+    assert not [line for line in body if "sg13g2_buf_1" in line]
+    body, _, _ = blockruns.law_deck(1.2, {name: 0.0 for name in blockruns.RAMPS})
+    error = next(line for line in body if line.startswith("xthr96 ")).split()
+    pins = error[4:17]
+    # 96 = 64 + 32, trim 32: one trim pin and two threshold pins high
+    for pin in pins:
+        buffer = next(line for line in body if line.startswith(f"x{pin}_buf ")).split()
+        assert buffer[1:] == [pin, f"{pin}_in", "vdd_l", "0", "sg13g2_buf_1"]
+        assert f"c{pin}_load {pin} 0 10f" in body
+    levels = [float(next(line for line in body if line.startswith(f"v{pin}_in ")).split()[-1])
+              for pin in pins]
+    assert levels == [0, 0, 0, 0, 0, 1.2] + [0, 0, 0, 0, 0, 1.2, 1.2]
+
+
 def test_clock_deck_loads_the_clocks_with_samplers():
     body, _ = blockruns.clock_deck(1.2)
     samplers = [line.split() for line in body if line.startswith("x") and "rx_slicer" in line]
     clocks = sorted((words[3], words[-1]) for words in samplers)
     assert clocks == [("cks", "rx_slicer"), ("cks", "rx_slicer_data"), ("cksb", "rx_slicer_data")]
-    capacitors = {line.split()[1]: line.split()[3] for line in body if line.startswith("c")}
+    capacitors = {line.split()[1]: line.split()[3] for line in body if line.startswith("ccks")}
     assert capacitors == {"cks": "18f", "cksb": "18f"}
+    # duty code pins driven as the logic drives them
+    for bit in range(6):
+        assert f"xdu{bit}_buf du{bit} du{bit}_in vdd_l 0 sg13g2_buf_1" in body
+        assert f"cdu{bit}_load du{bit} 0 10f" in body
 
 
 def test_echoed_lines_and_their_faults():
@@ -742,6 +908,7 @@ def test_tail_figures_of_a_known_replica():
     lines = [f"tail {code} {25 * (6e-3 + code * 0.1e-3):.9f}" for code in blockruns.TRIM_CODES]
     lines += ["replica 0 0.2", f"replica 1 {0.2 - 25e-3:.9f}", "tap 0 -2e-3"]
     lines += [f"tap {number} {-2e-3 - 63 * 13e-6:.9f}" for number in range(1, 6)]
+    lines += tap_law_lines(13e-6)
     figures = blockruns.tail_figures(fake_run(lines))
     assert figures["replica_ohm"] == pytest.approx(25.0)
     assert figures["tap_unit_ua"]["a1"] == pytest.approx(13.0)
@@ -749,11 +916,45 @@ def test_tail_figures_of_a_known_replica():
     with pytest.raises(spice.SpiceError):
         blockruns.tail_figures(fake_run(lines[1:]))
     # a tap wired with its sign reversed keeps its sign, a dead tap fails
-    flipped = lines[:-5] + [f"tap {number} {-2e-3 + 63 * 13e-6:.9f}" for number in range(1, 6)]
-    assert blockruns.tail_figures(fake_run(flipped))["tap_unit_ua"]["a0"] == pytest.approx(-13.0)
-    dead = lines[:-5] + [f"tap {number} -2e-3" for number in range(1, 6)]
+    laws = tap_law_lines(13e-6)
+    plain = lines[:-len(laws)]
+    flipped = plain[:-5] + [f"tap {number} {-2e-3 + 63 * 13e-6:.9f}" for number in range(1, 6)]
+    assert blockruns.tail_figures(fake_run(flipped + laws))["tap_unit_ua"]["a0"] == pytest.approx(-13.0)
+    dead = plain[:-5] + [f"tap {number} -2e-3" for number in range(1, 6)] + laws
     with pytest.raises(spice.SpiceError):
         blockruns.tail_figures(fake_run(dead))
+
+
+def tap_law_lines(unit, step_back=0.0, swapped=False):
+    """taplaw lines of taps whose sink current is (2P - 63) units, less step_back at 32 on."""
+    lines = []
+    for number in range(1, 6):
+        for code in blockruns.TAP_LAW_CODES:
+            weight = (2 * code - 63) * unit - (step_back if code >= 32 else 0.0)
+            low, high = (1, 0) if swapped else (0, 1)
+            lines += [f"taplaw {number} {code} {low} -2e-3",
+                      f"taplaw {number} {code} {high} {-2e-3 - weight:.9f}"]
+    return lines
+
+
+def test_tap_laws_of_known_taps():
+    laws = blockruns.tap_laws(fake_run(tap_law_lines(13e-6, step_back=40e-6)))
+    assert list(laws) == list(model.TAPS)
+    law = dict(map(tuple, laws["b0"]))
+    assert law[0] == pytest.approx(-63 * 13.0)
+    assert law[31] == pytest.approx(-13.0)
+    assert law[32] == pytest.approx(13.0 - 40.0)
+    assert law[63] == pytest.approx(63 * 13.0 - 40.0)
+    # data low and high swapped give the law's sign reversed
+    swapped = tap_law_lines(13e-6, swapped=True)
+    assert dict(map(tuple, blockruns.tap_laws(fake_run(swapped))["a1"]))[63] == pytest.approx(-63 * 13.0)
+    lines = tap_law_lines(13e-6)
+    with pytest.raises(spice.SpiceError, match="b1"):
+        blockruns.tap_laws(fake_run(lines[:-1]))
+    with pytest.raises(spice.SpiceError):
+        blockruns.tap_laws(fake_run(lines + lines[:1]))
+    with pytest.raises(spice.SpiceError):
+        blockruns.tap_laws(fake_run(lines[:3] + ["taplaw 1 31 0 -2e-3x"] + lines[4:]))
 
 
 def test_front_figures_need_a_rising_vref():
@@ -798,7 +999,7 @@ def test_clock_figures_of_known_edges(tmp_path):
     assert dict(map(tuple, figures["delay_ps"]))[32] == pytest.approx(268.0, abs=1.5)
     duty = dict(map(tuple, figures["duty_pct"]["42"]))
     assert duty[52] == pytest.approx(100 * (0.4 + 52 / 630 + 8 / 400), abs=0.2)
-    assert [code for code, _ in figures["delay_ps"]] == [0, 16, 28, 32, 48, 63]
+    assert [code for code, _ in figures["delay_ps"]] == [0, 16, 28, 31, 32, 48, 63]
     assert dict(map(tuple, figures["delay_in_ps"]["58"]))[8] == pytest.approx(292.0, abs=1.5)
     assert dict(map(tuple, figures["delay_in_ps"]["42"]))[63] == pytest.approx(237.0, abs=1.5)
 
@@ -854,6 +1055,10 @@ def test_eye_height_at_matches_the_pattern_eye(params):
         # the reference shifts both levels alike, so the height is the pad's own
         expected = (pad - offset)[sent].min() - (pad - offset)[~sent].max()
         assert height == pytest.approx(expected, abs=1e-9)
+        centre = model.vref_minus_centre_at(params, codes, streams["victim"], streams["a"],
+                                            streams["b"], phase_ps)
+        assert centre == pytest.approx(-((pad - offset)[sent].min() + (pad - offset)[~sent].max()) / 2,
+                                       abs=1e-9)
     late = model.eye_height_at(params, codes, streams["victim"], streams["a"], streams["b"], 450.0)
     assert late < height
 

@@ -1,0 +1,35 @@
+============================================
+model: threshold law taken as a single step
+============================================
+
+The model took the error sampler's threshold as one linear step, measured
+from code 64 to code 127, and the sampler trims and the taps as linear steps
+between their end codes. The logic was trained on that model. The threshold DAC
+of rx_slicer steps back at its carries, and vref_engine centres the sum of the '1' and '0' threshold codes on 128, so a
+law that is not symmetric about code 64 moves vref off the eye centre. The
+model could not show it, and neither could the lane, whose codes come from
+the model's bring-up.
+
+1. Cause
+========
+
+The slicer run measured the threshold at codes 64 and 127 alone, and the
+model extended that step over the whole code range. The code pins of every
+block run were tied to the rails through 1 ohm, where the placed logic
+drives them through sg13g2_buf_1.
+
+2. Fix
+======
+
+The block runs now measure every code law at code 0, both sides of each
+major carry and full scale, with the code pins driven by the kit's
+sg13g2_buf_1 and the flow's 10 fF, and the model reads each law piecewise
+linear between the measured codes (model datasheet, Section 2.1). The first
+slicer pass at tt (schematic, tied pins) put the threshold at -99.8 and
+-125.6 mV at codes 31 and 32, and at 126.5 and 108.2 mV at codes 95 and 96,
+so the DAC steps back by 26 and 18 mV at its 5-bit carries, against a mean
+step of 3.45 mV.
+
+The logic bench holds the effect on vref with a case on the error sampler's
+laws as measured at slow, which fails where vref ends more than 3 mV from the
+eye centre.
