@@ -5,6 +5,7 @@
 import argparse
 import math
 import os
+import resource
 import sys
 import tomllib
 from pathlib import Path
@@ -569,6 +570,9 @@ def main():
     except (RuntimeError, ValueError, FileNotFoundError) as failure:
         sys.exit(f"lane: {failure}")
 
+    # the script's own time and every finished ngspice and Icarus run's
+    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    figures["cpu_s"] = sum(part.ru_utime + part.ru_stime for part in usage)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 
