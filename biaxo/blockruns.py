@@ -295,8 +295,7 @@ RAMPS = law_ramps()
 # from -a to +3a when three quarters or less do.
 APERTURES = {"quarter": (-15e-3, 5e-3), "three_quarters": (-5e-3, 15e-3)}
 STEP_SWEEP_PS = (-30.0, 5.0)
-# The second pass ramps this far past the first pass's resolution either
-# side, which also covers the move that the logic's buffers give the threshold.
+# the second pass ramps this far past the first pass's resolution either side
 FINE_MARGIN_V = 4e-3
 
 
@@ -369,11 +368,12 @@ def ramp_deck(vdd, ramps, apertures, output, driven):
 def slicer_deck(vdd):
     """First pass: every law point in a wide window, and the aperture sweeps.
 
-    The logic's buffers on some 200 code pins would cost four times the
-    slicers' own CPU time, so this pass, which only places the second
-    pass's windows, ties the pins to the rails.
+    The law points' code pins are driven by the logic's buffers here too.
+    Tied to the rails, the threshold DAC's pins do not bounce with r and p,
+    and the law moves by up to 50 mV (code 63 at tt), far outside the second
+    pass's windows.
     """
-    return ramp_deck(vdd, RAMPS, APERTURES, "slicer.txt", driven=False)
+    return ramp_deck(vdd, RAMPS, APERTURES, "slicer.txt", driven=True)
 
 
 def fine_ramps(coarse):

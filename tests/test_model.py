@@ -863,8 +863,14 @@ def test_data_samplers_are_the_data_variant():
 
 def test_law_samplers_take_their_codes_from_logic_buffers():
     body, _, _ = blockruns.slicer_deck(1.2)
-    assert not [line for line in body if "sg13g2_buf_1" in line]
-    body, _, _ = blockruns.law_deck(1.2, {name: 0.0 for name in blockruns.RAMPS})
+    aperture = next(line for line in body if line.startswith("xquarter ")).split()
+    assert aperture[4:10] == ["0"] * 5 + ["vdd_b"]
+    for body in (blockruns.slicer_deck(1.2)[0],
+                 blockruns.law_deck(1.2, {name: 0.0 for name in blockruns.RAMPS})[0]):
+        check_law_pins(body)
+
+
+def check_law_pins(body):
     error = next(line for line in body if line.startswith("xthr96 ")).split()
     pins = error[4:17]
     # 96 = 64 + 32, trim 32: one trim pin and two threshold pins high
