@@ -157,8 +157,8 @@ tail       tx_bias and tx_driver with d at 1, operating points at trim codes    
 front      rx_front at every vref code                                          vref against vdd, termination
 slicer     six rx_slicer_data and twelve rx_slicer on one clock through 100     first pass of every sampler law point,
            ohm, inputs through 25 ohm a leg at vdd - 0.15 V: ramps over 24      aperture delay and width
-           cycles at each law point in a wide window, code pins tied; input
-           steps swept past the clock edge in 5 ps steps on rx_slicer_data
+           cycles at each law point in a wide window; input steps swept past
+           the clock edge in 5 ps steps on rx_slicer_data
 law        the same ramps over 24 cycles, each across the first pass's          sampler trim and threshold laws, data
            resolution plus 4 mV either side of its first-pass threshold,        slicer offset
            code pins driven by the logic's buffers
@@ -212,14 +212,19 @@ Tail trim             main tail (mA)                0, 8, 16, 24, 31, 32, 40, 48
 ====================  ============================  ========================================  ==========
 
 Each law holds code 0, both sides of its major carries and full scale. In
-the law, tail, front and clock runs every code pin of the measured block is
-driven as the placed logic drives it: a kit sg13g2_buf_1 on its own supply
-at the corner's vdd, fed by an ideal source, with the flow's 10 fF of output
-load. The code pins of the driver runs, of the slicer's first pass, of the
-aperture and noise samplers and of the samplers that load the clock run
-stay tied to the rails. Those runs measure no law, and a buffer on each of
-the first pass's 200 code pins would cost about four times the slicers' own
-CPU time.
+the slicer, law, tail, front and clock runs every code pin of the measured
+block is driven as the placed logic drives it: a kit sg13g2_buf_1 on its own
+supply at the corner's vdd, fed by an ideal source, with the flow's 10 fF of
+output load. The code pins of the driver runs, of the aperture and noise
+samplers and of the samplers that load the clock run stay tied to the rails,
+because those runs measure no law.
+
+The drive matters to the threshold DAC. Its switch gates bounce with r and
+p through the buffers' output resistance, and the bounce grows with the
+switches' width, so the law differs from the one measured with tied pins.
+At tt (schematic) code 63 lies at -10.8 mV and code 127 at 213.9 mV with the
+buffers (the typical set), and at +42.1 and 260.9 mV in a first pass with
+tied pins.
 
 The sampler laws come from two passes, because the threshold DAC is not
 known to be linear before it is measured. The first pass ramps each law

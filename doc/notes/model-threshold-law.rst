@@ -24,11 +24,13 @@ drives them through sg13g2_buf_1.
 The block runs now measure every code law at code 0, both sides of each
 major carry and full scale, with the code pins driven by the kit's
 sg13g2_buf_1 and the flow's 10 fF, and the model reads each law piecewise
-linear between the measured codes (model datasheet, Section 2.1). The first
-slicer pass at tt (schematic, tied pins) put the threshold at -99.8 and
--125.6 mV at codes 31 and 32, and at 126.5 and 108.2 mV at codes 95 and 96,
-so the DAC steps back by 26 and 18 mV at its 5-bit carries, against a mean
-step of 3.45 mV.
+linear between the measured codes (model datasheet, Section 2.1). The
+typical set (tt, schematic) puts the threshold at -97.0 and -123.6 mV at
+codes 31 and 32, and at 130.1 and 107.0 mV at codes 95 and 96, so the DAC
+steps back by 26.6 and 23.1 mV at its 5-bit carries, against a mean step of
+3.44 mV. With its pins tied to the rails the same DAC steps back at 63/64
+instead, by 42 mV at tt and slow, because the switch gates then do not
+bounce with r and p.
 
 The logic bench holds the effect on vref with a case on the error sampler's
 laws as measured at slow, which fails where vref ends more than 3 mV from the
