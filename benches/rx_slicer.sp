@@ -7,9 +7,20 @@ rx_slicer testbench: data and error samplers, timing, trim and threshold laws, k
 * Supplies
 * ------------------------------------------------------------------------------
 * Only the timing slicer (xa) runs from vdd, so that i(vdd) is one slicer's.
+* The code drivers have their own supply vdig.
 vdd    vdd    0  {vdd}
 vbench vbench 0  {vdd}
+vdig   vdig   0  {vdd}
 vhi    hi     0  {vdd}
+
+* level codes of each corner's lane, also as voltages for the printout
+.include rx_slicer_levels.inc
+vone_tt    one_tt    0 {one_code_tt}
+vzero_tt   zero_tt   0 {zero_code_tt}
+vone_slow  one_slow  0 {one_code_slow}
+vzero_slow zero_slow 0 {zero_code_slow}
+vone_fast  one_fast  0 {one_code_fast}
+vzero_fast zero_fast 0 {zero_code_fast}
 
 * ------------------------------------------------------------------------------
 * Clock and inputs
@@ -51,82 +62,92 @@ rn an inn 25
 rck ck ckin 100
 .ends rx_slicer_bench_leg
 
-* data slicer, trim code 0
-xw0 q0 l0 hi win rx_slicer_bench_search span=0.096
-xl0 l0 cm ck_src inp0 inn0 ck0 rx_slicer_bench_leg
-xs0 inp0 inn0 ck0 0 0 0 0 0 0 q0 qb0 vbench 0 rx_slicer_data
-cq0 q0 0 15f
+* ------------------------------------------------------------------------------
+* Code pins
+* ------------------------------------------------------------------------------
+* Every code pin is driven as the placed logic drives it, by the kit's
+* sg13g2_buf_1 with the flow's 10 fF output load, from the digital supply.
+.subckt rx_slicer_bench_pin pin vdig bit=0
+vcode a 0 {bit*vdd}
+xbuf pin a vdig 0 sg13g2_buf_1
+cpin pin 0 10f
+.ends rx_slicer_bench_pin
 
-* data slicer, trim code 15
-xw1 q1 l1 hi win rx_slicer_bench_search span=0.096
-xl1 l1 cm ck_src inp1 inn1 ck1 rx_slicer_bench_leg
-xs1 inp1 inn1 ck1 hi hi hi hi 0 0 q1 qb1 vbench 0 rx_slicer_data
-cq1 q1 0 15f
+.subckt rx_slicer_bench_data l q cm ck_src hi win vsl vdig trim=32 span=0.096
+xsearch q l hi win rx_slicer_bench_search span={span}
+xleg l cm ck_src inp inn ck rx_slicer_bench_leg
+xtr0 tr0 vdig rx_slicer_bench_pin bit={floor(trim/1) - 2*floor(trim/2)}
+xtr1 tr1 vdig rx_slicer_bench_pin bit={floor(trim/2) - 2*floor(trim/4)}
+xtr2 tr2 vdig rx_slicer_bench_pin bit={floor(trim/4) - 2*floor(trim/8)}
+xtr3 tr3 vdig rx_slicer_bench_pin bit={floor(trim/8) - 2*floor(trim/16)}
+xtr4 tr4 vdig rx_slicer_bench_pin bit={floor(trim/16) - 2*floor(trim/32)}
+xtr5 tr5 vdig rx_slicer_bench_pin bit={floor(trim/32) - 2*floor(trim/64)}
+xs inp inn ck tr0 tr1 tr2 tr3 tr4 tr5 q qb vsl 0 rx_slicer_data
+cq q 0 15f
+.ends rx_slicer_bench_data
 
-* data slicer, trim code 16
-xw2 q2 l2 hi win rx_slicer_bench_search span=0.096
-xl2 l2 cm ck_src inp2 inn2 ck2 rx_slicer_bench_leg
-xs2 inp2 inn2 ck2 0 0 0 0 hi 0 q2 qb2 vbench 0 rx_slicer_data
-cq2 q2 0 15f
+* The search of an error sampler away from code 64 starts from the nominal
+* threshold of its code (3.9 mV a code), so that a span of 0.4 V resolves
+* about 0.4 mV and still reaches every corner's law. Its successive
+* approximation can end 2 mV from the threshold at slow, which a ramp of a
+* narrower span misses. Codes 0 and 127 search from zero over 0.8 V, since a
+* search centred on them drives one input above the supply.
+.subckt rx_slicer_bench_error d q cm ck_src hi win vsl vdig trim=32 thr=64 span=0.4 guess=1
+xsearch q l hi win rx_slicer_bench_search span={span}
+vlevel d l {guess*(thr - 64)*3.9m}
+xleg d cm ck_src inp inn ck rx_slicer_bench_leg
+xtr0 tr0 vdig rx_slicer_bench_pin bit={floor(trim/1) - 2*floor(trim/2)}
+xtr1 tr1 vdig rx_slicer_bench_pin bit={floor(trim/2) - 2*floor(trim/4)}
+xtr2 tr2 vdig rx_slicer_bench_pin bit={floor(trim/4) - 2*floor(trim/8)}
+xtr3 tr3 vdig rx_slicer_bench_pin bit={floor(trim/8) - 2*floor(trim/16)}
+xtr4 tr4 vdig rx_slicer_bench_pin bit={floor(trim/16) - 2*floor(trim/32)}
+xtr5 tr5 vdig rx_slicer_bench_pin bit={floor(trim/32) - 2*floor(trim/64)}
+xth0 th0 vdig rx_slicer_bench_pin bit={floor(thr/1) - 2*floor(thr/2)}
+xth1 th1 vdig rx_slicer_bench_pin bit={floor(thr/2) - 2*floor(thr/4)}
+xth2 th2 vdig rx_slicer_bench_pin bit={floor(thr/4) - 2*floor(thr/8)}
+xth3 th3 vdig rx_slicer_bench_pin bit={floor(thr/8) - 2*floor(thr/16)}
+xth4 th4 vdig rx_slicer_bench_pin bit={floor(thr/16) - 2*floor(thr/32)}
+xth5 th5 vdig rx_slicer_bench_pin bit={floor(thr/32) - 2*floor(thr/64)}
+xth6 th6 vdig rx_slicer_bench_pin bit={floor(thr/64) - 2*floor(thr/128)}
+xs inp inn ck tr0 tr1 tr2 tr3 tr4 tr5 th0 th1 th2 th3 th4 th5 th6 q qb vsl 0 rx_slicer
+cq q 0 15f
+.ends rx_slicer_bench_error
 
-* data slicer, trim code 31
-xw3 q3 l3 hi win rx_slicer_bench_search span=0.096
-xl3 l3 cm ck_src inp3 inn3 ck3 rx_slicer_bench_leg
-xs3 inp3 inn3 ck3 hi hi hi hi hi 0 q3 qb3 vbench 0 rx_slicer_data
-cq3 q3 0 15f
+* ------------------------------------------------------------------------------
+* Slicers under test
+* ------------------------------------------------------------------------------
+* data slicers, trim codes 0, 15, 16, 31, 32, 33 and 63
+x0 l0 q0 cm ck_src hi win vbench vdig rx_slicer_bench_data trim=0
+x1 l1 q1 cm ck_src hi win vbench vdig rx_slicer_bench_data trim=15
+x2 l2 q2 cm ck_src hi win vbench vdig rx_slicer_bench_data trim=16
+x3 l3 q3 cm ck_src hi win vbench vdig rx_slicer_bench_data trim=31
+x4 l4 q4 cm ck_src hi win vbench vdig rx_slicer_bench_data trim=32
+x5 l5 q5 cm ck_src hi win vbench vdig rx_slicer_bench_data trim=33
+x6 l6 q6 cm ck_src hi win vbench vdig rx_slicer_bench_data trim=63
 
-* data slicer, trim code 32
-xw4 q4 l4 hi win rx_slicer_bench_search span=0.096
-xl4 l4 cm ck_src inp4 inn4 ck4 rx_slicer_bench_leg
-xs4 inp4 inn4 ck4 0 0 0 0 0 hi q4 qb4 vbench 0 rx_slicer_data
-cq4 q4 0 15f
+* error samplers at threshold code 64, trim codes 0, 31, 32 and 63
+x7 l7 q7 cm ck_src hi win vbench vdig rx_slicer_bench_error trim=0 span=0.096
+x8 l8 q8 cm ck_src hi win vbench vdig rx_slicer_bench_error trim=31 span=0.096
+x9 l9 q9 cm ck_src hi win vbench vdig rx_slicer_bench_error trim=32 span=0.096
+x10 l10 q10 cm ck_src hi win vbench vdig rx_slicer_bench_error trim=63 span=0.096
 
-* data slicer, trim code 33
-xw5 q5 l5 hi win rx_slicer_bench_search span=0.096
-xl5 l5 cm ck_src inp5 inn5 ck5 rx_slicer_bench_leg
-xs5 inp5 inn5 ck5 hi 0 0 0 0 hi q5 qb5 vbench 0 rx_slicer_data
-cq5 q5 0 15f
+* error samplers at trim code 32 across the threshold's carries
+x11 l11 q11 cm ck_src hi win vbench vdig rx_slicer_bench_error thr=0 span=0.8 guess=0
+x12 l12 q12 cm ck_src hi win vbench vdig rx_slicer_bench_error thr=31
+x13 l13 q13 cm ck_src hi win vbench vdig rx_slicer_bench_error thr=32
+x14 l14 q14 cm ck_src hi win vbench vdig rx_slicer_bench_error thr=63
+x15 l15 q15 cm ck_src hi win vbench vdig rx_slicer_bench_error thr=65
+x16 l16 q16 cm ck_src hi win vbench vdig rx_slicer_bench_error thr=95
+x17 l17 q17 cm ck_src hi win vbench vdig rx_slicer_bench_error thr=96
+x18 l18 q18 cm ck_src hi win vbench vdig rx_slicer_bench_error thr=127 span=0.8 guess=0
 
-* data slicer, trim code 63
-xw6 q6 l6 hi win rx_slicer_bench_search span=0.096
-xl6 l6 cm ck_src inp6 inn6 ck6 rx_slicer_bench_leg
-xs6 inp6 inn6 ck6 hi hi hi hi hi hi q6 qb6 vbench 0 rx_slicer_data
-cq6 q6 0 15f
-
-* error sampler, trim code 0, threshold code 64
-xw7 q7 l7 hi win rx_slicer_bench_search span=0.096
-xl7 l7 cm ck_src inp7 inn7 ck7 rx_slicer_bench_leg
-xs7 inp7 inn7 ck7 0 0 0 0 0 0
-+ 0 0 0 0 0 0 hi q7 qb7 vbench 0 rx_slicer
-cq7 q7 0 15f
-
-* error sampler, trim code 32, threshold code 64
-xw8 q8 l8 hi win rx_slicer_bench_search span=0.096
-xl8 l8 cm ck_src inp8 inn8 ck8 rx_slicer_bench_leg
-xs8 inp8 inn8 ck8 0 0 0 0 0 hi
-+ 0 0 0 0 0 0 hi q8 qb8 vbench 0 rx_slicer
-cq8 q8 0 15f
-
-* error sampler, trim code 63, threshold code 64
-xw9 q9 l9 hi win rx_slicer_bench_search span=0.096
-xl9 l9 cm ck_src inp9 inn9 ck9 rx_slicer_bench_leg
-xs9 inp9 inn9 ck9 hi hi hi hi hi hi
-+ 0 0 0 0 0 0 hi q9 qb9 vbench 0 rx_slicer
-cq9 q9 0 15f
-
-* error sampler, trim code 32, threshold code 0
-xw10 q10 l10 hi win rx_slicer_bench_search span=0.8
-xl10 l10 cm ck_src inp10 inn10 ck10 rx_slicer_bench_leg
-xs10 inp10 inn10 ck10 0 0 0 0 0 hi
-+ 0 0 0 0 0 0 0 q10 qb10 vbench 0 rx_slicer
-cq10 q10 0 15f
-
-* error sampler, trim code 32, threshold code 127
-xw11 q11 l11 hi win rx_slicer_bench_search span=0.8
-xl11 l11 cm ck_src inp11 inn11 ck11 rx_slicer_bench_leg
-xs11 inp11 inn11 ck11 0 0 0 0 0 hi
-+ hi hi hi hi hi hi hi q11 qb11 vbench 0 rx_slicer
-cq11 q11 0 15f
+* error samplers at the codes of the lane's '1' and '0' levels
+x19 l19 q19 cm ck_src hi win vbench vdig rx_slicer_bench_error thr={one_code_tt}
+x20 l20 q20 cm ck_src hi win vbench vdig rx_slicer_bench_error thr={zero_code_tt}
+x21 l21 q21 cm ck_src hi win vbench vdig rx_slicer_bench_error thr={one_code_slow}
+x22 l22 q22 cm ck_src hi win vbench vdig rx_slicer_bench_error thr={zero_code_slow}
+x23 l23 q23 cm ck_src hi win vbench vdig rx_slicer_bench_error thr={one_code_fast}
+x24 l24 q24 cm ck_src hi win vbench vdig rx_slicer_bench_error thr={zero_code_fast}
 
 * ------------------------------------------------------------------------------
 * Timing slicer
@@ -144,7 +165,13 @@ vpat pat 0 pwl(
 + )
 bda da 0 v = v(la) + v(pat)
 xla da cm ck_src inpa inna cka rx_slicer_bench_leg
-xa inpa inna cka 0 0 0 0 0 hi qa qba vdd 0 rx_slicer_data
+xta0 tra0 vdig rx_slicer_bench_pin bit=0
+xta1 tra1 vdig rx_slicer_bench_pin bit=0
+xta2 tra2 vdig rx_slicer_bench_pin bit=0
+xta3 tra3 vdig rx_slicer_bench_pin bit=0
+xta4 tra4 vdig rx_slicer_bench_pin bit=0
+xta5 tra5 vdig rx_slicer_bench_pin bit=1
+xa inpa inna cka tra0 tra1 tra2 tra3 tra4 tra5 qa qba vdd 0 rx_slicer_data
 cqa qa 0 15f
 
 * q and clock of the timing slicer about mid-supply
@@ -154,26 +181,42 @@ bcm ckm 0 v = v(cka) - v(hi)/2
 .control
 set num_threads=1
 save v(qm) v(ckm) i(vdd) v(xla.ap) v(inpa) v(hi)
-save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11)
-save v(l0) v(l1) v(l2) v(l3) v(l4) v(l5) v(l6) v(l7) v(l8) v(l9) v(l10) v(l11)
+save v(one_tt) v(zero_tt) v(one_slow) v(zero_slow) v(one_fast) v(zero_fast)
+save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12)
+save v(q13) v(q14) v(q15) v(q16) v(q17) v(q18) v(q19) v(q20) v(q21) v(q22) v(q23) v(q24)
+save v(l0) v(l1) v(l2) v(l3) v(l4) v(l5) v(l6) v(l7) v(l8) v(l9) v(l10) v(l11) v(l12)
+save v(l13) v(l14) v(l15) v(l16) v(l17) v(l18) v(l19) v(l20) v(l21) v(l22) v(l23) v(l24)
 tran 20p 28.2n
 
 * ------------------------------------------------------------------------------
 * Thresholds
 * ------------------------------------------------------------------------------
-* Slicers 0 to 6 are data slicers at trim codes 0, 15, 16, 31, 32, 33 and 63.
-* Slicers 7 to 9 are error samplers at trim codes 0, 32 and 63 with the
-* threshold at 64, and 10 and 11 error samplers at trim code 32 with threshold
-* codes 0 and 127. Each q is read 700 ps after edges 11 to 26, and the
-* threshold lies between the last level decided 0 and the first decided 1. A
-* ramp with no 0 or no 1 has missed the threshold.
-let spans = vector(12)*0 + 96
-let spans[10] = 800
+* Slicers 0 to 6 are data slicers at trim codes 0, 15, 16, 31, 32, 33 and 63,
+* and 7 to 10 error samplers at trim codes 0, 31, 32 and 63 with the threshold
+* at 64. Slicers 11 to 18 are error samplers at trim code 32 and threshold
+* codes 0, 31, 32, 63, 65, 95, 96 and 127, and 19 to 24 at the codes of the
+* '1' and '0' levels of the lanes at tt, slow and fast. Each q is read 700 ps
+* after edges 11 to 26, and the threshold lies between the last level decided
+* 0 and the first decided 1. A ramp with no 0 or no 1 has missed the threshold.
+let count = 25
+let spans = vector(count)*0 + 400
+let spans[0] = 96
+let spans[1] = 96
+let spans[2] = 96
+let spans[3] = 96
+let spans[4] = 96
+let spans[5] = 96
+let spans[6] = 96
+let spans[7] = 96
+let spans[8] = 96
+let spans[9] = 96
+let spans[10] = 96
 let spans[11] = 800
-let th = vector(12)
+let spans[18] = 800
+let th = vector(count)
 let missed = 0
 let half = 0.5*v(hi)[0]
-foreach k 0 1 2 3 4 5 6 7 8 9 10 11
+foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24
   meas tran start$k find v(l$k) at=11.5n
   let zeros = 0
   let e = 11
@@ -198,6 +241,7 @@ if missed = 1
   let trim_lsb_mv = missing_threshold
 end
 
+* data slicer trim
 let steps = vector(3)
 let steps[0] = th[2] - th[1]
 let steps[1] = th[4] - th[3]
@@ -212,20 +256,99 @@ let trim_step_32_mv   = steps[2]
 let trim_low_mv       = th[0] - th[4]
 let trim_high_mv      = th[6] - th[4]
 let trim_range_mv     = min(-trim_low_mv, trim_high_mv)
-let err_offset_mid_mv = th[8]
-let err_trim_lsb_mv   = (th[9] - th[7])/63
-let err_trim_low_mv   = th[7] - th[8]
-let err_trim_high_mv  = th[9] - th[8]
+
+* error sampler trim and threshold
+let err_offset_mid_mv = th[9]
+let err_trim_lsb_mv   = (th[10] - th[7])/63
+let err_trim_low_mv   = th[7] - th[9]
+let err_trim_high_mv  = th[10] - th[9]
 let err_trim_range_mv = min(-err_trim_low_mv, err_trim_high_mv)
-let thr_step_mv       = (th[11] - th[10])/127
-let thr_low_mv        = th[10] - th[8]
-let thr_high_mv       = th[11] - th[8]
+let thr_step_mv       = (th[18] - th[11])/127
+let thr_low_mv        = th[11] - th[9]
+let thr_high_mv       = th[18] - th[9]
 let thr_range_mv      = min(-thr_low_mv, thr_high_mv)
+
+* ------------------------------------------------------------------------------
+* Carries
+* ------------------------------------------------------------------------------
+* Each carry step is in units of its law's mean step. A law that reverses
+* between any two of the codes measured is not rising (figure 0).
+let trim_carry_15     = steps[0]/trim_lsb_mv
+let trim_carry_31     = steps[1]/trim_lsb_mv
+let trim_carry_max    = max(trim_carry_15, trim_carry_31)
+let trim_carry_min    = min(trim_carry_15, trim_carry_31)
+let err_trim_carry    = (th[9] - th[8])/err_trim_lsb_mv
+let thr_carry_31      = (th[13] - th[12])/thr_step_mv
+let thr_carry_63      = (th[9] - th[14])/thr_step_mv
+let thr_carry_95      = (th[17] - th[16])/thr_step_mv
+let thr_carry_max     = max(max(thr_carry_31, thr_carry_63), thr_carry_95)
+let thr_carry_min     = min(min(thr_carry_31, thr_carry_63), thr_carry_95)
+
+* laws in code order, threshold code 64 taken from slicer 9
+let trim_law = th[0,6]
+let err_trim_law = vector(4)
+let err_trim_law[0] = th[7]
+let err_trim_law[1] = th[8]
+let err_trim_law[2] = th[9]
+let err_trim_law[3] = th[10]
+let thr_law = vector(9)
+let thr_law[0] = th[11]
+let thr_law[1] = th[12]
+let thr_law[2] = th[13]
+let thr_law[3] = th[14]
+let thr_law[4] = th[9]
+let thr_law[5] = th[15]
+let thr_law[6] = th[16]
+let thr_law[7] = th[17]
+let thr_law[8] = th[18]
+let trim_rising     = vecmin(trim_law[1,6] - trim_law[0,5]) gt 0
+let err_trim_rising = vecmin(err_trim_law[1,3] - err_trim_law[0,2]) gt 0
+let thr_rising      = vecmin(thr_law[1,8] - thr_law[0,7]) gt 0
+let thr_0_mv   = thr_law[0]
+let thr_31_mv  = thr_law[1]
+let thr_32_mv  = thr_law[2]
+let thr_63_mv  = thr_law[3]
+let thr_64_mv  = thr_law[4]
+let thr_65_mv  = thr_law[5]
+let thr_95_mv  = thr_law[6]
+let thr_96_mv  = thr_law[7]
+let thr_127_mv = thr_law[8]
+
+* ------------------------------------------------------------------------------
+* Threshold at the lane's levels
+* ------------------------------------------------------------------------------
+* The logic centres vref where the two level codes add up to 128, so the mean
+* of their thresholds about that of code 64 is how far vref lies from the
+* centre of the eye on this law.
+let thr_one_tt_mv      = th[19]
+let thr_zero_tt_mv     = th[20]
+let thr_one_slow_mv    = th[21]
+let thr_zero_slow_mv   = th[22]
+let thr_one_fast_mv    = th[23]
+let thr_zero_fast_mv   = th[24]
+let thr_centre_tt_mv   = (th[19] + th[20])/2 - th[9]
+let thr_centre_slow_mv = (th[21] + th[22])/2 - th[9]
+let thr_centre_fast_mv = (th[23] + th[24])/2 - th[9]
+let one_code_tt    = v(one_tt)[0]
+let zero_code_tt   = v(zero_tt)[0]
+let one_code_slow  = v(one_slow)[0]
+let zero_code_slow = v(zero_slow)[0]
+let one_code_fast  = v(one_fast)[0]
+let zero_code_fast = v(zero_fast)[0]
+
 print offset_mid_mv trim_lsb_mv trim_step_max_mv trim_step_min_mv
 print trim_step_15_mv trim_step_31_mv trim_step_32_mv
 print trim_low_mv trim_high_mv trim_range_mv
 print err_offset_mid_mv err_trim_lsb_mv err_trim_low_mv err_trim_high_mv err_trim_range_mv
 print thr_step_mv thr_low_mv thr_high_mv thr_range_mv
+print trim_carry_15 trim_carry_31 trim_carry_max trim_carry_min trim_rising
+print err_trim_carry err_trim_rising
+print thr_carry_31 thr_carry_63 thr_carry_95 thr_carry_max thr_carry_min thr_rising
+print thr_0_mv thr_31_mv thr_32_mv thr_63_mv thr_64_mv
+print thr_65_mv thr_95_mv thr_96_mv thr_127_mv
+print one_code_tt zero_code_tt one_code_slow zero_code_slow one_code_fast zero_code_fast
+print thr_one_tt_mv thr_zero_tt_mv thr_one_slow_mv thr_zero_slow_mv thr_one_fast_mv thr_zero_fast_mv
+print thr_centre_tt_mv thr_centre_slow_mv thr_centre_fast_mv
 
 * ------------------------------------------------------------------------------
 * Timing about the threshold
@@ -305,6 +428,6 @@ meas tran kick_min min kick from=16.2n to=20.2n
 let kick_mv = 1000*max(kick_max, -kick_min)
 print clk_to_q_ps clk_to_q_rise_ps clk_to_q_fall_ps clk_to_q_1mv_ps clk_to_q_10mv_ps
 print regen_tau_ps resolve_min_mv resolution_mv current_ua kick_mv
-rusage time
+rusage totiter traniter tranpoints time
 .endc
 .end

@@ -17,6 +17,16 @@ xm_sw   node on_n mid vdd sg13_lv_pmos w=0.15u l=0.13u m={n}  ; minimum, the uni
 xm_off  mid  vdd  vdd vdd sg13_lv_pmos w=0.15u l=0.13u m={n}  ; off, leaks mid to vdd when the unit is off
 .ends rx_slicer_bit
 
+* ------------------------------------------------------------------------------
+* Threshold bit, n nmos units on one node behind their switches
+* ------------------------------------------------------------------------------
+.subckt rx_slicer_thr_bit on node s vdd vss n=1 first=1 drive=1
+xinv_a  on   on_n vdd vss rx_slicer_inv n={first}    ; at most an eighth of drive, a light load on the pin
+xinv_b  on_n gate vdd vss rx_slicer_inv n={drive}    ; scaled with the units, holds the gates against the kick of p and r
+xm_sw   node gate mid vss sg13_lv_nmos w=0.22u l=0.13u m={n}  ; switch, scaled with its unit
+xm_unit mid  vdd  s   vss sg13_lv_nmos w=0.22u l=0.15u m={n}  ; threshold unit, 3 mV at tt
+.ends rx_slicer_thr_bit
+
 .subckt rx_slicer inp inn ck tr0 tr1 tr2 tr3 tr4 tr5 th0 th1 th2 th3 th4 th5 th6
 + q qb vdd vss
 
@@ -96,21 +106,18 @@ xfro3 mfr3 vdd vdd vdd sg13_lv_pmos w=0.15u l=0.13u m=16  ; off, as in a trim un
 * ------------------------------------------------------------------------------
 * Threshold
 * ------------------------------------------------------------------------------
-xhinv th6 thn vdd vss rx_slicer_inv n=8
-xhs0 r th0 xh0 vss sg13_lv_nmos w=0.22u l=0.13u m=1    ; switch, scaled with its unit
-xhu0 xh0 vdd s vss sg13_lv_nmos w=0.22u l=0.15u m=1     ; threshold unit, 3 mV at tt
-xhs1 r th1 xh1 vss sg13_lv_nmos w=0.22u l=0.13u m=2    ; switch, scaled with its unit
-xhu1 xh1 vdd s vss sg13_lv_nmos w=0.22u l=0.15u m=2     ; threshold unit x2
-xhs2 r th2 xh2 vss sg13_lv_nmos w=0.22u l=0.13u m=4    ; switch, scaled with its unit
-xhu2 xh2 vdd s vss sg13_lv_nmos w=0.22u l=0.15u m=4     ; threshold unit x4
-xhs3 r th3 xh3 vss sg13_lv_nmos w=0.22u l=0.13u m=8    ; switch, scaled with its unit
-xhu3 xh3 vdd s vss sg13_lv_nmos w=0.22u l=0.15u m=8     ; threshold unit x8
-xhs4 r th4 xh4 vss sg13_lv_nmos w=0.22u l=0.13u m=16   ; switch, scaled with its unit
-xhu4 xh4 vdd s vss sg13_lv_nmos w=0.22u l=0.15u m=16    ; threshold unit x16
-xhs5 r th5 xh5 vss sg13_lv_nmos w=0.22u l=0.13u m=32   ; switch, scaled with its unit
-xhu5 xh5 vdd s vss sg13_lv_nmos w=0.22u l=0.15u m=32    ; threshold unit x32
-xhs6 p thn xh6 vss sg13_lv_nmos w=0.22u l=0.13u m=64   ; switch, scaled with its unit
-xhu6 xh6 vdd s vss sg13_lv_nmos w=0.22u l=0.15u m=64    ; threshold unit x64, codes below 64
+* Every switch gate is held by a local inverter scaled with its unit count, as
+* in the trim. On the bare code pins, and the 64-unit block on an n=8
+* inverter, the gates dipped as p and r fell, and code 63 sat 44 mV above code
+* 64 at tt.
+xhinv th6 thn vdd vss rx_slicer_inv n=2                      ; complement of th6, light load on the pin
+xhb0 th0 r s vdd vss rx_slicer_thr_bit n=1  first=1 drive=1
+xhb1 th1 r s vdd vss rx_slicer_thr_bit n=2  first=1 drive=2
+xhb2 th2 r s vdd vss rx_slicer_thr_bit n=4  first=1 drive=4
+xhb3 th3 r s vdd vss rx_slicer_thr_bit n=8  first=1 drive=8
+xhb4 th4 r s vdd vss rx_slicer_thr_bit n=16 first=2 drive=16
+xhb5 th5 r s vdd vss rx_slicer_thr_bit n=32 first=4 drive=32
+xhb6 thn p s vdd vss rx_slicer_thr_bit n=64 first=8 drive=64  ; codes below 64
 
 * wire loads, dropped once the block is drawn
 cw_q q vss 5f    ; wire load, estimate: to the deserialiser
