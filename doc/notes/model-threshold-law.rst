@@ -34,4 +34,10 @@ bounce with r and p.
 
 The logic bench holds the effect on vref with a case on the error sampler's
 laws as measured at slow, which fails where vref ends more than 3 mV from the
-eye centre.
+eye centre. On the former cell, with its laws at slow measured through the
+logic's buffers (commit 6be51dc), the case ended at vref code 18 with the
+mean levels at threshold codes 78 and 49, 2.3 mV below the eye centre. The
+law there steps back at 31/32 and 95/96 and rises by 13.7 mV at 63/64, and
+the levels sit clear of those carries. The mended cell of rx_slicer, whose
+switch gates are held by local inverters, replaces it (Section 2.1 of the
+model datasheet gives its laws).
