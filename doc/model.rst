@@ -322,14 +322,14 @@ residual offset, the 3 mV kickback allowance and 3 sigma of noise.
 5. Results
 ==========
 
-The figures in the following table are from the model on the final
-rx_slicer_data and rx_slicer, as the model stage of ``signoff sim
-signoff/biaxo.toml lane --corner tt,slow,fast -j 3`` printed them at commit
-181fb50 (the same stage that ``signoff sim signoff/biaxo.toml model`` runs).
-At each corner the parameters came from the block runs of the schematic
-blocks and the extracted driver, the codes from the logic's bring-up in
-Icarus on those parameters, and the figures from ``biaxo.model.report``
-with the fixed-RC case at edge code 2.
+The figures in the following table are from the model on the mended
+rx_slicer, whose threshold switch gates are held by local inverters, as
+``signoff sim signoff/biaxo.toml model --corner C`` printed them at commit
+5376d33, one corner at a time. At each corner the parameters came from the
+block runs of the schematic blocks and the extracted driver with the code
+laws of Section 2.1, the codes from the logic's bring-up in Icarus on those
+parameters, and the figures from ``biaxo.model.report`` with the fixed-RC
+case at edge code 2.
 
 ================================  ========  ========  ========
 Figure                            tt        slow      fast
@@ -337,46 +337,99 @@ Figure                            tt        slow      fast
 Edge code chosen                  3         0         3
 Pad edge, near, 20-80 % (ps)      140.5     85.5      120.0
 FEXT ratio, each neighbour (%)    6.5       10.6      7.3
-Codes post, a0, a1, b0, b1        43 14 44  36 25 33  49 14 43
-                                  14 43     25 33     15 44
-Canceller margin (codes)          14        25        14
+Codes post, a0, a1, b0, b1        43 15 44  38 25 33  49 13 44
+                                  14 43     24 33     14 45
+Canceller margin (codes)          14        24        13
+Training (UI)                     46944     10208     66048
+FEXT suppression (dB)             17.5      13.2      17.6
+Worst of 16 stops (dB)            15.2      8.8       16.0
+Sample after crossing (ps)        274       358       211
+Eye, PRBS7/9/11 (mV)              120.1     147.6     102.5
+Loss to 25 ps early (mV)          3.3       5.5       10.4
+Loss to 25 ps late (mV)           0.6       2.8       0.2
+Statistical eye at 1e-12 (mV)     89.6      118.8     79.2
+Statistical eye at 1e-12 (UI)     0.79      0.86      0.79
+Codes vref, threshold             16 49     4 43      23 76
+vref less eye centre (mV)         -7.0      -5.4      -8.9
+Sampler noise (mV rms)            2.54      2.33      1.93
+Data slicer offset (mV)           -0.52     0.14      -0.63
+Threshold mean step (mV)          4.09      4.26      4.06
+Aperture delay, width (ps)        40, 25    55, 35    32.5, 20
+================================  ========  ========  ========
+
+The same command at commit 20fd56f, before the laws were measured (the
+former rx_slicer, one threshold step from code 64 to 127, linear trims and
+taps, code pins tied), gave the figures in the following table. Its vref
+less eye centre is computed from that run's parameters and codes with the
+linear laws that the former model used. The edge codes are given before and
+after.
+
+================================  ========  ========  ========
+Figure                            tt        slow      fast
+================================  ========  ========  ========
+Edge code chosen                  3 / 3     0 / 0     3 / 3
 Training (UI)                     30048     27744     59520
 FEXT suppression (dB)             17.6      12.2      17.8
 Worst of 16 stops (dB)            15.8      10.2      15.9
-Sample after crossing (ps)        274       358       211
 Eye, PRBS7/9/11 (mV)              120.1     146.6     102.8
-Loss to 25 ps early (mV)          3.0       5.9       9.9
-Loss to 25 ps late (mV)           1.0       1.3       1.7
 Statistical eye at 1e-12 (mV)     89.8      117.8     79.8
-Statistical eye at 1e-12 (UI)     0.78      0.88      0.83
-Sampler noise (mV rms)            2.54      2.33      1.93
-Data slicer offset (mV)           -0.33     0.34      0.34
-Data slicer trim step (mV)        0.979     0.946     1.111
-Error sampler trim step (mV)      1.045     0.946     1.177
-Threshold step (mV)               4.21      4.34      4.06
-Aperture delay, width (ps)        40, 25    55, 35    32.5, 20
-Largest correlation, victim       0.018     0.018     0.018
-Largest correlation, taps         0.016     0.016     0.016
+Codes vref, threshold             18 50     7 78      27 78
+vref less eye centre (mV)         -3.2      0.3       -0.6
 ================================  ========  ========  ========
 
-The lines of the eye budget at the sampling instant are given in the following
-table (mV, worst-case sums of the cursors).
+Training at fast now takes 66,048 UI, over the specification's 65,536 UI
+(59,520 UI before), while the suppression and the eye move by at most 1 dB
+and 1 mV at every corner. At slow the trained suppression rose from 12.2 to
+13.2 dB, and the worst of the 16 stops fell from 10.2 to 8.8 dB.
+
+vref now ends 7.0, 5.4 and 8.9 mV below the eye centre at tt, slow and fast,
+against the 3 mV of the eye budget. The threshold law of each run is given
+in the following table (mV at the error sampler's input, trim 32).
+
+================================  ========  ========  ========
+Threshold law (mV)                tt        slow      fast
+================================  ========  ========  ========
+Code 0                            -259.5    -269.7    -257.6
+Code 31                           -121.8    -126.5    -120.9
+Code 32                           -117.6    -122.3    -116.7
+Code 63                           -1.5      -1.5      -1.5
+Code 64                           0.8       1.2       1.2
+Code 65                           5.6       6.6       6.6
+Code 95                           142.0     146.6     142.9
+Code 96                           145.2     150.8     146.2
+Code 127                          259.5     270.8     257.5
+Span 32 to 64 (mV)                118.4     123.5     117.9
+Span 64 to 96 (mV)                144.4     149.6     145.0
+================================  ========  ========  ========
+
+The law rises at every carry, by 4.2 mV at 31/32, 2.3 to 2.7 mV at 63/64
+and 3.2 to 4.2 mV at 95/96. Its half above code 64 is steeper, though, by 21
+to 23 % over 32 codes. vref_engine centres the '1' and '0' level codes on
+128, so the levels that it balances (codes 78 and 48 in the logic bench's
+case on the slow law) lie unequally far from code 64 in volts, and vref ends
+below the centre by about half the difference. The
+logic bench's vref_law_slow case shows the same miss (Section 7 of the logic
+datasheet).
+
+The lines of the eye budget at the sampling instant are given in the
+following table (mV, worst-case sums of the cursors). Vref after centring is
+vref against the pad's mean, not against the eye centre.
 
 ================================  ========  ========  ========
 Line                              tt        slow      fast
 ================================  ========  ========  ========
 Main cursor                       129.5     154.0     111.7
-Residual ISI with the post tap    -8.3      -7.4      -8.0
-Residual FEXT, trained            -5.6      -6.9      -5.6
+Residual ISI with the post tap    -8.3      -6.3      -8.0
+Residual FEXT, trained            -5.9      -6.6      -5.3
 Wiring allowance                  -20.0     -20.0     -20.0
-Drift of 10 ps                    -1.5      -2.1      -2.4
-Design eye height                 94.1      117.6     75.8
-Half eye                          47.0      58.8      37.9
-Vref after centring               -1.5      -2.0      -2.3
-Residual offset                   -1.3      -0.6      -0.8
+Drift of 10 ps                    -1.6      -2.0      -4.1
+Design eye height                 93.7      119.1     74.3
+Half eye                          46.9      59.6      37.1
+Vref after centring               -2.5      -3.8      -6.1
+Residual offset                   -1.1      -1.0      -0.5
 Kickback allowance                -3.0      -3.0      -3.0
 Noise, 3 sigma                    -7.6      -7.0      -5.8
-Margin per side                   33.6      46.2      26.0
+Margin per side                   32.7      44.8      21.8
 ================================  ========  ========  ========
 
 The statistical eye and the bathtub at tt are shown below, from the same
@@ -384,30 +437,27 @@ run at tt, which writes them as eye_model.png.
 
 .. image:: img/model_eye_tt.png
 
-At slow the even sampler now takes the bit 358 ps after the crossing, 36 ps
-later than on the earlier slicer (322 ps). The final slicer's aperture delay
-is 55 ps there against 40 ps at tt, and rx_clk's insertion delay grew by
-about 10 ps under the heavier clock pins, while the clock lane's skew is
-fixed at tt. The trained suppression at slow fell from 15.1 to 12.2 dB,
-which meets the specification's 10 dB and misses its 14 dB stretch, and the
-worst of the 16 stops fell to 10.2 dB. At slow the edge code fixed where tt
-chose it, edge code 2, gives a pad edge of 149.5 ps, a FEXT ratio of 6.1 %,
-22 codes of margin and 16.1 dB with least-squares codes, against the trained
-edge code 0. At tt training now chooses edge code 3 (2 before). The sampler
-noise is taken from clock levels 10 mV apart (note model-noise-clock-levels).
+At slow the edge code fixed where tt chose it, edge code 2, gives a pad edge
+of 149.5 ps, a FEXT ratio of 6.1 %, 22 codes of margin and 16.0 dB with
+least-squares codes, against the trained edge code 0. The sampler noise is
+taken from clock levels 10 mV apart (note model-noise-clock-levels).
 
 The block runs cost the counts in the following table at each corner, one
-ngspice thread a run, from the same runs. The CPU seconds were taken with
-the three corners at once on a machine of eight cores running about eight
-simulations. The slicer and clock runs, with their larger sampler cells,
-took 83, 73, 73 and 51, 46, 48 CPU seconds at tt, slow and fast.
+ngspice thread a run, from the same runs, and the bench's own CPU seconds
+include the logic's bring-ups in Icarus. Each run shared a machine of eight
+cores with about eight other simulations. The slicer's two passes now carry
+the logic's buffers on some 200 code pins and cost 562 to 590 CPU seconds
+of each corner's total, where the former single pass cost 73 to 86. Before
+the laws the block runs took 264, 247 and 299 CPU seconds.
 
 ================================  ========  ========  ========
 Block runs                        tt        slow      fast
 ================================  ========  ========  ========
-Newton iterations                 51836     49582     52730
-Time points                       14352     14303     14403
-CPU seconds                       237       213       226
+Newton iterations                 65063     64964     70905
+Time points                       17514     17449     17556
+CPU seconds                       729       774       781
+Slicer and law runs (CPU s)       568       590       562
+Model bench (CPU s)               792       968       857
 ================================  ========  ========  ========
 
 5.1 Input duty of the forwarded clock
