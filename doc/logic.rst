@@ -445,6 +445,13 @@ where vref ends more than 3 mV from the model's eye centre at the even
 sampling instant, the vref line of the eye budget. The bench prints that
 distance as vref_law_slow_mv.
 
+``signoff sim signoff/biaxo.toml logic`` at commit af5ce72 (typical set and
+laws at slow from the mended rx_slicer) ended the case at vref code 15 with
+the levels at threshold codes 79 and 48, 8.9 mV below the eye centre, so the
+case fails. The bring-up case misses too, with vref 4.7 mV below the pad's
+mean. The law's half above code 64 is 21 % steeper than its half below
+(design note on vref below the eye centre).
+
 8. Checker
 ==========
 

@@ -238,7 +238,8 @@ err_trim_step_mv) are each law's full-scale span over its codes. The logic
 bench sizes its out-of-range offsets from them, and the model itself reads
 only the laws.
 
-The typical set in tests/cases/model_tt.json is made by
+The typical set in tests/cases/model_tt.json (the mended rx_slicer, commit
+af5ce72) is made by
 ``python3 -m biaxo.blockruns --corner tt --out tests/cases/model_tt.json``,
 which builds its own header from the kit and the corner table when it runs
 outside the sign-off command, and carries a field saying so.
