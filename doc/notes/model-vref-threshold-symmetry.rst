@@ -43,5 +43,5 @@ made. The logic's training changes on its own branch were not merged here.
 The logic bench's zero_coupling case, which trains with the neighbours'
 coupling set to zero and expects every canceller code within one step of 32,
 ended with a0 at 30 at commit af5ce72, and with a1 at 30 on the former
-cell's typical set (commit 5376d33). It passed on the set without measured
-laws. The cause was not separated by a run.
+cell's typical set (commit 5376d33). The bench was not run here on the set
+without measured laws, and the cause was not separated by a run.
