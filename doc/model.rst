@@ -280,6 +280,7 @@ fext_suppression_db                 Section 1.5, trained codes
 fext_suppression_worst_stop_db      the lowest over the 16 stop points of training
 vref_minus_centre_mv                vref less the eye's centre at the even instant over the data
                                     patterns, as the lane bench reads it
+cpu_s                               the bench's CPU seconds, its ngspice and Icarus runs included
 training_ui                         UI from the start of training to convergence (logic bench)
 canceller_margin_codes              smallest distance of a0, a1, b0, b1 from the nearer end code
 edge_code, pad_edge_ps              chosen edge code and the victim's near-pad 20-80 % edge there
