@@ -26,11 +26,15 @@ with its own output resistance and capacitance. With the victim's data d, the
 post tap's data dd and the canceller taps' data x (a, ad, b, bd), the sink
 current is
 
-   i(t) = I_main (1 - d) + sum over taps [ (63 - P) u + (2P - 63) u x ]
+   i(t) = I_main (1 - d) + sum over taps [ I_0(P) + L(P) x ]
 
 where each change of a data signal follows the step shape measured for it,
-and P is the tap's code. Data 1 steers the main tail into the replica, so the
-pad is high, and a tap whose code rises lowers the pad while its data is 1.
+P is the tap's code, I_0(P) the tap's current on the pad with x at 0 and L(P)
+the tap's law (Section 2.1), the current that x = 1 adds. An ideal tap has
+I_0 = (63 - P) u and L = (2P - 63) u. The model weights the tap's unit step
+by L(P) / u, and the mean pad level takes the ideal I_0. Data 1 steers the
+main tail into the replica, so the pad is high, and a tap whose code rises
+lowers the pad while its data is 1.
 The main pair has one shape for a rising and one for a falling data edge, and
 the taps share the post tap's shape. Every current scales with the tail trim
 as I_main(T) / I_main(32), because the taps take their tail from the same vbn.
@@ -65,17 +69,17 @@ less vref's offset from that mean:
 
    v_in = v_pad - (vref(code) - pad mean),   pad mean = -Re Z(0) I_mean
 
-with I_mean = (I_main + 5 x 63 u) / 2 on each line. A sampler decides 1 when
+with I_mean = (I_main + 5 x 63 u) / 2 on each line, and vref(code) the
+vref law of Section 2.1. A sampler decides 1 when
 
-   v_in + n > offset + (trim - 32) x trim step [+ (threshold - 64) x threshold step]
+   v_in + n > offset + T(trim) - T(32) [+ H(threshold) - H(64)]
 
-where the bracket belongs to the error sampler and n is Gaussian noise of the
-stated rms. With the calibration switch closed the input is zero. The even
-and odd samplers are the data slicer (rx_slicer_data), and the offset, the
-trim step, the aperture and the noise are its own. The error sampler is
-rx_slicer, with the threshold DAC, and takes its own trim step
-(err_trim_step_mv). A parameter set written before the data slicer gives the
-error sampler the data step.
+where T is the sampler's trim law, H the threshold law (Section 2.1), the
+bracket belongs to the error sampler and n is Gaussian noise of the stated
+rms. With the calibration switch closed the input is zero. The even and odd
+samplers are the data slicer (rx_slicer_data), and the offset, the trim law,
+the aperture and the noise are its own. The error sampler is rx_slicer, with
+the threshold DAC, and takes its own trim law.
 
 The even and error samplers take bit k at
 
@@ -95,7 +99,7 @@ step response:
    v_k = sum_s w_s [ sum_m dx_s(k - m) g_s(t_k - (k - m) UI - t_s) + x_s(k - M - 1) g_s(inf) - g_s(inf) / 2 ]
 
 with lags m from -3 to M = 24, the rising or falling step g_s chosen by the
-sign of the change, and w_s the source's weight (1, or the tap weight 2P - 63).
+sign of the change, and w_s the source's weight (1, or the tap weight L(P) / u).
 In the word model the next word's bits are not known yet, so the last bits of
 a word see no pre-cursor change.
 
@@ -147,25 +151,29 @@ driver0-3  tx_bias, two tx_mux_cml at edge code 0 to 3 fed by a CML clock       
            outputs, tx_driver with every tap at code 63, pad held at its mean   resistance and capacitance (.ac at 1 and
            by a source; d and dd each step up and down once                     3 GHz)
 tail       tx_bias and tx_driver with d at 1, operating points at trim codes    replica drop against the trim, replica
-           0, 8, 16, 24, 31, 32, 40, 48, 56, 63 (interpolated between), 1 mA    resistance, each tap's unit
-           into rep, each tap's data raised alone
+           0, 8, 16, 24, 31, 32, 40, 48, 56, 63 (interpolated between), 1 mA    resistance, each tap's unit and law
+           into rep, each tap's data raised alone, then each tap at codes 0,
+           31, 32 and 63 with its data low and high
 front      rx_front at every vref code                                          vref against vdd, termination
-slicer     five rx_slicer_data and four rx_slicer on one clock through 100      data slicer: offset, trim step and ends,
-           ohm, inputs through 25 ohm a leg at vdd - 0.15 V: ramps over 24      aperture delay and width; error sampler:
-           cycles at trim 32, 0, 63 on each cell and at threshold 127 on        trim step, threshold step from its own
-           rx_slicer; input steps swept past the clock edge in 5 ps steps       middle code
-           on rx_slicer_data
+slicer     six rx_slicer_data and twelve rx_slicer on one clock through 100     first pass of every sampler law point,
+           ohm, inputs through 25 ohm a leg at vdd - 0.15 V: ramps over 24      aperture delay and width
+           cycles at each law point in a wide window; input steps swept past
+           the clock edge in 5 ps steps on rx_slicer_data
+law        the same ramps over 24 cycles, each across the first pass's          sampler trim and threshold laws, data
+           resolution plus 4 mV either side of its first-pass threshold,        slicer offset
+           code pins driven by the logic's buffers
 noise      rx_slicer_data held as a preamplifier by a DC clock (0.40 to 0.70    input noise density at 1 GHz, taken over
            V), .noise at each level, SPARSE solver                              1 / (2 x aperture width)
 clock      rx_clk with its dividers in reset, cks loaded by an rx_slicer_data   duty at the slicer pins against the code
            and an rx_slicer and cksb by an rx_slicer_data (inputs 4 mV apart    at each input duty, delay from the
            at the pad's mean), and 18 fF on each for the duty detector,         source's mid-swing to cks
            rx_des and wire, as in the rx_clk testbench; forwarded clock
-           through 100 ohm at 50 % (codes 0 to 63), 42 % and 58 % (codes near
-           their corrections)
+           through 100 ohm at 50 % (codes 0, 16, 28, 31, 32, 48, 63), 42 % and
+           58 % (codes near their corrections), duty pins driven by the
+           logic's buffers
 =========  ===================================================================  ==========================================
 
-The clock run gives the delay at every code for 50 % input, and at the three
+The clock run gives the delay at seven codes for 50 % input, and at the three
 codes near each correction for 42 and 58 % input. At another input duty the
 model adds to the 50 % table the difference of the nearer table from it,
 held at that table's end values beyond its codes and scaled linearly from 0 at
@@ -179,7 +187,59 @@ its noise as the slicer's. The canceller taps are cells identical to the post
 tap and their bench sources reproduce the data mux's edge, so they share the
 post tap's shape. The clock lane's skew is read from the lane bench's settings.
 
-The typical set in tests/cases/model_tt.json is made by
+2.1 Code laws
+-------------
+
+Every calibration loop of the slice closes on a code law, and the model
+takes each law as measured at the corner, piecewise linear between the
+measured codes (``biaxo.model.law``). No law is taken from a mean step, so
+a carry that steps back or a curved law reaches the logic as it is. The
+laws and their measured codes are given in the following table.
+
+====================  ============================  ========================================  ==========
+Law                   Output                        Codes measured                            Run
+====================  ============================  ========================================  ==========
+Threshold H           error sampler's threshold     0, 31, 32, 63, 64, 65, 95, 96, 127        law
+                      at trim 32 (mV)
+Trim T, data slicer   threshold (mV)                0, 31, 32, 63                             law
+Trim T, error         threshold at threshold 64     0, 31, 32, 63                             law
+sampler               (mV)
+Taps L (post, a0,     sink current that the tap's   0, 31, 32, 63                             tail
+a1, b0, b1)           data adds (uA)
+vref                  vref below vdd (mV)           every code                                front
+Duty                  duty at the slicer pins (%)   0, 16, 28, 31, 32, 48, 63 at 50 % input   clock
+Tail trim             main tail (mA)                0, 8, 16, 24, 31, 32, 40, 48, 56, 63      tail
+====================  ============================  ========================================  ==========
+
+Each law holds code 0, both sides of its major carries and full scale. In
+the slicer, law, tail, front and clock runs every code pin of the measured
+block is driven as the placed logic drives it: a kit sg13g2_buf_1 on its own
+supply at the corner's vdd, fed by an ideal source, with the flow's 10 fF of
+output load. The code pins of the driver runs, of the aperture and noise
+samplers and of the samplers that load the clock run stay tied to the rails,
+because those runs measure no law.
+
+The drive matters to the threshold DAC. Its switch gates bounce with r and
+p through the buffers' output resistance, and the bounce grows with the
+switches' width, so the law differs from the one measured with tied pins.
+At tt (schematic) code 63 lies at -10.8 mV and code 127 at 213.9 mV with the
+buffers (the typical set), and at +42.1 and 260.9 mV in a first pass with
+tied pins.
+
+The sampler laws come from two passes, because the threshold DAC is not
+known to be linear before it is measured. The first pass ramps each law
+point over 24 cycles across a window of 180 mV about a 4.2 mV step (50 mV for
+the trim ends), which places it within half its 7.5 mV resolution. The
+second pass ramps each point across that resolution plus 4 mV either side of
+the first pass's threshold, so each law point is read to about 0.5 mV.
+
+The mean steps of the parameter set (threshold_step_mv, trim_step_mv,
+err_trim_step_mv) are each law's full-scale span over its codes. The logic
+bench sizes its out-of-range offsets from them, and the model itself reads
+only the laws.
+
+The typical set in tests/cases/model_tt.json (the mended rx_slicer, commit
+af5ce72) is made by
 ``python3 -m biaxo.blockruns --corner tt --out tests/cases/model_tt.json``,
 which builds its own header from the kit and the corner table when it runs
 outside the sign-off command, and carries a field saying so.
@@ -218,6 +278,9 @@ Figure                              Meaning
 ==================================  ====================================================================
 fext_suppression_db                 Section 1.5, trained codes
 fext_suppression_worst_stop_db      the lowest over the 16 stop points of training
+vref_minus_centre_mv                vref less the eye's centre at the even instant over the data
+                                    patterns, as the lane bench reads it
+cpu_s                               the bench's CPU seconds, its ngspice and Icarus runs included
 training_ui                         UI from the start of training to convergence (logic bench)
 canceller_margin_codes              smallest distance of a0, a1, b0, b1 from the nearer end code
 edge_code, pad_edge_ps              chosen edge code and the victim's near-pad 20-80 % edge there
@@ -261,14 +324,14 @@ residual offset, the 3 mV kickback allowance and 3 sigma of noise.
 5. Results
 ==========
 
-The figures in the following table are from the model on the final
-rx_slicer_data and rx_slicer, as the model stage of ``signoff sim
-signoff/biaxo.toml lane --corner tt,slow,fast -j 3`` printed them at commit
-181fb50 (the same stage that ``signoff sim signoff/biaxo.toml model`` runs).
-At each corner the parameters came from the block runs of the schematic
-blocks and the extracted driver, the codes from the logic's bring-up in
-Icarus on those parameters, and the figures from ``biaxo.model.report``
-with the fixed-RC case at edge code 2.
+The figures in the following table are from the model on the mended
+rx_slicer, whose threshold switch gates are held by local inverters, as
+``signoff sim signoff/biaxo.toml model --corner C`` printed them at commit
+5376d33, one corner at a time. At each corner the parameters came from the
+block runs of the schematic blocks and the extracted driver with the code
+laws of Section 2.1, the codes from the logic's bring-up in Icarus on those
+parameters, and the figures from ``biaxo.model.report`` with the fixed-RC
+case at edge code 2.
 
 ================================  ========  ========  ========
 Figure                            tt        slow      fast
@@ -276,46 +339,99 @@ Figure                            tt        slow      fast
 Edge code chosen                  3         0         3
 Pad edge, near, 20-80 % (ps)      140.5     85.5      120.0
 FEXT ratio, each neighbour (%)    6.5       10.6      7.3
-Codes post, a0, a1, b0, b1        43 14 44  36 25 33  49 14 43
-                                  14 43     25 33     15 44
-Canceller margin (codes)          14        25        14
+Codes post, a0, a1, b0, b1        43 15 44  38 25 33  49 13 44
+                                  14 43     24 33     14 45
+Canceller margin (codes)          14        24        13
+Training (UI)                     46944     10208     66048
+FEXT suppression (dB)             17.5      13.2      17.6
+Worst of 16 stops (dB)            15.2      8.8       16.0
+Sample after crossing (ps)        274       358       211
+Eye, PRBS7/9/11 (mV)              120.1     147.6     102.5
+Loss to 25 ps early (mV)          3.3       5.5       10.4
+Loss to 25 ps late (mV)           0.6       2.8       0.2
+Statistical eye at 1e-12 (mV)     89.6      118.8     79.2
+Statistical eye at 1e-12 (UI)     0.79      0.86      0.79
+Codes vref, threshold             16 49     4 43      23 76
+vref less eye centre (mV)         -7.0      -5.4      -8.9
+Sampler noise (mV rms)            2.54      2.33      1.93
+Data slicer offset (mV)           -0.52     0.14      -0.63
+Threshold mean step (mV)          4.09      4.26      4.06
+Aperture delay, width (ps)        40, 25    55, 35    32.5, 20
+================================  ========  ========  ========
+
+The same command at commit 20fd56f, before the laws were measured (the
+former rx_slicer, one threshold step from code 64 to 127, linear trims and
+taps, code pins tied), gave the figures in the following table. Its vref
+less eye centre is computed from that run's parameters and codes with the
+linear laws that the former model used. The edge codes are given before and
+after.
+
+================================  ========  ========  ========
+Figure                            tt        slow      fast
+================================  ========  ========  ========
+Edge code chosen                  3 / 3     0 / 0     3 / 3
 Training (UI)                     30048     27744     59520
 FEXT suppression (dB)             17.6      12.2      17.8
 Worst of 16 stops (dB)            15.8      10.2      15.9
-Sample after crossing (ps)        274       358       211
 Eye, PRBS7/9/11 (mV)              120.1     146.6     102.8
-Loss to 25 ps early (mV)          3.0       5.9       9.9
-Loss to 25 ps late (mV)           1.0       1.3       1.7
 Statistical eye at 1e-12 (mV)     89.8      117.8     79.8
-Statistical eye at 1e-12 (UI)     0.78      0.88      0.83
-Sampler noise (mV rms)            2.54      2.33      1.93
-Data slicer offset (mV)           -0.33     0.34      0.34
-Data slicer trim step (mV)        0.979     0.946     1.111
-Error sampler trim step (mV)      1.045     0.946     1.177
-Threshold step (mV)               4.21      4.34      4.06
-Aperture delay, width (ps)        40, 25    55, 35    32.5, 20
-Largest correlation, victim       0.018     0.018     0.018
-Largest correlation, taps         0.016     0.016     0.016
+Codes vref, threshold             18 50     7 78      27 78
+vref less eye centre (mV)         -3.2      0.3       -0.6
 ================================  ========  ========  ========
 
-The lines of the eye budget at the sampling instant are given in the following
-table (mV, worst-case sums of the cursors).
+Training at fast now takes 66,048 UI, over the specification's 65,536 UI
+(59,520 UI before), while the suppression and the eye move by at most 1 dB
+and 1 mV at every corner. At slow the trained suppression rose from 12.2 to
+13.2 dB, and the worst of the 16 stops fell from 10.2 to 8.8 dB.
+
+vref now ends 7.0, 5.4 and 8.9 mV below the eye centre at tt, slow and fast,
+against the 3 mV of the eye budget. The threshold law of each run is given
+in the following table (mV at the error sampler's input, trim 32).
+
+================================  ========  ========  ========
+Threshold law (mV)                tt        slow      fast
+================================  ========  ========  ========
+Code 0                            -259.5    -269.7    -257.6
+Code 31                           -121.8    -126.5    -120.9
+Code 32                           -117.6    -122.3    -116.7
+Code 63                           -1.5      -1.5      -1.5
+Code 64                           0.8       1.2       1.2
+Code 65                           5.6       6.6       6.6
+Code 95                           142.0     146.6     142.9
+Code 96                           145.2     150.8     146.2
+Code 127                          259.5     270.8     257.5
+Span 32 to 64 (mV)                118.4     123.5     117.9
+Span 64 to 96 (mV)                144.4     149.6     145.0
+================================  ========  ========  ========
+
+The law rises at every carry, by 4.2 mV at 31/32, 2.3 to 2.7 mV at 63/64
+and 3.2 to 4.2 mV at 95/96. Its half above code 64 is steeper, though, by 21
+to 23 % over 32 codes. vref_engine centres the '1' and '0' level codes on
+128, so the levels that it balances (codes 78 and 48 in the logic bench's
+case on the slow law) lie unequally far from code 64 in volts, and vref ends
+below the centre by about half the difference. The
+logic bench's vref_law_slow case shows the same miss (Section 7 of the logic
+datasheet).
+
+The lines of the eye budget at the sampling instant are given in the
+following table (mV, worst-case sums of the cursors). Vref after centring is
+vref against the pad's mean, not against the eye centre.
 
 ================================  ========  ========  ========
 Line                              tt        slow      fast
 ================================  ========  ========  ========
 Main cursor                       129.5     154.0     111.7
-Residual ISI with the post tap    -8.3      -7.4      -8.0
-Residual FEXT, trained            -5.6      -6.9      -5.6
+Residual ISI with the post tap    -8.3      -6.3      -8.0
+Residual FEXT, trained            -5.9      -6.6      -5.3
 Wiring allowance                  -20.0     -20.0     -20.0
-Drift of 10 ps                    -1.5      -2.1      -2.4
-Design eye height                 94.1      117.6     75.8
-Half eye                          47.0      58.8      37.9
-Vref after centring               -1.5      -2.0      -2.3
-Residual offset                   -1.3      -0.6      -0.8
+Drift of 10 ps                    -1.6      -2.0      -4.1
+Design eye height                 93.7      119.1     74.3
+Half eye                          46.9      59.6      37.1
+Vref after centring               -2.5      -3.8      -6.1
+Residual offset                   -1.1      -1.0      -0.5
 Kickback allowance                -3.0      -3.0      -3.0
 Noise, 3 sigma                    -7.6      -7.0      -5.8
-Margin per side                   33.6      46.2      26.0
+Margin per side                   32.7      44.8      21.8
 ================================  ========  ========  ========
 
 The statistical eye and the bathtub at tt are shown below, from the same
@@ -323,30 +439,27 @@ run at tt, which writes them as eye_model.png.
 
 .. image:: img/model_eye_tt.png
 
-At slow the even sampler now takes the bit 358 ps after the crossing, 36 ps
-later than on the earlier slicer (322 ps). The final slicer's aperture delay
-is 55 ps there against 40 ps at tt, and rx_clk's insertion delay grew by
-about 10 ps under the heavier clock pins, while the clock lane's skew is
-fixed at tt. The trained suppression at slow fell from 15.1 to 12.2 dB,
-which meets the specification's 10 dB and misses its 14 dB stretch, and the
-worst of the 16 stops fell to 10.2 dB. At slow the edge code fixed where tt
-chose it, edge code 2, gives a pad edge of 149.5 ps, a FEXT ratio of 6.1 %,
-22 codes of margin and 16.1 dB with least-squares codes, against the trained
-edge code 0. At tt training now chooses edge code 3 (2 before). The sampler
-noise is taken from clock levels 10 mV apart (note model-noise-clock-levels).
+At slow the edge code fixed where tt chose it, edge code 2, gives a pad edge
+of 149.5 ps, a FEXT ratio of 6.1 %, 22 codes of margin and 16.0 dB with
+least-squares codes, against the trained edge code 0. The sampler noise is
+taken from clock levels 10 mV apart (note model-noise-clock-levels).
 
 The block runs cost the counts in the following table at each corner, one
-ngspice thread a run, from the same runs. The CPU seconds were taken with
-the three corners at once on a machine of eight cores running about eight
-simulations. The slicer and clock runs, with their larger sampler cells,
-took 83, 73, 73 and 51, 46, 48 CPU seconds at tt, slow and fast.
+ngspice thread a run, from the same runs, and the bench's own CPU seconds
+include the logic's bring-ups in Icarus. Each run shared a machine of eight
+cores with about eight other simulations. The slicer's two passes now carry
+the logic's buffers on some 200 code pins and cost 562 to 590 CPU seconds
+of each corner's total, where the former single pass cost 73 to 86. Before
+the laws the block runs took 264, 247 and 299 CPU seconds.
 
 ================================  ========  ========  ========
 Block runs                        tt        slow      fast
 ================================  ========  ========  ========
-Newton iterations                 51836     49582     52730
-Time points                       14352     14303     14403
-CPU seconds                       237       213       226
+Newton iterations                 65063     64964     70905
+Time points                       17514     17449     17556
+CPU seconds                       729       774       781
+Slicer and law runs (CPU s)       568       590       562
+Model bench (CPU s)               792       968       857
 ================================  ========  ========  ========
 
 5.1 Input duty of the forwarded clock
