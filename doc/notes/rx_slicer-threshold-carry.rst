@@ -1,0 +1,82 @@
+.. ==============================================================================
+.. rx_slicer-threshold-carry.rst  threshold DAC across its carries
+.. ==============================================================================
+
+rx_slicer: threshold DAC across its carries
+===========================================
+
+The error sampler's threshold DAC stepped back at mid-scale. With its code
+pins on ideal sources it gave +44.1 mV at code 63 and +0.05 mV at code 64 at
+tt, so the lower half of the law lay about 11 codes too high. The 64-unit
+block on p took its switch gates from an n=8 inverter, and the six low bits
+had their switch gates on the code pins. As p and r fall in a decision, the
+switches' gate charge pulls those gates down, and a gate that is held weakly
+lets its units conduct less. The testbench measured codes 0, 64 and 127 only,
+so the law looked linear. The logic centres vref where the two level codes
+add up to 128, so a law that bends at 64 moves vref off the centre of the eye.
+
+Cause, as measured
+------------------
+
+The testbench now drives every code pin through the kit's sg13g2_buf_1 with
+10 fF, as the placed logic does, and measures the threshold at the carries.
+On the cell before the change an earlier state of that testbench (every
+search away from code 64 over 0.2 V about the nominal threshold) gave the
+following thresholds in mV. These were scratch runs, and their folders are
+not kept. "Missed" marks a code whose successive approximation was led
+astray, so that its ramp saw decisions of one kind only.
+
+========== ======== ======== ======== ======== ======== ======== ========
+Corner     0        31       32       63       64       95       96
+========== ======== ======== ======== ======== ======== ======== ========
+tt         -224.6   -97.8    -124.4   -10.6    +1.8     missed   +107.6
+slow       -238.6   -105.2   -131.3   missed   +1.8     +135.8   +114.6
+ss -40 C   -144.7   -62.9    -83.6    -9.4     +1.0     +83.2    +65.3
+========== ======== ======== ======== ======== ======== ======== ========
+
+With the logic's driver in place of an ideal source, the 32-unit bit on its
+bare pin stepped back by 18 to 27 mV at the 31/32 and 95/96 carries, and code
+127 fell from +262.9 to +214.6 mV at tt.
+
+Fix
+---
+
+Every bit drives its switch gates through a local buffer whose second
+inverter is scaled with the unit count (n = 1 to 32, the first inverter at
+most an eighth of that), and the 64-unit block through inverters of n = 2, 8
+and 64. The steps across 31/32 and 95/96 are then 0.86 to 1.06 mean steps
+at every corner and crossing, and the law rises at every code measured
+(commit a83f3d3, results in the datasheet). With the 64-unit block on an n=8
+inverter again, code 63 returns to +38.0 mV against +0.02 mV at code 64 at
+tt, and the step across 63/64 is -9.9 mean steps (the fault
+rx_slicer_thr_carry).
+
+The step across 63/64 stays smaller than the others: 0.67 mean steps at tt,
+0.503 at slow, 0.65 at fast, 0.69 at ss, 1.14 V, -40 C and 0.51 at ff,
+1.14 V, 125 C. The two lowest are within the search's resolution of the 0.5
+of the row. The lower half of the law has a mean step of about 3.8 mV at
+tt against 4.5 mV in the upper half, and the thresholds at the lanes' level
+codes are centred 7 to 9 mV above that of code 64. Both follow from the
+offset-binary structure. At code 63 the 64 units on p and 63 on r all
+conduct, at code 64 none does, and the comparator's gain for a unit of
+imbalance is not the same in the two states.
+
+Sign and magnitude, tried
+-------------------------
+
+A sign-and-magnitude DAC was simulated as a second step. Each bit's units
+share one node with a switch to r and a switch to p, and each switch gate is
+driven by a nand gate of the bit and the sign and an inverter scaled with the
+unit count. From code 64 up the units of the bits that are set go on r, and
+below 64 the units of the bits that are clear go on p with one extra unit, so
+that |code - 64| units conduct at every code. At slow and at ss, 1.14 V,
+-40 C the carry steps were 0.92 to 1.36 mean steps and the level codes'
+thresholds were centred within 2.3 mV of code 64, with the same searches as
+above but a span of 0.4 V. At tt, however, the searches at codes 31, 32 and 96
+ended more than 6 mV from the threshold in the same direction as their last
+decisions, also with a ramp of twice the speed, so the threshold there was
+not found. That points to a threshold that follows the sampler's previous
+decisions, which was not separated by a run. The version also took about 730
+CPU seconds a corner against about 400 s for the scaled drivers alone, since
+the testbench holds 18 error samplers. It was set aside, and the cell keeps
+the offset-binary DAC with scaled drivers.
