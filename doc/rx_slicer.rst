@@ -39,7 +39,15 @@ nmos units with their gates at vdd, from p or r to the common source, each
 behind a code switch. The low six bits put units on r and the complement of
 th6 puts 64 units on p, so code 64 turns every unit off. The units are
 0.22u/0.15u, 2.5 times the current of the previous 0.22u/0.6u units, because
-the larger pair carries more current.
+the larger pair carries more current. Every bit drives its switch gates
+through a local buffer whose second inverter is scaled with its unit count
+(n = 1 to 32), and the 64-unit block through three inverters of n = 2, 8 and
+64. The first inverter of each bit is at most an eighth of the last, so a
+code pin sees little load. As p and r fall in a decision, the switches' gate
+charge pulls their gates down, and a gate held by a code pin or a small
+inverter lets its units conduct less. On code pins and an n=8 inverter the
+law stepped back by up to 44 mV at mid-scale (design note on the threshold
+DAC across its carries).
 
 The devices and the offset budget are given in the following table. Each
 sigma is the device's threshold, current-factor and length mismatch by the
@@ -66,6 +74,7 @@ xm9, xm10 (reset)  pmos 2 / 0.13  on and op reset at slow               < 0.1 mV
 fixed trim units   pmos 0.15/0.13 128 a side (data), 64 (error), in     1.4 mV (dW),
                    x16 an inst.   instances of 16: dW of 4 nm is 2.7 %  0.5 mV (dL)
 xiset, xiclr       inv, n = 2     isolate on and op from the latch      < 0.1 mV
+threshold drivers  inv, n = units hold the switch gates as p, r fall    common
 ================== ============== ===================================== ==========
 
 The sum in quadrature is 6.0 mV, within the 6 mV of the architecture but not
@@ -101,65 +110,88 @@ the logic and registers are unchanged. The steps are given in Section 3.
 3. Performance
 ==============
 
-The testbench (benches/rx_slicer.sp) drives twelve slicers through 25 ohm per
+The testbench (benches/rx_slicer.sp) drives 25 samplers through 25 ohm per
 input at a common mode of vdd - 0.15 V, with a 1 GHz clock of 40 ps edges
-through 100 ohm, and loads each q with 15 fF. Data slicers sit at trim codes
-0, 15, 16, 31, 32, 33 and 63, and error samplers at trim codes 0, 32 and 63
-and at threshold codes 0 and 127. Each finds its threshold in steady
-clocking: ten steps of successive approximation driven by its own q, then a
-ramp of 1/1024 of its span a decision across the threshold from below, which
-resolves 0.094 mV for the trim and 0.78 mV for the threshold ends. A latch
-that keeps a little of its previous decision biases a successive
+through 100 ohm, and loads each q with 15 fF. Every code pin (trim and
+threshold) is driven as the placed logic drives it, by the kit's
+sg13g2_buf_1 with 10 fF on its output, from an ideal source at its input and
+a digital supply equal to the corner's vdd. Data slicers sit at trim codes 0,
+15, 16, 31, 32, 33 and 63, and error samplers at trim codes 0, 31, 32 and 63
+with the threshold at code 64. Eight more error samplers at trim code 32 sit
+at threshold codes 0, 31, 32, 63, 65, 95, 96 and 127, and six at the codes of
+the '1' and '0' levels that the logic found in the lanes at tt, slow and fast
+(benches/rx_slicer_levels.inc, written by tools/slicer_levels.py from the
+LEVELS register of the sign-off run at commit 20fd56f). Each sampler finds
+its threshold in steady clocking: ten steps of successive approximation
+driven by its own q, then a ramp of 1/1024 of its span a decision across the
+threshold from below. The span is 96 mV for the trim (0.094 mV
+resolution), 0.4 V about the nominal threshold of the code for the threshold
+law (0.39 mV), and 0.8 V about zero for threshold codes 0 and 127 (0.78 mV).
+A latch that keeps a little of its previous decision biases a successive
 approximation by a different amount at every code, and the ramp does not.
-The step figures are the mean from code 0 to 63 and the single steps 15 to
-16, 31 to 32 and 32 to 33, and trim_step_max_mv and trim_step_min_mv take the
-largest and smallest of the four. A thirteenth slicer at code 32 runs the
-successive approximation alone and then alternates +-1 mV and +-10 mV about
-its threshold, timing q rising and falling after two edges that set the
-latch's history, and then +-1, 0.5, 0.2 and 0.1 mV for the resolution. The
-current is its own supply over four periods at 10 mV, and the kickback is the
-largest excursion at its inp pin behind 25 ohm over the same four periods,
-which include the reset edge. That edge falls on the other data slicer's
-sampling edge.
+A ramp that sees no decision of one kind voids the run.
+
+The trim step figures are the mean from code 0 to 63 and the single steps 15
+to 16, 31 to 32 and 32 to 33, and trim_step_max_mv and trim_step_min_mv take
+the largest and smallest of the four. A carry figure is the step across a
+carry in units of the law's mean step: 15/16 and 31/32 for the data slicer
+trim (trim_carry_max, trim_carry_min), 31/32 for the error sampler trim
+(err_trim_carry), and 31/32, 63/64 and 95/96 for the threshold
+(thr_carry_max, thr_carry_min). A rising figure is 1 when the law rises
+between every pair of codes measured and 0 otherwise. thr_centre_tt_mv (and
+slow, fast) is the mean of the thresholds at a lane's two level codes less
+the threshold at code 64, which is how far from the centre of the eye the
+logic's vref would sit on this law.
+
+A further data slicer at trim code 32 runs the successive approximation alone
+and then alternates +-1 mV and +-10 mV about its threshold, timing q rising
+and falling after two edges that set the latch's history, and then +-1, 0.5,
+0.2 and 0.1 mV for the resolution. The current is its own supply over four
+periods at 10 mV, and the kickback is the largest excursion at its inp pin
+behind 25 ohm over the same four periods, which include the reset edge. That
+edge falls on the other data slicer's sampling edge. The bench's post script
+(tools/spice_cost.py) prints its CPU seconds (cpu_s).
 
 The following table gives the schematic figures of ``signoff sim
 signoff/biaxo.toml rx_slicer --corner tt`` (and ``slow``, ``fast``), with the
-estimated wire loads of the cells. The run at slow also gives the slow corner
-at -40 C (ss, 1.14 V, -40 C) and the run at fast the fast corner at 1.14 V and
-125 C (ff, 1.14 V, 125 C), through the rows' ``at`` settings.
+estimated wire loads of the cells, at commit @COMMIT@. Each corner and
+crossing was run on its own with ``--at`` (for example ``--corner slow --at
+temp=-40 --at vdd=1.14`` for ss, 1.14 V, -40 C, and ``--corner fast --at
+temp=125 --at vdd=1.14`` for ff, 1.14 V, 125 C), which are the settings of
+the rows' ``at`` keys.
 
-=================== ====== ======== ======== ======== ========== ==========
-Figure              Unit   tt       slow     fast     ss -40 C   ff 125 C
-=================== ====== ======== ======== ======== ========== ==========
-clk_to_q_10mv_ps    ps     255.3    369.5    185.3    357.8      254.7
-clk_to_q_1mv_ps     ps     315.4    467.9    223.2    492.4      303.6
-regen_tau_ps        ps     26.1     42.7     16.4     58.5       21.2
-resolution_mv       mV     0.1      0.2      0.1      0.5        0.1
-offset_mid_mv       mV     -0.02    0.08     0.11     -0.39      0.49
-trim_lsb_mv         mV     1.007    0.928    1.145    0.690      1.211
-trim_step_15_mv     mV     1.031    0.938    1.125    0.656      1.219
-trim_step_31_mv     mV     0.938    0.938    1.066    0.656      1.160
-trim_step_32_mv     mV     1.066    0.972    1.219    0.695      1.313
-trim_low_mv         mV     -32.2    -29.7    -36.6    -22.0      -38.7
-trim_high_mv        mV     31.2     28.8     35.6     21.4       37.6
-trim_range_mv       mV     31.2     28.8     35.6     21.4       37.6
-err_offset_mid_mv   mV     -0.02    0.26     -0.02    -0.30      0.30
-err_trim_lsb_mv     mV     1.040    0.946    1.202    0.703      1.275
-err_trim_range_mv   mV     32.3     29.3     37.3     21.8       39.6
-thr_step_mv         mV     3.87     4.06     3.86     2.53       5.44
-thr_low_mv          mV     -227.2   -240.7   -228.7   -146.7     -327.5
-thr_high_mv         mV     263.9    275.4    260.8    174.7      362.8
-thr_range_mv        mV     227.2    240.7    228.7    146.7      327.5
-current_ua          uA     342.9    324.7    372.7    299.1      360.6
-kick_mv             mV     18.0     14.5     21.8     15.8       17.5
-=================== ====== ======== ======== ======== ========== ==========
+@FIGS@
 
 The trim is monotonic at every corner, and every step measured lies within
-0.5 to 1.5 mV. The clock-to-q at 10 mV is 369.5 ps at slow, against the
+0.5 to 1.5 mV. The trim figures agree with those of the sign-off run at
+commit 20fd56f, whose code pins were on ideal sources, within the search's
+resolution. The clock-to-q at 10 mV is 369.6 ps at slow, against the
 previous cell's 377 ps. At ss, 1.14 V and -40 C the regeneration slows to
 58 ps, and the smallest input that reaches q within 500 ps is about 0.9 mV.
-A run takes about 105 CPU seconds a corner (user time of ``signoff sim``
-under /usr/bin/time, three corners at once on the shared machine).
+cpu_s is ngspice's analysis time of one run, taken with two runs of this
+testbench and other work on the machine. The 25 samplers and 282 code
+drivers take about 3.3 times the 118 s of the earlier testbench with 13
+samplers on ideal sources.
+
+The threshold law at the nine codes is given in the following table, in mV,
+error sampler at trim code 32 (same runs).
+
+@LAW@
+
+The steps across 31/32 and 95/96 are close to one mean step at every corner.
+The step across 63/64 is the smallest, because the offset-binary DAC goes
+from 127 units conducting at code 63 to none at code 64, and the lower half
+of the law is flatter than the upper half. At slow and at ff, 1.14 V, 125 C
+it lies within the search's resolution (0.39 mV on each threshold) of the
+0.5 mean steps of its row.
+
+The thresholds at the codes of the '1' and '0' levels that the logic found
+in the lanes at tt, slow and fast (sign-off run at commit 20fd56f: codes 79
+and 48, 81 and 46, 77 and 50) are given in the following table, in mV (same
+runs). thr_centre is how far above the centre of the eye the logic's vref
+would sit on this law.
+
+@LEVELS@
 
 4. Limits not met
 =================
@@ -183,8 +215,16 @@ trim range at ss, 1.14 V and -40 C, and the row rx_slicer_trim_range_cold
 stays open.
 
 The offset sigma is 6.0 mV by the kit's figures, within the budget of 6 mV
-but above the 5.5 mV aimed for, and the error sampler's threshold range at ss,
-1.14 V, -40 C (146.7 mV) is below 160 mV, where no row holds it.
+but above the 5.5 mV aimed for.
+
+The threshold law is not symmetric about code 64. On it, the mean of the
+thresholds at a lane's two level codes lies 4 to 10 mV above the threshold at
+code 64 (thr_centre figures), so the logic, which centres the two codes on
+128, would leave vref that far from the centre of the eye. No row holds this
+figure. A sign-and-magnitude DAC, which puts |code - 64| units on one side
+only, centred it within 2.3 mV at slow and at ss, 1.14 V, -40 C, but its
+threshold could not be found at some codes at tt (design note on the
+threshold DAC across its carries).
 
 5. Offset calibration
 =====================
@@ -198,3 +238,10 @@ commit 389aaeb), against 8 mV. The previous cell, with its 4u/0.13u pair and
 current trim, left 17.9 mV over the same 20 seeds with its calibration at
 the data level, and 7.34 mV in the sign-off run at commit bf3e835 after the
 sampler clocks became complementary.
+
+With the threshold drivers of commit a83f3d3, ``signoff sim signoff/biaxo.toml
+offset --corner tt --samples 3 -j 2`` left 1.81, 3.02 and 0.88 mV at tt
+(error sampler 0.60, 0.60 and 0.61 mV) and 0.29, 1.22 and 1.22 mV at tt,
+1.14 V, 125 C, against 1.80, 3.02 and 0.87 mV for the same seeds in the
+sign-off run at commit 20fd56f. The offset testbench drives the code pins
+from ideal sources and keeps the threshold at code 64.

@@ -72,11 +72,11 @@ below 64 the units of the bits that are clear go on p with one extra unit, so
 that |code - 64| units conduct at every code. At slow and at ss, 1.14 V,
 -40 C the carry steps were 0.92 to 1.36 mean steps and the level codes'
 thresholds were centred within 2.3 mV of code 64, with the same searches as
-above but a span of 0.4 V. At tt, however, the searches at codes 31, 32 and 96
-ended more than 6 mV from the threshold in the same direction as their last
-decisions, also with a ramp of twice the speed, so the threshold there was
-not found. That points to a threshold that follows the sampler's previous
-decisions, which was not separated by a run. The version also took about 730
+above but a span of 0.4 V. At tt, however, the successive approximations at
+codes 31, 32 and 96 ended more than 5 mV from the threshold, also with a ramp
+of twice the speed, so the threshold there was not found. That points to a
+threshold that follows the sampler's previous decisions, which was not
+separated by a run. The version also took about 730
 CPU seconds a corner against about 400 s for the scaled drivers alone, since
 the testbench holds 18 error samplers. It was set aside, and the cell keeps
 the offset-binary DAC with scaled drivers.
