@@ -54,9 +54,10 @@ rx_slicer_thr_carry).
 The step across 63/64 stays smaller than the others: 0.67 mean steps at tt,
 0.503 at slow, 0.65 at fast, 0.69 at ss, 1.14 V, -40 C and 0.51 at ff,
 1.14 V, 125 C. The two lowest are within the search's resolution of the 0.5
-of the row. The lower half of the law has a mean step of about 3.8 mV at
-tt against 4.5 mV in the upper half, and the thresholds at the lanes' level
-codes are centred 7 to 9 mV above that of code 64. Both follow from the
+of the row. Near code 64 the lower half of the law is flatter than the upper
+half (3.6 mV a code from 48 to 63 against 4.8 mV from 64 to 79 at tt),
+although both halves span about 259 mV, and the thresholds at the lanes' level
+codes are centred 4 to 12 mV above that of code 64. Both follow from the
 offset-binary structure. At code 63 the 64 units on p and 63 on r all
 conduct, at code 64 none does, and the comparator's gain for a unit of
 imbalance is not the same in the two states.
