@@ -204,7 +204,7 @@ table says.
 | R21 | With the drawn driver's extracted netlist, | blocker  | The sequencer steps to a slower edge code  | Model bench at every corner on the          | run     |
 |     | training at the fast corner kept edge code |          | while a canceller code is within 12 codes  | extracted driver: edge code 2 at tt and     |         |
 |     | 0, whose canceller codes ended 9 codes     |          | of an end code (STEP_MARGIN). The status   | fast, 0 at slow, with 18.2, 15.7 and 12.4   |         |
-|     | from an end, and the model's FEXT          |          | bit and the own row keep the 4-code range  | dB. Logic bench, 19 cases.                  |         |
+|     | from an end, and the model's FEXT          |          | bit and the own row keep the 4-code range  | dB. Logic bench, 23 cases.                  |         |
 |     | suppression fell to 9.3 dB against the 10  |          | margin.                                    |                                             |         |
 |     | dB row. Optimum codes at that edge give    |          |                                            |                                             |         |
 |     | 9.4 dB, so the two taps' fit to the        |          |                                            |                                             |         |
@@ -229,7 +229,7 @@ it (rx_slicer datasheet, Section 5).
 |     | at the '1' level (about vdd - 39 mV),      |          | (PATTERN.LEVEL: all zeros, the tail 28     | the complementary sampler clocks (17.9 mV   |         |
 |     | where the slicer's trim spans about 6 mV   |          | trim steps below its trimmed code, every   | with 2 of 20 seeds above 8 mV before them,  |         |
 |     | and moves the threshold five times less    |          | tap at code 63), and the sequencer starts  | 9 of 60 trims at an end code). Logic bench, |         |
-|     | than at the data level. 49 of 60 trims ran |          | each engine once the relay has carried the | 19 cases.                                   |         |
+|     | than at the data level. 49 of 60 trims ran |          | each engine once the relay has carried the | 23 cases.                                   |         |
 |     | to an end code on the offset bench and the |          | pattern.                                   |                                             |         |
 |     | worst residual was 17.8 mV.                |          |                                            |                                             |         |
 +-----+--------------------------------------------+----------+--------------------------------------------+---------------------------------------------+---------+
@@ -364,4 +364,55 @@ still kept and the duty step reports that search's status.
 |     | longer copy needs the tx_bias diode        |          |                                            | by 0.6 and 4.9 ps, open. Kickback at 3 mV   |         |
 |     | lengthened too.                            |          |                                            | is missed. The tail copy is left to the     |         |
 |     |                                            |          |                                            | tail at the corners.                        |         |
++-----+--------------------------------------------+----------+--------------------------------------------+---------------------------------------------+---------+
+
+1.8 Review after duty correction and the redesigned samplers
+-------------------------------------------------------------
+
+The slice after duty correction on transistors and the redesigned samplers
+was read again with three short simulations of the error sampler's threshold
+law (schematic, trim code 32, code pins on ideal sources): at tt, at ss with
+1.14 V and 125 C, and at tt with the 64-unit block's gate node driven
+ideally. The plan was changed as the following table says. No requirement
+was eased.
+
++-----+--------------------------------------------+----------+--------------------------------------------+---------------------------------------------+---------+
+| #   | Failing case                               | Severity | Fix                                        | Test or run                                 | Status  |
++=====+============================================+==========+============================================+=============================================+=========+
+| R33 | The error sampler's threshold DAC steps    | blocker  | Every switch gate is driven through a      | rx_slicer bench at codes 0, 31, 32, 63, 64, | run     |
+|     | back at mid-scale: at tt code 63 sits at   |          | local inverter scaled with its unit count. | 65, 95, 96 and 127 at every corner and both |         |
+|     | +44.1 mV and code 64 at +0.05 mV, since    |          | The offset-binary DAC with scaled drivers  | crossings (commit dae923f, schematic):      |         |
+|     | the 64-unit block's switch gates hang on   |          | still had a lower half about 20 % flatter  | carry steps 0.91 to 1.27 mean steps, rising |         |
+|     | an n=8 inverter and the other bits' gates  |          | than its upper half near code 64, which    | everywhere. Fault rx_slicer_thr_carry.      |         |
+|     | on the code pins, where the fall of p      |          | left vref 5 to 9 mV off centre, so the DAC | Logic bench case vref_law_slow on the slow  |         |
+|     | kicks them. The logic centres the two      |          | became sign and magnitude: code 64 + k     | law measured by the model's block runs:     |         |
+|     | level codes on 128, so vref would sit 31   |          | puts k units on r and code 64 - k puts k   | -2.3 mV from the eye centre. Code-law table |         |
+|     | to 34 mV off the eye centre. The testbench |          | units on p. Every code law is measured at  | in the lane datasheet, Section 1.8.         |         |
+|     | measured codes 0, 64 and 127 only, and the |          | its carries with the logic's sg13g2_buf_1  |                                             |         |
+|     | model took one linear step.                |          | on its pins, and the model trains on the   |                                             |         |
+|     |                                            |          | laws as measured.                          |                                             |         |
++-----+--------------------------------------------+----------+--------------------------------------------+---------------------------------------------+---------+
+| R34 | A second START on a trained lane resets    | major    | Every training step starts at edge code 0  | Logic bench case restart (two STARTs): the  | run     |
+|     | the edge code to 0 but not the canceller   |          | with the post and canceller codes at 32    | second START held 43, 14, 43, 14, 43 at     |         |
+|     | codes, so the edge-code-0 trial starts     |          | (lms_reset), so a second START trains as   | edge code 3 and trained from 32 at edge     |         |
+|     | from the previous codes, not from mid code |          | the first after reset.                     | code 0, 30,880 UI after 58,528 for the      |         |
+|     | as the sequencer's comment says.           |          |                                            | first (commit 85a6a4e).                     |         |
++-----+--------------------------------------------+----------+--------------------------------------------+---------------------------------------------+---------+
+| R35 | An abort during either duty search keeps   | major    | An abort restores the duty code held       | Logic bench cases duty_abort_straight and   | run     |
+|     | the half-finished search's code as the     |          | before the step and sets                   | duty_abort_swapped: stopped at code 36,     |         |
+|     | duty code, with no status.                 |          | STATUS2.DUTY_ABORTED. A STOP in the same   | back to the held 20 with the flag set       |         |
+|     |                                            |          | cycle as an engine's start starts no       | (commit 85a6a4e).                           |         |
+|     |                                            |          | engine.                                    |                                             |         |
++-----+--------------------------------------------+----------+--------------------------------------------+---------------------------------------------+---------+
+| R36 | cksb falls in 124.6 ps (80-20 %) at slow   | minor    | The pull-down is 3u with a 1.5u nand pmos  | rx_clk phase rows at every corner, shortest | pending |
+|     | against a 78.1 ps rise, since xnb is 2.5u, |          | on set. A wider pull-down made cksb fall   | phase 494.4/488.7/497.4 ps (rx_clk bench,   |         |
+|     | which leaves 6.7 ps on the 480 ps phase    |          | before cks rose, so the fall is 110.9 ps   | schematic, commit f2f317d). The matched     |         |
+|     | row there.                                 |          | against a 78.5 ps rise, and the phase room | fall is open (rx-clk-cksb-fall in the open  |         |
+|     |                                            |          | at slow is 8.7 ps.                         | list).                                      |         |
++-----+--------------------------------------------+----------+--------------------------------------------+---------------------------------------------+---------+
+| R37 | The error sampler is calibrated at         | minor    | Removed by R33's fix: no unit conducts at  | rx_slicer bench prints the thresholds at    | run     |
+|     | threshold code 64 with the 64-unit block   |          | code 64, and the law is symmetric about    | the lanes' level codes; they centre 1.4 to  |         |
+|     | off, so its calibrated offset does not     |          | it.                                        | 3.0 mV below code 64 on codes that add up   |         |
+|     | carry to the codes below 64 where the '0'  |          |                                            | to 127, half a step from the 128 the logic  |         |
+|     | level is measured.                         |          |                                            | uses (commit dae923f).                      |         |
 +-----+--------------------------------------------+----------+--------------------------------------------+---------------------------------------------+---------+
