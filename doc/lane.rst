@@ -343,3 +343,47 @@ the duty at the slicer pins within 0.12 % of 50 %. The eye at 58 % input is
 shown in doc/img/eye_slow_duty58.png, drawn from that run's waveforms. The
 run took about 19 CPU minutes, 14.8 of them in the lane deck at 6.5 CPU s a
 bit compared.
+
+1.8 Code laws
+-------------
+
+Every calibration loop of the slice closes on a model of its code law, so
+each law is measured on transistors across its major carries, at every
+corner, with its code pins driven as the placed logic drives them: by the
+kit's sg13g2_buf_1 with 10 fF, from an ideal source on the corner's supply.
+A carry step is the law's change across the carry in units of its mean step
+over the whole code range. Own rows hold each largest carry step at 1.5 mean
+steps or less, each smallest at 0.5 or more, and a law that rises over the
+codes measured. The model's block runs measure the same laws with the same
+drivers and train the logic on them, piecewise linear between the codes
+measured (model datasheet, Section 1.3).
+
+The following table lists every code of the slice with its law's largest and
+smallest carry step at tt, slow and fast (schematic, except the taps and the
+edge code on the extracted driver).
+
+=================== ===== ================= ================================ ===================== ===================== ===================== ========
+Code                Bits  Testbench         Codes measured                   tt max / min          slow max / min        fast max / min        Commit
+=================== ===== ================= ================================ ===================== ===================== ===================== ========
+threshold (error)   7     rx_slicer         0, 31, 32, 63, 64, 65, 95, 96,   1.27 / 0.95           1.17 / 0.91           1.26 / 1.06           dae923f
+                                            127
+trim (data)         6     rx_slicer         0, 15, 16, 31, 32, 33, 63        1.02 / 0.93           1.01 / 0.91           1.01 / 0.98           dae923f
+trim (error)        6     rx_slicer         0, 31, 32, 63                    1.03                  1.03                  1.04                  dae923f
+post, ca0, ca1,     6     tx_driver_codes   0, 31, 32, 63                    0.993                 0.994                 0.993                 c60d06f
+cb0, cb1
+edge                2     tx_driver         0, 1, 2, 3                       1.040 / 0.951         1.110 / 0.903         1.027 / 0.947         74f4ac4
+tail trim           6     tx_bias           0 to 63                          0.999                 1.003                 0.998                 b004b3a
+comparator trim     6     tx_calcmp         0, 31, 32, 63                    0.908                 0.868                 0.743                 b004b3a
+vref                5     rx_front          0 to 31                          0.989                 0.989                 0.989                 b004b3a
+duty                6     rx_clk            0, 31, 32, 63                    0.994                 0.992                 0.973                 f2f317d
+=================== ===== ================= ================================ ===================== ===================== ===================== ========
+
+A law with one major carry has one figure. Every law rises at every corner.
+The comparator trim adds input to the comparator, so its threshold falls as
+the code rises, and the rows judge the law of the input it adds. The
+threshold and the sampler trims are also measured at ss, 1.14 V, -40 C and
+at ff, 1.14 V, 125 C (rx_slicer datasheet, Section 3), and vref at both
+crossings. Each figure comes from `signoff sim signoff/biaxo.toml BENCH
+--corner CORNER` at the commit named. The taps' law is measured by operating
+points on the extracted driver, and a transient of the post tap at tt gave a
+carry of 1.008 against 0.993 by operating points.
