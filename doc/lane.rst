@@ -369,8 +369,7 @@ threshold (error)   7     rx_slicer         0, 31, 32, 63, 64, 65, 95, 96,   1.2
                                             127
 trim (data)         6     rx_slicer         0, 15, 16, 31, 32, 33, 63        1.02 / 0.93           1.01 / 0.91           1.01 / 0.98           dae923f
 trim (error)        6     rx_slicer         0, 31, 32, 63                    1.03                  1.03                  1.04                  dae923f
-post, ca0, ca1,     6     tx_driver_codes   0, 31, 32, 63                    0.993                 0.994                 0.993                 c60d06f
-cb0, cb1
+post, 4 taps        6     tx_driver_codes   0, 31, 32, 63                    0.993                 0.994                 0.993                 c60d06f
 edge                2     tx_driver         0, 1, 2, 3                       1.040 / 0.951         1.110 / 0.903         1.027 / 0.947         74f4ac4
 tail trim           6     tx_bias           0 to 63                          0.999                 1.003                 0.998                 b004b3a
 comparator trim     6     tx_calcmp         0, 31, 32, 63                    0.908                 0.868                 0.743                 b004b3a
@@ -378,7 +377,8 @@ vref                5     rx_front          0 to 31                          0.9
 duty                6     rx_clk            0, 31, 32, 63                    0.994                 0.992                 0.973                 f2f317d
 =================== ===== ================= ================================ ===================== ===================== ===================== ========
 
-A law with one major carry has one figure. Every law rises at every corner.
+The taps are post, ca0, ca1, cb0 and cb1. A law with one major carry has
+one figure. Every law rises at every corner.
 The comparator trim adds input to the comparator, so its threshold falls as
 the code rises, and the rows judge the law of the input it adds. The
 threshold and the sampler trims are also measured at ss, 1.14 V, -40 C and
