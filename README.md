@@ -119,7 +119,7 @@ Training tries each edge code from the fastest. A trial ends early once a
 canceller code has stayed within 12 codes of an end code, and training then
 steps one edge code slower, so the edge codes that will be left cost a few
 thousand UI each (doc/logic.rst, Section 6). The logic bench (`signoff sim
-signoff/biaxo.toml logic`, 19 cases on the typical model, Icarus) passes every
+signoff/biaxo.toml logic`, 23 cases on the typical model, Icarus) passes every
 case, and its training trace is in doc/img/training_tt.png.
 
 The model also costs the departures from the 10GBASE-T canceller and sweeps
@@ -166,7 +166,9 @@ block figures at tt.
 | Data slicer offset sigma by the kit's mismatch figures, trim step and range | 6.0 mV, 1.007 mV, -32.2/+31.2 mV | rx_slicer bench, schematic |
 | Data slicer clock-to-q at 10 mV, tt and slow | 255 and 370 ps | rx_slicer bench, schematic |
 | Data slicer kickback at inp behind 25 ohm (own row <= 3 mV) | 18.0 mV | rx_slicer bench, schematic, open in signoff/pending |
-| Receiver clock insertion delay at code 32, and at the code for 50 % input, tt/slow/fast (own rows 201.4 to 351.4 ps) | 283/352/228 ps, 286/356/232 ps | `signoff sim signoff/biaxo.toml rx_clk`, redesigned samplers on its pins, schematic; slow missed, open in signoff/pending |
+| Receiver clock insertion delay at code 32, and at the code for 50 % input, tt/slow/fast (own rows 201.4 to 351.4 ps) | 282/351/228 ps, 287/357/232 ps | `signoff sim signoff/biaxo.toml rx_clk` at commit f2f317d, code pins on the logic's buffers, schematic; 50 % code at slow missed, open in signoff/pending |
+| Error sampler threshold law, steps across 31/32, 63/64 and 95/96 at tt (own rows 0.5 to 1.5 mean steps, rising) | 0.95, 1.27, 0.95 mean steps; rising at every corner | `signoff sim signoff/biaxo.toml rx_slicer` at commit dae923f, sign-and-magnitude DAC, code pins on the logic's buffers, schematic |
+| Every code law across its major carries, tt/slow/fast (own rows 0.5 to 1.5 mean steps, rising) | 0.74 to 1.27 mean steps, rising | block testbenches, code pins on the logic's buffers (lane datasheet, Section 1.8) |
 | Duty detector's chopped offset at its pins, worst of 3 seeds at tt (own row <= 0.5 %) | 0.383 % | `signoff sim signoff/biaxo.toml dutydet_offset --corner tt -j 3` at commit bf75bdd, schematic |
 
 The duty corrector holds the sampling clocks' duty at the slicer pins within
