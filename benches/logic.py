@@ -44,8 +44,9 @@ PHASES_PS = (0, 1300, 4000, 6700, 7990)
 # detector offsets (% of duty) and the input duties they are run at
 DUTY_OFFSETS_PCT = (3.0, -3.0)
 DUTY_INPUTS_PCT = (42.0, 58.0)
-# a detector 5 % low at 42 % input, whose straight search runs out at code 63
-RANGE_OFFSET_PCT = -5.0
+# a detector 7 % low at 42 % input, whose straight search runs out at code 63
+# (at 5 % low the typical law of the buffered duty pins reaches it, 55.0 %)
+RANGE_OFFSET_PCT = -7.0
 RANGE_INPUT_PCT = 42.0
 # a time-out within a few codes of each search, whose codes then lie either side of 32
 TIMEOUT_CYCLES = 200

@@ -18,13 +18,28 @@ xm_off  mid  vdd  vdd vdd sg13_lv_pmos w=0.15u l=0.13u m={n}  ; off, leaks mid t
 .ends rx_slicer_bit
 
 * ------------------------------------------------------------------------------
-* Threshold bit, n nmos units on one node behind their switches
+* Threshold bit, n nmos units on r above code 64 and n on p below it
 * ------------------------------------------------------------------------------
-.subckt rx_slicer_thr_bit on node s vdd vss n=1 first=1 drive=1
-xinv_a  on   on_n vdd vss rx_slicer_inv n={first}    ; at most an eighth of drive, a light load on the pin
-xinv_b  on_n gate vdd vss rx_slicer_inv n={drive}    ; scaled with the units, holds the gates against the kick of p and r
+.subckt rx_slicer_nand a b y vdd vss m=1
+xpa y a vdd vdd sg13_lv_pmos w=1u l=0.13u m={m}
+xpb y b vdd vdd sg13_lv_pmos w=1u l=0.13u m={m}
+xna y a mid vss sg13_lv_nmos w=1u l=0.13u m={m}     ; stacked, twice the inverter's nmos
+xnb mid b vss vss sg13_lv_nmos w=1u l=0.13u m={m}
+.ends rx_slicer_nand
+
+.subckt rx_slicer_unit gate node s vdd vss n=1
 xm_sw   node gate mid vss sg13_lv_nmos w=0.22u l=0.13u m={n}  ; switch, scaled with its unit
 xm_unit mid  vdd  s   vss sg13_lv_nmos w=0.22u l=0.15u m={n}  ; threshold unit, 3 mV at tt
+.ends rx_slicer_unit
+
+.subckt rx_slicer_thr_bit on high low r p s vdd vss n=1 first=1 drive=1
+xinv    on   on_n vdd vss rx_slicer_inv n={first}          ; light load on the pin
+xnand_r on   high r_n vdd vss rx_slicer_nand m={first}
+xnand_p on_n low  p_n vdd vss rx_slicer_nand m={first}
+xdrv_r  r_n  gate_r vdd vss rx_slicer_inv n={drive}        ; scaled with the units, holds the gates against the kick of r
+xdrv_p  p_n  gate_p vdd vss rx_slicer_inv n={drive}        ; scaled with the units, holds the gates against the kick of p
+xur gate_r r s vdd vss rx_slicer_unit n={n}
+xup gate_p p s vdd vss rx_slicer_unit n={n}
 .ends rx_slicer_thr_bit
 
 .subckt rx_slicer inp inn ck tr0 tr1 tr2 tr3 tr4 tr5 th0 th1 th2 th3 th4 th5 th6
@@ -106,18 +121,24 @@ xfro3 mfr3 vdd vdd vdd sg13_lv_pmos w=0.15u l=0.13u m=16  ; off, as in a trim un
 * ------------------------------------------------------------------------------
 * Threshold
 * ------------------------------------------------------------------------------
-* Every switch gate is held by a local inverter scaled with its unit count, as
-* in the trim. On the bare code pins, and the 64-unit block on an n=8
-* inverter, the gates dipped as p and r fell, and code 63 sat 44 mV above code
-* 64 at tt.
-xhinv th6 thn vdd vss rx_slicer_inv n=2                      ; complement of th6, light load on the pin
-xhb0 th0 r s vdd vss rx_slicer_thr_bit n=1  first=1 drive=1
-xhb1 th1 r s vdd vss rx_slicer_thr_bit n=2  first=1 drive=2
-xhb2 th2 r s vdd vss rx_slicer_thr_bit n=4  first=1 drive=4
-xhb3 th3 r s vdd vss rx_slicer_thr_bit n=8  first=1 drive=8
-xhb4 th4 r s vdd vss rx_slicer_thr_bit n=16 first=2 drive=16
-xhb5 th5 r s vdd vss rx_slicer_thr_bit n=32 first=4 drive=32
-xhb6 thn p s vdd vss rx_slicer_thr_bit n=64 first=8 drive=64  ; codes below 64
+* Sign and magnitude: th6 chooses the side, and the low bits switch units on r
+* above code 64 and their complement on p below it, with one more unit on p,
+* so that code 64 - k puts k units on p where 64 + k puts k on r. The level
+* codes either side of 64 then see the same load on s. With a 64-unit block on
+* p below code 64 and the low bits always on r, the units on s compressed the
+* step near 48 by about 20 % against the step near 79, and vref sat 5 to 9 mV
+* below the eye centre. Every switch gate is held by a local inverter scaled
+* with its unit count, as in the trim, since on the bare pins the fall of p and
+* r kicked the gates and code 63 sat 44 mV above code 64.
+xhinv_l th6   low  vdd vss rx_slicer_inv n=2      ; complement of th6 to six nands and the extra unit
+xhinv_h low   high vdd vss rx_slicer_inv n=2      ; th6 again, to six nands
+xhb0 th0 high low r p s vdd vss rx_slicer_thr_bit n=1  first=1 drive=1
+xhb1 th1 high low r p s vdd vss rx_slicer_thr_bit n=2  first=1 drive=2
+xhb2 th2 high low r p s vdd vss rx_slicer_thr_bit n=4  first=1 drive=4
+xhb3 th3 high low r p s vdd vss rx_slicer_thr_bit n=8  first=1 drive=8
+xhb4 th4 high low r p s vdd vss rx_slicer_thr_bit n=16 first=2 drive=16
+xhb5 th5 high low r p s vdd vss rx_slicer_thr_bit n=32 first=4 drive=32
+xhx  low  p s vdd vss rx_slicer_unit n=1              ; extra unit, code 63 gives one unit on p
 
 * wire loads, dropped once the block is drawn
 cw_q q vss 5f    ; wire load, estimate: to the deserialiser

@@ -62,22 +62,31 @@ offset-binary structure. At code 63 the 64 units on p and 63 on r all
 conduct, at code 64 none does, and the comparator's gain for a unit of
 imbalance is not the same in the two states.
 
-Sign and magnitude, tried
--------------------------
+Sign and magnitude
+------------------
 
-A sign-and-magnitude DAC was simulated as a second step. Each bit's units
-share one node with a switch to r and a switch to p, and each switch gate is
-driven by a nand gate of the bit and the sign and an inverter scaled with the
-unit count. From code 64 up the units of the bits that are set go on r, and
-below 64 the units of the bits that are clear go on p with one extra unit, so
-that |code - 64| units conduct at every code. At slow and at ss, 1.14 V,
--40 C the carry steps were 0.92 to 1.36 mean steps and the level codes'
-thresholds were centred within 2.3 mV of code 64, with the same searches as
-above but a span of 0.4 V. At tt, however, the successive approximations at
-codes 31, 32 and 96 ended more than 5 mV from the threshold, also with a ramp
-of twice the speed, so the threshold there was not found. That points to a
-threshold that follows the sampler's previous decisions, which was not
-separated by a run. The version also took about 730
-CPU seconds a corner against about 400 s for the scaled drivers alone, since
-the testbench holds 18 error samplers. It was set aside, and the cell keeps
-the offset-binary DAC with scaled drivers.
+A first sign-and-magnitude version shared each bit's units between a switch
+to r and a switch to p. At slow and at ss, 1.14 V, -40 C its carry steps were
+0.92 to 1.36 mean steps, but at tt the searches at codes 31, 32 and 96 ended
+more than 5 mV from the threshold, and it was set aside before its cause was
+separated by a run.
+
+The cell now holds a separate set of units for each side. Each bit has n
+units on r, switched by the bit and th6 through a nand and an inverter
+scaled with n, and n units on p, switched by the bit's complement and the
+complement of th6 in the same way, and one more unit on p is switched by the
+complement of th6 alone. Code 64 + k then puts k units on r and code 64 - k
+puts k units on p, so the two level codes either side of 64 see the same load
+on s. The rx_slicer testbench (`signoff sim signoff/biaxo.toml rx_slicer
+--corner tt`, then slow and fast, schematic, commit in the datasheet) found
+every threshold, with steps across the carries of 0.95 / 1.27 / 0.95 mean
+steps at tt, 0.91 to 1.17 at slow and 1.06 to 1.26 at fast. The lane codes
+of the sign-off run at 20fd56f (79 and 48 at tt) add up to 127, one code
+short of the 128 that the logic centres on, and their thresholds centre 2.0
+to 2.3 mV below that of code 64, half a step. The bench costs 540 CPU s a run
+at tt against 364 s for the offset-binary cell with scaled drivers.
+
+The planted fault rx_slicer_thr_carry puts bit 5's two 32-unit blocks on an
+n=1 inverter. There the step across 31/32 is -19.8 mean steps at tt. With
+an n=8 inverter, the size that the 64-unit block had, the threshold at one
+code left its search ramp, so the run gave no figure instead of a miss.
