@@ -34,20 +34,24 @@ keeps its ratio to the load over the corners. The step does not follow a
 device current. It still follows the pair's overdrive, and runs from 0.69 mV
 at ss, 1.14 V, -40 C to 1.21 mV at ff, 1.14 V, 125 C.
 
-The error sampler's threshold DAC keeps the previous cell's structure: long
-nmos units with their gates at vdd, from p or r to the common source, each
-behind a code switch. The low six bits put units on r and the complement of
-th6 puts 64 units on p, so code 64 turns every unit off. The units are
+The error sampler's threshold DAC is built of long nmos units with their
+gates at vdd, from p or r to the common source, each behind a code switch. It
+works in sign and magnitude. Each bit has its units on r, switched when the
+bit and th6 are both set, and as many units on p, switched when both are
+clear, and one more unit on p is switched while th6 is clear. Code 64 + k
+therefore puts k units on r and code 64 - k puts k units on p, and code 64
+turns every unit off. The two level codes either side of 64 then see the
+same load on s, so the law is symmetric about code 64. The units are
 0.22u/0.15u, 2.5 times the current of the previous 0.22u/0.6u units, because
-the larger pair carries more current. Every bit drives its switch gates
-through a local buffer whose second inverter is scaled with its unit count
-(n = 1 to 32), and the 64-unit block through three inverters of n = 2, 8 and
-64. The first inverter of each bit is at most an eighth of the last, so a
-code pin sees little load. As p and r fall in a decision, the switches' gate
+the larger pair carries more current. Each switch gate is driven by a nand
+of the bit and th6 (or their complements) and an inverter scaled with the
+unit count (n = 1 to 32). As p and r fall in a decision, the switches' gate
 charge pulls their gates down, and a gate held by a code pin or a small
 inverter lets its units conduct less. On code pins and an n=8 inverter the
-law stepped back by up to 44 mV at mid-scale (design note on the threshold
-DAC across its carries).
+previous offset-binary DAC stepped back by up to 44 mV at mid-scale, and
+with scaled drivers its lower half was still about 20 % flatter than its
+upper half near code 64 (design note on the threshold DAC across its
+carries).
 
 The devices and the offset budget are given in the following table. Each
 sigma is the device's threshold, current-factor and length mismatch by the
