@@ -483,12 +483,13 @@ where vref ends more than 3 mV from the model's eye centre at the even
 sampling instant, the vref line of the eye budget. The bench prints that
 distance as vref_law_slow_mv.
 
-``signoff sim signoff/biaxo.toml logic`` at commit af5ce72 (typical set and
-laws at slow from the mended rx_slicer) ended the case at vref code 15 with
-the levels at threshold codes 79 and 48, 8.9 mV below the eye centre, so the
-case fails. The bring-up case misses too, with vref 4.7 mV below the pad's
-mean. The law's half above code 64 is 21 % steeper than its half below
-(design note on vref below the eye centre).
+``signoff sim signoff/biaxo.toml logic`` at commit dae923f (typical set and
+laws at slow from rx_slicer's sign-and-magnitude threshold DAC) ended the
+case 2.3 mV from the eye centre, and every one of the 23 cases passed. On the
+offset-binary DAC with scaled drivers (commit af5ce72) the same case ended
+8.9 mV below the eye centre and the bring-up case missed with vref 4.7 mV
+below the pad's mean, since that law's half above code 64 was 21 % steeper
+than its half below near code 64 (design note on vref below the eye centre).
 
 8. Checker
 ==========
