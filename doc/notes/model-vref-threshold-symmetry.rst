@@ -25,10 +25,12 @@ the threshold at code 64.
 2. Fix
 ======
 
-Not found yet. The routes not tried are a threshold DAC whose two halves
-carry equal gain (the 64-unit block on p against the units on r), and a
-centring step that takes the level codes through the measured law rather
-than about code 64.
+The threshold DAC became sign and magnitude (design note on the threshold
+DAC across its carries): code 64 + k puts k units on r and code 64 - k puts k
+units on p, so the level codes either side of 64 see the same load on s. On
+laws measured from that cell, the logic bench at commit dae923f ended
+vref_law_slow 2.3 mV from the eye centre, and all 23 cases passed, the
+bring-up and zero_coupling among them.
 
 3. Training at fast
 ===================
