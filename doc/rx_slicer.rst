@@ -158,7 +158,7 @@ edge falls on the other data slicer's sampling edge. The bench's post script
 
 The following table gives the schematic figures of ``signoff sim
 signoff/biaxo.toml rx_slicer --corner tt`` (and ``slow``, ``fast``), with the
-estimated wire loads of the cells, at commit a83f3d3. Each corner and
+estimated wire loads of the cells, at commit dae923f. Each corner and
 crossing was run on its own with ``--at`` (for example ``--corner slow --at
 temp=-40 --at vdd=1.14`` for ss, 1.14 V, -40 C, and ``--corner fast --at
 temp=125 --at vdd=1.14`` for ff, 1.14 V, 125 C), which are the settings of
@@ -167,39 +167,39 @@ the rows' ``at`` keys.
 =================== ====== ======== ======== ======== ========== ==========
 Figure              Unit   tt       slow     fast     ss -40 C   ff 125 C
 =================== ====== ======== ======== ======== ========== ==========
-clk_to_q_10mv_ps    ps     255.2    369.6    185.2    357.5      254.7
-clk_to_q_1mv_ps     ps     315.5    467.9    223.0    492.4      303.6
-regen_tau_ps        ps     26.2     42.7     16.4     58.6       21.2
-resolution_mv       mV     0.1      0.2      0.1      0.5        0.1
-offset_mid_mv       mV     -0.02    0.08     0.11     -0.39      0.49
-trim_lsb_mv         mV     1.007    0.928    1.145    0.690      1.211
+clk_to_q_10mv_ps    ps     255.1    369.6    185.6    360.3      254.9
+clk_to_q_1mv_ps     ps     315.7    468.0    222.9    493.8      303.5
+regen_tau_ps        ps     26.3     42.7     16.2     58.0       21.1
+resolution_mv       mV     0.1      0.2      0.2      0.5        0.1
+offset_mid_mv       mV     -0.02    0.08     0.20     -0.39      0.49
+trim_lsb_mv         mV     1.007    0.928    1.145    0.687      1.211
 trim_step_15_mv     mV     1.031    0.938    1.125    0.656      1.219
-trim_step_31_mv     mV     0.938    0.844    1.066    0.656      1.160
-trim_step_32_mv     mV     1.066    0.972    1.219    0.702      1.313
-trim_low_mv         mV     -32.2    -29.7    -36.6    -22.0      -38.7
-trim_high_mv        mV     31.2     28.8     35.6     21.4       37.6
-trim_range_mv       mV     31.2     28.8     35.6     21.4       37.6
-trim_carry_max      steps  1.02     1.01     0.98     0.95       1.01
-trim_carry_min      steps  0.93     0.91     0.93     0.95       0.96
+trim_step_31_mv     mV     0.938    0.844    1.160    0.656      1.160
+trim_step_32_mv     mV     1.066    0.972    1.125    0.750      1.219
+trim_low_mv         mV     -32.2    -29.7    -36.7    -21.9      -38.7
+trim_high_mv        mV     31.2     28.8     35.5     21.3       37.6
+trim_range_mv       mV     31.2     28.8     35.5     21.3       37.6
+trim_carry_max      steps  1.02     1.01     1.01     0.96       1.01
+trim_carry_min      steps  0.93     0.91     0.98     0.96       0.96
 trim_rising         flag   1        1        1        1          1
 err_offset_mid_mv   mV     0.86     1.05     1.14     0.39       1.42
-err_trim_lsb_mv     mV     1.038    0.944    1.199    0.701      1.273
-err_trim_range_mv   mV     32.2     29.2     37.1     21.8       39.4
-err_trim_carry      steps  1.03     1.03     1.05     0.98       1.03
+err_trim_lsb_mv     mV     1.041    0.944    1.200    0.703      1.273
+err_trim_range_mv   mV     32.3     29.2     37.2     21.8       39.4
+err_trim_carry      steps  1.02     1.03     1.04     0.98       1.03
 err_trim_rising     flag   1        1        1        1          1
-thr_step_mv         mV     4.10     4.25     4.06     2.70       5.66
-thr_low_mv          mV     -261.7   -271.2   -258.8   -172.4     -360.7
-thr_high_mv         mV     259.2    269.1    256.5    170.8      358.6
-thr_range_mv        mV     259.2    269.1    256.5    170.8      358.6
-thr_carry_31        steps  0.95     1.01     0.96     0.86       0.96
-thr_carry_63        steps  0.67     0.50     0.65     0.69       0.51
-thr_carry_95        steps  0.95     1.01     1.06     0.86       0.96
-thr_carry_max       steps  0.95     1.01     1.06     0.86       0.96
-thr_carry_min       steps  0.67     0.50     0.65     0.69       0.51
+thr_step_mv         mV     4.10     4.27     4.05     2.72       5.64
+thr_low_mv          mV     -261.7   -272.0   -258.0   -173.2     -359.1
+thr_high_mv         mV     259.2    270.7    256.5    171.6      357.0
+thr_range_mv        mV     259.2    270.7    256.5    171.6      357.0
+thr_carry_31        steps  0.95     0.91     1.06     1.00       0.97
+thr_carry_63        steps  1.27     1.17     1.26     1.27       1.23
+thr_carry_95        steps  0.95     1.00     1.06     1.00       0.97
+thr_carry_max       steps  1.27     1.17     1.26     1.27       1.23
+thr_carry_min       steps  0.95     0.91     1.06     1.00       0.97
 thr_rising          flag   1        1        1        1          1
-current_ua          uA     342.9    324.6    372.6    299.1      360.6
+current_ua          uA     342.9    324.6    372.1    299.3      360.7
 kick_mv             mV     18.0     14.5     21.8     15.8       17.5
-cpu_s               s      364      357      384      376        378
+cpu_s               s      765      647      682      650        648
 =================== ====== ======== ======== ======== ========== ==========
 
 The trim is monotonic at every corner, and every step measured lies within
@@ -219,42 +219,41 @@ error sampler at trim code 32 (same runs).
 =================== ======== ======== ======== ========== ==========
 Code                tt       slow     fast     ss -40 C   ff 125 C
 =================== ======== ======== ======== ========== ==========
-0                   -260.8   -270.2   -257.7   -172.0     -359.2
-31                  -122.0   -126.3   -120.0   -81.0      -167.8
-32                  -118.1   -122.0   -116.1   -78.6      -162.4
-63                  -1.9     -1.1     -1.5     -1.5       -1.5
+0                   -260.8   -270.9   -256.9   -172.8     -357.7
+31                  -147.9   -152.6   -149.1   -98.9      -204.2
+32                  -144.0   -148.7   -144.8   -96.2      -198.7
+63                  -4.4     -4.0     -4.0     -3.0       -5.5
 64                  +0.9     +1.0     +1.1     +0.4       +1.4
 65                  +5.9     +6.3     +6.3     +3.8       +8.3
-95                  +142.1   +146.8   +142.8   +93.5      +197.1
-96                  +146.0   +151.0   +147.1   +95.8      +202.6
-127                 +260.0   +270.2   +257.7   +171.2     +360.0
+95                  +142.1   +147.1   +143.6   +94.7      +197.1
+96                  +146.0   +151.4   +147.9   +97.4      +202.6
+127                 +260.0   +271.7   +257.7   +172.0     +358.4
 =================== ======== ======== ======== ========== ==========
 
-The steps across 31/32 and 95/96 are close to one mean step at every corner.
-The step across 63/64 is the smallest, because the offset-binary DAC goes
-from 127 units conducting at code 63 to none at code 64, and near code 64
-the lower half of the law is flatter than the upper half. At slow and at ff, 1.14 V, 125 C
-it lies within the search's resolution (0.39 mV on each threshold) of the
-0.5 mean steps of its row.
+Every step across a carry lies within 0.91 to 1.27 mean steps. The step
+across 63/64 is the largest, since code 63 switches one unit on p and code 64
+none, and the units near code 64 weigh a little more than the mean step.
 
 The thresholds at the codes of the '1' and '0' levels that the logic found
 in the lanes at tt, slow and fast (sign-off run at commit 20fd56f: codes 79
 and 48, 81 and 46, 77 and 50) are given in the following table, in mV (same
 runs). thr_centre is how far above the centre of the eye the logic's vref
-would sit on this law.
+would sit on this law. Those codes add up to 127, one code short of the 128
+that the logic centres on, so about half a step of thr_centre comes from the
+codes and not from the law.
 
 =================== ======== ======== ======== ========== ==========
 Figure              tt       slow     fast     ss -40 C   ff 125 C
 =================== ======== ======== ======== ========== ==========
-thr_one_tt_mv       +73.0    +75.4    +74.2    +47.5      +101.5
-thr_zero_tt_mv      -55.7    -57.2    -54.5    -37.3      -76.5
-thr_centre_tt_mv    +7.8     +8.0     +8.7     +4.7       +11.1
-thr_one_slow_mv     +82.0    +84.7    +83.2    +53.7      +114.0
-thr_zero_slow_mv    -63.1    -65.0    -61.9    -42.4      -86.7
-thr_centre_slow_mv  +8.6     +8.8     +9.5     +5.3       +12.3
-thr_one_fast_mv     +64.1    +66.0    +64.8    +41.6      +88.7
-thr_zero_fast_mv    -48.3    -49.4    -47.5    -32.3      -66.0
-thr_centre_fast_mv  +7.0     +7.2     +7.5     +4.3       +9.9
+thr_one_tt_mv       +73.0    +75.4    +74.6    +48.3      +101.5
+thr_zero_tt_mv      -75.4    -77.7    -76.9    -50.2      -104.3
+thr_centre_tt_mv    -2.0     -2.2     -2.3     -1.4       -2.8
+thr_one_slow_mv     +82.0    +84.7    +84.0    +54.5      +114.0
+thr_zero_slow_mv    -84.3    -86.7    -85.9    -56.5      -116.8
+thr_centre_slow_mv  -2.0     -2.0     -2.1     -1.4       -2.8
+thr_one_fast_mv     +63.7    +66.0    +65.2    +42.0      +88.7
+thr_zero_fast_mv    -66.4    -68.3    -67.6    -44.4      -91.8
+thr_centre_fast_mv  -2.2     -2.2     -2.3     -1.6       -3.0
 =================== ======== ======== ======== ========== ==========
 
 4. Limits not met
@@ -280,15 +279,6 @@ stays open.
 
 The offset sigma is 6.0 mV by the kit's figures, within the budget of 6 mV
 but above the 5.5 mV aimed for.
-
-The threshold law is not symmetric about code 64. On it, the mean of the
-thresholds at a lane's two level codes lies 4 to 12 mV above the threshold at
-code 64 (thr_centre figures), so the logic, which centres the two codes on
-128, would leave vref that far from the centre of the eye. No row holds this
-figure. A sign-and-magnitude DAC, which puts |code - 64| units on one side
-only, centred it within 2.3 mV at slow and at ss, 1.14 V, -40 C, but its
-threshold could not be found at some codes at tt (design note on the
-threshold DAC across its carries).
 
 5. Offset calibration
 =====================
