@@ -324,6 +324,15 @@ residual offset, the 3 mV kickback allowance and 3 sigma of noise.
 5. Results
 ==========
 
+On the final cells, with the sign-and-magnitude threshold DAC of rx_slicer,
+``signoff sim signoff/biaxo.toml model --corner tt,slow,fast -j 3`` at commit
+dae923f gave edge codes 3, 0 and 3, FEXT suppression of 17.17, 10.83 and
+18.27 dB, training of 34,608, 13,536 and 42,112 UI, eyes of 120.5, 146.4 and
+103.0 mV, statistical eyes at 1e-12 of 89.8, 117.8 and 79.8 mV, and vref
+-3.1, +2.1 and -2.7 mV from the eye centre at tt, slow and fast. The bench
+took 1,409, 1,565 and 1,473 CPU s. The tables below are from the earlier
+runs on the offset-binary DAC and before the laws were measured.
+
 The figures in the following table are from the model on the mended
 rx_slicer, whose threshold switch gates are held by local inverters, as
 ``signoff sim signoff/biaxo.toml model --corner C`` printed them at commit
