@@ -4,6 +4,7 @@
 # ==============================================================================
 import json
 import os
+import resource
 import sys
 from pathlib import Path
 
@@ -23,8 +24,14 @@ class BenchError(RuntimeError):
 # Detector trips
 # ------------------------------------------------------------------------------
 def detector_trips(folder, header, netlist, vdd):
-    """The detector's trips at its pins and at the deck's sources, its sense and the runs' CPU time."""
-    return dutydet.measure(folder / "trips", header, netlist, vdd)
+    """The detector's trips at its pins and at the deck's sources, its sense and the two runs.
+
+    The trips do not depend on the input duty, so the five points of a
+    corner share one trip run: the first to start simulates it and the others
+    copy it (spice.shared_run).
+    """
+    return dutydet.measure(folder / "trips", header, netlist, vdd, shared=spice.SHARED,
+                           unread=("duty_in",))
 
 
 # ------------------------------------------------------------------------------
@@ -80,7 +87,7 @@ def main():
 
         # the model compares the trips with the table's pin duty, so it gets
         # the trips taken at the pins
-        trips, source, sense, (sense_cpu, trips_cpu) = detector_trips(folder, header, netlist, vdd)
+        trips, source, sense, (sense_run, trips_run) = detector_trips(folder, header, netlist, vdd)
         step = duty_step(folder, table, trips, sense, duty_in, corner, vdd)
 
         # short run at the chosen code
@@ -113,14 +120,19 @@ def main():
         "table_min_pct":       table[0][1],
         "table_max_pct":       table[-1][1],
         "table_cpu_s":         table_run.cpu_s,
-        "sense_cpu_s":         sense_cpu,
-        "trips_cpu_s":         trips_cpu,
+        "sense_cpu_s":         sense_run.cpu_s,
+        "trips_cpu_s":         trips_run.cpu_s,
+        "trips_reused":        int(sense_run.reused and trips_run.reused),
         "final_cpu_s":         final_run.cpu_s,
         "table_ns":            dcc.table_stop() * 1e9,
         "sense_ns":            2 * dutydet.PROBE_STOP_NS,
         "trips_ns":            sum(run.length for run in dutydet.ramp_runs()),
         "final_ns":            dcc.final_stop() * 1e9,
     }
+    # the script's own time and every ngspice and Icarus run it made, so a
+    # reused trip run costs nothing here
+    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    figures["cpu_s"] = sum(part.ru_utime + part.ru_stime for part in usage)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

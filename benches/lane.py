@@ -519,7 +519,7 @@ def model_stage(folder, header, netlist, vdd, corner, settings, duty_in=50.0, ot
 
     blocks = folder / "blocks"
     blocks.mkdir(exist_ok=True)
-    params = blockruns.measure(blocks, header, netlist, vdd, corner)
+    params = blockruns.measure(blocks, header, netlist, vdd, corner, shared=spice.SHARED)
     result = harness.run(blocks / "model_params.json", folder / "logic", case="bringup",
                          duty_in_pct=duty_in)
     figures = model.report(params, result, folder, corner,

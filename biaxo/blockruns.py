@@ -290,6 +290,22 @@ def law_ramps():
 
 
 RAMPS = law_ramps()
+# The samplers are simulated in two decks a pass, which run at once: the
+# trims' law points with the aperture sweeps, and the threshold's law points,
+# about the same number of devices and code-pin buffers each.
+SAMPLER_GROUPS = ("trim", "thr")
+
+
+def group_ramps(group, ramps=None):
+    """The law points of one sampler group."""
+    if group not in SAMPLER_GROUPS:
+        raise ValueError(f"no sampler group {group}")
+    ramps = RAMPS if ramps is None else ramps
+    return {name: ramp for name, ramp in ramps.items() if name.startswith("thr") == (group == "thr")}
+
+
+def group_apertures(group):
+    return APERTURES if group == "trim" else {}
 # Input steps sweep past the clock edge. A step from -3a to +a is seen only
 # when a quarter or less of the slicer's weighting lies before it, and one
 # from -a to +3a when three quarters or less do.
@@ -365,21 +381,27 @@ def ramp_deck(vdd, ramps, apertures, output, driven):
     return body, control, vectors
 
 
-def slicer_deck(vdd):
-    """First pass: every law point in a wide window, and the aperture sweeps.
+def slicer_deck(vdd, group=None):
+    """First pass: every law point of the group in a wide window, and its aperture sweeps.
 
     The law points' code pins are driven by the logic's buffers here too.
     Tied to the rails, the threshold DAC's pins do not bounce with r and p,
     and the law moves by up to 50 mV (code 63 at tt), far outside the second
     pass's windows.
     """
-    return ramp_deck(vdd, RAMPS, APERTURES, "slicer.txt", driven=True)
+    if group is None:
+        return ramp_deck(vdd, RAMPS, APERTURES, "slicer.txt", driven=True)
+    return ramp_deck(vdd, group_ramps(group), group_apertures(group), f"slicer_{group}.txt",
+                     driven=True)
 
 
-def fine_ramps(coarse):
-    """Second pass: each law point ramped across the first pass's resolution about its result."""
+def fine_ramps(coarse, first=None):
+    """Second pass: each law point ramped across the first pass's resolution about its result.
+
+    first is the first pass's ramps, every law point unless given.
+    """
     ramps = {}
-    for name, (trim, threshold, low, high) in RAMPS.items():
+    for name, (trim, threshold, low, high) in (RAMPS if first is None else first).items():
         if name not in coarse:
             raise spice.SpiceError(f"slicer first pass gave no threshold for {name}")
         half = (high - low) / SLICER_CYCLES + FINE_MARGIN_V
@@ -387,8 +409,11 @@ def fine_ramps(coarse):
     return ramps
 
 
-def law_deck(vdd, coarse):
-    return ramp_deck(vdd, fine_ramps(coarse), {}, "law.txt", driven=True)
+def law_deck(vdd, coarse, group=None):
+    if group is None:
+        return ramp_deck(vdd, fine_ramps(coarse), {}, "law.txt", driven=True)
+    return ramp_deck(vdd, fine_ramps(coarse, group_ramps(group)), {}, f"law_{group}.txt",
+                     driven=True)
 
 
 def switch_point(bits, values, name):
@@ -439,9 +464,15 @@ def ramp_switches(folder, output, ramps, apertures, vdd):
 def slicer_figures(folder, vdd, fine=None):
     """Sampler figures of the first pass, the law points from the second where it is given.
 
-    fine is the second pass's threshold of every law point (V).
+    The first pass is read from each group's slicer_GROUP.txt. fine is the
+    second pass's threshold of every law point (V).
     """
-    coarse, instants = ramp_switches(folder, "slicer.txt", RAMPS, APERTURES, vdd)
+    coarse, instants = {}, {}
+    for group in SAMPLER_GROUPS:
+        switches = ramp_switches(folder, f"slicer_{group}.txt", group_ramps(group),
+                                 group_apertures(group), vdd)
+        coarse |= switches[0]
+        instants |= switches[1]
     thresholds = coarse if fine is None else fine
     missing = [name for name in RAMPS if name not in thresholds]
     if missing:
@@ -667,11 +698,24 @@ def driver_steps(folder, edge):
 # ==============================================================================
 # Parameter set
 # ==============================================================================
-def measure(folder, header, netlist, vdd, corner, workers=1, command=None):
+def deck_outputs(name):
+    """The files that a block run writes beside its log."""
+    if name == "noise":
+        return tuple(f"noise{number}.txt" for number in range(len(NOISE_CLOCK_V)))
+    if name in ("tail", "front"):
+        return ()
+    return (f"{name}.txt",)
+
+
+def measure(folder, header, netlist, vdd, corner, workers=1, command=None, shared=None):
     """Block runs at the corner and the model's parameter set from them.
 
     The set is written to folder/model_params.json and returned. Every
-    run is one ngspice thread in folder; `workers` runs go at once.
+    run is one ngspice thread in folder. The sampler passes take one of
+    `workers` and run their two groups at once; the other runs go on the
+    other workers, or after them with one worker. With
+    shared (a folder), a block run already made there on the same deck and
+    cells is copied, not simulated again (spice.shared_run).
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -689,8 +733,9 @@ def measure(folder, header, netlist, vdd, corner, workers=1, command=None):
     texts = {name: deck(f"* biaxo model block run {name} at {corner}", header, netlist, *parts)
              for name, parts in decks.items()}
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
-        samplers = pool.submit(sampler_passes, folder, header, netlist, vdd, corner)
-        futures = {name: pool.submit(spice.run, folder, name, text) for name, text in texts.items()}
+        samplers = pool.submit(sampler_passes, folder, header, netlist, vdd, corner, shared)
+        futures = {name: pool.submit(spice.run, folder, name, text, shared, deck_outputs(name))
+                   for name, text in texts.items()}
         runs = {name: future.result() for name, future in futures.items()}
         fine, sampler_runs = samplers.result()
     runs |= sampler_runs
@@ -756,7 +801,7 @@ def measure(folder, header, netlist, vdd, corner, workers=1, command=None):
             "delay_in_ps": clock["delay_in_ps"],
         },
         "runs": {name: {"cpu_s": round(run.cpu_s, 2), "iterations": run.iterations,
-                        "points": run.points} for name, run in runs.items()},
+                        "points": run.points, "reused": run.reused} for name, run in runs.items()},
     }
     params = json.loads(json.dumps(params, default=float))
     model.validate(params)
@@ -767,14 +812,30 @@ def measure(folder, header, netlist, vdd, corner, workers=1, command=None):
     return params
 
 
-def sampler_passes(folder, header, netlist, vdd, corner):
-    """Both passes of the sampler laws: the second pass's thresholds and the two runs."""
-    runs = {"slicer": spice.run(folder, "slicer", deck(f"* biaxo model block run slicer at {corner}",
-                                                       header, netlist, *slicer_deck(vdd)[:2]))}
-    coarse, _ = ramp_switches(folder, "slicer.txt", RAMPS, APERTURES, vdd)
-    runs["law"] = spice.run(folder, "law", deck(f"* biaxo model block run law at {corner}", header,
-                                                netlist, *law_deck(vdd, coarse)[:2]))
-    fine, _ = ramp_switches(folder, "law.txt", fine_ramps(coarse), {}, vdd)
+def sampler_passes(folder, header, netlist, vdd, corner, shared=None):
+    """Both passes of the sampler laws: the second pass's thresholds and the four runs.
+
+    The two groups run at once, one ngspice thread each.
+    """
+    def passes(group):
+        first, second = f"slicer_{group}", f"law_{group}"
+        runs = {first: spice.run(folder, first, deck(f"* biaxo model block run {first} at {corner}",
+                                                     header, netlist, *slicer_deck(vdd, group)[:2]),
+                                 shared, deck_outputs(first))}
+        ramps = group_ramps(group)
+        coarse, _ = ramp_switches(folder, f"{first}.txt", ramps, group_apertures(group), vdd)
+        runs[second] = spice.run(folder, second, deck(f"* biaxo model block run {second} at {corner}",
+                                                      header, netlist,
+                                                      *law_deck(vdd, coarse, group)[:2]),
+                                 shared, deck_outputs(second))
+        fine, _ = ramp_switches(folder, f"{second}.txt", fine_ramps(coarse, ramps), {}, vdd)
+        return fine, runs
+
+    fine, runs = {}, {}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(SAMPLER_GROUPS)) as pool:
+        for group_fine, group_runs in pool.map(passes, SAMPLER_GROUPS):
+            fine |= group_fine
+            runs |= group_runs
     return fine, runs
 
 

@@ -208,21 +208,25 @@ def write_deck(path, header, netlist, vdd, sense=1):
     return Path(path)
 
 
-def measure(folder, header, netlist, vdd):
+def measure(folder, header, netlist, vdd, shared=None, unread=()):
     """Runs the polarity probe and then the trip deck in folder.
 
     Returns the trips at the detector's pins (straight, swapped), the same
-    trips at the deck's sources, the sense (+1 or -1) and the CPU seconds of
-    the two runs (probe, trips).
+    trips at the deck's sources, the sense (+1 or -1) and the two runs
+    (probe, trips). With shared (a folder), a run already made there on the
+    same deck and cells is copied, not simulated again (spice.shared_run);
+    unread names the header's parameters that the decks do not read.
     """
     from biaxo import spice
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     spice.spiceinit(folder)
-    probe = spice.run(folder, "dutydet_sense", probe_text(header, netlist, vdd))
+    probe = spice.run(folder, "dutydet_sense", probe_text(header, netlist, vdd), shared,
+                      unread=unread)
     sense = read_sense(probe.log)
-    result = spice.run(folder, "dutydet_trips", deck_text(header, netlist, vdd, sense))
-    return read_trips(result.log), read_source_trips(result.log), sense, (probe.cpu_s, result.cpu_s)
+    result = spice.run(folder, "dutydet_trips", deck_text(header, netlist, vdd, sense), shared,
+                       unread=unread)
+    return read_trips(result.log), read_source_trips(result.log), sense, (probe, result)
 
 
 # ==============================================================================
@@ -618,7 +622,8 @@ def main(argv=None):
         folder = ROOT / "build" / "dutydet" / args.corner
         folder.mkdir(parents=True, exist_ok=True)
         header, netlist, vdd = kit_header(folder, args.corner)
-        trips, source, sense, cpu = measure(folder, header, netlist, vdd)
+        trips, source, sense, runs = measure(folder, header, netlist, vdd)
+        cpu = [run.cpu_s for run in runs]
         print(f"detector_sense = {sense}\ntrip_straight_pct = {trips[0]:.3f}\n"
               f"trip_swapped_pct = {trips[1]:.3f}\n"
               f"chopped_offset_pct = {chopped_offset_pct(trips):.3f}\n"

@@ -1,8 +1,12 @@
 # ==============================================================================
 # spice.py  ngspice runs in a bench folder
 # ==============================================================================
+import fcntl
+import hashlib
+import json
 import os
 import re
+import shutil
 import subprocess
 from pathlib import Path
 from typing import NamedTuple
@@ -19,9 +23,10 @@ class SpiceError(RuntimeError):
 
 class Run(NamedTuple):
     log: str
-    cpu_s: float
+    cpu_s: float          # the deck's CPU time where it was simulated
     iterations: int
     points: int
+    reused: bool = False  # taken from an identical deck simulated before in this build
 
 
 def pdk_root():
@@ -73,12 +78,18 @@ def _count(log, label):
     return int(found[-1]) if found else 0
 
 
-def run(folder, name, text):
+def run(folder, name, text, shared=None, outputs=(), unread=()):
     """Runs one deck; raises on an ngspice error, an abort or a step too small.
 
     The deck should end its control section with
     `rusage totiter traniter tranpoints` so that the counts are in the log.
+    With shared (a folder) the deck's log and the files named in outputs are
+    kept there under the deck's key, and a deck of the same key is not
+    simulated again but copied (see shared_run); unread names parameters
+    that the header sets and the deck does not read.
     """
+    if shared is not None:
+        return shared_run(folder, name, text, Path(shared), outputs, unread)
     folder = Path(folder)
     path = folder / f"{name}.sp"
     path.write_text(text)
@@ -96,6 +107,122 @@ def run(folder, name, text):
         raise SpiceError(f"ngspice failed on {name} (exit {code}): " + "; ".join(failed[:5]))
     cpu = usage.ru_utime + usage.ru_stime
     return Run(log, cpu, _count(log, "Total iterations"), _count(log, "Transient timepoints"))
+
+
+# ------------------------------------------------------------------------------
+# Decks shared between runs
+# ------------------------------------------------------------------------------
+# The model and lane benches make the same block runs at a corner, and the
+# five duty points of the dcc bench the same detector trips. The deck's key
+# is the hash of what ngspice reads: the deck, .spiceinit and every included
+# file outside the kit by its content (comment lines left out, as the bench
+# name heads signoff's netlist), so a changed cell, corner or deck gives a new
+# key. A lock on the key makes a second run wait for the first and copy its
+# log and outputs; a failed deck is not kept, and a kept file whose hash no
+# longer matches is simulated again. A parameter that signoff's header sets
+# for a bench and the deck does not read (dcc's duty_in in the trip deck) can
+# be named unread: its .param line is left out of the key, and a key whose
+# text still names it is refused.
+SHARED = Path(__file__).resolve().parent.parent / "build" / "shared_runs"
+INCLUDE = re.compile(r"^\s*\.(include|inc|lib)\s+(\"[^\"]+\"|'[^']+'|\S+)(.*)$", re.IGNORECASE)
+
+
+def _keyed_text(text, base, seen, unread, texts, comments=True):
+    """The text with each include outside the kit replaced by its content's hash.
+
+    The included files' own keyed texts are appended to texts.
+    """
+    lines = []
+    kit = str(pdk_root().resolve())
+    skipped = [re.compile(rf"^\s*\.param\s+{re.escape(name)}\s*=[^=]*$", re.IGNORECASE)
+               for name in unread]
+    for line in text.splitlines():
+        if not comments and line.lstrip().startswith("*"):
+            continue
+        if not comments and any(pattern.match(line) for pattern in skipped):
+            continue
+        found = INCLUDE.match(line)
+        if found:
+            name = found.group(2).strip("\"'")
+            path = (Path(name) if Path(name).is_absolute() else Path(base) / name).resolve()
+            if not str(path).startswith(kit):
+                if path in seen:
+                    raise SpiceError(f"{path} includes itself")
+                if not path.is_file():
+                    raise SpiceError(f"included file {path} not found")
+                content = _keyed_text(path.read_text(errors="replace"), path.parent,
+                                      seen | {path}, unread, texts, comments=False)
+                texts.append(content)
+                line = f".{found.group(1)} {{{hashlib.sha256(content.encode()).hexdigest()}}}" \
+                       f"{found.group(3)}"
+        lines.append(line)
+    return "\n".join(lines)
+
+
+def deck_key(folder, text, unread=()):
+    """Hash of the deck as ngspice in folder reads it."""
+    folder = Path(folder).resolve()
+    init = folder / ".spiceinit"
+    texts = []
+    keyed = _keyed_text(text, folder, frozenset(), unread, texts)
+    for name in unread:
+        if any(re.search(rf"\b{re.escape(name)}\b", part, re.IGNORECASE)
+               for part in [keyed, *texts]):
+            raise SpiceError(f"the deck reads {name}, which its key would leave out")
+    parts = [keyed.replace(str(folder), "{RUN}"), init.read_text() if init.is_file() else ""]
+    return hashlib.sha256("\n\f\n".join(parts).encode()).hexdigest()
+
+
+def _digest(path):
+    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
+
+
+def _kept(entry, names):
+    """The kept run's record, or None where it is missing or a file no longer matches."""
+    try:
+        record = json.loads((entry / "run.json").read_text())
+        if sorted(record["files"]) != sorted(names):
+            return None
+        for file, digest in record["files"].items():
+            if _digest(entry / file) != digest:
+                return None
+        return record
+    except (OSError, ValueError, KeyError, TypeError):
+        return None
+
+
+def shared_run(folder, name, text, shared, outputs=(), unread=()):
+    """run() once a key: a deck already kept under shared is copied into folder."""
+    folder = Path(folder)
+    shared.mkdir(parents=True, exist_ok=True)
+    key = deck_key(folder, text, unread)
+    entry = shared / key
+    names = [f"{name}.log", *outputs]
+    with open(shared / f"{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        record = _kept(entry, names)
+        if record is not None:
+            (folder / f"{name}.sp").write_text(text)
+            for file in names:
+                shutil.copyfile(entry / file, folder / file)
+            log = (folder / f"{name}.log").read_text(errors="replace")
+            return Run(log, record["cpu_s"], _count(log, "Total iterations"),
+                       _count(log, "Transient timepoints"), reused=True)
+        result = run(folder, name, text)
+        missing = [file for file in outputs if not (folder / file).is_file()]
+        if missing:
+            raise SpiceError(f"{name}: ngspice wrote no {', '.join(missing)}")
+        staging = shared / f"{key}.new"
+        shutil.rmtree(staging, ignore_errors=True)
+        staging.mkdir()
+        for file in names:
+            shutil.copyfile(folder / file, staging / file)
+        (staging / "run.json").write_text(json.dumps(
+            {"deck": name, "cpu_s": result.cpu_s,
+             "files": {file: _digest(staging / file) for file in names}}, indent=1) + "\n")
+        shutil.rmtree(entry, ignore_errors=True)
+        staging.rename(entry)
+        return result
 
 
 def echoed(log, tag):

@@ -734,10 +734,18 @@ KNOWN_UNSEEN = {"quarter": 4, "three_quarters": 7}
 
 
 def slicer_wave(path, switch=KNOWN_SWITCH, unseen=KNOWN_UNSEEN, vdd=1.2, ramps=None,
-                output="slicer.txt"):
-    """A ramp deck's output whose samplers switch at known cycles."""
+                output=None):
+    """A ramp deck's output whose samplers switch at known cycles.
+
+    With no output, the first pass's two group files.
+    """
     ramps = blockruns.RAMPS if ramps is None else ramps
-    apertures = blockruns.APERTURES if output == "slicer.txt" else {}
+    if output is None:
+        for group in blockruns.SAMPLER_GROUPS:
+            slicer_wave(path, switch, unseen, vdd, blockruns.group_ramps(group, ramps),
+                        f"slicer_{group}.txt")
+        return
+    apertures = blockruns.APERTURES if output == "slicer_trim.txt" else {}
     cycles = blockruns.SLICER_CYCLES
     edges = np.array([blockruns.slicer_edge(cycle) for cycle in range(cycles)])
     t = np.arange(0, blockruns.slicer_edge(cycles), 1e-12)
@@ -843,9 +851,23 @@ def test_slicer_figures_fail_on_a_sampler_that_never_switches(tmp_path):
     slicer_wave(tmp_path, dict(KNOWN_SWITCH, thr63=0))
     with pytest.raises(spice.SpiceError, match="thr63"):
         blockruns.slicer_figures(tmp_path, 1.2)
-    (tmp_path / "slicer.txt").write_text("time v(mid_ck)\n0 0\n")
+    (tmp_path / "slicer_trim.txt").write_text("time v(mid_ck)\n0 0\n")
     with pytest.raises((spice.SpiceError, ValueError)):
         blockruns.slicer_figures(tmp_path, 1.2)
+
+
+def test_sampler_groups_hold_every_law_point_once():
+    groups = [blockruns.group_ramps(group) for group in blockruns.SAMPLER_GROUPS]
+    assert sorted(name for group in groups for name in group) == sorted(blockruns.RAMPS)
+    assert "err_mid" in groups[0] and "thr127" in groups[1] and "thr0" not in groups[0]
+    body, control, vectors = blockruns.slicer_deck(1.2, "thr")
+    assert not any(line.startswith(("xquarter ", "xmid ")) for line in body)
+    assert "slicer_thr.txt" in control[-1]
+    body, control, vectors = blockruns.law_deck(1.2, {name: 0.0 for name in blockruns.RAMPS}, "trim")
+    assert any(line.startswith("xerr_mid ") for line in body)
+    assert not any(line.startswith(("xquarter ", "xthr96 ")) for line in body)
+    with pytest.raises(ValueError):
+        blockruns.group_ramps("nogroup")
 
 
 def test_data_samplers_are_the_data_variant():
