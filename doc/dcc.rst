@@ -138,7 +138,26 @@ largest distance from 50 %, 50.56 % at fast with 42 % input, leaves
 5. Cost
 =======
 
-In the run of Section 4 one point took 44 to 65 CPU seconds of table, 32
+The trip deck does not read the input duty, so the five points of a corner
+now share one trip run (commit 2bebab4): the first point to reach it
+simulates the polarity probe and the trip deck, keeps them in
+build/shared_runs under the hash of what ngspice reads, with the header's
+duty_in parameter left out of that hash (a deck that names duty_in is
+refused), and the others wait for it and copy them. Each point prints
+trips_reused and its own cpu_s, its process and children only. In
+``signoff sim signoff/biaxo.toml dcc --corner tt -j 5`` on the working tree
+of that commit, with two other simulations on the machine, the first point
+took 828.7 CPU s (table 64.7, probe 71.2, trip deck 660.5, final run 18.4)
+and the other four 96.5 to 102.1, 1,225 CPU s for the corner against about
+3,750 in the CI run of commit 6ea6d35; the duty after correction was
+49.89 to 50.45 %, and the trips 50.202 and 50.190 % at every point. The
+bench's time-out went from 15 to 25 minutes for the first point, whose
+CPU time alone is 14 minutes at tt; in the CI run of 6ea6d35 the five tt
+points, each then simulating its own trips, were ended by the 15-minute
+time-out on a full machine (design note ci-shared-block-runs).
+
+The rest of this section is from earlier runs, before the trips were
+shared. In the run of Section 4 one point took 44 to 65 CPU seconds of table, 32
 to 54 of polarity probe, 397 to 506 of trip deck and 12 to 20 of final
 run, 491 to 629 in all, four points at a time. The four parts of the 15
 points took 8478 CPU seconds, and the whole command 8684 CPU seconds

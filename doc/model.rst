@@ -461,6 +461,27 @@ the logic's buffers on some 200 code pins and cost 562 to 590 CPU seconds
 of each corner's total, where the former single pass cost 73 to 86. Before
 the laws the block runs took 264, 247 and 299 CPU seconds.
 
+With the sign-and-magnitude DAC and buffered code pins the two passes
+cost more, and in the CI run of commit 6ea6d35 the lane at fast, which makes
+the same block runs, reached its 45-minute time-out (design note
+ci-shared-block-runs). Two changes followed at commit 2bebab4. Each pass now
+runs as two decks at once, the trims' law points with the aperture sweeps
+and the threshold's law points. And a block run is kept in build/shared_runs
+under the hash of what ngspice reads (the deck, .spiceinit, and the header
+and cells by their content), so the lane and model benches at one corner
+simulate it once: the first run to reach a deck simulates it and the other
+waits for it and copies its log and outputs. Each kept run records whether
+it was copied ("reused" in the runs of model_params.json), and a bench's
+cpu_s counts only what its own process and children spent. In
+``signoff sim signoff/biaxo.toml model --corner fast`` at the working tree
+of commit 2bebab4, with one other simulation on the machine, the four
+sampler decks took 179, 150, 206 and 217 CPU s (trims first pass and second
+pass, threshold first pass and second pass), 752 CPU s of the block runs'
+1,026, and the sampler passes took 7.1 minutes of wall time. That run gave
+18.18 dB, 42,112 UI, edge code 3, an eye of 102.8 mV and vref 2.8 mV below
+the eye centre, against 18.27 dB, 42,112 UI, edge code 3, 103.0 mV and
+2.7 mV from the single decks of commit dae923f. The bench took 1,116 CPU s.
+
 ================================  ========  ========  ========
 Block runs                        tt        slow      fast
 ================================  ========  ========  ========

@@ -233,6 +233,11 @@ bench started by hand with `signoff sim` needs the same PATH (`export
 PATH=$PWD/build/venv/bin:$PATH` after a first `make build`). `signoff run` judges
 every specification row over the corners. Only a last line of SIGNOFF PASS is
 signed off; SIGNOFF OPEN means that every failure stands in signoff/pending.
+The lane and model benches at a corner make the same block runs, and the five
+dcc points of a corner the same detector trips: each such deck is simulated
+once a build and kept in build/shared_runs under the hash of what ngspice
+reads, and a run that finds it there copies it (design note
+ci-shared-block-runs). `make clean` or a fresh clone starts without them.
 
 ## 4. Use
 
