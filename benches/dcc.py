@@ -24,11 +24,12 @@ class BenchError(RuntimeError):
 # Detector trips
 # ------------------------------------------------------------------------------
 def detector_trips(folder, header, netlist, vdd):
-    """The detector's trips at its pins and at the deck's sources, its sense and the two runs.
+    """The detector's trips at its pins and at the deck's sources, its sense and the three runs.
 
     The trips do not depend on the input duty, so the five points of a
-    corner share one trip run: the first to start simulates it and the others
-    copy it (spice.shared_run).
+    corner share one probe and one pair of trip runs: the first to start
+    simulates them, the two swap states at once, and the others copy them
+    (spice.shared_run).
     """
     return dutydet.measure(folder / "trips", header, netlist, vdd, shared=spice.SHARED,
                            unread=("duty_in",))
@@ -87,7 +88,7 @@ def main():
 
         # the model compares the trips with the table's pin duty, so it gets
         # the trips taken at the pins
-        trips, source, sense, (sense_run, trips_run) = detector_trips(folder, header, netlist, vdd)
+        trips, source, sense, (sense_run, *trip_runs) = detector_trips(folder, header, netlist, vdd)
         step = duty_step(folder, table, trips, sense, duty_in, corner, vdd)
 
         # short run at the chosen code
@@ -121,8 +122,8 @@ def main():
         "table_max_pct":       table[-1][1],
         "table_cpu_s":         table_run.cpu_s,
         "sense_cpu_s":         sense_run.cpu_s,
-        "trips_cpu_s":         trips_run.cpu_s,
-        "trips_reused":        int(sense_run.reused and trips_run.reused),
+        "trips_cpu_s":         sum(run.cpu_s for run in trip_runs),
+        "trips_reused":        int(all(run.reused for run in (sense_run, *trip_runs))),
         "final_cpu_s":         final_run.cpu_s,
         "table_ns":            dcc.table_stop() * 1e9,
         "sense_ns":            2 * dutydet.PROBE_STOP_NS,

@@ -52,6 +52,8 @@ PROBE_FIGURES   = ("probe_q_late", "probe_q_early")
 LOW_LEVEL       = 0.2
 HIGH_LEVEL      = 0.8
 
+SWAPS          = (0, 1)
+STATE_NAMES    = ("straight", "swapped")
 FIGURES        = ("trip_straight_pct", "trip_swapped_pct")
 SOURCE_FIGURES = ("source_straight_pct", "source_swapped_pct")
 SENSES = (1, -1)
@@ -120,10 +122,12 @@ def includes(header, netlist, vdd):
             f".param vdd={float(vdd)}", ""]
 
 
-def start_check(sense):
+def start_check(sense, swaps=SWAPS):
     """Epilogue test that fails when q did not start on the side that a run's ramp leaves."""
     tests = []
     for index, run in enumerate(ramp_runs()):
+        if run.swap not in swaps:
+            continue
         starts_low = sense * (1 - 2 * run.swap) * run.rate > 0
         tests.append(f"first[{index}] > {LOW_LEVEL}" if starts_low else f"first[{index}] < {HIGH_LEVEL}")
     return " | ".join(tests)
@@ -134,15 +138,20 @@ def toggle_block(index, rate):
     return TOGGLE.format(index=index, rate=f"{rate:.4f}").strip("\n")
 
 
-def deck_text(header=None, netlist=None, vdd=None, sense=1):
+def deck_text(header=None, netlist=None, vdd=None, sense=1, swap=None):
     """The trip deck; with no header, the form that sign-off supplies.
 
     sense is the detector's polarity from the probe: +1 when q rises with the
     spacing (swap low), -1 when it falls. It sets the averages' presets and
     the side that q must start on, and a trip is the pin duty at which q
-    toggles either way.
+    toggles either way. With swap 0 or 1 the deck holds that swap state's
+    three runs alone, as they stand in the whole deck, and prints its trip;
+    the two such decks can run at once.
     """
     sense = check_sense(sense)
+    if swap is not None and swap not in SWAPS:
+        raise TripError(f"swap must be 0 or 1, got {swap!r}")
+    swaps = SWAPS if swap is None else (swap,)
     lines = [TITLE, ""]
     if header is not None:
         lines += includes(header, netlist, vdd)
@@ -158,6 +167,8 @@ def deck_text(header=None, netlist=None, vdd=None, sense=1):
     control += PROLOGUE.splitlines()
     runs = ramp_runs()
     for index, run in enumerate(runs):
+        if run.swap not in swaps:
+            continue
         sign = f"1 - 2*{run.swap}" if sense > 0 else f"2*{run.swap} - 1"
         fields = dict(index=index, swap=run.swap, role=run.role, sign=sign, rate=f"{run.rate:.4f}",
                       length=f"{run.length:.0f}", gain=GAIN, cm=COMMON_MODE)
@@ -175,8 +186,10 @@ def deck_text(header=None, netlist=None, vdd=None, sense=1):
         control += TRAN.format(**fields).splitlines()
         control += toggle_block(index, run.rate).splitlines()
         control += END_STATE.format(**fields).splitlines()
-    control += EPILOGUE.format(side="low" if sense > 0 else "high", check=start_check(sense),
-                               runs=len(runs)).splitlines()
+    count = sum(run.swap in swaps for run in runs)
+    control += EPILOGUE.format(side="low" if sense > 0 else "high",
+                               check=start_check(sense, swaps), runs=count).splitlines()
+    control += (FIGURES_BOTH if swap is None else FIGURES_ONE[swap]).strip("\n").splitlines()
     control += [".endc", "", ".end", ""]
     return "\n".join(lines + control)
 
@@ -209,14 +222,17 @@ def write_deck(path, header, netlist, vdd, sense=1):
 
 
 def measure(folder, header, netlist, vdd, shared=None, unread=()):
-    """Runs the polarity probe and then the trip deck in folder.
+    """Runs the polarity probe and then the two swap states' trip decks at once in folder.
 
     Returns the trips at the detector's pins (straight, swapped), the same
-    trips at the deck's sources, the sense (+1 or -1) and the two runs
-    (probe, trips). With shared (a folder), a run already made there on the
-    same deck and cells is copied, not simulated again (spice.shared_run);
-    unread names the header's parameters that the decks do not read.
+    trips at the deck's sources, the sense (+1 or -1) and the runs (probe,
+    straight trips, swapped trips). With shared (a folder), a run already
+    made there on the same deck and cells is copied, not simulated again
+    (spice.shared_run); unread names the header's parameters that the decks
+    do not read.
     """
+    import concurrent.futures
+
     from biaxo import spice
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -224,9 +240,16 @@ def measure(folder, header, netlist, vdd, shared=None, unread=()):
     probe = spice.run(folder, "dutydet_sense", probe_text(header, netlist, vdd), shared,
                       unread=unread)
     sense = read_sense(probe.log)
-    result = spice.run(folder, "dutydet_trips", deck_text(header, netlist, vdd, sense), shared,
-                       unread=unread)
-    return read_trips(result.log), read_source_trips(result.log), sense, (probe, result)
+
+    def trips_of(swap):
+        return spice.run(folder, f"dutydet_trips_{STATE_NAMES[swap]}",
+                         deck_text(header, netlist, vdd, sense, swap), shared, unread=unread)
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(SWAPS)) as pool:
+        runs = list(pool.map(trips_of, SWAPS))
+    trips = tuple(read_pair(run.log, (FIGURES[swap],))[0] for swap, run in zip(SWAPS, runs))
+    source = tuple(read_pair(run.log, (SOURCE_FIGURES[swap],))[0] for swap, run in zip(SWAPS, runs))
+    return trips, source, sense, (probe, *runs)
 
 
 # ==============================================================================
@@ -558,6 +581,9 @@ if garbled > 0
   echo dutydet trips: the pin edges at the toggle were not found in $&garbled runs
   quit 1
 end
+"""
+
+FIGURES_BOTH = """
 let trip_straight_pct   = (pin_pct[1] + pin_pct[2])/2
 let trip_swapped_pct    = (pin_pct[4] + pin_pct[5])/2
 let chopped_offset_pct  = abs((trip_straight_pct + trip_swapped_pct)/2 - 50)
@@ -568,6 +594,21 @@ let lag_ps  = 10*(pin_pct[2] - pin_pct[1] + pin_pct[5] - pin_pct[4])/4
 let skew_ps = skew
 print trip_straight_pct trip_swapped_pct chopped_offset_pct source_straight_pct source_swapped_pct source_offset_pct lag_ps skew_ps
 """
+
+# one swap state's deck: its trip, and its lag from its own two runs
+FIGURES_ONE = ("""
+let trip_straight_pct   = (pin_pct[1] + pin_pct[2])/2
+let source_straight_pct = 50 + (src_ps[1] + src_ps[2])/20
+let lag_ps  = 10*(pin_pct[2] - pin_pct[1])/2
+let skew_ps = skew
+print trip_straight_pct source_straight_pct lag_ps skew_ps
+""", """
+let trip_swapped_pct    = (pin_pct[4] + pin_pct[5])/2
+let source_swapped_pct  = 50 + (src_ps[4] + src_ps[5])/20
+let lag_ps  = 10*(pin_pct[5] - pin_pct[4])/2
+let skew_ps = skew
+print trip_swapped_pct source_swapped_pct lag_ps skew_ps
+""")
 
 
 PROBE = """
@@ -623,7 +664,7 @@ def main(argv=None):
         folder.mkdir(parents=True, exist_ok=True)
         header, netlist, vdd = kit_header(folder, args.corner)
         trips, source, sense, runs = measure(folder, header, netlist, vdd)
-        cpu = [run.cpu_s for run in runs]
+        cpu = [runs[0].cpu_s, sum(run.cpu_s for run in runs[1:])]
         print(f"detector_sense = {sense}\ntrip_straight_pct = {trips[0]:.3f}\n"
               f"trip_swapped_pct = {trips[1]:.3f}\n"
               f"chopped_offset_pct = {chopped_offset_pct(trips):.3f}\n"

@@ -156,6 +156,18 @@ CPU time alone is 14 minutes at tt; in the CI run of 6ea6d35 the five tt
 points, each then simulating its own trips, were ended by the 15-minute
 time-out on a full machine (design note ci-shared-block-runs).
 
+The trip deck then became two decks, one a swap state, which the first point
+runs at once (biaxo.dutydet.deck_text with swap 0 or 1). Each holds its swap
+state's three runs as they stand in the whole deck, after the same skew
+calibration, and the whole deck stays the one that the rx_dutydet offset
+bench runs. biaxo.dutydet.measure with the two decks, called on the header
+and cells of the tt point at 42 % input of the run above, gave trips of
+50.20213 and 50.19027 % and
+source trips of 50.59421 and 50.58378 %, the whole deck's figures to every
+printed digit, in 354 and 369 CPU s, and the probe and both decks took 7.6
+minutes of wall time on a machine shared with a CI run, against 660 CPU s
+for the whole deck alone.
+
 The rest of this section is from earlier runs, before the trips were
 shared. In the run of Section 4 one point took 44 to 65 CPU seconds of table, 32
 to 54 of polarity probe, 397 to 506 of trip deck and 12 to 20 of final

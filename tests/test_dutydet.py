@@ -322,3 +322,63 @@ def test_committed_deck_is_current():
     committed = (ROOT / "benches" / "dutydet_trips.sp").read_text()
     assert committed == deck_text()
     assert ".include" not in committed
+
+
+# ------------------------------------------------------------------------------
+# One swap state a deck
+# ------------------------------------------------------------------------------
+def between(text, start, end):
+    return text[text.index(start):text.index(end)]
+
+
+def test_swap_decks_hold_the_whole_decks_runs():
+    whole = deck_text()
+    straight, swapped = deck_text(swap=0), deck_text(swap=1)
+    prologue = between(whole, ".control", "* Run 0:")
+    runs_straight = between(whole, "* Run 0:", "* Run 3:")
+    runs_swapped = between(whole, "* Run 3:", "* Figures")
+    for text in (straight, swapped):
+        assert prologue in text
+    assert runs_straight in straight and "* Run 3:" not in straight
+    assert runs_swapped in swapped and "* Run 0:" not in swapped
+    # each prints its own trip only, from its own two following runs
+    assert "let trip_straight_pct   = (pin_pct[1] + pin_pct[2])/2" in straight
+    assert "trip_swapped_pct" not in straight
+    assert "let trip_swapped_pct    = (pin_pct[4] + pin_pct[5])/2" in swapped
+    assert "trip_straight_pct" not in swapped
+    assert "alterparam sw = 1" not in straight and "alterparam sw = 0" not in swapped
+    assert "in $&failed of 3 runs" in straight and "in $&failed of 6 runs" in whole
+    # the start check names its own runs only
+    assert "first[3]" not in straight and "first[0]" not in swapped
+    with pytest.raises(TripError):
+        deck_text(swap=2)
+
+
+def test_measure_takes_each_trip_from_its_own_deck(tmp_path, monkeypatch):
+    from biaxo import spice
+
+    def fake(straight, swapped):
+        logs = {"dutydet_sense": "probe_q_late = 1.0\nprobe_q_early = 0.0\n",
+                "dutydet_trips_straight": f"trip_straight_pct = {straight}\n"
+                                          "source_straight_pct = 50.5\n",
+                "dutydet_trips_swapped": f"trip_swapped_pct = {swapped}\n"
+                                         "source_swapped_pct = 49.5\n"}
+
+        def run(folder, name, text, shared=None, outputs=(), unread=()):
+            return spice.Run(logs[name], 1.0, 10, 5)
+        return run
+
+    header, netlist = tmp_path / "h.spice", tmp_path / "c.spice"
+    for path in (header, netlist):
+        path.write_text("* empty\n")
+    for values in ((49.7, 50.4), (50.4, 49.7)):
+        monkeypatch.setattr(spice, "run", fake(*values))
+        trips, source, sense, runs = dutydet.measure(tmp_path / "run", header, netlist, 1.2)
+        assert trips == pytest.approx(values)
+        assert source == pytest.approx((50.5, 49.5))
+        assert sense == 1 and len(runs) == 3
+    # a deck that printed no trip fails
+    monkeypatch.setattr(spice, "run", lambda folder, name, *args, **kwargs:
+                        spice.Run("probe_q_late = 1.0\nprobe_q_early = 0.0\n", 1.0, 10, 5))
+    with pytest.raises(TripError):
+        dutydet.measure(tmp_path / "run", header, netlist, 1.2)

@@ -37,11 +37,14 @@ Fix (commit 2bebab4).
    about half the wall time for the same CPU time.
 3. The dcc time-out is 25 minutes, for the point that simulates the trips
    (14 CPU minutes at tt); the others take under 2.
+4. The trip deck is split into one deck a swap state, which run at once and
+   give the whole deck's trips to every printed digit (duty corrector
+   datasheet, Section 5), so the point that simulates them waits about 6
+   minutes for them instead of 11.
 
 Figures: the model at fast with the split passes took 7.1 minutes of wall
 time in its sampler passes and gave the same codes and figures within
 0.1 dB, 0.2 mV and 0.1 mV of vref (model datasheet, Section 5). The dcc
 corner at tt cost 1,225 CPU s against about 3,750 (duty corrector datasheet,
-Section 5). Not tried: a cheaper trip deck (two swap states as two decks at
-once, or the load samplers without their DAC), and a single sampler pass
-from a guessed window.
+Section 5). Not tried: a cheaper trip deck (the load samplers without their
+DAC), and a single sampler pass from a guessed window.
