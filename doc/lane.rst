@@ -133,11 +133,13 @@ slicer decisions do not align with the PRBS sent.
 The lane carries PRBS7 with no error at tt, slow and fast with the drawn
 driver, on the codes that the logic found on the model at each corner. The
 following table gives its figures on the final rx_slicer_data and rx_slicer,
-from ``signoff sim signoff/biaxo.toml lane --corner tt,slow,fast -j 3`` at
-commit 181fb50, the drawn driver from its extracted netlist and every other
-block from its schematic. The three lanes ran at once beside other
-simulations, about eight on eight cores, and took 24 minutes of wall time
-and 65 CPU minutes together.
+with the sign-and-magnitude threshold DAC, from the CI run of commit 2bebab4
+(``bash .ci/run`` in a clean clone with an empty HOME, eight cores), the
+drawn driver from its extracted netlist and every other block from its
+schematic. The three lanes ran at once beside the other runs of the sign-off
+and took 30, 33 and 38 minutes of wall time (slow, tt, fast), block runs
+shared with the model bench, model and logic included, and 1,463, 1,477 and
+1,827 CPU s.
 
 ================================================  ===============  ===============  ===============
 Figure                                            tt               slow             fast
@@ -145,31 +147,36 @@ Figure                                            tt               slow         
 PRBS7 bit errors, deserialiser words              0                0                0
 Bits compared after start-up                      128              136              128
 Slicer decisions compared, errors                 139, 0           139, 0           139, 0
-Eye height at the sampling edge (mV)              122.7            132.2            102.3
-Eye width at the slicer reference (UI)            0.78             0.83             0.81
+Eye height at the sampling edge (mV)              123.3            131.9            102.8
+Eye width at the slicer reference (UI)            0.78             0.84             0.80
 Energy, slice's own supply (pJ/bit)               13.5             12.1             15.0
-Model's eye at the lane's phase (mV), error (%)   120.8, 1.6       142.9, 8.2       101.3, 1.0
-Edge code, post, a0, a1, b0, b1                   3, 43, 14, 44,   0, 36, 25, 33,   3, 49, 14, 43,
-                                                  14, 43           25, 33           15, 44
-Tail trim, vref, duty codes                       31, 18, 28       42, 7, 28        22, 27, 29
-Sampler trims even, odd, error; threshold         33, 31, 33; 50   31, 31, 31; 78   31, 31, 31; 78
-Sampling edge after the mean crossing (ps)        262.1            328.9            202.4
-vref minus the eye centre (mV)                    2.5              -3.0             3.7
-Duty at the slicer pins (%)                       49.80            49.76            49.92
-Newton iterations, time points a bit compared     288, 73          235, 63          341, 85
-ngspice CPU seconds a bit compared (benchmark)    7.8              6.4              9.1
+Model's eye at the lane's phase (mV), error (%)   120.2, 2.5       143.2, 8.6       101.5, 1.3
+Edge code, post, a0, a1, b0, b1                   3, 43, 15, 43,   0, 37, 26, 32,   3, 49, 13, 43,
+                                                  14, 43           24, 34           13, 44
+Tail trim, vref, duty codes                       31, 18, 28       42, 8, 28        22, 26, 29
+Sampler trims even, odd, error; threshold         33, 31, 33; 50   31, 31, 31; 48   33, 33, 33; 54
+Sampling edge after the mean crossing (ps)        262.6            328.8            203.0
+vref minus the eye centre (mV)                    2.2              -1.3             1.5
+Duty at the slicer pins (%)                       49.57            49.46            49.87
+Newton iterations, time points a bit compared     285, 72          234, 62          346, 86
+ngspice CPU seconds a bit compared (benchmark)    8.7              7.0              10.7
 ================================================  ===============  ===============  ===============
 
-Against the earlier slicer (commit a992a07) the eye fell from 125.0 to
-122.7 mV at tt and from 138.0 to 132.2 mV at slow, and the model's error at
-slow grew from 5.5 to 8.2 %. The sampling edge at slow comes 329 ps after
-the mean crossing, 8 ps later than before, because rx_clk's insertion delay
-grew under the heavier clock pins of the final slicers (note
-rx_clk-insertion-final-slicer). The fast lane takes 341 Newton iterations a
-bit compared, against 326 on the earlier slicer, which misses the goal of
-Section 1.6. The eyes at the three corners are shown in doc/img/eye_tt.png,
-eye_slow.png and eye_fast.png from these runs (``make lane`` writes the tt
-eye again).
+On the offset-binary DAC (``signoff sim signoff/biaxo.toml lane --corner
+tt,slow,fast -j 3`` at commit 181fb50) the same lanes gave eyes of 122.7,
+132.2 and 102.3 mV, thresholds of 50, 78 and 78, vref 2.5, -3.0 and 3.7 mV
+from the eye centre, and 288, 235 and 341 Newton iterations a bit. The
+threshold code held at the end moved from 78 to 48 at slow and to 54 at
+fast; its cause was not separated by a run. Against the earlier slicer (commit a992a07) the
+eye fell from 125.0 to 122.7 mV at tt and from 138.0 to 132.2 mV at slow,
+and the model's error at slow grew from 5.5 to 8.2 %. The sampling edge at
+slow comes 329 ps after the mean crossing, 8 ps later than before, because
+rx_clk's insertion delay grew under the heavier clock pins of the final
+slicers (note rx_clk-insertion-final-slicer). The fast lane takes 346 Newton
+iterations a bit compared, against 326 on the earlier slicer, which misses
+the goal of Section 1.6. The eyes at the three corners are shown in
+doc/img/eye_tt.png, eye_slow.png and eye_fast.png from the CI run of commit
+2bebab4 (``make lane`` writes the tt eye again).
 
 1.6 Cost
 --------

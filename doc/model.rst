@@ -443,8 +443,9 @@ Noise, 3 sigma                    -7.6      -7.0      -5.8
 Margin per side                   32.7      44.8      21.8
 ================================  ========  ========  ========
 
-The statistical eye and the bathtub at tt are shown below, from the same
-run at tt, which writes them as eye_model.png.
+The statistical eye and the bathtub at tt are shown below, from the model
+bench at tt in the CI run of commit 2bebab4, which writes them as
+eye_model.png.
 
 .. image:: img/model_eye_tt.png
 
@@ -481,6 +482,11 @@ pass, threshold first pass and second pass), 752 CPU s of the block runs'
 18.18 dB, 42,112 UI, edge code 3, an eye of 102.8 mV and vref 2.8 mV below
 the eye centre, against 18.27 dB, 42,112 UI, edge code 3, 103.0 mV and
 2.7 mV from the single decks of commit dae923f. The bench took 1,116 CPU s.
+In the CI run of commit 2bebab4, where the model and lane benches shared
+their block runs, the model bench gave 17.54, 10.83 and 18.18 dB, training
+of 50,144, 13,536 and 42,112 UI, edge codes 3, 0 and 3, eyes of 120.4, 146.4
+and 102.8 mV, and vref -3.0, +2.1 and -2.8 mV from the eye centre at tt,
+slow and fast, in 762, 762 and 740 CPU s of its own.
 
 ================================  ========  ========  ========
 Block runs                        tt        slow      fast

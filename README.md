@@ -46,10 +46,10 @@ corner. The driver is the drawn one, simulated from its extracted netlist
 (wiring capacitance only), and every other block is its schematic. The lane
 figures come from the lane bench (`signoff sim signoff/biaxo.toml lane
 --corner CORNER`, the same script that `make test` runs through `signoff
-run`). Every column is from `signoff sim signoff/biaxo.toml lane --corner
-tt,slow,fast -j 3` at commit 181fb50, on the redesigned samplers
-(rx_slicer_data for the even and odd data, rx_slicer for the error
-sampler). The bench first makes the block
+run`). Every column is from the CI run of commit 2bebab4 (`bash .ci/run` in
+a clean clone with an empty HOME, eight cores), on the samplers with the
+sign-and-magnitude threshold DAC (rx_slicer_data for the even and odd data,
+rx_slicer for the error sampler). The bench first makes the block
 runs at its corner, builds the model, trains the logic on it in Icarus, and
 then runs the transistor deck on the codes found. A short run proves no low
 error rate, and the bit counts are those simulated.
@@ -62,22 +62,23 @@ specification are judged at slow on the extracted driver.
 | PRBS7 bit errors, deserialiser words | 0 | 0 | 0 | 0 |
 | Bits compared after start-up | >= 127 | 128 | 136 | 128 |
 | Slicer decisions compared, errors | | 139, 0 | 139, 0 | 139, 0 |
-| Eye height at the sampling edge (mV), extracted driver | >= 70 at slow | 122.7 | 132.2 | 102.3 |
-| Eye width at the slicer reference (UI), extracted driver | >= 0.55 at slow | 0.78 | 0.83 | 0.81 |
+| Eye height at the sampling edge (mV), extracted driver | >= 70 at slow | 123.3 | 131.9 | 102.8 |
+| Eye width at the slicer reference (UI), extracted driver | >= 0.55 at slow | 0.78 | 0.84 | 0.80 |
 | Energy, slice's own supply (pJ/bit) | <= 34 at tt | 13.5 | 12.1 | 15.0 |
-| Model's eye at the lane's phase (mV), its error (%) | <= 20 % | 120.8, 1.6 | 142.9, 8.2 | 101.3, 1.0 |
-| Edge code, post, a0, a1, b0, b1 | | 3, 43, 14, 44, 14, 43 | 0, 36, 25, 33, 25, 33 | 3, 49, 14, 43, 15, 44 |
-| Tail trim, vref, duty codes | | 31, 18, 28 | 42, 7, 28 | 22, 27, 29 |
-| Sampling edge after the mean crossing (ps) | | 262 | 329 | 202 |
-| vref minus the eye centre (mV) | | 2.5 | -3.0 | 3.7 |
+| Model's eye at the lane's phase (mV), its error (%) | <= 20 % | 120.2, 2.5 | 143.2, 8.6 | 101.5, 1.3 |
+| Edge code, post, a0, a1, b0, b1 | | 3, 43, 15, 43, 14, 43 | 0, 37, 26, 32, 24, 34 | 3, 49, 13, 43, 13, 44 |
+| Tail trim, vref, duty codes | | 31, 18, 28 | 42, 8, 28 | 22, 26, 29 |
+| Sampling edge after the mean crossing (ps) | | 263 | 329 | 203 |
+| vref minus the eye centre (mV) | | 2.2 | -1.3 | 1.5 |
 | Driver's extracted wiring on the pad (fF) | | 169 | 169 | 169 |
-| Newton iterations, time points a bit compared | | 288, 73 | 235, 63 | 341, 85 |
-| ngspice CPU seconds a bit compared (benchmark) | | 7.8 | 6.4 | 9.1 |
+| Newton iterations, time points a bit compared | | 285, 72 | 234, 62 | 346, 86 |
+| ngspice CPU seconds a bit compared (benchmark) | | 8.7 | 7.0 | 10.7 |
 
-The lane's cost at fast, 341 Newton iterations a bit compared (326 on the
-earlier slicer), misses the project's goal of 309 (the worst schematic lane
-plus 10 %). That goal stands in signoff/pending. The redesigned samplers
-raised the cost at tt from 264 to 288 iterations a bit.
+The lane's cost at fast, 346 Newton iterations a bit compared (341 before
+the threshold DAC became sign and magnitude, 326 on the earlier slicer),
+misses the project's goal of 309 (the worst schematic lane plus 10 %). That
+goal stands in signoff/pending. The redesigned samplers raised the cost at
+tt from 264 to 288 iterations a bit.
 
 The forwarded clock has one fixed skew, set at tt, so the sampling edge moves
 with the receiver clock's insertion delay (67 ps later at slow on the
@@ -89,27 +90,32 @@ estimated 20 fF. The slow eye on the first floorplan, with 299 fF there, was
 costs less than the 20 mV that the eye budget allows for it.
 
 The following table gives the model's figures at each corner, from the model
-that the lane bench builds before its transistor deck, in the lane run of
-commit 181fb50 above. The model assumes 2 ps rms of jitter and the
+that the lane bench builds before its transistor deck, in the CI run of
+commit 2bebab4 above (the model bench of the same run gave the same figures,
+on the same block runs). The model assumes 2 ps rms of jitter and the
 samplers' input-referred noise from a .noise run of the data slicer (2.5,
 2.3 and 1.9 mV rms at tt, slow and fast), and its error rates are
 estimates.
 
 | Figure (model) | Specification | tt | slow | fast |
 |---|---|---|---|---|
-| FEXT suppression after training (dB) | >= 10, stretch 14 | 17.6 | 12.2 | 17.8 |
-| Worst suppression over 16 stop points (dB) | | 15.8 | 10.2 | 15.9 |
-| Training until converged (UI) | stretch <= 65,536 | 30,048 | 27,744 | 59,520 |
+| FEXT suppression after training (dB) | >= 10, stretch 14 | 17.5 | 10.8 | 18.2 |
+| Worst suppression over 16 stop points (dB) | | 14.7 | 9.5 | 16.3 |
+| Training until converged (UI) | stretch <= 65,536 | 50,144 | 13,536 | 42,112 |
 | Edge code chosen | | 3 | 0 | 3 |
-| Canceller codes' distance from an end code | >= 4 (own row) | 14 | 25 | 14 |
-| Statistical eye at 1e-12, height and width | | 90 mV, 0.78 UI | 118 mV, 0.88 UI | 80 mV, 0.83 UI |
+| Canceller codes' distance from an end code | >= 4 (own row) | 14 | 24 | 13 |
+| Statistical eye at 1e-12, height and width | | 90 mV, 0.79 UI | 118 mV, 0.87 UI | 80 mV, 0.83 UI |
 
-At slow the suppression, 12.2 dB, misses the stretch goal of 14 dB (15.0 dB
-on the earlier slicer), while the specification's 10 dB is met. The model's
+At slow the suppression, 10.8 dB, misses the stretch goal of 14 dB (12.2 dB
+before the threshold DAC became sign and magnitude, 15.0 dB on the earlier
+slicer), while the specification's 10 dB is met with 0.8 dB to spare; the
+training's edge choice, which keeps edge code 0 at slow, is the cause still
+to mend. The model's
 sampling instant at slow comes about 36 ps later than on the earlier slicer,
 under the heavier clock pins, and its sampler noise is 2.3 mV rms against
 2.1 mV rms. Which of the two lowered the suppression was not separated by a
-run. Training took 30,048, 27,744 and 59,520 UI at tt, slow and fast. The
+run. Training took 50,144, 13,536 and 42,112 UI at tt, slow and fast
+(30,048, 27,744 and 59,520 at commit 181fb50). The
 lane run of commit bf6b6b0, which differs only in that the three sampler
 trims were searched one after another, gave 57,568, 9,312 and 54,016 UI,
 so the training length moves by up to a factor of three between bring-ups
@@ -174,20 +180,21 @@ block figures at tt.
 The duty corrector holds the sampling clocks' duty at the slicer pins within
 the specification's 50 +-2 % for every input duty from 42 to 58 %, at every
 corner. The following table gives the duty after correction from the dcc
-bench (`signoff sim signoff/biaxo.toml dcc --corner tt,slow,fast -j 4` at
-commit bf75bdd, schematic, with the detector's larger input inverters and
-its trips taken at its own pins). Each point sweeps rx_clk's own table at that corner and input
-duty, measures rx_dutydet's trips on transistors, lets the logic's chopped
+bench in the CI run of commit 2bebab4 (schematic, with the detector's larger
+input inverters, rx_clk's widened cksb pull-down (design review R36) and its trips
+taken at its own pins). Each point sweeps rx_clk's own table at that corner and input
+duty, takes rx_dutydet's trips on transistors (simulated once a corner and
+shared by its five points), lets the logic's chopped
 duty search find the code on that table, and then runs rx_clk, three slicers
 and the detector at that code.
 
 | Input duty (%) | Specification | tt | slow | fast |
 |---|---|---|---|---|
-| 42 | 48 to 52 % | 50.41 | 50.24 | 50.56 |
-| 46 | 48 to 52 % | 50.53 | 50.27 | 50.49 |
-| 50 | 48 to 52 % | 49.88 | 49.99 | 50.01 |
-| 54 | 48 to 52 % | 49.79 | 49.72 | 50.09 |
-| 58 | 48 to 52 % | 50.09 | 50.07 | 50.04 |
+| 42 | 48 to 52 % | 50.37 | 50.47 | 50.31 |
+| 46 | 48 to 52 % | 50.45 | 50.52 | 50.53 |
+| 50 | 48 to 52 % | 50.06 | 50.10 | 49.94 |
+| 54 | 48 to 52 % | 50.01 | 49.84 | 50.02 |
+| 58 | 48 to 52 % | 49.89 | 49.81 | 49.99 |
 
 The sampler clocks are complementary, so each is high and low for at least
 486 ps at the corrected codes (rx_clk bench, slow, schematic). The sampling
