@@ -230,7 +230,11 @@ minutes.
 
 The circuit fault of the duty loop is tests/faults/rx_dutydet_pulse_swap.patch,
 a [[fault]] of the sign-off configuration that must fail the row
-duty_cycle_42 (42 % input, every corner). It exchanges the set and reset
+duty_cycle_42 (42 % input; every corner until commit 2bebab4, tt alone
+since, as the locked duty_cycle row judges 42 % input at every corner, and
+in the CI run of that commit the fault moved the duty to 30.13, 28.66 and
+31.49 % at tt, slow and fast, so one point at tt catches it). It exchanges
+the set and reset
 pulses at the inputs of rx_dutydet's SR latch, so the latch is set by cksb
 and reset by cks, and q reads one period less the true spacing. With swap
 low q is then 1 below half the period, and with swap high above it, so q
