@@ -60,9 +60,24 @@ test: build synth pytest signoff pending
 pytest: $(PACKAGES)
 	$(PYTHON) -m pytest -q
 
+# The drawn driver's configuration is small (DRC, LVS, extraction and its
+# bench, about 4 minutes) and runs on two cores beside the slice's, whose
+# first runs leave cores idle while they wait for shared block runs; its
+# output follows the slice's.
+SMALL_CONFIGS := signoff/tx_driver.toml
+LARGE_CONFIGS := $(filter-out $(SMALL_CONFIGS),$(CONFIGS))
+
 signoff: $(PACKAGES)
-	@status=0; for config in $(CONFIGS); do \
+	@mkdir -p build; status=0; pids=""; \
+	for config in $(SMALL_CONFIGS); do \
+	    log=build/signoff_$$(basename $$config .toml).log; \
+	    signoff run -j 2 $$config > $$log 2>&1 & pids="$$pids $$!:$$log"; \
+	done; \
+	for config in $(LARGE_CONFIGS); do \
 	    signoff run $$config || status=1; \
+	done; \
+	for entry in $$pids; do \
+	    wait $${entry%%:*} || status=1; cat $${entry#*:}; \
 	done; exit $$status
 
 pending:

@@ -251,7 +251,9 @@ ci-shared-block-runs). `make clean` or a fresh clone starts without them.
 The test command installs the Python packages, builds the sizing tables, the
 channel, the register package and the drawn driver from source, synthesises
 the logic, runs pytest, runs `signoff run` whole on each configuration in
-signoff/ (the logic's flow included), and prints the open items.
+signoff/ (the logic's flow included; the drawn driver's small configuration
+on two cores beside the slice's, its output after the slice's), and prints
+the open items.
 
 ```
 make test
