@@ -12,7 +12,7 @@ width).
 
 The reference is made in two parts. A string of three rppd resistors of one
 width (4 um) runs from vdd to vss with about 210 uA, and its taps hi and lo sit
-59.5 and 91.5 steps of vdd/600 below vdd. The bodies are long next to the
+39.5 and 71.5 steps of vdd/600 below vdd. The bodies are long next to the
 heads, which do not follow the sheet corner, so the ratios hold within about
 0.1 % at every corner. An interpolator then places vref between lo and hi.
 Each code bit k joins 2^k equal branches (one 200 kohm rppd unit in series
@@ -22,10 +22,11 @@ together by m, the weights are exactly binary whatever the switch resistance.
 
 The code law is
 
-   vref = vdd x (1 - (91.5 - vc) / 600)
+   vref = vdd x (1 - (71.5 - vc) / 600)
 
-so that code 16 sits 151 mV below vdd, the pad's nominal mean with the
-driver's mean current of 6.05 mA in 25 ohm, and a step is vdd/600 (2.00 mV at
+so that code 16 sits 111 mV below vdd, the far pad's mean when the driver's
+mean current of 6.05 mA divides between the two 50 ohm terminations through
+the line's 35.8 ohm of DC resistance, and a step is vdd/600 (2.00 mV at
 1.2 V). A higher code raises vref. The interpolator draws a code-dependent
 current from the string, which bows the law by up to 0.4 mV (Section 3).
 
@@ -48,21 +49,22 @@ against 183 in the previous tap tree.
 
 The ports are listed in the following table.
 
-========== ========= ==================================================
+========== ========= ============================================================
 Port       Direction Function
-========== ========= ==================================================
+========== ========= ============================================================
 pad        in/out    line input, terminated 50 ohm to vdd
 vref       out       slicer reference, to inn of the three slicers
-vc0..vc4   in        vref code, CMOS, LSB first (16 = pad's nominal mean)
+vc0..vc4   in        vref code, CMOS, LSB first (16 = the far pad's nominal mean)
 cal        in        CMOS, high joins vref to the pad
 vdd, vss   supply    1.2 V and ground
-========== ========= ==================================================
+========== ========= ============================================================
 
 3. Performance
 ==============
 
 The testbench holds the TX end at the pad (an rppd 50 ohm termination of the
-same geometry to a separate bench supply, and a 6.05 mA sink), steps vc over
+same geometry to a separate bench supply and a 6.05 mA sink, behind the line's
+35.8 ohm of DC resistance), steps vc over
 every code with the line quiet, and reports vref against the pad's mean at
 codes 16, 0 and 31 and the code nearest the mean (centring). The bow is the
 largest distance of any code from the straight line through codes 0 and 31. A

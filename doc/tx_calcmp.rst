@@ -287,8 +287,9 @@ The reference copy follows the diode in tx_bias only where their drain
 voltages agree. The diode's voltage rises at the slow corner while vdd falls,
 and the reverse at the fast corner, so the reference current is 2.1 % low at
 slow and 3.0 % high at fast (copy_error_pct). The tail current moves with it,
-and the calibration cannot see it. The tail_error row is judged at the
-typical corner only, where the copy is 0.3 % high.
+and the calibration cannot see it. The tail_error row is run at the typical
+corner only, where the copy is 0.3 % high. At fast the copy's error adds to the
+trim's, and the row is missed there (signoff/pending).
 
 Every figure here is taken on the first decision after a code change. Clocked
 on at 125 MHz, the comparator's threshold stays within +0.8 and -0.2 mV of

@@ -24,8 +24,9 @@ A cascode bias that tracks the diode itself would need a second diode stacked
 on it, which has no headroom at 1.14 V. The diode-connected xm_shift stays,
 as the simplest of the three with the smallest error at the typical corner.
 This error moves the tail current at the extreme corners and is not removed
-by the calibration. The tail_error row is judged at the typical corner only,
-where the bench copies iref within 0.3 %.
+by the calibration. The tail_error row is run at the typical corner only,
+where the bench copies iref within 0.3 %; at fast the copy's error adds to the
+trim's and the row is missed (signoff/pending).
 
 The first testbench read the reference resistance from a 10 uA step into
 ref. The copy's output conductance lies in parallel, which read the

@@ -160,7 +160,7 @@ block figures at tt.
 
 | Figure | Value | Run |
 |---|---|---|
-| Tail-current error after trim, worst of 20 seeds (spec <= 4 %) | 2.74 % | tailtrim bench, extracted driver, schematic tx_bias and tx_calcmp |
+| Tail-current error after trim, worst of 20 seeds (spec <= 4 %) | 2.74 % at tt; missed at fast, open in signoff/pending | tailtrim bench, extracted driver, schematic tx_bias and tx_calcmp |
 | tx_calcmp trim step, residual offset after trim | 0.86 mV, -0.33 mV | tx_calcmp bench, schematic |
 | Drawn driver: DRC, LVS, pad swing with the tail at 8 mA | 0 errors, match, 198.8 mV | `signoff run signoff/tx_driver.toml`, extracted |
 | Drawn driver: area, wiring on the pad and the main tail | 28,032 um2, 169 fF, 282 fF | `make layout`, extracted |
