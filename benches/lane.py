@@ -207,12 +207,16 @@ def channel(far_loads):
     return lines + far_loads
 
 
-def forwarded_clock(vdd, delay, duty_in=50.0):
-    """Clock lane's 1 GHz clock, high for duty_in % of the period between its mid-swing points."""
+def forwarded_clock(vdd, rising, duty_in=50.0):
+    """Forwarded 1 GHz clock with a mid-swing rising edge at the given time.
+
+    It is high for duty_in % of the period between its mid-swing points.
+    """
     high = duty_in / 100 * PERIOD - FORWARDED_EDGE
+    start = rising - FORWARDED_EDGE / 2
     edge = f"{FORWARDED_EDGE * 1e12:g}p"
-    return ["* forwarded clock from the clock lane through 100 ohm",
-            f"vfwd fwd_src 0 pulse(0 {vdd} {delay:.6g} {edge} {edge} {high:.6g} {PERIOD:.6g})",
+    return ["* forwarded clock through 100 ohm",
+            f"vfwd fwd_src 0 pulse(0 {vdd} {start:.6g} {edge} {edge} {high:.6g} {PERIOD:.6g})",
             "rfwd fwd_src ck_fwd 100"]
 
 
@@ -289,6 +293,14 @@ def midlevel_crossings(t, v, window):
     return measure.crossings(t[window], part, 0.5 * (part.max() + part.min()), "both")
 
 
+def clock_after_pad(t, pad, clock, vdd):
+    """Forwarded clock's mid-swing rising edges after the pad's mean crossings, in ps."""
+    everywhere = np.ones(len(t), dtype=bool)
+    far = circular_phase(midlevel_crossings(t, pad, everywhere), UI)
+    rising = circular_phase(measure.crossings(t, clock, vdd / 2, "rise"), UI)
+    return ((rising - far) % UI) * 1e12
+
+
 # ------------------------------------------------------------------------------
 # Launch phases
 # ------------------------------------------------------------------------------
@@ -353,7 +365,7 @@ def lane(folder, header, netlist, codes, vdd, corner, stop_ns, params, duty_in=5
     body = supplies(vdd) + data_sources(word_times, words, vdd) + transmitter(codes)
     body += neighbour("na", codes, vdd) + neighbour("nb", codes, vdd)
     body += channel([]) + receiver(codes)
-    body += forwarded_clock(vdd, phases["far"] + codes["clock_skew_ps"] * 1e-12, duty_in)
+    body += forwarded_clock(vdd, phases["far"] + codes["clock_after_crossing_ps"] * 1e-12, duty_in)
     body.append(".nodeset " + " ".join(f"v({node})={phases['settled'][vector]:.4f}"
                                   for vector, nodes in SETTLED.items() for node in nodes))
     for name, stream in (("a", neighbour_a), ("b", neighbour_b)):
@@ -437,6 +449,8 @@ def evaluate(folder, wave, sent, codes, vdd, corner, cost, params, taps, duty_in
     figures["vref_minus_centre_mv"] = -centre * 1e3
     figures["sample_after_crossing_ps"] = sample_after
     figures["sample_offset_ps"] = sample_after - codes["sample_after_crossing_tt_ps"]
+    figures["clock_after_pad_ps"] = clock_after_pad(t[late], wave["v(pad_v_rx)"][late],
+                                                    wave["v(ck_fwd)"][late], vdd)
 
     # forwarded clock's duty at rx_clk's input and the duty at the slicer pins
     figures["forwarded_duty_pct"] = measure.spacing_pct(t[late], wave["v(ck_fwd)"][late],

@@ -757,7 +757,7 @@ def measure(folder, header, netlist, vdd, corner, workers=1, command=None, share
                       f"simulations at {corner} on the schematic; do not edit"),
         "corner": corner,
         "vdd_v": vdd,
-        "clock_skew_ps": clock_skew_ps(),
+        "clock_after_crossing_ps": clock_after_crossing_ps(),
         "driver": {
             "trim_code": 32,
             "main_ma": float(np.mean([step["main_ma"] for step in steps])),
@@ -858,14 +858,14 @@ def sampler_laws(folder, header, netlist, vdd, corner, command=None):
     }
 
 
-def clock_skew_ps():
-    """The clock lane's fixed skew, a bench setting chosen at tt."""
+def clock_after_crossing_ps():
+    """Forwarded clock's rising edge after the far pad's mean crossing, a bench setting."""
     with open(LANE_CODES, "rb") as source:
         table = tomllib.load(source)
     for section in ("bench", "codes"):
-        if "clock_skew_ps" in table.get(section, {}):
-            return float(table[section]["clock_skew_ps"])
-    raise KeyError(f"{LANE_CODES} holds no clock_skew_ps")
+        if "clock_after_crossing_ps" in table.get(section, {}):
+            return float(table[section]["clock_after_crossing_ps"])
+    raise KeyError(f"{LANE_CODES} holds no clock_after_crossing_ps")
 
 
 def kit_header(folder, corner):
@@ -922,7 +922,7 @@ NOMINAL = {
     "delay_code32_ps":    271.8,
     "tail_code_ma":       ((0, 5.72), (32, 7.98), (63, 10.11)),
     "replica_ohm":        24.9,
-    "clock_skew_ps":      -61.0,
+    "clock_after_crossing_ps": 250.0,
 }
 
 
@@ -962,7 +962,7 @@ def nominal(corner="tt", vdd=1.2):
                       "block runs; do not edit"),
         "corner": corner,
         "vdd_v": vdd,
-        "clock_skew_ps": figures["clock_skew_ps"],
+        "clock_after_crossing_ps": figures["clock_after_crossing_ps"],
         "driver": {
             "trim_code": 32,
             "main_ma": figures["main_ma"],

@@ -55,7 +55,7 @@ REQUIRED = {
     "generated": str,
     "corner": str,
     "vdd_v": float,
-    "clock_skew_ps": float,
+    "clock_after_crossing_ps": float,
     "driver": dict,
     "tail": dict,
     "receiver": dict,
@@ -403,7 +403,8 @@ class Slice:
     def sampling_phase_s(self, codes, duty_in=50.0):
         """Even sampler's instant after the victim's d crossing of the sampled bit."""
         crossing = self.crossing_s(codes["edge"], codes["post"])
-        after = (self.params["clock_skew_ps"] * 1e-12 + self.clock_delay_s(codes["duty"], duty_in)
+        after = (self.params["clock_after_crossing_ps"] * 1e-12
+                 + self.clock_delay_s(codes["duty"], duty_in)
                  + self.receiver["aperture_delay_ps"] * 1e-12) % UI
         return crossing + after
 

@@ -5,6 +5,7 @@ import importlib.util
 import re
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -32,9 +33,35 @@ def test_forwarded_clock_is_high_for_its_duty(duty):
     assert time == pytest.approx(duty / 100 * 1e-9, abs=1e-15)
 
 
-def test_forwarded_clock_at_50_is_the_deck_as_before():
+def test_forwarded_clock_is_at_mid_swing_at_the_given_time():
     lines = lane.forwarded_clock(1.2, 300e-12)
-    assert "pulse(0 1.2 3e-10 50p 50p 4.5e-10 1e-09)" in lines[1]
+    assert "pulse(0 1.2 2.75e-10 50p 50p 4.5e-10 1e-09)" in lines[1]
+
+
+def square(t, rising, period, vdd):
+    return np.where(((t - rising) % period) < period / 2, vdd, 0.0)
+
+
+@pytest.mark.parametrize("after_ps", [250.0, 120.0, 380.0])
+def test_clock_after_pad_known_phase(after_ps):
+    t = np.arange(0, 40e-9, 1e-12)
+    pad = 1.1 + 0.05 * np.sin(2 * np.pi * (t - 100e-12) / 1e-9)
+    clock = square(t, 100e-12 + after_ps * 1e-12, 1e-9, 1.2)
+    assert lane.clock_after_pad(t, pad, clock, 1.2) == pytest.approx(after_ps, abs=2.0)
+
+
+def test_clock_after_pad_is_the_clock_after_the_pad_not_before():
+    t = np.arange(0, 40e-9, 1e-12)
+    pad = 1.1 + 0.05 * np.sin(2 * np.pi * (t - 100e-12) / 1e-9)
+    clock = square(t, 100e-12 - 100e-12, 1e-9, 1.2)
+    assert lane.clock_after_pad(t, pad, clock, 1.2) == pytest.approx(400.0, abs=2.0)
+
+
+def test_clock_after_pad_without_clock_edges_fails():
+    t = np.arange(0, 10e-9, 1e-12)
+    pad = 1.1 + 0.05 * np.sin(2 * np.pi * t / 1e-9)
+    with pytest.raises(lane.LaneError):
+        lane.clock_after_pad(t, pad, np.zeros(len(t)), 1.2)
 
 
 def test_input_duty_from_the_parameter():
