@@ -44,7 +44,8 @@ cck250  ck250   0 5f
 * Slicers on a pad-like input
 * ------------------------------------------------------------------------------
 * The pad stream is PRBS7 from the all-ones seed at 2 Gb/s, bit j centred
-* 280 ps after j x 500 ps, close to its sampling edge at every corner. Even
+* 460 ps after j x 500 ps (td), midway between the sampling edges at slow
+* and at fast. Even
 * bits go to the even slicer on cks and odd bits to the odd slicer on cksb.
 * The error slicer has its own stream, PRBS7 from bit 70 on its even bits and
 * their complements between. Every other sample of each slicer is 35 mV from
@@ -82,7 +83,7 @@ vpad pad_src 0 pwl(
 + 30.06n {cm+as} 30.50n {cm+as} 30.56n {cm-as} 31.00n {cm-as} 31.06n {cm+al}
 + 31.50n {cm+al} 31.56n {cm-al} 32.00n {cm-al} 32.06n {cm-as} 32.50n {cm-as}
 + 32.56n {cm-as} 33.00n {cm-as} 33.06n {cm-al} 33.50n {cm-al} 33.56n {cm+al}
-+ )
++ ) td=180p
 verr err_src 0 pwl(
 + 0.00n {cm-as} 0.50n {cm-as} 0.56n {cm+as} 1.00n {cm+as} 1.06n {cm-al}
 + 1.50n {cm-al} 1.56n {cm+al} 2.00n {cm+al} 2.06n {cm-as} 2.50n {cm-as}
@@ -111,7 +112,7 @@ verr err_src 0 pwl(
 + 30.06n {cm+as} 30.50n {cm+as} 30.56n {cm-as} 31.00n {cm-as} 31.06n {cm+al}
 + 31.50n {cm+al} 31.56n {cm-al} 32.00n {cm-al} 32.06n {cm-as} 32.50n {cm-as}
 + 32.56n {cm+as} 33.00n {cm+as} 33.06n {cm+al} 33.50n {cm+al} 33.56n {cm-al}
-+ )
++ ) td=180p
 vref    vref_src 0 {cm}
 rpad    pad_src pad  25
 rerr    err_src erri 25

@@ -606,7 +606,8 @@ def clock_deck(vdd):
         for bit in range(6):
             level = vdd * ((code >> bit) & 1)
             codes[bit] += [(change, codes[bit][-1][1]), (change + 40e-12, level)]
-    stop = CLOCK_START + 3 * len(CLOCK_SEGMENTS) * model.PERIOD
+    # one more period, as the last measured cksb comes about one UI after its ck_in edge
+    stop = CLOCK_START + (3 * len(CLOCK_SEGMENTS) + 1) * model.PERIOD
     body += [f"vfwd fwd_src 0 {pwl(points)}", "rfwd fwd_src ck_fwd 100",
              f"vrst rst 0 dc {vdd}"]
     # duty code pins driven as the logic drives them

@@ -105,11 +105,22 @@ xdr4 dub4 dul4 vdd vss rx_clk_inv wn=1u wp=2u         ; 16 units
 xdi5 du5 dub5 vdd vss rx_clk_inv wn=2u wp=4u          ; 32 units, 9.6u of gate on each line
 xdr5 dub5 dul5 vdd vss rx_clk_inv wn=2u wp=4u         ; 32 units
 
-* input phases
-xinv ck_in ckn vdd vss rx_clk_inv wn=8u wp=16u        ; FO1.5, its delay sets the fixed units below
+* quadrature delay
+* The forwarded clock arrives half a UI from the data crossings, so the path
+* from ck_in to the sampling edges is made about one UI long. These four
+* inverters add about 155 ps at tt to the corrector and buffers. Extra ramp
+* units would spread less over the corners, but they left the corrector too
+* little of the half period for its range at slow.
+xdl1 ck_in qa vdd vss rx_clk_inv wn=2u wp=4u          ; 6u on the pin, a seventh of the corrector's input
+xdl2 qa qb vdd vss rx_clk_inv wn=1u wp=2.2u           ; light stage, most of the delay; 2.2u keeps the 42 % shift at slow
+xdl3 qb qc vdd vss rx_clk_inv wn=2u wp=4u             ; FO4 into xdl4
+xdl4 qc ckq vdd vss rx_clk_inv wn=8u wp=16u           ; drives the corrector's 43u of input gate
 
-* set ramp, started by ck_in rising, one unit a code step down
-xrsa ck_in ramps vdd vss rx_clk_ramp wpre=6.8u wdis=5.1u ; 0.85 of the 0.4u ramp
+* input phases
+xinv ckq ckn vdd vss rx_clk_inv wn=8u wp=16u          ; FO1.5, its delay sets the fixed units below
+
+* set ramp, started by ckq rising, one unit a code step down
+xrsa ckq ramps vdd vss rx_clk_ramp wpre=6.8u wdis=5.1u ; 0.85 of the 0.4u ramp
 xus0 ramps dub0 dul0 vdd vss rx_clk_unit m=1 wc=0.34u  ; bit 0
 xus1 ramps dub1 dul1 vdd vss rx_clk_unit m=2 wc=0.34u  ; bit 1
 xus2 ramps dub2 dul2 vdd vss rx_clk_unit m=4 wc=0.34u  ; bit 2
@@ -118,7 +129,7 @@ xus4 ramps dub4 dul4 vdd vss rx_clk_unit m=16 wc=0.34u ; bit 4
 xus5 ramps dub5 dul5 vdd vss rx_clk_unit m=32 wc=0.34u ; bit 5
 xusf ramps vdd vss vdd vss rx_clk_unit m=16 wc=0.34u  ; the input inverter's delay, centres fast
 
-* reset ramp, started by ck_in falling, one unit a code step up
+* reset ramp, started by ckq falling, one unit a code step up
 xrrs ckn rampr vdd vss rx_clk_ramp wpre=10.4u wdis=7.8u ; 1.3 of the 0.4u ramp
 xur0 rampr dul0 dub0 vdd vss rx_clk_unit m=1 wc=0.52u  ; bit 0
 xur1 rampr dul1 dub1 vdd vss rx_clk_unit m=2 wc=0.52u  ; bit 1
@@ -130,13 +141,13 @@ xur5 rampr dul5 dub5 vdd vss rx_clk_unit m=32 wc=0.52u ; bit 5
 * trip nodes
 * Each node rises when its own ramp trips and is reset in the other half of
 * the input period, once that ramp is precharged again. set floats low from
-* ck_in rising until its ramp trips (setb likewise from ck_in falling).
+* ckq rising until its ramp trips (setb likewise from ckq falling).
 xlp1 set ramps vdd vdd sg13_lv_pmos w=6u l=0.13u     ; trips early on the ramp, no nmos to fight
 xln1 set ramps ls vss sg13_lv_nmos w=1u l=0.13u      ; off until the ramp is precharged
 xln2 ls ckn vss vss sg13_lv_nmos w=1u l=0.13u        ; reset has half a period, minimum drain load
 xlp3 setb rampr vdd vdd sg13_lv_pmos w=6u l=0.13u    ; mirror of xlp1
 xln3 setb rampr lr vss sg13_lv_nmos w=1u l=0.13u     ; mirror of xln1
-xln4 lr ck_in vss vss sg13_lv_nmos w=1u l=0.13u      ; mirror of xln2
+xln4 lr ckq vss vss sg13_lv_nmos w=1u l=0.13u      ; mirror of xln2
 
 * sampler clock drivers
 * Each trip node pulls one clock down directly and, through a nand with its
@@ -151,7 +162,7 @@ xln4 lr ck_in vss vss sg13_lv_nmos w=1u l=0.13u      ; mirror of xln2
 * slow, so the set node keeps 8.5u in all. Its nand takes a 1.5u pmos on set
 * to make room for the 3u xnb. A wider xnb makes cksb fall before cks rises,
 * because set itself rises slowly.
-xsx set ck_in xs vdd vss rx_clk_nand wn=4u wp=2u wpa=1.5u ; stack of two into 16u, 1.5u pmos on set as xnb takes 3u
+xsx set ckq xs vdd vss rx_clk_nand wn=4u wp=2u wpa=1.5u ; stack of two into 16u, 1.5u pmos on set as xnb takes 3u
 xrx setb ckn xr vdd vss rx_clk_nand wn=4u wp=2u wpa=2u ; matches xsx, so both rising edges take two gates
 xpa cks xs vdd vdd sg13_lv_pmos w=16u l=0.13u        ; 120 fF of slicers, detector, rx_des and wire
 xna cks setb vss vss sg13_lv_nmos w=5u l=0.13u       ; one gate early, sized to fall as cksb rises

@@ -95,19 +95,19 @@ is printed as range_straight and range_swapped.
 The following table gives the duty at the slicer pins from the final run,
 with the code that the logic kept in brackets, at every corner and input
 duty. It is from ``signoff sim signoff/biaxo.toml dcc --corner
-tt,slow,fast -j 4`` at commit bf75bdd, on the schematic with the final
-rx_clk, rx_slicer_data, rx_slicer and rx_dutydet (0.8/1.3 um input
-inverters), the detector's trips taken at its pins. The rows duty_cycle
-and duty_cycle_42 were met at every point.
+tt,slow,fast -j 3`` on the schematic with rx_clk and its quadrature delay,
+rx_slicer_data, rx_slicer and rx_dutydet (0.8/1.3 um input inverters), the
+detector's trips taken at its pins. The rows duty_cycle and duty_cycle_42
+were met at every point.
 
 ==============  ==============  ==============  ==============
 Input duty (%)  tt              slow            fast
 ==============  ==============  ==============  ==============
-42              50.41 (50)      50.24 (51)      50.56 (54)
-46              50.53 (40)      50.27 (39)      50.49 (42)
-50              49.88 (28)      49.99 (28)      50.01 (29)
-54              49.79 (18)      49.72 (18)      50.09 (18)
-58              50.09 (9)       50.07 (9)       50.04 (7)
+42              50.41 (49)      50.18 (51)      50.46 (53)
+46              50.50 (39)      50.17 (38)      50.34 (41)
+50              50.09 (28)      49.81 (27)      50.10 (29)
+54              50.02 (18)      50.05 (18)      50.19 (18)
+58              49.91 (8)       49.85 (7)       50.19 (7)
 ==============  ==============  ==============  ==============
 
 The following table gives the detector's trips that the same run
@@ -117,23 +117,20 @@ input duty.
 ====================================  ========  ========  ========
 Figure                                tt        slow      fast
 ====================================  ========  ========  ========
-Trip, swap low (%)                    50.202    50.086    50.219
-Trip, swap high (%)                   50.190    50.071    50.212
-Chopped offset at the pins (%)        0.196     0.078     0.215
-Trip at the sources, swap low (%)     50.594    50.637    50.511
-Trip at the sources, swap high (%)    50.584    50.623    50.504
+Trip, swap low (%)                    50.202    50.086    50.250
+Trip, swap high (%)                   50.190    50.071    50.243
+Chopped offset at the pins (%)        0.196     0.078     0.246
+Trip at the sources, swap low (%)     50.594    50.637    50.542
+Trip at the sources, swap high (%)    50.584    50.623    50.535
 ====================================  ========  ========  ========
 
-Both searches ended on the same code at every point but two (54 and 53
-at fast with 42 % input, 9 and 8 at slow with 58 %), where the rounded
-mean was kept, and no range or time-out status was set. The trips lie
-0.07 to 0.22 % above 50 %, where the former input stage (0.5/1 um input
-inverters) gave 50.382 and 50.371 % at tt (commit 85bf038), because the
-larger input inverters, lightly loaded, respond less to the slower edge
-of cks. The kept code
-follows the trips, so every duty run lies within 0.6 % of 50 %. The
-largest distance from 50 %, 50.56 % at fast with 42 % input, leaves
-1.44 % of the row's 2 %.
+Both searches ended on the same code at every point, and no range or
+time-out status was set. The trips lie 0.07 to 0.25 % above 50 %, where the
+former input stage (0.5/1 um input inverters) gave 50.382 and 50.371 % at
+tt (commit 85bf038), because the larger input inverters, lightly loaded,
+respond less to the slower edge of cks. The kept code follows the trips, so
+every duty run lies within 0.5 % of 50 %. The largest distance from 50 %,
+50.50 % at tt with 46 % input, leaves 1.50 % of the row's 2 %.
 
 5. Cost
 =======

@@ -416,3 +416,7 @@ was eased.
 |     | carry to the codes below 64 where the '0'  |          |                                            | to 127, half a step from the 128 the logic  |         |
 |     | level is measured.                         |          |                                            | uses (commit dae923f).                      |         |
 +-----+--------------------------------------------+----------+--------------------------------------------+---------------------------------------------+---------+
+| R38 | Clock in quadrature: 282 ps insertion put  | blocker  | Four input inverters bring rx_clk to about | Quadrature lanes at every corner: 0 errors. | pending |
+|     | the fast sampling edge 13 ps before the    |          | one UI. Fast FEXT misses 10 dB.            |                                             |         |
+|     | next crossing.                             |          |                                            |                                             |         |
++-----+--------------------------------------------+----------+--------------------------------------------+---------------------------------------------+---------+

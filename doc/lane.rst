@@ -59,11 +59,13 @@ these phases as follows.
   driver pins. The neighbours launch the same bits half a UI (250 ps) later,
   so that their FEXT lands on the victim's sampling instants while the taps
   have settled.
-* The forwarded clock follows the far pad's crossings like a clock lane, with
-  one fixed skew (clock_skew_ps in benches/lane_codes.toml) chosen at tt and
-  used at every corner. The spread of the receiver's clock insertion delay
-  over the corners is therefore a real loss of margin. The clock is high for
-  half the period unless the bench is given another input duty (Section 1.7).
+* The forwarded clock arrives in quadrature. Its mid-swing rising edges are
+  placed half a UI after the far pad's mean crossings at each corner
+  (clock_after_crossing_ps in benches/lane_codes.toml), measured by a launch
+  run of the victim alone, and come through 100 ohm with 50 ps edges. The
+  spread of the receiver's clock insertion delay over the corners is a real
+  loss of margin. The clock is high for half the period unless the bench is
+  given another input duty (Section 1.7).
 
 The victim sends PRBS7 from the all-ones seed, neighbour A PRBS9 and neighbour
 B PRBS11.
@@ -80,8 +82,9 @@ threshold. The neighbours take the victim's tail trim and post code, and
 their own canceller taps idle at mid code.
 
 benches/lane_codes.toml keeps only bench settings. These are the timing of the
-bench sources and the forwarded clock, all set at tt and used at every corner,
-and the data mux's equivalent source at each corner. Each CML bench source is
+bench sources, set at tt and used at every corner, the forwarded clock's
+place half a UI after the far pad's crossings, and the data mux's equivalent
+source at each corner. Each CML bench source is
 a 60 ps step through the mux's load resistance into the capacitance that the
 mux adds beside the driver's gates at the edge code, as the tx_driver
 testbench fits them (mux_r_ohm, mux_c0_ff to mux_c3_ff). The neighbours'
@@ -109,6 +112,8 @@ vref_minus_centre_mv        vref against the centre of the eye at the sampling e
 sample_after_crossing_ps    sampling edges after the mean crossing at the reference
 pad_edge_v_ps, _na, _nb     20-80 % edge of each TX pad (median of rises and falls)
 sample_offset_ps            sampling edge after the mean crossing, less its tt value
+clock_after_pad_ps          forwarded clock's mid-swing rising edges at rx_clk's input after
+                            the far pad's mean crossings
 forwarded_duty_pct          forwarded clock's high time over the period at rx_clk's input
 pin_duty_pct                spacing from cks rising to cksb rising over the period, at the
                             slicer pins
@@ -131,52 +136,51 @@ slicer decisions do not align with the PRBS sent.
 -----------
 
 The lane carries PRBS7 with no error at tt, slow and fast with the drawn
-driver, on the codes that the logic found on the model at each corner. The
-following table gives its figures on the final rx_slicer_data and rx_slicer,
-with the sign-and-magnitude threshold DAC, from the CI run of commit 2bebab4
-(``bash .ci/run`` in a clean clone with an empty HOME, eight cores), the
-drawn driver from its extracted netlist and every other block from its
-schematic. The three lanes ran at once beside the other runs of the sign-off
-and took 30, 33 and 38 minutes of wall time (slow, tt, fast), block runs
-shared with the model bench, model and logic included, and 1,463, 1,477 and
-1,827 CPU s.
+driver, on the codes that the logic found on the model at each corner, with
+the forwarded clock in quadrature. The following table gives its figures on
+the final rx_slicer_data and rx_slicer and on rx_clk with its quadrature
+delay, from ``signoff sim signoff/biaxo.toml lane --corner tt,slow,fast -j
+3`` on the tree of the commit that added that delay, the drawn driver from
+its extracted netlist and every other block from its schematic. The three
+lanes ran at once beside other simulations and took 21 minutes of wall time,
+block runs, model and logic included, and 1,244, 1,189 and 1,393 CPU s
+(tt, slow, fast).
 
 ================================================  ===============  ===============  ===============
 Figure                                            tt               slow             fast
 ================================================  ===============  ===============  ===============
 PRBS7 bit errors, deserialiser words              0                0                0
-Bits compared after start-up                      128              136              128
+Bits compared after start-up                      128              128              128
 Slicer decisions compared, errors                 139, 0           139, 0           139, 0
-Eye height at the sampling edge (mV)              123.3            131.9            102.8
-Eye width at the slicer reference (UI)            0.78             0.84             0.80
-Energy, slice's own supply (pJ/bit)               13.5             12.1             15.0
-Model's eye at the lane's phase (mV), error (%)   120.2, 2.5       143.2, 8.6       101.5, 1.3
-Edge code, post, a0, a1, b0, b1                   3, 43, 15, 43,   0, 37, 26, 32,   3, 49, 13, 43,
-                                                  14, 43           24, 34           13, 44
-Tail trim, vref, duty codes                       31, 18, 28       42, 8, 28        22, 26, 29
-Sampler trims even, odd, error; threshold         33, 31, 33; 50   31, 31, 31; 48   33, 33, 33; 54
-Sampling edge after the mean crossing (ps)        262.6            328.8            203.0
-vref minus the eye centre (mV)                    2.2              -1.3             1.5
-Duty at the slicer pins (%)                       49.57            49.46            49.87
-Newton iterations, time points a bit compared     285, 72          234, 62          346, 86
-ngspice CPU seconds a bit compared (benchmark)    8.7              7.0              10.7
+Eye height at the sampling edge (mV)              114.6            135.0            94.2
+Eye width at the slicer reference (UI)            0.78             0.85             0.86
+Energy, slice's own supply (pJ/bit)               13.7             12.3             15.2
+Model's eye at the lane's phase (mV), error (%)   110.2, 3.8       141.4, 4.8       101.2, 7.4
+Edge code, post, a0, a1, b0, b1                   3, 46, 13, 45,   0, 36, 25, 32,   0, 61, 34, 22,
+                                                  12, 45           25, 32           32, 23
+Tail trim, vref, duty codes                       31, 18, 27       42, 8, 27        22, 25, 28
+Sampler trims even, odd, error; threshold         33, 31, 33; 52   31, 31, 31; 49   33, 33, 33; 75
+Forwarded clock at rx_clk after the crossing      257.6            255.1            262.5
+(ps)
+Sampling edge after the mean crossing (ps)        201.7            325.8            107.3
+vref minus the eye centre (mV)                    1.2              0.9              -0.9
+Duty at the slicer pins (%)                       49.63            49.55            49.73
+Newton iterations, time points a bit compared     270, 68          232, 60          332, 82
+ngspice CPU seconds a bit compared (benchmark)    5.3              4.9              6.4
 ================================================  ===============  ===============  ===============
 
-On the offset-binary DAC (``signoff sim signoff/biaxo.toml lane --corner
-tt,slow,fast -j 3`` at commit 181fb50) the same lanes gave eyes of 122.7,
-132.2 and 102.3 mV, thresholds of 50, 78 and 78, vref 2.5, -3.0 and 3.7 mV
-from the eye centre, and 288, 235 and 341 Newton iterations a bit. The
-threshold code held at the end moved from 78 to 48 at slow and to 54 at
-fast; its cause was not separated by a run. Against the earlier slicer (commit a992a07) the
-eye fell from 125.0 to 122.7 mV at tt and from 138.0 to 132.2 mV at slow,
-and the model's error at slow grew from 5.5 to 8.2 %. The sampling edge at
-slow comes 329 ps after the mean crossing, 8 ps later than before, because
-rx_clk's insertion delay grew under the heavier clock pins of the final
-slicers (note rx_clk-insertion-final-slicer). The fast lane takes 346 Newton
-iterations a bit compared, against 326 on the earlier slicer, which misses
-the goal of Section 1.6. The eyes at the three corners are shown in
-doc/img/eye_tt.png, eye_slow.png and eye_fast.png from the CI run of commit
-2bebab4 (``make lane`` writes the tt eye again).
+The forwarded clock's rising edges reach rx_clk's input 5 to 12 ps after
+the half UI at which the bench places its source, through the 100 ohm and
+the pin's gate. rx_clk's path from its input to the sampling edges is about
+one UI long, so the sampling edge lies 0.40 UI after the crossing at tt,
+0.65 UI at slow and 0.21 UI at fast. Its spread over the corners is that of
+the receiver clock's insertion delay (note rx_clk-quadrature). The fast lane
+trains at edge code 0, where the model's FEXT suppression misses the 10 dB
+row (signoff/pending). The fast
+lane takes 332 Newton iterations a bit compared, which misses the goal of
+Section 1.6. The eyes at the three corners are shown in doc/img/eye_tt.png,
+eye_slow.png and eye_fast.png from the same runs (``make lane`` writes the
+tt eye again).
 
 1.6 Cost
 --------
@@ -323,7 +327,10 @@ No row of ``signoff run`` takes this case, so its figures are recorded here.
 The following table gives that run at commit a8ae7fd beside the slow lane at
 50 % input of the same commit (``signoff sim signoff/biaxo.toml lane --corner
 slow``). Both use the drawn driver from its extracted netlist, rx_clk's
-complementary sampler clocks and the logic's chopped duty search.
+complementary sampler clocks and the logic's chopped duty search. That
+commit placed the forwarded clock with one skew set at tt, before it arrived
+in quadrature and rx_clk took its quadrature delay, and the case has not been
+run since.
 
 ===============================================  ==============  ==============
 Figure, slow, extracted driver                   50 % input      58 % input

@@ -83,11 +83,11 @@ the threshold DAC, and takes its own trim law.
 
 The even and error samplers take bit k at
 
-   t_k = k UI + t_cross + ((skew + t_clk(duty, D_in) + t_ap) mod UI)
+   t_k = k UI + t_cross + ((t_q + t_clk(duty, D_in) + t_ap) mod UI)
 
 from the victim's d crossing of bit 0, where t_cross is the far pad's mean
-crossing for a 0101 pattern, skew the clock lane's fixed skew (set at tt in the
-lane bench), t_clk the RX clock path's delay at the duty code and the input
+crossing for a 0101 pattern, t_q the forwarded clock's rising edge after that
+crossing (half a UI, as the clock arrives in quadrature), t_clk the RX clock path's delay at the duty code and the input
 duty D_in (Section 2), and t_ap the aperture delay. The odd sampler takes the
 next bit D x 2 UI later, D being the duty at the slicer pins for the duty
 code and the input duty. Each sample gets a Gaussian jitter of the stated
@@ -185,7 +185,7 @@ The comparator tx_calcmp is not built. Its reference drop is taken as iref in
 80 replica units (8 mA x R_rep), its offset as 0, its trim step as 1 mV and
 its noise as the slicer's. The canceller taps are cells identical to the post
 tap and their bench sources reproduce the data mux's edge, so they share the
-post tap's shape. The clock lane's skew is read from the lane bench's settings.
+post tap's shape. t_q is read from the lane bench's settings.
 
 2.1 Code laws
 -------------

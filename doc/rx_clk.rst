@@ -6,9 +6,15 @@ rx_clk  RX clock path
 =========
 
 rx_clk turns the forwarded 1 GHz clock into the complementary sampler clocks
-cks and cksb and divides it by 2 and 4 for the deserialiser. The rising edge
-of ck_in starts the set ramp and the falling edge, through one inverter,
-starts the reset ramp. Each ramp is a node precharged to vdd and discharged
+cks and cksb and divides it by 2 and 4 for the deserialiser. The clock
+arrives in quadrature, its edges half a UI after the data crossings, so the
+path from ck_in to the sampling edges is made about one UI long. Four
+inverters at the input add about 155 ps at tt to the corrector and its
+buffers (note rx_clk-quadrature). Their output ckq drives the corrector,
+whose input gate (43 um) the pin no longer carries.
+
+The rising edge of ckq starts the set ramp and the falling edge, through one
+inverter, starts the reset ramp. Each ramp is a node precharged to vdd and discharged
 through a 1.37 kohm rppd resistor into MOS gate capacitance. A 6 um pmos on
 each ramp pulls its trip node high when the ramp has fallen by about one
 pmos threshold. The trip node is reset in the other half of the input
@@ -16,16 +22,16 @@ period, once its ramp is precharged again, so no nmos fights the pmos at the
 trip.
 
 Each trip node drives both clocks. The set node pulls cksb down through a
-3 um nmos, and through a nand with ck_in and a 16 um pmos it pulls cks up.
+3 um nmos, and through a nand with ckq and a 16 um pmos it pulls cks up.
 The reset node does the same to cks and cksb through a 5 um nmos and a nand
-with the inverted ck_in into a 10 um pmos. cks therefore rises and cksb
+with the inverted ckq into a 10 um pmos. cks therefore rises and cksb
 falls when the set ramp trips, and cksb rises and cks falls when the reset
 ramp trips, so each sampler clock falls when the other rises and every
 slicer has half a period to decide and half to reset at any input duty. The
 direct pull-down is one gate earlier than the pull-up, and its width is
 chosen so that the two edges of a pair cross mid-supply within about 10 ps
 of each other at every corner. The nand releases each pull-up on the next
-edge of ck_in, before the other ramp can trip, so the two drivers of a clock
+edge of ckq, before the other ramp can trip, so the two drivers of a clock
 never conduct together, and a pair of 1u/2u cross-coupled inverters holds
 both clocks between drives. The cksb drivers are 0.6 of the cks drivers, as
 its load is. Each micron of gate on a trip node adds about 8 ps of
@@ -50,7 +56,7 @@ inverter on the reset side and centre the range at the fast corner. An RC
 ramp was chosen over a current-starved stage because its delay moves far
 less over the corners than a gate delay.
 
-A ramp that has not tripped by the next edge of ck_in is precharged and its
+A ramp that has not tripped by the next edge of ckq is precharged and its
 clock edge is lost. Code 0 with 58 % input and code 63 with 42 % input,
 the range ends against the input, keep both edges at every corner
 (Section 4).
@@ -70,7 +76,7 @@ The ports are listed in the following table.
 ===========  =========  ======================================================
 Port         Direction  Function
 ===========  =========  ======================================================
-ck_in        in         forwarded 1 GHz CMOS clock, duty 42 to 58 %
+ck_in        in         forwarded 1 GHz CMOS clock in quadrature, duty 42 to 58 %
 rst          in         holds ck500 and ck250 low while high
 du0 to du5   in         duty code, static CMOS, du0 is the LSB
 cks          out        sampler clock, even and error slicers
@@ -102,17 +108,16 @@ in units of the mean step from code 0 to code 63. It must lie within 0.5 to
 The testbench's post script (tools/code_law.py) computes these figures
 from the duty that the testbench prints at each code.
 
-The code that corrects a 50 % input is 29 at every corner, so code 32 is
-within about 1.5 % of neutral, and the duty detector's loop is expected to
+The code that corrects a 50 % input is 28, 27 and 29 at tt, slow and fast,
+so code 32 is within about 2 % of neutral, and the duty detector's loop is expected to
 find the code at each corner.
 
 4. Performance
 ==============
 
 The figures below were printed by the testbench benches/rx_clk.sp on the
-schematic at commit f2f317d, run as ``signoff sim signoff/biaxo.toml rx_clk
---corner tt -j 1 --at temp=25 --at vdd=1.2``, the same with ``--corner slow
---at temp=125 --at vdd=1.14``, and ``--corner fast -j 1``, with the final
+schematic of the cell with its quadrature delay, run as ``signoff sim
+signoff/biaxo.toml rx_clk --corner tt,slow,fast -j 3``, with the final
 rx_slicer_data and rx_slicer. The clock enters through 100 ohm with 40 ps
 edges. Each code pin is driven by the kit's buf_1 into 10 fF from a supply
 of its own. cks clocks the even data slicer (rx_slicer_data) and the error
@@ -138,72 +143,59 @@ carry step is defined in Section 3.
 
 The figures were taken with the estimated wire loads of the cells. The
 following table gives the results against the budgets of the architecture,
-Section 3, with the sign-off row that holds each at every corner. The
-insertion-delay budget of 0.15 UI either side of typical is held as a window
-of +-75 ps about 276.4 ps, the typical value of the first cell at code 32,
-that is 201.4 to 351.4 ps.
+Section 3, with the sign-off row that holds each at every corner. With the
+clock in quadrature an insertion delay of one UI puts the sampling edges
+mid-eye, so the timing budget of 0.15 UI either side is held as a window of
++-75 ps about 500 ps, that is 425 to 575 ps.
 
 =============================  ===========  ===========  ===========  ==============  =====================
 Figure                         tt           slow         fast         Budget          Row
 =============================  ===========  ===========  ===========  ==============  =====================
-Insertion delay, code 32 (ps)  282.1        351.0        227.7        201.4 to 351.4  rx_clk_insertion
-Insertion delay, 50 % input    287.2        356.6        232.1        201.4 to 351.4  rx_clk_insertion50
+Insertion delay, code 32 (ps)  435.8        567.2        341.2        425 to 575      rx_clk_insertion
+Insertion delay, 50 % input    442.6        576.3        345.6        425 to 575      rx_clk_insertion50
 at its code (ps)
-Shortest phase (ps)            494.4        488.7        497.4        >= 480          rx_clk_phase
-Edge shift, 42 % input (ps)    -35.1        -37.6        -34.7        -40 to 40       rx_clk_shift42
-Edge shift, 58 % input (ps)    33.4         31.9         31.9         -40 to 40       rx_clk_shift58
-Duty at code 0 (%)             38.18        37.44        39.38        <= 40           rx_clk_duty_low
-Duty at code 63 (%)            63.11        63.94        61.51        >= 60           rx_clk_duty_high
-Duty at code 63, 42 % input    55.02        54.35        53.50        >= 52           rx_clk_reach42
+Shortest phase (ps)            493.7        490.8        494.9        >= 480          rx_clk_phase
+Edge shift, 42 % input (ps)    -35.0        -38.3        -34.7        -40 to 40       rx_clk_shift42
+Edge shift, 58 % input (ps)    32.5         30.5         32.0         -40 to 40       rx_clk_shift58
+Duty at code 0 (%)             38.74        38.21        39.64        <= 40           rx_clk_duty_low
+Duty at code 63 (%)            63.53        64.40        61.73        >= 60           rx_clk_duty_high
+Duty at code 63, 42 % input    55.44        54.22        53.71        >= 52           rx_clk_reach42
 (%)
-Duty at code 0, 58 % input     46.29        46.21        47.40        <= 48           rx_clk_reach58
+Duty at code 0, 58 % input     46.86        47.21        47.66        <= 48           rx_clk_reach58
 (%)
-Mean LSB (%)                   0.396        0.421        0.351        <= 0.5          rx_clk_duty_lsb
-Carry step, 31 to 32 (mean     0.994        0.992        0.973        0.5 to 1.5      rx_clk_duty_carry_max,
+Mean LSB (%)                   0.394        0.416        0.351        <= 0.5          rx_clk_duty_lsb
+Carry step, 31 to 32 (mean     0.983        0.990        0.994        0.5 to 1.5      rx_clk_duty_carry_max,
 steps)                                                                                rx_clk_duty_carry_min
 Duty rises over codes 0, 31,   1            1            1            1               rx_clk_duty_rising
 32 and 63
-Duty after correction, 42 to   49.87 to     50.04 to     49.83 to     48 to 52
-58 % input (%)                 50.19        50.15        49.88
-Code for 42 % input            49           51           52
-Code for 50 % input            29           29           29
-Code for 58 % input            10           10           7
-Step from code 31 to 32 (%)    0.393        0.417        0.342
-cks rise, 20-80 % (ps)         61.9         85.6         45.6
+Duty after correction, 42 to   49.92 to     49.84 to     50.08 to     48 to 52
+58 % input (%)                 50.09        49.88        50.14
+Code for 42 % input            48           50           52
+Code for 50 % input            28           27           29
+Code for 58 % input            8            7            7
+Step from code 31 to 32 (%)    0.387        0.411        0.348
+cks rise, 20-80 % (ps)         62.0         85.7         45.6
 cks fall, 80-20 % (ps)         72.6         101.9        57.1
-cksb rise, 20-80 % (ps)        56.7         78.5         41.2
-cksb fall, 80-20 % (ps)        78.9         110.9        61.6
-cks low phase (ps)             499.1        494.4        498.1
-cksb low phase (ps)            504.4        504.7        500.4
-Supply current (uA)            992.1        917.2        1075.9
+cksb rise, 20-80 % (ps)        56.7         78.6         41.2
+cksb fall, 80-20 % (ps)        78.8         110.8        61.6
+cks low phase (ps)             497.9        496.7        495.6
+cksb low phase (ps)            502.8        501.5        502.9
+Supply current (uA)            1226.8       1130.6       1334.4
 =============================  ===========  ===========  ===========  ==============  =====================
 
-The insertion delay at the corrected code for 50 % input misses its window
-at slow by 5.2 ps (notes rx_clk-insertion-final-slicer and
-rx_clk-carry-step), and the delay at code 32 meets it there by 0.4 ps.
+The insertion delay misses its window at fast, at 341.2 ps at code 32, and
+at the corrected code for 50 % input also at slow by 1.3 ps, because the
+four input inverters spread with the corners as gates do (note
+rx_clk-quadrature). At the corrected code for 50 % input the delay spreads
+230.7 ps from slow to fast, against the 120 ps of the clock path budget.
 Every other budget is met at every corner. Each slicer clock pin takes
 61.8 fF (rx_slicer_data) or 61.3 fF (rx_slicer) of charge on an edge at tt,
-so the edges at the pins are slow at slow. At the corrected code for 50 %
-input the delay spreads 124.4 ps from slow to fast, against the 120 ps of
-the clock path budget. The least room elsewhere is in the edge shift for
-42 % input at slow (2.4 ps) and the duty at code 0 with 58 % input at fast
-(0.60 %). cksb falls more slowly than it rises, by 32 ps at slow, because
-its pull-down is driven by the set node itself (note rx_clk-cksb-fall).
+so the edges at the pins are slow at slow. The least room elsewhere is in
+the edge shift for 42 % input at slow (1.7 ps) and the duty at code 0 with
+58 % input at fast (0.34 %). cksb falls more slowly than it rises, by 32 ps
+at slow, because its pull-down is driven by the set node itself (note
+rx_clk-cksb-fall). The four input inverters add about 235 uA at tt.
 
-The fast call also runs the row at 1.14 V and 125 C (rx_clk_duty_low_hot)
-for the same length, and the other calls were held to their own corner by
-``--at``. The tt and slow runs took 255 and 233 CPU seconds and the two
-fast runs 549.
-
-At ff, 1.14 V, 125 C the duty at code 0 is 40.62 % against 40 % (row
-rx_clk_duty_low_hot, printed by the fast run), where the first cell gave
-41.3 %. At that crossing code 0 with 58 % input gives 48.70 %, above the
-48 % that the reach row holds at the three corners, and the carry step is
-0.998 mean steps.
-
-The sampling edge at the corrected code for 50 % input is 1.4, 1.9 and
-0.6 ps later at tt, slow and fast than on the cell of commit 6a04db1 with
-the same testbench. The model bench at fast on this cell (``signoff sim
-signoff/biaxo.toml model --corner fast -j 1`` at commit c664a3d, schematic)
-trains edge code 3 and duty code 29 and gives 18.1 dB of FEXT suppression,
-16.4 dB at the worst stop.
+The fast corner also runs the row at 1.14 V and 125 C (rx_clk_duty_low_hot).
+At ff, 1.14 V, 125 C the duty at code 0 is 41.05 % against 40 %, where the
+cell before the quadrature delay gave 40.62 %.

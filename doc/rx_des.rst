@@ -82,6 +82,9 @@ output 10 fF of wire and each word output 5 fF.
 
 The even and odd slicers share a pad-like input, PRBS7 at 2 Gb/s through
 25 ohm with 60 ps edges, against a reference through 25 ohm at vdd - 0.15 V.
+Each bit is centred 460 ps after the start of its UI, midway between the
+sampling edges at slow and at fast, as the forwarded clock in quadrature and
+rx_clk's insertion delay place them.
 The error slicer has its own stream. Every other sample of each slicer is
 35 mV from the reference (half the specified eye height) and the others are
 100 mV (half the driver's swing), so the slowest and the fastest slicer
@@ -99,50 +102,27 @@ from cks or cksb to the slicer output, both at mid-supply.
 
 The following table gives the results against the budget of the
 architecture, Section 3, held at every corner by the rows rx_des_setup and
-rx_des_hold of the sign-off configuration. They were printed at commit
-f13934e, with rx_clk's complementary sampler clocks (``signoff sim
-signoff/biaxo.toml rx_des --corner tt,slow,fast -j 3``). The earlier clock
-path gave 198.3 ps of capture setup margin at slow and 553.9 ps of hold at
-fast, and each run took 122 to 129 CPU seconds.
+rx_des_hold of the sign-off configuration. They were printed on the final
+rx_slicer_data and rx_slicer and rx_clk with its quadrature delay, with the
+input stream centred 460 ps into each UI (``signoff sim signoff/biaxo.toml
+rx_des --corner tt,slow,fast -j 3``, schematic).
 
 =============================  =======  =======  =======  ==========
 Figure                         tt       slow     fast     Budget
 =============================  =======  =======  =======  ==========
 Bit errors (of 60 read)        0        0        0        0
-Capture setup margin (ps)      278.4    205.3    331.8    >= 100
-Capture hold margin (ps)       561.2    549.4    558.2    >= 100
-Chain setup margin (ps)        415.3    389.7    433.9
-Chain hold margin (ps)         506.8    501.7    509.2
-Word register setup (ps)       373.6    523.4    267.0
-Word register hold (ps)        542.6    357.4    673.5
-Slicer clock-to-q, max (ps)    253.8    331.9    197.6
-Slicer clock-to-q, min (ps)    195.1    246.4    151.2
-rd stable before ck250 (ps)    1734.2   1625.8   1808.0
-rd stable after ck250 (ps)     2198.8   2279.7   2144.4
-Supply current (uA)            299.7    278.7    324.8
+Capture setup margin (ps)      292.9    182.7    355.2    >= 100
+Capture hold margin (ps)       569.2    594.3    554.1    >= 100
+Chain setup margin (ps)        416.7    392.6    435.1
+Chain hold margin (ps)         504.6    497.6    507.5
+Word register setup (ps)       371.9    521.5    265.8
+Word register hold (ps)        544.1    359.1    674.6
+Slicer clock-to-q, max (ps)    239.3    351.1    174.7
+Slicer clock-to-q, min (ps)    212.4    304.9    153.9
+rd stable before ck250 (ps)    1734.1   1625.5   1807.9
+rd stable after ck250 (ps)     2199.0   2280.1   2144.5
+Supply current (uA)            299.4    278.5    324.4
 =============================  =======  =======  =======  ==========
-
-The table above is on the earlier rx_slicer. The following table gives the
-figures that the same testbench printed on the final rx_slicer_data and
-rx_slicer (``signoff sim signoff/biaxo.toml rx_des --corner tt,slow,fast -j
-2`` at commit 1b92eb9, schematic). The rows rx_des_setup and rx_des_hold
-are met at every corner.
-
-=============================  =======  =======  =======  ==========
-Figure, final slicers          tt       slow     fast     Budget
-=============================  =======  =======  =======  ==========
-Bit errors (of 60 read)        0        0        0        0
-Capture setup margin (ps)      292.0    194.8    353.9    >= 100
-Capture hold margin (ps)       563.2    582.7    550.8    >= 100
-Chain setup margin (ps)        420.8    397.3    437.7
-Word register setup (ps)       371.8    521.4    265.7
-Slicer clock-to-q, max (ps)    236.2    335.2    173.9
-Slicer clock-to-q, min (ps)    210.4    297.9    153.7
-Supply current (uA)            299.4    278.4    324.4
-=============================  =======  =======  =======  ==========
-
-The setup margin at slow fell by 10.5 ps, as the slicer's slowest answer
-grew from 331.9 to 335.2 ps and the heavier clock pins slowed cks and cksb.
 
 Every slicer bit is taken on the clock edge opposite to its own, half a
 period later. The capture setup margin is therefore about half a period less

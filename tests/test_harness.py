@@ -352,8 +352,8 @@ def test_cycle_limit_fails(tmp_path):
 def test_duty_step_alone_with_an_offset_detector(tmp_path):
     found = harness.duty_step(TT, tmp_path, 42.0, (47.0, 53.0))
     # the straight search stops past 47 %, the swapped one past 53 %, and the
-    # mean lands within a code of the ideal detector's code 50
-    assert (found["straight"], found["swapped"], found["duty"]) == (42, 58, 50)
+    # mean lands within a code of the ideal detector's code 48
+    assert (found["straight"], found["swapped"], found["duty"]) == (41, 56, 49)
     assert (found["range"], found["timeout"], found["passed"]) == (0, 0, 1)
     assert found["straight_range"] == found["swapped_range"] == 0
     assert 48.0 < found["pin_duty_pct"] < 52.0

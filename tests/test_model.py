@@ -270,7 +270,7 @@ def test_comparator_calibration_sign(params):
 
 
 def test_duty_detector_and_its_code_at_each_input(params):
-    for duty_in, found in ((42.0, 50), (50.0, 29), (58.0, 9)):
+    for duty_in, found in ((42.0, 48), (50.0, 28), (58.0, 8)):
         lane = model.Lane(params, duty_in_pct=duty_in)
         decisions = [lane.duty_detector(code) for code in range(64)]
         assert decisions == sorted(decisions)

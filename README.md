@@ -46,10 +46,11 @@ corner. The driver is the drawn one, simulated from its extracted netlist
 (wiring capacitance only), and every other block is its schematic. The lane
 figures come from the lane bench (`signoff sim signoff/biaxo.toml lane
 --corner CORNER`, the same script that `make test` runs through `signoff
-run`). Every column is from the CI run of commit 2bebab4 (`bash .ci/run` in
-a clean clone with an empty HOME, eight cores), on the samplers with the
-sign-and-magnitude threshold DAC (rx_slicer_data for the even and odd data,
-rx_slicer for the error sampler). The bench first makes the block
+run`). Every column is from `signoff sim signoff/biaxo.toml lane --corner
+tt,slow,fast -j 3` on the tree of the commit that added rx_clk's quadrature
+delay, on the samplers with the sign-and-magnitude threshold DAC
+(rx_slicer_data for the even and odd data, rx_slicer for the error
+sampler). The bench first makes the block
 runs at its corner, builds the model, trains the logic on it in Icarus, and
 then runs the transistor deck on the codes found. A short run proves no low
 error rate, and the bit counts are those simulated.
@@ -60,73 +61,77 @@ specification are judged at slow on the extracted driver.
 | Figure | Specification | tt | slow | fast |
 |---|---|---|---|---|
 | PRBS7 bit errors, deserialiser words | 0 | 0 | 0 | 0 |
-| Bits compared after start-up | >= 127 | 128 | 136 | 128 |
+| Bits compared after start-up | >= 127 | 128 | 128 | 128 |
 | Slicer decisions compared, errors | | 139, 0 | 139, 0 | 139, 0 |
-| Eye height at the sampling edge (mV), extracted driver | >= 70 at slow | 123.3 | 131.9 | 102.8 |
-| Eye width at the slicer reference (UI), extracted driver | >= 0.55 at slow | 0.78 | 0.84 | 0.80 |
-| Energy, slice's own supply (pJ/bit) | <= 34 at tt | 13.5 | 12.1 | 15.0 |
-| Model's eye at the lane's phase (mV), its error (%) | <= 20 % | 120.2, 2.5 | 143.2, 8.6 | 101.5, 1.3 |
-| Edge code, post, a0, a1, b0, b1 | | 3, 43, 15, 43, 14, 43 | 0, 37, 26, 32, 24, 34 | 3, 49, 13, 43, 13, 44 |
-| Tail trim, vref, duty codes | | 31, 18, 28 | 42, 8, 28 | 22, 26, 29 |
-| Sampling edge after the mean crossing (ps) | | 263 | 329 | 203 |
-| vref minus the eye centre (mV) | | 2.2 | -1.3 | 1.5 |
+| Eye height at the sampling edge (mV), extracted driver | >= 70 at slow | 114.6 | 135.0 | 94.2 |
+| Eye width at the slicer reference (UI), extracted driver | >= 0.55 at slow | 0.78 | 0.85 | 0.86 |
+| Energy, slice's own supply (pJ/bit) | <= 34 at tt | 13.7 | 12.3 | 15.2 |
+| Model's eye at the lane's phase (mV), its error (%) | <= 20 % | 110.2, 3.8 | 141.4, 4.8 | 101.2, 7.4 |
+| Edge code, post, a0, a1, b0, b1 | | 3, 46, 13, 45, 12, 45 | 0, 36, 25, 32, 25, 32 | 0, 61, 34, 22, 32, 23 |
+| Tail trim, vref, duty codes | | 31, 18, 27 | 42, 8, 27 | 22, 25, 28 |
+| Forwarded clock's rising edge at rx_clk after the far pad's crossing (ps) | | 258 | 255 | 262 |
+| Sampling edge after the mean crossing (ps) | | 202 | 326 | 107 |
+| vref minus the eye centre (mV) | | 1.2 | 0.9 | -0.9 |
 | Driver's extracted wiring on the pad (fF) | | 169 | 169 | 169 |
-| Newton iterations, time points a bit compared | | 285, 72 | 234, 62 | 346, 86 |
-| ngspice CPU seconds a bit compared (benchmark) | | 8.7 | 7.0 | 10.7 |
+| Newton iterations, time points a bit compared | | 270, 68 | 232, 60 | 332, 82 |
+| ngspice CPU seconds a bit compared (benchmark) | | 5.3 | 4.9 | 6.4 |
 
-The lane's cost at fast, 346 Newton iterations a bit compared (341 before
-the threshold DAC became sign and magnitude, 326 on the earlier slicer),
-misses the project's goal of 309 (the worst schematic lane plus 10 %). That
-goal stands in signoff/pending. The redesigned samplers raised the cost at
-tt from 264 to 288 iterations a bit.
+The lane's cost at fast, 332 Newton iterations a bit compared, misses the
+project's goal of 309 (the worst schematic lane plus 10 %). That goal stands
+in signoff/pending.
 
-The forwarded clock has one fixed skew, set at tt, so the sampling edge moves
-with the receiver clock's insertion delay (67 ps later at slow on the
-redesigned samplers, 60 ps earlier at fast). Training at each corner's own phase keeps the canceller taps
-matched to it. The victim's pad edge includes its own taps switching with d.
+The forwarded clock arrives in quadrature, its rising edges half a UI after
+the far pad's mean crossings. rx_clk's path from its input to the sampling
+edges is about one UI long, so the sampling edge sits 202 ps after the
+crossing at tt (0.40 UI), 326 ps at slow (0.65 UI) and 107 ps at fast
+(0.21 UI); it moves with the receiver clock's insertion delay, which spreads
+231 ps from slow to fast. Training at each corner's own phase keeps the
+canceller taps matched to it. The victim's pad edge includes its own taps switching with d.
 The drawn driver's wiring adds 169 fF on the pad, where the schematic had
 estimated 20 fF. The slow eye on the first floorplan, with 299 fF there, was
 136.6 mV, against 142.4 mV on the schematic before the layout, so the wiring
 costs less than the 20 mV that the eye budget allows for it.
 
 The following table gives the model's figures at each corner, from the model
-that the lane bench builds before its transistor deck, in the CI run of
-commit 2bebab4 above (the model bench of the same run gave the same figures,
-on the same block runs). The model assumes 2 ps rms of jitter and the
+bench (`signoff sim signoff/biaxo.toml model --corner tt,slow,fast -j 3`)
+on the block runs of the lane runs above, which gave the same figures. The model assumes 2 ps rms of jitter and the
 samplers' input-referred noise from a .noise run of the data slicer (2.5,
 2.3 and 1.9 mV rms at tt, slow and fast), and its error rates are
 estimates.
 
 | Figure (model) | Specification | tt | slow | fast |
 |---|---|---|---|---|
-| FEXT suppression after training (dB) | >= 10, stretch 14 | 17.5 | 10.8 | 18.2 |
-| Worst suppression over 16 stop points (dB) | | 14.7 | 9.5 | 16.3 |
-| Training until converged (UI) | stretch <= 65,536 | 50,144 | 13,536 | 42,112 |
-| Edge code chosen | | 3 | 0 | 3 |
-| Canceller codes' distance from an end code | >= 4 (own row) | 14 | 24 | 13 |
-| Statistical eye at 1e-12, height and width | | 90 mV, 0.79 UI | 118 mV, 0.87 UI | 80 mV, 0.83 UI |
+| FEXT suppression after training (dB) | >= 10, stretch 14 | 19.5 | 12.5 | 6.2 (missed) |
+| Worst suppression over 16 stop points (dB) | | 14.9 | 7.2 | 5.2 |
+| Training until converged (UI) | stretch <= 65,536 | 30,016 | 16,192 | 31,456 |
+| Edge code chosen | | 3 | 0 | 0 |
+| Canceller codes' distance from an end code | >= 4 (own row) | 12 | 25 | 22 |
+| Sampling edge after the far pad's crossing, model (ps) | | 238 | 385 | 133 |
+| Statistical eye at 1e-12, height and width | | 86 mV, 0.78 UI | 117 mV, 0.87 UI | 79 mV, 0.88 UI |
 
-At slow the suppression, 10.8 dB, misses the stretch goal of 14 dB (12.2 dB
-before the threshold DAC became sign and magnitude, 15.0 dB on the earlier
-slicer), while the specification's 10 dB is met with 0.8 dB to spare; the
-training's edge choice, which keeps edge code 0 at slow, is the cause still
-to mend. The model's
-sampling instant at slow comes about 36 ps later than on the earlier slicer,
-under the heavier clock pins, and its sampler noise is 2.3 mV rms against
-2.1 mV rms. Which of the two lowered the suppression was not separated by a
-run. Training took 50,144, 13,536 and 42,112 UI at tt, slow and fast
-(30,048, 27,744 and 59,520 at commit 181fb50). The
-lane run of commit bf6b6b0, which differs only in that the three sampler
-trims were searched one after another, gave 57,568, 9,312 and 54,016 UI,
-so the training length moves by up to a factor of three between bring-ups
-of the same design. The cause of that spread was not separated by a run.
+At fast the suppression, 6.2 dB, misses the specification's 10 dB, and it
+stands in signoff/pending. With the forwarded clock in quadrature the fast
+sampling edge comes 133 ps after the crossing in the model, where the
+trained canceller codes do not end near an end code, so training keeps the
+fastest edge code. A scan of rx_clk's added delay on the model gave edge
+code 3 and 13.8 dB at fast only with the fast edge 204 ps or more after the
+crossing, where slow fell below 10 dB (design note rx_clk-quadrature). The
+cause is the spread of the receiver clock's insertion delay over the
+corners. At slow the suppression, 12.5 dB, misses the stretch goal of
+14 dB. The training length moves by up to a factor of three between
+bring-ups of the same design, and the cause of that spread was not
+separated by a run.
 
 Training tries each edge code from the fastest. A trial ends early once a
 canceller code has stayed within 12 codes of an end code, and training then
 steps one edge code slower, so the edge codes that will be left cost a few
 thousand UI each (doc/logic.rst, Section 6). The logic bench (`signoff sim
-signoff/biaxo.toml logic`, 23 cases on the typical model, Icarus) passes every
-case, and its training trace is in doc/img/training_tt.png.
+signoff/biaxo.toml logic`, 23 cases on the typical model, Icarus) fails two
+cases on the typical set made with the quadrature delay in rx_clk:
+vref_law_slow ends 4.0 mV from the eye centre against its 3 mV budget, and
+duty_search_timeout's search now reaches its end code in the step where it
+times out. Both stand in signoff/pending. The training trace in
+doc/img/training_tt.png is from the typical set before that change.
 
 The model also costs the departures from the 10GBASE-T canceller and sweeps
 the neighbours' skew (doc/model.rst, Sections 6 and 7, from `make departures`
@@ -172,7 +177,7 @@ block figures at tt.
 | Data slicer offset sigma by the kit's mismatch figures, trim step and range | 6.0 mV, 1.007 mV, -32.2/+31.2 mV | rx_slicer bench, schematic |
 | Data slicer clock-to-q at 10 mV, tt and slow | 255 and 370 ps | rx_slicer bench, schematic |
 | Data slicer kickback at inp behind 25 ohm (own row <= 3 mV) | 18.0 mV | rx_slicer bench, schematic, open in signoff/pending |
-| Receiver clock insertion delay at code 32, and at the code for 50 % input, tt/slow/fast (own rows 201.4 to 351.4 ps) | 282/351/228 ps, 287/357/232 ps | `signoff sim signoff/biaxo.toml rx_clk` at commit f2f317d, code pins on the logic's buffers, schematic; 50 % code at slow missed, open in signoff/pending |
+| Receiver clock insertion delay at code 32, and at the code for 50 % input, tt/slow/fast (own rows 425 to 575 ps, one UI +- 0.15 UI) | 436/567/341 ps, 443/576/346 ps | `signoff sim signoff/biaxo.toml rx_clk` with the quadrature delay, code pins on the logic's buffers, schematic; fast, and the 50 % code at slow, missed, open in signoff/pending |
 | Error sampler threshold law, steps across 31/32, 63/64 and 95/96 at tt (own rows 0.5 to 1.5 mean steps, rising) | 0.95, 1.27, 0.95 mean steps; rising at every corner | `signoff sim signoff/biaxo.toml rx_slicer` at commit dae923f, sign-and-magnitude DAC, code pins on the logic's buffers, schematic |
 | Every code law across its major carries, tt/slow/fast (own rows 0.5 to 1.5 mean steps, rising) | 0.74 to 1.27 mean steps, rising | block testbenches, code pins on the logic's buffers (lane datasheet, Section 1.8) |
 | Duty detector's chopped offset at its pins, worst of 3 seeds at tt (own row <= 0.5 %) | 0.383 % | `signoff sim signoff/biaxo.toml dutydet_offset --corner tt -j 3` at commit bf75bdd, schematic |
@@ -180,9 +185,8 @@ block figures at tt.
 The duty corrector holds the sampling clocks' duty at the slicer pins within
 the specification's 50 +-2 % for every input duty from 42 to 58 %, at every
 corner. The following table gives the duty after correction from the dcc
-bench in the CI run of commit 2bebab4 (schematic, with the detector's larger
-input inverters, rx_clk's widened cksb pull-down (design review R36) and its trips
-taken at its own pins). Each point sweeps rx_clk's own table at that corner and input
+bench (`signoff sim signoff/biaxo.toml dcc --corner tt,slow,fast -j 3`,
+schematic, on rx_clk with its quadrature delay). Each point sweeps rx_clk's own table at that corner and input
 duty, takes rx_dutydet's trips on transistors (simulated once a corner and
 shared by its five points), lets the logic's chopped
 duty search find the code on that table, and then runs rx_clk, three slicers
@@ -190,18 +194,19 @@ and the detector at that code.
 
 | Input duty (%) | Specification | tt | slow | fast |
 |---|---|---|---|---|
-| 42 | 48 to 52 % | 50.37 | 50.47 | 50.31 |
-| 46 | 48 to 52 % | 50.45 | 50.52 | 50.53 |
-| 50 | 48 to 52 % | 50.06 | 50.10 | 49.94 |
-| 54 | 48 to 52 % | 50.01 | 49.84 | 50.02 |
-| 58 | 48 to 52 % | 49.89 | 49.81 | 49.99 |
+| 42 | 48 to 52 % | 50.41 | 50.18 | 50.46 |
+| 46 | 48 to 52 % | 50.50 | 50.17 | 50.34 |
+| 50 | 48 to 52 % | 50.09 | 49.81 | 50.10 |
+| 54 | 48 to 52 % | 50.02 | 50.05 | 50.19 |
+| 58 | 48 to 52 % | 49.91 | 49.85 | 50.19 |
 
 The sampler clocks are complementary, so each is high and low for at least
-486 ps at the corrected codes (rx_clk bench, slow, schematic). The sampling
-edges move with the input duty by up to -34 ps at 42 % and +33 ps at 58 %
-(rx_clk bench),
-and the slow lane with a 58 % forwarded clock (`make lane-duty58`, extracted
-driver, commit a8ae7fd) compared 136 bits with no error and a 134.2 mV eye.
+490 ps at the corrected codes (rx_clk bench, slow, schematic). The sampling
+edges move with the input duty by up to -38 ps at 42 % and +33 ps at 58 %
+(rx_clk bench). The slow lane with a 58 % forwarded clock (`make
+lane-duty58`, extracted driver, commit a8ae7fd, before the clock arrived in
+quadrature) compared 136 bits with no error and a 134.2 mV eye, and has not
+been run since.
 Two inverters added to the cksb path (`make dcc-delay`) add 72 ps at slow,
 which the loop corrects with 42 % input (49.63 %) but not with 58 % (53.38 %
 at code 0), a miss that stands in signoff/pending.
