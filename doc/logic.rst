@@ -486,6 +486,12 @@ distance as vref_law_slow_mv.
 ``signoff sim signoff/biaxo.toml logic`` at commit dae923f (typical set and
 laws at slow from rx_slicer's sign-and-magnitude threshold DAC) ended the
 case 2.3 mV from the eye centre, and every one of the 23 cases passed. On the
+typical set made with rx_clk's quadrature delay, where the sampling instant
+lies at the forwarded clock's new phase, the same bench ends the case 4.0 mV
+from the eye centre at vref code 18, a miss that stands in signoff/pending,
+and duty_search_timeout fails as its swapped search reaches its end code
+(36) in the step where it times out. The cause of the vref case's miss was
+not separated by a run. On the
 offset-binary DAC with scaled drivers (commit af5ce72) the same case ended
 8.9 mV below the eye centre and the bring-up case missed with vref 4.7 mV
 below the pad's mean, since that law's half above code 64 was 21 % steeper
