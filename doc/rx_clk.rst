@@ -188,6 +188,9 @@ at the corrected code for 50 % input also at slow by 1.3 ps, because the
 four input inverters spread with the corners as gates do (note
 rx_clk-quadrature). At the corrected code for 50 % input the delay spreads
 230.7 ps from slow to fast, against the 120 ps of the clock path budget.
+Three delay locks that would hold the sampling edges half a period after
+ck_in were tried and failed with 42 % input or while acquiring (note
+rx_clk-delay-lock), so the cell keeps the inverters.
 Every other budget is met at every corner. Each slicer clock pin takes
 61.8 fF (rx_slicer_data) or 61.3 fF (rx_slicer) of charge on an edge at tt,
 so the edges at the pins are slow at slow. The least room elsewhere is in

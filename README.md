@@ -117,7 +117,9 @@ fastest edge code. A scan of rx_clk's added delay on the model gave edge
 code 3 and 13.8 dB at fast only with the fast edge 204 ps or more after the
 crossing, where slow fell below 10 dB (design note rx_clk-quadrature). The
 cause is the spread of the receiver clock's insertion delay over the
-corners. At slow the suppression, 12.5 dB, misses the stretch goal of
+corners. Three delay locks for the sampling edges were tried and none held
+every corner with 42 to 58 % input (design note rx_clk-delay-lock), so the
+row stays missed after three recorded attempts. At slow the suppression, 12.5 dB, misses the stretch goal of
 14 dB. The training length moves by up to a factor of three between
 bring-ups of the same design, and the cause of that spread was not
 separated by a run.
