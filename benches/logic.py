@@ -48,8 +48,9 @@ DUTY_INPUTS_PCT = (42.0, 58.0)
 # (at 5 % low the typical law of the buffered duty pins reaches it, 55.0 %)
 RANGE_OFFSET_PCT = -7.0
 RANGE_INPUT_PCT = 42.0
-# a time-out within a few codes of each search, whose codes then lie either side of 32
-TIMEOUT_CYCLES = 200
+# a time-out two steps into each search on the typical duty law, whose codes then lie
+# either side of 32
+TIMEOUT_CYCLES = 115
 TX_STEPS = ["CMP", "TAIL"]
 SAMPLERS = ("even", "odd", "err")
 # two STARTs of the sampler and training steps, as after a temperature change

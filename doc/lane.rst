@@ -140,11 +140,13 @@ driver, on the codes that the logic found on the model at each corner, with
 the forwarded clock in quadrature. The following table gives its figures on
 the final rx_slicer_data and rx_slicer and on rx_clk with its quadrature
 delay, from ``signoff sim signoff/biaxo.toml lane --corner tt,slow,fast -j
-3`` on the tree of the commit that added that delay, the drawn driver from
-its extracted netlist and every other block from its schematic. The three
-lanes ran at once beside other simulations and took 21 minutes of wall time,
-block runs, model and logic included, and 1,244, 1,189 and 1,393 CPU s
-(tt, slow, fast).
+3`` on the tree that brought in the vref step of the logic datasheet
+(Section 7), the drawn driver from its extracted netlist and every other
+block from its schematic. The three lanes ran at once beside other
+simulations and took 12 minutes of wall time, with the block runs shared
+from the model bench's run just before, and the lane commands took 536, 471
+and 663 CPU s (tt, slow, fast). That vref step moved the fast vref code from
+25 to 26 and left the other codes as they were.
 
 ================================================  ===============  ===============  ===============
 Figure                                            tt               slow             fast
@@ -152,21 +154,21 @@ Figure                                            tt               slow         
 PRBS7 bit errors, deserialiser words              0                0                0
 Bits compared after start-up                      128              128              128
 Slicer decisions compared, errors                 139, 0           139, 0           139, 0
-Eye height at the sampling edge (mV)              114.6            135.0            94.2
-Eye width at the slicer reference (UI)            0.78             0.85             0.86
+Eye height at the sampling edge (mV)              114.6            134.5            94.7
+Eye width at the slicer reference (UI)            0.78             0.85             0.87
 Energy, slice's own supply (pJ/bit)               13.7             12.3             15.2
-Model's eye at the lane's phase (mV), error (%)   110.2, 3.8       141.4, 4.8       101.2, 7.4
+Model's eye at the lane's phase (mV), error (%)   110.2, 3.8       141.4, 5.1       101.1, 6.8
 Edge code, post, a0, a1, b0, b1                   3, 46, 13, 45,   0, 36, 25, 32,   0, 61, 34, 22,
                                                   12, 45           25, 32           32, 23
-Tail trim, vref, duty codes                       31, 18, 27       42, 8, 27        22, 25, 28
-Sampler trims even, odd, error; threshold         33, 31, 33; 52   31, 31, 31; 49   33, 33, 33; 75
-Forwarded clock at rx_clk after the crossing      257.6            255.1            262.5
+Tail trim, vref, duty codes                       31, 18, 27       42, 8, 27        22, 26, 28
+Sampler trims even, odd, error; threshold         33, 31, 33; 77   31, 31, 31; 82   33, 33, 33; 52
+Forwarded clock at rx_clk after the crossing      257.7            255.2            262.5
 (ps)
-Sampling edge after the mean crossing (ps)        201.7            325.8            107.3
-vref minus the eye centre (mV)                    1.2              0.9              -0.9
-Duty at the slicer pins (%)                       49.63            49.55            49.73
-Newton iterations, time points a bit compared     270, 68          232, 60          332, 82
-ngspice CPU seconds a bit compared (benchmark)    5.3              4.9              6.4
+Sampling edge after the mean crossing (ps)        201.8            325.8            107.1
+vref minus the eye centre (mV)                    1.2              0.6              1.0
+Duty at the slicer pins (%)                       49.63            49.55            49.72
+Newton iterations, time points a bit compared     270, 68          230, 60          331, 81
+ngspice CPU seconds a bit compared (benchmark)    4.0              3.5              4.9
 ================================================  ===============  ===============  ===============
 
 The forwarded clock's rising edges reach rx_clk's input 5 to 12 ps after
@@ -177,7 +179,7 @@ one UI long, so the sampling edge lies 0.40 UI after the crossing at tt,
 the receiver clock's insertion delay (note rx_clk-quadrature). The fast lane
 trains at edge code 0, where the model's FEXT suppression misses the 10 dB
 row (signoff/pending). The fast
-lane takes 332 Newton iterations a bit compared, which misses the goal of
+lane takes 331 Newton iterations a bit compared, which misses the goal of
 Section 1.6. The eyes at the three corners are shown in doc/img/eye_tt.png,
 eye_slow.png and eye_fast.png from the same runs (``make lane`` writes the
 tt eye again).

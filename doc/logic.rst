@@ -349,28 +349,33 @@ codes, the kept code and the flags with the same two searches run on the
 model's detector, and checks that duty_swap went high once and low again.
 The cases of an ideal detector and of a 3 % offset also check that the pins
 end within 48 to 52 %. The figures are from ``signoff sim
-signoff/biaxo.toml logic`` at commit 85a6a4e, on the typical model, and are
-the same as at commit 1a2bb5a.
+signoff/biaxo.toml logic`` on the typical set made with rx_clk's quadrature
+delay (tests/cases/model_tt.json), with the vref step of Section 7 and the
+time-out given below.
 
 =====================  =========  =========  ========  =======  ====  ============  ============
 Case                   Input (%)  Trips (%)  Straight  Swapped  Kept  Pin duty (%)  Flags
 =====================  =========  =========  ========  =======  ====  ============  ============
-duty_42                42         50, 50     51        51       51    50.18
-duty_58                58         50, 50     7         7        7     49.81
-duty_offset_plus3_42   42         47, 53     43        59       51    50.18
-duty_offset_plus3_58   58         47, 53     0, end    15       8     50.17         DUTY_RANGE
-duty_offset_minus3_42  42         53, 47     59        43       51    50.18
-duty_offset_minus3_58  58         53, 47     15        0, end   8     50.17         DUTY_RANGE
-duty_search_range      42         55, 45     63, end   38       51    50.18         DUTY_RANGE
-duty_search_timeout    50         47, 53     28        36       32    51.11         DUTY_TIMEOUT
+duty_42                42         50, 50     49        49       49    50.37
+duty_58                58         50, 50     8         8        8     49.87
+duty_offset_plus3_42   42         47, 53     41        56       49    50.37
+duty_offset_plus3_58   58         47, 53     0         15       8     49.87
+duty_offset_minus3_42  42         53, 47     56        41       49    50.37
+duty_offset_minus3_58  58         53, 47     15        0        8     49.87
+duty_search_range      42         57, 43     63, end   29       46    49.21         DUTY_RANGE
+duty_search_timeout    50         47, 53     30        34       32    51.68         DUTY_TIMEOUT
 =====================  =========  =========  ========  =======  ====  ============  ============
 
-With a 58 % input the pins reach only 47.25 % at code 0 on the typical
-model, so the search that looks for 47 % runs to code 0 and sets DUTY_RANGE
-while the mean lands at 50.17 %. A 3 % detector offset at 58 % input asks for
-11 % of correction, beyond the 10 % that rx_clk is built for (design note,
-logic: duty search at an end code). The time-out case sets CAL_TIMEOUT to 200
-cycles, which stops each search four codes from 32.
+With a 58 % input the pins reach 46.86 % at code 0 on the typical model, so
+the search that looks for 47 % ends exactly at code 0 without the range
+flag. A detector 7 % low at 42 % input runs its straight search to code 63
+and sets DUTY_RANGE (design note, logic: duty search at an end code). The
+time-out case sets CAL_TIMEOUT to 115 cycles, which stops each search two
+codes from 32 on the way to its end code (20 and 36 on the model). The 200
+cycles that the case had used let the swapped search reach code 36 in the
+step where it timed out, once the typical set was made with the quadrature
+delay, so the case no longer saw a search cut short (design note, logic:
+vref stop band and duty time-out).
 
 The cases duty_abort_straight and duty_abort_swapped write 20 to DUTY, run
 the duty step at 42 % input and give STOP once the named search is 4 codes
@@ -464,12 +469,15 @@ Vref is centred from the threshold codes of the mean '1' and '0' levels,
 which the threshold finds by following the error samples of the even UIs
 with data 1 and with data 0 in turn. Each level is averaged over 64 words
 after VREF_WORDS words of settling, or a quarter of that for the level that
-the threshold already sits at. If the mean of the two levels is more than
-half a threshold code from 64, the vref code steps one code towards it and
-both levels are measured again. The step ends when the mean is within half a
-code, when its sign reverses, or at an end code with VREF_RANGE. Only the
-sign of the difference is used, so the scale of the threshold DAC does not
-enter the vref code. LEVELS holds the two levels of the last iteration.
+the threshold already sits at. While the mean of the two levels lies on one
+side of code 64, the vref code steps one code towards it and both levels
+are measured again. Once the side changes, the step keeps whichever of the
+last two vref codes left the mean nearer to 64, in 1/64 of a threshold
+code. It also ends with the mean exactly at 64, at an end code with
+VREF_RANGE, or after VREF_STEPS iterations with VREF_TIMEOUT. Only the sign
+and the size of the mean's distance from 64 in threshold codes are used, so
+the scale of the threshold DAC does not enter the vref code. LEVELS holds
+the two levels of the kept code.
 
 The step does rely on the threshold law being symmetric about code 64. A law
 whose codes below 64 sit higher than those above it by a carry's step-back
@@ -483,15 +491,17 @@ where vref ends more than 3 mV from the model's eye centre at the even
 sampling instant, the vref line of the eye budget. The bench prints that
 distance as vref_law_slow_mv.
 
-``signoff sim signoff/biaxo.toml logic`` at commit dae923f (typical set and
-laws at slow from rx_slicer's sign-and-magnitude threshold DAC) ended the
-case 2.3 mV from the eye centre, and every one of the 23 cases passed. On the
-typical set made with rx_clk's quadrature delay, where the sampling instant
-lies at the forwarded clock's new phase, the same bench ends the case 4.0 mV
-from the eye centre at vref code 18, a miss that stands in signoff/pending,
-and duty_search_timeout fails as its swapped search reaches its end code
-(36) in the step where it times out. The cause of the vref case's miss was
-not separated by a run. On the
+On the typical set made with rx_clk's quadrature delay, ``signoff sim
+signoff/biaxo.toml logic`` with the step above ends the case 2.0 mV
+below the eye centre at vref code 19, and every one of the 23 cases passes.
+Before the step kept the nearer code, it ended when the mean came within
+half a threshold code of 64, about 2.7 mV on the slow law, while a vref step
+is 2 mV. The same bench then stopped at vref code 18, 4.0 mV below the eye
+centre. A run of the model at those codes split the 4.0 mV: the mean levels'
+midpoint lay 1.8 mV above vref (0.3 of a threshold code, inside the old stop
+band), and the eye centre lay 2.2 mV above that midpoint, because at the new
+sampling phase the '0' level spreads further towards the centre than the '1'
+level (design note, logic: vref stop band and duty time-out). On the
 offset-binary DAC with scaled drivers (commit af5ce72) the same case ended
 8.9 mV below the eye centre and the bring-up case missed with vref 4.7 mV
 below the pad's mean, since that law's half above code 64 was 21 % steeper

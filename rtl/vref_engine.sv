@@ -34,7 +34,10 @@ module vref_engine (
   logic               last_up;
   logic               measuring_zero;
   logic signed [14:0] offset;
+  logic signed [14:0] last_offset;
+  logic [13:0]        last_levels;
   logic               up;
+  logic               nearer_before;
 
   assign busy  = state != IDLE;
   assign track = busy && state != DECIDE;
@@ -52,6 +55,12 @@ module vref_engine (
   assign offset = $signed({2'b00, sum_one}) + $signed({2'b00, sum_zero}) - 15'sd8192;
   assign up     = offset > 0;
 
+  // Once the sign reverses, the code before the last step is kept if its
+  // mean lay nearer to 64. A stop band of half a threshold code would leave
+  // vref up to one and a half vref steps from the centre.
+  assign nearer_before = (last_offset < 0 ? -last_offset : last_offset)
+                       < (offset < 0 ? -offset : offset);
+
   // ------------------------------------------------------------------------------
   // Iterations
   // ------------------------------------------------------------------------------
@@ -67,6 +76,8 @@ module vref_engine (
       iteration     <= '0;
       zero_first    <= 1'b0;
       last_up       <= 1'b0;
+      last_offset   <= '0;
+      last_levels   <= '0;
       levels        <= '0;
       done          <= 1'b0;
       range_error   <= 1'b0;
@@ -115,19 +126,25 @@ module vref_engine (
         end
 
         DECIDE: begin
-          levels     <= {sum_zero[12:6], sum_one[12:6]};
-          iteration  <= iteration + 6'd1;
-          last_up    <= up;
-          zero_first <= !zero_first;
-          count      <= {2'b00, settle_words[15:2]};
-          state      <= FIRST_SETTLE;
+          levels      <= {sum_zero[12:6], sum_one[12:6]};
+          iteration   <= iteration + 6'd1;
+          last_up     <= up;
+          last_offset <= offset;
+          last_levels <= {sum_zero[12:6], sum_one[12:6]};
+          zero_first  <= !zero_first;
+          count       <= {2'b00, settle_words[15:2]};
+          state       <= FIRST_SETTLE;
 
-          if (offset <= 15'sd64 && offset >= -15'sd64) begin
+          if (offset == '0) begin
             state <= IDLE;
             done  <= 1'b1;
           end else if (iteration != '0 && up != last_up) begin
             state <= IDLE;
             done  <= 1'b1;
+            if (nearer_before) begin
+              vref   <= last_up ? vref - 5'd1 : vref + 5'd1;
+              levels <= last_levels;
+            end
           end else if (up ? vref == 5'd31 : vref == 5'd0) begin
             state       <= IDLE;
             done        <= 1'b1;

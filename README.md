@@ -63,20 +63,20 @@ specification are judged at slow on the extracted driver.
 | PRBS7 bit errors, deserialiser words | 0 | 0 | 0 | 0 |
 | Bits compared after start-up | >= 127 | 128 | 128 | 128 |
 | Slicer decisions compared, errors | | 139, 0 | 139, 0 | 139, 0 |
-| Eye height at the sampling edge (mV), extracted driver | >= 70 at slow | 114.6 | 135.0 | 94.2 |
-| Eye width at the slicer reference (UI), extracted driver | >= 0.55 at slow | 0.78 | 0.85 | 0.86 |
+| Eye height at the sampling edge (mV), extracted driver | >= 70 at slow | 114.6 | 134.5 | 94.7 |
+| Eye width at the slicer reference (UI), extracted driver | >= 0.55 at slow | 0.78 | 0.85 | 0.87 |
 | Energy, slice's own supply (pJ/bit) | <= 34 at tt | 13.7 | 12.3 | 15.2 |
-| Model's eye at the lane's phase (mV), its error (%) | <= 20 % | 110.2, 3.8 | 141.4, 4.8 | 101.2, 7.4 |
+| Model's eye at the lane's phase (mV), its error (%) | <= 20 % | 110.2, 3.8 | 141.4, 5.1 | 101.1, 6.8 |
 | Edge code, post, a0, a1, b0, b1 | | 3, 46, 13, 45, 12, 45 | 0, 36, 25, 32, 25, 32 | 0, 61, 34, 22, 32, 23 |
-| Tail trim, vref, duty codes | | 31, 18, 27 | 42, 8, 27 | 22, 25, 28 |
+| Tail trim, vref, duty codes | | 31, 18, 27 | 42, 8, 27 | 22, 26, 28 |
 | Forwarded clock's rising edge at rx_clk after the far pad's crossing (ps) | | 258 | 255 | 262 |
 | Sampling edge after the mean crossing (ps) | | 202 | 326 | 107 |
-| vref minus the eye centre (mV) | | 1.2 | 0.9 | -0.9 |
+| vref minus the eye centre (mV) | | 1.2 | 0.6 | 1.0 |
 | Driver's extracted wiring on the pad (fF) | | 169 | 169 | 169 |
-| Newton iterations, time points a bit compared | | 270, 68 | 232, 60 | 332, 82 |
-| ngspice CPU seconds a bit compared (benchmark) | | 5.3 | 4.9 | 6.4 |
+| Newton iterations, time points a bit compared | | 270, 68 | 230, 60 | 331, 81 |
+| ngspice CPU seconds a bit compared (benchmark) | | 4.0 | 3.5 | 4.9 |
 
-The lane's cost at fast, 332 Newton iterations a bit compared, misses the
+The lane's cost at fast, 331 Newton iterations a bit compared, misses the
 project's goal of 309 (the worst schematic lane plus 10 %). That goal stands
 in signoff/pending.
 
@@ -119,20 +119,21 @@ crossing, where slow fell below 10 dB (design note rx_clk-quadrature). The
 cause is the spread of the receiver clock's insertion delay over the
 corners. Three delay locks for the sampling edges were tried and none held
 every corner with 42 to 58 % input (design note rx_clk-delay-lock), so the
-row stays missed after three recorded attempts. At slow the suppression, 12.5 dB, misses the stretch goal of
-14 dB. The training length moves by up to a factor of three between
-bring-ups of the same design, and the cause of that spread was not
-separated by a run.
+row stays missed after three recorded attempts. At slow the suppression,
+12.5 dB, misses the stretch goal of 14 dB. The training length moves by
+up to a factor of three between bring-ups of the same design, and the cause
+of that spread was not separated by a run.
 
 Training tries each edge code from the fastest. A trial ends early once a
 canceller code has stayed within 12 codes of an end code, and training then
 steps one edge code slower, so the edge codes that will be left cost a few
 thousand UI each (doc/logic.rst, Section 6). The logic bench (`signoff sim
-signoff/biaxo.toml logic`, 23 cases on the typical model, Icarus) fails two
-cases on the typical set made with the quadrature delay in rx_clk:
-vref_law_slow ends 4.0 mV from the eye centre against its 3 mV budget, and
-duty_search_timeout's search now reaches its end code in the step where it
-times out. Both stand in signoff/pending. The training trace in
+signoff/biaxo.toml logic`, 23 cases on the typical model, Icarus) passes
+every case on the typical set made with the quadrature delay in rx_clk.
+vref_law_slow ends 2.0 mV below the eye centre against its 3 mV budget,
+since the vref step keeps the nearer of the two codes about the levels'
+midpoint, and the time-out case stops both duty searches two codes from 32
+(doc/logic.rst, Sections 5 and 7). The training trace in
 doc/img/training_tt.png is from the typical set before that change.
 
 The model also costs the departures from the 10GBASE-T canceller and sweeps
