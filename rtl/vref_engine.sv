@@ -35,7 +35,6 @@ module vref_engine (
   logic               measuring_zero;
   logic signed [14:0] offset;
   logic signed [14:0] last_offset;
-  logic [13:0]        last_levels;
   logic               up;
   logic               nearer_before;
 
@@ -77,7 +76,6 @@ module vref_engine (
       zero_first    <= 1'b0;
       last_up       <= 1'b0;
       last_offset   <= '0;
-      last_levels   <= '0;
       levels        <= '0;
       done          <= 1'b0;
       range_error   <= 1'b0;
@@ -130,7 +128,6 @@ module vref_engine (
           iteration   <= iteration + 6'd1;
           last_up     <= up;
           last_offset <= offset;
-          last_levels <= {sum_zero[12:6], sum_one[12:6]};
           zero_first  <= !zero_first;
           count       <= {2'b00, settle_words[15:2]};
           state       <= FIRST_SETTLE;
@@ -141,9 +138,10 @@ module vref_engine (
           end else if (iteration != '0 && up != last_up) begin
             state <= IDLE;
             done  <= 1'b1;
+            // levels still holds the code before the last step
             if (nearer_before) begin
               vref   <= last_up ? vref - 5'd1 : vref + 5'd1;
-              levels <= last_levels;
+              levels <= levels;
             end
           end else if (up ? vref == 5'd31 : vref == 5'd0) begin
             state       <= IDLE;
